@@ -1,0 +1,1125 @@
+//! The cell set: cells/library.toml, the Liberty function parser, the
+//! netlist port check, and the timing arcs that follow from each function.
+//!
+//! A cell is read from two files: its table in cells/library.toml (pins,
+//! kind, function, grid, stages) and its netlist cells/NAME.spice (one
+//! `.subckt NAME` whose ports are the inputs, VGND VNB VPB VPWR, the
+//! outputs). Every disagreement between them, and every garbled field, is an
+//! error that names the cell and the field.
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::{Path, PathBuf};
+
+use serde::Deserialize;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Direction {
+    Input,
+    Output,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Pin {
+    pub name: String,
+    pub direction: Direction,
+}
+
+/// The kind of a cell. Latches (kind = "latch", with a latch group) come
+/// later; until then any kind but "combinational" is an error.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Kind {
+    Combinational,
+}
+
+/// A Liberty boolean function.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Expr {
+    Var(String),
+    Const(bool),
+    Not(Box<Expr>),
+    And(Box<Expr>, Box<Expr>),
+    Or(Box<Expr>, Box<Expr>),
+    Xor(Box<Expr>, Box<Expr>),
+}
+
+/// Liberty's timing_sense.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Sense {
+    PositiveUnate,
+    NegativeUnate,
+    NonUnate,
+}
+
+impl Sense {
+    pub fn liberty_name(&self) -> &'static str {
+        match self {
+            Sense::PositiveUnate => "positive_unate",
+            Sense::NegativeUnate => "negative_unate",
+            Sense::NonUnate => "non_unate",
+        }
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Cell {
+    pub name: String,
+    /// root/cells/NAME.spice
+    pub netlist: PathBuf,
+    pub kind: Kind,
+    /// Signal pins: inputs in port order, then outputs in port order.
+    pub pins: Vec<Pin>,
+    /// Output pin to its parsed function.
+    pub functions: BTreeMap<String, Expr>,
+    /// Output pin to its function as written in library.toml.
+    pub function_text: BTreeMap<String, String>,
+    /// The kit cell whose index grid the cell's tables take.
+    pub grid: String,
+    /// Stage names of the current-source model, input to output.
+    pub stages: Vec<String>,
+}
+
+impl Cell {
+    pub fn inputs(&self) -> Vec<&str> {
+        self.pins.iter().filter(|p| p.direction == Direction::Input).map(|p| p.name.as_str()).collect()
+    }
+    pub fn outputs(&self) -> Vec<&str> {
+        self.pins.iter().filter(|p| p.direction == Direction::Output).map(|p| p.name.as_str()).collect()
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Library {
+    pub cells: Vec<Cell>,
+}
+
+/// One timing arc: related_pin to output, in one side state of the other
+/// inputs that the output's function names.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ArcSpec {
+    pub related_pin: String,
+    pub output: String,
+    /// The sense in this side state: PositiveUnate or NegativeUnate.
+    pub sense: Sense,
+    /// The other inputs named in the output's function, at the values that
+    /// sensitise the arc. Inputs the function does not name are left out.
+    pub side_state: BTreeMap<String, bool>,
+    pub input_rise_gives_output_rise: bool,
+}
+
+/// The supply and well ports, in the kit's order, between inputs and outputs.
+pub const SUPPLY_PORTS: [&str; 4] = ["VGND", "VNB", "VPB", "VPWR"];
+
+/// The most inputs one function may name. arcs() visits 2^(n-1) side states
+/// for each of the n inputs; the planned cells name at most 2.
+pub const MAX_FUNCTION_INPUTS: usize = 16;
+
+/// The keys of a [[cell]] table, all required; any other key is an error.
+const CELL_KEYS: [&str; 6] = ["name", "kind", "pins", "function", "grid", "stages"];
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawFile {
+    cell: Vec<toml::Table>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawPin {
+    name: String,
+    direction: String,
+}
+
+fn is_identifier(s: &str) -> bool {
+    let mut chars = s.chars();
+    match chars.next() {
+        Some(c) if c.is_ascii_alphabetic() || c == '_' => {}
+        _ => return false,
+    }
+    chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
+}
+
+/// Reads root/cells/library.toml and every cell's netlist root/cells/NAME.spice.
+pub fn load_library(root: &Path) -> Result<Library, String> {
+    let path = root.join("cells").join("library.toml");
+    let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: cannot read: {e}", path.display()))?;
+    let raw: RawFile = toml::from_str(&text).map_err(|e| format!("{}: {e}", path.display()))?;
+    if raw.cell.is_empty() {
+        return Err(format!("{}: no [[cell]] table", path.display()));
+    }
+    let mut cells: Vec<Cell> = Vec::new();
+    for (i, table) in raw.cell.into_iter().enumerate() {
+        let label = match table.get("name") {
+            Some(toml::Value::String(s)) => s.clone(),
+            _ => format!("[[cell]] number {}", i + 1),
+        };
+        let cell = read_cell(root, &path, &label, table)?;
+        if cells.iter().any(|c| c.name == cell.name) {
+            return Err(format!("{}: field name: cell listed twice in {}", cell.name, path.display()));
+        }
+        cells.push(cell);
+    }
+    Ok(Library { cells })
+}
+
+fn read_cell(root: &Path, path: &Path, label: &str, table: toml::Table) -> Result<Cell, String> {
+    for key in table.keys() {
+        if !CELL_KEYS.contains(&key.as_str()) {
+            return Err(format!(
+                "{label}: field {key}: unknown key in {}; the keys are {}",
+                path.display(),
+                CELL_KEYS.join(", ")
+            ));
+        }
+    }
+    for key in CELL_KEYS {
+        if !table.contains_key(key) {
+            return Err(format!("{label}: field {key}: missing in {}", path.display()));
+        }
+    }
+    // Each key's value, typed; a wrong type is an error naming the key.
+    fn field<T: serde::de::DeserializeOwned>(table: &toml::Table, label: &str, key: &str) -> Result<T, String> {
+        table[key].clone().try_into().map_err(|e: toml::de::Error| format!("{label}: field {key}: {}", e.message().trim()))
+    }
+    let name: String = field(&table, label, "name")?;
+    let raw_kind: String = field(&table, label, "kind")?;
+    let raw_pins: Vec<RawPin> = field(&table, label, "pins")?;
+    let raw_function: BTreeMap<String, String> = field(&table, label, "function")?;
+    let grid: String = field(&table, label, "grid")?;
+    let stages: Vec<String> = field(&table, label, "stages")?;
+    if !is_identifier(&name) {
+        return Err(format!("{name:?}: field name: not a cell name ([A-Za-z_][A-Za-z0-9_]*)"));
+    }
+    let kind = match raw_kind.as_str() {
+        "combinational" => Kind::Combinational,
+        other => return Err(format!("{name}: field kind: unknown kind {other:?}; this version reads \"combinational\"")),
+    };
+
+    // pins
+    let mut pins: Vec<Pin> = Vec::new();
+    for p in raw_pins {
+        if !is_identifier(&p.name) {
+            return Err(format!("{name}: field pins: {:?} is not a pin name", p.name));
+        }
+        if SUPPLY_PORTS.contains(&p.name.as_str()) {
+            return Err(format!("{name}: field pins: {} is a supply port; pins lists signal pins only", p.name));
+        }
+        if pins.iter().any(|q| q.name == p.name) {
+            return Err(format!("{name}: field pins: pin {} listed twice", p.name));
+        }
+        let direction = match p.direction.as_str() {
+            "input" => Direction::Input,
+            "output" => Direction::Output,
+            other => {
+                return Err(format!("{name}: field pins: pin {} has direction {other:?}; give \"input\" or \"output\"", p.name))
+            }
+        };
+        if direction == Direction::Input {
+            if let Some(out) = pins.iter().find(|q| q.direction == Direction::Output) {
+                return Err(format!(
+                    "{name}: field pins: input {} follows output {}; list the inputs first, then the outputs",
+                    p.name, out.name
+                ));
+            }
+        }
+        pins.push(Pin { name: p.name, direction });
+    }
+    let inputs: Vec<&str> = pins.iter().filter(|p| p.direction == Direction::Input).map(|p| p.name.as_str()).collect();
+    let outputs: Vec<&str> = pins.iter().filter(|p| p.direction == Direction::Output).map(|p| p.name.as_str()).collect();
+    if inputs.is_empty() {
+        return Err(format!("{name}: field pins: no input"));
+    }
+    if outputs.is_empty() {
+        return Err(format!("{name}: field pins: no output"));
+    }
+
+    // function
+    let mut functions = BTreeMap::new();
+    for (pin, text) in &raw_function {
+        match pins.iter().find(|p| &p.name == pin) {
+            None => return Err(format!("{name}: field function: {pin} is not a pin of the cell")),
+            Some(p) if p.direction == Direction::Input => {
+                return Err(format!("{name}: field function: {pin} is an input; functions are given for outputs"))
+            }
+            Some(_) => {}
+        }
+        let expr = parse_function(text).map_err(|e| format!("{name}: field function: {pin} = {text:?}: {e}"))?;
+        for v in expr.vars() {
+            if !inputs.contains(&v.as_str()) {
+                return Err(format!("{name}: field function: {pin} = {text:?}: {v} is not an input pin"));
+            }
+        }
+        functions.insert(pin.clone(), expr);
+    }
+    for out in &outputs {
+        if !functions.contains_key(*out) {
+            return Err(format!("{name}: field function: output {out} has no function"));
+        }
+    }
+    for inp in &inputs {
+        if !functions.values().any(|f| f.vars().contains(*inp)) {
+            return Err(format!("{name}: field function: input {inp} appears in no function"));
+        }
+    }
+
+    // grid, stages
+    if !is_identifier(&grid) {
+        return Err(format!("{name}: field grid: {grid:?} is not a kit cell name"));
+    }
+    if stages.is_empty() {
+        return Err(format!("{name}: field stages: empty"));
+    }
+    for s in &stages {
+        if !is_identifier(s) {
+            return Err(format!("{name}: field stages: {s:?} is not a stage name"));
+        }
+    }
+
+    let netlist = root.join("cells").join(format!("{name}.spice"));
+    let cell = Cell {
+        name: name.clone(),
+        netlist,
+        kind,
+        pins,
+        functions,
+        function_text: raw_function,
+        grid,
+        stages,
+    };
+    // Every input a function names must control its output in some side state.
+    arcs(&cell)?;
+    check_netlist(&cell)?;
+    Ok(cell)
+}
+
+/// The netlist's lines with comments removed and `+` continuations joined.
+fn logical_lines(text: &str) -> Vec<(usize, String)> {
+    let mut out: Vec<(usize, String)> = Vec::new();
+    for (i, raw) in text.lines().enumerate() {
+        let mut line = raw;
+        // ngspice inline comments: `;` anywhere, `$` after white space.
+        if let Some(k) = line.find(';') {
+            line = &line[..k];
+        }
+        if let Some(k) = line.find(" $").or_else(|| line.find("\t$")) {
+            line = &line[..k];
+        }
+        let t = line.trim();
+        if t.is_empty() || t.starts_with('*') || t.starts_with('$') {
+            continue;
+        }
+        if let Some(rest) = t.strip_prefix('+') {
+            if let Some(last) = out.last_mut() {
+                last.1.push(' ');
+                last.1.push_str(rest.trim());
+                continue;
+            }
+        }
+        out.push((i + 1, t.to_string()));
+    }
+    out
+}
+
+/// Checks that cell.netlist holds exactly one `.subckt` named as the cell,
+/// with ports: inputs, VGND VNB VPB VPWR, outputs.
+fn check_netlist(cell: &Cell) -> Result<(), String> {
+    let name = &cell.name;
+    let file = cell.netlist.display();
+    let text = std::fs::read_to_string(&cell.netlist)
+        .map_err(|e| format!("{name}: field netlist: cannot read {file}: {e}"))?;
+    let lines = logical_lines(&text);
+    let subckts: Vec<&(usize, String)> =
+        lines.iter().filter(|(_, l)| l.split_whitespace().next().is_some_and(|w| w.eq_ignore_ascii_case(".subckt"))).collect();
+    let (line_no, line) = match subckts.as_slice() {
+        [one] => (one.0, one.1.as_str()),
+        [] => return Err(format!("{name}: field netlist: {file} has no .subckt")),
+        many => {
+            return Err(format!(
+                "{name}: field netlist: {file} has {} .subckt lines (at lines {}); one a file",
+                many.len(),
+                many.iter().map(|(n, _)| n.to_string()).collect::<Vec<_>>().join(", ")
+            ))
+        }
+    };
+    let mut words = line.split_whitespace().skip(1);
+    let sub_name = words.next().ok_or_else(|| format!("{name}: field netlist: {file} line {line_no}: .subckt without a name"))?;
+    if sub_name != name {
+        return Err(format!("{name}: field name: {file} line {line_no} defines .subckt {sub_name}, not {name}"));
+    }
+    let ports: Vec<&str> = words.take_while(|w| !w.contains('=') && !w.eq_ignore_ascii_case("params:")).collect();
+    let ends: Vec<&(usize, String)> =
+        lines.iter().filter(|(_, l)| l.split_whitespace().next().is_some_and(|w| w.eq_ignore_ascii_case(".ends"))).collect();
+    match ends.as_slice() {
+        [(n, l)] if *n > line_no => {
+            if let Some(end_name) = l.split_whitespace().nth(1) {
+                if end_name != name {
+                    return Err(format!("{name}: field netlist: {file} line {n}: .ends {end_name}, not {name}"));
+                }
+            }
+        }
+        _ => return Err(format!("{name}: field netlist: {file} has no single .ends after its .subckt")),
+    }
+    let mut expected: Vec<&str> = cell.inputs();
+    expected.extend(SUPPLY_PORTS);
+    expected.extend(cell.outputs());
+    if ports != expected {
+        return Err(format!(
+            "{name}: field pins: netlist {file} ports {}, library.toml gives {}",
+            ports.join(" "),
+            expected.join(" ")
+        ));
+    }
+    Ok(())
+}
+
+// ---------------------------------------------------------------- function
+
+/// Precedence of the Liberty operators, tightest first, as the Liberty
+/// Reference Manual gives it ("inversion performed first, then XOR, then AND,
+/// then OR") and OpenSTA's LibExprParse.yy declares it:
+///   1. NOT: prefix `!`, postfix `'`
+///   2. XOR: `^`
+///   3. AND: `&`, `*`, juxtaposition (`A B`)
+///   4. OR:  `|`, `+`
+///
+/// Binary operators group left to right. So `A^B&C` is `(A^B)&C` and
+/// `A&B|C` is `(A&B)|C`.
+#[derive(Debug, Clone, Copy, PartialEq)]
+enum Tok {
+    Ident,
+    Const(bool),
+    Not,
+    Prime,
+    And(char),
+    Or(char),
+    Xor,
+    LParen,
+    RParen,
+}
+
+#[derive(Debug, Clone)]
+struct Token {
+    tok: Tok,
+    text: String,
+    /// 1-based character position in the function string.
+    pos: usize,
+}
+
+fn tokenize(s: &str) -> Result<Vec<Token>, String> {
+    let chars: Vec<char> = s.chars().collect();
+    let mut out = Vec::new();
+    let mut i = 0;
+    while i < chars.len() {
+        let c = chars[i];
+        let pos = i + 1;
+        if c.is_whitespace() {
+            i += 1;
+            continue;
+        }
+        if c.is_ascii_alphanumeric() || c == '_' {
+            let start = i;
+            while i < chars.len() && (chars[i].is_ascii_alphanumeric() || chars[i] == '_') {
+                i += 1;
+            }
+            let word: String = chars[start..i].iter().collect();
+            let tok = match word.as_str() {
+                "0" => Tok::Const(false),
+                "1" => Tok::Const(true),
+                w if is_identifier(w) => Tok::Ident,
+                w => return Err(format!("{w:?} at position {pos} is neither a pin name nor the constant 0 or 1")),
+            };
+            out.push(Token { tok, text: word, pos });
+            continue;
+        }
+        let tok = match c {
+            '!' => Tok::Not,
+            '\'' => Tok::Prime,
+            '&' | '*' => Tok::And(c),
+            '|' | '+' => Tok::Or(c),
+            '^' => Tok::Xor,
+            '(' => Tok::LParen,
+            ')' => Tok::RParen,
+            _ => return Err(format!("stray character {c:?} at position {pos}")),
+        };
+        out.push(Token { tok, text: c.to_string(), pos });
+        i += 1;
+    }
+    Ok(out)
+}
+
+struct Parser {
+    toks: Vec<Token>,
+    at: usize,
+}
+
+impl Parser {
+    fn peek(&self) -> Option<&Token> {
+        self.toks.get(self.at)
+    }
+    fn starts_operand(t: &Token) -> bool {
+        matches!(t.tok, Tok::Ident | Tok::Const(_) | Tok::Not | Tok::LParen)
+    }
+    fn or(&mut self) -> Result<Expr, String> {
+        let mut left = self.and()?;
+        while let Some(t) = self.peek() {
+            if !matches!(t.tok, Tok::Or(_)) {
+                break;
+            }
+            let op = t.clone();
+            self.at += 1;
+            let right = self.right_operand(&op, Self::and)?;
+            left = Expr::Or(Box::new(left), Box::new(right));
+        }
+        Ok(left)
+    }
+    fn and(&mut self) -> Result<Expr, String> {
+        let mut left = self.xor()?;
+        while let Some(t) = self.peek() {
+            let right = if matches!(t.tok, Tok::And(_)) {
+                let op = t.clone();
+                self.at += 1;
+                self.right_operand(&op, Self::xor)?
+            } else if Self::starts_operand(t) {
+                // juxtaposition: `A B` is A AND B
+                self.xor()?
+            } else {
+                break;
+            };
+            left = Expr::And(Box::new(left), Box::new(right));
+        }
+        Ok(left)
+    }
+    fn xor(&mut self) -> Result<Expr, String> {
+        let mut left = self.unary()?;
+        while let Some(t) = self.peek() {
+            if t.tok != Tok::Xor {
+                break;
+            }
+            let op = t.clone();
+            self.at += 1;
+            let right = self.right_operand(&op, Self::unary)?;
+            left = Expr::Xor(Box::new(left), Box::new(right));
+        }
+        Ok(left)
+    }
+    /// The operand after a binary operator; its absence is a dangling operator.
+    fn right_operand(&mut self, op: &Token, next: fn(&mut Self) -> Result<Expr, String>) -> Result<Expr, String> {
+        match self.peek() {
+            Some(t) if Self::starts_operand(t) => next(self),
+            Some(t) => Err(format!(
+                "operator '{}' at position {} has no right operand ('{}' at position {} follows it)",
+                op.text, op.pos, t.text, t.pos
+            )),
+            None => Err(format!("operator '{}' at position {} has no right operand (end of string)", op.text, op.pos)),
+        }
+    }
+    fn unary(&mut self) -> Result<Expr, String> {
+        if let Some(t) = self.peek() {
+            if t.tok == Tok::Not {
+                let op = t.clone();
+                self.at += 1;
+                return match self.peek() {
+                    Some(n) if Self::starts_operand(n) => Ok(Expr::Not(Box::new(self.unary()?))),
+                    Some(n) => Err(format!("operator '!' at position {} has no operand ('{}' at position {} follows it)", op.pos, n.text, n.pos)),
+                    None => Err(format!("operator '!' at position {} has no operand (end of string)", op.pos)),
+                };
+            }
+        }
+        let mut e = self.primary()?;
+        while let Some(t) = self.peek() {
+            if t.tok != Tok::Prime {
+                break;
+            }
+            self.at += 1;
+            e = Expr::Not(Box::new(e));
+        }
+        Ok(e)
+    }
+    fn primary(&mut self) -> Result<Expr, String> {
+        let t = match self.peek() {
+            Some(t) => t.clone(),
+            None => return Err("an operand is missing at the end of the string".to_string()),
+        };
+        self.at += 1;
+        match t.tok {
+            Tok::Ident => Ok(Expr::Var(t.text)),
+            Tok::Const(b) => Ok(Expr::Const(b)),
+            Tok::LParen => {
+                match self.peek() {
+                    Some(n) if n.tok == Tok::RParen => return Err(format!("empty parentheses at position {}", t.pos)),
+                    None => return Err(format!("unbalanced parentheses: '(' at position {} is never closed", t.pos)),
+                    _ => {}
+                }
+                let e = self.or()?;
+                match self.peek() {
+                    Some(n) if n.tok == Tok::RParen => {
+                        self.at += 1;
+                        Ok(e)
+                    }
+                    Some(n) => Err(format!("'{}' at position {} where ')' closing '(' at position {} is expected", n.text, n.pos, t.pos)),
+                    None => Err(format!("unbalanced parentheses: '(' at position {} is never closed", t.pos)),
+                }
+            }
+            Tok::RParen => Err(format!("unbalanced parentheses: ')' at position {} has no '('", t.pos)),
+            Tok::Prime => Err(format!("postfix ''' at position {} has no operand", t.pos)),
+            Tok::And(_) | Tok::Or(_) | Tok::Xor => Err(format!("operator '{}' at position {} has no left operand", t.text, t.pos)),
+            Tok::Not => unreachable!("unary() takes '!'"),
+        }
+    }
+}
+
+/// Parses a Liberty boolean function. Precedence, tightest first: NOT
+/// (`!` prefix, `'` postfix), XOR (`^`), AND (`&`, `*`, juxtaposition),
+/// OR (`|`, `+`); see the comment on `Tok`.
+pub fn parse_function(s: &str) -> Result<Expr, String> {
+    let toks = tokenize(s)?;
+    if toks.is_empty() {
+        return Err("empty function".to_string());
+    }
+    let mut p = Parser { toks, at: 0 };
+    let e = p.or()?;
+    if let Some(t) = p.peek() {
+        return Err(match t.tok {
+            Tok::RParen => format!("unbalanced parentheses: ')' at position {} has no '('", t.pos),
+            _ => format!("unexpected '{}' at position {}", t.text, t.pos),
+        });
+    }
+    Ok(e)
+}
+
+impl Expr {
+    /// Evaluates the function; a variable missing from env is an error.
+    pub fn eval(&self, env: &BTreeMap<String, bool>) -> Result<bool, String> {
+        Ok(match self {
+            Expr::Var(v) => *env.get(v).ok_or_else(|| format!("variable {v} has no value"))?,
+            Expr::Const(b) => *b,
+            Expr::Not(a) => !a.eval(env)?,
+            Expr::And(a, b) => a.eval(env)? & b.eval(env)?,
+            Expr::Or(a, b) => a.eval(env)? | b.eval(env)?,
+            Expr::Xor(a, b) => a.eval(env)? ^ b.eval(env)?,
+        })
+    }
+
+    /// The variables the function names.
+    pub fn vars(&self) -> BTreeSet<String> {
+        let mut out = BTreeSet::new();
+        self.collect_vars(&mut out);
+        out
+    }
+
+    fn collect_vars(&self, out: &mut BTreeSet<String>) {
+        match self {
+            Expr::Var(v) => {
+                out.insert(v.clone());
+            }
+            Expr::Const(_) => {}
+            Expr::Not(a) => a.collect_vars(out),
+            Expr::And(a, b) | Expr::Or(a, b) | Expr::Xor(a, b) => {
+                a.collect_vars(out);
+                b.collect_vars(out);
+            }
+        }
+    }
+
+    /// The function as a fully parenthesised Liberty string: "(!A)",
+    /// "(!(A|B))", "((A&B)^C)". Every operator has its own parentheses, so a
+    /// reader's precedence rules do not matter.
+    pub fn to_liberty(&self) -> String {
+        let mut s = String::new();
+        self.write_liberty(&mut s);
+        s
+    }
+
+    fn write_liberty(&self, s: &mut String) {
+        match self {
+            Expr::Var(v) => s.push_str(v),
+            Expr::Const(b) => s.push(if *b { '1' } else { '0' }),
+            Expr::Not(a) => {
+                s.push_str("(!");
+                a.write_liberty(s);
+                s.push(')');
+            }
+            Expr::And(a, b) | Expr::Or(a, b) | Expr::Xor(a, b) => {
+                let op = match self {
+                    Expr::And(..) => '&',
+                    Expr::Or(..) => '|',
+                    _ => '^',
+                };
+                s.push('(');
+                a.write_liberty(s);
+                s.push(op);
+                b.write_liberty(s);
+                s.push(')');
+            }
+        }
+    }
+
+    /// The function with variable k of `order` read from bit k.
+    fn compile(&self, order: &[String]) -> Bits {
+        match self {
+            Expr::Var(v) => Bits::Var(order.iter().position(|o| o == v).expect("order holds every variable of the function")),
+            Expr::Const(b) => Bits::Const(*b),
+            Expr::Not(a) => Bits::Not(Box::new(a.compile(order))),
+            Expr::And(a, b) => Bits::And(Box::new(a.compile(order)), Box::new(b.compile(order))),
+            Expr::Or(a, b) => Bits::Or(Box::new(a.compile(order)), Box::new(b.compile(order))),
+            Expr::Xor(a, b) => Bits::Xor(Box::new(a.compile(order)), Box::new(b.compile(order))),
+        }
+    }
+}
+
+/// An Expr over bit positions, for enumerating side states.
+enum Bits {
+    Var(usize),
+    Const(bool),
+    Not(Box<Bits>),
+    And(Box<Bits>, Box<Bits>),
+    Or(Box<Bits>, Box<Bits>),
+    Xor(Box<Bits>, Box<Bits>),
+}
+
+impl Bits {
+    fn eval(&self, bits: u64) -> bool {
+        match self {
+            Bits::Var(k) => bits >> k & 1 == 1,
+            Bits::Const(b) => *b,
+            Bits::Not(a) => !a.eval(bits),
+            Bits::And(a, b) => a.eval(bits) & b.eval(bits),
+            Bits::Or(a, b) => a.eval(bits) | b.eval(bits),
+            Bits::Xor(a, b) => a.eval(bits) ^ b.eval(bits),
+        }
+    }
+}
+
+// ---------------------------------------------------------------- arcs
+
+/// Side inputs to their values.
+type SideState = BTreeMap<String, bool>;
+
+/// For `input` of `expr`, every assignment of the other variables (`side`,
+/// in the order given) that sensitises the output to `input`: the side
+/// state and whether the output rises when the input rises. Side states
+/// come in order of the side variables, first most significant, 0 before 1.
+fn sensitising_states(expr: &Expr, input: &str, side: &[String]) -> Result<Vec<(SideState, bool)>, String> {
+    let n = side.len() + 1;
+    if n > MAX_FUNCTION_INPUTS {
+        return Err(format!("the function names {n} inputs; at most {MAX_FUNCTION_INPUTS}"));
+    }
+    // Variable order for eval_bits: the input at bit 0, side variable k at
+    // bit (side.len() - k), so that counting up runs the first side variable
+    // slowest.
+    let mut order: Vec<String> = vec![input.to_string()];
+    order.extend(side.iter().rev().cloned());
+    let f = expr.compile(&order);
+    let mut out = Vec::new();
+    for state in 0..(1u64 << side.len()) {
+        let f0 = f.eval(state << 1);
+        let f1 = f.eval(state << 1 | 1);
+        if f0 != f1 {
+            let side_state = side.iter().enumerate().map(|(k, v)| (v.clone(), state >> (side.len() - 1 - k) & 1 == 1)).collect();
+            out.push((side_state, f1));
+        }
+    }
+    Ok(out)
+}
+
+/// timing_sense of `input` in `expr`, over every side state of the other
+/// variables that sensitises it: positive_unate or negative_unate when all
+/// agree, non_unate when they differ. An input that sensitises the output in
+/// no side state has no timing_sense; that is an error.
+pub fn timing_sense(expr: &Expr, input: &str) -> Result<Sense, String> {
+    let vars = expr.vars();
+    if !vars.contains(input) {
+        return Err(format!("{} does not name {input}", expr.to_liberty()));
+    }
+    let side: Vec<String> = vars.into_iter().filter(|v| v != input).collect();
+    let states = sensitising_states(expr, input, &side)?;
+    let rises = states.iter().any(|(_, r)| *r);
+    let falls = states.iter().any(|(_, r)| !*r);
+    match (rises, falls) {
+        (true, false) => Ok(Sense::PositiveUnate),
+        (false, true) => Ok(Sense::NegativeUnate),
+        (true, true) => Ok(Sense::NonUnate),
+        (false, false) => Err(format!("{}: the output does not depend on {input} in any side state", expr.to_liberty())),
+    }
+}
+
+/// The cell's timing arcs: for each output (pin order), each input its
+/// function names (pin order), each side state of the function's other
+/// inputs that sensitises that input (first side input slowest, 0 before 1).
+/// NOR2 Y = !(A|B): A to Y with {B: 0}, negative_unate.
+pub fn arcs(cell: &Cell) -> Result<Vec<ArcSpec>, String> {
+    let name = &cell.name;
+    let inputs = cell.inputs();
+    let mut out = Vec::new();
+    for output in cell.outputs() {
+        let f = cell.functions.get(output).ok_or_else(|| format!("{name}: field function: output {output} has no function"))?;
+        let text = cell.function_text.get(output).cloned().unwrap_or_else(|| f.to_liberty());
+        let vars = f.vars();
+        if let Some(v) = vars.iter().find(|v| !inputs.contains(&v.as_str())) {
+            return Err(format!("{name}: field function: {output} = {text:?}: {v} is not an input pin"));
+        }
+        let named: Vec<&str> = inputs.iter().copied().filter(|i| vars.contains(*i)).collect();
+        for input in &named {
+            let side: Vec<String> = named.iter().filter(|i| *i != input).map(|i| i.to_string()).collect();
+            let states = sensitising_states(f, input, &side).map_err(|e| format!("{name}: field function: {output} = {text:?}: {e}"))?;
+            if states.is_empty() {
+                return Err(format!(
+                    "{name}: field function: {output} = {text:?}: the output does not depend on {input} in any side state"
+                ));
+            }
+            for (side_state, rise) in states {
+                out.push(ArcSpec {
+                    related_pin: input.to_string(),
+                    output: output.to_string(),
+                    sense: if rise { Sense::PositiveUnate } else { Sense::NegativeUnate },
+                    side_state,
+                    input_rise_gives_output_rise: rise,
+                });
+            }
+        }
+    }
+    Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::sync::atomic::{AtomicUsize, Ordering};
+
+    fn p(s: &str) -> Expr {
+        parse_function(s).unwrap_or_else(|e| panic!("{s:?}: {e}"))
+    }
+    fn lib(s: &str) -> String {
+        p(s).to_liberty()
+    }
+    fn env(pairs: &[(&str, bool)]) -> BTreeMap<String, bool> {
+        pairs.iter().map(|(k, v)| (k.to_string(), *v)).collect()
+    }
+
+    #[test]
+    fn function_operators() {
+        assert_eq!(lib("!A"), "(!A)");
+        assert_eq!(lib("A'"), "(!A)");
+        assert_eq!(lib("(A|B)'"), "(!(A|B))");
+        assert_eq!(lib("!(A|B)"), "(!(A|B))");
+        assert_eq!(lib("!(A+B)"), "(!(A|B))");
+        assert_eq!(lib("A&B"), "(A&B)");
+        assert_eq!(lib("A*B"), "(A&B)");
+        assert_eq!(lib("A B"), "(A&B)");
+        assert_eq!(lib("A (B)"), "(A&B)");
+        assert_eq!(lib("A^B"), "(A^B)");
+        assert_eq!(lib("0"), "0");
+        assert_eq!(lib("1 & A"), "(1&A)");
+        assert_eq!(lib("  S_N1 "), "S_N1");
+        assert_eq!(lib("!!A"), "(!(!A))");
+        assert_eq!(lib("A''"), "(!(!A))");
+    }
+
+    #[test]
+    fn function_precedence() {
+        // NOT before XOR before AND before OR, each way round.
+        assert_eq!(lib("!A&B"), "((!A)&B)");
+        assert_eq!(lib("A&!B"), "(A&(!B))");
+        assert_eq!(lib("A&B|C"), "((A&B)|C)");
+        assert_eq!(lib("A|B&C"), "(A|(B&C))");
+        assert_eq!(lib("A^B&C"), "((A^B)&C)");
+        assert_eq!(lib("A&B^C"), "(A&(B^C))");
+        assert_eq!(lib("A^B|C"), "((A^B)|C)");
+        assert_eq!(lib("A|B^C"), "(A|(B^C))");
+        assert_eq!(lib("A B|C"), "((A&B)|C)");
+        assert_eq!(lib("A|B C"), "(A|(B&C))");
+        assert_eq!(lib("A B'"), "(A&(!B))");
+        assert_eq!(lib("A|B|C"), "((A|B)|C)");
+        // The Liberty string reads back to the same function.
+        for s in ["A^B&C|!D", "(A+B)' C", "A B ^ C + 0"] {
+            assert_eq!(p(&lib(s)), p(s), "{s}");
+        }
+    }
+
+    #[test]
+    fn function_errors() {
+        let cases = [
+            ("", "empty"),
+            ("   ", "empty"),
+            ("A &", "operator '&' at position 3 has no right operand"),
+            ("& A", "operator '&' at position 1 has no left operand"),
+            ("A | | B", "operator '|' at position 3 has no right operand"),
+            ("!", "operator '!' at position 1 has no operand"),
+            ("(A", "'(' at position 1 is never closed"),
+            ("((A|B)", "'(' at position 1 is never closed"),
+            ("A)", "')' at position 2 has no '('"),
+            ("()", "empty parentheses at position 1"),
+            ("' A", "postfix ''' at position 1 has no operand"),
+            ("A $ B", "stray character '$' at position 3"),
+            ("A[0]", "stray character '[' at position 2"),
+            ("2A", "position 1"),
+            ("10", "position 1"),
+        ];
+        for (s, want) in cases {
+            let e = parse_function(s).expect_err(s);
+            assert!(e.contains(want), "{s:?}: {e}");
+        }
+    }
+
+    #[test]
+    fn eval_and_vars() {
+        let f = p("!(A|B) ^ C");
+        assert_eq!(f.vars().into_iter().collect::<Vec<_>>(), ["A", "B", "C"]);
+        assert!(f.eval(&env(&[("A", false), ("B", false), ("C", false)])).unwrap());
+        assert!(!f.eval(&env(&[("A", true), ("B", false), ("C", false)])).unwrap());
+        assert!(f.eval(&env(&[("A", true), ("B", false), ("C", true)])).unwrap());
+        let e = f.eval(&env(&[("A", false), ("C", false)])).unwrap_err();
+        assert!(e.contains("B"), "{e}");
+        assert!(p("1").eval(&env(&[])).unwrap());
+        assert!(!p("0").eval(&env(&[])).unwrap());
+    }
+
+    fn comb(name: &str, inputs: &[&str], function: &str) -> Cell {
+        let mut pins: Vec<Pin> = inputs.iter().map(|n| Pin { name: n.to_string(), direction: Direction::Input }).collect();
+        pins.push(Pin { name: "Y".into(), direction: Direction::Output });
+        Cell {
+            name: name.into(),
+            netlist: PathBuf::from(format!("{name}.spice")),
+            kind: Kind::Combinational,
+            pins,
+            functions: [("Y".to_string(), p(function))].into(),
+            function_text: [("Y".to_string(), function.to_string())].into(),
+            grid: name.into(),
+            stages: vec!["s".into()],
+        }
+    }
+
+    type ArcRow = (String, Vec<(String, bool)>, Sense);
+    fn arc_list(c: &Cell) -> Vec<ArcRow> {
+        arcs(c)
+            .unwrap()
+            .into_iter()
+            .map(|a| {
+                assert_eq!(a.output, "Y");
+                assert_eq!(a.input_rise_gives_output_rise, a.sense == Sense::PositiveUnate);
+                (a.related_pin, a.side_state.into_iter().collect(), a.sense)
+            })
+            .collect()
+    }
+
+    fn s(k: &str, v: bool) -> (String, bool) {
+        (k.to_string(), v)
+    }
+
+    #[test]
+    fn arcs_inv_nor2_nand2() {
+        use Sense::*;
+        assert_eq!(arc_list(&comb("inv", &["A"], "!A")), vec![("A".into(), vec![], NegativeUnate)]);
+        assert_eq!(
+            arc_list(&comb("nor2", &["A", "B"], "!(A|B)")),
+            vec![("A".into(), vec![s("B", false)], NegativeUnate), ("B".into(), vec![s("A", false)], NegativeUnate)]
+        );
+        assert_eq!(
+            arc_list(&comb("nand2", &["A", "B"], "!(A&B)")),
+            vec![("A".into(), vec![s("B", true)], NegativeUnate), ("B".into(), vec![s("A", true)], NegativeUnate)]
+        );
+        assert_eq!(arc_list(&comb("buf", &["A"], "A")), vec![("A".into(), vec![], PositiveUnate)]);
+        assert_eq!(timing_sense(&p("!(A|B)"), "B").unwrap(), NegativeUnate);
+        assert_eq!(timing_sense(&p("A&B"), "A").unwrap(), PositiveUnate);
+    }
+
+    #[test]
+    fn arcs_xor_and_xnor() {
+        use Sense::*;
+        // XOR: positive with the side input at 0, negative at 1.
+        assert_eq!(
+            arc_list(&comb("xor2", &["A", "B"], "A^B")),
+            vec![
+                ("A".into(), vec![s("B", false)], PositiveUnate),
+                ("A".into(), vec![s("B", true)], NegativeUnate),
+                ("B".into(), vec![s("A", false)], PositiveUnate),
+                ("B".into(), vec![s("A", true)], NegativeUnate),
+            ]
+        );
+        // XNOR: the same side states with the senses the other way round.
+        assert_eq!(
+            arc_list(&comb("xnor2", &["A", "B"], "!(A^B)")),
+            vec![
+                ("A".into(), vec![s("B", false)], NegativeUnate),
+                ("A".into(), vec![s("B", true)], PositiveUnate),
+                ("B".into(), vec![s("A", false)], NegativeUnate),
+                ("B".into(), vec![s("A", true)], PositiveUnate),
+            ]
+        );
+        // non_unate whichever sense the first side state gives.
+        assert_eq!(timing_sense(&p("A^B"), "A").unwrap(), NonUnate);
+        assert_eq!(timing_sense(&p("!(A^B)"), "A").unwrap(), NonUnate);
+    }
+
+    #[test]
+    fn arcs_side_state_order_and_pin_order() {
+        // Pins B before A: arcs follow pin order, not name order; side
+        // states run the first side input slowest.
+        let c = comb("ao", &["C", "B", "A"], "A&B|C");
+        let a_arcs: Vec<Vec<(String, bool)>> =
+            arcs(&c).unwrap().into_iter().filter(|a| a.related_pin == "A").map(|a| a.side_state.into_iter().collect()).collect();
+        assert_eq!(a_arcs, vec![vec![s("B", true), s("C", false)]]);
+        let pins: Vec<String> = arcs(&c).unwrap().into_iter().map(|a| a.related_pin).collect();
+        assert_eq!(pins, ["C", "C", "C", "B", "A"]);
+        let c_sides: Vec<Vec<(String, bool)>> =
+            arcs(&c).unwrap().into_iter().filter(|a| a.related_pin == "C").map(|a| a.side_state.into_iter().collect()).collect();
+        assert_eq!(
+            c_sides,
+            vec![
+                vec![s("A", false), s("B", false)],
+                vec![s("A", true), s("B", false)],
+                vec![s("A", false), s("B", true)],
+            ]
+        );
+    }
+
+    #[test]
+    fn arcs_errors() {
+        // An input the function names but never sensitises.
+        let e = arcs(&comb("taut", &["A"], "A|!A")).unwrap_err();
+        assert!(e.contains("taut") && e.contains("function") && e.contains("does not depend on A"), "{e}");
+        assert!(timing_sense(&p("A|!A"), "A").is_err());
+        assert!(timing_sense(&p("A"), "B").is_err());
+        // A function variable that is not an input pin.
+        let e = arcs(&comb("stray", &["A"], "A&B")).unwrap_err();
+        assert!(e.contains("stray") && e.contains("B is not an input"), "{e}");
+    }
+
+    #[test]
+    fn arcs_input_limit() {
+        let names: Vec<String> = (0..=MAX_FUNCTION_INPUTS).map(|k| format!("I{k}")).collect();
+        let at = &names[..MAX_FUNCTION_INPUTS];
+        let c = comb("and_at", &at.iter().map(String::as_str).collect::<Vec<_>>(), &at.join("&"));
+        let a = arcs(&c).unwrap();
+        assert_eq!(a.len(), MAX_FUNCTION_INPUTS);
+        assert!(a.iter().all(|x| x.side_state.len() == MAX_FUNCTION_INPUTS - 1 && x.side_state.values().all(|v| *v)));
+        let c = comb("and_past", &names.iter().map(String::as_str).collect::<Vec<_>>(), &names.join("&"));
+        let e = arcs(&c).unwrap_err();
+        assert!(e.contains("and_past") && e.contains(&format!("{} inputs", MAX_FUNCTION_INPUTS + 1)), "{e}");
+    }
+
+    // ------------------------------------------------ load_library
+
+    #[test]
+    fn load_real_library() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let l = load_library(root).unwrap();
+        let names: Vec<&str> = l.cells.iter().map(|c| c.name.as_str()).collect();
+        assert_eq!(names, ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4"]);
+        for c in &l.cells {
+            assert_eq!(c.inputs(), ["A"]);
+            assert_eq!(c.outputs(), ["Y"]);
+            assert_eq!(c.functions["Y"].to_liberty(), "(!A)");
+            assert_eq!(c.grid, c.name);
+            assert_eq!(c.stages, ["inv"]);
+            assert_eq!(c.netlist, root.join("cells").join(format!("{}.spice", c.name)));
+            let a = arcs(c).unwrap();
+            assert_eq!(a.len(), 1);
+            assert_eq!(a[0].sense, Sense::NegativeUnate);
+        }
+    }
+
+    static TREE: AtomicUsize = AtomicUsize::new(0);
+
+    /// A temporary tree with cells/library.toml and the given netlists.
+    struct Tree(PathBuf);
+    impl Tree {
+        fn new(toml: &str, netlists: &[(&str, &str)]) -> Tree {
+            let n = TREE.fetch_add(1, Ordering::SeqCst);
+            let root = std::env::temp_dir().join(format!("fermata_cells_test_{}_{n}", std::process::id()));
+            let _ = std::fs::remove_dir_all(&root);
+            std::fs::create_dir_all(root.join("cells")).unwrap();
+            std::fs::write(root.join("cells/library.toml"), toml).unwrap();
+            for (name, text) in netlists {
+                std::fs::write(root.join("cells").join(format!("{name}.spice")), text).unwrap();
+            }
+            Tree(root)
+        }
+        fn load(&self) -> Result<Library, String> {
+            load_library(&self.0)
+        }
+    }
+    impl Drop for Tree {
+        fn drop(&mut self) {
+            let _ = std::fs::remove_dir_all(&self.0);
+        }
+    }
+
+    const NOR2_TOML: &str = r#"
+[[cell]]
+name = "t_nor2"
+kind = "combinational"
+pins = [{ name = "A", direction = "input" }, { name = "B", direction = "input" }, { name = "Y", direction = "output" }]
+function = { Y = "!(A|B)" }
+grid = "sky130_fd_sc_hd__nor2_1"
+stages = ["nor2"]
+"#;
+    const NOR2_NET: &str = "* test\n.SUBCKT t_nor2 A B\n* comment between\n+ VGND VNB VPB\n+ VPWR Y\nX1 a b c d e\n.ENDS t_nor2\n";
+
+    fn fails(toml: &str, netlists: &[(&str, &str)], wants: &[&str]) {
+        let e = Tree::new(toml, netlists).load().unwrap_err();
+        for w in wants {
+            assert!(e.contains(w), "want {w:?} in: {e}");
+        }
+    }
+
+    #[test]
+    fn load_temp_good() {
+        // Continuation lines, a comment between them, upper-case .SUBCKT.
+        let l = Tree::new(NOR2_TOML, &[("t_nor2", NOR2_NET)]).load().unwrap();
+        assert_eq!(l.cells[0].inputs(), ["A", "B"]);
+        assert_eq!(l.cells[0].function_text["Y"], "!(A|B)");
+        // params after the ports are not ports.
+        let net = ".subckt t_nor2 A B VGND VNB VPB VPWR Y w=1\n.ends\n";
+        Tree::new(NOR2_TOML, &[("t_nor2", net)]).load().unwrap();
+    }
+
+    #[test]
+    fn load_temp_netlist_errors() {
+        let swapped = NOR2_NET.replace("VPWR Y", "VPWR Z");
+        fails(NOR2_TOML, &[("t_nor2", &swapped)], &["t_nor2", "field pins", "A B VGND VNB VPB VPWR Z", "A B VGND VNB VPB VPWR Y"]);
+        let order = ".subckt t_nor2 B A VGND VNB VPB VPWR Y\n.ends\n";
+        fails(NOR2_TOML, &[("t_nor2", order)], &["t_nor2", "field pins"]);
+        let short = ".subckt t_nor2 A B VGND VNB VPB VPWR\n.ends\n";
+        fails(NOR2_TOML, &[("t_nor2", short)], &["t_nor2", "field pins"]);
+        let renamed = NOR2_NET.replace(".SUBCKT t_nor2", ".SUBCKT t_nor3").replace(".ENDS t_nor2", ".ENDS t_nor3");
+        fails(NOR2_TOML, &[("t_nor2", &renamed)], &["t_nor2", "field name", "t_nor3"]);
+        fails(NOR2_TOML, &[], &["t_nor2", "field netlist", "t_nor2.spice"]);
+        let two = format!("{NOR2_NET}{NOR2_NET}");
+        fails(NOR2_TOML, &[("t_nor2", &two)], &["t_nor2", "field netlist", "2 .subckt"]);
+        fails(NOR2_TOML, &[("t_nor2", "* nothing\n")], &["t_nor2", "field netlist", "no .subckt"]);
+        let no_ends = ".subckt t_nor2 A B VGND VNB VPB VPWR Y\n";
+        fails(NOR2_TOML, &[("t_nor2", no_ends)], &["t_nor2", "field netlist", ".ends"]);
+    }
+
+    #[test]
+    fn load_temp_toml_errors() {
+        let net = &[("t_nor2", NOR2_NET)];
+        let f = |from: &str, to: &str| NOR2_TOML.replace(from, to);
+        fails(&f("!(A|B)", "!(A|"), net, &["t_nor2", "field function", "!(A|"]);
+        fails(&f("!(A|B)", "!(A|C)"), net, &["t_nor2", "field function", "C is not an input"]);
+        fails(&f("!(A|B)", "!A"), net, &["t_nor2", "field function", "input B appears in no function"]);
+        fails(&f("{ Y = \"!(A|B)\" }", "{ Y = \"!(A|B)\", A = \"B\" }"), net, &["t_nor2", "field function", "A is an input"]);
+        fails(&f("{ Y = \"!(A|B)\" }", "{ Y = \"!(A|B)\", Q = \"B\" }"), net, &["t_nor2", "field function", "Q is not a pin"]);
+        fails(&f("{ Y = \"!(A|B)\" }", "{}"), net, &["t_nor2", "field function", "output Y has no function"]);
+        fails(&f("combinational", "latch"), net, &["t_nor2", "field kind", "latch"]);
+        fails(&f("stages = [\"nor2\"]", "stages = [\"nor2\"]\ncolour = \"red\""), net, &["t_nor2", "field colour", "unknown key"]);
+        fails(&f("grid = \"sky130_fd_sc_hd__nor2_1\"\n", ""), net, &["t_nor2", "field grid", "missing"]);
+        fails(&f("stages = [\"nor2\"]", "stages = []"), net, &["t_nor2", "field stages", "empty"]);
+        fails(&f("{ name = \"B\", direction = \"input\" }", "{ name = \"A\", direction = \"input\" }"), net, &["t_nor2", "field pins", "A listed twice"]);
+        fails(&f("\"input\" }, { name = \"Y\"", "\"inout\" }, { name = \"Y\""), net, &["t_nor2", "field pins", "inout"]);
+        fails(&f("{ name = \"A\", direction = \"input\" }", "{ name = \"VGND\", direction = \"input\" }"), net, &["t_nor2", "field pins", "supply"]);
+        let late_input = "pins = [{ name = \"A\", direction = \"input\" }, { name = \"Y\", direction = \"output\" }, { name = \"B\", direction = \"input\" }]";
+        let toml = NOR2_TOML.lines().map(|l| if l.starts_with("pins") { late_input } else { l }).collect::<Vec<_>>().join("\n");
+        fails(&toml, net, &["t_nor2", "field pins", "input B follows output Y"]);
+        let pin_key = f("direction = \"input\" }, { name = \"Y\"", "direction = \"input\", cap = 1 }, { name = \"Y\"");
+        fails(&pin_key, net, &["t_nor2", "cap"]);
+        // Two cells of one name.
+        fails(&format!("{NOR2_TOML}{NOR2_TOML}"), net, &["t_nor2", "field name", "twice"]);
+        // An unknown top-level key, an empty file, a garbled file, no file.
+        fails(&format!("version = 1\n{NOR2_TOML}"), net, &["library.toml", "version"]);
+        fails("", net, &["library.toml", "cell"]);
+        fails("cell = []", net, &["library.toml", "no [[cell]]"]);
+        fails("[[cell]\nname = ", net, &["library.toml"]);
+        let e = load_library(&std::env::temp_dir().join("fermata_cells_test_no_such_tree")).unwrap_err();
+        assert!(e.contains("library.toml") && e.contains("cannot read"), "{e}");
+    }
+}

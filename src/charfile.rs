@@ -1,0 +1,105 @@
+//! build/char/CORNER/CELL.json and build/char/CORNER/manifest.json: what `fermata-check char`
+//! measured, in SI units (seconds, farads, volts), with the cache keys of the runs that made it.
+
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+/// One timing arc: related_pin to output, in one sensitising side state.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct ArcTables {
+    pub related_pin: String,
+    pub output: String,
+    /// Liberty's timing_sense: positive_unate, negative_unate or non_unate.
+    pub timing_sense: String,
+    /// Side inputs at their sensitising level, e.g. {"B": false} for a NOR2 arc from A.
+    pub side_state: BTreeMap<String, bool>,
+    /// Input transitions (s), Liberty's index_1 (input_net_transition).
+    pub index_1: Vec<f64>,
+    /// Output loads (F), Liberty's index_2 (total_output_net_capacitance).
+    pub index_2: Vec<f64>,
+    /// values[i][j] at index_1[i], index_2[j], in seconds.
+    pub cell_rise: Vec<Vec<f64>>,
+    pub cell_fall: Vec<Vec<f64>>,
+    pub rise_transition: Vec<Vec<f64>>,
+    pub fall_transition: Vec<Vec<f64>>,
+    /// The between-points check: its worst error, where, and the points it added.
+    pub between_points: BetweenPoints,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq, Default)]
+pub struct BetweenPoints {
+    pub rounds: u32,
+    pub points_checked: u32,
+    /// Worst error against the bound: error / max(pct * |sim|, ps), 1.0 is at the limit.
+    pub worst_ratio: f64,
+    pub worst_table: String,
+    pub worst_slew: f64,
+    pub worst_load: f64,
+    pub worst_sim: f64,
+    pub worst_interp: f64,
+    pub added_index_1: Vec<f64>,
+    pub added_index_2: Vec<f64>,
+    pub passed: bool,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct PinCap {
+    /// Farads, by charge over swing.
+    pub rise_capacitance: f64,
+    pub fall_capacitance: f64,
+    /// The input transition (s) and output load (F) it was measured at.
+    pub slew: f64,
+    pub load: f64,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct RunInfo {
+    pub command: String,
+    pub fermata_build_id: String,
+    pub ngspice_version: String,
+    pub started_utc: String,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct CellChar {
+    pub cell: String,
+    pub corner: String,
+    pub process: String,
+    pub vdd: f64,
+    pub temp: f64,
+    pub run: RunInfo,
+    pub pins: BTreeMap<String, PinCap>,
+    pub arcs: Vec<ArcTables>,
+    /// SHA-256 cache keys of every job that made these figures.
+    pub cache_keys: Vec<String>,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct LeftOut {
+    pub cell: String,
+    /// The measured error or the failed job, in words.
+    pub reason: String,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct Manifest {
+    pub corner: String,
+    pub run: RunInfo,
+    /// Cells whose build/lib/CORNER/cells/CELL.lib was written.
+    pub written: Vec<String>,
+    pub left_out: Vec<LeftOut>,
+}
+
+/// Write a file through a temporary name and a rename, so a reader never sees half of it.
+pub fn write_atomic(path: &Path, text: &str) -> Result<(), String> {
+    let dir = path.parent().ok_or_else(|| format!("{}: no parent folder", path.display()))?;
+    std::fs::create_dir_all(dir).map_err(|e| format!("{}: {e}", dir.display()))?;
+    let tmp = dir.join(format!(
+        ".{}.tmp{}",
+        path.file_name().and_then(|s| s.to_str()).unwrap_or("out"),
+        std::process::id()
+    ));
+    std::fs::write(&tmp, text).map_err(|e| format!("{}: {e}", tmp.display()))?;
+    std::fs::rename(&tmp, path).map_err(|e| format!("{}: {e}", path.display()))
+}

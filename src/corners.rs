@@ -1,0 +1,105 @@
+//! Corners and limits, read from signoff/fermata.limits.toml (the locked copy). There is no second list.
+
+use serde::Deserialize;
+use std::path::Path;
+
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+pub struct Corner {
+    pub name: String,
+    pub process: String,
+    pub vdd: f64,
+    pub temp: f64,
+}
+
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+pub struct Limits {
+    pub arc_error_pct: f64,
+    pub arc_error_ps: f64,
+    pub reference_plain_pct: f64,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct LimitsFile {
+    pub kind: String,
+    pub kit: String,
+    pub limits: Limits,
+    #[serde(rename = "corner")]
+    pub corners: Vec<Corner>,
+}
+
+impl LimitsFile {
+    pub fn read(path: &Path) -> Result<LimitsFile, String> {
+        let text = std::fs::read_to_string(path)
+            .map_err(|e| format!("{}: cannot read the limits file: {e}", path.display()))?;
+        Self::parse(&text).map_err(|e| format!("{}: {e}", path.display()))
+    }
+
+    pub fn parse(text: &str) -> Result<LimitsFile, String> {
+        let f: LimitsFile = toml::from_str(text).map_err(|e| format!("does not parse: {e}"))?;
+        if f.corners.is_empty() {
+            return Err("no [[corner]]".into());
+        }
+        for c in &f.corners {
+            if !["tt", "ss", "ff"].contains(&c.process.as_str()) {
+                return Err(format!("corner {}: process '{}' is not tt, ss or ff", c.name, c.process));
+            }
+            if !(c.vdd > 0.5 && c.vdd < 5.0) {
+                return Err(format!("corner {}: vdd {} V is not a supply", c.name, c.vdd));
+            }
+        }
+        let mut names: Vec<&str> = f.corners.iter().map(|c| c.name.as_str()).collect();
+        names.sort();
+        names.dedup();
+        if names.len() != f.corners.len() {
+            return Err("a corner name stands twice".into());
+        }
+        Ok(f)
+    }
+
+    /// The corners named in `only` (all when empty); an unknown name is an error.
+    pub fn select(&self, only: &[String]) -> Result<Vec<Corner>, String> {
+        if only.is_empty() {
+            return Ok(self.corners.clone());
+        }
+        only.iter()
+            .map(|n| {
+                self.corners.iter().find(|c| &c.name == n).cloned()
+                    .ok_or_else(|| format!("corner '{n}' is not in signoff/fermata.limits.toml"))
+            })
+            .collect()
+    }
+
+    /// A corner's process voltage must be the same at every temperature: one circuit a process.
+    pub fn process_vdd(&self, process: &str) -> Result<f64, String> {
+        let v: Vec<f64> = self.corners.iter().filter(|c| c.process == process).map(|c| c.vdd).collect();
+        match v.first() {
+            None => Err(format!("no corner at process {process}")),
+            Some(&x) if v.iter().all(|&y| y == x) => Ok(x),
+            Some(_) => Err(format!("process {process} has corners at different voltages")),
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn reads_the_locked_copy() {
+        let f = LimitsFile::read(Path::new("signoff/fermata.limits.toml")).unwrap();
+        assert_eq!(f.corners.len(), 9);
+        assert_eq!(f.kit, "sky130hd");
+        let tt = f.select(&["tt_027C_1v80".into()]).unwrap();
+        assert_eq!(tt[0].temp, 27.0);
+        assert_eq!(f.process_vdd("ss").unwrap(), 1.60);
+        assert!(f.select(&["tt_999C_1v80".into()]).is_err());
+    }
+
+    #[test]
+    fn garbled_or_unknown_fails() {
+        assert!(LimitsFile::parse("kind = ").is_err());
+        let t = "kind=\"models\"\nkit=\"sky130hd\"\n[limits]\narc_error_pct=5\narc_error_ps=2\nreference_plain_pct=25\n[[corner]]\nname=\"x\"\nprocess=\"qq\"\nvdd=1.8\ntemp=27\n";
+        assert!(LimitsFile::parse(t).unwrap_err().contains("process"));
+    }
+}

@@ -1,0 +1,965 @@
+//! The kit's Liberty: its header (units, thresholds, slew derate, driver waveform) and the index
+//! grid of one of its cells. The sky130_fd_sc_hd header at tt_025C_1v80 is read at run time and
+//! its fields are written unchanged into the project's Liberty; a missing or garbled field is an
+//! error naming the field, and nothing falls back to a built-in value.
+//!
+//! A small Liberty reader sits here too: groups `name (args) { ... }`, simple attributes
+//! `name : value ;`, complex attributes `name (args) ;`, strings, `\` line continuations and
+//! `/* */` comments. The kit file is about 13 MB: the header reader stops at the first `cell (`
+//! and the grid reader skips every other cell group by counting braces.
+
+use std::path::{Path, PathBuf};
+
+// ---------------------------------------------------------------------------------------------
+// Liberty syntax tree
+
+/// One statement inside a Liberty group.
+#[derive(Debug, Clone, PartialEq)]
+pub enum LibItem {
+    /// `name : value ;` (value without its quotes; `quoted` says whether it had them).
+    Simple { name: String, value: String, quoted: bool, line: usize },
+    /// `name (arg, arg) ;`
+    Complex { name: String, args: Vec<String>, line: usize },
+    Group(LibGroup),
+}
+
+/// `name (args) { items }`
+#[derive(Debug, Clone, PartialEq)]
+pub struct LibGroup {
+    pub name: String,
+    pub args: Vec<String>,
+    pub line: usize,
+    pub items: Vec<LibItem>,
+}
+
+impl LibGroup {
+    /// Child groups named `name`, in file order.
+    pub fn groups<'a>(&'a self, name: &'a str) -> impl Iterator<Item = &'a LibGroup> + 'a {
+        self.items.iter().filter_map(move |i| match i {
+            LibItem::Group(g) if g.name == name => Some(g),
+            _ => None,
+        })
+    }
+
+    /// The simple attribute `name`: its value. More than one is an error.
+    pub fn simple(&self, name: &str) -> Result<Option<&str>, String> {
+        let mut found = None;
+        for i in &self.items {
+            if let LibItem::Simple { name: n, value, line, .. } = i {
+                if n == name {
+                    if found.is_some() {
+                        return Err(format!("{name} stands twice (again at line {line})"));
+                    }
+                    found = Some(value.as_str());
+                }
+            }
+        }
+        Ok(found)
+    }
+
+    /// The complex attribute `name`: its arguments. More than one is an error.
+    pub fn complex(&self, name: &str) -> Result<Option<&[String]>, String> {
+        let mut found = None;
+        for i in &self.items {
+            if let LibItem::Complex { name: n, args, line } = i {
+                if n == name {
+                    if found.is_some() {
+                        return Err(format!("{name} stands twice (again at line {line})"));
+                    }
+                    found = Some(args.as_slice());
+                }
+            }
+        }
+        Ok(found)
+    }
+
+    /// The first group named `name` at any depth below this one, in file order.
+    pub fn find_deep(&self, name: &str) -> Option<&LibGroup> {
+        for i in &self.items {
+            if let LibItem::Group(g) = i {
+                if g.name == name {
+                    return Some(g);
+                }
+                if let Some(x) = g.find_deep(name) {
+                    return Some(x);
+                }
+            }
+        }
+        None
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+enum Tok {
+    Word(String),
+    Str(String),
+    Sym(u8),
+    Eof,
+}
+
+impl Tok {
+    fn describe(&self) -> String {
+        match self {
+            Tok::Word(w) => format!("'{w}'"),
+            Tok::Str(s) => format!("\"{s}\""),
+            Tok::Sym(c) => format!("'{}'", *c as char),
+            Tok::Eof => "the end of the file".into(),
+        }
+    }
+}
+
+struct Lexer<'a> {
+    b: &'a [u8],
+    pos: usize,
+    line: usize,
+    peeked: Option<(Tok, usize)>,
+}
+
+fn is_word_byte(c: u8) -> bool {
+    !(c.is_ascii_whitespace() || b"(){}:;,\"\\".contains(&c))
+}
+
+impl<'a> Lexer<'a> {
+    fn new(text: &'a str) -> Self {
+        Lexer { b: text.as_bytes(), pos: 0, line: 1, peeked: None }
+    }
+
+    /// Skip blanks, `\` line continuations and comments.
+    fn skip_space(&mut self) -> Result<(), String> {
+        loop {
+            let Some(&c) = self.b.get(self.pos) else { return Ok(()) };
+            if c == b'\n' {
+                self.line += 1;
+                self.pos += 1;
+            } else if c.is_ascii_whitespace() {
+                self.pos += 1;
+            } else if c == b'\\' {
+                // A continuation: backslash, optional blanks, end of line.
+                let mut p = self.pos + 1;
+                while p < self.b.len() && (self.b[p] == b' ' || self.b[p] == b'\t' || self.b[p] == b'\r') {
+                    p += 1;
+                }
+                if p < self.b.len() && self.b[p] == b'\n' {
+                    self.pos = p + 1;
+                    self.line += 1;
+                } else if p >= self.b.len() {
+                    self.pos = p;
+                } else {
+                    return Err(format!("line {}: a '\\' that does not end the line", self.line));
+                }
+            } else if c == b'/' && self.b.get(self.pos + 1) == Some(&b'*') {
+                let start = self.line;
+                let mut p = self.pos + 2;
+                loop {
+                    if p + 1 >= self.b.len() {
+                        return Err(format!("line {start}: a comment that is not closed"));
+                    }
+                    if self.b[p] == b'\n' {
+                        self.line += 1;
+                    }
+                    if self.b[p] == b'*' && self.b[p + 1] == b'/' {
+                        break;
+                    }
+                    p += 1;
+                }
+                self.pos = p + 2;
+            } else {
+                return Ok(());
+            }
+        }
+    }
+
+    fn lex(&mut self) -> Result<(Tok, usize), String> {
+        self.skip_space()?;
+        let line = self.line;
+        let Some(&c) = self.b.get(self.pos) else { return Ok((Tok::Eof, line)) };
+        if c == b'"' {
+            let mut s = Vec::new();
+            let mut p = self.pos + 1;
+            loop {
+                let Some(&d) = self.b.get(p) else {
+                    return Err(format!("line {line}: a string that is not closed"));
+                };
+                match d {
+                    b'"' => break,
+                    b'\\' if self.b.get(p + 1) == Some(&b'\n') => {
+                        p += 2;
+                        self.line += 1;
+                        continue;
+                    }
+                    b'\\' if self.b.get(p + 1) == Some(&b'\r') && self.b.get(p + 2) == Some(&b'\n') => {
+                        p += 3;
+                        self.line += 1;
+                        continue;
+                    }
+                    b'\n' => self.line += 1,
+                    _ => {}
+                }
+                s.push(d);
+                p += 1;
+            }
+            self.pos = p + 1;
+            let s = String::from_utf8(s).map_err(|_| format!("line {line}: a string that is not UTF-8"))?;
+            return Ok((Tok::Str(s), line));
+        }
+        if b"(){}:;,".contains(&c) {
+            self.pos += 1;
+            return Ok((Tok::Sym(c), line));
+        }
+        let start = self.pos;
+        while self.pos < self.b.len() && is_word_byte(self.b[self.pos]) {
+            if self.b[self.pos] == b'/' && self.b.get(self.pos + 1) == Some(&b'*') {
+                break;
+            }
+            self.pos += 1;
+        }
+        if self.pos == start {
+            return Err(format!("line {line}: unexpected character '{}'", c as char));
+        }
+        let w = std::str::from_utf8(&self.b[start..self.pos])
+            .map_err(|_| format!("line {line}: a word that is not UTF-8"))?;
+        Ok((Tok::Word(w.to_string()), line))
+    }
+
+    fn next(&mut self) -> Result<(Tok, usize), String> {
+        match self.peeked.take() {
+            Some(t) => Ok(t),
+            None => self.lex(),
+        }
+    }
+
+    fn peek(&mut self) -> Result<&Tok, String> {
+        if self.peeked.is_none() {
+            self.peeked = Some(self.lex()?);
+        }
+        Ok(&self.peeked.as_ref().unwrap().0)
+    }
+
+    fn expect(&mut self, sym: u8, what: &str) -> Result<(), String> {
+        let (t, line) = self.next()?;
+        if t == Tok::Sym(sym) {
+            Ok(())
+        } else {
+            Err(format!("line {line}: expected '{}' {what}, found {}", sym as char, t.describe()))
+        }
+    }
+
+    /// Skip the body of a group whose '{' was just read, up to and including its '}'.
+    fn skip_group_body(&mut self, name: &str, from: usize) -> Result<(), String> {
+        debug_assert!(self.peeked.is_none());
+        let mut depth = 1usize;
+        let b = self.b;
+        let mut p = self.pos;
+        while p < b.len() {
+            match b[p] {
+                b'\n' => self.line += 1,
+                b'"' => {
+                    p += 1;
+                    while p < b.len() && b[p] != b'"' {
+                        if b[p] == b'\n' {
+                            self.line += 1;
+                        }
+                        p += 1;
+                    }
+                }
+                b'/' if b.get(p + 1) == Some(&b'*') => {
+                    p += 2;
+                    while p + 1 < b.len() && !(b[p] == b'*' && b[p + 1] == b'/') {
+                        if b[p] == b'\n' {
+                            self.line += 1;
+                        }
+                        p += 1;
+                    }
+                    p += 1;
+                }
+                b'{' => depth += 1,
+                b'}' => {
+                    depth -= 1;
+                    if depth == 0 {
+                        self.pos = p + 1;
+                        return Ok(());
+                    }
+                }
+                _ => {}
+            }
+            p += 1;
+        }
+        Err(format!("line {from}: group {name} is not closed (the file ends inside it)"))
+    }
+}
+
+/// What to do with a `cell` group of the library.
+#[derive(Clone, Copy, PartialEq)]
+enum AtCell {
+    Parse,
+    Skip,
+    Stop,
+}
+
+/// The statements of a group whose '{' was just read, up to and including its '}'.
+fn parse_items(lx: &mut Lexer, group: &str, from: usize) -> Result<Vec<LibItem>, String> {
+    let mut items = Vec::new();
+    loop {
+        let (t, line) = lx.next()?;
+        let name = match t {
+            Tok::Sym(b'}') => return Ok(items),
+            Tok::Eof => {
+                return Err(format!("line {from}: group {group} is not closed (the file ends inside it)"))
+            }
+            Tok::Word(w) => w,
+            other => return Err(format!("line {line}: expected a name in {group}, found {}", other.describe())),
+        };
+        items.push(parse_after_name(lx, name, line)?);
+    }
+}
+
+fn parse_args(lx: &mut Lexer, name: &str) -> Result<Vec<String>, String> {
+    // '(' already read
+    let mut args = Vec::new();
+    loop {
+        let (t, line) = lx.next()?;
+        match t {
+            Tok::Sym(b')') => return Ok(args),
+            Tok::Word(w) => args.push(w),
+            Tok::Str(s) => args.push(s),
+            other => return Err(format!("line {line}: in the arguments of {name}: unexpected {}", other.describe())),
+        }
+        let (t, line) = lx.next()?;
+        match t {
+            Tok::Sym(b')') => return Ok(args),
+            Tok::Sym(b',') => {}
+            other => return Err(format!("line {line}: in the arguments of {name}: expected ',' or ')', found {}", other.describe())),
+        }
+    }
+}
+
+fn parse_after_name(lx: &mut Lexer, name: String, line: usize) -> Result<LibItem, String> {
+    let (t, l2) = lx.next()?;
+    match t {
+        Tok::Sym(b':') => {
+            let (v, l3) = lx.next()?;
+            let (value, quoted) = match v {
+                Tok::Word(w) => (w, false),
+                Tok::Str(s) => (s, true),
+                other => return Err(format!("line {l3}: {name} has no value (found {})", other.describe())),
+            };
+            if lx.peek()? == &Tok::Sym(b';') {
+                lx.next()?;
+            }
+            Ok(LibItem::Simple { name, value, quoted, line })
+        }
+        Tok::Sym(b'(') => {
+            let args = parse_args(lx, &name)?;
+            if lx.peek()? == &Tok::Sym(b'{') {
+                lx.next()?;
+                let items = parse_items(lx, &name, line)?;
+                Ok(LibItem::Group(LibGroup { name, args, line, items }))
+            } else {
+                if lx.peek()? == &Tok::Sym(b';') {
+                    lx.next()?;
+                }
+                Ok(LibItem::Complex { name, args, line })
+            }
+        }
+        other => Err(format!("line {l2}: expected ':' or '(' after {name}, found {}", other.describe())),
+    }
+}
+
+/// Parse the library group. `at_cell` decides, for each top-level `cell` group by its name,
+/// whether to parse it, skip it or stop reading there.
+fn parse_library_with(text: &str, mut at_cell: impl FnMut(&str) -> AtCell) -> Result<LibGroup, String> {
+    let mut lx = Lexer::new(text);
+    let (t, line) = lx.next()?;
+    if t != Tok::Word("library".into()) {
+        return Err(format!("line {line}: expected the library group, found {}", t.describe()));
+    }
+    lx.expect(b'(', "after library")?;
+    let args = parse_args(&mut lx, "library")?;
+    lx.expect(b'{', "to open the library group")?;
+    let mut lib = LibGroup { name: "library".into(), args, line, items: Vec::new() };
+    loop {
+        let (t, l) = lx.next()?;
+        let name = match t {
+            Tok::Sym(b'}') => break,
+            Tok::Eof => return Err(format!("line {line}: group library is not closed (the file ends inside it)")),
+            Tok::Word(w) => w,
+            other => return Err(format!("line {l}: expected a name in library, found {}", other.describe())),
+        };
+        if name == "cell" && lx.peek()? == &Tok::Sym(b'(') {
+            lx.next()?;
+            let cargs = parse_args(&mut lx, "cell")?;
+            let cname = cargs.first().cloned().unwrap_or_default();
+            let action = at_cell(&cname);
+            if action == AtCell::Stop {
+                return Ok(lib);
+            }
+            lx.expect(b'{', &format!("to open cell {cname}"))?;
+            if action == AtCell::Skip {
+                lx.skip_group_body(&format!("cell {cname}"), l)?;
+            } else {
+                let items = parse_items(&mut lx, &format!("cell {cname}"), l)?;
+                lib.items.push(LibItem::Group(LibGroup { name, args: cargs, line: l, items }));
+            }
+            continue;
+        }
+        lib.items.push(parse_after_name(&mut lx, name, l)?);
+    }
+    let (t, l) = lx.next()?;
+    if t != Tok::Eof {
+        return Err(format!("line {l}: {} after the end of the library group", t.describe()));
+    }
+    Ok(lib)
+}
+
+/// Parse a whole Liberty file: its library group with every cell (the kit's 428 cells in about
+/// 0.1 s in a release build). The tests read the written libraries back with it.
+#[cfg_attr(not(test), allow(dead_code))]
+pub fn parse_library(text: &str) -> Result<LibGroup, String> {
+    parse_library_with(text, |_| AtCell::Parse)
+}
+
+// ---------------------------------------------------------------------------------------------
+// The kit's header
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct DriverWaveform {
+    pub name: String,
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+}
+
+impl DriverWaveform {
+    /// (time in the library's time unit from the start of the edge, normalized voltage) at this
+    /// input transition (library time unit). Each column of `values` is interpolated linearly in
+    /// index_1, and extrapolated linearly beyond its ends from the two end points.
+    pub fn points_at(&self, slew: f64) -> Result<Vec<(f64, f64)>, String> {
+        if !(slew > 0.0) || !slew.is_finite() {
+            return Err(format!("driver waveform {}: transition {slew} is not positive", self.name));
+        }
+        self.check()?;
+        let x = &self.index_1;
+        let n = x.len();
+        let i = if slew <= x[0] {
+            0
+        } else if slew >= x[n - 1] {
+            n - 2
+        } else {
+            x.windows(2).position(|w| w[0] <= slew && slew <= w[1]).unwrap()
+        };
+        let f = (slew - x[i]) / (x[i + 1] - x[i]);
+        Ok(self
+            .index_2
+            .iter()
+            .enumerate()
+            .map(|(j, &v)| (self.values[i][j] + f * (self.values[i + 1][j] - self.values[i][j]), v))
+            .collect())
+    }
+
+    fn check(&self) -> Result<(), String> {
+        let w = format!("normalized_driver_waveform {}", self.name);
+        if self.index_1.len() < 2 {
+            return Err(format!("{w}: index_1 has fewer than 2 transitions"));
+        }
+        if self.index_2.len() < 2 {
+            return Err(format!("{w}: index_2 has fewer than 2 voltages"));
+        }
+        if !self.index_1.windows(2).all(|p| p[0] < p[1]) || self.index_1[0] <= 0.0 {
+            return Err(format!("{w}: index_1 is not positive and increasing"));
+        }
+        if !self.index_2.windows(2).all(|p| p[0] < p[1])
+            || self.index_2[0] < 0.0
+            || *self.index_2.last().unwrap() > 1.0
+        {
+            return Err(format!("{w}: index_2 is not increasing within 0 to 1"));
+        }
+        if self.values.len() != self.index_1.len()
+            || self.values.iter().any(|r| r.len() != self.index_2.len())
+        {
+            return Err(format!(
+                "{w}: values is not {} rows of {}",
+                self.index_1.len(),
+                self.index_2.len()
+            ));
+        }
+        if self.values.iter().any(|r| !r.windows(2).all(|p| p[0] <= p[1])) {
+            return Err(format!("{w}: a row of values goes back in time"));
+        }
+        Ok(())
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct KitHeader {
+    pub time_unit: String,
+    pub voltage_unit: String,
+    pub current_unit: String,
+    pub pulling_resistance_unit: String,
+    pub leakage_power_unit: String,
+    pub capacitive_load_unit: (f64, String),
+    pub input_threshold_pct_rise: f64,
+    pub input_threshold_pct_fall: f64,
+    pub output_threshold_pct_rise: f64,
+    pub output_threshold_pct_fall: f64,
+    pub slew_lower_threshold_pct_rise: f64,
+    pub slew_lower_threshold_pct_fall: f64,
+    pub slew_upper_threshold_pct_rise: f64,
+    pub slew_upper_threshold_pct_fall: f64,
+    pub slew_derate_from_library: f64,
+    pub driver_waveform: DriverWaveform,
+}
+
+/// "1ns", "10ps": the number times the unit's scale, from a closed list of units.
+fn unit_scale(field: &str, text: &str, units: &[(&str, f64)]) -> Result<f64, String> {
+    let t = text.trim();
+    let split = t.find(|c: char| !(c.is_ascii_digit() || c == '.')).unwrap_or(t.len());
+    let (num, unit) = t.split_at(split);
+    let k: f64 = num
+        .parse()
+        .map_err(|_| format!("{field} '{text}' does not start with a number"))?;
+    if !(k > 0.0) {
+        return Err(format!("{field} '{text}' is not positive"));
+    }
+    units
+        .iter()
+        .find(|(u, _)| *u == unit)
+        .map(|(_, s)| k * s)
+        .ok_or_else(|| format!("{field} '{text}': unknown unit '{unit}'"))
+}
+
+const TIME_UNITS: &[(&str, f64)] = &[("s", 1.0), ("ms", 1e-3), ("us", 1e-6), ("ns", 1e-9), ("ps", 1e-12), ("fs", 1e-15)];
+const VOLTAGE_UNITS: &[(&str, f64)] = &[("V", 1.0), ("mV", 1e-3)];
+const CURRENT_UNITS: &[(&str, f64)] = &[("A", 1.0), ("mA", 1e-3), ("uA", 1e-6), ("nA", 1e-9)];
+const RESISTANCE_UNITS: &[(&str, f64)] = &[("ohm", 1.0), ("kohm", 1e3), ("Mohm", 1e6)];
+const POWER_UNITS: &[(&str, f64)] = &[("W", 1.0), ("mW", 1e-3), ("uW", 1e-6), ("nW", 1e-9), ("pW", 1e-12)];
+const CAP_UNITS: &[(&str, f64)] = &[("pf", 1e-12), ("ff", 1e-15)];
+
+impl KitHeader {
+    /// Seconds in one library time unit: "1ns" is 1e-9.
+    pub fn time_unit_s(&self) -> Result<f64, String> {
+        unit_scale("time_unit", &self.time_unit, TIME_UNITS)
+    }
+
+    /// Farads in one library capacitive load unit: (1, "pf") is 1e-12.
+    pub fn cap_unit_f(&self) -> Result<f64, String> {
+        let (k, u) = &self.capacitive_load_unit;
+        if !(*k > 0.0) || !k.is_finite() {
+            return Err(format!("capacitive_load_unit {k} is not positive"));
+        }
+        let lower = u.to_ascii_lowercase();
+        CAP_UNITS
+            .iter()
+            .find(|(n, _)| *n == lower)
+            .map(|(_, s)| k * s)
+            .ok_or_else(|| format!("capacitive_load_unit: unknown unit '{u}'"))
+    }
+
+    /// Volts in one library voltage unit: "1V" is 1.
+    pub fn voltage_unit_v(&self) -> Result<f64, String> {
+        unit_scale("voltage_unit", &self.voltage_unit, VOLTAGE_UNITS)
+    }
+}
+
+/// The kit's shipped Liberty that the header and grids are read from.
+pub fn kit_liberty_path(kit: &str, pdk_root: &Path) -> Result<PathBuf, String> {
+    let p = match kit {
+        "sky130hd" => pdk_root
+            .join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"),
+        _ => return Err(format!("kit '{kit}' is not known: only sky130hd has a Liberty reader here")),
+    };
+    if !p.is_file() {
+        return Err(format!("kit {kit}: {} is missing", p.display()));
+    }
+    Ok(p)
+}
+
+fn numbers(field: &str, text: &str) -> Result<Vec<f64>, String> {
+    text.split(',')
+        .map(|s| {
+            let s = s.trim();
+            let x: f64 = s.parse().map_err(|_| format!("{field}: '{s}' is not a number"))?;
+            if x.is_finite() {
+                Ok(x)
+            } else {
+                Err(format!("{field}: '{s}' is not a finite number"))
+            }
+        })
+        .collect()
+}
+
+/// An index attribute: one string of comma-separated numbers.
+fn index_attr(g: &LibGroup, attr: &str, field: &str) -> Result<Vec<f64>, String> {
+    let args = g.complex(attr).map_err(|e| format!("{field}: {e}"))?;
+    match args {
+        Some([one]) => numbers(&format!("{field} {attr}"), one),
+        Some(_) => Err(format!("{field}: {attr} is not one list of numbers")),
+        None => Err(format!("{field}: {attr} is missing")),
+    }
+}
+
+/// A values attribute: one string of numbers a row.
+fn values_attr(g: &LibGroup, field: &str) -> Result<Vec<Vec<f64>>, String> {
+    match g.complex("values").map_err(|e| format!("{field}: {e}"))? {
+        Some(rows) if !rows.is_empty() => rows.iter().map(|r| numbers(&format!("{field} values"), r)).collect(),
+        Some(_) => Err(format!("{field}: values is empty")),
+        None => Err(format!("{field}: values is missing")),
+    }
+}
+
+fn simple_field<'a>(lib: &'a LibGroup, field: &str) -> Result<&'a str, String> {
+    lib.simple(field)?.ok_or_else(|| format!("header field {field} is missing"))
+}
+
+fn number_field(lib: &LibGroup, field: &str) -> Result<f64, String> {
+    let v = simple_field(lib, field)?;
+    let x: f64 = v
+        .trim()
+        .parse()
+        .map_err(|_| format!("header field {field}: '{v}' is not a number"))?;
+    if !x.is_finite() {
+        return Err(format!("header field {field}: '{v}' is not a finite number"));
+    }
+    Ok(x)
+}
+
+fn pct_field(lib: &LibGroup, field: &str) -> Result<f64, String> {
+    let x = number_field(lib, field)?;
+    if !(0.0..=100.0).contains(&x) {
+        return Err(format!("header field {field}: {x} is not a percentage from 0 to 100"));
+    }
+    Ok(x)
+}
+
+/// The kit's header: the library group's top level before the first `cell (`.
+pub fn read_header(text: &str) -> Result<KitHeader, String> {
+    let lib = parse_library_with(text, |_| AtCell::Stop)?;
+    let unit = |field: &str, units: &[(&str, f64)]| -> Result<String, String> {
+        let v = simple_field(&lib, field)?;
+        unit_scale(&format!("header field {field}"), v, units)?;
+        Ok(v.to_string())
+    };
+    let time_unit = unit("time_unit", TIME_UNITS)?;
+    let voltage_unit = unit("voltage_unit", VOLTAGE_UNITS)?;
+    let current_unit = unit("current_unit", CURRENT_UNITS)?;
+    let pulling_resistance_unit = unit("pulling_resistance_unit", RESISTANCE_UNITS)?;
+    let leakage_power_unit = unit("leakage_power_unit", POWER_UNITS)?;
+
+    let cl = lib
+        .complex("capacitive_load_unit")
+        .map_err(|e| format!("header field {e}"))?
+        .ok_or("header field capacitive_load_unit is missing")?;
+    let capacitive_load_unit = match cl {
+        [k, u] => {
+            let k: f64 = k
+                .trim()
+                .parse()
+                .map_err(|_| format!("header field capacitive_load_unit: '{k}' is not a number"))?;
+            (k, u.trim().to_string())
+        }
+        _ => return Err("header field capacitive_load_unit is not (number, unit)".into()),
+    };
+
+    let mut h = KitHeader {
+        time_unit,
+        voltage_unit,
+        current_unit,
+        pulling_resistance_unit,
+        leakage_power_unit,
+        capacitive_load_unit,
+        input_threshold_pct_rise: pct_field(&lib, "input_threshold_pct_rise")?,
+        input_threshold_pct_fall: pct_field(&lib, "input_threshold_pct_fall")?,
+        output_threshold_pct_rise: pct_field(&lib, "output_threshold_pct_rise")?,
+        output_threshold_pct_fall: pct_field(&lib, "output_threshold_pct_fall")?,
+        slew_lower_threshold_pct_rise: pct_field(&lib, "slew_lower_threshold_pct_rise")?,
+        slew_lower_threshold_pct_fall: pct_field(&lib, "slew_lower_threshold_pct_fall")?,
+        slew_upper_threshold_pct_rise: pct_field(&lib, "slew_upper_threshold_pct_rise")?,
+        slew_upper_threshold_pct_fall: pct_field(&lib, "slew_upper_threshold_pct_fall")?,
+        slew_derate_from_library: number_field(&lib, "slew_derate_from_library")?,
+        driver_waveform: DriverWaveform { name: String::new(), index_1: vec![], index_2: vec![], values: vec![] },
+    };
+    h.cap_unit_f().map_err(|e| format!("header field {e}"))?;
+    if h.slew_lower_threshold_pct_rise >= h.slew_upper_threshold_pct_rise {
+        return Err("header fields slew_lower_threshold_pct_rise and slew_upper_threshold_pct_rise: lower is not below upper".into());
+    }
+    if h.slew_lower_threshold_pct_fall >= h.slew_upper_threshold_pct_fall {
+        return Err("header fields slew_lower_threshold_pct_fall and slew_upper_threshold_pct_fall: lower is not below upper".into());
+    }
+    if !(h.slew_derate_from_library > 0.0 && h.slew_derate_from_library <= 1.0) {
+        return Err(format!(
+            "header field slew_derate_from_library: {} is not in (0, 1]",
+            h.slew_derate_from_library
+        ));
+    }
+
+    // The driver waveform: exactly one normalized_driver_waveform group, whose template is an
+    // lu_table_template of input_net_transition and normalized_voltage.
+    let field = "normalized_driver_waveform";
+    let dws: Vec<&LibGroup> = lib.groups(field).collect();
+    let g = match dws.as_slice() {
+        [g] => *g,
+        [] => return Err(format!("header field {field} is missing")),
+        _ => return Err(format!("header field {field} stands {} times; one is read", dws.len())),
+    };
+    let template = g.args.first().ok_or_else(|| format!("header field {field} names no template"))?;
+    let t = lib
+        .groups("lu_table_template")
+        .find(|t| t.args.first() == Some(template))
+        .ok_or_else(|| format!("header field {field}: its lu_table_template {template} is missing"))?;
+    let var = |v: &str| t.simple(v).ok().flatten().map(|s| s.to_string());
+    if var("variable_1").as_deref() != Some("input_net_transition")
+        || var("variable_2").as_deref() != Some("normalized_voltage")
+    {
+        return Err(format!(
+            "header field {field}: lu_table_template {template} is not input_net_transition by normalized_voltage"
+        ));
+    }
+    let name = g
+        .simple("driver_waveform_name")
+        .map_err(|e| format!("header field {field}: {e}"))?
+        .ok_or_else(|| format!("header field {field}: driver_waveform_name is missing"))?;
+    let dw = DriverWaveform {
+        name: name.to_string(),
+        index_1: index_attr(g, "index_1", &format!("header field {field}"))?,
+        index_2: index_attr(g, "index_2", &format!("header field {field}"))?,
+        values: values_attr(g, &format!("header field {field}"))?,
+    };
+    dw.check().map_err(|e| format!("header field {e}"))?;
+    h.driver_waveform = dw;
+    Ok(h)
+}
+
+/// The index grid of a kit cell: index_1 (input transitions) and index_2 (loads) of its first
+/// cell_rise table, in library units.
+pub fn read_grid(text: &str, cell: &str) -> Result<(Vec<f64>, Vec<f64>), String> {
+    let lib = parse_library_with(text, |c| if c == cell { AtCell::Parse } else { AtCell::Skip })?;
+    let g = lib
+        .groups("cell")
+        .find(|g| g.args.first().map(|s| s.as_str()) == Some(cell))
+        .ok_or_else(|| format!("kit Liberty: cell {cell} is missing"))?;
+    let t = g
+        .find_deep("cell_rise")
+        .ok_or_else(|| format!("kit Liberty: cell {cell} has no cell_rise table"))?;
+    let field = format!("kit Liberty: cell {cell} cell_rise");
+    let i1 = index_attr(t, "index_1", &field)?;
+    let i2 = index_attr(t, "index_2", &field)?;
+    for (n, ix) in [("index_1", &i1), ("index_2", &i2)] {
+        if ix.is_empty() || !ix.windows(2).all(|p| p[0] < p[1]) || ix[0] <= 0.0 {
+            return Err(format!("{field}: {n} is not positive and increasing"));
+        }
+    }
+    Ok((i1, i2))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn pdk_root() -> PathBuf {
+        PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into()))
+    }
+
+    fn kit_text() -> String {
+        let p = kit_liberty_path("sky130hd", &pdk_root()).unwrap();
+        std::fs::read_to_string(p).unwrap()
+    }
+
+    /// The kit's header up to the first cell, closed: a small file to cut fields out of.
+    fn kit_header_text() -> String {
+        let t = kit_text();
+        let at = t.find("\n    cell (").unwrap();
+        format!("{}\n}}\n", &t[..at])
+    }
+
+    #[test]
+    fn reads_the_real_kit_header() {
+        let h = read_header(&kit_text()).unwrap();
+        assert_eq!(h.time_unit, "1ns");
+        assert_eq!(h.voltage_unit, "1V");
+        assert_eq!(h.current_unit, "1mA");
+        assert_eq!(h.pulling_resistance_unit, "1kohm");
+        assert_eq!(h.leakage_power_unit, "1nW");
+        assert_eq!(h.capacitive_load_unit, (1.0, "pf".to_string()));
+        for x in [h.input_threshold_pct_rise, h.input_threshold_pct_fall, h.output_threshold_pct_rise, h.output_threshold_pct_fall] {
+            assert_eq!(x, 50.0);
+        }
+        assert_eq!((h.slew_lower_threshold_pct_rise, h.slew_lower_threshold_pct_fall), (20.0, 20.0));
+        assert_eq!((h.slew_upper_threshold_pct_rise, h.slew_upper_threshold_pct_fall), (80.0, 80.0));
+        assert_eq!(h.slew_derate_from_library, 1.0);
+        assert_eq!(h.driver_waveform.name, "ramp");
+        assert_eq!(h.driver_waveform.index_1.len(), 8);
+        assert_eq!(h.driver_waveform.index_2, vec![0.0, 0.5, 1.0]);
+        assert_eq!(h.time_unit_s().unwrap(), 1e-9);
+        assert_eq!(h.cap_unit_f().unwrap(), 1e-12);
+    }
+
+    #[test]
+    fn reads_inv_1_grid() {
+        let (i1, i2) = read_grid(&kit_text(), "sky130_fd_sc_hd__inv_1").unwrap();
+        assert_eq!(i1.len(), 7);
+        assert_eq!(i2.len(), 7);
+        assert_eq!(i1[0], 0.01);
+        assert_eq!(*i2.last().unwrap(), 0.181284);
+        // A cell far down the file, and a cell that is not there.
+        let (j1, _) = read_grid(&kit_text(), "sky130_fd_sc_hd__nand2_2").unwrap();
+        assert_eq!(j1.len(), 7);
+        let e = read_grid(&kit_text(), "sky130_fd_sc_hd__inv_0").unwrap_err();
+        assert!(e.contains("sky130_fd_sc_hd__inv_0"), "{e}");
+    }
+
+    #[test]
+    fn grid_without_cell_rise_fails() {
+        let t = format!("{}", kit_header_text().trim_end().trim_end_matches('}'))
+            + "    cell (\"x\") { pin (\"A\") { direction : input; } }\n}\n";
+        let e = read_grid(&t, "x").unwrap_err();
+        assert!(e.contains("cell x") && e.contains("cell_rise"), "{e}");
+    }
+
+    #[test]
+    fn ramp_reaches_full_swing_at_slew_over_0_6() {
+        let h = read_header(&kit_text()).unwrap();
+        let dw = &h.driver_waveform;
+        // On a grid point: 0.5 ns / 0.6 = 0.8333 ns.
+        let p = dw.points_at(0.5).unwrap();
+        assert_eq!(p.len(), 3);
+        assert_eq!(p[0], (0.0, 0.0));
+        assert!((p[1].0 - 0.5 / 1.2).abs() < 1e-7 && p[1].1 == 0.5);
+        assert!((p[2].0 - 0.5 / 0.6).abs() < 1e-7 && p[2].1 == 1.0, "{p:?}");
+        // Between points, in the last interval, and off the table at both ends.
+        for s in [0.3, 1.0, 0.005, 3.0] {
+            let p = dw.points_at(s).unwrap();
+            assert!((p[2].0 - s / 0.6).abs() < 1e-6, "slew {s}: {p:?}");
+        }
+        assert!(dw.points_at(0.0).is_err());
+        assert!(dw.points_at(-0.1).is_err());
+    }
+
+    #[test]
+    fn points_interpolate_each_column() {
+        // Corners all differ and the columns are not proportional.
+        let dw = DriverWaveform {
+            name: "w".into(),
+            index_1: vec![1.0, 2.0, 4.0],
+            index_2: vec![0.0, 0.5, 1.0],
+            values: vec![vec![0.0, 1.0, 2.0], vec![0.1, 1.5, 3.0], vec![0.3, 2.0, 7.0]],
+        };
+        let p = dw.points_at(3.0).unwrap();
+        assert!((p[0].0 - 0.2).abs() < 1e-12 && (p[1].0 - 1.75).abs() < 1e-12 && (p[2].0 - 5.0).abs() < 1e-12);
+        let p = dw.points_at(0.5).unwrap(); // below index_1: the first interval extended
+        assert!((p[1].0 - 0.75).abs() < 1e-12 && (p[2].0 - 1.5).abs() < 1e-12);
+        let p = dw.points_at(5.0).unwrap(); // above: the last interval extended
+        assert!((p[2].0 - 9.0).abs() < 1e-12);
+        let ragged = DriverWaveform { values: vec![vec![0.0, 1.0], vec![0.0, 1.0, 2.0], vec![0.0, 1.0, 2.0]], ..dw };
+        assert!(ragged.points_at(1.0).is_err());
+    }
+
+    #[test]
+    fn each_missing_field_is_named() {
+        let base = kit_header_text();
+        read_header(&base).unwrap();
+        for field in [
+            "time_unit",
+            "voltage_unit",
+            "capacitive_load_unit",
+            "input_threshold_pct_rise",
+            "output_threshold_pct_fall",
+            "slew_lower_threshold_pct_rise",
+            "slew_upper_threshold_pct_fall",
+            "slew_derate_from_library",
+            "driver_waveform_name",
+        ] {
+            let t: String = base
+                .lines()
+                .filter(|l| !l.trim_start().starts_with(&format!("{field} ")) && !l.trim_start().starts_with(&format!("{field}(")))
+                .map(|l| format!("{l}\n"))
+                .collect();
+            assert!(t.len() < base.len(), "{field} not cut");
+            let e = read_header(&t).unwrap_err();
+            assert!(e.contains(field), "{field}: {e}");
+        }
+        // The whole driver waveform group.
+        let at = base.find("    normalized_driver_waveform").unwrap();
+        let end = at + base[at..].find("\n    }\n").unwrap() + 7;
+        let t = format!("{}{}", &base[..at], &base[end..]);
+        let e = read_header(&t).unwrap_err();
+        assert!(e.contains("normalized_driver_waveform") && e.contains("missing"), "{e}");
+    }
+
+    #[test]
+    fn garbled_header_fails() {
+        let base = kit_header_text();
+        // Truncated inside the driver waveform group.
+        let at = base.find("driver_waveform_name").unwrap();
+        let e = read_header(&base[..at]).unwrap_err();
+        assert!(e.contains("not closed"), "{e}");
+        // A threshold that is not a number.
+        let t = base.replace("input_threshold_pct_fall : 50.000000000;", "input_threshold_pct_fall : fifty;");
+        let e = read_header(&t).unwrap_err();
+        assert!(e.contains("input_threshold_pct_fall") && e.contains("fifty"), "{e}");
+        // Just past the limits: 100.1 %, a derate of 1.01.
+        let t = base.replace("output_threshold_pct_rise : 50.000000000;", "output_threshold_pct_rise : 100.1;");
+        assert!(read_header(&t).unwrap_err().contains("output_threshold_pct_rise"));
+        let t = base.replace("slew_derate_from_library : 1.0000000000;", "slew_derate_from_library : 1.01;");
+        assert!(read_header(&t).unwrap_err().contains("slew_derate_from_library"));
+        // An unknown unit, a ragged waveform row, a string that is not closed.
+        let t = base.replace("time_unit : \"1ns\"", "time_unit : \"1ns2\"");
+        assert!(read_header(&t).unwrap_err().contains("time_unit"));
+        let t = base.replace("\"0.0000000000, 0.4166666700, 0.8333333300\"", "\"0.0000000000, 0.4166666700\"");
+        assert!(read_header(&t).unwrap_err().contains("normalized_driver_waveform"));
+        let at = base.find("\"1ns").unwrap() + 2;
+        assert!(read_header(&base[..at]).unwrap_err().contains("string that is not closed"));
+        // A field standing twice.
+        let t = base.replace("time_unit : \"1ns\";", "time_unit : \"1ns\";\n    time_unit : \"1ps\";");
+        assert!(read_header(&t).unwrap_err().contains("time_unit"));
+    }
+
+    #[test]
+    fn units() {
+        let mut h = read_header(&kit_header_text()).unwrap();
+        for (t, s) in [("1ns", 1e-9), ("1ps", 1e-12), ("10ps", 1e-11), ("100ps", 1e-10)] {
+            h.time_unit = t.into();
+            assert!((h.time_unit_s().unwrap() - s).abs() < 1e-24, "{t}");
+        }
+        for t in ["1ks", "ns", "1 ns", "0ns"] {
+            h.time_unit = t.into();
+            assert!(h.time_unit_s().is_err(), "{t}");
+        }
+        for (c, f) in [((1.0, "pf"), 1e-12), ((1.0, "ff"), 1e-15), ((10.0, "ff"), 1e-14)] {
+            h.capacitive_load_unit = (c.0, c.1.into());
+            assert!((h.cap_unit_f().unwrap() - f).abs() < 1e-27);
+        }
+        h.capacitive_load_unit = (1.0, "nf".into());
+        assert!(h.cap_unit_f().unwrap_err().contains("nf"));
+        h.capacitive_load_unit = (0.0, "pf".into());
+        assert!(h.cap_unit_f().is_err());
+    }
+
+    #[test]
+    fn kit_paths() {
+        let e = kit_liberty_path("nokit", &pdk_root()).unwrap_err();
+        assert!(e.contains("nokit"), "{e}");
+        let e = kit_liberty_path("sky130hd", Path::new("/nonexistent/pdk")).unwrap_err();
+        assert!(e.contains("/nonexistent/pdk/sky130A/libs.ref"), "{e}");
+    }
+
+    #[test]
+    fn header_is_fast() {
+        let t = kit_text();
+        let t0 = std::time::Instant::now();
+        read_header(&t).unwrap();
+        // Stops at the first cell: a few milliseconds even in a debug build.
+        assert!(t0.elapsed().as_millis() < 200, "{:?}", t0.elapsed());
+    }
+
+    #[test]
+    fn lexer_corner_cases() {
+        let t = "library (x) {\n /* a { comment } */ a : \"s\\\n t\" ;\n b ( \"1, 2\", \\\n  \"3, 4\" );\n g (y) { c : 1; }\n}\n";
+        let lib = parse_library(t).unwrap();
+        assert_eq!(lib.simple("a").unwrap(), Some("s t"));
+        assert_eq!(lib.complex("b").unwrap().unwrap(), &["1, 2".to_string(), "3, 4".to_string()]);
+        assert_eq!(lib.groups("g").next().unwrap().simple("c").unwrap(), Some("1"));
+        assert!(parse_library("library (x) { a : 1; ").unwrap_err().contains("not closed"));
+        assert!(parse_library("library (x) { /* a : 1; }").unwrap_err().contains("comment"));
+        assert!(parse_library("library (x) { a 1; }").is_err());
+        assert!(parse_library("library (x) { } }").is_err());
+    }
+}

@@ -1,0 +1,713 @@
+//! NLDM Liberty of one cell at one corner: build/lib/CORNER/cells/CELL.lib, a whole library
+//! holding one cell, written from what `fermata-check char` measured (build/char/CORNER/CELL.json).
+//!
+//! Units, thresholds, slew derate and the normalized driver waveform are the kit header's,
+//! written unchanged; operating_conditions and nom_* are the corner's. Each table writes its own
+//! index_1 and index_2, because the between-points check may have added points to the kit's grid.
+//!
+//! The file layout is a contract with tcl/merge_lib.tcl (`make lib`): the header is every line
+//! before the one line that starts with `    cell (`, which opens the cell group, and the file
+//! ends with the line `}` and a newline. Headers of cells of one corner must be equal.
+
+use crate::charfile::{ArcTables, CellChar};
+use crate::{cells::Cell, corners::Corner, kit::KitHeader};
+use std::collections::BTreeMap;
+use std::fmt::Write;
+
+pub fn library_name(corner: &Corner) -> String {
+    format!("fermata_{}", corner.name)
+}
+
+/// A number with 10 significant digits, without trailing zeros and, in the range a library
+/// uses, without an exponent: 1e-11 s in ns is "0.01".
+pub fn fmt_num(x: f64) -> String {
+    if x == 0.0 {
+        return "0".into();
+    }
+    let s = format!("{:.9e}", x);
+    let (mant, exp) = s.split_once('e').unwrap();
+    let exp: i32 = exp.parse().unwrap();
+    let neg = mant.starts_with('-');
+    let digits: String = mant.chars().filter(|c| c.is_ascii_digit()).collect();
+    if !(-15..=15).contains(&exp) {
+        let m = mant.trim_end_matches('0').trim_end_matches('.');
+        return format!("{m}e{exp}");
+    }
+    let mut out = if exp < 0 {
+        format!("0.{}{}", "0".repeat((-exp - 1) as usize), digits)
+    } else {
+        let point = (exp + 1) as usize;
+        if point >= digits.len() {
+            format!("{}{}", digits, "0".repeat(point - digits.len()))
+        } else {
+            format!("{}.{}", &digits[..point], &digits[point..])
+        }
+    };
+    if out.contains('.') {
+        out = out.trim_end_matches('0').trim_end_matches('.').to_string();
+    }
+    if neg {
+        out.insert(0, '-');
+    }
+    out
+}
+
+fn num_list(xs: &[f64]) -> String {
+    xs.iter().map(|&x| fmt_num(x)).collect::<Vec<_>>().join(", ")
+}
+
+/// A name that stands in quotes in Liberty and in a file name: letters, digits and '_'.
+fn plain_name(what: &str, s: &str) -> Result<(), String> {
+    if !s.is_empty() && s.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        Ok(())
+    } else {
+        Err(format!("{what} '{s}' is not a plain name (letters, digits, _)"))
+    }
+}
+
+/// One line of the leading comment: no newline, no end of comment.
+fn comment_text(s: &str) -> String {
+    s.replace("*/", "* /").replace(['\n', '\r'], " ")
+}
+
+/// The side state as a Liberty expression ("!B", "A & !B") and as an SDF condition.
+fn when_and_sdf(side: &BTreeMap<String, bool>) -> (String, String) {
+    let when = side
+        .iter()
+        .map(|(p, &v)| if v { p.clone() } else { format!("!{p}") })
+        .collect::<Vec<_>>()
+        .join(" & ");
+    let sdf = side
+        .iter()
+        .map(|(p, &v)| format!("{p} == 1'b{}", if v { 1 } else { 0 }))
+        .collect::<Vec<_>>()
+        .join(" && ");
+    (when, sdf)
+}
+
+struct Units {
+    time_s: f64,
+    cap_f: f64,
+    volt_v: f64,
+}
+
+/// One table in library units, checked against its indexes.
+fn table(
+    cell: &str,
+    arc: &ArcTables,
+    name: &str,
+    values: &[Vec<f64>],
+    u: &Units,
+) -> Result<(Vec<f64>, Vec<f64>, Vec<Vec<f64>>), String> {
+    let what = format!(
+        "cell {cell}: {name} of {} to {}{}",
+        arc.related_pin,
+        arc.output,
+        if arc.side_state.is_empty() { String::new() } else { format!(" when {}", when_and_sdf(&arc.side_state).0) }
+    );
+    for (iname, ix) in [("index_1", &arc.index_1), ("index_2", &arc.index_2)] {
+        if ix.is_empty() {
+            return Err(format!("{what}: {iname} is empty"));
+        }
+        if ix.iter().any(|x| !x.is_finite() || *x <= 0.0) || !ix.windows(2).all(|p| p[0] < p[1]) {
+            return Err(format!("{what}: {iname} is not positive and increasing"));
+        }
+    }
+    if values.len() != arc.index_1.len() {
+        return Err(format!(
+            "{what}: {} rows for {} index_1 entries",
+            values.len(),
+            arc.index_1.len()
+        ));
+    }
+    for (i, r) in values.iter().enumerate() {
+        if r.len() != arc.index_2.len() {
+            return Err(format!(
+                "{what}: row {i} has {} values for {} index_2 entries (ragged)",
+                r.len(),
+                arc.index_2.len()
+            ));
+        }
+        if r.iter().any(|x| !x.is_finite()) {
+            return Err(format!("{what}: row {i} holds a value that is not a number"));
+        }
+    }
+    Ok((
+        arc.index_1.iter().map(|x| x / u.time_s).collect(),
+        arc.index_2.iter().map(|x| x / u.cap_f).collect(),
+        values.iter().map(|r| r.iter().map(|x| x / u.time_s).collect()).collect(),
+    ))
+}
+
+/// One table template for every NLDM table: variables only. Each table writes its own index_1 and
+/// index_2 (refined tables differ from the kit's grid and from each other), so cells of one corner
+/// share one header and `make lib` can merge them.
+const NLDM_TEMPLATE: &str = "fermata_nldm";
+
+/// A whole Liberty library holding one cell, at one corner.
+pub fn write_cell_library(h: &KitHeader, corner: &Corner, cell: &Cell, ch: &CellChar) -> Result<String, String> {
+    let u = Units { time_s: h.time_unit_s()?, cap_f: h.cap_unit_f()?, volt_v: h.voltage_unit_v()? };
+    let name = &cell.name;
+    plain_name("cell", name)?;
+    plain_name("corner", &corner.name)?;
+    if &ch.cell != name {
+        return Err(format!("cell {name}: its characterisation is of cell {}", ch.cell));
+    }
+    if ch.corner != corner.name {
+        return Err(format!("cell {name}: characterised at corner {}, written at {}", ch.corner, corner.name));
+    }
+    let inputs = cell.inputs();
+    let outputs = cell.outputs();
+    for p in &cell.pins {
+        plain_name(&format!("cell {name}: pin"), &p.name)?;
+    }
+    for p in &inputs {
+        if !ch.pins.contains_key(*p) {
+            return Err(format!("cell {name}: input pin {p} has no capacitance in the characterisation"));
+        }
+    }
+    for p in ch.pins.keys() {
+        if !inputs.contains(&p.as_str()) {
+            return Err(format!("cell {name}: the characterisation has a capacitance of {p}, which is not an input"));
+        }
+    }
+    for a in &ch.arcs {
+        if !inputs.contains(&a.related_pin.as_str()) {
+            return Err(format!("cell {name}: an arc from {}, which is not an input", a.related_pin));
+        }
+        if !outputs.contains(&a.output.as_str()) {
+            return Err(format!("cell {name}: an arc to {}, which is not an output", a.output));
+        }
+        if !["positive_unate", "negative_unate", "non_unate"].contains(&a.timing_sense.as_str()) {
+            return Err(format!(
+                "cell {name}: arc {} to {}: timing_sense '{}' is not Liberty's",
+                a.related_pin, a.output, a.timing_sense
+            ));
+        }
+        for s in a.side_state.keys() {
+            if s == &a.related_pin || s == &a.output || !cell.pins.iter().any(|p| &p.name == s) {
+                return Err(format!(
+                    "cell {name}: arc {} to {}: side state names {s}, which is not a side pin",
+                    a.related_pin, a.output
+                ));
+            }
+        }
+    }
+    // Side states of each (input, output) pair: one writes no `when`, several write one each.
+    let mut states: BTreeMap<(&str, &str), Vec<&BTreeMap<String, bool>>> = BTreeMap::new();
+    for a in &ch.arcs {
+        let v = states.entry((a.related_pin.as_str(), a.output.as_str())).or_default();
+        if v.contains(&&a.side_state) {
+            return Err(format!(
+                "cell {name}: arc {} to {} stands twice in one side state",
+                a.related_pin, a.output
+            ));
+        }
+        v.push(&a.side_state);
+    }
+
+    let mut c = String::new();
+    writeln!(c, "    cell (\"{name}\") {{").unwrap();
+    // The run is named inside the cell group, which the merge keeps for each cell.
+    writeln!(c, "        /* Characterised by `{}`, fermata build {}, {} */", comment_text(&ch.run.command), comment_text(&ch.run.fermata_build_id), comment_text(&ch.run.ngspice_version)).unwrap();
+    writeln!(c, "        driver_waveform_fall : \"{}\";", h.driver_waveform.name).unwrap();
+    writeln!(c, "        driver_waveform_rise : \"{}\";", h.driver_waveform.name).unwrap();
+    for (pg, ty, extra) in [
+        ("VGND", "primary_ground", "related_bias_pin : \"VNB\""),
+        ("VNB", "pwell", "physical_connection : \"device_layer\""),
+        ("VPB", "nwell", "physical_connection : \"device_layer\""),
+        ("VPWR", "primary_power", "related_bias_pin : \"VPB\""),
+    ] {
+        writeln!(c, "        pg_pin (\"{pg}\") {{").unwrap();
+        writeln!(c, "            pg_type : \"{ty}\";").unwrap();
+        writeln!(c, "            {extra};").unwrap();
+        writeln!(c, "            voltage_name : \"{pg}\";").unwrap();
+        writeln!(c, "        }}").unwrap();
+    }
+    for p in &inputs {
+        let pc = &ch.pins[*p];
+        for (n, x) in [("rise_capacitance", pc.rise_capacitance), ("fall_capacitance", pc.fall_capacitance)] {
+            if !(x.is_finite() && x > 0.0) {
+                return Err(format!("cell {name}: pin {p}: {n} {x} F is not a capacitance"));
+            }
+        }
+        let rise = pc.rise_capacitance / u.cap_f;
+        let fall = pc.fall_capacitance / u.cap_f;
+        writeln!(c, "        pin (\"{p}\") {{").unwrap();
+        writeln!(c, "            capacitance : {};", fmt_num((rise + fall) / 2.0)).unwrap();
+        writeln!(c, "            direction : \"input\";").unwrap();
+        writeln!(c, "            fall_capacitance : {};", fmt_num(fall)).unwrap();
+        writeln!(c, "            related_ground_pin : \"VGND\";").unwrap();
+        writeln!(c, "            related_power_pin : \"VPWR\";").unwrap();
+        writeln!(c, "            rise_capacitance : {};", fmt_num(rise)).unwrap();
+        writeln!(c, "        }}").unwrap();
+    }
+    for o in &outputs {
+        let func = cell
+            .function_text
+            .get(*o)
+            .ok_or_else(|| format!("cell {name}: output pin {o} has no function"))?;
+        if func.contains('"') {
+            return Err(format!("cell {name}: output pin {o}: function {func} holds a quote"));
+        }
+        let arcs: Vec<&ArcTables> = ch.arcs.iter().filter(|a| a.output == *o).collect();
+        if arcs.is_empty() {
+            return Err(format!("cell {name}: output pin {o} has no timing arc"));
+        }
+        writeln!(c, "        pin (\"{o}\") {{").unwrap();
+        writeln!(c, "            direction : \"output\";").unwrap();
+        writeln!(c, "            function : \"{func}\";").unwrap();
+        writeln!(c, "            related_ground_pin : \"VGND\";").unwrap();
+        writeln!(c, "            related_power_pin : \"VPWR\";").unwrap();
+        for a in arcs {
+            writeln!(c, "            timing () {{").unwrap();
+            writeln!(c, "                related_pin : \"{}\";", a.related_pin).unwrap();
+            if states[&(a.related_pin.as_str(), a.output.as_str())].len() > 1 {
+                if a.side_state.is_empty() {
+                    return Err(format!(
+                        "cell {name}: arc {} to {} has several side states, one of them empty",
+                        a.related_pin, a.output
+                    ));
+                }
+                let (when, sdf) = when_and_sdf(&a.side_state);
+                writeln!(c, "                sdf_cond : \"{sdf}\";").unwrap();
+                writeln!(c, "                when : \"{when}\";").unwrap();
+            }
+            writeln!(c, "                timing_sense : \"{}\";", a.timing_sense).unwrap();
+            writeln!(c, "                timing_type : \"combinational\";").unwrap();
+            for (tname, values) in [
+                ("cell_rise", &a.cell_rise),
+                ("cell_fall", &a.cell_fall),
+                ("rise_transition", &a.rise_transition),
+                ("fall_transition", &a.fall_transition),
+            ] {
+                let (i1, i2, v) = table(name, a, tname, values, &u)?;
+                writeln!(c, "                {tname} (\"{NLDM_TEMPLATE}\") {{").unwrap();
+                writeln!(c, "                    index_1 (\"{}\");", num_list(&i1)).unwrap();
+                writeln!(c, "                    index_2 (\"{}\");", num_list(&i2)).unwrap();
+                let rows: Vec<String> = v.iter().map(|r| format!("\"{}\"", num_list(r))).collect();
+                writeln!(c, "                    values ({});", rows.join(", \\\n                        ")).unwrap();
+                writeln!(c, "                }}").unwrap();
+            }
+            writeln!(c, "            }}").unwrap();
+        }
+        writeln!(c, "        }}").unwrap();
+    }
+    writeln!(c, "    }}").unwrap();
+
+    let mut s = String::new();
+    writeln!(s, "/* Generated by `fermata-check char` from its ngspice runs; do not edit. Each cell names its run.").unwrap();
+    writeln!(s, " * corner: {}, {} V, {} C */", corner.name, fmt_num(corner.vdd), fmt_num(corner.temp)).unwrap();
+    writeln!(s, "library (\"{}\") {{", library_name(corner)).unwrap();
+    writeln!(s, "    delay_model : \"table_lookup\";").unwrap();
+    writeln!(s, "    time_unit : \"{}\";", h.time_unit).unwrap();
+    writeln!(s, "    voltage_unit : \"{}\";", h.voltage_unit).unwrap();
+    writeln!(s, "    current_unit : \"{}\";", h.current_unit).unwrap();
+    writeln!(s, "    pulling_resistance_unit : \"{}\";", h.pulling_resistance_unit).unwrap();
+    writeln!(s, "    leakage_power_unit : \"{}\";", h.leakage_power_unit).unwrap();
+    writeln!(
+        s,
+        "    capacitive_load_unit ({}, \"{}\");",
+        fmt_num(h.capacitive_load_unit.0),
+        h.capacitive_load_unit.1
+    )
+    .unwrap();
+    for (n, x) in [
+        ("input_threshold_pct_rise", h.input_threshold_pct_rise),
+        ("input_threshold_pct_fall", h.input_threshold_pct_fall),
+        ("output_threshold_pct_rise", h.output_threshold_pct_rise),
+        ("output_threshold_pct_fall", h.output_threshold_pct_fall),
+        ("slew_lower_threshold_pct_rise", h.slew_lower_threshold_pct_rise),
+        ("slew_lower_threshold_pct_fall", h.slew_lower_threshold_pct_fall),
+        ("slew_upper_threshold_pct_rise", h.slew_upper_threshold_pct_rise),
+        ("slew_upper_threshold_pct_fall", h.slew_upper_threshold_pct_fall),
+        ("slew_derate_from_library", h.slew_derate_from_library),
+    ] {
+        writeln!(s, "    {n} : {};", fmt_num(x)).unwrap();
+    }
+    let vdd = fmt_num(corner.vdd / u.volt_v);
+    let temp = fmt_num(corner.temp);
+    writeln!(s, "    nom_process : 1;").unwrap();
+    writeln!(s, "    nom_temperature : {temp};").unwrap();
+    writeln!(s, "    nom_voltage : {vdd};").unwrap();
+    writeln!(s, "    operating_conditions (\"{}\") {{", corner.name).unwrap();
+    writeln!(s, "        process : 1;").unwrap();
+    writeln!(s, "        temperature : {temp};").unwrap();
+    writeln!(s, "        tree_type : \"balanced_tree\";").unwrap();
+    writeln!(s, "        voltage : {vdd};").unwrap();
+    writeln!(s, "    }}").unwrap();
+    writeln!(s, "    default_operating_conditions : \"{}\";", corner.name).unwrap();
+    for (pg, v) in [("VGND", "0"), ("VNB", "0"), ("VPB", vdd.as_str()), ("VPWR", vdd.as_str())] {
+        writeln!(s, "    voltage_map (\"{pg}\", {v});").unwrap();
+    }
+    let dw = &h.driver_waveform;
+    // The template's name is ours; its variables are those the kit's waveform template has.
+    writeln!(s, "    lu_table_template (\"driver_waveform_template\") {{").unwrap();
+    writeln!(s, "        variable_1 : \"input_net_transition\";").unwrap();
+    writeln!(s, "        variable_2 : \"normalized_voltage\";").unwrap();
+    writeln!(s, "        index_1 (\"{}\");", num_list(&dw.index_1)).unwrap();
+    writeln!(s, "        index_2 (\"{}\");", num_list(&dw.index_2)).unwrap();
+    writeln!(s, "    }}").unwrap();
+    writeln!(s, "    normalized_driver_waveform (\"driver_waveform_template\") {{").unwrap();
+    writeln!(s, "        driver_waveform_name : \"{}\";", dw.name).unwrap();
+    writeln!(s, "        index_1 (\"{}\");", num_list(&dw.index_1)).unwrap();
+    writeln!(s, "        index_2 (\"{}\");", num_list(&dw.index_2)).unwrap();
+    let rows: Vec<String> = dw.values.iter().map(|r| format!("\"{}\"", num_list(r))).collect();
+    writeln!(s, "        values ({});", rows.join(", \\\n            ")).unwrap();
+    writeln!(s, "    }}").unwrap();
+    writeln!(s, "    lu_table_template (\"{NLDM_TEMPLATE}\") {{").unwrap();
+    writeln!(s, "        variable_1 : \"input_net_transition\";").unwrap();
+    writeln!(s, "        variable_2 : \"total_output_net_capacitance\";").unwrap();
+    writeln!(s, "    }}").unwrap();
+    s.push_str(&c);
+    // tcl/merge_lib.tcl relies on this last line: `}` and a newline closes the library.
+    s.push_str("}\n");
+    Ok(s)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cells::{Direction, Expr, Kind, Pin};
+    use crate::charfile::{BetweenPoints, PinCap, RunInfo};
+    use crate::kit::{kit_liberty_path, parse_library, read_header, LibGroup, LibItem};
+    use std::path::PathBuf;
+    use std::process::Command;
+
+    fn header() -> KitHeader {
+        let root = PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into()));
+        let p = kit_liberty_path("sky130hd", &root).unwrap();
+        read_header(&std::fs::read_to_string(p).unwrap()).unwrap()
+    }
+
+    fn corner() -> Corner {
+        Corner { name: "tt_027C_1v80".into(), process: "tt".into(), vdd: 1.8, temp: 27.0 }
+    }
+
+    /// The only place that builds a Cell by hand.
+    fn cell(name: &str, inputs: &[&str], out: &str, func: &str) -> Cell {
+        let mut pins: Vec<Pin> = inputs.iter().map(|p| Pin { name: p.to_string(), direction: Direction::Input }).collect();
+        pins.push(Pin { name: out.into(), direction: Direction::Output });
+        Cell {
+            name: name.into(),
+            netlist: PathBuf::from(format!("cells/{name}.spice")),
+            kind: Kind::Combinational,
+            pins,
+            functions: BTreeMap::from([(out.to_string(), Expr::Not(Box::new(Expr::Var(inputs[0].into()))))]),
+            function_text: BTreeMap::from([(out.to_string(), func.to_string())]),
+            grid: "sky130_fd_sc_hd__inv_1".into(),
+            stages: vec![],
+        }
+    }
+
+    /// A 2 by 3 table whose entries all differ; `base` sets it apart from the other tables (s).
+    fn grid(base: f64) -> Vec<Vec<f64>> {
+        (0..2).map(|i| (0..3).map(|j| base + (i * 3 + j) as f64 * 1e-12).collect()).collect()
+    }
+
+    fn arc(from: &str, side: &[(&str, bool)]) -> ArcTables {
+        ArcTables {
+            related_pin: from.into(),
+            output: "Y".into(),
+            timing_sense: "negative_unate".into(),
+            side_state: side.iter().map(|(p, v)| (p.to_string(), *v)).collect(),
+            index_1: vec![1e-11, 1e-10],
+            index_2: vec![5e-16, 2e-15, 8e-15],
+            cell_rise: grid(20e-12),
+            cell_fall: grid(30e-12),
+            rise_transition: grid(40e-12),
+            fall_transition: grid(50e-12),
+            between_points: BetweenPoints::default(),
+        }
+    }
+
+    fn pincap(rise: f64, fall: f64) -> PinCap {
+        PinCap { rise_capacitance: rise, fall_capacitance: fall, slew: 1e-10, load: 2e-15 }
+    }
+
+    fn char_of(cell: &str, pins: &[(&str, PinCap)], arcs: Vec<ArcTables>) -> CellChar {
+        CellChar {
+            cell: cell.into(),
+            corner: "tt_027C_1v80".into(),
+            process: "tt".into(),
+            vdd: 1.8,
+            temp: 27.0,
+            run: RunInfo {
+                command: "fermata-check char --corners tt_027C_1v80".into(),
+                fermata_build_id: "abc123".into(),
+                ngspice_version: "ngspice-44".into(),
+                started_utc: "2025-01-01T00:00:00Z".into(),
+            },
+            pins: pins.iter().map(|(p, c)| (p.to_string(), c.clone())).collect(),
+            arcs,
+            cache_keys: vec![],
+        }
+    }
+
+    fn inverter() -> (Cell, CellChar) {
+        let c = cell("sky130_fd_sc_hd__inv_1", &["A"], "Y", "(!A)");
+        let ch = char_of(&c.name, &[("A", pincap(2.4e-15, 2.2e-15))], vec![arc("A", &[])]);
+        (c, ch)
+    }
+
+    fn cell_group(lib: &LibGroup) -> &LibGroup {
+        lib.groups("cell").next().unwrap()
+    }
+
+    fn pin<'a>(c: &'a LibGroup, name: &str) -> &'a LibGroup {
+        c.groups("pin").find(|p| p.args[0] == name).unwrap()
+    }
+
+    fn nums(s: &str) -> Vec<f64> {
+        s.split(',').map(|x| x.trim().parse().unwrap()).collect()
+    }
+
+    fn table_of<'a>(t: &'a LibGroup, name: &str) -> (Vec<f64>, Vec<f64>, Vec<Vec<f64>>) {
+        let g = t.groups(name).next().unwrap();
+        let i1 = nums(&g.complex("index_1").unwrap().unwrap()[0]);
+        let i2 = nums(&g.complex("index_2").unwrap().unwrap()[0]);
+        let v = g.complex("values").unwrap().unwrap().iter().map(|r| nums(r)).collect();
+        (i1, i2, v)
+    }
+
+    fn close(a: f64, b: f64) -> bool {
+        (a - b).abs() <= 1e-9 * b.abs().max(1e-30)
+    }
+
+    #[test]
+    fn numbers_have_10_significant_digits() {
+        assert_eq!(fmt_num(1e-11 / 1e-9), "0.01");
+        assert_eq!(fmt_num(2e-15 / 1e-12), "0.002");
+        assert_eq!(fmt_num(1.0), "1");
+        assert_eq!(fmt_num(27.0), "27");
+        assert_eq!(fmt_num(-40.0), "-40");
+        assert_eq!(fmt_num(0.0), "0");
+        assert_eq!(fmt_num(1.23456789012345), "1.23456789");
+        assert_eq!(fmt_num(0.012345678951), "0.01234567895");
+        assert_eq!(fmt_num(1234567.891234), "1234567.891");
+        assert_eq!(fmt_num(1e-20), "1e-20");
+    }
+
+    #[test]
+    fn inverter_names_units_and_edges() {
+        let (c, ch) = inverter();
+        let text = write_cell_library(&header(), &corner(), &c, &ch).unwrap();
+        assert!(text.starts_with("/* Generated by `fermata-check char`"));
+        assert!(text.contains("fermata-check char --corners tt_027C_1v80") && text.contains("abc123") && text.contains("ngspice-44"));
+        assert!(text.contains("library (\"fermata_tt_027C_1v80\") {"));
+        assert_eq!(text.lines().filter(|l| l.starts_with("    cell (")).count(), 1);
+        assert!(text.contains("\n    cell (\"sky130_fd_sc_hd__inv_1\") {\n"));
+        assert!(text.ends_with("\n}\n"));
+        assert!(!text.contains("area"));
+
+        let lib = parse_library(&text).unwrap();
+        assert_eq!(lib.simple("time_unit").unwrap(), Some("1ns"));
+        assert_eq!(lib.complex("capacitive_load_unit").unwrap().unwrap(), &["1".to_string(), "pf".to_string()]);
+        assert_eq!(lib.simple("slew_upper_threshold_pct_fall").unwrap(), Some("80"));
+        assert_eq!(lib.simple("nom_temperature").unwrap(), Some("27"));
+        assert_eq!(lib.simple("nom_voltage").unwrap(), Some("1.8"));
+        let oc = lib.groups("operating_conditions").next().unwrap();
+        assert_eq!(oc.args[0], "tt_027C_1v80");
+        assert_eq!(oc.simple("temperature").unwrap(), Some("27"));
+        let dw = lib.groups("normalized_driver_waveform").next().unwrap();
+        assert_eq!(dw.simple("driver_waveform_name").unwrap(), Some("ramp"));
+        assert_eq!(dw.complex("values").unwrap().unwrap()[5], "0, 0.41666667, 0.83333333");
+
+        let cg = cell_group(&lib);
+        let a = pin(cg, "A");
+        assert_eq!(a.simple("rise_capacitance").unwrap(), Some("0.0024"));
+        assert_eq!(a.simple("fall_capacitance").unwrap(), Some("0.0022"));
+        assert_eq!(a.simple("capacitance").unwrap(), Some("0.0023"));
+        let y = pin(cg, "Y");
+        assert_eq!(y.simple("function").unwrap(), Some("(!A)"));
+        let timings: Vec<&LibGroup> = y.groups("timing").collect();
+        assert_eq!(timings.len(), 1);
+        let t = timings[0];
+        assert_eq!(t.simple("when").unwrap(), None);
+        assert_eq!(t.simple("timing_sense").unwrap(), Some("negative_unate"));
+        // Units: 1e-11 s is 0.01 ns, 2e-15 F is 0.002 pF.
+        let (i1, i2, v) = table_of(t, "cell_rise");
+        assert_eq!(i1, vec![0.01, 0.1]);
+        assert_eq!(i2, vec![0.0005, 0.002, 0.008]);
+        // Each table from its own field, rise and fall not swapped, rows by index_1.
+        for (name, base) in [("cell_rise", 20e-12), ("cell_fall", 30e-12), ("rise_transition", 40e-12), ("fall_transition", 50e-12)] {
+            let (_, _, v) = table_of(t, name);
+            for i in 0..2 {
+                for j in 0..3 {
+                    let want = (base + (i * 3 + j) as f64 * 1e-12) / 1e-9;
+                    assert!(close(v[i][j], want), "{name}[{i}][{j}] {} != {want}", v[i][j]);
+                }
+            }
+        }
+        assert!(close(v[1][0], 0.023));
+    }
+
+    fn run_sta_and_yosys(text: &str, tag: &str) {
+        let dir = std::env::temp_dir().join(format!("fermata_liberty_{tag}_{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let lib = dir.join("cell.lib");
+        std::fs::write(&lib, text).unwrap();
+        let tcl = dir.join("read.tcl");
+        std::fs::write(&tcl, format!("read_liberty {}\n", lib.display())).unwrap();
+        let out = Command::new("sta").args(["-no_init", "-no_splash", "-exit"]).arg(&tcl).output().expect("sta runs");
+        let all = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
+        assert!(out.status.success(), "sta: {all}");
+        assert!(!all.contains("Warning") && !all.contains("Error"), "sta: {all}");
+        let out = Command::new("yosys")
+            .args(["-q", "-p", &format!("read_liberty -lib {}", lib.display())])
+            .output()
+            .expect("yosys runs");
+        let all = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
+        assert!(out.status.success(), "yosys: {all}");
+        assert!(!all.contains("ERROR"), "yosys: {all}");
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn opensta_and_yosys_read_the_inverter() {
+        let (c, ch) = inverter();
+        run_sta_and_yosys(&write_cell_library(&header(), &corner(), &c, &ch).unwrap(), "inv");
+    }
+
+    #[test]
+    fn two_side_states_write_two_timing_groups_with_when() {
+        let c = cell("sky130_fd_sc_hd__nand2_2", &["A", "B"], "Y", "(!A) | (!B)");
+        let mut b1 = arc("B", &[("A", true)]);
+        b1.cell_rise = grid(60e-12);
+        let b2 = arc("B", &[("A", false)]);
+        let arcs = vec![arc("A", &[("B", true)]), b1, b2];
+        let ch = char_of(&c.name, &[("A", pincap(2e-15, 3e-15)), ("B", pincap(3e-15, 2e-15))], arcs);
+        let text = write_cell_library(&header(), &corner(), &c, &ch).unwrap();
+        let lib = parse_library(&text).unwrap();
+        let y = pin(cell_group(&lib), "Y");
+        let t: Vec<&LibGroup> = y.groups("timing").collect();
+        assert_eq!(t.len(), 3);
+        // A has one side state: no when.
+        assert_eq!(t[0].simple("when").unwrap(), None);
+        assert_eq!(t[1].simple("when").unwrap(), Some("A"));
+        assert_eq!(t[1].simple("sdf_cond").unwrap(), Some("A == 1'b1"));
+        assert_eq!(t[2].simple("when").unwrap(), Some("!A"));
+        assert_eq!(t[2].simple("sdf_cond").unwrap(), Some("A == 1'b0"));
+        // Each side state's own tables.
+        assert!(close(table_of(t[1], "cell_rise").2[0][0], 0.06));
+        assert!(close(table_of(t[2], "cell_rise").2[0][0], 0.02));
+        run_sta_and_yosys(&text, "nand");
+    }
+
+    #[test]
+    fn refined_tables_keep_their_own_indexes() {
+        let (c, mut ch) = inverter();
+        let a = &mut ch.arcs[0];
+        a.index_1 = vec![1e-11, 3e-11, 1e-10];
+        for t in [&mut a.cell_rise, &mut a.cell_fall, &mut a.rise_transition, &mut a.fall_transition] {
+            t.insert(1, vec![25e-12, 26e-12, 27e-12]);
+        }
+        let text = write_cell_library(&header(), &corner(), &c, &ch).unwrap();
+        assert!(text.contains("lu_table_template (\"fermata_nldm\")"));
+        assert!(text.contains("index_1 (\"0.01, 0.03, 0.1\")"));
+        run_sta_and_yosys(&text, "refined");
+    }
+
+    #[test]
+    fn missing_or_garbled_input_fails_naming_it() {
+        let h = header();
+        let (c, ch) = inverter();
+        // No capacitance of A.
+        let mut bad = ch.clone();
+        bad.pins.clear();
+        let e = write_cell_library(&h, &corner(), &c, &bad).unwrap_err();
+        assert!(e.contains("sky130_fd_sc_hd__inv_1") && e.contains("pin A"), "{e}");
+        // A ragged table: row 1 one value short.
+        let mut bad = ch.clone();
+        bad.arcs[0].fall_transition[1].pop();
+        let e = write_cell_library(&h, &corner(), &c, &bad).unwrap_err();
+        assert!(e.contains("sky130_fd_sc_hd__inv_1") && e.contains("fall_transition") && e.contains("ragged"), "{e}");
+        // One row too many for index_1.
+        let mut bad = ch.clone();
+        bad.arcs[0].cell_fall.push(vec![1e-12; 3]);
+        let e = write_cell_library(&h, &corner(), &c, &bad).unwrap_err();
+        assert!(e.contains("cell_fall") && e.contains("3 rows"), "{e}");
+        // An index that goes back.
+        let mut bad = ch.clone();
+        bad.arcs[0].index_2 = vec![5e-16, 2e-15, 1e-15];
+        assert!(write_cell_library(&h, &corner(), &c, &bad).unwrap_err().contains("index_2"));
+        // An output with no arc.
+        let mut bad = ch.clone();
+        bad.arcs.clear();
+        let e = write_cell_library(&h, &corner(), &c, &bad).unwrap_err();
+        assert!(e.contains("output pin Y") && e.contains("no timing arc"), "{e}");
+        // A NaN in a table.
+        let mut bad = ch.clone();
+        bad.arcs[0].cell_rise[0][2] = f64::NAN;
+        assert!(write_cell_library(&h, &corner(), &c, &bad).unwrap_err().contains("cell_rise"));
+        // Characterised at another corner.
+        let mut bad = ch.clone();
+        bad.corner = "ss_n40C_1v60".into();
+        assert!(write_cell_library(&h, &corner(), &c, &bad).unwrap_err().contains("ss_n40C_1v60"));
+        // A capacitance of a pin that is not an input.
+        let mut bad = ch.clone();
+        bad.pins.insert("Y".into(), pincap(1e-15, 1e-15));
+        assert!(write_cell_library(&h, &corner(), &c, &bad).unwrap_err().contains("Y"));
+        // An unknown time unit in the header.
+        let mut hb = h.clone();
+        hb.time_unit = "1xs".into();
+        assert!(write_cell_library(&hb, &corner(), &c, &ch).unwrap_err().contains("time_unit"));
+    }
+
+    #[test]
+    fn the_corner_sets_operating_conditions_and_supplies() {
+        let (c, mut ch) = inverter();
+        let ss = Corner { name: "ss_n40C_1v60".into(), process: "ss".into(), vdd: 1.6, temp: -40.0 };
+        ch.corner = ss.name.clone();
+        let text = write_cell_library(&header(), &ss, &c, &ch).unwrap();
+        let lib = parse_library(&text).unwrap();
+        assert_eq!(lib.args[0], "fermata_ss_n40C_1v60");
+        assert_eq!(lib.simple("nom_temperature").unwrap(), Some("-40"));
+        assert_eq!(lib.simple("default_operating_conditions").unwrap(), Some("ss_n40C_1v60"));
+        let maps: Vec<(String, String)> = lib
+            .items
+            .iter()
+            .filter_map(|i| match i {
+                LibItem::Complex { name, args, .. } if name == "voltage_map" => Some((args[0].clone(), args[1].clone())),
+                _ => None,
+            })
+            .collect();
+        for (pg, v) in [("VPWR", "1.6"), ("VPB", "1.6"), ("VGND", "0"), ("VNB", "0")] {
+            assert!(maps.contains(&(pg.to_string(), v.to_string())), "{pg}: {maps:?}");
+        }
+    }
+
+    #[test]
+    fn two_cells_merge_by_make_lib_and_opensta_reads_the_merge() {
+        let h = header();
+        let (inv, ch1) = inverter();
+        let nor = cell("sky130_fd_sc_hd__nor2_1", &["A", "B"], "Y", "(!A&!B)");
+        let ch2 = char_of(
+            &nor.name,
+            &[("A", pincap(2e-15, 3e-15)), ("B", pincap(3e-15, 2e-15))],
+            vec![arc("A", &[("B", false)]), arc("B", &[("A", false)])],
+        );
+        let build = std::env::temp_dir().join(format!("fermata_liberty_merge_{}", std::process::id())).join("build");
+        let cells = build.join("lib/tt_027C_1v80/cells");
+        std::fs::create_dir_all(&cells).unwrap();
+        std::fs::create_dir_all(build.join("char/tt_027C_1v80")).unwrap();
+        std::fs::write(cells.join(format!("{}.lib", inv.name)), write_cell_library(&h, &corner(), &inv, &ch1).unwrap()).unwrap();
+        std::fs::write(cells.join(format!("{}.lib", nor.name)), write_cell_library(&h, &corner(), &nor, &ch2).unwrap()).unwrap();
+        std::fs::write(
+            build.join("char/tt_027C_1v80/manifest.json"),
+            format!("{{\"corner\": \"tt_027C_1v80\", \"written\": [\"{}\", \"{}\"]}}", inv.name, nor.name),
+        )
+        .unwrap();
+        let script = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tcl/merge_lib.tcl");
+        let out = Command::new("tclsh").arg(script).arg(&build).arg("tt_027C_1v80").output().unwrap();
+        assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+        let merged = std::fs::read_to_string(build.join("lib/tt_027C_1v80/fermata_tt_027C_1v80.lib")).unwrap();
+        let lib = parse_library(&merged).unwrap();
+        assert_eq!(lib.groups("cell").count(), 2);
+        // NOR2: one side state an arc, so no when.
+        let nor_y = pin(lib.groups("cell").nth(1).unwrap(), "Y");
+        assert!(nor_y.groups("timing").all(|t| t.simple("when").unwrap().is_none()));
+        run_sta_and_yosys(&merged, "merged");
+        std::fs::remove_dir_all(build.parent().unwrap()).unwrap();
+    }
+}

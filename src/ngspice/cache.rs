@@ -1,0 +1,208 @@
+//! The result cache, build/cache/: a job's measured numbers stored under the SHA-256 of the fully
+//! expanded circuit (every .include and .lib resolved to its content, so no path enters the key),
+//! the job's commands and temperature, the ngspice version and build, and the fermata-check build
+//! id (the hash of the simulation and measurement code, see build.rs). Waveforms are not cached.
+
+use super::job::{Job, JobResult};
+use sha2::{Digest, Sha256};
+use std::path::{Path, PathBuf};
+
+/// The hash of the simulation and measurement sources, made by build.rs.
+pub const BUILD_ID: &str = env!("FERMATA_SIM_BUILD_ID");
+
+pub fn sha256_hex(bytes: &[u8]) -> String {
+    let mut h = Sha256::new();
+    h.update(bytes);
+    h.finalize().iter().map(|b| format!("{b:02x}")).collect()
+}
+
+/// Expands a circuit: each `.include FILE` and `.lib FILE SECTION` is replaced by the file's text
+/// (for .lib, the lines between `.lib SECTION` and `.endl`), recursively, paths relative to the
+/// including file. A missing file or section is an error naming it.
+pub fn expand(text: &str, base: &Path) -> Result<String, String> {
+    let mut out = String::new();
+    expand_into(text, base, &mut out, 0)?;
+    Ok(out)
+}
+
+fn unquote(s: &str) -> &str {
+    s.trim_matches(|c| c == '"' || c == '\'')
+}
+
+fn resolve(base: &Path, name: &str) -> PathBuf {
+    let p = Path::new(unquote(name));
+    if p.is_absolute() { p.to_path_buf() } else { base.join(p) }
+}
+
+fn expand_into(text: &str, base: &Path, out: &mut String, depth: u32) -> Result<(), String> {
+    if depth > 20 {
+        return Err("includes nest deeper than 20: a loop?".into());
+    }
+    for line in text.lines() {
+        let t = line.trim_start();
+        let lower = t.to_ascii_lowercase();
+        let words: Vec<&str> = t.split_whitespace().collect();
+        if (lower.starts_with(".include") || lower.starts_with(".inc ")) && words.len() >= 2 {
+            let p = resolve(base, words[1]);
+            let body = std::fs::read_to_string(&p).map_err(|e| format!("{}: {e}", p.display()))?;
+            expand_into(&body, p.parent().unwrap_or(base), out, depth + 1)?;
+        } else if lower.starts_with(".lib ") && words.len() >= 3 {
+            let p = resolve(base, words[1]);
+            let body = std::fs::read_to_string(&p).map_err(|e| format!("{}: {e}", p.display()))?;
+            let section = lib_section(&body, words[2]).ok_or_else(|| format!("{}: no section .lib {}", p.display(), words[2]))?;
+            expand_into(&section, p.parent().unwrap_or(base), out, depth + 1)?;
+        } else {
+            out.push_str(line);
+            out.push('\n');
+        }
+    }
+    Ok(())
+}
+
+/// The lines of `.lib NAME` ... `.endl` in a library file.
+fn lib_section(body: &str, name: &str) -> Option<String> {
+    let mut inside = false;
+    let mut s = String::new();
+    for line in body.lines() {
+        let w: Vec<&str> = line.split_whitespace().collect();
+        let head = w.first().map(|x| x.to_ascii_lowercase()).unwrap_or_default();
+        if !inside && head == ".lib" && w.len() == 2 && w[1].eq_ignore_ascii_case(name) {
+            inside = true;
+            continue;
+        }
+        if inside && head == ".endl" {
+            return Some(s);
+        }
+        if inside {
+            s.push_str(line);
+            s.push('\n');
+        }
+    }
+    None
+}
+
+/// What a key is made of besides the job.
+#[derive(Debug, Clone)]
+pub struct KeyParts {
+    pub circuit_sha: String,
+    pub ngspice_version: String,
+    pub ngspice_build: String,
+}
+
+pub fn job_key(k: &KeyParts, job: &Job) -> String {
+    let measures = serde_json::to_string(&job.measures).unwrap();
+    let stop = serde_json::to_string(&job.stop).unwrap();
+    let text = format!(
+        "circuit {}\ncommands {:?}\ntemp {}\nmeasures {}\nstop {}\nngspice {}\nbuild {}\nfermata {}\n",
+        k.circuit_sha,
+        job.commands(),
+        job.temp,
+        measures,
+        stop,
+        k.ngspice_version,
+        k.ngspice_build,
+        BUILD_ID
+    );
+    sha256_hex(text.as_bytes())
+}
+
+pub struct Cache {
+    pub dir: PathBuf,
+}
+
+impl Cache {
+    pub fn new(dir: PathBuf) -> Cache {
+        Cache { dir }
+    }
+
+    fn path(&self, key: &str) -> PathBuf {
+        self.dir.join(&key[..2]).join(format!("{key}.json"))
+    }
+
+    /// The stored result, or None on a miss. An entry that does not parse is a miss: simulated again.
+    pub fn get(&self, key: &str) -> Option<JobResult> {
+        let text = std::fs::read_to_string(self.path(key)).ok()?;
+        serde_json::from_str(&text).ok()
+    }
+
+    /// Stores a result through a temporary file and a rename.
+    pub fn put(&self, key: &str, r: &JobResult) -> Result<(), String> {
+        let text = serde_json::to_string(r).map_err(|e| e.to_string())?;
+        crate::charfile::write_atomic(&self.path(key), &text)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn tmp(name: &str) -> PathBuf {
+        let d = std::env::temp_dir().join(format!("fermata-cache-{}-{name}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        std::fs::create_dir_all(&d).unwrap();
+        d
+    }
+
+    fn job() -> Job {
+        Job { id: "x".into(), temp: 27.0, alterparams: vec![("slew".into(), 1e-11)], alters: vec![], analysis: "tran 1p 1n".into(), stop: None, measures: vec![] }
+    }
+
+    #[test]
+    fn expansion_resolves_includes_and_lib_sections_without_paths() {
+        let a = tmp("a");
+        let b = tmp("b");
+        for d in [&a, &b] {
+            std::fs::write(d.join("models.lib"), ".lib tt\n.include sub/m.spice\n.endl tt\n.lib ss\nSS LINE\n.endl ss\n").unwrap();
+            std::fs::create_dir_all(d.join("sub")).unwrap();
+            std::fs::write(d.join("sub/m.spice"), "MODEL LINE\n").unwrap();
+            std::fs::write(d.join("cell.spice"), ".subckt c A Y\nX0 A Y w=0.65\n.ends\n").unwrap();
+        }
+        let deck = |d: &Path| format!("* t\n.lib {}/models.lib tt\n.include cell.spice\n.end\n", d.display());
+        let ea = expand(&deck(&a), &a).unwrap();
+        let eb = expand(&deck(&b), &b).unwrap();
+        assert!(ea.contains("MODEL LINE") && !ea.contains("SS LINE") && ea.contains("X0 A Y w=0.65"));
+        // The same content under another path gives the same key.
+        assert_eq!(sha256_hex(ea.as_bytes()), sha256_hex(eb.as_bytes()));
+        // One W changed in an included netlist misses.
+        std::fs::write(b.join("cell.spice"), ".subckt c A Y\nX0 A Y w=0.66\n.ends\n").unwrap();
+        let eb2 = expand(&deck(&b), &b).unwrap();
+        assert_ne!(sha256_hex(ea.as_bytes()), sha256_hex(eb2.as_bytes()));
+        // A missing file or section fails, naming it.
+        assert!(expand(".include nothere.spice\n", &a).unwrap_err().contains("nothere.spice"));
+        assert!(expand(&format!(".lib {}/models.lib ff\n", a.display()), &a).unwrap_err().contains("ff"));
+    }
+
+    #[test]
+    fn key_depends_on_every_part() {
+        let k = KeyParts { circuit_sha: "c".into(), ngspice_version: "ngspice-45".into(), ngspice_build: "b".into() };
+        let j = job();
+        let base = job_key(&k, &j);
+        let mut j2 = j.clone();
+        j2.temp = 125.0;
+        assert_ne!(base, job_key(&k, &j2));
+        let mut j3 = j.clone();
+        j3.alterparams[0].1 = 2e-11;
+        assert_ne!(base, job_key(&k, &j3));
+        let k2 = KeyParts { ngspice_version: "ngspice-44".into(), ..k.clone() };
+        assert_ne!(base, job_key(&k2, &j));
+        let k3 = KeyParts { circuit_sha: "d".into(), ..k.clone() };
+        assert_ne!(base, job_key(&k3, &j));
+        // The id only names the job; the same work under another id hits.
+        let mut j4 = j.clone();
+        j4.id = "y".into();
+        assert_eq!(base, job_key(&k, &j4));
+    }
+
+    #[test]
+    fn corrupt_entry_is_a_miss_and_put_then_get_round_trips() {
+        let d = tmp("store");
+        let c = Cache::new(d.clone());
+        let key = sha256_hex(b"k");
+        assert!(c.get(&key).is_none());
+        let r = JobResult { id: "x".into(), values: [("d".to_string(), 1.5e-11)].into_iter().collect(), temp_reported: 27.0, analysis_seconds: 0.1, points: 10 };
+        c.put(&key, &r).unwrap();
+        assert_eq!(c.get(&key).unwrap(), r);
+        std::fs::write(d.join(&key[..2]).join(format!("{key}.json")), "{\"id\": \"x\", \"values\": {\"d\": 1.5e-").unwrap();
+        assert!(c.get(&key).is_none());
+    }
+}

@@ -1,0 +1,198 @@
+//! A job on a loaded circuit, and how a worker runs it: alterparam, reset, the temperature and each
+//! alter set again (design review L1), the analysis in the background, then the measurements.
+
+use super::session::{RunEnd, Session};
+use crate::measure::{self, Edge};
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+
+/// The node of every deck template that carries `temper`, the temperature ngspice runs at.
+pub const TEMP_NODE: &str = "fermata_temp";
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub enum Measure {
+    /// Output crossing minus input crossing, each searched from `after` (s).
+    Delay { name: String, from: String, from_edge: Edge, from_level: f64, to: String, to_edge: Edge, to_level: f64, after: f64 },
+    /// Time between the lower and upper crossings of one edge (s).
+    Slew { name: String, vec: String, edge: Edge, lower: f64, upper: f64, after: f64 },
+    /// Integral of a vector over [t0, t1], t1 None for the end of the run (a source current: charge).
+    Integral { name: String, vec: String, t0: f64, t1: Option<f64> },
+    /// The last value of a vector: a settled level.
+    Final { name: String, vec: String },
+}
+
+/// When a background run is halted: once time has passed `after` and every vector has reached its
+/// level in its direction (Rise: at or above, Fall: at or below). A run with a stop that reaches
+/// the analysis' end time without meeting it fails: the stop time is the count limit.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct Stop {
+    pub after: f64,
+    pub reach: Vec<(String, Edge, f64)>,
+}
+
+impl Measure {
+    pub fn name(&self) -> &str {
+        match self {
+            Measure::Delay { name, .. } | Measure::Slew { name, .. } | Measure::Integral { name, .. } | Measure::Final { name, .. } => name,
+        }
+    }
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct Job {
+    /// Names the job in logs and failure lists, e.g. "tt_027C_1v80/sky130_fd_sc_hd__inv_1/arc/s3/c0".
+    pub id: String,
+    pub temp: f64,
+    /// `alterparam NAME=VALUE`, before the reset.
+    pub alterparams: Vec<(String, f64)>,
+    /// `alter ...` commands, set again after the reset and the temperature.
+    pub alters: Vec<String>,
+    /// The analysis, e.g. "tran 1e-12 2e-8".
+    pub analysis: String,
+    pub stop: Option<Stop>,
+    pub measures: Vec<Measure>,
+}
+
+impl Job {
+    /// The commands a worker sends, in order: what the cache key holds besides the circuit.
+    pub fn commands(&self) -> Vec<String> {
+        let mut c: Vec<String> = self.alterparams.iter().map(|(n, v)| format!("alterparam {n}={v:e}")).collect();
+        c.push("reset".into());
+        c.push(format!("option temp={}", self.temp));
+        c.extend(self.alters.iter().cloned());
+        c.push(self.analysis.clone());
+        c
+    }
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct JobResult {
+    pub id: String,
+    pub values: BTreeMap<String, f64>,
+    /// The temperature ngspice reported for the run (the TEMP_NODE's value).
+    pub temp_reported: f64,
+    pub analysis_seconds: f64,
+    pub points: u64,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct JobFailure {
+    pub id: String,
+    pub error: String,
+    pub commands: Vec<String>,
+    pub log: Vec<String>,
+}
+
+/// Runs one job on the session's loaded circuit.
+pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
+    let commands = job.commands();
+    let fail = |e: String, s: &Session| JobFailure { id: job.id.clone(), error: e, commands: commands.clone(), log: s.take_log() };
+    s.take_log();
+    // Old plots are dropped so that a worker's memory does not grow with its jobs.
+    if let Err(e) = s.command("destroy all") {
+        return Err(fail(e, s));
+    }
+    let last = commands.len() - 1;
+    for c in &commands[..last] {
+        if let Err(e) = s.command(c) {
+            return Err(fail(e, s));
+        }
+    }
+    let t0 = std::time::Instant::now();
+    s.set_watcher(job.stop.clone().map(watcher));
+    let run = s.run_background(&commands[last]);
+    s.set_watcher(None);
+    let points = match run {
+        Ok((RunEnd::Halted, p)) => p,
+        Ok((RunEnd::Finished, p)) if job.stop.is_none() => p,
+        Ok((RunEnd::Finished, p)) => {
+            return Err(fail(format!("not settled by the end of '{}' ({p} time points): the stop condition {:?} was not met", commands[last], job.stop), s))
+        }
+        Err(e) => return Err(fail(e, s)),
+    };
+    let analysis_seconds = t0.elapsed().as_secs_f64();
+    let temp = match s.vector(TEMP_NODE) {
+        Ok(v) => *v.last().unwrap(),
+        Err(e) => return Err(fail(format!("no temperature reported: {e}"), s)),
+    };
+    if (temp - job.temp).abs() > 1e-9 {
+        return Err(fail(format!("ran at {temp} C, the job asked for {} C", job.temp), s));
+    }
+    let mut vecs: BTreeMap<String, Vec<f64>> = BTreeMap::new();
+    let mut get = |name: &str| -> Result<Vec<f64>, String> {
+        if let Some(v) = vecs.get(name) {
+            return Ok(v.clone());
+        }
+        let v = s.vector(name)?;
+        vecs.insert(name.to_string(), v.clone());
+        Ok(v)
+    };
+    let time = match get("time") {
+        Ok(t) => t,
+        Err(e) => return Err(fail(e, s)),
+    };
+    let mut values = BTreeMap::new();
+    for m in &job.measures {
+        let r = (|| -> Result<f64, String> {
+            match m {
+                Measure::Delay { from, from_edge, from_level, to, to_edge, to_level, after, .. } => {
+                    let a = get(from)?;
+                    let b = get(to)?;
+                    measure::delay(&time, &a, *from_edge, *from_level, &b, *to_edge, *to_level, *after)
+                }
+                Measure::Slew { vec, edge, lower, upper, after, .. } => {
+                    measure::slew(&time, &get(vec)?, *edge, *lower, *upper, *after)
+                }
+                Measure::Integral { vec, t0, t1, .. } => {
+                    let end = *time.last().unwrap();
+                    measure::integral(&time, &get(vec)?, *t0, t1.unwrap_or(end))
+                }
+                Measure::Final { vec, .. } => {
+                    let v = get(vec)?;
+                    measure::check_wave(&time, &v)?;
+                    Ok(*v.last().unwrap())
+                }
+            }
+        })();
+        match r {
+            Ok(x) => {
+                values.insert(m.name().to_string(), x);
+            }
+            Err(e) => return Err(fail(format!("measurement {}: {e}", m.name()), s)),
+        }
+    }
+    s.take_log();
+    Ok(JobResult { id: job.id.clone(), values, temp_reported: temp, analysis_seconds, points })
+}
+
+/// The watcher of a stop condition: true (halt) once every vector has reached its level after `after`.
+fn watcher(stop: Stop) -> Box<dyn FnMut(&[(String, f64)]) -> bool + Send> {
+    let mut reached = vec![false; stop.reach.len()];
+    let mut index: Option<(usize, Vec<Option<usize>>)> = None;
+    Box::new(move |vals: &[(String, f64)]| {
+        let (ti, idx) = index.get_or_insert_with(|| {
+            let norm = |n: &str| {
+                let l = n.to_ascii_lowercase();
+                l.strip_prefix("v(").and_then(|x| x.strip_suffix(')')).map(|x| x.to_string()).unwrap_or(l)
+            };
+            let ti = vals.iter().position(|(n, _)| norm(n) == "time").unwrap_or(usize::MAX);
+            let idx = stop.reach.iter().map(|(v, _, _)| vals.iter().position(|(n, _)| norm(n) == v.to_ascii_lowercase())).collect();
+            (ti, idx)
+        });
+        let Some((_, t)) = vals.get(*ti) else { return false };
+        if *t < stop.after {
+            return false;
+        }
+        for (k, (_, edge, level)) in stop.reach.iter().enumerate() {
+            if let Some(Some(i)) = idx.get(k) {
+                let v = vals[*i].1;
+                let ok = match edge {
+                    Edge::Rise => v >= *level,
+                    Edge::Fall => v <= *level,
+                };
+                reached[k] |= ok;
+            }
+        }
+        reached.iter().all(|r| *r)
+    })
+}

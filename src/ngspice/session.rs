@@ -1,0 +1,327 @@
+//! One libngspice session in this process: callbacks, circuit load, commands, background runs,
+//! vectors. ngspice keeps global state, so a process holds at most one Session.
+
+use super::ffi::{Api, VecValuesAll};
+use std::ffi::{CStr, CString};
+use std::os::raw::{c_char, c_int, c_void};
+use std::sync::atomic::{AtomicBool, AtomicU64, Ordering};
+use std::sync::{Condvar, Mutex, OnceLock};
+use std::time::{Duration, Instant};
+
+/// What the callbacks write; read by the Session.
+struct Shared {
+    log: Mutex<Vec<String>>,
+    /// Set by SendChar when a line reports an error.
+    error: AtomicBool,
+    /// Set by ControlledExit: the library cannot go on and the process must end.
+    dead: AtomicBool,
+    /// Background thread state, guarded for the condition variable.
+    bg_running: Mutex<bool>,
+    bg_cv: Condvar,
+    /// Accepted time points streamed through SendData in the current run.
+    points: AtomicU64,
+    /// A watcher may ask to halt the background run (latch runs, once resolved).
+    watcher: Mutex<Option<Box<dyn FnMut(&[(String, f64)]) -> bool + Send>>>,
+    halt_wanted: AtomicBool,
+}
+
+static SHARED: OnceLock<Shared> = OnceLock::new();
+
+fn shared() -> &'static Shared {
+    SHARED.get_or_init(|| Shared {
+        log: Mutex::new(Vec::new()),
+        error: AtomicBool::new(false),
+        dead: AtomicBool::new(false),
+        bg_running: Mutex::new(false),
+        bg_cv: Condvar::new(),
+        points: AtomicU64::new(0),
+        watcher: Mutex::new(None),
+        halt_wanted: AtomicBool::new(false),
+    })
+}
+
+/// True for a line of ngspice output that means the command or run failed.
+pub fn is_error_line(line: &str) -> bool {
+    let l = line.to_ascii_lowercase();
+    let body = l.strip_prefix("stderr ").or_else(|| l.strip_prefix("stdout ")).unwrap_or(&l);
+    body.starts_with("error")
+        || body.contains(" error:")
+        || body.contains("timestep too small")
+        || body.contains("simulation(s) aborted")
+        || body.contains("singular matrix")
+        || body.contains("cannot recover")
+        || body.contains("unknown parameter")
+        || body.contains("could not find")
+        || body.contains("no such vector")
+        || body.contains("not found")
+        || body.contains("undefined")
+}
+
+extern "C" fn cb_send_char(s: *mut c_char, _id: c_int, _u: *mut c_void) -> c_int {
+    if s.is_null() {
+        return 0;
+    }
+    let line = unsafe { CStr::from_ptr(s) }.to_string_lossy().into_owned();
+    let sh = shared();
+    if is_error_line(&line) {
+        sh.error.store(true, Ordering::SeqCst);
+    }
+    if let Ok(mut log) = sh.log.lock() {
+        log.push(line);
+    }
+    0
+}
+
+extern "C" fn cb_send_stat(_s: *mut c_char, _id: c_int, _u: *mut c_void) -> c_int {
+    0
+}
+
+extern "C" fn cb_controlled_exit(status: c_int, _imm: bool, quit: bool, _id: c_int, _u: *mut c_void) -> c_int {
+    let sh = shared();
+    sh.dead.store(true, Ordering::SeqCst);
+    if let Ok(mut log) = sh.log.lock() {
+        log.push(format!("fermata: ngspice asked to be detached (status {status}, quit {quit})"));
+    }
+    // A dead background thread never reports its end otherwise.
+    if let Ok(mut r) = sh.bg_running.lock() {
+        *r = false;
+        sh.bg_cv.notify_all();
+    }
+    0
+}
+
+extern "C" fn cb_send_data(all: *mut VecValuesAll, count: c_int, _id: c_int, _u: *mut c_void) -> c_int {
+    let sh = shared();
+    sh.points.fetch_add(1, Ordering::Relaxed);
+    let mut guard = match sh.watcher.try_lock() {
+        Ok(g) => g,
+        Err(_) => return 0,
+    };
+    if let Some(w) = guard.as_mut() {
+        if all.is_null() {
+            return 0;
+        }
+        let all = unsafe { &*all };
+        let n = count.min(all.veccount).max(0) as usize;
+        let mut vals = Vec::with_capacity(n);
+        for i in 0..n {
+            let v = unsafe { &**all.vecsa.add(i) };
+            let name = unsafe { CStr::from_ptr(v.name) }.to_string_lossy().into_owned();
+            vals.push((name, v.creal));
+        }
+        if w(&vals) {
+            sh.halt_wanted.store(true, Ordering::SeqCst);
+        }
+    }
+    0
+}
+
+extern "C" fn cb_send_init_data(_info: *mut c_void, _id: c_int, _u: *mut c_void) -> c_int {
+    0
+}
+
+extern "C" fn cb_bg_running(not_running: bool, _id: c_int, _u: *mut c_void) -> c_int {
+    let sh = shared();
+    if let Ok(mut r) = sh.bg_running.lock() {
+        *r = !not_running;
+        sh.bg_cv.notify_all();
+    }
+    0
+}
+
+/// What ngspice reported about itself at start.
+#[derive(Debug, Clone)]
+pub struct LibInfo {
+    pub path: String,
+    pub version: String,
+    pub xspice: bool,
+}
+
+pub struct Session {
+    api: Api,
+    pub info: LibInfo,
+}
+
+/// How a background run ended.
+#[derive(Debug, Clone, PartialEq)]
+pub enum RunEnd {
+    Finished,
+    /// The watcher halted it.
+    Halted,
+}
+
+impl Session {
+    /// Opens the library and starts ngspice: one thread, the kit's settings. (ngSpice_nospiceinit
+    /// crashes in ngspice 45 here; the pool starts workers with HOME set to their run folder instead.)
+    pub fn open() -> Result<Session, String> {
+        let path = super::ffi::library_path();
+        let api = Api::open(&path)?;
+        let sh = shared();
+        unsafe {
+            let rc = (api.init)(
+                Some(cb_send_char),
+                Some(cb_send_stat),
+                Some(cb_controlled_exit),
+                Some(cb_send_data),
+                Some(cb_send_init_data),
+                Some(cb_bg_running),
+                std::ptr::null_mut(),
+            );
+            if rc != 0 {
+                return Err(format!("{}: ngSpice_Init returned {rc}", api.path));
+            }
+        }
+        let mut s = Session { info: LibInfo { path: api.path.clone(), version: String::new(), xspice: false }, api };
+        s.command("version -f")?;
+        let log = s.take_log();
+        let version = log
+            .iter()
+            .filter_map(|l| l.split_once("** ngspice-").map(|(_, v)| format!("ngspice-{}", v.trim())))
+            .next()
+            .ok_or_else(|| format!("{}: no version line in ngspice's output: {:?}", s.info.path, log))?;
+        let xspice = log.iter().any(|l| l.contains("XSPICE extensions included"));
+        let mut build: Vec<String> = log
+            .iter()
+            .filter(|l| l.contains("Creation Date"))
+            .map(|x| x.trim_start_matches("stdout ").trim_start_matches("** ").trim().to_string())
+            .collect();
+        build.dedup();
+        s.info.version = format!("{version}; {}", build.join("; "));
+        s.info.xspice = xspice;
+        // The kit's spinit settings (libs.tech/combined/spinit), and one thread a run.
+        s.command("set ngbehavior=hsa")?;
+        s.command("set ng_nomodcheck")?;
+        s.command("set num_threads=1")?;
+        s.command("set noinit")?;
+        sh.error.store(false, Ordering::SeqCst);
+        Ok(s)
+    }
+
+    pub fn is_dead(&self) -> bool {
+        shared().dead.load(Ordering::SeqCst)
+    }
+
+    /// Takes the output collected since the last call.
+    pub fn take_log(&self) -> Vec<String> {
+        std::mem::take(&mut *shared().log.lock().unwrap())
+    }
+
+    /// Runs one command in the foreground; an error line, a non-zero return or a detach fails it.
+    pub fn command(&self, cmd: &str) -> Result<(), String> {
+        let sh = shared();
+        if self.is_dead() {
+            return Err("the ngspice session is dead".into());
+        }
+        sh.error.store(false, Ordering::SeqCst);
+        let c = CString::new(cmd).map_err(|_| format!("command holds a NUL byte: {cmd:?}"))?;
+        let rc = unsafe { (self.api.command)(c.as_ptr()) };
+        if self.is_dead() {
+            return Err(format!("ngspice detached during '{cmd}'"));
+        }
+        if rc != 0 || sh.error.load(Ordering::SeqCst) {
+            return Err(format!("ngspice failed '{cmd}' (return {rc})"));
+        }
+        Ok(())
+    }
+
+    /// Loads a circuit, line by line (the last line .end). Returns the seconds it took.
+    pub fn load(&self, lines: &[String]) -> Result<f64, String> {
+        let t0 = Instant::now();
+        let sh = shared();
+        sh.error.store(false, Ordering::SeqCst);
+        let owned: Vec<CString> = lines
+            .iter()
+            .map(|l| CString::new(l.as_str()).map_err(|_| "a circuit line holds a NUL byte".to_string()))
+            .collect::<Result<_, _>>()?;
+        let mut ptrs: Vec<*mut c_char> = owned.iter().map(|c| c.as_ptr() as *mut c_char).collect();
+        ptrs.push(std::ptr::null_mut());
+        let rc = unsafe { (self.api.circ)(ptrs.as_mut_ptr()) };
+        if self.is_dead() {
+            return Err("ngspice detached while loading the circuit".into());
+        }
+        if rc != 0 || sh.error.load(Ordering::SeqCst) {
+            return Err(format!("ngspice rejected the circuit (return {rc})"));
+        }
+        Ok(t0.elapsed().as_secs_f64())
+    }
+
+    /// Sets a watcher that sees every accepted time point and may ask to halt the run.
+    pub fn set_watcher(&self, w: Option<Box<dyn FnMut(&[(String, f64)]) -> bool + Send>>) {
+        *shared().watcher.lock().unwrap() = w;
+    }
+
+    /// Runs an analysis in ngspice's background thread ("bg_" + command) and waits for its end,
+    /// reported by BGThreadRunning. A watcher's halt request is sent as bg_halt.
+    pub fn run_background(&self, analysis: &str) -> Result<(RunEnd, u64), String> {
+        let sh = shared();
+        sh.points.store(0, Ordering::SeqCst);
+        sh.halt_wanted.store(false, Ordering::SeqCst);
+        *sh.bg_running.lock().unwrap() = true;
+        self.command(&format!("bg_{analysis}"))?;
+        let mut halted = false;
+        loop {
+            let guard = sh.bg_running.lock().unwrap();
+            let (guard, _) = sh.bg_cv.wait_timeout(guard, Duration::from_millis(20)).unwrap();
+            let running = *guard;
+            drop(guard);
+            if self.is_dead() {
+                return Err(format!("ngspice detached during '{analysis}'"));
+            }
+            if !running && !unsafe { (self.api.running)() } {
+                break;
+            }
+            if !halted && sh.halt_wanted.load(Ordering::SeqCst) {
+                let c = CString::new("bg_halt").unwrap();
+                unsafe { (self.api.command)(c.as_ptr()) };
+                halted = true;
+            }
+        }
+        let points = sh.points.load(Ordering::SeqCst);
+        if sh.error.load(Ordering::SeqCst) {
+            return Err(format!("ngspice reported an error during '{analysis}'"));
+        }
+        Ok((if halted { RunEnd::Halted } else { RunEnd::Finished }, points))
+    }
+
+    /// A real vector of the current plot, copied out.
+    pub fn vector(&self, name: &str) -> Result<Vec<f64>, String> {
+        let c = CString::new(name).map_err(|_| "vector name holds a NUL byte".to_string())?;
+        let p = unsafe { (self.api.get_vec_info)(c.as_ptr()) };
+        // ngGet_Vec_Info prints its own complaint to stderr; clear the error flag it set.
+        shared().error.store(false, Ordering::SeqCst);
+        if p.is_null() {
+            return Err(format!("no vector '{name}' in the current plot"));
+        }
+        let v = unsafe { &*p };
+        if v.v_realdata.is_null() || v.v_length <= 0 {
+            return Err(format!("vector '{name}' is empty or not real"));
+        }
+        let data = unsafe { std::slice::from_raw_parts(v.v_realdata, v.v_length as usize) };
+        Ok(data.to_vec())
+    }
+
+    /// Names of the vectors of the current plot.
+    pub fn vector_names(&self) -> Vec<String> {
+        unsafe {
+            let plot = (self.api.cur_plot)();
+            if plot.is_null() {
+                return vec![];
+            }
+            let list = (self.api.all_vecs)(plot);
+            let mut out = vec![];
+            if list.is_null() {
+                return out;
+            }
+            let mut i = 0;
+            loop {
+                let p = *list.add(i);
+                if p.is_null() {
+                    break;
+                }
+                out.push(CStr::from_ptr(p).to_string_lossy().into_owned());
+                i += 1;
+            }
+            out
+        }
+    }
+}

@@ -1,0 +1,577 @@
+//! NLDM measurement: the arc and pin-capacitance fixtures (decks/arc.sp, decks/pincap.sp), their
+//! jobs, and the between-points check that adds grid points where linear interpolation misses.
+
+use crate::cells::{ArcSpec, Cell};
+use crate::charfile::BetweenPoints;
+use crate::corners::{Corner, Limits};
+use crate::deck::{self, Values};
+use crate::kit::KitHeader;
+use crate::measure::Edge;
+use crate::ngspice::job::{Job, Measure, Stop};
+use crate::ngspice::pool::Circuit;
+use crate::table::{geometric_midpoints, Table};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+/// DUT copies in one arc transient, one load each: the kit grid's 7 loads.
+pub const COPIES: usize = 7;
+/// Rounds of the between-points check after the first; then a (cell, corner) that still misses is left out.
+pub const MAX_ROUNDS: u32 = 3;
+/// The input edge starts here, after a flat start from the DC operating point.
+pub const EDGE_START: f64 = 20e-12;
+/// Time allowed after the input edge for the outputs to settle; with TMAX it bounds the step count.
+pub const SETTLE_LIMIT: f64 = 200e-9;
+/// Largest time step.
+pub const TMAX: f64 = 1e-12;
+/// A run halts once each measured output is within this share of the swing of its final rail.
+pub const SETTLED_PCT: f64 = 1.0;
+
+/// The edges of one arc job: the driven input rises or falls.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum InEdge {
+    Rise,
+    Fall,
+}
+
+impl InEdge {
+    pub fn name(&self) -> &'static str {
+        match self {
+            InEdge::Rise => "in_rise",
+            InEdge::Fall => "in_fall",
+        }
+    }
+    pub fn edge(&self) -> Edge {
+        match self {
+            InEdge::Rise => Edge::Rise,
+            InEdge::Fall => Edge::Fall,
+        }
+    }
+}
+
+/// The output edge an input edge gives on an arc.
+pub fn out_edge(arc: &ArcSpec, e: InEdge) -> Edge {
+    match (e, arc.input_rise_gives_output_rise) {
+        (InEdge::Rise, true) | (InEdge::Fall, false) => Edge::Rise,
+        _ => Edge::Fall,
+    }
+}
+
+fn node(pin: &str) -> String {
+    pin.to_ascii_lowercase()
+}
+
+fn out_node(pin: &str, k: usize) -> String {
+    format!("{}_{k}", pin.to_ascii_lowercase())
+}
+
+/// The SPICE number format used in decks and commands.
+pub fn num(x: f64) -> String {
+    format!("{x:e}")
+}
+
+/// Fills a fixture template for one cell at one process.
+pub fn fixture_circuit(
+    root: &Path,
+    template: &str,
+    kind: &str,
+    models: &Path,
+    cell: &Cell,
+    process: &str,
+    vdd: f64,
+    header: &KitHeader,
+    copies: usize,
+) -> Result<Circuit, String> {
+    let t = deck::read_template(root, template)?;
+    let npts = header.driver_waveform.index_2.clone();
+    let mut v = Values::default();
+    v.single.insert("cell", cell.name.clone());
+    v.single.insert("process", process.to_string());
+    v.single.insert("vdd", format!("{vdd}"));
+    v.single.insert("models", models.display().to_string());
+    v.single.insert("netlist", root.join(&cell.netlist).canonicalize().map_err(|e| format!("{}: {e}", cell.netlist.display()))?.display().to_string());
+    v.single.insert("t_edge", num(EDGE_START));
+    v.single.insert("edge_params", (0..npts.len()).map(|k| format!("tw{k}=0")).collect::<Vec<_>>().join(" "));
+    if template == "arc.sp" {
+        v.single.insert("copies", copies.to_string());
+    }
+    let inputs = cell.inputs();
+    let outputs = cell.outputs();
+    v.blocks.insert(
+        "input",
+        inputs
+            .iter()
+            .map(|p| {
+                let n = node(p);
+                let pwl = npts
+                    .iter()
+                    .enumerate()
+                    .map(|(k, vn)| format!("{{t_edge+tw{k}}} {{v0_{n}+(v1_{n}-v0_{n})*{vn}}}"))
+                    .collect::<Vec<_>>()
+                    .join(" ");
+                [("pin", n), ("pwl", pwl)].into_iter().collect()
+            })
+            .collect(),
+    );
+    let ports = |k: usize| {
+        let mut p: Vec<String> = inputs.iter().map(|i| node(i)).collect();
+        p.extend(crate::cells::SUPPLY_PORTS.iter().map(|s| s.to_ascii_lowercase()));
+        p.extend(outputs.iter().map(|o| out_node(o, k)));
+        p.join(" ")
+    };
+    let mut saves: Vec<String> = inputs.iter().map(|i| node(i)).collect();
+    let mut loads = vec![];
+    if template == "arc.sp" {
+        v.blocks.insert("copy", (1..=copies).map(|k| [("k", k.to_string()), ("ports", ports(k))].into_iter().collect()).collect());
+        for k in 1..=copies {
+            for o in &outputs {
+                loads.push(out_node(o, k));
+            }
+        }
+    } else {
+        v.single.insert("ports", ports(1));
+        for o in &outputs {
+            loads.push(out_node(o, 1));
+        }
+        saves.extend(inputs.iter().map(|i| format!("i(vpin_{})", node(i))));
+    }
+    saves.extend(loads.iter().cloned());
+    saves.push(crate::ngspice::job::TEMP_NODE.to_string());
+    v.blocks.insert("load", loads.iter().map(|n| [("node", n.clone()), ("load", "1e-15".to_string())].into_iter().collect()).collect());
+    v.single.insert("saves", saves.join(" "));
+    let text = deck::fill_blocks(&t, &v).map_err(|e| format!("decks/{template}: {e}"))?;
+    Circuit::new(&format!("{}/{process}/{kind}", cell.name), &text, root)
+}
+
+/// Threshold levels in volts, from the library's percentages.
+pub struct Levels {
+    pub vdd: f64,
+    pub h: KitHeader,
+}
+
+impl Levels {
+    pub fn input(&self, e: Edge) -> f64 {
+        self.vdd
+            * match e {
+                Edge::Rise => self.h.input_threshold_pct_rise,
+                Edge::Fall => self.h.input_threshold_pct_fall,
+            }
+            / 100.0
+    }
+    pub fn output(&self, e: Edge) -> f64 {
+        self.vdd
+            * match e {
+                Edge::Rise => self.h.output_threshold_pct_rise,
+                Edge::Fall => self.h.output_threshold_pct_fall,
+            }
+            / 100.0
+    }
+    pub fn slew(&self, e: Edge) -> (f64, f64) {
+        let (lo, hi) = match e {
+            Edge::Rise => (self.h.slew_lower_threshold_pct_rise, self.h.slew_upper_threshold_pct_rise),
+            Edge::Fall => (self.h.slew_lower_threshold_pct_fall, self.h.slew_upper_threshold_pct_fall),
+        };
+        (self.vdd * lo / 100.0, self.vdd * hi / 100.0)
+    }
+    /// The level at which an output counts as settled on its final rail.
+    pub fn settled(&self, e: Edge) -> f64 {
+        match e {
+            Edge::Rise => self.vdd * (1.0 - SETTLED_PCT / 100.0),
+            Edge::Fall => self.vdd * SETTLED_PCT / 100.0,
+        }
+    }
+}
+
+/// The input edge's waveform at a transition (s): alterparams tw_k and the time it ends (s).
+fn edge_params(h: &KitHeader, slew: f64) -> Result<(Vec<(String, f64)>, f64), String> {
+    let tu = h.time_unit_s()?;
+    let pts = h.driver_waveform.points_at(slew / tu)?;
+    if pts.len() != h.driver_waveform.index_2.len() {
+        return Err("the driver waveform gave a different number of points".into());
+    }
+    let mut v = vec![];
+    let mut end: f64 = 0.0;
+    for (k, (t, _)) in pts.iter().enumerate() {
+        v.push((format!("tw{k}"), t * tu));
+        end = end.max(t * tu);
+    }
+    Ok((v, end))
+}
+
+/// Input levels of one edge: the driven pin goes v0 to v1, side pins hold their level.
+fn input_params(cell: &Cell, driven: &str, e: InEdge, side: &BTreeMap<String, bool>, vdd: f64) -> Result<Vec<(String, f64)>, String> {
+    let mut v = vec![];
+    for p in cell.inputs() {
+        let n = node(p);
+        let (a, b) = if p == driven {
+            match e {
+                InEdge::Rise => (0.0, vdd),
+                InEdge::Fall => (vdd, 0.0),
+            }
+        } else {
+            let l = *side.get(p).ok_or_else(|| format!("{}: input {p} has no side level for the arc from {driven}", cell.name))?;
+            let x = if l { vdd } else { 0.0 };
+            (x, x)
+        };
+        v.push((format!("v0_{n}"), a));
+        v.push((format!("v1_{n}"), b));
+    }
+    Ok(v)
+}
+
+fn analysis(edge_end: f64) -> String {
+    format!("tran {} {} 0 {}", num(TMAX), num(EDGE_START + edge_end + SETTLE_LIMIT), num(TMAX))
+}
+
+/// One arc job: one input edge at one slew, up to COPIES loads (the rest of the copies repeat the
+/// last load and are not measured).
+#[allow(clippy::too_many_arguments)]
+pub fn arc_job(id: String, cell: &Cell, arc: &ArcSpec, e: InEdge, slew: f64, loads: &[f64], corner: &Corner, lv: &Levels) -> Result<Job, String> {
+    if loads.is_empty() || loads.len() > COPIES {
+        return Err(format!("{id}: {} loads for {COPIES} copies", loads.len()));
+    }
+    let (mut ap, end) = edge_params(&lv.h, slew)?;
+    ap.extend(input_params(cell, &arc.related_pin, e, &arc.side_state, corner.vdd)?);
+    for k in 1..=COPIES {
+        let l = loads[(k - 1).min(loads.len() - 1)];
+        for o in cell.outputs() {
+            ap.push((format!("cl_{}", out_node(o, k)), l));
+        }
+    }
+    let oe = out_edge(arc, e);
+    let ie = e.edge();
+    let inn = node(&arc.related_pin);
+    let (slo, shi) = lv.slew(oe);
+    let mut measures = vec![];
+    let mut reach = vec![];
+    for k in 1..=loads.len() {
+        let y = out_node(&arc.output, k);
+        measures.push(Measure::Delay {
+            name: format!("delay_{k}"),
+            from: inn.clone(),
+            from_edge: ie,
+            from_level: lv.input(ie),
+            to: y.clone(),
+            to_edge: oe,
+            to_level: lv.output(oe),
+            after: 0.0,
+        });
+        measures.push(Measure::Slew { name: format!("slew_{k}"), vec: y.clone(), edge: oe, lower: slo, upper: shi, after: 0.0 });
+        reach.push((y, oe, lv.settled(oe)));
+    }
+    Ok(Job {
+        id,
+        temp: corner.temp,
+        alterparams: ap,
+        alters: vec![],
+        analysis: analysis(end),
+        stop: Some(Stop { after: EDGE_START + end, reach }),
+        measures,
+    })
+}
+
+/// One pin-capacitance job: the pin's edge, the charge its source delivers until the outputs settle.
+pub fn pincap_job(id: String, cell: &Cell, pin: &str, side: &BTreeMap<String, bool>, e: InEdge, slew: f64, load: f64, corner: &Corner, lv: &Levels, arcs: &[ArcSpec]) -> Result<Job, String> {
+    let (mut ap, end) = edge_params(&lv.h, slew)?;
+    ap.extend(input_params(cell, pin, e, side, corner.vdd)?);
+    for o in cell.outputs() {
+        ap.push((format!("cl_{}", out_node(o, 1)), load));
+    }
+    let mut reach = vec![];
+    for a in arcs.iter().filter(|a| a.related_pin == pin && &a.side_state == side) {
+        reach.push((out_node(&a.output, 1), out_edge(a, e), lv.settled(out_edge(a, e))));
+    }
+    if reach.is_empty() {
+        return Err(format!("{}: pin {pin} moves no output in its side state", cell.name));
+    }
+    Ok(Job {
+        id,
+        temp: corner.temp,
+        alterparams: ap,
+        alters: vec![],
+        analysis: analysis(end),
+        stop: Some(Stop { after: EDGE_START + end, reach }),
+        measures: vec![Measure::Integral { name: "charge".into(), vec: format!("i(vpin_{})", node(pin)), t0: EDGE_START, t1: None }],
+    })
+}
+
+/// Capacitance from the integral of the driving source's current over an edge: ngspice's source
+/// current flows into its + node, so a rising input draws a negative integral.
+pub fn pin_cap_from_charge(integral: f64, e: InEdge, vdd: f64) -> Result<f64, String> {
+    let q = match e {
+        InEdge::Rise => -integral,
+        InEdge::Fall => integral,
+    };
+    if !(q > 0.0) {
+        return Err(format!("the {} charge is {q:e} C: not positive", e.name()));
+    }
+    Ok(q / vdd)
+}
+
+/// Key of a grid value: its bits, exact since every value is computed the same way.
+pub type Pt = (u64, u64);
+pub fn pt(s: f64, l: f64) -> Pt {
+    (s.to_bits(), l.to_bits())
+}
+
+/// The four measured figures at a point: delay and transition for each input edge.
+#[derive(Debug, Clone, Default)]
+pub struct PointVals {
+    pub delay: BTreeMap<InEdge, f64>,
+    pub slew: BTreeMap<InEdge, f64>,
+}
+
+/// The state of one arc's grid through the rounds.
+#[derive(Debug, Clone)]
+pub struct ArcGrid {
+    pub spec: ArcSpec,
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub points: BTreeMap<Pt, PointVals>,
+    /// Worst check figure of each grid cell checked so far: (ratio, table, slew, load, sim, interp).
+    checked: BTreeMap<(u64, u64, u64, u64), (f64, String, f64, f64, f64, f64)>,
+    pub bp: BetweenPoints,
+    pub done: bool,
+}
+
+pub fn union_sorted(a: &[f64], b: &[f64]) -> Vec<f64> {
+    let mut v: Vec<f64> = a.iter().chain(b.iter()).cloned().collect();
+    v.sort_by(|x, y| x.partial_cmp(y).unwrap());
+    v.dedup();
+    v
+}
+
+/// The Liberty table an input edge fills: (delay table, transition table) names.
+pub fn table_names(arc: &ArcSpec, e: InEdge) -> (&'static str, &'static str) {
+    match out_edge(arc, e) {
+        Edge::Rise => ("cell_rise", "rise_transition"),
+        Edge::Fall => ("cell_fall", "fall_transition"),
+    }
+}
+
+impl ArcGrid {
+    pub fn new(spec: ArcSpec, slews: Vec<f64>, loads: Vec<f64>) -> ArcGrid {
+        ArcGrid { spec, slews, loads, points: BTreeMap::new(), checked: BTreeMap::new(), bp: BetweenPoints::default(), done: false }
+    }
+
+    /// Points this round needs: the grid and its midpoints in both axes, less those measured.
+    pub fn needed(&self) -> BTreeMap<u64, Vec<f64>> {
+        let s_all = union_sorted(&self.slews, &geometric_midpoints(&self.slews));
+        let l_all = union_sorted(&self.loads, &geometric_midpoints(&self.loads));
+        let mut m: BTreeMap<u64, Vec<f64>> = BTreeMap::new();
+        for &s in &s_all {
+            for &l in &l_all {
+                let have = self.points.get(&pt(s, l)).map_or(false, |p| p.delay.len() == 2 && p.slew.len() == 2);
+                if !have {
+                    m.entry(s.to_bits()).or_default().push(l);
+                }
+            }
+        }
+        m
+    }
+
+    pub fn record(&mut self, s: f64, l: f64, e: InEdge, delay: f64, slew: f64) {
+        let p = self.points.entry(pt(s, l)).or_default();
+        p.delay.insert(e, delay);
+        p.slew.insert(e, slew);
+    }
+
+    fn value(&self, s: f64, l: f64, e: InEdge, transition: bool) -> Result<f64, String> {
+        let p = self.points.get(&pt(s, l)).ok_or_else(|| format!("no run at slew {s:e}, load {l:e}"))?;
+        let m = if transition { &p.slew } else { &p.delay };
+        m.get(&e).copied().ok_or_else(|| format!("no {} run at slew {s:e}, load {l:e}", e.name()))
+    }
+
+    /// The grid table of one input edge's delay or transition.
+    pub fn table(&self, e: InEdge, transition: bool) -> Result<Table, String> {
+        let mut rows = vec![];
+        for &s in &self.slews {
+            let mut r = vec![];
+            for &l in &self.loads {
+                r.push(self.value(s, l, e, transition)?);
+            }
+            rows.push(r);
+        }
+        Table::new(self.slews.clone(), self.loads.clone(), rows)
+    }
+
+    /// Runs the between-points check on the cells of the grid not checked before. Returns true
+    /// when the arc passes; otherwise it adds the midpoints that missed to the grid, or, past
+    /// MAX_ROUNDS, leaves the arc failed with its worst miss.
+    pub fn check(&mut self, limits: &Limits, round: u32) -> Result<bool, String> {
+        let bound = |sim: f64| (limits.arc_error_pct / 100.0 * sim.abs()).max(limits.arc_error_ps * 1e-12);
+        let mut add_s: Vec<f64> = vec![];
+        let mut add_l: Vec<f64> = vec![];
+        let mut tables = vec![];
+        for e in [InEdge::Rise, InEdge::Fall] {
+            for tr in [false, true] {
+                let (d, t) = table_names(&self.spec, e);
+                tables.push((e, tr, if tr { t } else { d }, self.table(e, tr)?));
+            }
+        }
+        for i in 0..self.slews.len() - 1 {
+            for j in 0..self.loads.len() - 1 {
+                let (s0, s1, l0, l1) = (self.slews[i], self.slews[i + 1], self.loads[j], self.loads[j + 1]);
+                let key = (s0.to_bits(), s1.to_bits(), l0.to_bits(), l1.to_bits());
+                if self.checked.contains_key(&key) {
+                    continue;
+                }
+                let sm = (s0 * s1).sqrt();
+                let lm = (l0 * l1).sqrt();
+                let mut miss_s = false;
+                let mut miss_l = false;
+                let mut miss_c = false;
+                let mut worst = (-1.0, String::new(), 0.0, 0.0, 0.0, 0.0);
+                for (e, tr, name, tab) in &tables {
+                    for (s, l, kind) in [(sm, l0, 0), (sm, l1, 0), (s0, lm, 1), (s1, lm, 1), (sm, lm, 2)] {
+                        let sim = self.value(s, l, *e, *tr)?;
+                        let interp = tab.lookup_checked(s, l)?;
+                        let ratio = (interp - sim).abs() / bound(sim);
+                        self.bp.points_checked += 1;
+                        if ratio > worst.0 {
+                            worst = (ratio, name.to_string(), s, l, sim, interp);
+                        }
+                        if ratio > 1.0 {
+                            match kind {
+                                0 => miss_s = true,
+                                1 => miss_l = true,
+                                _ => miss_c = true,
+                            }
+                        }
+                    }
+                }
+                // An edge midpoint that misses names its axis; a miss at the centre alone splits both.
+                let centre_only = miss_c && !miss_s && !miss_l;
+                if miss_s || centre_only {
+                    add_s.push(sm);
+                }
+                if miss_l || centre_only {
+                    add_l.push(lm);
+                }
+                self.checked.insert(key, worst);
+            }
+        }
+        self.bp.rounds = round + 1;
+        let refine = !(add_s.is_empty() && add_l.is_empty());
+        if refine && round < MAX_ROUNDS {
+            self.bp.added_index_1 = union_sorted(&self.bp.added_index_1, &add_s);
+            self.bp.added_index_2 = union_sorted(&self.bp.added_index_2, &add_l);
+            self.slews = union_sorted(&self.slews, &add_s);
+            self.loads = union_sorted(&self.loads, &add_l);
+            return Ok(false);
+        }
+        // The worst figure over the cells of the final grid (split cells no longer count).
+        let cells: Vec<(u64, u64, u64, u64)> = (0..self.slews.len() - 1)
+            .flat_map(|i| (0..self.loads.len() - 1).map(move |j| (i, j)))
+            .map(|(i, j)| (self.slews[i].to_bits(), self.slews[i + 1].to_bits(), self.loads[j].to_bits(), self.loads[j + 1].to_bits()))
+            .collect();
+        let mut worst: Option<&(f64, String, f64, f64, f64, f64)> = None;
+        for c in &cells {
+            let w = self.checked.get(c).ok_or("a cell of the final grid was not checked")?;
+            if worst.map_or(true, |x| w.0 > x.0) {
+                worst = Some(w);
+            }
+        }
+        let w = worst.ok_or("the grid has no cell")?.clone();
+        self.bp.worst_ratio = w.0;
+        self.bp.worst_table = w.1;
+        self.bp.worst_slew = w.2;
+        self.bp.worst_load = w.3;
+        self.bp.worst_sim = w.4;
+        self.bp.worst_interp = w.5;
+        self.bp.passed = !refine;
+        self.done = true;
+        Ok(self.bp.passed)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cells::Sense;
+
+    fn limits() -> Limits {
+        Limits { arc_error_pct: 5.0, arc_error_ps: 2.0, reference_plain_pct: 25.0 }
+    }
+
+    fn inv_arc() -> ArcSpec {
+        ArcSpec { related_pin: "A".into(), output: "Y".into(), sense: Sense::NegativeUnate, side_state: BTreeMap::new(), input_rise_gives_output_rise: false }
+    }
+
+    fn fill(g: &mut ArcGrid, f: &dyn Fn(f64, f64) -> f64) {
+        for (sb, ls) in g.needed() {
+            let s = f64::from_bits(sb);
+            for l in ls {
+                for e in [InEdge::Rise, InEdge::Fall] {
+                    g.record(s, l, e, f(s, l), 2.0 * f(s, l));
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn input_rise_of_an_inverter_fills_cell_fall() {
+        assert_eq!(table_names(&inv_arc(), InEdge::Rise), ("cell_fall", "fall_transition"));
+        assert_eq!(table_names(&inv_arc(), InEdge::Fall), ("cell_rise", "rise_transition"));
+        let mut buf = inv_arc();
+        buf.input_rise_gives_output_rise = true;
+        assert_eq!(table_names(&buf, InEdge::Rise), ("cell_rise", "rise_transition"));
+    }
+
+    #[test]
+    fn a_bilinear_surface_passes_in_one_round() {
+        let mut g = ArcGrid::new(inv_arc(), vec![1e-11, 3e-11, 9e-11], vec![1e-15, 4e-15, 1.6e-14]);
+        let f = |s: f64, l: f64| 1e-11 + 0.3 * s + 2000.0 * l + 1e13 * s * l;
+        fill(&mut g, &f);
+        assert!(g.check(&limits(), 0).unwrap());
+        assert!(g.bp.passed && g.bp.worst_ratio < 1e-6);
+    }
+
+    #[test]
+    fn a_bend_past_the_limit_adds_the_slew_midpoint_and_one_inside_does_not() {
+        // Delay quadratic in slew: at the slew midpoint of the last interval the chord misses by
+        // (s1 - sm)(sm - s0) * k. Pick k so that the miss is just past, then just inside, 5 %.
+        let slews = vec![1e-10, 4e-10];
+        let loads = vec![1e-15, 2e-15];
+        let sm: f64 = (1e-10f64 * 4e-10).sqrt(); // 2e-10
+        let base = 1e-9;
+        for (k, expect_pass) in [(0.0530 * base / ((4e-10 - sm) * (sm - 1e-10)), false), (0.0522 * base / ((4e-10 - sm) * (sm - 1e-10)), true)] {
+            let mut g = ArcGrid::new(inv_arc(), slews.clone(), loads.clone());
+            // f = base - k (s - s0)(s - s1): zero bend at the grid, the miss at sm is k (s1-sm)(sm-s0).
+            let f = move |s: f64, _l: f64| base + k * (s - 1e-10) * (4e-10 - s);
+            fill(&mut g, &f);
+            let passed = g.check(&limits(), 0).unwrap();
+            // The simulated value at sm is base(1 + 0.0530) or base(1 + 0.0522): ratios 1.0066 and 0.9921.
+            assert_eq!(passed, expect_pass, "k = {k}");
+            if !expect_pass {
+                assert_eq!(g.slews, vec![1e-10, sm, 4e-10]);
+                assert_eq!(g.loads, loads);
+            }
+        }
+    }
+
+    #[test]
+    fn a_miss_that_stays_leaves_the_arc_failed_after_the_last_round() {
+        let mut g = ArcGrid::new(inv_arc(), vec![1e-10, 4e-10], vec![1e-15, 2e-15]);
+        // A steep exponential in slew: three halvings of the interval still miss.
+        let f = |s: f64, _l: f64| 1e-9 * ((s - 1e-10) / 1e-11).exp();
+        let mut round = 0;
+        loop {
+            fill(&mut g, &f);
+            if g.check(&limits(), round).unwrap() || g.done {
+                break;
+            }
+            round += 1;
+        }
+        assert!(g.done && !g.bp.passed);
+        assert!(g.bp.worst_ratio > 1.0);
+        assert_eq!(g.bp.rounds, MAX_ROUNDS + 1);
+    }
+
+    #[test]
+    fn pin_cap_sign_is_checked() {
+        assert!((pin_cap_from_charge(-1.8e-15, InEdge::Rise, 1.8).unwrap() - 1e-15).abs() < 1e-24);
+        assert!((pin_cap_from_charge(1.8e-15, InEdge::Fall, 1.8).unwrap() - 1e-15).abs() < 1e-24);
+        assert!(pin_cap_from_charge(1.8e-15, InEdge::Rise, 1.8).is_err());
+        assert!(pin_cap_from_charge(-1.8e-15, InEdge::Fall, 1.8).is_err());
+    }
+}

@@ -1,0 +1,136 @@
+#!/usr/bin/env tclsh
+# make lib: merge one corner's cell libraries into build/lib/CORNER/fermata_CORNER.lib.
+#
+#   tclsh tcl/merge_lib.tcl BUILD CORNER
+#
+# Reads BUILD/char/CORNER/manifest.json (written last by `fermata-check char`). Its "written"
+# list names the cells, in order. Each BUILD/lib/CORNER/cells/CELL.lib is a whole library holding
+# one cell, written by src/liberty.rs: a header, one line that starts with `    cell (`, the cell
+# group, and the last line `}`. The merged file is one header (the first file's), each cell
+# group in the manifest's order, and `}`. Headers must be equal. A .lib in cells/ that the
+# manifest does not list fails the merge. Exit 1 with a message naming the file on any fault.
+
+package require json
+
+proc fail {msg} {
+    puts stderr "merge_lib: $msg"
+    exit 1
+}
+
+proc read_text {path} {
+    if {[catch {
+        set f [open $path r]
+        fconfigure $f -translation binary
+        set t [read $f]
+        close $f
+    } err]} {
+        fail "$path: cannot read: $err"
+    }
+    return $t
+}
+
+if {[llength $argv] != 2} {
+    fail "usage: tclsh tcl/merge_lib.tcl BUILD CORNER"
+}
+lassign $argv build corner
+
+set manifest [file join $build char $corner manifest.json]
+set libdir [file join $build lib $corner]
+set celldir [file join $libdir cells]
+set out [file join $libdir fermata_$corner.lib]
+
+if {![file isfile $manifest]} {
+    fail "$manifest is missing: run fermata-check char for corner $corner first"
+}
+if {[catch {set m [::json::json2dict [read_text $manifest]]} err]} {
+    fail "$manifest does not parse: $err"
+}
+if {[catch {dict exists $m written} has] || !$has} {
+    fail "$manifest has no \"written\" list"
+}
+if {![dict exists $m corner] || [dict get $m corner] ne $corner} {
+    fail "$manifest is not the manifest of corner $corner"
+}
+set written [dict get $m written]
+if {[catch {llength $written}]} {
+    fail "$manifest: \"written\" is not a list"
+}
+set seen [dict create]
+foreach cell $written {
+    if {![regexp {^[A-Za-z0-9_]+$} $cell]} {
+        fail "$manifest: \"written\" holds '$cell', which is not a cell name"
+    }
+    if {[dict exists $seen $cell]} {
+        fail "$manifest: cell $cell stands twice in \"written\""
+    }
+    dict set seen $cell 1
+}
+
+# Every cell file must be one the manifest lists as written.
+foreach path [lsort [glob -nocomplain -directory $celldir -types f *.lib]] {
+    set cell [file rootname [file tail $path]]
+    if {![dict exists $seen $cell]} {
+        fail "$path is not listed as written in $manifest"
+    }
+}
+
+if {[llength $written] == 0} {
+    file delete -force $out
+    puts "merge_lib: corner $corner has no written cell ($manifest); no $out"
+    exit 0
+}
+
+set header ""
+set header_from ""
+set cells {}
+foreach cell $written {
+    set path [file join $celldir $cell.lib]
+    if {![file isfile $path]} {
+        fail "$path is missing, though $manifest lists $cell as written"
+    }
+    set text [read_text $path]
+    if {[string index $text end] ne "\n"} {
+        fail "$path does not end with a newline after its final `\}`"
+    }
+    set lines [split [string range $text 0 end-1] "\n"]
+    if {[lindex $lines end] ne "\}"} {
+        fail "$path does not end with the line `\}`"
+    }
+    set at [lsearch -all -glob $lines "    cell (*"]
+    if {[llength $at] != 1} {
+        fail "$path has [llength $at] lines that open a cell group (`    cell (`); one is needed"
+    }
+    set at [lindex $at 0]
+    set head [join [lrange $lines 0 [expr {$at - 1}]] "\n"]
+    if {[lsearch -glob [lrange $lines 0 [expr {$at - 1}]] "library (*"] < 0} {
+        fail "$path has no `library (` line before its cell group"
+    }
+    set body [join [lrange $lines $at end-1] "\n"]
+    if {$header_from eq ""} {
+        set header $head
+        set header_from $path
+    } elseif {$head ne $header} {
+        fail "$path: its header differs from that of $header_from"
+    }
+    lappend cells $body
+}
+
+set merged "/* Merged by `make lib` (tcl/merge_lib.tcl) from $manifest: [llength $written] cells. */\n"
+append merged $header "\n"
+foreach body $cells {
+    append merged $body "\n"
+}
+append merged "\}\n"
+
+set tmp [file join $libdir .fermata_$corner.lib.tmp[pid]]
+if {[catch {
+    set f [open $tmp w]
+    fconfigure $f -translation binary
+    puts -nonewline $f $merged
+    close $f
+    file rename -force $tmp $out
+} err]} {
+    file delete -force $tmp
+    fail "$out: cannot write: $err"
+}
+puts "merge_lib: $out: [llength $written] cells ([join $written {, }])"
