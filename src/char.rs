@@ -73,26 +73,46 @@ pub fn char_paths(build: &Path, corner: &str, cell: &str) -> [PathBuf; 3] {
     ]
 }
 
+/// What every command that simulates reads first: limits, cells, the kit's header and models.
+pub struct Setup {
+    pub limits: LimitsFile,
+    pub lib: cells::Library,
+    pub kit_text: String,
+    pub header: kit::KitHeader,
+    pub models: PathBuf,
+    pub tu: f64,
+    pub cu: f64,
+}
+
+impl Setup {
+    pub fn read(root: &Path) -> Result<Setup, String> {
+        let limits = LimitsFile::read(&root.join("signoff/fermata.limits.toml"))?;
+        let lib = cells::load_library(root)?;
+        let pdk = pdk_root()?;
+        let kit_path = kit::kit_liberty_path(&limits.kit, &pdk)?;
+        let kit_text = std::fs::read_to_string(&kit_path).map_err(|e| format!("{}: {e}", kit_path.display()))?;
+        let header = kit::read_header(&kit_text).map_err(|e| format!("{}: {e}", kit_path.display()))?;
+        let models = models_path(&limits.kit, &pdk)?;
+        let tu = header.time_unit_s()?;
+        let cu = header.cap_unit_f()?;
+        Ok(Setup { limits, lib, kit_text, header, models, tu, cu })
+    }
+
+    pub fn cell(&self, name: &str) -> Result<&Cell, String> {
+        self.lib.cells.iter().find(|c| c.name == name).ok_or_else(|| format!("cell '{name}' is not in cells/library.toml"))
+    }
+}
+
 pub fn run(o: &Options) -> Result<i32, String> {
     let t_start = std::time::Instant::now();
-    let limits = LimitsFile::read(&o.root.join("signoff/fermata.limits.toml"))?;
+    let su = Setup::read(&o.root)?;
+    let (limits, header, models, tu, cu, kit_text) = (&su.limits, &su.header, &su.models, su.tu, su.cu, &su.kit_text);
     let corners = limits.select(&o.corners)?;
-    let lib = cells::load_library(&o.root)?;
     let chosen: Vec<&Cell> = if o.cells.is_empty() {
-        lib.cells.iter().collect()
+        su.lib.cells.iter().collect()
     } else {
-        o.cells
-            .iter()
-            .map(|n| lib.cells.iter().find(|c| &c.name == n).ok_or_else(|| format!("cell '{n}' is not in cells/library.toml")))
-            .collect::<Result<_, _>>()?
+        o.cells.iter().map(|n| su.cell(n)).collect::<Result<_, _>>()?
     };
-    let pdk = pdk_root()?;
-    let kit_path = kit::kit_liberty_path(&limits.kit, &pdk)?;
-    let kit_text = std::fs::read_to_string(&kit_path).map_err(|e| format!("{}: {e}", kit_path.display()))?;
-    let header = kit::read_header(&kit_text).map_err(|e| format!("{}: {e}", kit_path.display()))?;
-    let models = models_path(&limits.kit, &pdk)?;
-    let tu = header.time_unit_s()?;
-    let cu = header.cap_unit_f()?;
 
     let cache = if o.cache { Some(Cache::new(o.build.join("cache"))) } else { None };
     let mut pool = Pool::new(o.jobs, &o.build.join("run"), cache)?;
@@ -120,7 +140,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
     let mut arc_specs: Vec<Vec<ArcSpec>> = vec![];
     for (ci, cell) in chosen.iter().enumerate() {
         let specs = cells::arcs(cell)?;
-        let (g1, g2) = kit::read_grid(&kit_text, &cell.grid).map_err(|e| format!("{}: grid {}: {e}", cell.name, cell.grid))?;
+        let (g1, g2) = kit::read_grid(kit_text, &cell.grid).map_err(|e| format!("{}: grid {}: {e}", cell.name, cell.grid))?;
         let slews: Vec<f64> = g1.iter().map(|x| x * tu).collect();
         let loads: Vec<f64> = g2.iter().map(|x| x * cu).collect();
         for c in &corners {
@@ -128,7 +148,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
                 let key = (cell.name.clone(), c.process.clone(), kind);
                 if !circuits.contains_key(&key) {
                     let vdd = limits.process_vdd(&c.process)?;
-                    let circ = nldm::fixture_circuit(&o.root, tpl, kind, &models, cell, &c.process, vdd, &header, copies)?;
+                    let circ = nldm::fixture_circuit(&o.root, tpl, kind, models, cell, &c.process, vdd, header, copies)?;
                     circuits.insert(key, circ);
                 }
             }
@@ -307,7 +327,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
         let ch = cell_char(cell, u, &run_info)?;
         let [json, libp, _] = char_paths(&o.build, &u.corner.name, &cell.name);
         write_atomic(&json, &serde_json::to_string_pretty(&ch).map_err(|e| e.to_string())?)?;
-        let text = liberty::write_cell_library(&header, &u.corner, cell, &ch)?;
+        let text = liberty::write_cell_library(header, &u.corner, cell, &ch)?;
         write_atomic(&libp, &text)?;
         m.written.push(cell.name.clone());
     }

@@ -22,7 +22,7 @@ pub fn fill_blocks(template: &str, v: &Values) -> Result<String, String> {
     let mut lines = template.lines();
     let mut used_single: BTreeMap<&str, bool> = v.single.keys().map(|k| (*k, false)).collect();
     let mut used_blocks: BTreeMap<&str, bool> = v.blocks.keys().map(|k| (*k, false)).collect();
-    let mut mark = |text: &str, used: &mut BTreeMap<&str, bool>| {
+    let mark = |text: &str, used: &mut BTreeMap<&str, bool>| {
         for k in placeholders(text) {
             if let Some(u) = used.iter_mut().find(|(n, _)| **n == k) {
                 *u.1 = true;

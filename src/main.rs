@@ -1,16 +1,6 @@
 //! fermata-check: characterises the project's cells with libngspice and writes NLDM Liberty.
 
-mod cells;
-mod char;
-mod charfile;
-mod corners;
-mod deck;
-mod kit;
-mod liberty;
-mod measure;
-mod ngspice;
-mod nldm;
-mod table;
+use fermata_check::{char, ngspice, pending, points};
 
 use std::path::PathBuf;
 
@@ -18,6 +8,11 @@ const USAGE: &str = "usage:
   fermata-check char [--corners C1,C2] [--cells X,Y] [--jobs N] [--no-cache] [--build DIR]
       characterise every cell of cells/library.toml at every corner of signoff/fermata.limits.toml
       (or the subsets named); writes build/char, build/lib/CORNER/cells and the manifests
+  fermata-check points FILE [--jobs N] [--no-cache] [--build DIR]
+      runs a sample of arc points (TOML, [[point]] cell corner edge slew_ns load_pf) through the pool
+      and prints each point's delay and transition as CSV; used by bench/per_point.sh
+  fermata-check pending FILE
+      prints the pending list; fails when it holds an accuracy gate or a row does not parse
   fermata-check worker
       one libngspice session; started by the pool, not by hand";
 
@@ -72,6 +67,30 @@ fn main() {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let code = match args.first().map(|s| s.as_str()) {
         Some("worker") => ngspice::worker::main(),
+        Some("pending") => match args.get(1).map(|p| pending::run(std::path::Path::new(p))) {
+            Some(Ok(true)) => 0,
+            Some(Ok(false)) => 1,
+            Some(Err(e)) => {
+                eprintln!("fermata-check pending: {e}");
+                2
+            }
+            None => {
+                eprintln!("{USAGE}");
+                2
+            }
+        },
+        Some("points") => match args.get(1).ok_or_else(|| USAGE.to_string()).and_then(|f| {
+            let mut rest = vec!["points".to_string()];
+            rest.extend(args[2..].iter().cloned());
+            let o = parse_char(&rest)?;
+            points::run(&o.root, &o.build, std::path::Path::new(f), o.jobs, o.cache)
+        }) {
+            Ok(c) => c,
+            Err(e) => {
+                eprintln!("fermata-check points: {e}");
+                2
+            }
+        },
         Some("char") => match parse_char(&args).and_then(|o| char::run(&o)) {
             Ok(c) => c,
             Err(e) => {

@@ -19,10 +19,16 @@ pub const COPIES: usize = 7;
 pub const MAX_ROUNDS: u32 = 3;
 /// The input edge starts here, after a flat start from the DC operating point.
 pub const EDGE_START: f64 = 20e-12;
-/// Time allowed after the input edge for the outputs to settle; with TMAX it bounds the step count.
+/// Time allowed after the input edge for the outputs to settle; with the largest step it bounds
+/// the step count (SETTLE_LIMIT / TMAX_FLOOR = 200,000 steps at most).
 pub const SETTLE_LIMIT: f64 = 200e-9;
-/// Largest time step.
-pub const TMAX: f64 = 1e-12;
+/// The largest time step is never below this.
+pub const TMAX_FLOOR: f64 = 1e-12;
+/// The largest time step is at most 1/TMAX_PER_RAMP of the input edge ...
+pub const TMAX_PER_RAMP: f64 = 100.0;
+/// ... or this resistance times the smallest load of the job: 100 ohm is a tenth of the
+/// strongest pull of a drive-4 cell, so an output edge gets tens of steps at least.
+pub const TMAX_OHMS: f64 = 200.0;
 /// A run halts once each measured output is within this share of the swing of its final rail.
 pub const SETTLED_PCT: f64 = 1.0;
 
@@ -218,8 +224,14 @@ fn input_params(cell: &Cell, driven: &str, e: InEdge, side: &BTreeMap<String, bo
     Ok(v)
 }
 
-fn analysis(edge_end: f64) -> String {
-    format!("tran {} {} 0 {}", num(TMAX), num(EDGE_START + edge_end + SETTLE_LIMIT), num(TMAX))
+/// The largest step of a job: fine enough for its fastest edge, the input's or the lightest load's.
+pub fn tmax(edge_end: f64, min_load: f64) -> f64 {
+    TMAX_FLOOR.max((edge_end / TMAX_PER_RAMP).min(TMAX_OHMS * min_load).max(TMAX_FLOOR))
+}
+
+fn analysis(edge_end: f64, min_load: f64) -> String {
+    let t = tmax(edge_end, min_load);
+    format!("tran {} {} 0 {}", num(t), num(EDGE_START + edge_end + SETTLE_LIMIT), num(t))
 }
 
 /// One arc job: one input edge at one slew, up to COPIES loads (the rest of the copies repeat the
@@ -263,7 +275,7 @@ pub fn arc_job(id: String, cell: &Cell, arc: &ArcSpec, e: InEdge, slew: f64, loa
         temp: corner.temp,
         alterparams: ap,
         alters: vec![],
-        analysis: analysis(end),
+        analysis: analysis(end, loads.iter().cloned().fold(f64::INFINITY, f64::min)),
         stop: Some(Stop { after: EDGE_START + end, reach }),
         measures,
     })
@@ -288,7 +300,7 @@ pub fn pincap_job(id: String, cell: &Cell, pin: &str, side: &BTreeMap<String, bo
         temp: corner.temp,
         alterparams: ap,
         alters: vec![],
-        analysis: analysis(end),
+        analysis: analysis(end, load),
         stop: Some(Stop { after: EDGE_START + end, reach }),
         measures: vec![Measure::Integral { name: "charge".into(), vec: format!("i(vpin_{})", node(pin)), t0: EDGE_START, t1: None }],
     })

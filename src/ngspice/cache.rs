@@ -34,6 +34,23 @@ fn resolve(base: &Path, name: &str) -> PathBuf {
     if p.is_absolute() { p.to_path_buf() } else { base.join(p) }
 }
 
+/// A `.include FILE` or `.lib FILE SECTION` line with a relative FILE made absolute from `base`;
+/// other lines as they are.
+pub fn absolute_include(line: &str, base: &Path) -> String {
+    let t = line.trim_start();
+    let lower = t.to_ascii_lowercase();
+    let words: Vec<&str> = t.split_whitespace().collect();
+    let is_inc = (lower.starts_with(".include") || lower.starts_with(".inc ")) && words.len() >= 2;
+    let is_lib = lower.starts_with(".lib ") && words.len() >= 3;
+    if !(is_inc || is_lib) || Path::new(unquote(words[1])).is_absolute() {
+        return line.to_string();
+    }
+    let p = resolve(base, words[1]);
+    let mut w: Vec<String> = words.iter().map(|s| s.to_string()).collect();
+    w[1] = format!("\"{}\"", p.display());
+    w.join(" ")
+}
+
 fn expand_into(text: &str, base: &Path, out: &mut String, depth: u32) -> Result<(), String> {
     if depth > 20 {
         return Err("includes nest deeper than 20: a loop?".into());
@@ -170,6 +187,15 @@ mod tests {
         // A missing file or section fails, naming it.
         assert!(expand(".include nothere.spice\n", &a).unwrap_err().contains("nothere.spice"));
         assert!(expand(&format!(".lib {}/models.lib ff\n", a.display()), &a).unwrap_err().contains("ff"));
+    }
+
+    #[test]
+    fn relative_includes_become_absolute_and_others_stay() {
+        let b = Path::new("/x/y");
+        assert_eq!(absolute_include(".include cell.spice", b), ".include \"/x/y/cell.spice\"");
+        assert_eq!(absolute_include(".lib ../m.lib tt", b), ".lib \"/x/y/../m.lib\" tt");
+        assert_eq!(absolute_include(".include \"/abs/c.spice\"", b), ".include \"/abs/c.spice\"");
+        assert_eq!(absolute_include("r1 a b 1k", b), "r1 a b 1k");
     }
 
     #[test]

@@ -29,9 +29,12 @@ pub struct Circuit {
 
 impl Circuit {
     /// `text` is the filled deck; `base` the folder its relative includes start from.
+    /// Relative `.include` and `.lib` paths are made absolute from `base`, since a worker runs in
+    /// its own run folder.
     pub fn new(name: &str, text: &str, base: &Path) -> Result<Circuit, String> {
         let expanded = super::cache::expand(text, base).map_err(|e| format!("circuit {name}: {e}"))?;
-        Ok(Circuit { name: name.to_string(), lines: text.lines().map(|l| l.to_string()).collect(), sha: sha256_hex(expanded.as_bytes()) })
+        let lines = text.lines().map(|l| super::cache::absolute_include(l, base)).collect();
+        Ok(Circuit { name: name.to_string(), lines, sha: sha256_hex(expanded.as_bytes()) })
     }
 }
 
@@ -103,8 +106,14 @@ pub struct Pool {
 
 impl Pool {
     /// Starts no worker yet; probes the library once for its version (a worker that loads nothing).
+    /// Workers are this binary's `worker` command.
     pub fn new(jobs: usize, run_dir: &Path, cache: Option<Cache>) -> Result<Pool, String> {
         let exe = std::env::current_exe().map_err(|e| format!("cannot find the fermata-check binary: {e}"))?;
+        Pool::with_executable(jobs, run_dir, cache, exe)
+    }
+
+    /// The same, with workers started from `exe` (tests run the built binary).
+    pub fn with_executable(jobs: usize, run_dir: &Path, cache: Option<Cache>, exe: PathBuf) -> Result<Pool, String> {
         let (tx, rx) = channel();
         let mut p = Pool {
             slots: (0..jobs.max(1)).map(|_| None).collect(),
@@ -125,10 +134,6 @@ impl Pool {
         };
         p.probe()?;
         Ok(p)
-    }
-
-    pub fn set_executable(&mut self, exe: PathBuf) {
-        self.exe = exe;
     }
 
     fn probe(&mut self) -> Result<(), String> {
@@ -262,7 +267,6 @@ impl Pool {
                 for q in pending.values_mut() {
                     for i in q.drain(..) {
                         out[i] = Some(self.fail(&batch[i].job, "no worker could be started for its circuit".into(), vec![]));
-                        done += 1;
                     }
                 }
                 break;

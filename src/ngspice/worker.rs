@@ -99,6 +99,7 @@ pub fn main() -> i32 {
                     send(&Reply::Failed(JobFailure { id: job.id.clone(), error: "no circuit loaded".into(), commands: job.commands(), log: vec![] }));
                     continue;
                 }
+                eprintln!("job {}", job.id);
                 match run_job(&session, &job) {
                     Ok(r) => send(&Reply::Done(r)),
                     Err(f) => send(&Reply::Failed(f)),
@@ -114,6 +115,3 @@ pub fn main() -> i32 {
     send(&Reply::Bye { cpu_seconds: cpu_seconds_self() });
     0
 }
-
-#[allow(dead_code)]
-fn _unused(_: JobResult) {}

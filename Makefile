@@ -1,0 +1,57 @@
+# fermata-check. `make` runs the main job: every cell of cells/library.toml at every corner of
+# signoff/fermata.limits.toml, with the kit at $PDK_ROOT; `make check` passes the tests.
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+BIN := target/release/fermata-check
+BUILD := build
+JOBS ?= $(shell nproc)
+# The corners, from the locked limits file: there is no second list.
+CORNERS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/fermata.limits.toml)
+SAMPLE_CORNER := tt_027C_1v80
+
+.PHONY: all bin char lib test signoff pending check sample bench
+
+all: char lib
+
+bin:
+	cargo build --release --locked
+
+# The report (fermata-check report) is not built yet: see signoff/pending, plan:report.
+char: bin
+	$(BIN) char --jobs $(JOBS)
+
+# Make owns the merge: each corner's cell files, as its manifest lists them.
+lib:
+	@test -n "$(CORNERS)" || { echo "make lib: no corner in signoff/fermata.limits.toml"; exit 1; }
+	@for c in $(CORNERS); do tclsh tcl/merge_lib.tcl $(BUILD) $$c; done
+
+test: bin
+	cargo test --release --locked
+
+# Only SIGNOFF PASS is signed off; SIGNOFF OPEN (all that failed stands in signoff/pending) lets
+# the work go on; FAIL, ERROR or a run that prints no verdict fails.
+signoff:
+	@command -v signoff >/dev/null || { echo "make signoff: the signoff command is missing"; exit 1; }
+	@mkdir -p $(BUILD)
+	signoff run signoff/fermata.toml 2>&1 | tee $(BUILD)/signoff.out || true
+	@last=$$(tail -n 1 $(BUILD)/signoff.out); \
+	case "$$last" in \
+	  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) echo "make signoff: $$last" ;; \
+	  *) echo "make signoff: failed: $$last"; exit 1 ;; \
+	esac
+
+# The pending list, printed; an accuracy gate on it fails.
+pending: bin
+	$(BIN) pending signoff/pending
+
+check: test all signoff pending
+
+# The committed sample: the tt_027C_1v80 library as `make` builds it.
+sample:
+	@{ echo "/* Committed sample: build/lib/$(SAMPLE_CORNER)/fermata_$(SAMPLE_CORNER).lib as written by make"; \
+	   echo " * (fermata-check char, then make lib). Generated; renew with make sample after make. */"; \
+	   cat $(BUILD)/lib/$(SAMPLE_CORNER)/fermata_$(SAMPLE_CORNER).lib; } > reports/fermata_$(SAMPLE_CORNER).lib
+
+# The benchmark against a per-point flow (not a test): bench/README.md.
+bench: bin
+	bash bench/per_point.sh

@@ -1,0 +1,133 @@
+//! `fermata-check points FILE`: runs a listed sample of arc points through the session pool, grouped
+//! as `char` groups them (one transient a cell, corner, input edge and slew, up to COPIES loads), and
+//! prints each point's delay and transition with the run's timing. The benchmark against a per-point
+//! flow (bench/per_point.sh) runs the same sample both ways.
+
+use crate::char::Setup;
+use crate::ngspice::cache::Cache;
+use crate::ngspice::pool::{cpu_seconds_children, Outcome, Pool, PoolJob};
+use crate::nldm::{self, InEdge, Levels, COPIES};
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::path::Path;
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Point {
+    pub cell: String,
+    pub corner: String,
+    /// The input edge: "rise" or "fall".
+    pub edge: String,
+    pub slew_ns: f64,
+    pub load_pf: f64,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct Sample {
+    point: Vec<Point>,
+}
+
+pub fn parse(text: &str) -> Result<Vec<Point>, String> {
+    let s: Sample = toml::from_str(text).map_err(|e| format!("does not parse: {e}"))?;
+    for (i, p) in s.point.iter().enumerate() {
+        if p.edge != "rise" && p.edge != "fall" {
+            return Err(format!("point {}: edge '{}' is not rise or fall", i + 1, p.edge));
+        }
+        if !(p.slew_ns > 0.0 && p.load_pf > 0.0) {
+            return Err(format!("point {}: slew and load must be positive", i + 1));
+        }
+    }
+    if s.point.is_empty() {
+        return Err("no [[point]]".into());
+    }
+    Ok(s.point)
+}
+
+pub fn run(root: &Path, build: &Path, file: &Path, jobs: usize, cache: bool) -> Result<i32, String> {
+    let text = std::fs::read_to_string(file).map_err(|e| format!("{}: {e}", file.display()))?;
+    let points = parse(&text).map_err(|e| format!("{}: {e}", file.display()))?;
+    let su = Setup::read(root)?;
+    let t0 = std::time::Instant::now();
+    let mut pool = Pool::new(jobs, &build.join("run"), if cache { Some(Cache::new(build.join("cache"))) } else { None })?;
+    // Group as char does: (cell, corner, edge, slew) -> loads.
+    let mut groups: BTreeMap<(String, String, String, u64), Vec<f64>> = BTreeMap::new();
+    for p in &points {
+        let slew = p.slew_ns * 1e-9;
+        groups.entry((p.cell.clone(), p.corner.clone(), p.edge.clone(), slew.to_bits())).or_default().push(p.load_pf * 1e-12);
+    }
+    let mut circuits = BTreeMap::new();
+    let mut batch = vec![];
+    let mut dest = vec![];
+    for ((cell_name, corner_name, edge, sb), mut loads) in groups {
+        let cell = su.cell(&cell_name)?;
+        let corner = su.limits.select(&[corner_name.clone()])?.remove(0);
+        let spec = crate::cells::arcs(cell)?.into_iter().next().ok_or_else(|| format!("{cell_name} has no arc"))?;
+        let key = (cell_name.clone(), corner.process.clone());
+        if !circuits.contains_key(&key) {
+            let vdd = su.limits.process_vdd(&corner.process)?;
+            circuits.insert(key.clone(), nldm::fixture_circuit(root, "arc.sp", "arc", &su.models, cell, &corner.process, vdd, &su.header, COPIES)?);
+        }
+        let e = if edge == "rise" { InEdge::Rise } else { InEdge::Fall };
+        let lv = Levels { vdd: corner.vdd, h: su.header.clone() };
+        let slew = f64::from_bits(sb);
+        loads.sort_by(|a, b| a.partial_cmp(b).unwrap());
+        for chunk in loads.chunks(COPIES) {
+            let id = format!("{corner_name}/{cell_name}/{}/slew={slew:.4e}", e.name());
+            batch.push(PoolJob { circuit: circuits[&key].clone(), job: nldm::arc_job(id, cell, &spec, e, slew, chunk, &corner, &lv)?, cost: 1.0 });
+            dest.push((cell_name.clone(), corner_name.clone(), edge.clone(), slew, chunk.to_vec()));
+        }
+    }
+    let n_jobs = batch.len();
+    let outcomes = pool.run(batch);
+    pool.shutdown();
+    let wall = t0.elapsed().as_secs_f64();
+    let mut failed = 0;
+    println!("cell,corner,input_edge,slew_ns,load_pf,delay_ps,transition_ps");
+    for ((cell, corner, edge, slew, loads), out) in dest.into_iter().zip(outcomes) {
+        match out {
+            Outcome::Ok { result, .. } => {
+                for (k, l) in loads.iter().enumerate() {
+                    let d = result.values.get(&format!("delay_{}", k + 1));
+                    let s = result.values.get(&format!("slew_{}", k + 1));
+                    match (d, s) {
+                        (Some(d), Some(s)) => println!("{cell},{corner},{edge},{},{},{:.4},{:.4}", slew * 1e9, l * 1e12, d * 1e12, s * 1e12 / su.header.slew_derate_from_library),
+                        _ => {
+                            failed += 1;
+                            eprintln!("{}: a measurement is missing", result.id);
+                        }
+                    }
+                }
+            }
+            Outcome::Failed(f) => {
+                failed += 1;
+                eprintln!("{}: {}", f.id, f.error);
+            }
+        }
+    }
+    let st = &pool.stats;
+    eprintln!(
+        "points: {} points in {n_jobs} transients; {:.2} s wall, {:.2} s worker CPU, {} loads ({:.2} s), analyses {:.2} s, {} cached",
+        points.len(),
+        wall,
+        cpu_seconds_children(),
+        st.loads,
+        st.load_seconds,
+        st.analysis_seconds,
+        st.jobs_cached
+    );
+    Ok(if failed > 0 { 1 } else { 0 })
+}
+
+#[cfg(test)]
+mod tests {
+    #[test]
+    fn sample_parses_and_bad_points_fail() {
+        let ok = "[[point]]\ncell='x'\ncorner='tt_027C_1v80'\nedge='rise'\nslew_ns=0.01\nload_pf=0.001\n";
+        assert_eq!(super::parse(ok).unwrap().len(), 1);
+        assert!(super::parse(&ok.replace("'rise'", "'up'")).unwrap_err().contains("edge"));
+        assert!(super::parse(&ok.replace("0.001", "0")).is_err());
+        assert!(super::parse(&ok.replace("slew_ns", "slew")).is_err());
+        assert!(super::parse("").is_err());
+    }
+}

@@ -1,0 +1,70 @@
+//! Design review L3: a cell whose jobs fail leaves no file for make to merge. A copy of the project
+//! whose inv_1 netlist names a device model the kit lacks: its circuit does not load, every job of
+//! the cell fails, the run exits non-zero, the stale outputs of an earlier run are gone, the
+//! manifest lists the cell as left out, and `make lib`'s merge writes no library with it.
+//! Needs PDK_ROOT (the kit's models are read before the circuit fails).
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn copy_tree(from: &Path, to: &Path) {
+    std::fs::create_dir_all(to).unwrap();
+    for e in std::fs::read_dir(from).unwrap().flatten() {
+        let p = e.path();
+        if p.is_dir() {
+            copy_tree(&p, &to.join(e.file_name()));
+        } else {
+            std::fs::copy(&p, to.join(e.file_name())).unwrap();
+        }
+    }
+}
+
+#[test]
+fn l3_a_cell_whose_jobs_fail_leaves_no_file_to_merge() {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let t = std::env::temp_dir().join(format!("fermata-l3-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&t);
+    for d in ["cells", "decks", "tcl"] {
+        copy_tree(&root.join(d), &t.join(d));
+    }
+    std::fs::create_dir_all(t.join("signoff")).unwrap();
+    std::fs::copy(root.join("signoff/fermata.limits.toml"), t.join("signoff/fermata.limits.toml")).unwrap();
+    let net = t.join("cells/sky130_fd_sc_hd__inv_1.spice");
+    let text = std::fs::read_to_string(&net).unwrap().replace("sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__nfet_01v8_nokit ");
+    assert!(text.contains("_nokit"), "the netlist's nfet line was not found");
+    std::fs::write(&net, text).unwrap();
+
+    // Outputs of an earlier, passing run.
+    let corner = "tt_027C_1v80";
+    let cell = "sky130_fd_sc_hd__inv_1";
+    let build = t.join("build");
+    let json = build.join("char").join(corner).join(format!("{cell}.json"));
+    let lib = build.join("lib").join(corner).join("cells").join(format!("{cell}.lib"));
+    let manifest = build.join("char").join(corner).join("manifest.json");
+    for p in [&json, &lib, &manifest] {
+        std::fs::create_dir_all(p.parent().unwrap()).unwrap();
+    }
+    std::fs::write(&json, "{}").unwrap();
+    std::fs::write(&lib, "library (\"old\") {\n    cell (\"sky130_fd_sc_hd__inv_1\") {\n    }\n}\n").unwrap();
+    std::fs::write(&manifest, format!("{{\"corner\": \"{corner}\", \"written\": [\"{cell}\"], \"left_out\": []}}")).unwrap();
+
+    let out = Command::new(env!("CARGO_BIN_EXE_fermata-check"))
+        .args(["char", "--corners", corner, "--cells", cell, "--jobs", "1", "--no-cache"])
+        .current_dir(&t)
+        .output()
+        .unwrap();
+    let err = String::from_utf8_lossy(&out.stderr);
+    assert_eq!(out.status.code(), Some(1), "{err}");
+    assert!(err.contains("failed jobs") && err.contains("did not load"), "{err}");
+    assert!(!json.exists() && !lib.exists(), "a stale output of the failed cell is left");
+    let m: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&manifest).unwrap()).unwrap();
+    assert_eq!(m["written"].as_array().unwrap().len(), 0);
+    assert_eq!(m["left_out"][0]["cell"], cell);
+
+    let merged = build.join("lib").join(corner).join(format!("fermata_{corner}.lib"));
+    std::fs::write(&merged, "stale").unwrap();
+    let mg = Command::new("tclsh").args(["tcl/merge_lib.tcl", "build", corner]).current_dir(&t).output().unwrap();
+    assert!(mg.status.success(), "{}", String::from_utf8_lossy(&mg.stderr));
+    assert!(!merged.exists(), "make lib left a library holding the failed cell");
+    let _ = std::fs::remove_dir_all(&t);
+}
