@@ -161,6 +161,7 @@ while IFS=$'\t' read -r nn cell corner edge slew load temp derate; do
   if ! (cd "$DECKS" && OMP_NUM_THREADS=1 /usr/bin/time -f '%e %U %S' -o "$nn.time" ngspice -b "$nn.sp" > "$nn.log" 2>&1); then
     die "deck $DECKS/$nn.sp ($cell $edge slew $slew ns load $load pF): ngspice failed; see $DECKS/$nn.log"
   fi
+  [[ -f $DECKS/$nn.log ]] || die "deck $DECKS/$nn.sp: its log is gone (was build/ removed during the run?)"
   if grep -q -E '^Error|failed!' "$DECKS/$nn.log"; then
     die "deck $DECKS/$nn.sp ($cell $edge slew $slew ns load $load pF): $(grep -m1 -E '^Error|failed!' "$DECKS/$nn.log")"
   fi

@@ -179,6 +179,8 @@ pub fn run(o: &Options) -> Result<i32, String> {
     }
 
     let mut round = 0u32;
+    // Arc points measured, one (slew, load, input edge) each: the benchmark's flow-wide figure.
+    let mut points_measured = 0u64;
     loop {
         let mut batch: Vec<PoolJob> = vec![];
         let mut dest: Vec<Dest> = vec![];
@@ -252,6 +254,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
                     units[ui].keys.push(key);
                     match d {
                         Dest::Arc { unit, arc, e, slew, loads } => {
+                            points_measured += loads.len() as u64;
                             for (k, l) in loads.iter().enumerate() {
                                 let dl = result.values.get(&format!("delay_{}", k + 1));
                                 let sl = result.values.get(&format!("slew_{}", k + 1));
@@ -354,6 +357,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
         "workers_started": st.workers_started,
         "worker_deaths": st.worker_deaths,
         "rounds": round,
+        "points": points_measured,
     });
     let stats_path = o.build.join("char").join("run_stats.json");
     write_atomic(&stats_path, &serde_json::to_string_pretty(&stats).unwrap())?;
