@@ -86,6 +86,40 @@ fn l1_a_job_at_125_c_after_a_reset_runs_at_125_c_and_says_so() {
     assert_eq!(pool.stats.loads, 1);
 }
 
+/// Pin capacitance by charge over swing, against a hand value: a source ramps 1.8 V onto an ideal
+/// 2 fF capacitor; the charge it delivers is C V on the rising edge (a negative integral of its
+/// current, which ngspice counts into its + node) and gives back C V on the falling one.
+#[test]
+fn charge_over_swing_of_an_ideal_capacitor_is_its_capacitance() {
+    use fermata_check::nldm::{pin_cap_from_charge, InEdge};
+    let d = tmp("cap");
+    let text = "* cap\n.param v0=0 v1=1.8\nvpin_a a 0 PWL(0 {v0} 20p {v0} 120p {v1})\nc1 a 0 2f\n\
+                bfermata_temp fermata_temp 0 V=temper\nrfermata_temp fermata_temp 0 1\n.save a i(vpin_a) fermata_temp\n.end\n";
+    let c = Circuit::new("cap", text, &d).unwrap();
+    let job = |id: &str, v0: f64, v1: f64| Job {
+        id: id.into(),
+        temp: 27.0,
+        alterparams: vec![("v0".into(), v0), ("v1".into(), v1)],
+        alters: vec![],
+        analysis: "tran 1e-12 3e-10".into(),
+        stop: None,
+        measures: vec![Measure::Integral { name: "charge".into(), vec: "i(vpin_a)".into(), t0: 1e-11, t1: None }],
+    };
+    let mut pool = Pool::with_executable(1, &d.join("run"), None, exe()).unwrap();
+    let out = pool.run(vec![
+        PoolJob { circuit: c.clone(), job: job("rise", 0.0, 1.8), cost: 1.0 },
+        PoolJob { circuit: c, job: job("fall", 1.8, 0.0), cost: 1.0 },
+    ]);
+    for (o, e) in out.iter().zip([InEdge::Rise, InEdge::Fall]) {
+        let (r, _) = ok(o);
+        let cap = pin_cap_from_charge(r.values["charge"], e, 1.8).unwrap();
+        assert!((cap - 2e-15).abs() < 2e-18, "{}: {cap:e} F against 2 fF", r.id);
+        // The other edge's sign is refused, so a swapped edge cannot pass as a capacitance.
+        let other = if e == InEdge::Rise { InEdge::Fall } else { InEdge::Rise };
+        assert!(pin_cap_from_charge(r.values["charge"], other, 1.8).is_err());
+    }
+}
+
 #[test]
 fn cache_hits_on_the_same_content_misses_on_a_changed_value_and_reruns_a_corrupt_entry() {
     let d = tmp("cache");

@@ -1,0 +1,103 @@
+# NLDM method notes
+
+How `fermata-check char` measures the NLDM tables and pin capacitances, and the figures of the
+runs named below. The design is the architecture document, sections Sessions, Deck templates and
+NLDM Liberty.
+
+## Fixtures
+
+| template | circuit | one job |
+|---|---|---|
+| decks/arc.sp | 7 copies of the cell on one set of input sources, each copy with its own output load | one input edge (rise or fall) at one slew, up to 7 loads |
+| decks/pincap.sp | 1 copy, its output loaded | one edge of one input, the charge its source delivers |
+
+One circuit is loaded a (cell, process, fixture): the kit's models through
+`.lib libs.tech/combined/sky130.lib.spice PROCESS`, the cell's netlist by `.include`. A job varies
+it by `alterparam` (the edge's time points, each input's start and end level, each copy's load),
+then `reset`, `option temp`, and a `bg_tran`. Each deck carries a B source of `temper`; a job whose
+reported temperature differs from its own fails (design review L1).
+
+- Input edge: the library's normalized_driver_waveform ("ramp", read from the kit's
+  tt_025C_1v80 header), its time points interpolated in index_1 at the job's slew; the ramp's
+  0 to 100 % time is slew/0.6. The edge starts at 20 ps, after a flat start from the DC point.
+- Delay: input at input_threshold_pct (50 %) to output at output_threshold_pct (50 %).
+  Transition: output slew_lower to slew_upper (20 to 80 %), divided by slew_derate_from_library (1.0).
+- Side inputs (none for the inverters) hold their sensitising level from the function.
+- A run is halted through the SendData watcher once the input edge is over and each measured
+  output is within 1 % of its final rail. The analysis ends 200 ns after the edge at the latest: a
+  run that has not settled by then fails (the count limit is 200 ns over the largest step).
+- Largest step: max(1 ps, min(edge/100, 200 ohm x the job's smallest load)). Against a 1 ps step
+  at every point, this moved no table entry of either twin at tt_027C_1v80 by more than 0.12 %
+  (fall_transition of inv_4; runs: `fermata-check char --corners tt_027C_1v80 --build /tmp/b4`
+  against the same with a fixed 1 ps step, 2026-12-19).
+- Pin capacitance: rise and fall, the charge the input's source delivers from the edge's start until
+  the output settles, over VDD, at the middle grid point (index_1[3], index_2[3]). Over a whole
+  settled edge the rise and fall charges are equal but for the residue past 1 % of the swing
+  (charge conservation between the same two states), so rise and fall differ by under 0.05 % here.
+
+## Grid and the between-points check
+
+The index grid is the kit cell's 7 by 7 grid (library.toml's `grid`), read from the kit's Liberty.
+The check runs the geometric midpoints of every grid interval in both axes: for each grid cell, the
+two slew-edge midpoints, the two load-edge midpoints and the centre, in all four tables. A point
+misses when the table's bilinear value differs from ngspice by more than 5 % or 2 ps (the locked
+arc limits). A slew-edge miss adds that slew midpoint to index_1, a load-edge miss adds the load
+midpoint to index_2, a miss at the centre alone adds both; the new grid's new cells are checked in
+the next round. After the fourth round (three of added points) a cell that still misses is left out
+of the library and named in the manifest with its worst miss.
+
+## Figures of the full run
+
+Run: `make JOBS=6` on a clean build/ (no cache), 2026-12-19, on an 8-core machine (two helpers'
+runs shared it); ngspice-45 shared library.
+
+| figure | value |
+|---|---|
+| make wall time | 256 s |
+| worker CPU | 1340 s (22.3 core-minutes) |
+| circuits | 12 (2 cells x 3 processes x 2 fixtures) |
+| model loads | 31, 229 s |
+| analysis time | 1002 s |
+| session overhead (worker CPU / (analyses + loads)) | 1.09 |
+| jobs | 3214 in 3 rounds, none failed |
+
+Grids after the check, its worst miss as a share of the bound, and the pin capacitance (fF):
+
+| corner | cell | grid | rounds | worst (table) | rise cap | fall cap |
+|---|---|---|---|---|---|---|
+| tt_n40C_1v80 | inv_1 | 11 x 13 | 3 | 0.677 (cell_fall) | 2.001 | 2.001 |
+| tt_n40C_1v80 | inv_4 | 11 x 14 | 3 | 0.694 (cell_fall) | 8.005 | 8.004 |
+| tt_027C_1v80 | inv_1 | 11 x 13 | 3 | 0.702 (cell_fall) | 2.058 | 2.058 |
+| tt_027C_1v80 | inv_4 | 12 x 13 | 3 | 0.747 (cell_fall) | 8.232 | 8.232 |
+| tt_125C_1v80 | inv_1 | 10 x 12 | 2 | 0.694 (cell_fall) | 2.143 | 2.143 |
+| tt_125C_1v80 | inv_4 | 10 x 12 | 2 | 0.669 (cell_fall) | 8.574 | 8.574 |
+| ss_n40C_1v60 | inv_1 | 8 x 9 | 2 | 0.907 (rise_transition) | 1.876 | 1.876 |
+| ss_n40C_1v60 | inv_4 | 10 x 12 | 2 | 0.875 (fall_transition) | 7.505 | 7.502 |
+| ss_027C_1v60 | inv_1 | 9 x 10 | 2 | 0.793 (cell_fall) | 1.937 | 1.937 |
+| ss_027C_1v60 | inv_4 | 10 x 11 | 2 | 0.877 (fall_transition) | 7.747 | 7.745 |
+| ss_125C_1v60 | inv_1 | 9 x 11 | 2 | 0.781 (cell_fall) | 2.028 | 2.029 |
+| ss_125C_1v60 | inv_4 | 11 x 11 | 2 | 0.843 (cell_fall) | 8.114 | 8.114 |
+| ff_n40C_1v95 | inv_1 | 12 x 13 | 3 | 0.742 (cell_fall) | 2.096 | 2.096 |
+| ff_n40C_1v95 | inv_4 | 13 x 14 | 3 | 0.583 (cell_fall) | 8.386 | 8.385 |
+| ff_027C_1v95 | inv_1 | 12 x 13 | 3 | 0.680 (cell_fall) | 2.152 | 2.152 |
+| ff_027C_1v95 | inv_4 | 12 x 14 | 3 | 0.527 (cell_fall) | 8.610 | 8.610 |
+| ff_125C_1v95 | inv_1 | 11 x 12 | 2 | 0.714 (cell_fall) | 2.234 | 2.234 |
+| ff_125C_1v95 | inv_4 | 12 x 13 | 3 | 0.595 (rise_transition) | 8.935 | 8.935 |
+
+-40 and 125 C are the edge of the device models' range.
+
+## Sign-off of that build
+
+Run: `signoff run signoff/fermata.toml` on the build above (signoff 1.6c), 2026-12-19: SIGNOFF PASS,
+lock, liberty (90 items), logic (18), arcs (168), reference (3), rebuilt (1) and faults (1) passed.
+
+| figure | value |
+|---|---|
+| kit median error, tt_027C_1v80 against tt_025C_1v80 | 7.74 % (at most 25) |
+| kit median error, ss_n40C_1v60 | 15.89 % |
+| kit median error, ff_n40C_1v95 | 10.46 % |
+| worst arc item, as a share of the bound | 0.77: inv_1 at ss_n40C_1v60, cell_fall between points, 3.85 % (4.52 ps) |
+| planted fault swap_rise_fall | caught by arcs (inv_1 at tt_n40C_1v80, cell_fall 2105 against 1016 ps); its copy rebuilt the binary in 12 s and ran `char` with 3214 jobs cached and none simulated |
+
+The six corners with no kit table (tt at -40 and 125 C, ss and ff at 27 and 125 C) have no
+reference figure; the arcs check simulates them.
