@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# bench/per_point.sh: the benchmark against a per-point flow (architecture.md, Budgets; design
+# bench/per_point.sh: the benchmark against a per-point flow ("fermata-check: architecture", Budgets; design
 # review B4). It runs the fixed sample bench/sample.toml twice, one flow after the other on one core:
 #   per-point flow  one deck a point (decks/per_point.sp), each its own `ngspice -b` process, which
 #                   reads the kit's models every time, as a Python characteriser does
@@ -267,8 +267,11 @@ L.append("|---|---|---|")
 L.append(f"| wall: per-point / pool | {pp_wall / p_wall:.1f} | {pp_wall / c_wall:.1f} |")
 L.append(f"| CPU: per-point / pool | {pp_cpu / p_cpu:.1f} | {pp_cpu / c_cpu:.1f} |")
 L.append("")
-L.append(f"The sample bounds the ratio: the pool pays one model load a (cell, process) circuit, {p_loads} here for {n_pts} points, "
-         f"so with a load near a deck's time the wall ratio cannot pass about {n_pts / p_loads:.0f} on this sample. "
+L.append(f"Budget ("fermata-check: architecture", Budgets): at least 50 times faster than the per-point flow on the inverter twins' NLDM decks. "
+         f"This run: {pp_wall / p_wall:.1f} times on wall (timing line).")
+L.append("")
+L.append(f"The sample bounds the ratio: the pool loads each (cell, process) circuit once, {p_loads} loads for {n_pts} points here, "
+         f"and those loads alone took {p_load_s:.2f} s; the per-point wall over them, {pp_wall / p_load_s:.1f}, is the most this sample can show. "
          "The whole library's figure is below.")
 L.append("")
 rs = "build/char/run_stats.json"
@@ -277,9 +280,12 @@ if os.path.isfile(rs):
         st = json.load(open(rs))
     except ValueError as e:
         fail(f"{rs} does not parse: {e}")
+    if "points" in st and not (isinstance(st["points"], (int, float)) and st["points"] > 0):
+        fail(f"{rs}: points is {st['points']!r}, not a positive count")
     if "points" in st and "worker_cpu_seconds" in st:
         per = st["worker_cpu_seconds"] / st["points"]
-        L.append(f"Flow-wide (build/char/run_stats.json, command `{st.get('command', '?')}`): {st['worker_cpu_seconds']:.1f} s worker CPU over {st['points']} points "
+        cmd = f", command `{st['command']}`" if "command" in st else ""
+        L.append(f"Flow-wide (build/char/run_stats.json{cmd}): {st['worker_cpu_seconds']:.1f} s worker CPU over {st['points']} points "
                  f"= {per:.3f} s a point, against {pp_cpu / len(pp):.2f} s CPU a per-point deck: {pp_cpu / len(pp) / per:.1f} times.")
     else:
         L.append(f"Flow-wide figure: not available: {rs} has no \"points\" (it holds {', '.join(sorted(st))}).")

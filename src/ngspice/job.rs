@@ -123,7 +123,7 @@ pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
         if let Some(v) = vecs.get(name) {
             return Ok(v.clone());
         }
-        let v = s.vector(name)?;
+        let v = s.vector(name).map_err(|e| format!("{e} (it holds: {})", s.vector_names().join(" ")))?;
         vecs.insert(name.to_string(), v.clone());
         Ok(v)
     };

@@ -136,14 +136,18 @@ impl Pool {
         Ok(p)
     }
 
+    /// A worker command in its own run folder: one thread, and HOME there, so that no user
+    /// .spiceinit reaches the session.
+    fn worker_command(&self, dir: &Path) -> Result<Command, String> {
+        std::fs::create_dir_all(dir).map_err(|e| format!("{}: {e}", dir.display()))?;
+        let mut c = Command::new(&self.exe);
+        c.arg("worker").current_dir(dir).env("OMP_NUM_THREADS", "1").env("HOME", dir);
+        Ok(c)
+    }
+
     fn probe(&mut self) -> Result<(), String> {
-        let dir = self.run_dir.join("probe");
-        std::fs::create_dir_all(&dir).map_err(|e| format!("{}: {e}", dir.display()))?;
-        let out = Command::new(&self.exe)
-            .arg("worker")
-            .current_dir(&dir)
-            .env("OMP_NUM_THREADS", "1")
-            .env("HOME", &dir)
+        let out = self
+            .worker_command(&self.run_dir.join("probe"))?
             .stdin(Stdio::null())
             .stdout(Stdio::piped())
             .stderr(Stdio::piped())
@@ -178,13 +182,9 @@ impl Pool {
 
     fn spawn(&mut self, slot: usize, circuit: &Circuit) -> Result<(), String> {
         let dir = self.run_dir.join(format!("w{slot}"));
-        std::fs::create_dir_all(&dir).map_err(|e| format!("{}: {e}", dir.display()))?;
+        let mut cmd = self.worker_command(&dir)?;
         let log = std::fs::OpenOptions::new().create(true).append(true).open(dir.join("worker.log")).map_err(|e| e.to_string())?;
-        let mut child = Command::new(&self.exe)
-            .arg("worker")
-            .current_dir(&dir)
-            .env("OMP_NUM_THREADS", "1")
-            .env("HOME", &dir)
+        let mut child = cmd
             .stdin(Stdio::piped())
             .stdout(Stdio::piped())
             .stderr(Stdio::from(log))
@@ -442,7 +442,7 @@ impl Pool {
                 let on = self.workers_on(sha);
                 // A worker that is about to be retired from this slot does not count.
                 let on = on - usize::from(matches!(&self.slots[slot], Some(w) if &w.circuit == sha));
-                let worth = on == 0 || cost / (on as f64 + 1.0) > LOAD_COST_ESTIMATE || on < q.len().min(1);
+                let worth = on == 0 || cost / (on as f64 + 1.0) > LOAD_COST_ESTIMATE;
                 if !worth {
                     continue;
                 }
