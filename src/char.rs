@@ -138,8 +138,10 @@ pub fn run(o: &Options) -> Result<i32, String> {
     let mut circuits: BTreeMap<(String, String, &str), Circuit> = BTreeMap::new();
     let mut units: Vec<Unit> = vec![];
     let mut arc_specs: Vec<Vec<ArcSpec>> = vec![];
+    let mut devices: Vec<usize> = vec![];
     for (ci, cell) in chosen.iter().enumerate() {
         let specs = cells::arcs(cell)?;
+        devices.push(nldm::device_count(&o.root.join(&cell.netlist))?);
         let (g1, g2) = kit::read_grid(kit_text, &cell.grid).map_err(|e| format!("{}: grid {}: {e}", cell.name, cell.grid))?;
         let slews: Vec<f64> = g1.iter().map(|x| x * tu).collect();
         let loads: Vec<f64> = g2.iter().map(|x| x * cu).collect();
@@ -212,8 +214,10 @@ pub fn run(o: &Options) -> Result<i32, String> {
                                 chunk[chunk.len() - 1]
                             );
                             let job = nldm::arc_job(id, cell, &g.spec, e, s, chunk, &u.corner, &lv)?;
-                            // Cost: simulated time over the step limit, times the copies, for ordering only.
-                            let cost = 0.05 + 0.002 * (chunk[chunk.len() - 1] / 1e-15) + s / 1e-9;
+                            // Cost, for ordering and spreading only: device evaluations, the cell's
+                            // devices times the copies (0.05 s a device per job on this machine's
+                            // full run of the twins, 2026-12-19).
+                            let cost = nldm::JOB_SECONDS_PER_DEVICE * devices[u.cell] as f64;
                             batch.push(PoolJob { circuit: arc_c.clone(), job, cost });
                             dest.push(Dest::Arc { unit: ui, arc: ai, e, slew: s, loads: chunk.to_vec() });
                         }
@@ -227,7 +231,8 @@ pub fn run(o: &Options) -> Result<i32, String> {
                     for e in [InEdge::Rise, InEdge::Fall] {
                         let id = format!("{}/{}/{pin}/pincap/{}", u.corner.name, cell.name, e.name());
                         let job = nldm::pincap_job(id, cell, pin, &spec.side_state, e, u.pin_at.0, u.pin_at.1, &u.corner, &lv, &arc_specs[u.cell])?;
-                        batch.push(PoolJob { circuit: pc.clone(), job, cost: 0.1 });
+                        let cost = nldm::JOB_SECONDS_PER_DEVICE * devices[u.cell] as f64 / COPIES as f64;
+                        batch.push(PoolJob { circuit: pc.clone(), job, cost });
                         dest.push(Dest::Pin { unit: ui, pin: pin.to_string(), e });
                     }
                 }
@@ -342,6 +347,9 @@ pub fn run(o: &Options) -> Result<i32, String> {
     let st = &pool.stats;
     let wall = t_start.elapsed().as_secs_f64();
     let base = st.analysis_seconds + st.load_seconds;
+    // The budget's measure: one load a circuit, at this run's mean load time.
+    let one_load_each = if st.loads > 0 { st.load_seconds / st.loads as f64 * circuits.len() as f64 } else { 0.0 };
+    let budget_base = st.analysis_seconds + one_load_each;
     let stats = serde_json::json!({
         "command": o.command,
         "workers": o.jobs,
@@ -351,6 +359,8 @@ pub fn run(o: &Options) -> Result<i32, String> {
         "load_seconds": st.load_seconds,
         "analysis_seconds": st.analysis_seconds,
         "overhead_ratio": if base > 0.0 { cpu / base } else { 0.0 },
+        "circuits": circuits.len(),
+        "overhead_ratio_one_load_a_circuit": if budget_base > 0.0 { cpu / budget_base } else { 0.0 },
         "jobs_run": st.jobs_run,
         "jobs_cached": st.jobs_cached,
         "jobs_failed": st.jobs_failed,
@@ -362,13 +372,15 @@ pub fn run(o: &Options) -> Result<i32, String> {
     let stats_path = o.build.join("char").join("run_stats.json");
     write_atomic(&stats_path, &serde_json::to_string_pretty(&stats).unwrap())?;
     eprintln!(
-        "char: {:.1} s wall, {:.1} core-minutes of workers; {} loads ({:.1} s), analyses {:.1} s, overhead {:.2}; jobs {} run, {} cached, {} failed",
+        "char: {:.1} s wall, {:.1} core-minutes of workers; {} loads ({:.1} s) for {} circuits, analyses {:.1} s; worker CPU over analyses and loads {:.2}, over analyses and one load a circuit {:.2}; jobs {} run, {} cached, {} failed",
         wall,
         cpu / 60.0,
         st.loads,
         st.load_seconds,
+        circuits.len(),
         st.analysis_seconds,
         if base > 0.0 { cpu / base } else { 0.0 },
+        if budget_base > 0.0 { cpu / budget_base } else { 0.0 },
         st.jobs_run,
         st.jobs_cached,
         st.jobs_failed

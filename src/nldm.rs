@@ -32,6 +32,24 @@ pub const TMAX_OHMS: f64 = 200.0;
 /// A run halts once each measured output is within this share of the swing of its final rail.
 pub const SETTLED_PCT: f64 = 1.0;
 
+/// Scheduling estimate of an arc job's seconds a device of the cell (7 copies), from the full run
+/// of the twins on this machine (2026-12-19: 0.17 s a job for inv_1's 2 devices, 0.4 s for inv_4's 8).
+pub const JOB_SECONDS_PER_DEVICE: f64 = 0.05;
+
+/// Devices of a cell's netlist: its element lines (X or M) inside the .subckt.
+pub fn device_count(netlist: &Path) -> Result<usize, String> {
+    let text = std::fs::read_to_string(netlist).map_err(|e| format!("{}: {e}", netlist.display()))?;
+    let n = text
+        .lines()
+        .map(|l| l.trim_start())
+        .filter(|l| matches!(l.chars().next(), Some('x' | 'X' | 'm' | 'M')))
+        .count();
+    if n == 0 {
+        return Err(format!("{}: no device", netlist.display()));
+    }
+    Ok(n)
+}
+
 /// The edges of one arc job: the driven input rises or falls.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
 pub enum InEdge {
@@ -577,6 +595,38 @@ mod tests {
         assert!(g.done && !g.bp.passed);
         assert!(g.bp.worst_ratio > 1.0);
         assert_eq!(g.bp.rounds, MAX_ROUNDS + 1);
+    }
+
+    #[test]
+    fn the_worst_miss_is_the_larger_whichever_interval_holds_it() {
+        // Two slew intervals, each with a bend inside the bound; the larger bend is put first in
+        // one run and second in the other, and the reported worst must follow it.
+        let slews = vec![1e-10, 2e-10, 4e-10];
+        for (k1, k2) in [(3e7, 1e7), (1e7, 3e7)] {
+            let mut g = ArcGrid::new(inv_arc(), slews.clone(), vec![1e-15, 2e-15]);
+            let f = move |s: f64, _l: f64| {
+                1e-9 + if s <= 2e-10 { k1 * (s - 1e-10) * (2e-10 - s) } else { k2 * (s - 2e-10) * (4e-10 - s) / 4.0 }
+            };
+            fill(&mut g, &f);
+            assert!(g.check(&limits(), 0).unwrap());
+            let first = g.bp.worst_slew < 2e-10;
+            assert_eq!(first, k1 > k2, "k1 {k1}, k2 {k2}: worst at slew {:e}", g.bp.worst_slew);
+        }
+    }
+
+    #[test]
+    fn the_largest_step_follows_the_edge_and_the_lightest_load() {
+        assert_eq!(tmax(1e-11, 1e-16), TMAX_FLOOR);
+        assert!((tmax(1e-9, 1e-12) - 1e-9 / TMAX_PER_RAMP).abs() < 1e-20);
+        assert!((tmax(1e-9, 2e-14) - TMAX_OHMS * 2e-14).abs() < 1e-20);
+    }
+
+    #[test]
+    fn devices_are_counted_from_the_netlists() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        assert_eq!(device_count(&root.join("cells/sky130_fd_sc_hd__inv_1.spice")).unwrap(), 2);
+        assert_eq!(device_count(&root.join("cells/sky130_fd_sc_hd__inv_4.spice")).unwrap(), 8);
+        assert!(device_count(&root.join("cells/nothere.spice")).is_err());
     }
 
     #[test]

@@ -120,6 +120,33 @@ fn charge_over_swing_of_an_ideal_capacitor_is_its_capacitance() {
     }
 }
 
+/// A charge integrated up to the stop condition is the same in every run: the run halts a few
+/// steps after the condition holds, at a point that depends on thread timing, so the integral
+/// ends where the condition was met.
+#[test]
+fn a_charge_up_to_the_stop_condition_repeats_exactly() {
+    use fermata_check::ngspice::job::Stop;
+    let d = tmp("stop");
+    let text = "* rc charge\nvpin_a a 0 PWL(0 0 20p 0 40p 1.8)\nr1 a b 10k\nc1 b 0 10f\n\
+                bfermata_temp fermata_temp 0 V=temper\nrfermata_temp fermata_temp 0 1\n.save a b i(vpin_a) fermata_temp\n.end\n";
+    let c = Circuit::new("stop", text, &d).unwrap();
+    let job = |id: &str| Job {
+        id: id.into(),
+        temp: 27.0,
+        alterparams: vec![],
+        alters: vec![],
+        analysis: "tran 1e-12 1e-8 0 1e-12".into(),
+        stop: Some(Stop { after: 4e-11, reach: vec![("b".into(), Edge::Rise, 1.782)] }),
+        measures: vec![Measure::Integral { name: "charge".into(), vec: "i(vpin_a)".into(), t0: 1e-11, t1: None }],
+    };
+    let mut pool = Pool::with_executable(2, &d.join("run"), None, exe()).unwrap();
+    let out = pool.run((0..4).map(|k| PoolJob { circuit: c.clone(), job: job(&format!("q{k}")), cost: 1.0 }).collect());
+    let q: Vec<f64> = out.iter().map(|o| ok(o).0.values["charge"]).collect();
+    assert!(q.iter().all(|x| *x == q[0]), "{q:?}");
+    // Hand value: the capacitor holds 99 % of C V when b reaches 1.782 V: 17.82 fC, drawn out of the source.
+    assert!((-q[0] - 1.782e-14).abs() < 0.002e-14, "{:e}", q[0]);
+}
+
 #[test]
 fn cache_hits_on_the_same_content_misses_on_a_changed_value_and_reruns_a_corrupt_entry() {
     let d = tmp("cache");
@@ -199,7 +226,13 @@ fn a_worker_killed_mid_job_fails_that_job_and_the_others_finish() {
     let out = pool.run(batch);
     assert!(killer.join().unwrap(), "the long worker was never seen");
     match &out[0] {
-        Outcome::Failed(f) => assert!(f.error.contains("worker died"), "{}", f.error),
+        Outcome::Failed(f) => {
+            assert!(f.error.contains("worker died"), "{}", f.error);
+            // The failed job's deck is kept beside its commands and log.
+            let deck = run.join("failed").join("long.sp");
+            assert!(std::fs::read_to_string(&deck).unwrap().contains("x1 in out rtc"));
+            assert!(std::fs::read_to_string(run.join("failed").join("long.txt")).unwrap().contains("tran 1e-15 1e-3"));
+        }
         Outcome::Ok { .. } => panic!("the killed job has a value"),
     }
     for o in &out[1..] {

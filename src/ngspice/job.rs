@@ -15,7 +15,10 @@ pub enum Measure {
     Delay { name: String, from: String, from_edge: Edge, from_level: f64, to: String, to_edge: Edge, to_level: f64, after: f64 },
     /// Time between the lower and upper crossings of one edge (s).
     Slew { name: String, vec: String, edge: Edge, lower: f64, upper: f64, after: f64 },
-    /// Integral of a vector over [t0, t1], t1 None for the end of the run (a source current: charge).
+    /// Integral of a vector over [t0, t1] (a source current: charge). t1 None: up to the time point
+    /// at which the job's stop condition was met (the run halts a few steps later, at a point that
+    /// depends on thread timing, so the integral stops where the condition was met), or to the
+    /// end of a run without a stop.
     Integral { name: String, vec: String, t0: f64, t1: Option<f64> },
     /// The last value of a vector: a settled level.
     Final { name: String, vec: String },
@@ -99,7 +102,8 @@ pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
         }
     }
     let t0 = std::time::Instant::now();
-    s.set_watcher(job.stop.clone().map(watcher));
+    let met_at: std::sync::Arc<std::sync::Mutex<Option<f64>>> = Default::default();
+    s.set_watcher(job.stop.clone().map(|st| watcher(st, met_at.clone())));
     let run = s.run_background(&commands[last]);
     s.set_watcher(None);
     let points = match run {
@@ -144,8 +148,12 @@ pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
                     measure::slew(&time, &get(vec)?, *edge, *lower, *upper, *after)
                 }
                 Measure::Integral { vec, t0, t1, .. } => {
-                    let end = *time.last().unwrap();
-                    measure::integral(&time, &get(vec)?, *t0, t1.unwrap_or(end))
+                    let end = match (t1, job.stop.is_some()) {
+                        (Some(t), _) => *t,
+                        (None, true) => met_at.lock().unwrap().ok_or("the stop condition's time was not recorded")?,
+                        (None, false) => *time.last().unwrap(),
+                    };
+                    measure::integral(&time, &get(vec)?, *t0, end)
                 }
                 Measure::Final { vec, .. } => {
                     let v = get(vec)?;
@@ -165,8 +173,9 @@ pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
     Ok(JobResult { id: job.id.clone(), values, temp_reported: temp, analysis_seconds, points })
 }
 
-/// The watcher of a stop condition: true (halt) once every vector has reached its level after `after`.
-fn watcher(stop: Stop) -> Box<dyn FnMut(&[(String, f64)]) -> bool + Send> {
+/// The watcher of a stop condition: true (halt) once every vector has reached its level after
+/// `after`; the time point where that first held is kept in `met_at`.
+fn watcher(stop: Stop, met_at: std::sync::Arc<std::sync::Mutex<Option<f64>>>) -> Box<dyn FnMut(&[(String, f64)]) -> bool + Send> {
     let mut reached = vec![false; stop.reach.len()];
     let mut index: Option<(usize, Vec<Option<usize>>)> = None;
     Box::new(move |vals: &[(String, f64)]| {
@@ -193,6 +202,13 @@ fn watcher(stop: Stop) -> Box<dyn FnMut(&[(String, f64)]) -> bool + Send> {
                 reached[k] |= ok;
             }
         }
-        reached.iter().all(|r| *r)
+        let all = reached.iter().all(|r| *r);
+        if all {
+            let mut m = met_at.lock().unwrap();
+            if m.is_none() {
+                *m = Some(*t);
+            }
+        }
+        all
     })
 }

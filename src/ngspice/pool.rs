@@ -15,7 +15,11 @@ use std::time::Duration;
 
 /// The scheduling estimate of one model load, in the same unit as a job's cost (seconds of one
 /// core). It only decides how far a group is spread; no limit is set by it.
-pub const LOAD_COST_ESTIMATE: f64 = 6.5;
+pub const LOAD_COST_ESTIMATE: f64 = 7.0;
+/// A group gets one more worker only while its remaining work a worker exceeds this many loads,
+/// so that an extra load costs at most a sixth of the work it takes over (the session overhead
+/// budget counts one load a circuit).
+pub const SPREAD_LOADS: f64 = 6.0;
 /// A circuit whose workers die this many times has its remaining jobs failed.
 pub const MAX_WORKER_DEATHS_PER_CIRCUIT: u32 = 3;
 
@@ -356,7 +360,27 @@ impl Pool {
         if self.progress {
             eprintln!();
         }
-        out.into_iter().map(|o| o.unwrap()).collect()
+        let mut out: Vec<Outcome> = out.into_iter().map(|o| o.unwrap()).collect();
+        for (i, o) in out.iter_mut().enumerate() {
+            if let Outcome::Failed(f) = o {
+                match self.keep_failure(&batch[i].circuit, f) {
+                    Ok(p) => f.error = format!("{} (deck, commands and log in {})", f.error, p.display()),
+                    Err(e) => f.error = format!("{} (its deck was not kept: {e})", f.error),
+                }
+            }
+        }
+        out
+    }
+
+    /// Keeps a failed job's deck, commands and log in build/run/failed/, named by the job.
+    fn keep_failure(&self, c: &Circuit, f: &JobFailure) -> Result<PathBuf, String> {
+        let name: String = f.id.chars().map(|ch| if ch.is_ascii_alphanumeric() || ch == '.' || ch == '-' { ch } else { '_' }).collect();
+        let dir = self.run_dir.join("failed");
+        let deck = dir.join(format!("{name}.sp"));
+        crate::charfile::write_atomic(&deck, &(c.lines.join("\n") + "\n"))?;
+        let text = format!("job {}\nerror: {}\ncommands:\n  {}\nlog:\n  {}\n", f.id, f.error, f.commands.join("\n  "), f.log.join("\n  "));
+        crate::charfile::write_atomic(&dir.join(format!("{name}.txt")), &text)?;
+        Ok(deck)
     }
 
     fn circuit_of(&self, slot: usize) -> String {
@@ -442,7 +466,7 @@ impl Pool {
                 let on = self.workers_on(sha);
                 // A worker that is about to be retired from this slot does not count.
                 let on = on - usize::from(matches!(&self.slots[slot], Some(w) if &w.circuit == sha));
-                let worth = on == 0 || cost / (on as f64 + 1.0) > LOAD_COST_ESTIMATE;
+                let worth = on == 0 || cost / (on as f64 + 1.0) > SPREAD_LOADS * LOAD_COST_ESTIMATE;
                 if !worth {
                     continue;
                 }

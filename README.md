@@ -58,6 +58,7 @@ A corner subset writes into the same tree, so a cluster can run one job per corn
 | build/char/run_stats.json | loads, load and analysis seconds, worker CPU, jobs run, cached and failed |
 | build/cache/ | results keyed by the expanded circuit, commands, temperature, ngspice build and the simulation code's hash |
 | build/run/wN/ | one run folder a worker, with its log |
+| build/run/failed/ | a failed job's deck (.sp) and its error, commands and log (.txt) |
 
 A (cell, corner)'s old outputs are deleted before its first job and written only when every job
 passed; a failed job is listed with its commands and log and the run exits non-zero. A cell whose

@@ -48,18 +48,27 @@ of the library and named in the manifest with its worst miss.
 
 ## Figures of the full run
 
-Run: `make JOBS=6` on a clean build/ (no cache), 2026-12-19, on an 8-core machine (two helpers'
-runs shared it); ngspice-45 shared library.
+Run: `make JOBS=8` on a clean build/ (no cache), 2026-12-19 about 22:05 UTC, on this 8-core
+machine; ngspice-45 shared library. The tables below and the sign-off figures are of the runs
+named there; the tables' values are the same in every run of the same code (no random draw).
 
 | figure | value |
 |---|---|
-| make wall time | 256 s |
-| worker CPU | 1340 s (22.3 core-minutes) |
+| make wall time | 301 s (char 300 s) |
+| worker CPU | 1157 s (19.3 core-minutes) |
 | circuits | 12 (2 cells x 3 processes x 2 fixtures) |
-| model loads | 31, 229 s |
-| analysis time | 1002 s |
-| session overhead (worker CPU / (analyses + loads)) | 1.09 |
+| model loads | 15, 108 s (3 circuits had a second worker) |
+| analysis time | 943 s |
+| session overhead: worker CPU over analyses and all loads | 1.10 |
+| the budget's measure: worker CPU over analyses and one load a circuit | 1.12 (at most 1.25) |
 | jobs | 3214 in 3 rounds, none failed |
+| arc points measured | 17,564 (each arc's final grid with its midpoints, both input edges) |
+
+An earlier scheduling rule, which gave a group another worker whenever its remaining work a
+worker exceeded one load, spent 41 loads on the same work (the clean-clone CI run of commit
+862bdc5 on 8 cores: 206 s wall, 1412 s worker CPU, 1.28 by the budget's measure); a group now
+takes another worker only while its remaining work a worker exceeds six loads
+(src/ngspice/pool.rs, SPREAD_LOADS).
 
 Grids after the check, its worst miss as a share of the bound, and the pin capacitance (fF):
 
