@@ -48,7 +48,7 @@ Run: `bash bench/per_point.sh`, started 2026-12-19 21:10:55 UTC, on 8 cores (npr
 
 - Speed-up: 7.0 on wall and 7.1 on CPU. The budget is 50. This sample cannot show more than 9.1 (134.44 s over the pool's 14.78 s of loads).
 - Worst difference between the flows: -0.036 %, in transition at deck 20 (inv_4, input fall, slew 0.282311 ns, load 0.0541202 pF). Every delay agrees within 0.010 %.
-- Flow-wide figure: not available to the script in this run (that build/char/run_stats.json predates the "points" field). Counted from the full run of docs/nldm.md (`make JOBS=6`, 2026-12-19, 1340 s of worker CPU): its arcs measured 17,564 points (each arc's final grid with its midpoints, both input edges, 2 (2 n1 - 1)(2 n2 - 1) an arc), 0.076 s of CPU a point against 6.72 s a per-point deck: 88 times.
+- Flow-wide figure: not available to the script in this run (that build/char/run_stats.json predates the "points" field). From the full run of docs/nldm.md (`make JOBS=8` on a clean build, 2026-12-19 about 22:20 UTC): 1236 s of worker CPU over 17,564 arc points (each arc's final grid with its midpoints, both input edges), 0.070 s of CPU a point against 6.72 s a per-point deck: 95 times.
 
 An earlier run the same day, started 21:07:38 UTC while the end of a full `make JOBS=6` ran, gave 150.57 s against 19.56 s (7.7 times) with the same values. The script changed after it in its report text only.
 

@@ -48,17 +48,18 @@ of the library and named in the manifest with its worst miss.
 
 ## Figures of the full run
 
-Run: `make JOBS=8` on a clean build/ (no cache), 2026-12-19 about 22:05 UTC, on this 8-core
-machine; ngspice-45 shared library. The tables below and the sign-off figures are of the runs
-named there; the tables' values are the same in every run of the same code (no random draw).
+Run: `make JOBS=8` on a clean build/ (no cache), 2026-12-19 about 22:20 UTC, on this 8-core
+machine; ngspice-45 shared library. The values are the same in every run of the same code (no
+random draw; the charge of a pin capacitance ends where the stop condition held, not where the
+background run halted).
 
 | figure | value |
 |---|---|
-| make wall time | 301 s (char 300 s) |
-| worker CPU | 1157 s (19.3 core-minutes) |
+| make wall time | 319 s (char 318 s) |
+| worker CPU | 1236 s (20.6 core-minutes) |
 | circuits | 12 (2 cells x 3 processes x 2 fixtures) |
-| model loads | 15, 108 s (3 circuits had a second worker) |
-| analysis time | 943 s |
+| model loads | 15 for 12 circuits, 107 s |
+| analysis time | 1016 s |
 | session overhead: worker CPU over analyses and all loads | 1.10 |
 | the budget's measure: worker CPU over analyses and one load a circuit | 1.12 (at most 1.25) |
 | jobs | 3214 in 3 rounds, none failed |
@@ -74,30 +75,31 @@ Grids after the check, its worst miss as a share of the bound, and the pin capac
 
 | corner | cell | grid | rounds | worst (table) | rise cap | fall cap |
 |---|---|---|---|---|---|---|
-| tt_n40C_1v80 | inv_1 | 11 x 13 | 3 | 0.677 (cell_fall) | 2.001 | 2.001 |
-| tt_n40C_1v80 | inv_4 | 11 x 14 | 3 | 0.694 (cell_fall) | 8.005 | 8.004 |
-| tt_027C_1v80 | inv_1 | 11 x 13 | 3 | 0.702 (cell_fall) | 2.058 | 2.058 |
-| tt_027C_1v80 | inv_4 | 12 x 13 | 3 | 0.747 (cell_fall) | 8.232 | 8.232 |
-| tt_125C_1v80 | inv_1 | 10 x 12 | 2 | 0.694 (cell_fall) | 2.143 | 2.143 |
-| tt_125C_1v80 | inv_4 | 10 x 12 | 2 | 0.669 (cell_fall) | 8.574 | 8.574 |
-| ss_n40C_1v60 | inv_1 | 8 x 9 | 2 | 0.907 (rise_transition) | 1.876 | 1.876 |
-| ss_n40C_1v60 | inv_4 | 10 x 12 | 2 | 0.875 (fall_transition) | 7.505 | 7.502 |
-| ss_027C_1v60 | inv_1 | 9 x 10 | 2 | 0.793 (cell_fall) | 1.937 | 1.937 |
-| ss_027C_1v60 | inv_4 | 10 x 11 | 2 | 0.877 (fall_transition) | 7.747 | 7.745 |
-| ss_125C_1v60 | inv_1 | 9 x 11 | 2 | 0.781 (cell_fall) | 2.028 | 2.029 |
-| ss_125C_1v60 | inv_4 | 11 x 11 | 2 | 0.843 (cell_fall) | 8.114 | 8.114 |
-| ff_n40C_1v95 | inv_1 | 12 x 13 | 3 | 0.742 (cell_fall) | 2.096 | 2.096 |
-| ff_n40C_1v95 | inv_4 | 13 x 14 | 3 | 0.583 (cell_fall) | 8.386 | 8.385 |
-| ff_027C_1v95 | inv_1 | 12 x 13 | 3 | 0.680 (cell_fall) | 2.152 | 2.152 |
-| ff_027C_1v95 | inv_4 | 12 x 14 | 3 | 0.527 (cell_fall) | 8.610 | 8.610 |
-| ff_125C_1v95 | inv_1 | 11 x 12 | 2 | 0.714 (cell_fall) | 2.234 | 2.234 |
-| ff_125C_1v95 | inv_4 | 12 x 13 | 3 | 0.595 (rise_transition) | 8.935 | 8.935 |
+| tt_n40C_1v80 | inv_1 | 11 x 13 | 3 | 0.677 (cell_fall) | 1.996 | 1.993 |
+| tt_n40C_1v80 | inv_4 | 11 x 14 | 3 | 0.694 (cell_fall) | 7.994 | 7.974 |
+| tt_027C_1v80 | inv_1 | 11 x 13 | 3 | 0.702 (cell_fall) | 2.053 | 2.050 |
+| tt_027C_1v80 | inv_4 | 12 x 13 | 3 | 0.747 (cell_fall) | 8.211 | 8.201 |
+| tt_125C_1v80 | inv_1 | 10 x 12 | 2 | 0.694 (cell_fall) | 2.138 | 2.135 |
+| tt_125C_1v80 | inv_4 | 10 x 12 | 2 | 0.669 (cell_fall) | 8.555 | 8.544 |
+| ss_n40C_1v60 | inv_1 | 8 x 9 | 2 | 0.907 (rise_transition) | 1.871 | 1.868 |
+| ss_n40C_1v60 | inv_4 | 10 x 12 | 2 | 0.875 (fall_transition) | 7.484 | 7.474 |
+| ss_027C_1v60 | inv_1 | 9 x 10 | 2 | 0.793 (cell_fall) | 1.932 | 1.929 |
+| ss_027C_1v60 | inv_4 | 10 x 11 | 2 | 0.877 (fall_transition) | 7.726 | 7.715 |
+| ss_125C_1v60 | inv_1 | 9 x 11 | 2 | 0.781 (cell_fall) | 2.023 | 2.020 |
+| ss_125C_1v60 | inv_4 | 11 x 11 | 2 | 0.843 (cell_fall) | 8.094 | 8.083 |
+| ff_n40C_1v95 | inv_1 | 12 x 13 | 3 | 0.742 (cell_fall) | 2.091 | 2.089 |
+| ff_n40C_1v95 | inv_4 | 13 x 14 | 3 | 0.583 (cell_fall) | 8.380 | 8.354 |
+| ff_027C_1v95 | inv_1 | 12 x 13 | 3 | 0.680 (cell_fall) | 2.148 | 2.145 |
+| ff_027C_1v95 | inv_4 | 12 x 14 | 3 | 0.527 (cell_fall) | 8.602 | 8.579 |
+| ff_125C_1v95 | inv_1 | 11 x 12 | 2 | 0.714 (cell_fall) | 2.228 | 2.226 |
+| ff_125C_1v95 | inv_4 | 12 x 13 | 3 | 0.595 (rise_transition) | 8.922 | 8.905 |
 
 -40 and 125 C are the edge of the device models' range.
 
 ## Sign-off of that build
 
-Run: `signoff run signoff/fermata.toml` on the build above (signoff 1.6c), 2026-12-19: SIGNOFF PASS,
+Run: `signoff run signoff/fermata.toml` on the build above (signoff 1.6c), 2026-12-19 about
+22:26 UTC, 29 s: SIGNOFF PASS,
 lock, liberty (90 items), logic (18), arcs (168), reference (3), rebuilt (1) and faults (1) passed.
 
 | figure | value |
@@ -106,7 +108,7 @@ lock, liberty (90 items), logic (18), arcs (168), reference (3), rebuilt (1) and
 | kit median error, ss_n40C_1v60 | 15.89 % |
 | kit median error, ff_n40C_1v95 | 10.46 % |
 | worst arc item, as a share of the bound | 0.77: inv_1 at ss_n40C_1v60, cell_fall between points, 3.85 % (4.52 ps) |
-| planted fault swap_rise_fall | caught by arcs (inv_1 at tt_n40C_1v80, cell_fall 2105 against 1016 ps); its copy rebuilt the binary in 12 s and ran `char` with 3214 jobs cached and none simulated |
+| planted fault swap_rise_fall | caught by arcs (inv_1 at tt_n40C_1v80, cell_fall 2105 against 1016 ps); its copy rebuilt the binary and ran `char` with 3214 jobs cached and none simulated; the faults check took 20 s |
 
 The six corners with no kit table (tt at -40 and 125 C, ss and ff at 27 and 125 C) have no
 reference figure; the arcs check simulates them.
