@@ -191,7 +191,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
                 continue;
             }
             let cell = chosen[u.cell];
-            let lv = Levels { vdd: u.corner.vdd, h: header.clone() };
+            let lv = Levels { vdd: u.corner.vdd, h: header };
             let arc_c = &circuits[&(cell.name.clone(), u.corner.process.clone(), "arc")];
             for (ai, g) in u.arcs.iter().enumerate() {
                 if g.done {
@@ -350,6 +350,8 @@ pub fn run(o: &Options) -> Result<i32, String> {
     // The budget's measure: one load a circuit, at this run's mean load time.
     let one_load_each = if st.loads > 0 { st.load_seconds / st.loads as f64 * circuits.len() as f64 } else { 0.0 };
     let budget_base = st.analysis_seconds + one_load_each;
+    let ratio = |b: f64| if b > 0.0 { cpu / b } else { 0.0 };
+    let (overhead, overhead_budget) = (ratio(base), ratio(budget_base));
     let stats = serde_json::json!({
         "command": o.command,
         "workers": o.jobs,
@@ -358,9 +360,9 @@ pub fn run(o: &Options) -> Result<i32, String> {
         "loads": st.loads,
         "load_seconds": st.load_seconds,
         "analysis_seconds": st.analysis_seconds,
-        "overhead_ratio": if base > 0.0 { cpu / base } else { 0.0 },
+        "overhead_ratio": overhead,
         "circuits": circuits.len(),
-        "overhead_ratio_one_load_a_circuit": if budget_base > 0.0 { cpu / budget_base } else { 0.0 },
+        "overhead_ratio_one_load_a_circuit": overhead_budget,
         "jobs_run": st.jobs_run,
         "jobs_cached": st.jobs_cached,
         "jobs_failed": st.jobs_failed,
@@ -379,8 +381,8 @@ pub fn run(o: &Options) -> Result<i32, String> {
         st.load_seconds,
         circuits.len(),
         st.analysis_seconds,
-        if base > 0.0 { cpu / base } else { 0.0 },
-        if budget_base > 0.0 { cpu / budget_base } else { 0.0 },
+        overhead,
+        overhead_budget,
         st.jobs_run,
         st.jobs_cached,
         st.jobs_failed

@@ -167,12 +167,12 @@ pub fn fixture_circuit(
 }
 
 /// Threshold levels in volts, from the library's percentages.
-pub struct Levels {
+pub struct Levels<'a> {
     pub vdd: f64,
-    pub h: KitHeader,
+    pub h: &'a KitHeader,
 }
 
-impl Levels {
+impl Levels<'_> {
     pub fn input(&self, e: Edge) -> f64 {
         self.vdd
             * match e {
@@ -259,7 +259,7 @@ pub fn arc_job(id: String, cell: &Cell, arc: &ArcSpec, e: InEdge, slew: f64, loa
     if loads.is_empty() || loads.len() > COPIES {
         return Err(format!("{id}: {} loads for {COPIES} copies", loads.len()));
     }
-    let (mut ap, end) = edge_params(&lv.h, slew)?;
+    let (mut ap, end) = edge_params(lv.h, slew)?;
     ap.extend(input_params(cell, &arc.related_pin, e, &arc.side_state, corner.vdd)?);
     for k in 1..=COPIES {
         let l = loads[(k - 1).min(loads.len() - 1)];
@@ -301,7 +301,7 @@ pub fn arc_job(id: String, cell: &Cell, arc: &ArcSpec, e: InEdge, slew: f64, loa
 
 /// One pin-capacitance job: the pin's edge, the charge its source delivers until the outputs settle.
 pub fn pincap_job(id: String, cell: &Cell, pin: &str, side: &BTreeMap<String, bool>, e: InEdge, slew: f64, load: f64, corner: &Corner, lv: &Levels, arcs: &[ArcSpec]) -> Result<Job, String> {
-    let (mut ap, end) = edge_params(&lv.h, slew)?;
+    let (mut ap, end) = edge_params(lv.h, slew)?;
     ap.extend(input_params(cell, pin, e, side, corner.vdd)?);
     for o in cell.outputs() {
         ap.push((format!("cl_{}", out_node(o, 1)), load));

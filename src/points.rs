@@ -69,7 +69,7 @@ pub fn run(root: &Path, build: &Path, file: &Path, jobs: usize, cache: bool) -> 
             circuits.insert(key.clone(), nldm::fixture_circuit(root, "arc.sp", "arc", &su.models, cell, &corner.process, vdd, &su.header, COPIES)?);
         }
         let e = if edge == "rise" { InEdge::Rise } else { InEdge::Fall };
-        let lv = Levels { vdd: corner.vdd, h: su.header.clone() };
+        let lv = Levels { vdd: corner.vdd, h: &su.header };
         let slew = f64::from_bits(sb);
         loads.sort_by(|a, b| a.partial_cmp(b).unwrap());
         for chunk in loads.chunks(COPIES) {

@@ -20,8 +20,6 @@ pub enum Measure {
     /// depends on thread timing, so the integral stops where the condition was met), or to the
     /// end of a run without a stop.
     Integral { name: String, vec: String, t0: f64, t1: Option<f64> },
-    /// The last value of a vector: a settled level.
-    Final { name: String, vec: String },
 }
 
 /// When a background run is halted: once time has passed `after` and every vector has reached its
@@ -36,7 +34,7 @@ pub struct Stop {
 impl Measure {
     pub fn name(&self) -> &str {
         match self {
-            Measure::Delay { name, .. } | Measure::Slew { name, .. } | Measure::Integral { name, .. } | Measure::Final { name, .. } => name,
+            Measure::Delay { name, .. } | Measure::Slew { name, .. } | Measure::Integral { name, .. } => name,
         }
     }
 }
@@ -106,9 +104,11 @@ pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
     s.set_watcher(job.stop.clone().map(|st| watcher(st, met_at.clone())));
     let run = s.run_background(&commands[last]);
     s.set_watcher(None);
+    // A run with a stop passes when the condition was met, halted or not (it may hold at the last step).
+    let met = met_at.lock().unwrap().is_some();
     let points = match run {
         Ok((RunEnd::Halted, p)) => p,
-        Ok((RunEnd::Finished, p)) if job.stop.is_none() => p,
+        Ok((RunEnd::Finished, p)) if job.stop.is_none() || met => p,
         Ok((RunEnd::Finished, p)) => {
             return Err(fail(format!("not settled by the end of '{}' ({p} time points): the stop condition {:?} was not met", commands[last], job.stop), s))
         }
@@ -154,11 +154,6 @@ pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
                         (None, false) => *time.last().unwrap(),
                     };
                     measure::integral(&time, &get(vec)?, *t0, end)
-                }
-                Measure::Final { vec, .. } => {
-                    let v = get(vec)?;
-                    measure::check_wave(&time, &v)?;
-                    Ok(*v.last().unwrap())
                 }
             }
         })();

@@ -291,8 +291,8 @@ impl Pool {
                 Event::Reply(Reply::Hello { version, .. }) => {
                     if version != self.ngspice_version {
                         let msg = format!("worker reports {version}, the probe {}", self.ngspice_version);
-                        self.kill_slot(slot);
                         let sha = self.circuit_of(slot);
+                        self.kill_slot(slot);
                         self.fail_circuit(&batch, &mut pending, &mut out, &mut done, &sha, &msg, vec![]);
                     } else if let Some(w) = self.slots[slot].as_mut() {
                         w.state = State::Loading;
@@ -313,6 +313,7 @@ impl Pool {
                 Event::Reply(Reply::Done(r)) => {
                     if let Some(i) = self.take_busy(slot) {
                         if (r.temp_reported - batch[i].job.temp).abs() > 1e-9 {
+                            self.stats.jobs_failed += 1;
                             out[i] = Some(self.fail(&batch[i].job, format!("ran at {} C, asked {} C", r.temp_reported, batch[i].job.temp), vec![]));
                         } else {
                             self.stats.jobs_run += 1;
