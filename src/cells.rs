@@ -1,11 +1,8 @@
-//! The cell set: cells/library.toml, the Liberty function parser, the
-//! netlist port check, and the timing arcs that follow from each function.
-//!
-//! A cell is read from two files: its table in cells/library.toml (pins,
-//! kind, function, grid, stages) and its netlist cells/NAME.spice (one
-//! `.subckt NAME` whose ports are the inputs, VGND VNB VPB VPWR, the
-//! outputs). Every disagreement between them, and every garbled field, is an
-//! error that names the cell and the field.
+//! The cell set. Each cell is read from its table in cells/library.toml and from its netlist
+//! cells/NAME.spice, whose one `.subckt` lists the inputs, VGND VNB VPB VPWR and the outputs.
+//! Netlist names are compared without case, as SPICE reads them, while library.toml's names are
+//! kept as written for Liberty. A garbled field or a disagreement between the two files is an error
+//! naming the cell and the field, and the timing arcs follow from each output's function.
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
@@ -23,8 +20,7 @@ pub struct Pin {
     pub direction: Direction,
 }
 
-/// The kind of a cell. Latches (kind = "latch", with a latch group) come
-/// later; until then any kind but "combinational" is an error.
+/// Only "combinational" is read so far.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Kind {
     Combinational,
@@ -97,22 +93,20 @@ pub struct Library {
 pub struct ArcSpec {
     pub related_pin: String,
     pub output: String,
-    /// The sense in this side state: PositiveUnate or NegativeUnate.
+    /// PositiveUnate or NegativeUnate in this side state.
     pub sense: Sense,
-    /// The other inputs named in the output's function, at the values that
-    /// sensitise the arc. Inputs the function does not name are left out.
+    /// The function's other inputs at their sensitising values.
     pub side_state: BTreeMap<String, bool>,
     pub input_rise_gives_output_rise: bool,
 }
 
-/// The supply and well ports, in the kit's order, between inputs and outputs.
+/// Supply and well ports in the kit's order, between inputs and outputs.
 pub const SUPPLY_PORTS: [&str; 4] = ["VGND", "VNB", "VPB", "VPWR"];
 
-/// The most inputs one function may name. arcs() visits 2^(n-1) side states
-/// for each of the n inputs; the planned cells name at most 2.
+/// arcs() visits 2^(n-1) side states for each of n inputs, so the count is capped.
 pub const MAX_FUNCTION_INPUTS: usize = 16;
 
-/// The keys of a [[cell]] table, all required; any other key is an error.
+/// Every key is required and no other is allowed.
 const CELL_KEYS: [&str; 6] = ["name", "kind", "pins", "function", "grid", "stages"];
 
 #[derive(Debug, Deserialize)]
@@ -137,7 +131,7 @@ fn is_identifier(s: &str) -> bool {
     chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
 }
 
-/// Reads root/cells/library.toml and every cell's netlist root/cells/NAME.spice.
+/// Reads cells/library.toml and every cell's netlist under root.
 pub fn load_library(root: &Path) -> Result<Library, String> {
     let path = root.join("cells").join("library.toml");
     let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: cannot read: {e}", path.display()))?;
@@ -154,6 +148,9 @@ pub fn load_library(root: &Path) -> Result<Library, String> {
         let cell = read_cell(root, &path, &label, table)?;
         if cells.iter().any(|c| c.name == cell.name) {
             return Err(format!("{}: field name: cell listed twice in {}", cell.name, path.display()));
+        }
+        if let Some(other) = cells.iter().find(|c| c.name.eq_ignore_ascii_case(&cell.name)) {
+            return Err(format!("{}: field name: differs from cell {} only in case, which SPICE does not tell apart", cell.name, other.name));
         }
         cells.push(cell);
     }
@@ -175,7 +172,7 @@ fn read_cell(root: &Path, path: &Path, label: &str, table: toml::Table) -> Resul
             return Err(format!("{label}: field {key}: missing in {}", path.display()));
         }
     }
-    // Each key's value, typed; a wrong type is an error naming the key.
+    // Typed fields
     fn field<T: serde::de::DeserializeOwned>(table: &toml::Table, label: &str, key: &str) -> Result<T, String> {
         table[key].clone().try_into().map_err(|e: toml::de::Error| format!("{label}: field {key}: {}", e.message().trim()))
     }
@@ -193,17 +190,20 @@ fn read_cell(root: &Path, path: &Path, label: &str, table: toml::Table) -> Resul
         other => return Err(format!("{name}: field kind: unknown kind {other:?}; this version reads \"combinational\"")),
     };
 
-    // pins
+    // Pins
     let mut pins: Vec<Pin> = Vec::new();
     for p in raw_pins {
         if !is_identifier(&p.name) {
             return Err(format!("{name}: field pins: {:?} is not a pin name", p.name));
         }
-        if SUPPLY_PORTS.contains(&p.name.as_str()) {
+        if SUPPLY_PORTS.iter().any(|s| s.eq_ignore_ascii_case(&p.name)) {
             return Err(format!("{name}: field pins: {} is a supply port; pins lists signal pins only", p.name));
         }
         if pins.iter().any(|q| q.name == p.name) {
             return Err(format!("{name}: field pins: pin {} listed twice", p.name));
+        }
+        if let Some(q) = pins.iter().find(|q| q.name.eq_ignore_ascii_case(&p.name)) {
+            return Err(format!("{name}: field pins: pins {} and {} differ only in case, which SPICE does not tell apart", q.name, p.name));
         }
         let direction = match p.direction.as_str() {
             "input" => Direction::Input,
@@ -231,7 +231,7 @@ fn read_cell(root: &Path, path: &Path, label: &str, table: toml::Table) -> Resul
         return Err(format!("{name}: field pins: no output"));
     }
 
-    // function
+    // Functions
     let mut functions = BTreeMap::new();
     for (pin, text) in &raw_function {
         match pins.iter().find(|p| &p.name == pin) {
@@ -260,7 +260,7 @@ fn read_cell(root: &Path, path: &Path, label: &str, table: toml::Table) -> Resul
         }
     }
 
-    // grid, stages
+    // Grid and stages
     if !is_identifier(&grid) {
         return Err(format!("{name}: field grid: {grid:?} is not a kit cell name"));
     }
@@ -284,18 +284,18 @@ fn read_cell(root: &Path, path: &Path, label: &str, table: toml::Table) -> Resul
         grid,
         stages,
     };
-    // Every input a function names must control its output in some side state.
+    // Every named input must sensitise its output
     arcs(&cell)?;
     check_netlist(&cell)?;
     Ok(cell)
 }
 
-/// The netlist's lines with comments removed and `+` continuations joined.
+/// Lines without comments, `+` continuations joined.
 fn logical_lines(text: &str) -> Vec<(usize, String)> {
     let mut out: Vec<(usize, String)> = Vec::new();
     for (i, raw) in text.lines().enumerate() {
         let mut line = raw;
-        // ngspice inline comments: `;` anywhere, `$` after white space.
+        // ngspice ends a line at `;` anywhere and at `$` after white space.
         if let Some(k) = line.find(';') {
             line = &line[..k];
         }
@@ -318,8 +318,7 @@ fn logical_lines(text: &str) -> Vec<(usize, String)> {
     out
 }
 
-/// Checks that cell.netlist holds exactly one `.subckt` named as the cell,
-/// with ports: inputs, VGND VNB VPB VPWR, outputs.
+/// One `.subckt` named as the cell, with the inputs, VGND VNB VPB VPWR and the outputs as ports.
 fn check_netlist(cell: &Cell) -> Result<(), String> {
     let name = &cell.name;
     let file = cell.netlist.display();
@@ -341,7 +340,7 @@ fn check_netlist(cell: &Cell) -> Result<(), String> {
     };
     let mut words = line.split_whitespace().skip(1);
     let sub_name = words.next().ok_or_else(|| format!("{name}: field netlist: {file} line {line_no}: .subckt without a name"))?;
-    if sub_name != name {
+    if !sub_name.eq_ignore_ascii_case(name) {
         return Err(format!("{name}: field name: {file} line {line_no} defines .subckt {sub_name}, not {name}"));
     }
     let ports: Vec<&str> = words.take_while(|w| !w.contains('=') && !w.eq_ignore_ascii_case("params:")).collect();
@@ -350,7 +349,7 @@ fn check_netlist(cell: &Cell) -> Result<(), String> {
     match ends.as_slice() {
         [(n, l)] if *n > line_no => {
             if let Some(end_name) = l.split_whitespace().nth(1) {
-                if end_name != name {
+                if !end_name.eq_ignore_ascii_case(name) {
                     return Err(format!("{name}: field netlist: {file} line {n}: .ends {end_name}, not {name}"));
                 }
             }
@@ -360,7 +359,8 @@ fn check_netlist(cell: &Cell) -> Result<(), String> {
     let mut expected: Vec<&str> = cell.inputs();
     expected.extend(SUPPLY_PORTS);
     expected.extend(cell.outputs());
-    if ports != expected {
+    let same = ports.len() == expected.len() && ports.iter().zip(&expected).all(|(p, e)| p.eq_ignore_ascii_case(e));
+    if !same {
         return Err(format!(
             "{name}: field pins: netlist {file} ports {}, library.toml gives {}",
             ports.join(" "),
@@ -370,18 +370,11 @@ fn check_netlist(cell: &Cell) -> Result<(), String> {
     Ok(())
 }
 
-// ---------------------------------------------------------------- function
+// Function parser
 
-/// Precedence of the Liberty operators, tightest first, as the Liberty
-/// Reference Manual gives it ("inversion performed first, then XOR, then AND,
-/// then OR") and OpenSTA's LibExprParse.yy declares it:
-///   1. NOT: prefix `!`, postfix `'`
-///   2. XOR: `^`
-///   3. AND: `&`, `*`, juxtaposition (`A B`)
-///   4. OR:  `|`, `+`
-///
-/// Binary operators group left to right. So `A^B&C` is `(A^B)&C` and
-/// `A&B|C` is `(A&B)|C`.
+/// Liberty operators, tightest first: NOT (`!` prefix, `'` postfix), XOR (`^`), AND (`&`, `*`,
+/// juxtaposition), OR (`|`, `+`). Binary operators group left to right, so `A^B&C` is `(A^B)&C`,
+/// as in OpenSTA's LibExprParse.yy.
 #[derive(Debug, Clone, Copy, PartialEq)]
 enum Tok {
     Ident,
@@ -399,7 +392,7 @@ enum Tok {
 struct Token {
     tok: Tok,
     text: String,
-    /// 1-based character position in the function string.
+    /// 1-based character position
     pos: usize,
 }
 
@@ -478,7 +471,7 @@ impl Parser {
                 self.at += 1;
                 self.right_operand(&op, Self::xor)?
             } else if Self::starts_operand(t) {
-                // juxtaposition: `A B` is A AND B
+                // juxtaposition is AND
                 self.xor()?
             } else {
                 break;
@@ -500,7 +493,6 @@ impl Parser {
         }
         Ok(left)
     }
-    /// The operand after a binary operator; its absence is a dangling operator.
     fn right_operand(&mut self, op: &Token, next: fn(&mut Self) -> Result<Expr, String>) -> Result<Expr, String> {
         match self.peek() {
             Some(t) if Self::starts_operand(t) => next(self),
@@ -566,9 +558,7 @@ impl Parser {
     }
 }
 
-/// Parses a Liberty boolean function. Precedence, tightest first: NOT
-/// (`!` prefix, `'` postfix), XOR (`^`), AND (`&`, `*`, juxtaposition),
-/// OR (`|`, `+`); see the comment on `Tok`.
+/// Parses a Liberty boolean function.
 pub fn parse_function(s: &str) -> Result<Expr, String> {
     let toks = tokenize(s)?;
     if toks.is_empty() {
@@ -586,7 +576,7 @@ pub fn parse_function(s: &str) -> Result<Expr, String> {
 }
 
 impl Expr {
-    /// Evaluates the function; a variable missing from env is an error.
+    /// A variable missing from env is an error.
     pub fn eval(&self, env: &BTreeMap<String, bool>) -> Result<bool, String> {
         Ok(match self {
             Expr::Var(v) => *env.get(v).ok_or_else(|| format!("variable {v} has no value"))?,
@@ -598,7 +588,6 @@ impl Expr {
         })
     }
 
-    /// The variables the function names.
     pub fn vars(&self) -> BTreeSet<String> {
         let mut out = BTreeSet::new();
         self.collect_vars(&mut out);
@@ -619,9 +608,7 @@ impl Expr {
         }
     }
 
-    /// The function as a fully parenthesised Liberty string: "(!A)",
-    /// "(!(A|B))", "((A&B)^C)". Every operator has its own parentheses, so a
-    /// reader's precedence rules do not matter.
+    /// Fully parenthesised, e.g. "(!(A|B))", so that no reader's precedence rules matter.
     pub fn to_liberty(&self) -> String {
         let mut s = String::new();
         self.write_liberty(&mut s);
@@ -652,7 +639,7 @@ impl Expr {
         }
     }
 
-    /// The function with variable k of `order` read from bit k.
+    /// Variable k of `order` is read from bit k.
     fn compile(&self, order: &[String]) -> Bits {
         match self {
             Expr::Var(v) => Bits::Var(order.iter().position(|o| o == v).expect("order holds every variable of the function")),
@@ -665,7 +652,7 @@ impl Expr {
     }
 }
 
-/// An Expr over bit positions, for enumerating side states.
+/// An Expr over bit positions
 enum Bits {
     Var(usize),
     Const(bool),
@@ -688,23 +675,18 @@ impl Bits {
     }
 }
 
-// ---------------------------------------------------------------- arcs
+// Timing arcs
 
-/// Side inputs to their values.
 type SideState = BTreeMap<String, bool>;
 
-/// For `input` of `expr`, every assignment of the other variables (`side`,
-/// in the order given) that sensitises the output to `input`: the side
-/// state and whether the output rises when the input rises. Side states
-/// come in order of the side variables, first most significant, 0 before 1.
+/// Every side state that sensitises the output to `input`, with whether the output rises when the
+/// input rises. The first side variable runs slowest, 0 before 1.
 fn sensitising_states(expr: &Expr, input: &str, side: &[String]) -> Result<Vec<(SideState, bool)>, String> {
     let n = side.len() + 1;
     if n > MAX_FUNCTION_INPUTS {
         return Err(format!("the function names {n} inputs; at most {MAX_FUNCTION_INPUTS}"));
     }
-    // Variable order for eval_bits: the input at bit 0, side variable k at
-    // bit (side.len() - k), so that counting up runs the first side variable
-    // slowest.
+    // Input at bit 0, side variable k at bit side.len() - k
     let mut order: Vec<String> = vec![input.to_string()];
     order.extend(side.iter().rev().cloned());
     let f = expr.compile(&order);
@@ -720,10 +702,8 @@ fn sensitising_states(expr: &Expr, input: &str, side: &[String]) -> Result<Vec<(
     Ok(out)
 }
 
-/// timing_sense of `input` in `expr`, over every side state of the other
-/// variables that sensitises it: positive_unate or negative_unate when all
-/// agree, non_unate when they differ. An input that sensitises the output in
-/// no side state has no timing_sense; that is an error.
+/// timing_sense over every sensitising side state: non_unate when they disagree, an error when
+/// there is none.
 pub fn timing_sense(expr: &Expr, input: &str) -> Result<Sense, String> {
     let vars = expr.vars();
     if !vars.contains(input) {
@@ -741,10 +721,8 @@ pub fn timing_sense(expr: &Expr, input: &str) -> Result<Sense, String> {
     }
 }
 
-/// The cell's timing arcs: for each output (pin order), each input its
-/// function names (pin order), each side state of the function's other
-/// inputs that sensitises that input (first side input slowest, 0 before 1).
-/// NOR2 Y = !(A|B): A to Y with {B: 0}, negative_unate.
+/// Arcs in pin order of outputs, then inputs, then side states (first side input slowest, 0 before
+/// 1). For a NOR2 the arc from A has B at 0 and is negative_unate.
 pub fn arcs(cell: &Cell) -> Result<Vec<ArcSpec>, String> {
     let name = &cell.name;
     let inputs = cell.inputs();
@@ -815,7 +793,7 @@ mod tests {
 
     #[test]
     fn function_precedence() {
-        // NOT before XOR before AND before OR, each way round.
+        // each pair both ways round
         assert_eq!(lib("!A&B"), "((!A)&B)");
         assert_eq!(lib("A&!B"), "(A&(!B))");
         assert_eq!(lib("A&B|C"), "((A&B)|C)");
@@ -828,7 +806,7 @@ mod tests {
         assert_eq!(lib("A|B C"), "(A|(B&C))");
         assert_eq!(lib("A B'"), "(A&(!B))");
         assert_eq!(lib("A|B|C"), "((A|B)|C)");
-        // The Liberty string reads back to the same function.
+        // round trip
         for s in ["A^B&C|!D", "(A+B)' C", "A B ^ C + 0"] {
             assert_eq!(p(&lib(s)), p(s), "{s}");
         }
@@ -924,7 +902,7 @@ mod tests {
     #[test]
     fn arcs_xor_and_xnor() {
         use Sense::*;
-        // XOR: positive with the side input at 0, negative at 1.
+        // XOR, side input 0 then 1
         assert_eq!(
             arc_list(&comb("xor2", &["A", "B"], "A^B")),
             vec![
@@ -934,7 +912,7 @@ mod tests {
                 ("B".into(), vec![s("A", true)], NegativeUnate),
             ]
         );
-        // XNOR: the same side states with the senses the other way round.
+        // XNOR, senses swapped
         assert_eq!(
             arc_list(&comb("xnor2", &["A", "B"], "!(A^B)")),
             vec![
@@ -944,15 +922,14 @@ mod tests {
                 ("B".into(), vec![s("A", true)], PositiveUnate),
             ]
         );
-        // non_unate whichever sense the first side state gives.
+        // non_unate in either order
         assert_eq!(timing_sense(&p("A^B"), "A").unwrap(), NonUnate);
         assert_eq!(timing_sense(&p("!(A^B)"), "A").unwrap(), NonUnate);
     }
 
     #[test]
     fn arcs_side_state_order_and_pin_order() {
-        // Pins B before A: arcs follow pin order, not name order; side
-        // states run the first side input slowest.
+        // pin order, not name order
         let c = comb("ao", &["C", "B", "A"], "A&B|C");
         let a_arcs: Vec<Vec<(String, bool)>> =
             arcs(&c).unwrap().into_iter().filter(|a| a.related_pin == "A").map(|a| a.side_state.into_iter().collect()).collect();
@@ -973,12 +950,12 @@ mod tests {
 
     #[test]
     fn arcs_errors() {
-        // An input the function names but never sensitises.
+        // input that never sensitises
         let e = arcs(&comb("taut", &["A"], "A|!A")).unwrap_err();
         assert!(e.contains("taut") && e.contains("function") && e.contains("does not depend on A"), "{e}");
         assert!(timing_sense(&p("A|!A"), "A").is_err());
         assert!(timing_sense(&p("A"), "B").is_err());
-        // A function variable that is not an input pin.
+        // variable that is no input
         let e = arcs(&comb("stray", &["A"], "A&B")).unwrap_err();
         assert!(e.contains("stray") && e.contains("B is not an input"), "{e}");
     }
@@ -996,30 +973,38 @@ mod tests {
         assert!(e.contains("and_past") && e.contains(&format!("{} inputs", MAX_FUNCTION_INPUTS + 1)), "{e}");
     }
 
-    // ------------------------------------------------ load_library
+    // Library loading
 
     #[test]
     fn load_real_library() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let l = load_library(root).unwrap();
+        let expected = [
+            ("sky130_fd_sc_hd__inv_1", "(!A)", "sky130_fd_sc_hd__inv_1", vec!["inv"]),
+            ("sky130_fd_sc_hd__inv_4", "(!A)", "sky130_fd_sc_hd__inv_4", vec!["inv"]),
+            ("sky130_fd_sc_hd__nor2_1", "(!(A|B))", "sky130_fd_sc_hd__nor2_1", vec!["nor2"]),
+            ("sky130_fd_sc_hd__nand2_2", "(!(A&B))", "sky130_fd_sc_hd__nand2_2", vec!["nand2"]),
+            ("fermata__nor2b_1", "(!(A|B))", "sky130_fd_sc_hd__inv_1", vec!["nor2", "inv", "inv"]),
+        ];
         let names: Vec<&str> = l.cells.iter().map(|c| c.name.as_str()).collect();
-        assert_eq!(names, ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4"]);
-        for c in &l.cells {
-            assert_eq!(c.inputs(), ["A"]);
+        assert_eq!(names, expected.iter().map(|e| e.0).collect::<Vec<_>>());
+        for (c, (_, function, grid, stages)) in l.cells.iter().zip(&expected) {
+            let inputs = if c.name.contains("inv") { vec!["A"] } else { vec!["A", "B"] };
+            assert_eq!(c.inputs(), inputs, "{}", c.name);
             assert_eq!(c.outputs(), ["Y"]);
-            assert_eq!(c.functions["Y"].to_liberty(), "(!A)");
-            assert_eq!(c.grid, c.name);
-            assert_eq!(c.stages, ["inv"]);
+            assert_eq!(c.functions["Y"].to_liberty(), *function);
+            assert_eq!(c.grid, *grid);
+            assert_eq!(&c.stages, stages);
             assert_eq!(c.netlist, root.join("cells").join(format!("{}.spice", c.name)));
             let a = arcs(c).unwrap();
-            assert_eq!(a.len(), 1);
-            assert_eq!(a[0].sense, Sense::NegativeUnate);
+            assert_eq!(a.len(), inputs.len(), "{}", c.name);
+            assert!(a.iter().all(|x| x.sense == Sense::NegativeUnate), "{}", c.name);
         }
     }
 
     static TREE: AtomicUsize = AtomicUsize::new(0);
 
-    /// A temporary tree with cells/library.toml and the given netlists.
+    /// Temporary cells/ tree
     struct Tree(PathBuf);
     impl Tree {
         fn new(toml: &str, netlists: &[(&str, &str)]) -> Tree {
@@ -1063,11 +1048,11 @@ stages = ["nor2"]
 
     #[test]
     fn load_temp_good() {
-        // Continuation lines, a comment between them, upper-case .SUBCKT.
+        // continuations and upper-case .SUBCKT
         let l = Tree::new(NOR2_TOML, &[("t_nor2", NOR2_NET)]).load().unwrap();
         assert_eq!(l.cells[0].inputs(), ["A", "B"]);
         assert_eq!(l.cells[0].function_text["Y"], "!(A|B)");
-        // params after the ports are not ports.
+        // params after the ports
         let net = ".subckt t_nor2 A B VGND VNB VPB VPWR Y w=1\n.ends\n";
         Tree::new(NOR2_TOML, &[("t_nor2", net)]).load().unwrap();
     }
@@ -1088,6 +1073,51 @@ stages = ["nor2"]
         fails(NOR2_TOML, &[("t_nor2", "* nothing\n")], &["t_nor2", "field netlist", "no .subckt"]);
         let no_ends = ".subckt t_nor2 A B VGND VNB VPB VPWR Y\n";
         fails(NOR2_TOML, &[("t_nor2", no_ends)], &["t_nor2", "field netlist", ".ends"]);
+    }
+
+    const INV_TOML: &str = r#"
+[[cell]]
+name = "t_inv"
+kind = "combinational"
+pins = [{ name = "A", direction = "input" }, { name = "Y", direction = "output" }]
+function = { Y = "!A" }
+grid = "sky130_fd_sc_hd__inv_1"
+stages = ["inv"]
+"#;
+
+    #[test]
+    fn netlist_names_compare_without_case() {
+        let net = ".subckt T_INV a vgnd vnb vpb vpwr y\nX1 a y vgnd vnb vpb vpwr inv_core\n.ends T_Inv\n";
+        let l = Tree::new(INV_TOML, &[("t_inv", net)]).load().unwrap();
+        // library.toml's spelling is kept for Liberty
+        assert_eq!(l.cells[0].name, "t_inv");
+        assert_eq!(l.cells[0].inputs(), ["A"]);
+        assert_eq!(l.cells[0].outputs(), ["Y"]);
+        let mixed = ".SUBCKT t_nor2 a B Vgnd VNB vpb VPWR y\n.ends\n";
+        Tree::new(NOR2_TOML, &[("t_nor2", mixed)]).load().unwrap();
+    }
+
+    #[test]
+    fn netlist_names_that_differ_beyond_case_fail() {
+        let port = ".subckt T_INV b vgnd vnb vpb vpwr y\n.ends\n";
+        fails(INV_TOML, &[("t_inv", port)], &["t_inv", "field pins", "b vgnd vnb vpb vpwr y", "A VGND VNB VPB VPWR Y"]);
+        let supply = ".subckt t_inv a vgnd vnb vpb vdd y\n.ends\n";
+        fails(INV_TOML, &[("t_inv", supply)], &["t_inv", "field pins", "vdd"]);
+        let name = ".subckt T_INV2 a vgnd vnb vpb vpwr y\n.ends\n";
+        fails(INV_TOML, &[("t_inv", name)], &["t_inv", "field name", "T_INV2"]);
+        let ends = ".subckt T_INV a vgnd vnb vpb vpwr y\n.ends t_inv2\n";
+        fails(INV_TOML, &[("t_inv", ends)], &["t_inv", "field netlist", ".ends t_inv2"]);
+    }
+
+    #[test]
+    fn library_names_that_differ_only_in_case_fail() {
+        let net = &[("t_nor2", NOR2_NET)];
+        let pins = NOR2_TOML.replace("{ name = \"B\", direction = \"input\" }", "{ name = \"a\", direction = \"input\" }");
+        fails(&pins, net, &["t_nor2", "field pins", "A and a", "only in case"]);
+        let supply = NOR2_TOML.replace("{ name = \"A\", direction = \"input\" }", "{ name = \"vgnd\", direction = \"input\" }");
+        fails(&supply, net, &["t_nor2", "field pins", "vgnd", "supply"]);
+        let upper = NOR2_TOML.replace("t_nor2", "T_NOR2");
+        fails(&format!("{NOR2_TOML}{upper}"), &[("t_nor2", NOR2_NET), ("T_NOR2", NOR2_NET)], &["T_NOR2", "field name", "only in case"]);
     }
 
     #[test]
@@ -1112,9 +1142,9 @@ stages = ["nor2"]
         fails(&toml, net, &["t_nor2", "field pins", "input B follows output Y"]);
         let pin_key = f("direction = \"input\" }, { name = \"Y\"", "direction = \"input\", cap = 1 }, { name = \"Y\"");
         fails(&pin_key, net, &["t_nor2", "cap"]);
-        // Two cells of one name.
+        // one name twice
         fails(&format!("{NOR2_TOML}{NOR2_TOML}"), net, &["t_nor2", "field name", "twice"]);
-        // An unknown top-level key, an empty file, a garbled file, no file.
+        // unknown key, empty, garbled, missing
         fails(&format!("version = 1\n{NOR2_TOML}"), net, &["library.toml", "version"]);
         fails("", net, &["library.toml", "cell"]);
         fails("cell = []", net, &["library.toml", "no [[cell]]"]);
