@@ -1,8 +1,7 @@
-// The fermata-check build id in every cache key: the SHA-256 of the simulation and measurement code
-// (the session, the worker, the job runner and the measurements). Writers, solvers and reports are
-// not in it, so a fault planted there reuses the cached simulations (second review, case 5).
+// Build id of the cache key
 use sha2::{Digest, Sha256};
 
+// Simulation and measurement code only, so that a fault planted in a writer reuses cached runs.
 const SIM_SOURCES: &[&str] = &[
     "src/ngspice/ffi.rs",
     "src/ngspice/session.rs",

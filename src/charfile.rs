@@ -1,5 +1,4 @@
-//! build/char/CORNER/CELL.json and build/char/CORNER/manifest.json: what `fermata-check char`
-//! measured, in SI units (seconds, farads, volts), with the cache keys of the runs that made it.
+//! The files of build/char/, in SI units
 
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -14,16 +13,15 @@ pub struct ArcTables {
     pub timing_sense: String,
     /// Side inputs at their sensitising level, e.g. {"B": false} for a NOR2 arc from A.
     pub side_state: BTreeMap<String, bool>,
-    /// Input transitions (s), Liberty's index_1 (input_net_transition).
+    /// input_net_transition (s)
     pub index_1: Vec<f64>,
-    /// Output loads (F), Liberty's index_2 (total_output_net_capacitance).
+    /// total_output_net_capacitance (F)
     pub index_2: Vec<f64>,
-    /// values[i][j] at index_1[i], index_2[j], in seconds.
+    /// values[i][j] at index_1[i], index_2[j] (s)
     pub cell_rise: Vec<Vec<f64>>,
     pub cell_fall: Vec<Vec<f64>>,
     pub rise_transition: Vec<Vec<f64>>,
     pub fall_transition: Vec<Vec<f64>>,
-    /// The between-points check: its worst error, where, and the points it added.
     pub between_points: BetweenPoints,
 }
 
@@ -31,7 +29,7 @@ pub struct ArcTables {
 pub struct BetweenPoints {
     pub rounds: u32,
     pub points_checked: u32,
-    /// Worst error against the bound: error / max(pct * |sim|, ps), 1.0 is at the limit.
+    /// error / max(pct * |sim|, ps), so 1.0 is at the limit
     pub worst_ratio: f64,
     pub worst_table: String,
     pub worst_slew: f64,
@@ -45,10 +43,10 @@ pub struct BetweenPoints {
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub struct PinCap {
-    /// Farads, by charge over swing.
+    /// Charge over swing (F)
     pub rise_capacitance: f64,
     pub fall_capacitance: f64,
-    /// The input transition (s) and output load (F) it was measured at.
+    /// Measured at this slew (s) and load (F)
     pub slew: f64,
     pub load: f64,
 }
@@ -71,14 +69,14 @@ pub struct CellChar {
     pub run: RunInfo,
     pub pins: BTreeMap<String, PinCap>,
     pub arcs: Vec<ArcTables>,
-    /// SHA-256 cache keys of every job that made these figures.
+    /// Cache keys of every job behind these figures
     pub cache_keys: Vec<String>,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub struct LeftOut {
     pub cell: String,
-    /// The measured error or the failed job, in words.
+    /// Measured error or failed job
     pub reason: String,
 }
 
@@ -86,12 +84,12 @@ pub struct LeftOut {
 pub struct Manifest {
     pub corner: String,
     pub run: RunInfo,
-    /// Cells whose build/lib/CORNER/cells/CELL.lib was written.
+    /// Cells with a build/lib/CORNER/cells/CELL.lib
     pub written: Vec<String>,
     pub left_out: Vec<LeftOut>,
 }
 
-/// Write a file through a temporary name and a rename, so a reader never sees half of it.
+/// Writes through a temporary name and a rename, so that no reader sees half a file.
 pub fn write_atomic(path: &Path, text: &str) -> Result<(), String> {
     let dir = path.parent().ok_or_else(|| format!("{}: no parent folder", path.display()))?;
     std::fs::create_dir_all(dir).map_err(|e| format!("{}: {e}", dir.display()))?;

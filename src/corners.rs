@@ -1,4 +1,4 @@
-//! Corners and limits, read from signoff/fermata.limits.toml (the locked copy). There is no second list.
+//! Corners and limits from the locked signoff/fermata.limits.toml
 
 use serde::Deserialize;
 use std::path::Path;
@@ -57,7 +57,7 @@ impl LimitsFile {
         Ok(f)
     }
 
-    /// The corners named in `only` (all when empty); an unknown name is an error.
+    /// All corners when `only` is empty. An unknown name is an error.
     pub fn select(&self, only: &[String]) -> Result<Vec<Corner>, String> {
         if only.is_empty() {
             return Ok(self.corners.clone());
@@ -70,7 +70,7 @@ impl LimitsFile {
             .collect()
     }
 
-    /// A corner's process voltage must be the same at every temperature: one circuit a process.
+    /// A process must have one supply at every temperature, because one circuit serves it.
     pub fn process_vdd(&self, process: &str) -> Result<f64, String> {
         let v: Vec<f64> = self.corners.iter().filter(|c| c.process == process).map(|c| c.vdd).collect();
         match v.first() {

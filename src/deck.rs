@@ -1,5 +1,4 @@
-//! Deck templates (decks/*.sp): {{name}} placeholders filled from a map. A placeholder with no value,
-//! or a value that no placeholder takes, is an error; SPICE text is never built from scattered strings.
+//! Deck templates filled from named values
 
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -9,8 +8,8 @@ pub fn read_template(root: &Path, name: &str) -> Result<String, String> {
     std::fs::read_to_string(&p).map_err(|e| format!("deck template {}: {e}", p.display()))
 }
 
-/// Values for a template: single placeholders, and blocks of lines between `*@begin NAME` and
-/// `*@end NAME` written once for each item of `blocks[NAME]`, filled from the item and the singles.
+/// Single placeholders, and blocks of lines between `*@begin NAME` and `*@end NAME` that are written
+/// once for each item of `blocks[NAME]`.
 #[derive(Debug, Clone, Default)]
 pub struct Values<'a> {
     pub single: BTreeMap<&'a str, String>,
@@ -72,7 +71,6 @@ pub fn fill_blocks(template: &str, v: &Values) -> Result<String, String> {
     Ok(out)
 }
 
-/// The placeholder names in a text.
 fn placeholders(text: &str) -> Vec<String> {
     let mut v = vec![];
     let mut rest = text;
@@ -89,6 +87,7 @@ fn placeholders(text: &str) -> Vec<String> {
     v
 }
 
+/// A placeholder without a value, or a value that no placeholder takes, is an error.
 pub fn fill(template: &str, values: &BTreeMap<&str, String>) -> Result<String, String> {
     let mut out = String::with_capacity(template.len() + 256);
     let mut used: BTreeMap<&str, bool> = values.keys().map(|k| (*k, false)).collect();

@@ -1,5 +1,4 @@
-//! fermata-check: characterises the project's sync and arbiter cells with libngspice sessions,
-//! writes NLDM Liberty, and (later) current-source models and the metastability study.
+//! fermata-check: cell characterisation through libngspice sessions
 
 pub mod cells;
 pub mod char;

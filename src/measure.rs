@@ -1,13 +1,9 @@
-//! Measurement on a sampled waveform, as ngspice returns it: a time vector
-//! `t` in s and a value vector `v` (V for crossings and slews; any unit for
-//! `integral`, e.g. A to get a charge in C).
-//!
-//! Time may repeat at a breakpoint (ngspice writes t[i+1] == t[i] there), so
-//! time must be non-decreasing, not strictly increasing. A repeated time
-//! point is a step: a crossing inside it is placed at that time, and it adds
-//! nothing to an integral. A decreasing time is an error.
+//! Crossings, delays, slews and integrals on waveforms as ngspice returns them, with time in
+//! seconds. ngspice repeats a time point at a breakpoint, so time need only be non-decreasing, and a
+//! repeated point is taken as a step: a crossing inside it is placed at that time, and it adds
+//! nothing to an integral. A decreasing time, a NaN or a length mismatch is an error.
 
-// `!(a < b)` is written on purpose: it is also true when a or b is NaN.
+// `!(a < b)` also holds for NaN, which is meant.
 #![allow(clippy::neg_cmp_op_on_partial_ord)]
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, serde::Serialize, serde::Deserialize)]
@@ -16,14 +12,12 @@ pub enum Edge {
     Fall,
 }
 
-/// `v_low + pct/100 * (v_high - v_low)`: the level of a threshold given in
-/// percent of the swing (input_threshold_pct_rise, slew_lower_threshold_pct_rise, ...).
+/// The level of a threshold in percent of the swing, such as input_threshold_pct_rise
 pub fn swing_level(v_low: f64, v_high: f64, pct: f64) -> f64 {
     v_low + pct / 100.0 * (v_high - v_low)
 }
 
-/// Fails on a length mismatch, fewer than 2 points, a NaN or infinite time
-/// or value, a decreasing time, or a waveform whose time span is zero.
+/// Refuses fewer than 2 points, a non-finite sample, a decreasing time and a zero time span.
 pub fn check_wave(t: &[f64], v: &[f64]) -> Result<(), String> {
     if t.len() != v.len() {
         return Err(format!(
@@ -66,10 +60,9 @@ fn edge_name(edge: Edge) -> &'static str {
     }
 }
 
-/// Value at time `x` by linear interpolation; `x` must lie in [t[0], t[last]].
-/// At a repeated time point the value before the step is returned.
+/// Linear interpolation inside the waveform. At a repeated time point this gives the value
+/// before the step.
 fn value_at(t: &[f64], v: &[f64], x: f64) -> f64 {
-    // first sample at or after x
     let k = t.partition_point(|&ti| ti < x);
     if k == 0 {
         return v[0];
@@ -84,17 +77,9 @@ fn value_at(t: &[f64], v: &[f64], x: f64) -> f64 {
     v0 + (x - t0) / (t1 - t0) * (v1 - v0)
 }
 
-/// First time at or after `after` where `v` crosses `level` in the direction
-/// `edge`, by linear interpolation between the two samples.
-///
-/// Rule: the crossing is taken from the first sample pair (i, i+1) with
-/// v[i] < level <= v[i+1] for Rise (v[i] > level >= v[i+1] for Fall) whose
-/// interpolated crossing time is >= `after`. A pair that crosses before
-/// `after` is skipped, so a waveform that is already past the level at
-/// `after` must first go back to the other side; the crossing returned is
-/// the first one after that. A sample exactly at the level counts as
-/// crossed (from below to at-or-above for Rise). A crossing inside a
-/// repeated time point is placed at that time.
+/// First crossing of `level` in the direction `edge` at or after `after`, interpolated between
+/// samples. A waveform already past the level at `after` must cross back first, and a sample
+/// exactly at the level counts as crossed.
 pub fn crossing(t: &[f64], v: &[f64], level: f64, edge: Edge, after: f64) -> Result<f64, String> {
     check_wave(t, v)?;
     if !level.is_finite() {
@@ -104,7 +89,7 @@ pub fn crossing(t: &[f64], v: &[f64], level: f64, edge: Edge, after: f64) -> Res
         return Err(format!("crossing: start time `after` is {after}"));
     }
     let n = t.len();
-    // pairs that end before `after` cannot hold a crossing at or after it
+    // skip pairs ending before `after`
     let start = t.partition_point(|&ti| ti < after).saturating_sub(1);
     for i in start..n - 1 {
         let (v0, v1) = (v[i], v[i + 1]);
@@ -126,7 +111,7 @@ pub fn crossing(t: &[f64], v: &[f64], level: f64, edge: Edge, after: f64) -> Res
             return Ok(tc);
         }
     }
-    // no crossing: name the range the waveform covers after `after`
+    // report the range seen
     let t_end = t[n - 1];
     if after > t_end {
         return Err(format!(
@@ -155,13 +140,8 @@ pub fn crossing(t: &[f64], v: &[f64], level: f64, edge: Edge, after: f64) -> Res
     ))
 }
 
-/// t_out - t_in, where t_in is the crossing of `vin` and t_out the crossing
-/// of `vout`, both searched from `after`.
-///
-/// Rule: the output is searched from `after`, the same start as the input,
-/// not from t_in: with a slow input and a fast cell the output can cross its
-/// level before the input reaches its own, and that negative delay is
-/// returned as it is (Liberty allows it; the caller decides).
+/// t_out - t_in, both crossings searched from `after`. The output is not searched from t_in, so a
+/// fast cell under a slow input gives a negative delay, which Liberty allows.
 #[allow(clippy::too_many_arguments)]
 pub fn delay(
     t: &[f64],
@@ -178,12 +158,8 @@ pub fn delay(
     Ok(t_out - t_in)
 }
 
-/// Transition time between the levels `lower` and `upper` (V; the caller
-/// converts the slew thresholds in percent of the swing with `swing_level`).
-/// Rise: from `lower` rising (searched from `after`) to `upper` rising
-/// (searched from the lower crossing). Fall: from `upper` falling (searched
-/// from `after`) to `lower` falling (searched from the upper crossing).
-/// The result is not scaled by slew_derate_from_library.
+/// Time from the edge's first level to its second (lower to upper for Rise), the second searched
+/// from the first crossing. It is not scaled by slew_derate_from_library.
 pub fn slew(t: &[f64], v: &[f64], edge: Edge, lower: f64, upper: f64, after: f64) -> Result<f64, String> {
     if !(lower < upper) {
         return Err(format!("slew: lower level {lower} V is not below upper level {upper} V"));
@@ -197,9 +173,7 @@ pub fn slew(t: &[f64], v: &[f64], edge: Edge, lower: f64, upper: f64, after: f64
     Ok(t2 - t1)
 }
 
-/// Trapezoidal integral of `y` over time from `t0` to `t1`, with linear
-/// interpolation at both bounds. Needs t0 < t1 and both inside
-/// [t[0], t[last]]. A repeated time point adds nothing.
+/// Trapezoidal integral from `t0` to `t1`, both inside the waveform, interpolated at the bounds.
 pub fn integral(t: &[f64], y: &[f64], t0: f64, t1: f64) -> Result<f64, String> {
     check_wave(t, y)?;
     if !t0.is_finite() || !t1.is_finite() {
@@ -234,7 +208,7 @@ mod tests {
 
     const PS: f64 = 1e-12;
 
-    /// 0 to `vdd` from t_start to t_end, flat outside (value data, not a result).
+    /// 0 to `vdd` from t_start to t_end
     fn ramp(t: &[f64], t_start: f64, t_end: f64, vdd: f64) -> Vec<f64> {
         t.iter()
             .map(|&x| vdd * ((x - t_start) / (t_end - t_start)).clamp(0.0, 1.0))

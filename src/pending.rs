@@ -1,8 +1,5 @@
-//! `fermata-check pending FILE`: prints the pending list, and fails when it holds an accuracy gate
-//! (kit median, unseen points, model latch, timed paths, or an arc's delay or slew), which is never
-//! a pending row, or when a row does not parse.
+//! `fermata-check pending`: prints the pending list and refuses an accuracy gate on it
 
-/// One row: key and reason.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Row {
     pub line: usize,
@@ -30,7 +27,7 @@ pub fn parse(text: &str) -> Result<Vec<Row>, String> {
     Ok(rows)
 }
 
-/// Why a row is an accuracy gate, if it is one.
+/// Why a key is an accuracy gate, if it is one
 pub fn accuracy_gate(key: &str) -> Option<&'static str> {
     let parts: Vec<&str> = key.splitn(3, ':').collect();
     let check = parts.get(1).copied().unwrap_or("");
@@ -45,7 +42,7 @@ pub fn accuracy_gate(key: &str) -> Option<&'static str> {
     }
 }
 
-/// Prints the list; Ok(true) when it holds no accuracy gate.
+/// Ok(true) when the list holds no accuracy gate
 pub fn run(path: &std::path::Path) -> Result<bool, String> {
     let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
     let rows = parse(&text).map_err(|e| format!("{}: {e}", path.display()))?;

@@ -1,7 +1,4 @@
-//! `fermata-check points FILE`: runs a listed sample of arc points through the session pool, grouped
-//! as `char` groups them (one transient a cell, corner, input edge and slew, up to COPIES loads), and
-//! prints each point's delay and transition with the run's timing. The benchmark against a per-point
-//! flow (bench/per_point.sh) runs the same sample both ways.
+//! `fermata-check points`: a sample of arc points run as `char` groups them, printed as CSV
 
 use crate::char::Setup;
 use crate::ngspice::cache::Cache;
@@ -16,7 +13,7 @@ use std::path::Path;
 pub struct Point {
     pub cell: String,
     pub corner: String,
-    /// The input edge: "rise" or "fall".
+    /// "rise" or "fall"
     pub edge: String,
     pub slew_ns: f64,
     pub load_pf: f64,
@@ -50,7 +47,7 @@ pub fn run(root: &Path, build: &Path, file: &Path, jobs: usize, cache: bool) -> 
     let su = Setup::read(root)?;
     let t0 = std::time::Instant::now();
     let mut pool = Pool::new(jobs, &build.join("run"), if cache { Some(Cache::new(build.join("cache"))) } else { None })?;
-    // Group as char does: (cell, corner, edge, slew) -> loads.
+    // Loads by cell, corner, edge and slew
     let mut groups: BTreeMap<(String, String, String, u64), Vec<f64>> = BTreeMap::new();
     for p in &points {
         let slew = p.slew_ns * 1e-9;

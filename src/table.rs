@@ -1,12 +1,9 @@
-//! Two-variable NLDM table: `values[i][j]` at (`index_1[i]`, `index_2[j]`),
-//! index_1 the input slew and index_2 the output load as the kit's
-//! templates name them. Interpolation follows OpenSTA's Table2::findValue
-//! with TableAxis::findAxisIndex (liberty/TableModel.cc), in f64 where
-//! OpenSTA computes in float.
+//! NLDM tables, interpolated as OpenSTA's Table2::findValue does (in f64 where OpenSTA uses float)
 
-// `!(a < b)` is written on purpose: it is also true when a or b is NaN.
+// `!(a < b)` also holds for NaN, which is meant.
 #![allow(clippy::neg_cmp_op_on_partial_ord)]
 
+/// `values[i][j]` at input slew `index_1[i]` and output load `index_2[j]`
 #[derive(Debug, Clone, PartialEq)]
 pub struct Table {
     pub index_1: Vec<f64>,
@@ -35,9 +32,7 @@ fn check_index(name: &str, index: &[f64]) -> Result<(), String> {
     Ok(())
 }
 
-/// Interval of `index` used for `x`, as OpenSTA's findAxisIndex: the first
-/// interval for x at or below index[0], the last one for x at or beyond the
-/// last entry, otherwise the k with index[k] <= x < index[k+1].
+/// The interval OpenSTA's findAxisIndex picks, the first or last one outside the axis.
 fn axis_interval(index: &[f64], x: f64) -> usize {
     let n = index.len();
     if x <= index[0] {
@@ -45,14 +40,13 @@ fn axis_interval(index: &[f64], x: f64) -> usize {
     } else if x >= index[n - 1] {
         n - 2
     } else {
-        // number of entries <= x, minus one
         index.partition_point(|&e| e <= x) - 1
     }
 }
 
 impl Table {
-    /// Fails unless both indexes have at least 2 finite, strictly increasing
-    /// entries and `values` has index_1.len() rows of index_2.len() finite entries.
+    /// Both indexes need at least 2 finite, strictly increasing entries, and `values` one finite
+    /// entry for each pair.
     pub fn new(index_1: Vec<f64>, index_2: Vec<f64>, values: Vec<Vec<f64>>) -> Result<Table, String> {
         check_index("index_1", &index_1)?;
         check_index("index_2", &index_2)?;
@@ -80,9 +74,7 @@ impl Table {
         Ok(Table { index_1, index_2, values })
     }
 
-    /// Bilinear interpolation in the cell chosen by `axis_interval` on each
-    /// axis; outside the grid this extrapolates linearly from the first or
-    /// last interval, as OpenSTA does.
+    /// Bilinear, and linear extrapolation from the edge interval outside the grid, as in OpenSTA.
     pub fn lookup(&self, x1: f64, x2: f64) -> f64 {
         let i = axis_interval(&self.index_1, x1);
         let j = axis_interval(&self.index_2, x2);
@@ -100,8 +92,7 @@ impl Table {
             + (1.0 - dx1) * dx2 * y01
     }
 
-    /// `lookup` inside the grid only (the grid's edges included); a point
-    /// outside either axis, or a non-finite one, is an error.
+    /// A point outside the grid, edges excepted, is an error.
     pub fn lookup_checked(&self, x1: f64, x2: f64) -> Result<f64, String> {
         for (name, index, x) in [("index_1", &self.index_1, x1), ("index_2", &self.index_2, x2)] {
             let (lo, hi) = (index[0], index[index.len() - 1]);
@@ -113,16 +104,12 @@ impl Table {
     }
 }
 
-/// sqrt(a·b) of each neighbouring pair of `index`: the points the grid
-/// grows by. The entries are slews and loads, all > 0; a pair with an entry
-/// at or below 0 gives 0 or NaN here. `geometric_midpoints_checked`
-/// reports such an index as an error.
+/// sqrt(a·b) of each neighbouring pair. An entry at or below 0 gives 0 or NaN, which
+/// `geometric_midpoints_checked` refuses.
 pub fn geometric_midpoints(index: &[f64]) -> Vec<f64> {
     index.windows(2).map(|w| (w[0] * w[1]).sqrt()).collect()
 }
 
-/// `geometric_midpoints` for an index that must have at least 2 finite,
-/// strictly increasing entries, all > 0.
 pub fn geometric_midpoints_checked(index: &[f64]) -> Result<Vec<f64>, String> {
     check_index("index", index)?;
     if !(index[0] > 0.0) {

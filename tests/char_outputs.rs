@@ -1,8 +1,4 @@
-//! Design review L3: a cell whose jobs fail leaves no file for make to merge. A copy of the project
-//! whose inv_1 netlist names a device model the kit lacks: its circuit does not load, every job of
-//! the cell fails, the run exits non-zero, the stale outputs of an earlier run are gone, the
-//! manifest lists the cell as left out, and `make lib`'s merge writes no library with it.
-//! Needs PDK_ROOT (the kit's models are read before the circuit fails).
+//! A failed cell's outputs on a copy of the project (needs PDK_ROOT)
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -20,21 +16,22 @@ fn copy_tree(from: &Path, to: &Path) {
 }
 
 #[test]
-fn l3_a_cell_whose_jobs_fail_leaves_no_file_to_merge() {
+fn a_cell_whose_jobs_fail_leaves_no_file_to_merge() {
     let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-    let t = std::env::temp_dir().join(format!("fermata-l3-{}", std::process::id()));
+    let t = std::env::temp_dir().join(format!("fermata-failed-cell-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&t);
     for d in ["cells", "decks", "tcl"] {
         copy_tree(&root.join(d), &t.join(d));
     }
     std::fs::create_dir_all(t.join("signoff")).unwrap();
     std::fs::copy(root.join("signoff/fermata.limits.toml"), t.join("signoff/fermata.limits.toml")).unwrap();
+    // inv_1 with a device model the kit lacks
     let net = t.join("cells/sky130_fd_sc_hd__inv_1.spice");
     let text = std::fs::read_to_string(&net).unwrap().replace("sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__nfet_01v8_nokit ");
     assert!(text.contains("_nokit"), "the netlist's nfet line was not found");
     std::fs::write(&net, text).unwrap();
 
-    // Outputs of an earlier, passing run.
+    // outputs of an earlier run
     let corner = "tt_027C_1v80";
     let cell = "sky130_fd_sc_hd__inv_1";
     let build = t.join("build");

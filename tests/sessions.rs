@@ -1,7 +1,4 @@
-//! The ngspice layer with the built binary's workers and real libngspice, on small RC circuits that
-//! load in milliseconds (the kit's models are not needed to show these).
-//! Design review L1 (temperature after reset), the cache (content keys, corrupt entries), and a
-//! worker killed mid-job.
+//! The ngspice layer on small RC circuits, through the built binary's workers
 
 use fermata_check::measure::Edge;
 use fermata_check::ngspice::cache::Cache;
@@ -20,8 +17,7 @@ fn tmp(name: &str) -> PathBuf {
     d
 }
 
-/// An RC whose resistor has a first-order temperature coefficient: R(T) = R0 (1 + tc1 (T - 27)).
-/// The netlist of the resistor is an included file, as a cell's is.
+/// R(T) = R0 (1 + tc1 (T - 27)) into 1 pF, the resistor included as a cell's netlist is
 fn rc_circuit(dir: &Path, name: &str, r0: &str) -> Circuit {
     std::fs::write(dir.join("r.spice"), format!(".subckt rtc a b\nr1 a b {r0} tc1=2e-3\n.ends\n")).unwrap();
     let text = format!(
@@ -59,18 +55,17 @@ fn ok(o: &Outcome) -> (&fermata_check::ngspice::job::JobResult, bool) {
     }
 }
 
-/// Hand value: a 20 ps ramp into RC; the output's 50 % lags the input's by RC ln 2 once RC >> ramp
-/// (the ramp's own lag is below 0.1 % here).
+/// RC ln 2, the 50 % lag behind a 20 ps ramp much shorter than RC (under 0.1 % off here)
 fn hand_delay(temp: f64) -> f64 {
     1e3 * (1.0 + 2e-3 * (temp - 27.0)) * 1e-12 * std::f64::consts::LN_2
 }
 
 #[test]
-fn l1_a_job_at_125_c_after_a_reset_runs_at_125_c_and_says_so() {
-    let d = tmp("l1");
+fn a_job_at_125_c_after_a_reset_runs_at_125_c_and_says_so() {
+    let d = tmp("reset");
     let c = rc_circuit(&d, "rc", "1k");
     let mut pool = Pool::with_executable(1, &d.join("run"), None, exe()).unwrap();
-    // One worker: the 125 C job runs on the circuit after the 27 C one, through reset.
+    // one worker, so each job follows a reset
     let out = pool.run(vec![
         PoolJob { circuit: c.clone(), job: rc_job("at27", 27.0, 10.0), cost: 1.0 },
         PoolJob { circuit: c.clone(), job: rc_job("at125", 125.0, 10.0), cost: 0.5 },
@@ -82,13 +77,12 @@ fn l1_a_job_at_125_c_after_a_reset_runs_at_125_c_and_says_so() {
         let dl = r.values["d"];
         assert!((dl - hand_delay(t)).abs() / hand_delay(t) < 0.01, "{}: {dl:e} against {:e}", r.id, hand_delay(t));
     }
-    // 125 C is 19.6 % slower than 27 C: a run left at 27 C would miss by far more than 1 %.
+    // A run left at 27 C would be 19.6 % off at 125 C, far outside the 1 % margin.
     assert_eq!(pool.stats.loads, 1);
 }
 
-/// Pin capacitance by charge over swing, against a hand value: a source ramps 1.8 V onto an ideal
-/// 2 fF capacitor; the charge it delivers is C V on the rising edge (a negative integral of its
-/// current, which ngspice counts into its + node) and gives back C V on the falling one.
+/// A source ramps 1.8 V onto an ideal 2 fF capacitor. ngspice counts a source's current into its +
+/// node, so the charge delivered on the rising edge is a negative integral.
 #[test]
 fn charge_over_swing_of_an_ideal_capacitor_is_its_capacitance() {
     use fermata_check::nldm::{pin_cap_from_charge, InEdge};
@@ -114,15 +108,14 @@ fn charge_over_swing_of_an_ideal_capacitor_is_its_capacitance() {
         let (r, _) = ok(o);
         let cap = pin_cap_from_charge(r.values["charge"], e, 1.8).unwrap();
         assert!((cap - 2e-15).abs() < 2e-18, "{}: {cap:e} F against 2 fF", r.id);
-        // The other edge's sign is refused, so a swapped edge cannot pass as a capacitance.
+        // swapped edge refused
         let other = if e == InEdge::Rise { InEdge::Fall } else { InEdge::Rise };
         assert!(pin_cap_from_charge(r.values["charge"], other, 1.8).is_err());
     }
 }
 
-/// A charge integrated up to the stop condition is the same in every run: the run halts a few
-/// steps after the condition holds, at a point that depends on thread timing, so the integral
-/// ends where the condition was met.
+/// The halt lands a thread-dependent few steps after the stop condition, so the integral must end
+/// where the condition held to repeat exactly.
 #[test]
 fn a_charge_up_to_the_stop_condition_repeats_exactly() {
     use fermata_check::ngspice::job::Stop;
@@ -143,7 +136,7 @@ fn a_charge_up_to_the_stop_condition_repeats_exactly() {
     let out = pool.run((0..4).map(|k| PoolJob { circuit: c.clone(), job: job(&format!("q{k}")), cost: 1.0 }).collect());
     let q: Vec<f64> = out.iter().map(|o| ok(o).0.values["charge"]).collect();
     assert!(q.iter().all(|x| *x == q[0]), "{q:?}");
-    // Hand value: the capacitor holds 99 % of C V when b reaches 1.782 V: 17.82 fC, drawn out of the source.
+    // 99 % of C V when b reaches 1.782 V, so 17.82 fC drawn from the source
     assert!((-q[0] - 1.782e-14).abs() < 0.002e-14, "{:e}", q[0]);
 }
 
@@ -164,19 +157,19 @@ fn cache_hits_on_the_same_content_misses_on_a_changed_value_and_reruns_a_corrupt
         Outcome::Ok { key, .. } => key.clone(),
         _ => unreachable!(),
     };
-    // The same content under another path hits.
+    // same content, other path
     let cb = rc_circuit(&b, "rc-b", "1k");
     let again = pool.run(vec![PoolJob { circuit: cb, job: rc_job("j2", 27.0, 10.0), cost: 1.0 }]);
     let (r2, cached2) = ok(&again[0]);
     assert!(cached2);
     assert_eq!(r1.values, r2.values);
-    // One value changed in the included netlist misses.
+    // one value changed
     let cc = rc_circuit(&b, "rc-b2", "1.01k");
     let changed = pool.run(vec![PoolJob { circuit: cc, job: rc_job("j3", 27.0, 10.0), cost: 1.0 }]);
     let (r3, cached3) = ok(&changed[0]);
     assert!(!cached3);
     assert!((r3.values["d"] / r1.values["d"] - 1.01).abs() < 1e-3);
-    // A corrupt entry is simulated again, and rewritten.
+    // corrupt entry rerun and rewritten
     let entry = cache_dir.join(&key[..2]).join(format!("{key}.json"));
     std::fs::write(&entry, "{\"id\":\"j\",\"values\":{\"d\":").unwrap();
     let redo = pool.run(vec![PoolJob { circuit: ca, job: rc_job("j4", 27.0, 10.0), cost: 1.0 }]);
@@ -190,7 +183,7 @@ fn cache_hits_on_the_same_content_misses_on_a_changed_value_and_reruns_a_corrupt
 fn a_worker_killed_mid_job_fails_that_job_and_the_others_finish() {
     let d = tmp("kill");
     let short = rc_circuit(&d, "short", "1k");
-    // The long circuit differs in content, so it gets its own worker; its job would run for hours.
+    // Different content gives the long job its own worker, and it would run for hours.
     let long_dir = d.join("long");
     std::fs::create_dir_all(&long_dir).unwrap();
     let long = rc_circuit(&long_dir, "long", "2k");
@@ -200,8 +193,7 @@ fn a_worker_killed_mid_job_fails_that_job_and_the_others_finish() {
     let killer = {
         let run = run.clone();
         std::thread::spawn(move || {
-            // Polls by count: 1200 looks 50 ms apart. Finds the worker that started the job "long"
-            // (the worker logs each job as it starts) and kills it.
+            // kill the worker of job long, polling up to 60 s
             for _ in 0..1200 {
                 std::thread::sleep(std::time::Duration::from_millis(50));
                 for w in std::fs::read_dir(&run).into_iter().flatten().flatten() {
@@ -228,7 +220,7 @@ fn a_worker_killed_mid_job_fails_that_job_and_the_others_finish() {
     match &out[0] {
         Outcome::Failed(f) => {
             assert!(f.error.contains("worker died"), "{}", f.error);
-            // The failed job's deck is kept beside its commands and log.
+            // deck kept beside commands and log
             let deck = run.join("failed").join("long.sp");
             assert!(std::fs::read_to_string(&deck).unwrap().contains("x1 in out rtc"));
             assert!(std::fs::read_to_string(run.join("failed").join("long.txt")).unwrap().contains("tran 1e-15 1e-3"));

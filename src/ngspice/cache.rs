@@ -1,13 +1,13 @@
-//! The result cache, build/cache/: a job's measured numbers stored under the SHA-256 of the fully
-//! expanded circuit (every .include and .lib resolved to its content, so no path enters the key),
-//! the job's commands and temperature, the ngspice version and build, and the fermata-check build
-//! id (the hash of the simulation and measurement code, see build.rs). Waveforms are not cached.
+//! The result cache in build/cache/. A job's measured numbers are stored under the SHA-256 of the
+//! expanded circuit, the job's commands, temperature, stop condition and measures, the ngspice
+//! version and build, and the hash of the simulation and measurement code that build.rs makes.
+//! Every `.include` and `.lib` is replaced by its content, so no path enters the key and an edited
+//! netlist misses. Waveforms are not cached, and an entry that does not parse is simulated again.
 
 use super::job::{Job, JobResult};
 use sha2::{Digest, Sha256};
 use std::path::{Path, PathBuf};
 
-/// The hash of the simulation and measurement sources, made by build.rs.
 pub const BUILD_ID: &str = env!("FERMATA_SIM_BUILD_ID");
 
 pub fn sha256_hex(bytes: &[u8]) -> String {
@@ -16,8 +16,7 @@ pub fn sha256_hex(bytes: &[u8]) -> String {
     h.finalize().iter().map(|b| format!("{b:02x}")).collect()
 }
 
-/// Expands a circuit: each `.include FILE` and `.lib FILE SECTION` is replaced by the file's text
-/// (for .lib, the lines between `.lib SECTION` and `.endl`), recursively, paths relative to the
+/// Replaces each `.include` and `.lib` by its text, recursively, with paths relative to the
 /// including file. A missing file or section is an error naming it.
 pub fn expand(text: &str, base: &Path) -> Result<String, String> {
     let mut out = String::new();
@@ -34,8 +33,7 @@ fn resolve(base: &Path, name: &str) -> PathBuf {
     if p.is_absolute() { p.to_path_buf() } else { base.join(p) }
 }
 
-/// A `.include FILE` or `.lib FILE SECTION` line with a relative FILE made absolute from `base`;
-/// other lines as they are.
+/// A relative `.include` or `.lib` path made absolute from `base`
 pub fn absolute_include(line: &str, base: &Path) -> String {
     let t = line.trim_start();
     let lower = t.to_ascii_lowercase();
@@ -76,7 +74,6 @@ fn expand_into(text: &str, base: &Path, out: &mut String, depth: u32) -> Result<
     Ok(())
 }
 
-/// The lines of `.lib NAME` ... `.endl` in a library file.
 fn lib_section(body: &str, name: &str) -> Option<String> {
     let mut inside = false;
     let mut s = String::new();
@@ -98,7 +95,7 @@ fn lib_section(body: &str, name: &str) -> Option<String> {
     None
 }
 
-/// What a key is made of besides the job.
+/// Key parts besides the job
 #[derive(Debug, Clone)]
 pub struct KeyParts {
     pub circuit_sha: String,
@@ -136,13 +133,12 @@ impl Cache {
         self.dir.join(&key[..2]).join(format!("{key}.json"))
     }
 
-    /// The stored result, or None on a miss. An entry that does not parse is a miss: simulated again.
+    /// An entry that does not parse is a miss.
     pub fn get(&self, key: &str) -> Option<JobResult> {
         let text = std::fs::read_to_string(self.path(key)).ok()?;
         serde_json::from_str(&text).ok()
     }
 
-    /// Stores a result through a temporary file and a rename.
     pub fn put(&self, key: &str, r: &JobResult) -> Result<(), String> {
         let text = serde_json::to_string(r).map_err(|e| e.to_string())?;
         crate::charfile::write_atomic(&self.path(key), &text)
@@ -178,13 +174,13 @@ mod tests {
         let ea = expand(&deck(&a), &a).unwrap();
         let eb = expand(&deck(&b), &b).unwrap();
         assert!(ea.contains("MODEL LINE") && !ea.contains("SS LINE") && ea.contains("X0 A Y w=0.65"));
-        // The same content under another path gives the same key.
+        // same content, other path
         assert_eq!(sha256_hex(ea.as_bytes()), sha256_hex(eb.as_bytes()));
-        // One W changed in an included netlist misses.
+        // one W changed
         std::fs::write(b.join("cell.spice"), ".subckt c A Y\nX0 A Y w=0.66\n.ends\n").unwrap();
         let eb2 = expand(&deck(&b), &b).unwrap();
         assert_ne!(sha256_hex(ea.as_bytes()), sha256_hex(eb2.as_bytes()));
-        // A missing file or section fails, naming it.
+        // missing file or section
         assert!(expand(".include nothere.spice\n", &a).unwrap_err().contains("nothere.spice"));
         assert!(expand(&format!(".lib {}/models.lib ff\n", a.display()), &a).unwrap_err().contains("ff"));
     }
@@ -213,7 +209,7 @@ mod tests {
         assert_ne!(base, job_key(&k2, &j));
         let k3 = KeyParts { circuit_sha: "d".into(), ..k.clone() };
         assert_ne!(base, job_key(&k3, &j));
-        // The id only names the job; the same work under another id hits.
+        // the id is not part of the key
         let mut j4 = j.clone();
         j4.id = "y".into();
         assert_eq!(base, job_key(&k, &j4));

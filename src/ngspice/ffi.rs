@@ -1,5 +1,4 @@
-//! The project's own declarations of ngspice's shared-library interface (sharedspice.h, ngspice 45),
-//! and the library opened with dlopen from NGSPICE_LIB or the system's libngspice.so.0.
+//! sharedspice.h of ngspice 45, declared here, and the library it describes
 
 use libloading::Library;
 use std::os::raw::{c_char, c_int, c_short, c_void};
@@ -44,7 +43,7 @@ pub type SendStat = extern "C" fn(*mut c_char, c_int, *mut c_void) -> c_int;
 pub type ControlledExit = extern "C" fn(c_int, bool, bool, c_int, *mut c_void) -> c_int;
 /// SendData: the values of every vector at one accepted time point.
 pub type SendData = extern "C" fn(*mut VecValuesAll, c_int, c_int, *mut c_void) -> c_int;
-/// SendInitData: vector names before a run; not used, passed as null.
+/// SendInitData: vector names before a run
 pub type SendInitData = extern "C" fn(*mut c_void, c_int, *mut c_void) -> c_int;
 /// BGThreadRunning(not_running, id, user): the background thread started (false) or ended (true).
 pub type BgThreadRunning = extern "C" fn(bool, c_int, *mut c_void) -> c_int;
@@ -65,7 +64,6 @@ type CurPlotFn = unsafe extern "C" fn() -> *mut c_char;
 type AllVecsFn = unsafe extern "C" fn(*const c_char) -> *mut *mut c_char;
 type RunningFn = unsafe extern "C" fn() -> bool;
 
-/// The opened library and the entry points the project uses.
 pub struct Api {
     _lib: Library,
     pub path: String,
@@ -78,7 +76,7 @@ pub struct Api {
     pub running: RunningFn,
 }
 
-/// The library path: NGSPICE_LIB if set, else the system's libngspice.so.0.
+/// NGSPICE_LIB if set, else libngspice.so.0
 pub fn library_path() -> String {
     std::env::var("NGSPICE_LIB").ok().filter(|s| !s.is_empty()).unwrap_or_else(|| "libngspice.so.0".to_string())
 }
@@ -88,7 +86,6 @@ impl Api {
         // SAFETY: loading a shared library runs its initialisers; libngspice's are plain C.
         let lib = unsafe { Library::new(path) }
             .map_err(|e| format!("cannot open the ngspice shared library '{path}': {e} (set NGSPICE_LIB to its path)"))?;
-        // The path the loader resolved, for the log.
         let resolved = resolved_path(path).unwrap_or_else(|| path.to_string());
         macro_rules! sym {
             ($name:literal, $t:ty) => {{
@@ -109,7 +106,7 @@ impl Api {
     }
 }
 
-/// Where the dynamic loader found a library, read from /proc/self/maps after it is opened.
+/// Where the loader found an opened library, from /proc/self/maps
 fn resolved_path(name: &str) -> Option<String> {
     let base = std::path::Path::new(name).file_name()?.to_str()?.to_string();
     let maps = std::fs::read_to_string("/proc/self/maps").ok()?;

@@ -1,30 +1,25 @@
-//! A job on a loaded circuit, and how a worker runs it: alterparam, reset, the temperature and each
-//! alter set again (design review L1), the analysis in the background, then the measurements.
+//! Jobs on a loaded circuit, and how a worker runs them
 
 use super::session::{RunEnd, Session};
 use crate::measure::{self, Edge};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 
-/// The node of every deck template that carries `temper`, the temperature ngspice runs at.
+/// Every deck template carries `temper` on this node.
 pub const TEMP_NODE: &str = "fermata_temp";
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub enum Measure {
-    /// Output crossing minus input crossing, each searched from `after` (s).
+    /// Both crossings searched from `after` (s)
     Delay { name: String, from: String, from_edge: Edge, from_level: f64, to: String, to_edge: Edge, to_level: f64, after: f64 },
-    /// Time between the lower and upper crossings of one edge (s).
     Slew { name: String, vec: String, edge: Edge, lower: f64, upper: f64, after: f64 },
-    /// Integral of a vector over [t0, t1] (a source current: charge). t1 None: up to the time point
-    /// at which the job's stop condition was met (the run halts a few steps later, at a point that
-    /// depends on thread timing, so the integral stops where the condition was met), or to the
-    /// end of a run without a stop.
+    /// A source current gives a charge. Without t1 the integral ends where the stop condition held,
+    /// because the halt lands a few steps later at a point that depends on thread timing.
     Integral { name: String, vec: String, t0: f64, t1: Option<f64> },
 }
 
-/// When a background run is halted: once time has passed `after` and every vector has reached its
-/// level in its direction (Rise: at or above, Fall: at or below). A run with a stop that reaches
-/// the analysis' end time without meeting it fails: the stop time is the count limit.
+/// Halts a run once time has passed `after` and every vector has reached its level (at or above
+/// for Rise). A run that reaches its end time first fails, so the end time is a limit.
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub struct Stop {
     pub after: f64,
@@ -41,21 +36,22 @@ impl Measure {
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub struct Job {
-    /// Names the job in logs and failure lists, e.g. "tt_027C_1v80/sky130_fd_sc_hd__inv_1/arc/s3/c0".
+    /// For logs, e.g. "tt_027C_1v80/sky130_fd_sc_hd__inv_1/arc/s3/c0"
     pub id: String,
     pub temp: f64,
-    /// `alterparam NAME=VALUE`, before the reset.
+    /// Sent before the reset
     pub alterparams: Vec<(String, f64)>,
-    /// `alter ...` commands, set again after the reset and the temperature.
+    /// Sent after the reset and the temperature
     pub alters: Vec<String>,
-    /// The analysis, e.g. "tran 1e-12 2e-8".
+    /// e.g. "tran 1e-12 2e-8"
     pub analysis: String,
     pub stop: Option<Stop>,
     pub measures: Vec<Measure>,
 }
 
 impl Job {
-    /// The commands a worker sends, in order: what the cache key holds besides the circuit.
+    /// The commands in order, as the cache key holds them. `reset` drops `option temp` and every
+    /// `alter`, so both are sent again after it.
     pub fn commands(&self) -> Vec<String> {
         let mut c: Vec<String> = self.alterparams.iter().map(|(n, v)| format!("alterparam {n}={v:e}")).collect();
         c.push("reset".into());
@@ -70,7 +66,7 @@ impl Job {
 pub struct JobResult {
     pub id: String,
     pub values: BTreeMap<String, f64>,
-    /// The temperature ngspice reported for the run (the TEMP_NODE's value).
+    /// Read from TEMP_NODE
     pub temp_reported: f64,
     pub analysis_seconds: f64,
     pub points: u64,
@@ -84,7 +80,6 @@ pub struct JobFailure {
     pub log: Vec<String>,
 }
 
-/// Runs one job on the session's loaded circuit.
 pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
     let commands = job.commands();
     let fail = |e: String, s: &Session| JobFailure { id: job.id.clone(), error: e, commands: commands.clone(), log: s.take_log() };
@@ -104,7 +99,7 @@ pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
     s.set_watcher(job.stop.clone().map(|st| watcher(st, met_at.clone())));
     let run = s.run_background(&commands[last]);
     s.set_watcher(None);
-    // A run with a stop passes when the condition was met, halted or not (it may hold at the last step).
+    // The condition may first hold at the last step, so a run that met it passes unhalted.
     let met = met_at.lock().unwrap().is_some();
     let points = match run {
         Ok((RunEnd::Halted, p)) => p,
@@ -168,8 +163,7 @@ pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
     Ok(JobResult { id: job.id.clone(), values, temp_reported: temp, analysis_seconds, points })
 }
 
-/// The watcher of a stop condition: true (halt) once every vector has reached its level after
-/// `after`; the time point where that first held is kept in `met_at`.
+/// Asks to halt once the stop condition holds, and keeps the time it first held in `met_at`.
 fn watcher(stop: Stop, met_at: std::sync::Arc<std::sync::Mutex<Option<f64>>>) -> Box<dyn FnMut(&[(String, f64)]) -> bool + Send> {
     let mut reached = vec![false; stop.reach.len()];
     let mut index: Option<(usize, Vec<Option<usize>>)> = None;

@@ -1,4 +1,4 @@
-//! The ngspice layer: FFI, session, worker, job runner, pool and cache (architecture, Sessions).
+//! The ngspice layer
 pub mod cache;
 pub mod ffi;
 pub mod job;

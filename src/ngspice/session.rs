@@ -1,5 +1,7 @@
-//! One libngspice session in this process: callbacks, circuit load, commands, background runs,
-//! vectors. ngspice keeps global state, so a process holds at most one Session.
+//! One libngspice session in this process. ngspice keeps global state, so the callbacks write into
+//! one static block and a process holds at most one Session. Commands run in the foreground, and an
+//! analysis runs in ngspice's background thread so that a watcher on SendData can halt it once a
+//! job's stop condition holds. A line of output that reports an error fails the command or the run.
 
 use super::ffi::{Api, VecValuesAll};
 use std::ffi::{CStr, CString};
@@ -8,19 +10,17 @@ use std::sync::atomic::{AtomicBool, AtomicU64, Ordering};
 use std::sync::{Condvar, Mutex, OnceLock};
 use std::time::{Duration, Instant};
 
-/// What the callbacks write; read by the Session.
+/// Written by the callbacks
 struct Shared {
     log: Mutex<Vec<String>>,
-    /// Set by SendChar when a line reports an error.
     error: AtomicBool,
-    /// Set by ControlledExit: the library cannot go on and the process must end.
+    /// ControlledExit was called, so the process must end
     dead: AtomicBool,
-    /// Background thread state, guarded for the condition variable.
     bg_running: Mutex<bool>,
     bg_cv: Condvar,
-    /// Accepted time points streamed through SendData in the current run.
+    /// Accepted time points of the current run
     points: AtomicU64,
-    /// A watcher may ask to halt the background run (latch runs, once resolved).
+    /// May ask to halt the background run
     watcher: Mutex<Option<Box<dyn FnMut(&[(String, f64)]) -> bool + Send>>>,
     halt_wanted: AtomicBool,
 }
@@ -40,7 +40,7 @@ fn shared() -> &'static Shared {
     })
 }
 
-/// True for a line of ngspice output that means the command or run failed.
+/// True for an output line that fails the command or run
 pub fn is_error_line(line: &str) -> bool {
     let l = line.to_ascii_lowercase();
     let body = l.strip_prefix("stderr ").or_else(|| l.strip_prefix("stdout ")).unwrap_or(&l);
@@ -82,7 +82,7 @@ extern "C" fn cb_controlled_exit(status: c_int, _imm: bool, quit: bool, _id: c_i
     if let Ok(mut log) = sh.log.lock() {
         log.push(format!("fermata: ngspice asked to be detached (status {status}, quit {quit})"));
     }
-    // A dead background thread never reports its end otherwise.
+    // A dead background thread would never report its end.
     if let Ok(mut r) = sh.bg_running.lock() {
         *r = false;
         sh.bg_cv.notify_all();
@@ -129,7 +129,6 @@ extern "C" fn cb_bg_running(not_running: bool, _id: c_int, _u: *mut c_void) -> c
     0
 }
 
-/// What ngspice reported about itself at start.
 #[derive(Debug, Clone)]
 pub struct LibInfo {
     pub path: String,
@@ -146,13 +145,12 @@ pub struct Session {
 #[derive(Debug, Clone, PartialEq)]
 pub enum RunEnd {
     Finished,
-    /// The watcher halted it.
     Halted,
 }
 
 impl Session {
-    /// Opens the library and starts ngspice: one thread, the kit's settings. (ngSpice_nospiceinit
-    /// crashes in ngspice 45 here; the pool starts workers with HOME set to their run folder instead.)
+    /// Opens the library with the kit's settings and one thread. ngSpice_nospiceinit crashes in
+    /// ngspice 45, so the pool keeps a user's .spiceinit away by setting each worker's HOME.
     pub fn open() -> Result<Session, String> {
         let path = super::ffi::library_path();
         let api = Api::open(&path)?;
@@ -188,7 +186,7 @@ impl Session {
         build.dedup();
         s.info.version = format!("{version}; {}", build.join("; "));
         s.info.xspice = xspice;
-        // The kit's spinit settings (libs.tech/combined/spinit), and one thread a run.
+        // The kit's spinit settings, one thread
         s.command("set ngbehavior=hsa")?;
         s.command("set ng_nomodcheck")?;
         s.command("set num_threads=1")?;
@@ -201,12 +199,12 @@ impl Session {
         shared().dead.load(Ordering::SeqCst)
     }
 
-    /// Takes the output collected since the last call.
+    /// Output since the last call
     pub fn take_log(&self) -> Vec<String> {
         std::mem::take(&mut *shared().log.lock().unwrap())
     }
 
-    /// Runs one command in the foreground; an error line, a non-zero return or a detach fails it.
+    /// An error line, a non-zero return or a detach fails the command.
     pub fn command(&self, cmd: &str) -> Result<(), String> {
         let sh = shared();
         if self.is_dead() {
@@ -224,7 +222,7 @@ impl Session {
         Ok(())
     }
 
-    /// Loads a circuit, line by line (the last line .end). Returns the seconds it took.
+    /// Loads a circuit ending in .end, and returns the seconds it took.
     pub fn load(&self, lines: &[String]) -> Result<f64, String> {
         let t0 = Instant::now();
         let sh = shared();
@@ -245,13 +243,12 @@ impl Session {
         Ok(t0.elapsed().as_secs_f64())
     }
 
-    /// Sets a watcher that sees every accepted time point and may ask to halt the run.
     pub fn set_watcher(&self, w: Option<Box<dyn FnMut(&[(String, f64)]) -> bool + Send>>) {
         *shared().watcher.lock().unwrap() = w;
     }
 
-    /// Runs an analysis in ngspice's background thread ("bg_" + command) and waits for its end,
-    /// reported by BGThreadRunning. A watcher's halt request is sent as bg_halt.
+    /// Runs `bg_` + analysis and waits for BGThreadRunning to report its end, sending bg_halt when
+    /// the watcher asks.
     pub fn run_background(&self, analysis: &str) -> Result<(RunEnd, u64), String> {
         let sh = shared();
         sh.points.store(0, Ordering::SeqCst);
@@ -283,11 +280,11 @@ impl Session {
         Ok((if halted { RunEnd::Halted } else { RunEnd::Finished }, points))
     }
 
-    /// A real vector of the current plot, copied out.
+    /// A real vector of the current plot
     pub fn vector(&self, name: &str) -> Result<Vec<f64>, String> {
         let c = CString::new(name).map_err(|_| "vector name holds a NUL byte".to_string())?;
         let p = unsafe { (self.api.get_vec_info)(c.as_ptr()) };
-        // ngGet_Vec_Info prints its own complaint to stderr; clear the error flag it set.
+        // ngGet_Vec_Info prints an error line for a missing vector, so the null return decides.
         shared().error.store(false, Ordering::SeqCst);
         if p.is_null() {
             return Err(format!("no vector '{name}' in the current plot"));
@@ -300,7 +297,6 @@ impl Session {
         Ok(data.to_vec())
     }
 
-    /// Names of the vectors of the current plot.
     pub fn vector_names(&self) -> Vec<String> {
         unsafe {
             let plot = (self.api.cur_plot)();

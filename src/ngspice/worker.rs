@@ -1,17 +1,16 @@
-//! `fermata-check worker`: a child process holding one libngspice session. It reads requests as
-//! JSON lines on stdin and answers on stdout, each answer a line starting with PROTO_TAG (ngspice
-//! may print to stdout too; the pool ignores such lines).
+//! `fermata-check worker`: one libngspice session in a child process, served by JSON lines
 
 use super::job::{run_job, Job, JobFailure, JobResult};
 use super::session::Session;
 use serde::{Deserialize, Serialize};
 use std::io::{BufRead, Write};
 
+/// Starts every answer line, because ngspice prints to stdout too.
 pub const PROTO_TAG: &str = "@@fermata ";
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub enum Request {
-    /// Load this circuit (once per worker).
+    /// Once a worker
     Load { name: String, lines: Vec<String> },
     Job(Job),
     Quit,
@@ -33,7 +32,7 @@ fn send(r: &Reply) {
     let _ = out.flush();
 }
 
-/// CPU seconds (user and system) of this process so far.
+/// User and system CPU seconds of this process
 pub fn cpu_seconds_self() -> f64 {
     let mut ru: libc::rusage = unsafe { std::mem::zeroed() };
     unsafe { libc::getrusage(libc::RUSAGE_SELF, &mut ru) };

@@ -1,0 +1,305 @@
+Design review table
+===================
+
+We keep one row here for every finding raised against the design or the code: its failing case,
+how severe it is, the fix (or why there is none) and the test or run that covers it. The findings
+come from "fermata-check: design review" (O, L and B findings, and its second round, C1 to C5),
+from "Cases from a second review of the plan" (cases 1 to 5, the project's issue 4) and from the
+first review of the landed code (issue 6, item 8).
+
+Severity is graded on one scale:
+
+- high: a wrong figure could be signed off
+- medium: a gate fails, or a run is wasted
+- low: cost or clarity
+
+A test is named as file::test_name. A finding whose part is not built yet names the row of
+signoff/pending that holds it, and the rule it must follow is written into that row or into the
+architecture. Runs are named by the document and section that give their figures.
+
+Design review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1 / L2
+     - The CSM's G came out as -G (about -5 for nor2_1), so "G ≤ 1" printed region I, and for
+       fermata__nor2b_1 it took one stage's gain instead of the three-stage product.
+     - high
+     - G is the product over stages of (∂I/∂V_in)/(∂I/∂V_out) at each stage's DC point, and must
+       agree with transfer.sp within 1.5 % before any region is drawn.
+     - not built yet: plan:gate-parameters, plan:csm
+   * - O2
+     - A stage model without the stack's internal node lets the NOR2 output rise early on the arc
+       from A (53.5 ps from A against 41.0 ps from B in the kit's tables). nand2_2 has the same
+       stack.
+     - high
+     - Stacked stages keep the internal node as a model state, with I_out and I_int over
+       (V_in, V_int, V_out) and C_int.
+     - not built yet: plan:csm
+   * - O3
+     - Playback drove the transistor cell and the model from one driver and wire, so an error in
+       the model's input loading reshaped the reference's input too and cancelled out.
+     - high
+     - Two identical copies of driver and wire, one for each cell, with the delay measured from
+       the driver's input.
+     - not built yet: plan:playback
+   * - O4
+     - The oscillation frequency was counted at VDD/2, which a swing of under 0.2 V about
+       V_m (near 0.7 V) never crosses, and a corner with no oscillation could print 0 and pass.
+     - high
+     - Crossings of the measured V_m with 5 % hysteresis, an oscillates flag that must agree at
+       every corner, and the frequency gated only where the transistor latch oscillates.
+     - not built yet: plan:latch-study, plan:model-latch
+   * - O5
+     - min_pulse_width found by bisection sits on the metastable edge, so signoff's check at that
+       width is a coin toss.
+     - medium
+     - The least width at which the output reaches 90 % within 1.1 t_pn at the slowest slew,
+       rounded up to 1 ps, and 0.7 times that width must fail to set.
+     - not built yet: plan:cell:fermata__srnor_1
+   * - L1
+     - ``reset`` drops ``option temp`` and every ``alter``, so a -40 C job ran at 27 C without an
+       error and was cached as -40 C.
+     - high
+     - Every job sets the temperature and each alter again after the reset, and fails when the
+       temperature that ngspice reports through the deck's ``temper`` node differs.
+     - tests/sessions.rs::a_job_at_125_c_after_a_reset_runs_at_125_c_and_says_so (the
+       temperature, since no test applies an alter)
+   * - L3
+     - A failed corner run left the previous run's cell files, and ``make lib`` merged them as
+       passed.
+     - high
+     - char deletes a (cell, corner)'s outputs before its first job and writes them only when every
+       job passed. The merge reads the corner's manifest, written last, and fails without it.
+     - - tests/char_outputs.rs::a_cell_whose_jobs_fail_leaves_no_file_to_merge
+       - tests/merge_lib.rs::missing_manifest_fails
+       - tests/merge_lib.rs::cell_file_not_in_manifest_fails
+   * - L4
+     - The cache key held the bench text alone, so a netlist fault reached by ``.include`` hit the
+       entry made before the patch.
+     - high
+     - The key holds the fully expanded circuit (no paths), the commands, temperature, stop and
+       measures, the ngspice version and build, and the simulation code's hash.
+     - - src/ngspice/cache.rs::expansion_resolves_includes_and_lib_sections_without_paths
+       - src/ngspice/cache.rs::key_depends_on_every_part
+       - tests/sessions.rs::cache_hits_on_the_same_content_misses_on_a_changed_value_and_reruns_a_corrupt_entry
+   * - L5
+     - A gate model left out at a corner still fed its latch's model latch, which then failed on a
+       cause already listed or passed on a rejected model.
+     - high
+     - library.toml names each latch's gate, and a left-out gate model leaves the latch's model
+       out at that corner with the gate's error.
+     - not built yet: plan:model-latch
+   * - L, also raised
+     - 5 ps edges overshoot the rails, past a CSM grid that stops at them.
+     - medium
+     - The CSM grid runs 0.2 V past each rail.
+     - not built yet: plan:csm
+   * - L, also raised
+     - A τ_m fit over points outside the critical input timing is biased.
+     - medium
+     - The fit uses only points inside it and fails with fewer than four a side.
+     - not built yet: plan:latch-study
+   * - B1
+     - A 13 by 13 grid at nine corners cost 2.7 to 5.5 CPU-hours of arcs.
+     - low
+     - The kit's 7 by 7 grid, with points added only where the between-points check misses.
+     - - src/nldm.rs::a_bend_past_the_limit_adds_the_slew_midpoint_and_one_inside_does_not
+       - run: NLDM method notes, Figures of the full run (20.6 core-minutes for the inverters)
+   * - B2
+     - The (cell, process) worker was a serial critical path of up to an hour, and idle fixtures
+       multiplied a latch run's device count by up to 19.
+     - low
+     - One circuit a (cell, process, fixture kind). A long group is spread over several workers,
+       each paying one load, and the longest groups start first.
+     - run: NLDM method notes, Figures of the full run (15 loads for 12 circuits), with no unit
+       test
+   * - B3
+     - signoff's spec benches simulated again from its own header, missed every cache entry, and
+       one corner ran past signoff's 30-minute default.
+     - medium
+     - Bench commands print what ``make`` measured through the content-keyed cache, and
+       ``minutes`` is set from the count-limit worst case.
+     - not built yet (no [[bench]] row exists): plan:playback, plan:model-latch
+   * - B4
+     - A 50 times speed-up cannot be reached on every deck, since a long latch run gains at most
+       1.8 times from a saved load.
+     - low
+     - The budget is held on the inverter twins' NLDM decks on a fixed sample, with the whole
+       library's ratio reported beside it.
+     - run: bench/per_point.sh of 2026-12-19 gave 7.0 times, not met, so the budget stands as
+       plan:budget:per-point-speedup
+   * - B5
+     - Part bounds of 2 ps on 10 to 30 ps stages let τ, and so the model latch's frequency, be 6
+       to 12 % off against a 5 % gate.
+     - medium
+     - Design targets inside the stages: capacitances within 2 %, G within 1.5 %, stage delay
+       within 1.5 % or 0.5 ps, a 10 mV grid over V_m ± 0.1 V.
+     - not built yet: plan:csm, plan:gate-parameters
+   * - B, also raised
+     - ``make``'s 160 core-minutes contradicted CI's 60 minutes on 2 cores.
+     - medium
+     - ``make`` at most 80 core-minutes, signoff with its faults at most 20.
+     - run: NLDM method notes, Figures of the full run and Sign-off of that build
+   * - B, also raised
+     - The breakpoint resolution for δ near 1e-18 s depends on whether libngspice has XSPICE.
+     - low
+     - The worker logs its library, version and XSPICE.
+     - every run's build/run/wN/worker.log, with no test
+
+Design review, second round
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A capacitance written as a ddt() B-source on a node with no real capacitor aborts with
+       "Timestep too small", so unloaded model latches and fermata__nor2b_1 give no figure.
+     - medium
+     - Each self term is a behavioural capacitor reading its table node, and only the cross terms
+       stay ddt() B-sources.
+     - not built yet: plan:csm, plan:model-latch
+   * - C2
+     - The convergence rule on δ0 kept at most two t_p points a side at ss_n40C_1v60, so τ_m
+       failed at the headline corner.
+     - medium
+     - Each halving measures t_p at offsets from its own δ0. Convergence is judged on τ_m and on
+       t_p at equal offsets, with δ0 and its drift reported.
+     - not built yet: plan:latch-study
+   * - C3
+     - cap.sp and the capacitance matrix split C_in and C_m by different conventions, 0.42 fF
+       apart, so the gate could fail an exact model or pass a wrong one.
+     - high
+     - cap.sp records both source currents on each ramp, giving all four matrix entries, each held
+       within 5 % or 0.1 fF.
+     - not built yet: plan:csm
+   * - C4
+     - The bisection goes closer to δ0 than the time limit allowed for, and its unresolved
+       midpoints had no rule.
+     - medium
+     - A run is called by the sign of V_Q - V_QN past 100 mV, the limit is sized from
+       Δ = 1e-19 s, and an unresolved run ends the bisection at the last resolved bracket.
+     - not built yet: plan:latch-study
+   * - C5
+     - The cache key did not see the files that table2D reads through ``file=``, so a regenerated
+       table could hit a stale entry.
+     - high
+     - The key holds the content of every file a code model's ``file=`` names, with paths
+       relative to each worker's input folder.
+     - not built yet: plan:csm
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A latch's two-gate arcs (S to Q, R to QN) include discharging the other output's load, which
+       a table over the measured output's load leaves out.
+     - high
+     - The other output's load becomes Liberty's third axis,
+       related_out_total_output_net_capacitance, and a point is gated with both outputs loaded.
+     - not built yet: plan:cell:fermata__srnor_1, plan:cell:fermata__srnand_1,
+       plan:cell:fermata__srnor2b_1
+   * - 2
+     - The sum-of-inputs CSM gives minus I_0 for a NOR2 with A = B = 1 and drives the output below
+       VSS, and no gated case has both inputs active.
+     - high
+     - The internal node enters every term, I_k(V_k, V_int, V_out) and I_0(V_int, V_out), and
+       playback gets cases with both inputs active and switching.
+     - not built yet: plan:csm, plan:playback
+   * - 3
+     - signoff was told only of the cells written, so a cell left out at every corner passed.
+     - high
+     - signoff/fermata.toml lists every cell that cells/library.toml builds, written or not.
+     - run: closing note of issue 2 (a copy without inv_4 at tt_027C_1v80 failed its present row)
+   * - 4
+     - No timed-path gate, so a Liberty writer that halves every pin capacitance passes every row.
+     - high
+     - None yet. The planned gate compares OpenSTA's delay on fixed multi-cell paths with fan-out
+       against ngspice on the same netlists, at each corner.
+     - not built yet: plan:timed-paths
+   * - 5
+     - The build id in the cache key made every planted source fault repeat the whole
+       characterisation, past the fault budget.
+     - medium
+     - The build id hashes only the simulation and measurement code (build.rs), so writers run
+       again on cached results. The CSM fault is to stay on one cell.
+     - - run: closing note of issue 2 (the fault's copy ran char with every job cached)
+       - not built yet: plan:fault:miller-x1000
+
+First review of the landed code
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - a
+     - The review table stood in docs/review.md, beside a second documents folder, not in
+       doc/design_review.rst.
+     - low
+     - docs/ moved to doc/, and this table replaces review.md.
+     - none (a document)
+   * - b
+     - Most comments explained routine lines at length and sent the reader to review findings,
+       issues and the specification.
+     - low
+     - Comments cut to short labels, with plain sentences kept for hazards and workarounds.
+     - none (style)
+   * - c
+     - Pin, port and subckt names were compared with case, though SPICE folds it, so a netlist
+       written in lower case failed to load.
+     - medium
+     - Netlist names are compared without case. library.toml's names stay as written, and two that
+       differ only in case are refused.
+     - - src/cells.rs::netlist_names_compare_without_case
+       - src/cells.rs::netlist_names_that_differ_beyond_case_fail
+       - src/cells.rs::library_names_that_differ_only_in_case_fail
+   * - d
+     - The between-points check worked at exactly 5 % or 2 ps, while our runs and signoff's differ
+       by up to 1.05 % at grid points, so a midpoint passing ours at 4.9 % could fail signoff's.
+     - medium
+     - Points are added where a midpoint misses 4 % or 1.6 ps, a design target inside the
+       specification's bound.
+     - nldm::tests::between_points_design_target
+   * - e
+     - The command-line parser, the progress line and the Liberty reader were written by hand.
+     - low
+     - clap, indicatif and a Liberty parsing crate replace them.
+     - the tests of src/kit.rs (reads_the_real_kit_header, garbled_header_fails and the others),
+       and the command line through
+       tests/char_outputs.rs::a_cell_whose_jobs_fail_leaves_no_file_to_merge
+   * - f
+     - Every arc job ran at the 1 ps largest step, because its lightest load set the step for all
+       its copies.
+     - low
+     - The largest step follows each job's own loads and slew, with copies grouped by load.
+     - nldm::tests::step_follows_job_loads

@@ -4,8 +4,8 @@ fermata-check checks whether current-source models (CSM) of the project's sync a
 predict the transistor netlist, metastable resolution included, well enough for flight logic. It
 characterises each cell at each corner with ngspice through libngspice sessions, writes NLDM
 Liberty (and, later, a CSM subcircuit per cell and corner), and judges the written library with
-`signoff`. The design is in the architecture document; docs/review.md maps each design-review
-finding to its test or run.
+`signoff`. The design is in the architecture document, and doc/design_review.rst holds the review
+table: every finding of the reviews with its severity, its fix and the test or run that covers it.
 
 Built so far: the two inverter twins (sky130_fd_sc_hd__inv_1 and __inv_4) at the nine corners
 (tt, ss, ff at -40, 27 and 125 C): NLDM cell_rise, cell_fall, rise_transition and
@@ -76,4 +76,4 @@ library and named in the manifest with its measured error.
     tests/     cases, fixtures, faults (planted patches), integration tests
     reports/   the committed Liberty sample
     bench/     the benchmark against a per-point flow
-    docs/      review.md, method notes
+    doc/       design_review.rst, method notes (nldm.md)

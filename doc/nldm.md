@@ -1,8 +1,8 @@
 # NLDM method notes
 
-How `fermata-check char` measures the NLDM tables and pin capacitances, and the figures of the
-runs named below. The design is the architecture document, sections Sessions, Deck templates and
-NLDM Liberty.
+`fermata-check char` measures every NLDM table and pin capacitance on circuits that stay loaded in
+libngspice sessions, and each job changes a loaded circuit by `alterparam` instead of loading a
+deck of its own. Each figure below names the run that made it.
 
 ## Fixtures
 
@@ -14,8 +14,9 @@ NLDM Liberty.
 One circuit is loaded a (cell, process, fixture): the kit's models through
 `.lib libs.tech/combined/sky130.lib.spice PROCESS`, the cell's netlist by `.include`. A job varies
 it by `alterparam` (the edge's time points, each input's start and end level, each copy's load),
-then `reset`, `option temp`, and a `bg_tran`. Each deck carries a B source of `temper`; a job whose
-reported temperature differs from its own fails (design review L1).
+then `reset`, `option temp`, and a `bg_tran`. Because `reset` drops the temperature that
+`option temp` set, the temperature is set again after every reset. Each deck carries a B source of
+`temper`, and a job whose reported temperature differs from its own fails.
 
 - Input edge: the library's normalized_driver_waveform ("ramp", read from the kit's
   tt_025C_1v80 header), its time points interpolated in index_1 at the job's slew; the ramp's
