@@ -1,15 +1,10 @@
 #!/usr/bin/env bash
-# bench/per_point.sh: the benchmark against a per-point flow ("fermata-check: architecture", Budgets; design
-# review B4). It runs the fixed sample bench/sample.toml twice, one flow after the other on one core:
-#   per-point flow  one deck a point (decks/per_point.sp), each its own `ngspice -b` process, which
-#                   reads the kit's models every time, as a Python characteriser does
-#   session pool    target/release/fermata-check points bench/sample.toml --jobs 1 --no-cache
-# and writes build/bench/report.md: both flows' delay and transition at each point, their
-# difference, both flows' seconds and the speed-up. It is a benchmark, not a test: it asserts no time.
-# It stops, non-zero, when a deck fails or prints no measure, or when the pool run fails; no failed
-# run gets a value.
+# The benchmark against a per-point flow (bench/README.md). It compares the CPU seconds a point of
+# one ngspice process a deck with those of the session flow's own run of inv_1 at tt_027C_1v80, and
+# checks on a fixed sample that both flows give the same delay and transition. It writes
+# build/bench/report.md and asserts nothing.
 #
-# Run from the project root, with PDK_ROOT set:  bash bench/per_point.sh   (or make bench)
+# Run from the project root with PDK_ROOT set:  bash bench/per_point.sh   (or make bench)
 set -euo pipefail
 
 die() { echo "per_point.sh: $*" >&2; exit 1; }
@@ -22,28 +17,45 @@ command -v python3 >/dev/null || die "python3 is not on PATH"
 
 OUT=build/bench
 DECKS=$OUT/decks
+SESSION=$OUT/session
+CELL=sky130_fd_sc_hd__inv_1
+CORNER=tt_027C_1v80
+# One worker, as the per-point flow runs one process at a time: it loads each circuit once, and
+# the CPU does not depend on how the pool shares jobs between workers on a busy machine.
+JOBS=1
 KIT_LIB=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 MODELS=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 [[ -f $KIT_LIB ]] || die "the kit's Liberty is missing: $KIT_LIB"
 [[ -f $MODELS ]] || die "the kit's models are missing: $MODELS"
 
-machine_cores=$(nproc)
-started=$(date -u '+%Y-%m-%d %H:%M:%S UTC')
-load_before=$(cut -d' ' -f1-3 /proc/loadavg)
-
-echo "per_point.sh: cargo build --release" >&2
-cargo build --release
+echo "per_point.sh: cargo build --release --locked" >&2
+cargo build --release --locked
 BIN=target/release/fermata-check
 [[ -x $BIN ]] || die "$BIN is missing after the build"
 
-rm -rf "$DECKS" "$OUT/pool"
-mkdir -p "$DECKS" "$OUT/pool"
+rm -rf "$OUT"
+mkdir -p "$DECKS"
 
-# Fill decks/per_point.sp for each point: build/bench/decks/NN.sp, .spiceinit beside them, and
-# build/bench/decks/points.tsv (NN cell corner edge slew_ns load_pf temp).
-python3 - "$MODELS" "$KIT_LIB" "$DECKS" <<'PY'
-import math, os, re, sys, tomllib
-models, kit_lib, decks = sys.argv[1:4]
+# Run record
+started=$(date -u '+%Y-%m-%d %H:%M:%S UTC')
+load_start=$(cut -d' ' -f1-3 /proc/loadavg)
+revision=$(git rev-parse --short HEAD 2>/dev/null || echo "unknown")
+[[ -z $(git status --porcelain 2>/dev/null) ]] || revision="$revision with local changes"
+
+# Sample through the session pool
+session_cmd=("$BIN" points bench/sample.toml --jobs 1 --no-cache --build "$OUT/pool")
+echo "per_point.sh: ${session_cmd[*]}" >&2
+if ! OMP_NUM_THREADS=1 /usr/bin/time -f '%e %U %S' -o "$OUT/pool.time" "${session_cmd[@]}" > "$OUT/pool.csv" 2> "$OUT/pool.err"; then
+  cat "$OUT/pool.err" >&2
+  die "the points run failed: ${session_cmd[*]}; see $OUT/pool.err"
+fi
+grep -q '^points: ' "$OUT/pool.err" || die "the points run printed no timing line; see $OUT/pool.err"
+
+# Per-point decks: build/bench/decks/NN.sp, .spiceinit beside them, and points.tsv
+# (NN cell corner edge slew_ns load_pf temp derate).
+python3 - "$MODELS" "$KIT_LIB" "$DECKS" "$OUT/pool.csv" <<'PY'
+import csv, os, re, sys, tomllib
+models, kit_lib, decks, pool_csv = sys.argv[1:5]
 
 def fail(msg):
     sys.exit(f"per_point.sh: {msg}")
@@ -63,8 +75,12 @@ try:
     corners = {c["name"]: c for c in tomllib.loads(read("signoff/fermata.limits.toml").decode())["corner"]}
 except (tomllib.TOMLDecodeError, KeyError) as e:
     fail(f"signoff/fermata.limits.toml: no [[corner]] list: {e}")
+pool = list(csv.DictReader(read(pool_csv).decode().splitlines()))
+for col in ["cell", "corner", "input_edge", "slew_ns", "load_pf", "tstep_s", "tmax_s"]:
+    if not pool or col not in pool[0]:
+        fail(f"{pool_csv}: no rows or no column {col}")
 
-# The kit header, before the first cell: thresholds, derate, units, the driver waveform.
+# Kit header: thresholds, derate, units, driver waveform
 text = read(kit_lib).decode()
 head = text[: text.index("cell (")] if "cell (" in text else fail(f"{kit_lib}: no cell group")
 def field(name):
@@ -78,11 +94,9 @@ pct = {n: field(n) for n in [
     "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
     "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
     "slew_derate_from_library"]}
-m = re.search(r'time_unit\s*:\s*"1ns"', head)
-if not m:
+if not re.search(r'time_unit\s*:\s*"1ns"', head):
     fail(f"{kit_lib}: header field time_unit is not \"1ns\"")
-m = re.search(r'capacitive_load_unit\s*\(\s*1(\.0*)?\s*,\s*"pf"\s*\)', head)
-if not m:
+if not re.search(r'capacitive_load_unit\s*\(\s*1(\.0*)?\s*,\s*"pf"\s*\)', head):
     fail(f"{kit_lib}: header field capacitive_load_unit is not (1, \"pf\")")
 m = re.search(r"normalized_driver_waveform\s*\([^)]*\)\s*\{(.*?)\}", head, re.S)
 if not m or not re.search(r'driver_waveform_name\s*:\s*"ramp"', m.group(1)):
@@ -105,6 +119,9 @@ def waveform(slew_ns):
     f = (slew_ns - x[i]) / (x[i + 1] - x[i])
     return [(wv[i][j] + f * (wv[i + 1][j] - wv[i][j]), v) for j, v in enumerate(wi2)]
 
+def close(a, b):
+    return abs(a - b) <= 1e-9 * abs(b)
+
 tpl = read("decks/per_point.sp").decode()
 spiceinit = [l[len("*spiceinit "):] for l in tpl.splitlines() if l.startswith("*spiceinit ")]
 if not spiceinit:
@@ -125,6 +142,10 @@ for n, p in enumerate(points, 1):
     if not os.path.isfile(netlist):
         fail(f"bench/sample.toml: point {n}: cells/{p['cell']}.spice is missing")
     vdd, slew, load = float(c["vdd"]), float(p["slew_ns"]), float(p["load_pf"])
+    hits = [r for r in pool if r["cell"] == p["cell"] and r["corner"] == p["corner"] and r["input_edge"] == p["edge"]
+            and close(float(r["slew_ns"]), slew) and close(float(r["load_pf"]), load)]
+    if len(hits) != 1:
+        fail(f"{pool_csv} has {len(hits)} rows for point {n} ({p['cell']} {p['edge']} slew {slew} ns load {load} pF)")
     ie = p["edge"]
     oe = "fall" if ie == "rise" else "rise"  # an inverter
     pts = waveform(slew)
@@ -134,13 +155,13 @@ for n, p in enumerate(points, 1):
     lo, hi = (vdd * pct[f"slew_lower_threshold_pct_{oe}"] / 100, vdd * pct[f"slew_upper_threshold_pct_{oe}"] / 100)
     first, second = (lo, hi) if oe == "rise" else (hi, lo)
     load_f = load * 1e-12
-    tmax = max(1e-12, min(ramp / 100, 200 * load_f))
     tstop = T_EDGE + ramp + 2e-9 + 50e3 * load_f
     val = {
         "cell": p["cell"], "corner": p["corner"], "process": c["process"], "vdd": f"{vdd:g}", "temp": f"{c['temp']:g}",
         "in_edge": ie, "out_edge": oe, "slew_ns": f"{slew:g}", "load_pf": f"{load:g}", "models": models,
-        "netlist": netlist, "v0": f"{v0:g}", "pwl": pwl, "load": f"{load_f:.6e}", "tmax": f"{tmax:.6e}",
-        "tstop": f"{tstop:.6e}", "in_level": f"{vdd * pct['input_threshold_pct_' + ie] / 100:g}",
+        "netlist": netlist, "v0": f"{v0:g}", "pwl": pwl, "load": f"{load_f:.6e}",
+        "tstep": hits[0]["tstep_s"], "tmax": hits[0]["tmax_s"], "tstop": f"{tstop:.6e}",
+        "in_level": f"{vdd * pct['input_threshold_pct_' + ie] / 100:g}",
         "out_level": f"{vdd * pct['output_threshold_pct_' + oe] / 100:g}",
         "slew_first": f"{first:g}", "slew_second": f"{second:g}",
     }
@@ -153,75 +174,123 @@ with open(os.path.join(decks, "points.tsv"), "w") as f:
     f.write("\n".join(rows_out) + "\n")
 PY
 
-# The per-point flow: one ngspice process a deck, one after another, run in the decks folder so that
-# ngspice reads .spiceinit there.
+# Per-point flow: one ngspice process a deck, one after another, in the decks folder so that
+# ngspice reads .spiceinit there
+first_number() { sed -n "s/^$1[[:space:]]*=[[:space:]]*\([-+0-9.eE]*\).*/\1/p" "$2" | head -n1; }
 : > "$OUT/per_point.tsv"
 n_decks=$(wc -l < "$DECKS/points.tsv")
 while IFS=$'\t' read -r nn cell corner edge slew load temp derate; do
+  deck="deck $DECKS/$nn.sp ($cell $edge slew $slew ns load $load pF)"
   if ! (cd "$DECKS" && OMP_NUM_THREADS=1 /usr/bin/time -f '%e %U %S' -o "$nn.time" ngspice -b "$nn.sp" > "$nn.log" 2>&1); then
-    die "deck $DECKS/$nn.sp ($cell $edge slew $slew ns load $load pF): ngspice failed; see $DECKS/$nn.log"
+    die "$deck: ngspice failed; see $DECKS/$nn.log"
   fi
-  [[ -f $DECKS/$nn.log ]] || die "deck $DECKS/$nn.sp: its log is gone (was build/ removed during the run?)"
+  [[ -f $DECKS/$nn.log ]] || die "$deck: its log is gone (was build/ removed during the run?)"
   if grep -q -E '^Error|failed!' "$DECKS/$nn.log"; then
-    die "deck $DECKS/$nn.sp ($cell $edge slew $slew ns load $load pF): $(grep -m1 -E '^Error|failed!' "$DECKS/$nn.log")"
+    die "$deck: $(grep -m1 -E '^Error|failed!' "$DECKS/$nn.log")"
   fi
   run_temp=$(sed -n 's/^Doing analysis at TEMP = \([-0-9.]*\).*/\1/p' "$DECKS/$nn.log" | head -n1)
-  [[ -n $run_temp ]] || die "deck $DECKS/$nn.sp: ngspice printed no analysis temperature"
-  awk -v a="$run_temp" -v b="$temp" 'BEGIN { exit !((a - b) ^ 2 < 1e-12) }' || die "deck $DECKS/$nn.sp ran at $run_temp C, not the corner's $temp C"
-  delay=$(sed -n 's/^delay *= *\([-+0-9.eE]*\) .*/\1/p' "$DECKS/$nn.log" | head -n1)
-  trans=$(sed -n 's/^transition *= *\([-+0-9.eE]*\) .*/\1/p' "$DECKS/$nn.log" | head -n1)
-  [[ -n $delay ]] || die "deck $DECKS/$nn.sp printed no delay measure; see $DECKS/$nn.log"
-  [[ -n $trans ]] || die "deck $DECKS/$nn.sp printed no transition measure; see $DECKS/$nn.log"
+  [[ -n $run_temp ]] || die "$deck: ngspice printed no analysis temperature"
+  awk -v a="$run_temp" -v b="$temp" 'BEGIN { exit !((a - b) ^ 2 < 1e-12) }' || die "$deck ran at $run_temp C, not the corner's $temp C"
+  delay=$(first_number delay "$DECKS/$nn.log")
+  trans=$(first_number transition "$DECKS/$nn.log")
+  load_s=$(first_number 'Netlist loading time' "$DECKS/$nn.log")
+  analysis_s=$(first_number 'Total analysis time (seconds)' "$DECKS/$nn.log")
+  [[ -n $delay && -n $trans ]] || die "$deck printed no delay or no transition measure; see $DECKS/$nn.log"
+  [[ -n $load_s && -n $analysis_s ]] || die "$deck printed no netlist loading time or no analysis time (rusage); see $DECKS/$nn.log"
   read -r t_wall t_user t_sys < <(tail -n1 "$DECKS/$nn.time")
-  printf '%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s\n' "$nn" "$cell" "$corner" "$edge" "$slew" "$load" "$delay" "$trans" "$derate" "$t_wall" "$t_user" "$t_sys" >> "$OUT/per_point.tsv"
-  echo "per_point.sh: deck $nn/$n_decks $cell $edge slew $slew ns load $load pF: delay $delay s, transition $trans s, $t_wall s wall" >&2
+  printf '%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s\n' "$nn" "$cell" "$corner" "$edge" "$slew" "$load" "$delay" "$trans" "$derate" "$t_wall" "$t_user" "$t_sys" "$load_s" "$analysis_s" >> "$OUT/per_point.tsv"
+  echo "per_point.sh: deck $nn/$n_decks $cell $edge slew $slew ns load $load pF: delay $delay s, transition $trans s, $t_user s user" >&2
 done < "$DECKS/points.tsv"
 
-# The session pool on the same sample, one worker, no cache.
-echo "per_point.sh: $BIN points bench/sample.toml --jobs 1 --no-cache --build $OUT/pool" >&2
-if ! OMP_NUM_THREADS=1 /usr/bin/time -f '%e %U %S' -o "$OUT/pool.time" "$BIN" points bench/sample.toml --jobs 1 --no-cache --build "$OUT/pool" > "$OUT/pool.csv" 2> "$OUT/pool.err"; then
-  cat "$OUT/pool.err" >&2
-  die "the pool run failed; see $OUT/pool.err"
+# Session flow: every NLDM job of the cell at the corner, as a user runs it
+char_cmd=("$BIN" char --corners "$CORNER" --cells "$CELL" --no-cache --jobs "$JOBS" --build "$SESSION")
+echo "per_point.sh: ${char_cmd[*]}" >&2
+if ! OMP_NUM_THREADS=1 /usr/bin/time -f '%e %U %S' -o "$OUT/session.time" "${char_cmd[@]}" > "$OUT/session.out" 2> "$OUT/session.err"; then
+  tail -n 20 "$OUT/session.err" >&2
+  die "the session run failed: ${char_cmd[*]}; see $OUT/session.err"
 fi
-grep -q '^points: ' "$OUT/pool.err" || die "the pool run printed no timing line; see $OUT/pool.err"
 
-load_after=$(cut -d' ' -f1-3 /proc/loadavg)
+load_end=$(cut -d' ' -f1-3 /proc/loadavg)
 cpu_model=$(sed -n 's/^model name[[:space:]]*: //p' /proc/cpuinfo | head -n1)
 ngspice_version=$(ngspice -v 2>&1 | sed -n 's/^\*\* \(ngspice-[^ ]*\).*/\1/p' | head -n1)
 
-python3 - "$OUT" "$machine_cores" "$started" "$load_before" "$load_after" "$cpu_model" "$ngspice_version" <<'PY'
-import csv, json, os, re, sys
-out, cores, started, load_before, load_after, cpu_model, ngv = sys.argv[1:8]
+python3 - "$OUT" "$(nproc)" "$started" "$load_start" "$load_end" "$cpu_model" "$ngspice_version" "$revision" "$CELL" "$CORNER" "${char_cmd[*]}" <<'PY'
+import csv, json, os, re, sys, time
+out, cores, started, load_start, load_end, cpu_model, ngv, revision, cell, corner, char_cmd = sys.argv[1:12]
+BUDGET = 50
 
 def fail(msg):
     sys.exit(f"per_point.sh: {msg}")
 
+def timed(path):
+    # /usr/bin/time -f '%e %U %S': wall, then user plus system CPU
+    try:
+        w, u, s = open(path).read().strip().splitlines()[-1].split()
+        return float(w), float(u) + float(s)
+    except (OSError, IndexError, ValueError) as e:
+        fail(f"{path}: no time line: {e}")
+
+# Per-point flow
 pp = []
 for line in open(os.path.join(out, "per_point.tsv")):
-    nn, cell, corner, edge, slew, load, d, t, derate, w, u, s = line.rstrip("\n").split("\t")
-    pp.append(dict(nn=nn, cell=cell, corner=corner, edge=edge, slew=float(slew), load=float(load),
-                   delay=float(d) * 1e12, trans=float(t) * 1e12 / float(derate), wall=float(w), cpu=float(u) + float(s)))
+    nn, pcell, pcorner, edge, slew, load, d, t, derate, w, u, s, ld, an = line.rstrip("\n").split("\t")
+    pp.append(dict(nn=nn, cell=pcell, corner=pcorner, edge=edge, slew=float(slew), load=float(load),
+                   delay=float(d) * 1e12, trans=float(t) * 1e12 / float(derate), wall=float(w), cpu=float(u) + float(s),
+                   load_s=float(ld), analysis_s=float(an)))
+if not pp:
+    fail("the per-point flow ran no deck")
+pp_cpu = sum(p["cpu"] for p in pp)
+pp_wall = sum(p["wall"] for p in pp)
+pp_load = sum(p["load_s"] for p in pp)
+pp_an = sum(p["analysis_s"] for p in pp)
+pp_point = pp_cpu / len(pp)
 
+# Session flow
+rs_path = os.path.join(out, "session", "char", "run_stats.json")
+try:
+    rs = json.load(open(rs_path))
+except (OSError, ValueError) as e:
+    fail(f"{rs_path}: {e}")
+need = ["worker_cpu_seconds", "points", "loads", "load_seconds", "analysis_seconds", "jobs_run", "jobs_cached",
+        "jobs_failed", "workers_started", "wall_seconds", "rounds"]
+missing = [k for k in need if not isinstance(rs.get(k), (int, float))]
+if missing:
+    fail(f"{rs_path}: no number for {', '.join(missing)}")
+if rs["points"] <= 0:
+    fail(f"{rs_path}: points is {rs['points']}, not a positive count")
+if rs["jobs_failed"] != 0 or rs["jobs_cached"] != 0:
+    fail(f"{rs_path}: {rs['jobs_failed']} jobs failed and {rs['jobs_cached']} were cached; the run must have neither")
+man_path = os.path.join(out, "session", "char", corner, "manifest.json")
+try:
+    man = json.load(open(man_path))
+except (OSError, ValueError) as e:
+    fail(f"{man_path}: {e}")
+for lo in man.get("left_out", []):
+    if lo.get("cell") == cell:
+        fail(f"the session run left {cell} out at {corner}: {lo.get('reason')}")
+if cell not in man.get("written", []):
+    fail(f"{man_path}: {cell} is not written")
+s_wall, s_cpu = timed(os.path.join(out, "session.time"))
+worker = rs["worker_cpu_seconds"]
+parent = s_cpu - worker
+# Both come from the kernel's rusage; /usr/bin/time rounds to 10 ms.
+if parent < -0.02:
+    fail(f"the session run's whole CPU ({s_cpu:.2f} s, /usr/bin/time) is below its worker CPU ({worker:.2f} s, {rs_path})")
+parent = max(parent, 0.0)
+s_point = s_cpu / rs["points"]
+ratio = pp_point / s_point
+verdict = "meets" if ratio >= BUDGET else "does not meet"
+
+# Value check on the sample
 pool = list(csv.DictReader(open(os.path.join(out, "pool.csv"))))
+if len(pool) != len(pp):
+    fail(f"the points run's CSV has {len(pool)} rows for {len(pp)} decks")
 def find(p):
     hits = [r for r in pool if r["cell"] == p["cell"] and r["corner"] == p["corner"] and r["input_edge"] == p["edge"]
             and abs(float(r["slew_ns"]) - p["slew"]) <= 1e-9 * p["slew"] and abs(float(r["load_pf"]) - p["load"]) <= 1e-9 * p["load"]]
     if len(hits) != 1:
-        fail(f"the pool's CSV has {len(hits)} rows for deck {p['nn']} ({p['cell']} {p['edge']} slew {p['slew']} ns load {p['load']} pF)")
+        fail(f"the points run's CSV has {len(hits)} rows for deck {p['nn']} ({p['cell']} {p['edge']} slew {p['slew']} ns load {p['load']} pF)")
     return hits[0]
-if len(pool) != len(pp):
-    fail(f"the pool's CSV has {len(pool)} rows for {len(pp)} points")
-
-timing = next(l for l in open(os.path.join(out, "pool.err")) if l.startswith("points: "))
-m = re.match(r"points: (\d+) points in (\d+) transients; ([0-9.]+) s wall, ([0-9.]+) s worker CPU, (\d+) loads \(([0-9.]+) s\), analyses ([0-9.]+) s, (\d+) cached", timing)
-if not m:
-    fail(f"the pool's timing line does not parse: {timing.strip()}")
-n_pts, n_tran, p_wall, p_cpu, p_loads, p_load_s, p_an = int(m[1]), int(m[2]), float(m[3]), float(m[4]), int(m[5]), float(m[6]), float(m[7])
-if int(m[8]) != 0:
-    fail(f"the pool run took {m[8]} results from a cache; --no-cache should take none")
-tl = open(os.path.join(out, "pool.time")).read().strip().splitlines()[-1].split()
-c_wall, c_cpu = float(tl[0]), float(tl[1]) + float(tl[2])
-
 rows = []
 worst = None
 for p in pp:
@@ -232,68 +301,69 @@ for p in pp:
     for name, v in (("delay", dd), ("transition", dt)):
         if worst is None or abs(v) > abs(worst[0]):
             worst = (v, name, p)
+timing = next((l for l in open(os.path.join(out, "pool.err")) if l.startswith("points: ")), "")
+m = re.match(r"points: (\d+) points in (\d+) transients;", timing)
+if not m:
+    fail(f"the points run's timing line does not parse: {timing.strip()}")
+_, pool_cpu = timed(os.path.join(out, "pool.time"))
 
-pp_wall = sum(p["wall"] for p in pp)
-pp_cpu = sum(p["cpu"] for p in pp)
 L = []
-L.append("# Benchmark: per-point flow against the session pool")
+L.append("# Benchmark against a per-point flow")
 L.append("")
-L.append(f"Generated by `bash bench/per_point.sh` (bench/README.md), started {started}. Machine: {cores} cores (nproc), {cpu_model}; "
-         f"load average {load_before} at the start, {load_after} at the end. {ngv}. Sample: bench/sample.toml, {len(pp)} points.")
+L.append(f"Run: `bash bench/per_point.sh` at revision {revision}, started {started}, on {cores} cores ({cpu_model}), "
+         f"load average {load_start} at the start and {load_end} at the end, {ngv}.")
 L.append("")
-L.append("- Per-point flow: decks/per_point.sp filled a point into build/bench/decks/NN.sp, each run as its own `ngspice -b` process, one after another; times by /usr/bin/time.")
-L.append("- Session pool: `target/release/fermata-check points bench/sample.toml --jobs 1 --no-cache --build build/bench/pool`; its timing line, and /usr/bin/time of the whole command.")
-L.append("- Difference: (pool - per-point) / per-point. Delay 50 % to 50 %, transition 20 to 80 % over slew_derate_from_library, as the kit's header gives them.")
+L.append(f"| figure | per-point flow | session flow |")
+L.append("|---|---|---|")
+L.append(f"| run | {len(pp)} decks of bench/sample.toml, each `ngspice -b` | `{char_cmd}` |")
+L.append(f"| points | {len(pp)} | {rs['points']} in {rs['rounds']} rounds |")
+L.append(f"| processes | {len(pp)} | 1 parent, {rs['workers_started']} worker(s) |")
+L.append(f"| model loads | {len(pp)}, {pp_load:.2f} s | {rs['loads']}, {rs['load_seconds']:.2f} s |")
+L.append(f"| analyses | {len(pp)}, {pp_an:.2f} s | {rs['jobs_run']} jobs, {rs['analysis_seconds']:.2f} s |")
+L.append(f"| CPU | {pp_cpu:.2f} s | {s_cpu:.2f} s ({worker:.2f} s workers, {parent:.2f} s parent) |")
+L.append(f"| wall | {pp_wall:.2f} s | {s_wall:.2f} s |")
+L.append(f"| CPU a point | {pp_point:.3f} s | {s_point:.4f} s |")
 L.append("")
-L.append("| deck | cell | input edge | slew (ns) | load (pF) | delay per-point (ps) | delay pool (ps) | diff (%) | transition per-point (ps) | transition pool (ps) | diff (%) | deck wall (s) |")
+L.append(f"Ratio of CPU a point: {ratio:.1f}. The budget is at least {BUDGET}, so this run {verdict} it.")
+L.append("")
+L.append(f"A per-point deck measures one (slew, load, input edge) and gives its delay and transition. "
+         f"A session point is the same: one (slew, load, input edge) of {cell} A to Y whose delay and transition a passed arc job measured, "
+         f"over the grid and the between-points midpoints of every round. The pin capacitance jobs count in the session's CPU but give no point. "
+         f"Model loads and analyses are ngspice's own times (rusage in each deck, the pool's counters in run_stats.json), the CPU is /usr/bin/time's user plus system.")
+L.append("")
+L.append("## Values on the sample")
+L.append("")
+L.append(f"`fermata-check points bench/sample.toml --jobs 1 --no-cache` ran the same {len(pp)} points through the session pool "
+         f"in {m[2]} transients ({pool_cpu:.2f} s CPU, not part of the ratio). Each per-point deck used the time step and largest step "
+         f"of the session job that measured its point. The difference is (session - per-point) / per-point. Delay is from input 50 % "
+         f"to output 50 %, transition from 20 to 80 % over slew_derate_from_library, as the kit's header gives them.")
+L.append("")
+L.append("| deck | cell | input edge | slew (ns) | load (pF) | delay per-point (ps) | delay session (ps) | diff (%) | transition per-point (ps) | transition session (ps) | diff (%) | deck CPU (s) |")
 L.append("|---|---|---|---|---|---|---|---|---|---|---|---|")
 for p, d, t, dd, dt in rows:
-    L.append(f"| {p['nn']} | {p['cell']} | {p['edge']} | {p['slew']:g} | {p['load']:g} | {p['delay']:.3f} | {d:.3f} | {dd:+.3f} | {p['trans']:.3f} | {t:.3f} | {dt:+.3f} | {p['wall']:.2f} |")
+    L.append(f"| {p['nn']} | {p['cell']} | {p['edge']} | {p['slew']:g} | {p['load']:g} | {p['delay']:.3f} | {d:.3f} | {dd:+.3f} | {p['trans']:.3f} | {t:.3f} | {dt:+.3f} | {p['cpu']:.2f} |")
 L.append("")
 v, name, p = worst
 L.append(f"Worst difference: {v:+.3f} % in {name}, deck {p['nn']} ({p['cell']}, input {p['edge']}, slew {p['slew']:g} ns, load {p['load']:g} pF).")
 L.append("")
-L.append("| figure | per-point flow | session pool |")
-L.append("|---|---|---|")
-L.append(f"| processes / model loads | {len(pp)} / {len(pp)} | 1 command, {p_loads} loads ({p_load_s:.2f} s) |")
-L.append(f"| transients | {len(pp)} | {n_tran} ({n_pts} points), analyses {p_an:.2f} s |")
-L.append(f"| wall (s) | {pp_wall:.2f} | {p_wall:.2f} (timing line); {c_wall:.2f} (whole command) |")
-L.append(f"| CPU (s) | {pp_cpu:.2f} | {p_cpu:.2f} (worker CPU, timing line); {c_cpu:.2f} (whole command, workers included) |")
-L.append(f"| seconds a point, wall | {pp_wall / len(pp):.2f} | {p_wall / n_pts:.3f} (timing line) |")
-L.append(f"| seconds a point, CPU | {pp_cpu / len(pp):.2f} | {p_cpu / n_pts:.3f} (worker CPU) |")
+L.append("## Whole library")
 L.append("")
-L.append("| speed-up | timing line | whole command |")
-L.append("|---|---|---|")
-L.append(f"| wall: per-point / pool | {pp_wall / p_wall:.1f} | {pp_wall / c_wall:.1f} |")
-L.append(f"| CPU: per-point / pool | {pp_cpu / p_cpu:.1f} | {pp_cpu / c_cpu:.1f} |")
-L.append("")
-L.append(f"Budget ("fermata-check: architecture", Budgets): at least 50 times faster than the per-point flow on the inverter twins' NLDM decks. "
-         f"This run: {pp_wall / p_wall:.1f} times on wall (timing line).")
-L.append("")
-L.append(f"The sample bounds the ratio: the pool loads each (cell, process) circuit once, {p_loads} loads for {n_pts} points here, "
-         f"and those loads alone took {p_load_s:.2f} s; the per-point wall over them, {pp_wall / p_load_s:.1f}, is the most this sample can show. "
-         "The whole library's figure is below.")
-L.append("")
-rs = "build/char/run_stats.json"
-if os.path.isfile(rs):
+lib = "build/char/run_stats.json"
+if os.path.isfile(lib):
     try:
-        st = json.load(open(rs))
+        st = json.load(open(lib))
     except ValueError as e:
-        fail(f"{rs} does not parse: {e}")
-    if "points" in st and not (isinstance(st["points"], (int, float)) and st["points"] > 0):
-        fail(f"{rs}: points is {st['points']!r}, not a positive count")
-    if "points" in st and "worker_cpu_seconds" in st:
+        fail(f"{lib} does not parse: {e}")
+    when = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(os.path.getmtime(lib)))
+    if isinstance(st.get("points"), (int, float)) and st["points"] > 0 and isinstance(st.get("worker_cpu_seconds"), (int, float)):
         per = st["worker_cpu_seconds"] / st["points"]
-        cmd = f", command `{st['command']}`" if "command" in st else ""
-        L.append(f"Flow-wide (build/char/run_stats.json{cmd}): {st['worker_cpu_seconds']:.1f} s worker CPU over {st['points']} points "
-                 f"= {per:.3f} s a point, against {pp_cpu / len(pp):.2f} s CPU a per-point deck: {pp_cpu / len(pp) / per:.1f} times.")
+        L.append(f"From another run, `{st.get('command', 'command not recorded')}` ({lib}, written {when}): {st['worker_cpu_seconds']:.1f} s of worker CPU "
+                 f"over {st['points']} points, {per:.4f} s a point, {pp_point / per:.1f} times less than this run's per-point deck. "
+                 f"Its parent's CPU is not recorded there.")
     else:
-        L.append(f"Flow-wide figure: not available: {rs} has no \"points\" (it holds {', '.join(sorted(st))}).")
+        L.append(f"Not available: {lib} (written {when}) has no positive \"points\" and \"worker_cpu_seconds\".")
 else:
-    L.append(f"Flow-wide figure: not available: {rs} is missing (a full `make` writes it).")
-L.append("")
-L.append("Not measured: parallel runs (both flows ran on one core, one after the other), the cache (the pool ran with --no-cache), "
-         "and any gate: this is a benchmark and asserts no time.")
+    L.append(f"Not available: {lib} is missing (a full `make` writes it).")
 text = "\n".join(L) + "\n"
 open(os.path.join(out, "report.md"), "w").write(text)
 print(text)

@@ -12,8 +12,8 @@
 *   delay      input at input_threshold_pct_* to output at output_threshold_pct_*, first crossings
 *   transition output from slew_lower_threshold_pct_* to slew_upper_threshold_pct_*, divided by
 *              slew_derate_from_library by the script
-*   step       the largest step is the product's rule (nldm::tmax) with this deck's own load:
-*              max(1 ps, min(ramp / 100, 200 ohm x load))
+*   step       the time step and largest step of the session job that measured the same point
+*              (`fermata-check points` prints them), so both flows integrate alike
 *   stop       t_edge + ramp + 2 ns + 50 kohm x load: past the output's 80 % at every sample point;
 *              a measure that does not complete fails the deck, and the script stops
 *
@@ -36,11 +36,13 @@ cl y 0 {{load}}
 .save a y
 .control
 option temp={{temp}}
-tran {{tmax}} {{tstop}} 0 {{tmax}}
+tran {{tstep}} {{tstop}} 0 {{tmax}}
 meas tran delay trig v(a) val={{in_level}} {{in_edge}}=1 targ v(y) val={{out_level}} {{out_edge}}=1
 meas tran transition trig v(y) val={{slew_first}} {{out_edge}}=1 targ v(y) val={{slew_second}} {{out_edge}}=1
 * meas prints "delay = ..." and "transition = ..." (7 digits); a measure out of the run prints an
-* Error line and "failed!", and the script stops on either.
+* Error line and "failed!", and the script stops on either. rusage prints the netlist loading time
+* (the kit's models, nearly all of it) and the analysis time, which the report splits the deck's CPU into.
+rusage all
 quit
 .endc
 .end

@@ -1,7 +1,8 @@
 //! `fermata-check points FILE`: runs a listed sample of arc points through the session pool, grouped
 //! as `char` groups them (one transient a cell, corner, input edge and slew, up to COPIES loads), and
-//! prints each point's delay and transition with the run's timing. The benchmark against a per-point
-//! flow (bench/per_point.sh) runs the same sample both ways.
+//! prints each point's delay and transition, and its transient's time step and largest step, with the
+//! run's timing. The benchmark against a per-point flow (bench/per_point.sh) runs the same sample both
+//! ways, each per-point deck with the steps printed here.
 
 use crate::char::Setup;
 use crate::ngspice::cache::Cache;
@@ -44,6 +45,16 @@ pub fn parse(text: &str) -> Result<Vec<Point>, String> {
     Ok(s.point)
 }
 
+/// The time step and the largest step of a transient "tran TSTEP TSTOP TSTART TMAX".
+pub fn tran_steps(analysis: &str) -> Result<(f64, f64), String> {
+    let words: Vec<&str> = analysis.split_whitespace().collect();
+    let number = |k: usize| words.get(k).and_then(|w| w.parse::<f64>().ok()).filter(|v| v.is_finite() && *v > 0.0);
+    match (words.first(), words.len(), number(1), number(4)) {
+        (Some(&"tran"), 5, Some(step), Some(max)) => Ok((step, max)),
+        _ => Err(format!("analysis '{analysis}' is not 'tran TSTEP TSTOP TSTART TMAX' with positive steps")),
+    }
+}
+
 pub fn run(root: &Path, build: &Path, file: &Path, jobs: usize, cache: bool) -> Result<i32, String> {
     let text = std::fs::read_to_string(file).map_err(|e| format!("{}: {e}", file.display()))?;
     let points = parse(&text).map_err(|e| format!("{}: {e}", file.display()))?;
@@ -74,8 +85,10 @@ pub fn run(root: &Path, build: &Path, file: &Path, jobs: usize, cache: bool) -> 
         loads.sort_by(|a, b| a.partial_cmp(b).unwrap());
         for chunk in loads.chunks(COPIES) {
             let id = format!("{corner_name}/{cell_name}/{}/slew={slew:.4e}", e.name());
-            batch.push(PoolJob { circuit: circuits[&key].clone(), job: nldm::arc_job(id, cell, &spec, e, slew, chunk, &corner, &lv)?, cost: 1.0 });
-            dest.push((cell_name.clone(), corner_name.clone(), edge.clone(), slew, chunk.to_vec()));
+            let job = nldm::arc_job(id, cell, &spec, e, slew, chunk, &corner, &lv)?;
+            let steps = tran_steps(&job.analysis).map_err(|e| format!("{}: {e}", job.id))?;
+            batch.push(PoolJob { circuit: circuits[&key].clone(), job, cost: 1.0 });
+            dest.push((cell_name.clone(), corner_name.clone(), edge.clone(), slew, chunk.to_vec(), steps));
         }
     }
     let n_jobs = batch.len();
@@ -83,15 +96,17 @@ pub fn run(root: &Path, build: &Path, file: &Path, jobs: usize, cache: bool) -> 
     pool.shutdown();
     let wall = t0.elapsed().as_secs_f64();
     let mut failed = 0;
-    println!("cell,corner,input_edge,slew_ns,load_pf,delay_ps,transition_ps");
-    for ((cell, corner, edge, slew, loads), out) in dest.into_iter().zip(outcomes) {
+    println!("cell,corner,input_edge,slew_ns,load_pf,delay_ps,transition_ps,tstep_s,tmax_s");
+    for ((cell, corner, edge, slew, loads, (tstep, tmax)), out) in dest.into_iter().zip(outcomes) {
         match out {
             Outcome::Ok { result, .. } => {
                 for (k, l) in loads.iter().enumerate() {
                     let d = result.values.get(&format!("delay_{}", k + 1));
                     let s = result.values.get(&format!("slew_{}", k + 1));
                     match (d, s) {
-                        (Some(d), Some(s)) => println!("{cell},{corner},{edge},{},{},{:.4},{:.4}", slew * 1e9, l * 1e12, d * 1e12, s * 1e12 / su.header.slew_derate_from_library),
+                        (Some(d), Some(s)) => {
+                            println!("{cell},{corner},{edge},{},{},{:.4},{:.4},{tstep:e},{tmax:e}", slew * 1e9, l * 1e12, d * 1e12, s * 1e12 / su.header.slew_derate_from_library)
+                        }
                         _ => {
                             failed += 1;
                             eprintln!("{}: a measurement is missing", result.id);
@@ -129,5 +144,16 @@ mod tests {
         assert!(super::parse(&ok.replace("0.001", "0")).is_err());
         assert!(super::parse(&ok.replace("slew_ns", "slew")).is_err());
         assert!(super::parse("").is_err());
+    }
+
+    #[test]
+    fn tran_steps_read_and_bad_analyses_fail() {
+        assert_eq!(super::tran_steps("tran 2e-12 3.2e-7 0 5e-12").unwrap(), (2e-12, 5e-12));
+        assert!(super::tran_steps("tran 2e-12 3.2e-7 0").is_err());
+        assert!(super::tran_steps("tran 2e-12 3.2e-7 0 5e-12 uic").is_err());
+        assert!(super::tran_steps("tran 2e-12 3.2e-7 0 5p").is_err());
+        assert!(super::tran_steps("tran 0 3.2e-7 0 5e-12").is_err());
+        assert!(super::tran_steps("ac dec 10 1 1e9").is_err());
+        assert!(super::tran_steps("").is_err());
     }
 }
