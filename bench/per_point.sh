@@ -20,9 +20,10 @@ DECKS=$OUT/decks
 SESSION=$OUT/session
 CELL=sky130_fd_sc_hd__inv_1
 CORNER=tt_027C_1v80
-# One worker, as the per-point flow runs one process at a time: it loads each circuit once, and
-# the CPU does not depend on how the pool shares jobs between workers on a busy machine.
-JOBS=1
+# Two workers load each of the cell's two circuits (arc, pin capacitance) once, as a user's run on
+# two or more cores does. One worker would load the arc circuit twice: it moves to the pin
+# capacitance circuit at the end of round 0 and must come back for round 1.
+JOBS=2
 KIT_LIB=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 MODELS=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 [[ -f $KIT_LIB ]] || die "the kit's Liberty is missing: $KIT_LIB"
@@ -176,6 +177,7 @@ PY
 
 # Per-point flow: one ngspice process a deck, one after another, in the decks folder so that
 # ngspice reads .spiceinit there
+load_per_point=$(cut -d' ' -f1-3 /proc/loadavg)
 first_number() { sed -n "s/^$1[[:space:]]*=[[:space:]]*\([-+0-9.eE]*\).*/\1/p" "$2" | head -n1; }
 : > "$OUT/per_point.tsv"
 n_decks=$(wc -l < "$DECKS/points.tsv")
@@ -203,6 +205,7 @@ while IFS=$'\t' read -r nn cell corner edge slew load temp derate; do
 done < "$DECKS/points.tsv"
 
 # Session flow: every NLDM job of the cell at the corner, as a user runs it
+load_session=$(cut -d' ' -f1-3 /proc/loadavg)
 char_cmd=("$BIN" char --corners "$CORNER" --cells "$CELL" --no-cache --jobs "$JOBS" --build "$SESSION")
 echo "per_point.sh: ${char_cmd[*]}" >&2
 if ! OMP_NUM_THREADS=1 /usr/bin/time -f '%e %U %S' -o "$OUT/session.time" "${char_cmd[@]}" > "$OUT/session.out" 2> "$OUT/session.err"; then
@@ -214,10 +217,11 @@ load_end=$(cut -d' ' -f1-3 /proc/loadavg)
 cpu_model=$(sed -n 's/^model name[[:space:]]*: //p' /proc/cpuinfo | head -n1)
 ngspice_version=$(ngspice -v 2>&1 | sed -n 's/^\*\* \(ngspice-[^ ]*\).*/\1/p' | head -n1)
 
-python3 - "$OUT" "$(nproc)" "$started" "$load_start" "$load_end" "$cpu_model" "$ngspice_version" "$revision" "$CELL" "$CORNER" "${char_cmd[*]}" <<'PY'
+python3 - "$OUT" "$(nproc)" "$started" "$load_start $load_per_point $load_session $load_end" "$cpu_model" "$ngspice_version" "$revision" "$CELL" "$CORNER" "${char_cmd[*]}" <<'PY'
 import csv, json, os, re, sys, time
-out, cores, started, load_start, load_end, cpu_model, ngv, revision, cell, corner, char_cmd = sys.argv[1:12]
+out, cores, started, loads, cpu_model, ngv, revision, cell, corner, char_cmd = sys.argv[1:12]
 BUDGET = 50
+la = [" ".join(loads.split()[k:k + 3]) for k in range(0, 12, 3)]
 
 def fail(msg):
     sys.exit(f"per_point.sh: {msg}")
@@ -252,7 +256,7 @@ try:
 except (OSError, ValueError) as e:
     fail(f"{rs_path}: {e}")
 need = ["worker_cpu_seconds", "points", "loads", "load_seconds", "analysis_seconds", "jobs_run", "jobs_cached",
-        "jobs_failed", "workers_started", "wall_seconds", "rounds"]
+        "jobs_failed", "workers_started", "wall_seconds", "rounds", "circuits"]
 missing = [k for k in need if not isinstance(rs.get(k), (int, float))]
 if missing:
     fail(f"{rs_path}: no number for {', '.join(missing)}")
@@ -311,14 +315,15 @@ L = []
 L.append("# Benchmark against a per-point flow")
 L.append("")
 L.append(f"Run: `bash bench/per_point.sh` at revision {revision}, started {started}, on {cores} cores ({cpu_model}), "
-         f"load average {load_start} at the start and {load_end} at the end, {ngv}.")
+         f"{ngv}. Load average (1, 5 and 15 minutes) {la[0]} at the start, {la[1]} before the per-point flow, "
+         f"{la[2]} before the session flow and {la[3]} at the end.")
 L.append("")
-L.append(f"| figure | per-point flow | session flow |")
+L.append("| figure | per-point flow | session flow |")
 L.append("|---|---|---|")
 L.append(f"| run | {len(pp)} decks of bench/sample.toml, each `ngspice -b` | `{char_cmd}` |")
 L.append(f"| points | {len(pp)} | {rs['points']} in {rs['rounds']} rounds |")
 L.append(f"| processes | {len(pp)} | 1 parent, {rs['workers_started']} worker(s) |")
-L.append(f"| model loads | {len(pp)}, {pp_load:.2f} s | {rs['loads']}, {rs['load_seconds']:.2f} s |")
+L.append(f"| model loads | {len(pp)}, {pp_load:.2f} s | {rs['loads']} of {rs['circuits']} circuits, {rs['load_seconds']:.2f} s |")
 L.append(f"| analyses | {len(pp)}, {pp_an:.2f} s | {rs['jobs_run']} jobs, {rs['analysis_seconds']:.2f} s |")
 L.append(f"| CPU | {pp_cpu:.2f} s | {s_cpu:.2f} s ({worker:.2f} s workers, {parent:.2f} s parent) |")
 L.append(f"| wall | {pp_wall:.2f} s | {s_wall:.2f} s |")
@@ -329,7 +334,8 @@ L.append("")
 L.append(f"A per-point deck measures one (slew, load, input edge) and gives its delay and transition. "
          f"A session point is the same: one (slew, load, input edge) of {cell} A to Y whose delay and transition a passed arc job measured, "
          f"over the grid and the between-points midpoints of every round. The pin capacitance jobs count in the session's CPU but give no point. "
-         f"Model loads and analyses are ngspice's own times (rusage in each deck, the pool's counters in run_stats.json), the CPU is /usr/bin/time's user plus system.")
+         f"Model loads and analyses are ngspice's own times (rusage in each deck, the pool's counters in run_stats.json). "
+         f"CPU is user plus system time from /usr/bin/time, and the session's parent is that of the whole command less its workers.")
 L.append("")
 L.append("## Values on the sample")
 L.append("")
