@@ -1,55 +1,72 @@
-# bench: the session pool against a per-point flow
+# bench: the session flow against a per-point flow
 
-The budget ("fermata-check: architecture", Budgets; "fermata-check: design review", B4): the pool is at least 50 times faster than a per-point flow on the inverter twins' NLDM decks. A per-point flow runs one ngspice process a deck and reads the kit's models every time, as the Python characterisers do. Both flows are measured side by side in one run, on the same fixed sample. The whole library's ratio is reported beside it.
+A per-point flow writes one deck a point and runs it as its own ngspice process, as the Python characterisers do, so it reads the kit's models for every deck. The session flow loads each circuit once into a worker and then runs every job on it. The budget ("fermata-check: architecture", Budgets) is that the session flow spends at least 50 times less CPU a point. We measure both flows in one run of bench/per_point.sh and report the ratio of their CPU seconds a point.
 
 | file | what it is |
 |---|---|
-| bench/sample.toml | the fixed sample: 20 arc points of sky130_fd_sc_hd__inv_1 and __inv_4 at tt_027C_1v80, on the kit's 7 x 7 grids, chosen by the rule written at its top |
-| decks/per_point.sp | the per-point flow's deck: one cell, one load, one input edge, its own `.lib`, `tran` and two `meas`. It is the comparison flow, not the product's. |
 | bench/per_point.sh | runs both flows and writes build/bench/report.md |
+| bench/sample.toml | the per-point flow's fixed sample: 20 arc points of sky130_fd_sc_hd__inv_1 and __inv_4 at tt_027C_1v80 on the kit's 7 x 7 grids, chosen by the rule written at its top |
+| decks/per_point.sp | the per-point deck: one cell, one load, one input edge, its own `.lib`, `tran` and two `meas`. fermata-check never reads it. |
 
 ## Run
 
-    PDK_ROOT=/opt/pdk bash bench/per_point.sh     # from the project root; or: make bench
+    PDK_ROOT=/opt/pdk bash bench/per_point.sh     # from the project root, or make bench
 
-It builds the release binary. Then it runs the 20 decks one after another, each as `ngspice -b` in build/bench/decks/, timed by /usr/bin/time. Then it runs `target/release/fermata-check points bench/sample.toml --jobs 1 --no-cache --build build/bench/pool`. It writes build/bench/report.md and prints it. The report holds both flows' delay and transition at each point and their difference in %, the worst difference, both flows' wall and CPU seconds, the pool's loads and analysis seconds, and the speed-up. It also gives the flow-wide figure when build/char/run_stats.json (from a full `make`) holds "points". A deck that fails or prints no measure stops the script, naming the deck. So does a pool run that fails. It takes about 3 minutes. Run it on a quiet machine: both flows use one core, and other jobs change their seconds.
+The script builds the release binary and then runs three commands in turn:
 
-Both flows measure the same thing:
+1. `fermata-check points bench/sample.toml --jobs 1 --no-cache` runs the sample through the session pool. It prints each point's delay and transition and the time step and largest step of the job that measured it.
+2. The 20 per-point decks, each as `ngspice -b` in build/bench/decks/, one after another. Each deck takes the steps that step 1 printed for its point, so both flows integrate alike.
+3. `fermata-check char --corners tt_027C_1v80 --cells sky130_fd_sc_hd__inv_1 --no-cache --jobs 2 --build build/bench/session`, which is a user's run of every NLDM job of inv_1 at that corner: the arc jobs of every round of the between-points check and the pin capacitance jobs.
+
+Each command is timed by /usr/bin/time, and its user plus system seconds are its CPU. For the char run this covers the parent and its workers. The workers' own share is worker_cpu_seconds in build/bench/session/char/run_stats.json.
+
+The report gives both flows' CPU, points, model loads, analysis seconds and CPU a point, the ratio, and whether it meets 50. It asserts nothing and gates nothing. It also lists both flows' delay and transition at the 20 sample points and their difference in %, as a check that the flows agree. A deck that fails, prints no measure or runs at the wrong temperature stops the script, naming the deck. So does a failed points or char run, a char run with a failed or cached job, and a char run that leaves inv_1 out. The run takes about 5 minutes.
+
+The char run uses two workers. Then each of inv_1's two circuits (arc and pin capacitance) is loaded once, as in a user's run on two or more cores, because the arc jobs of one round are too few to spread over a second worker. With one worker the arc circuit is loaded twice: the worker moves to the pin capacitance circuit at the end of round 0 and has to come back for round 1.
+
+Note that CPU seconds still depend on how busy the shared machine is. A per-point deck took 6.7 s of CPU in a run of 2026-12-19 at a load average near 2, and about 10 s in the runs below at a load average above 10. Both flows run in the same script run, close in time, so the ratio should move less than either figure, but we have not measured by how much.
+
+## What a point is
+
+A per-point deck measures one (slew, load, input edge) and gives its delay and transition. The per-point flow's cost a point is flat (one model load a deck), so its 20 decks give its CPU a point.
+
+A session point is the same: one (slew, load, input edge) of inv_1's A to Y arc whose delay and transition a passed arc job measured. The points are those of the kit's grid and the between-points midpoints, over every round, as run_stats.json counts them. An arc job measures up to 7 loads at one slew and input edge, and copies that repeat a load are not counted. The pin capacitance jobs add CPU but no points.
+
+The two flows measure a point alike:
 
 - the kit's "ramp" driver waveform, starting 20 ps into the run;
 - delay from input 50 % to output 50 %;
-- transition as output 20 to 80 % over slew_derate_from_library;
+- transition from output 20 to 80 % over slew_derate_from_library;
 - option temp at the corner's temperature, checked against ngspice's "Doing analysis at TEMP" line;
-- ngbehavior=hsa and ng_nomodcheck. ngspice reads these before it parses a deck, so the script writes them to .spiceinit beside the decks, from the template's `*spiceinit` lines.
+- ngbehavior=hsa, ng_nomodcheck and one thread. ngspice reads these before it parses a deck, so the script writes the template's `*spiceinit` lines to .spiceinit beside the decks.
 
-The thresholds, derate and waveform are read from the kit's tt_025C_1v80 header. The corner is read from signoff/fermata.limits.toml.
+The thresholds, derate and waveform are read from the header of the kit's tt_025C_1v80 Liberty, and the corner from signoff/fermata.limits.toml. The per-point deck stops at a fixed time (20 ps + ramp + 2 ns + 50 kohm x load) instead of the session's stop condition.
 
 ## What it does not measure
 
-- Parallel runs: each flow runs on one core.
-- The cache: the pool runs with --no-cache.
-- Any run other than the twins' arc decks: no pin capacitance, latch or CSM runs.
-
-It asserts no time and gates nothing.
-
-The sample limits the ratio. The pool loads each (cell, process) circuit once: 2 loads for 20 points. The per-point flow's wall over the pool's load seconds alone is the most this sample can show. A pool load took 7.4 s in the run below, more than a whole per-point deck (6.7 s). So the 50-times budget needs more than 50 points a load; this sample has 10.
+- Corners and cells other than inv_1 at tt_027C_1v80. The report adds the whole library's ratio from build/char/run_stats.json when a full `make` has written it, but that is another run and its parent's CPU is not recorded.
+- The cache: the char run uses --no-cache.
+- Latch, CSM and playback runs, which are not built yet.
 
 ## Figures of the last run
 
-Run: `bash bench/per_point.sh`, started 2026-12-19 21:10:55 UTC, on 8 cores (nproc, AMD EPYC, shared; load average 2.69 at the start, 1.08 at the end), with ngspice-45.
+To renew this section, run the script and copy the run line, the first table and the ratio from build/bench/report.md.
 
-| figure | per-point flow | session pool |
+Run: `bash bench/per_point.sh` at revision 23d06d5, started 2026-12-20 02:30:56 UTC, on 8 cores (nproc, Intel Xeon @ 2.00GHz, shared), ngspice-45. The load average (1, 5 and 15 minutes) was 11.25 11.79 7.27 at the start, 12.40 11.99 7.46 before the per-point flow, 7.68 10.29 7.74 before the session flow and 5.01 9.21 7.54 at the end.
+
+| figure | per-point flow | session flow |
 |---|---|---|
-| processes / model loads | 20 / 20 | 1 / 2 (14.78 s) |
-| transients | 20 | 8, analyses 3.72 s |
-| wall | 134.44 s | 19.15 s (timing line), 19.17 s (whole command) |
-| CPU | 134.28 s | 18.80 s (workers), 18.91 s (whole command) |
-| seconds a point, wall | 6.72 s a deck | 0.957 s |
+| run | 20 decks of bench/sample.toml, each `ngspice -b` | `fermata-check char --corners tt_027C_1v80 --cells sky130_fd_sc_hd__inv_1 --no-cache --jobs 2` |
+| points | 20 | 1050 in 3 rounds |
+| processes | 20 | 1 parent, 2 workers |
+| model loads | 20, 196.06 s | 2 of 2 circuits, 23.71 s |
+| analyses | 20, 6.97 s | 208 jobs, 40.15 s |
+| CPU | 202.40 s | 68.62 s (68.34 s workers, 0.28 s parent) |
+| wall | 204.29 s | 64.23 s |
+| CPU a point | 10.120 s | 0.0654 s |
 
-- Speed-up: 7.0 on wall and 7.1 on CPU. The budget is 50. This sample cannot show more than 9.1 (134.44 s over the pool's 14.78 s of loads).
-- Worst difference between the flows: -0.036 %, in transition at deck 20 (inv_4, input fall, slew 0.282311 ns, load 0.0541202 pF). Every delay agrees within 0.010 %.
-- Flow-wide figure: not available to the script in this run (that build/char/run_stats.json predates the "points" field). From the full run of docs/nldm.md (`make JOBS=8` on a clean build, 2026-12-19 about 22:20 UTC): 1236 s of worker CPU over 17,564 arc points (each arc's final grid with its midpoints, both input edges), 0.070 s of CPU a point against 6.72 s a per-point deck: 95 times.
+The ratio of CPU a point is 154.9, which meets the budget of 50. Model loading is 97 % of the per-point flow's CPU.
 
-An earlier run the same day, started 21:07:38 UTC while the end of a full `make JOBS=6` ran, gave 150.57 s against 19.56 s (7.7 times) with the same values. The script changed after it in its report text only.
+On the sample, the worst difference between the flows is +0.010 %, in delay at deck 11 (inv_4, input rise, slew 0.01 ns, load 0.0005 pF), whose transition differs by -0.008 %. At the other 19 points every difference is within 0.003 %. The run of 2026-12-19, whose decks computed their own largest step from their own load, differed by up to -0.036 %.
 
-After the last run, the script changed only in its flow-wide lines: the command is printed when the file names one, and a "points" that is not a positive count fails. Those lines were run only on a copy of the last run's outputs with a made-up run_stats.json, not by a full run.
+An earlier run of the same day at revision 9d76d1e, started 02:24:46 UTC with a load average of 19.29 at the start, ran the char command with --jobs 1. It loaded the arc circuit twice (3 loads, 34.85 s) and gave 83.98 s of CPU over the same 1050 points, 0.0800 s a point, against 10.643 s a per-point deck: a ratio of 133.1. The script changed after it in the worker count, the load average lines and the report's wording.
