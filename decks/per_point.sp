@@ -17,10 +17,12 @@ cl y 0 {{load}}
 .save a y
 .control
 option temp={{temp}}
-tran {{tmax}} {{tstop}} 0 {{tmax}}
+tran {{tstep}} {{tstop}} 0 {{tmax}}
 meas tran delay trig v(a) val={{in_level}} {{in_edge}}=1 targ v(y) val={{out_level}} {{out_edge}}=1
 meas tran transition trig v(y) val={{slew_first}} {{out_edge}}=1 targ v(y) val={{slew_second}} {{out_edge}}=1
 * A measure outside the run prints an Error line and "failed!", and the script stops on either.
+* rusage splits the deck's CPU into the model load and the analysis.
+rusage all
 quit
 .endc
 .end
