@@ -7,6 +7,7 @@ pub mod charfile;
 pub mod corners;
 pub mod deck;
 pub mod kit;
+pub mod lef;
 pub mod liberty;
 pub mod measure;
 pub mod ngspice;
