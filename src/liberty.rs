@@ -3,15 +3,18 @@
 //!
 //! Units, thresholds, slew derate and the normalized driver waveform are the kit header's,
 //! written unchanged; operating_conditions and nom_* are the corner's. Each table writes its own
-//! index_1 and index_2, because the between-points check may have added points to the kit's grid.
+//! index_1 and index_2, because the between-points check may have added points to the kit's grid,
+//! and names the template of its shape (del_1_8_10 for 8 slews by 10 loads), as ABC needs.
 //!
 //! The file layout is a contract with tcl/merge_lib.tcl (`make lib`): the header is every line
 //! before the one line that starts with `    cell (`, which opens the cell group, and the file
-//! ends with the line `}` and a newline. Headers of cells of one corner must be equal.
+//! ends with the line `}` and a newline. The header ends with the cell's table templates, each
+//! from its `    lu_table_template (` line to its `    }` line. Headers of cells of one corner
+//! must be equal but for these templates, and a template of one name must be equal in every file.
 
 use crate::charfile::{ArcTables, CellChar};
 use crate::{cells::Cell, corners::Corner, kit::KitHeader};
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 
 pub fn library_name(corner: &Corner) -> String {
@@ -139,13 +142,25 @@ fn table(
     ))
 }
 
-/// One table template for every NLDM table: variables only. Each table writes its own index_1 and
-/// index_2 (refined tables differ from the kit's grid and from each other), so cells of one corner
-/// share one header and `make lib` can merge them.
-const NLDM_TEMPLATE: &str = "fermata_nldm";
+/// The template of a table of n1 slews by n2 loads, named as the kit names its del_1_7_7.
+pub fn template_name(n1: usize, n2: usize) -> String {
+    format!("del_1_{n1}_{n2}")
+}
 
-/// A whole Liberty library holding one cell, at one corner.
+/// A whole Liberty library holding one cell, at one corner, without an area.
 pub fn write_cell_library(h: &KitHeader, corner: &Corner, cell: &Cell, ch: &CellChar) -> Result<String, String> {
+    write_cell_library_with_area(h, corner, cell, ch, None)
+}
+
+/// A whole Liberty library holding one cell, at one corner; `area` is the drawn area in um^2
+/// (lef::cell_area), written when known.
+pub fn write_cell_library_with_area(
+    h: &KitHeader,
+    corner: &Corner,
+    cell: &Cell,
+    ch: &CellChar,
+    area: Option<f64>,
+) -> Result<String, String> {
     let u = Units { time_s: h.time_unit_s()?, cap_f: h.cap_unit_f()?, volt_v: h.voltage_unit_v()? };
     let name = &cell.name;
     plain_name("cell", name)?;
@@ -207,9 +222,16 @@ pub fn write_cell_library(h: &KitHeader, corner: &Corner, cell: &Cell, ch: &Cell
     }
 
     let mut c = String::new();
+    let mut shapes = BTreeSet::new();
     writeln!(c, "    cell (\"{name}\") {{").unwrap();
     // The run is named inside the cell group, which the merge keeps for each cell.
     writeln!(c, "        /* Characterised by `{}`, fermata build {}, {} */", comment_text(&ch.run.command), comment_text(&ch.run.fermata_build_id), comment_text(&ch.run.ngspice_version)).unwrap();
+    if let Some(a) = area {
+        if !(a.is_finite() && a > 0.0) {
+            return Err(format!("cell {name}: area {a} um^2 is not an area"));
+        }
+        writeln!(c, "        area : {};", fmt_num(a)).unwrap();
+    }
     writeln!(c, "        driver_waveform_fall : \"{}\";", h.driver_waveform.name).unwrap();
     writeln!(c, "        driver_waveform_rise : \"{}\";", h.driver_waveform.name).unwrap();
     for (pg, ty, extra) in [
@@ -282,7 +304,8 @@ pub fn write_cell_library(h: &KitHeader, corner: &Corner, cell: &Cell, ch: &Cell
                 ("fall_transition", &a.fall_transition),
             ] {
                 let (i1, i2, v) = table(name, a, tname, values, &u)?;
-                writeln!(c, "                {tname} (\"{NLDM_TEMPLATE}\") {{").unwrap();
+                shapes.insert((i1.len(), i2.len()));
+                writeln!(c, "                {tname} (\"{}\") {{", template_name(i1.len(), i2.len())).unwrap();
                 writeln!(c, "                    index_1 (\"{}\");", num_list(&i1)).unwrap();
                 writeln!(c, "                    index_2 (\"{}\");", num_list(&i2)).unwrap();
                 let rows: Vec<String> = v.iter().map(|r| format!("\"{}\"", num_list(r))).collect();
@@ -355,10 +378,16 @@ pub fn write_cell_library(h: &KitHeader, corner: &Corner, cell: &Cell, ch: &Cell
     let rows: Vec<String> = dw.values.iter().map(|r| format!("\"{}\"", num_list(r))).collect();
     writeln!(s, "        values ({});", rows.join(", \\\n            ")).unwrap();
     writeln!(s, "    }}").unwrap();
-    writeln!(s, "    lu_table_template (\"{NLDM_TEMPLATE}\") {{").unwrap();
-    writeln!(s, "        variable_1 : \"input_net_transition\";").unwrap();
-    writeln!(s, "        variable_2 : \"total_output_net_capacitance\";").unwrap();
-    writeln!(s, "    }}").unwrap();
+    // The indexes of a template only give its shape: every table writes its own.
+    for (n1, n2) in shapes {
+        let count = |n: usize| (1..=n).map(|i| i.to_string()).collect::<Vec<_>>().join(", ");
+        writeln!(s, "    lu_table_template (\"{}\") {{", template_name(n1, n2)).unwrap();
+        writeln!(s, "        variable_1 : \"input_net_transition\";").unwrap();
+        writeln!(s, "        variable_2 : \"total_output_net_capacitance\";").unwrap();
+        writeln!(s, "        index_1 (\"{}\");", count(n1)).unwrap();
+        writeln!(s, "        index_2 (\"{}\");", count(n2)).unwrap();
+        writeln!(s, "    }}").unwrap();
+    }
     s.push_str(&c);
     // tcl/merge_lib.tcl relies on this last line: `}` and a newline closes the library.
     s.push_str("}\n");
@@ -470,6 +499,39 @@ mod tests {
         (i1, i2, v)
     }
 
+    /// Every NLDM table names a template of its own shape, and each template stands once.
+    fn check_templates(lib: &LibGroup) -> Vec<String> {
+        let templates: Vec<&LibGroup> = lib.groups("lu_table_template").filter(|t| t.args[0].starts_with("del_")).collect();
+        let names: Vec<String> = templates.iter().map(|t| t.args[0].clone()).collect();
+        let shape = |n: &String| -> (usize, usize) {
+            let mut w = n.strip_prefix("del_1_").unwrap().split('_').map(|x| x.parse::<usize>().unwrap());
+            (w.next().unwrap(), w.next().unwrap())
+        };
+        assert!(names.windows(2).all(|p| shape(&p[0]) < shape(&p[1])), "templates stand once, by shape: {names:?}");
+        for t in &templates {
+            assert_eq!(t.simple("variable_1").unwrap(), Some("input_net_transition"));
+            assert_eq!(t.simple("variable_2").unwrap(), Some("total_output_net_capacitance"));
+        }
+        let mut used = BTreeSet::new();
+        for c in lib.groups("cell") {
+            for p in c.groups("pin") {
+                for t in p.groups("timing") {
+                    for name in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"] {
+                        let g = t.groups(name).next().unwrap();
+                        let tpl = templates.iter().find(|x| x.args[0] == g.args[0]).unwrap_or_else(|| panic!("no template {}", g.args[0]));
+                        for ix in ["index_1", "index_2"] {
+                            let n = nums(&g.complex(ix).unwrap().unwrap()[0]).len();
+                            assert_eq!(nums(&tpl.complex(ix).unwrap().unwrap()[0]).len(), n, "{} {ix}", g.args[0]);
+                        }
+                        used.insert(g.args[0].clone());
+                    }
+                }
+            }
+        }
+        assert_eq!(used.into_iter().collect::<Vec<_>>(), names, "every template is used");
+        names
+    }
+
     fn close(a: f64, b: f64) -> bool {
         (a - b).abs() <= 1e-9 * b.abs().max(1e-30)
     }
@@ -499,6 +561,7 @@ mod tests {
         assert!(text.contains("\n    cell (\"sky130_fd_sc_hd__inv_1\") {\n"));
         assert!(text.ends_with("\n}\n"));
         assert!(!text.contains("area"));
+        assert_eq!(text.matches("lu_table_template (\"del_").count(), 1);
 
         let lib = parse_library(&text).unwrap();
         assert_eq!(lib.simple("time_unit").unwrap(), Some("1ns"));
@@ -563,6 +626,30 @@ mod tests {
         std::fs::remove_dir_all(&dir).unwrap();
     }
 
+    /// ABC's own Liberty reader, which `abc -liberty` uses. It takes no library of one cell class.
+    fn run_abc(text: &str, tag: &str) -> String {
+        let dir = std::env::temp_dir().join(format!("fermata_liberty_abc_{tag}_{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let lib = dir.join("cells.lib");
+        std::fs::write(&lib, text).unwrap();
+        let out = Command::new("yosys-abc")
+            .args(["-c", &format!("read_lib -v {}; print_lib", lib.display())])
+            .env("TMPDIR", "/tmp")
+            .env("TERM", "xterm")
+            .output()
+            .expect("yosys-abc runs");
+        let all = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
+        assert!(out.status.success(), "yosys-abc: {all}");
+        // The library has no buffer by design, so ABC's note of it is expected.
+        let rest = all
+            .replace("Warnings: genlib library reader cannot detect the buffer gate.\n", "")
+            .replace("Some parts of the supergate-based technology mapper may not work correctly.\n", "");
+        assert!(!rest.contains("Warning") && !rest.contains("Error") && !rest.contains("cannot"), "yosys-abc: {all}");
+        assert!(all.contains("Library \"fermata_"), "yosys-abc: {all}");
+        std::fs::remove_dir_all(&dir).unwrap();
+        all
+    }
+
     #[test]
     fn opensta_and_yosys_read_the_inverter() {
         let (c, ch) = inverter();
@@ -603,9 +690,69 @@ mod tests {
             t.insert(1, vec![25e-12, 26e-12, 27e-12]);
         }
         let text = write_cell_library(&header(), &corner(), &c, &ch).unwrap();
-        assert!(text.contains("lu_table_template (\"fermata_nldm\")"));
+        assert!(text.contains("lu_table_template (\"del_1_3_3\")"));
         assert!(text.contains("index_1 (\"0.01, 0.03, 0.1\")"));
+        assert_eq!(check_templates(&parse_library(&text).unwrap()), ["del_1_3_3"]);
         run_sta_and_yosys(&text, "refined");
+    }
+
+    #[test]
+    fn tables_of_two_shapes_name_two_templates() {
+        let c = cell("sky130_fd_sc_hd__nand2_2", &["A", "B"], "Y", "(!A) | (!B)");
+        let mut b = arc("B", &[("A", true)]);
+        b.index_2 = vec![5e-16, 1e-15, 2e-15, 8e-15];
+        for t in [&mut b.cell_rise, &mut b.cell_fall, &mut b.rise_transition, &mut b.fall_transition] {
+            for r in t.iter_mut() {
+                r.insert(1, r[0] + 0.5e-12);
+            }
+        }
+        let ch = char_of(&c.name, &[("A", pincap(2e-15, 3e-15)), ("B", pincap(3e-15, 2e-15))], vec![arc("A", &[("B", true)]), b]);
+        let text = write_cell_library(&header(), &corner(), &c, &ch).unwrap();
+        let lib = parse_library(&text).unwrap();
+        assert_eq!(check_templates(&lib), ["del_1_2_3", "del_1_2_4"]);
+        let t: Vec<&LibGroup> = pin(cell_group(&lib), "Y").groups("timing").collect();
+        assert_eq!(t[0].groups("cell_rise").next().unwrap().args[0], "del_1_2_3");
+        assert_eq!(t[1].groups("fall_transition").next().unwrap().args[0], "del_1_2_4");
+        let tpl = lib.groups("lu_table_template").find(|g| g.args[0] == "del_1_2_4").unwrap();
+        assert_eq!(tpl.complex("index_1").unwrap().unwrap()[0], "1, 2");
+        assert_eq!(tpl.complex("index_2").unwrap().unwrap()[0], "1, 2, 3, 4");
+        // The templates close the header, right before the cell.
+        let at = text.find("\n    cell (").unwrap();
+        assert!(text[..at].ends_with("lu_table_template (\"del_1_2_4\") {\n        variable_1 : \"input_net_transition\";\n        variable_2 : \"total_output_net_capacitance\";\n        index_1 (\"1, 2\");\n        index_2 (\"1, 2, 3, 4\");\n    }"), "{}", &text[..at]);
+        run_sta_and_yosys(&text, "shapes");
+
+        // ABC takes a library of three cell classes or more.
+        let (inv, ch1) = inverter();
+        let (nor, ch2) = nor2();
+        let merged = merge(
+            "shapes",
+            &[
+                (&inv.name, write_cell_library_with_area(&header(), &corner(), &inv, &ch1, Some(3.7536)).unwrap()),
+                (&c.name, text),
+                (&nor.name, write_cell_library(&header(), &corner(), &nor, &ch2).unwrap()),
+            ],
+        );
+        assert_eq!(check_templates(&parse_library(&merged).unwrap()), ["del_1_2_3", "del_1_2_4", "del_1_3_3"]);
+        run_sta_and_yosys(&merged, "shapes_merged");
+        let abc = run_abc(&merged, "shapes");
+        assert!(abc.contains("sky130_fd_sc_hd__inv_1") && abc.contains("A =    3.75"), "{abc}");
+    }
+
+    #[test]
+    fn area_is_written_when_known() {
+        let (c, ch) = inverter();
+        let text = write_cell_library_with_area(&header(), &corner(), &c, &ch, Some(1.38 * 2.72)).unwrap();
+        let lib = parse_library(&text).unwrap();
+        assert_eq!(cell_group(&lib).simple("area").unwrap(), Some("3.7536"));
+        assert_eq!(text.matches("area :").count(), 1);
+        run_sta_and_yosys(&text, "area");
+        let none = write_cell_library_with_area(&header(), &corner(), &c, &ch, None).unwrap();
+        assert_eq!(none, write_cell_library(&header(), &corner(), &c, &ch).unwrap());
+        assert_eq!(cell_group(&parse_library(&none).unwrap()).simple("area").unwrap(), None);
+        for bad in [0.0, -3.7536, f64::NAN, f64::INFINITY] {
+            let e = write_cell_library_with_area(&header(), &corner(), &c, &ch, Some(bad)).unwrap_err();
+            assert!(e.contains("sky130_fd_sc_hd__inv_1") && e.contains("area"), "{e}");
+        }
     }
 
     #[test]
@@ -677,37 +824,61 @@ mod tests {
         }
     }
 
-    #[test]
-    fn two_cells_merge_by_make_lib_and_opensta_reads_the_merge() {
-        let h = header();
-        let (inv, ch1) = inverter();
-        let nor = cell("sky130_fd_sc_hd__nor2_1", &["A", "B"], "Y", "(!A&!B)");
-        let ch2 = char_of(
-            &nor.name,
-            &[("A", pincap(2e-15, 3e-15)), ("B", pincap(3e-15, 2e-15))],
-            vec![arc("A", &[("B", false)]), arc("B", &[("A", false)])],
-        );
-        let build = std::env::temp_dir().join(format!("fermata_liberty_merge_{}", std::process::id())).join("build");
+    /// Cell files (name, text) merged by tcl/merge_lib.tcl, as `make lib` does.
+    fn merge(tag: &str, files: &[(&str, String)]) -> String {
+        let build = std::env::temp_dir().join(format!("fermata_liberty_merge_{tag}_{}", std::process::id())).join("build");
         let cells = build.join("lib/tt_027C_1v80/cells");
         std::fs::create_dir_all(&cells).unwrap();
         std::fs::create_dir_all(build.join("char/tt_027C_1v80")).unwrap();
-        std::fs::write(cells.join(format!("{}.lib", inv.name)), write_cell_library(&h, &corner(), &inv, &ch1).unwrap()).unwrap();
-        std::fs::write(cells.join(format!("{}.lib", nor.name)), write_cell_library(&h, &corner(), &nor, &ch2).unwrap()).unwrap();
+        for (name, text) in files {
+            std::fs::write(cells.join(format!("{name}.lib")), text).unwrap();
+        }
+        let written: Vec<String> = files.iter().map(|(n, _)| format!("\"{n}\"")).collect();
         std::fs::write(
             build.join("char/tt_027C_1v80/manifest.json"),
-            format!("{{\"corner\": \"tt_027C_1v80\", \"written\": [\"{}\", \"{}\"]}}", inv.name, nor.name),
+            format!("{{\"corner\": \"tt_027C_1v80\", \"written\": [{}]}}", written.join(", ")),
         )
         .unwrap();
         let script = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tcl/merge_lib.tcl");
         let out = Command::new("tclsh").arg(script).arg(&build).arg("tt_027C_1v80").output().unwrap();
         assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
         let merged = std::fs::read_to_string(build.join("lib/tt_027C_1v80/fermata_tt_027C_1v80.lib")).unwrap();
+        std::fs::remove_dir_all(build.parent().unwrap()).unwrap();
+        merged
+    }
+
+    /// A NOR2 whose B arc has a third slew.
+    fn nor2() -> (Cell, CellChar) {
+        let c = cell("sky130_fd_sc_hd__nor2_1", &["A", "B"], "Y", "(!A&!B)");
+        let mut b = arc("B", &[("A", false)]);
+        b.index_1 = vec![1e-11, 3e-11, 1e-10];
+        for t in [&mut b.cell_rise, &mut b.cell_fall, &mut b.rise_transition, &mut b.fall_transition] {
+            t.insert(1, vec![25e-12, 26e-12, 27e-12]);
+        }
+        let ch = char_of(&c.name, &[("A", pincap(2e-15, 3e-15)), ("B", pincap(3e-15, 2e-15))], vec![arc("A", &[("B", false)]), b]);
+        (c, ch)
+    }
+
+    #[test]
+    fn two_cells_merge_by_make_lib_and_opensta_reads_the_merge() {
+        let h = header();
+        let (inv, ch1) = inverter();
+        let (nor, ch2) = nor2();
+        let merged = merge(
+            "two",
+            &[
+                (&inv.name, write_cell_library(&h, &corner(), &inv, &ch1).unwrap()),
+                (&nor.name, write_cell_library_with_area(&h, &corner(), &nor, &ch2, Some(3.7536)).unwrap()),
+            ],
+        );
         let lib = parse_library(&merged).unwrap();
         assert_eq!(lib.groups("cell").count(), 2);
         // NOR2: one side state an arc, so no when.
         let nor_y = pin(lib.groups("cell").nth(1).unwrap(), "Y");
         assert!(nor_y.groups("timing").all(|t| t.simple("when").unwrap().is_none()));
+        // The union of both cells' templates, each once.
+        assert_eq!(check_templates(&lib), ["del_1_2_3", "del_1_3_3"]);
+        assert_eq!(lib.groups("cell").nth(1).unwrap().simple("area").unwrap(), Some("3.7536"));
         run_sta_and_yosys(&merged, "merged");
-        std::fs::remove_dir_all(build.parent().unwrap()).unwrap();
     }
 }

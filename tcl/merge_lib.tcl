@@ -6,9 +6,12 @@
 # Reads BUILD/char/CORNER/manifest.json (written last by `fermata-check char`). Its "written"
 # list names the cells, in order. Each BUILD/lib/CORNER/cells/CELL.lib is a whole library holding
 # one cell, written by src/liberty.rs: a header, one line that starts with `    cell (`, the cell
-# group, and the last line `}`. The merged file is one header (the first file's), each cell
-# group in the manifest's order, and `}`. Headers must be equal. A .lib in cells/ that the
-# manifest does not list fails the merge. Exit 1 with a message naming the file on any fault.
+# group, and the last line `}`. A header ends with its cell's table templates, each from a
+# `    lu_table_template (` line to its `    }` line. The merged file is one header (the first
+# file's, without templates), the union of the templates by name, each cell group in the
+# manifest's order, and `}`. Headers must be equal but for their templates, and a template of one
+# name must be equal in every file. A .lib in cells/ that the manifest does not list fails the
+# merge. Exit 1 with a message naming the file on any fault.
 
 package require json
 
@@ -27,6 +30,24 @@ proc read_text {path} {
         fail "$path: cannot read: $err"
     }
     return $t
+}
+
+# The header's lines without its closing templates, and the templates as a name, text list.
+proc split_templates {lines} {
+    set end [llength $lines]
+    set templates {}
+    while {$end > 0 && [lindex $lines $end-1] eq "    \}"} {
+        set start [expr {$end - 2}]
+        while {$start >= 0 && ![regexp {^    \S} [lindex $lines $start]]} {
+            incr start -1
+        }
+        if {$start < 0 || ![regexp {^    lu_table_template \("([^"]+)"\) \{$} [lindex $lines $start] -> name]} {
+            break
+        }
+        set templates [linsert $templates 0 $name [join [lrange $lines $start $end-1] "\n"]]
+        set end $start
+    }
+    return [list [lrange $lines 0 $end-1] $templates]
 }
 
 if {[llength $argv] != 2} {
@@ -82,6 +103,8 @@ if {[llength $written] == 0} {
 
 set header ""
 set header_from ""
+set templates [dict create]
+set template_from [dict create]
 set cells {}
 foreach cell $written {
     set path [file join $celldir $cell.lib]
@@ -101,9 +124,18 @@ foreach cell $written {
         fail "$path has [llength $at] lines that open a cell group (`    cell (`); one is needed"
     }
     set at [lindex $at 0]
-    set head [join [lrange $lines 0 [expr {$at - 1}]] "\n"]
-    if {[lsearch -glob [lrange $lines 0 [expr {$at - 1}]] "library (*"] < 0} {
+    lassign [split_templates [lrange $lines 0 [expr {$at - 1}]]] common own
+    set head [join $common "\n"]
+    if {[lsearch -glob $common "library (*"] < 0} {
         fail "$path has no `library (` line before its cell group"
+    }
+    foreach {name text} $own {
+        if {![dict exists $templates $name]} {
+            dict set templates $name $text
+            dict set template_from $name $path
+        } elseif {[dict get $templates $name] ne $text} {
+            fail "$path: its template $name differs from that of [dict get $template_from $name]"
+        }
     }
     set body [join [lrange $lines $at end-1] "\n"]
     if {$header_from eq ""} {
@@ -117,6 +149,9 @@ foreach cell $written {
 
 set merged "/* Merged by `make lib` (tcl/merge_lib.tcl) from $manifest: [llength $written] cells. */\n"
 append merged $header "\n"
+foreach name [lsort -dictionary [dict keys $templates]] {
+    append merged [dict get $templates $name] "\n"
+}
 foreach body $cells {
     append merged $body "\n"
 }

@@ -177,3 +177,66 @@ fn no_written_cell_deletes_the_old_merge() {
     assert!(text.contains("no written cell"), "{text}");
     assert!(!t.merged().exists());
 }
+
+fn template(n1: usize, n2: usize) -> String {
+    let count = |n: usize| (1..=n).map(|i| i.to_string()).collect::<Vec<_>>().join(", ");
+    format!(
+        "    lu_table_template (\"del_1_{n1}_{n2}\") {{\n        variable_1 : \"input_net_transition\";\n        variable_2 : \"total_output_net_capacitance\";\n        index_1 (\"{}\");\n        index_2 (\"{}\");\n    }}\n",
+        count(n1),
+        count(n2)
+    )
+}
+
+/// A cell file whose header ends with the templates of the given shapes.
+fn cell_file_with(name: &str, shapes: &[(usize, usize)]) -> String {
+    let templates: String = shapes.iter().map(|&(a, b)| template(a, b)).collect();
+    cell_file(name, "r1").replacen("    cell (", &format!("{templates}    cell ("), 1)
+}
+
+#[test]
+fn templates_merge_as_their_union_each_once() {
+    let t = Tree::new("templates");
+    t.written(&["inv_1", "nor2_1"]);
+    t.cell("inv_1", &cell_file_with("inv_1", &[(7, 7), (8, 7)]));
+    t.cell("nor2_1", &cell_file_with("nor2_1", &[(7, 7), (7, 10)]));
+    let (ok, text) = t.run();
+    assert!(ok, "{text}");
+    let m = std::fs::read_to_string(t.merged()).unwrap();
+    let union = format!("{}{}{}", template(7, 7), template(7, 10), template(8, 7));
+    assert!(m.contains(&format!("    time_unit : \"1ns\";\n{union}    cell (\"inv_1\") {{\n")), "{m}");
+    assert_eq!(m.matches("lu_table_template (").count(), 3, "{m}");
+    assert_eq!(m.matches('{').count(), m.matches('}').count());
+}
+
+#[test]
+fn one_cell_merge_keeps_its_header_whole() {
+    let t = Tree::new("onecell");
+    t.written(&["inv_1"]);
+    let file = cell_file_with("inv_1", &[(7, 7), (7, 10)]);
+    t.cell("inv_1", &file);
+    let (ok, text) = t.run();
+    assert!(ok, "{text}");
+    let m = std::fs::read_to_string(t.merged()).unwrap();
+    let (_, rest) = m.split_once('\n').unwrap();
+    assert_eq!(rest, file);
+}
+
+#[test]
+fn a_template_of_one_name_must_agree() {
+    let t = Tree::new("tplclash");
+    t.written(&["inv_1", "nor2_1"]);
+    t.cell("inv_1", &cell_file_with("inv_1", &[(7, 7)]));
+    let other = cell_file_with("nor2_1", &[(7, 7)]).replacen("index_2 (\"1, 2, 3, 4, 5, 6, 7\")", "index_2 (\"1, 2, 3, 4, 5, 6, 8\")", 1);
+    t.cell("nor2_1", &other);
+    t.fails_with(&["nor2_1.lib", "template del_1_7_7 differs", "inv_1.lib"]);
+    assert!(!t.merged().exists());
+}
+
+#[test]
+fn headers_that_differ_before_their_templates_fail() {
+    let t = Tree::new("tplheader");
+    t.written(&["inv_1", "nor2_1"]);
+    t.cell("inv_1", &cell_file_with("inv_1", &[(7, 7)]));
+    t.cell("nor2_1", &cell_file_with("nor2_1", &[(7, 7)]).replace("1ns", "1ps"));
+    t.fails_with(&["nor2_1.lib", "header differs", "inv_1.lib"]);
+}
