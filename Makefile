@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/fermata.limits.toml)
 SAMPLE_CORNER := tt_027C_1v80
 
-.PHONY: all bin char lib test signoff pending check sample bench
+.PHONY: all bin char lib test signoff pending check sample bench yosys-map
 
 all: char lib
 
@@ -55,3 +55,12 @@ sample:
 # The benchmark against a per-point flow (not a test): bench/README.md.
 bench: bin
 	bash bench/per_point.sh
+
+# The adder of tests/cases mapped by Yosys and ABC onto each corner's merged library and proved
+# equal to its RTL: cell count and area a corner. A missing library fails, after the others ran.
+yosys-map:
+	@test -n "$(CORNERS)" || { echo "make yosys-map: no corner in signoff/fermata.limits.toml"; exit 1; }
+	@failed=0; for c in $(CORNERS); do \
+	  bash tests/cases/yosys_map.sh $(BUILD)/lib/$$c/fermata_$$c.lib || failed=1; \
+	done; \
+	test $$failed -eq 0 || { echo "make yosys-map: failed"; exit 1; }
