@@ -143,7 +143,7 @@ fn table(
 }
 
 /// The template of a table of n1 slews by n2 loads, named as the kit names its del_1_7_7.
-pub fn template_name(n1: usize, n2: usize) -> String {
+fn template_name(n1: usize, n2: usize) -> String {
     format!("del_1_{n1}_{n2}")
 }
 
