@@ -3,23 +3,26 @@
 //! its fields are written unchanged into the project's Liberty; a missing or garbled field is an
 //! error naming the field, and nothing falls back to a built-in value.
 //!
-//! A small Liberty reader sits here too: groups `name (args) { ... }`, simple attributes
-//! `name : value ;`, complex attributes `name (args) ;`, strings, `\` line continuations and
-//! `/* */` comments. The kit file is about 13 MB: the header reader stops at the first `cell (`
-//! and the grid reader skips every other cell group by counting braces.
+//! The liberty-parser crate reads the syntax, and its tree is turned into a LibGroup here. The
+//! kit file is about 13 MB, which the crate reads whole in about 0.3 s, so the kit readers hand it
+//! only the part they need: the header up to the first `cell (`, or the one cell group, both
+//! found by counting braces outside strings and comments.
 
+use liberty_parser::ast::{GroupItem, LibertyAst, Value};
+use std::borrow::Cow;
 use std::path::{Path, PathBuf};
 
 // ---------------------------------------------------------------------------------------------
 // Liberty syntax tree
 
-/// One statement inside a Liberty group.
+/// One statement inside a Liberty group. A number is the crate's f64 written back in its
+/// shortest form, so `50.000000000` reads as "50" and parses to exactly the value of the text.
 #[derive(Debug, Clone, PartialEq)]
 pub enum LibItem {
     /// `name : value ;` (value without its quotes; `quoted` says whether it had them).
-    Simple { name: String, value: String, quoted: bool, line: usize },
+    Simple { name: String, value: String, quoted: bool },
     /// `name (arg, arg) ;`
-    Complex { name: String, args: Vec<String>, line: usize },
+    Complex { name: String, args: Vec<String> },
     Group(LibGroup),
 }
 
@@ -28,7 +31,6 @@ pub enum LibItem {
 pub struct LibGroup {
     pub name: String,
     pub args: Vec<String>,
-    pub line: usize,
     pub items: Vec<LibItem>,
 }
 
@@ -45,10 +47,10 @@ impl LibGroup {
     pub fn simple(&self, name: &str) -> Result<Option<&str>, String> {
         let mut found = None;
         for i in &self.items {
-            if let LibItem::Simple { name: n, value, line, .. } = i {
+            if let LibItem::Simple { name: n, value, .. } = i {
                 if n == name {
                     if found.is_some() {
-                        return Err(format!("{name} stands twice (again at line {line})"));
+                        return Err(format!("{name} stands twice in {}", self.name));
                     }
                     found = Some(value.as_str());
                 }
@@ -61,10 +63,10 @@ impl LibGroup {
     pub fn complex(&self, name: &str) -> Result<Option<&[String]>, String> {
         let mut found = None;
         for i in &self.items {
-            if let LibItem::Complex { name: n, args, line } = i {
+            if let LibItem::Complex { name: n, args } = i {
                 if n == name {
                     if found.is_some() {
-                        return Err(format!("{name} stands twice (again at line {line})"));
+                        return Err(format!("{name} stands twice in {}", self.name));
                     }
                     found = Some(args.as_slice());
                 }
@@ -89,333 +91,155 @@ impl LibGroup {
     }
 }
 
-#[derive(Debug, Clone, PartialEq)]
-enum Tok {
-    Word(String),
-    Str(String),
-    Sym(u8),
-    Eof,
-}
+// ---------------------------------------------------------------------------------------------
+// From the crate's tree
 
-impl Tok {
-    fn describe(&self) -> String {
-        match self {
-            Tok::Word(w) => format!("'{w}'"),
-            Tok::Str(s) => format!("\"{s}\""),
-            Tok::Sym(c) => format!("'{}'", *c as char),
-            Tok::Eof => "the end of the file".into(),
-        }
+fn value_text(v: Value) -> (String, bool) {
+    let join = |x: Vec<f64>| x.iter().map(|f| f.to_string()).collect::<Vec<_>>().join(", ");
+    match v {
+        Value::String(s) => (s, true),
+        Value::FloatGroup(x) => (join(x), true),
+        Value::Float(x) => (x.to_string(), false),
+        Value::Expression(s) => (s, false),
+        Value::Bool(b) => (b.to_string(), false),
     }
 }
 
-struct Lexer<'a> {
-    b: &'a [u8],
-    pos: usize,
-    line: usize,
-    peeked: Option<(Tok, usize)>,
-}
-
-fn is_word_byte(c: u8) -> bool {
-    !(c.is_ascii_whitespace() || b"(){}:;,\"\\".contains(&c))
-}
-
-impl<'a> Lexer<'a> {
-    fn new(text: &'a str) -> Self {
-        Lexer { b: text.as_bytes(), pos: 0, line: 1, peeked: None }
-    }
-
-    /// Skip blanks, `\` line continuations and comments.
-    fn skip_space(&mut self) -> Result<(), String> {
-        loop {
-            let Some(&c) = self.b.get(self.pos) else { return Ok(()) };
-            if c == b'\n' {
-                self.line += 1;
-                self.pos += 1;
-            } else if c.is_ascii_whitespace() {
-                self.pos += 1;
-            } else if c == b'\\' {
-                // A continuation: backslash, optional blanks, end of line.
-                let mut p = self.pos + 1;
-                while p < self.b.len() && (self.b[p] == b' ' || self.b[p] == b'\t' || self.b[p] == b'\r') {
-                    p += 1;
-                }
-                if p < self.b.len() && self.b[p] == b'\n' {
-                    self.pos = p + 1;
-                    self.line += 1;
-                } else if p >= self.b.len() {
-                    self.pos = p;
-                } else {
-                    return Err(format!("line {}: a '\\' that does not end the line", self.line));
-                }
-            } else if c == b'/' && self.b.get(self.pos + 1) == Some(&b'*') {
-                let start = self.line;
-                let mut p = self.pos + 2;
-                loop {
-                    if p + 1 >= self.b.len() {
-                        return Err(format!("line {start}: a comment that is not closed"));
-                    }
-                    if self.b[p] == b'\n' {
-                        self.line += 1;
-                    }
-                    if self.b[p] == b'*' && self.b[p + 1] == b'/' {
-                        break;
-                    }
-                    p += 1;
-                }
-                self.pos = p + 2;
-            } else {
-                return Ok(());
-            }
-        }
-    }
-
-    fn lex(&mut self) -> Result<(Tok, usize), String> {
-        self.skip_space()?;
-        let line = self.line;
-        let Some(&c) = self.b.get(self.pos) else { return Ok((Tok::Eof, line)) };
-        if c == b'"' {
-            let mut s = Vec::new();
-            let mut p = self.pos + 1;
-            loop {
-                let Some(&d) = self.b.get(p) else {
-                    return Err(format!("line {line}: a string that is not closed"));
-                };
-                match d {
-                    b'"' => break,
-                    b'\\' if self.b.get(p + 1) == Some(&b'\n') => {
-                        p += 2;
-                        self.line += 1;
-                        continue;
-                    }
-                    b'\\' if self.b.get(p + 1) == Some(&b'\r') && self.b.get(p + 2) == Some(&b'\n') => {
-                        p += 3;
-                        self.line += 1;
-                        continue;
-                    }
-                    b'\n' => self.line += 1,
-                    _ => {}
-                }
-                s.push(d);
-                p += 1;
-            }
-            self.pos = p + 1;
-            let s = String::from_utf8(s).map_err(|_| format!("line {line}: a string that is not UTF-8"))?;
-            return Ok((Tok::Str(s), line));
-        }
-        if b"(){}:;,".contains(&c) {
-            self.pos += 1;
-            return Ok((Tok::Sym(c), line));
-        }
-        let start = self.pos;
-        while self.pos < self.b.len() && is_word_byte(self.b[self.pos]) {
-            if self.b[self.pos] == b'/' && self.b.get(self.pos + 1) == Some(&b'*') {
-                break;
-            }
-            self.pos += 1;
-        }
-        if self.pos == start {
-            return Err(format!("line {line}: unexpected character '{}'", c as char));
-        }
-        let w = std::str::from_utf8(&self.b[start..self.pos])
-            .map_err(|_| format!("line {line}: a word that is not UTF-8"))?;
-        Ok((Tok::Word(w.to_string()), line))
-    }
-
-    fn next(&mut self) -> Result<(Tok, usize), String> {
-        match self.peeked.take() {
-            Some(t) => Ok(t),
-            None => self.lex(),
-        }
-    }
-
-    fn peek(&mut self) -> Result<&Tok, String> {
-        if self.peeked.is_none() {
-            self.peeked = Some(self.lex()?);
-        }
-        Ok(&self.peeked.as_ref().unwrap().0)
-    }
-
-    fn expect(&mut self, sym: u8, what: &str) -> Result<(), String> {
-        let (t, line) = self.next()?;
-        if t == Tok::Sym(sym) {
-            Ok(())
-        } else {
-            Err(format!("line {line}: expected '{}' {what}, found {}", sym as char, t.describe()))
-        }
-    }
-
-    /// Skip the body of a group whose '{' was just read, up to and including its '}'.
-    fn skip_group_body(&mut self, name: &str, from: usize) -> Result<(), String> {
-        debug_assert!(self.peeked.is_none());
-        let mut depth = 1usize;
-        let b = self.b;
-        let mut p = self.pos;
-        while p < b.len() {
-            match b[p] {
-                b'\n' => self.line += 1,
-                b'"' => {
-                    p += 1;
-                    while p < b.len() && b[p] != b'"' {
-                        if b[p] == b'\n' {
-                            self.line += 1;
-                        }
-                        p += 1;
-                    }
-                }
-                b'/' if b.get(p + 1) == Some(&b'*') => {
-                    p += 2;
-                    while p + 1 < b.len() && !(b[p] == b'*' && b[p + 1] == b'/') {
-                        if b[p] == b'\n' {
-                            self.line += 1;
-                        }
-                        p += 1;
-                    }
-                    p += 1;
-                }
-                b'{' => depth += 1,
-                b'}' => {
-                    depth -= 1;
-                    if depth == 0 {
-                        self.pos = p + 1;
-                        return Ok(());
-                    }
-                }
-                _ => {}
-            }
-            p += 1;
-        }
-        Err(format!("line {from}: group {name} is not closed (the file ends inside it)"))
-    }
-}
-
-/// What to do with a `cell` group of the library.
-#[derive(Clone, Copy, PartialEq)]
-enum AtCell {
-    Parse,
-    Skip,
-    Stop,
-}
-
-/// The statements of a group whose '{' was just read, up to and including its '}'.
-fn parse_items(lx: &mut Lexer, group: &str, from: usize) -> Result<Vec<LibItem>, String> {
-    let mut items = Vec::new();
-    loop {
-        let (t, line) = lx.next()?;
-        let name = match t {
-            Tok::Sym(b'}') => return Ok(items),
-            Tok::Eof => {
-                return Err(format!("line {from}: group {group} is not closed (the file ends inside it)"))
-            }
-            Tok::Word(w) => w,
-            other => return Err(format!("line {line}: expected a name in {group}, found {}", other.describe())),
-        };
-        items.push(parse_after_name(lx, name, line)?);
-    }
-}
-
-fn parse_args(lx: &mut Lexer, name: &str) -> Result<Vec<String>, String> {
-    // '(' already read
+/// The crate joins a group's arguments into one string, each quoted one in its quotes, so they
+/// are split again here.
+fn split_args(joined: &str) -> Vec<String> {
     let mut args = Vec::new();
-    loop {
-        let (t, line) = lx.next()?;
-        match t {
-            Tok::Sym(b')') => return Ok(args),
-            Tok::Word(w) => args.push(w),
-            Tok::Str(s) => args.push(s),
-            other => return Err(format!("line {line}: in the arguments of {name}: unexpected {}", other.describe())),
-        }
-        let (t, line) = lx.next()?;
-        match t {
-            Tok::Sym(b')') => return Ok(args),
-            Tok::Sym(b',') => {}
-            other => return Err(format!("line {line}: in the arguments of {name}: expected ',' or ')', found {}", other.describe())),
-        }
-    }
-}
-
-fn parse_after_name(lx: &mut Lexer, name: String, line: usize) -> Result<LibItem, String> {
-    let (t, l2) = lx.next()?;
-    match t {
-        Tok::Sym(b':') => {
-            let (v, l3) = lx.next()?;
-            let (value, quoted) = match v {
-                Tok::Word(w) => (w, false),
-                Tok::Str(s) => (s, true),
-                other => return Err(format!("line {l3}: {name} has no value (found {})", other.describe())),
-            };
-            if lx.peek()? == &Tok::Sym(b';') {
-                lx.next()?;
+    let mut rest = joined.trim_start();
+    while !rest.is_empty() {
+        let (arg, tail) = match rest.strip_prefix('"') {
+            Some(q) => {
+                let end = q.find('"').unwrap_or(q.len());
+                (&q[..end], q.get(end + 1..).unwrap_or(""))
             }
-            Ok(LibItem::Simple { name, value, quoted, line })
-        }
-        Tok::Sym(b'(') => {
-            let args = parse_args(lx, &name)?;
-            if lx.peek()? == &Tok::Sym(b'{') {
-                lx.next()?;
-                let items = parse_items(lx, &name, line)?;
-                Ok(LibItem::Group(LibGroup { name, args, line, items }))
-            } else {
-                if lx.peek()? == &Tok::Sym(b';') {
-                    lx.next()?;
-                }
-                Ok(LibItem::Complex { name, args, line })
+            None => {
+                let end = rest.find(',').unwrap_or(rest.len());
+                (rest[..end].trim_end(), &rest[end..])
             }
-        }
-        other => Err(format!("line {l2}: expected ':' or '(' after {name}, found {}", other.describe())),
-    }
-}
-
-/// Parse the library group. `at_cell` decides, for each top-level `cell` group by its name,
-/// whether to parse it, skip it or stop reading there.
-fn parse_library_with(text: &str, mut at_cell: impl FnMut(&str) -> AtCell) -> Result<LibGroup, String> {
-    let mut lx = Lexer::new(text);
-    let (t, line) = lx.next()?;
-    if t != Tok::Word("library".into()) {
-        return Err(format!("line {line}: expected the library group, found {}", t.describe()));
-    }
-    lx.expect(b'(', "after library")?;
-    let args = parse_args(&mut lx, "library")?;
-    lx.expect(b'{', "to open the library group")?;
-    let mut lib = LibGroup { name: "library".into(), args, line, items: Vec::new() };
-    loop {
-        let (t, l) = lx.next()?;
-        let name = match t {
-            Tok::Sym(b'}') => break,
-            Tok::Eof => return Err(format!("line {line}: group library is not closed (the file ends inside it)")),
-            Tok::Word(w) => w,
-            other => return Err(format!("line {l}: expected a name in library, found {}", other.describe())),
         };
-        if name == "cell" && lx.peek()? == &Tok::Sym(b'(') {
-            lx.next()?;
-            let cargs = parse_args(&mut lx, "cell")?;
-            let cname = cargs.first().cloned().unwrap_or_default();
-            let action = at_cell(&cname);
-            if action == AtCell::Stop {
-                return Ok(lib);
-            }
-            lx.expect(b'{', &format!("to open cell {cname}"))?;
-            if action == AtCell::Skip {
-                lx.skip_group_body(&format!("cell {cname}"), l)?;
-            } else {
-                let items = parse_items(&mut lx, &format!("cell {cname}"), l)?;
-                lib.items.push(LibItem::Group(LibGroup { name, args: cargs, line: l, items }));
-            }
-            continue;
-        }
-        lib.items.push(parse_after_name(&mut lx, name, l)?);
+        args.push(arg.to_string());
+        let tail = tail.trim_start();
+        rest = tail.strip_prefix(',').unwrap_or(tail).trim_start();
     }
-    let (t, l) = lx.next()?;
-    if t != Tok::Eof {
-        return Err(format!("line {l}: {} after the end of the library group", t.describe()));
-    }
-    Ok(lib)
+    args
 }
 
-/// Parse a whole Liberty file: its library group with every cell (the kit's 428 cells in about
-/// 0.1 s in a release build). The tests read the written libraries back with it.
-#[cfg_attr(not(test), allow(dead_code))]
+fn group_of(name: String, args: &str, items: Vec<GroupItem>) -> LibGroup {
+    let items = items
+        .into_iter()
+        .filter_map(|i| match i {
+            GroupItem::SimpleAttr(name, v) => {
+                let (value, quoted) = value_text(v);
+                Some(LibItem::Simple { name, value, quoted })
+            }
+            GroupItem::ComplexAttr(name, vs) => Some(LibItem::Complex { name, args: vs.into_iter().map(|v| value_text(v).0).collect() }),
+            GroupItem::Group(kind, args, sub) => Some(LibItem::Group(group_of(kind, &args, sub))),
+            GroupItem::Comment(_) => None,
+        })
+        .collect();
+    LibGroup { name, args: split_args(args), items }
+}
+
+/// The crate's message lists every enclosing parser with the source line under it. It is cut
+/// down to the innermost one: where, and what was expected there, with the innermost named step.
+fn syntax_error(full: &str) -> String {
+    let mut at: Vec<&str> = Vec::new();
+    let mut what = None;
+    for l in full.lines() {
+        match l.split_once(": at ") {
+            Some((n, rest)) if !n.is_empty() && n.bytes().all(|c| c.is_ascii_digit()) && rest.starts_with("line ") => {
+                at.push(rest.trim_end_matches(':'))
+            }
+            _ if what.is_none() && (l.starts_with("expected ") || l.starts_with("found ")) => what = Some(l.trim()),
+            _ => {}
+        }
+    }
+    let Some(first) = at.first() else { return format!("does not parse: {}", full.lines().next().unwrap_or("")) };
+    let step = at.iter().skip(1).find(|a| a.contains(", in ")).filter(|_| !first.contains(", in "));
+    match (what, step) {
+        (Some(w), Some(s)) => format!("does not parse at {first}: {w} ({s})"),
+        (Some(w), None) => format!("does not parse at {first}: {w}"),
+        (None, _) => format!("does not parse at {first}"),
+    }
+}
+
+/// Parse a whole Liberty file: its one library group. The tests read the written libraries back
+/// with it.
 pub fn parse_library(text: &str) -> Result<LibGroup, String> {
-    parse_library_with(text, |_| AtCell::Parse)
+    let ast = LibertyAst::from_string(text).map_err(|e| syntax_error(&e.to_string()))?;
+    let mut groups = ast.0.into_iter();
+    match (groups.next(), groups.next()) {
+        (Some(GroupItem::Group(kind, args, items)), None) if kind == "library" => Ok(group_of(kind, &args, items)),
+        (Some(GroupItem::Group(kind, ..)), None) => Err(format!("expected the library group, found {kind}")),
+        (None, _) => Err("expected the library group, found none".into()),
+        _ => Err("more than one group stands at the top level; one library group is read".into()),
+    }
+}
+
+// ---------------------------------------------------------------------------------------------
+// Cutting the kit file
+
+#[derive(Clone, Copy)]
+enum Part<'a> {
+    Header,
+    Cell(&'a str),
+}
+
+/// The bytes of a top-level cell group of the library: an empty range at the first one's start
+/// (`Part::Header`), or the whole of the one named. None when there is no such cell.
+fn cell_range(text: &str, part: Part) -> Result<Option<(usize, usize)>, String> {
+    let b = text.as_bytes();
+    let line = |p: usize| b[..p].iter().filter(|&&c| c == b'\n').count() + 1;
+    let word = |c: u8| c.is_ascii_alphanumeric() || c == b'_';
+    let (mut depth, mut parens, mut p) = (0usize, 0usize, 0usize);
+    let mut start = None;
+    while p < b.len() {
+        match b[p] {
+            b'"' => match b[p + 1..].iter().position(|&c| c == b'"') {
+                Some(k) => p += 1 + k,
+                None => return Err(format!("line {}: a string that is not closed", line(p))),
+            },
+            b'/' if b.get(p + 1) == Some(&b'*') => match text[p + 2..].find("*/") {
+                Some(k) => p += 3 + k,
+                None => return Err(format!("line {}: a comment that is not closed", line(p))),
+            },
+            b'(' => parens += 1,
+            b')' => parens = parens.saturating_sub(1),
+            b'{' => depth += 1,
+            b'}' => {
+                depth = depth.checked_sub(1).ok_or_else(|| format!("line {}: a '}}' that closes no group", line(p)))?;
+                if let (Some(s), 1) = (start, depth) {
+                    return Ok(Some((s, p + 1)));
+                }
+            }
+            b'c' if depth == 1
+                && parens == 0
+                && start.is_none()
+                && b[p..].starts_with(b"cell")
+                && (p == 0 || !word(b[p - 1]))
+                && !b.get(p + 4).is_some_and(|&c| word(c)) =>
+            {
+                if let Some(args) = text[p + 4..].trim_start().strip_prefix('(') {
+                    let name = args[..args.find(')').unwrap_or(0)].trim().trim_matches('"');
+                    match part {
+                        Part::Header => return Ok(Some((p, p))),
+                        Part::Cell(c) if c == name => start = Some(p),
+                        Part::Cell(_) => {}
+                    }
+                }
+            }
+            _ => {}
+        }
+        p += 1;
+    }
+    match (part, start) {
+        (Part::Cell(c), Some(s)) => Err(format!("line {}: cell {c} is not closed (the file ends inside it)", line(s))),
+        _ => Ok(None),
+    }
 }
 
 // ---------------------------------------------------------------------------------------------
@@ -632,7 +456,12 @@ fn pct_field(lib: &LibGroup, field: &str) -> Result<f64, String> {
 
 /// The kit's header: the library group's top level before the first `cell (`.
 pub fn read_header(text: &str) -> Result<KitHeader, String> {
-    let lib = parse_library_with(text, |_| AtCell::Stop)?;
+    // A file the cut cannot follow goes to the crate whole, which then says where it is wrong.
+    let header = match cell_range(text, Part::Header) {
+        Ok(Some((at, _))) => Cow::Owned(format!("{}}}\n", &text[..at])),
+        _ => Cow::Borrowed(text),
+    };
+    let lib = parse_library(&header)?;
     let unit = |field: &str, units: &[(&str, f64)]| -> Result<String, String> {
         let v = simple_field(&lib, field)?;
         unit_scale(&format!("header field {field}"), v, units)?;
@@ -731,7 +560,10 @@ pub fn read_header(text: &str) -> Result<KitHeader, String> {
 /// The index grid of a kit cell: index_1 (input transitions) and index_2 (loads) of its first
 /// cell_rise table, in library units.
 pub fn read_grid(text: &str, cell: &str) -> Result<(Vec<f64>, Vec<f64>), String> {
-    let lib = parse_library_with(text, |c| if c == cell { AtCell::Parse } else { AtCell::Skip })?;
+    let (start, end) = cell_range(text, Part::Cell(cell))?.ok_or_else(|| format!("kit Liberty: cell {cell} is missing"))?;
+    // Padded with newlines so that the crate's line numbers are the file's.
+    let before = text[..start].bytes().filter(|&c| c == b'\n').count();
+    let lib = parse_library(&format!("library (kit) {{{}{}\n}}\n", "\n".repeat(before), &text[start..end]))?;
     let g = lib
         .groups("cell")
         .find(|g| g.args.first().map(|s| s.as_str()) == Some(cell))
@@ -890,7 +722,7 @@ mod tests {
         // Truncated inside the driver waveform group.
         let at = base.find("driver_waveform_name").unwrap();
         let e = read_header(&base[..at]).unwrap_err();
-        assert!(e.contains("not closed"), "{e}");
+        assert!(e.contains("end of input") && e.contains("line 123"), "{e}");
         // A threshold that is not a number.
         let t = base.replace("input_threshold_pct_fall : 50.000000000;", "input_threshold_pct_fall : fifty;");
         let e = read_header(&t).unwrap_err();
@@ -906,10 +738,11 @@ mod tests {
         let t = base.replace("\"0.0000000000, 0.4166666700, 0.8333333300\"", "\"0.0000000000, 0.4166666700\"");
         assert!(read_header(&t).unwrap_err().contains("normalized_driver_waveform"));
         let at = base.find("\"1ns").unwrap() + 2;
-        assert!(read_header(&base[..at]).unwrap_err().contains("string that is not closed"));
+        let e = read_header(&base[..at]).unwrap_err();
+        assert!(e.contains("quoted string"), "{e}");
         // A field standing twice.
         let t = base.replace("time_unit : \"1ns\";", "time_unit : \"1ns\";\n    time_unit : \"1ps\";");
-        assert!(read_header(&t).unwrap_err().contains("time_unit"));
+        assert!(read_header(&t).unwrap_err().contains("time_unit stands twice"));
     }
 
     #[test]
@@ -951,15 +784,105 @@ mod tests {
     }
 
     #[test]
-    fn lexer_corner_cases() {
+    fn syntax_corner_cases() {
         let t = "library (x) {\n /* a { comment } */ a : \"s\\\n t\" ;\n b ( \"1, 2\", \\\n  \"3, 4\" );\n g (y) { c : 1; }\n}\n";
         let lib = parse_library(t).unwrap();
-        assert_eq!(lib.simple("a").unwrap(), Some("s t"));
+        // The crate keeps a continued string's line break and drops the next line's indent.
+        assert_eq!(lib.simple("a").unwrap(), Some("s\nt"));
         assert_eq!(lib.complex("b").unwrap().unwrap(), &["1, 2".to_string(), "3, 4".to_string()]);
         assert_eq!(lib.groups("g").next().unwrap().simple("c").unwrap(), Some("1"));
-        assert!(parse_library("library (x) { a : 1; ").unwrap_err().contains("not closed"));
-        assert!(parse_library("library (x) { /* a : 1; }").unwrap_err().contains("comment"));
-        assert!(parse_library("library (x) { a 1; }").is_err());
-        assert!(parse_library("library (x) { } }").is_err());
+
+        // Numbers come back in their shortest form; group arguments are split again.
+        let t = "library (x) {\n n : 50.000000000;\n q : \"0.0100, 1.50\";\n e : top;\n f : true;\n g (\"A\", \"B, C\") { }\n h (x, 1.50) { }\n}\n";
+        let lib = parse_library(t).unwrap();
+        assert_eq!(lib.simple("n").unwrap(), Some("50"));
+        assert_eq!(lib.simple("q").unwrap(), Some("0.01, 1.5"));
+        assert_eq!((lib.simple("e").unwrap(), lib.simple("f").unwrap()), (Some("top"), Some("true")));
+        assert_eq!(lib.groups("g").next().unwrap().args, ["A", "B, C"]);
+        assert_eq!(lib.groups("h").next().unwrap().args, ["x", "1.5"]);
+
+        for bad in [
+            "library (x) { a : 1; ",
+            "library (x) { /* a : 1; }",
+            "library (x) { a 1; }",
+            "library (x) { } }",
+            "library (x) { } library (y) { }",
+            "cell (x) { }",
+            "",
+            // Accepted by many tools, rejected by the crate: no ';', a comment inside a statement.
+            "library (x) {\n a : 1\n}\n",
+            "library (x) {\n a : 1 /* c */ ;\n}\n",
+        ] {
+            assert!(parse_library(bad).is_err(), "{bad}");
+        }
+        assert!(parse_library("library (x) {\n a : 1;\n b : \"1ns\n}\n").unwrap_err().contains("quoted string"));
     }
+
+    #[test]
+    fn cell_cut() {
+        let t = "library (x) {\n /* cell (a) { */ s : \"cell (b) {\";\n d (cell, x);\n cell (\"a\") { p (q) { r : 1; } }\n cell(b) { }\n}\n";
+        let (a, e) = cell_range(t, Part::Cell("a")).unwrap().unwrap();
+        assert_eq!(&t[a..e], "cell (\"a\") { p (q) { r : 1; } }");
+        assert_eq!(cell_range(t, Part::Header).unwrap(), Some((a, a)));
+        let (s, e) = cell_range(t, Part::Cell("b")).unwrap().unwrap();
+        assert_eq!(&t[s..e], "cell(b) { }");
+        assert_eq!(cell_range(t, Part::Cell("c")).unwrap(), None);
+        assert_eq!(cell_range("library (x) { s : 1; }", Part::Header).unwrap(), None);
+        assert!(cell_range("library (x) {\n cell (a) { ", Part::Cell("a")).unwrap_err().contains("line 2: cell a is not closed"));
+        assert!(cell_range("library (x) {\n s : \"a", Part::Cell("a")).unwrap_err().contains("line 2: a string"));
+        assert!(cell_range("library (x) {\n /* a", Part::Cell("a")).unwrap_err().contains("line 2: a comment"));
+        assert!(cell_range("library (x) { } }", Part::Cell("a")).unwrap_err().contains("closes no group"));
+    }
+
+    #[test]
+    fn grid_errors_name_the_kit_line() {
+        let head = kit_header_text();
+        let head = head.trim_end().trim_end_matches('}').trim_end();
+        let lines = head.lines().count();
+        let t = format!("{head}\n    cell (\"x\") {{\n      pin (\"A\") {{ direction : input }}\n    }}\n}}\n");
+        let e = read_grid(&t, "x").unwrap_err();
+        assert!(e.contains(&format!("line {}", lines + 2)), "{e}");
+    }
+
+    #[test]
+    fn kit_values_are_the_texts_numbers() {
+        // Read with plain text search and str::parse, beside the crate: bit for bit the same.
+        let t = kit_text();
+        let nums = |s: &str| -> Vec<u64> { s.split(',').map(|x| x.trim().parse::<f64>().unwrap().to_bits()).collect() };
+        let quoted = |from: &str, key: &str| -> Vec<String> {
+            let at = t.find(from).unwrap();
+            let s = &t[at..];
+            let s = &s[s.find(key).unwrap() + key.len()..];
+            let s = &s[..s.find(')').unwrap()];
+            s.split('"').skip(1).step_by(2).map(|x| x.to_string()).collect()
+        };
+        let bits = |v: &[f64]| -> Vec<u64> { v.iter().map(|x| x.to_bits()).collect() };
+        let h = read_header(&t).unwrap();
+        let dw = "normalized_driver_waveform (";
+        assert_eq!(bits(&h.driver_waveform.index_1), nums(&quoted(dw, "index_1(")[0]));
+        assert_eq!(bits(&h.driver_waveform.index_2), nums(&quoted(dw, "index_2(")[0]));
+        let rows = quoted(dw, "values(");
+        assert_eq!(rows.len(), 8);
+        for (r, text) in h.driver_waveform.values.iter().zip(&rows) {
+            assert_eq!(bits(r), nums(text));
+        }
+        for cell in ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_2", "sky130_fd_sc_hd__xor3_4"] {
+            let (i1, i2) = read_grid(&t, cell).unwrap();
+            let from = format!("cell (\"{cell}\")");
+            let at = t.find(&from).unwrap() + t[t.find(&from).unwrap()..].find("cell_rise (").unwrap();
+            let rise = &t[at..];
+            assert_eq!(bits(&i1), nums(&quoted(rise, "index_1(")[0]), "{cell}");
+            assert_eq!(bits(&i2), nums(&quoted(rise, "index_2(")[0]), "{cell}");
+        }
+    }
+
+    #[test]
+    fn grid_is_fast() {
+        let t = kit_text();
+        let t0 = std::time::Instant::now();
+        read_grid(&t, "sky130_fd_sc_hd__xor3_4").unwrap();
+        // The cut reads one cell: the whole file through the crate is about 0.3 s in a release build.
+        assert!(t0.elapsed().as_millis() < 1500, "{:?}", t0.elapsed());
+    }
+
 }

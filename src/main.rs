@@ -1,107 +1,171 @@
 //! fermata-check: characterises the project's cells with libngspice and writes NLDM Liberty.
 
+use clap::{Args, Parser, Subcommand};
 use fermata_check::{char, ngspice, pending, points};
+use std::path::{Path, PathBuf};
 
-use std::path::PathBuf;
-
-const USAGE: &str = "usage:
-  fermata-check char [--corners C1,C2] [--cells X,Y] [--jobs N] [--no-cache] [--build DIR]
-      characterise every cell of cells/library.toml at every corner of signoff/fermata.limits.toml
-      (or the subsets named); writes build/char, build/lib/CORNER/cells and the manifests
-  fermata-check points FILE [--jobs N] [--no-cache] [--build DIR]
-      runs a sample of arc points (TOML, [[point]] cell corner edge slew_ns load_pf) through the pool
-      and prints each point's delay and transition as CSV; used by bench/per_point.sh
-  fermata-check pending FILE
-      prints the pending list; fails when it holds an accuracy gate or a row does not parse
-  fermata-check worker
-      one libngspice session; started by the pool, not by hand";
-
-fn list(v: &str) -> Vec<String> {
-    v.split(',').map(|s| s.trim().to_string()).filter(|s| !s.is_empty()).collect()
+#[derive(Parser, Debug)]
+#[command(name = "fermata-check", about = "Characterises the project's cells with libngspice and writes NLDM Liberty")]
+#[command(args_override_self = true)]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
 }
 
-fn parse_char(args: &[String]) -> Result<char::Options, String> {
-    let mut o = char::Options {
-        root: std::env::current_dir().map_err(|e| e.to_string())?,
-        build: PathBuf::from("build"),
-        corners: vec![],
-        cells: vec![],
-        jobs: std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
-        cache: true,
-        command: format!("fermata-check {}", args.join(" ")),
-    };
-    let mut i = 1;
-    while i < args.len() {
-        let a = args[i].as_str();
-        let val = |i: usize| args.get(i + 1).cloned().ok_or_else(|| format!("{a} needs a value"));
-        match a {
-            "--corners" => {
-                o.corners = list(&val(i)?);
-                i += 1;
-            }
-            "--cells" => {
-                o.cells = list(&val(i)?);
-                i += 1;
-            }
-            "--jobs" => {
-                let v = val(i)?;
-                o.jobs = v.parse().ok().filter(|n: &usize| *n > 0).ok_or_else(|| format!("--jobs {v}: not a positive count"))?;
-                i += 1;
-            }
-            "--build" => {
-                o.build = PathBuf::from(val(i)?);
-                i += 1;
-            }
-            "--no-cache" => o.cache = false,
-            other => return Err(format!("unknown option {other}\n{USAGE}")),
-        }
-        i += 1;
-    }
-    if o.build.is_relative() {
-        o.build = o.root.join(&o.build);
-    }
-    Ok(o)
+#[derive(Subcommand, Debug)]
+enum Command {
+    /// Characterise every cell of cells/library.toml at every corner of signoff/fermata.limits.toml
+    /// (or the subsets named); writes build/char, build/lib/CORNER/cells and the manifests
+    Char {
+        /// Corners to run, comma-separated
+        #[arg(long, value_name = "C1,C2")]
+        corners: Option<String>,
+        /// Cells to run, comma-separated
+        #[arg(long, value_name = "X,Y")]
+        cells: Option<String>,
+        #[command(flatten)]
+        run: RunArgs,
+    },
+    /// Run a sample of arc points (TOML, [[point]] cell corner edge slew_ns load_pf) through the
+    /// pool and print each point's delay and transition as CSV; used by bench/per_point.sh
+    Points {
+        file: PathBuf,
+        #[command(flatten)]
+        run: RunArgs,
+    },
+    /// Print the pending list; fails when it holds an accuracy gate or a row does not parse
+    Pending { file: PathBuf },
+    /// One libngspice session; started by the pool, not by hand
+    Worker,
+}
+
+#[derive(Args, Debug)]
+struct RunArgs {
+    /// Worker processes [default: the number of cores]
+    #[arg(long, value_name = "N", value_parser = positive, allow_hyphen_values = true)]
+    jobs: Option<usize>,
+    /// Run every job, reading and writing no cache entry
+    #[arg(long)]
+    no_cache: bool,
+    /// Output folder, relative to the working directory
+    #[arg(long, value_name = "DIR", default_value = "build")]
+    build: PathBuf,
+}
+
+fn positive(v: &str) -> Result<usize, String> {
+    v.parse().ok().filter(|n: &usize| *n > 0).ok_or_else(|| "not a positive count".to_string())
+}
+
+fn list(v: Option<&str>) -> Vec<String> {
+    v.unwrap_or("").split(',').map(|s| s.trim().to_string()).filter(|s| !s.is_empty()).collect()
+}
+
+fn options(run: RunArgs, corners: Vec<String>, cells: Vec<String>, command: String) -> Result<char::Options, String> {
+    let root = std::env::current_dir().map_err(|e| e.to_string())?;
+    Ok(char::Options {
+        build: if run.build.is_relative() { root.join(&run.build) } else { run.build },
+        root,
+        corners,
+        cells,
+        jobs: run.jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)),
+        cache: !run.no_cache,
+        command,
+    })
+}
+
+fn report(what: &str, r: Result<i32, String>) -> i32 {
+    r.unwrap_or_else(|e| {
+        eprintln!("fermata-check {what}: {e}");
+        2
+    })
 }
 
 fn main() {
-    let args: Vec<String> = std::env::args().skip(1).collect();
-    let code = match args.first().map(|s| s.as_str()) {
-        Some("worker") => ngspice::worker::main(),
-        Some("pending") => match args.get(1).map(|p| pending::run(std::path::Path::new(p))) {
-            Some(Ok(true)) => 0,
-            Some(Ok(false)) => 1,
-            Some(Err(e)) => {
-                eprintln!("fermata-check pending: {e}");
-                2
-            }
-            None => {
-                eprintln!("{USAGE}");
-                2
-            }
-        },
-        Some("points") => match args.get(1).ok_or_else(|| USAGE.to_string()).and_then(|f| {
-            let mut rest = vec!["points".to_string()];
-            rest.extend(args[2..].iter().cloned());
-            let o = parse_char(&rest)?;
-            points::run(&o.root, &o.build, std::path::Path::new(f), o.jobs, o.cache)
-        }) {
-            Ok(c) => c,
-            Err(e) => {
-                eprintln!("fermata-check points: {e}");
-                2
-            }
-        },
-        Some("char") => match parse_char(&args).and_then(|o| char::run(&o)) {
-            Ok(c) => c,
-            Err(e) => {
-                eprintln!("fermata-check char: {e}");
-                2
-            }
-        },
-        _ => {
-            eprintln!("{USAGE}");
-            2
-        }
+    let words: Vec<String> = std::env::args().skip(1).collect();
+    let command = format!("fermata-check {}", words.join(" "));
+    let code = match Cli::parse().command {
+        Command::Worker => ngspice::worker::main(),
+        Command::Pending { file } => report("pending", pending::run(&file).map(|ok| if ok { 0 } else { 1 })),
+        Command::Points { file, run } => report(
+            "points",
+            options(run, vec![], vec![], command).and_then(|o| points::run(&o.root, &o.build, Path::new(&file), o.jobs, o.cache)),
+        ),
+        Command::Char { corners, cells, run } => report(
+            "char",
+            options(run, list(corners.as_deref()), list(cells.as_deref()), command).and_then(|o| char::run(&o)),
+        ),
     };
     std::process::exit(code);
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use clap::CommandFactory;
+
+    fn parse(words: &[&str]) -> Result<Command, clap::Error> {
+        Cli::try_parse_from(std::iter::once("fermata-check").chain(words.iter().copied())).map(|c| c.command)
+    }
+
+    #[test]
+    fn definition_is_sound() {
+        Cli::command().debug_assert();
+    }
+
+    #[test]
+    fn char_flags() {
+        let Command::Char { corners, cells, run } =
+            parse(&["char", "--corners", " a, b,,", "--cells", "x", "--jobs", "3", "--no-cache", "--build", "/tmp/b"]).unwrap()
+        else {
+            panic!()
+        };
+        assert_eq!(list(corners.as_deref()), ["a", "b"]);
+        assert_eq!(list(cells.as_deref()), ["x"]);
+        assert_eq!((run.jobs, run.no_cache, run.build), (Some(3), true, PathBuf::from("/tmp/b")));
+
+        let Command::Char { corners, run, .. } = parse(&["char"]).unwrap() else { panic!() };
+        assert!(list(corners.as_deref()).is_empty());
+        let o = options(run, vec![], vec![], String::new()).unwrap();
+        assert!(o.cache && o.jobs >= 1);
+        assert_eq!(o.build, std::env::current_dir().unwrap().join("build"));
+    }
+
+    #[test]
+    fn last_of_a_repeated_flag_wins() {
+        let Command::Char { run, .. } = parse(&["char", "--jobs", "2", "--jobs", "5"]).unwrap() else { panic!() };
+        assert_eq!(run.jobs, Some(5));
+    }
+
+    #[test]
+    fn jobs_must_be_a_positive_count() {
+        for bad in ["0", "-1", "x", ""] {
+            let e = parse(&["char", "--jobs", bad]).unwrap_err().to_string();
+            assert!(e.contains("--jobs") && e.contains("not a positive count"), "{bad}: {e}");
+        }
+        let Command::Char { run, .. } = parse(&["char", "--jobs", "1"]).unwrap() else { panic!() };
+        assert_eq!(run.jobs, Some(1));
+    }
+
+    #[test]
+    fn points_and_pending() {
+        let Command::Points { file, run } = parse(&["points", "bench/sample.toml", "--jobs", "1", "--no-cache", "--build", "build/bench/pool"]).unwrap()
+        else {
+            panic!()
+        };
+        assert_eq!(file, PathBuf::from("bench/sample.toml"));
+        assert_eq!((run.jobs, run.no_cache), (Some(1), true));
+        assert!(parse(&["points"]).is_err());
+        assert!(parse(&["points", "f", "--corners", "a"]).is_err());
+        assert!(matches!(parse(&["pending", "signoff/pending"]).unwrap(), Command::Pending { .. }));
+        assert!(parse(&["pending"]).is_err());
+        assert!(matches!(parse(&["worker"]).unwrap(), Command::Worker));
+    }
+
+    #[test]
+    fn usage_errors() {
+        for words in [&[][..], &["nosuch"], &["char", "--nosuch"], &["char", "--jobs"], &["worker", "x"]] {
+            let e = parse(words).unwrap_err();
+            assert_eq!(e.exit_code(), 2, "{words:?}");
+        }
+    }
 }

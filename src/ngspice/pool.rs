@@ -6,8 +6,9 @@
 use super::cache::{job_key, sha256_hex, Cache, KeyParts};
 use super::job::{Job, JobFailure, JobResult};
 use super::worker::{Reply, Request, PROTO_TAG};
+use indicatif::{ProgressBar, ProgressDrawTarget, ProgressStyle};
 use std::collections::{BTreeMap, VecDeque};
-use std::io::{BufRead, BufReader, Write};
+use std::io::{BufRead, BufReader, IsTerminal, Write};
 use std::path::{Path, PathBuf};
 use std::process::{Child, ChildStdin, Command, Stdio};
 use std::sync::mpsc::{channel, Receiver, RecvTimeoutError, Sender};
@@ -134,7 +135,7 @@ impl Pool {
             stats: Stats::default(),
             deaths: BTreeMap::new(),
             circuits: BTreeMap::new(),
-            progress: unsafe { libc::isatty(2) } == 1,
+            progress: std::io::stderr().is_terminal(),
         };
         p.probe()?;
         Ok(p)
@@ -264,6 +265,8 @@ impl Pool {
         }
         let total = n;
         let mut done = out.iter().filter(|o| o.is_some()).count();
+        let bar = self.bar(total);
+        self.draw(&bar, done);
         while done < total {
             self.schedule(&batch, &mut pending);
             // If nothing runs and nothing can start, the remaining jobs fail (no silent hang).
@@ -278,7 +281,7 @@ impl Pool {
             let (slot, gen, ev) = match self.rx.recv_timeout(Duration::from_millis(250)) {
                 Ok(x) => x,
                 Err(RecvTimeoutError::Timeout) => {
-                    self.draw(done, total);
+                    self.draw(&bar, done);
                     continue;
                 }
                 Err(RecvTimeoutError::Disconnected) => unreachable!("the pool holds a sender"),
@@ -356,9 +359,10 @@ impl Pool {
                     }
                 }
             }
-            self.draw(done, total);
+            self.draw(&bar, done);
         }
-        if self.progress {
+        bar.finish();
+        if !bar.is_hidden() {
             eprintln!();
         }
         let mut out: Vec<Outcome> = out.into_iter().map(|o| o.unwrap()).collect();
@@ -486,21 +490,24 @@ impl Pool {
         }
     }
 
-    fn draw(&self, done: usize, total: usize) {
+    /// The progress line, drawn on stderr when it is a terminal; elsewhere nothing is drawn.
+    fn bar(&self, total: usize) -> ProgressBar {
         if !self.progress || total == 0 {
+            return ProgressBar::hidden();
+        }
+        let bar = ProgressBar::with_draw_target(Some(total as u64), ProgressDrawTarget::stderr());
+        bar.set_style(ProgressStyle::with_template("[{bar:30}] {pos}/{len} jobs, {msg}").unwrap().progress_chars("#-"));
+        bar
+    }
+
+    fn draw(&self, bar: &ProgressBar, done: usize) {
+        if bar.is_hidden() {
             return;
         }
-        let width = 30;
-        let filled = done * width / total;
         let busy = self.slots.iter().flatten().filter(|w| matches!(w.state, State::Busy(_))).count();
         let loading = self.slots.iter().flatten().filter(|w| matches!(w.state, State::Starting | State::Loading)).count();
-        eprint!(
-            "\r[{}{}] {done}/{total} jobs, {} failed, {busy} running, {loading} loading   ",
-            "#".repeat(filled),
-            "-".repeat(width - filled),
-            self.stats.jobs_failed
-        );
-        let _ = std::io::stderr().flush();
+        bar.set_message(format!("{} failed, {busy} running, {loading} loading", self.stats.jobs_failed));
+        bar.set_position(done as u64);
     }
 
     /// Ends every worker.

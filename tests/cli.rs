@@ -1,0 +1,66 @@
+//! The command line of the built binary: usage errors, help and exit codes (no ngspice run).
+
+use std::process::{Command, Output};
+
+fn run(args: &[&str]) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_fermata-check")).args(args).output().unwrap()
+}
+
+fn stderr(o: &Output) -> String {
+    String::from_utf8_lossy(&o.stderr).into_owned()
+}
+
+#[test]
+fn usage_errors_exit_2_with_a_message() {
+    for (args, says) in [
+        (&[][..], "Usage"),
+        (&["nosuch"], "nosuch"),
+        (&["char", "--nosuch"], "--nosuch"),
+        (&["char", "--jobs"], "--jobs"),
+        (&["char", "--jobs", "0"], "not a positive count"),
+        (&["points"], "FILE"),
+        (&["pending"], "FILE"),
+    ] {
+        let o = run(args);
+        assert_eq!(o.status.code(), Some(2), "{args:?}");
+        assert!(stderr(&o).contains(says), "{args:?}: {}", stderr(&o));
+    }
+}
+
+#[test]
+fn help_exits_0() {
+    let o = run(&["char", "--help"]);
+    assert_eq!(o.status.code(), Some(0));
+    let out = String::from_utf8_lossy(&o.stdout);
+    for flag in ["--corners", "--cells", "--jobs", "--no-cache", "--build"] {
+        assert!(out.contains(flag), "{flag}: {out}");
+    }
+}
+
+#[test]
+fn pending_exit_codes() {
+    let dir = std::env::temp_dir().join(format!("fermata-cli-{}", std::process::id()));
+    std::fs::create_dir_all(&dir).unwrap();
+    let plan = dir.join("plan");
+    std::fs::write(&plan, "plan:csm  the current-source models are not built\n").unwrap();
+    let gate = dir.join("gate");
+    std::fs::write(&gate, "fermata:reference:tt_027C_1v80/plain  not met\n").unwrap();
+    let garbled = dir.join("garbled");
+    std::fs::write(&garbled, "plancsm not a key\n").unwrap();
+
+    assert_eq!(run(&["pending", plan.to_str().unwrap()]).status.code(), Some(0));
+    assert_eq!(run(&["pending", gate.to_str().unwrap()]).status.code(), Some(1));
+    for p in [garbled, dir.join("missing")] {
+        let o = run(&["pending", p.to_str().unwrap()]);
+        assert_eq!(o.status.code(), Some(2), "{}", p.display());
+        assert!(stderr(&o).starts_with("fermata-check pending: "), "{}", stderr(&o));
+    }
+    let _ = std::fs::remove_dir_all(&dir);
+}
+
+#[test]
+fn points_reports_a_missing_file() {
+    let o = run(&["points", "/nonexistent/sample.toml", "--jobs", "1", "--no-cache", "--build", "/nonexistent/build"]);
+    assert_eq!(o.status.code(), Some(2));
+    assert!(stderr(&o).starts_with("fermata-check points: "), "{}", stderr(&o));
+}
