@@ -4,9 +4,9 @@
 //! error naming the field, and nothing falls back to a built-in value.
 //!
 //! The liberty-parser crate reads the syntax, and its tree is turned into a LibGroup here. The
-//! kit file is about 13 MB, which the crate reads whole in about 0.3 s, so the kit readers hand it
-//! only the part they need: the header up to the first `cell (`, or the one cell group, both
-//! found by counting braces outside strings and comments.
+//! kit file is about 13 MB, which the crate reads whole in 0.3 to 0.7 s in a release build, so
+//! the kit readers hand it only the part they need: the header up to the first `cell (`, or the
+//! one cell group, both found by counting braces outside strings and comments.
 
 use liberty_parser::ast::{GroupItem, LibertyAst, Value};
 use std::borrow::Cow;
@@ -154,7 +154,7 @@ fn syntax_error(full: &str) -> String {
             Some((n, rest)) if !n.is_empty() && n.bytes().all(|c| c.is_ascii_digit()) && rest.starts_with("line ") => {
                 at.push(rest.trim_end_matches(':'))
             }
-            _ if what.is_none() && (l.starts_with("expected ") || l.starts_with("found ")) => what = Some(l.trim()),
+            _ if what.is_none() && l.starts_with("expected ") => what = Some(l.trim()),
             _ => {}
         }
     }
@@ -881,8 +881,10 @@ mod tests {
         let t = kit_text();
         let t0 = std::time::Instant::now();
         read_grid(&t, "sky130_fd_sc_hd__xor3_4").unwrap();
-        // The cut reads one cell: the whole file through the crate is about 0.3 s in a release build.
-        assert!(t0.elapsed().as_millis() < 1500, "{:?}", t0.elapsed());
+        // The last cell of the file: the cut takes about 40 ms in a release build and 0.7 s in a
+        // debug build, the whole file through the crate 0.3 to 0.7 s and 5 s.
+        let limit = if cfg!(debug_assertions) { 2500 } else { 200 };
+        assert!(t0.elapsed().as_millis() < limit, "{:?}", t0.elapsed());
     }
 
 }
