@@ -1,11 +1,10 @@
-# fermata-check. `make` runs the main job: every cell of cells/library.toml at every corner of
-# signoff/fermata.limits.toml, with the kit at $PDK_ROOT; `make check` passes the tests.
+# fermata-check: `make` runs the main job, `make check` passes the tests
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 BIN := target/release/fermata-check
 BUILD := build
 JOBS ?= $(shell nproc)
-# The corners, from the locked limits file: there is no second list.
+# Corners from the locked limits file
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/fermata.limits.toml)
 SAMPLE_CORNER := tt_027C_1v80
 
@@ -16,7 +15,6 @@ all: char lib
 bin:
 	cargo build --release --locked
 
-# The report (fermata-check report) is not built yet: see signoff/pending, plan:report.
 char: bin
 	$(BIN) char --jobs $(JOBS)
 
@@ -44,7 +42,7 @@ signoff:
 pending: bin
 	$(BIN) pending signoff/pending
 
-check: test all signoff pending
+check: test all yosys-map signoff pending
 
 # The committed sample: the tt_027C_1v80 library as `make` builds it.
 sample:

@@ -1,10 +1,13 @@
-//! `fermata-check char`: every cell at every corner through the session pool; writes
-//! build/char/CORNER/CELL.json, build/lib/CORNER/cells/CELL.lib and, last, build/char/CORNER/manifest.json.
+//! `fermata-check char`: every cell at every corner through the session pool. Jobs run in passes,
+//! lightest loads first, so that a heavier job's largest step can follow the transitions already
+//! measured; an arc whose grid is complete runs its between-points check, which may add points.
+//! Each (cell, corner) is written only when every job passed, and each corner's manifest last.
 
 use crate::cells::{self, ArcSpec, Cell};
 use crate::charfile::{write_atomic, ArcTables, CellChar, LeftOut, Manifest, PinCap, RunInfo};
 use crate::corners::{Corner, LimitsFile};
 use crate::kit;
+use crate::lef;
 use crate::liberty;
 use crate::ngspice::cache::{Cache, BUILD_ID};
 use crate::ngspice::pool::{cpu_seconds_children, Circuit, Outcome, Pool, PoolJob};
@@ -123,8 +126,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
         started_utc: utc_now(),
     };
 
-    // Old outputs go before the first job; a corner's manifest goes too, so that a run that stops
-    // leaves nothing for make to merge (design review L3).
+    // Old outputs and manifests go first, so that a run that stops leaves nothing to merge.
     for c in &corners {
         remove_if_present(&o.build.join("char").join(&c.name).join("manifest.json"))?;
         for cell in &chosen {
@@ -134,7 +136,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
         }
     }
 
-    // Circuits: one a (cell, process, fixture kind).
+    // One circuit a cell, process and fixture
     let mut circuits: BTreeMap<(String, String, &str), Circuit> = BTreeMap::new();
     let mut units: Vec<Unit> = vec![];
     let mut arc_specs: Vec<Vec<ArcSpec>> = vec![];
@@ -174,14 +176,14 @@ pub fn run(o: &Options) -> Result<i32, String> {
         o.jobs
     );
 
-    // Where a job's result goes.
+    // Result destinations
     enum Dest {
         Arc { unit: usize, arc: usize, e: InEdge, slew: f64, loads: Vec<f64> },
         Pin { unit: usize, pin: String, e: InEdge },
     }
 
-    let mut round = 0u32;
-    // Arc points measured, one (slew, load, input edge) each: the benchmark's flow-wide figure.
+    let mut pass = 0u32;
+    // Arc points measured, one (slew, load, input edge) each
     let mut points_measured = 0u64;
     loop {
         let mut batch: Vec<PoolJob> = vec![];
@@ -197,34 +199,28 @@ pub fn run(o: &Options) -> Result<i32, String> {
                 if g.done {
                     continue;
                 }
-                for (sb, mut ls) in g.needed() {
-                    let s = f64::from_bits(sb);
-                    ls.sort_by(|a, b| a.partial_cmp(b).unwrap());
-                    for chunk in ls.chunks(COPIES) {
-                        for e in [InEdge::Rise, InEdge::Fall] {
-                            let id = format!(
-                                "{}/{}/{}-{}/{}/slew={:.4e}/loads={:.4e}..{:.4e}",
-                                u.corner.name,
-                                cell.name,
-                                g.spec.related_pin,
-                                g.spec.output,
-                                e.name(),
-                                s,
-                                chunk[0],
-                                chunk[chunk.len() - 1]
-                            );
-                            let job = nldm::arc_job(id, cell, &g.spec, e, s, chunk, &u.corner, &lv)?;
-                            // Cost, for ordering and spreading only: device evaluations, the cell's
-                            // devices times the copies (0.05 s a device per job on this machine's
-                            // full run of the twins, 2026-12-19).
-                            let cost = nldm::JOB_SECONDS_PER_DEVICE * devices[u.cell] as f64;
-                            batch.push(PoolJob { circuit: arc_c.clone(), job, cost });
-                            dest.push(Dest::Arc { unit: ui, arc: ai, e, slew: s, loads: chunk.to_vec() });
-                        }
+                for (s, chunk) in g.next_chunks() {
+                    for e in [InEdge::Rise, InEdge::Fall] {
+                        let id = format!(
+                            "{}/{}/{}-{}/{}/slew={:.4e}/loads={:.4e}..{:.4e}",
+                            u.corner.name,
+                            cell.name,
+                            g.spec.related_pin,
+                            g.spec.output,
+                            e.name(),
+                            s,
+                            chunk[0],
+                            chunk[chunk.len() - 1]
+                        );
+                        let tmax = nldm::tmax(g.lighter_transition(s, e, chunk[0]));
+                        let job = nldm::arc_job(id, cell, &g.spec, e, s, &chunk, tmax, &u.corner, &lv)?;
+                        let cost = nldm::JOB_SECONDS_PER_DEVICE * devices[u.cell] as f64;
+                        batch.push(PoolJob { circuit: arc_c.clone(), job, cost });
+                        dest.push(Dest::Arc { unit: ui, arc: ai, e, slew: s, loads: chunk.clone() });
                     }
                 }
             }
-            if round == 0 {
+            if pass == 0 {
                 let pc = &circuits[&(cell.name.clone(), u.corner.process.clone(), "pincap")];
                 for pin in cell.inputs() {
                     let spec = arc_specs[u.cell].iter().find(|a| a.related_pin == pin).ok_or_else(|| format!("{}: input {pin} has no arc", cell.name))?;
@@ -241,7 +237,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
         if batch.is_empty() {
             break;
         }
-        eprintln!("char: round {round}: {} jobs", batch.len());
+        eprintln!("char: pass {pass}: {} jobs", batch.len());
         let outcomes = pool.run(batch);
         for (d, out) in dest.into_iter().zip(outcomes) {
             let ui = match &d {
@@ -285,18 +281,21 @@ pub fn run(o: &Options) -> Result<i32, String> {
                 continue;
             }
             for g in u.arcs.iter_mut() {
-                if !g.done {
-                    if let Err(e) = g.check(&limits.limits, round) {
-                        u.failures.push(format!("between-points check of {}-{}: {e}", g.spec.related_pin, g.spec.output));
-                    }
+                if g.done || !g.needed().is_empty() {
+                    continue;
+                }
+                let round = g.round;
+                g.round += 1;
+                if let Err(e) = g.check(&limits.limits, round) {
+                    u.failures.push(format!("between-points check of {}-{}: {e}", g.spec.related_pin, g.spec.output));
                 }
             }
         }
-        round += 1;
+        pass += 1;
     }
     pool.shutdown();
 
-    // Outputs: a (cell, corner) is written only when every job passed and every arc passed.
+    // Outputs
     let mut manifests: BTreeMap<String, Manifest> = corners
         .iter()
         .map(|c| (c.name.clone(), Manifest { corner: c.name.clone(), run: run_info.clone(), written: vec![], left_out: vec![] }))
@@ -335,7 +334,8 @@ pub fn run(o: &Options) -> Result<i32, String> {
         let ch = cell_char(cell, u, &run_info)?;
         let [json, libp, _] = char_paths(&o.build, &u.corner.name, &cell.name);
         write_atomic(&json, &serde_json::to_string_pretty(&ch).map_err(|e| e.to_string())?)?;
-        let text = liberty::write_cell_library(header, &u.corner, cell, &ch)?;
+        let area = lef::cell_area(&o.root, &cell.name, &cell.netlist, &pdk_root()?)?;
+        let text = liberty::write_cell_library(header, &u.corner, cell, &ch, area)?;
         write_atomic(&libp, &text)?;
         m.written.push(cell.name.clone());
     }
@@ -347,7 +347,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
     let st = &pool.stats;
     let wall = t_start.elapsed().as_secs_f64();
     let base = st.analysis_seconds + st.load_seconds;
-    // The budget's measure: one load a circuit, at this run's mean load time.
+    // The budget's measure: one load a circuit at this run's mean load time
     let one_load_each = if st.loads > 0 { st.load_seconds / st.loads as f64 * circuits.len() as f64 } else { 0.0 };
     let budget_base = st.analysis_seconds + one_load_each;
     let ratio = |b: f64| if b > 0.0 { cpu / b } else { 0.0 };
@@ -368,7 +368,8 @@ pub fn run(o: &Options) -> Result<i32, String> {
         "jobs_failed": st.jobs_failed,
         "workers_started": st.workers_started,
         "worker_deaths": st.worker_deaths,
-        "rounds": round,
+        "passes": pass,
+        "rounds": units.iter().flat_map(|u| u.arcs.iter().map(|g| g.round)).max().unwrap_or(0),
         "points": points_measured,
     });
     let stats_path = o.build.join("char").join("run_stats.json");

@@ -17,18 +17,20 @@ use std::path::Path;
 pub const COPIES: usize = 7;
 /// Rounds of the between-points check after the first; then a (cell, corner) that still misses is left out.
 pub const MAX_ROUNDS: u32 = 3;
+/// The between-points check holds midpoints to this share of the arc limit (4 % or 1.6 ps of
+/// 5 % or 2 ps), because the project's runs and signoff's own differ by up to about 1 % at grid points.
+pub const DESIGN_SHARE: f64 = 0.8;
 /// The input edge starts here, after a flat start from the DC operating point.
 pub const EDGE_START: f64 = 20e-12;
 /// Time allowed after the input edge for the outputs to settle; with the largest step it bounds
-/// the step count (SETTLE_LIMIT / TMAX_FLOOR = 200,000 steps at most).
+/// the step count.
 pub const SETTLE_LIMIT: f64 = 200e-9;
 /// The largest time step is never below this.
 pub const TMAX_FLOOR: f64 = 1e-12;
-/// The largest time step is at most 1/TMAX_PER_RAMP of the input edge ...
-pub const TMAX_PER_RAMP: f64 = 100.0;
-/// ... or this resistance times the smallest load of the job: 100 ohm is a tenth of the
-/// strongest pull of a drive-4 cell, so an output edge gets tens of steps at least.
-pub const TMAX_OHMS: f64 = 200.0;
+/// Steps a job's fastest output edge gets at least: the largest step is the 20 to 80 % transition
+/// measured at the same slew and input edge on the next lighter load, over this count. An output
+/// edge slows as its load grows, so that transition is a lower bound for every load of the job.
+pub const STEPS_PER_TRANSITION: f64 = 10.0;
 /// A run halts once each measured output is within this share of the swing of its final rail.
 pub const SETTLED_PCT: f64 = 1.0;
 
@@ -36,14 +38,40 @@ pub const SETTLED_PCT: f64 = 1.0;
 /// of the twins on this machine (2026-12-19: 0.17 s a job for inv_1's 2 devices, 0.4 s for inv_4's 8).
 pub const JOB_SECONDS_PER_DEVICE: f64 = 0.05;
 
-/// Devices of a cell's netlist: its element lines (X or M) inside the .subckt.
+/// Devices of a cell's netlist: its element lines (X or M), an instance of a subcircuit that the
+/// netlist includes counting that subcircuit's devices.
 pub fn device_count(netlist: &Path) -> Result<usize, String> {
+    device_count_within(netlist, 0)
+}
+
+fn device_count_within(netlist: &Path, depth: u32) -> Result<usize, String> {
+    if depth > 8 {
+        return Err(format!("{}: includes nest deeper than 8", netlist.display()));
+    }
     let text = std::fs::read_to_string(netlist).map_err(|e| format!("{}: {e}", netlist.display()))?;
-    let n = text
-        .lines()
-        .map(|l| l.trim_start())
-        .filter(|l| matches!(l.chars().next(), Some('x' | 'X' | 'm' | 'M')))
-        .count();
+    let dir = netlist.parent().unwrap_or(Path::new("."));
+    let mut included: BTreeMap<String, usize> = BTreeMap::new();
+    for l in text.lines().map(|l| l.trim()) {
+        let w: Vec<&str> = l.split_whitespace().collect();
+        if w.len() >= 2 && w[0].eq_ignore_ascii_case(".include") {
+            let path = dir.join(w[1].trim_matches(|c| c == '"' || c == '\''));
+            let sub = std::fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
+            let name = sub
+                .lines()
+                .map(|l| l.split_whitespace().collect::<Vec<_>>())
+                .find(|w| w.len() >= 2 && w[0].eq_ignore_ascii_case(".subckt"))
+                .map(|w| w[1].to_ascii_lowercase())
+                .ok_or_else(|| format!("{}: no .subckt", path.display()))?;
+            included.insert(name, device_count_within(&path, depth + 1)?);
+        }
+    }
+    let mut n = 0;
+    for l in text.lines().map(|l| l.trim_start()) {
+        if matches!(l.chars().next(), Some('x' | 'X' | 'm' | 'M')) {
+            let last = l.split_whitespace().filter(|w| !w.contains('=')).last().unwrap_or("").to_ascii_lowercase();
+            n += included.get(&last).copied().unwrap_or(1);
+        }
+    }
     if n == 0 {
         return Err(format!("{}: no device", netlist.display()));
     }
@@ -242,20 +270,19 @@ fn input_params(cell: &Cell, driven: &str, e: InEdge, side: &BTreeMap<String, bo
     Ok(v)
 }
 
-/// The largest step of a job: fine enough for its fastest edge, the input's or the lightest load's.
-pub fn tmax(edge_end: f64, min_load: f64) -> f64 {
-    TMAX_FLOOR.max((edge_end / TMAX_PER_RAMP).min(TMAX_OHMS * min_load).max(TMAX_FLOOR))
+/// The largest step of a job from the transition measured on the next lighter load, if any.
+pub fn tmax(lighter_transition: Option<f64>) -> f64 {
+    lighter_transition.map_or(TMAX_FLOOR, |t| (t / STEPS_PER_TRANSITION).max(TMAX_FLOOR))
 }
 
-fn analysis(edge_end: f64, min_load: f64) -> String {
-    let t = tmax(edge_end, min_load);
-    format!("tran {} {} 0 {}", num(t), num(EDGE_START + edge_end + SETTLE_LIMIT), num(t))
+fn analysis(edge_end: f64, tmax: f64) -> String {
+    format!("tran {} {} 0 {}", num(tmax), num(EDGE_START + edge_end + SETTLE_LIMIT), num(tmax))
 }
 
 /// One arc job: one input edge at one slew, up to COPIES loads (the rest of the copies repeat the
-/// last load and are not measured).
+/// last load and are not measured), at the largest step `tmax`.
 #[allow(clippy::too_many_arguments)]
-pub fn arc_job(id: String, cell: &Cell, arc: &ArcSpec, e: InEdge, slew: f64, loads: &[f64], corner: &Corner, lv: &Levels) -> Result<Job, String> {
+pub fn arc_job(id: String, cell: &Cell, arc: &ArcSpec, e: InEdge, slew: f64, loads: &[f64], tmax: f64, corner: &Corner, lv: &Levels) -> Result<Job, String> {
     if loads.is_empty() || loads.len() > COPIES {
         return Err(format!("{id}: {} loads for {COPIES} copies", loads.len()));
     }
@@ -293,7 +320,7 @@ pub fn arc_job(id: String, cell: &Cell, arc: &ArcSpec, e: InEdge, slew: f64, loa
         temp: corner.temp,
         alterparams: ap,
         alters: vec![],
-        analysis: analysis(end, loads.iter().cloned().fold(f64::INFINITY, f64::min)),
+        analysis: analysis(end, tmax),
         stop: Some(Stop { after: EDGE_START + end, reach }),
         measures,
     })
@@ -318,7 +345,7 @@ pub fn pincap_job(id: String, cell: &Cell, pin: &str, side: &BTreeMap<String, bo
         temp: corner.temp,
         alterparams: ap,
         alters: vec![],
-        analysis: analysis(end, load),
+        analysis: analysis(end, TMAX_FLOOR),
         stop: Some(Stop { after: EDGE_START + end, reach }),
         measures: vec![Measure::Integral { name: "charge".into(), vec: format!("i(vpin_{})", node(pin)), t0: EDGE_START, t1: None }],
     })
@@ -361,6 +388,8 @@ pub struct ArcGrid {
     checked: BTreeMap<(u64, u64, u64, u64), (f64, String, f64, f64, f64, f64)>,
     pub bp: BetweenPoints,
     pub done: bool,
+    /// Rounds of the between-points check run so far.
+    pub round: u32,
 }
 
 pub fn union_sorted(a: &[f64], b: &[f64]) -> Vec<f64> {
@@ -380,7 +409,7 @@ pub fn table_names(arc: &ArcSpec, e: InEdge) -> (&'static str, &'static str) {
 
 impl ArcGrid {
     pub fn new(spec: ArcSpec, slews: Vec<f64>, loads: Vec<f64>) -> ArcGrid {
-        ArcGrid { spec, slews, loads, points: BTreeMap::new(), checked: BTreeMap::new(), bp: BetweenPoints::default(), done: false }
+        ArcGrid { spec, slews, loads, points: BTreeMap::new(), checked: BTreeMap::new(), bp: BetweenPoints::default(), done: false, round: 0 }
     }
 
     /// Points this round needs: the grid and its midpoints in both axes, less those measured.
@@ -397,6 +426,29 @@ impl ArcGrid {
             }
         }
         m
+    }
+
+    /// The next job of each slew still short of points: its lightest needed loads, up to COPIES.
+    /// Heavier loads wait for a later pass, so that their step can follow these loads' transitions.
+    pub fn next_chunks(&self) -> Vec<(f64, Vec<f64>)> {
+        self.needed()
+            .into_iter()
+            .map(|(sb, mut ls)| {
+                ls.sort_by(|a, b| a.partial_cmp(b).unwrap());
+                ls.truncate(COPIES);
+                (f64::from_bits(sb), ls)
+            })
+            .collect()
+    }
+
+    /// The transition measured at slew `s` and input edge `e` on the heaviest load lighter than `load`.
+    pub fn lighter_transition(&self, s: f64, e: InEdge, load: f64) -> Option<f64> {
+        self.points
+            .iter()
+            .filter(|((sb, lb), _)| *sb == s.to_bits() && f64::from_bits(*lb) < load)
+            .filter_map(|((_, lb), p)| p.slew.get(&e).map(|t| (f64::from_bits(*lb), *t)))
+            .max_by(|a, b| a.0.partial_cmp(&b.0).unwrap())
+            .map(|(_, t)| t)
     }
 
     pub fn record(&mut self, s: f64, l: f64, e: InEdge, delay: f64, slew: f64) {
@@ -428,7 +480,7 @@ impl ArcGrid {
     /// when the arc passes; otherwise it adds the midpoints that missed to the grid, or, past
     /// MAX_ROUNDS, leaves the arc failed with its worst miss.
     pub fn check(&mut self, limits: &Limits, round: u32) -> Result<bool, String> {
-        let bound = |sim: f64| (limits.arc_error_pct / 100.0 * sim.abs()).max(limits.arc_error_ps * 1e-12);
+        let bound = |sim: f64| DESIGN_SHARE * (limits.arc_error_pct / 100.0 * sim.abs()).max(limits.arc_error_ps * 1e-12);
         let mut add_s: Vec<f64> = vec![];
         let mut add_l: Vec<f64> = vec![];
         let mut tables = vec![];
@@ -557,24 +609,44 @@ mod tests {
     }
 
     #[test]
-    fn a_bend_past_the_limit_adds_the_slew_midpoint_and_one_inside_does_not() {
-        // Delay quadratic in slew: at the slew midpoint of the last interval the chord misses by
-        // (s1 - sm)(sm - s0) * k. Pick k so that the miss is just past, then just inside, 5 %.
+    fn between_points_design_target() {
+        // Delay quadratic in slew: at the slew midpoint the chord misses by (s1 - sm)(sm - s0) k.
+        // Pick k so that the miss is just past, then just inside, the 4 % design target.
         let slews = vec![1e-10, 4e-10];
         let loads = vec![1e-15, 2e-15];
         let sm: f64 = (1e-10f64 * 4e-10).sqrt(); // 2e-10
         let base = 1e-9;
-        for (k, expect_pass) in [(0.0530 * base / ((4e-10 - sm) * (sm - 1e-10)), false), (0.0522 * base / ((4e-10 - sm) * (sm - 1e-10)), true)] {
+        for (k, expect_pass) in [(0.0420 * base / ((4e-10 - sm) * (sm - 1e-10)), false), (0.0414 * base / ((4e-10 - sm) * (sm - 1e-10)), true)] {
             let mut g = ArcGrid::new(inv_arc(), slews.clone(), loads.clone());
             // f = base - k (s - s0)(s - s1): zero bend at the grid, the miss at sm is k (s1-sm)(sm-s0).
             let f = move |s: f64, _l: f64| base + k * (s - 1e-10) * (4e-10 - s);
             fill(&mut g, &f);
             let passed = g.check(&limits(), 0).unwrap();
-            // The simulated value at sm is base(1 + 0.0530) or base(1 + 0.0522): ratios 1.0066 and 0.9921.
+            // Simulated base(1 + 0.0420) or base(1 + 0.0414) at sm: ratios 1.0077 and 0.9940.
             assert_eq!(passed, expect_pass, "k = {k}");
             if !expect_pass {
                 assert_eq!(g.slews, vec![1e-10, sm, 4e-10]);
                 assert_eq!(g.loads, loads);
+            }
+        }
+    }
+
+    #[test]
+    fn between_points_design_target_in_picoseconds() {
+        // A 20 ps transition (twice the delay here), where 1.6 ps is the larger bound: a load bend of
+        // 1.61 ps in it misses, 1.59 ps passes.
+        let slews = vec![1e-10, 4e-10];
+        let loads = vec![1e-15, 4e-15];
+        let lm: f64 = 2e-15;
+        for (miss, expect_pass) in [(0.805e-12, false), (0.795e-12, true)] {
+            let k = miss / ((4e-15 - lm) * (lm - 1e-15));
+            let mut g = ArcGrid::new(inv_arc(), slews.clone(), loads.clone());
+            let f = move |_s: f64, l: f64| 1e-11 + k * (l - 1e-15) * (4e-15 - l);
+            fill(&mut g, &f);
+            assert_eq!(g.check(&limits(), 0).unwrap(), expect_pass, "miss {miss:e}");
+            if !expect_pass {
+                assert_eq!(g.loads, vec![1e-15, lm, 4e-15]);
+                assert_eq!(g.slews, slews);
             }
         }
     }
@@ -615,10 +687,55 @@ mod tests {
     }
 
     #[test]
-    fn the_largest_step_follows_the_edge_and_the_lightest_load() {
-        assert_eq!(tmax(1e-11, 1e-16), TMAX_FLOOR);
-        assert!((tmax(1e-9, 1e-12) - 1e-9 / TMAX_PER_RAMP).abs() < 1e-20);
-        assert!((tmax(1e-9, 2e-14) - TMAX_OHMS * 2e-14).abs() < 1e-20);
+    fn step_follows_job_loads() {
+        // No lighter load measured: the floor; a transition just past and just short of ten floors
+        assert_eq!(tmax(None), TMAX_FLOOR);
+        assert_eq!(tmax(Some(10.1e-12)), 10.1e-12 / STEPS_PER_TRANSITION);
+        assert_eq!(tmax(Some(9.9e-12)), TMAX_FLOOR);
+        assert_eq!(tmax(Some(0.0)), TMAX_FLOOR);
+
+        // The transition of the heaviest lighter load at the same slew and edge, whichever order
+        // the loads were recorded in
+        for order in [[1e-15, 2e-15, 4e-15], [4e-15, 2e-15, 1e-15]] {
+            let mut g = ArcGrid::new(inv_arc(), vec![1e-10, 4e-10], vec![1e-15, 2e-15, 4e-15, 8e-15]);
+            for l in order {
+                g.record(1e-10, l, InEdge::Rise, 1e-11, 1e-11 * l / 1e-15);
+                g.record(1e-10, l, InEdge::Fall, 1e-11, 5e-12 * l / 1e-15);
+                g.record(4e-10, l, InEdge::Rise, 1e-11, 9e-9);
+            }
+            assert_eq!(g.lighter_transition(1e-10, InEdge::Rise, 8e-15), Some(4e-11));
+            assert_eq!(g.lighter_transition(1e-10, InEdge::Fall, 8e-15), Some(2e-11));
+            assert_eq!(g.lighter_transition(1e-10, InEdge::Rise, 4e-15), Some(2e-11));
+            assert_eq!(g.lighter_transition(1e-10, InEdge::Rise, 1e-15), None);
+            assert_eq!(g.lighter_transition(4e-10, InEdge::Fall, 8e-15), None);
+            assert_eq!(g.lighter_transition(2e-10, InEdge::Rise, 8e-15), None);
+        }
+    }
+
+    #[test]
+    fn jobs_take_the_lightest_needed_loads_first() {
+        let loads: Vec<f64> = (0..7).map(|k| 1e-15 * 2f64.powi(k)).collect();
+        let mut g = ArcGrid::new(inv_arc(), vec![1e-10, 4e-10], loads.clone());
+        // 13 loads a slew with the midpoints: the 7 lightest first, then the other 6
+        let first = g.next_chunks();
+        assert_eq!(first.len(), 3);
+        for (_, c) in &first {
+            assert_eq!(c.len(), COPIES);
+            assert_eq!(c[0], 1e-15);
+            assert!(c.windows(2).all(|w| w[0] < w[1]));
+        }
+        for (s, c) in &first {
+            for &l in c {
+                g.record(*s, l, InEdge::Rise, 1e-11, 1e-11);
+                g.record(*s, l, InEdge::Fall, 1e-11, 1e-11);
+            }
+        }
+        let second = g.next_chunks();
+        assert_eq!(second.len(), 3);
+        for ((_, c1), (_, c2)) in first.iter().zip(&second) {
+            assert_eq!(c2.len(), 6);
+            assert!(c2[0] > *c1.last().unwrap());
+        }
     }
 
     #[test]
@@ -626,6 +743,8 @@ mod tests {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         assert_eq!(device_count(&root.join("cells/sky130_fd_sc_hd__inv_1.spice")).unwrap(), 2);
         assert_eq!(device_count(&root.join("cells/sky130_fd_sc_hd__inv_4.spice")).unwrap(), 8);
+        assert_eq!(device_count(&root.join("cells/sky130_fd_sc_hd__nand2_2.spice")).unwrap(), 8);
+        assert_eq!(device_count(&root.join("cells/fermata__nor2b_1.spice")).unwrap(), 8);
         assert!(device_count(&root.join("cells/nothere.spice")).is_err());
     }
 

@@ -7,7 +7,7 @@ use fermata_check::charfile::{ArcTables, BetweenPoints, CellChar, PinCap, RunInf
 use fermata_check::corners::Corner;
 use fermata_check::kit::{kit_liberty_path, read_header};
 use fermata_check::lef::cell_area;
-use fermata_check::liberty::write_cell_library_with_area;
+use fermata_check::liberty::write_cell_library;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -97,7 +97,7 @@ fn library(build: &Path) -> PathBuf {
             cache_keys: vec![],
         };
         let area = cell_area(&root(), &cell.name, &cell.netlist, &pdk()).unwrap();
-        let text = write_cell_library_with_area(&header, &corner, cell, &ch, area).unwrap();
+        let text = write_cell_library(&header, &corner, cell, &ch, area).unwrap();
         std::fs::write(cells.join(format!("{}.lib", cell.name)), text).unwrap();
         written.push(format!("\"{}\"", cell.name));
     }

@@ -7,16 +7,26 @@ Liberty (and, later, a CSM subcircuit per cell and corner), and judges the writt
 `signoff`. The design is in the architecture document, and doc/design_review.rst holds the review
 table: every finding of the reviews with its severity, its fix and the test or run that covers it.
 
-Built so far: the two inverter twins (sky130_fd_sc_hd__inv_1 and __inv_4) at the nine corners
-(tt, ss, ff at -40, 27 and 125 C): NLDM cell_rise, cell_fall, rise_transition and
-fall_transition from A to Y on the kit's 7 by 7 grid with the points the between-points check
-adds, and rise and fall pin capacitance by charge over swing. Every part not built yet stands in
-signoff/pending.
+Built so far: five combinational cells at the nine corners (tt, ss, ff at -40, 27 and 125 C).
+
+| cell | what it is | function |
+|---|---|---|
+| sky130_fd_sc_hd__inv_1 | inverter twin | Y = !A |
+| sky130_fd_sc_hd__inv_4 | inverter twin, drive 4 | Y = !A |
+| sky130_fd_sc_hd__nor2_1 | NOR2 twin | Y = !(A \| B) |
+| sky130_fd_sc_hd__nand2_2 | NAND2 twin, two fingers a device | Y = !(A & B) |
+| fermata__nor2b_1 | nor2_1 followed by two inv_1 | Y = !(A \| B) |
+
+Each gets NLDM cell_rise, cell_fall, rise_transition and fall_transition from every input in the
+side state that sensitises it, on the kit's 7 by 7 grid with the points the between-points check
+adds, rise and fall pin capacitance by charge over swing, and its drawn area. A twin's area is its
+kit cell's footprint in the kit's LEF, and fermata__nor2b_1's is the sum of the cells it
+instantiates, since it has no layout of its own. Every part not built yet stands in signoff/pending.
 
 ## The two commands
 
     make          # the main job: fermata-check char (every cell of cells/ at every corner), make lib
-    make check    # cargo test, make, signoff run signoff/fermata.toml, the pending list printed
+    make check    # cargo test, make, make yosys-map, signoff run, the pending list printed
 
 `make` runs on the embedded default: the cell set in cells/ and the kit at `$PDK_ROOT`
 (sky130A's libs.tech/combined models and the sky130_fd_sc_hd tt_025C_1v80 header). `JOBS=N` sets
@@ -32,17 +42,18 @@ accuracy gate standing in signoff/pending.
   signed off; SIGNOFF OPEN means all that failed stands in signoff/pending, and is not signed off.
 - ngspice 45 as a shared library (libngspice.so.0, or the path in `NGSPICE_LIB`), with the
   kit's models at `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`.
-- Rust (cargo), make, tclsh with tcllib (the merge), OpenSTA (`sta`) and Yosys (tests read the
-  written Liberty with both).
+- Rust (cargo), make, tclsh with tcllib (the merge), OpenSTA (`sta`) and Yosys with its ABC
+  (tests read the written Liberty with both, and `make yosys-map` maps a design with it).
 
 ## Commands
 
     fermata-check char [--corners C1,C2] [--cells X,Y] [--jobs N] [--no-cache] [--build DIR]
-    fermata-check points FILE [--jobs N] [--no-cache]   # a sample of arc points, as CSV
+    fermata-check points FILE [--jobs N] [--no-cache] [--build DIR]   # a sample of arc points, as CSV
     fermata-check pending signoff/pending               # the list; fails on an accuracy gate
     make lib                                            # merge build/lib/CORNER/cells by manifest
     make sample                                         # renew reports/fermata_tt_027C_1v80.lib
     make bench                                          # the per-point benchmark (bench/README.md)
+    make yosys-map                                      # tests/cases/adder4.v mapped on each corner's library
 
 A corner subset writes into the same tree, so a cluster can run one job per corner and let
 `make lib` merge.
@@ -62,8 +73,15 @@ A corner subset writes into the same tree, so a cluster can run one job per corn
 
 A (cell, corner)'s old outputs are deleted before its first job and written only when every job
 passed; a failed job is listed with its commands and log and the run exits non-zero. A cell whose
-tables still miss the between-points check after three rounds of added points is left out of the
-library and named in the manifest with its measured error.
+tables still miss the between-points check (4 % or 1.6 ps at a midpoint, inside the specification's
+5 % or 2 ps) after three rounds of added points is left out of the library and named in the
+manifest with its measured error.
+
+`make yosys-map` maps the 4-bit adder of tests/cases/adder4.v onto each corner's merged library
+with `abc -liberty` and the script `+strash;dc2;map;topo`, since the cell set has no buffer by
+design, prints `stat -liberty`, and proves the mapped netlist equal to the RTL with a SAT proof.
+An unmapped cell, a warning other than ABC's note on the missing buffer, or an undecided proof
+fails it.
 
 ## Layout
 
