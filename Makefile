@@ -18,7 +18,7 @@ bin:
 char: bin
 	$(BIN) char --jobs $(JOBS)
 
-# Make owns the merge: each corner's cell files, as its manifest lists them.
+# Each corner's cell files, as its manifest lists them
 lib:
 	@test -n "$(CORNERS)" || { echo "make lib: no corner in signoff/fermata.limits.toml"; exit 1; }
 	@for c in $(CORNERS); do tclsh tcl/merge_lib.tcl $(BUILD) $$c; done
@@ -26,8 +26,8 @@ lib:
 test: bin
 	cargo test --release --locked
 
-# Only SIGNOFF PASS is signed off; SIGNOFF OPEN (all that failed stands in signoff/pending) lets
-# the work go on; FAIL, ERROR or a run that prints no verdict fails.
+# Only SIGNOFF PASS is signed off. SIGNOFF OPEN, where all that failed stands in signoff/pending,
+# lets the work go on. FAIL, ERROR or a run that prints no verdict fails.
 signoff:
 	@command -v signoff >/dev/null || { echo "make signoff: the signoff command is missing"; exit 1; }
 	@mkdir -p $(BUILD)
@@ -38,24 +38,24 @@ signoff:
 	  *) echo "make signoff: failed: $$last"; exit 1 ;; \
 	esac
 
-# The pending list, printed; an accuracy gate on it fails.
+# The pending list, which fails on an accuracy gate
 pending: bin
 	$(BIN) pending signoff/pending
 
 check: test all yosys-map signoff pending
 
-# The committed sample: the tt_027C_1v80 library as `make` builds it.
+# The committed sample
 sample:
 	@{ echo "/* Committed sample: build/lib/$(SAMPLE_CORNER)/fermata_$(SAMPLE_CORNER).lib as written by make"; \
 	   echo " * (fermata-check char, then make lib). Generated; renew with make sample after make. */"; \
 	   cat $(BUILD)/lib/$(SAMPLE_CORNER)/fermata_$(SAMPLE_CORNER).lib; } > reports/fermata_$(SAMPLE_CORNER).lib
 
-# The benchmark against a per-point flow (not a test): bench/README.md.
+# The benchmark against a per-point flow (bench/README.md)
 bench: bin
 	bash bench/per_point.sh
 
-# The adder of tests/cases mapped by Yosys and ABC onto each corner's merged library and proved
-# equal to its RTL: cell count and area a corner. A missing library fails, after the others ran.
+# The adder of tests/cases mapped onto each corner's library and proved equal to its RTL. A missing
+# library fails after the other corners ran.
 yosys-map:
 	@test -n "$(CORNERS)" || { echo "make yosys-map: no corner in signoff/fermata.limits.toml"; exit 1; }
 	@failed=0; for c in $(CORNERS); do \

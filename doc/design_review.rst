@@ -289,17 +289,43 @@ First review of the landed code
      - medium
      - Points are added where a midpoint misses 4 % or 1.6 ps, a design target inside the
        specification's bound.
-     - nldm::tests::between_points_design_target
+     - - src/nldm.rs::between_points_design_target
+       - src/nldm.rs::between_points_design_target_in_picoseconds
    * - e
      - The command-line parser, the progress line and the Liberty reader were written by hand.
      - low
      - clap, indicatif and a Liberty parsing crate replace them.
-     - the tests of src/kit.rs (reads_the_real_kit_header, garbled_header_fails and the others),
-       and the command line through
-       tests/char_outputs.rs::a_cell_whose_jobs_fail_leaves_no_file_to_merge
+     - - the tests of src/kit.rs (kit_values_are_the_texts_numbers, reads_the_real_kit_header,
+         garbled_header_fails and the others)
+       - tests/cli.rs and the parser tests of src/main.rs
    * - f
      - Every arc job ran at the 1 ps largest step, because its lightest load set the step for all
-       its copies.
+       its copies, and the heaviest load set its length.
      - low
-     - The largest step follows each job's own loads and slew, with copies grouped by load.
-     - nldm::tests::step_follows_job_loads
+     - Jobs run lightest loads first. A job's largest step is a twentieth of the 20 to 80 % transition
+       measured at the same slew and input edge on the next lighter load, which bounds every
+       transition of the job from below, and never under 1 ps.
+     - - src/nldm.rs::step_follows_job_loads
+       - src/nldm.rs::jobs_take_the_lightest_needed_loads_first
+       - run: "NLDM method notes", Largest step
+   * - g
+     - Yosys's ``abc -liberty`` crashed on the written library, because the one table template had
+       no indices and ABC wants each table's indices to match its template's in length.
+     - medium
+     - One template for each table shape (del_1_N1_N2), merged once by ``make lib``, and a mapping
+       script for a library with no buffer.
+     - - tests/yosys_map.rs
+       - tests/merge_lib.rs
+       - run: ``make yosys-map`` in ``make check``
+   * - h
+     - The library had no cell area, which the kit's cells carry.
+     - low
+     - A twin's area is its kit cell's LEF footprint, fermata__nor2b_1's the sum of its instances.
+     - src/lef.rs tests
+   * - i
+     - The A arc of nor2_1 moves its stack node before the output, so a run that started with the
+       node unsettled would measure another delay.
+     - medium
+     - The transient starts from the DC operating point with the input flat for 20 ps. A 2 ns hold
+       before the edge gives the same delay and slew within 0.1 %.
+     - tests/stack_start.rs::nor2_a_arc_is_the_same_after_a_long_hold

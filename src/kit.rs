@@ -1,12 +1,7 @@
 //! The kit's Liberty: its header (units, thresholds, slew derate, driver waveform) and the index
-//! grid of one of its cells. The sky130_fd_sc_hd header at tt_025C_1v80 is read at run time and
-//! its fields are written unchanged into the project's Liberty; a missing or garbled field is an
-//! error naming the field, and nothing falls back to a built-in value.
-//!
-//! The liberty-parser crate reads the syntax, and its tree is turned into a LibGroup here. The
-//! kit file is about 13 MB, which the crate reads whole in 0.3 to 0.7 s in a release build, so
-//! the kit readers hand it only the part they need: the header up to the first `cell (`, or the
-//! one cell group, both found by counting braces outside strings and comments.
+//! grid of one of its cells, read with the liberty-parser crate. The kit file is about 13 MB, so
+//! the readers hand the crate only the header or the one cell group, cut out by counting braces.
+//! A missing or garbled field is an error naming the field.
 
 use liberty_parser::ast::{GroupItem, LibertyAst, Value};
 use std::borrow::Cow;

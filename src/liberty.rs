@@ -1,16 +1,7 @@
-//! NLDM Liberty of one cell at one corner: build/lib/CORNER/cells/CELL.lib, a whole library
-//! holding one cell, written from what `fermata-check char` measured (build/char/CORNER/CELL.json).
-//!
-//! Units, thresholds, slew derate and the normalized driver waveform are the kit header's,
-//! written unchanged; operating_conditions and nom_* are the corner's. Each table writes its own
-//! index_1 and index_2, because the between-points check may have added points to the kit's grid,
-//! and names the template of its shape (del_1_8_10 for 8 slews by 10 loads), as ABC needs.
-//!
-//! The file layout is a contract with tcl/merge_lib.tcl (`make lib`): the header is every line
-//! before the one line that starts with `    cell (`, which opens the cell group, and the file
-//! ends with the line `}` and a newline. The header ends with the cell's table templates, each
-//! from its `    lu_table_template (` line to its `    }` line. Headers of cells of one corner
-//! must be equal but for these templates, and a template of one name must be equal in every file.
+//! NLDM Liberty of one cell at one corner, a whole library holding one cell, written from what
+//! `fermata-check char` measured. Units, thresholds, slew derate and the driver waveform are the kit
+//! header's, operating conditions the corner's. Each table writes its own indices and names the
+//! template of its shape (del_1_8_10 for 8 slews by 10 loads), as ABC needs.
 
 use crate::charfile::{ArcTables, CellChar};
 use crate::{cells::Cell, corners::Corner, kit::KitHeader};
@@ -149,7 +140,9 @@ fn template_name(n1: usize, n2: usize) -> String {
 
 /// A whole Liberty library holding one cell, at one corner, without an area.
 /// A whole Liberty library holding one cell, at one corner; `area` is the drawn area in um^2
-/// (lef::cell_area), written when known.
+/// (lef::cell_area), written when known. tcl/merge_lib.tcl relies on the layout: the header is
+/// every line before the one that starts with `    cell (`, it ends with the cell's table
+/// templates (each from `    lu_table_template (` to `    }`), and the file ends with `}`.
 pub fn write_cell_library(
     h: &KitHeader,
     corner: &Corner,

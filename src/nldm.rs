@@ -30,7 +30,7 @@ pub const TMAX_FLOOR: f64 = 1e-12;
 /// Steps a job's fastest output edge gets at least: the largest step is the 20 to 80 % transition
 /// measured at the same slew and input edge on the next lighter load, over this count. An output
 /// edge slows as its load grows, so that transition is a lower bound for every load of the job.
-pub const STEPS_PER_TRANSITION: f64 = 10.0;
+pub const STEPS_PER_TRANSITION: f64 = 20.0;
 /// A run halts once each measured output is within this share of the swing of its final rail.
 pub const SETTLED_PCT: f64 = 1.0;
 
@@ -428,17 +428,19 @@ impl ArcGrid {
         m
     }
 
-    /// The next job of each slew still short of points: its lightest needed loads, up to COPIES.
-    /// Heavier loads wait for a later pass, so that their step can follow these loads' transitions.
+    /// The next jobs of each slew still short of points, up to COPIES loads each, lightest first.
+    /// A slew with no point measured yet gets only its lightest job, so that the heavier ones can
+    /// take their step from its transitions in the next pass.
     pub fn next_chunks(&self) -> Vec<(f64, Vec<f64>)> {
-        self.needed()
-            .into_iter()
-            .map(|(sb, mut ls)| {
-                ls.sort_by(|a, b| a.partial_cmp(b).unwrap());
-                ls.truncate(COPIES);
-                (f64::from_bits(sb), ls)
-            })
-            .collect()
+        let mut out = vec![];
+        for (sb, mut ls) in self.needed() {
+            ls.sort_by(|a, b| a.partial_cmp(b).unwrap());
+            let fresh = !self.points.keys().any(|(s, _)| *s == sb);
+            for chunk in ls.chunks(COPIES).take(if fresh { 1 } else { usize::MAX }) {
+                out.push((f64::from_bits(sb), chunk.to_vec()));
+            }
+        }
+        out
     }
 
     /// The transition measured at slew `s` and input edge `e` on the heaviest load lighter than `load`.
@@ -688,10 +690,10 @@ mod tests {
 
     #[test]
     fn step_follows_job_loads() {
-        // No lighter load measured: the floor; a transition just past and just short of ten floors
+        // No lighter load measured: the floor; a transition just past and just short of twenty floors
         assert_eq!(tmax(None), TMAX_FLOOR);
-        assert_eq!(tmax(Some(10.1e-12)), 10.1e-12 / STEPS_PER_TRANSITION);
-        assert_eq!(tmax(Some(9.9e-12)), TMAX_FLOOR);
+        assert_eq!(tmax(Some(20.2e-12)), 20.2e-12 / STEPS_PER_TRANSITION);
+        assert_eq!(tmax(Some(19.8e-12)), TMAX_FLOOR);
         assert_eq!(tmax(Some(0.0)), TMAX_FLOOR);
 
         // The transition of the heaviest lighter load at the same slew and edge, whichever order
@@ -736,6 +738,16 @@ mod tests {
             assert_eq!(c2.len(), 6);
             assert!(c2[0] > *c1.last().unwrap());
         }
+
+        // A measured row with 8 loads still needed runs them all in one pass, 7 and 1
+        let mut h = ArcGrid::new(inv_arc(), vec![1e-10, 4e-10], vec![1e-15, 2e-15]);
+        h.record(1e-10, 1e-15, InEdge::Rise, 1e-11, 1e-11);
+        h.loads = (0..9).map(|k| 1e-15 * 2f64.powf(k as f64 / 4.0)).collect();
+        h.slews = vec![1e-10];
+        let rows = h.next_chunks();
+        let sizes: Vec<usize> = rows.iter().map(|(_, c)| c.len()).collect();
+        assert!(rows.iter().all(|(s, _)| *s == 1e-10));
+        assert!(sizes.iter().sum::<usize>() > COPIES && sizes.len() >= 2, "{sizes:?}");
     }
 
     #[test]

@@ -1,17 +1,9 @@
 #!/usr/bin/env tclsh
-# make lib: merge one corner's cell libraries into build/lib/CORNER/fermata_CORNER.lib.
+# make lib: one corner's cell libraries merged by its manifest (tclsh tcl/merge_lib.tcl BUILD CORNER)
 #
-#   tclsh tcl/merge_lib.tcl BUILD CORNER
-#
-# Reads BUILD/char/CORNER/manifest.json (written last by `fermata-check char`). Its "written"
-# list names the cells, in order. Each BUILD/lib/CORNER/cells/CELL.lib is a whole library holding
-# one cell, written by src/liberty.rs: a header, one line that starts with `    cell (`, the cell
-# group, and the last line `}`. A header ends with its cell's table templates, each from a
-# `    lu_table_template (` line to its `    }` line. The merged file is one header (the first
-# file's, without templates), the union of the templates by name, each cell group in the
-# manifest's order, and `}`. Headers must be equal but for their templates, and a template of one
-# name must be equal in every file. A .lib in cells/ that the manifest does not list fails the
-# merge. Exit 1 with a message naming the file on any fault.
+# One header, the union of the table templates by name, the cells in the manifest's order. Headers
+# must be equal but for their templates, and a template of one name equal in every file. A cell
+# file that the manifest does not list fails the merge.
 
 package require json
 

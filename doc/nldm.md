@@ -27,10 +27,12 @@ then `reset`, `option temp`, and a `bg_tran`. Because `reset` drops the temperat
 - A run is halted through the SendData watcher once the input edge is over and each measured
   output is within 1 % of its final rail. The analysis ends 200 ns after the edge at the latest: a
   run that has not settled by then fails (the count limit is 200 ns over the largest step).
-- Largest step: max(1 ps, min(edge/100, 200 ohm x the job's smallest load)). Against a 1 ps step
-  at every point, this moved no table entry of either twin at tt_027C_1v80 by more than 0.12 %
-  (fall_transition of inv_4; runs: `fermata-check char --corners tt_027C_1v80 --build /tmp/b4`
-  against the same with a fixed 1 ps step, 2026-12-19).
+- Largest step: jobs run in passes, the lightest needed loads of each slew first. A job's largest
+  step is a twentieth of the 20 to 80 % transition measured at the same slew and input edge on the
+  next lighter load, and never below 1 ps. An output edge slows as its load grows, so that
+  transition bounds every transition of the job from below. A job with no lighter load measured
+  (the lightest loads of a slew) runs at 1 ps. The figures of this rule are in "Largest step
+  against a fixed 1 ps step" below.
 - Pin capacitance: rise and fall, the charge the input's source delivers from the edge's start until
   the output settles, over VDD, at the middle grid point (index_1[3], index_2[3]). Over a whole
   settled edge the rise and fall charges are equal but for the residue past 1 % of the swing
@@ -41,11 +43,13 @@ then `reset`, `option temp`, and a `bg_tran`. Because `reset` drops the temperat
 The index grid is the kit cell's 7 by 7 grid (library.toml's `grid`), read from the kit's Liberty.
 The check runs the geometric midpoints of every grid interval in both axes: for each grid cell, the
 two slew-edge midpoints, the two load-edge midpoints and the centre, in all four tables. A point
-misses when the table's bilinear value differs from ngspice by more than 5 % or 2 ps (the locked
-arc limits). A slew-edge miss adds that slew midpoint to index_1, a load-edge miss adds the load
-midpoint to index_2, a miss at the centre alone adds both; the new grid's new cells are checked in
-the next round. After the fourth round (three of added points) a cell that still misses is left out
-of the library and named in the manifest with its worst miss.
+misses when the table's bilinear value differs from ngspice by more than 4 % or 1.6 ps. That is a
+design target inside the locked arc limits of 5 % or 2 ps, because our runs and signoff's own
+differ by up to about 1 % at grid points, so a midpoint passing ours near the limit could fail
+signoff's. A slew-edge miss adds that slew midpoint to index_1, a load-edge miss adds the load
+midpoint to index_2, a miss at the centre alone adds both, and the new grid's new cells are checked
+in the next round. After the fourth round (three of added points) a cell that still misses is left
+out of the library and named in the manifest with its worst miss.
 
 ## Figures of the full run
 
