@@ -175,6 +175,7 @@ pub fn write_cell_library(
             return Err(format!("cell {name}: the characterisation has a capacitance of {p}, which is not an input"));
         }
     }
+    let specs = crate::cells::arcs(cell)?;
     for a in &ch.arcs {
         if !inputs.contains(&a.related_pin.as_str()) {
             return Err(format!("cell {name}: an arc from {}, which is not an input", a.related_pin));
@@ -195,6 +196,19 @@ pub fn write_cell_library(
                     a.related_pin, a.output
                 ));
             }
+        }
+        let spec = specs
+            .iter()
+            .find(|x| x.related_pin == a.related_pin && x.output == a.output && x.side_state == a.side_state)
+            .ok_or_else(|| format!("cell {name}: arc {} to {} in side state {:?} does not follow from the function", a.related_pin, a.output, a.side_state))?;
+        if spec.sense.liberty_name() != a.timing_sense {
+            return Err(format!(
+                "cell {name}: arc {} to {}: timing_sense '{}', but the function gives '{}'",
+                a.related_pin,
+                a.output,
+                a.timing_sense,
+                spec.sense.liberty_name()
+            ));
         }
     }
     // Side states of each (input, output) pair: one writes no `when`, several write one each.
@@ -411,7 +425,7 @@ mod tests {
             netlist: PathBuf::from(format!("cells/{name}.spice")),
             kind: Kind::Combinational,
             pins,
-            functions: BTreeMap::from([(out.to_string(), Expr::Not(Box::new(Expr::Var(inputs[0].into()))))]),
+            functions: BTreeMap::from([(out.to_string(), crate::cells::parse_function(func).unwrap())]),
             function_text: BTreeMap::from([(out.to_string(), func.to_string())]),
             grid: "sky130_fd_sc_hd__inv_1".into(),
             stages: vec![],
@@ -647,10 +661,11 @@ mod tests {
 
     #[test]
     fn two_side_states_write_two_timing_groups_with_when() {
-        let c = cell("sky130_fd_sc_hd__nand2_2", &["A", "B"], "Y", "(!A) | (!B)");
+        let c = cell("t_xor2", &["A", "B"], "Y", "(A&!B) | (!A&B)");
         let mut b1 = arc("B", &[("A", true)]);
         b1.cell_rise = grid(60e-12);
-        let b2 = arc("B", &[("A", false)]);
+        let mut b2 = arc("B", &[("A", false)]);
+        b2.timing_sense = "positive_unate".into();
         let arcs = vec![arc("A", &[("B", true)]), b1, b2];
         let ch = char_of(&c.name, &[("A", pincap(2e-15, 3e-15)), ("B", pincap(3e-15, 2e-15))], arcs);
         let text = write_cell_library(&header(), &corner(), &c, &ch, None).unwrap();
@@ -667,7 +682,7 @@ mod tests {
         // Each side state's own tables.
         assert!(close(table_of(t[1], "cell_rise").2[0][0], 0.06));
         assert!(close(table_of(t[2], "cell_rise").2[0][0], 0.02));
-        run_sta_and_yosys(&text, "nand");
+        run_sta_and_yosys(&text, "xor");
     }
 
     #[test]
@@ -748,6 +763,15 @@ mod tests {
     fn missing_or_garbled_input_fails_naming_it() {
         let h = header();
         let (c, ch) = inverter();
+        // A sense against the function, and an arc the function does not give
+        let mut bad = ch.clone();
+        bad.arcs[0].timing_sense = "positive_unate".into();
+        let e = write_cell_library(&h, &corner(), &c, &bad, None).unwrap_err();
+        assert!(e.contains("timing_sense 'positive_unate'") && e.contains("'negative_unate'"), "{e}");
+        let (n, mut bad) = nor2();
+        bad.arcs[1].side_state.insert("A".into(), true);
+        let e = write_cell_library(&h, &corner(), &n, &bad, None).unwrap_err();
+        assert!(e.contains("does not follow from the function"), "{e}");
         // No capacitance of A.
         let mut bad = ch.clone();
         bad.pins.clear();
