@@ -1,7 +1,8 @@
-//! `fermata-check char`: every cell at every corner through the session pool. Jobs run in passes,
-//! lightest loads first, so that a heavier job's largest step can follow the transitions already
-//! measured; an arc whose grid is complete runs its between-points check, which may add points.
-//! Each (cell, corner) is written only when every job passed, and each corner's manifest last.
+//! `fermata-check char`: every cell at every corner through the session pool. Jobs join one
+//! growing batch as results come in: an arc's heavier loads follow its lightest, so that their
+//! largest step can follow the transitions already measured, and an arc whose grid is complete runs
+//! its between-points check, which may add points. Each (cell, corner) is written only when every
+//! job passed, and each corner's manifest last.
 
 use crate::cells::{self, ArcSpec, Cell};
 use crate::charfile::{write_atomic, ArcTables, CellChar, LeftOut, Manifest, PinCap, RunInfo};
@@ -176,123 +177,141 @@ pub fn run(o: &Options) -> Result<i32, String> {
         o.jobs
     );
 
-    // Result destinations
+    // Result destinations, one a job in the order the jobs join the batch
     enum Dest {
         Arc { unit: usize, arc: usize, e: InEdge, slew: f64, loads: Vec<f64> },
         Pin { unit: usize, pin: String, e: InEdge },
     }
 
-    let mut pass = 0u32;
+    // An arc's next jobs: the chunks its grid can run now, each at the step its lighter loads allow
+    let arc_jobs = |u: &mut Unit, ui: usize, ai: usize| -> Result<Vec<(PoolJob, Dest)>, String> {
+        let cell = chosen[u.cell];
+        let lv = Levels { vdd: u.corner.vdd, h: header };
+        let arc_c = &circuits[&(cell.name.clone(), u.corner.process.clone(), "arc")];
+        let g = &mut u.arcs[ai];
+        let mut jobs = vec![];
+        for (s, chunk) in g.next_chunks() {
+            g.start(s, &chunk);
+            for e in [InEdge::Rise, InEdge::Fall] {
+                let id = format!(
+                    "{}/{}/{}-{}/{}/slew={:.4e}/loads={:.4e}..{:.4e}",
+                    u.corner.name,
+                    cell.name,
+                    g.spec.related_pin,
+                    g.spec.output,
+                    e.name(),
+                    s,
+                    chunk[0],
+                    chunk[chunk.len() - 1]
+                );
+                let tmax = nldm::tmax(g.lighter_transition(s, e, chunk[0]));
+                let job = nldm::arc_job(id, cell, &g.spec, e, s, &chunk, tmax, &u.corner, &lv)?;
+                let cost = nldm::JOB_SECONDS_PER_DEVICE * devices[u.cell] as f64;
+                jobs.push((PoolJob { circuit: arc_c.clone(), job, cost }, Dest::Arc { unit: ui, arc: ai, e, slew: s, loads: chunk.clone() }));
+            }
+        }
+        Ok(jobs)
+    };
+
+    // First jobs: the lightest loads of every arc and slew, and the pin capacitances
+    let mut batch: Vec<PoolJob> = vec![];
+    let mut dest: Vec<Dest> = vec![];
+    for ui in 0..units.len() {
+        let cell = chosen[units[ui].cell];
+        for ai in 0..units[ui].arcs.len() {
+            for (pj, d) in arc_jobs(&mut units[ui], ui, ai)? {
+                batch.push(pj);
+                dest.push(d);
+            }
+        }
+        let u = &units[ui];
+        let lv = Levels { vdd: u.corner.vdd, h: header };
+        let pc = &circuits[&(cell.name.clone(), u.corner.process.clone(), "pincap")];
+        for pin in cell.inputs() {
+            let spec = arc_specs[u.cell].iter().find(|a| a.related_pin == pin).ok_or_else(|| format!("{}: input {pin} has no arc", cell.name))?;
+            for e in [InEdge::Rise, InEdge::Fall] {
+                let id = format!("{}/{}/{pin}/pincap/{}", u.corner.name, cell.name, e.name());
+                let job = nldm::pincap_job(id, cell, pin, &spec.side_state, e, u.pin_at.0, u.pin_at.1, &u.corner, &lv, &arc_specs[u.cell])?;
+                let cost = nldm::JOB_SECONDS_PER_DEVICE * devices[u.cell] as f64 / COPIES as f64;
+                batch.push(PoolJob { circuit: pc.clone(), job, cost });
+                dest.push(Dest::Pin { unit: ui, pin: pin.to_string(), e });
+            }
+        }
+    }
+    eprintln!("char: {} first jobs; more join as results come in", batch.len());
+
     // Arc points measured, one (slew, load, input edge) each
     let mut points_measured = 0u64;
-    loop {
-        let mut batch: Vec<PoolJob> = vec![];
-        let mut dest: Vec<Dest> = vec![];
-        for (ui, u) in units.iter().enumerate() {
-            if !u.failures.is_empty() {
-                continue;
+    let on_outcome = |i: usize, out: &Outcome| -> Vec<PoolJob> {
+        let ui = match &dest[i] {
+            Dest::Arc { unit, .. } | Dest::Pin { unit, .. } => *unit,
+        };
+        match out {
+            Outcome::Failed(f) => {
+                let mut msg = format!("{}: {}", f.id, f.error);
+                if !f.log.is_empty() {
+                    msg.push_str(&format!("\n    commands: {}\n    log: {}", f.commands.join("; "), f.log.join("\n         ")));
+                }
+                units[ui].failures.push(msg);
             }
-            let cell = chosen[u.cell];
-            let lv = Levels { vdd: u.corner.vdd, h: header };
-            let arc_c = &circuits[&(cell.name.clone(), u.corner.process.clone(), "arc")];
-            for (ai, g) in u.arcs.iter().enumerate() {
-                if g.done {
-                    continue;
-                }
-                for (s, chunk) in g.next_chunks() {
-                    for e in [InEdge::Rise, InEdge::Fall] {
-                        let id = format!(
-                            "{}/{}/{}-{}/{}/slew={:.4e}/loads={:.4e}..{:.4e}",
-                            u.corner.name,
-                            cell.name,
-                            g.spec.related_pin,
-                            g.spec.output,
-                            e.name(),
-                            s,
-                            chunk[0],
-                            chunk[chunk.len() - 1]
-                        );
-                        let tmax = nldm::tmax(g.lighter_transition(s, e, chunk[0]));
-                        let job = nldm::arc_job(id, cell, &g.spec, e, s, &chunk, tmax, &u.corner, &lv)?;
-                        let cost = nldm::JOB_SECONDS_PER_DEVICE * devices[u.cell] as f64;
-                        batch.push(PoolJob { circuit: arc_c.clone(), job, cost });
-                        dest.push(Dest::Arc { unit: ui, arc: ai, e, slew: s, loads: chunk.clone() });
-                    }
-                }
-            }
-            if pass == 0 {
-                let pc = &circuits[&(cell.name.clone(), u.corner.process.clone(), "pincap")];
-                for pin in cell.inputs() {
-                    let spec = arc_specs[u.cell].iter().find(|a| a.related_pin == pin).ok_or_else(|| format!("{}: input {pin} has no arc", cell.name))?;
-                    for e in [InEdge::Rise, InEdge::Fall] {
-                        let id = format!("{}/{}/{pin}/pincap/{}", u.corner.name, cell.name, e.name());
-                        let job = nldm::pincap_job(id, cell, pin, &spec.side_state, e, u.pin_at.0, u.pin_at.1, &u.corner, &lv, &arc_specs[u.cell])?;
-                        let cost = nldm::JOB_SECONDS_PER_DEVICE * devices[u.cell] as f64 / COPIES as f64;
-                        batch.push(PoolJob { circuit: pc.clone(), job, cost });
-                        dest.push(Dest::Pin { unit: ui, pin: pin.to_string(), e });
-                    }
-                }
-            }
-        }
-        if batch.is_empty() {
-            break;
-        }
-        eprintln!("char: pass {pass}: {} jobs", batch.len());
-        let outcomes = pool.run(batch);
-        for (d, out) in dest.into_iter().zip(outcomes) {
-            let ui = match &d {
-                Dest::Arc { unit, .. } | Dest::Pin { unit, .. } => *unit,
-            };
-            match out {
-                Outcome::Failed(f) => {
-                    let mut msg = format!("{}: {}", f.id, f.error);
-                    if !f.log.is_empty() {
-                        msg.push_str(&format!("\n    commands: {}\n    log: {}", f.commands.join("; "), f.log.join("\n         ")));
-                    }
-                    units[ui].failures.push(msg);
-                }
-                Outcome::Ok { result, key, .. } => {
-                    units[ui].keys.push(key);
-                    match d {
-                        Dest::Arc { unit, arc, e, slew, loads } => {
-                            points_measured += loads.len() as u64;
-                            for (k, l) in loads.iter().enumerate() {
-                                let dl = result.values.get(&format!("delay_{}", k + 1));
-                                let sl = result.values.get(&format!("slew_{}", k + 1));
-                                match (dl, sl) {
-                                    (Some(&dl), Some(&sl)) => units[unit].arcs[arc].record(slew, *l, e, dl, sl / header.slew_derate_from_library),
-                                    _ => units[unit].failures.push(format!("{}: a measurement is missing from its result", result.id)),
-                                }
+            Outcome::Ok { result, key, .. } => {
+                units[ui].keys.push(key.clone());
+                match &dest[i] {
+                    Dest::Arc { unit, arc, e, slew, loads } => {
+                        points_measured += loads.len() as u64;
+                        for (k, l) in loads.iter().enumerate() {
+                            let dl = result.values.get(&format!("delay_{}", k + 1));
+                            let sl = result.values.get(&format!("slew_{}", k + 1));
+                            match (dl, sl) {
+                                (Some(&dl), Some(&sl)) => units[*unit].arcs[*arc].record(*slew, *l, *e, dl, sl / header.slew_derate_from_library),
+                                _ => units[*unit].failures.push(format!("{}: a measurement is missing from its result", result.id)),
                             }
                         }
-                        Dest::Pin { unit, pin, e } => match result.values.get("charge").map(|q| nldm::pin_cap_from_charge(*q, e, units[unit].corner.vdd)) {
-                            Some(Ok(c)) => {
-                                units[unit].pins.entry(pin).or_default().insert(e, c);
-                            }
-                            Some(Err(err)) => units[unit].failures.push(format!("{}: {err}", result.id)),
-                            None => units[unit].failures.push(format!("{}: no charge in its result", result.id)),
-                        },
                     }
+                    Dest::Pin { unit, pin, e } => match result.values.get("charge").map(|q| nldm::pin_cap_from_charge(*q, *e, units[*unit].corner.vdd)) {
+                        Some(Ok(c)) => {
+                            units[*unit].pins.entry(pin.clone()).or_default().insert(*e, c);
+                        }
+                        Some(Err(err)) => units[*unit].failures.push(format!("{}: {err}", result.id)),
+                        None => units[*unit].failures.push(format!("{}: no charge in its result", result.id)),
+                    },
                 }
             }
         }
-        for u in units.iter_mut() {
-            if !u.failures.is_empty() {
-                continue;
-            }
-            for g in u.arcs.iter_mut() {
-                if g.done || !g.needed().is_empty() {
-                    continue;
-                }
-                let round = g.round;
-                g.round += 1;
-                if let Err(e) = g.check(&limits.limits, round) {
-                    u.failures.push(format!("between-points check of {}-{}: {e}", g.spec.related_pin, g.spec.output));
-                }
+        // A failed unit runs nothing more; an arc with its grid complete runs its check
+        let Dest::Arc { arc: ai, .. } = dest[i] else { return vec![] };
+        if !units[ui].failures.is_empty() {
+            return vec![];
+        }
+        let g = &mut units[ui].arcs[ai];
+        if !g.done && g.idle() {
+            let round = g.round;
+            g.round += 1;
+            if let Err(e) = g.check(&limits.limits, round) {
+                let msg = format!("between-points check of {}-{}: {e}", g.spec.related_pin, g.spec.output);
+                units[ui].failures.push(msg);
+                return vec![];
             }
         }
-        pass += 1;
-    }
+        if units[ui].arcs[ai].done {
+            return vec![];
+        }
+        match arc_jobs(&mut units[ui], ui, ai) {
+            Ok(jobs) => {
+                let mut out = vec![];
+                for (pj, d) in jobs {
+                    out.push(pj);
+                    dest.push(d);
+                }
+                out
+            }
+            Err(e) => {
+                units[ui].failures.push(e);
+                vec![]
+            }
+        }
+    };
+    pool.run_growing(batch, on_outcome);
     pool.shutdown();
 
     // Outputs
@@ -368,7 +387,6 @@ pub fn run(o: &Options) -> Result<i32, String> {
         "jobs_failed": st.jobs_failed,
         "workers_started": st.workers_started,
         "worker_deaths": st.worker_deaths,
-        "passes": pass,
         "rounds": units.iter().flat_map(|u| u.arcs.iter().map(|g| g.round)).max().unwrap_or(0),
         "points": points_measured,
     });

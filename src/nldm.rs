@@ -390,6 +390,8 @@ pub struct ArcGrid {
     pub done: bool,
     /// Rounds of the between-points check run so far.
     pub round: u32,
+    /// Points whose jobs are running.
+    in_flight: std::collections::BTreeSet<Pt>,
 }
 
 pub fn union_sorted(a: &[f64], b: &[f64]) -> Vec<f64> {
@@ -409,18 +411,17 @@ pub fn table_names(arc: &ArcSpec, e: InEdge) -> (&'static str, &'static str) {
 
 impl ArcGrid {
     pub fn new(spec: ArcSpec, slews: Vec<f64>, loads: Vec<f64>) -> ArcGrid {
-        ArcGrid { spec, slews, loads, points: BTreeMap::new(), checked: BTreeMap::new(), bp: BetweenPoints::default(), done: false, round: 0 }
+        ArcGrid { spec, slews, loads, points: BTreeMap::new(), checked: BTreeMap::new(), bp: BetweenPoints::default(), done: false, round: 0, in_flight: Default::default() }
     }
 
-    /// Points this round needs: the grid and its midpoints in both axes, less those measured.
+    /// Points this round needs: the grid and its midpoints in both axes, less those measured or running.
     pub fn needed(&self) -> BTreeMap<u64, Vec<f64>> {
         let s_all = union_sorted(&self.slews, &geometric_midpoints(&self.slews));
         let l_all = union_sorted(&self.loads, &geometric_midpoints(&self.loads));
         let mut m: BTreeMap<u64, Vec<f64>> = BTreeMap::new();
         for &s in &s_all {
             for &l in &l_all {
-                let have = self.points.get(&pt(s, l)).map_or(false, |p| p.delay.len() == 2 && p.slew.len() == 2);
-                if !have {
+                if !self.measured(s, l) && !self.in_flight.contains(&pt(s, l)) {
                     m.entry(s.to_bits()).or_default().push(l);
                 }
             }
@@ -428,15 +429,35 @@ impl ArcGrid {
         m
     }
 
+    fn measured(&self, s: f64, l: f64) -> bool {
+        self.points.get(&pt(s, l)).map_or(false, |p| p.delay.len() == 2 && p.slew.len() == 2)
+    }
+
+    /// No point needed and none running: the grid is ready for its check.
+    pub fn idle(&self) -> bool {
+        self.in_flight.is_empty() && self.needed().is_empty()
+    }
+
+    /// Marks a job's points as running.
+    pub fn start(&mut self, s: f64, loads: &[f64]) {
+        for &l in loads {
+            self.in_flight.insert(pt(s, l));
+        }
+    }
+
     /// The next jobs of each slew still short of points, up to COPIES loads each, lightest first.
-    /// A slew with no point measured yet gets only its lightest job, so that the heavier ones can
-    /// take their step from its transitions in the next pass.
+    /// A slew with nothing measured yet gets only its lightest job, and nothing while that runs, so
+    /// that the heavier jobs can take their step from its transitions.
     pub fn next_chunks(&self) -> Vec<(f64, Vec<f64>)> {
         let mut out = vec![];
         for (sb, mut ls) in self.needed() {
+            let row_measured = self.points.iter().any(|((s, l), _)| *s == sb && self.measured(f64::from_bits(*s), f64::from_bits(*l)));
+            let row_running = self.in_flight.iter().any(|(s, _)| *s == sb);
+            if !row_measured && row_running {
+                continue;
+            }
             ls.sort_by(|a, b| a.partial_cmp(b).unwrap());
-            let fresh = !self.points.keys().any(|(s, _)| *s == sb);
-            for chunk in ls.chunks(COPIES).take(if fresh { 1 } else { usize::MAX }) {
+            for chunk in ls.chunks(COPIES).take(if row_measured { usize::MAX } else { 1 }) {
                 out.push((f64::from_bits(sb), chunk.to_vec()));
             }
         }
@@ -457,6 +478,9 @@ impl ArcGrid {
         let p = self.points.entry(pt(s, l)).or_default();
         p.delay.insert(e, delay);
         p.slew.insert(e, slew);
+        if self.measured(s, l) {
+            self.in_flight.remove(&pt(s, l));
+        }
     }
 
     fn value(&self, s: f64, l: f64, e: InEdge, transition: bool) -> Result<f64, String> {
@@ -726,9 +750,19 @@ mod tests {
             assert_eq!(c[0], 1e-15);
             assert!(c.windows(2).all(|w| w[0] < w[1]));
         }
+        // Nothing more while the lightest jobs run, or while one edge of them is still out
+        for (s, c) in &first {
+            g.start(*s, c);
+        }
+        assert!(g.next_chunks().is_empty() && !g.idle());
         for (s, c) in &first {
             for &l in c {
                 g.record(*s, l, InEdge::Rise, 1e-11, 1e-11);
+            }
+        }
+        assert!(g.next_chunks().is_empty());
+        for (s, c) in &first {
+            for &l in c {
                 g.record(*s, l, InEdge::Fall, 1e-11, 1e-11);
             }
         }
@@ -742,6 +776,7 @@ mod tests {
         // A measured row with 8 loads still needed runs them all in one pass, 7 and 1
         let mut h = ArcGrid::new(inv_arc(), vec![1e-10, 4e-10], vec![1e-15, 2e-15]);
         h.record(1e-10, 1e-15, InEdge::Rise, 1e-11, 1e-11);
+        h.record(1e-10, 1e-15, InEdge::Fall, 1e-11, 1e-11);
         h.loads = (0..9).map(|k| 1e-15 * 2f64.powf(k as f64 / 4.0)).collect();
         h.slews = vec![1e-10];
         let rows = h.next_chunks();

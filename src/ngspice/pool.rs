@@ -239,44 +239,37 @@ impl Pool {
 
     /// Runs a batch; the outcomes come back in the batch's order.
     pub fn run(&mut self, batch: Vec<PoolJob>) -> Vec<Outcome> {
-        let n = batch.len();
-        let mut out: Vec<Option<Outcome>> = vec![None; n];
-        let mut keys: Vec<String> = Vec::with_capacity(n);
+        self.run_growing(batch, |_, _| vec![])
+    }
+
+    /// Runs a batch that grows: `more` sees each outcome as it arrives and may return new jobs,
+    /// which join the batch, so that no worker waits for the whole batch before the jobs that
+    /// follow from its results. Outcomes come back in the order the jobs joined.
+    pub fn run_growing(&mut self, batch: Vec<PoolJob>, mut more: impl FnMut(usize, &Outcome) -> Vec<PoolJob>) -> Vec<Outcome> {
+        let mut batch: Vec<PoolJob> = batch;
+        let mut out: Vec<Option<Outcome>> = vec![];
+        let mut delivered: Vec<bool> = vec![];
+        let mut keys: Vec<String> = vec![];
         let mut pending: BTreeMap<String, VecDeque<usize>> = BTreeMap::new();
-        for (i, pj) in batch.iter().enumerate() {
-            let key = job_key(&self.key_parts(&pj.circuit), &pj.job);
-            if let Some(r) = self.cache.as_ref().and_then(|c| c.get(&key)) {
-                if (r.temp_reported - pj.job.temp).abs() <= 1e-9 {
-                    self.stats.jobs_cached += 1;
-                    out[i] = Some(Outcome::Ok { result: JobResult { id: pj.job.id.clone(), ..r }, key: key.clone(), cached: true });
-                }
-            }
-            keys.push(key);
-            if out[i].is_none() {
-                self.circuits.entry(pj.circuit.sha.clone()).or_insert_with(|| pj.circuit.clone());
-                pending.entry(pj.circuit.sha.clone()).or_default().push_back(i);
-            }
-        }
-        // Longest first within a group.
-        for q in pending.values_mut() {
-            let mut v: Vec<usize> = q.drain(..).collect();
-            v.sort_by(|a, b| batch[*b].cost.partial_cmp(&batch[*a].cost).unwrap_or(std::cmp::Ordering::Equal));
-            q.extend(v);
-        }
-        let total = n;
+        let first = std::mem::take(&mut batch);
+        self.join(&mut batch, first, &mut out, &mut delivered, &mut keys, &mut pending);
         let mut done = out.iter().filter(|o| o.is_some()).count();
-        let bar = self.bar(total);
+        let bar = self.bar(batch.len());
+        self.deliver(&mut batch, &mut out, &mut delivered, &mut keys, &mut pending, &mut done, &mut more);
+        bar.set_length(batch.len() as u64);
         self.draw(&bar, done);
-        while done < total {
+        while done < batch.len() {
             self.schedule(&batch, &mut pending);
             // If nothing runs and nothing can start, the remaining jobs fail (no silent hang).
             if self.slots.iter().all(|s| s.is_none()) {
-                for q in pending.values_mut() {
-                    for i in q.drain(..) {
-                        out[i] = Some(self.fail(&batch[i].job, "no worker could be started for its circuit".into(), vec![]));
-                    }
+                let stranded: Vec<usize> = pending.values_mut().flat_map(|q| q.drain(..)).collect();
+                for i in stranded {
+                    self.stats.jobs_failed += 1;
+                    out[i] = Some(self.fail(&batch[i].job, "no worker could be started for its circuit".into(), vec![]));
+                    done += 1;
                 }
-                break;
+                self.deliver(&mut batch, &mut out, &mut delivered, &mut keys, &mut pending, &mut done, &mut more);
+                continue;
             }
             let (slot, gen, ev) = match self.rx.recv_timeout(Duration::from_millis(250)) {
                 Ok(x) => x,
@@ -359,22 +352,91 @@ impl Pool {
                     }
                 }
             }
+            self.deliver(&mut batch, &mut out, &mut delivered, &mut keys, &mut pending, &mut done, &mut more);
+            bar.set_length(batch.len() as u64);
             self.draw(&bar, done);
         }
         bar.finish();
         if !bar.is_hidden() {
             eprintln!();
         }
-        let mut out: Vec<Outcome> = out.into_iter().map(|o| o.unwrap()).collect();
-        for (i, o) in out.iter_mut().enumerate() {
-            if let Outcome::Failed(f) = o {
-                match self.keep_failure(&batch[i].circuit, f) {
-                    Ok(p) => f.error = format!("{} (deck, commands and log in {})", f.error, p.display()),
-                    Err(e) => f.error = format!("{} (its deck was not kept: {e})", f.error),
+        self.deliver(&mut batch, &mut out, &mut delivered, &mut keys, &mut pending, &mut done, &mut more);
+        out.into_iter().map(|o| o.expect("every job has an outcome")).collect()
+    }
+
+    /// New jobs join the batch: a cache hit has its outcome at once, the rest wait for a worker,
+    /// longest first within their circuit.
+    fn join(
+        &mut self,
+        batch: &mut Vec<PoolJob>,
+        jobs: Vec<PoolJob>,
+        out: &mut Vec<Option<Outcome>>,
+        delivered: &mut Vec<bool>,
+        keys: &mut Vec<String>,
+        pending: &mut BTreeMap<String, VecDeque<usize>>,
+    ) {
+        let mut touched: Vec<String> = vec![];
+        for pj in jobs {
+            let i = batch.len();
+            let key = job_key(&self.key_parts(&pj.circuit), &pj.job);
+            let mut hit = None;
+            if let Some(r) = self.cache.as_ref().and_then(|c| c.get(&key)) {
+                if (r.temp_reported - pj.job.temp).abs() <= 1e-9 {
+                    self.stats.jobs_cached += 1;
+                    hit = Some(Outcome::Ok { result: JobResult { id: pj.job.id.clone(), ..r }, key: key.clone(), cached: true });
                 }
             }
+            if hit.is_none() {
+                self.circuits.entry(pj.circuit.sha.clone()).or_insert_with(|| pj.circuit.clone());
+                pending.entry(pj.circuit.sha.clone()).or_default().push_back(i);
+                touched.push(pj.circuit.sha.clone());
+            }
+            out.push(hit);
+            delivered.push(false);
+            keys.push(key);
+            batch.push(pj);
         }
-        out
+        for sha in touched {
+            if let Some(q) = pending.get_mut(&sha) {
+                let mut v: Vec<usize> = q.drain(..).collect();
+                v.sort_by(|a, b| batch[*b].cost.partial_cmp(&batch[*a].cost).unwrap_or(std::cmp::Ordering::Equal));
+                q.extend(v);
+            }
+        }
+    }
+
+    /// Hands every new outcome to `more` (a failure with its deck kept first) and joins the jobs
+    /// it returns, until no outcome is left undelivered.
+    #[allow(clippy::too_many_arguments)]
+    fn deliver(
+        &mut self,
+        batch: &mut Vec<PoolJob>,
+        out: &mut Vec<Option<Outcome>>,
+        delivered: &mut Vec<bool>,
+        keys: &mut Vec<String>,
+        pending: &mut BTreeMap<String, VecDeque<usize>>,
+        done: &mut usize,
+        more: &mut impl FnMut(usize, &Outcome) -> Vec<PoolJob>,
+    ) {
+        loop {
+            let ready: Vec<usize> = (0..out.len()).filter(|&i| !delivered[i] && out[i].is_some()).collect();
+            if ready.is_empty() {
+                return;
+            }
+            for i in ready {
+                delivered[i] = true;
+                if let Some(Outcome::Failed(f)) = out[i].as_mut() {
+                    match self.keep_failure(&batch[i].circuit, f) {
+                        Ok(p) => f.error = format!("{} (deck, commands and log in {})", f.error, p.display()),
+                        Err(e) => f.error = format!("{} (its deck was not kept: {e})", f.error),
+                    }
+                }
+                let new = more(i, out[i].as_ref().unwrap());
+                let before = out.len();
+                self.join(batch, new, out, delivered, keys, pending);
+                *done += out[before..].iter().filter(|o| o.is_some()).count();
+            }
+        }
     }
 
     /// Keeps a failed job's deck, commands and log in build/run/failed/, named by the job.
