@@ -227,4 +227,25 @@ mod tests {
         std::fs::write(d.join(&key[..2]).join(format!("{key}.json")), "{\"id\": \"x\", \"values\": {\"d\": 1.5e-").unwrap();
         assert!(c.get(&key).is_none());
     }
+
+    #[test]
+    fn values_come_back_bit_for_bit() {
+        // A later job's step is computed from these values, so a last-bit change would change its key
+        let d = tmp("bits");
+        let c = Cache::new(d);
+        let key = sha256_hex(b"bits");
+        let xs = [2.0632417726232877e-10, 1.0316208863116438e-11 * 20.0, 2.537281205077207e-10, 4.0809084080184614e-10];
+        let r = JobResult {
+            id: "x".into(),
+            values: xs.iter().enumerate().map(|(k, x)| (format!("v{k}"), *x)).collect(),
+            temp_reported: 27.0,
+            analysis_seconds: 0.1,
+            points: 10,
+        };
+        c.put(&key, &r).unwrap();
+        let back = c.get(&key).unwrap();
+        for (k, x) in xs.iter().enumerate() {
+            assert_eq!(back.values[&format!("v{k}")].to_bits(), x.to_bits());
+        }
+    }
 }

@@ -38,6 +38,27 @@ then `reset`, `option temp`, and a `bg_tran`. Because `reset` drops the temperat
   settled edge the rise and fall charges are equal but for the residue past 1 % of the swing
   (charge conservation between the same two states), so rise and fall differ by under 0.05 % here.
 
+## Largest step against a fixed 1 ps step
+
+Run: `fermata-check char --corners tt_027C_1v80 --jobs 4` into two /tmp builds on 2026-12-20,
+one with this rule and one from a local build whose STEPS_PER_TRANSITION was infinite, so that
+every job ran at the 1 ps floor. The two runs shared the machine with other runs.
+
+| figure | this rule | fixed 1 ps |
+|---|---|---|
+| jobs | 1280 | 1280 |
+| time points | 762,165 | 2,322,442 |
+| analysis seconds | 465 | 1207 |
+| worker core-minutes | 14.1 | 25.5 |
+
+Over the 3796 table entries of the five cells at their common grid points, the largest shift was
+0.162 % (nor2_1, B to Y cell_fall at 1.5 ns and 2.24 fF: 14.292 against 14.315 ps), and no other
+entry moved by more than 0.1 %. Three other rules were tried at the same corner and dropped. A
+tenth of the transition moved 85 to 95 entries by more than 0.2 % (worst 0.43 %). A step of
+200 ohm times the job's lightest load moved inv_4's fall_transition by up to 1.0 % (inv_4 and
+nor2_1 only). The larger of that and the edge over 100 moved light loads at slow slews by up to
+2.7 %, and by 8.8 % on a delay of 0.35 ps.
+
 ## Grid and the between-points check
 
 The index grid is the kit cell's 7 by 7 grid (library.toml's `grid`), read from the kit's Liberty.
