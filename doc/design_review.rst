@@ -329,3 +329,18 @@ First review of the landed code
      - The transient starts from the DC operating point with the input flat for 20 ps. A 2 ns hold
        before the edge gives the same delay and slew within 0.1 %.
      - tests/stack_start.rs::nor2_a_arc_is_the_same_after_a_long_hold
+   * - j
+     - With jobs run in barriers (a batch a round, or a pass), workers switched circuits at every
+       barrier and paid a model load each time, and stragglers held every core.
+     - medium
+     - One growing batch: an outcome adds the jobs that follow from it at once, so a worker keeps
+       its circuit while that circuit has work.
+     - - src/nldm.rs::jobs_take_the_lightest_needed_loads_first
+       - run: "NLDM method notes", Figures of the full run (33 loads for 30 circuits)
+   * - k
+     - serde_json's default float parsing can return a value one bit off, so a result read from
+       the cache gave a later job another step, and so another key, than the live run had. A
+       rerun on the full cache simulated 41 of 582 jobs again.
+     - medium
+     - serde_json's float_roundtrip feature, which parses exactly.
+     - src/ngspice/cache.rs::values_come_back_bit_for_bit

@@ -52,21 +52,21 @@ The thresholds, derate and waveform are read from the header of the kit's tt_025
 
 To renew this section, run the script and copy the run line, the first table and the ratio from build/bench/report.md.
 
-Run: `bash bench/per_point.sh` at revision 23d06d5, started 2026-12-20 02:30:56 UTC, on 8 cores (nproc, Intel Xeon @ 2.00GHz, shared), ngspice-45. The load average (1, 5 and 15 minutes) was 11.25 11.79 7.27 at the start, 12.40 11.99 7.46 before the per-point flow, 7.68 10.29 7.74 before the session flow and 5.01 9.21 7.54 at the end.
+Run: `bash bench/per_point.sh` at revision 8791b2a with the method notes edited (no code change), started 2026-12-20 03:52:51 UTC, on 8 cores (Intel Xeon @ 2.00GHz), ngspice-45. The load average (1, 5 and 15 minutes) was 3.15 2.75 4.40 at the start, 2.30 2.58 4.29 before the per-point flow, 1.04 1.78 3.62 before the session flow and 0.92 1.65 3.49 at the end.
 
 | figure | per-point flow | session flow |
 |---|---|---|
 | run | 20 decks of bench/sample.toml, each `ngspice -b` | `fermata-check char --corners tt_027C_1v80 --cells sky130_fd_sc_hd__inv_1 --no-cache --jobs 2` |
-| points | 20 | 1050 in 3 rounds |
+| points | 20 | 1150 in 3 rounds |
 | processes | 20 | 1 parent, 2 workers |
-| model loads | 20, 196.06 s | 2 of 2 circuits, 23.71 s |
-| analyses | 20, 6.97 s | 208 jobs, 40.15 s |
-| CPU | 202.40 s | 68.62 s (68.34 s workers, 0.28 s parent) |
-| wall | 204.29 s | 64.23 s |
-| CPU a point | 10.120 s | 0.0654 s |
+| model loads | 20, 197.09 s | 2 of 2 circuits, 21.21 s |
+| analyses | 20, 8.05 s | 212 jobs, 26.34 s |
+| CPU | 205.32 s | 53.56 s (53.05 s workers, 0.51 s parent) |
+| wall | 206.42 s | 49.34 s |
+| CPU a point | 10.266 s | 0.0466 s |
 
-The ratio of CPU a point is 154.9, which meets the budget of 50. Model loading is 97 % of the per-point flow's CPU.
+The ratio of CPU a point is 220.4, which meets the budget of 50. The session flow's jobs take their largest step from the transitions of lighter loads, so it ran fewer time points than the run of 02:30 UTC under the earlier step rule (ratio 154.9), over a grid that the 4 % design target made slightly larger (1150 points against 1050).
 
-On the sample, the worst difference between the flows is +0.010 %, in delay at deck 11 (inv_4, input rise, slew 0.01 ns, load 0.0005 pF), whose transition differs by -0.008 %. At the other 19 points every difference is within 0.003 %. The run of 2026-12-19, whose decks computed their own largest step from their own load, differed by up to -0.036 %.
+On the sample, the worst difference between the flows is +0.010 %, in delay at deck 11 (inv_4, input rise, slew 0.01 ns, load 0.0005 pF). At the other 19 points every difference is within 0.003 %.
 
-An earlier run of the same day at revision 9d76d1e, started 02:24:46 UTC with a load average of 19.29 at the start, ran the char command with --jobs 1. It loaded the arc circuit twice (3 loads, 34.85 s) and gave 83.98 s of CPU over the same 1050 points, 0.0800 s a point, against 10.643 s a per-point deck: a ratio of 133.1. The script changed after it in the worker count, the load average lines and the report's wording.
+The whole library's figure from the nine-corner `make char JOBS=8` of 2026-12-20 03:30 UTC ("NLDM method notes", Figures of the full run): 4761.8 s of worker CPU over 60,252 points, 0.0790 s a point, 129.9 times less than this run's per-point deck.

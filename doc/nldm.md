@@ -74,67 +74,96 @@ out of the library and named in the manifest with its worst miss.
 
 ## Figures of the full run
 
-Run: `make JOBS=8` on a clean build/ (no cache), 2026-12-19 about 22:20 UTC, on this 8-core
-machine; ngspice-45 shared library. The values are the same in every run of the same code (no
-random draw; the charge of a pin capacitance ends where the stop condition held, not where the
-background run halted).
+Run: `make char JOBS=8` on a clean build/ (no cache), 2026-12-20 from about 03:30 UTC, on this
+8-core machine with nothing else running, ngspice-45 shared library, then `make lib`. The run was
+made before exact float parsing was switched on (serde_json's float_roundtrip), which changes
+values only in their last bit.
 
 | figure | value |
 |---|---|
-| make wall time | 319 s (char 318 s) |
-| worker CPU | 1236 s (20.6 core-minutes) |
-| circuits | 12 (2 cells x 3 processes x 2 fixtures) |
-| model loads | 15 for 12 circuits, 107 s |
-| analysis time | 1016 s |
-| session overhead: worker CPU over analyses and all loads | 1.10 |
-| the budget's measure: worker CPU over analyses and one load a circuit | 1.12 (at most 1.25) |
-| jobs | 3214 in 3 rounds, none failed |
-| arc points measured | 17,564 (each arc's final grid with its midpoints, both input edges) |
+| make char wall time | 768 s |
+| worker CPU | 4762 s (79.4 core-minutes), against a budget of 40 |
+| circuits | 30 (5 cells x 3 processes x 2 fixtures) |
+| model loads | 33 for 30 circuits, 332 s |
+| analysis time | 3678 s |
+| session overhead: worker CPU over analyses and one load a circuit | 1.20 (at most 1.25) |
+| jobs | 10,836, none failed, in 4 rounds of the between-points check at most |
+| arc points measured | 60,252 |
 
-An earlier scheduling rule, which gave a group another worker whenever its remaining work a
-worker exceeded one load, spent 41 loads on the same work (the clean-clone CI run of commit
-862bdc5 on 8 cores: 206 s wall, 1412 s worker CPU, 1.28 by the budget's measure); a group now
-takes another worker only while its remaining work a worker exceeds six loads
-(src/ngspice/pool.rs, SPREAD_LOADS).
+Jobs whose lightest load is the grid's first (0.5 fF) ran at the 1 ps floor and took 1270 s of
+the 3678 s. The same cells with the earlier rule (the largest step from the edge and the lightest
+load, nearly always 1 ps, and rounds run as whole batches) used 97 core-minutes in `make char
+JOBS=4` before that run was stopped in its second round (commit 19e4193, 2026-12-20, 1815 s wall,
+5731 s user and 105 s system CPU, 6635 jobs, sharing the machine with the step comparison runs).
 
-Grids after the check, its worst miss as a share of the bound, and the pin capacitance (fF):
+Grids after the check (slews x loads of each arc), its worst miss as a share of the 4 % or 1.6 ps
+design target, and the pin capacitance of A, read from build/char/CORNER/CELL.json of that run:
 
-| corner | cell | grid | rounds | worst (table) | rise cap | fall cap |
-|---|---|---|---|---|---|---|
-| tt_n40C_1v80 | inv_1 | 11 x 13 | 3 | 0.677 (cell_fall) | 1.996 | 1.993 |
-| tt_n40C_1v80 | inv_4 | 11 x 14 | 3 | 0.694 (cell_fall) | 7.994 | 7.974 |
-| tt_027C_1v80 | inv_1 | 11 x 13 | 3 | 0.702 (cell_fall) | 2.053 | 2.050 |
-| tt_027C_1v80 | inv_4 | 12 x 13 | 3 | 0.747 (cell_fall) | 8.211 | 8.201 |
-| tt_125C_1v80 | inv_1 | 10 x 12 | 2 | 0.694 (cell_fall) | 2.138 | 2.135 |
-| tt_125C_1v80 | inv_4 | 10 x 12 | 2 | 0.669 (cell_fall) | 8.555 | 8.544 |
-| ss_n40C_1v60 | inv_1 | 8 x 9 | 2 | 0.907 (rise_transition) | 1.871 | 1.868 |
-| ss_n40C_1v60 | inv_4 | 10 x 12 | 2 | 0.875 (fall_transition) | 7.484 | 7.474 |
-| ss_027C_1v60 | inv_1 | 9 x 10 | 2 | 0.793 (cell_fall) | 1.932 | 1.929 |
-| ss_027C_1v60 | inv_4 | 10 x 11 | 2 | 0.877 (fall_transition) | 7.726 | 7.715 |
-| ss_125C_1v60 | inv_1 | 9 x 11 | 2 | 0.781 (cell_fall) | 2.023 | 2.020 |
-| ss_125C_1v60 | inv_4 | 11 x 11 | 2 | 0.843 (cell_fall) | 8.094 | 8.083 |
-| ff_n40C_1v95 | inv_1 | 12 x 13 | 3 | 0.742 (cell_fall) | 2.091 | 2.089 |
-| ff_n40C_1v95 | inv_4 | 13 x 14 | 3 | 0.583 (cell_fall) | 8.380 | 8.354 |
-| ff_027C_1v95 | inv_1 | 12 x 13 | 3 | 0.680 (cell_fall) | 2.148 | 2.145 |
-| ff_027C_1v95 | inv_4 | 12 x 14 | 3 | 0.527 (cell_fall) | 8.602 | 8.579 |
-| ff_125C_1v95 | inv_1 | 11 x 12 | 2 | 0.714 (cell_fall) | 2.228 | 2.226 |
-| ff_125C_1v95 | inv_4 | 12 x 13 | 3 | 0.595 (rise_transition) | 8.922 | 8.905 |
+| corner | cell | arcs: grid (slews x loads) | worst of the design target (table) | A cap rise / fall (fF) |
+|---|---|---|---|---|
+| tt_n40C_1v80 | inv_1 | A 12 x 16 | 0.640 (A cell_fall) | 1.996 / 1.993 |
+| tt_n40C_1v80 | inv_4 | A 13 x 15 | 0.665 (A cell_fall) | 7.993 / 7.973 |
+| tt_n40C_1v80 | nor2_1 | A 11 x 12, B 12 x 15 | 0.786 (A cell_fall) | 1.952 / 1.970 |
+| tt_n40C_1v80 | nand2_2 | A 12 x 14, B 11 x 12 | 0.929 (A cell_fall) | 3.987 / 3.986 |
+| tt_n40C_1v80 | fermata__nor2b_1 | A 7 x 7, B 8 x 8 | 0.890 (A cell_fall) | 1.959 / 1.975 |
+| tt_027C_1v80 | inv_1 | A 12 x 13 | 0.878 (A cell_fall) | 2.053 / 2.050 |
+| tt_027C_1v80 | inv_4 | A 12 x 14 | 0.698 (A cell_fall) | 8.211 / 8.201 |
+| tt_027C_1v80 | nor2_1 | A 10 x 11, B 12 x 13 | 0.967 (A cell_fall) | 2.014 / 2.034 |
+| tt_027C_1v80 | nand2_2 | A 12 x 12, B 10 x 11 | 0.934 (A cell_fall) | 4.101 / 4.100 |
+| tt_027C_1v80 | fermata__nor2b_1 | A 7 x 7, B 8 x 7 | 0.911 (A cell_fall) | 2.021 / 2.039 |
+| tt_125C_1v80 | inv_1 | A 11 x 12 | 0.869 (A cell_fall) | 2.138 / 2.135 |
+| tt_125C_1v80 | inv_4 | A 11 x 12 | 0.821 (A cell_fall) | 8.554 / 8.542 |
+| tt_125C_1v80 | nor2_1 | A 10 x 12, B 11 x 12 | 0.925 (B rise_transition) | 2.106 / 2.125 |
+| tt_125C_1v80 | nand2_2 | A 10 x 11, B 9 x 11 | 0.833 (A cell_fall) | 4.272 / 4.271 |
+| tt_125C_1v80 | fermata__nor2b_1 | A 7 x 7, B 7 x 7 | 0.885 (B cell_fall) | 2.114 / 2.130 |
+| ss_n40C_1v60 | inv_1 | A 10 x 12 | 0.766 (A rise_transition) | 1.871 / 1.868 |
+| ss_n40C_1v60 | inv_4 | A 11 x 12 | 0.512 (A cell_fall) | 7.484 / 7.473 |
+| ss_n40C_1v60 | nor2_1 | A 7 x 7, B 8 x 12 | 0.967 (A cell_fall) | 1.821 / 1.841 |
+| ss_n40C_1v60 | nand2_2 | A 10 x 12, B 9 x 9 | 0.844 (A fall_transition) | 3.738 / 3.737 |
+| ss_n40C_1v60 | fermata__nor2b_1 | A 7 x 7, B 7 x 7 | 0.476 (B cell_fall) | 1.828 / 1.845 |
+| ss_027C_1v60 | inv_1 | A 11 x 13 | 0.546 (A cell_fall) | 1.932 / 1.929 |
+| ss_027C_1v60 | inv_4 | A 11 x 12 | 0.910 (A cell_fall) | 7.726 / 7.715 |
+| ss_027C_1v60 | nor2_1 | A 8 x 11, B 9 x 11 | 0.811 (A fall_transition) | 1.887 / 1.908 |
+| ss_027C_1v60 | nand2_2 | A 10 x 11, B 9 x 11 | 0.855 (B rise_transition) | 3.858 / 3.858 |
+| ss_027C_1v60 | fermata__nor2b_1 | A 7 x 7, B 7 x 7 | 0.596 (B cell_fall) | 1.894 / 1.913 |
+| ss_125C_1v60 | inv_1 | A 11 x 13 | 0.590 (A rise_transition) | 2.023 / 2.021 |
+| ss_125C_1v60 | inv_4 | A 11 x 12 | 0.705 (A cell_fall) | 8.094 / 8.082 |
+| ss_125C_1v60 | nor2_1 | A 9 x 11, B 10 x 12 | 0.816 (B fall_transition) | 1.986 / 2.009 |
+| ss_125C_1v60 | nand2_2 | A 10 x 12, B 9 x 12 | 0.898 (A rise_transition) | 4.042 / 4.041 |
+| ss_125C_1v60 | fermata__nor2b_1 | A 7 x 7, B 7 x 7 | 0.639 (B cell_fall) | 1.994 / 2.014 |
+| ff_n40C_1v95 | inv_1 | A 13 x 15 | 0.571 (A cell_fall) | 2.091 / 2.088 |
+| ff_n40C_1v95 | inv_4 | A 14 x 17 | 0.543 (A cell_fall) | 8.379 / 8.354 |
+| ff_n40C_1v95 | nor2_1 | A 12 x 14, B 13 x 14 | 0.677 (A cell_fall) | 2.052 / 2.069 |
+| ff_n40C_1v95 | nand2_2 | A 12 x 14, B 12 x 13 | 0.990 (A cell_fall) | 4.178 / 4.177 |
+| ff_n40C_1v95 | fermata__nor2b_1 | A 8 x 7, B 8 x 7 | 0.877 (B cell_fall) | 2.059 / 2.074 |
+| ff_027C_1v95 | inv_1 | A 12 x 13 | 0.845 (A cell_fall) | 2.147 / 2.145 |
+| ff_027C_1v95 | inv_4 | A 13 x 13 | 0.684 (A cell_fall) | 8.602 / 8.579 |
+| ff_027C_1v95 | nor2_1 | A 11 x 11, B 12 x 13 | 0.960 (B cell_fall) | 2.113 / 2.132 |
+| ff_027C_1v95 | nand2_2 | A 12 x 13, B 11 x 12 | 0.911 (B cell_fall) | 4.290 / 4.289 |
+| ff_027C_1v95 | fermata__nor2b_1 | A 8 x 7, B 8 x 7 | 0.858 (B cell_fall) | 2.120 / 2.137 |
+| ff_125C_1v95 | inv_1 | A 11 x 12 | 0.881 (A cell_fall) | 2.228 / 2.226 |
+| ff_125C_1v95 | inv_4 | A 11 x 12 | 0.794 (A rise_transition) | 8.922 / 8.904 |
+| ff_125C_1v95 | nor2_1 | A 10 x 11, B 12 x 12 | 0.862 (B cell_fall) | 2.201 / 2.216 |
+| ff_125C_1v95 | nand2_2 | A 11 x 12, B 10 x 11 | 0.752 (B cell_fall) | 4.452 / 4.452 |
+| ff_125C_1v95 | fermata__nor2b_1 | A 8 x 8, B 8 x 7 | 0.736 (B cell_fall) | 2.209 / 2.221 |
 
 -40 and 125 C are the edge of the device models' range.
 
 ## Sign-off of that build
 
-Run: `signoff run signoff/fermata.toml` on the build above (signoff 1.6c), 2026-12-19 about
-22:26 UTC, 29 s: SIGNOFF PASS,
-lock, liberty (90 items), logic (18), arcs (168), reference (3), rebuilt (1) and faults (1) passed.
+Run: `signoff run signoff/fermata.toml` on the build above, 2026-12-20 about 03:44 UTC, 267 s:
+SIGNOFF PASS. lock, rebuilt, liberty (171 items), logic (45), arcs (654), reference (3) and
+faults (2) passed.
 
 | figure | value |
 |---|---|
-| kit median error, tt_027C_1v80 against tt_025C_1v80 | 7.74 % (at most 25) |
-| kit median error, ss_n40C_1v60 | 15.89 % |
-| kit median error, ff_n40C_1v95 | 10.46 % |
-| worst arc item, as a share of the bound | 0.77: inv_1 at ss_n40C_1v60, cell_fall between points, 3.85 % (4.52 ps) |
-| planted fault swap_rise_fall | caught by arcs (inv_1 at tt_n40C_1v80, cell_fall 2105 against 1016 ps); its copy rebuilt the binary and ran `char` with 3214 jobs cached and none simulated; the faults check took 20 s |
+| kit median error, tt_027C_1v80 against tt_025C_1v80 | 7.01 % (at most 25) |
+| kit median error, ss_n40C_1v60 | 15.43 % |
+| kit median error, ff_n40C_1v95 | 10.82 % |
+| worst arc item, as a share of the 5 % or 2 ps bound | 0.63: fermata__nor2b_1 at ff_n40C_1v95, cell_fall from A between points, 77.81 ps against 80.33 ps |
+| planted fault swap_rise_fall | caught by arcs: nor2_1 at tt_n40C_1v80, cell_fall from A, 155.5 ps against 31.93 ps |
+| planted fault nor2_long_pmos | caught by arcs on the rise arc: nor2_1 at tt_n40C_1v80, cell_rise from A at 1217 ps and 56.04 fF, 1532 ps against 1998 ps |
 
-The six corners with no kit table (tt at -40 and 125 C, ss and ff at 27 and 125 C) have no
-reference figure; the arcs check simulates them.
+The medians are over the four twins. fermata__nor2b_1 has no kit cell, so the reference check
+does not compare it. The six corners with no kit table (tt at -40 and 125 C, ss and ff at 27 and
+125 C) have no reference figure, and the arcs check simulates them.
