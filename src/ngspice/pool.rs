@@ -23,6 +23,8 @@ pub const LOAD_COST_ESTIMATE: f64 = 7.0;
 pub const SPREAD_LOADS: f64 = 6.0;
 /// A circuit whose workers die this many times has its remaining jobs failed.
 pub const MAX_WORKER_DEATHS_PER_CIRCUIT: u32 = 3;
+/// Jobs between two plain progress lines where stderr is no terminal
+pub const LOG_EVERY: usize = 1000;
 
 /// A circuit as loaded: its lines, and the SHA-256 of its full expansion.
 #[derive(Debug, Clone)]
@@ -107,6 +109,8 @@ pub struct Pool {
     deaths: BTreeMap<String, u32>,
     circuits: BTreeMap<String, Circuit>,
     progress: bool,
+    /// Jobs done at the last plain progress line
+    logged: usize,
 }
 
 impl Pool {
@@ -136,6 +140,7 @@ impl Pool {
             deaths: BTreeMap::new(),
             circuits: BTreeMap::new(),
             progress: std::io::stderr().is_terminal(),
+            logged: 0,
         };
         p.probe()?;
         Ok(p)
@@ -562,8 +567,13 @@ impl Pool {
         bar
     }
 
-    fn draw(&self, bar: &ProgressBar, done: usize) {
+    fn draw(&mut self, bar: &ProgressBar, done: usize) {
         if bar.is_hidden() {
+            // A log gets a plain line every LOG_EVERY jobs
+            if !self.progress && done / LOG_EVERY > self.logged / LOG_EVERY {
+                self.logged = done;
+                eprintln!("pool: {done} of {} jobs done, {} failed", bar.length().unwrap_or(0), self.stats.jobs_failed);
+            }
             return;
         }
         let busy = self.slots.iter().flatten().filter(|w| matches!(w.state, State::Busy(_))).count();
