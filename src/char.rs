@@ -142,9 +142,11 @@ pub fn run(o: &Options) -> Result<i32, String> {
     let mut units: Vec<Unit> = vec![];
     let mut arc_specs: Vec<Vec<ArcSpec>> = vec![];
     let mut devices: Vec<usize> = vec![];
+    let mut areas: Vec<Option<f64>> = vec![];
     for (ci, cell) in chosen.iter().enumerate() {
         let specs = cells::arcs(cell)?;
         devices.push(nldm::device_count(&o.root.join(&cell.netlist))?);
+        areas.push(lef::cell_area(&o.root, &cell.name, &cell.netlist, &pdk_root()?)?);
         let (g1, g2) = kit::read_grid(kit_text, &cell.grid).map_err(|e| format!("{}: grid {}: {e}", cell.name, cell.grid))?;
         let slews: Vec<f64> = g1.iter().map(|x| x * tu).collect();
         let loads: Vec<f64> = g2.iter().map(|x| x * cu).collect();
@@ -283,31 +285,38 @@ pub fn run(o: &Options) -> Result<i32, String> {
         if !units[ui].failures.is_empty() {
             return vec![];
         }
-        let g = &mut units[ui].arcs[ai];
-        if !g.done && g.idle() {
-            let round = g.round;
-            g.round += 1;
-            if let Err(e) = g.check(&limits.limits, round) {
-                let msg = format!("between-points check of {}-{}: {e}", g.spec.related_pin, g.spec.output);
-                units[ui].failures.push(msg);
+        // A check that adds only points already measured leaves the grid idle: check it again
+        loop {
+            let g = &mut units[ui].arcs[ai];
+            if g.done {
                 return vec![];
             }
-        }
-        if units[ui].arcs[ai].done {
-            return vec![];
-        }
-        match arc_jobs(&mut units[ui], ui, ai) {
-            Ok(jobs) => {
-                let mut out = vec![];
-                for (pj, d) in jobs {
-                    out.push(pj);
-                    dest.push(d);
+            if g.idle() {
+                let round = g.round;
+                g.round += 1;
+                if let Err(e) = g.check(&limits.limits, round) {
+                    let msg = format!("between-points check of {}-{}: {e}", g.spec.related_pin, g.spec.output);
+                    units[ui].failures.push(msg);
+                    return vec![];
                 }
-                out
+                if g.done {
+                    return vec![];
+                }
             }
-            Err(e) => {
-                units[ui].failures.push(e);
-                vec![]
+            match arc_jobs(&mut units[ui], ui, ai) {
+                Ok(jobs) if jobs.is_empty() && units[ui].arcs[ai].idle() => continue,
+                Ok(jobs) => {
+                    let mut out = vec![];
+                    for (pj, d) in jobs {
+                        out.push(pj);
+                        dest.push(d);
+                    }
+                    return out;
+                }
+                Err(e) => {
+                    units[ui].failures.push(e);
+                    return vec![];
+                }
             }
         }
     };
@@ -323,9 +332,13 @@ pub fn run(o: &Options) -> Result<i32, String> {
     for u in &units {
         let cell = chosen[u.cell];
         let m = manifests.get_mut(&u.corner.name).unwrap();
-        if !u.failures.is_empty() {
-            failed_jobs.extend(u.failures.iter().cloned());
-            m.left_out.push(LeftOut { cell: cell.name.clone(), reason: format!("{} failed jobs; first: {}", u.failures.len(), u.failures[0].lines().next().unwrap_or("")) });
+        let mut failures = u.failures.clone();
+        for g in u.arcs.iter().filter(|g| !g.done && u.failures.is_empty()) {
+            failures.push(format!("{} at {}: arc {}-{} ended with its grid unfinished", cell.name, u.corner.name, g.spec.related_pin, g.spec.output));
+        }
+        if !failures.is_empty() {
+            failed_jobs.extend(failures.iter().cloned());
+            m.left_out.push(LeftOut { cell: cell.name.clone(), reason: format!("{} failed jobs; first: {}", failures.len(), failures[0].lines().next().unwrap_or("")) });
             continue;
         }
         let misses: Vec<String> = u
@@ -353,8 +366,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
         let ch = cell_char(cell, u, &run_info)?;
         let [json, libp, _] = char_paths(&o.build, &u.corner.name, &cell.name);
         write_atomic(&json, &serde_json::to_string_pretty(&ch).map_err(|e| e.to_string())?)?;
-        let area = lef::cell_area(&o.root, &cell.name, &cell.netlist, &pdk_root()?)?;
-        let text = liberty::write_cell_library(header, &u.corner, cell, &ch, area)?;
+        let text = liberty::write_cell_library(header, &u.corner, cell, &ch, areas[u.cell])?;
         write_atomic(&libp, &text)?;
         m.written.push(cell.name.clone());
     }

@@ -256,6 +256,7 @@ impl Pool {
         let mut delivered: Vec<bool> = vec![];
         let mut keys: Vec<String> = vec![];
         let mut pending: BTreeMap<String, VecDeque<usize>> = BTreeMap::new();
+        self.logged = 0;
         let first = std::mem::take(&mut batch);
         self.join(&mut batch, first, &mut out, &mut delivered, &mut keys, &mut pending);
         let mut done = out.iter().filter(|o| o.is_some()).count();

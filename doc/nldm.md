@@ -27,7 +27,8 @@ then `reset`, `option temp`, and a `bg_tran`. Because `reset` drops the temperat
 - A run is halted through the SendData watcher once the input edge is over and each measured
   output is within 1 % of its final rail. The analysis ends 200 ns after the edge at the latest: a
   run that has not settled by then fails (the count limit is 200 ns over the largest step).
-- Largest step: jobs run in passes, the lightest needed loads of each slew first. A job's largest
+- Largest step: the lightest needed loads of each slew run first, and the heavier ones join the
+  batch as soon as those are measured. A job's largest
   step is a twentieth of the 20 to 80 % transition measured at the same slew and input edge on the
   next lighter load, and never below 1 ps. An output edge slows as its load grows, so that
   transition bounds every transition of the job from below. A job with no lighter load measured
