@@ -4,6 +4,7 @@ pub mod cells;
 pub mod char;
 pub mod charfile;
 pub mod corners;
+pub mod csm;
 pub mod deck;
 pub mod kit;
 pub mod lef;
