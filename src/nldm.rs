@@ -323,6 +323,7 @@ pub fn arc_job(id: String, cell: &Cell, arc: &ArcSpec, e: InEdge, slew: f64, loa
         analysis: analysis(end, tmax),
         stop: Some(Stop { after: EDGE_START + end, reach }),
         measures,
+        sweeps: vec![],
     })
 }
 
@@ -348,6 +349,7 @@ pub fn pincap_job(id: String, cell: &Cell, pin: &str, side: &BTreeMap<String, bo
         analysis: analysis(end, TMAX_FLOOR),
         stop: Some(Stop { after: EDGE_START + end, reach }),
         measures: vec![Measure::Integral { name: "charge".into(), vec: format!("i(vpin_{})", node(pin)), t0: EDGE_START, t1: None }],
+        sweeps: vec![],
     })
 }
 

@@ -35,6 +35,7 @@ fn rc_job(id: &str, temp: f64, stop_ns: f64) -> Job {
         alters: vec![],
         analysis: format!("tran 1e-12 {stop_ns}e-9"),
         stop: None,
+        sweeps: vec![],
         measures: vec![Measure::Delay {
             name: "d".into(),
             from: "in".into(),
@@ -97,6 +98,7 @@ fn charge_over_swing_of_an_ideal_capacitor_is_its_capacitance() {
         alters: vec![],
         analysis: "tran 1e-12 3e-10".into(),
         stop: None,
+        sweeps: vec![],
         measures: vec![Measure::Integral { name: "charge".into(), vec: "i(vpin_a)".into(), t0: 1e-11, t1: None }],
     };
     let mut pool = Pool::with_executable(1, &d.join("run"), None, exe()).unwrap();
@@ -130,6 +132,7 @@ fn a_charge_up_to_the_stop_condition_repeats_exactly() {
         alters: vec![],
         analysis: "tran 1e-12 1e-8 0 1e-12".into(),
         stop: Some(Stop { after: 4e-11, reach: vec![("b".into(), Edge::Rise, 1.782)] }),
+        sweeps: vec![],
         measures: vec![Measure::Integral { name: "charge".into(), vec: "i(vpin_a)".into(), t0: 1e-11, t1: None }],
     };
     let mut pool = Pool::with_executable(2, &d.join("run"), None, exe()).unwrap();

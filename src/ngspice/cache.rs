@@ -1,8 +1,8 @@
 //! The result cache in build/cache/. A job's measured numbers are stored under the SHA-256 of the
 //! expanded circuit, the job's commands, temperature, stop condition and measures, the ngspice
 //! version and build, and the hash of the simulation and measurement code that build.rs makes.
-//! Every `.include` and `.lib` is replaced by its content, so no path enters the key and an edited
-//! netlist misses. Waveforms are not cached, and an entry that does not parse is simulated again.
+//! Every `.include` and `.lib` is replaced by its content and every code model's `file=` by its
+//! content's hash, so no path enters the key and an edited netlist or table misses. Waveforms are not cached, and an entry that does not parse is simulated again.
 
 use super::job::{Job, JobResult};
 use sha2::{Digest, Sha256};
@@ -19,9 +19,33 @@ pub fn sha256_hex(bytes: &[u8]) -> String {
 /// Replaces each `.include` and `.lib` by its text, recursively, with paths relative to the
 /// including file. A missing file or section is an error naming it.
 pub fn expand(text: &str, base: &Path) -> Result<String, String> {
+    expand_with_tables(text, base, None)
+}
+
+/// The same, where a relative `file=` of a code model starts from `tables` (NGSPICE_INPUT_DIR of
+/// the workers), else from the including file.
+pub fn expand_with_tables(text: &str, base: &Path, tables: Option<&Path>) -> Result<String, String> {
     let mut out = String::new();
-    expand_into(text, base, &mut out, 0)?;
+    expand_into(text, base, tables, &mut out, 0)?;
     Ok(out)
+}
+
+/// `file="..."` of a line replaced by the hash of the file's content
+fn hash_table_files(line: &str, base: &Path, tables: Option<&Path>) -> Result<String, String> {
+    let lower = line.to_ascii_lowercase();
+    let Some(at) = lower.find("file=") else { return Ok(line.to_string()) };
+    let rest = &line[at + 5..];
+    let (name, tail) = if let Some(r) = rest.strip_prefix('"') {
+        let end = r.find('"').ok_or_else(|| format!("unclosed file= in: {line}"))?;
+        (&r[..end], &r[end + 1..])
+    } else {
+        let end = rest.find(|c: char| c.is_whitespace() || c == ')').unwrap_or(rest.len());
+        (&rest[..end], &rest[end..])
+    };
+    let p = resolve(tables.unwrap_or(base), name);
+    let body = std::fs::read(&p).map_err(|e| format!("table file {}: {e}", p.display()))?;
+    let inner = hash_table_files(tail, base, tables)?;
+    Ok(format!("{}file=sha256:{}{}", &line[..at], sha256_hex(&body), inner))
 }
 
 fn unquote(s: &str) -> &str {
@@ -49,7 +73,7 @@ pub fn absolute_include(line: &str, base: &Path) -> String {
     w.join(" ")
 }
 
-fn expand_into(text: &str, base: &Path, out: &mut String, depth: u32) -> Result<(), String> {
+fn expand_into(text: &str, base: &Path, tables: Option<&Path>, out: &mut String, depth: u32) -> Result<(), String> {
     if depth > 20 {
         return Err("includes nest deeper than 20: a loop?".into());
     }
@@ -60,12 +84,15 @@ fn expand_into(text: &str, base: &Path, out: &mut String, depth: u32) -> Result<
         if (lower.starts_with(".include") || lower.starts_with(".inc ")) && words.len() >= 2 {
             let p = resolve(base, words[1]);
             let body = std::fs::read_to_string(&p).map_err(|e| format!("{}: {e}", p.display()))?;
-            expand_into(&body, p.parent().unwrap_or(base), out, depth + 1)?;
+            expand_into(&body, p.parent().unwrap_or(base), tables, out, depth + 1)?;
         } else if lower.starts_with(".lib ") && words.len() >= 3 {
             let p = resolve(base, words[1]);
             let body = std::fs::read_to_string(&p).map_err(|e| format!("{}: {e}", p.display()))?;
             let section = lib_section(&body, words[2]).ok_or_else(|| format!("{}: no section .lib {}", p.display(), words[2]))?;
-            expand_into(&section, p.parent().unwrap_or(base), out, depth + 1)?;
+            expand_into(&section, p.parent().unwrap_or(base), tables, out, depth + 1)?;
+        } else if lower.starts_with(".model") && lower.contains("file=") {
+            out.push_str(&hash_table_files(line, base, tables)?);
+            out.push('\n');
         } else {
             out.push_str(line);
             out.push('\n');
@@ -157,7 +184,7 @@ mod tests {
     }
 
     fn job() -> Job {
-        Job { id: "x".into(), temp: 27.0, alterparams: vec![("slew".into(), 1e-11)], alters: vec![], analysis: "tran 1p 1n".into(), stop: None, measures: vec![] }
+        Job { id: "x".into(), temp: 27.0, alterparams: vec![("slew".into(), 1e-11)], alters: vec![], analysis: "tran 1p 1n".into(), stop: None, measures: vec![], sweeps: vec![] }
     }
 
     #[test]
@@ -183,6 +210,24 @@ mod tests {
         // missing file or section
         assert!(expand(".include nothere.spice\n", &a).unwrap_err().contains("nothere.spice"));
         assert!(expand(&format!(".lib {}/models.lib ff\n", a.display()), &a).unwrap_err().contains("ff"));
+    }
+
+    #[test]
+    fn table_files_enter_the_key_by_content_not_path() {
+        let t = std::env::temp_dir().join(format!("fermata-cache-tables-{}", std::process::id()));
+        let (a, b) = (t.join("a"), t.join("b"));
+        for d in [&a, &b] {
+            std::fs::create_dir_all(d.join("tt")).unwrap();
+            std::fs::write(d.join("tt/i.tbl"), "* t\n2\n2\n0 1\n0 1\n1 2\n3 4\n").unwrap();
+        }
+        let deck = ".model t1 table2d (offset=0.0 gain=1.0 order=2 file=\"tt/i.tbl\")\n";
+        let ka = expand_with_tables(deck, &t, Some(&a)).unwrap();
+        assert_eq!(ka, expand_with_tables(deck, &t, Some(&b)).unwrap());
+        assert!(!ka.contains("tt/i.tbl"));
+        std::fs::write(b.join("tt/i.tbl"), "* t\n2\n2\n0 1\n0 1\n1 2\n3 4.000001\n").unwrap();
+        assert_ne!(ka, expand_with_tables(deck, &t, Some(&b)).unwrap());
+        assert!(expand_with_tables(deck, &t, Some(&t)).unwrap_err().contains("i.tbl"));
+        std::fs::remove_dir_all(&t).ok();
     }
 
     #[test]
@@ -221,7 +266,7 @@ mod tests {
         let c = Cache::new(d.clone());
         let key = sha256_hex(b"k");
         assert!(c.get(&key).is_none());
-        let r = JobResult { id: "x".into(), values: [("d".to_string(), 1.5e-11)].into_iter().collect(), temp_reported: 27.0, analysis_seconds: 0.1, points: 10 };
+        let r = JobResult { id: "x".into(), values: [("d".to_string(), 1.5e-11)].into_iter().collect(), temp_reported: 27.0, analysis_seconds: 0.1, points: 10, vectors: Default::default() };
         c.put(&key, &r).unwrap();
         assert_eq!(c.get(&key).unwrap(), r);
         std::fs::write(d.join(&key[..2]).join(format!("{key}.json")), "{\"id\": \"x\", \"values\": {\"d\": 1.5e-").unwrap();
@@ -241,6 +286,7 @@ mod tests {
             temp_reported: 27.0,
             analysis_seconds: 0.1,
             points: 10,
+            vectors: Default::default(),
         };
         c.put(&key, &r).unwrap();
         let back = c.get(&key).unwrap();

@@ -16,6 +16,16 @@ pub enum Measure {
     /// A source current gives a charge. Without t1 the integral ends where the stop condition held,
     /// because the halt lands a few steps later at a point that depends on thread timing.
     Integral { name: String, vec: String, t0: f64, t1: Option<f64> },
+    /// Every value of a vector of each sweep, joined in sweep order, into JobResult::vectors.
+    /// An AC vector gives its imaginary part where `imaginary` is set, else its real part.
+    Vector { name: String, vec: String, imaginary: bool },
+}
+
+/// A further analysis on the same reset circuit, after its alters (DC sweeps and AC points)
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct Sweep {
+    pub alters: Vec<String>,
+    pub analysis: String,
 }
 
 /// Halts a run once time has passed `after` and every vector has reached its level (at or above
@@ -29,7 +39,7 @@ pub struct Stop {
 impl Measure {
     pub fn name(&self) -> &str {
         match self {
-            Measure::Delay { name, .. } | Measure::Slew { name, .. } | Measure::Integral { name, .. } => name,
+            Measure::Delay { name, .. } | Measure::Slew { name, .. } | Measure::Integral { name, .. } | Measure::Vector { name, .. } => name,
         }
     }
 }
@@ -47,6 +57,9 @@ pub struct Job {
     pub analysis: String,
     pub stop: Option<Stop>,
     pub measures: Vec<Measure>,
+    /// Run after the analysis, in order; Vector measures read each of them
+    #[serde(default)]
+    pub sweeps: Vec<Sweep>,
 }
 
 impl Job {
@@ -58,7 +71,16 @@ impl Job {
         c.push(format!("option temp={}", self.temp));
         c.extend(self.alters.iter().cloned());
         c.push(self.analysis.clone());
+        for sw in &self.sweeps {
+            c.extend(sw.alters.iter().cloned());
+            c.push(sw.analysis.clone());
+        }
         c
+    }
+
+    /// The commands up to and including the main analysis
+    fn main_commands(&self) -> usize {
+        self.alterparams.len() + 3 + self.alters.len()
     }
 }
 
@@ -70,6 +92,8 @@ pub struct JobResult {
     pub temp_reported: f64,
     pub analysis_seconds: f64,
     pub points: u64,
+    #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
+    pub vectors: BTreeMap<String, Vec<f64>>,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
@@ -88,7 +112,7 @@ pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
     if let Err(e) = s.command("destroy all") {
         return Err(fail(e, s));
     }
-    let last = commands.len() - 1;
+    let last = job.main_commands() - 1;
     for c in &commands[..last] {
         if let Err(e) = s.command(c) {
             return Err(fail(e, s));
@@ -109,7 +133,6 @@ pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
         }
         Err(e) => return Err(fail(e, s)),
     };
-    let analysis_seconds = t0.elapsed().as_secs_f64();
     let temp = match s.vector(TEMP_NODE) {
         Ok(v) => *v.last().unwrap(),
         Err(e) => return Err(fail(format!("no temperature reported: {e}"), s)),
@@ -126,12 +149,17 @@ pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
         vecs.insert(name.to_string(), v.clone());
         Ok(v)
     };
-    let time = match get("time") {
-        Ok(t) => t,
-        Err(e) => return Err(fail(e, s)),
+    let needs_time = job.measures.iter().any(|m| !matches!(m, Measure::Vector { .. }));
+    let time = if needs_time {
+        match get("time") {
+            Ok(t) => t,
+            Err(e) => return Err(fail(e, s)),
+        }
+    } else {
+        vec![]
     };
     let mut values = BTreeMap::new();
-    for m in &job.measures {
+    for m in job.measures.iter().filter(|m| !matches!(m, Measure::Vector { .. })) {
         let r = (|| -> Result<f64, String> {
             match m {
                 Measure::Delay { from, from_edge, from_level, to, to_edge, to_level, after, .. } => {
@@ -150,6 +178,7 @@ pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
                     };
                     measure::integral(&time, &get(vec)?, *t0, end)
                 }
+                Measure::Vector { .. } => unreachable!(),
             }
         })();
         match r {
@@ -159,8 +188,36 @@ pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
             Err(e) => return Err(fail(format!("measurement {}: {e}", m.name()), s)),
         }
     }
+
+    // Sweeps
+    let mut vectors: BTreeMap<String, Vec<f64>> = BTreeMap::new();
+    let mut points = points;
+    for sw in &job.sweeps {
+        for c in &sw.alters {
+            if let Err(e) = s.command(c) {
+                return Err(fail(e, s));
+            }
+        }
+        match s.run_background(&sw.analysis) {
+            Ok((_, p)) => points += p,
+            Err(e) => return Err(fail(e, s)),
+        }
+        for m in &job.measures {
+            if let Measure::Vector { name, vec, imaginary } = m {
+                let v = if *imaginary { s.vector_imaginary(vec) } else { s.vector(vec) };
+                match v {
+                    Ok(v) => vectors.entry(name.clone()).or_default().extend(v),
+                    Err(e) => return Err(fail(format!("measurement {name} after '{}': {e}", sw.analysis), s)),
+                }
+            }
+        }
+        if let Err(e) = s.command("destroy all") {
+            return Err(fail(e, s));
+        }
+    }
+    let analysis_seconds = t0.elapsed().as_secs_f64();
     s.take_log();
-    Ok(JobResult { id: job.id.clone(), values, temp_reported: temp, analysis_seconds, points })
+    Ok(JobResult { id: job.id.clone(), values, temp_reported: temp, analysis_seconds, points, vectors })
 }
 
 /// Asks to halt once the stop condition holds, and keeps the time it first held in `met_at`.

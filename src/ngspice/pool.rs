@@ -39,7 +39,12 @@ impl Circuit {
     /// Relative `.include` and `.lib` paths are made absolute from `base`, since a worker runs in
     /// its own run folder.
     pub fn new(name: &str, text: &str, base: &Path) -> Result<Circuit, String> {
-        let expanded = super::cache::expand(text, base).map_err(|e| format!("circuit {name}: {e}"))?;
+        Circuit::with_tables(name, text, base, None)
+    }
+
+    /// A circuit whose code models read table files relative to `tables`, the pool's input folder.
+    pub fn with_tables(name: &str, text: &str, base: &Path, tables: Option<&Path>) -> Result<Circuit, String> {
+        let expanded = super::cache::expand_with_tables(text, base, tables).map_err(|e| format!("circuit {name}: {e}"))?;
         let lines = text.lines().map(|l| super::cache::absolute_include(l, base)).collect();
         Ok(Circuit { name: name.to_string(), lines, sha: sha256_hex(expanded.as_bytes()) })
     }
@@ -111,6 +116,8 @@ pub struct Pool {
     progress: bool,
     /// Jobs done at the last plain progress line
     logged: usize,
+    /// NGSPICE_INPUT_DIR of the workers, where code models find their tables
+    input_dir: Option<PathBuf>,
 }
 
 impl Pool {
@@ -141,9 +148,16 @@ impl Pool {
             circuits: BTreeMap::new(),
             progress: std::io::stderr().is_terminal(),
             logged: 0,
+            input_dir: None,
         };
         p.probe()?;
         Ok(p)
+    }
+
+    /// Code models of later circuits read their table files relative to `dir`. Workers already
+    /// running keep their folder, so this is set before the circuits that need it.
+    pub fn set_input_dir(&mut self, dir: &Path) {
+        self.input_dir = Some(dir.to_path_buf());
     }
 
     /// A worker command in its own run folder: one thread, and HOME there, so that no user
@@ -152,6 +166,9 @@ impl Pool {
         std::fs::create_dir_all(dir).map_err(|e| format!("{}: {e}", dir.display()))?;
         let mut c = Command::new(&self.exe);
         c.arg("worker").current_dir(dir).env("OMP_NUM_THREADS", "1").env("HOME", dir);
+        if let Some(d) = &self.input_dir {
+            c.env("NGSPICE_INPUT_DIR", d);
+        }
         Ok(c)
     }
 

@@ -290,11 +290,34 @@ impl Session {
             return Err(format!("no vector '{name}' in the current plot"));
         }
         let v = unsafe { &*p };
-        if v.v_realdata.is_null() || v.v_length <= 0 {
-            return Err(format!("vector '{name}' is empty or not real"));
+        if v.v_length <= 0 {
+            return Err(format!("vector '{name}' is empty"));
         }
-        let data = unsafe { std::slice::from_raw_parts(v.v_realdata, v.v_length as usize) };
-        Ok(data.to_vec())
+        if !v.v_realdata.is_null() {
+            let data = unsafe { std::slice::from_raw_parts(v.v_realdata, v.v_length as usize) };
+            return Ok(data.to_vec());
+        }
+        if v.v_compdata.is_null() {
+            return Err(format!("vector '{name}' holds no data"));
+        }
+        let data = unsafe { std::slice::from_raw_parts(v.v_compdata, v.v_length as usize) };
+        Ok(data.iter().map(|c| c.cx_real).collect())
+    }
+
+    /// The imaginary part of a complex vector of the current plot; a real vector fails.
+    pub fn vector_imaginary(&self, name: &str) -> Result<Vec<f64>, String> {
+        let c = CString::new(name).map_err(|_| "vector name holds a NUL byte".to_string())?;
+        let p = unsafe { (self.api.get_vec_info)(c.as_ptr()) };
+        shared().error.store(false, Ordering::SeqCst);
+        if p.is_null() {
+            return Err(format!("no vector '{name}' in the current plot"));
+        }
+        let v = unsafe { &*p };
+        if v.v_compdata.is_null() || v.v_length <= 0 {
+            return Err(format!("vector '{name}' is not complex"));
+        }
+        let data = unsafe { std::slice::from_raw_parts(v.v_compdata, v.v_length as usize) };
+        Ok(data.iter().map(|c| c.cx_imag).collect())
     }
 
     pub fn vector_names(&self) -> Vec<String> {
