@@ -71,6 +71,30 @@ pub struct CellChar {
     pub arcs: Vec<ArcTables>,
     /// Cache keys of every job behind these figures
     pub cache_keys: Vec<String>,
+    /// The current-source model's figures, where the CSM step ran
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub csm: Option<CsmFigures>,
+}
+
+/// What the CSM step measured for one (cell, corner)
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq, Default)]
+pub struct CsmFigures {
+    /// build/csm/CORNER/CELL.sp where it was written
+    pub written: bool,
+    /// The measured error or failed job that left the model out
+    pub left_out: Option<String>,
+    /// Each stage input's switching point: (stage, input, V), where I_out(V, V) = 0
+    pub switching_points: Vec<(usize, String, f64)>,
+    /// Worst share of the capacitance bound over the direct check points, and its entry
+    pub capacitance_worst_share: Option<f64>,
+    pub capacitance_worst: Option<String>,
+    pub capacitance_points: usize,
+    /// Worst share of the delay and slew bound over the unseen points, and its point
+    pub playback_worst_share: Option<f64>,
+    pub playback_worst: Option<String>,
+    pub playback_points: usize,
+    /// Cache keys of the extraction, check and playback jobs
+    pub cache_keys: Vec<String>,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
@@ -87,6 +111,11 @@ pub struct Manifest {
     /// Cells with a build/lib/CORNER/cells/CELL.lib
     pub written: Vec<String>,
     pub left_out: Vec<LeftOut>,
+    /// Cells with a build/csm/CORNER/CELL.sp
+    #[serde(default)]
+    pub csm_written: Vec<String>,
+    #[serde(default)]
+    pub csm_left_out: Vec<LeftOut>,
 }
 
 /// Writes through a temporary name and a rename, so that no reader sees half a file.

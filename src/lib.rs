@@ -14,4 +14,5 @@ pub mod ngspice;
 pub mod nldm;
 pub mod pending;
 pub mod points;
+pub mod steps;
 pub mod table;

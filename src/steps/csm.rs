@@ -1,0 +1,663 @@
+//! Current-source model extraction. Every stage cell that a chosen cell uses is swept once a corner
+//! on decks/iv.sp: DC sweeps give the static currents into the output and the stack node, and AC
+//! at each bias point the small-signal capacitance matrix. Each cell's model is then its chain of
+//! stage models, written as a generated ngspice subcircuit.
+
+use super::{failure_text, Ctx, Step, Tagged};
+use crate::cells::{Cell, SUPPLY_PORTS};
+use crate::corners::Corner;
+use crate::csm::grid::Grid;
+use crate::csm::stages::{stage_refs, StageKind, StageRef};
+use crate::csm::{CellModel, InputTables, StageModel};
+use crate::deck::{self, Values};
+use crate::ngspice::job::{Job, Measure, Sweep, TEMP_NODE};
+use crate::ngspice::pool::{Circuit, Outcome, PoolJob};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+/// Sweeps run this far past each rail, since fast edges overshoot
+pub const MARGIN: f64 = 0.2;
+pub const FINE: f64 = 0.01;
+pub const COARSE: f64 = 0.05;
+/// The fine step covers the switching point this far either side
+pub const WINDOW: f64 = 0.1;
+pub const CAP_STEP: f64 = 0.1;
+pub const CAP_STACK_STEP: f64 = 0.2;
+pub const AC_FREQUENCY: f64 = 1e6;
+
+/// Points from `lo` to `hi` at most `step` apart, both ends included
+pub fn axis(lo: f64, hi: f64, step: f64) -> Vec<f64> {
+    let n = ((hi - lo) / step - 1e-6).ceil().max(1.0) as usize;
+    (0..=n).map(|k| round_nv(lo + (hi - lo) * k as f64 / n as f64)).collect()
+}
+
+/// To the nanovolt, so that equal points of two sweeps compare equal
+fn round_nv(x: f64) -> f64 {
+    (x * 1e9).round() / 1e9
+}
+
+pub fn union(a: &[f64], b: &[f64]) -> Vec<f64> {
+    let mut v: Vec<f64> = a.iter().chain(b).map(|x| round_nv(*x)).collect();
+    v.sort_by(|x, y| x.partial_cmp(y).unwrap());
+    v.dedup();
+    v
+}
+
+/// Points of a DC sweep from lo to hi by step, which must divide the range
+fn sweep_count(lo: f64, hi: f64, step: f64) -> Result<usize, String> {
+    let n = (hi - lo) / step;
+    if (n - n.round()).abs() > 1e-6 {
+        return Err(format!("a DC sweep from {lo} to {hi} V by {step} V does not end on its last point"));
+    }
+    Ok(n.round() as usize + 1)
+}
+
+/// The switching point along V_in = V_out of a current table over (V_in, V_out): where the
+/// current into the output changes sign from pulling up to pulling down.
+pub fn switching_point(g: &Grid) -> Result<f64, String> {
+    if g.axes.len() != 2 || g.axes[0] != g.axes[1] {
+        return Err("switching point: the table must run over equal input and output axes".into());
+    }
+    let a = &g.axes[0];
+    let n = a.len();
+    let diag: Vec<f64> = (0..n).map(|k| g.values[k + n * k]).collect();
+    let mut found = None;
+    for k in 1..n {
+        if diag[k - 1] > 0.0 && diag[k] <= 0.0 {
+            if found.is_some() {
+                return Err("switching point: the output current changes sign more than once along V_in = V_out".into());
+            }
+            found = Some(a[k - 1] + (a[k] - a[k - 1]) * diag[k - 1] / (diag[k - 1] - diag[k]));
+        }
+    }
+    found.ok_or_else(|| "switching point: the output current does not change sign along V_in = V_out".to_string())
+}
+
+fn node(pin: &str) -> String {
+    pin.to_ascii_lowercase()
+}
+
+/// Fills decks/iv.sp for one stage cell: one copy for DC, or one copy a node with the AC source on
+/// that node for the capacitance matrix.
+pub fn iv_circuit(root: &Path, models: &Path, cell: &Cell, kind: StageKind, process: &str, vdd: f64, fixture: &str) -> Result<Circuit, String> {
+    let t = deck::read_template(root, "iv.sp")?;
+    let inputs: Vec<String> = cell.inputs().iter().map(|p| node(p)).collect();
+    let output = node(cell.outputs()[0]);
+    let with_stack = fixture != "iv2" && kind.stack().is_some();
+    let mut nodes = inputs.clone();
+    if with_stack {
+        nodes.push("stack".into());
+    }
+    nodes.push(output.clone());
+    let copies = if fixture == "ac" { nodes.len() } else { 1 };
+    let mut v = Values::default();
+    v.single.insert("cell", cell.name.clone());
+    v.single.insert("process", process.to_string());
+    v.single.insert("vdd", format!("{vdd}"));
+    v.single.insert("models", models.display().to_string());
+    v.single.insert("netlist", root.join(&cell.netlist).canonicalize().map_err(|e| format!("{}: {e}", cell.netlist.display()))?.display().to_string());
+    v.single.insert("copies", copies.to_string());
+    v.blocks.insert("bias", nodes.iter().map(|n| [("node", n.clone())].into_iter().collect()).collect());
+    let ports = |k: usize| {
+        let mut p: Vec<String> = inputs.iter().map(|i| format!("n{k}_{i}")).collect();
+        p.extend(SUPPLY_PORTS.iter().map(|s| s.to_ascii_lowercase()));
+        p.push(format!("n{k}_{output}"));
+        p.join(" ")
+    };
+    v.blocks.insert("copy", (1..=copies).map(|k| [("k", k.to_string()), ("ports", ports(k))].into_iter().collect()).collect());
+    let mut probes = vec![];
+    let mut saves = vec![];
+    for k in 1..=copies {
+        for (ni, n) in nodes.iter().enumerate() {
+            let stage_node = if n == "stack" { format!("x{k}.stack") } else { format!("n{k}_{n}") };
+            let ac = if fixture == "ac" && ni + 1 == k { "1" } else { "0" };
+            probes.push([("k", k.to_string()), ("node", n.clone()), ("stage_node", stage_node), ("ac", ac.to_string())].into_iter().collect());
+            saves.push(format!("i(vi{k}_{n})"));
+        }
+    }
+    v.blocks.insert("probe", probes);
+    saves.push(TEMP_NODE.to_string());
+    v.single.insert("saves", saves.join(" "));
+    let text = deck::fill_blocks(&t, &v).map_err(|e| format!("decks/iv.sp: {e}"))?;
+    Circuit::new(&format!("{}/{process}/{fixture}", cell.name), &text, root)
+}
+
+/// The jobs' raw vectors of one stage input
+#[derive(Default)]
+struct InputRuns {
+    free: Option<Grid>,
+    vm: Option<f64>,
+    /// Axes of the current table: input, stack, output; and the two output sweeps
+    iv_axes: Option<(Vec<f64>, Vec<f64>, Vec<f64>, Vec<f64>, Vec<f64>)>,
+    iv: BTreeMap<usize, (Vec<f64>, Vec<f64>)>,
+    cap_axes: (Vec<f64>, Vec<f64>, Vec<f64>),
+    ac: BTreeMap<usize, BTreeMap<String, Vec<f64>>>,
+}
+
+/// One stage cell at one corner
+struct StageUnit {
+    cell: usize,
+    kind: StageKind,
+    corner: Corner,
+    inputs: Vec<String>,
+    output: String,
+    runs: BTreeMap<String, InputRuns>,
+    outstanding: usize,
+    keys: Vec<String>,
+    failures: Vec<String>,
+    model: Option<StageModel>,
+}
+
+enum Dest {
+    Free { unit: usize, input: String },
+    Iv { unit: usize, input: String, index: usize },
+    Ac { unit: usize, input: String, index: usize },
+}
+
+pub struct CsmStep<'a> {
+    root: &'a Path,
+    models: &'a Path,
+    cells: &'a [&'a Cell],
+    lib: &'a [Cell],
+    /// Stage refs of each chosen cell
+    refs: Vec<Vec<StageRef>>,
+    circuits: BTreeMap<(String, String, &'static str), Circuit>,
+    units: Vec<StageUnit>,
+    dest: Vec<Dest>,
+}
+
+impl<'a> CsmStep<'a> {
+    pub fn new(ctx: &Ctx<'a>) -> Result<CsmStep<'a>, String> {
+        let su = ctx.setup;
+        let mut refs = vec![];
+        let mut stage_cells: Vec<(String, StageKind)> = vec![];
+        for cell in ctx.cells {
+            let r = stage_refs(ctx.root, cell, &su.lib)?;
+            for s in &r {
+                if !stage_cells.iter().any(|(n, _)| n == &s.cell) {
+                    stage_cells.push((s.cell.clone(), s.kind));
+                }
+            }
+            refs.push(r);
+        }
+        let mut step = CsmStep { root: ctx.root, models: &su.models, cells: ctx.cells, lib: &su.lib.cells, refs, circuits: BTreeMap::new(), units: vec![], dest: vec![] };
+        for (name, kind) in stage_cells {
+            let ci = su.lib.cells.iter().position(|c| c.name == name).unwrap();
+            let cell = &su.lib.cells[ci];
+            for c in ctx.corners {
+                let vdd = su.limits.process_vdd(&c.process)?;
+                let fixtures: &[&'static str] = if kind.stack().is_some() { &["iv2", "iv3", "ac"] } else { &["iv2", "ac"] };
+                for f in fixtures {
+                    let key = (name.clone(), c.process.clone(), *f);
+                    if !step.circuits.contains_key(&key) {
+                        step.circuits.insert(key, iv_circuit(ctx.root, &su.models, cell, kind, &c.process, vdd, f)?);
+                    }
+                }
+                step.units.push(StageUnit {
+                    cell: ci,
+                    kind,
+                    corner: c.clone(),
+                    inputs: cell.inputs().iter().map(|p| p.to_string()).collect(),
+                    output: cell.outputs()[0].to_string(),
+                    runs: BTreeMap::new(),
+                    outstanding: 0,
+                    keys: vec![],
+                    failures: vec![],
+                    model: None,
+                });
+            }
+        }
+        Ok(step)
+    }
+
+    fn circuit(&self, ui: usize, fixture: &'static str) -> Circuit {
+        let u = &self.units[ui];
+        self.circuits[&(self.lib[u.cell].name.clone(), u.corner.process.clone(), fixture)].clone()
+    }
+
+    fn idle_alters(&self, ui: usize, input: &str) -> Vec<String> {
+        let u = &self.units[ui];
+        u.inputs.iter().filter(|p| p.as_str() != input).map(|p| format!("alter v{} dc={:e}", node(p), u.kind.idle(u.corner.vdd))).collect()
+    }
+
+    fn push(&mut self, d: Dest, job: Job, fixture: &'static str, cost: f64) -> Tagged {
+        let ui = match &d {
+            Dest::Free { unit, .. } | Dest::Iv { unit, .. } | Dest::Ac { unit, .. } => *unit,
+        };
+        self.units[ui].outstanding += 1;
+        let circuit = self.circuit(ui, fixture);
+        self.dest.push(d);
+        (PoolJob { circuit, job, cost }, (self.dest.len() - 1) as u64)
+    }
+
+    fn job(&self, ui: usize, id: String, alters: Vec<String>, sweeps: Vec<Sweep>, measures: Vec<Measure>) -> Job {
+        let u = &self.units[ui];
+        Job { id: format!("{}/{}/csm/{id}", u.corner.name, self.lib[u.cell].name), temp: u.corner.temp, alterparams: vec![], alters, analysis: "op".into(), stop: None, measures, sweeps }
+    }
+
+    fn free_job(&mut self, ui: usize, input: &str) -> Result<Tagged, String> {
+        let u = &self.units[ui];
+        let (lo, hi) = (-MARGIN, u.corner.vdd + MARGIN);
+        sweep_count(lo, hi, FINE)?;
+        let (i, o) = (node(input), node(&u.output));
+        let sweep = Sweep { alters: vec![], analysis: format!("dc v{i} {lo:e} {hi:e} {FINE:e} v{o} {lo:e} {hi:e} {FINE:e}") };
+        let measures = vec![Measure::Vector { name: "i_out".into(), vec: format!("i(vi1_{o})"), imaginary: false }];
+        let job = self.job(ui, format!("iv2/{input}"), self.idle_alters(ui, input), vec![sweep], measures);
+        Ok(self.push(Dest::Free { unit: ui, input: input.to_string() }, job, "iv2", 2.0))
+    }
+
+    fn iv_jobs(&mut self, ui: usize, input: &str) -> Result<Vec<Tagged>, String> {
+        let u = &self.units[ui];
+        let vdd = u.corner.vdd;
+        let (lo, hi) = (-MARGIN, vdd + MARGIN);
+        let vm = u.runs[input].vm.ok_or("no switching point")?;
+        let centre = (vm / FINE).round() * FINE;
+        let (wlo, whi) = (round_nv((centre - WINDOW).max(lo)), round_nv((centre + WINDOW).min(hi)));
+        sweep_count(lo, hi, COARSE)?;
+        let coarse = axis(lo, hi, COARSE);
+        let fine = axis(wlo, whi, FINE);
+        sweep_count(wlo, whi, FINE)?;
+        let outer = union(&coarse, &fine);
+        let (i, o) = (node(input), node(&u.output));
+        let sweeps = vec![
+            Sweep { alters: vec![], analysis: format!("dc v{o} {lo:e} {hi:e} {COARSE:e} vstack {lo:e} {hi:e} {COARSE:e}") },
+            Sweep { alters: vec![], analysis: format!("dc v{o} {wlo:e} {whi:e} {FINE:e} vstack {lo:e} {hi:e} {COARSE:e}") },
+        ];
+        let measures = vec![
+            Measure::Vector { name: "i_out".into(), vec: format!("i(vi1_{o})"), imaginary: false },
+            Measure::Vector { name: "i_stack".into(), vec: "i(vi1_stack)".into(), imaginary: false },
+        ];
+        let idle = self.idle_alters(ui, input);
+        let mut jobs = vec![];
+        for (k, x) in outer.iter().enumerate() {
+            let mut alters = idle.clone();
+            alters.push(format!("alter v{i} dc={x:e}"));
+            let job = self.job(ui, format!("iv3/{input}/{k}"), alters, sweeps.clone(), measures.clone());
+            jobs.push(self.push(Dest::Iv { unit: ui, input: input.to_string(), index: k }, job, "iv3", 0.2));
+        }
+        let r = self.units[ui].runs.get_mut(input).unwrap();
+        r.iv_axes = Some((outer.clone(), coarse.clone(), outer, coarse, fine));
+        Ok(jobs)
+    }
+
+    fn ac_jobs(&mut self, ui: usize, input: &str) -> Vec<Tagged> {
+        let u = &self.units[ui];
+        let vdd = u.corner.vdd;
+        let (lo, hi) = (-MARGIN, vdd + MARGIN);
+        let stacked = u.kind.stack().is_some();
+        let vk = if stacked { union(&axis(lo, hi, CAP_STEP), &[u.kind.idle(vdd)]) } else { axis(lo, hi, CAP_STEP) };
+        let vint = if stacked { axis(lo, hi, CAP_STACK_STEP) } else { vec![] };
+        let vout = axis(lo, hi, CAP_STEP);
+        let all: Vec<String> = {
+            let mut n: Vec<String> = u.inputs.iter().map(|p| node(p)).collect();
+            if stacked {
+                n.push("stack".into());
+            }
+            n.push(node(&u.output));
+            n
+        };
+        let copy = |n: &str| all.iter().position(|x| x == n).unwrap() + 1;
+        let mut roles = vec![node(input)];
+        if stacked {
+            roles.push("stack".into());
+        }
+        roles.push(node(&u.output));
+        let mut measures = vec![];
+        for n in &roles {
+            for c in &roles {
+                measures.push(Measure::Vector { name: format!("y_{n}_{c}"), vec: format!("i(vi{}_{n})", copy(c)), imaginary: true });
+            }
+        }
+        let o = node(&u.output);
+        let mut sweeps = vec![];
+        let ints: Vec<Option<f64>> = if stacked { vint.iter().map(|x| Some(*x)).collect() } else { vec![None] };
+        // The stack node runs fastest, as the grid's axes do
+        for y in &vout {
+            for s in &ints {
+                let mut alters = vec![];
+                if let Some(s) = s {
+                    alters.push(format!("alter vstack dc={s:e}"));
+                }
+                alters.push(format!("alter v{o} dc={y:e}"));
+                sweeps.push(Sweep { alters, analysis: format!("ac lin 1 {AC_FREQUENCY:e} {AC_FREQUENCY:e}") });
+            }
+        }
+        let idle = self.idle_alters(ui, input);
+        let cost = sweeps.len() as f64 * 0.003;
+        let mut jobs = vec![];
+        for (k, x) in vk.iter().enumerate() {
+            let mut alters = idle.clone();
+            alters.push(format!("alter v{} dc={x:e}", node(input)));
+            let job = self.job(ui, format!("ac/{input}/{k}"), alters, sweeps.clone(), measures.clone());
+            jobs.push(self.push(Dest::Ac { unit: ui, input: input.to_string(), index: k }, job, "ac", cost));
+        }
+        self.units[ui].runs.entry(input.to_string()).or_default().cap_axes = (vk, vint, vout);
+        jobs
+    }
+
+    /// Tables of one stage unit from its runs
+    fn assemble(&self, ui: usize) -> Result<StageModel, String> {
+        let u = &self.units[ui];
+        let stacked = u.kind.stack().is_some();
+        let omega = 2.0 * std::f64::consts::PI * AC_FREQUENCY;
+        let o = node(&u.output);
+        let mut per_input = vec![];
+        for input in &u.inputs {
+            let r = &u.runs[input];
+            let i = node(input);
+            let mut nodes = vec![input.clone()];
+            let mut roles = vec![i.clone()];
+            if stacked {
+                nodes.push("stack".into());
+                roles.push("stack".into());
+            }
+            nodes.push(u.output.clone());
+            roles.push(o.clone());
+
+            // Currents
+            let currents = if stacked {
+                let (vk, _, vout, coarse, fine) = r.iv_axes.clone().ok_or("no current sweeps")?;
+                let vint = coarse.clone();
+                let (nk, ni, no) = (vk.len(), vint.len(), vout.len());
+                let mut i_out = vec![0.0; nk * ni * no];
+                let mut i_stack = vec![0.0; nk * ni * no];
+                for a in 0..nk {
+                    let (vo, vs) = r.iv.get(&a).ok_or_else(|| format!("input {input}: no current sweep {a}"))?;
+                    let want = coarse.len() * ni + fine.len() * ni;
+                    if vo.len() != want || vs.len() != want {
+                        return Err(format!("input {input}: current sweep {a} holds {} points, {want} expected", vo.len()));
+                    }
+                    for (part, outs, offset) in [(0, &coarse, 0usize), (1, &fine, coarse.len() * ni)] {
+                        let _ = part;
+                        for b in 0..ni {
+                            for (c, y) in outs.iter().enumerate() {
+                                let l = vout.iter().position(|v| v == y).unwrap();
+                                let src = offset + c + outs.len() * b;
+                                let dst = a + nk * (b + ni * l);
+                                i_out[dst] = vo[src];
+                                i_stack[dst] = vs[src];
+                            }
+                        }
+                    }
+                }
+                let axes = vec![vk.clone(), vint.clone(), vout.clone()];
+                vec![(u.output.clone(), Grid::new(axes.clone(), i_out)?), ("stack".to_string(), Grid::new(axes, i_stack)?)]
+            } else {
+                vec![(u.output.clone(), r.free.clone().ok_or("no current table")?)]
+            };
+
+            // Capacitances
+            let (vk, vint, vout) = r.cap_axes.clone();
+            let mut axes = vec![vk.clone()];
+            if stacked {
+                axes.push(vint.clone());
+            }
+            axes.push(vout.clone());
+            let per_job: usize = if stacked { vint.len() * vout.len() } else { vout.len() };
+            let mut caps = vec![];
+            for n in &roles {
+                let mut row = vec![];
+                for c in &roles {
+                    let name = format!("y_{n}_{c}");
+                    let mut values = vec![0.0; vk.len() * per_job];
+                    for a in 0..vk.len() {
+                        let y = r.ac.get(&a).and_then(|m| m.get(&name)).ok_or_else(|| format!("input {input}: no AC sweep {a} of {name}"))?;
+                        if y.len() != per_job {
+                            return Err(format!("input {input}: AC sweep {a} of {name} holds {} points, {per_job} expected", y.len()));
+                        }
+                        for (p, im) in y.iter().enumerate() {
+                            // The probe's current flows out of the stage
+                            values[a + vk.len() * p] = -im / omega;
+                        }
+                    }
+                    row.push(Grid::new(axes.clone(), values)?);
+                }
+                caps.push(row);
+            }
+            per_input.push(InputTables { input: Some(input.clone()), nodes, currents, caps });
+        }
+
+        // The idle stage: the first input's tables at its idle level
+        let idle_tables = if stacked {
+            let first = &per_input[0];
+            let level = u.kind.idle(u.corner.vdd);
+            let slice = |g: &Grid| -> Result<Grid, String> {
+                let a = g.axes[0].iter().position(|x| (x - level).abs() < 1e-9).ok_or_else(|| format!("the idle level {level} V is not on the input axis"))?;
+                let n0 = g.axes[0].len();
+                let rest: usize = g.values.len() / n0;
+                Grid::new(g.axes[1..].to_vec(), (0..rest).map(|p| g.values[a + n0 * p]).collect())
+            };
+            let currents = first.currents.iter().map(|(n, g)| Ok((n.clone(), slice(g)?))).collect::<Result<Vec<_>, String>>()?;
+            let caps = first.caps[1..].iter().map(|row| row[1..].iter().map(slice).collect::<Result<Vec<_>, _>>()).collect::<Result<Vec<_>, _>>()?;
+            Some(InputTables { input: None, nodes: first.nodes[1..].to_vec(), currents, caps })
+        } else {
+            None
+        };
+        Ok(StageModel {
+            kind: u.kind.name().to_string(),
+            inputs: u.inputs.clone(),
+            output: u.output.clone(),
+            stack: if stacked { Some("stack".into()) } else { None },
+            idle: u.inputs.iter().map(|p| (p.clone(), u.kind.idle(u.corner.vdd))).collect(),
+            per_input,
+            idle_tables,
+        })
+    }
+
+    /// Each chosen cell's model at each corner, or why it has none; with the switching points and
+    /// the cache keys of its stages' runs.
+    pub fn models(&mut self) -> Vec<(usize, Corner, Result<(CellModel, Vec<(usize, String, f64)>, Vec<String>), String>)> {
+        for ui in 0..self.units.len() {
+            if self.units[ui].failures.is_empty() && self.units[ui].outstanding == 0 {
+                match self.assemble(ui) {
+                    Ok(m) => self.units[ui].model = Some(m),
+                    Err(e) => {
+                        let msg = format!("{} at {}: {e}", self.lib[self.units[ui].cell].name, self.units[ui].corner.name);
+                        self.units[ui].failures.push(msg);
+                    }
+                }
+            } else if self.units[ui].failures.is_empty() {
+                let u = &self.units[ui];
+                let msg = format!("{} at {}: {} jobs never finished", self.lib[u.cell].name, u.corner.name, u.outstanding);
+                self.units[ui].failures.push(msg);
+            }
+        }
+        let mut out = vec![];
+        for (ci, cell) in self.cells.iter().enumerate() {
+            let corners: Vec<Corner> = self.units.iter().map(|u| u.corner.clone()).fold(vec![], |mut v, c| {
+                if !v.iter().any(|x: &Corner| x.name == c.name) {
+                    v.push(c);
+                }
+                v
+            });
+            for corner in corners {
+                out.push((ci, corner.clone(), self.cell_model(cell, ci, &corner)));
+            }
+        }
+        out
+    }
+
+    pub fn failures(&self) -> Vec<String> {
+        self.units.iter().flat_map(|u| u.failures.iter().cloned()).collect()
+    }
+
+    fn cell_model(&self, cell: &Cell, ci: usize, corner: &Corner) -> Result<(CellModel, Vec<(usize, String, f64)>, Vec<String>), String> {
+        let mut stages = vec![];
+        let mut vms = vec![];
+        let mut keys = vec![];
+        for (si, r) in self.refs[ci].iter().enumerate() {
+            let u = self
+                .units
+                .iter()
+                .find(|u| self.lib[u.cell].name == r.cell && u.corner.name == corner.name)
+                .ok_or_else(|| format!("no stage unit of {} at {}", r.cell, corner.name))?;
+            if !u.failures.is_empty() {
+                return Err(format!("stage {} ({}): {}", si, r.cell, u.failures[0].lines().next().unwrap_or("")));
+            }
+            let m = u.model.as_ref().ok_or_else(|| format!("stage {si} ({}) has no model", r.cell))?;
+            let rename = |p: &str| -> String {
+                if let Some((_, n)) = r.inputs.iter().find(|(sp, _)| sp == p) {
+                    n.clone()
+                } else if r.output.0 == p {
+                    r.output.1.clone()
+                } else {
+                    p.to_string()
+                }
+            };
+            let mut m = m.clone();
+            m.inputs = m.inputs.iter().map(|p| rename(p)).collect();
+            m.output = rename(&m.output);
+            m.idle = m.idle.iter().map(|(p, v)| (rename(p), *v)).collect();
+            for t in m.per_input.iter_mut().chain(m.idle_tables.iter_mut()) {
+                t.input = t.input.as_ref().map(|p| rename(p));
+                t.nodes = t.nodes.iter().map(|p| rename(p)).collect();
+                for (n, _) in t.currents.iter_mut() {
+                    *n = rename(n);
+                }
+            }
+            for (input, runs) in &u.runs {
+                if let Some(vm) = runs.vm {
+                    vms.push((si, rename(input), vm));
+                }
+            }
+            keys.extend(u.keys.iter().cloned());
+            stages.push(m);
+        }
+        let mut ports: Vec<String> = cell.inputs().iter().map(|p| p.to_string()).collect();
+        ports.extend(SUPPLY_PORTS.iter().map(|s| s.to_string()));
+        ports.extend(cell.outputs().iter().map(|p| p.to_string()));
+        keys.sort();
+        keys.dedup();
+        Ok((CellModel { cell: cell.name.clone(), corner: corner.name.clone(), vdd: corner.vdd, ports, stages }, vms, keys))
+    }
+}
+
+impl Step for CsmStep<'_> {
+    fn name(&self) -> &'static str {
+        "csm"
+    }
+
+    fn circuits(&self) -> usize {
+        self.circuits.len()
+    }
+
+    fn first_jobs(&mut self) -> Result<Vec<Tagged>, String> {
+        let mut jobs = vec![];
+        for ui in 0..self.units.len() {
+            for input in self.units[ui].inputs.clone() {
+                self.units[ui].runs.entry(input.clone()).or_default();
+                jobs.push(self.free_job(ui, &input)?);
+                jobs.extend(self.ac_jobs(ui, &input));
+            }
+        }
+        Ok(jobs)
+    }
+
+    fn outcome(&mut self, tag: u64, out: &Outcome) -> Vec<Tagged> {
+        let d = match &self.dest[tag as usize] {
+            Dest::Free { unit, input } => Dest::Free { unit: *unit, input: input.clone() },
+            Dest::Iv { unit, input, index } => Dest::Iv { unit: *unit, input: input.clone(), index: *index },
+            Dest::Ac { unit, input, index } => Dest::Ac { unit: *unit, input: input.clone(), index: *index },
+        };
+        let ui = match &d {
+            Dest::Free { unit, .. } | Dest::Iv { unit, .. } | Dest::Ac { unit, .. } => *unit,
+        };
+        self.units[ui].outstanding -= 1;
+        let result = match out {
+            Outcome::Failed(_) => {
+                self.units[ui].failures.push(failure_text(out).unwrap_or_default());
+                return vec![];
+            }
+            Outcome::Ok { result, key, .. } => {
+                self.units[ui].keys.push(key.clone());
+                result
+            }
+        };
+        if !self.units[ui].failures.is_empty() {
+            return vec![];
+        }
+        let vec_of = |name: &str| result.vectors.get(name).cloned().ok_or_else(|| format!("{}: no vector {name} in its result", result.id));
+        let r: Result<Vec<Tagged>, String> = (|| match &d {
+            Dest::Free { input, .. } => {
+                let input = input.clone();
+                let u = &self.units[ui];
+                let a = axis(-MARGIN, u.corner.vdd + MARGIN, FINE);
+                let g = Grid::new(vec![a.clone(), a], vec_of("i_out")?)?;
+                let vm = switching_point(&g).map_err(|e| format!("{}: {e}", result.id))?;
+                let stacked = u.kind.stack().is_some();
+                let runs = self.units[ui].runs.get_mut(&input).unwrap();
+                runs.free = Some(g);
+                runs.vm = Some(vm);
+                if stacked {
+                    self.iv_jobs(ui, &input)
+                } else {
+                    Ok(vec![])
+                }
+            }
+            Dest::Iv { input, index, .. } => {
+                let (input, index) = (input.clone(), *index);
+                let v = (vec_of("i_out")?, vec_of("i_stack")?);
+                self.units[ui].runs.get_mut(&input).unwrap().iv.insert(index, v);
+                Ok(vec![])
+            }
+            Dest::Ac { input, index, .. } => {
+                let (input, index) = (input.clone(), *index);
+                self.units[ui].runs.get_mut(&input).unwrap().ac.insert(index, result.vectors.clone());
+                Ok(vec![])
+            }
+        })();
+        match r {
+            Ok(j) => j,
+            Err(e) => {
+                self.units[ui].failures.push(e);
+                vec![]
+            }
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn axes_end_on_both_rails_and_join() {
+        let a = axis(-0.2, 2.15, 0.1);
+        assert_eq!((a[0], *a.last().unwrap()), (-0.2, 2.15));
+        assert!(a.windows(2).all(|w| w[1] - w[0] <= 0.1 + 1e-12));
+        assert_eq!(axis(-0.2, 2.0, 0.05).len(), 45);
+        let u = union(&axis(-0.2, 2.0, 0.05), &axis(0.7, 0.9, 0.01));
+        assert_eq!(u.len(), 45 + 21 - 5);
+        assert!(sweep_count(-0.2, 2.15, 0.05).is_ok());
+        assert!(sweep_count(-0.2, 2.15, 0.1).is_err());
+    }
+
+    // A stage whose output current is (V_m - V_out) + 2 (V_m - V_in) on a grid
+    fn stage(vm: f64) -> Grid {
+        let a = axis(-0.2, 2.0, 0.05);
+        let mut v = vec![];
+        for y in &a {
+            for x in &a {
+                v.push((vm - y) + 2.0 * (vm - x));
+            }
+        }
+        Grid::new(vec![a.clone(), a], v).unwrap()
+    }
+
+    #[test]
+    fn switching_point_between_grid_points() {
+        assert!((switching_point(&stage(0.8237)).unwrap() - 0.8237).abs() < 1e-9);
+        assert!((switching_point(&stage(0.1)).unwrap() - 0.1).abs() < 1e-9);
+    }
+
+    #[test]
+    fn switching_point_fails_without_one_crossing() {
+        let mut g = stage(5.0);
+        assert!(switching_point(&g).is_err());
+        g.values.iter_mut().for_each(|v| *v = -*v);
+        assert!(switching_point(&g).is_err());
+        let a = axis(0.0, 1.0, 0.5);
+        let g = Grid::new(vec![a.clone(), a], vec![1.0, 0.0, 0.0, 0.0, -1.0, 0.0, 0.0, 0.0, 1.0]).unwrap();
+        assert!(switching_point(&g).unwrap_err().contains("more than once"));
+    }
+}

@@ -1,0 +1,72 @@
+//! CSM extraction on stages of known currents and capacitances, through the built binary's workers
+
+use fermata_check::char::{run_phase, Setup};
+use fermata_check::charfile::RunInfo;
+use fermata_check::csm::derive;
+use fermata_check::ngspice::pool::Pool;
+use fermata_check::steps::csm::CsmStep;
+use fermata_check::steps::Ctx;
+use std::path::{Path, PathBuf};
+
+fn copy(from: &Path, to: &Path) {
+    std::fs::create_dir_all(to.parent().unwrap()).unwrap();
+    std::fs::copy(from, to).unwrap_or_else(|e| panic!("{}: {e}", from.display()));
+}
+
+/// A project root holding the test stages in place of the library
+fn test_root() -> PathBuf {
+    let here = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let root = std::env::temp_dir().join(format!("fermata-csm-extract-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&root);
+    for f in std::fs::read_dir(here.join("tests/cases/csm")).unwrap() {
+        let p = f.unwrap().path();
+        copy(&p, &root.join("cells").join(p.file_name().unwrap()));
+    }
+    copy(&here.join("signoff/fermata.limits.toml"), &root.join("signoff/fermata.limits.toml"));
+    copy(&here.join("decks/iv.sp"), &root.join("decks/iv.sp"));
+    root
+}
+
+#[test]
+fn currents_and_capacitances_of_known_stages() {
+    std::env::set_var("PDK_ROOT", std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into()));
+    let root = test_root();
+    let build = root.join("build");
+    let su = Setup::read(&root).unwrap();
+    let corners = su.limits.select(&["tt_027C_1v80".to_string()]).unwrap();
+    let cells: Vec<&fermata_check::cells::Cell> = su.lib.cells.iter().collect();
+    let run = RunInfo { command: "test".into(), fermata_build_id: "test".into(), ngspice_version: String::new(), started_utc: String::new() };
+    let ctx = Ctx { root: &root, build: &build, setup: &su, corners: &corners, cells: &cells, run: &run };
+    let mut step = CsmStep::new(&ctx).unwrap();
+    let mut pool = Pool::with_executable(4, &build.join("run"), None, PathBuf::from(env!("CARGO_BIN_EXE_fermata-check"))).unwrap();
+    run_phase(&mut pool, &mut [&mut step]).unwrap();
+    pool.shutdown();
+    assert!(step.failures().is_empty(), "{:?}", step.failures());
+    let models = step.models();
+    let model = |name: &str| models.iter().find(|(ci, _, _)| cells[*ci].name == name).unwrap().2.as_ref().unwrap().0.clone();
+
+    // I into Y = (V_A - V_Y) / 10k - V_Y / 20k, on and off the 10 mV grid
+    let r = model("fermata__rstage");
+    let t = &r.stages[0].per_input[0];
+    assert_eq!(t.nodes, vec!["A", "Y"]);
+    let g = &t.currents[0].1;
+    for (a, y) in [(1.0, 0.3), (1.005, 0.305), (-0.15, 1.93)] {
+        let want = (a - y) / 10e3 - y / 20e3;
+        let got = g.value(&[a, y]).unwrap();
+        assert!((got - want).abs() < 1e-6 * want.abs().max(1e-6), "I({a}, {y}) = {got}, hand {want}");
+    }
+
+    // The matrix of linear capacitors, and C_in, C_m and C_out back from it
+    for (name, cg, co) in [("fermata__capstage", 1e-15, 2e-15), ("fermata__capstage_swapped", 2e-15, 1e-15)] {
+        let m = model(name);
+        let c = &m.stages[0].per_input[0].caps;
+        let at = [0.45, 1.23];
+        let v = |i: usize, j: usize| c[i][j].value(&at).unwrap();
+        let d = derive([[v(0, 0), v(0, 1)], [v(1, 0), v(1, 1)]]);
+        let close = |x: f64, want: f64| (x - want).abs() < 0.01 * want;
+        assert!(close(d.c_in, cg), "{name}: C_in {}", d.c_in);
+        assert!(close(d.c_out, co), "{name}: C_out {}", d.c_out);
+        assert!(close(d.c_m_input_side, 0.5e-15) && close(d.c_m_output_side, 0.5e-15), "{name}: C_m {d:?}");
+    }
+    std::fs::remove_dir_all(&root).ok();
+}
