@@ -13,5 +13,6 @@ pub mod measure;
 pub mod ngspice;
 pub mod nldm;
 pub mod pending;
+pub mod playback;
 pub mod points;
 pub mod table;

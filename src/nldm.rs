@@ -234,7 +234,7 @@ impl Levels<'_> {
 }
 
 /// The input edge's waveform at a transition (s): alterparams tw_k and the time it ends (s).
-fn edge_params(h: &KitHeader, slew: f64) -> Result<(Vec<(String, f64)>, f64), String> {
+pub fn edge_params(h: &KitHeader, slew: f64) -> Result<(Vec<(String, f64)>, f64), String> {
     let tu = h.time_unit_s()?;
     let pts = h.driver_waveform.points_at(slew / tu)?;
     if pts.len() != h.driver_waveform.index_2.len() {
@@ -250,7 +250,7 @@ fn edge_params(h: &KitHeader, slew: f64) -> Result<(Vec<(String, f64)>, f64), St
 }
 
 /// Input levels of one edge: the driven pin goes v0 to v1, side pins hold their level.
-fn input_params(cell: &Cell, driven: &str, e: InEdge, side: &BTreeMap<String, bool>, vdd: f64) -> Result<Vec<(String, f64)>, String> {
+pub fn input_params(cell: &Cell, driven: &str, e: InEdge, side: &BTreeMap<String, bool>, vdd: f64) -> Result<Vec<(String, f64)>, String> {
     let mut v = vec![];
     for p in cell.inputs() {
         let n = node(p);
