@@ -257,8 +257,11 @@ pub fn circuit(root: &Path, models: &Path, cell: &Cell, corner: &Corner, header:
     Circuit::new(&format!("{}/{}/playback", cell.name, corner.name), &text, root)
 }
 
-/// Levels of the inputs in the final state of a case, and of the state before it
-fn states(cell: &Cell, p: &Point) -> Result<(BTreeMap<String, bool>, BTreeMap<String, bool>), String> {
+/// Input levels by pin
+type State = BTreeMap<String, bool>;
+
+/// The input levels before a case's edges and after them
+fn states(cell: &Cell, p: &Point) -> Result<(State, State), String> {
     let mut before = BTreeMap::new();
     let mut after = BTreeMap::new();
     match &p.stimulus {
@@ -297,9 +300,6 @@ pub fn measured_pins(cell: &Cell, p: &Point) -> Result<(String, String, Edge), S
             let f = cell.functions.get(&y).ok_or_else(|| format!("{}: output {y} has no function", cell.name))?;
             let mut first_only = before.clone();
             first_only.insert(a.clone(), after[&a]);
-            if f.eval(&before)? == f.eval(&after)? {
-                return Err(format!("{}: {y} does not move when both inputs {}", cell.name, edge_word(in_edge(p))));
-            }
             (if f.eval(&first_only)? == f.eval(&after)? { a } else { b }, y)
         }
     };
@@ -479,7 +479,7 @@ pub fn summarise(cell: &str, corner: &str, points: &[Point], results: &BTreeMap<
             if !s.is_finite() {
                 return Err(format!("{id}: the {figure} share is {s}"));
             }
-            if worst.as_ref().map_or(true, |w| s > w.share) {
+            if worst.as_ref().is_none_or(|w| s > w.share) {
                 worst = Some(Worst { share: s, case: p.case.clone(), index: p.index, figure, slew: p.slew, load: p.load, transistor: t, model: m });
             }
         }
@@ -515,6 +515,7 @@ mod tests {
     use super::*;
     use crate::cells::Sense;
     use crate::char::Setup;
+    use std::path::PathBuf;
 
     fn limits() -> Limits {
         Limits { arc_error_pct: 5.0, arc_error_ps: 2.0, reference_plain_pct: 25.0 }
@@ -536,8 +537,6 @@ mod tests {
         let corner = su.limits.select(&["tt_027C_1v80".to_string()]).unwrap().remove(0);
         (root, su, corner)
     }
-
-    use std::path::PathBuf;
 
     #[test]
     fn draws_repeat_stay_inside_and_keep_off_the_grid() {
@@ -689,7 +688,7 @@ mod tests {
         let pts = points(nor, &arcs, ends(&s), ends(&l), &s, &l).unwrap();
         let skewed = pts.iter().find(|p| p.case == "AB_fall_skew").unwrap();
         let j = job(&corner, nor, skewed, &lv).unwrap();
-        assert_eq!(j.id, format!("tt_027C_1v80/sky130_fd_sc_hd__nor2_1/playback/AB_fall_skew/p0"));
+        assert_eq!(j.id, "tt_027C_1v80/sky130_fd_sc_hd__nor2_1/playback/AB_fall_skew/p0");
         let params: BTreeMap<&str, f64> = j.alterparams.iter().map(|(n, v)| (n.as_str(), *v)).collect();
         assert_eq!((params["v0_a"], params["v1_a"], params["td_a"]), (corner.vdd, 0.0, 0.0));
         assert_eq!((params["v0_b"], params["v1_b"], params["td_b"]), (corner.vdd, 0.0, skewed.slew / 2.0));
