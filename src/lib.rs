@@ -13,6 +13,7 @@ pub mod measure;
 pub mod ngspice;
 pub mod nldm;
 pub mod pending;
+pub mod playback;
 pub mod points;
 pub mod steps;
 pub mod table;
