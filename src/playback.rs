@@ -381,6 +381,7 @@ pub fn job(corner: &Corner, cell: &Cell, p: &Point, lv: &Levels) -> Result<Job, 
         analysis: format!("tran {} {} 0 {}", num(TMAX_FLOOR), num(stop_at), num(TMAX_FLOOR)),
         stop: Some(Stop { after: EDGE_START + skew + end, reach }),
         measures,
+        sweeps: vec![],
     })
 }
 
