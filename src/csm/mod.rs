@@ -4,6 +4,7 @@
 //! same nodes; with several inputs the currents and capacitances are summed over the inputs less
 //! the idle tables, which is exact where each device's gate is one input.
 
+pub mod capcheck;
 pub mod grid;
 
 use grid::Grid;

@@ -1,0 +1,560 @@
+//! The direct check of a stage's capacitance matrix on the transistor netlist (decks/cap.sp).
+//! Every stage node is held by a DC source at its bias while one of them is swept in a triangle
+//! through its bias and back. The static currents cross the same voltages at the same rate on both
+//! legs, so each source's charge on the rising leg less that on the falling leg leaves one column
+//! of the matrix. The model's tables, looked up at the same point, must hold each entry.
+
+use super::InputTables;
+use crate::corners::Corner;
+use crate::deck::{self, Values};
+use crate::ngspice::job::{Job, Measure, TEMP_NODE};
+use crate::ngspice::pool::Circuit;
+use crate::nldm::num;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+/// Half the swing of the ramped node (V)
+pub const DV: f64 = 25e-3;
+/// Slew of the ramped node (V/s). The sky130 devices give a lag of about 0.1 ps, which lowers an
+/// entry by rate times lag over 2 DV, so the rate is kept near 0.05 % of error.
+pub const RATE: f64 = 2.5e8;
+/// Flat start after the DC operating point (s)
+pub const T_HOLD: f64 = 20e-12;
+/// Largest time steps on each leg
+pub const STEPS_PER_LEG: f64 = 100.0;
+/// An entry holds within this share of the direct figure, or the floor where that is larger.
+pub const CAP_ERROR_PCT: f64 = 5.0;
+pub const CAP_ERROR_FLOOR: f64 = 0.1e-15;
+/// The capacitance tables' bias step (V); check points sit at the centres of its cells.
+pub const GRID_STEP: f64 = 0.1;
+/// Input and output biases as shares of VDD, before they are moved to a cell centre
+pub const BIAS_SHARES: [f64; 3] = [0.27, 0.53, 0.81];
+
+/// A stage's own subcircuit as the fixture instantiates it: inputs, VGND VNB VPB VPWR, output.
+#[derive(Debug, Clone, PartialEq)]
+pub struct StageCell {
+    /// "inv", "nor2" or "nand2"
+    pub kind: String,
+    pub subckt: String,
+    pub netlist: PathBuf,
+    pub inputs: Vec<String>,
+    pub output: String,
+    /// The stack node's name inside the subcircuit
+    pub stack: Option<String>,
+}
+
+impl StageCell {
+    /// The stage of a kind with the twins' port and node names (A, B, Y, stack). The netlist must
+    /// hold the subcircuit and, for a stage with a stack, a device on the stack node, because a
+    /// source on a missing node would measure nothing.
+    pub fn of_kind(kind: &str, subckt: &str, netlist: &Path) -> Result<StageCell, String> {
+        let (inputs, stack): (Vec<&str>, Option<&str>) = match kind {
+            "inv" => (vec!["A"], None),
+            "nor2" | "nand2" => (vec!["A", "B"], Some("stack")),
+            _ => return Err(format!("stage kind {kind:?} is not inv, nor2 or nand2")),
+        };
+        let text = std::fs::read_to_string(netlist).map_err(|e| format!("{}: {e}", netlist.display()))?;
+        let mut body: Option<Vec<String>> = None;
+        for line in text.lines() {
+            let w: Vec<String> = line.split_whitespace().map(|x| x.to_ascii_lowercase()).collect();
+            if w.len() >= 2 && w[0] == ".subckt" && w[1] == subckt.to_ascii_lowercase() {
+                let mut ports: Vec<String> = inputs.iter().map(|i| i.to_ascii_lowercase()).collect();
+                ports.extend(crate::cells::SUPPLY_PORTS.iter().map(|s| s.to_ascii_lowercase()));
+                ports.push("y".into());
+                if w[2..] != ports[..] {
+                    return Err(format!("{}: {subckt} has ports {}, a {kind} stage needs {}", netlist.display(), w[2..].join(" "), ports.join(" ")));
+                }
+                body = Some(vec![]);
+            } else if w.first().map(|x| x.as_str()) == Some(".ends") {
+                if body.is_some() {
+                    break;
+                }
+            } else if let Some(b) = body.as_mut() {
+                b.extend(w);
+            }
+        }
+        let body = body.ok_or_else(|| format!("{}: no .subckt {subckt}", netlist.display()))?;
+        if let Some(s) = stack {
+            if !body.iter().any(|w| w == s) {
+                return Err(format!("{}: {subckt} has no node {s}", netlist.display()));
+            }
+        }
+        Ok(StageCell {
+            kind: kind.into(),
+            subckt: subckt.into(),
+            netlist: netlist.to_path_buf(),
+            inputs: inputs.iter().map(|s| s.to_string()).collect(),
+            output: "Y".into(),
+            stack: stack.map(|s| s.to_string()),
+        })
+    }
+
+    /// Level of an input that leaves the output to the others
+    pub fn idle(&self, vdd: f64) -> f64 {
+        if self.kind == "nand2" {
+            vdd
+        } else {
+            0.0
+        }
+    }
+
+    /// Every node that gets a source, as (source suffix, net from the top level)
+    fn sources(&self) -> Vec<(String, String)> {
+        let mut v: Vec<(String, String)> = self.inputs.iter().map(|i| (source(i), i.to_ascii_lowercase())).collect();
+        if let Some(s) = &self.stack {
+            v.push((source(s), format!("x1.{}", s.to_ascii_lowercase())));
+        }
+        v.push((source(&self.output), self.output.to_ascii_lowercase()));
+        v
+    }
+}
+
+fn source(node: &str) -> String {
+    node.to_ascii_lowercase()
+}
+
+/// One bias point of one input's matrix, the other inputs idle.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CheckPoint {
+    pub input: String,
+    /// (node, V) in the tables' axis order: the input, the stack node where there is one, the output
+    pub bias: Vec<(String, f64)>,
+}
+
+impl CheckPoint {
+    pub fn label(&self) -> String {
+        self.bias.iter().map(|(n, v)| format!("{n}={v:.3}")).collect::<Vec<_>>().join(" ")
+    }
+
+    pub fn voltages(&self) -> Vec<f64> {
+        self.bias.iter().map(|(_, v)| *v).collect()
+    }
+}
+
+/// The centre of the grid cell that holds `v`
+fn cell_centre(v: f64) -> f64 {
+    GRID_STEP * ((v / GRID_STEP).floor() + 0.5)
+}
+
+/// Three input biases by three output biases for each input of the stage. The stack node sits
+/// between the output and the rail its stack hangs from, where its DC value lies.
+pub fn check_points(stage: &StageCell, vdd: f64) -> Vec<CheckPoint> {
+    let levels: Vec<f64> = BIAS_SHARES.iter().map(|s| cell_centre(s * vdd)).collect();
+    let mut points = vec![];
+    for input in &stage.inputs {
+        for &vin in &levels {
+            for &vout in &levels {
+                let mut bias = vec![(input.clone(), vin)];
+                if let Some(s) = &stage.stack {
+                    let rail = if stage.kind == "nor2" { vdd } else { 0.0 };
+                    bias.push((s.clone(), cell_centre(0.5 * (vout + rail))));
+                }
+                bias.push((stage.output.clone(), vout));
+                points.push(CheckPoint { input: input.clone(), bias });
+            }
+        }
+    }
+    points
+}
+
+/// The fixture of one stage at one process.
+pub fn cap_circuit(root: &Path, models: &Path, stage: &StageCell, process: &str, vdd: f64) -> Result<Circuit, String> {
+    let t = deck::read_template(root, "cap.sp")?;
+    let netlist = root.join(&stage.netlist).canonicalize().map_err(|e| format!("{}: {e}", stage.netlist.display()))?;
+    let mut v = Values::default();
+    v.single.insert("cell", stage.subckt.clone());
+    v.single.insert("process", process.to_string());
+    v.single.insert("vdd", format!("{vdd}"));
+    v.single.insert("models", models.display().to_string());
+    v.single.insert("netlist", netlist.display().to_string());
+    v.single.insert("dv", num(DV));
+    v.single.insert("rate", num(RATE));
+    v.single.insert("t_hold", num(T_HOLD));
+    let sources = stage.sources();
+    v.blocks.insert("node", sources.iter().map(|(n, net)| [("node", n.clone()), ("net", net.clone())].into_iter().collect()).collect());
+    let mut ports: Vec<String> = stage.inputs.iter().map(|i| i.to_ascii_lowercase()).collect();
+    ports.extend(crate::cells::SUPPLY_PORTS.iter().map(|s| s.to_ascii_lowercase()));
+    ports.push(stage.output.to_ascii_lowercase());
+    v.single.insert("ports", ports.join(" "));
+    let mut saves: Vec<String> = sources.iter().map(|(n, _)| format!("i(vnode_{n})")).collect();
+    saves.push(TEMP_NODE.to_string());
+    v.single.insert("saves", saves.join(" "));
+    let text = deck::fill_blocks(&t, &v).map_err(|e| format!("decks/cap.sp: {e}"))?;
+    Circuit::new(&format!("{}/{process}/cap", stage.subckt), &text, root)
+}
+
+/// End of the rising leg and of the falling leg (s)
+fn leg_ends() -> (f64, f64) {
+    (T_HOLD + 2.0 * DV / RATE, T_HOLD + 4.0 * DV / RATE)
+}
+
+/// One job a node of the point: that node ramped, every node's source charge on each leg.
+pub fn cap_jobs(id: &str, stage: &StageCell, point: &CheckPoint, corner: &Corner) -> Result<Vec<(String, Job)>, String> {
+    if point.bias.len() != stage.sources().len() - (stage.inputs.len() - 1) {
+        return Err(format!("{id}: point {} does not give every node of the {} stage", point.label(), stage.kind));
+    }
+    let (up_end, down_end) = leg_ends();
+    let tmax = 2.0 * DV / RATE / STEPS_PER_LEG;
+    let mut jobs = vec![];
+    for (ramped, _) in &point.bias {
+        let mut ap = vec![("dv".to_string(), DV), ("rate".to_string(), RATE), ("t_hold".to_string(), T_HOLD)];
+        for (n, _) in stage.sources() {
+            let at = point.bias.iter().find(|(b, _)| source(b) == n);
+            let level = at.map_or(stage.idle(corner.vdd), |(_, v)| *v);
+            ap.push((format!("bias_{n}"), level));
+            ap.push((format!("ramp_{n}"), if at.is_some_and(|(b, _)| b == ramped) { 1.0 } else { 0.0 }));
+        }
+        let mut measures = vec![];
+        for (n, _) in &point.bias {
+            let vec = format!("i(vnode_{})", source(n));
+            measures.push(Measure::Integral { name: format!("q_up_{n}"), vec: vec.clone(), t0: T_HOLD, t1: Some(up_end) });
+            measures.push(Measure::Integral { name: format!("q_down_{n}"), vec, t0: up_end, t1: Some(down_end) });
+        }
+        let job = Job {
+            id: format!("{id}/{}/ramp_{ramped}", point.label().replace(' ', "_")),
+            temp: corner.temp,
+            alterparams: ap,
+            alters: vec![],
+            analysis: format!("tran {} {} 0 {}", num(tmax), num(down_end + tmax), num(tmax)),
+            stop: None,
+            measures,
+        };
+        jobs.push((ramped.clone(), job));
+    }
+    Ok(jobs)
+}
+
+/// dQ_i/dV_j from the integrals of node i's source current on the rising and falling legs of a
+/// ramp of node j by ±dv. ngspice counts a source's current into its + node, which is out of the
+/// stage, so the charge into the stage is the integral's negative.
+pub fn entry(up: f64, down: f64, dv: f64) -> f64 {
+    -(up - down) / (4.0 * dv)
+}
+
+/// One column of the matrix from a job's values, in the point's node order.
+pub fn column(values: &BTreeMap<String, f64>, point: &CheckPoint, dv: f64) -> Result<Vec<f64>, String> {
+    let mut c = vec![];
+    for (n, _) in &point.bias {
+        let get = |name: String| -> Result<f64, String> {
+            let x = *values.get(&name).ok_or_else(|| format!("no integral {name} at {}", point.label()))?;
+            if !x.is_finite() {
+                return Err(format!("integral {name} at {} is {x}", point.label()));
+            }
+            Ok(x)
+        };
+        c.push(entry(get(format!("q_up_{n}"))?, get(format!("q_down_{n}"))?, dv));
+    }
+    Ok(c)
+}
+
+/// The matrix measured at one point: c[i][j] = dQ_i/dV_j (F) over the point's nodes.
+#[derive(Debug, Clone, PartialEq)]
+pub struct DirectMatrix {
+    pub point: CheckPoint,
+    pub c: Vec<Vec<f64>>,
+}
+
+impl DirectMatrix {
+    /// `columns` holds each ramped node with its job's values; every node is ramped exactly once.
+    pub fn from_columns(point: &CheckPoint, columns: &[(String, &BTreeMap<String, f64>)], dv: f64) -> Result<DirectMatrix, String> {
+        let n = point.bias.len();
+        let mut c = vec![vec![f64::NAN; n]; n];
+        let mut seen = vec![false; n];
+        for (ramped, values) in columns {
+            let j = point.bias.iter().position(|(b, _)| b == ramped).ok_or_else(|| format!("{ramped} is not a node of {}", point.label()))?;
+            if seen[j] {
+                return Err(format!("{ramped} ramped twice at {}", point.label()));
+            }
+            seen[j] = true;
+            for (i, x) in column(values, point, dv)?.into_iter().enumerate() {
+                c[i][j] = x;
+            }
+        }
+        if let Some(j) = seen.iter().position(|s| !s) {
+            return Err(format!("{} was not ramped at {}", point.bias[j].0, point.label()));
+        }
+        Ok(DirectMatrix { point: point.clone(), c })
+    }
+
+    /// The 2 by 2 matrix over (input, output) that derive() takes
+    pub fn two_by_two(&self) -> Result<[[f64; 2]; 2], String> {
+        match self.c.as_slice() {
+            [a, b] if a.len() == 2 && b.len() == 2 => Ok([[a[0], a[1]], [b[0], b[1]]]),
+            _ => Err(format!("the matrix at {} is {} by {}, not 2 by 2", self.point.label(), self.c.len(), self.c.len())),
+        }
+    }
+}
+
+/// The worst entry of a comparison, as a share of its bound
+#[derive(Debug, Clone, PartialEq)]
+pub struct CapGate {
+    pub worst_share: f64,
+    /// dQ_row/dV_column
+    pub row: String,
+    pub column: String,
+    pub point: String,
+    pub direct: f64,
+    pub model: f64,
+    pub passed: bool,
+}
+
+pub fn bound(direct: f64) -> f64 {
+    (CAP_ERROR_PCT / 100.0 * direct.abs()).max(CAP_ERROR_FLOOR)
+}
+
+/// Holds each entry of `model(point, i, j)` against the direct matrices. No matrix, or a model
+/// entry that cannot be had, fails.
+pub fn gate(direct: &[DirectMatrix], model: &dyn Fn(&CheckPoint, usize, usize) -> Result<f64, String>) -> Result<CapGate, String> {
+    let mut worst: Option<CapGate> = None;
+    for d in direct {
+        for (i, row) in d.c.iter().enumerate() {
+            for (j, &x) in row.iter().enumerate() {
+                if !x.is_finite() {
+                    return Err(format!("direct entry ({i}, {j}) at {} is {x}", d.point.label()));
+                }
+                let m = model(&d.point, i, j)?;
+                if !m.is_finite() {
+                    return Err(format!("model entry ({i}, {j}) at {} is {m}", d.point.label()));
+                }
+                let share = (m - x).abs() / bound(x);
+                if worst.as_ref().map_or(true, |w| share > w.worst_share) {
+                    worst = Some(CapGate {
+                        worst_share: share,
+                        row: d.point.bias[i].0.clone(),
+                        column: d.point.bias[j].0.clone(),
+                        point: d.point.label(),
+                        direct: x,
+                        model: m,
+                        passed: false,
+                    });
+                }
+            }
+        }
+    }
+    let mut w = worst.ok_or("no direct capacitance matrix to check")?;
+    w.passed = w.worst_share <= 1.0;
+    Ok(w)
+}
+
+/// The model's entries from its tables: those of the point's input, looked up at its voltages.
+pub fn table_model(tables: &[InputTables]) -> impl Fn(&CheckPoint, usize, usize) -> Result<f64, String> + '_ {
+    move |p: &CheckPoint, i: usize, j: usize| {
+        let t = tables
+            .iter()
+            .find(|t| t.input.as_deref().is_some_and(|x| x.eq_ignore_ascii_case(&p.input)))
+            .ok_or_else(|| format!("the model has no tables for input {}", p.input))?;
+        if t.nodes.len() != p.bias.len() {
+            return Err(format!("the model's tables for {} run over {} nodes, the point has {}", p.input, t.nodes.len(), p.bias.len()));
+        }
+        let ends = [(0, &t.nodes[0]), (p.bias.len() - 1, &t.nodes[t.nodes.len() - 1])];
+        if let Some((k, n)) = ends.iter().find(|(k, n)| !n.eq_ignore_ascii_case(&p.bias[*k].0)) {
+            return Err(format!("the model's node {k} is {n}, the point's {}", p.bias[*k].0));
+        }
+        let g = t.caps.get(i).and_then(|r| r.get(j)).ok_or_else(|| format!("the model for {} has no entry ({i}, {j})", p.input))?;
+        g.value(&p.voltages())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::csm::grid::Grid;
+
+    fn point2() -> CheckPoint {
+        CheckPoint { input: "A".into(), bias: vec![("A".into(), 0.45), ("Y".into(), 1.45)] }
+    }
+
+    fn values(pairs: &[(&str, f64)]) -> BTreeMap<String, f64> {
+        pairs.iter().map(|(k, v)| (k.to_string(), *v)).collect()
+    }
+
+    fn inv() -> StageCell {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        StageCell::of_kind("inv", "sky130_fd_sc_hd__inv_1", &root.join("cells/sky130_fd_sc_hd__inv_1.spice")).unwrap()
+    }
+
+    fn corner() -> Corner {
+        Corner { name: "tt_027C_1v80".into(), process: "tt".into(), vdd: 1.8, temp: 27.0 }
+    }
+
+    #[test]
+    fn entries_from_hand_integrals() {
+        // Ramp A by ±25 mV over 200 ps a leg. A draws 10 uA static and C_AA = 2 fF: the up leg
+        // takes 2 fF x 50 mV = 0.1 fC in, the down leg gives it back; ngspice counts both out.
+        // Y takes 0.6 fF x 50 mV out on the up leg (C_YA = -0.6 fF), against 5 uA static.
+        let up_a = 10e-6 * 200e-12 - 0.1e-15;
+        let down_a = 10e-6 * 200e-12 + 0.1e-15;
+        let up_y = -5e-6 * 200e-12 + 0.03e-15;
+        let down_y = -5e-6 * 200e-12 - 0.03e-15;
+        let v = values(&[("q_up_A", up_a), ("q_down_A", down_a), ("q_up_Y", up_y), ("q_down_Y", down_y)]);
+        let c = column(&v, &point2(), 25e-3).unwrap();
+        assert!((c[0] - 2e-15).abs() < 1e-24, "{:e}", c[0]);
+        assert!((c[1] + 0.6e-15).abs() < 1e-24, "{:e}", c[1]);
+    }
+
+    #[test]
+    fn a_missing_or_garbled_integral_fails() {
+        let v = values(&[("q_up_A", 1e-15), ("q_down_A", 0.0), ("q_up_Y", 1e-15)]);
+        assert!(column(&v, &point2(), 25e-3).unwrap_err().contains("q_down_Y"));
+        let v = values(&[("q_up_A", 1e-15), ("q_down_A", 0.0), ("q_up_Y", 1e-15), ("q_down_Y", f64::NAN)]);
+        assert!(column(&v, &point2(), 25e-3).unwrap_err().contains("q_down_Y"));
+        let full = values(&[("q_up_A", 1e-15), ("q_down_A", 0.0), ("q_up_Y", 1e-15), ("q_down_Y", 0.0)]);
+        let p = point2();
+        assert!(DirectMatrix::from_columns(&p, &[("A".into(), &full)], 25e-3).unwrap_err().contains("Y was not ramped"));
+        assert!(DirectMatrix::from_columns(&p, &[("A".into(), &full), ("A".into(), &full)], 25e-3).unwrap_err().contains("twice"));
+        let m = DirectMatrix::from_columns(&p, &[("Y".into(), &full), ("A".into(), &full)], 25e-3).unwrap();
+        assert!(m.two_by_two().is_ok());
+    }
+
+    fn direct(c: [[f64; 2]; 2]) -> DirectMatrix {
+        DirectMatrix { point: point2(), c: c.iter().map(|r| r.to_vec()).collect() }
+    }
+
+    fn constant(c: [[f64; 2]; 2]) -> impl Fn(&CheckPoint, usize, usize) -> Result<f64, String> {
+        move |_: &CheckPoint, i: usize, j: usize| Ok(c[i][j])
+    }
+
+    #[test]
+    fn the_gate_holds_5_pct_or_the_floor() {
+        let d = [[2e-15, -0.6e-15], [-0.2e-15, 0.5e-15]];
+        // 5 % of 2 fF is 0.1 fF: 0.1005 fF off fails, 0.0995 fF passes
+        for (off, pass) in [(0.1005e-15, false), (0.0995e-15, true)] {
+            let g = gate(&[direct(d)], &constant([[d[0][0] + off, d[0][1]], d[1]])).unwrap();
+            assert_eq!(g.passed, pass, "{g:?}");
+            assert_eq!((g.row.as_str(), g.column.as_str()), ("A", "A"));
+            assert!((g.worst_share - off / 0.1e-15).abs() < 1e-9);
+        }
+        // The floor rules below 2 fF: 0.2 fF entry 0.101 fF off fails, 0.099 fF passes
+        for (off, pass) in [(0.101e-15, false), (0.099e-15, true)] {
+            let g = gate(&[direct(d)], &constant([d[0], [d[1][0] - off, d[1][1]]])).unwrap();
+            assert_eq!(g.passed, pass, "{g:?}");
+            assert_eq!((g.row.as_str(), g.column.as_str()), ("Y", "A"));
+        }
+    }
+
+    #[test]
+    fn the_worst_entry_and_point_are_named_in_either_order() {
+        let d = [[2e-15, -0.6e-15], [-0.2e-15, 0.5e-15]];
+        // One entry off by 0.05 fF, the other by 0.08 fF, in both placements
+        for (a, b) in [(0.05e-15, 0.08e-15), (0.08e-15, 0.05e-15)] {
+            let g = gate(&[direct(d)], &constant([[d[0][0], d[0][1] + a], [d[1][0], d[1][1] + b]])).unwrap();
+            let expect = if a > b { ("A", "Y") } else { ("Y", "Y") };
+            assert_eq!((g.row.as_str(), g.column.as_str()), expect);
+            assert!((g.worst_share - 0.8).abs() < 1e-9);
+        }
+        // The same across two points
+        let mut other = direct(d);
+        other.point.bias[1].1 = 0.95;
+        for first_worse in [true, false] {
+            let model = move |p: &CheckPoint, i: usize, j: usize| -> Result<f64, String> {
+                let worse = (p.bias[1].1 == 1.45) == first_worse;
+                Ok(d[i][j] + if (i, j) == (1, 1) { if worse { 0.09e-15 } else { 0.03e-15 } } else { 0.0 })
+            };
+            let g = gate(&[direct(d), other.clone()], &model).unwrap();
+            assert_eq!(g.point.contains("Y=1.450"), first_worse, "{}", g.point);
+        }
+    }
+
+    #[test]
+    fn no_matrix_or_a_failed_model_entry_fails() {
+        assert!(gate(&[], &constant([[0.0; 2]; 2])).is_err());
+        let err = |_: &CheckPoint, _: usize, _: usize| -> Result<f64, String> { Err("no table".into()) };
+        assert!(gate(&[direct([[1e-15; 2]; 2])], &err).is_err());
+        assert!(gate(&[direct([[1e-15, f64::NAN], [1e-15; 2]])], &constant([[1e-15; 2]; 2])).is_err());
+    }
+
+    #[test]
+    fn tables_are_looked_up_at_the_point() {
+        // C_AA = 1 fF + 0.5 fF/V x V_A, the others flat
+        let axes = vec![vec![0.0, 1.0, 2.0], vec![0.0, 1.0, 2.0]];
+        let flat = |x: f64| Grid::new(axes.clone(), vec![x; 9]).unwrap();
+        let mut aa = vec![];
+        for _ in 0..3 {
+            for a in [0.0, 1.0, 2.0] {
+                aa.push(1e-15 + 0.5e-15 * a);
+            }
+        }
+        let t = InputTables {
+            input: Some("A".into()),
+            nodes: vec!["A".into(), "Y".into()],
+            currents: vec![],
+            caps: vec![vec![Grid::new(axes.clone(), aa).unwrap(), flat(-0.3e-15)], vec![flat(-0.6e-15), flat(0.5e-15)]],
+        };
+        let tables = [t];
+        let m = table_model(&tables);
+        assert!((m(&point2(), 0, 0).unwrap() - 1.225e-15).abs() < 1e-24);
+        assert!((m(&point2(), 1, 0).unwrap() + 0.6e-15).abs() < 1e-24);
+        let mut b = point2();
+        b.input = "B".into();
+        assert!(m(&b, 0, 0).is_err());
+        let mut swapped = point2();
+        swapped.bias.reverse();
+        assert!(m(&swapped, 0, 0).is_err());
+    }
+
+    #[test]
+    fn points_sit_at_cell_centres_off_the_grid() {
+        for vdd in [1.6, 1.8, 1.95] {
+            for p in check_points(&inv(), vdd) {
+                for (_, v) in &p.bias {
+                    let r = (v / GRID_STEP).fract();
+                    assert!((r - 0.5).abs() < 1e-6, "{v} at {vdd} V");
+                    assert!(*v > 0.0 && *v < vdd);
+                }
+            }
+        }
+        assert_eq!(check_points(&inv(), 1.8).len(), 9);
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let nor = StageCell::of_kind("nor2", "sky130_fd_sc_hd__nor2_1", &root.join("cells/sky130_fd_sc_hd__nor2_1.spice")).unwrap();
+        let p = check_points(&nor, 1.8);
+        assert_eq!(p.len(), 18);
+        // The NOR stack hangs from VPWR: above its output
+        assert!(p.iter().all(|p| p.bias[1].0 == "stack" && p.bias[1].1 > p.bias[2].1));
+        let nand = StageCell::of_kind("nand2", "sky130_fd_sc_hd__nand2_2", &root.join("cells/sky130_fd_sc_hd__nand2_2.spice")).unwrap();
+        assert!(check_points(&nand, 1.8).iter().all(|p| p.bias[1].1 < p.bias[2].1));
+        assert_eq!(nand.idle(1.8), 1.8);
+        assert_eq!(nor.idle(1.8), 0.0);
+    }
+
+    #[test]
+    fn stage_cells_are_checked_against_their_netlists() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let inv = root.join("cells/sky130_fd_sc_hd__inv_1.spice");
+        let nor = root.join("cells/sky130_fd_sc_hd__nor2_1.spice");
+        assert!(StageCell::of_kind("nor2", "sky130_fd_sc_hd__inv_1", &inv).unwrap_err().contains("ports"));
+        assert!(StageCell::of_kind("nor2", "sky130_fd_sc_hd__nor2_2", &nor).unwrap_err().contains("no .subckt"));
+        assert!(StageCell::of_kind("xor2", "sky130_fd_sc_hd__nor2_1", &nor).is_err());
+        assert!(StageCell::of_kind("inv", "sky130_fd_sc_hd__inv_1", &root.join("cells/nothere.spice")).is_err());
+    }
+
+    #[test]
+    fn jobs_ramp_one_node_each_and_hold_the_idle_input() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let nor = StageCell::of_kind("nor2", "sky130_fd_sc_hd__nor2_1", &root.join("cells/sky130_fd_sc_hd__nor2_1.spice")).unwrap();
+        let p = check_points(&nor, 1.8).into_iter().find(|p| p.input == "B").unwrap();
+        let jobs = cap_jobs("t", &nor, &p, &corner()).unwrap();
+        assert_eq!(jobs.iter().map(|(n, _)| n.as_str()).collect::<Vec<_>>(), ["B", "stack", "Y"]);
+        for (ramped, job) in &jobs {
+            let ap: BTreeMap<&str, f64> = job.alterparams.iter().map(|(n, v)| (n.as_str(), *v)).collect();
+            assert_eq!(ap["bias_a"], 0.0);
+            assert_eq!(ap["ramp_a"], 0.0);
+            let ramps: Vec<&str> = ["b", "stack", "y"].into_iter().filter(|n| ap[format!("ramp_{n}").as_str()] == 1.0).collect();
+            assert_eq!(ramps, [source(ramped).as_str()]);
+            assert_eq!(job.measures.len(), 6);
+        }
+        let short = CheckPoint { input: "A".into(), bias: vec![("A".into(), 0.45), ("Y".into(), 0.45)] };
+        assert!(cap_jobs("t", &nor, &short, &corner()).is_err());
+    }
+
+    #[test]
+    fn the_deck_fills_with_a_source_on_every_node() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let nand = StageCell::of_kind("nand2", "sky130_fd_sc_hd__nand2_2", &root.join("cells/sky130_fd_sc_hd__nand2_2.spice")).unwrap();
+        let models = crate::char::models_path("sky130hd", &crate::char::pdk_root().unwrap()).unwrap();
+        let c = cap_circuit(root, &models, &nand, "tt", 1.8).unwrap();
+        let text = c.lines.join("\n");
+        for l in ["vnode_a a 0 PWL", "vnode_b b 0 PWL", "vnode_stack x1.stack 0 PWL", "vnode_y y 0 PWL", "x1 a b vgnd vnb vpb vpwr y sky130_fd_sc_hd__nand2_2"] {
+            assert!(text.contains(l), "{l}");
+        }
+    }
+}
