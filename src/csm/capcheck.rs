@@ -15,8 +15,8 @@ use std::path::{Path, PathBuf};
 
 /// Half the swing of the ramped node (V)
 pub const DV: f64 = 25e-3;
-/// Slew of the ramped node (V/s). The sky130 devices give a lag of about 0.1 ps, which lowers an
-/// entry by rate times lag over 2 DV, so the rate is kept near 0.05 % of error.
+/// Slew of the ramped node (V/s). An entry falls with the rate, by about the rate times 0.1 ps over
+/// 2 DV (inv_1 at tt, 27 C, mid-rail, 0.1 to 20 V/ns), so the rate is held to about 0.05 % of error.
 pub const RATE: f64 = 2.5e8;
 /// Flat start after the DC operating point (s)
 pub const T_HOLD: f64 = 20e-12;
@@ -133,7 +133,7 @@ impl CheckPoint {
 
 /// The centre of the grid cell that holds `v`
 fn cell_centre(v: f64) -> f64 {
-    GRID_STEP * ((v / GRID_STEP).floor() + 0.5)
+    (2.0 * (v / GRID_STEP).floor() + 1.0) / (2.0 / GRID_STEP)
 }
 
 /// Three input biases by three output biases for each input of the stage. The stack node sits

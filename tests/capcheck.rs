@@ -1,0 +1,146 @@
+//! The direct capacitance check through the pool's workers (needs PDK_ROOT): a network of linear
+//! capacitors comes back exactly, and the inv_1 twin gives its matrix at mid-rail.
+
+use fermata_check::char::{models_path, pdk_root};
+use fermata_check::corners::Corner;
+use fermata_check::csm::capcheck::{cap_circuit, cap_jobs, check_points, gate, CheckPoint, DirectMatrix, StageCell, DV};
+use fermata_check::csm::derive;
+use fermata_check::ngspice::pool::{Circuit, Outcome, Pool, PoolJob};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+fn root() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn pool(name: &str) -> Pool {
+    let d = std::env::temp_dir().join(format!("fermata-capcheck-{}-{name}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&d);
+    std::fs::create_dir_all(&d).unwrap();
+    Pool::with_executable(2, &d.join("run"), None, PathBuf::from(env!("CARGO_BIN_EXE_fermata-check"))).unwrap()
+}
+
+fn tt27() -> Corner {
+    Corner { name: "tt_027C_1v80".into(), process: "tt".into(), vdd: 1.8, temp: 27.0 }
+}
+
+/// Runs every point's jobs, each with `extra` alterparams, and builds the matrices.
+fn measure(pool: &mut Pool, circuit: &Circuit, stage: &StageCell, points: &[CheckPoint], extra: &[(&str, f64)]) -> Vec<DirectMatrix> {
+    let mut batch = vec![];
+    let mut index = vec![];
+    for (k, p) in points.iter().enumerate() {
+        for (ramped, mut job) in cap_jobs("capcheck", stage, p, &tt27()).unwrap() {
+            job.alterparams.extend(extra.iter().map(|(n, v)| (n.to_string(), *v)));
+            batch.push(PoolJob { circuit: circuit.clone(), job, cost: 1.0 });
+            index.push((k, ramped));
+        }
+    }
+    let out = pool.run(batch);
+    let mut columns: Vec<Vec<(String, BTreeMap<String, f64>)>> = vec![vec![]; points.len()];
+    for (o, (k, ramped)) in out.into_iter().zip(index) {
+        match o {
+            Outcome::Ok { result, .. } => columns[k].push((ramped, result.values)),
+            Outcome::Failed(f) => panic!("job {} failed: {} {:?}", f.id, f.error, f.log),
+        }
+    }
+    points
+        .iter()
+        .zip(&columns)
+        .map(|(p, c)| {
+            let refs: Vec<(String, &BTreeMap<String, f64>)> = c.iter().map(|(r, v)| (r.clone(), v)).collect();
+            DirectMatrix::from_columns(p, &refs, DV).unwrap()
+        })
+        .collect()
+}
+
+fn network(c_in: f64, c_m: f64, c_out: f64) -> [[f64; 2]; 2] {
+    [[c_in + c_m, -c_m], [-c_m, c_out + c_m]]
+}
+
+fn within(x: f64, want: f64, share: f64) -> bool {
+    (x - want).abs() <= share * want.abs()
+}
+
+#[test]
+fn a_linear_network_comes_back_and_its_mirror_image_fails_the_gate() {
+    let models = models_path("sky130hd", &pdk_root().unwrap()).unwrap();
+    let stage = StageCell::of_kind("inv", "linear_caps", &root().join("tests/cases/linear_caps.spice")).unwrap();
+    let circuit = cap_circuit(root(), &models, &stage, "tt", 1.8).unwrap();
+    let points: Vec<CheckPoint> = check_points(&stage, 1.8).into_iter().step_by(4).collect();
+    let mut pool = pool("linear");
+    let (c_in, c_m, c_out) = (1e-15, 0.5e-15, 2.5e-15);
+    let plain = measure(&mut pool, &circuit, &stage, &points, &[("c_in", c_in), ("c_m", c_m), ("c_out", c_out)]);
+    let mirror = measure(&mut pool, &circuit, &stage, &points, &[("c_in", c_out), ("c_m", c_m), ("c_out", c_in)]);
+    let exact = network(c_in, c_m, c_out);
+    let model = move |_: &CheckPoint, i: usize, j: usize| -> Result<f64, String> { Ok(exact[i][j]) };
+
+    for (d, (a, m, b)) in plain.iter().map(|d| (d, (c_in, c_m, c_out))).chain(mirror.iter().map(|d| (d, (c_out, c_m, c_in)))) {
+        let c = d.two_by_two().unwrap();
+        let want = network(a, m, b);
+        for i in 0..2 {
+            for j in 0..2 {
+                assert!(within(c[i][j], want[i][j], 0.01), "{} ({i}, {j}): {:e} against {:e}", d.point.label(), c[i][j], want[i][j]);
+            }
+        }
+        let r = derive(c);
+        for (x, w, name) in [(r.c_in, a, "C_in"), (r.c_m_input_side, m, "C_m input side"), (r.c_m_output_side, m, "C_m output side"), (r.c_out, b, "C_out")] {
+            assert!(within(x, w, 0.01), "{} {name}: {x:e} against {w:e}", d.point.label());
+        }
+    }
+
+    let g = gate(&plain, &model).unwrap();
+    eprintln!("linear network against its own matrix: worst {:.4} of the bound at {} ({}, {})", g.worst_share, g.point, g.row, g.column);
+    assert!(g.passed && g.worst_share < 0.1, "{g:?}");
+    let g = gate(&mirror, &model).unwrap();
+    eprintln!("mirror image against the plain matrix: worst {:.2} of the bound at {} ({}, {})", g.worst_share, g.point, g.row, g.column);
+    assert!(!g.passed, "the mirror image passed: {g:?}");
+    let doubled = move |_: &CheckPoint, i: usize, j: usize| -> Result<f64, String> { Ok(2.0 * exact[i][j]) };
+    assert!(!gate(&plain, &doubled).unwrap().passed);
+    // A model read with its nodes swapped
+    let transposed = move |_: &CheckPoint, i: usize, j: usize| -> Result<f64, String> { Ok(exact[1 - i][1 - j]) };
+    assert!(!gate(&plain, &transposed).unwrap().passed);
+}
+
+#[test]
+fn inv_1_at_mid_rail() {
+    let models = models_path("sky130hd", &pdk_root().unwrap()).unwrap();
+    let stage = StageCell::of_kind("inv", "sky130_fd_sc_hd__inv_1", &root().join("cells/sky130_fd_sc_hd__inv_1.spice")).unwrap();
+    let circuit = cap_circuit(root(), &models, &stage, "tt", 1.8).unwrap();
+    let point = CheckPoint { input: "A".into(), bias: vec![("A".into(), 0.9), ("Y".into(), 0.9)] };
+    let mut pool = pool("inv_1");
+    let d = measure(&mut pool, &circuit, &stage, &[point], &[]);
+    let c = d[0].two_by_two().unwrap();
+    let r = derive(c);
+    eprintln!(
+        "inv_1 tt_027C_1v80 at A = Y = 0.9 V (fF): C_AA {:.4} C_AY {:.4} C_YA {:.4} C_YY {:.4}; C_in {:.4} C_m input side {:.4} output side {:.4} C_out {:.4}",
+        c[0][0] * 1e15,
+        c[0][1] * 1e15,
+        c[1][0] * 1e15,
+        c[1][1] * 1e15,
+        r.c_in * 1e15,
+        r.c_m_input_side * 1e15,
+        r.c_m_output_side * 1e15,
+        r.c_out * 1e15
+    );
+    assert!(c[0][0] > 0.0 && c[1][1] > 0.0 && c[0][1] < 0.0 && c[1][0] < 0.0, "{c:?}");
+    // The coupling is not reciprocal at mid-rail: the output sees more of it than the input.
+    assert!(r.c_m_output_side > 2.0 * r.c_m_input_side, "{r:?}");
+}
+
+#[test]
+fn nor2_1_stack_node_is_driven_from_the_top_level() {
+    let models = models_path("sky130hd", &pdk_root().unwrap()).unwrap();
+    let stage = StageCell::of_kind("nor2", "sky130_fd_sc_hd__nor2_1", &root().join("cells/sky130_fd_sc_hd__nor2_1.spice")).unwrap();
+    let circuit = cap_circuit(root(), &models, &stage, "tt", 1.8).unwrap();
+    let points: Vec<CheckPoint> = check_points(&stage, 1.8).into_iter().filter(|p| p.bias[0].1 == 0.95 && p.bias[2].1 == 0.95).collect();
+    assert_eq!(points.len(), 2);
+    let mut pool = pool("nor2_1");
+    for d in measure(&mut pool, &circuit, &stage, &points, &[]) {
+        let c = &d.c;
+        eprintln!("nor2_1 tt_027C_1v80 at {} (fF, rows and columns input, stack, Y): {:.4?}", d.point.label(), c.iter().map(|r| r.iter().map(|x| x * 1e15).collect::<Vec<_>>()).collect::<Vec<_>>());
+        // A source on a node the subcircuit does not have would read zero charge.
+        for i in 0..3 {
+            assert!(c[i][i] > 0.05e-15, "{} ({i}, {i}): {:e}", d.point.label(), c[i][i]);
+        }
+    }
+}
