@@ -280,7 +280,7 @@ impl DirectMatrix {
     pub fn two_by_two(&self) -> Result<[[f64; 2]; 2], String> {
         match self.c.as_slice() {
             [a, b] if a.len() == 2 && b.len() == 2 => Ok([[a[0], a[1]], [b[0], b[1]]]),
-            _ => Err(format!("the matrix at {} is {} by {}, not 2 by 2", self.point.label(), self.c.len(), self.c.len())),
+            _ => Err(format!("the matrix at {} has {} rows, not 2 by 2", self.point.label(), self.c.len())),
         }
     }
 }
