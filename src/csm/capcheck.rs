@@ -218,6 +218,7 @@ pub fn cap_jobs(id: &str, stage: &StageCell, point: &CheckPoint, corner: &Corner
             analysis: format!("tran {} {} 0 {}", num(tmax), num(down_end + tmax), num(tmax)),
             stop: None,
             measures,
+            sweeps: vec![],
         };
         jobs.push((ramped.clone(), job));
     }
