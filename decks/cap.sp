@@ -1,5 +1,7 @@
 * fermata-check capacitance fixture: stage {{cell}} at {{process}}, {{vdd}} V
+*@begin models
 .lib "{{models}}" {{process}}
+*@end models
 .include "{{netlist}}"
 .param vdd={{vdd}}
 .param dv={{dv}} rate={{rate}} t_hold={{t_hold}}

@@ -473,6 +473,7 @@ mod tests {
             pins: pins.iter().map(|(p, c)| (p.to_string(), c.clone())).collect(),
             arcs,
             cache_keys: vec![],
+            csm: None,
         }
     }
 

@@ -30,7 +30,9 @@ pub const GRID_STEP: f64 = 0.1;
 /// Input and output biases as shares of VDD, before they are moved to a cell centre
 pub const BIAS_SHARES: [f64; 3] = [0.27, 0.53, 0.81];
 
-/// A stage's own subcircuit as the fixture instantiates it: inputs, VGND VNB VPB VPWR, output.
+/// A stage as the fixture sees it: the subcircuit instantiated as x1, the stage's nodes, and every
+/// node that gets a source, as (node, net from the top level). Sourced nodes outside the stage are
+/// held, the stage's other inputs at their idle level and the rest at 0 V.
 #[derive(Debug, Clone, PartialEq)]
 pub struct StageCell {
     /// "inv", "nor2" or "nand2"
@@ -39,8 +41,13 @@ pub struct StageCell {
     pub netlist: PathBuf,
     pub inputs: Vec<String>,
     pub output: String,
-    /// The stack node's name inside the subcircuit
+    /// The stack node's name among `nets`
     pub stack: Option<String>,
+    /// x1's nodes in port order
+    pub ports: Vec<String>,
+    pub nets: Vec<(String, String)>,
+    /// Whether the kit's device models are loaded (a transistor netlist) or not (a CSM)
+    pub kit: bool,
 }
 
 impl StageCell {
@@ -79,6 +86,14 @@ impl StageCell {
                 return Err(format!("{}: {subckt} has no node {s}", netlist.display()));
             }
         }
+        let mut ports: Vec<String> = inputs.iter().map(|i| i.to_ascii_lowercase()).collect();
+        ports.extend(crate::cells::SUPPLY_PORTS.iter().map(|s| s.to_ascii_lowercase()));
+        ports.push("y".into());
+        let mut nets: Vec<(String, String)> = inputs.iter().map(|i| (i.to_string(), i.to_ascii_lowercase())).collect();
+        if let Some(s) = stack {
+            nets.push((s.to_string(), format!("x1.{s}")));
+        }
+        nets.push(("Y".into(), "y".into()));
         Ok(StageCell {
             kind: kind.into(),
             subckt: subckt.into(),
@@ -86,7 +101,22 @@ impl StageCell {
             inputs: inputs.iter().map(|s| s.to_string()).collect(),
             output: "Y".into(),
             stack: stack.map(|s| s.to_string()),
+            ports,
+            nets,
+            kit: true,
         })
+    }
+
+    /// A stage inside a cell or its model: `nets` gives every sourced node of the cell (its signal
+    /// ports, the nodes between stages, the stack nodes) with its net from the top level.
+    #[allow(clippy::too_many_arguments)]
+    pub fn in_cell(kind: &str, subckt: &str, netlist: &Path, ports: Vec<String>, inputs: Vec<String>, stack: Option<String>, output: String, nets: Vec<(String, String)>, kit: bool) -> Result<StageCell, String> {
+        for n in inputs.iter().chain(stack.iter()).chain([&output]) {
+            if !nets.iter().any(|(x, _)| x == n) {
+                return Err(format!("{subckt}: stage node {n} has no source"));
+            }
+        }
+        Ok(StageCell { kind: kind.into(), subckt: subckt.into(), netlist: netlist.to_path_buf(), inputs, output, stack, ports, nets, kit })
     }
 
     /// Level of an input that leaves the output to the others
@@ -100,12 +130,16 @@ impl StageCell {
 
     /// Every node that gets a source, as (source suffix, net from the top level)
     fn sources(&self) -> Vec<(String, String)> {
-        let mut v: Vec<(String, String)> = self.inputs.iter().map(|i| (source(i), i.to_ascii_lowercase())).collect();
-        if let Some(s) = &self.stack {
-            v.push((source(s), format!("x1.{}", s.to_ascii_lowercase())));
+        self.nets.iter().map(|(n, net)| (source(n), net.clone())).collect()
+    }
+
+    /// The level of a sourced node that the point does not set
+    fn held(&self, node: &str, vdd: f64) -> f64 {
+        if self.inputs.iter().any(|i| source(i) == node) {
+            self.idle(vdd)
+        } else {
+            0.0
         }
-        v.push((source(&self.output), self.output.to_ascii_lowercase()));
-        v
     }
 }
 
@@ -172,15 +206,14 @@ pub fn cap_circuit(root: &Path, models: &Path, stage: &StageCell, process: &str,
     v.single.insert("t_hold", num(T_HOLD));
     let sources = stage.sources();
     v.blocks.insert("node", sources.iter().map(|(n, net)| [("node", n.clone()), ("net", net.clone())].into_iter().collect()).collect());
-    let mut ports: Vec<String> = stage.inputs.iter().map(|i| i.to_ascii_lowercase()).collect();
-    ports.extend(crate::cells::SUPPLY_PORTS.iter().map(|s| s.to_ascii_lowercase()));
-    ports.push(stage.output.to_ascii_lowercase());
-    v.single.insert("ports", ports.join(" "));
+    v.blocks.insert("models", if stage.kit { vec![BTreeMap::new()] } else { vec![] });
+    v.single.insert("ports", stage.ports.join(" "));
     let mut saves: Vec<String> = sources.iter().map(|(n, _)| format!("i(vnode_{n})")).collect();
     saves.push(TEMP_NODE.to_string());
     v.single.insert("saves", saves.join(" "));
     let text = deck::fill_blocks(&t, &v).map_err(|e| format!("decks/cap.sp: {e}"))?;
-    Circuit::new(&format!("{}/{process}/cap", stage.subckt), &text, root)
+    let kind = if stage.kit { "cap" } else { "capm" };
+    Circuit::new(&format!("{}/{process}/{kind}", stage.subckt), &text, root)
 }
 
 /// End of the rising leg and of the falling leg (s)
@@ -190,7 +223,7 @@ fn leg_ends() -> (f64, f64) {
 
 /// One job a node of the point: that node ramped, every node's source charge on each leg.
 pub fn cap_jobs(id: &str, stage: &StageCell, point: &CheckPoint, corner: &Corner) -> Result<Vec<(String, Job)>, String> {
-    if point.bias.len() != stage.sources().len() - (stage.inputs.len() - 1) {
+    if point.bias.len() != stage.inputs.len().min(1) + usize::from(stage.stack.is_some()) + 1 || point.bias.iter().any(|(b, _)| !stage.nets.iter().any(|(n, _)| n == b)) {
         return Err(format!("{id}: point {} does not give every node of the {} stage", point.label(), stage.kind));
     }
     let (up_end, down_end) = leg_ends();
@@ -200,7 +233,7 @@ pub fn cap_jobs(id: &str, stage: &StageCell, point: &CheckPoint, corner: &Corner
         let mut ap = vec![("dv".to_string(), DV), ("rate".to_string(), RATE), ("t_hold".to_string(), T_HOLD)];
         for (n, _) in stage.sources() {
             let at = point.bias.iter().find(|(b, _)| source(b) == n);
-            let level = at.map_or(stage.idle(corner.vdd), |(_, v)| *v);
+            let level = at.map_or(stage.held(&n, corner.vdd), |(_, v)| *v);
             ap.push((format!("bias_{n}"), level));
             ap.push((format!("ramp_{n}"), if at.is_some_and(|(b, _)| b == ramped) { 1.0 } else { 0.0 }));
         }

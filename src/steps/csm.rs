@@ -656,8 +656,12 @@ mod tests {
         assert!(switching_point(&g).is_err());
         g.values.iter_mut().for_each(|v| *v = -*v);
         assert!(switching_point(&g).is_err());
-        let a = axis(0.0, 1.0, 0.5);
-        let g = Grid::new(vec![a.clone(), a], vec![1.0, 0.0, 0.0, 0.0, -1.0, 0.0, 0.0, 0.0, 1.0]).unwrap();
+        let a = axis(0.0, 1.5, 0.5);
+        let mut v = vec![0.0; 16];
+        for (k, d) in [1.0, -1.0, 1.0, -1.0].iter().enumerate() {
+            v[k + 4 * k] = *d;
+        }
+        let g = Grid::new(vec![a.clone(), a], v).unwrap();
         assert!(switching_point(&g).unwrap_err().contains("more than once"));
     }
 }
