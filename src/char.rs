@@ -10,7 +10,10 @@ use crate::kit;
 use crate::liberty;
 use crate::ngspice::cache::{Cache, BUILD_ID};
 use crate::ngspice::pool::{cpu_seconds_children, Pool, PoolJob};
+use crate::corners::Corner;
+use crate::steps::capacitance::CapacitanceStep;
 use crate::steps::csm::CsmStep;
+use crate::steps::playback::PlaybackStep;
 use crate::steps::nldm::{NldmStep, Written};
 use crate::steps::{Ctx, Step};
 use std::collections::BTreeMap;
@@ -55,6 +58,17 @@ fn remove_if_present(p: &Path) -> Result<(), String> {
         Ok(()) => Ok(()),
         Err(e) if e.kind() == std::io::ErrorKind::NotFound => Ok(()),
         Err(e) => Err(format!("{}: {e}", p.display())),
+    }
+}
+
+/// A model's subcircuit and its folder of tables
+fn remove_model(csm_root: &Path, corner: &str, cell: &str) -> Result<(), String> {
+    remove_if_present(&csm_root.join(corner).join(format!("{cell}.sp")))?;
+    let dir = csm_root.join(corner).join(cell);
+    match std::fs::remove_dir_all(&dir) {
+        Ok(()) => Ok(()),
+        Err(e) if e.kind() == std::io::ErrorKind::NotFound => Ok(()),
+        Err(e) => Err(format!("{}: {e}", dir.display())),
     }
 }
 
@@ -150,6 +164,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
             for p in char_paths(&o.build, &c.name, &cell.name) {
                 remove_if_present(&p)?;
             }
+            remove_model(&o.build.join("csm"), &c.name, &cell.name)?;
         }
     }
 
@@ -174,7 +189,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
             Ok((model, vms, keys)) => {
                 f.switching_points = vms;
                 f.cache_keys = keys;
-                match std::fs::write(csm_root.join(format!("{}_{}.json", corner.name, cell.name)), serde_json::to_string(&model).unwrap()).map_err(|e| e.to_string()).map(|_| header.len()) {
+                match csm::writer::write(&model, &csm_root, &header) {
                     Ok(_) => f.written = true,
                     Err(e) => {
                         failed_jobs.push(format!("{} at {}: CSM writer: {e}", cell.name, corner.name));
@@ -186,7 +201,72 @@ pub fn run(o: &Options) -> Result<i32, String> {
         }
         figures.insert((corner.name.clone(), cell.name.clone()), f);
     }
+
+    // Checks of the written models: capacitances and playback
+    let written: Vec<(usize, Corner)> = chosen
+        .iter()
+        .enumerate()
+        .flat_map(|(ci, cell)| corners.iter().filter(|c| figures.get(&(c.name.clone(), cell.name.clone())).is_some_and(|f| f.written)).map(move |c| (ci, c.clone())))
+        .collect();
+    let mut cap_step = CapacitanceStep::new(&ctx, &csm_root, &written)?;
+    let mut playback_step = PlaybackStep::new(&ctx, &csm_root, &written)?;
+    let circuits = circuits + cap_step.circuits() + playback_step.circuits();
+    run_phase(&mut pool, &mut [&mut cap_step, &mut playback_step])?;
     pool.shutdown();
+    for (ci, corner, n, r) in cap_step.results() {
+        let cell = chosen[ci];
+        let f = figures.get_mut(&(corner.name.clone(), cell.name.clone())).unwrap();
+        f.capacitance_points = n;
+        f.cache_keys.extend(cap_step.keys(ci, &corner.name));
+        match r {
+            Ok(g) => {
+                f.capacitance_worst_share = Some(g.worst_share);
+                let what = format!(
+                    "dQ_{}/dV_{} at {}: model {:.4} fF, transistor {:.4} fF",
+                    g.row,
+                    g.column,
+                    g.point,
+                    g.model * 1e15,
+                    g.direct * 1e15
+                );
+                if !g.passed {
+                    f.left_out.get_or_insert(format!("capacitance misses by {:.2} times the bound, {what}", g.worst_share));
+                }
+                f.capacitance_worst = Some(what);
+            }
+            Err(e) => {
+                failed_jobs.push(format!("{} at {}: capacitance check: {e}", cell.name, corner.name));
+                f.left_out.get_or_insert(format!("the capacitance check failed: {}", e.lines().next().unwrap_or("")));
+            }
+        }
+    }
+    for (ci, corner, r) in playback_step.results() {
+        let cell = chosen[ci];
+        let f = figures.get_mut(&(corner.name.clone(), cell.name.clone())).unwrap();
+        f.cache_keys.extend(playback_step.keys(ci, &corner.name));
+        match r {
+            Ok(sm) => {
+                f.playback_points = sm.points;
+                f.playback_worst_share = Some(sm.worst.share);
+                f.playback_worst = Some(sm.describe());
+                if !sm.passed {
+                    f.left_out.get_or_insert(format!("playback misses: {}", sm.describe()));
+                }
+            }
+            Err(e) => {
+                failed_jobs.push(format!("{} at {}: playback: {e}", cell.name, corner.name));
+                f.left_out.get_or_insert(format!("playback failed: {}", e.lines().next().unwrap_or("")));
+            }
+        }
+    }
+    for ((corner, cell), f) in figures.iter_mut() {
+        f.cache_keys.sort();
+        f.cache_keys.dedup();
+        if f.written && f.left_out.is_some() && std::env::var("FERMATA_KEEP").is_err() {
+            remove_model(&csm_root, corner, cell)?;
+            f.written = false;
+        }
+    }
 
     // Outputs
     let mut manifests: BTreeMap<String, Manifest> = corners

@@ -1,5 +1,6 @@
 //! fermata-check: cell characterisation through libngspice sessions
 
+pub mod bench;
 pub mod cells;
 pub mod char;
 pub mod charfile;

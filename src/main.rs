@@ -1,7 +1,7 @@
 //! fermata-check: characterises the project's cells with libngspice and writes NLDM Liberty.
 
 use clap::{Args, Parser, Subcommand};
-use fermata_check::{char, ngspice, pending, points};
+use fermata_check::{cells, char, ngspice, pending, points};
 use std::path::{Path, PathBuf};
 
 #[derive(Parser, Debug)]
@@ -35,6 +35,20 @@ enum Command {
     },
     /// Print the pending list; fails when it holds an accuracy gate or a row does not parse
     Pending { file: PathBuf },
+    /// Print the model figures that char measured at one corner, "name = value" a line, for
+    /// signoff's benches; fails where a figure is missing
+    Bench {
+        /// What to print: csm
+        what: String,
+        /// The corner [default: $SIGNOFF_CORNER]
+        #[arg(long)]
+        corner: Option<String>,
+        /// Cells, comma-separated [default: every cell of cells/library.toml]
+        #[arg(long, value_name = "X,Y")]
+        cells: Option<String>,
+        #[arg(long, value_name = "DIR", default_value = "build")]
+        build: PathBuf,
+    },
     /// One libngspice session; started by the pool, not by hand
     Worker,
 }
@@ -80,6 +94,21 @@ fn report(what: &str, r: Result<i32, String>) -> i32 {
     })
 }
 
+fn bench(what: &str, corner: Option<String>, cells: Vec<String>, build: &Path) -> Result<i32, String> {
+    if what != "csm" {
+        return Err(format!("unknown bench '{what}' (known: csm)"));
+    }
+    let corner = corner.or_else(|| std::env::var("SIGNOFF_CORNER").ok()).ok_or("no --corner and no SIGNOFF_CORNER")?;
+    let cells = if cells.is_empty() {
+        let root = std::env::current_dir().map_err(|e| e.to_string())?;
+        cells::load_library(&root)?.cells.into_iter().map(|c| c.name).collect()
+    } else {
+        cells
+    };
+    print!("{}", fermata_check::bench::csm_rows(build, &corner, &cells)?);
+    Ok(0)
+}
+
 fn main() {
     let words: Vec<String> = std::env::args().skip(1).collect();
     let command = format!("fermata-check {}", words.join(" "));
@@ -90,6 +119,7 @@ fn main() {
             "points",
             options(run, vec![], vec![], command).and_then(|o| points::run(&o.root, &o.build, Path::new(&file), o.jobs, o.cache)),
         ),
+        Command::Bench { what, corner, cells, build } => report("bench", bench(&what, corner, list(cells.as_deref()), &build)),
         Command::Char { corners, cells, run } => report(
             "char",
             options(run, list(corners.as_deref()), list(cells.as_deref()), command).and_then(|o| char::run(&o)),

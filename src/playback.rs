@@ -251,10 +251,10 @@ pub fn deck(root: &Path, models: &Path, cell: &Cell, corner: &Corner, header: &K
 }
 
 /// The playback circuit of one cell at one corner. The model file must exist, since the circuit's
-/// key holds its content.
-pub fn circuit(root: &Path, models: &Path, cell: &Cell, corner: &Corner, header: &KitHeader, csm: &Path) -> Result<Circuit, String> {
+/// key holds its content; `tables` is the workers' input folder, where its table files are found.
+pub fn circuit(root: &Path, models: &Path, cell: &Cell, corner: &Corner, header: &KitHeader, csm: &Path, tables: Option<&Path>) -> Result<Circuit, String> {
     let text = deck(root, models, cell, corner, header, csm)?;
-    Circuit::new(&format!("{}/{}/playback", cell.name, corner.name), &text, root)
+    Circuit::with_tables(&format!("{}/{}/playback", cell.name, corner.name), &text, root, tables)
 }
 
 /// Input levels by pin
@@ -710,7 +710,7 @@ mod tests {
     fn a_missing_csm_fails_the_circuit() {
         let (root, su, corner) = setup();
         let inv = su.cell("sky130_fd_sc_hd__inv_1").unwrap();
-        assert!(circuit(&root, &su.models, inv, &corner, &su.header, Path::new("build/csm/nokit/none.sp")).is_err());
+        assert!(circuit(&root, &su.models, inv, &corner, &su.header, Path::new("build/csm/nokit/none.sp"), None).is_err());
     }
 
     #[test]

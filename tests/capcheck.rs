@@ -65,7 +65,7 @@ fn within(x: f64, want: f64, share: f64) -> bool {
 fn a_linear_network_comes_back_and_its_mirror_image_fails_the_gate() {
     let models = models_path("sky130hd", &pdk_root().unwrap()).unwrap();
     let stage = StageCell::of_kind("inv", "linear_caps", &root().join("tests/cases/linear_caps.spice")).unwrap();
-    let circuit = cap_circuit(root(), &models, &stage, "tt", 1.8).unwrap();
+    let circuit = cap_circuit(root(), &models, &stage, "tt", 1.8, None).unwrap();
     let points: Vec<CheckPoint> = check_points(&stage, 1.8).into_iter().step_by(4).collect();
     let mut pool = pool("linear");
     let (c_in, c_m, c_out) = (1e-15, 0.5e-15, 2.5e-15);
@@ -105,7 +105,7 @@ fn a_linear_network_comes_back_and_its_mirror_image_fails_the_gate() {
 fn inv_1_at_mid_rail() {
     let models = models_path("sky130hd", &pdk_root().unwrap()).unwrap();
     let stage = StageCell::of_kind("inv", "sky130_fd_sc_hd__inv_1", &root().join("cells/sky130_fd_sc_hd__inv_1.spice")).unwrap();
-    let circuit = cap_circuit(root(), &models, &stage, "tt", 1.8).unwrap();
+    let circuit = cap_circuit(root(), &models, &stage, "tt", 1.8, None).unwrap();
     let point = CheckPoint { input: "A".into(), bias: vec![("A".into(), 0.9), ("Y".into(), 0.9)] };
     let mut pool = pool("inv_1");
     let d = measure(&mut pool, &circuit, &stage, &[point], &[]);
@@ -131,7 +131,7 @@ fn inv_1_at_mid_rail() {
 fn nor2_1_stack_node_is_driven_from_the_top_level() {
     let models = models_path("sky130hd", &pdk_root().unwrap()).unwrap();
     let stage = StageCell::of_kind("nor2", "sky130_fd_sc_hd__nor2_1", &root().join("cells/sky130_fd_sc_hd__nor2_1.spice")).unwrap();
-    let circuit = cap_circuit(root(), &models, &stage, "tt", 1.8).unwrap();
+    let circuit = cap_circuit(root(), &models, &stage, "tt", 1.8, None).unwrap();
     let points: Vec<CheckPoint> = check_points(&stage, 1.8).into_iter().filter(|p| p.bias[0].1 == 0.95 && p.bias[2].1 == 0.95).collect();
     assert_eq!(points.len(), 2);
     let mut pool = pool("nor2_1");

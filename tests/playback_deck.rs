@@ -28,7 +28,7 @@ fn a_model_equal_to_the_cell_plays_back_exactly_and_a_heavier_one_fails() {
         assert!(renamed.contains(&model_name(name)), "{name}: the .subckt line was not found");
         let csm = run.join(format!("{name}.sp"));
         std::fs::write(&csm, renamed).unwrap();
-        let circuit = playback::circuit(&root, &su.models, cell, &corner, &su.header, &csm).unwrap();
+        let circuit = playback::circuit(&root, &su.models, cell, &corner, &su.header, &csm, None).unwrap();
 
         let arcs = cells::arcs(cell).unwrap();
         let (s, l) = (vec![1e-11, 1.5e-9], vec![5e-16, 2e-13]);

@@ -192,7 +192,8 @@ pub fn check_points(stage: &StageCell, vdd: f64) -> Vec<CheckPoint> {
 }
 
 /// The fixture of one stage at one process.
-pub fn cap_circuit(root: &Path, models: &Path, stage: &StageCell, process: &str, vdd: f64) -> Result<Circuit, String> {
+/// `tables` is the workers' input folder, where a model's table files are found.
+pub fn cap_circuit(root: &Path, models: &Path, stage: &StageCell, process: &str, vdd: f64, tables: Option<&Path>) -> Result<Circuit, String> {
     let t = deck::read_template(root, "cap.sp")?;
     let netlist = root.join(&stage.netlist).canonicalize().map_err(|e| format!("{}: {e}", stage.netlist.display()))?;
     let mut v = Values::default();
@@ -213,7 +214,7 @@ pub fn cap_circuit(root: &Path, models: &Path, stage: &StageCell, process: &str,
     v.single.insert("saves", saves.join(" "));
     let text = deck::fill_blocks(&t, &v).map_err(|e| format!("decks/cap.sp: {e}"))?;
     let kind = if stage.kit { "cap" } else { "capm" };
-    Circuit::new(&format!("{}/{process}/{kind}", stage.subckt), &text, root)
+    Circuit::with_tables(&format!("{}/{process}/{kind}", stage.subckt), &text, root, tables)
 }
 
 /// End of the rising leg and of the falling leg (s)
@@ -585,7 +586,7 @@ mod tests {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let nand = StageCell::of_kind("nand2", "sky130_fd_sc_hd__nand2_2", &root.join("cells/sky130_fd_sc_hd__nand2_2.spice")).unwrap();
         let models = crate::char::models_path("sky130hd", &crate::char::pdk_root().unwrap()).unwrap();
-        let c = cap_circuit(root, &models, &nand, "tt", 1.8).unwrap();
+        let c = cap_circuit(root, &models, &nand, "tt", 1.8, None).unwrap();
         let text = c.lines.join("\n");
         for l in ["vnode_a a 0 PWL", "vnode_b b 0 PWL", "vnode_stack x1.stack 0 PWL", "vnode_y y 0 PWL", "x1 a b vgnd vnb vpb vpwr y sky130_fd_sc_hd__nand2_2"] {
             assert!(text.contains(l), "{l}");

@@ -57,6 +57,8 @@ impl StageKind {
 pub struct StageRef {
     pub kind: StageKind,
     pub cell: String,
+    /// The instance in the cell's netlist; none where the cell is its own stage
+    pub instance: Option<String>,
     /// (stage cell pin, cell node)
     pub inputs: Vec<(String, String)>,
     pub output: (String, String),
@@ -87,7 +89,7 @@ pub fn stage_refs(root: &Path, cell: &Cell, lib: &Library) -> Result<Vec<StageRe
         if kinds.len() != 1 {
             return Err(format!("{}: library.toml gives {} stages, the netlist instantiates no cell of the library", cell.name, kinds.len()));
         }
-        let stage = stage_of(cell, kinds[0], cell.inputs().iter().map(|p| p.to_string()).collect(), cell.outputs()[0].to_string())?;
+        let stage = stage_of(cell, kinds[0], None, cell.inputs().iter().map(|p| p.to_string()).collect(), cell.outputs()[0].to_string())?;
         return Ok(vec![stage]);
     }
     if instances.len() != kinds.len() {
@@ -105,12 +107,12 @@ pub fn stage_refs(root: &Path, cell: &Cell, lib: &Library) -> Result<Vec<StageRe
         }
         let inputs: Vec<String> = nodes[..ins.len()].to_vec();
         let output = nodes[nodes.len() - 1].clone();
-        out.push(stage_of(sc, kind, inputs, output)?);
+        out.push(stage_of(sc, kind, Some(words[0].clone()), inputs, output)?);
     }
     Ok(out)
 }
 
-fn stage_of(sc: &Cell, kind: StageKind, inputs: Vec<String>, output: String) -> Result<StageRef, String> {
+fn stage_of(sc: &Cell, kind: StageKind, instance: Option<String>, inputs: Vec<String>, output: String) -> Result<StageRef, String> {
     let ins = sc.inputs();
     if ins.len() != kind.inputs() {
         return Err(format!("{}: a {} stage has {} inputs, the cell {}", sc.name, kind.name(), kind.inputs(), ins.len()));
@@ -118,6 +120,7 @@ fn stage_of(sc: &Cell, kind: StageKind, inputs: Vec<String>, output: String) -> 
     Ok(StageRef {
         kind,
         cell: sc.name.clone(),
+        instance,
         inputs: ins.iter().map(|p| p.to_string()).zip(inputs).collect(),
         output: (sc.outputs()[0].to_string(), output),
     })

@@ -2,7 +2,8 @@
 //! expanded circuit, the job's commands, temperature, stop condition and measures, the ngspice
 //! version and build, and the hash of the simulation and measurement code that build.rs makes.
 //! Every `.include` and `.lib` is replaced by its content and every code model's `file=` by its
-//! content's hash, so no path enters the key and an edited netlist or table misses. Waveforms are not cached, and an entry that does not parse is simulated again.
+//! content's hash, so no path enters the key and an edited netlist or table misses. Comment lines
+//! are left out. Waveforms are not cached, and an entry that does not parse is simulated again.
 
 use super::job::{Job, JobResult};
 use sha2::{Digest, Sha256};
@@ -90,6 +91,8 @@ fn expand_into(text: &str, base: &Path, tables: Option<&Path>, out: &mut String,
             let body = std::fs::read_to_string(&p).map_err(|e| format!("{}: {e}", p.display()))?;
             let section = lib_section(&body, words[2]).ok_or_else(|| format!("{}: no section .lib {}", p.display(), words[2]))?;
             expand_into(&section, p.parent().unwrap_or(base), tables, out, depth + 1)?;
+        } else if t.starts_with('*') {
+            // A comment changes no run, and a generated model's header names the command that wrote it.
         } else if lower.starts_with(".model") && lower.contains("file=") {
             out.push_str(&hash_table_files(line, base, tables)?);
             out.push('\n');

@@ -495,11 +495,15 @@ impl<'a> CsmStep<'a> {
                 return Err(format!("stage {} ({}): {}", si, r.cell, u.failures[0].lines().next().unwrap_or("")));
             }
             let m = u.model.as_ref().ok_or_else(|| format!("stage {si} ({}) has no model", r.cell))?;
+            // The stack node gets its stage's number, so that stages never share one
+            let stack = crate::steps::capacitance::stack_name(si);
             let rename = |p: &str| -> String {
                 if let Some((_, n)) = r.inputs.iter().find(|(sp, _)| sp == p) {
                     n.clone()
                 } else if r.output.0 == p {
                     r.output.1.clone()
+                } else if p == "stack" {
+                    stack.clone()
                 } else {
                     p.to_string()
                 }
@@ -507,6 +511,7 @@ impl<'a> CsmStep<'a> {
             let mut m = m.clone();
             m.inputs = m.inputs.iter().map(|p| rename(p)).collect();
             m.output = rename(&m.output);
+            m.stack = m.stack.as_deref().map(rename);
             m.idle = m.idle.iter().map(|(p, v)| (rename(p), *v)).collect();
             for t in m.per_input.iter_mut().chain(m.idle_tables.iter_mut()) {
                 t.input = t.input.as_ref().map(|p| rename(p));

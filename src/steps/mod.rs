@@ -2,8 +2,10 @@
 //! outcomes as they arrive (and may add jobs), and afterwards writes its outputs. char.rs only
 //! schedules the steps' jobs in one growing batch a phase, caches and writes the manifests.
 
+pub mod capacitance;
 pub mod csm;
 pub mod nldm;
+pub mod playback;
 
 use crate::cells::Cell;
 use crate::char::Setup;

@@ -1,0 +1,212 @@
+//! The capacitance check of each written model. Both the transistor cell and its model sit in
+//! decks/cap.sp with every node held by a source, and at fixed points of each stage one node at a
+//! time is ramped, which gives the matrix over the stage's nodes on each side. Every entry of the
+//! model's matrix must hold the transistor's within 5 % or 0.1 fF.
+
+use super::{failure_text, Ctx, Step, Tagged};
+use crate::cells::{Cell, SUPPLY_PORTS};
+use crate::corners::Corner;
+use crate::csm::capcheck::{cap_circuit, cap_jobs, check_points, gate, CapGate, CheckPoint, DirectMatrix, StageCell, DV};
+use crate::csm::stages::{stage_refs, StageRef};
+use crate::ngspice::pool::{Circuit, Outcome, PoolJob};
+use crate::playback::model_name;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+/// The stack node of stage `s` as the fixtures and the model name it
+pub fn stack_name(s: usize) -> String {
+    format!("stack{s}")
+}
+
+/// Every node of a cell that the fixture sources: the signal ports, the nodes between stages and
+/// each stage's stack node, as (node, net); `stack_net` gives a stage's stack net on its side.
+pub fn cell_nets(cell: &Cell, refs: &[StageRef], stack_net: &dyn Fn(usize, &StageRef) -> String) -> Vec<(String, String)> {
+    let mut nets: Vec<(String, String)> = cell.inputs().iter().chain(cell.outputs().iter()).map(|p| (p.to_string(), p.to_ascii_lowercase())).collect();
+    for r in refs {
+        for n in r.inputs.iter().map(|(_, n)| n).chain([&r.output.1]) {
+            if !nets.iter().any(|(x, _)| x == n) {
+                nets.push((n.clone(), format!("x1.{}", n.to_ascii_lowercase())));
+            }
+        }
+    }
+    for (s, r) in refs.iter().enumerate() {
+        if r.kind.stack().is_some() {
+            nets.push((stack_name(s), stack_net(s, r)));
+        }
+    }
+    nets
+}
+
+fn ports(cell: &Cell) -> Vec<String> {
+    let mut p: Vec<String> = cell.inputs().iter().map(|x| x.to_ascii_lowercase()).collect();
+    p.extend(SUPPLY_PORTS.iter().map(|s| s.to_ascii_lowercase()));
+    p.extend(cell.outputs().iter().map(|x| x.to_ascii_lowercase()));
+    p
+}
+
+/// The fixture of stage `s` of a cell, on the transistor netlist (`model` none) or on its model
+fn stage_fixture(root: &Path, cell: &Cell, refs: &[StageRef], s: usize, model: Option<&Path>) -> Result<StageCell, String> {
+    let r = &refs[s];
+    let nets = match model {
+        None => cell_nets(cell, refs, &|_, r: &StageRef| match &r.instance {
+            Some(i) => format!("x1.{}.{}", i.to_ascii_lowercase(), r.kind.stack().unwrap()),
+            None => format!("x1.{}", r.kind.stack().unwrap()),
+        }),
+        Some(_) => cell_nets(cell, refs, &|s, _| format!("x1.{}", stack_name(s))),
+    };
+    let (subckt, netlist, kit) = match model {
+        None => (cell.name.clone(), root.join(&cell.netlist), true),
+        Some(p) => (model_name(&cell.name), p.to_path_buf(), false),
+    };
+    StageCell::in_cell(
+        r.kind.name(),
+        &subckt,
+        &netlist,
+        ports(cell),
+        r.inputs.iter().map(|(_, n)| n.clone()).collect(),
+        r.kind.stack().map(|_| stack_name(s)),
+        r.output.1.clone(),
+        nets,
+        kit,
+    )
+}
+
+#[derive(Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Debug)]
+enum Side {
+    Transistor,
+    Model,
+}
+
+struct Unit {
+    cell: usize,
+    corner: Corner,
+    /// (stage, point)
+    points: Vec<(usize, CheckPoint)>,
+    columns: BTreeMap<(Side, usize), Vec<(String, BTreeMap<String, f64>)>>,
+    keys: Vec<String>,
+    failures: Vec<String>,
+}
+
+pub struct CapacitanceStep<'a> {
+    cells: &'a [&'a Cell],
+    circuits: BTreeMap<(String, String), Circuit>,
+    fixtures: BTreeMap<(usize, String, Side, usize), StageCell>,
+    units: Vec<Unit>,
+    dest: Vec<(usize, Side, usize, String)>,
+}
+
+impl<'a> CapacitanceStep<'a> {
+    /// `written` holds the (cell index, corner) pairs whose model is in build/csm.
+    pub fn new(ctx: &Ctx<'a>, csm_root: &Path, written: &[(usize, Corner)]) -> Result<CapacitanceStep<'a>, String> {
+        let su = ctx.setup;
+        let mut step = CapacitanceStep { cells: ctx.cells, circuits: BTreeMap::new(), fixtures: BTreeMap::new(), units: vec![], dest: vec![] };
+        for (ci, corner) in written {
+            let cell = ctx.cells[*ci];
+            let refs = stage_refs(ctx.root, cell, &su.lib)?;
+            let model: PathBuf = csm_root.join(&corner.name).join(format!("{}.sp", cell.name));
+            let mut points = vec![];
+            for s in 0..refs.len() {
+                let t = stage_fixture(ctx.root, cell, &refs, s, None)?;
+                let m = stage_fixture(ctx.root, cell, &refs, s, Some(&model))?;
+                let tkey = (cell.name.clone(), format!("{}/stage{s}", corner.process));
+                if !step.circuits.contains_key(&tkey) {
+                    step.circuits.insert(tkey, cap_circuit(ctx.root, &su.models, &t, &corner.process, corner.vdd, None)?);
+                }
+                let mkey = (cell.name.clone(), format!("{}/stage{s}/model", corner.name));
+                step.circuits.insert(mkey, cap_circuit(ctx.root, &su.models, &m, &corner.process, corner.vdd, Some(csm_root))?);
+                for p in check_points(&t, corner.vdd) {
+                    points.push((s, p));
+                }
+                step.fixtures.insert((*ci, corner.name.clone(), Side::Transistor, s), t);
+                step.fixtures.insert((*ci, corner.name.clone(), Side::Model, s), m);
+            }
+            step.units.push(Unit { cell: *ci, corner: corner.clone(), points, columns: BTreeMap::new(), keys: vec![], failures: vec![] });
+        }
+        Ok(step)
+    }
+
+    /// The worst entry of each unit's model against its transistor netlist, or why there is none
+    pub fn results(&self) -> Vec<(usize, Corner, usize, Result<CapGate, String>)> {
+        let mut out = vec![];
+        for u in &self.units {
+            let r = (|| {
+                if let Some(f) = u.failures.first() {
+                    return Err(f.clone());
+                }
+                let mut direct = vec![];
+                let mut model: BTreeMap<String, DirectMatrix> = BTreeMap::new();
+                for (k, (s, p)) in u.points.iter().enumerate() {
+                    for side in [Side::Transistor, Side::Model] {
+                        let cols = u.columns.get(&(side, k)).ok_or_else(|| format!("stage {s} at {}: no runs", p.label()))?;
+                        let refs: Vec<(String, &BTreeMap<String, f64>)> = cols.iter().map(|(r, v)| (r.clone(), v)).collect();
+                        let m = DirectMatrix::from_columns(p, &refs, DV)?;
+                        match side {
+                            Side::Transistor => direct.push(m),
+                            Side::Model => {
+                                model.insert(format!("{s}/{}", p.label()), m);
+                            }
+                        }
+                    }
+                }
+                let stage_of: BTreeMap<String, usize> = u.points.iter().map(|(s, p)| (p.label(), *s)).collect();
+                gate(&direct, &|p: &CheckPoint, i: usize, j: usize| {
+                    let s = stage_of.get(&p.label()).ok_or("point of no stage")?;
+                    let m = model.get(&format!("{s}/{}", p.label())).ok_or_else(|| format!("no model matrix at {}", p.label()))?;
+                    Ok(m.c[i][j])
+                })
+            })();
+            out.push((u.cell, u.corner.clone(), u.points.len(), r));
+        }
+        out
+    }
+
+    pub fn keys(&self, ci: usize, corner: &str) -> Vec<String> {
+        self.units.iter().filter(|u| u.cell == ci && u.corner.name == corner).flat_map(|u| u.keys.iter().cloned()).collect()
+    }
+}
+
+impl Step for CapacitanceStep<'_> {
+    fn name(&self) -> &'static str {
+        "capacitance"
+    }
+
+    fn circuits(&self) -> usize {
+        self.circuits.len()
+    }
+
+    fn first_jobs(&mut self) -> Result<Vec<Tagged>, String> {
+        let mut jobs = vec![];
+        for ui in 0..self.units.len() {
+            let u = &self.units[ui];
+            let cell = self.cells[u.cell];
+            for (k, (s, p)) in u.points.iter().enumerate() {
+                for side in [Side::Transistor, Side::Model] {
+                    let f = &self.fixtures[&(u.cell, u.corner.name.clone(), side, *s)];
+                    let ckey = match side {
+                        Side::Transistor => (cell.name.clone(), format!("{}/stage{s}", u.corner.process)),
+                        Side::Model => (cell.name.clone(), format!("{}/stage{s}/model", u.corner.name)),
+                    };
+                    let side_name = if side == Side::Model { "model" } else { "transistor" };
+                    let id = format!("{}/{}/capacitance/{side_name}/stage{s}", u.corner.name, cell.name);
+                    for (ramped, job) in cap_jobs(&id, f, p, &u.corner)? {
+                        self.dest.push((ui, side, k, ramped));
+                        jobs.push((PoolJob { circuit: self.circuits[&ckey].clone(), job, cost: 0.05 }, (self.dest.len() - 1) as u64));
+                    }
+                }
+            }
+        }
+        Ok(jobs)
+    }
+
+    fn outcome(&mut self, tag: u64, out: &Outcome) -> Vec<Tagged> {
+        let (ui, side, k, ramped) = self.dest[tag as usize].clone();
+        match out {
+            Outcome::Failed(_) => self.units[ui].failures.push(failure_text(out).unwrap_or_default()),
+            Outcome::Ok { result, key, .. } => {
+                self.units[ui].keys.push(key.clone());
+                self.units[ui].columns.entry((side, k)).or_default().push((ramped, result.values.clone()));
+            }
+        }
+        vec![]
+    }
+}
