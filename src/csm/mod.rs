@@ -5,6 +5,7 @@
 //! the idle tables, which is exact where each device's gate is one input.
 
 pub mod grid;
+pub mod writer;
 pub mod xspice;
 
 use grid::Grid;

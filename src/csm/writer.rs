@@ -1,0 +1,315 @@
+//! Writes a cell's current-source model as one ngspice subcircuit and its XSPICE table files.
+//! Every table reads clamped copies of its node voltages, so that no input leaves the table. The
+//! static currents are table outputs driven into their nodes, each self capacitance a capacitor
+//! current scaled by its table and each cross capacitance a ddt() current, both reading their
+//! tables through voltage nodes in fF.
+
+use super::grid::Grid;
+use super::{CellModel, InputTables, StageModel};
+use crate::charfile::write_atomic;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+const GROUND: &str = "VGND";
+
+/// Writes CSM_ROOT/CORNER/CELL.sp and its tables in CSM_ROOT/CORNER/CELL/, after removing the
+/// cell's old tables. The tables are named relative to CSM_ROOT, which ngspice must find in
+/// NGSPICE_INPUT_DIR.
+pub fn write(model: &CellModel, csm_root: &Path, header: &[String]) -> Result<PathBuf, String> {
+    for name in [&model.cell, &model.corner] {
+        if !plain(name) {
+            return Err(format!("csm writer: '{name}' is no plain name"));
+        }
+    }
+    let table_dir = format!("{}/{}", model.corner, model.cell);
+    let (text, tables) = netlist(model, &table_dir, csm_root, header)?;
+
+    // old tables out, new ones in, the netlist last
+    let dir = csm_root.join(&model.corner).join(&model.cell);
+    if dir.is_dir() {
+        let entries = std::fs::read_dir(&dir).map_err(|e| format!("{}: {e}", dir.display()))?;
+        for entry in entries {
+            let path = entry.map_err(|e| format!("{}: {e}", dir.display()))?.path();
+            if path.extension().is_some_and(|x| x == "tbl") {
+                std::fs::remove_file(&path).map_err(|e| format!("{}: {e}", path.display()))?;
+            }
+        }
+    }
+    for (name, table) in &tables {
+        write_atomic(&dir.join(name), table)?;
+    }
+    let sp = csm_root.join(&model.corner).join(format!("{}.sp", model.cell));
+    write_atomic(&sp, &text)?;
+    Ok(sp)
+}
+
+fn plain(name: &str) -> bool {
+    !name.is_empty() && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
+}
+
+/// The subcircuit's text and its tables as (file name, text)
+fn netlist(model: &CellModel, table_dir: &str, csm_root: &Path, header: &[String]) -> Result<(String, Vec<(String, String)>), String> {
+    if !model.ports.iter().any(|p| p == GROUND) {
+        return Err(format!("csm writer: {} has no {GROUND} port", model.cell));
+    }
+    if model.stages.is_empty() {
+        return Err(format!("csm writer: {} has no stages", model.cell));
+    }
+    check_nodes(model)?;
+
+    let mut deck = Deck { lines: vec![], tables: vec![], table_dir, title: format!("{} {}", model.cell, model.corner) };
+    for (index, stage) in model.stages.iter().enumerate() {
+        deck.stage(index, stage)?;
+    }
+
+    let mut text = String::new();
+    for line in header.iter().flat_map(|h| h.lines()) {
+        text.push_str(&format!("* {line}\n"));
+    }
+    text.push_str(&format!("* Set NGSPICE_INPUT_DIR to {}, the folder the table files are named from.\n\n", csm_root.display()));
+    text.push_str(&format!(".subckt {} {}\n", model.cell, model.ports.join(" ")));
+    for line in &deck.lines {
+        text.push_str(line);
+        text.push('\n');
+    }
+    text.push_str(&format!(".ends {}\n", model.cell));
+    Ok((text, deck.tables))
+}
+
+/// Stage nodes are plain names that never look like the model's own (s0_...), an output or stack
+/// node belongs to one stage, and no stage drives the ground port.
+fn check_nodes(model: &CellModel) -> Result<(), String> {
+    let mut owner: BTreeMap<&str, usize> = BTreeMap::new();
+    for (index, stage) in model.stages.iter().enumerate() {
+        let nodes = stage.inputs.iter().chain(stage.stack.iter()).chain([&stage.output]);
+        for node in nodes {
+            let internal = node.strip_prefix('s').is_some_and(|r| r.split('_').next().is_some_and(|d| !d.is_empty() && d.chars().all(|c| c.is_ascii_digit())));
+            if !plain(node) || internal || node == GROUND {
+                return Err(format!("csm writer: stage {index} node '{node}' cannot be written"));
+            }
+        }
+        for node in stage.stack.iter().chain([&stage.output]) {
+            if let Some(other) = owner.insert(node, index) {
+                return Err(format!("csm writer: node {node} is driven by stages {other} and {index}"));
+            }
+        }
+        if let Some(stack) = &stage.stack {
+            if model.ports.contains(stack) || model.stages.iter().any(|s| s.inputs.contains(stack)) {
+                return Err(format!("csm writer: stack node {stack} of stage {index} is not internal"));
+            }
+        }
+    }
+    Ok(())
+}
+
+/// A set of tables with its weight in the sums: 1 for an input, -(K - 1) for the idle tables
+struct Weighted<'a> {
+    label: String,
+    tables: &'a InputTables,
+    weight: f64,
+}
+
+struct Deck<'a> {
+    lines: Vec<String>,
+    tables: Vec<(String, String)>,
+    table_dir: &'a str,
+    title: String,
+}
+
+impl Deck<'_> {
+    fn stage(&mut self, index: usize, stage: &StageModel) -> Result<(), String> {
+        let prefix = format!("s{index}");
+        let sets = weighted(index, stage)?;
+        let mut nodes: Vec<&str> = stage.inputs.iter().map(String::as_str).collect();
+        nodes.extend(stage.stack.as_deref());
+        nodes.push(&stage.output);
+        self.lines.push(format!("* stage {index}: {} {} to {}", stage.kind, stage.inputs.join(" "), stage.output));
+
+        // clamped inputs
+        let mut clamps = Clamps::default();
+        for set in &sets {
+            let t = set.tables;
+            for grid in t.currents.iter().map(|(_, g)| g).chain(t.caps.iter().flatten()) {
+                for (node, axis) in t.nodes.iter().zip(&grid.axes) {
+                    clamps.get(&prefix, node, axis, &mut self.lines)?;
+                }
+            }
+        }
+
+        // static currents
+        for &node in nodes.iter().skip(stage.inputs.len()) {
+            for set in &sets {
+                if !set.tables.nodes.iter().any(|n| n == node) {
+                    continue;
+                }
+                let (_, grid) = set.tables.currents.iter().find(|(n, _)| n == node).ok_or_else(|| format!("csm writer: stage {index} {} tables have no current into {node}", set.label))?;
+                let name = format!("{prefix}_{}_i_{node}", set.label);
+                let inputs = clamps.inputs(set.tables, grid);
+                let title = format!("{} {prefix} {}\ncurrent into {node} (A) over {}", self.title, set.label, set.tables.nodes.join(" "));
+                self.table(&name, &title, grid, &inputs, &format!("%id({GROUND} {node})"), set.weight)?;
+            }
+        }
+
+        // capacitance tables summed into nodes in fF
+        let mut summed: BTreeMap<(&str, &str), String> = BTreeMap::new();
+        for &i in &nodes {
+            for &j in &nodes {
+                let mut terms = vec![];
+                for set in &sets {
+                    let at = |n: &str| set.tables.nodes.iter().position(|m| m == n);
+                    let (Some(a), Some(b)) = (at(i), at(j)) else { continue };
+                    let grid = &set.tables.caps[a][b];
+                    let name = format!("{prefix}_{}_c_{i}_{j}", set.label);
+                    let inputs = clamps.inputs(set.tables, grid);
+                    let title = format!("{} {prefix} {}\nC {i} {j} (F) over {}", self.title, set.label, set.tables.nodes.join(" "));
+                    self.table(&name, &title, grid, &inputs, &format!("%vd({name} {GROUND})"), 1e15 * set.weight)?;
+                    terms.push(format!("v({name},{GROUND})"));
+                }
+                if terms.is_empty() {
+                    continue;
+                }
+                let sum = format!("{prefix}_c_{i}_{j}");
+                self.lines.push(format!("b{sum} {sum} {GROUND} V={}", terms.join("+")));
+                summed.insert((i, j), sum);
+            }
+        }
+
+        // self terms
+        for &i in &nodes {
+            if let Some(sum) = summed.get(&(i, i)) {
+                self.lines.extend(self_term(&prefix, i, sum));
+            }
+        }
+
+        self.lines.extend(cross_terms(&prefix, &summed));
+        Ok(())
+    }
+
+    /// One table instance with its model and file; a one-axis grid is widened to two axes that
+    /// both read the same node.
+    fn table(&mut self, name: &str, title: &str, grid: &Grid, inputs: &[String], output: &str, gain: f64) -> Result<(), String> {
+        let (grid, inputs) = if grid.axes.len() == 1 {
+            let axis = grid.axes[0].clone();
+            let values = (0..axis.len()).flat_map(|_| grid.values.iter().copied()).collect();
+            (Grid::new(vec![axis.clone(), axis], values)?, vec![inputs[0].clone(), inputs[0].clone()])
+        } else {
+            (grid.clone(), inputs.to_vec())
+        };
+        let file = format!("{name}.tbl");
+        let text = grid.to_xspice(title).map_err(|e| format!("{name}: {e}"))?;
+        let kind = if grid.axes.len() == 2 { "table2d" } else { "table3d" };
+        let ports: Vec<String> = inputs.iter().map(|n| format!("%vd({n} {GROUND})")).collect();
+        self.lines.push(format!("a{name} {} {output} {name}", ports.join(" ")));
+        self.lines.push(format!(".model {name} {kind} (offset=0 gain={gain:e} order=2 file=\"{}/{file}\")", self.table_dir));
+        self.tables.push((file, text));
+        Ok(())
+    }
+}
+
+/// The self term C_ii dV_i/dt as ngspice builds a capacitor C='1e-15*v(sum)': a capacitor on a
+/// copy of the node voltage whose current, scaled by the table, is drawn from the node. It is
+/// written out here with 1 fF in place of ngspice's 1 F, because the 1 F capacitor's current enters
+/// the convergence test in amperes, and a node held only by tables (a stack node, an inner stage
+/// output) then cut the timestep to 1e-20 s in a synthetic NOR2 stage and never converged.
+fn self_term(prefix: &str, i: &str, sum: &str) -> [String; 3] {
+    let copy = format!("{prefix}_q_{i}");
+    [
+        format!("e{copy} {copy} {GROUND} {GROUND} {i} 1"),
+        format!("c{copy} {copy} {GROUND} 1e-15"),
+        format!("b{copy} {i} {GROUND} I=i(e{copy})*v({sum},{GROUND})"),
+    ]
+}
+
+/// The cross terms C_ij dV_j/dt (i != j), each drawn from node i into the stage
+fn cross_terms(prefix: &str, summed: &BTreeMap<(&str, &str), String>) -> Vec<String> {
+    summed
+        .iter()
+        .filter(|((i, j), _)| i != j)
+        .map(|((i, j), sum)| format!("b{prefix}_m_{i}_{j} {i} {GROUND} I=1e-15*v({sum},{GROUND})*ddt(v({j},{GROUND}))"))
+        .collect()
+}
+
+/// The tables of each input and, with two inputs or more, the idle tables, after checking that
+/// they cover the stage and that every grid runs over its tables' nodes.
+fn weighted(index: usize, stage: &StageModel) -> Result<Vec<Weighted<'_>>, String> {
+    let count = stage.inputs.len();
+    if count == 0 {
+        return Err(format!("csm writer: stage {index} has no inputs"));
+    }
+    if stage.inputs.iter().any(|i| i == "idle") {
+        return Err(format!("csm writer: stage {index} has an input named idle"));
+    }
+    let mut sets = vec![];
+    for input in &stage.inputs {
+        let mut found = stage.per_input.iter().filter(|t| t.input.as_deref() == Some(input.as_str()));
+        let tables = found.next().ok_or_else(|| format!("csm writer: stage {index} has no tables for input {input}"))?;
+        if found.next().is_some() {
+            return Err(format!("csm writer: stage {index} has two sets of tables for input {input}"));
+        }
+        if tables.nodes.first() != Some(input) {
+            return Err(format!("csm writer: stage {index} tables of {input} do not run over {input} first"));
+        }
+        sets.push(Weighted { label: input.clone(), tables, weight: 1.0 });
+    }
+    if stage.per_input.len() != count {
+        return Err(format!("csm writer: stage {index} has {} sets of input tables for {count} inputs", stage.per_input.len()));
+    }
+    if count > 1 {
+        let tables = stage.idle_tables.as_ref().ok_or_else(|| format!("csm writer: stage {index} has {count} inputs and no idle tables"))?;
+        sets.push(Weighted { label: "idle".into(), tables, weight: -((count - 1) as f64) });
+    }
+
+    let states: Vec<&String> = stage.stack.iter().chain([&stage.output]).collect();
+    for set in &sets {
+        let t = set.tables;
+        let inputs = if t.input.is_some() { 1 } else { 0 };
+        if t.nodes.len() <= inputs || t.nodes[inputs..].iter().any(|n| !states.contains(&n)) || t.nodes.last() != Some(&stage.output) {
+            return Err(format!("csm writer: stage {index} {} tables run over {:?}", set.label, t.nodes));
+        }
+        let n = t.nodes.len();
+        let grids = t.currents.iter().map(|(_, g)| g).chain(t.caps.iter().flatten());
+        if t.caps.len() != n || t.caps.iter().any(|r| r.len() != n) || grids.clone().any(|g| g.axes.len() != n) {
+            return Err(format!("csm writer: stage {index} {} tables are not {n} by {n} over {n} axes", set.label));
+        }
+        if let Some((node, _)) = t.currents.iter().find(|(node, _)| !t.nodes[inputs..].contains(node)) {
+            return Err(format!("csm writer: stage {index} {} tables give a current into {node}", set.label));
+        }
+    }
+    Ok(sets)
+}
+
+/// Clamped copies of node voltages, one for each node and axis range
+#[derive(Default)]
+struct Clamps {
+    nodes: BTreeMap<(String, u64, u64), String>,
+}
+
+impl Clamps {
+    /// The clamps stop 1 uV inside the axis ends, because table2D and table3D compare their input
+    /// with the ends as they parsed them, and an input rounded past an end leaves the output stale.
+    fn get(&mut self, prefix: &str, node: &str, axis: &[f64], lines: &mut Vec<String>) -> Result<(), String> {
+        let (lo, hi) = (axis[0], axis[axis.len() - 1]);
+        let key = (node.to_string(), lo.to_bits(), hi.to_bits());
+        if self.nodes.contains_key(&key) {
+            return Ok(());
+        }
+        let ranges = self.nodes.keys().filter(|(n, _, _)| n == node).count();
+        let name = if ranges == 0 { format!("{prefix}_v_{node}") } else { format!("{prefix}_v_{node}_{ranges}") };
+        let margin = 1e-6;
+        if hi - lo < 1e-3 {
+            return Err(format!("csm writer: the {node} axis spans {:e} V", hi - lo));
+        }
+        lines.push(format!("b{name} {name} {GROUND} V=max({:e},min({:e},v({node},{GROUND})))", lo + margin, hi - margin));
+        self.nodes.insert(key, name);
+        Ok(())
+    }
+
+    fn inputs(&self, tables: &InputTables, grid: &Grid) -> Vec<String> {
+        tables
+            .nodes
+            .iter()
+            .zip(&grid.axes)
+            .map(|(node, axis)| self.nodes[&(node.clone(), axis[0].to_bits(), axis[axis.len() - 1].to_bits())].clone())
+            .collect()
+    }
+}
