@@ -247,6 +247,33 @@ fn resistor_stage_gives_the_hand_calculated_voltage() {
     assert!((v["v(y)"] - hand).abs() < 1e-6, "{} against {hand}", v["v(y)"]);
 }
 
+// Two inputs and no stack node: the idle tables run over the output alone. With I_k the current
+// of input k with the other at 0 V, I_1 + I_2 - I_0 = (V_1 - V_Y) / R_1 + (V_2 - V_Y) / R_2.
+#[test]
+fn two_input_stage_sums_its_inputs_less_the_idle_tables() {
+    let scratch = Scratch::new("sum");
+    let (r1, r2) = (10e3, 25e3);
+    let ax2 = || vec![axis(0.05), axis(0.05)];
+    let caps: &[&[f64]] = &[&[1e-15, -0.2e-15], &[-0.2e-15, 1e-15]];
+    let stage = StageModel {
+        kind: "nor2".into(),
+        inputs: vec!["A".into(), "B".into()],
+        output: "Y".into(),
+        stack: None,
+        idle: vec![("A".into(), 0.0), ("B".into(), 0.0)],
+        per_input: vec![
+            tables(Some("A"), &["A", "Y"], ax2(), vec![("Y", grid(ax2(), |v| (v[0] - v[1]) / r1 - v[1] / r2))], caps),
+            tables(Some("B"), &["B", "Y"], ax2(), vec![("Y", grid(ax2(), |v| -v[1] / r1 + (v[0] - v[1]) / r2))], caps),
+        ],
+        idle_tables: Some(tables(None, &["Y"], vec![axis(0.05)], vec![("Y", grid(vec![axis(0.05)], |v| -v[0] / r1 - v[0] / r2))], &[&[0.5e-15]])),
+    };
+    let sp = write(&scratch, &model("syn_sum", vec![stage], &["A", "B", "VGND", "Y"]));
+    let deck = format!("two inputs\n.include {}\nva a 0 1.3\nvb b 0 0.7\nrl y 0 30k\nx1 a b 0 y syn_sum\n.control\nop\nprint v(y)\n.endc\n.end\n", sp.display());
+    let v = ngspice(&scratch, &deck).unwrap();
+    let hand = (1.3 / r1 + 0.7 / r2) / (1.0 / r1 + 1.0 / r2 + 1.0 / 30e3);
+    assert!((v["v(y)"] - hand).abs() < 1e-6, "{} against {hand}", v["v(y)"]);
+}
+
 #[test]
 fn missing_or_garbled_table_fails_the_run() {
     let scratch = Scratch::new("broken");
