@@ -7,6 +7,8 @@
 pub mod capcheck;
 pub mod grid;
 pub mod stages;
+pub mod writer;
+pub mod xspice;
 
 use grid::Grid;
 use serde::{Deserialize, Serialize};
