@@ -209,7 +209,8 @@ pub fn run(o: &Options) -> Result<i32, String> {
         .flat_map(|(ci, cell)| corners.iter().filter(|c| figures.get(&(c.name.clone(), cell.name.clone())).is_some_and(|f| f.written)).map(move |c| (ci, c.clone())))
         .collect();
     let mut cap_step = CapacitanceStep::new(&ctx, &csm_root, &written)?;
-    let mut playback_step = PlaybackStep::new(&ctx, &csm_root, &written)?;
+    let transition = |ci: usize, corner: &str, pin: &str, e: crate::nldm::InEdge, slew: f64, load: f64| nldm_step.transition(ci, corner, pin, e, slew, load);
+    let mut playback_step = PlaybackStep::new(&ctx, &csm_root, &written, &transition)?;
     let circuits = circuits + cap_step.circuits() + playback_step.circuits();
     run_phase(&mut pool, &mut [&mut cap_step, &mut playback_step])?;
     pool.shutdown();
@@ -262,7 +263,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
     for ((corner, cell), f) in figures.iter_mut() {
         f.cache_keys.sort();
         f.cache_keys.dedup();
-        if f.written && f.left_out.is_some() && std::env::var("FERMATA_KEEP").is_err() {
+        if f.written && f.left_out.is_some() {
             remove_model(&csm_root, corner, cell)?;
             f.written = false;
         }

@@ -400,7 +400,7 @@ pub fn write_cell_library(
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cells::{Direction, Expr, Kind, Pin};
+    use crate::cells::{Direction, Kind, Pin};
     use crate::charfile::{BetweenPoints, PinCap, RunInfo};
     use crate::kit::{kit_liberty_path, parse_library, read_header, LibGroup, LibItem};
     use std::path::PathBuf;

@@ -287,6 +287,14 @@ fn states(cell: &Cell, p: &Point) -> Result<(State, State), String> {
     Ok((before, after))
 }
 
+/// The input pins a case moves and its input edge, for an estimate of its output transition
+pub fn moved_inputs(cell: &Cell, p: &Point) -> (Vec<String>, InEdge) {
+    match &p.stimulus {
+        Stimulus::Arc { arc, edge } => (vec![arc.related_pin.clone()], *edge),
+        Stimulus::Both { edge, .. } => (cell.inputs().iter().map(|i| i.to_string()).collect(), *edge),
+    }
+}
+
 /// The input a case's delay is measured from, and the output and its edge. With both inputs
 /// moving, the delay runs from the first input where its edge alone decides the output (a NOR2's
 /// rise, a NAND2's fall), and otherwise from the second, which releases the output.
@@ -318,8 +326,8 @@ fn in_edge(p: &Point) -> InEdge {
 }
 
 /// One playback job: delay and transition of the transistor cell (delay_t, slew_t) and of the
-/// model (delay_m, slew_m) at one point.
-pub fn job(corner: &Corner, cell: &Cell, p: &Point, lv: &Levels) -> Result<Job, String> {
+/// model (delay_m, slew_m) at one point, at the largest time step `tmax`.
+pub fn job(corner: &Corner, cell: &Cell, p: &Point, lv: &Levels, tmax: f64) -> Result<Job, String> {
     let id = p.id(&corner.name, &cell.name);
     let (mut ap, end) = nldm::edge_params(lv.h, p.slew).map_err(|e| format!("{id}: {e}"))?;
     let e = in_edge(p);
@@ -378,7 +386,7 @@ pub fn job(corner: &Corner, cell: &Cell, p: &Point, lv: &Levels) -> Result<Job, 
         temp: corner.temp,
         alterparams: ap,
         alters: vec![],
-        analysis: format!("tran {} {} 0 {}", num(TMAX_FLOOR), num(stop_at), num(TMAX_FLOOR)),
+        analysis: format!("tran {} {} 0 {}", num(TMAX_FLOOR), num(stop_at), num(tmax.max(TMAX_FLOOR))),
         stop: Some(Stop { after: EDGE_START + skew + end, reach }),
         measures,
         sweeps: vec![],
@@ -651,7 +659,7 @@ mod tests {
         let (s, l) = grid();
         let lv = Levels { vdd: corner.vdd, h: &su.header };
         for p in points(inv, &arcs, ends(&s), ends(&l), &s, &l).unwrap() {
-            let j = job(&corner, inv, &p, &lv).unwrap();
+            let j = job(&corner, inv, &p, &lv, nldm::TMAX_FLOOR).unwrap();
             let params: BTreeMap<&str, f64> = j.alterparams.iter().map(|(n, v)| (n.as_str(), *v)).collect();
             for name in ["tw0", "tw1", "tw2", "v0_a", "v1_a", "td_a", "cl_y"] {
                 assert!(text.contains(&format!("{{{name}}}")) || text.contains(&format!("+{name}}}")) || text.contains(&format!("{name}=")), "{name} is not in the deck");
@@ -688,7 +696,7 @@ mod tests {
         let lv = Levels { vdd: corner.vdd, h: &su.header };
         let pts = points(nor, &arcs, ends(&s), ends(&l), &s, &l).unwrap();
         let skewed = pts.iter().find(|p| p.case == "AB_fall_skew").unwrap();
-        let j = job(&corner, nor, skewed, &lv).unwrap();
+        let j = job(&corner, nor, skewed, &lv, nldm::TMAX_FLOOR).unwrap();
         assert_eq!(j.id, "tt_027C_1v80/sky130_fd_sc_hd__nor2_1/playback/AB_fall_skew/p0");
         let params: BTreeMap<&str, f64> = j.alterparams.iter().map(|(n, v)| (n.as_str(), *v)).collect();
         assert_eq!((params["v0_a"], params["v1_a"], params["td_a"]), (corner.vdd, 0.0, 0.0));
@@ -701,7 +709,7 @@ mod tests {
 
         // The arc from A holds B at 0 and starts B's source at 0
         let a_rise = pts.iter().find(|p| p.case == "A_rise").unwrap();
-        let j = job(&corner, nor, a_rise, &lv).unwrap();
+        let j = job(&corner, nor, a_rise, &lv, nldm::TMAX_FLOOR).unwrap();
         let params: BTreeMap<&str, f64> = j.alterparams.iter().map(|(n, v)| (n.as_str(), *v)).collect();
         assert_eq!((params["v0_b"], params["v1_b"], params["td_b"]), (0.0, 0.0, 0.0));
     }

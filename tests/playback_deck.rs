@@ -35,7 +35,7 @@ fn a_model_equal_to_the_cell_plays_back_exactly_and_a_heavier_one_fails() {
         let points = playback::points(cell, &arcs, (s[0], s[1]), (l[0], l[1]), &s, &l).unwrap();
         // One point a case
         for p in points.iter().filter(|p| p.index == 0) {
-            let job = playback::job(&corner, cell, p, &lv).unwrap();
+            let job = playback::job(&corner, cell, p, &lv, 1e-12).unwrap();
             wanted.push((name, p.clone()));
             jobs.push(PoolJob { circuit: circuit.clone(), job, cost: 1.0 });
         }
@@ -44,7 +44,7 @@ fn a_model_equal_to_the_cell_plays_back_exactly_and_a_heavier_one_fails() {
             let mut p = points[0].clone();
             p.load = 1e-15;
             p.case = "heavier".into();
-            let mut job = playback::job(&corner, cell, &p, &lv).unwrap();
+            let mut job = playback::job(&corner, cell, &p, &lv, 1e-12).unwrap();
             job.alters.push("alter cl_y_m 4e-15".into());
             wanted.push((name, p));
             jobs.push(PoolJob { circuit: circuit.clone(), job, cost: 1.0 });

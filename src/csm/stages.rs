@@ -43,6 +43,16 @@ impl StageKind {
         }
     }
 
+    /// The supply rail that the series stack hangs from (VDD for the NOR2 pull-up, 0 for the NAND2
+    /// pull-down)
+    pub fn stack_rail(&self, vdd: f64) -> Option<f64> {
+        match self {
+            StageKind::Inv => None,
+            StageKind::Nor2 => Some(vdd),
+            StageKind::Nand2 => Some(0.0),
+        }
+    }
+
     /// The level of an input that lets the others control the output
     pub fn idle(&self, vdd: f64) -> f64 {
         match self {

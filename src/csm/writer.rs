@@ -11,6 +11,8 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 const GROUND: &str = "VGND";
+/// Conductance (S) that draws a state node back into its tables' range
+pub const G_EDGE: f64 = 1e-3;
 
 /// Writes CSM_ROOT/CORNER/CELL.sp and its tables in CSM_ROOT/CORNER/CELL/, after removing the
 /// cell's old tables. The tables are named relative to CSM_ROOT, which ngspice must find in
@@ -67,12 +69,13 @@ fn netlist(model: &CellModel, table_dir: &str, csm_root: &Path, header: &[String
         text.push_str(&format!("* {line}\n"));
     }
     text.push_str(&format!("* Set NGSPICE_INPUT_DIR to {}, the folder the table files are named from.\n\n", csm_root.display()));
-    text.push_str(&format!(".subckt {} {}\n", model.cell, model.ports.join(" ")));
+    let name = crate::playback::model_name(&model.cell);
+    text.push_str(&format!(".subckt {name} {}\n", model.ports.join(" ")));
     for line in &deck.lines {
         text.push_str(line);
         text.push('\n');
     }
-    text.push_str(&format!(".ends {}\n", model.cell));
+    text.push_str(&format!(".ends {name}\n"));
     Ok((text, deck.tables))
 }
 
@@ -172,6 +175,13 @@ impl Deck<'_> {
                 self.lines.push(format!("b{sum} {sum} {GROUND} V={}", terms.join("+")));
                 summed.insert((i, j), sum);
             }
+        }
+
+        // A state node past its tables' range is drawn back by G_EDGE, since the clamped tables
+        // give it no slope there and the operating point's Newton steps then see a singular matrix.
+        for &node in nodes.iter().skip(stage.inputs.len()) {
+            let (lo, hi) = clamps.range(node).ok_or_else(|| format!("csm writer: stage {index} has no table over {node}"))?;
+            self.lines.push(format!("b{prefix}_edge_{node} {node} {GROUND} I={G_EDGE:e}*(v({node},{GROUND})-max({lo:e},min({hi:e},v({node},{GROUND}))))"));
         }
 
         // self terms
@@ -302,6 +312,17 @@ impl Clamps {
         lines.push(format!("b{name} {name} {GROUND} V=max({:e},min({:e},v({node},{GROUND})))", lo + margin, hi - margin));
         self.nodes.insert(key, name);
         Ok(())
+    }
+
+    /// The narrowest range any table gives a node
+    fn range(&self, node: &str) -> Option<(f64, f64)> {
+        let mut r: Option<(f64, f64)> = None;
+        for (n, lo, hi) in self.nodes.keys().filter(|(n, _, _)| n == node) {
+            let _ = n;
+            let (lo, hi) = (f64::from_bits(*lo), f64::from_bits(*hi));
+            r = Some(r.map_or((lo, hi), |(a, b)| (a.max(lo), b.min(hi))));
+        }
+        r
     }
 
     fn inputs(&self, tables: &InputTables, grid: &Grid) -> Vec<String> {

@@ -14,6 +14,8 @@ use std::time::{Duration, Instant};
 struct Shared {
     log: Mutex<Vec<String>>,
     error: AtomicBool,
+    /// A singular matrix was reported and no stepping has completed since
+    singular: AtomicBool,
     /// ControlledExit was called, so the process must end
     dead: AtomicBool,
     bg_running: Mutex<bool>,
@@ -31,6 +33,7 @@ fn shared() -> &'static Shared {
     SHARED.get_or_init(|| Shared {
         log: Mutex::new(Vec::new()),
         error: AtomicBool::new(false),
+        singular: AtomicBool::new(false),
         dead: AtomicBool::new(false),
         bg_running: Mutex::new(false),
         bg_cv: Condvar::new(),
@@ -38,6 +41,20 @@ fn shared() -> &'static Shared {
         watcher: Mutex::new(None),
         halt_wanted: AtomicBool::new(false),
     })
+}
+
+/// A singular matrix that ngspice goes on to solve by gmin or source stepping (an operating point
+/// started far from its solution, as a CSM's table-driven nodes are) does not fail the run; one
+/// that no completed stepping follows does.
+fn singular_state(line: &str) -> Option<bool> {
+    let l = line.to_ascii_lowercase();
+    if l.contains("singular matrix") {
+        Some(true)
+    } else if l.contains("stepping completed") {
+        Some(false)
+    } else {
+        None
+    }
 }
 
 /// True for an output line that fails the command or run
@@ -48,7 +65,6 @@ pub fn is_error_line(line: &str) -> bool {
         || body.contains(" error:")
         || body.contains("timestep too small")
         || body.contains("simulation(s) aborted")
-        || body.contains("singular matrix")
         || body.contains("cannot recover")
         || body.contains("unknown parameter")
         || body.contains("could not find")
@@ -65,6 +81,9 @@ extern "C" fn cb_send_char(s: *mut c_char, _id: c_int, _u: *mut c_void) -> c_int
     let sh = shared();
     if is_error_line(&line) {
         sh.error.store(true, Ordering::SeqCst);
+    }
+    if let Some(open) = singular_state(&line) {
+        sh.singular.store(open, Ordering::SeqCst);
     }
     if let Ok(mut log) = sh.log.lock() {
         log.push(line);
@@ -211,12 +230,13 @@ impl Session {
             return Err("the ngspice session is dead".into());
         }
         sh.error.store(false, Ordering::SeqCst);
+        sh.singular.store(false, Ordering::SeqCst);
         let c = CString::new(cmd).map_err(|_| format!("command holds a NUL byte: {cmd:?}"))?;
         let rc = unsafe { (self.api.command)(c.as_ptr()) };
         if self.is_dead() {
             return Err(format!("ngspice detached during '{cmd}'"));
         }
-        if rc != 0 || sh.error.load(Ordering::SeqCst) {
+        if rc != 0 || sh.error.load(Ordering::SeqCst) || sh.singular.load(Ordering::SeqCst) {
             return Err(format!("ngspice failed '{cmd}' (return {rc})"));
         }
         Ok(())
@@ -276,6 +296,9 @@ impl Session {
         let points = sh.points.load(Ordering::SeqCst);
         if sh.error.load(Ordering::SeqCst) {
             return Err(format!("ngspice reported an error during '{analysis}'"));
+        }
+        if sh.singular.load(Ordering::SeqCst) {
+            return Err(format!("ngspice reported a singular matrix during '{analysis}' and no stepping solved it"));
         }
         Ok((if halted { RunEnd::Halted } else { RunEnd::Finished }, points))
     }
@@ -342,5 +365,21 @@ impl Session {
             }
             out
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_singular_matrix_stands_until_stepping_completes() {
+        let fold = |lines: &[&str]| lines.iter().fold(false, |open, l| singular_state(l).unwrap_or(open));
+        assert!(fold(&["stderr Warning: singular matrix:  check node y_m"]));
+        assert!(!fold(&["stderr Warning: singular matrix:  check node y_m", "stderr Note: Starting dynamic gmin stepping", "stderr Note: Dynamic gmin stepping completed"]));
+        assert!(fold(&["stderr Note: Dynamic gmin stepping completed", "stderr Warning: singular matrix:  check node y"]));
+        assert!(!fold(&["stdout Reference value :  0.00000e+00"]));
+        assert!(is_error_line("stderr doAnalyses: TRAN:  Timestep too small; time = 3.0327e-13"));
+        assert!(!is_error_line("stderr Warning: singular matrix:  check node y_m"));
     }
 }

@@ -23,6 +23,9 @@ pub const COARSE: f64 = 0.05;
 pub const WINDOW: f64 = 0.1;
 pub const CAP_STEP: f64 = 0.1;
 pub const CAP_STACK_STEP: f64 = 0.2;
+/// The stack node's capacitance step within CAP_RAIL_SPAN of its rail
+pub const CAP_RAIL_STEP: f64 = 0.05;
+pub const CAP_RAIL_SPAN: f64 = 0.4;
 pub const AC_FREQUENCY: f64 = 1e6;
 
 /// Points from `lo` to `hi` at most `step` apart, both ends included
@@ -155,8 +158,6 @@ enum Dest {
 }
 
 pub struct CsmStep<'a> {
-    root: &'a Path,
-    models: &'a Path,
     cells: &'a [&'a Cell],
     lib: &'a [Cell],
     /// Stage refs of each chosen cell
@@ -180,7 +181,7 @@ impl<'a> CsmStep<'a> {
             }
             refs.push(r);
         }
-        let mut step = CsmStep { root: ctx.root, models: &su.models, cells: ctx.cells, lib: &su.lib.cells, refs, circuits: BTreeMap::new(), units: vec![], dest: vec![] };
+        let mut step = CsmStep { cells: ctx.cells, lib: &su.lib.cells, refs, circuits: BTreeMap::new(), units: vec![], dest: vec![] };
         for (name, kind) in stage_cells {
             let ci = su.lib.cells.iter().position(|c| c.name == name).unwrap();
             let cell = &su.lib.cells[ci];
@@ -286,7 +287,12 @@ impl<'a> CsmStep<'a> {
         let (lo, hi) = (-MARGIN, vdd + MARGIN);
         let stacked = u.kind.stack().is_some();
         let vk = if stacked { union(&axis(lo, hi, CAP_STEP), &[u.kind.idle(vdd)]) } else { axis(lo, hi, CAP_STEP) };
-        let vint = if stacked { axis(lo, hi, CAP_STACK_STEP) } else { vec![] };
+        // The series device at the rail leaves saturation within a few hundred millivolts of it,
+        // where the stack node's coupling to the input changes sharply, so the axis is finer there.
+        let vint = match u.kind.stack_rail(vdd) {
+            Some(rail) => union(&axis(lo, hi, CAP_STACK_STEP), &axis((rail - CAP_RAIL_SPAN).max(lo), (rail + CAP_RAIL_SPAN).min(hi), CAP_RAIL_STEP)),
+            None => vec![],
+        };
         let vout = axis(lo, hi, CAP_STEP);
         let all: Vec<String> = {
             let mut n: Vec<String> = u.inputs.iter().map(|p| node(p)).collect();

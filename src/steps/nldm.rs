@@ -173,6 +173,18 @@ impl<'a> NldmStep<'a> {
         Ok(out)
     }
 
+    /// The least output transition that the measured tables of `pin`'s arcs give at (slew, load),
+    /// for another step's largest time step; none where a table is incomplete.
+    pub fn transition(&self, ci: usize, corner: &str, pin: &str, e: InEdge, slew: f64, load: f64) -> Option<f64> {
+        let u = self.units.iter().find(|u| u.cell == ci && u.corner.name == corner)?;
+        let mut least: Option<f64> = None;
+        for g in u.arcs.iter().filter(|g| g.spec.related_pin == pin) {
+            let t = g.table(e, true).ok()?.lookup_checked(slew, load).ok()?;
+            least = Some(least.map_or(t, |x: f64| x.min(t)));
+        }
+        least
+    }
+
     pub fn rounds(&self) -> u32 {
         self.units.iter().flat_map(|u| u.arcs.iter().map(|g| g.round)).max().unwrap_or(0)
     }

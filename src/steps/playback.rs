@@ -6,7 +6,7 @@ use crate::cells::{self, Cell};
 use crate::corners::{Corner, Limits};
 use crate::kit::{self, KitHeader};
 use crate::ngspice::pool::{Circuit, Outcome, PoolJob};
-use crate::nldm::Levels;
+use crate::nldm::{self, InEdge, Levels};
 use crate::playback::{self, Point, Summary};
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -15,6 +15,8 @@ struct Unit {
     cell: usize,
     corner: Corner,
     points: Vec<Point>,
+    /// Largest time step of each point's job
+    tmax: Vec<f64>,
     circuit: Circuit,
     results: BTreeMap<String, BTreeMap<String, f64>>,
     keys: Vec<String>,
@@ -30,8 +32,10 @@ pub struct PlaybackStep<'a> {
 }
 
 impl<'a> PlaybackStep<'a> {
-    /// `written` holds the (cell index, corner) pairs whose model is in build/csm.
-    pub fn new(ctx: &Ctx<'a>, csm_root: &Path, written: &[(usize, Corner)]) -> Result<PlaybackStep<'a>, String> {
+    /// `written` holds the (cell index, corner) pairs whose model is in build/csm; `transition`
+    /// gives the NLDM tables' least output transition of (cell, corner, input, edge, slew, load),
+    /// from which each job takes its largest step as an arc job does.
+    pub fn new(ctx: &Ctx<'a>, csm_root: &Path, written: &[(usize, Corner)], transition: &dyn Fn(usize, &str, &str, InEdge, f64, f64) -> Option<f64>) -> Result<PlaybackStep<'a>, String> {
         let su = ctx.setup;
         let mut units = vec![];
         for (ci, corner) in written {
@@ -43,7 +47,15 @@ impl<'a> PlaybackStep<'a> {
             let points = playback::points(cell, &arcs, (slews[0], slews[slews.len() - 1]), (loads[0], loads[loads.len() - 1]), &slews, &loads)?;
             let model = csm_root.join(&corner.name).join(format!("{}.sp", cell.name));
             let circuit = playback::circuit(ctx.root, &su.models, cell, corner, &su.header, &model, Some(csm_root))?;
-            units.push(Unit { cell: *ci, corner: corner.clone(), points, circuit, results: BTreeMap::new(), keys: vec![], failures: vec![] });
+            let tmax = points
+                .iter()
+                .map(|p| {
+                    let (pins, e) = playback::moved_inputs(cell, p);
+                    let least = pins.iter().filter_map(|pin| transition(*ci, &corner.name, pin, e, p.slew, p.load)).fold(None, |m: Option<f64>, t| Some(m.map_or(t, |x| x.min(t))));
+                    nldm::tmax(least)
+                })
+                .collect();
+            units.push(Unit { cell: *ci, corner: corner.clone(), points, tmax, circuit, results: BTreeMap::new(), keys: vec![], failures: vec![] });
         }
         Ok(PlaybackStep { cells: ctx.cells, header: &su.header, limits: su.limits.limits.clone(), units, dest: vec![] })
     }
@@ -83,7 +95,7 @@ impl Step for PlaybackStep<'_> {
             let cell = self.cells[u.cell];
             let lv = Levels { vdd: u.corner.vdd, h: self.header };
             for (k, p) in u.points.iter().enumerate() {
-                let job = playback::job(&u.corner, cell, p, &lv)?;
+                let job = playback::job(&u.corner, cell, p, &lv, u.tmax[k])?;
                 self.dest.push((ui, k));
                 jobs.push((PoolJob { circuit: u.circuit.clone(), job, cost: 0.5 }, (self.dest.len() - 1) as u64));
             }
