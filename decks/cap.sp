@@ -4,14 +4,13 @@
 *@end models
 .include "{{netlist}}"
 .param vdd={{vdd}}
-.param dv={{dv}} rate={{rate}} t_hold={{t_hold}}
 * Each entry is the small difference of two charges that carry the static current, so the
-* solution is held about a thousand times tighter than the defaults.
-.option reltol=1e-6 abstol=1e-15 chgtol=1e-20
-* stage nodes at their bias; the node with ramp_NODE=1 goes bias-dv, bias+dv, bias-dv
+* solution is held ten times tighter than the default. Tighter charge and current tolerances
+* stalled the timestep at the schedule's moves.
+.option reltol=1e-5
+* every sourced node through the schedule of check points and ramps
 *@begin node
-.param bias_{{node}}=0 ramp_{{node}}=0
-vnode_{{node}} {{net}} 0 PWL(0 {bias_{{node}}-ramp_{{node}}*dv} {t_hold} {bias_{{node}}-ramp_{{node}}*dv} {t_hold+2*dv/rate} {bias_{{node}}+ramp_{{node}}*dv} {t_hold+4*dv/rate} {bias_{{node}}-ramp_{{node}}*dv})
+vnode_{{node}} {{net}} 0 PWL({{pwl}})
 *@end node
 vgnd vgnd 0 0
 vnb vnb 0 0

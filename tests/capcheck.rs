@@ -3,10 +3,10 @@
 
 use fermata_check::char::{models_path, pdk_root};
 use fermata_check::corners::Corner;
-use fermata_check::csm::capcheck::{cap_circuit, cap_jobs, check_points, gate, CheckPoint, DirectMatrix, StageCell, DV};
+use fermata_check::csm::capcheck::{cap_circuit, cap_job, check_points, gate, matrices, schedule, CheckPoint, DirectMatrix, StageCell};
 use fermata_check::csm::derive;
 use fermata_check::ngspice::pool::{Circuit, Outcome, Pool, PoolJob};
-use std::collections::BTreeMap;
+
 use std::path::{Path, PathBuf};
 
 fn root() -> &'static Path {
@@ -24,33 +24,17 @@ fn tt27() -> Corner {
     Corner { name: "tt_027C_1v80".into(), process: "tt".into(), vdd: 1.8, temp: 27.0 }
 }
 
-/// Runs every point's jobs, each with `extra` alterparams, and builds the matrices.
-fn measure(pool: &mut Pool, circuit: &Circuit, stage: &StageCell, points: &[CheckPoint], extra: &[(&str, f64)]) -> Vec<DirectMatrix> {
-    let mut batch = vec![];
-    let mut index = vec![];
-    for (k, p) in points.iter().enumerate() {
-        for (ramped, mut job) in cap_jobs("capcheck", stage, p, &tt27()).unwrap() {
-            job.alterparams.extend(extra.iter().map(|(n, v)| (n.to_string(), *v)));
-            batch.push(PoolJob { circuit: circuit.clone(), job, cost: 1.0 });
-            index.push((k, ramped));
-        }
+/// Runs the points' schedule in one job with `extra` alterparams, and builds the matrices.
+fn measure(pool: &mut Pool, stage: &StageCell, points: &[CheckPoint], extra: &[(&str, f64)]) -> Vec<DirectMatrix> {
+    let models = models_path("sky130hd", &pdk_root().unwrap()).unwrap();
+    let sched = schedule(stage, points, 1.8).unwrap();
+    let circuit: Circuit = cap_circuit(root(), &models, stage, &sched, "tt", 1.8, None).unwrap();
+    let mut job = cap_job("capcheck", &sched, &tt27());
+    job.alterparams.extend(extra.iter().map(|(n, v)| (n.to_string(), *v)));
+    match pool.run(vec![PoolJob { circuit, job, cost: 1.0 }]).pop().unwrap() {
+        Outcome::Ok { result, .. } => matrices(&sched, &result.values).unwrap(),
+        Outcome::Failed(f) => panic!("job {} failed: {} {:?}", f.id, f.error, f.log),
     }
-    let out = pool.run(batch);
-    let mut columns: Vec<Vec<(String, BTreeMap<String, f64>)>> = vec![vec![]; points.len()];
-    for (o, (k, ramped)) in out.into_iter().zip(index) {
-        match o {
-            Outcome::Ok { result, .. } => columns[k].push((ramped, result.values)),
-            Outcome::Failed(f) => panic!("job {} failed: {} {:?}", f.id, f.error, f.log),
-        }
-    }
-    points
-        .iter()
-        .zip(&columns)
-        .map(|(p, c)| {
-            let refs: Vec<(String, &BTreeMap<String, f64>)> = c.iter().map(|(r, v)| (r.clone(), v)).collect();
-            DirectMatrix::from_columns(p, &refs, DV).unwrap()
-        })
-        .collect()
 }
 
 fn network(c_in: f64, c_m: f64, c_out: f64) -> [[f64; 2]; 2] {
@@ -63,14 +47,12 @@ fn within(x: f64, want: f64, share: f64) -> bool {
 
 #[test]
 fn a_linear_network_comes_back_and_its_mirror_image_fails_the_gate() {
-    let models = models_path("sky130hd", &pdk_root().unwrap()).unwrap();
     let stage = StageCell::of_kind("inv", "linear_caps", &root().join("tests/cases/linear_caps.spice")).unwrap();
-    let circuit = cap_circuit(root(), &models, &stage, "tt", 1.8, None).unwrap();
     let points: Vec<CheckPoint> = check_points(&stage, 1.8).into_iter().step_by(4).collect();
     let mut pool = pool("linear");
     let (c_in, c_m, c_out) = (1e-15, 0.5e-15, 2.5e-15);
-    let plain = measure(&mut pool, &circuit, &stage, &points, &[("c_in", c_in), ("c_m", c_m), ("c_out", c_out)]);
-    let mirror = measure(&mut pool, &circuit, &stage, &points, &[("c_in", c_out), ("c_m", c_m), ("c_out", c_in)]);
+    let plain = measure(&mut pool, &stage, &points, &[("c_in", c_in), ("c_m", c_m), ("c_out", c_out)]);
+    let mirror = measure(&mut pool, &stage, &points, &[("c_in", c_out), ("c_m", c_m), ("c_out", c_in)]);
     let exact = network(c_in, c_m, c_out);
     let model = move |_: &CheckPoint, i: usize, j: usize| -> Result<f64, String> { Ok(exact[i][j]) };
 
@@ -103,12 +85,10 @@ fn a_linear_network_comes_back_and_its_mirror_image_fails_the_gate() {
 
 #[test]
 fn inv_1_at_mid_rail() {
-    let models = models_path("sky130hd", &pdk_root().unwrap()).unwrap();
     let stage = StageCell::of_kind("inv", "sky130_fd_sc_hd__inv_1", &root().join("cells/sky130_fd_sc_hd__inv_1.spice")).unwrap();
-    let circuit = cap_circuit(root(), &models, &stage, "tt", 1.8, None).unwrap();
     let point = CheckPoint { input: "A".into(), bias: vec![("A".into(), 0.9), ("Y".into(), 0.9)] };
     let mut pool = pool("inv_1");
-    let d = measure(&mut pool, &circuit, &stage, &[point], &[]);
+    let d = measure(&mut pool, &stage, &[point], &[]);
     let c = d[0].two_by_two().unwrap();
     let r = derive(c);
     eprintln!(
@@ -129,13 +109,11 @@ fn inv_1_at_mid_rail() {
 
 #[test]
 fn nor2_1_stack_node_is_driven_from_the_top_level() {
-    let models = models_path("sky130hd", &pdk_root().unwrap()).unwrap();
     let stage = StageCell::of_kind("nor2", "sky130_fd_sc_hd__nor2_1", &root().join("cells/sky130_fd_sc_hd__nor2_1.spice")).unwrap();
-    let circuit = cap_circuit(root(), &models, &stage, "tt", 1.8, None).unwrap();
     let points: Vec<CheckPoint> = check_points(&stage, 1.8).into_iter().filter(|p| p.bias[0].1 == 0.95 && p.bias[2].1 == 0.95).collect();
     assert_eq!(points.len(), 2);
     let mut pool = pool("nor2_1");
-    for d in measure(&mut pool, &circuit, &stage, &points, &[]) {
+    for d in measure(&mut pool, &stage, &points, &[]) {
         let c = &d.c;
         eprintln!("nor2_1 tt_027C_1v80 at {} (fF, rows and columns input, stack, Y): {:.4?}", d.point.label(), c.iter().map(|r| r.iter().map(|x| x * 1e15).collect::<Vec<_>>()).collect::<Vec<_>>());
         // A source on a node the subcircuit does not have would read zero charge.

@@ -191,9 +191,73 @@ pub fn check_points(stage: &StageCell, vdd: f64) -> Vec<CheckPoint> {
     points
 }
 
-/// The fixture of one stage at one process.
-/// `tables` is the workers' input folder, where a model's table files are found.
-pub fn cap_circuit(root: &Path, models: &Path, stage: &StageCell, process: &str, vdd: f64, tables: Option<&Path>) -> Result<Circuit, String> {
+/// Time for the nodes to move from one point's bias to the next (s)
+pub const MOVE: f64 = 500e-12;
+
+/// Every point of a stage in one transient. For each point in turn the nodes move to its bias and
+/// settle, then each of its nodes in turn steps to bias - DV and is ramped up through its bias to
+/// bias + DV and back down at RATE. One run serves every point, because a model's code models read
+/// their tables again at the start of every analysis.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Schedule {
+    pub points: Vec<CheckPoint>,
+    /// (point, ramped node, start of the rising leg, its end and the start of the falling leg, end)
+    pub windows: Vec<(usize, String, f64, f64, f64)>,
+    /// Breakpoints (s, V) of each sourced node's source, by source suffix
+    pub pwl: BTreeMap<String, Vec<(f64, f64)>>,
+    pub end: f64,
+}
+
+pub fn schedule(stage: &StageCell, points: &[CheckPoint], vdd: f64) -> Result<Schedule, String> {
+    if points.is_empty() {
+        return Err(format!("{}: no check point to schedule", stage.subckt));
+    }
+    let sources = stage.sources();
+    let level = |p: &CheckPoint, n: &str| p.bias.iter().find(|(b, _)| source(b) == n).map_or(stage.held(n, vdd), |(_, v)| *v);
+    for p in points {
+        if p.bias.len() != stage.inputs.len().min(1) + usize::from(stage.stack.is_some()) + 1 || p.bias.iter().any(|(b, _)| !stage.nets.iter().any(|(n, _)| n == b)) {
+            return Err(format!("{}: point {} does not give every node of the {} stage", stage.subckt, p.label(), stage.kind));
+        }
+    }
+    let mut pwl: BTreeMap<String, Vec<(f64, f64)>> = sources.iter().map(|(n, _)| (n.clone(), vec![(0.0, level(&points[0], n))])).collect();
+    let mark = |t: f64, at: &dyn Fn(&str) -> f64, pwl: &mut BTreeMap<String, Vec<(f64, f64)>>| {
+        for (n, v) in pwl.iter_mut() {
+            v.push((t, at(n)));
+        }
+    };
+    let leg = 2.0 * DV / RATE;
+    let mut t = 0.0;
+    let mut windows = vec![];
+    for (k, p) in points.iter().enumerate() {
+        if k > 0 {
+            t += MOVE;
+            mark(t, &|n| level(p, n), &mut pwl);
+        }
+        t += T_HOLD;
+        mark(t, &|n| level(p, n), &mut pwl);
+        for (ramped, bias) in &p.bias {
+            let r = source(ramped);
+            let r = r.as_str();
+            let at = |offset: f64| move |n: &str| if n == r { bias + offset } else { level(p, n) };
+            t += T_HOLD;
+            mark(t, &at(-DV), &mut pwl);
+            let t0 = t;
+            t += leg;
+            mark(t, &at(DV), &mut pwl);
+            let t1 = t;
+            t += leg;
+            mark(t, &at(-DV), &mut pwl);
+            windows.push((k, ramped.clone(), t0, t1, t));
+            t += T_HOLD;
+            mark(t, &at(0.0), &mut pwl);
+        }
+    }
+    Ok(Schedule { points: points.to_vec(), windows, pwl, end: t + T_HOLD })
+}
+
+/// The fixture of one stage with its schedule in its sources. `tables` is the workers' input
+/// folder, where a model's table files are found.
+pub fn cap_circuit(root: &Path, models: &Path, stage: &StageCell, sched: &Schedule, process: &str, vdd: f64, tables: Option<&Path>) -> Result<Circuit, String> {
     let t = deck::read_template(root, "cap.sp")?;
     let netlist = root.join(&stage.netlist).canonicalize().map_err(|e| format!("{}: {e}", stage.netlist.display()))?;
     let mut v = Values::default();
@@ -202,11 +266,15 @@ pub fn cap_circuit(root: &Path, models: &Path, stage: &StageCell, process: &str,
     v.single.insert("vdd", format!("{vdd}"));
     v.single.insert("models", models.display().to_string());
     v.single.insert("netlist", netlist.display().to_string());
-    v.single.insert("dv", num(DV));
-    v.single.insert("rate", num(RATE));
-    v.single.insert("t_hold", num(T_HOLD));
     let sources = stage.sources();
-    v.blocks.insert("node", sources.iter().map(|(n, net)| [("node", n.clone()), ("net", net.clone())].into_iter().collect()).collect());
+    let mut nodes = vec![];
+    for (n, net) in &sources {
+        let pairs = sched.pwl.get(n).ok_or_else(|| format!("the schedule has no source {n}"))?;
+        // Eight breakpoints a line, continued
+        let text: Vec<String> = pairs.chunks(8).map(|c| c.iter().map(|(t, x)| format!("{} {}", num(*t), num(*x))).collect::<Vec<_>>().join(" ")).collect();
+        nodes.push([("node", n.clone()), ("net", net.clone()), ("pwl", text.join("\n+ "))].into_iter().collect());
+    }
+    v.blocks.insert("node", nodes);
     v.blocks.insert("models", if stage.kit { vec![BTreeMap::new()] } else { vec![] });
     v.single.insert("ports", stage.ports.join(" "));
     let mut saves: Vec<String> = sources.iter().map(|(n, _)| format!("i(vnode_{n})")).collect();
@@ -217,46 +285,46 @@ pub fn cap_circuit(root: &Path, models: &Path, stage: &StageCell, process: &str,
     Circuit::with_tables(&format!("{}/{process}/{kind}", stage.subckt), &text, root, tables)
 }
 
-/// End of the rising leg and of the falling leg (s)
-fn leg_ends() -> (f64, f64) {
-    (T_HOLD + 2.0 * DV / RATE, T_HOLD + 4.0 * DV / RATE)
+/// The one job of a schedule: every window's charges into every node of its point.
+pub fn cap_job(id: &str, sched: &Schedule, corner: &Corner) -> Job {
+    let tmax = 2.0 * DV / RATE / STEPS_PER_LEG;
+    let mut measures = vec![];
+    for (w, (k, _, t0, t1, t2)) in sched.windows.iter().enumerate() {
+        for (n, _) in &sched.points[*k].bias {
+            let vec = format!("i(vnode_{})", source(n));
+            measures.push(Measure::Integral { name: format!("w{w}_q_up_{n}"), vec: vec.clone(), t0: *t0, t1: Some(*t1) });
+            measures.push(Measure::Integral { name: format!("w{w}_q_down_{n}"), vec, t0: *t1, t1: Some(*t2) });
+        }
+    }
+    Job {
+        id: id.to_string(),
+        temp: corner.temp,
+        alterparams: vec![],
+        alters: vec![],
+        analysis: format!("tran {} {} 0 {}", num(tmax), num(sched.end), num(tmax)),
+        stop: None,
+        measures,
+        sweeps: vec![],
+    }
 }
 
-/// One job a node of the point: that node ramped, every node's source charge on each leg.
-pub fn cap_jobs(id: &str, stage: &StageCell, point: &CheckPoint, corner: &Corner) -> Result<Vec<(String, Job)>, String> {
-    if point.bias.len() != stage.inputs.len().min(1) + usize::from(stage.stack.is_some()) + 1 || point.bias.iter().any(|(b, _)| !stage.nets.iter().any(|(n, _)| n == b)) {
-        return Err(format!("{id}: point {} does not give every node of the {} stage", point.label(), stage.kind));
+/// The matrix of every point of a schedule from its job's values
+pub fn matrices(sched: &Schedule, values: &BTreeMap<String, f64>) -> Result<Vec<DirectMatrix>, String> {
+    let mut columns: Vec<Vec<(String, BTreeMap<String, f64>)>> = vec![vec![]; sched.points.len()];
+    for (w, (k, ramped, ..)) in sched.windows.iter().enumerate() {
+        let prefix = format!("w{w}_");
+        let own: BTreeMap<String, f64> = values.iter().filter_map(|(name, x)| name.strip_prefix(&prefix).map(|n| (n.to_string(), *x))).collect();
+        columns[*k].push((ramped.clone(), own));
     }
-    let (up_end, down_end) = leg_ends();
-    let tmax = 2.0 * DV / RATE / STEPS_PER_LEG;
-    let mut jobs = vec![];
-    for (ramped, _) in &point.bias {
-        let mut ap = vec![("dv".to_string(), DV), ("rate".to_string(), RATE), ("t_hold".to_string(), T_HOLD)];
-        for (n, _) in stage.sources() {
-            let at = point.bias.iter().find(|(b, _)| source(b) == n);
-            let level = at.map_or(stage.held(&n, corner.vdd), |(_, v)| *v);
-            ap.push((format!("bias_{n}"), level));
-            ap.push((format!("ramp_{n}"), if at.is_some_and(|(b, _)| b == ramped) { 1.0 } else { 0.0 }));
-        }
-        let mut measures = vec![];
-        for (n, _) in &point.bias {
-            let vec = format!("i(vnode_{})", source(n));
-            measures.push(Measure::Integral { name: format!("q_up_{n}"), vec: vec.clone(), t0: T_HOLD, t1: Some(up_end) });
-            measures.push(Measure::Integral { name: format!("q_down_{n}"), vec, t0: up_end, t1: Some(down_end) });
-        }
-        let job = Job {
-            id: format!("{id}/{}/ramp_{ramped}", point.label().replace(' ', "_")),
-            temp: corner.temp,
-            alterparams: ap,
-            alters: vec![],
-            analysis: format!("tran {} {} 0 {}", num(tmax), num(down_end + tmax), num(tmax)),
-            stop: None,
-            measures,
-            sweeps: vec![],
-        };
-        jobs.push((ramped.clone(), job));
-    }
-    Ok(jobs)
+    sched
+        .points
+        .iter()
+        .zip(&columns)
+        .map(|(p, c)| {
+            let refs: Vec<(String, &BTreeMap<String, f64>)> = c.iter().map(|(r, v)| (r.clone(), v)).collect();
+            DirectMatrix::from_columns(p, &refs, DV)
+        })
+        .collect()
 }
 
 /// dQ_i/dV_j from the integrals of node i's source current on the rising and falling legs of a
@@ -563,22 +631,45 @@ mod tests {
     }
 
     #[test]
-    fn jobs_ramp_one_node_each_and_hold_the_idle_input() {
+    fn the_schedule_ramps_each_node_once_a_point_and_holds_the_idle_input() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let nor = StageCell::of_kind("nor2", "sky130_fd_sc_hd__nor2_1", &root.join("cells/sky130_fd_sc_hd__nor2_1.spice")).unwrap();
-        let p = check_points(&nor, 1.8).into_iter().find(|p| p.input == "B").unwrap();
-        let jobs = cap_jobs("t", &nor, &p, &corner()).unwrap();
-        assert_eq!(jobs.iter().map(|(n, _)| n.as_str()).collect::<Vec<_>>(), ["B", "stack", "Y"]);
-        for (ramped, job) in &jobs {
-            let ap: BTreeMap<&str, f64> = job.alterparams.iter().map(|(n, v)| (n.as_str(), *v)).collect();
-            assert_eq!(ap["bias_a"], 0.0);
-            assert_eq!(ap["ramp_a"], 0.0);
-            let ramps: Vec<&str> = ["b", "stack", "y"].into_iter().filter(|n| ap[format!("ramp_{n}").as_str()] == 1.0).collect();
-            assert_eq!(ramps, [source(ramped).as_str()]);
-            assert_eq!(job.measures.len(), 6);
+        let points: Vec<CheckPoint> = check_points(&nor, 1.8).into_iter().filter(|p| p.input == "B").take(2).collect();
+        let sched = schedule(&nor, &points, 1.8).unwrap();
+        let ramped: Vec<(usize, &str)> = sched.windows.iter().map(|(k, n, ..)| (*k, n.as_str())).collect();
+        assert_eq!(ramped, [(0, "B"), (0, "stack"), (0, "Y"), (1, "B"), (1, "stack"), (1, "Y")]);
+        assert!(sched.pwl["a"].iter().all(|(_, v)| *v == 0.0));
+        for (k, n, t0, t1, t2) in &sched.windows {
+            let bias = points[*k].bias.iter().find(|(b, _)| b == n).unwrap().1;
+            let at = |t: f64| sched.pwl[&source(n)].iter().find(|(x, _)| (*x - t).abs() < 1e-15).unwrap().1;
+            assert!((at(*t0) - (bias - DV)).abs() < 1e-12 && (at(*t1) - (bias + DV)).abs() < 1e-12 && (at(*t2) - (bias - DV)).abs() < 1e-12);
+            assert!((t1 - t0 - 2.0 * DV / RATE).abs() < 1e-18 && (t2 - t1 - 2.0 * DV / RATE).abs() < 1e-18);
         }
+        let job = cap_job("t", &sched, &corner());
+        assert_eq!(job.measures.len(), 6 * 3 * 2);
         let short = CheckPoint { input: "A".into(), bias: vec![("A".into(), 0.45), ("Y".into(), 0.45)] };
-        assert!(cap_jobs("t", &nor, &short, &corner()).is_err());
+        assert!(schedule(&nor, &[short], 1.8).is_err());
+        assert!(schedule(&nor, &[], 1.8).is_err());
+    }
+
+    #[test]
+    fn matrices_come_back_from_named_window_charges() {
+        let inv = inv();
+        let p = CheckPoint { input: "A".into(), bias: vec![("A".into(), 0.45), ("Y".into(), 1.45)] };
+        let sched = schedule(&inv, &[p], 1.8).unwrap();
+        let mut values = BTreeMap::new();
+        // Ramping A moves 4 DV x 1.5 fF into A and 4 DV x 0.5 fF out of Y between the legs
+        for (w, n, q) in [(0, "A", 1.5e-15), (0, "Y", -0.5e-15), (1, "A", -0.7e-15), (1, "Y", 2.7e-15)] {
+            values.insert(format!("w{w}_q_up_{n}"), -q * 2.0 * DV + 1e-16);
+            values.insert(format!("w{w}_q_down_{n}"), q * 2.0 * DV + 1e-16);
+        }
+        let m = matrices(&sched, &values).unwrap();
+        let c = m[0].two_by_two().unwrap();
+        for (x, want) in [(c[0][0], 1.5e-15), (c[1][0], -0.5e-15), (c[0][1], -0.7e-15), (c[1][1], 2.7e-15)] {
+            assert!((x - want).abs() < 1e-21, "{x:e} against {want:e}");
+        }
+        values.remove("w1_q_down_Y");
+        assert!(matrices(&sched, &values).is_err());
     }
 
     #[test]
@@ -586,7 +677,8 @@ mod tests {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let nand = StageCell::of_kind("nand2", "sky130_fd_sc_hd__nand2_2", &root.join("cells/sky130_fd_sc_hd__nand2_2.spice")).unwrap();
         let models = crate::char::models_path("sky130hd", &crate::char::pdk_root().unwrap()).unwrap();
-        let c = cap_circuit(root, &models, &nand, "tt", 1.8, None).unwrap();
+        let sched = schedule(&nand, &check_points(&nand, 1.8), 1.8).unwrap();
+        let c = cap_circuit(root, &models, &nand, &sched, "tt", 1.8, None).unwrap();
         let text = c.lines.join("\n");
         for l in ["vnode_a a 0 PWL", "vnode_b b 0 PWL", "vnode_stack x1.stack 0 PWL", "vnode_y y 0 PWL", "x1 a b vgnd vnb vpb vpwr y sky130_fd_sc_hd__nand2_2"] {
             assert!(text.contains(l), "{l}");

@@ -6,7 +6,7 @@
 use super::{failure_text, Ctx, Step, Tagged};
 use crate::cells::{Cell, SUPPLY_PORTS};
 use crate::corners::Corner;
-use crate::csm::capcheck::{cap_circuit, cap_jobs, check_points, gate, CapGate, CheckPoint, DirectMatrix, StageCell, DV};
+use crate::csm::capcheck::{cap_circuit, cap_job, check_points, gate, matrices, schedule, CapGate, CheckPoint, DirectMatrix, Schedule, StageCell};
 use crate::csm::stages::{stage_refs, StageRef};
 use crate::ngspice::pool::{Circuit, Outcome, PoolJob};
 use crate::playback::model_name;
@@ -80,82 +80,81 @@ enum Side {
 struct Unit {
     cell: usize,
     corner: Corner,
-    /// (stage, point)
-    points: Vec<(usize, CheckPoint)>,
-    columns: BTreeMap<(Side, usize), Vec<(String, BTreeMap<String, f64>)>>,
+    /// Each stage's schedule and its circuits on both sides
+    stages: Vec<(Schedule, Circuit, Circuit)>,
+    measured: BTreeMap<(Side, usize), Vec<DirectMatrix>>,
     keys: Vec<String>,
     failures: Vec<String>,
 }
 
 pub struct CapacitanceStep<'a> {
     cells: &'a [&'a Cell],
-    circuits: BTreeMap<(String, String), Circuit>,
-    fixtures: BTreeMap<(usize, String, Side, usize), StageCell>,
+    circuits: usize,
     units: Vec<Unit>,
-    dest: Vec<(usize, Side, usize, String)>,
+    dest: Vec<(usize, Side, usize)>,
 }
 
 impl<'a> CapacitanceStep<'a> {
     /// `written` holds the (cell index, corner) pairs whose model is in build/csm.
     pub fn new(ctx: &Ctx<'a>, csm_root: &Path, written: &[(usize, Corner)]) -> Result<CapacitanceStep<'a>, String> {
         let su = ctx.setup;
-        let mut step = CapacitanceStep { cells: ctx.cells, circuits: BTreeMap::new(), fixtures: BTreeMap::new(), units: vec![], dest: vec![] };
+        let mut transistor: BTreeMap<(String, String, usize), Circuit> = BTreeMap::new();
+        let mut units = vec![];
+        let mut circuits = 0;
         for (ci, corner) in written {
             let cell = ctx.cells[*ci];
             let refs = stage_refs(ctx.root, cell, &su.lib)?;
             let model: PathBuf = csm_root.join(&corner.name).join(format!("{}.sp", cell.name));
-            let mut points = vec![];
+            let mut stages = vec![];
             for s in 0..refs.len() {
                 let t = stage_fixture(ctx.root, cell, &refs, s, None)?;
                 let m = stage_fixture(ctx.root, cell, &refs, s, Some(&model))?;
-                let tkey = (cell.name.clone(), format!("{}/stage{s}", corner.process));
-                if !step.circuits.contains_key(&tkey) {
-                    step.circuits.insert(tkey, cap_circuit(ctx.root, &su.models, &t, &corner.process, corner.vdd, None)?);
+                let sched = schedule(&t, &check_points(&t, corner.vdd), corner.vdd)?;
+                let key = (cell.name.clone(), corner.process.clone(), s);
+                if !transistor.contains_key(&key) {
+                    transistor.insert(key.clone(), cap_circuit(ctx.root, &su.models, &t, &sched, &corner.process, corner.vdd, None)?);
+                    circuits += 1;
                 }
-                let mkey = (cell.name.clone(), format!("{}/stage{s}/model", corner.name));
-                step.circuits.insert(mkey, cap_circuit(ctx.root, &su.models, &m, &corner.process, corner.vdd, Some(csm_root))?);
-                for p in check_points(&t, corner.vdd) {
-                    points.push((s, p));
-                }
-                step.fixtures.insert((*ci, corner.name.clone(), Side::Transistor, s), t);
-                step.fixtures.insert((*ci, corner.name.clone(), Side::Model, s), m);
+                let mc = cap_circuit(ctx.root, &su.models, &m, &sched, &corner.name, corner.vdd, Some(csm_root))?;
+                circuits += 1;
+                stages.push((sched, transistor[&key].clone(), mc));
             }
-            step.units.push(Unit { cell: *ci, corner: corner.clone(), points, columns: BTreeMap::new(), keys: vec![], failures: vec![] });
+            units.push(Unit { cell: *ci, corner: corner.clone(), stages, measured: BTreeMap::new(), keys: vec![], failures: vec![] });
         }
-        Ok(step)
+        Ok(CapacitanceStep { cells: ctx.cells, circuits, units, dest: vec![] })
     }
 
-    /// The worst entry of each unit's model against its transistor netlist, or why there is none
+    /// The worst entry of each unit's model against its transistor netlist, with the number of
+    /// points, or why there is none
     pub fn results(&self) -> Vec<(usize, Corner, usize, Result<CapGate, String>)> {
         let mut out = vec![];
         for u in &self.units {
+            let points = u.stages.iter().map(|(sc, _, _)| sc.points.len()).sum();
             let r = (|| {
                 if let Some(f) = u.failures.first() {
                     return Err(f.clone());
                 }
                 let mut direct = vec![];
                 let mut model: BTreeMap<String, DirectMatrix> = BTreeMap::new();
-                for (k, (s, p)) in u.points.iter().enumerate() {
-                    for side in [Side::Transistor, Side::Model] {
-                        let cols = u.columns.get(&(side, k)).ok_or_else(|| format!("stage {s} at {}: no runs", p.label()))?;
-                        let refs: Vec<(String, &BTreeMap<String, f64>)> = cols.iter().map(|(r, v)| (r.clone(), v)).collect();
-                        let m = DirectMatrix::from_columns(p, &refs, DV)?;
-                        match side {
-                            Side::Transistor => direct.push(m),
-                            Side::Model => {
-                                model.insert(format!("{s}/{}", p.label()), m);
-                            }
-                        }
+                let mut stage_of: BTreeMap<String, usize> = BTreeMap::new();
+                for s in 0..u.stages.len() {
+                    let t = u.measured.get(&(Side::Transistor, s)).ok_or_else(|| format!("stage {s}: no transistor run"))?;
+                    let m = u.measured.get(&(Side::Model, s)).ok_or_else(|| format!("stage {s}: no model run"))?;
+                    for d in m {
+                        model.insert(format!("{s}/{}", d.point.label()), d.clone());
+                    }
+                    for d in t {
+                        stage_of.insert(d.point.label(), s);
+                        direct.push(d.clone());
                     }
                 }
-                let stage_of: BTreeMap<String, usize> = u.points.iter().map(|(s, p)| (p.label(), *s)).collect();
                 gate(&direct, &|p: &CheckPoint, i: usize, j: usize| {
                     let s = stage_of.get(&p.label()).ok_or("point of no stage")?;
                     let m = model.get(&format!("{s}/{}", p.label())).ok_or_else(|| format!("no model matrix at {}", p.label()))?;
                     Ok(m.c[i][j])
                 })
             })();
-            out.push((u.cell, u.corner.clone(), u.points.len(), r));
+            out.push((u.cell, u.corner.clone(), points, r));
         }
         out
     }
@@ -171,7 +170,7 @@ impl Step for CapacitanceStep<'_> {
     }
 
     fn circuits(&self) -> usize {
-        self.circuits.len()
+        self.circuits
     }
 
     fn first_jobs(&mut self) -> Result<Vec<Tagged>, String> {
@@ -179,19 +178,13 @@ impl Step for CapacitanceStep<'_> {
         for ui in 0..self.units.len() {
             let u = &self.units[ui];
             let cell = self.cells[u.cell];
-            for (k, (s, p)) in u.points.iter().enumerate() {
-                for side in [Side::Transistor, Side::Model] {
-                    let f = &self.fixtures[&(u.cell, u.corner.name.clone(), side, *s)];
-                    let ckey = match side {
-                        Side::Transistor => (cell.name.clone(), format!("{}/stage{s}", u.corner.process)),
-                        Side::Model => (cell.name.clone(), format!("{}/stage{s}/model", u.corner.name)),
-                    };
-                    let side_name = if side == Side::Model { "model" } else { "transistor" };
-                    let id = format!("{}/{}/capacitance/{side_name}/stage{s}", u.corner.name, cell.name);
-                    for (ramped, job) in cap_jobs(&id, f, p, &u.corner)? {
-                        self.dest.push((ui, side, k, ramped));
-                        jobs.push((PoolJob { circuit: self.circuits[&ckey].clone(), job, cost: 0.05 }, (self.dest.len() - 1) as u64));
-                    }
+            for (s, (sched, tc, mc)) in u.stages.iter().enumerate() {
+                for (side, circuit, name) in [(Side::Transistor, tc, "transistor"), (Side::Model, mc, "model")] {
+                    let id = format!("{}/{}/capacitance/{name}/stage{s}", u.corner.name, cell.name);
+                    let job = cap_job(&id, sched, &u.corner);
+                    self.dest.push((ui, side, s));
+                    let cost = sched.end * 1e9 * if side == Side::Model { 0.5 } else { 0.05 };
+                    jobs.push((PoolJob { circuit: circuit.clone(), job, cost }, (self.dest.len() - 1) as u64));
                 }
             }
         }
@@ -199,12 +192,17 @@ impl Step for CapacitanceStep<'_> {
     }
 
     fn outcome(&mut self, tag: u64, out: &Outcome) -> Vec<Tagged> {
-        let (ui, side, k, ramped) = self.dest[tag as usize].clone();
+        let (ui, side, s) = self.dest[tag as usize];
         match out {
             Outcome::Failed(_) => self.units[ui].failures.push(failure_text(out).unwrap_or_default()),
             Outcome::Ok { result, key, .. } => {
                 self.units[ui].keys.push(key.clone());
-                self.units[ui].columns.entry((side, k)).or_default().push((ramped, result.values.clone()));
+                match matrices(&self.units[ui].stages[s].0, &result.values) {
+                    Ok(m) => {
+                        self.units[ui].measured.insert((side, s), m);
+                    }
+                    Err(e) => self.units[ui].failures.push(format!("{}: {e}", result.id)),
+                }
             }
         }
         vec![]
