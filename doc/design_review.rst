@@ -5,7 +5,8 @@ We keep one row here for every finding raised against the design or the code: it
 how severe it is, the fix (or why there is none) and the test or run that covers it. The findings
 come from "fermata-check: design review" (O, L and B findings, and its second round, C1 to C5),
 from "Cases from a second review of the plan" (cases 1 to 5, the project's issue 4) and from the
-first review of the landed code (issue 6, item 8).
+first review of the landed code (issue 6, item 8), and from building the current-source models
+(issue 7).
 
 Severity is graded on one scale:
 
@@ -35,7 +36,7 @@ Design review
      - high
      - G is the product over stages of (∂I/∂V_in)/(∂I/∂V_out) at each stage's DC point, and must
        agree with transfer.sp within 1.5 % before any region is drawn.
-     - not built yet: plan:gate-parameters, plan:csm
+     - not built yet: plan:gate-parameters
    * - O2
      - A stage model without the stack's internal node lets the NOR2 output rise early on the arc
        from A (53.5 ps from A against 41.0 ps from B in the kit's tables). nand2_2 has the same
@@ -43,14 +44,18 @@ Design review
      - high
      - Stacked stages keep the internal node as a model state, with I_out and I_int over
        (V_in, V_int, V_out) and C_int.
-     - not built yet: plan:csm
+     - - tests/csm_model.rs::written_models_run_unloaded_and_hold_a_nor2_low
+       - run: "Current-source model notes", Figures (playback of the A and B arcs of nor2_1 and
+         nand2_2 at nine corners)
    * - O3
      - Playback drove the transistor cell and the model from one driver and wire, so an error in
        the model's input loading reshaped the reference's input too and cancelled out.
      - high
      - Two identical copies of driver and wire, one for each cell, with the delay measured from
-       the driver's input.
-     - not built yet: plan:playback
+       the driver's input. The unseen points built so far drive each cell from its own copy of
+       the PWL source.
+     - - tests/playback_deck.rs (a model with 3 fF more on its output fails, share 5.46)
+       - not built yet: the driver and wire, plan:playback-arbitrary-inputs
    * - O4
      - The oscillation frequency was counted at VDD/2, which a swing of under 0.2 V about
        V_m (near 0.7 V) never crosses, and a corner with no oscillation could print 0 and pass.
@@ -102,7 +107,8 @@ Design review
      - 5 ps edges overshoot the rails, past a CSM grid that stops at them.
      - medium
      - The CSM grid runs 0.2 V past each rail.
-     - not built yet: plan:csm
+     - - src/steps/csm.rs::axes_end_on_both_rails_and_join
+       - tests/csm_extract.rs::currents_and_capacitances_of_known_stages (a point at -0.15 V)
    * - L, also raised
      - A τ_m fit over points outside the critical input timing is biased.
      - medium
@@ -128,22 +134,26 @@ Design review
      - medium
      - Bench commands print what ``make`` measured through the content-keyed cache, and
        ``minutes`` is set from the count-limit worst case.
-     - not built yet (no [[bench]] row exists): plan:playback, plan:model-latch
+     - - src/bench.rs::rows_print_every_figure_and_fail_on_a_missing_one (``fermata-check bench
+         csm`` prints build/char's playback and capacitance figures for the spec rows)
+       - not built yet: the model latch's bench, plan:model-latch
    * - B4
      - A 50 times speed-up cannot be reached on every deck, since a long latch run gains at most
        1.8 times from a saved load.
      - low
      - The budget is held on the inverter twins' NLDM decks on a fixed sample, with the whole
        library's ratio reported beside it.
-     - run: bench/per_point.sh of 2026-12-19 gave 7.0 times, not met, so the budget stands as
-       plan:budget:per-point-speedup
+     - run: bench/per_point.sh of 2026-12-20, 03:52 UTC, gave 220.4 times (bench/README.md)
    * - B5
      - Part bounds of 2 ps on 10 to 30 ps stages let τ, and so the model latch's frequency, be 6
        to 12 % off against a 5 % gate.
      - medium
      - Design targets inside the stages: capacitances within 2 %, G within 1.5 %, stage delay
        within 1.5 % or 0.5 ps, a 10 mV grid over V_m ± 0.1 V.
-     - not built yet: plan:csm, plan:gate-parameters
+     - - the 10 mV grid: src/steps/csm.rs (the current tables' input and output axes)
+       - not built yet: the G target, plan:gate-parameters; the capacitance and stage delay
+         targets are not checked on their own, and the closing note of issue 7 gives the gated
+         figures
    * - B, also raised
      - ``make``'s 160 core-minutes contradicted CI's 60 minutes on 2 cores.
      - medium
@@ -171,9 +181,13 @@ Design review, second round
      - A capacitance written as a ddt() B-source on a node with no real capacitor aborts with
        "Timestep too small", so unloaded model latches and fermata__nor2b_1 give no figure.
      - medium
-     - Each self term is a behavioural capacitor reading its table node, and only the cross terms
-       stay ddt() B-sources.
-     - not built yet: plan:csm, plan:model-latch
+     - Each self term is a capacitor on a copy of the node voltage whose current, scaled by the
+       table, is drawn from the node (ngspice's own form of ``C='expr'``, with 1 fF in place of
+       1 F, since the 1 F form stalled the timestep on a node held only by tables). Only the cross
+       terms stay ddt() B-sources.
+     - - tests/csm_writer.rs (unloaded inverter stage and three-stage chain)
+       - tests/csm_model.rs::written_models_run_unloaded_and_hold_a_nor2_low
+       - not built yet: the model latch, plan:model-latch
    * - C2
      - The convergence rule on δ0 kept at most two t_p points a side at ss_n40C_1v60, so τ_m
        failed at the headline corner.
@@ -185,9 +199,12 @@ Design review, second round
      - cap.sp and the capacitance matrix split C_in and C_m by different conventions, 0.42 fF
        apart, so the gate could fail an exact model or pass a wrong one.
      - high
-     - cap.sp records both source currents on each ramp, giving all four matrix entries, each held
-       within 5 % or 0.1 fF.
-     - not built yet: plan:csm
+     - cap.sp records every source current on each ramp, giving every matrix entry, each held
+       within 5 % or 0.1 fF. The same fixture measures the transistor cell and its written model,
+       and derive() gives C_in, C_m and C_out from either matrix.
+     - - tests/capcheck.rs::a_linear_network_comes_back_and_its_mirror_image_fails_the_gate
+       - tests/csm_extract.rs::currents_and_capacitances_of_known_stages
+       - run: "Current-source model notes", Figures
    * - C4
      - The bisection goes closer to δ0 than the time limit allowed for, and its unresolved
        midpoints had no rule.
@@ -199,9 +216,9 @@ Design review, second round
      - The cache key did not see the files that table2D reads through ``file=``, so a regenerated
        table could hit a stale entry.
      - high
-     - The key holds the content of every file a code model's ``file=`` names, with paths
-       relative to each worker's input folder.
-     - not built yet: plan:csm
+     - The key holds the hash of every file a code model's ``file=`` names, with paths relative
+       to each worker's input folder (NGSPICE_INPUT_DIR).
+     - src/ngspice/cache.rs::table_files_enter_the_key_by_content_not_path
 
 Second review of the plan
 -------------------------
@@ -229,7 +246,9 @@ Second review of the plan
      - high
      - The internal node enters every term, I_k(V_k, V_int, V_out) and I_0(V_int, V_out), and
        playback gets cases with both inputs active and switching.
-     - not built yet: plan:csm, plan:playback
+     - - tests/csm_model.rs::written_models_run_unloaded_and_hold_a_nor2_low (3.3146e-12 A against
+         3.3144e-12 A for the transistor netlist at tt_027C_1v80)
+       - run: "Current-source model notes", Figures (the AB cases, together and skewed)
    * - 3
      - signoff was told only of the cells written, so a cell left out at every corner passed.
      - high
@@ -344,3 +363,52 @@ First review of the landed code
      - medium
      - serde_json's float_roundtrip feature, which parses exactly.
      - src/ngspice/cache.rs::values_come_back_bit_for_bit
+
+Current-source models
+---------------------
+
+Found while the models were built (issue 7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - m1
+     - An XSPICE table whose input leaves its range returns without setting its output, so a node
+       that overshoots would hold a stale current.
+     - high
+     - Every table reads a copy of its node voltage clamped 1 uV inside the axis ends. A state
+       node past the range is drawn back by 1 mS, because the clamped tables give it no slope.
+     - - tests/csm_writer.rs
+       - run: "Current-source model notes", Figures
+   * - m2
+     - The operating point of a model started from all nodes at 0 V reports a singular matrix and
+       then solves by gmin stepping. The session failed every such run.
+     - medium
+     - A singular matrix fails a run only when no completed gmin or source stepping follows it.
+     - src/ngspice/session.rs::a_singular_matrix_stands_until_stepping_completes
+   * - m3
+     - The code models set up their tables at the start of every analysis, about a second for a
+       model with a stack node, so the capacitance check's one job a point and node cost 54 s a
+       cell and corner.
+     - medium
+     - One scheduled transient a stage and side runs every check point and ramp.
+     - src/csm/capcheck.rs::the_schedule_ramps_each_node_once_a_point_and_holds_the_idle_input
+   * - m4
+     - With the stack node's capacitance tables at 200 mV, dQ_A/dV_stack of nor2_1 missed the
+       transistor by 0.75 of the bound near VDD, where the series pfet at the rail leaves
+       saturation.
+     - medium
+     - The stack axis of the capacitance tables runs at 50 mV within 0.4 V of the stack's rail.
+     - run: "Current-source model notes", Figures
+   * - m5
+     - A comment line in a generated model names the command that wrote it, so the key of every
+       circuit holding the model changed with the command line.
+     - low
+     - Comment lines are left out of the cache key.
+     - src/ngspice/cache.rs::comments_leave_the_key_alone

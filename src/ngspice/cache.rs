@@ -216,6 +216,14 @@ mod tests {
     }
 
     #[test]
+    fn comments_leave_the_key_alone() {
+        let d = Path::new("/");
+        let a = expand("* made by fermata-check char --jobs 8\nr1 a b 1k\n", d).unwrap();
+        assert_eq!(a, expand("* made by fermata-check char --jobs 2\nr1 a b 1k\n", d).unwrap());
+        assert_ne!(a, expand("* made by fermata-check char --jobs 8\nr1 a b 2k\n", d).unwrap());
+    }
+
+    #[test]
     fn table_files_enter_the_key_by_content_not_path() {
         let t = std::env::temp_dir().join(format!("fermata-cache-tables-{}", std::process::id()));
         let (a, b) = (t.join("a"), t.join("b"));

@@ -3,8 +3,8 @@
 fermata-check checks whether current-source models (CSM) of the project's sync and arbiter cells
 predict the transistor netlist, metastable resolution included, well enough for flight logic. It
 characterises each cell at each corner with ngspice through libngspice sessions, writes NLDM
-Liberty (and, later, a CSM subcircuit per cell and corner), and judges the written library with
-`signoff`. The design is in the architecture document, and doc/design_review.rst holds the review
+Liberty and a CSM subcircuit per cell and corner, plays the models back against the transistor
+netlist, and judges the written library and models with `signoff`. The design is in the architecture document, and doc/design_review.rst holds the review
 table: every finding of the reviews with its severity, its fix and the test or run that covers it.
 
 Built so far: five combinational cells at the nine corners (tt, ss, ff at -40, 27 and 125 C).
@@ -21,7 +21,15 @@ Each gets NLDM cell_rise, cell_fall, rise_transition and fall_transition from ev
 side state that sensitises it, on the kit's 7 by 7 grid with the points the between-points check
 adds, rise and fall pin capacitance by charge over swing, and its drawn area. A twin's area is its
 kit cell's footprint in the kit's LEF, and fermata__nor2b_1's is the sum of the cells it
-instantiates, since it has no layout of its own. Every part not built yet stands in signoff/pending.
+instantiates, since it has no layout of its own.
+
+Each also gets a current-source model, build/csm/CORNER/CELL.sp, a chain of stage models (one for a
+twin, three for fermata__nor2b_1). A stage model holds the static currents into its output and its
+stack node over the node voltages, and the small-signal capacitance matrix over the same nodes,
+as XSPICE tables (doc/csm.md). Every model is checked against its transistor netlist before it is
+kept: delay and slew on unseen slew and load points within 5 % or 2 ps, and each capacitance matrix
+entry within 5 % or 0.1 fF. A model that misses is deleted and named in the manifest with its
+measured error. Every part not built yet stands in signoff/pending.
 
 ## The two commands
 
@@ -50,6 +58,7 @@ accuracy gate standing in signoff/pending.
     fermata-check char [--corners C1,C2] [--cells X,Y] [--jobs N] [--no-cache] [--build DIR]
     fermata-check points FILE [--jobs N] [--no-cache] [--build DIR]   # a sample of arc points, as CSV
     fermata-check pending signoff/pending               # the list; fails on an accuracy gate
+    fermata-check bench csm [--corner C] [--cells X,Y]  # the model figures of build/char, for signoff
     make lib                                            # merge build/lib/CORNER/cells by manifest
     make sample                                         # renew reports/fermata_tt_027C_1v80.lib
     make bench                                          # the per-point benchmark (bench/README.md)
@@ -64,7 +73,9 @@ A corner subset writes into the same tree, so a cluster can run one job per corn
 |---|---|
 | build/char/CORNER/CELL.json | measured tables (SI units), grids, pin capacitances, the between-points check, cache keys of the runs |
 | build/lib/CORNER/cells/CELL.lib | a whole Liberty library holding one cell |
-| build/char/CORNER/manifest.json | written last: the run, the cells written, the cells left out with their measured error or failed job |
+| build/csm/CORNER/CELL.sp | the cell's current-source model, the subcircuit CELL__csm (generated) |
+| build/csm/CORNER/CELL/*.tbl | its XSPICE table files |
+| build/char/CORNER/manifest.json | written last: the run, the cells and models written, those left out with their measured error or failed job |
 | build/lib/CORNER/fermata_CORNER.lib | `make lib`: the cells the manifest lists, one header |
 | build/char/run_stats.json | loads, load and analysis seconds, worker CPU, jobs run, cached and failed |
 | build/cache/ | results keyed by the expanded circuit, commands, temperature, ngspice build and the simulation code's hash |
@@ -77,6 +88,30 @@ tables still miss the between-points check (4 % or 1.6 ps at a midpoint, inside 
 5 % or 2 ps) after three rounds of added points is left out of the library and named in the
 manifest with its measured error.
 
+## Using a model
+
+A model is the subcircuit CELL__csm with the cell's ports in the kit's order. It needs XSPICE (the
+table2d and table3d code models) and no kit models. Its table files are named relative to
+build/csm, so ngspice must find that folder in `NGSPICE_INPUT_DIR`:
+
+    * inv_1 model driving 5 fF
+    .include "build/csm/tt_027C_1v80/sky130_fd_sc_hd__inv_1.sp"
+    vgnd vgnd 0 0
+    vpwr vpwr 0 1.8
+    va a 0 PWL(0 0 100p 0 150p 1.8)
+    x1 a vgnd vgnd vpwr vpwr y sky130_fd_sc_hd__inv_1__csm
+    cl y 0 5f
+    .tran 1p 1n
+    .end
+
+    NGSPICE_INPUT_DIR=$PWD/build/csm ngspice -b deck.sp
+
+The bulk and well ports (VNB, VPB) are accepted and not used. The model is valid for node voltages
+from 0.2 V below VGND to 0.2 V above VPWR; past that its tables hold their edge values and a
+conductance of 1 mS draws the node back. The code models set up their tables again at the start of
+every analysis: a transient of the nor2_1 model at tt_027C_1v80 took about 1.2 s for 200 ps and for
+2 ns alike, so a deck of many short analyses is slow.
+
 `make yosys-map` maps the 4-bit adder of tests/cases/adder4.v onto each corner's merged library
 with `abc -liberty` and the script `+strash;dc2;map;topo`, since the cell set has no buffer by
 design, prints `stat -liberty`, and proves the mapped netlist equal to the RTL with a SAT proof.
@@ -86,12 +121,14 @@ fails it.
 ## Layout
 
     cells/     the netlists (one .subckt a file, the kit's port order) and library.toml
-    decks/     SPICE deck templates (arc.sp, pincap.sp; per_point.sp is the benchmark's)
-    src/       cells, corners, kit, measure, table, nldm, liberty, char, points, pending
+    decks/     SPICE deck templates (arc.sp, pincap.sp, iv.sp, cap.sp, playback.sp; per_point.sp is the benchmark's)
+    src/       cells, corners, kit, measure, table, nldm, liberty, playback, bench, char, points, pending
+    src/steps/ one module a step of char: nldm, csm (extraction), capacitance, playback
+    src/csm/   the model: grids, XSPICE table files, stages, the writer, the capacitance check
     src/ngspice/  FFI, session, worker, job runner, pool, cache
     tcl/       merge_lib.tcl (make lib)
     signoff/   fermata.toml, fermata.limits.toml (locked copy), pending
     tests/     cases, fixtures, faults (planted patches), integration tests
     reports/   the committed Liberty sample
     bench/     the benchmark against a per-point flow
-    doc/       design_review.rst, method notes (nldm.md)
+    doc/       design_review.rst, method notes (nldm.md, csm.md)
