@@ -9,7 +9,7 @@ use crate::csm;
 use crate::kit;
 use crate::liberty;
 use crate::ngspice::cache::{Cache, BUILD_ID};
-use crate::ngspice::pool::{cpu_seconds_children, Pool, PoolJob};
+use crate::ngspice::pool::{cpu_seconds_children, Outcome, Pool, PoolJob};
 use crate::corners::Corner;
 use crate::steps::capacitance::CapacitanceStep;
 use crate::steps::csm::CsmStep;
@@ -110,8 +110,19 @@ impl Setup {
     }
 }
 
-/// Runs the steps' jobs in one growing batch, each outcome to the step that asked for it.
-pub fn run_phase(pool: &mut Pool, steps: &mut [&mut dyn Step]) -> Result<(), String> {
+/// Jobs and analysis seconds of one step in a run
+#[derive(Debug, Clone, Default, serde::Serialize)]
+pub struct StepStats {
+    pub jobs_run: u32,
+    pub jobs_cached: u32,
+    pub jobs_failed: u32,
+    /// Of the jobs run, not those taken from the cache
+    pub analysis_seconds: f64,
+}
+
+/// Runs the steps' jobs in one growing batch, each outcome to the step that asked for it, and
+/// returns each step's figures by name.
+pub fn run_phase(pool: &mut Pool, steps: &mut [&mut dyn Step]) -> Result<BTreeMap<String, StepStats>, String> {
     let mut batch: Vec<PoolJob> = vec![];
     let mut owner: Vec<(usize, u64)> = vec![];
     for (si, st) in steps.iter_mut().enumerate() {
@@ -122,8 +133,18 @@ pub fn run_phase(pool: &mut Pool, steps: &mut [&mut dyn Step]) -> Result<(), Str
             owner.push((si, tag));
         }
     }
+    let mut stats: Vec<StepStats> = vec![StepStats::default(); steps.len()];
     pool.run_growing(batch, |i, out| {
         let (si, tag) = owner[i];
+        let st = &mut stats[si];
+        match out {
+            Outcome::Ok { cached: true, .. } => st.jobs_cached += 1,
+            Outcome::Ok { result, .. } => {
+                st.jobs_run += 1;
+                st.analysis_seconds += result.analysis_seconds;
+            }
+            Outcome::Failed(_) => st.jobs_failed += 1,
+        }
         let more = steps[si].outcome(tag, out);
         let mut jobs = vec![];
         for (pj, t) in more {
@@ -132,7 +153,7 @@ pub fn run_phase(pool: &mut Pool, steps: &mut [&mut dyn Step]) -> Result<(), Str
         }
         jobs
     });
-    Ok(())
+    Ok(steps.iter().map(|st| st.name().to_string()).zip(stats).collect())
 }
 
 pub fn run(o: &Options) -> Result<i32, String> {
@@ -173,7 +194,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
     let mut csm_step = CsmStep::new(&ctx)?;
     let circuits = nldm_step.circuits() + csm_step.circuits();
     eprintln!("char: {} cells at {} corners, {} circuits, {} workers", chosen.len(), corners.len(), circuits, o.jobs);
-    run_phase(&mut pool, &mut [&mut nldm_step, &mut csm_step])?;
+    let mut step_stats = run_phase(&mut pool, &mut [&mut nldm_step, &mut csm_step])?;
 
     // Models
     let mut failed_jobs: Vec<String> = csm_step.failures();
@@ -212,7 +233,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
     let transition = |ci: usize, corner: &str, pin: &str, e: crate::nldm::InEdge, slew: f64, load: f64| nldm_step.transition(ci, corner, pin, e, slew, load);
     let mut playback_step = PlaybackStep::new(&ctx, &csm_root, &written, &transition)?;
     let circuits = circuits + cap_step.circuits() + playback_step.circuits();
-    run_phase(&mut pool, &mut [&mut cap_step, &mut playback_step])?;
+    step_stats.extend(run_phase(&mut pool, &mut [&mut cap_step, &mut playback_step])?);
     pool.shutdown();
     for (ci, corner, n, r) in cap_step.results() {
         let cell = chosen[ci];
@@ -328,6 +349,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
         "worker_deaths": st.worker_deaths,
         "rounds": nldm_step.rounds(),
         "points": nldm_step.points_measured,
+        "steps": step_stats,
     });
     let stats_path = o.build.join("char").join("run_stats.json");
     write_atomic(&stats_path, &serde_json::to_string_pretty(&stats).unwrap())?;
@@ -345,6 +367,9 @@ pub fn run(o: &Options) -> Result<i32, String> {
         st.jobs_cached,
         st.jobs_failed
     );
+    for (name, st) in &step_stats {
+        eprintln!("char: step {name}: {} jobs run ({:.1} s of analysis), {} cached, {} failed", st.jobs_run, st.analysis_seconds, st.jobs_cached, st.jobs_failed);
+    }
     for (name, m) in &manifests {
         for l in &m.left_out {
             eprintln!("char: {} at {name} left out: {}", l.cell, l.reason);
