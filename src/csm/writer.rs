@@ -13,6 +13,8 @@ use std::path::{Path, PathBuf};
 const GROUND: &str = "VGND";
 /// Conductance (S) that draws a state node back into its tables' range
 pub const G_EDGE: f64 = 1e-3;
+/// Conductance (S) from a stack node to VGND, as ngspice's default gmin
+pub const G_MIN: f64 = 1e-12;
 
 /// Writes CSM_ROOT/CORNER/CELL.sp and its tables in CSM_ROOT/CORNER/CELL/, after removing the
 /// cell's old tables. The tables are named relative to CSM_ROOT, which ngspice must find in
@@ -175,6 +177,12 @@ impl Deck<'_> {
                 self.lines.push(format!("b{sum} {sum} {GROUND} V={}", terms.join("+")));
                 summed.insert((i, j), sum);
             }
+        }
+
+        // A stack node held only by leakage (both series devices off) gave a singular matrix that
+        // no stepping solved (nand2_2 at ff_n40C_1v95), so it gets ngspice's gmin to VGND.
+        if let Some(stack) = &stage.stack {
+            self.lines.push(format!("r{prefix}_gmin_{stack} {stack} {GROUND} {:e}", 1.0 / G_MIN));
         }
 
         // A state node past its tables' range is drawn back by G_EDGE, since the clamped tables

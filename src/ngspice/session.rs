@@ -43,14 +43,14 @@ fn shared() -> &'static Shared {
     })
 }
 
-/// A singular matrix that ngspice goes on to solve by gmin or source stepping (an operating point
-/// started far from its solution, as a CSM's table-driven nodes are) does not fail the run; one
-/// that no completed stepping follows does.
+/// A singular matrix that ngspice goes on to solve by gmin or source stepping or by its transient
+/// operating point (an operating point started far from its solution, as a CSM's table-driven nodes
+/// are) does not fail the run; one that nothing solves does.
 fn singular_state(line: &str) -> Option<bool> {
     let l = line.to_ascii_lowercase();
     if l.contains("singular matrix") {
         Some(true)
-    } else if l.contains("stepping completed") {
+    } else if l.contains("stepping completed") || l.contains("op finished successfully") {
         Some(false)
     } else {
         None
@@ -378,6 +378,7 @@ mod tests {
         assert!(fold(&["stderr Warning: singular matrix:  check node y_m"]));
         assert!(!fold(&["stderr Warning: singular matrix:  check node y_m", "stderr Note: Starting dynamic gmin stepping", "stderr Note: Dynamic gmin stepping completed"]));
         assert!(fold(&["stderr Note: Dynamic gmin stepping completed", "stderr Warning: singular matrix:  check node y"]));
+        assert!(!fold(&["stderr Warning: singular matrix:  check node y_m", "stderr Warning: source stepping failed", "stderr Note: Transient op finished successfully"]));
         assert!(!fold(&["stdout Reference value :  0.00000e+00"]));
         assert!(is_error_line("stderr doAnalyses: TRAN:  Timestep too small; time = 3.0327e-13"));
         assert!(!is_error_line("stderr Warning: singular matrix:  check node y_m"));
