@@ -142,7 +142,7 @@ fn inverter_stage_swings_with_no_load() {
     assert!(scratch.root().join("tt_027C_1v80/syn_inv/s0_A_c_Y_A.tbl").is_file());
 
     let deck = format!(
-        "inverter stage, no load\n.include {}\nvdd vpwr 0 1.8\nva a 0 pwl(0 0 100p 0 150p 1.8 500p 1.8 550p 0)\nx1 a 0 0 vpwr vpwr y syn_inv\n.tran 1p 1n\n\
+        "inverter stage, no load\n.include {}\nvdd vpwr 0 1.8\nva a 0 pwl(0 0 100p 0 150p 1.8 500p 1.8 550p 0)\nx1 a 0 0 vpwr vpwr y syn_inv__csm\n.tran 1p 1n\n\
          .meas tran y_start find v(y) at=90p\n.meas tran y_mid find v(y) at=450p\n.meas tran y_end find v(y) at=990p\n\
          .meas tran a_up when v(a)=0.9 rise=1\n.meas tran y_down when v(y)=0.9 fall=1\n.end\n",
         sp.display()
@@ -214,7 +214,7 @@ fn three_stage_chain_runs_with_no_load_anywhere() {
     // A = B = VDD at DC; then B falls, and later A, so the output rises only after A
     let deck = format!(
         "three-stage chain, no load\n.include {}\nvdd vpwr 0 1.8\nva a 0 pwl(0 1.8 400p 1.8 450p 0)\nvb b 0 pwl(0 1.8 100p 1.8 150p 0)\n\
-         x1 a b 0 0 vpwr vpwr y syn_nor2b\n.control\nop\nprint v(x1.n1) v(x1.n2) v(y) v(x1.stack)\n\
+         x1 a b 0 0 vpwr vpwr y syn_nor2b__csm\n.control\nop\nprint v(x1.n1) v(x1.n2) v(y) v(x1.stack)\n\
          tran 1p 1.5n\nmeas tran y_held find v(y) at=390p\nmeas tran y_end find v(y) at=1.49n\nmeas tran n1_end find v(x1.n1) at=1.49n\nmeas tran stack_end find v(x1.stack) at=1.49n\n.endc\n.end\n",
         sp.display()
     );
@@ -241,7 +241,7 @@ fn resistor_stage_gives_the_hand_calculated_voltage() {
         idle_tables: None,
     };
     let sp = write(&scratch, &model("syn_res", vec![stage], &["X", "VGND", "Y"]));
-    let deck = format!("resistor stage\n.include {}\nvx x 0 1.3\nvl l 0 0.4\nrl y l 30k\nx1 x 0 y syn_res\n.control\nop\nprint v(y)\n.endc\n.end\n", sp.display());
+    let deck = format!("resistor stage\n.include {}\nvx x 0 1.3\nvl l 0 0.4\nrl y l 30k\nx1 x 0 y syn_res__csm\n.control\nop\nprint v(y)\n.endc\n.end\n", sp.display());
     let v = ngspice(&scratch, &deck).unwrap();
     let hand = (1.3 / r + 0.4 / 30e3) / (1.0 / r + 1.0 / 30e3);
     assert!((v["v(y)"] - hand).abs() < 1e-6, "{} against {hand}", v["v(y)"]);
@@ -268,7 +268,7 @@ fn two_input_stage_sums_its_inputs_less_the_idle_tables() {
         idle_tables: Some(tables(None, &["Y"], vec![axis(0.05)], vec![("Y", grid(vec![axis(0.05)], |v| -v[0] / r1 - v[0] / r2))], &[&[0.5e-15]])),
     };
     let sp = write(&scratch, &model("syn_sum", vec![stage], &["A", "B", "VGND", "Y"]));
-    let deck = format!("two inputs\n.include {}\nva a 0 1.3\nvb b 0 0.7\nrl y 0 30k\nx1 a b 0 y syn_sum\n.control\nop\nprint v(y)\n.endc\n.end\n", sp.display());
+    let deck = format!("two inputs\n.include {}\nva a 0 1.3\nvb b 0 0.7\nrl y 0 30k\nx1 a b 0 y syn_sum__csm\n.control\nop\nprint v(y)\n.endc\n.end\n", sp.display());
     let v = ngspice(&scratch, &deck).unwrap();
     let hand = (1.3 / r1 + 0.7 / r2) / (1.0 / r1 + 1.0 / r2 + 1.0 / 30e3);
     assert!((v["v(y)"] - hand).abs() < 1e-6, "{} against {hand}", v["v(y)"]);
@@ -280,7 +280,7 @@ fn missing_or_garbled_table_fails_the_run() {
     let m = model("syn_nor2b", vec![nor2(0.2), inverter("n1", "n2", 0.1), inverter("n2", "Y", 0.1)], &PORTS);
     let sp = write(&scratch, &m);
     let deck = format!(
-        "broken tables\n.include {}\nvdd vpwr 0 1.8\nva a 0 1.8\nvb b 0 1.8\nx1 a b 0 0 vpwr vpwr y syn_nor2b\n.control\nop\nprint v(y)\n.endc\n.end\n",
+        "broken tables\n.include {}\nvdd vpwr 0 1.8\nva a 0 1.8\nvb b 0 1.8\nx1 a b 0 0 vpwr vpwr y syn_nor2b__csm\n.control\nop\nprint v(y)\n.endc\n.end\n",
         sp.display()
     );
     assert!(ngspice(&scratch, &deck).is_ok());
@@ -332,7 +332,7 @@ fn cross_terms_carry_the_coupling_seen_from_each_side() {
     for (k, (cell, c_mi, c_mo)) in cases.iter().enumerate() {
         let sp = write(&scratch, &coupling(cell, c_g, *c_mi, *c_mo, c_o));
         deck += &format!(
-            ".include {}\nvx{k} x{k} 0 pwl(0 0 100p 0 200p 1 1n 1)\nvy{k} y{k} 0 pwl(0 0 400p 0 500p 1 1n 1)\nx{k} x{k} 0 y{k} {cell}\n\
+            ".include {}\nvx{k} x{k} 0 pwl(0 0 100p 0 200p 1 1n 1)\nvy{k} y{k} 0 pwl(0 0 400p 0 500p 1 1n 1)\nx{k} x{k} 0 y{k} {cell}__csm\n\
              .meas tran qx_on_x{k} integ i(vx{k}) from=50p to=300p\n.meas tran qy_on_x{k} integ i(vy{k}) from=50p to=300p\n\
              .meas tran qx_on_y{k} integ i(vx{k}) from=350p to=600p\n.meas tran qy_on_y{k} integ i(vy{k}) from=350p to=600p\n",
             sp.display()
