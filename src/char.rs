@@ -271,6 +271,8 @@ pub fn run(o: &Options) -> Result<i32, String> {
                 f.playback_points = sm.points;
                 f.playback_worst_share = Some(sm.worst.share);
                 f.playback_worst = Some(sm.describe());
+                f.playback_worst_delay = Some(sm.worst_delay.describe());
+                f.playback_worst_transition = Some(sm.worst_transition.describe());
                 if !sm.passed {
                     f.left_out.get_or_insert(format!("playback misses: {}", sm.describe()));
                 }

@@ -92,6 +92,11 @@ pub struct CsmFigures {
     /// Worst share of the delay and slew bound over the unseen points, and its point
     pub playback_worst_share: Option<f64>,
     pub playback_worst: Option<String>,
+    /// The worst delay and the worst transition on their own
+    #[serde(default)]
+    pub playback_worst_delay: Option<String>,
+    #[serde(default)]
+    pub playback_worst_transition: Option<String>,
     pub playback_points: usize,
     /// Cache keys of the extraction, check and playback jobs
     pub cache_keys: Vec<String>,

@@ -450,7 +450,19 @@ pub struct Summary {
     pub corner: String,
     pub points: usize,
     pub worst: Worst,
+    /// The worst of each figure alone
+    pub worst_delay: Worst,
+    pub worst_transition: Worst,
     pub passed: bool,
+}
+
+impl Worst {
+    pub fn describe(&self) -> String {
+        format!(
+            "{} {:.3} of the bound at {}/p{}, slew {:.4e} s, load {:.4e} F: transistor {:.4e} s, model {:.4e} s",
+            self.figure, self.share, self.case, self.index, self.slew, self.load, self.transistor, self.model
+        )
+    }
 }
 
 impl Summary {
@@ -479,44 +491,28 @@ impl Summary {
 /// of every point passes at or below 1.
 pub fn summarise(cell: &str, corner: &str, points: &[Point], results: &BTreeMap<String, BTreeMap<String, f64>>, slew_derate: f64, limits: &Limits) -> Result<Summary, String> {
     let mut worst: Option<Worst> = None;
+    let mut by_figure: [Option<Worst>; 2] = [None, None];
     for p in points {
         let id = p.id(corner, cell);
         let values = results.get(&id).ok_or_else(|| format!("{id}: no result"))?;
         let r = point_result(p, &id, values, slew_derate)?;
-        for (figure, t, m) in [("delay", r.delay_transistor, r.delay_model), ("transition", r.transition_transistor, r.transition_model)] {
+        for (k, (figure, t, m)) in [("delay", r.delay_transistor, r.delay_model), ("transition", r.transition_transistor, r.transition_model)].into_iter().enumerate() {
             let s = share(t, m, limits);
             if !s.is_finite() {
                 return Err(format!("{id}: the {figure} share is {s}"));
             }
+            let here = Worst { share: s, case: p.case.clone(), index: p.index, figure, slew: p.slew, load: p.load, transistor: t, model: m };
+            if by_figure[k].as_ref().is_none_or(|w| s > w.share) {
+                by_figure[k] = Some(here.clone());
+            }
             if worst.as_ref().is_none_or(|w| s > w.share) {
-                worst = Some(Worst { share: s, case: p.case.clone(), index: p.index, figure, slew: p.slew, load: p.load, transistor: t, model: m });
+                worst = Some(here);
             }
         }
     }
     let worst = worst.ok_or_else(|| format!("{corner}/{cell}: no playback point"))?;
-    Ok(Summary { cell: cell.to_string(), corner: corner.to_string(), points: points.len(), passed: worst.share <= 1.0, worst })
-}
-
-/// Bench rows of one corner, two for each cell named: its worst share and its point count. A cell
-/// without its summary at that corner is an error, so that no row stands for a run that did not end.
-pub fn bench_rows(corner: &str, cells: &[String], summaries: &[Summary]) -> Result<String, String> {
-    let mut out = String::new();
-    let mut missing = vec![];
-    for cell in cells {
-        let found: Vec<&Summary> = summaries.iter().filter(|s| &s.cell == cell && s.corner == corner).collect();
-        match found.as_slice() {
-            [s] => {
-                out.push_str(&format!("playback_worst_share_{cell} = {}\n", s.worst.share));
-                out.push_str(&format!("playback_points_{cell} = {}\n", s.points));
-            }
-            [] => missing.push(cell.as_str()),
-            _ => return Err(format!("{corner}/{cell}: {} playback summaries", found.len())),
-        }
-    }
-    if !missing.is_empty() {
-        return Err(format!("{corner}: no playback result for {}", missing.join(", ")));
-    }
-    Ok(out)
+    let [Some(worst_delay), Some(worst_transition)] = by_figure else { return Err(format!("{corner}/{cell}: no playback point")) };
+    Ok(Summary { cell: cell.to_string(), corner: corner.to_string(), points: points.len(), passed: worst.share <= 1.0, worst, worst_delay, worst_transition })
 }
 
 #[cfg(test)]
@@ -788,21 +784,17 @@ mod tests {
     }
 
     #[test]
-    fn bench_rows_need_every_cell() {
+    fn each_figure_keeps_its_own_worst_point() {
         let pts = inv_points();
-        let mk = |cell: &str, corner: &str, m: f64| {
-            let r: BTreeMap<String, BTreeMap<String, f64>> = pts.iter().map(|p| (p.id(corner, cell), values((100e-12, m), (50e-12, 50e-12)))).collect();
-            summarise(cell, corner, &pts, &r, 1.0, &limits()).unwrap()
-        };
-        let sums = vec![mk("inv", "tt", 102e-12), mk("nor", "tt", 100e-12), mk("nor", "ss", 150e-12)];
-        let cells = vec!["inv".to_string(), "nor".to_string()];
-        let text = bench_rows("tt", &cells, &sums).unwrap();
-        assert!((sums[0].worst.share - 0.4).abs() < 1e-9);
-        let expect = format!("playback_worst_share_inv = {}\nplayback_points_inv = 3\nplayback_worst_share_nor = 0\nplayback_points_nor = 3\n", sums[0].worst.share);
-        assert_eq!(text, expect);
-        assert!(bench_rows("ss", &cells, &sums).unwrap_err().contains("no playback result for inv"));
-        assert!(bench_rows("ff", &cells, &sums).unwrap_err().contains("inv, nor"));
-        let twice = vec![sums[0].clone(), sums[0].clone(), sums[1].clone()];
-        assert!(bench_rows("tt", &cells, &twice).is_err());
+        // Delay worst at p1, transition worst at p2, then the same with the points swapped
+        for (d, t) in [(1, 2), (2, 1)] {
+            let mut v = vec![values((100e-12, 100e-12), (50e-12, 50e-12)); 3];
+            v[d] = values((100e-12, 103e-12), (50e-12, 50e-12));
+            v[t] = values((100e-12, 100e-12), (50e-12, 51e-12));
+            let sm = summarise("inv", "c", &pts, &results(v), 1.0, &limits()).unwrap();
+            assert_eq!((sm.worst_delay.index, sm.worst_delay.figure), (d, "delay"));
+            assert_eq!((sm.worst_transition.index, sm.worst_transition.figure), (t, "transition"));
+            assert_eq!(sm.worst.index, d);
+        }
     }
 }
