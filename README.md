@@ -7,7 +7,8 @@ Liberty and a CSM subcircuit per cell and corner, plays the models back against 
 netlist, and judges the written library and models with `signoff`. The design is in the architecture document, and doc/design_review.rst holds the review
 table: every finding of the reviews with its severity, its fix and the test or run that covers it.
 
-Built so far: five combinational cells at the nine corners (tt, ss, ff at -40, 27 and 125 C).
+Built so far: five combinational cells at the nine corners (tt, ss, ff at -40, 27 and 125 C), with
+NLDM Liberty and a current-source model each.
 
 | cell | what it is | function |
 |---|---|---|
