@@ -151,9 +151,9 @@ Design review
      - Design targets inside the stages: capacitances within 2 %, G within 1.5 %, stage delay
        within 1.5 % or 0.5 ps, a 10 mV grid over V_m ± 0.1 V.
      - - the 10 mV grid: src/steps/csm.rs (the current tables' input and output axes)
-       - not built yet: the G target, plan:gate-parameters; the capacitance and stage delay
-         targets are not checked on their own, and the closing note of issue 7 gives the gated
-         figures
+       - not built yet: the G target, plan:gate-parameters. The capacitance and stage delay
+         targets are not checked on their own; "Current-source model notes", Figures, gives the
+         gated figures (worst capacitance entry 0.64 of the 5 % or 0.1 fF bound)
    * - B, also raised
      - ``make``'s 160 core-minutes contradicted CI's 60 minutes on 2 cores.
      - medium
