@@ -3,6 +3,18 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
+/// The values every cell fixture starts from: cell, process, vdd, the kit's models and the netlist
+pub fn cell_values<'a>(root: &Path, models: &Path, cell: &str, netlist: &Path, process: &str, vdd: f64) -> Result<Values<'a>, String> {
+    let mut v = Values::default();
+    v.single.insert("cell", cell.to_string());
+    v.single.insert("process", process.to_string());
+    v.single.insert("vdd", format!("{vdd}"));
+    v.single.insert("models", models.display().to_string());
+    let path = root.join(netlist).canonicalize().map_err(|e| format!("{}: {e}", netlist.display()))?;
+    v.single.insert("netlist", path.display().to_string());
+    Ok(v)
+}
+
 pub fn read_template(root: &Path, name: &str) -> Result<String, String> {
     let p = root.join("decks").join(name);
     std::fs::read_to_string(&p).map_err(|e| format!("deck template {}: {e}", p.display()))

@@ -4,7 +4,7 @@
 use crate::cells::{ArcSpec, Cell};
 use crate::charfile::BetweenPoints;
 use crate::corners::{Corner, Limits};
-use crate::deck::{self, Values};
+use crate::deck;
 use crate::kit::KitHeader;
 use crate::measure::Edge;
 use crate::ngspice::job::{Job, Measure, Stop};
@@ -135,12 +135,7 @@ pub fn fixture_circuit(
 ) -> Result<Circuit, String> {
     let t = deck::read_template(root, template)?;
     let npts = header.driver_waveform.index_2.clone();
-    let mut v = Values::default();
-    v.single.insert("cell", cell.name.clone());
-    v.single.insert("process", process.to_string());
-    v.single.insert("vdd", format!("{vdd}"));
-    v.single.insert("models", models.display().to_string());
-    v.single.insert("netlist", root.join(&cell.netlist).canonicalize().map_err(|e| format!("{}: {e}", cell.netlist.display()))?.display().to_string());
+    let mut v = deck::cell_values(root, models, &cell.name, &cell.netlist, process, vdd)?;
     v.single.insert("t_edge", num(EDGE_START));
     v.single.insert("edge_params", (0..npts.len()).map(|k| format!("tw{k}=0")).collect::<Vec<_>>().join(" "));
     if template == "arc.sp" {

@@ -6,7 +6,7 @@
 
 use crate::cells::{ArcSpec, Cell};
 use crate::corners::{Corner, Limits};
-use crate::deck::{self, Values};
+use crate::deck;
 use crate::kit::KitHeader;
 use crate::measure::Edge;
 use crate::ngspice::job::{Job, Measure, Stop, TEMP_NODE};
@@ -205,14 +205,9 @@ pub fn deck(root: &Path, models: &Path, cell: &Cell, corner: &Corner, header: &K
     let npts = header.driver_waveform.index_2.clone();
     let inputs = cell.inputs();
     let outputs = cell.outputs();
-    let mut v = Values::default();
-    v.single.insert("cell", cell.name.clone());
+    let mut v = deck::cell_values(root, models, &cell.name, &cell.netlist, &corner.process, corner.vdd)?;
     v.single.insert("model", model_name(&cell.name));
     v.single.insert("corner", corner.name.clone());
-    v.single.insert("process", corner.process.clone());
-    v.single.insert("vdd", format!("{}", corner.vdd));
-    v.single.insert("models", models.display().to_string());
-    v.single.insert("netlist", root.join(&cell.netlist).canonicalize().map_err(|e| format!("{}: {e}", cell.netlist.display()))?.display().to_string());
     v.single.insert("csm", csm.display().to_string());
     v.single.insert("t_edge", num(EDGE_START));
     v.single.insert("edge_params", (0..npts.len()).map(|k| format!("tw{k}=0")).collect::<Vec<_>>().join(" "));

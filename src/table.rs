@@ -33,7 +33,7 @@ fn check_index(name: &str, index: &[f64]) -> Result<(), String> {
 }
 
 /// The interval OpenSTA's findAxisIndex picks, the first or last one outside the axis.
-fn axis_interval(index: &[f64], x: f64) -> usize {
+pub(crate) fn axis_interval(index: &[f64], x: f64) -> usize {
     let n = index.len();
     if x <= index[0] {
         0

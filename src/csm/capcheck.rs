@@ -6,7 +6,7 @@
 
 use super::InputTables;
 use crate::corners::Corner;
-use crate::deck::{self, Values};
+use crate::deck;
 use crate::ngspice::job::{Job, Measure, TEMP_NODE};
 use crate::ngspice::pool::Circuit;
 use crate::nldm::num;
@@ -259,13 +259,7 @@ pub fn schedule(stage: &StageCell, points: &[CheckPoint], vdd: f64) -> Result<Sc
 /// folder, where a model's table files are found.
 pub fn cap_circuit(root: &Path, models: &Path, stage: &StageCell, sched: &Schedule, process: &str, vdd: f64, tables: Option<&Path>) -> Result<Circuit, String> {
     let t = deck::read_template(root, "cap.sp")?;
-    let netlist = root.join(&stage.netlist).canonicalize().map_err(|e| format!("{}: {e}", stage.netlist.display()))?;
-    let mut v = Values::default();
-    v.single.insert("cell", stage.subckt.clone());
-    v.single.insert("process", process.to_string());
-    v.single.insert("vdd", format!("{vdd}"));
-    v.single.insert("models", models.display().to_string());
-    v.single.insert("netlist", netlist.display().to_string());
+    let mut v = deck::cell_values(root, models, &stage.subckt, &stage.netlist, process, vdd)?;
     let sources = stage.sources();
     let mut nodes = vec![];
     for (n, net) in &sources {

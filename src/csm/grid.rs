@@ -38,18 +38,6 @@ impl Grid {
     }
 }
 
-/// The interval that holds `x`, the first or last one outside the axis
-fn interval(axis: &[f64], x: f64) -> usize {
-    let n = axis.len();
-    if x <= axis[0] {
-        0
-    } else if x >= axis[n - 1] {
-        n - 2
-    } else {
-        axis.partition_point(|&e| e <= x) - 1
-    }
-}
-
 impl Grid {
     /// Multilinear interpolation, as table2D and table3D give their values. A point outside an axis
     /// takes the axis' end, as the model's clamped inputs do.
@@ -64,7 +52,7 @@ impl Grid {
         let mut frac = Vec::with_capacity(at.len());
         for (axis, &x) in self.axes.iter().zip(at) {
             let x = x.clamp(axis[0], axis[axis.len() - 1]);
-            let i = interval(axis, x);
+            let i = crate::table::axis_interval(axis, x);
             base.push(i);
             frac.push((x - axis[i]) / (axis[i + 1] - axis[i]));
         }

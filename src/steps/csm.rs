@@ -9,7 +9,7 @@ use crate::corners::Corner;
 use crate::csm::grid::Grid;
 use crate::csm::stages::{stage_refs, StageKind, StageRef};
 use crate::csm::{CellModel, InputTables, StageModel};
-use crate::deck::{self, Values};
+use crate::deck;
 use crate::ngspice::job::{Job, Measure, Sweep, TEMP_NODE};
 use crate::ngspice::pool::{Circuit, Outcome, PoolJob};
 use std::collections::BTreeMap;
@@ -93,12 +93,7 @@ pub fn iv_circuit(root: &Path, models: &Path, cell: &Cell, kind: StageKind, proc
     }
     nodes.push(output.clone());
     let copies = if fixture == "ac" { nodes.len() } else { 1 };
-    let mut v = Values::default();
-    v.single.insert("cell", cell.name.clone());
-    v.single.insert("process", process.to_string());
-    v.single.insert("vdd", format!("{vdd}"));
-    v.single.insert("models", models.display().to_string());
-    v.single.insert("netlist", root.join(&cell.netlist).canonicalize().map_err(|e| format!("{}: {e}", cell.netlist.display()))?.display().to_string());
+    let mut v = deck::cell_values(root, models, &cell.name, &cell.netlist, process, vdd)?;
     v.single.insert("copies", copies.to_string());
     v.blocks.insert("bias", nodes.iter().map(|n| [("node", n.clone())].into_iter().collect()).collect());
     let ports = |k: usize| {
