@@ -121,6 +121,17 @@ pub fn num(x: f64) -> String {
     format!("{x:e}")
 }
 
+/// The breakpoints of an input's ramp after t_edge plus `delay` (a parameter expression, or none):
+/// the driver waveform's times tw0.. and its shares of the swing from v0_PIN to v1_PIN.
+pub fn input_pwl(waveform: &[f64], pin: &str, delay: &str) -> String {
+    waveform
+        .iter()
+        .enumerate()
+        .map(|(k, share)| format!("{{t_edge+{delay}tw{k}}} {{v0_{pin}+(v1_{pin}-v0_{pin})*{share}}}"))
+        .collect::<Vec<_>>()
+        .join(" ")
+}
+
 /// Fills a fixture template for one cell at one process.
 pub fn fixture_circuit(
     root: &Path,
@@ -149,12 +160,7 @@ pub fn fixture_circuit(
             .iter()
             .map(|p| {
                 let n = node(p);
-                let pwl = npts
-                    .iter()
-                    .enumerate()
-                    .map(|(k, vn)| format!("{{t_edge+tw{k}}} {{v0_{n}+(v1_{n}-v0_{n})*{vn}}}"))
-                    .collect::<Vec<_>>()
-                    .join(" ");
+                let pwl = input_pwl(&npts, &n, "");
                 [("pin", n), ("pwl", pwl)].into_iter().collect()
             })
             .collect(),
@@ -592,6 +598,13 @@ impl ArcGrid {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn input_ramp_breakpoints_with_and_without_a_delay() {
+        let w = [0.0, 0.5, 1.0];
+        assert_eq!(input_pwl(&w, "a", ""), "{t_edge+tw0} {v0_a+(v1_a-v0_a)*0} {t_edge+tw1} {v0_a+(v1_a-v0_a)*0.5} {t_edge+tw2} {v0_a+(v1_a-v0_a)*1}");
+        assert!(input_pwl(&w, "b", "td_b+").starts_with("{t_edge+td_b+tw0} {v0_b+(v1_b-v0_b)*0}"));
+    }
     use crate::cells::Sense;
 
     fn limits() -> Limits {

@@ -217,12 +217,7 @@ pub fn deck(root: &Path, models: &Path, cell: &Cell, corner: &Corner, header: &K
             .iter()
             .map(|p| {
                 let n = p.to_ascii_lowercase();
-                let pwl = npts
-                    .iter()
-                    .enumerate()
-                    .map(|(k, vn)| format!("{{t_edge+td_{n}+tw{k}}} {{v0_{n}+(v1_{n}-v0_{n})*{vn}}}"))
-                    .collect::<Vec<_>>()
-                    .join(" ");
+                let pwl = nldm::input_pwl(&npts, &n, &format!("td_{n}+"));
                 [("pin", n), ("pwl", pwl)].into_iter().collect()
             })
             .collect(),

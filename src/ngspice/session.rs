@@ -160,6 +160,11 @@ pub struct Session {
     pub info: LibInfo,
 }
 
+enum VectorData<'a> {
+    Real(&'a [f64]),
+    Complex(&'a [super::ffi::NgComplex]),
+}
+
 /// How a background run ended.
 #[derive(Debug, Clone, PartialEq)]
 pub enum RunEnd {
@@ -303,8 +308,8 @@ impl Session {
         Ok((if halted { RunEnd::Halted } else { RunEnd::Finished }, points))
     }
 
-    /// A real vector of the current plot
-    pub fn vector(&self, name: &str) -> Result<Vec<f64>, String> {
+    /// The vector's data of the current plot, real or complex
+    fn vector_data(&self, name: &str) -> Result<VectorData<'_>, String> {
         let c = CString::new(name).map_err(|_| "vector name holds a NUL byte".to_string())?;
         let p = unsafe { (self.api.get_vec_info)(c.as_ptr()) };
         // ngGet_Vec_Info prints an error line for a missing vector, so the null return decides.
@@ -316,31 +321,30 @@ impl Session {
         if v.v_length <= 0 {
             return Err(format!("vector '{name}' is empty"));
         }
+        let n = v.v_length as usize;
         if !v.v_realdata.is_null() {
-            let data = unsafe { std::slice::from_raw_parts(v.v_realdata, v.v_length as usize) };
-            return Ok(data.to_vec());
+            return Ok(VectorData::Real(unsafe { std::slice::from_raw_parts(v.v_realdata, n) }));
         }
         if v.v_compdata.is_null() {
             return Err(format!("vector '{name}' holds no data"));
         }
-        let data = unsafe { std::slice::from_raw_parts(v.v_compdata, v.v_length as usize) };
-        Ok(data.iter().map(|c| c.cx_real).collect())
+        Ok(VectorData::Complex(unsafe { std::slice::from_raw_parts(v.v_compdata, n) }))
+    }
+
+    /// A vector of the current plot, the real part of a complex one
+    pub fn vector(&self, name: &str) -> Result<Vec<f64>, String> {
+        Ok(match self.vector_data(name)? {
+            VectorData::Real(d) => d.to_vec(),
+            VectorData::Complex(d) => d.iter().map(|c| c.cx_real).collect(),
+        })
     }
 
     /// The imaginary part of a complex vector of the current plot; a real vector fails.
     pub fn vector_imaginary(&self, name: &str) -> Result<Vec<f64>, String> {
-        let c = CString::new(name).map_err(|_| "vector name holds a NUL byte".to_string())?;
-        let p = unsafe { (self.api.get_vec_info)(c.as_ptr()) };
-        shared().error.store(false, Ordering::SeqCst);
-        if p.is_null() {
-            return Err(format!("no vector '{name}' in the current plot"));
+        match self.vector_data(name)? {
+            VectorData::Complex(d) => Ok(d.iter().map(|c| c.cx_imag).collect()),
+            VectorData::Real(_) => Err(format!("vector '{name}' is not complex")),
         }
-        let v = unsafe { &*p };
-        if v.v_compdata.is_null() || v.v_length <= 0 {
-            return Err(format!("vector '{name}' is not complex"));
-        }
-        let data = unsafe { std::slice::from_raw_parts(v.v_compdata, v.v_length as usize) };
-        Ok(data.iter().map(|c| c.cx_imag).collect())
     }
 
     pub fn vector_names(&self) -> Vec<String> {
