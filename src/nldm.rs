@@ -232,6 +232,25 @@ impl Levels<'_> {
             Edge::Fall => self.vdd * SETTLED_PCT / 100.0,
         }
     }
+
+    /// Delay from `from` to `to` (at the library's input and output thresholds) and the slew of
+    /// `to`, named NAME_SUFFIX
+    pub fn delay_and_slew(&self, suffix: &str, from: &str, ie: Edge, to: &str, oe: Edge) -> [Measure; 2] {
+        let (lower, upper) = self.slew(oe);
+        [
+            Measure::Delay {
+                name: format!("delay_{suffix}"),
+                from: from.to_string(),
+                from_edge: ie,
+                from_level: self.input(ie),
+                to: to.to_string(),
+                to_edge: oe,
+                to_level: self.output(oe),
+                after: 0.0,
+            },
+            Measure::Slew { name: format!("slew_{suffix}"), vec: to.to_string(), edge: oe, lower, upper, after: 0.0 },
+        ]
+    }
 }
 
 /// The input edge's waveform at a transition (s): alterparams tw_k and the time it ends (s).
@@ -298,22 +317,11 @@ pub fn arc_job(id: String, cell: &Cell, arc: &ArcSpec, e: InEdge, slew: f64, loa
     let oe = out_edge(arc, e);
     let ie = e.edge();
     let inn = node(&arc.related_pin);
-    let (slo, shi) = lv.slew(oe);
     let mut measures = vec![];
     let mut reach = vec![];
     for k in 1..=loads.len() {
         let y = out_node(&arc.output, k);
-        measures.push(Measure::Delay {
-            name: format!("delay_{k}"),
-            from: inn.clone(),
-            from_edge: ie,
-            from_level: lv.input(ie),
-            to: y.clone(),
-            to_edge: oe,
-            to_level: lv.output(oe),
-            after: 0.0,
-        });
-        measures.push(Measure::Slew { name: format!("slew_{k}"), vec: y.clone(), edge: oe, lower: slo, upper: shi, after: 0.0 });
+        measures.extend(lv.delay_and_slew(&k.to_string(), &inn, ie, &y, oe));
         reach.push((y, oe, lv.settled(oe)));
     }
     Ok(Job {

@@ -9,7 +9,7 @@ use crate::corners::{Corner, Limits};
 use crate::deck;
 use crate::kit::KitHeader;
 use crate::measure::Edge;
-use crate::ngspice::job::{Job, Measure, Stop, TEMP_NODE};
+use crate::ngspice::job::{Job, Stop, TEMP_NODE};
 use crate::ngspice::pool::Circuit;
 use crate::nldm::{self, num, InEdge, Levels, EDGE_START, SETTLE_LIMIT, TMAX_FLOOR};
 use std::collections::BTreeMap;
@@ -352,22 +352,11 @@ pub fn job(corner: &Corner, cell: &Cell, p: &Point, lv: &Levels, tmax: f64) -> R
 
     let (input, output, oe) = measured_pins(cell, p)?;
     let ie = e.edge();
-    let (lower, upper) = lv.slew(oe);
     let mut measures = vec![];
     let mut reach = vec![];
     for side in ["t", "m"] {
         let y = node(&output, side);
-        measures.push(Measure::Delay {
-            name: format!("delay_{side}"),
-            from: node(&input, side),
-            from_edge: ie,
-            from_level: lv.input(ie),
-            to: y.clone(),
-            to_edge: oe,
-            to_level: lv.output(oe),
-            after: 0.0,
-        });
-        measures.push(Measure::Slew { name: format!("slew_{side}"), vec: y.clone(), edge: oe, lower, upper, after: 0.0 });
+        measures.extend(lv.delay_and_slew(side, &node(&input, side), ie, &y, oe));
         reach.push((y, oe, lv.settled(oe)));
     }
     let stop_at = EDGE_START + skew + end + SETTLE_LIMIT;
@@ -508,6 +497,7 @@ pub fn summarise(cell: &str, corner: &str, points: &[Point], results: &BTreeMap<
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::ngspice::job::Measure;
     use crate::cells::Sense;
     use crate::char::Setup;
     use std::path::PathBuf;
