@@ -412,3 +412,10 @@ Found while the models were built (issue 7).
      - low
      - Comment lines are left out of the cache key.
      - src/ngspice/cache.rs::comments_leave_the_key_alone
+   * - m6
+     - A table that does not load (a missing file, a short row) only makes table2D or table3D print
+       a message and leave its output unset, so a session run with a broken model went on as good.
+     - high
+     - Those messages are error lines of the session, and fail the run.
+     - - src/ngspice/session.rs::a_singular_matrix_stands_until_stepping_completes
+       - tests/csm_writer.rs::missing_or_garbled_table_fails_the_run (plain ngspice)

@@ -71,6 +71,7 @@ pub fn is_error_line(line: &str) -> bool {
         || body.contains("no such vector")
         || body.contains("not found")
         || body.contains("undefined")
+        || crate::csm::xspice::LOAD_ERRORS.iter().any(|e| body.contains(&e.to_ascii_lowercase()))
 }
 
 extern "C" fn cb_send_char(s: *mut c_char, _id: c_int, _u: *mut c_void) -> c_int {
@@ -386,5 +387,8 @@ mod tests {
         assert!(!fold(&["stdout Reference value :  0.00000e+00"]));
         assert!(is_error_line("stderr doAnalyses: TRAN:  Timestep too small; time = 3.0327e-13"));
         assert!(!is_error_line("stderr Warning: singular matrix:  check node y_m"));
+        // A table that did not load leaves its code model's output unset, so the run fails.
+        assert!(is_error_line("stdout Instance: a.x1.ai   Message: cannot open file inv1_iout.tbl"));
+        assert!(is_error_line("stdout Message: Not enough numbers in y row no. 3."));
     }
 }
