@@ -235,12 +235,12 @@ pub fn run(o: &Options) -> Result<i32, String> {
     let circuits = circuits + cap_step.circuits() + playback_step.circuits();
     step_stats.extend(run_phase(&mut pool, &mut [&mut cap_step, &mut playback_step])?);
     pool.shutdown();
-    for (ci, corner, n, r) in cap_step.results() {
-        let cell = chosen[ci];
+    for c in cap_step.results() {
+        let (cell, corner) = (chosen[c.cell], &c.corner);
         let f = figures.get_mut(&(corner.name.clone(), cell.name.clone())).unwrap();
-        f.capacitance_points = n;
-        f.cache_keys.extend(cap_step.keys(ci, &corner.name));
-        match r {
+        f.capacitance_points = c.points;
+        f.cache_keys.extend(c.keys);
+        match c.result {
             Ok(g) => {
                 f.capacitance_worst_share = Some(g.worst_share);
                 let what = format!(
@@ -262,13 +262,13 @@ pub fn run(o: &Options) -> Result<i32, String> {
             }
         }
     }
-    for (ci, corner, r) in playback_step.results() {
-        let cell = chosen[ci];
+    for c in playback_step.results() {
+        let (cell, corner) = (chosen[c.cell], &c.corner);
         let f = figures.get_mut(&(corner.name.clone(), cell.name.clone())).unwrap();
-        f.cache_keys.extend(playback_step.keys(ci, &corner.name));
-        match r {
+        f.playback_points = c.points;
+        f.cache_keys.extend(c.keys);
+        match c.result {
             Ok(sm) => {
-                f.playback_points = sm.points;
                 f.playback_worst_share = Some(sm.worst.share);
                 f.playback_worst = Some(sm.describe());
                 f.playback_worst_delay = Some(sm.worst_delay.describe());

@@ -3,7 +3,7 @@
 //! time is ramped, which gives the matrix over the stage's nodes on each side. Every entry of the
 //! model's matrix must hold the transistor's within 5 % or 0.1 fF.
 
-use super::{failure_text, Ctx, Step, Tagged};
+use super::{failure_text, Checked, Ctx, Step, Tagged};
 use crate::cells::{Cell, SUPPLY_PORTS};
 use crate::corners::Corner;
 use crate::csm::capcheck::{cap_circuit, cap_job, check_points, gate, matrices, schedule, CapGate, CheckPoint, DirectMatrix, Schedule, StageCell};
@@ -124,9 +124,8 @@ impl<'a> CapacitanceStep<'a> {
         Ok(CapacitanceStep { cells: ctx.cells, circuits, units, dest: vec![] })
     }
 
-    /// The worst entry of each unit's model against its transistor netlist, with the number of
-    /// points, or why there is none
-    pub fn results(&self) -> Vec<(usize, Corner, usize, Result<CapGate, String>)> {
+    /// The worst entry of each unit's model against its transistor netlist, or why there is none
+    pub fn results(&self) -> Vec<Checked<CapGate>> {
         let mut out = vec![];
         for u in &self.units {
             let points = u.stages.iter().map(|(sc, _, _)| sc.points.len()).sum();
@@ -154,13 +153,9 @@ impl<'a> CapacitanceStep<'a> {
                     Ok(m.c[i][j])
                 })
             })();
-            out.push((u.cell, u.corner.clone(), points, r));
+            out.push(Checked { cell: u.cell, corner: u.corner.clone(), points, keys: u.keys.clone(), result: r });
         }
         out
-    }
-
-    pub fn keys(&self, ci: usize, corner: &str) -> Vec<String> {
-        self.units.iter().filter(|u| u.cell == ci && u.corner.name == corner).flat_map(|u| u.keys.iter().cloned()).collect()
     }
 }
 

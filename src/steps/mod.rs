@@ -24,6 +24,16 @@ pub struct Ctx<'a> {
     pub run: &'a RunInfo,
 }
 
+/// A check's outcome for one (cell, corner): its points, the cache keys of its jobs and its figure
+/// or why there is none
+pub struct Checked<T> {
+    pub cell: usize,
+    pub corner: Corner,
+    pub points: usize,
+    pub keys: Vec<String>,
+    pub result: Result<T, String>,
+}
+
 /// A job and the step's own tag for its outcome
 pub type Tagged = (PoolJob, u64);
 

@@ -1,7 +1,7 @@
 //! Playback of each written model against its transistor netlist on unseen slew and load points,
 //! both cells side by side in decks/playback.sp.
 
-use super::{failure_text, Ctx, Step, Tagged};
+use super::{failure_text, Checked, Ctx, Step, Tagged};
 use crate::cells::{self, Cell};
 use crate::corners::{Corner, Limits};
 use crate::kit::{self, KitHeader};
@@ -61,7 +61,7 @@ impl<'a> PlaybackStep<'a> {
     }
 
     /// Each unit's summary over its unseen points, or why there is none
-    pub fn results(&self) -> Vec<(usize, Corner, Result<Summary, String>)> {
+    pub fn results(&self) -> Vec<Checked<Summary>> {
         self.units
             .iter()
             .map(|u| {
@@ -69,13 +69,9 @@ impl<'a> PlaybackStep<'a> {
                     Some(f) => Err(f.clone()),
                     None => playback::summarise(&self.cells[u.cell].name, &u.corner.name, &u.points, &u.results, self.header.slew_derate_from_library, &self.limits),
                 };
-                (u.cell, u.corner.clone(), r)
+                Checked { cell: u.cell, corner: u.corner.clone(), points: u.points.len(), keys: u.keys.clone(), result: r }
             })
             .collect()
-    }
-
-    pub fn keys(&self, ci: usize, corner: &str) -> Vec<String> {
-        self.units.iter().filter(|u| u.cell == ci && u.corner.name == corner).flat_map(|u| u.keys.iter().cloned()).collect()
     }
 }
 
