@@ -393,16 +393,18 @@ Found while the models were built (issue 7).
      - A singular matrix fails a run only when no completed gmin or source stepping follows it.
      - src/ngspice/session.rs::a_singular_matrix_stands_until_stepping_completes
    * - m3
-     - The code models set up their tables at the start of every analysis, about a second for a
-       model with a stack node, so the capacitance check's one job a point and node cost 54 s a
-       cell and corner.
+     - The code models set up their tables at the start of every analysis, 1.1 to 1.5 s for the
+       nor2_1 model at tt_027C_1v80 (plain ``ngspice -b``, 2026-12-20), so the capacitance
+       check's one job a point and node cost about a second a job, 54 jobs for nand2_2 at that
+       corner (``fermata-check char`` of nor2_1 and nand2_2 there, 2026-12-20).
      - medium
      - One scheduled transient a stage and side runs every check point and ramp.
      - src/csm/capcheck.rs::the_schedule_ramps_each_node_once_a_point_and_holds_the_idle_input
    * - m4
      - With the stack node's capacitance tables at 200 mV, dQ_A/dV_stack of nor2_1 missed the
        transistor by 0.75 of the bound near VDD, where the series pfet at the rail leaves
-       saturation.
+       saturation (``fermata-check char`` of nor2_1 at tt_027C_1v80, 2026-12-20, before the
+       finer axis).
      - medium
      - The stack axis of the capacitance tables runs at 50 mV within 0.4 V of the stack's rail.
      - run: "Current-source model notes", Figures

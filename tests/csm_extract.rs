@@ -1,11 +1,8 @@
 //! CSM extraction on stages of known currents and capacitances, through the built binary's workers
 
-use fermata_check::char::{run_phase, Setup};
-use fermata_check::charfile::RunInfo;
+mod common;
+
 use fermata_check::csm::derive;
-use fermata_check::ngspice::pool::Pool;
-use fermata_check::steps::csm::CsmStep;
-use fermata_check::steps::Ctx;
 use std::path::{Path, PathBuf};
 
 fn copy(from: &Path, to: &Path) {
@@ -29,21 +26,9 @@ fn test_root() -> PathBuf {
 
 #[test]
 fn currents_and_capacitances_of_known_stages() {
-    std::env::set_var("PDK_ROOT", std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into()));
     let root = test_root();
-    let build = root.join("build");
-    let su = Setup::read(&root).unwrap();
-    let corners = su.limits.select(&["tt_027C_1v80".to_string()]).unwrap();
-    let cells: Vec<&fermata_check::cells::Cell> = su.lib.cells.iter().collect();
-    let run = RunInfo { command: "test".into(), fermata_build_id: "test".into(), ngspice_version: String::new(), started_utc: String::new() };
-    let ctx = Ctx { root: &root, build: &build, setup: &su, corners: &corners, cells: &cells, run: &run };
-    let mut step = CsmStep::new(&ctx).unwrap();
-    let mut pool = Pool::with_executable(4, &build.join("run"), None, PathBuf::from(env!("CARGO_BIN_EXE_fermata-check"))).unwrap();
-    run_phase(&mut pool, &mut [&mut step]).unwrap();
-    pool.shutdown();
-    assert!(step.failures().is_empty(), "{:?}", step.failures());
-    let models = step.models();
-    let model = |name: &str| models.iter().find(|(ci, _, _)| cells[*ci].name == name).unwrap().2.as_ref().unwrap().0.clone();
+    let models = common::extract(&root, &root.join("build"), &[]);
+    let model = |name: &str| models.iter().find(|(n, _)| n == name).unwrap().1.clone();
 
     // I into Y = (V_A - V_Y) / 10k - V_Y / 20k, on and off the 10 mV grid
     let r = model("fermata__rstage");

@@ -2,12 +2,9 @@
 //! ngspice: they start and run with no load, and the NOR2 with both inputs high holds its output at
 //! 0 V with no more current than the transistor netlist.
 
-use fermata_check::char::{run_phase, Setup};
-use fermata_check::charfile::RunInfo;
+mod common;
+
 use fermata_check::csm::writer;
-use fermata_check::ngspice::pool::Pool;
-use fermata_check::steps::csm::CsmStep;
-use fermata_check::steps::Ctx;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -30,24 +27,13 @@ fn value(text: &str, name: &str) -> f64 {
 
 #[test]
 fn written_models_run_unloaded_and_hold_a_nor2_low() {
-    std::env::set_var("PDK_ROOT", std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into()));
     let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
     let work = std::env::temp_dir().join(format!("fermata-csm-model-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&work);
     let csm_root = work.join("csm");
     std::fs::create_dir_all(&csm_root).unwrap();
-    let su = Setup::read(&root).unwrap();
-    let corners = su.limits.select(&["tt_027C_1v80".to_string()]).unwrap();
-    let cells: Vec<&fermata_check::cells::Cell> = ["sky130_fd_sc_hd__nor2_1", "fermata__nor2b_1"].iter().map(|n| su.cell(n).unwrap()).collect();
-    let run = RunInfo { command: "test".into(), fermata_build_id: "test".into(), ngspice_version: String::new(), started_utc: String::new() };
-    let ctx = Ctx { root: &root, build: &work, setup: &su, corners: &corners, cells: &cells, run: &run };
-    let mut step = CsmStep::new(&ctx).unwrap();
-    let mut pool = Pool::with_executable(4, &work.join("run"), None, PathBuf::from(env!("CARGO_BIN_EXE_fermata-check"))).unwrap();
-    run_phase(&mut pool, &mut [&mut step]).unwrap();
-    pool.shutdown();
-    assert!(step.failures().is_empty(), "{:?}", step.failures());
-    for (_, _, m) in step.models() {
-        writer::write(&m.unwrap().0, &csm_root, &["test model".to_string()]).unwrap();
+    for (_, m) in common::extract(&root, &work, &["sky130_fd_sc_hd__nor2_1", "fermata__nor2b_1"]) {
+        writer::write(&m, &csm_root, &["test model".to_string()]).unwrap();
     }
     let nor2 = csm_root.join("tt_027C_1v80/sky130_fd_sc_hd__nor2_1.sp");
     let nor2b = csm_root.join("tt_027C_1v80/fermata__nor2b_1.sp");

@@ -59,10 +59,8 @@ fn channel(on: f64, from: f64, to: f64) -> f64 {
     1e-4 * on * ((from - to) / 0.3).tanh()
 }
 
-fn inverter(input: &str, output: &str, step: f64) -> StageModel {
-    let axes = vec![axis(step), axis(step)];
-    let current = grid(axes.clone(), |v| channel(pfet_on(v[0]), VDD, v[1]) - channel(nfet_on(v[0]), v[1], 0.0));
-    let caps: &[&[f64]] = &[&[1.5e-15, -0.5e-15], &[-0.7e-15, 1.7e-15]];
+/// A one-input stage from `input` to `output` with its current table and constant matrix
+fn one_input(input: &str, output: &str, axes: Vec<Vec<f64>>, current: Grid, caps: &[&[f64]]) -> StageModel {
     StageModel {
         kind: "inv".into(),
         inputs: vec![input.into()],
@@ -72,6 +70,12 @@ fn inverter(input: &str, output: &str, step: f64) -> StageModel {
         per_input: vec![tables(Some(input), &[input, output], axes, vec![(output, current)], caps)],
         idle_tables: None,
     }
+}
+
+fn inverter(input: &str, output: &str, step: f64) -> StageModel {
+    let axes = vec![axis(step), axis(step)];
+    let current = grid(axes.clone(), |v| channel(pfet_on(v[0]), VDD, v[1]) - channel(nfet_on(v[0]), v[1], 0.0));
+    one_input(input, output, axes, current, &[&[1.5e-15, -0.5e-15], &[-0.7e-15, 1.7e-15]])
 }
 
 fn model(cell: &str, stages: Vec<StageModel>, ports: &[&str]) -> CellModel {
@@ -231,15 +235,7 @@ fn resistor_stage_gives_the_hand_calculated_voltage() {
     let scratch = Scratch::new("resistor");
     let r = 10e3;
     let axes = vec![axis(0.05), axis(0.05)];
-    let stage = StageModel {
-        kind: "inv".into(),
-        inputs: vec!["X".into()],
-        output: "Y".into(),
-        stack: None,
-        idle: vec![],
-        per_input: vec![tables(Some("X"), &["X", "Y"], axes.clone(), vec![("Y", grid(axes, |v| (v[0] - v[1]) / r))], &[&[1e-15, -0.2e-15], &[-0.2e-15, 1e-15]])],
-        idle_tables: None,
-    };
+    let stage = one_input("X", "Y", axes.clone(), grid(axes, |v| (v[0] - v[1]) / r), &[&[1e-15, -0.2e-15], &[-0.2e-15, 1e-15]]);
     let sp = write(&scratch, &model("syn_res", vec![stage], &["X", "VGND", "Y"]));
     let deck = format!("resistor stage\n.include {}\nvx x 0 1.3\nvl l 0 0.4\nrl y l 30k\nx1 x 0 y syn_res__csm\n.control\nop\nprint v(y)\n.endc\n.end\n", sp.display());
     let v = ngspice(&scratch, &deck).unwrap();
@@ -309,15 +305,7 @@ fn missing_or_garbled_table_fails_the_run() {
 /// the coupling seen as C_mi from the input and C_mo from the output
 fn coupling(cell: &str, c_g: f64, c_mi: f64, c_mo: f64, c_o: f64) -> CellModel {
     let axes = vec![axis(0.05), axis(0.05)];
-    let stage = StageModel {
-        kind: "inv".into(),
-        inputs: vec!["X".into()],
-        output: "Y".into(),
-        stack: None,
-        idle: vec![],
-        per_input: vec![tables(Some("X"), &["X", "Y"], axes.clone(), vec![("Y", grid(axes, |_| 0.0))], &[&[c_g + c_mi, -c_mi], &[-c_mo, c_o + c_mo]])],
-        idle_tables: None,
-    };
+    let stage = one_input("X", "Y", axes.clone(), grid(axes, |_| 0.0), &[&[c_g + c_mi, -c_mi], &[-c_mo, c_o + c_mo]]);
     model(cell, vec![stage], &["X", "VGND", "Y"])
 }
 

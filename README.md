@@ -111,7 +111,7 @@ The bulk and well ports (VNB, VPB) are accepted and not used. The model is valid
 from 0.2 V below VGND to 0.2 V above VPWR; past that its tables hold their edge values and a
 conductance of 1 mS draws the node back. The code models set up their tables again at the start of
 every analysis: a transient of the nor2_1 model at tt_027C_1v80 took about 1.2 s for 200 ps and for
-2 ns alike, so a deck of many short analyses is slow.
+2 ns alike (plain `ngspice -b`, 2026-12-20), so a deck of many short analyses is slow.
 
 `make yosys-map` maps the 4-bit adder of tests/cases/adder4.v onto each corner's merged library
 with `abc -liberty` and the script `+strash;dc2;map;topo`, since the cell set has no buffer by

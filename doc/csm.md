@@ -26,7 +26,7 @@ whole column set. The stack axis of the matrix is finer near the rail because th
 there leaves saturation within a few hundred millivolts of it, and the coupling of the input to
 the stack node changes sharply (nor2_1 at tt_027C_1v80: dQ_A/dV_stack runs from -0.08 fF at 1.6 V
 to -0.35 fF at 1.8 V). With the 200 mV axis alone that entry missed the direct check by 0.75 of its
-bound.
+bound (`fermata-check char` of nor2_1 at tt_027C_1v80, 2026-12-20, before the finer axis).
 
 With two inputs moving, every table is summed over the inputs less the idle tables, which are the
 first input's tables at its idle level: I = I_A(V_A, V_stack, V_out) + I_B(V_B, V_stack, V_out) -
@@ -50,7 +50,8 @@ key by the hash of their content, so a copy of the project under another root hi
 entries and a changed table misses. Comment lines are left out of the key.
 
 The code models set up their tables at the start of every analysis. For the nor2_1 model at
-tt_027C_1v80 a transient took about 1.2 s for 200 ps and for 2 ns alike (plain `ngspice -b`), so
+tt_027C_1v80 a transient took about 1.2 s for 200 ps and for 2 ns alike (plain `ngspice -b`,
+2026-12-20), so
 the checks run as few analyses on a model as they can.
 
 ## Checks
