@@ -1,8 +1,132 @@
-//! `fermata-check bench csm`: the model figures that `make` measured, as signoff's benches read
-//! them ("name = value" a line), from build/char/CORNER/CELL.json. Nothing is simulated again.
+//! signoff's benches, "name = value" a line. `csm` prints the model figures that `make` measured
+//! from build/char/CORNER/CELL.json and simulates nothing again; `gain` simulates a gate's transfer
+//! again on signoff's own netlist and models; `paper` prints the paper's examples through the solvers.
 
 use crate::charfile::CellChar;
+use crate::corners::LimitsFile;
+use crate::ngspice::pool::{Outcome, Pool, PoolJob};
+use crate::steps::gate::{idle_level, transfer_circuit, Kit, TransferSearch};
 use std::path::Path;
+
+fn read_char(build: &Path, corner: &str, cell: &str) -> Result<CellChar, String> {
+    let p = build.join("char").join(corner).join(format!("{cell}.json"));
+    let text = std::fs::read_to_string(&p).map_err(|e| format!("{}: {e}", p.display()))?;
+    let ch: CellChar = serde_json::from_str(&text).map_err(|e| format!("{}: {e}", p.display()))?;
+    if ch.corner != corner || ch.cell != cell {
+        return Err(format!("{}: holds {} at {}", p.display(), ch.cell, ch.corner));
+    }
+    Ok(ch)
+}
+
+/// G of the CSM that char recorded for `cell` at `corner`
+pub fn committed_g_csm(build: &Path, corner: &str, cell: &str) -> Result<f64, String> {
+    let ch = read_char(build, corner, cell)?;
+    let g = ch.gate.ok_or_else(|| format!("{cell} at {corner}: no gate figures in build/char"))?;
+    match g.g_csm {
+        Some(x) if x.is_finite() && x > 0.0 => Ok(x),
+        Some(x) => Err(format!("{cell} at {corner}: the CSM's G is {x}")),
+        None => Err(format!("{cell} at {corner}: no CSM G ({})", g.failure.unwrap_or_else(|| "not measured".into()))),
+    }
+}
+
+/// The rows of the G agreement: the transfer's G simulated here against the CSM's G of build/char
+pub fn gain_rows(g_transfer: f64, v_m: f64, g_csm: f64) -> Result<String, String> {
+    if !(g_transfer.is_finite() && g_transfer > 0.0 && g_csm.is_finite() && g_csm > 0.0) {
+        return Err(format!("G of the transfer {g_transfer} or of the CSM {g_csm} is not a positive number"));
+    }
+    let err = 100.0 * (g_csm - g_transfer).abs() / g_transfer;
+    Ok(format!("v_m = {v_m:.6}\ng_transfer = {g_transfer:.6}\ng_csm = {g_csm:.6}\ng_error_pct = {err:.6}\n"))
+}
+
+/// decks/transfer.sp on `netlist` under `header` at the named corner, round by round on one worker
+/// in `run_dir`, with no cache, so that every run is fresh
+pub fn transfer_gain(root: &Path, corner: &str, cell: &str, header: &Path, netlist: &Path, run_dir: &Path) -> Result<(f64, f64), String> {
+    let limits = LimitsFile::read(&root.join("signoff/fermata.limits.toml"))?;
+    let c = limits.select(&[corner.to_string()])?.remove(0);
+    let lib = crate::cells::load_library(root)?;
+    let cell = lib.cells.iter().find(|x| x.name == cell).ok_or_else(|| format!("cell '{cell}' is not in cells/library.toml"))?;
+    let idle = idle_level(root, cell, &lib, c.vdd)?;
+    let circuit = transfer_circuit(root, Kit::Header(header), cell, netlist, &c.process, c.vdd, idle)?;
+    let mut pool = Pool::new(1, run_dir, None)?;
+    let mut search = TransferSearch::new(c.vdd);
+    let id = format!("{}/{}/bench/transfer", c.name, cell.name);
+    let result = loop {
+        let job = search.job(&id, c.temp);
+        let out = pool.run(vec![PoolJob { circuit: circuit.clone(), job, cost: 1.0 }]);
+        let r = match out.first() {
+            Some(Outcome::Ok { result, .. }) => result.clone(),
+            Some(Outcome::Failed(f)) => break Err(format!("{}: {}\n    log: {}", f.id, f.error, f.log.join("\n         "))),
+            None => break Err("the pool returned no outcome".to_string()),
+        };
+        let (Some(v_in), Some(v_out)) = (r.vectors.get("v_in"), r.vectors.get("v_out")) else {
+            break Err(format!("{}: no v(in) or v(out)", r.id));
+        };
+        match search.take(v_in, v_out) {
+            Ok(true) => {
+                let g = search.result.unwrap();
+                break Ok((g.g, g.v_m));
+            }
+            Ok(false) => {}
+            Err(e) => break Err(e),
+        }
+    };
+    pool.shutdown();
+    result
+}
+
+/// Every latch gate's figures at every corner as a Markdown table, then each gate's least
+/// resolution rate over the corners that have one. A gate without a file or without gate figures
+/// fails; a figure that is missing prints as "none" with its reason below the table.
+pub fn gate_table(build: &Path, corners: &[String], cells: &[String]) -> Result<String, String> {
+    let mut out = String::from("| gate | corner | V_m (V) | G transfer | G CSM | error (%) | RC (ps) | tau (ps) | alpha | region | G_c | f (GHz) | rate (1/ns) |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|\n");
+    let mut notes = vec![];
+    let mut least = String::new();
+    let show = |x: Option<f64>, scale: f64, digits: usize| x.map_or("none".to_string(), |v| format!("{:.*}", digits, v * scale));
+    for cell in cells {
+        let mut rates = vec![];
+        for corner in corners {
+            let ch = read_char(build, corner, cell)?;
+            let g = ch.gate.ok_or_else(|| format!("{cell} at {corner}: no gate figures in build/char"))?;
+            let p = g.prediction.clone().unwrap_or(crate::gate::Prediction { alpha: None, two_omega_tau: None, critical_gain: None, frequency: None, region: None, rate: None, notes: vec![] });
+            let region = p.region.map_or("none".to_string(), |r| format!("{r:?}"));
+            out.push_str(&format!(
+                "| {cell} | {corner} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |\n",
+                show(g.v_m, 1.0, 4),
+                show(g.g_transfer, 1.0, 2),
+                show(g.g_csm, 1.0, 2),
+                show(g.g_error_pct, 1.0, 3),
+                show(g.rc, 1e12, 2),
+                show(g.tau, 1e12, 2),
+                show(p.alpha, 1.0, 3),
+                region,
+                show(p.critical_gain, 1.0, 3),
+                show(p.frequency, 1e-9, 2),
+                show(p.rate, 1e-9, 2),
+            ));
+            if let Some(f) = &g.failure {
+                notes.push(format!("- {cell} at {corner}: {f}"));
+            }
+            for n in &p.notes {
+                notes.push(format!("- {cell} at {corner}: {n}"));
+            }
+            rates.push((corner.clone(), p.rate));
+        }
+        let none: Vec<&str> = rates.iter().filter(|(_, r)| r.is_none()).map(|(c, _)| c.as_str()).collect();
+        match crate::gate::least_rate(&rates) {
+            Some((c, r)) => least.push_str(&format!("- {cell}: {:.3} per ns at {c}", r * 1e-9)),
+            None => least.push_str(&format!("- {cell}: none")),
+        }
+        if !none.is_empty() {
+            least.push_str(&format!(" (no rate at {})", none.join(", ")));
+        }
+        least.push('\n');
+    }
+    if !notes.is_empty() {
+        out.push_str(&format!("\n{}\n", notes.join("\n")));
+    }
+    out.push_str(&format!("\nLeast resolution rate over the corners:\n\n{least}"));
+    Ok(out)
+}
 
 /// The figures of every cell at one corner. A cell with no file, no model figures or a figure
 /// that was never measured fails the command, so signoff never reads a default.
@@ -12,13 +136,8 @@ pub fn csm_rows(build: &Path, corner: &str, cells: &[String]) -> Result<String, 
     }
     let mut out = String::new();
     for cell in cells {
-        let p = build.join("char").join(corner).join(format!("{cell}.json"));
-        let text = std::fs::read_to_string(&p).map_err(|e| format!("{}: {e}", p.display()))?;
-        let ch: CellChar = serde_json::from_str(&text).map_err(|e| format!("{}: {e}", p.display()))?;
-        if ch.corner != corner || &ch.cell != cell {
-            return Err(format!("{}: holds {} at {}", p.display(), ch.cell, ch.corner));
-        }
-        let f = ch.csm.ok_or_else(|| format!("{}: no model figures", p.display()))?;
+        let ch = read_char(build, corner, cell)?;
+        let f = ch.csm.ok_or_else(|| format!("{cell} at {corner}: no model figures"))?;
         let share = |x: Option<f64>, what: &str| -> Result<f64, String> {
             let v = x.ok_or_else(|| format!("{cell} at {corner}: no {what} figure ({})", f.left_out.clone().unwrap_or_else(|| "not measured".into())))?;
             if !v.is_finite() {
@@ -56,6 +175,7 @@ mod tests {
             arcs: vec![],
             cache_keys: vec![],
             csm: f,
+            gate: None,
         };
         let p = dir.join("char/tt_027C_1v80");
         std::fs::create_dir_all(&p).unwrap();
@@ -81,6 +201,64 @@ mod tests {
         assert!(csm_rows(&d, "ss_n40C_1v60", &["x".into()]).is_err());
         std::fs::write(d.join("char/tt_027C_1v80/x.json"), "{ garbled").unwrap();
         assert!(csm_rows(&d, "tt_027C_1v80", &["x".into()]).is_err());
+        std::fs::remove_dir_all(&d).ok();
+    }
+
+    #[test]
+    fn gain_rows_give_the_error_of_the_csm_against_the_transfer() {
+        let rows = gain_rows(20.0, 0.79, 20.3).unwrap();
+        assert!(rows.contains("g_error_pct = 1.500000\n") && rows.contains("g_transfer = 20.000000\n") && rows.contains("g_csm = 20.300000\n"), "{rows}");
+        // the transfer is the reference: 19 against 20 is 5 %, 20 against 19 is 5.26 %
+        assert!(gain_rows(20.0, 0.79, 19.0).unwrap().contains("g_error_pct = 5.000000\n"));
+        assert!(gain_rows(19.0, 0.79, 20.0).unwrap().contains("g_error_pct = 5.263158\n"));
+        assert!(gain_rows(0.0, 0.79, 20.0).is_err());
+        assert!(gain_rows(20.0, 0.79, f64::NAN).is_err());
+    }
+
+    #[test]
+    fn committed_g_csm_fails_without_gate_figures() {
+        let d = std::env::temp_dir().join(format!("fermata-bench-gain-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        write(&d, "x", Some(figures(Some(0.5))));
+        assert!(committed_g_csm(&d, "tt_027C_1v80", "x").unwrap_err().contains("no gate figures"));
+        let p = d.join("char/tt_027C_1v80/x.json");
+        let mut ch: CellChar = serde_json::from_str(&std::fs::read_to_string(&p).unwrap()).unwrap();
+        ch.gate = Some(crate::charfile::GateFigures { failure: Some("the step job failed".into()), ..Default::default() });
+        std::fs::write(&p, serde_json::to_string(&ch).unwrap()).unwrap();
+        assert!(committed_g_csm(&d, "tt_027C_1v80", "x").unwrap_err().contains("the step job failed"));
+        ch.gate = Some(crate::charfile::GateFigures { g_csm: Some(17.9), ..Default::default() });
+        std::fs::write(&p, serde_json::to_string(&ch).unwrap()).unwrap();
+        assert_eq!(committed_g_csm(&d, "tt_027C_1v80", "x").unwrap(), 17.9);
+        assert!(committed_g_csm(&d, "ss_n40C_1v60", "x").is_err());
+        std::fs::remove_dir_all(&d).ok();
+    }
+
+    // Corner ss holds the lower rate, and tt has none, which must not be taken as the least
+    #[test]
+    fn gate_table_names_the_least_rate_and_every_missing_figure() {
+        let d = std::env::temp_dir().join(format!("fermata-bench-gates-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        write(&d, "x", Some(figures(Some(0.5))));
+        let corners = ["tt_027C_1v80".to_string()];
+        assert!(gate_table(&d, &corners, &["x".into()]).unwrap_err().contains("no gate figures"));
+        let p = d.join("char/tt_027C_1v80/x.json");
+        let mut ch: CellChar = serde_json::from_str(&std::fs::read_to_string(&p).unwrap()).unwrap();
+        ch.gate = Some(crate::charfile::GateFigures { g_transfer: Some(18.0), failure: Some("the step job failed".into()), ..Default::default() });
+        std::fs::write(&p, serde_json::to_string(&ch).unwrap()).unwrap();
+        let mut other = ch.clone();
+        other.corner = "ss_027C_1v60".into();
+        let prediction = crate::gate::predict(18.0, 30e-12, 5e-12).unwrap();
+        let rate = prediction.rate.unwrap();
+        other.gate = Some(crate::charfile::GateFigures { g_transfer: Some(18.0), rc: Some(30e-12), tau: Some(5e-12), prediction: Some(prediction), ..Default::default() });
+        std::fs::create_dir_all(d.join("char/ss_027C_1v60")).unwrap();
+        std::fs::write(d.join("char/ss_027C_1v60/x.json"), serde_json::to_string(&other).unwrap()).unwrap();
+        for order in [["tt_027C_1v80", "ss_027C_1v60"], ["ss_027C_1v60", "tt_027C_1v80"]] {
+            let corners: Vec<String> = order.iter().map(|c| c.to_string()).collect();
+            let t = gate_table(&d, &corners, &["x".into()]).unwrap();
+            assert!(t.contains(&format!("- x: {:.3} per ns at ss_027C_1v60 (no rate at tt_027C_1v80)", rate * 1e-9)), "{t}");
+            assert!(t.contains("- x at tt_027C_1v80: the step job failed"), "{t}");
+            assert!(t.contains("| x | tt_027C_1v80 | none | 18.00 | none |"), "{t}");
+        }
         std::fs::remove_dir_all(&d).ok();
     }
 }

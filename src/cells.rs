@@ -71,6 +71,8 @@ pub struct Cell {
     pub grid: String,
     /// Stage names of the current-source model, input to output.
     pub stages: Vec<String>,
+    /// For a latch's gate: the input that its latch drives from the other gate's output
+    pub feedback: Option<String>,
 }
 
 impl Cell {
@@ -106,8 +108,9 @@ pub const SUPPLY_PORTS: [&str; 4] = ["VGND", "VNB", "VPB", "VPWR"];
 /// arcs() visits 2^(n-1) side states for each of n inputs, so the count is capped.
 pub const MAX_FUNCTION_INPUTS: usize = 16;
 
-/// Every key is required and no other is allowed.
+/// Every key is required and no other is allowed, but for OPTIONAL_KEYS.
 const CELL_KEYS: [&str; 6] = ["name", "kind", "pins", "function", "grid", "stages"];
+const OPTIONAL_KEYS: [&str; 1] = ["feedback"];
 
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -159,11 +162,12 @@ pub fn load_library(root: &Path) -> Result<Library, String> {
 
 fn read_cell(root: &Path, path: &Path, label: &str, table: toml::Table) -> Result<Cell, String> {
     for key in table.keys() {
-        if !CELL_KEYS.contains(&key.as_str()) {
+        if !CELL_KEYS.contains(&key.as_str()) && !OPTIONAL_KEYS.contains(&key.as_str()) {
             return Err(format!(
-                "{label}: field {key}: unknown key in {}; the keys are {}",
+                "{label}: field {key}: unknown key in {}; the keys are {}, and optionally {}",
                 path.display(),
-                CELL_KEYS.join(", ")
+                CELL_KEYS.join(", "),
+                OPTIONAL_KEYS.join(", ")
             ));
         }
     }
@@ -182,6 +186,7 @@ fn read_cell(root: &Path, path: &Path, label: &str, table: toml::Table) -> Resul
     let raw_function: BTreeMap<String, String> = field(&table, label, "function")?;
     let grid: String = field(&table, label, "grid")?;
     let stages: Vec<String> = field(&table, label, "stages")?;
+    let feedback: Option<String> = if table.contains_key("feedback") { Some(field(&table, label, "feedback")?) } else { None };
     if !is_identifier(&name) {
         return Err(format!("{name:?}: field name: not a cell name ([A-Za-z_][A-Za-z0-9_]*)"));
     }
@@ -273,6 +278,16 @@ fn read_cell(root: &Path, path: &Path, label: &str, table: toml::Table) -> Resul
         }
     }
 
+    // The latch's feedback input
+    if let Some(f) = &feedback {
+        if !inputs.contains(&f.as_str()) {
+            return Err(format!("{name}: field feedback: {f} is not an input pin"));
+        }
+        if inputs.len() != 2 || outputs.len() != 1 {
+            return Err(format!("{name}: field feedback: a latch's gate has two inputs and one output"));
+        }
+    }
+
     let netlist = root.join("cells").join(format!("{name}.spice"));
     let cell = Cell {
         name: name.clone(),
@@ -283,6 +298,7 @@ fn read_cell(root: &Path, path: &Path, label: &str, table: toml::Table) -> Resul
         function_text: raw_function,
         grid,
         stages,
+        feedback,
     };
     // Every named input must sensitise its output
     arcs(&cell)?;
@@ -862,6 +878,7 @@ mod tests {
             function_text: [("Y".to_string(), function.to_string())].into(),
             grid: name.into(),
             stages: vec!["s".into()],
+            feedback: None,
         }
     }
 
@@ -1134,6 +1151,10 @@ stages = ["inv"]
         fails(&f("stages = [\"nor2\"]", "stages = [\"nor2\"]\ncolour = \"red\""), net, &["t_nor2", "field colour", "unknown key"]);
         fails(&f("grid = \"sky130_fd_sc_hd__nor2_1\"\n", ""), net, &["t_nor2", "field grid", "missing"]);
         fails(&f("stages = [\"nor2\"]", "stages = []"), net, &["t_nor2", "field stages", "empty"]);
+        fails(&f("stages = [\"nor2\"]", "stages = [\"nor2\"]\nfeedback = \"C\""), net, &["t_nor2", "field feedback", "C is not an input"]);
+        fails(&f("stages = [\"nor2\"]", "stages = [\"nor2\"]\nfeedback = \"Y\""), net, &["t_nor2", "field feedback", "Y is not an input"]);
+        fails(&f("stages = [\"nor2\"]", "stages = [\"nor2\"]\nfeedback = 2"), net, &["t_nor2", "field feedback"]);
+        assert_eq!(Tree::new(&f("stages = [\"nor2\"]", "stages = [\"nor2\"]\nfeedback = \"B\""), net).load().unwrap().cells[0].feedback.as_deref(), Some("B"));
         fails(&f("{ name = \"B\", direction = \"input\" }", "{ name = \"A\", direction = \"input\" }"), net, &["t_nor2", "field pins", "A listed twice"]);
         fails(&f("\"input\" }, { name = \"Y\"", "\"inout\" }, { name = \"Y\""), net, &["t_nor2", "field pins", "inout"]);
         fails(&f("{ name = \"A\", direction = \"input\" }", "{ name = \"VGND\", direction = \"input\" }"), net, &["t_nor2", "field pins", "supply"]);

@@ -13,6 +13,7 @@ use crate::ngspice::pool::{cpu_seconds_children, Outcome, Pool, PoolJob};
 use crate::corners::Corner;
 use crate::steps::capacitance::CapacitanceStep;
 use crate::steps::csm::CsmStep;
+use crate::steps::gate::GateStep;
 use crate::steps::playback::PlaybackStep;
 use crate::steps::nldm::{NldmStep, Written};
 use crate::steps::{Ctx, Step};
@@ -192,9 +193,10 @@ pub fn run(o: &Options) -> Result<i32, String> {
     let ctx = Ctx { root: &o.root, build: &o.build, setup: &su, corners: &corners, cells: &chosen, run: &run_info };
     let mut nldm_step = NldmStep::new(&ctx)?;
     let mut csm_step = CsmStep::new(&ctx)?;
-    let circuits = nldm_step.circuits() + csm_step.circuits();
+    let mut gate_step = GateStep::new(&ctx)?;
+    let circuits = nldm_step.circuits() + csm_step.circuits() + gate_step.circuits();
     eprintln!("char: {} cells at {} corners, {} circuits, {} workers", chosen.len(), corners.len(), circuits, o.jobs);
-    let mut step_stats = run_phase(&mut pool, &mut [&mut nldm_step, &mut csm_step])?;
+    let mut step_stats = run_phase(&mut pool, &mut [&mut nldm_step, &mut csm_step, &mut gate_step])?;
 
     // Models
     let mut failed_jobs: Vec<String> = csm_step.failures();
@@ -221,6 +223,22 @@ pub fn run(o: &Options) -> Result<i32, String> {
             Err(e) => f.left_out = Some(e),
         }
         figures.insert((corner.name.clone(), cell.name.clone()), f);
+    }
+
+    // Gate parameters. A model whose G misses the transfer's is left out.
+    let mut gates: BTreeMap<(String, String), crate::charfile::GateFigures> = BTreeMap::new();
+    for (ci, corner, g) in gate_step.finish(&csm_step) {
+        let cell = chosen[ci];
+        if let Some(e) = &g.failure {
+            if g.g_agrees == Some(false) {
+                if let Some(f) = figures.get_mut(&(corner.name.clone(), cell.name.clone())) {
+                    f.left_out.get_or_insert(e.clone());
+                }
+            } else {
+                failed_jobs.push(format!("{} at {}: gate parameters: {e}", cell.name, corner.name));
+            }
+        }
+        gates.insert((corner.name.clone(), cell.name.clone()), g);
     }
 
     // Checks of the written models: capacitances and playback
@@ -312,6 +330,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
             Written::LeftOut(l) => m.left_out.push(l),
             Written::Cell(mut ch) => {
                 ch.csm = figures.get(&(corner.name.clone(), cell.name.clone())).cloned();
+                ch.gate = gates.get(&(corner.name.clone(), cell.name.clone())).cloned();
                 let [json, libp, _] = char_paths(&o.build, &corner.name, &cell.name);
                 write_atomic(&json, &serde_json::to_string_pretty(&ch).map_err(|e| e.to_string())?)?;
                 let text = liberty::write_cell_library(&su.header, &corner, cell, &ch, nldm_step.areas[ci])?;

@@ -74,6 +74,46 @@ pub struct CellChar {
     /// The current-source model's figures, where the CSM step ran
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub csm: Option<CsmFigures>,
+    /// The paper's gate parameters, where the cell is a latch's gate
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub gate: Option<GateFigures>,
+}
+
+/// A latch gate's parameters at one corner (V, s, 1/s), each with the runs that made it
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq, Default)]
+pub struct GateFigures {
+    /// The input driven, and the other input's level
+    pub feedback: String,
+    pub idle_level: f64,
+    /// From decks/transfer.sp: V_m = F(V_L, V_m), G = -dF/dV there, the last sweep step and rounds
+    pub v_m: Option<f64>,
+    pub g_transfer: Option<f64>,
+    pub transfer_step: Option<f64>,
+    pub transfer_rounds: u32,
+    pub transfer_runs: Vec<String>,
+    /// From the stage tables at the chain's own fixed point V_m_csm: the product of the stage gains,
+    /// and each stage's (V_in, V_out, gain)
+    pub v_m_csm: Option<f64>,
+    pub g_csm: Option<f64>,
+    pub csm_stages: Vec<(f64, f64, f64)>,
+    pub csm_runs: Vec<String>,
+    /// 100 |G_csm - G_transfer| / G_transfer, and whether it holds the bound
+    pub g_error_pct: Option<f64>,
+    pub g_agrees: Option<bool>,
+    /// From decks/step.sp: times from the input's 50 % crossing to 28.3 % and 63.2 % of the output
+    /// swing, for the output rising and falling
+    pub t28_rise: Option<f64>,
+    pub t63_rise: Option<f64>,
+    pub t28_fall: Option<f64>,
+    pub t63_fall: Option<f64>,
+    /// RC and tau averaged over rise and fall
+    pub rc: Option<f64>,
+    pub tau: Option<f64>,
+    pub step_runs: Vec<String>,
+    /// alpha, region, G_c, frequency and resolution rate; only where both G agree
+    pub prediction: Option<crate::gate::Prediction>,
+    /// Why a figure is missing: a failed run, or G outside the bound
+    pub failure: Option<String>,
 }
 
 /// What the CSM step measured for one (cell, corner)

@@ -429,6 +429,7 @@ mod tests {
             function_text: BTreeMap::from([(out.to_string(), func.to_string())]),
             grid: "sky130_fd_sc_hd__inv_1".into(),
             stages: vec![],
+            feedback: None,
         }
     }
 
@@ -474,6 +475,7 @@ mod tests {
             arcs,
             cache_keys: vec![],
             csm: None,
+            gate: None,
         }
     }
 

@@ -35,10 +35,12 @@ enum Command {
     },
     /// Print the pending list; fails when it holds an accuracy gate or a row does not parse
     Pending { file: PathBuf },
-    /// Print the model figures that char measured at one corner, "name = value" a line, for
-    /// signoff's benches; fails where a figure is missing
+    /// Print figures for signoff's benches, "name = value" a line; fails where a figure is missing.
+    /// csm: the model figures that char measured at one corner. gain: one gate's transfer G,
+    /// simulated again on $SIGNOFF_NETLIST under $SIGNOFF_HEADER in $SIGNOFF_DIR, against the CSM's
+    /// G that char recorded. paper: the paper's two examples through the solvers
     Bench {
-        /// What to print: csm
+        /// What to print: csm, gain or paper
         what: String,
         /// The corner [default: $SIGNOFF_CORNER]
         #[arg(long)]
@@ -46,6 +48,12 @@ enum Command {
         /// Cells, comma-separated [default: every cell of cells/library.toml]
         #[arg(long, value_name = "X,Y")]
         cells: Option<String>,
+        #[arg(long, value_name = "DIR", default_value = "build")]
+        build: PathBuf,
+    },
+    /// Print every latch gate's parameters at every corner from build/char as a Markdown table,
+    /// and each gate's least resolution rate
+    Gates {
         #[arg(long, value_name = "DIR", default_value = "build")]
         build: PathBuf,
     },
@@ -94,11 +102,31 @@ fn report(what: &str, r: Result<i32, String>) -> i32 {
     })
 }
 
+fn signoff_var(name: &str) -> Result<PathBuf, String> {
+    std::env::var(name).ok().filter(|s| !s.is_empty()).map(PathBuf::from).ok_or_else(|| format!("{name} is not set: the gain bench runs under signoff"))
+}
+
 fn bench(what: &str, corner: Option<String>, cells: Vec<String>, build: &Path) -> Result<i32, String> {
-    if what != "csm" {
-        return Err(format!("unknown bench '{what}' (known: csm)"));
+    if what == "paper" {
+        print!("{}", fermata_check::gate::paper_rows()?);
+        return Ok(0);
+    }
+    if what != "csm" && what != "gain" {
+        return Err(format!("unknown bench '{what}' (known: csm, gain, paper)"));
     }
     let corner = corner.or_else(|| std::env::var("SIGNOFF_CORNER").ok()).ok_or("no --corner and no SIGNOFF_CORNER")?;
+    if what == "gain" {
+        let [cell] = cells.as_slice() else {
+            return Err("the gain bench takes exactly one cell (--cells)".into());
+        };
+        let root = std::env::current_dir().map_err(|e| e.to_string())?;
+        let (header, netlist) = (signoff_var("SIGNOFF_HEADER")?, signoff_var("SIGNOFF_NETLIST")?);
+        let run_dir = signoff_var("SIGNOFF_DIR")?.join("run");
+        let g_csm = fermata_check::bench::committed_g_csm(build, &corner, cell)?;
+        let (g, v_m) = fermata_check::bench::transfer_gain(&root, &corner, cell, &header, &netlist, &run_dir)?;
+        print!("{}", fermata_check::bench::gain_rows(g, v_m, g_csm)?);
+        return Ok(0);
+    }
     let cells = if cells.is_empty() {
         let root = std::env::current_dir().map_err(|e| e.to_string())?;
         cells::load_library(&root)?.cells.into_iter().map(|c| c.name).collect()
@@ -106,6 +134,15 @@ fn bench(what: &str, corner: Option<String>, cells: Vec<String>, build: &Path) -
         cells
     };
     print!("{}", fermata_check::bench::csm_rows(build, &corner, &cells)?);
+    Ok(0)
+}
+
+fn gates(build: &Path) -> Result<i32, String> {
+    let root = std::env::current_dir().map_err(|e| e.to_string())?;
+    let limits = fermata_check::corners::LimitsFile::read(&root.join("signoff/fermata.limits.toml"))?;
+    let corners: Vec<String> = limits.corners.iter().map(|c| c.name.clone()).collect();
+    let cells: Vec<String> = cells::load_library(&root)?.cells.into_iter().filter(|c| c.feedback.is_some()).map(|c| c.name).collect();
+    print!("{}", fermata_check::bench::gate_table(build, &corners, &cells)?);
     Ok(0)
 }
 
@@ -119,6 +156,7 @@ fn main() {
             "points",
             options(run, vec![], vec![], command).and_then(|o| points::run(&o.root, &o.build, Path::new(&file), o.jobs, o.cache)),
         ),
+        Command::Gates { build } => report("gates", gates(&build)),
         Command::Bench { what, corner, cells, build } => report("bench", bench(&what, corner, list(cells.as_deref()), &build)),
         Command::Char { corners, cells, run } => report(
             "char",

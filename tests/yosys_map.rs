@@ -96,6 +96,7 @@ fn library(build: &Path) -> PathBuf {
             arcs: arc_tables,
             cache_keys: vec![],
             csm: None,
+            gate: None,
         };
         let area = cell_area(&root(), &cell.name, &cell.netlist, &pdk()).unwrap();
         let text = write_cell_library(&header, &corner, cell, &ch, area).unwrap();

@@ -21,6 +21,12 @@ pub const FINE: f64 = 0.01;
 pub const COARSE: f64 = 0.05;
 /// The fine step covers the switching point this far either side
 pub const WINDOW: f64 = 0.1;
+/// The free-stack table's finest step, over the input within GAIN_WINDOW_IN of the switching point
+/// and the output within GAIN_WINDOW_OUT of it: the latch's G is a ratio of two slopes there, and
+/// the multilinear slopes of the 10 mV table missed the transfer's G by up to 1.8 %.
+pub const GAIN_STEP: f64 = 0.001;
+pub const GAIN_WINDOW_IN: f64 = 0.025;
+pub const GAIN_WINDOW_OUT: f64 = 0.1;
 pub const CAP_STEP: f64 = 0.1;
 pub const CAP_STACK_STEP: f64 = 0.2;
 /// The stack node's capacitance step within CAP_RAIL_SPAN of its rail
@@ -76,6 +82,51 @@ pub fn switching_point(g: &Grid) -> Result<f64, String> {
     found.ok_or_else(|| "switching point: the output current does not change sign along V_in = V_out".to_string())
 }
 
+/// The 10 mV table over (V_in, V_out) with the fine blocks' values, `fine` joined in the order of
+/// free_fine_job's sweeps (input fastest), on the union of both axes. Every point of the union is in
+/// one block at least; where two hold it they must agree.
+pub fn refine(coarse: &Grid, fin: &[f64], fout: &[f64], fine: &[f64]) -> Result<Grid, String> {
+    let (cin, cout) = (&coarse.axes[0], &coarse.axes[1]);
+    let blocks: [(&[f64], &[f64]); 3] = [(fin, cout), (cin, fout), (fin, fout)];
+    let want: usize = blocks.iter().map(|(a, b)| a.len() * b.len()).sum();
+    if fine.len() != want {
+        return Err(format!("the fine free-stack sweeps hold {} points, {want} expected", fine.len()));
+    }
+    let ain = union(cin, fin);
+    let aout = union(cout, fout);
+    let mut values: Vec<Option<f64>> = vec![None; ain.len() * aout.len()];
+    let place = |values: &mut Vec<Option<f64>>, x: f64, y: f64, v: f64| -> Result<(), String> {
+        let i = ain.iter().position(|a| (a - x).abs() < 1e-9).ok_or_else(|| format!("{x} V is not on the input axis"))?;
+        let j = aout.iter().position(|a| (a - y).abs() < 1e-9).ok_or_else(|| format!("{y} V is not on the output axis"))?;
+        let slot = &mut values[i + ain.len() * j];
+        if let Some(old) = *slot {
+            // Each sweep starts its Newton iterations from its own last point, so the stack node of
+            // a stacked stage settles a little differently.
+            if (old - v).abs() > 1e-4 * old.abs().max(v.abs()) + 1e-12 {
+                return Err(format!("two sweeps disagree at ({x}, {y}) V: {old:e} and {v:e} A"));
+            }
+        }
+        *slot = Some(v);
+        Ok(())
+    };
+    for (j, y) in cout.iter().enumerate() {
+        for (i, x) in cin.iter().enumerate() {
+            place(&mut values, *x, *y, coarse.values[i + cin.len() * j])?;
+        }
+    }
+    let mut k = 0;
+    for (a, b) in blocks {
+        for y in b {
+            for x in a {
+                place(&mut values, *x, *y, fine[k])?;
+                k += 1;
+            }
+        }
+    }
+    let values: Vec<f64> = values.into_iter().collect::<Option<Vec<f64>>>().ok_or("a point of the joined table has no value")?;
+    Grid::new(vec![ain, aout], values)
+}
+
 fn node(pin: &str) -> String {
     pin.to_ascii_lowercase()
 }
@@ -124,6 +175,7 @@ pub fn iv_circuit(root: &Path, models: &Path, cell: &Cell, kind: StageKind, proc
 #[derive(Default)]
 struct InputRuns {
     free: Option<Grid>,
+    free_keys: Vec<String>,
     vm: Option<f64>,
     /// Axes of the current table: input, stack, output; and the two output sweeps
     iv_axes: Option<(Vec<f64>, Vec<f64>, Vec<f64>, Vec<f64>, Vec<f64>)>,
@@ -148,6 +200,7 @@ struct StageUnit {
 
 enum Dest {
     Free { unit: usize, input: String },
+    FreeFine { unit: usize, input: String },
     Iv { unit: usize, input: String, index: usize },
     Ac { unit: usize, input: String, index: usize },
 }
@@ -218,7 +271,7 @@ impl<'a> CsmStep<'a> {
 
     fn push(&mut self, d: Dest, job: Job, fixture: &'static str, cost: f64) -> Tagged {
         let ui = match &d {
-            Dest::Free { unit, .. } | Dest::Iv { unit, .. } | Dest::Ac { unit, .. } => *unit,
+            Dest::Free { unit, .. } | Dest::FreeFine { unit, .. } | Dest::Iv { unit, .. } | Dest::Ac { unit, .. } => *unit,
         };
         self.units[ui].outstanding += 1;
         let circuit = self.circuit(ui, fixture);
@@ -240,6 +293,40 @@ impl<'a> CsmStep<'a> {
         let measures = vec![Measure::Vector { name: "i_out".into(), vec: format!("i(vi1_{o})"), imaginary: false }];
         let job = self.job(ui, format!("iv2/{input}"), self.idle_alters(ui, input), vec![sweep], measures);
         Ok(self.push(Dest::Free { unit: ui, input: input.to_string() }, job, "iv2", 2.0))
+    }
+
+    /// The fine window's axes about the switching point, on the 1 mV grid so that they meet the
+    /// 10 mV axis at its own points
+    fn gain_axes(&self, ui: usize, input: &str) -> Result<(Vec<f64>, Vec<f64>), String> {
+        let u = &self.units[ui];
+        let (lo, hi) = (-MARGIN, u.corner.vdd + MARGIN);
+        let vm = u.runs[input].vm.ok_or("no switching point")?;
+        let centre = (vm / GAIN_STEP).round() * GAIN_STEP;
+        let window = |w: f64| -> Result<Vec<f64>, String> {
+            let (a, b) = (round_nv((centre - w).max(lo)), round_nv((centre + w).min(hi)));
+            sweep_count(a, b, GAIN_STEP)?;
+            Ok(axis(a, b, GAIN_STEP))
+        };
+        Ok((window(GAIN_WINDOW_IN)?, window(GAIN_WINDOW_OUT)?))
+    }
+
+    /// The blocks of the free-stack table that the 10 mV sweep lacks: fine input by 10 mV output,
+    /// 10 mV input by fine output, and fine by fine
+    fn free_fine_job(&mut self, ui: usize, input: &str) -> Result<Tagged, String> {
+        let u = &self.units[ui];
+        let (lo, hi) = (-MARGIN, u.corner.vdd + MARGIN);
+        let (fin, fout) = self.gain_axes(ui, input)?;
+        let (i, o) = (node(input), node(&u.output));
+        let (a, b) = (fin[0], fin[fin.len() - 1]);
+        let (c, d) = (fout[0], fout[fout.len() - 1]);
+        let sweeps = vec![
+            Sweep { alters: vec![], analysis: format!("dc v{i} {a:e} {b:e} {GAIN_STEP:e} v{o} {lo:e} {hi:e} {FINE:e}") },
+            Sweep { alters: vec![], analysis: format!("dc v{i} {lo:e} {hi:e} {FINE:e} v{o} {c:e} {d:e} {GAIN_STEP:e}") },
+            Sweep { alters: vec![], analysis: format!("dc v{i} {a:e} {b:e} {GAIN_STEP:e} v{o} {c:e} {d:e} {GAIN_STEP:e}") },
+        ];
+        let measures = vec![Measure::Vector { name: "i_out".into(), vec: format!("i(vi1_{o})"), imaginary: false }];
+        let job = self.job(ui, format!("iv2fine/{input}"), self.idle_alters(ui, input), sweeps, measures);
+        Ok(self.push(Dest::FreeFine { unit: ui, input: input.to_string() }, job, "iv2", 2.0))
     }
 
     fn iv_jobs(&mut self, ui: usize, input: &str) -> Result<Vec<Tagged>, String> {
@@ -478,6 +565,37 @@ impl<'a> CsmStep<'a> {
         out
     }
 
+    /// The static output current tables over (V_in, V_out), the stack node at its DC value, along
+    /// the chain of stages from the cell's input `pin` to its output, the other inputs idle; with
+    /// the cache keys of their sweeps.
+    pub fn dc_chain(&self, ci: usize, corner: &str, pin: &str) -> Result<(Vec<Grid>, Vec<String>), String> {
+        let mut grids = vec![];
+        let mut keys = vec![];
+        let mut node = pin.to_string();
+        for (si, r) in self.refs[ci].iter().enumerate() {
+            let Some((stage_pin, _)) = r.inputs.iter().find(|(_, n)| *n == node) else {
+                return Err(format!("stage {si} ({}) is not driven by {node}", r.cell));
+            };
+            let u = self
+                .units
+                .iter()
+                .find(|u| self.lib[u.cell].name == r.cell && u.corner.name == corner)
+                .ok_or_else(|| format!("no stage unit of {} at {corner}", r.cell))?;
+            let runs = u.runs.get(stage_pin).ok_or_else(|| format!("stage {si} ({}): no runs of input {stage_pin}", r.cell))?;
+            let Some(g) = &runs.free else {
+                return Err(format!("stage {si} ({}): no current table of input {stage_pin}", r.cell));
+            };
+            grids.push(g.clone());
+            keys.extend(runs.free_keys.iter().cloned());
+            node = r.output.1.clone();
+        }
+        let cell = self.cells[ci];
+        if node != cell.outputs()[0] {
+            return Err(format!("{}: the chain from {pin} ends at {node}, not at the output", cell.name));
+        }
+        Ok((grids, keys))
+    }
+
     pub fn failures(&self) -> Vec<String> {
         self.units.iter().flat_map(|u| u.failures.iter().cloned()).collect()
     }
@@ -562,11 +680,12 @@ impl Step for CsmStep<'_> {
     fn outcome(&mut self, tag: u64, out: &Outcome) -> Vec<Tagged> {
         let d = match &self.dest[tag as usize] {
             Dest::Free { unit, input } => Dest::Free { unit: *unit, input: input.clone() },
+            Dest::FreeFine { unit, input } => Dest::FreeFine { unit: *unit, input: input.clone() },
             Dest::Iv { unit, input, index } => Dest::Iv { unit: *unit, input: input.clone(), index: *index },
             Dest::Ac { unit, input, index } => Dest::Ac { unit: *unit, input: input.clone(), index: *index },
         };
         let ui = match &d {
-            Dest::Free { unit, .. } | Dest::Iv { unit, .. } | Dest::Ac { unit, .. } => *unit,
+            Dest::Free { unit, .. } | Dest::FreeFine { unit, .. } | Dest::Iv { unit, .. } | Dest::Ac { unit, .. } => *unit,
         };
         self.units[ui].outstanding -= 1;
         let result = match out {
@@ -582,6 +701,10 @@ impl Step for CsmStep<'_> {
         if !self.units[ui].failures.is_empty() {
             return vec![];
         }
+        let key = match out {
+            Outcome::Ok { key, .. } => key.clone(),
+            Outcome::Failed(_) => unreachable!(),
+        };
         let vec_of = |name: &str| result.vectors.get(name).cloned().ok_or_else(|| format!("{}: no vector {name} in its result", result.id));
         let r: Result<Vec<Tagged>, String> = (|| match &d {
             Dest::Free { input, .. } => {
@@ -593,12 +716,23 @@ impl Step for CsmStep<'_> {
                 let stacked = u.kind.stack().is_some();
                 let runs = self.units[ui].runs.get_mut(&input).unwrap();
                 runs.free = Some(g);
+                runs.free_keys.push(key);
                 runs.vm = Some(vm);
+                let mut jobs = vec![self.free_fine_job(ui, &input)?];
                 if stacked {
-                    self.iv_jobs(ui, &input)
-                } else {
-                    Ok(vec![])
+                    jobs.extend(self.iv_jobs(ui, &input)?);
                 }
+                Ok(jobs)
+            }
+            Dest::FreeFine { input, .. } => {
+                let input = input.clone();
+                let (fin, fout) = self.gain_axes(ui, &input)?;
+                let runs = self.units[ui].runs.get_mut(&input).unwrap();
+                let coarse = runs.free.clone().ok_or("no 10 mV free-stack table")?;
+                let g = refine(&coarse, &fin, &fout, &vec_of("i_out")?).map_err(|e| format!("{}: {e}", result.id))?;
+                runs.free = Some(g);
+                runs.free_keys.push(key);
+                Ok(vec![])
             }
             Dest::Iv { input, index, .. } => {
                 let (input, index) = (input.clone(), *index);
@@ -625,6 +759,43 @@ impl Step for CsmStep<'_> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    // A plane sampled at 0.1 V, then at 0.05 V in a window of each axis: the joined table is the
+    // plane at every point of the union
+    #[test]
+    fn refine_joins_the_fine_blocks() {
+        let f = |x: f64, y: f64| 1e-4 * x - 3e-5 * y + 2e-6 * x * y;
+        let cin = axis(0.0, 0.4, 0.1);
+        let cout = axis(0.0, 0.3, 0.1);
+        let mut cv = vec![];
+        for y in &cout {
+            for x in &cin {
+                cv.push(f(*x, *y));
+            }
+        }
+        let coarse = Grid::new(vec![cin.clone(), cout.clone()], cv).unwrap();
+        let (fin, fout) = (axis(0.1, 0.2, 0.05), axis(0.2, 0.3, 0.05));
+        let mut fine = vec![];
+        for (a, b) in [(&fin, &cout), (&cin, &fout), (&fin, &fout)] {
+            for y in b {
+                for x in a {
+                    fine.push(f(*x, *y));
+                }
+            }
+        }
+        let g = refine(&coarse, &fin, &fout, &fine).unwrap();
+        assert_eq!((g.axes[0].len(), g.axes[1].len()), (6, 5));
+        for (j, y) in g.axes[1].iter().enumerate() {
+            for (i, x) in g.axes[0].iter().enumerate() {
+                assert!((g.values[i + 6 * j] - f(*x, *y)).abs() < 1e-15);
+            }
+        }
+        assert!(refine(&coarse, &fin, &fout, &fine[1..]).unwrap_err().contains("points"));
+        let mut off = fine.clone();
+        // the first fine point sits on the 10 mV sweep's (0.1, 0.0)
+        off[0] *= 1.01;
+        assert!(refine(&coarse, &fin, &fout, &off).unwrap_err().contains("disagree"));
+    }
 
     #[test]
     fn axes_end_on_both_rails_and_join() {

@@ -4,6 +4,7 @@
 
 pub mod capacitance;
 pub mod csm;
+pub mod gate;
 pub mod nldm;
 pub mod playback;
 

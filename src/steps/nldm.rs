@@ -339,5 +339,6 @@ fn cell_char(cell: &Cell, u: &Unit, run: &RunInfo) -> Result<CellChar, String> {
         arcs,
         cache_keys: keys,
         csm: None,
+        gate: None,
     })
 }

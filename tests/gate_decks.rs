@@ -1,0 +1,136 @@
+//! decks/transfer.sp and decks/step.sp on stand-in gates of known G, RC and tau, through the built
+//! binary's workers; no kit models are loaded
+
+use fermata_check::cells::{self, Cell};
+use fermata_check::charfile::GateFigures;
+use fermata_check::ngspice::pool::{Outcome, Pool, PoolJob};
+use fermata_check::steps::gate::{self, step_circuit, step_figures, transfer_circuit, Kit, TransferSearch};
+use std::path::{Path, PathBuf};
+
+struct Tree(PathBuf);
+
+impl Tree {
+    /// The stand-in cells and the two deck templates in a folder of their own
+    fn new(tag: &str) -> Tree {
+        let repo = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let root = std::env::temp_dir().join(format!("fermata-gate-{tag}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&root);
+        std::fs::create_dir_all(root.join("cells")).unwrap();
+        std::fs::create_dir_all(root.join("decks")).unwrap();
+        for f in std::fs::read_dir(repo.join("tests/cases/gate/cells")).unwrap() {
+            let f = f.unwrap().path();
+            std::fs::copy(&f, root.join("cells").join(f.file_name().unwrap())).unwrap();
+        }
+        for d in ["transfer.sp", "step.sp"] {
+            std::fs::copy(repo.join("decks").join(d), root.join("decks").join(d)).unwrap();
+        }
+        std::fs::write(root.join("header.spice"), "* no device models\n").unwrap();
+        Tree(root)
+    }
+
+    fn cell(&self, name: &str) -> Cell {
+        cells::load_library(&self.0).unwrap().cells.into_iter().find(|c| c.name == name).unwrap()
+    }
+
+    fn pool(&self) -> Pool {
+        Pool::with_executable(2, &self.0.join("run"), None, PathBuf::from(env!("CARGO_BIN_EXE_fermata-check"))).unwrap()
+    }
+}
+
+impl Drop for Tree {
+    fn drop(&mut self) {
+        let _ = std::fs::remove_dir_all(&self.0);
+    }
+}
+
+const VDD: f64 = 1.8;
+
+fn header(t: &Tree) -> PathBuf {
+    t.0.join("header.spice")
+}
+
+/// The transfer search on one worker, to its end
+fn transfer(t: &Tree, pool: &mut Pool, cell: &Cell) -> Result<gate::TransferGain, String> {
+    let h = header(t);
+    let circuit = transfer_circuit(&t.0, Kit::Header(&h), cell, &cell.netlist, "tt", VDD, 0.0)?;
+    let mut search = TransferSearch::new(VDD);
+    loop {
+        let job = search.job(&format!("test/{}/transfer", cell.name), 27.0);
+        let out = pool.run(vec![PoolJob { circuit: circuit.clone(), job, cost: 1.0 }]);
+        let r = match &out[0] {
+            Outcome::Ok { result, .. } => result.clone(),
+            Outcome::Failed(f) => return Err(f.error.clone()),
+        };
+        if search.take(&r.vectors["v_in"], &r.vectors["v_out"])? {
+            return Ok(search.result.unwrap());
+        }
+    }
+}
+
+fn step(t: &Tree, pool: &mut Pool, cell: &Cell) -> Result<GateFigures, String> {
+    let h = header(t);
+    let circuit = step_circuit(&t.0, Kit::Header(&h), cell, &cell.netlist, "tt", VDD, 0.0)?;
+    let job = gate::step_job(&format!("test/{}/step", cell.name), 27.0, VDD);
+    let out = pool.run(vec![PoolJob { circuit, job, cost: 1.0 }]);
+    match &out[0] {
+        Outcome::Ok { result, .. } => {
+            let mut f = GateFigures::default();
+            step_figures(&mut f, &result.values)?;
+            Ok(f)
+        }
+        Outcome::Failed(f) => Err(f.error.clone()),
+    }
+}
+
+// G = 5 and V_m = 4.9/6 V exactly, since the stand-in is linear between the rails
+#[test]
+fn transfer_finds_the_gain_of_a_linear_gate() {
+    let t = Tree::new("linear");
+    let mut pool = t.pool();
+    let g = transfer(&t, &mut pool, &t.cell("t_linear")).unwrap();
+    pool.shutdown();
+    assert!((g.g - 5.0).abs() < 1e-4, "{g:?}");
+    assert!((g.v_m - 4.9 / 6.0).abs() < 1e-7, "{g:?}");
+    assert_eq!(g.rounds, 2);
+}
+
+// A first-order lag of 40 ps behind 7 ps of line. The two-point construction gives
+// RC = 1.5 ln(0.717/0.368) 40 ps = 40.04 ps and tau = 7 ps + 40 ps - RC = 6.96 ps; the input's 1 ps
+// edge moves both by a fraction of a picosecond. A swapped output level or a factor of 2 in RC
+// misses by tens of picoseconds.
+#[test]
+fn step_gives_rc_and_tau_of_a_delayed_lag() {
+    let t = Tree::new("rc");
+    let mut pool = t.pool();
+    let f = step(&t, &mut pool, &t.cell("t_delay_rc")).unwrap();
+    pool.shutdown();
+    let (rc, tau) = (f.rc.unwrap(), f.tau.unwrap());
+    let rc_hand = 1.5 * (0.717f64 / 0.368).ln() * 40e-12;
+    let tau_hand = 7e-12 + 40e-12 - rc_hand;
+    assert!((rc - rc_hand).abs() < 0.01 * rc_hand, "RC {rc:e} against {rc_hand:e}");
+    assert!((tau - tau_hand).abs() < 0.5e-12, "tau {tau:e} against {tau_hand:e}");
+    // rise and fall alike
+    assert!((f.t63_rise.unwrap() - f.t63_fall.unwrap()).abs() < 0.1e-12, "{f:?}");
+}
+
+#[test]
+fn a_gate_that_never_moves_fails_both_decks() {
+    let t = Tree::new("stuck");
+    let mut pool = t.pool();
+    let cell = t.cell("t_stuck");
+    let e = transfer(&t, &mut pool, &cell).unwrap_err();
+    assert!(e.contains("round 0"), "{e}");
+    let e = step(&t, &mut pool, &cell).unwrap_err();
+    assert!(e.contains("t28_fall") || e.contains("delay"), "{e}");
+    pool.shutdown();
+}
+
+#[test]
+fn a_missing_netlist_or_template_fails() {
+    let t = Tree::new("missing");
+    let cell = t.cell("t_linear");
+    let h = header(&t);
+    assert!(transfer_circuit(&t.0, Kit::Header(&h), &cell, Path::new("cells/nothing.spice"), "tt", VDD, 0.0).is_err());
+    std::fs::remove_file(t.0.join("decks/step.sp")).unwrap();
+    assert!(step_circuit(&t.0, Kit::Header(&h), &cell, &cell.netlist, "tt", VDD, 0.0).unwrap_err().contains("step.sp"));
+}

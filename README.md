@@ -32,6 +32,12 @@ kept: delay and slew on unseen slew and load points within 5 % or 2 ps, and each
 entry within 5 % or 0.1 fF. A model that misses is deleted and named in the manifest with its
 measured error. Every part not built yet stands in signoff/pending.
 
+The three latch gates (nor2_1, nand2_2 and fermata__nor2b_1) also get the RS flip-flop paper's gate
+parameters at every corner (doc/gate.md): V_m and G from a DC transfer, G again from the model's
+stage tables (the two must agree within 1.5 %, or the model is left out), RC and τ from the step
+response, and from these α, the region on the α-G plane, G_c, the predicted ringing frequency and
+the resolution rate. The transistor latch runs they are held against are not built yet.
+
 ## The two commands
 
     make          # the main job: fermata-check char (every cell of cells/ at every corner), make lib
@@ -60,6 +66,9 @@ accuracy gate standing in signoff/pending.
     fermata-check points FILE [--jobs N] [--no-cache] [--build DIR]   # a sample of arc points, as CSV
     fermata-check pending signoff/pending               # the list; fails on an accuracy gate
     fermata-check bench csm [--corner C] [--cells X,Y]  # the model figures of build/char, for signoff
+    fermata-check bench gain --cells GATE               # under signoff: the gate's transfer G again, against the model's
+    fermata-check bench paper                           # the paper's worked examples through the solvers
+    fermata-check gates [--build DIR]                   # every latch gate's parameters at every corner, as a table
     make lib                                            # merge build/lib/CORNER/cells by manifest
     make sample                                         # renew reports/fermata_tt_027C_1v80.lib
     make bench                                          # the per-point benchmark (bench/README.md)
@@ -72,7 +81,7 @@ A corner subset writes into the same tree, so a cluster can run one job per corn
 
 | file | what |
 |---|---|
-| build/char/CORNER/CELL.json | measured tables (SI units), grids, pin capacitances, the between-points check, cache keys of the runs |
+| build/char/CORNER/CELL.json | measured tables (SI units), grids, pin capacitances, the between-points check, the model's figures, a latch gate's parameters, cache keys of the runs |
 | build/lib/CORNER/cells/CELL.lib | a whole Liberty library holding one cell |
 | build/csm/CORNER/CELL.sp | the cell's current-source model, the subcircuit CELL__csm (generated) |
 | build/csm/CORNER/CELL/*.tbl | its XSPICE table files |
@@ -122,9 +131,9 @@ fails it.
 ## Layout
 
     cells/     the netlists (one .subckt a file, the kit's port order) and library.toml
-    decks/     SPICE deck templates (arc.sp, pincap.sp, iv.sp, cap.sp, playback.sp; per_point.sp is the benchmark's)
-    src/       cells, corners, kit, measure, table, nldm, liberty, playback, bench, char, points, pending
-    src/steps/ one module a step of char: nldm, csm (extraction), capacitance, playback
+    decks/     SPICE deck templates (arc.sp, pincap.sp, iv.sp, cap.sp, playback.sp, transfer.sp, step.sp; per_point.sp is the benchmark's)
+    src/       cells, corners, kit, measure, table, nldm, liberty, playback, gate (the paper's solvers), bench, char, points, pending
+    src/steps/ one module a step of char: nldm, csm (extraction), gate (transfer and step), capacitance, playback
     src/csm/   the model: grids, XSPICE table files, stages, the writer, the capacitance check
     src/ngspice/  FFI, session, worker, job runner, pool, cache
     tcl/       merge_lib.tcl (make lib)
@@ -132,4 +141,4 @@ fails it.
     tests/     cases, fixtures, faults (planted patches), integration tests
     reports/   the committed Liberty sample
     bench/     the benchmark against a per-point flow
-    doc/       design_review.rst, method notes (nldm.md, csm.md)
+    doc/       design_review.rst, method notes (nldm.md, csm.md, gate.md)
