@@ -5,8 +5,8 @@ We keep one row here for every finding raised against the design or the code: it
 how severe it is, the fix (or why there is none) and the test or run that covers it. The findings
 come from "fermata-check: design review" (O, L and B findings, and its second round, C1 to C5),
 from "Cases from a second review of the plan" (cases 1 to 5, the project's issue 4) and from the
-first review of the landed code (issue 6, item 8), and from building the current-source models
-(issue 7).
+first review of the landed code (issue 6, item 8), from building the current-source models
+(issue 7, rows m1 to m6) and from measuring the gate parameters (issue 8, rows g1 to g3).
 
 Severity is graded on one scale:
 
@@ -36,7 +36,14 @@ Design review
      - high
      - G is the product over stages of (∂I/∂V_in)/(∂I/∂V_out) at each stage's DC point, and must
        agree with transfer.sp within 1.5 % before any region is drawn.
-     - not built yet: plan:gate-parameters
+     - - src/gate.rs::chain_of_two_linear_stages, src/gate.rs::chain_fixed_point_of_two_linear_stages
+         (the product of positive stage gains)
+       - src/steps/gate.rs::csm_gain_outside_the_bound_stops_the_prediction (1 % agrees, 2 % gives
+         no region)
+       - signoff spec rows gain_sky130_fd_sc_hd__nor2_1, gain_sky130_fd_sc_hd__nand2_2 and
+         gain_fermata__nor2b_1 at nine corners: the transfer simulated again on signoff's netlist
+         against the model's G
+       - run: "Gate parameter notes", Figures (worst 0.562 %, fermata__nor2b_1 at ss_n40C_1v60)
    * - O2
      - A stage model without the stack's internal node lets the NOR2 output rise early on the arc
        from A (53.5 ps from A against 41.0 ps from B in the kit's tables). nand2_2 has the same
@@ -421,3 +428,33 @@ Found while the models were built (issue 7).
      - Those messages are error lines of the session, and fail the run.
      - - src/ngspice/session.rs::a_singular_matrix_stands_until_stepping_completes
        - tests/csm_writer.rs::missing_or_garbled_table_fails_the_run (plain ngspice)
+   * - g1
+     - The model's G from the 10 mV free-stack tables missed the transfer's G by up to 1.823 %
+       (nor2_1 at ff_n40C_1v95, 13.459 against 13.218), because the multilinear slopes of a 10 mV
+       cell differ from the tangent by a first-order term.
+     - high
+     - The free-stack table of every stage input carries 1 mV steps over V_m ± 25 mV on the input
+       and V_m ± 0.1 V on the output, joined to the 10 mV table on the union of the axes. An
+       inverter's written table is that joined table.
+     - - src/steps/csm.rs::tests::refine_joins_the_fine_blocks
+       - run: "Gate parameter notes", Figures (worst single-stage error 0.304 %)
+   * - g2
+     - For fermata__nor2b_1, whose G is in the thousands, the chain of stage tables taken at the
+       transfer's V_m ended far from the fixed point (the third stage's output at 0.073 V against
+       V_m = 0.667 V at ss_n40C_1v60), so the third stage's gain was taken off its high-gain region
+       and the model's G came out at 5191 against 12430.
+     - high
+     - The model's G is taken at the chain's own fixed point, found by bisection within 20 mV of
+       the transfer's V_m; both V_m are recorded.
+     - - src/gate.rs::chain_fixed_point_of_two_linear_stages
+       - run: "Gate parameter notes", Figures
+   * - g3
+     - With G in the thousands the buffered gate's output crosses the whole supply within a
+       millivolt of input, so a fixed sweep step gives either a slope across the rails or, at a
+       fine step over the whole range, millions of points.
+     - medium
+     - The transfer narrows round by round on the interval that held V_m, at a step and at half
+       of it, until G moves by less than 0.1 %, with six rounds at most; solved at reltol 1e-7.
+     - - src/steps/gate.rs::tests::a_linear_transfer_settles_in_the_second_round
+       - src/steps/gate.rs::tests::a_transfer_that_never_settles_fails_at_the_round_limit
+       - tests/gate_decks.rs::transfer_finds_the_gain_of_a_linear_gate

@@ -767,4 +767,27 @@ mod tests {
         assert!(chain_fixed_point(&[&s1, &s2, &s3], 0.801, 0.799).is_err());
         assert!(chain_fixed_point(&[&s1, &s2, &s3], 0.8005, 0.801).unwrap_err().contains("no fall"));
     }
+
+    // I = 2 - 0.8 x - 1.1 y + 0.3 x y is bilinear, so the table reproduces it exactly and the
+    // slopes within a cell carry the cross term: dI/dx = -0.8 + 0.3 y, dI/dy = -1.1 + 0.3 x. The
+    // points lie off the grid in both axes, in the first and last input intervals and in the last
+    // and a middle output interval; the axes are uneven and no two corners are equal.
+    #[test]
+    fn stage_gain_carries_the_cross_term_off_the_grid_and_in_the_last_interval() {
+        let (xs, ys) = (vec![0.0, 0.5, 1.2, 2.0], vec![0.0, 0.4, 1.0, 1.8]);
+        let current = |x: f64, y: f64| 2.0 - 0.8 * x - 1.1 * y + 0.3 * x * y;
+        let mut values = vec![];
+        for y in &ys {
+            for x in &xs {
+                values.push(current(*x, *y));
+            }
+        }
+        let stage = Grid::new(vec![xs, ys], values).unwrap();
+        for x in [1.6, 1.9, 0.3] {
+            let y = (2.0 - 0.8 * x) / (1.1 - 0.3 * x);
+            let gain = (-0.8 + 0.3 * y) / (-1.1 + 0.3 * x);
+            let (v_out, g) = stage_gain(&stage, x).unwrap();
+            assert!((v_out - y).abs() < 1e-10 && close(g, gain, 1e-9), "at {x}: {v_out} {g} against {y} {gain}");
+        }
+    }
 }

@@ -134,3 +134,60 @@ fn a_missing_netlist_or_template_fails() {
     std::fs::remove_file(t.0.join("decks/step.sp")).unwrap();
     assert!(step_circuit(&t.0, Kit::Header(&h), &cell, &cell.netlist, "tt", VDD, 0.0).unwrap_err().contains("step.sp"));
 }
+
+// nor2_1 at tt_027C_1v80 in the step job against the same deck's own .meas in plain ngspice: the
+// four times agree within 0.1 ps, so an output level taken from the wrong rail or a swapped edge
+// (tens of picoseconds) shows.
+#[test]
+fn step_times_of_nor2_1_match_plain_ngspice() {
+    let repo = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    std::env::set_var("PDK_ROOT", std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into()));
+    let su = fermata_check::char::Setup::read(&repo).unwrap();
+    let cell = su.cell("sky130_fd_sc_hd__nor2_1").unwrap();
+    let work = std::env::temp_dir().join(format!("fermata-gate-nor2-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&work);
+    std::fs::create_dir_all(&work).unwrap();
+    let circuit = step_circuit(&repo, Kit::Models { path: &su.models, process: "tt" }, cell, &cell.netlist, "tt", VDD, 0.0).unwrap();
+    let job = gate::step_job("test/nor2_1/step", 27.0, VDD);
+
+    let mut pool = Pool::with_executable(1, &work.join("run"), None, PathBuf::from(env!("CARGO_BIN_EXE_fermata-check"))).unwrap();
+    let out = pool.run(vec![PoolJob { circuit: circuit.clone(), job: job.clone(), cost: 1.0 }]);
+    pool.shutdown();
+    let ours = match &out[0] {
+        Outcome::Ok { result, .. } => result.values.clone(),
+        Outcome::Failed(f) => panic!("{}: {}", f.error, f.log.join("\n")),
+    };
+
+    // The same circuit with its own analysis and measures
+    let fall_at = gate::RISE_AT + gate::EDGE + gate::HOLD;
+    let mut deck: Vec<String> = circuit.lines.iter().filter(|l| l.trim() != ".end").cloned().collect();
+    deck.push(".option temp=27".into());
+    deck.push(format!(".tran {:e} {:e} 0 {:e}", gate::STEP_TMAX, fall_at + gate::EDGE + gate::HOLD, gate::STEP_TMAX));
+    let (l28, l63) = (gate::LEVEL_28 * VDD, gate::LEVEL_63 * VDD);
+    deck.push(".meas tran in_rise when v(in)=0.9 rise=1".into());
+    deck.push(format!(".meas tran out28_fall when v(out)={} fall=1", VDD - l28));
+    deck.push(format!(".meas tran out63_fall when v(out)={} fall=1", VDD - l63));
+    deck.push(".meas tran in_fall when v(in)=0.9 fall=1".into());
+    deck.push(format!(".meas tran out28_rise when v(out)={l28} rise=1"));
+    deck.push(format!(".meas tran out63_rise when v(out)={l63} rise=1"));
+    deck.push(".end".into());
+    let path = work.join("step_meas.sp");
+    std::fs::write(&path, deck.join("\n") + "\n").unwrap();
+    let run = std::process::Command::new("ngspice").arg("-b").arg(&path).current_dir(&work).output().expect("ngspice must be on PATH");
+    let text = String::from_utf8_lossy(&run.stdout).to_string();
+    let meas = |name: &str| -> f64 {
+        let line = text.lines().find(|l| l.trim_start().starts_with(name)).unwrap_or_else(|| panic!("{name} missing:\n{text}"));
+        line.split('=').nth(1).unwrap().split_whitespace().next().unwrap().parse().unwrap()
+    };
+    let theirs = [
+        ("t28_fall", meas("out28_fall") - meas("in_rise")),
+        ("t63_fall", meas("out63_fall") - meas("in_rise")),
+        ("t28_rise", meas("out28_rise") - meas("in_fall")),
+        ("t63_rise", meas("out63_rise") - meas("in_fall")),
+    ];
+    for (name, t) in theirs {
+        let o = ours[name];
+        assert!((o - t).abs() < 0.1e-12, "{name}: step job {o:e} s, plain ngspice {t:e} s");
+    }
+    std::fs::remove_dir_all(&work).ok();
+}

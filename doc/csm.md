@@ -14,13 +14,14 @@ input).
 
 | table | axes | step |
 |---|---|---|
-| I_out of an inverter stage | V_in, V_out | 10 mV everywhere |
-| I_out with the stack node free, each input of a stacked stage | V_in, V_out | 10 mV everywhere (used for V_m, and later for G) |
+| I_out of an inverter stage | V_in, V_out | 10 mV everywhere, and 1 mV over V_m ± 25 mV on V_in and V_m ± 0.1 V on V_out |
+| I_out with the stack node free, each input of a stacked stage | V_in, V_out | the same (used for V_m and for the model's G, not written) |
 | I_out and I_stack, each input of a stacked stage | V_in, V_stack, V_out | 50 mV, and 10 mV within 0.1 V of the stage's V_m on V_in and V_out |
 | capacitance matrix, each input | the same nodes | 100 mV on V_in and V_out; on V_stack 200 mV, and 50 mV within 0.4 V of the stack's rail |
 
 Every axis runs from 0.2 V below VSS to 0.2 V above VDD. V_m is where I_out(V, V) changes sign on
-the free-stack table. The capacitance matrix is C_ij = -Im(I_i)/ω from AC at 1 MHz at each bias
+the 10 mV free-stack table; the 1 mV blocks are swept after it, about that V_m, and joined to the
+10 mV table on the union of the axes. They are there for the latch's G ("Gate parameter notes"). The capacitance matrix is C_ij = -Im(I_i)/ω from AC at 1 MHz at each bias
 point: one copy of the stage a node, each with its AC source on its own node, so one AC run gives a
 whole column set. The stack axis of the matrix is finer near the rail because the series device
 there leaves saturation within a few hundred millivolts of it, and the coupling of the input to
