@@ -146,3 +146,19 @@ slew_derate_from_library.
 | fermata__nor2b_1 | ff_n40C_1v95 | 24 | 0.536 (A_rise/p2, 875.0 ps, 0.68 fF: 51.78 against 53.21 ps) | 0.099 (A_fall/p3, 1087.0 ps, 1.59 fF: 22.25 against 22.06 ps) | 0.541 (dQ_stack0/dV_stack0 at B=0.550 stack0=1.250 n1=0.550: 0.6791 against 0.6250 fF) |
 | fermata__nor2b_1 | ff_027C_1v95 | 24 | 0.285 (A_rise/p2, 875.0 ps, 0.68 fF: 58.47 against 59.32 ps) | 0.127 (A_fall/p3, 1087.0 ps, 1.59 fF: 22.45 against 22.19 ps) | 0.324 (dQ_stack0/dV_stack0 at B=1.050 stack0=1.250 n1=0.550: 0.6266 against 0.5942 fF) |
 | fermata__nor2b_1 | ff_125C_1v95 | 24 | 0.255 (A_rise/p2, 875.0 ps, 0.68 fF: 75.70 against 76.68 ps) | 0.168 (A_fall/p3, 1087.0 ps, 1.59 fF: 24.67 against 24.33 ps) | 0.277 (dQ_stack0/dV_stack0 at B=1.050 stack0=1.250 n1=0.550: 0.7781 against 0.7504 fF) |
+
+The 1 mV blocks added for the latch gates' G ("Gate parameter notes") changed the inverter tables,
+so the models of inv_1, inv_4 and fermata__nor2b_1 at every corner were checked again. In the clean
+`make JOBS=8` at commit d13909c (2026-12-20, 10:58 to 11:14 UTC) the worst shares a cell over the
+nine corners are:
+
+| cell | playback (corner) | capacitance (corner) |
+|---|---|---|
+| sky130_fd_sc_hd__inv_1 | 0.586 (ss_n40C_1v60) | 0.196 (tt_027C_1v80) |
+| sky130_fd_sc_hd__inv_4 | 0.420 (tt_n40C_1v80) | 0.643 (tt_027C_1v80) |
+| sky130_fd_sc_hd__nor2_1 | 0.717 (ss_n40C_1v60) | 0.541 (ff_n40C_1v95) |
+| sky130_fd_sc_hd__nand2_2 | 0.409 (tt_n40C_1v80) | 0.465 (ss_027C_1v60) |
+| fermata__nor2b_1 | 0.536 (ff_n40C_1v95) | 0.541 (ff_n40C_1v95) |
+
+Only inv_4's worst playback share moved (0.422 before), and nor2_1's and nand2_2's models did not
+change.

@@ -71,10 +71,11 @@ which gives 4.412 rad, so it is printed for comparison and not used as a mark.
 
 ## Figures
 
-The table below is printed by `fermata-check gates` from build/char of `make JOBS=8` at commit
-ba89785 (2026-12-20, 12:27 to 12:30 UTC on 8 cores). That run simulated the gate jobs and the 1 mV
-blocks afresh and took every other result from the cache of the clean `make` of the same day
-(10:20 to 10:47 UTC). Figures at -40 and 125 C lie at the edge of the device models' range.
+The table below is printed by `fermata-check gates` from build/char of a clean `make JOBS=8` at
+commit d13909c (2026-12-20, 10:58 to 11:14 UTC on 8 cores; char 969 s wall and 113.2 core-minutes
+of workers for the whole library). The incremental runs before it at 10:47 UTC gave the same
+table to the last digit printed. Figures at -40 and 125 C lie at the edge of the device models'
+range.
 
 | gate | corner | V_m (V) | G transfer | G CSM | error (%) | RC (ps) | tau (ps) | alpha | region | G_c | f (GHz) | rate (1/ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -114,8 +115,10 @@ Least resolution rate over the corners:
 
 Every gate falls in region III at every corner: the paper's model predicts that each of the three
 latches rings while it resolves. The two methods of G agree within 0.562 % (fermata__nor2b_1 at
-ss_n40C_1v60); the twins within 0.304 %. The gate jobs took 87 jobs and 233.6 s of analysis, and
-the 1 mV blocks of the free-stack tables 54 jobs and 288.2 s.
+ss_n40C_1v60); the twins within 0.304 %. In that run the gate step took 87 jobs and 220.2 s of
+analysis (18 circuits, two a gate and process), and the 1 mV blocks of the free-stack tables 54
+jobs. `signoff run` simulated each gate's transfer again on its own netlist and models at every
+corner and found the same G (its rows gain_CELL give the same errors).
 
 RC here is a large-signal figure of the step response. Near V_m the devices of a gate at
 ss_n40C_1v60 conduct far less than along a rail-to-rail edge, so the rates of (4) need not match
