@@ -6,7 +6,7 @@ how severe it is, the fix (or why there is none) and the test or run that covers
 come from "fermata-check: design review" (O, L and B findings, and its second round, C1 to C5),
 from "Cases from a second review of the plan" (cases 1 to 5, the project's issue 4) and from the
 first review of the landed code (issue 6, item 8), from building the current-source models
-(issue 7, rows m1 to m6) and from measuring the gate parameters (issue 8, rows g1 to g3).
+(issue 7, rows m1 to m6) and from measuring the gate parameters (issue 8, rows g1 to g4).
 
 Severity is graded on one scale:
 
@@ -458,3 +458,11 @@ Found while the models were built (issue 7).
      - - src/steps/gate.rs::tests::a_linear_transfer_settles_in_the_second_round
        - src/steps/gate.rs::tests::a_transfer_that_never_settles_fails_at_the_round_limit
        - tests/gate_decks.rs::transfer_finds_the_gain_of_a_linear_gate
+   * - g4
+     - The gated G of a stacked stage comes from its free-stack table, which the written model
+       does not hold: the subcircuit runs on the three-axis tables, whose own DC gain at V_m missed
+       the transfer's G by 1.77 % (nor2_1 at ff_n40C_1v95) and 1.67 % (nand2_2 at ss_n40C_1v60).
+     - medium
+     - none yet: found by a probe of the written tables after the issue's runs.
+     - not built yet: plan:csm-stack-model-gain (waits for the model latch, plan:model-latch)
+

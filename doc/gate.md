@@ -51,6 +51,13 @@ chain's output far from the fixed point, since a fraction of a millivolt between
 points is amplified to volts. G must lie within 1.5 % of the transfer's G at every gate and corner;
 where it does not, the gate gets no prediction and its model is left out.
 
+The written subcircuit of a stacked stage does not hold its free-stack table: it runs on the
+three-axis tables with the stack node as a state. A probe of those tables (solving I_Y = I_stack = 0
+on their multilinear interpolation, on build/csm of the clean run below) found their own DC gain
+at V_m within 1.5 % of the transfer's at 16 of the 18 twin corners, and 1.77 % off for nor2_1 at
+ff_n40C_1v95 and 1.67 % for nand2_2 at ss_n40C_1v60. That stands in signoff/pending until the model
+latch shows what it does to the loop.
+
 With the 10 mV table alone the twins' G missed the transfer's by up to 1.823 % (nor2_1 at
 ff_n40C_1v95, `make JOBS=8` of 2026-12-20 at 10:43 UTC, before the 1 mV blocks), because a
 multilinear slope across a 10 mV cell differs from the tangent at the point.
