@@ -4,8 +4,8 @@
 
 use crate::charfile::CellChar;
 use crate::corners::LimitsFile;
-use crate::ngspice::pool::{Outcome, Pool, PoolJob};
-use crate::steps::gate::{idle_level, transfer_circuit, Kit, TransferSearch};
+use crate::ngspice::pool::Pool;
+use crate::steps::gate::{idle_level, run_transfer, transfer_circuit, Kit};
 use std::path::Path;
 
 fn read_char(build: &Path, corner: &str, cell: &str) -> Result<CellChar, String> {
@@ -48,30 +48,9 @@ pub fn transfer_gain(root: &Path, corner: &str, cell: &str, header: &Path, netli
     let idle = idle_level(root, cell, &lib, c.vdd)?;
     let circuit = transfer_circuit(root, Kit::Header(header), cell, netlist, &c.process, c.vdd, idle)?;
     let mut pool = Pool::new(1, run_dir, None)?;
-    let mut search = TransferSearch::new(c.vdd);
-    let id = format!("{}/{}/bench/transfer", c.name, cell.name);
-    let result = loop {
-        let job = search.job(&id, c.temp);
-        let out = pool.run(vec![PoolJob { circuit: circuit.clone(), job, cost: 1.0 }]);
-        let r = match out.first() {
-            Some(Outcome::Ok { result, .. }) => result.clone(),
-            Some(Outcome::Failed(f)) => break Err(format!("{}: {}\n    log: {}", f.id, f.error, f.log.join("\n         "))),
-            None => break Err("the pool returned no outcome".to_string()),
-        };
-        let (Some(v_in), Some(v_out)) = (r.vectors.get("v_in"), r.vectors.get("v_out")) else {
-            break Err(format!("{}: no v(in) or v(out)", r.id));
-        };
-        match search.take(v_in, v_out) {
-            Ok(true) => {
-                let g = search.result.unwrap();
-                break Ok((g.g, g.v_m));
-            }
-            Ok(false) => {}
-            Err(e) => break Err(e),
-        }
-    };
+    let result = run_transfer(&mut pool, &circuit, c.vdd, &format!("{}/{}/bench/transfer", c.name, cell.name), c.temp);
     pool.shutdown();
-    result
+    result.map(|g| (g.g, g.v_m))
 }
 
 /// Every latch gate's figures at every corner as a Markdown table, then each gate's least
@@ -112,7 +91,7 @@ pub fn gate_table(build: &Path, corners: &[String], cells: &[String]) -> Result<
             rates.push((corner.clone(), p.rate));
         }
         let none: Vec<&str> = rates.iter().filter(|(_, r)| r.is_none()).map(|(c, _)| c.as_str()).collect();
-        match crate::gate::least_rate(&rates) {
+        match crate::gate::least_rate(&rates).map_err(|e| format!("{cell}: {e}"))? {
             Some((c, r)) => least.push_str(&format!("- {cell}: {:.3} per ns at {c}", r * 1e-9)),
             None => least.push_str(&format!("- {cell}: none")),
         }

@@ -241,11 +241,11 @@ pub fn run(o: &Options) -> Result<i32, String> {
         gates.insert((corner.name.clone(), cell.name.clone()), g);
     }
 
-    // Checks of the written models: capacitances and playback
+    // Checks of the written models that are still kept: capacitances and playback
     let written: Vec<(usize, Corner)> = chosen
         .iter()
         .enumerate()
-        .flat_map(|(ci, cell)| corners.iter().filter(|c| figures.get(&(c.name.clone(), cell.name.clone())).is_some_and(|f| f.written)).map(move |c| (ci, c.clone())))
+        .flat_map(|(ci, cell)| corners.iter().filter(|c| figures.get(&(c.name.clone(), cell.name.clone())).is_some_and(|f| f.written && f.left_out.is_none())).map(move |c| (ci, c.clone())))
         .collect();
     let mut cap_step = CapacitanceStep::new(&ctx, &csm_root, &written)?;
     let transition = |ci: usize, corner: &str, pin: &str, e: crate::nldm::InEdge, slew: f64, load: f64| nldm_step.transition(ci, corner, pin, e, slew, load);

@@ -64,6 +64,26 @@ fn quadratic_slope(x: &[f64], y: &[f64], at: f64) -> f64 {
         + y[2] * ((at - x[0]) + (at - x[1])) / ((x[2] - x[0]) * (x[2] - x[1]))
 }
 
+/// Halves [low, high] until `narrow` holds, keeping the half whose low end has `below` true, and
+/// returns the midpoint; more than `limit` halvings fail.
+fn bisect(mut low: f64, mut high: f64, limit: usize, narrow: impl Fn(f64, f64) -> bool, mut below: impl FnMut(f64) -> Result<bool, String>) -> Result<f64, String> {
+    for _ in 0..limit {
+        if narrow(low, high) {
+            return Ok(0.5 * (low + high));
+        }
+        let mid = 0.5 * (low + high);
+        if below(mid)? {
+            low = mid;
+        } else {
+            high = mid;
+        }
+    }
+    if narrow(low, high) {
+        return Ok(0.5 * (low + high));
+    }
+    Err(format!("the bracket [{low:e}, {high:e}] is still open after {limit} halvings"))
+}
+
 /// The fixed point V_m = F(V_m) of a swept DC transfer and G = -dF/dV there.
 /// `v` strictly increasing (not necessarily uniform), `f` the same length, all finite, at least 3 points.
 /// F(v) - v must change sign exactly once over the sweep, from positive to negative (an inverting
@@ -162,27 +182,8 @@ pub fn stage_gain(grid: &Grid, v_in: f64) -> Result<(f64, f64), String> {
         Crossing::At(j) => outputs[j],
         Crossing::Between(lo, hi) => {
             let positive_below = samples[lo] > 0.0;
-            let (mut low, mut high) = (outputs[lo], outputs[hi]);
-            let mut steps = 0;
-            while high - low > 1e-12 {
-                if steps == 200 {
-                    return Err(format!(
-                        "stage at input {v_in} V: the output current's zero not within 1e-12 V after 200 steps"
-                    ));
-                }
-                steps += 1;
-                let mid = 0.5 * (low + high);
-                let i = current(mid)?;
-                if i == 0.0 {
-                    low = mid;
-                    high = mid;
-                } else if (i > 0.0) == positive_below {
-                    low = mid;
-                } else {
-                    high = mid;
-                }
-            }
-            0.5 * (low + high)
+            let below = |m: f64| current(m).map(|i| if positive_below { i >= 0.0 } else { i <= 0.0 });
+            bisect(outputs[lo], outputs[hi], 200, |a, b| b - a <= 1e-12, below).map_err(|e| format!("stage at input {v_in} V: the output current's zero: {e}"))?
         }
     };
 
@@ -238,28 +239,11 @@ pub fn chain_fixed_point(stages: &[&Grid], low: f64, high: f64) -> Result<(f64, 
         let (_, points) = chain_gain(stages, v)?;
         Ok(points.last().unwrap().1 - v)
     };
-    let (mut a, mut b) = (low, high);
-    let (ea, eb) = (excess(a)?, excess(b)?);
+    let (ea, eb) = (excess(low)?, excess(high)?);
     if !(ea > 0.0 && eb < 0.0) {
-        return Err(format!("chain fixed point: the output less the input is {ea:e} V at {a} V and {eb:e} V at {b} V, no fall through zero"));
+        return Err(format!("chain fixed point: the output less the input is {ea:e} V at {low} V and {eb:e} V at {high} V, no fall through zero"));
     }
-    let mut settled = false;
-    for _ in 0..200 {
-        if b - a < 1e-12 {
-            settled = true;
-            break;
-        }
-        let m = 0.5 * (a + b);
-        if excess(m)? > 0.0 {
-            a = m;
-        } else {
-            b = m;
-        }
-    }
-    if !settled {
-        return Err("chain fixed point: 200 halvings left the bracket wider than 1e-12 V".into());
-    }
-    let v = 0.5 * (a + b);
+    let v = bisect(low, high, 200, |a, b| b - a < 1e-12, |m| Ok(excess(m)? > 0.0)).map_err(|e| format!("chain fixed point: {e}"))?;
     let (g, points) = chain_gain(stages, v)?;
     Ok((v, g, points))
 }
@@ -275,19 +259,7 @@ pub fn two_omega_tau(alpha: f64) -> Result<f64, String> {
 
     // With 1 + cos x = 2 cos²(x/2), (8a) reads -2 tan(x/2)/x, which keeps its precision near pi.
     let alpha_at = |x: f64| -2.0 * (x / 2.0).tan() / x;
-    let (mut low, mut high) = (PI, 2.0 * PI);
-    for _ in 0..200 {
-        if high - low < 1e-13 {
-            return Ok(0.5 * (low + high));
-        }
-        let mid = 0.5 * (low + high);
-        if alpha_at(mid) > alpha {
-            low = mid;
-        } else {
-            high = mid;
-        }
-    }
-    Err(format!("(8a): alpha = {alpha}, the bracket is still {} rad wide after 200 halvings", high - low))
+    bisect(PI, 2.0 * PI, 200, |a, b| b - a < 1e-13, |m| Ok(alpha_at(m) > alpha)).map_err(|e| format!("(8a): alpha = {alpha}: {e}"))
 }
 
 /// (8b): G_c = sqrt(2/(1 + cos x)) at x = 2 omega tau
@@ -328,25 +300,14 @@ pub fn resolution_rate(g: f64, rc: f64, tau: f64) -> Result<Option<f64>, String>
 
     // RC Omega + 1 - G exp(-Omega tau), through expm1 so that the top end keeps its sign for small Omega tau
     let excess = |omega: f64| (rc * omega - (g - 1.0)) - g * (-omega * tau).exp_m1();
-    let (mut low, mut high) = (0.0, top);
-    let (at_low, at_high) = (excess(low), excess(high));
+    let (at_low, at_high) = (excess(0.0), excess(top));
     if !(at_low < 0.0 && at_high > 0.0) {
         return Err(format!(
             "resolution rate: RC Omega + 1 - G exp(-Omega tau) is {at_low} at 0 and {at_high} at (G-1)/RC, no sign change to bisect"
         ));
     }
-    for _ in 0..300 {
-        if high - low <= 1e-13 * high {
-            return Ok(Some(0.5 * (low + high)));
-        }
-        let mid = 0.5 * (low + high);
-        if excess(mid) < 0.0 {
-            low = mid;
-        } else {
-            high = mid;
-        }
-    }
-    Err(format!("resolution rate: G = {g}, RC = {rc} s, tau = {tau} s, bracket still open after 300 halvings"))
+    let omega = bisect(0.0, top, 300, |a, b| b - a <= 1e-13 * b, |m| Ok(excess(m) < 0.0)).map_err(|e| format!("resolution rate: G = {g}, RC = {rc} s, tau = {tau} s: {e}"))?;
+    Ok(Some(omega))
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
@@ -428,13 +389,13 @@ pub fn predict(g: f64, rc: f64, tau: f64) -> Result<Prediction, String> {
 
 /// The least resolution rate over corners: (corner, rate). Corners with no rate are skipped, never
 /// taken as the least, and None comes back when no corner has one. A rate that is not finite and
-/// positive leaves the least undecided, so it too gives None.
-pub fn least_rate(rates: &[(String, Option<f64>)]) -> Option<(String, f64)> {
+/// positive leaves the least undecided, which fails.
+pub fn least_rate(rates: &[(String, Option<f64>)]) -> Result<Option<(String, f64)>, String> {
     let mut least: Option<(String, f64)> = None;
     for (corner, rate) in rates {
         let Some(rate) = *rate else { continue };
         if !(rate.is_finite() && rate > 0.0) {
-            return None;
+            return Err(format!("least resolution rate: the rate at {corner} is {rate}"));
         }
         let lower = match &least {
             Some((_, l)) => rate < *l,
@@ -444,7 +405,7 @@ pub fn least_rate(rates: &[(String, Option<f64>)]) -> Option<(String, f64)> {
             least = Some((corner.clone(), rate));
         }
     }
-    least
+    Ok(least)
 }
 
 /// The paper's two examples as "name = value" lines for signoff's bench. The second example's
@@ -675,13 +636,14 @@ mod tests {
         let rates = |list: &[(&str, Option<f64>)]| list.iter().map(|(c, r)| (c.to_string(), *r)).collect::<Vec<_>>();
         let slow = ("ss", Some(1e9));
         let fast = ("ff", Some(3e10));
-        assert_eq!(least_rate(&rates(&[slow, fast])), Some(("ss".into(), 1e9)));
-        assert_eq!(least_rate(&rates(&[fast, slow])), Some(("ss".into(), 1e9)));
-        assert_eq!(least_rate(&rates(&[("tt", None), fast, slow])), Some(("ss".into(), 1e9)));
-        assert_eq!(least_rate(&rates(&[fast, slow, ("tt", None)])), Some(("ss".into(), 1e9)));
-        assert_eq!(least_rate(&rates(&[("tt", None), ("ss", None)])), None);
-        assert_eq!(least_rate(&[]), None);
-        assert_eq!(least_rate(&rates(&[fast, ("tt", Some(f64::NAN)), slow])), None);
+        assert_eq!(least_rate(&rates(&[slow, fast])), Ok(Some(("ss".into(), 1e9))));
+        assert_eq!(least_rate(&rates(&[fast, slow])), Ok(Some(("ss".into(), 1e9))));
+        assert_eq!(least_rate(&rates(&[("tt", None), fast, slow])), Ok(Some(("ss".into(), 1e9))));
+        assert_eq!(least_rate(&rates(&[fast, slow, ("tt", None)])), Ok(Some(("ss".into(), 1e9))));
+        assert_eq!(least_rate(&rates(&[("tt", None), ("ss", None)])), Ok(None));
+        assert_eq!(least_rate(&[]), Ok(None));
+        assert!(least_rate(&rates(&[fast, ("tt", Some(f64::NAN)), slow])).unwrap_err().contains("tt"));
+        assert!(least_rate(&rates(&[fast, ("tt", Some(-1e9))])).is_err());
     }
 
     #[test]
@@ -789,5 +751,14 @@ mod tests {
             let (v_out, g) = stage_gain(&stage, x).unwrap();
             assert!((v_out - y).abs() < 1e-10 && close(g, gain, 1e-9), "at {x}: {v_out} {g} against {y} {gain}");
         }
+    }
+
+    // 1 halved 3 times is 1/8: a width of 0.1 is met after 4 halvings, not 3
+    #[test]
+    fn bisect_stops_at_its_width_and_fails_past_its_limit() {
+        let root = |m: f64| Ok(m < 0.3);
+        assert!((bisect(0.0, 1.0, 4, |a, b| b - a < 0.1, root).unwrap() - 0.28125).abs() < 1e-12);
+        assert!(bisect(0.0, 1.0, 3, |a, b| b - a < 0.1, root).unwrap_err().contains("after 3 halvings"));
+        assert!(bisect(0.0, 1.0, 9, |a, b| b - a < 0.1, |_| Err("garbled".to_string())).unwrap_err().contains("garbled"));
     }
 }

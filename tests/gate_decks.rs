@@ -4,7 +4,7 @@
 use fermata_check::cells::{self, Cell};
 use fermata_check::charfile::GateFigures;
 use fermata_check::ngspice::pool::{Outcome, Pool, PoolJob};
-use fermata_check::steps::gate::{self, step_circuit, step_figures, transfer_circuit, Kit, TransferSearch};
+use fermata_check::steps::gate::{self, step_circuit, step_figures, transfer_circuit, Kit};
 use std::path::{Path, PathBuf};
 
 struct Tree(PathBuf);
@@ -53,18 +53,7 @@ fn header(t: &Tree) -> PathBuf {
 fn transfer(t: &Tree, pool: &mut Pool, cell: &Cell) -> Result<gate::TransferGain, String> {
     let h = header(t);
     let circuit = transfer_circuit(&t.0, Kit::Header(&h), cell, &cell.netlist, "tt", VDD, 0.0)?;
-    let mut search = TransferSearch::new(VDD);
-    loop {
-        let job = search.job(&format!("test/{}/transfer", cell.name), 27.0);
-        let out = pool.run(vec![PoolJob { circuit: circuit.clone(), job, cost: 1.0 }]);
-        let r = match &out[0] {
-            Outcome::Ok { result, .. } => result.clone(),
-            Outcome::Failed(f) => return Err(f.error.clone()),
-        };
-        if search.take(&r.vectors["v_in"], &r.vectors["v_out"])? {
-            return Ok(search.result.unwrap());
-        }
-    }
+    gate::run_transfer(pool, &circuit, VDD, &format!("test/{}/transfer", cell.name), 27.0)
 }
 
 fn step(t: &Tree, pool: &mut Pool, cell: &Cell) -> Result<GateFigures, String> {

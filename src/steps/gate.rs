@@ -12,7 +12,7 @@ use crate::deck;
 use crate::gate;
 use crate::measure::Edge;
 use crate::ngspice::job::{Job, Measure, Sweep};
-use crate::ngspice::pool::{Circuit, Outcome, PoolJob};
+use crate::ngspice::pool::{Circuit, Outcome, Pool, PoolJob};
 use crate::nldm::num;
 use crate::steps::csm::CsmStep;
 use std::path::Path;
@@ -64,11 +64,9 @@ fn ports(cell: &Cell, feedback: &str, input: &str, output: &str) -> String {
 pub fn circuit(root: &Path, template: &str, kit: Kit, cell: &Cell, netlist: &Path, process: &str, vdd: f64, idle: f64, extra: &[(&'static str, String)]) -> Result<Circuit, String> {
     let t = deck::read_template(root, template)?;
     let feedback = cell.feedback.as_deref().ok_or_else(|| format!("{}: not a latch's gate (no feedback input)", cell.name))?;
-    let models = match kit {
-        Kit::Models { path, .. } => path.to_path_buf(),
-        Kit::Header(_) => Path::new("").to_path_buf(),
-    };
-    let mut v = deck::cell_values(root, &models, &cell.name, netlist, process, vdd)?;
+    // The models go in through a block of their own, so the shared value is dropped.
+    let mut v = deck::cell_values(root, Path::new(""), &cell.name, netlist, process, vdd)?;
+    v.single.remove("models");
     match kit {
         Kit::Models { path, process } => {
             v.blocks.insert("models", vec![[("models", path.display().to_string()), ("process", process.to_string())].into_iter().collect()]);
@@ -79,7 +77,6 @@ pub fn circuit(root: &Path, template: &str, kit: Kit, cell: &Cell, netlist: &Pat
             v.blocks.insert("header", vec![[("header", h.display().to_string())].into_iter().collect()]);
         }
     }
-    v.single.remove("models");
     v.single.insert("idle", format!("{idle:e}"));
     v.single.insert("gate_ports", ports(cell, feedback, "in", "out"));
     v.single.insert("load_ports", ports(cell, feedback, "out", "mid"));
@@ -227,6 +224,26 @@ impl TransferSearch {
                 Measure::Vector { name: "v_out".into(), vec: "v(out)".into(), imaginary: false },
             ],
             sweeps: self.sweeps(),
+        }
+    }
+}
+
+/// The whole search on one pool, a job a round, outside `char` (signoff's gain bench, the tests)
+pub fn run_transfer(pool: &mut Pool, circuit: &Circuit, vdd: f64, id: &str, temp: f64) -> Result<TransferGain, String> {
+    let mut search = TransferSearch::new(vdd);
+    loop {
+        let job = search.job(id, temp);
+        let out = pool.run(vec![PoolJob { circuit: circuit.clone(), job, cost: 1.0 }]);
+        let r = match out.first() {
+            Some(Outcome::Ok { result, .. }) => result.clone(),
+            Some(Outcome::Failed(f)) => return Err(format!("{}: {}\n    log: {}", f.id, f.error, f.log.join("\n         "))),
+            None => return Err("the pool returned no outcome".into()),
+        };
+        let (Some(v_in), Some(v_out)) = (r.vectors.get("v_in"), r.vectors.get("v_out")) else {
+            return Err(format!("{}: no v(in) or v(out)", r.id));
+        };
+        if search.take(v_in, v_out)? {
+            return search.result.ok_or_else(|| "the search settled with no result".to_string());
         }
     }
 }
