@@ -18,6 +18,18 @@ pub struct Limits {
     pub reference_plain_pct: f64,
 }
 
+/// An accuracy row of the specification; its bench lives in signoff/fermata.toml
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct SpecRow {
+    pub name: String,
+    pub figure: String,
+    pub min: Option<f64>,
+    pub max: Option<f64>,
+    pub unit: Option<String>,
+    pub about: Option<String>,
+}
+
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct LimitsFile {
@@ -26,6 +38,8 @@ pub struct LimitsFile {
     pub limits: Limits,
     #[serde(rename = "corner")]
     pub corners: Vec<Corner>,
+    #[serde(rename = "spec", default)]
+    pub specs: Vec<SpecRow>,
 }
 
 impl LimitsFile {
@@ -53,6 +67,17 @@ impl LimitsFile {
         names.dedup();
         if names.len() != f.corners.len() {
             return Err("a corner name stands twice".into());
+        }
+        for s in &f.specs {
+            if s.min.is_none() && s.max.is_none() {
+                return Err(format!("spec {}: neither min nor max", s.name));
+            }
+        }
+        let mut rows: Vec<&str> = f.specs.iter().map(|s| s.name.as_str()).collect();
+        rows.sort();
+        rows.dedup();
+        if rows.len() != f.specs.len() {
+            return Err("a spec row stands twice".into());
         }
         Ok(f)
     }
@@ -94,6 +119,21 @@ mod tests {
         assert_eq!(tt[0].temp, 27.0);
         assert_eq!(f.process_vdd("ss").unwrap(), 1.60);
         assert!(f.select(&["tt_999C_1v80".into()]).is_err());
+        let g = f.specs.iter().find(|s| s.name == "gain_sky130_fd_sc_hd__nor2_1").unwrap();
+        assert_eq!(g.max, Some(1.5));
+    }
+
+    const HEAD: &str = "kind=\"models\"\nkit=\"sky130hd\"\n[limits]\narc_error_pct=5\narc_error_ps=2\nreference_plain_pct=25\n[[corner]]\nname=\"x\"\nprocess=\"tt\"\nvdd=1.8\ntemp=27\n";
+
+    #[test]
+    fn spec_rows_need_a_bound_and_a_name_of_their_own() {
+        let row = "[[spec]]\nname=\"a\"\nfigure=\"b.c\"\nmax=1\n";
+        assert_eq!(LimitsFile::parse(&format!("{HEAD}{row}")).unwrap().specs.len(), 1);
+        assert!(LimitsFile::parse(&format!("{HEAD}{row}{row}")).unwrap_err().contains("twice"));
+        let open = "[[spec]]\nname=\"a\"\nfigure=\"b.c\"\n";
+        assert!(LimitsFile::parse(&format!("{HEAD}{open}")).unwrap_err().contains("neither"));
+        let odd = "[[spec]]\nname=\"a\"\nfigure=\"b.c\"\nmax=1\nmaxx=2\n";
+        assert!(LimitsFile::parse(&format!("{HEAD}{odd}")).is_err());
     }
 
     #[test]
