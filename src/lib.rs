@@ -14,6 +14,7 @@ pub mod liberty;
 pub mod measure;
 pub mod ngspice;
 pub mod nldm;
+pub mod paths;
 pub mod pending;
 pub mod playback;
 pub mod points;

@@ -1,6 +1,7 @@
 //! fermata-check: characterises the project's cells with libngspice and writes NLDM Liberty.
 
 use clap::{Args, Parser, Subcommand};
+use fermata_check::paths::run::{self, Models};
 use fermata_check::{cells, char, ngspice, pending, points};
 use std::path::{Path, PathBuf};
 
@@ -38,9 +39,11 @@ enum Command {
     /// Print figures for signoff's benches, "name = value" a line; fails where a figure is missing.
     /// csm: the model figures that char measured at one corner. gain: one gate's transfer G,
     /// simulated again on $SIGNOFF_NETLIST under $SIGNOFF_HEADER in $SIGNOFF_DIR, against the CSM's
-    /// G that char recorded. paper: the paper's two examples through the solvers
+    /// G that char recorded. paper: the paper's two examples through the solvers. paths: the timed
+    /// paths at one corner, ngspice on $SIGNOFF_NETLIST under $SIGNOFF_HEADER, OpenSTA on the
+    /// corner's merged library
     Bench {
-        /// What to print: csm, gain or paper
+        /// What to print: csm, gain, paper or paths
         what: String,
         /// The corner [default: $SIGNOFF_CORNER]
         #[arg(long)]
@@ -50,6 +53,16 @@ enum Command {
         cells: Option<String>,
         #[arg(long, value_name = "DIR", default_value = "build")]
         build: PathBuf,
+    },
+    /// Time the path set of tests/cases/paths at each corner with OpenSTA on build/lib's merged
+    /// library and with ngspice on the kit's models and cells/, and print each corner's figures and
+    /// tables; work files go to build/paths/CORNER
+    Paths {
+        /// Corners to run, comma-separated [default: every corner]
+        #[arg(long, value_name = "C1,C2")]
+        corners: Option<String>,
+        #[command(flatten)]
+        run: RunArgs,
     },
     /// Print every latch gate's parameters at every corner from build/char as a Markdown table,
     /// and each gate's least resolution rate
@@ -111,10 +124,16 @@ fn bench(what: &str, corner: Option<String>, cells: Vec<String>, build: &Path) -
         print!("{}", fermata_check::gate::paper_rows()?);
         return Ok(0);
     }
-    if what != "csm" && what != "gain" {
-        return Err(format!("unknown bench '{what}' (known: csm, gain, paper)"));
+    if what != "csm" && what != "gain" && what != "paths" {
+        return Err(format!("unknown bench '{what}' (known: csm, gain, paper, paths)"));
     }
     let corner = corner.or_else(|| std::env::var("SIGNOFF_CORNER").ok()).ok_or("no --corner and no SIGNOFF_CORNER")?;
+    if what == "paths" {
+        let root = std::env::current_dir().map_err(|e| e.to_string())?;
+        let models = Models::Signoff { header: signoff_var("SIGNOFF_HEADER")?, netlist: signoff_var("SIGNOFF_NETLIST")? };
+        let run_dir = signoff_var("SIGNOFF_DIR")?.join("run");
+        return paths_at(&root, build, &[corner], &models, 1, None, &run_dir, true);
+    }
     if what == "gain" {
         let [cell] = cells.as_slice() else {
             return Err("the gain bench takes exactly one cell (--cells)".into());
@@ -137,6 +156,44 @@ fn bench(what: &str, corner: Option<String>, cells: Vec<String>, build: &Path) -
     Ok(0)
 }
 
+/// The timed paths at each corner, one pool for all. A figure that can't be made fails the command.
+#[allow(clippy::too_many_arguments)]
+fn paths_at(root: &Path, build: &Path, corners: &[String], models: &Models, jobs: usize, cache: Option<ngspice::cache::Cache>, run_dir: &Path, rows: bool) -> Result<i32, String> {
+    let limits = fermata_check::corners::LimitsFile::read(&root.join("signoff/fermata.limits.toml"))?;
+    let pending_file = root.join("signoff/pending");
+    let pending = std::fs::read_to_string(&pending_file).map_err(|e| format!("{}: {e}", pending_file.display()))?;
+    let mut pool = ngspice::pool::Pool::new(jobs, run_dir, cache)?;
+    let started = fermata_check::ngspice::worker::cpu_seconds_self() + ngspice::pool::cpu_seconds_children();
+    let mut failed = false;
+    for c in limits.select(corners)? {
+        let work = build.join("paths").join(&c.name);
+        let out = run::run_corner(root, build, &c, models, &mut pool, &work).and_then(|r| run::report(&r, &pending));
+        match out {
+            Ok((figures, table)) => {
+                eprintln!("{table}");
+                std::fs::write(work.join("report.md"), &table).map_err(|e| format!("{}: {e}", work.display()))?;
+                if rows {
+                    print!("{figures}");
+                } else {
+                    println!("{}:\n{figures}", c.name);
+                }
+            }
+            Err(e) => {
+                eprintln!("paths at {}: {e}", c.name);
+                failed = true;
+            }
+        }
+    }
+    pool.shutdown();
+    let cpu = fermata_check::ngspice::worker::cpu_seconds_self() + ngspice::pool::cpu_seconds_children() - started;
+    if rows {
+        println!("timed_path_cpu_s = {cpu:.3}");
+    } else {
+        eprintln!("paths: {cpu:.1} s of CPU");
+    }
+    Ok(if failed { 1 } else { 0 })
+}
+
 fn gates(build: &Path) -> Result<i32, String> {
     let root = std::env::current_dir().map_err(|e| e.to_string())?;
     let limits = fermata_check::corners::LimitsFile::read(&root.join("signoff/fermata.limits.toml"))?;
@@ -157,6 +214,16 @@ fn main() {
             options(run, vec![], vec![], command).and_then(|o| points::run(&o.root, &o.build, Path::new(&file), o.jobs, o.cache)),
         ),
         Command::Gates { build } => report("gates", gates(&build)),
+        Command::Paths { corners, run } => report(
+            "paths",
+            options(run, list(corners.as_deref()), vec![], command).and_then(|o| {
+                let limits = fermata_check::corners::LimitsFile::read(&o.root.join("signoff/fermata.limits.toml"))?;
+                let models = Models::Kit(char::models_path(&limits.kit, &char::pdk_root()?)?);
+                let cache = o.cache.then(|| ngspice::cache::Cache::new(o.build.join("cache")));
+                let corners = if o.corners.is_empty() { limits.corners.into_iter().map(|c| c.name).collect() } else { o.corners.clone() };
+                paths_at(&o.root, &o.build, &corners, &models, o.jobs, cache, &o.build.join("run"), false)
+            }),
+        ),
         Command::Bench { what, corner, cells, build } => report("bench", bench(&what, corner, list(cells.as_deref()), &build)),
         Command::Char { corners, cells, run } => report(
             "char",

@@ -1,0 +1,71 @@
+# The timed-path set. Each path is NAME.v beside this file (module NAME), its one input port, the
+# output port where it ends, two input transitions in ns (the first on the grid of the cell it
+# drives, the second between two of its points), a load on every output port in fF, and RC wires
+# as ladders: c_ff[0] at the driver, then each resistor with the capacitance at its far end.
+
+[[path]]
+name = "inv_chain"
+input = "in"
+endpoint = "out"
+slews_ns = [0.0531329, 0.09]
+loads_ff = { out = 10.0 }
+
+[[path]]
+name = "fanout4_inv4"
+input = "in"
+endpoint = "y2"
+slews_ns = [0.01, 0.04]
+loads_ff = { y2 = 5.0, y3 = 5.0, y4 = 5.0, y5 = 5.0 }
+
+[[path]]
+name = "fanout4_inv1"
+input = "in"
+endpoint = "y2"
+slews_ns = [0.0531329, 0.09]
+loads_ff = { y2 = 5.0, y3 = 5.0, y4 = 5.0, y5 = 5.0 }
+
+[[path]]
+name = "nor_nand"
+input = "in"
+endpoint = "out"
+slews_ns = [0.0230506, 0.04]
+loads_ff = { out = 10.0, y5 = 5.0 }
+
+[[path.wire]]
+net = "n2"
+r_ohm = [400.0]
+c_ff = [5.0, 5.0]
+
+[[path]]
+name = "nor2b"
+input = "in"
+endpoint = "out"
+slews_ns = [0.1224745, 0.2]
+loads_ff = { out = 20.0 }
+
+[[path.wire]]
+net = "n1"
+r_ohm = [500.0, 500.0, 500.0]
+c_ff = [0.0, 10.0, 10.0, 10.0]
+
+[[path]]
+name = "rc_slow"
+input = "in"
+endpoint = "out"
+slews_ns = [0.01, 0.04]
+loads_ff = { out = 5.0 }
+
+[[path.wire]]
+net = "n1"
+r_ohm = [2000.0]
+c_ff = [20.0, 20.0]
+
+[[path.wire]]
+net = "n2"
+r_ohm = [1000.0]
+c_ff = [5.0, 5.0]
+
+[[path.wire]]
+net = "out"
+r_ohm = [300.0]
+c_ff = [2.5, 2.5]
