@@ -43,12 +43,35 @@ pub struct BetweenPoints {
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub struct PinCap {
-    /// Charge over swing (F)
+    /// Charge into the pin from its starting rail to the input threshold, over that part of the
+    /// swing (F)
     pub rise_capacitance: f64,
     pub fall_capacitance: f64,
-    /// Measured at this slew (s) and load (F)
+    /// Measured at this slew (s) and output load (F)
     pub slew: f64,
     pub load: f64,
+    /// The same figure over every slew of the grid at two loads
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub spread: Option<PinSpread>,
+}
+
+/// A pin's capacitance over the grid's slews at a few output loads. Tables are [load][slew] (F).
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct PinSpread {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub rise: Vec<Vec<f64>>,
+    pub fall: Vec<Vec<f64>>,
+    /// Charge over the whole swing in the same runs
+    pub rise_over_swing: Vec<Vec<f64>>,
+    pub fall_over_swing: Vec<Vec<f64>>,
+    pub least_rise: f64,
+    pub largest_rise: f64,
+    pub least_fall: f64,
+    pub largest_fall: f64,
+    /// Least and largest ratio of a point's capacitance to its charge over swing, either edge
+    pub least_ratio: f64,
+    pub largest_ratio: f64,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]

@@ -85,6 +85,34 @@ struct Units {
     volt_v: f64,
 }
 
+fn check_indexes(what: &str, arc: &ArcTables) -> Result<(), String> {
+    for (iname, ix) in [("index_1", &arc.index_1), ("index_2", &arc.index_2)] {
+        if ix.is_empty() {
+            return Err(format!("{what}: {iname} is empty"));
+        }
+        if ix.iter().any(|x| !x.is_finite() || *x <= 0.0) || !ix.windows(2).all(|p| p[0] < p[1]) {
+            return Err(format!("{what}: {iname} is not positive and increasing"));
+        }
+    }
+    Ok(())
+}
+
+/// An output's max_capacitance and max_transition in library units: the largest load (index_2)
+/// and slew (index_1) of the arcs into it.
+fn output_limits(cell: &str, output: &str, arcs: &[&ArcTables], u: &Units) -> Result<(f64, f64), String> {
+    let mut load = 0.0f64;
+    let mut slew = 0.0f64;
+    for a in arcs {
+        check_indexes(&format!("cell {cell}: max_capacitance and max_transition of {output}: arc from {}", a.related_pin), a)?;
+        load = load.max(a.index_2[a.index_2.len() - 1]);
+        slew = slew.max(a.index_1[a.index_1.len() - 1]);
+    }
+    if !(load > 0.0 && slew > 0.0) {
+        return Err(format!("cell {cell}: output pin {output} has no characterised load or slew"));
+    }
+    Ok((load / u.cap_f, slew / u.time_s))
+}
+
 /// One table in library units, checked against its indexes.
 fn table(
     cell: &str,
@@ -99,14 +127,7 @@ fn table(
         arc.output,
         if arc.side_state.is_empty() { String::new() } else { format!(" when {}", when_and_sdf(&arc.side_state).0) }
     );
-    for (iname, ix) in [("index_1", &arc.index_1), ("index_2", &arc.index_2)] {
-        if ix.is_empty() {
-            return Err(format!("{what}: {iname} is empty"));
-        }
-        if ix.iter().any(|x| !x.is_finite() || *x <= 0.0) || !ix.windows(2).all(|p| p[0] < p[1]) {
-            return Err(format!("{what}: {iname} is not positive and increasing"));
-        }
-    }
+    check_indexes(&what, arc)?;
     if values.len() != arc.index_1.len() {
         return Err(format!(
             "{what}: {} rows for {} index_1 entries",
@@ -259,7 +280,7 @@ pub fn write_cell_library(
         let rise = pc.rise_capacitance / u.cap_f;
         let fall = pc.fall_capacitance / u.cap_f;
         writeln!(c, "        pin (\"{p}\") {{").unwrap();
-        writeln!(c, "            capacitance : {};", fmt_num((rise + fall) / 2.0)).unwrap();
+        writeln!(c, "            capacitance : {};", fmt_num(rise.max(fall))).unwrap();
         writeln!(c, "            direction : \"input\";").unwrap();
         writeln!(c, "            fall_capacitance : {};", fmt_num(fall)).unwrap();
         writeln!(c, "            related_ground_pin : \"VGND\";").unwrap();
@@ -279,9 +300,12 @@ pub fn write_cell_library(
         if arcs.is_empty() {
             return Err(format!("cell {name}: output pin {o} has no timing arc"));
         }
+        let (max_capacitance, max_transition) = output_limits(name, o, &arcs, &u)?;
         writeln!(c, "        pin (\"{o}\") {{").unwrap();
         writeln!(c, "            direction : \"output\";").unwrap();
         writeln!(c, "            function : \"{func}\";").unwrap();
+        writeln!(c, "            max_capacitance : {};", fmt_num(max_capacitance)).unwrap();
+        writeln!(c, "            max_transition : {};", fmt_num(max_transition)).unwrap();
         writeln!(c, "            related_ground_pin : \"VGND\";").unwrap();
         writeln!(c, "            related_power_pin : \"VPWR\";").unwrap();
         for a in arcs {
@@ -455,7 +479,7 @@ mod tests {
     }
 
     fn pincap(rise: f64, fall: f64) -> PinCap {
-        PinCap { rise_capacitance: rise, fall_capacitance: fall, slew: 1e-10, load: 2e-15 }
+        PinCap { rise_capacitance: rise, fall_capacitance: fall, slew: 1e-10, load: 2e-15, spread: None }
     }
 
     fn char_of(cell: &str, pins: &[(&str, PinCap)], arcs: Vec<ArcTables>) -> CellChar {
@@ -586,9 +610,12 @@ mod tests {
         let a = pin(cg, "A");
         assert_eq!(a.simple("rise_capacitance").unwrap(), Some("0.0024"));
         assert_eq!(a.simple("fall_capacitance").unwrap(), Some("0.0022"));
-        assert_eq!(a.simple("capacitance").unwrap(), Some("0.0023"));
+        assert_eq!(a.simple("capacitance").unwrap(), Some("0.0024"));
         let y = pin(cg, "Y");
         assert_eq!(y.simple("function").unwrap(), Some("(!A)"));
+        assert_eq!(y.simple("max_capacitance").unwrap(), Some("0.008"));
+        assert_eq!(y.simple("max_transition").unwrap(), Some("0.1"));
+        assert_eq!(a.simple("max_capacitance").unwrap(), None);
         let timings: Vec<&LibGroup> = y.groups("timing").collect();
         assert_eq!(timings.len(), 1);
         let t = timings[0];
@@ -654,6 +681,77 @@ mod tests {
         assert!(all.contains("Library \"fermata_"), "yosys-abc: {all}");
         std::fs::remove_dir_all(&dir).unwrap();
         all
+    }
+
+    #[test]
+    fn capacitance_is_the_larger_of_rise_and_fall() {
+        let (c, mut ch) = inverter();
+        for (rise, fall) in [(2.4e-15, 2.2e-15), (2.2e-15, 2.4e-15)] {
+            ch.pins.insert("A".into(), pincap(rise, fall));
+            let text = write_cell_library(&header(), &corner(), &c, &ch, None).unwrap();
+            let lib = parse_library(&text).unwrap();
+            let a = pin(cell_group(&lib), "A");
+            assert_eq!(a.simple("capacitance").unwrap(), Some("0.0024"), "rise {rise:e}, fall {fall:e}");
+            assert_eq!(a.simple("rise_capacitance").unwrap(), Some(fmt_num(rise / 1e-12).as_str()));
+            assert_eq!(a.simple("fall_capacitance").unwrap(), Some(fmt_num(fall / 1e-12).as_str()));
+        }
+        for bad in [f64::NAN, 0.0, -2.2e-15] {
+            ch.pins.insert("A".into(), pincap(2.4e-15, bad));
+            let e = write_cell_library(&header(), &corner(), &c, &ch, None).unwrap_err();
+            assert!(e.contains("pin A") && e.contains("fall_capacitance"), "{e}");
+        }
+    }
+
+    #[test]
+    fn output_limits_are_the_largest_characterised_load_and_slew() {
+        // Arc B carries an added load point and the heavier last load, arc A the slower last
+        // slew; then the other way round.
+        let c = cell("sky130_fd_sc_hd__nand2_2", &["A", "B"], "Y", "(!A) | (!B)");
+        let widen = |a: &mut ArcTables| {
+            a.index_2 = vec![5e-16, 1e-15, 2e-15, 1.6e-14];
+            for t in [&mut a.cell_rise, &mut a.cell_fall, &mut a.rise_transition, &mut a.fall_transition] {
+                for r in t.iter_mut() {
+                    r.insert(1, r[0] + 0.5e-12);
+                }
+            }
+        };
+        let slow = |a: &mut ArcTables| a.index_1 = vec![1e-11, 1.5e-9];
+        for heavy_first in [false, true] {
+            let mut a = arc("A", &[("B", true)]);
+            let mut b = arc("B", &[("A", true)]);
+            if heavy_first {
+                widen(&mut a);
+                slow(&mut b);
+            } else {
+                widen(&mut b);
+                slow(&mut a);
+            }
+            let ch = char_of(&c.name, &[("A", pincap(2e-15, 3e-15)), ("B", pincap(3e-15, 2e-15))], vec![a, b]);
+            let text = write_cell_library(&header(), &corner(), &c, &ch, None).unwrap();
+            let lib = parse_library(&text).unwrap();
+            let y = pin(cell_group(&lib), "Y");
+            assert_eq!(y.simple("max_capacitance").unwrap(), Some("0.016"), "heavy first {heavy_first}");
+            assert_eq!(y.simple("max_transition").unwrap(), Some("1.5"), "heavy first {heavy_first}");
+            // As the kit places them: after function, before the supply pins
+            let block = &text[text.find("pin (\"Y\")").unwrap()..text.find("timing ()").unwrap()];
+            let names: Vec<&str> = block.lines().skip(1).filter_map(|l| l.trim().split(" :").next()).filter(|n| !n.is_empty()).collect();
+            assert_eq!(names, ["direction", "function", "max_capacitance", "max_transition", "related_ground_pin", "related_power_pin"]);
+            assert_eq!(text.matches("max_capacitance :").count(), 1);
+            run_sta_and_yosys(&text, &format!("limits_{heavy_first}"));
+        }
+
+        // A garbled or missing index fails, naming the output's limits
+        let (c, ch) = inverter();
+        for (which, bad) in [("index_2", vec![5e-16, 2e-15, f64::NAN]), ("index_2", vec![]), ("index_1", vec![1e-11, f64::INFINITY])] {
+            let mut g = ch.clone();
+            if which == "index_1" {
+                g.arcs[0].index_1 = bad;
+            } else {
+                g.arcs[0].index_2 = bad;
+            }
+            let e = write_cell_library(&header(), &corner(), &c, &g, None).unwrap_err();
+            assert!(e.contains("max_capacitance") && e.contains(which), "{e}");
+        }
     }
 
     #[test]

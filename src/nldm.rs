@@ -2,7 +2,7 @@
 //! jobs, and the between-points check that adds grid points where linear interpolation misses.
 
 use crate::cells::{ArcSpec, Cell};
-use crate::charfile::BetweenPoints;
+use crate::charfile::{BetweenPoints, PinSpread};
 use crate::corners::{Corner, Limits};
 use crate::deck;
 use crate::kit::KitHeader;
@@ -218,6 +218,13 @@ impl Levels<'_> {
             }
             / 100.0
     }
+    /// The part of the swing from the starting rail to the input threshold (V)
+    pub fn input_span(&self, e: Edge) -> f64 {
+        match e {
+            Edge::Rise => self.input(e),
+            Edge::Fall => self.vdd - self.input(e),
+        }
+    }
     pub fn slew(&self, e: Edge) -> (f64, f64) {
         let (lo, hi) = match e {
             Edge::Rise => (self.h.slew_lower_threshold_pct_rise, self.h.slew_upper_threshold_pct_rise),
@@ -336,9 +343,34 @@ pub fn arc_job(id: String, cell: &Cell, arc: &ArcSpec, e: InEdge, slew: f64, loa
     })
 }
 
-/// One pin-capacitance job: the pin's edge, the charge its source delivers until the outputs settle.
+/// The time from the edge's start at which a driven input crosses its input threshold (s): the
+/// driver waveform at this transition (s) is linear between its points, and the deck's source
+/// follows it exactly.
+pub fn threshold_time(h: &KitHeader, slew: f64, e: InEdge) -> Result<f64, String> {
+    let tu = h.time_unit_s()?;
+    let pts = h.driver_waveform.points_at(slew / tu)?;
+    let share = match e {
+        InEdge::Rise => h.input_threshold_pct_rise / 100.0,
+        InEdge::Fall => 1.0 - h.input_threshold_pct_fall / 100.0,
+    };
+    if !(share > 0.0 && share < 1.0) {
+        return Err(format!("the {} input threshold lies at {share} of the swing, not inside it", e.name()));
+    }
+    for w in pts.windows(2) {
+        let ((t0, v0), (t1, v1)) = (w[0], w[1]);
+        if v0 <= share && share <= v1 && v0 < v1 {
+            return Ok((t0 + (share - v0) / (v1 - v0) * (t1 - t0)) * tu);
+        }
+    }
+    Err(format!("driver waveform {}: the {} input threshold ({share} of the swing) lies outside its points", h.driver_waveform.name, e.name()))
+}
+
+/// One pin-capacitance job: the pin's edge, the charge its source delivers up to the input
+/// threshold crossing (charge_threshold) and until the outputs settle (charge).
+#[allow(clippy::too_many_arguments)]
 pub fn pincap_job(id: String, cell: &Cell, pin: &str, side: &BTreeMap<String, bool>, e: InEdge, slew: f64, load: f64, corner: &Corner, lv: &Levels, arcs: &[ArcSpec]) -> Result<Job, String> {
     let (mut ap, end) = edge_params(lv.h, slew)?;
+    let crossing = EDGE_START + threshold_time(lv.h, slew, e)?;
     ap.extend(input_params(cell, pin, e, side, corner.vdd)?);
     for o in cell.outputs() {
         ap.push((format!("cl_{}", out_node(o, 1)), load));
@@ -350,6 +382,7 @@ pub fn pincap_job(id: String, cell: &Cell, pin: &str, side: &BTreeMap<String, bo
     if reach.is_empty() {
         return Err(format!("{}: pin {pin} moves no output in its side state", cell.name));
     }
+    let source = format!("i(vpin_{})", node(pin));
     Ok(Job {
         id,
         temp: corner.temp,
@@ -357,14 +390,18 @@ pub fn pincap_job(id: String, cell: &Cell, pin: &str, side: &BTreeMap<String, bo
         alters: vec![],
         analysis: analysis(end, TMAX_FLOOR),
         stop: Some(Stop { after: EDGE_START + end, reach }),
-        measures: vec![Measure::Integral { name: "charge".into(), vec: format!("i(vpin_{})", node(pin)), t0: EDGE_START, t1: None }],
+        measures: vec![
+            Measure::Integral { name: "charge".into(), vec: source.clone(), t0: EDGE_START, t1: None },
+            Measure::Integral { name: "charge_threshold".into(), vec: source, t0: EDGE_START, t1: Some(crossing) },
+        ],
         sweeps: vec![],
     })
 }
 
-/// Capacitance from the integral of the driving source's current over an edge: ngspice's source
-/// current flows into its + node, so a rising input draws a negative integral.
-pub fn pin_cap_from_charge(integral: f64, e: InEdge, vdd: f64) -> Result<f64, String> {
+/// Capacitance from the integral of the driving source's current over the part of an edge that
+/// moves the pin by `span` volts: ngspice's source current flows into its + node, so a rising
+/// input draws a negative integral.
+pub fn pin_cap_from_charge(integral: f64, e: InEdge, span: f64) -> Result<f64, String> {
     let q = match e {
         InEdge::Rise => -integral,
         InEdge::Fall => integral,
@@ -372,7 +409,68 @@ pub fn pin_cap_from_charge(integral: f64, e: InEdge, vdd: f64) -> Result<f64, St
     if !(q > 0.0) {
         return Err(format!("the {} charge is {q:e} C: not positive", e.name()));
     }
-    Ok(q / vdd)
+    if !(span > 0.0) || !span.is_finite() {
+        return Err(format!("the {} span is {span} V: not positive", e.name()));
+    }
+    Ok(q / span)
+}
+
+/// A pin-capacitance job's two figures (F): the charge up to the input threshold over that part of
+/// the swing, which the library writes, and the charge over the whole swing.
+pub fn pin_caps(values: &BTreeMap<String, f64>, e: InEdge, lv: &Levels) -> Result<(f64, f64), String> {
+    let get = |n: &str| values.get(n).copied().ok_or_else(|| format!("no {n} in its result"));
+    let to_threshold = pin_cap_from_charge(get("charge_threshold")?, e, lv.input_span(e.edge()))?;
+    let over_swing = pin_cap_from_charge(get("charge")?, e, lv.vdd)?;
+    Ok((to_threshold, over_swing))
+}
+
+/// Each measured (slew, load, input edge) of a pin: (to threshold, over swing) capacitances (F)
+pub type PinPoints = BTreeMap<(Pt, InEdge), (f64, f64)>;
+
+/// A pin's capacitance over `slews` at each of `loads`, with its least and largest for each edge;
+/// a point missing or not a capacitance fails.
+pub fn pin_spread(slews: &[f64], loads: &[f64], points: &PinPoints) -> Result<PinSpread, String> {
+    if slews.is_empty() || loads.is_empty() {
+        return Err("the spread has no slew or no load".into());
+    }
+    let table = |e: InEdge, over_swing: bool| -> Result<Vec<Vec<f64>>, String> {
+        let mut rows = vec![];
+        for &l in loads {
+            let mut r = vec![];
+            for &s in slews {
+                let (c, q) = points.get(&(pt(s, l), e)).copied().ok_or_else(|| format!("no {} run at slew {s:e}, load {l:e}", e.name()))?;
+                let x = if over_swing { q } else { c };
+                if !(x.is_finite() && x > 0.0) {
+                    return Err(format!("{} at slew {s:e}, load {l:e}: {x} F is not a capacitance", e.name()));
+                }
+                r.push(x);
+            }
+            rows.push(r);
+        }
+        Ok(rows)
+    };
+    let (rise, fall) = (table(InEdge::Rise, false)?, table(InEdge::Fall, false)?);
+    let (rise_over_swing, fall_over_swing) = (table(InEdge::Rise, true)?, table(InEdge::Fall, true)?);
+    let least = |t: &[Vec<f64>]| t.iter().flatten().fold(f64::INFINITY, |a, &b| a.min(b));
+    let largest = |t: &[Vec<f64>]| t.iter().flatten().fold(f64::NEG_INFINITY, |a, &b| a.max(b));
+    let ratios: Vec<Vec<f64>> = [(&rise, &rise_over_swing), (&fall, &fall_over_swing)]
+        .iter()
+        .map(|(c, q)| c.iter().flatten().zip(q.iter().flatten()).map(|(a, b)| a / b).collect())
+        .collect();
+    Ok(PinSpread {
+        slews: slews.to_vec(),
+        loads: loads.to_vec(),
+        least_rise: least(&rise),
+        largest_rise: largest(&rise),
+        least_fall: least(&fall),
+        largest_fall: largest(&fall),
+        least_ratio: least(&ratios),
+        largest_ratio: largest(&ratios),
+        rise,
+        fall,
+        rise_over_swing,
+        fall_over_swing,
+    })
 }
 
 /// Key of a grid value: its bits, exact since every value is computed the same way.
@@ -819,5 +917,177 @@ mod tests {
         assert!((pin_cap_from_charge(1.8e-15, InEdge::Fall, 1.8).unwrap() - 1e-15).abs() < 1e-24);
         assert!(pin_cap_from_charge(1.8e-15, InEdge::Rise, 1.8).is_err());
         assert!(pin_cap_from_charge(-1.8e-15, InEdge::Fall, 1.8).is_err());
+        // Half the swing: 0.9 fC over 0.9 V
+        assert!((pin_cap_from_charge(-0.9e-15, InEdge::Rise, 0.9).unwrap() - 1e-15).abs() < 1e-24);
+        for span in [0.0, -0.9, f64::NAN] {
+            assert!(pin_cap_from_charge(-0.9e-15, InEdge::Rise, span).is_err(), "span {span}");
+        }
+        assert!(pin_cap_from_charge(f64::NAN, InEdge::Fall, 0.9).is_err());
+    }
+
+    fn kit_header() -> KitHeader {
+        let root = std::path::PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into()));
+        let p = crate::kit::kit_liberty_path("sky130hd", &root).unwrap();
+        crate::kit::read_header(&std::fs::read_to_string(p).unwrap()).unwrap()
+    }
+
+    fn inv_1() -> Cell {
+        let lib = crate::cells::load_library(Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap();
+        lib.cells.into_iter().find(|c| c.name == "sky130_fd_sc_hd__inv_1").unwrap()
+    }
+
+    fn corner() -> Corner {
+        Corner { name: "tt_027C_1v80".into(), process: "tt".into(), vdd: 1.8, temp: 27.0 }
+    }
+
+    #[test]
+    fn the_input_threshold_crossing_on_the_driver_waveform() {
+        // The kit's ramp runs 0 to 100 % in slew / 0.6 (its values carry 8 decimals of a ns): at
+        // 0.5 ns, 50 % is reached 0.41667 ns in.
+        let h = kit_header();
+        assert_eq!((h.input_threshold_pct_rise, h.input_threshold_pct_fall), (50.0, 50.0));
+        for e in [InEdge::Rise, InEdge::Fall] {
+            let t = threshold_time(&h, 0.5e-9, e).unwrap();
+            assert!((t - 0.5e-9 / 0.6 / 2.0).abs() < 1e-16, "{}: {t:e}", e.name());
+        }
+        // Off the waveform's index_1: 0.2 ns gives a ramp of 0.33333 ns.
+        let t = threshold_time(&h, 0.2e-9, InEdge::Rise).unwrap();
+        assert!((t - 0.2e-9 / 0.6 / 2.0).abs() < 1e-16, "{t:e}");
+
+        // At 30 % a rising input is 0.3 of its way, a falling one 0.7: the edges must not swap.
+        let mut low = h.clone();
+        low.input_threshold_pct_rise = 30.0;
+        low.input_threshold_pct_fall = 30.0;
+        let ramp = 0.5e-9 / 0.6;
+        let rise = threshold_time(&low, 0.5e-9, InEdge::Rise).unwrap();
+        let fall = threshold_time(&low, 0.5e-9, InEdge::Fall).unwrap();
+        assert!((rise - 0.3 * ramp).abs() < 1e-16 && (fall - 0.7 * ramp).abs() < 1e-16, "{rise:e} {fall:e}");
+        let lv = Levels { vdd: 1.8, h: &low };
+        assert!((lv.input_span(Edge::Rise) - 0.54).abs() < 1e-12 && (lv.input_span(Edge::Fall) - 1.26).abs() < 1e-12);
+
+        // A threshold on a rail, past it, or a waveform that never reaches it; just inside passes
+        for pct in [0.0, 100.0, 120.0, f64::NAN] {
+            let mut bad = h.clone();
+            bad.input_threshold_pct_rise = pct;
+            assert!(threshold_time(&bad, 0.5e-9, InEdge::Rise).is_err(), "{pct} %");
+            assert!(threshold_time(&bad, 0.5e-9, InEdge::Fall).is_ok());
+        }
+        for pct in [0.1, 99.9] {
+            let mut near = h.clone();
+            near.input_threshold_pct_fall = pct;
+            let t = threshold_time(&near, 0.5e-9, InEdge::Fall).unwrap();
+            assert!((t - (1.0 - pct / 100.0) * ramp).abs() < 1e-16, "{pct} %: {t:e}");
+        }
+        let mut short = h.clone();
+        short.driver_waveform.index_2 = vec![0.0, 0.2, 0.4];
+        let e = threshold_time(&short, 0.5e-9, InEdge::Rise).unwrap_err();
+        assert!(e.contains("outside its points"), "{e}");
+        assert!(threshold_time(&h, 0.0, InEdge::Rise).is_err());
+    }
+
+    #[test]
+    fn the_receiver_charge_ends_at_the_threshold_crossing() {
+        let h = kit_header();
+        let lv = Levels { vdd: 1.8, h: &h };
+        let cell = inv_1();
+        let arcs = crate::cells::arcs(&cell).unwrap();
+        for (e, slew) in [(InEdge::Rise, 0.5e-9), (InEdge::Fall, 0.2e-9)] {
+            let job = pincap_job("p".into(), &cell, "A", &BTreeMap::new(), e, slew, 7.27e-15, &corner(), &lv, &arcs).unwrap();
+            let ends: BTreeMap<&str, (f64, Option<f64>)> = job
+                .measures
+                .iter()
+                .map(|m| match m {
+                    Measure::Integral { name, vec, t0, t1 } => {
+                        assert_eq!(vec, "i(vpin_a)");
+                        (name.as_str(), (*t0, *t1))
+                    }
+                    _ => panic!("{m:?}"),
+                })
+                .collect();
+            let crossing = EDGE_START + slew / 0.6 / 2.0;
+            let (t0, t1) = ends["charge_threshold"];
+            assert_eq!(t0, EDGE_START);
+            assert!((t1.unwrap() - crossing).abs() < 1e-16, "{}: {:e} against {crossing:e}", e.name(), t1.unwrap());
+            // The whole swing ends where the outputs settled, after the edge is over.
+            assert_eq!(ends["charge"], (EDGE_START, None));
+            let stop = job.stop.as_ref().unwrap();
+            assert!(stop.after > t1.unwrap() && (stop.after - (EDGE_START + slew / 0.6)).abs() < 1e-16);
+            assert!(job.alterparams.contains(&("cl_y_1".to_string(), 7.27e-15)));
+        }
+    }
+
+    #[test]
+    fn a_linear_capacitor_gives_the_same_capacitance_by_both_rules() {
+        // 1.5 fF: 1.35 fC up to 50 % of 1.8 V, 2.7 fC over the swing; a rising edge draws a
+        // negative integral.
+        let h = kit_header();
+        let lv = Levels { vdd: 1.8, h: &h };
+        let values = |q_threshold: f64, q: f64| BTreeMap::from([("charge_threshold".to_string(), q_threshold), ("charge".to_string(), q)]);
+        let (c, q) = pin_caps(&values(-1.35e-15, -2.7e-15), InEdge::Rise, &lv).unwrap();
+        assert!((c - 1.5e-15).abs() < 1e-27 && (q - 1.5e-15).abs() < 1e-27, "{c:e} {q:e}");
+        let (c, q) = pin_caps(&values(1.35e-15, 2.7e-15), InEdge::Fall, &lv).unwrap();
+        assert!((c - 1.5e-15).abs() < 1e-27 && (q - 1.5e-15).abs() < 1e-27, "{c:e} {q:e}");
+        // The charge to the end of the run taken for the threshold's: twice the capacitance
+        let (c, _) = pin_caps(&values(-2.7e-15, -2.7e-15), InEdge::Rise, &lv).unwrap();
+        assert!((c - 3.0e-15).abs() < 1e-27);
+        // A swapped edge draws a charge of the wrong sign
+        assert!(pin_caps(&values(-1.35e-15, -2.7e-15), InEdge::Fall, &lv).is_err());
+        assert!(pin_caps(&values(1.35e-15, 2.7e-15), InEdge::Rise, &lv).is_err());
+        // At 30 % the falling edge divides by 1.26 V, the rising one by 0.54 V.
+        let mut low = h.clone();
+        low.input_threshold_pct_rise = 30.0;
+        low.input_threshold_pct_fall = 30.0;
+        let lv30 = Levels { vdd: 1.8, h: &low };
+        let (c, _) = pin_caps(&values(1.26 * 1.5e-15, 2.7e-15), InEdge::Fall, &lv30).unwrap();
+        assert!((c - 1.5e-15).abs() < 1e-24, "{c:e}");
+        let (c, _) = pin_caps(&values(-0.54 * 1.5e-15, -2.7e-15), InEdge::Rise, &lv30).unwrap();
+        assert!((c - 1.5e-15).abs() < 1e-24, "{c:e}");
+        // A missing or garbled charge
+        let mut missing = values(-1.35e-15, -2.7e-15);
+        missing.remove("charge_threshold");
+        assert!(pin_caps(&missing, InEdge::Rise, &lv).unwrap_err().contains("charge_threshold"));
+        let mut missing = values(-1.35e-15, -2.7e-15);
+        missing.remove("charge");
+        assert!(pin_caps(&missing, InEdge::Rise, &lv).is_err());
+        assert!(pin_caps(&values(f64::NAN, -2.7e-15), InEdge::Rise, &lv).is_err());
+    }
+
+    #[test]
+    fn the_spread_takes_the_least_and_largest_in_either_order() {
+        let slews = [1e-11, 1e-10, 1e-9];
+        let loads = [5e-16, 7e-15];
+        let fill = |low_first: bool| {
+            let mut m = PinPoints::new();
+            for (j, &l) in loads.iter().enumerate() {
+                for (i, &s) in slews.iter().enumerate() {
+                    let k = (j * 3 + i) as f64;
+                    let step = if low_first { k } else { 5.0 - k };
+                    m.insert((pt(s, l), InEdge::Rise), ((2.0 + 0.1 * step) * 1e-15, 2.5e-15));
+                    m.insert((pt(s, l), InEdge::Fall), ((1.5 + 0.2 * step) * 1e-15, 2.5e-15));
+                }
+            }
+            m
+        };
+        for low_first in [true, false] {
+            let sp = pin_spread(&slews, &loads, &fill(low_first)).unwrap();
+            let close = |a: f64, b: f64| (a - b).abs() < 1e-24;
+            assert!(close(sp.least_rise, 2.0e-15) && close(sp.largest_rise, 2.5e-15), "{sp:?}");
+            assert!(close(sp.least_fall, 1.5e-15) && close(sp.largest_fall, 2.5e-15), "{sp:?}");
+            assert!((sp.least_ratio - 0.6).abs() < 1e-12 && (sp.largest_ratio - 1.0).abs() < 1e-12, "{sp:?}");
+            let first = if low_first { 2.0e-15 } else { 2.5e-15 };
+            assert!(close(sp.rise[0][0], first) && sp.rise.len() == 2 && sp.rise[1].len() == 3);
+            assert!(close(sp.rise_over_swing[1][2], 2.5e-15));
+        }
+        // A missing point or a garbled value fails
+        let mut m = fill(true);
+        m.remove(&(pt(1e-9, 7e-15), InEdge::Fall));
+        assert!(pin_spread(&slews, &loads, &m).unwrap_err().contains("in_fall"));
+        let mut m = fill(true);
+        m.insert((pt(1e-10, 5e-16), InEdge::Rise), (f64::NAN, 2.5e-15));
+        assert!(pin_spread(&slews, &loads, &m).is_err());
+        let mut m = fill(true);
+        m.insert((pt(1e-10, 5e-16), InEdge::Rise), (2e-15, 0.0));
+        assert!(pin_spread(&slews, &loads, &m).is_err());
+        assert!(pin_spread(&[], &loads, &fill(true)).is_err());
     }
 }

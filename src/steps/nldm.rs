@@ -9,7 +9,7 @@ use crate::corners::{Corner, Limits};
 use crate::kit::{self, KitHeader};
 use crate::lef;
 use crate::ngspice::pool::{Circuit, Outcome, PoolJob};
-use crate::nldm::{self, ArcGrid, InEdge, Levels, COPIES};
+use crate::nldm::{self, ArcGrid, InEdge, Levels, PinPoints, COPIES};
 use std::collections::BTreeMap;
 
 /// One (cell, corner) through the run
@@ -17,15 +17,18 @@ pub struct Unit {
     pub cell: usize,
     pub corner: Corner,
     pub arcs: Vec<ArcGrid>,
-    pins: BTreeMap<String, BTreeMap<InEdge, f64>>,
+    pins: BTreeMap<String, PinPoints>,
+    /// The slew and load of the written pin capacitance, and the slews and loads of its spread
     pin_at: (f64, f64),
+    spread_slews: Vec<f64>,
+    spread_loads: Vec<f64>,
     keys: Vec<String>,
     pub failures: Vec<String>,
 }
 
 enum Dest {
     Arc { unit: usize, arc: usize, e: InEdge, slew: f64, loads: Vec<f64> },
-    Pin { unit: usize, pin: String, e: InEdge },
+    Pin { unit: usize, pin: String, e: InEdge, slew: f64, load: f64 },
 }
 
 pub struct NldmStep<'a> {
@@ -90,6 +93,8 @@ impl<'a> NldmStep<'a> {
                     arcs: specs.iter().map(|sp| ArcGrid::new(sp.clone(), slews.clone(), loads.clone())).collect(),
                     pins: BTreeMap::new(),
                     pin_at: (slews[slews.len() / 2], loads[loads.len() / 2]),
+                    spread_slews: slews.clone(),
+                    spread_loads: nldm::union_sorted(&[loads[0]], &[loads[loads.len() / 2]]),
                     keys: vec![],
                     failures: vec![],
                 });
@@ -199,7 +204,8 @@ impl Step for NldmStep<'_> {
         self.circuits.len()
     }
 
-    /// The lightest loads of every arc and slew, and the pin capacitances
+    /// The lightest loads of every arc and slew, and the pin capacitances at every point of their
+    /// spread, the written point among them
     fn first_jobs(&mut self) -> Result<Vec<Tagged>, String> {
         let mut batch = vec![];
         for ui in 0..self.units.len() {
@@ -210,14 +216,21 @@ impl Step for NldmStep<'_> {
             let cell = self.cells[u.cell];
             let lv = Levels { vdd: u.corner.vdd, h: self.header };
             let pc = &self.circuits[&(cell.name.clone(), u.corner.process.clone(), "pincap")];
+            let mut points: Vec<nldm::Pt> = u.spread_slews.iter().flat_map(|&s| u.spread_loads.iter().map(move |&l| nldm::pt(s, l))).collect();
+            if !points.contains(&nldm::pt(u.pin_at.0, u.pin_at.1)) {
+                points.push(nldm::pt(u.pin_at.0, u.pin_at.1));
+            }
             for pin in cell.inputs() {
                 let spec = self.arc_specs[u.cell].iter().find(|a| a.related_pin == pin).ok_or_else(|| format!("{}: input {pin} has no arc", cell.name))?;
-                for e in [InEdge::Rise, InEdge::Fall] {
-                    let id = format!("{}/{}/{pin}/pincap/{}", u.corner.name, cell.name, e.name());
-                    let job = nldm::pincap_job(id, cell, pin, &spec.side_state, e, u.pin_at.0, u.pin_at.1, &u.corner, &lv, &self.arc_specs[u.cell])?;
-                    let cost = nldm::JOB_SECONDS_PER_DEVICE * self.devices[u.cell] as f64 / COPIES as f64;
-                    self.dest.push(Dest::Pin { unit: ui, pin: pin.to_string(), e });
-                    batch.push((PoolJob { circuit: pc.clone(), job, cost }, (self.dest.len() - 1) as u64));
+                for &(sb, lb) in &points {
+                    let (slew, load) = (f64::from_bits(sb), f64::from_bits(lb));
+                    for e in [InEdge::Rise, InEdge::Fall] {
+                        let id = format!("{}/{}/{pin}/pincap/{}/slew={slew:.4e}/load={load:.4e}", u.corner.name, cell.name, e.name());
+                        let job = nldm::pincap_job(id, cell, pin, &spec.side_state, e, slew, load, &u.corner, &lv, &self.arc_specs[u.cell])?;
+                        let cost = nldm::JOB_SECONDS_PER_DEVICE * self.devices[u.cell] as f64 / COPIES as f64;
+                        self.dest.push(Dest::Pin { unit: ui, pin: pin.to_string(), e, slew, load });
+                        batch.push((PoolJob { circuit: pc.clone(), job, cost }, (self.dest.len() - 1) as u64));
+                    }
                 }
             }
         }
@@ -246,14 +259,16 @@ impl Step for NldmStep<'_> {
                             }
                         }
                     }
-                    Dest::Pin { unit, pin, e } => match result.values.get("charge").map(|q| nldm::pin_cap_from_charge(*q, *e, self.units[*unit].corner.vdd)) {
-                        Some(Ok(c)) => {
-                            let (unit, pin, e) = (*unit, pin.clone(), *e);
-                            self.units[unit].pins.entry(pin).or_default().insert(e, c);
+                    Dest::Pin { unit, pin, e, slew, load } => {
+                        let lv = Levels { vdd: self.units[*unit].corner.vdd, h: self.header };
+                        match nldm::pin_caps(&result.values, *e, &lv) {
+                            Ok(c) => {
+                                let (unit, pin, key) = (*unit, pin.clone(), (nldm::pt(*slew, *load), *e));
+                                self.units[unit].pins.entry(pin).or_default().insert(key, c);
+                            }
+                            Err(err) => self.units[*unit].failures.push(format!("{}: {err}", result.id)),
                         }
-                        Some(Err(err)) => self.units[*unit].failures.push(format!("{}: {err}", result.id)),
-                        None => self.units[*unit].failures.push(format!("{}: no charge in its result", result.id)),
-                    },
+                    }
                 }
             }
         }
@@ -298,9 +313,11 @@ fn cell_char(cell: &Cell, u: &Unit, run: &RunInfo) -> Result<CellChar, String> {
     let mut pins = BTreeMap::new();
     for p in cell.inputs() {
         let m = u.pins.get(p).ok_or_else(|| format!("{}: no pin capacitance of {p}", cell.name))?;
-        let r = *m.get(&InEdge::Rise).ok_or_else(|| format!("{}: no rise capacitance of {p}", cell.name))?;
-        let f = *m.get(&InEdge::Fall).ok_or_else(|| format!("{}: no fall capacitance of {p}", cell.name))?;
-        pins.insert(p.to_string(), PinCap { rise_capacitance: r, fall_capacitance: f, slew: u.pin_at.0, load: u.pin_at.1 });
+        let at = nldm::pt(u.pin_at.0, u.pin_at.1);
+        let r = m.get(&(at, InEdge::Rise)).ok_or_else(|| format!("{}: no rise capacitance of {p}", cell.name))?.0;
+        let f = m.get(&(at, InEdge::Fall)).ok_or_else(|| format!("{}: no fall capacitance of {p}", cell.name))?.0;
+        let spread = nldm::pin_spread(&u.spread_slews, &u.spread_loads, m).map_err(|e| format!("{}: pin {p}: {e}", cell.name))?;
+        pins.insert(p.to_string(), PinCap { rise_capacitance: r, fall_capacitance: f, slew: u.pin_at.0, load: u.pin_at.1, spread: Some(spread) });
     }
     let mut arcs = vec![];
     for g in &u.arcs {

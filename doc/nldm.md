@@ -34,10 +34,10 @@ then `reset`, `option temp`, and a `bg_tran`. Because `reset` drops the temperat
   transition bounds every transition of the job from below. A job with no lighter load measured
   (the lightest loads of a slew) runs at 1 ps. The figures of this rule are in "Largest step
   against a fixed 1 ps step" below.
-- Pin capacitance: rise and fall, the charge the input's source delivers from the edge's start until
-  the output settles, over VDD, at the middle grid point (index_1[3], index_2[3]). Over a whole
-  settled edge the rise and fall charges are equal but for the residue past 1 % of the swing
-  (charge conservation between the same two states), so rise and fall differ by under 0.05 % here.
+- Pin capacitance: rise_capacitance and fall_capacitance are the charge that the input's source
+  delivers from the edge's start until the pin crosses its input threshold, over that part of the
+  swing, at the middle grid point (index_1[3], index_2[3]). `capacitance` is the larger of the two.
+  "Pin capacitance" below gives the reasons and the figures.
 
 ## Largest step against a fixed 1 ps step
 
@@ -59,6 +59,75 @@ tenth of the transition moved 85 to 95 entries by more than 0.2 % (worst 0.43 %)
 200 ohm times the job's lightest load moved inv_4's fall_transition by up to 1.0 % (inv_4 and
 nor2_1 only). The larger of that and the edge over 100 moved light loads at slow slews by up to
 2.7 %, and by 8.8 % on a delay of 0.35 ps.
+
+## Pin capacitance
+
+A gate input that switches presents less charge up to the delay threshold than over its whole
+swing, because its own output starts to move before the input reaches 50 % and the Miller charge
+changes with it. A timing tool computes a driver's delay up to that threshold, so the load it
+needs is the charge up to the threshold. A probe on the library of 2026-12-20 showed the
+difference: an inv_1 driving four inv_4 inputs at tt_027C_1v80 was 19 % slow in OpenSTA with pin
+capacitance taken as charge over swing (32.9 fF for the four), while ideal capacitors of the charge
+up to 50 % over half the swing (26.2 fF falling, 33.2 fF rising) gave ngspice's delay within 0.7 %.
+
+So rise_capacitance and fall_capacitance are the charge into the pin from its starting rail to
+input_threshold_pct_rise or input_threshold_pct_fall (50 % in the kit's header), divided by that
+part of the swing, which CCS calls receiver_capacitance1. The integral ends at the pin's own
+threshold crossing. Because an ideal source drives the pin along the driver waveform, that time is
+computed from the waveform's points at the job's slew (nldm::threshold_time) rather than measured.
+The same run also integrates until the outputs settle, which gives the charge over swing beside
+it. `capacitance` is the larger of rise and fall, so that a tool that reads only `capacitance`
+does not see less load than either edge presents.
+
+The written figure is taken at one point, the grid's middle slew and middle load (index_1[3] and
+index_2[3] of the kit cell's grid, before any added point), with that load on every output of the
+cell. build/char/CORNER/CELL.json records the point under the pin's `slew` and `load`. The figure
+moves with the input's slew and the receiver's own load, so char also measures it at every slew of
+the grid at two loads, the grid's first and its middle load, one cell copy a job. The pin's
+`spread` entry holds both tables ([load][slew], F) with the charge over swing of the same runs,
+the least and largest rise and fall, and the least and largest ratio of a point's figure to its
+charge over swing.
+
+signoff's arcs check compares every written pin capacitance with its own charge over swing and
+fails it outside a factor of 1.35, so a written figure must stay between 0.741 and 1.35 times
+charge over swing.
+
+Run: `fermata-check char --corners tt_027C_1v80 --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_4
+--jobs 2 --build /tmp/recv_build`, 2026-12-20 (562 jobs, none failed). Figures of pin A in fF, at the
+written point (0.1225 ns, and 9.52 fF on inv_1's output or 16.78 fF on inv_4's):
+
+| cell | rise | fall | charge over swing, rise / fall | ratio rise / fall |
+|---|---|---|---|---|
+| inv_1 | 1.919 | 1.638 | 2.053 / 2.050 | 0.935 / 0.799 |
+| inv_4 | 7.692 | 6.545 | 8.211 / 8.201 | 0.937 / 0.798 |
+
+Spread over the seven slews of the grid (0.01 to 1.5 ns) at the first load (0.5 fF) and the middle
+load, from the same run:
+
+| cell | rise, least to largest | fall, least to largest | ratio to charge over swing |
+|---|---|---|---|
+| inv_1 | 1.576 (0.01 ns, 0.5 fF) to 2.369 (1.5 ns, 0.5 fF) | 1.527 to 1.659 | 0.745 to 1.151 |
+| inv_4 | 6.063 (0.01 ns, 0.5 fF) to 9.751 (1.5 ns, 0.5 fF) | 6.061 to 6.637 | 0.738 to 1.185 |
+
+The fall figure moves by under 10 % over the grid, the rise figure by a factor of 1.5 to 1.6. On
+a rising input the receiver's output has started to fall before the input reaches 50 %, the more
+so at slow slews, and the Miller charge of that fall adds to the figure. At the middle load the
+rise figure of inv_4 runs from 7.20 fF at 0.01 ns to 8.46 fF at 1.5 ns. Four inv_4 inputs at the
+written point make 30.8 fF rising and 26.2 fF falling, against the probe's 33.2 and 26.2 fF. The
+probe's rising stage (an inv_1 driven at 50 ps into the four inputs) gives its receivers an edge
+of about 0.35 ns (inv_1's rise_transition at 33 fF in the same run), where the spread at the
+middle load reads about 7.97 fF a pin. So the middle point understates that stage's rising load
+by about 3.5 % against our own spread and by 7 % against the probe. The least ratio over the
+spread, 0.738 at inv_4's fastest slew and lightest load, lies just outside signoff's factor, so
+the written point must not move to the grid's fastest slew.
+
+The charge is the trapezoid over ngspice's samples, and its first step after the edge's start
+counts only half of the current that starts there. Over the whole swing the edge's end gives it
+back, but a charge up to the threshold keeps the loss. On the linear capacitors of
+tests/cases/linear_caps.spice (tests/pincap.rs) the figure is 0.06 % low at a 100 ps slew and
+0.6 % low at 10 ps, while charge over swing matches the hand value to the fifth digit printed.
+
+The pincap jobs of that run took 8.6 s of analysis (56 jobs), against 184 s for the arc jobs.
 
 ## Grid and the between-points check
 
@@ -98,9 +167,11 @@ JOBS=4` before that run was stopped in its second round (commit 19e4193, 2026-12
 5731 s user and 105 s system CPU, 6635 jobs, sharing the machine with the step comparison runs).
 
 Grids after the check (slews x loads of each arc), its worst miss as a share of the 4 % or 1.6 ps
-design target, and the pin capacitance of A, read from build/char/CORNER/CELL.json of that run:
+design target, and the pin capacitance of A, read from build/char/CORNER/CELL.json of that run.
+That run wrote charge over swing as the pin capacitance, before the change to the charge up to
+the input threshold:
 
-| corner | cell | arcs: grid (slews x loads) | worst of the design target (table) | A cap rise / fall (fF) |
+| corner | cell | arcs: grid (slews x loads) | worst of the design target (table) | A cap rise / fall, charge over swing (fF) |
 |---|---|---|---|---|
 | tt_n40C_1v80 | inv_1 | A 12 x 16 | 0.640 (A cell_fall) | 1.996 / 1.993 |
 | tt_n40C_1v80 | inv_4 | A 13 x 15 | 0.665 (A cell_fall) | 7.993 / 7.973 |
