@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/fermata.limits.toml)
 SAMPLE_CORNER := tt_027C_1v80
 
-.PHONY: all bin char lib test signoff pending check sample bench yosys-map
+.PHONY: all bin char lib test signoff pending check sample bench yosys-map paths
 
 all: char lib
 
@@ -43,6 +43,10 @@ pending: bin
 	$(BIN) pending signoff/pending
 
 check: test all yosys-map signoff pending
+
+# The timed paths at every corner on the merged libraries, with the kit's models (build/paths)
+paths: bin
+	$(BIN) paths --jobs $(JOBS)
 
 # The committed sample
 sample:

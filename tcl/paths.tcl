@@ -38,6 +38,11 @@ foreach slew $input_slews {
         puts $runs "path $slew $edge $report.json $report.txt"
     }
 
+    # Design rules at this slew
+    set limits ${top_module}_slew${index}_limits.txt
+    report_check_types -max_slew -max_capacitance -violators > $limits
+    puts $runs "limits $slew $limits"
+
     # Delays at this slew
     # Every slew gets its own file, since each input transition moves every delay downstream.
     set sdf_file ${top_module}_slew$index.sdf

@@ -116,6 +116,14 @@ pub fn run_sta(path: &StaPath) -> Result<Vec<StaRun>, String> {
         runs.push(StaRun { slew: report.slew, input_rises: report.input_rises, points });
     }
 
+    // Design rules
+    for file in &list.limits {
+        let report = read_text(&work.join(file))?;
+        if !report.trim().is_empty() {
+            return Err(format!("{}: a max_slew or max_capacitance violation:\n{}", work.join(file).display(), report.trim()));
+        }
+    }
+
     for sdf in &list.sdfs {
         read_back_sdf(&liberty, &verilog, path.top, &work.join(sdf), &work)?;
     }
@@ -236,6 +244,8 @@ struct RunList {
     time_unit: f64,
     reports: Vec<Report>,
     sdfs: Vec<String>,
+    /// Each slew's report of max_slew and max_capacitance violators
+    limits: Vec<String>,
 }
 
 /// The run list that paths.tcl writes: the units line, then for each slew a rising and a falling
@@ -244,6 +254,7 @@ fn read_run_list(text: &str, slews: &[f64]) -> Result<RunList, String> {
     let mut time_unit = None;
     let mut reports = Vec::new();
     let mut sdfs: Vec<(f64, String)> = Vec::new();
+    let mut limits: Vec<(f64, String)> = Vec::new();
     for line in text.lines() {
         let words: Vec<&str> = line.split_whitespace().collect();
         let number = |w: &str| w.parse::<f64>().map_err(|_| format!("'{w}' is not a number in '{line}'"));
@@ -256,24 +267,31 @@ fn read_run_list(text: &str, slews: &[f64]) -> Result<RunList, String> {
                 text: text.to_string(),
             }),
             ["sdf", slew, file] => sdfs.push((number(slew)?, file.to_string())),
+            ["limits", slew, file] => limits.push((number(slew)?, file.to_string())),
             _ => return Err(format!("unparsed line '{line}'")),
         }
     }
     let time_unit = time_unit.filter(|u| *u > 0.0 && u.is_finite()).ok_or("no units line with a positive time unit")?;
 
-    if reports.len() != 2 * slews.len() || sdfs.len() != slews.len() {
-        return Err(format!("{} reports and {} SDF files for {} slews; each slew needs a rising and a falling report and one SDF", reports.len(), sdfs.len(), slews.len()));
+    if reports.len() != 2 * slews.len() || sdfs.len() != slews.len() || limits.len() != slews.len() {
+        return Err(format!(
+            "{} reports, {} SDF files and {} limit reports for {} slews; each slew needs a rising and a falling report, one SDF and one limit report",
+            reports.len(),
+            sdfs.len(),
+            limits.len(),
+            slews.len()
+        ));
     }
     for (k, &slew) in slews.iter().enumerate() {
         let (rise, fall) = (&reports[2 * k], &reports[2 * k + 1]);
         if rise.slew != slew || fall.slew != slew || !rise.input_rises || fall.input_rises {
             return Err(format!("slew {k} ({slew:e} s) needs a rising then a falling report, got {rise:?} and {fall:?}"));
         }
-        if sdfs[k].0 != slew {
-            return Err(format!("SDF {} is at {:e} s, slew {k} is {slew:e} s", sdfs[k].1, sdfs[k].0));
+        if sdfs[k].0 != slew || limits[k].0 != slew {
+            return Err(format!("SDF {} at {:e} s and limit report {} at {:e} s, slew {k} is {slew:e} s", sdfs[k].1, sdfs[k].0, limits[k].1, limits[k].0));
         }
     }
-    Ok(RunList { time_unit, reports, sdfs: sdfs.into_iter().map(|(_, f)| f).collect() })
+    Ok(RunList { time_unit, reports, sdfs: sdfs.into_iter().map(|(_, f)| f).collect(), limits: limits.into_iter().map(|(_, f)| f).collect() })
 }
 
 /// Pin, arrival and slew (s) of the one path of a JSON report, from `input` to `endpoint`
@@ -535,6 +553,21 @@ mod tests {
         assert!(e.contains("Warning") && e.contains("net n9 not found"), "{e}");
     }
 
+    // case_lib's max_capacitance is 0.05 pF
+    #[test]
+    fn a_load_past_max_capacitance_fails() {
+        let dir = cases();
+        let slews = [2e-11];
+        for (load, fails) in [(0.049e-12, false), (0.051e-12, true)] {
+            let loads = [("out".to_string(), load)];
+            let p = StaPath { liberty: &dir.join("case_lib.lib"), verilog: &dir.join("one_stage.v"), top: "one_stage", spef: None, input: "in", endpoint: "out", loads: &loads, slews: &slews, work: &work(&format!("maxcap{fails}")) };
+            match run_sta(&p) {
+                Ok(_) => assert!(!fails, "{load:e} F passed"),
+                Err(e) => assert!(fails && e.contains("max_capacitance") && e.contains("VIOLATED"), "{load:e} F: {e}"),
+            }
+        }
+    }
+
     #[test]
     fn a_cell_the_library_lacks_fails() {
         let e = rc_path(None, "missing_cell.v", &work("nocell")).unwrap_err();
@@ -569,9 +602,11 @@ mod tests {
         path 2e-11 rise t_slew0_rise.json t_slew0_rise.txt\n\
         path 2e-11 fall t_slew0_fall.json t_slew0_fall.txt\n\
         sdf 2e-11 t_slew0.sdf\n\
+        limits 2e-11 t_slew0_limits.txt\n\
         path 1.4e-10 rise t_slew1_rise.json t_slew1_rise.txt\n\
         path 1.4e-10 fall t_slew1_fall.json t_slew1_fall.txt\n\
-        sdf 1.4e-10 t_slew1.sdf\n";
+        sdf 1.4e-10 t_slew1.sdf\n\
+        limits 1.4e-10 t_slew1_limits.txt\n";
 
     #[test]
     fn run_list_takes_two_reports_and_one_sdf_a_slew() {
@@ -580,6 +615,9 @@ mod tests {
         assert_eq!(list.reports.len(), 4);
         assert_eq!(list.reports[3].json, "t_slew1_fall.json");
         assert_eq!(list.sdfs, ["t_slew0.sdf", "t_slew1.sdf"]);
+        assert_eq!(list.limits, ["t_slew0_limits.txt", "t_slew1_limits.txt"]);
+        let no_limits = RUNS.replace("limits 1.4e-10 t_slew1_limits.txt\n", "");
+        assert!(read_run_list(&no_limits, &[2e-11, 1.4e-10]).unwrap_err().contains("1 limit reports"));
 
         assert!(read_run_list(RUNS, &[2e-11]).unwrap_err().contains("for 1 slews"));
         assert!(read_run_list(RUNS, &[2e-11, 1.4e-10, 3e-10]).unwrap_err().contains("for 3 slews"));

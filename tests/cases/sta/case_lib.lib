@@ -43,6 +43,8 @@ library ("fermata_sta_case") {
         pin ("Y") {
             direction : "output";
             function : "!A";
+            max_capacitance : 0.05;
+            max_transition : 0.5;
             timing () {
                 related_pin : "A";
                 timing_sense : "negative_unate";
