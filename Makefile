@@ -4,8 +4,8 @@ SHELL := /bin/bash
 BIN := target/release/fermata-check
 BUILD := build
 JOBS ?= $(shell nproc)
-# Corners from the locked limits file
-CORNERS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/fermata.limits.toml)
+# Corners from the locked limits file: the name of each [[corner]] table, not of its [[spec]] rows
+CORNERS := $(shell awk '/^\[/ { corner = ($$0 == "[[corner]]") } corner && /^name = / { gsub(/"/, "", $$3); print $$3 }' signoff/fermata.limits.toml)
 SAMPLE_CORNER := tt_027C_1v80
 
 .PHONY: all bin char lib test signoff pending check sample bench yosys-map paths
