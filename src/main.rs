@@ -167,7 +167,8 @@ fn paths_at(root: &Path, build: &Path, corners: &[String], models: &Models, jobs
     let mut failed = false;
     for c in limits.select(corners)? {
         let work = build.join("paths").join(&c.name);
-        let out = run::run_corner(root, build, &c, models, &mut pool, &work).and_then(|r| run::report(&r, &pending));
+        let bound = fermata_check::paths::Bound { pct: limits.limits.arc_error_pct, floor: limits.limits.arc_error_ps * 1e-12 };
+        let out = run::run_corner(root, build, &c, models, &mut pool, &work).and_then(|r| run::report(&r, &pending, bound));
         match out {
             Ok((figures, table)) => {
                 eprintln!("{table}");

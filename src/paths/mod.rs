@@ -194,7 +194,9 @@ pub fn error_pct(sta: f64, spice: f64) -> Result<f64, String> {
     Ok(100.0 * (sta - spice).abs() / spice)
 }
 
-/// A stage: from an instance's input pin on the path to its output pin
+/// A stage: from an instance's input pin on the path to its output pin. A stage's delay can be
+/// a few picoseconds or below zero (a fast cell under a slow input edge), so stages are graded
+/// by their error over the arc bound of the limits (5 % or 2 ps), not in percent.
 #[derive(Debug, Clone, PartialEq)]
 pub struct StageError {
     pub path: String,
@@ -204,7 +206,36 @@ pub struct StageError {
     pub to: String,
     pub sta: f64,
     pub spice: f64,
-    pub error_pct: f64,
+    /// |STA - ngspice| over the larger of pct of |ngspice| and the floor
+    pub share: f64,
+}
+
+impl StageError {
+    pub fn error_ps(&self) -> f64 {
+        (self.sta - self.spice).abs() * 1e12
+    }
+
+    /// Against ngspice's delay where that is a positive delay
+    pub fn error_pct(&self) -> Option<f64> {
+        error_pct(self.sta, self.spice).ok()
+    }
+}
+
+/// The arc bound of the limits: a percentage of the reference, or a floor in seconds where that is
+/// larger
+#[derive(Debug, Clone, Copy)]
+pub struct Bound {
+    pub pct: f64,
+    pub floor: f64,
+}
+
+impl Bound {
+    pub fn share(&self, sta: f64, spice: f64) -> Result<f64, String> {
+        if !(sta.is_finite() && spice.is_finite()) || !(self.pct > 0.0 && self.floor > 0.0) {
+            return Err(format!("stage delay {sta:e} s against {spice:e} s with bound {} % or {:e} s: not numbers", self.pct, self.floor));
+        }
+        Ok((sta - spice).abs() / (self.pct / 100.0 * spice.abs()).max(self.floor))
+    }
 }
 
 impl PathRun {
@@ -213,7 +244,7 @@ impl PathRun {
     }
 
     /// Each cell's delay on the path, input pin to output pin, on both sides
-    pub fn stages(&self) -> Result<Vec<StageError>, String> {
+    pub fn stages(&self, bound: Bound) -> Result<Vec<StageError>, String> {
         let mut out = vec![];
         for w in self.arrivals.windows(2) {
             let (a, b) = (&w[0], &w[1]);
@@ -230,7 +261,7 @@ impl PathRun {
                 to: b.pin.clone(),
                 sta,
                 spice,
-                error_pct: error_pct(sta, spice).map_err(|e| format!("path {} stage {} to {}: {e}", self.path, a.pin, b.pin))?,
+                share: bound.share(sta, spice).map_err(|e| format!("path {} stage {} to {}: {e}", self.path, a.pin, b.pin))?,
             });
         }
         Ok(out)
@@ -250,12 +281,12 @@ pub fn worst_endpoint(runs: &[PathRun]) -> Result<(&PathRun, f64), String> {
     worst.ok_or_else(|| "no path ran".to_string())
 }
 
-/// The stage with the largest error over every run. Ties keep the first.
-pub fn worst_stage(runs: &[PathRun]) -> Result<StageError, String> {
+/// The stage with the largest error over the bound in every run. Ties keep the first.
+pub fn worst_stage(runs: &[PathRun], bound: Bound) -> Result<StageError, String> {
     let mut worst: Option<StageError> = None;
     for r in runs {
-        for s in r.stages()? {
-            if worst.as_ref().is_none_or(|w| s.error_pct > w.error_pct) {
+        for s in r.stages(bound)? {
+            if worst.as_ref().is_none_or(|w| s.share > w.share) {
                 worst = Some(s);
             }
         }
@@ -398,19 +429,37 @@ mod tests {
         assert!(worst_endpoint(&[a, empty]).is_err());
     }
 
+    const BOUND: Bound = Bound { pct: 5.0, floor: 2e-12 };
+
     #[test]
     fn stages_take_one_instance_each() {
         let mut r = run("a", 104e-12, 100e-12);
         r.arrivals.insert(3, Arrival { pin: "U2/A".into(), rises: false, sta: 110e-12, spice: 105e-12 });
         r.arrivals.insert(4, Arrival { pin: "U2/Y".into(), rises: true, sta: 140e-12, spice: 125e-12 });
-        let s = r.stages().unwrap();
+        let s = r.stages(BOUND).unwrap();
         assert_eq!(s.len(), 2);
         assert_eq!((s[1].from.as_str(), s[1].to.as_str()), ("U2/A", "U2/Y"));
-        assert!((s[1].error_pct - 50.0).abs() < 1e-9, "{}", s[1].error_pct);
+        // 30 ps against 20 ps: 10 ps over the 2 ps floor, 50 %
+        assert!((s[1].share - 5.0).abs() < 1e-9 && (s[1].error_pct().unwrap() - 50.0).abs() < 1e-9, "{:?}", s[1]);
+        // 104 ps against 100 ps: 4 ps over 5 ps
+        assert!((s[0].share - 0.8).abs() < 1e-9, "{:?}", s[0]);
         let other = run("b", 100e-12, 100e-12);
         for runs in [vec![r.clone(), other.clone()], vec![other, r]] {
-            let w = worst_stage(&runs).unwrap();
+            let w = worst_stage(&runs, BOUND).unwrap();
             assert_eq!((w.path.as_str(), w.to.as_str()), ("a", "U2/Y"));
         }
+    }
+
+    // A stage whose ngspice delay is below zero is graded on the floor and has no percentage
+    #[test]
+    fn a_negative_stage_delay_is_graded_on_the_floor() {
+        let b = Bound { pct: 5.0, floor: 2e-12 };
+        assert!((b.share(3e-12, -1e-12).unwrap() - 2.0).abs() < 1e-9);
+        assert!((b.share(100e-12, 110e-12).unwrap() - 10.0 / 5.5).abs() < 1e-9);
+        assert!((b.share(110e-12, 100e-12).unwrap() - 2.0).abs() < 1e-9);
+        assert!(b.share(f64::NAN, 1e-12).is_err());
+        let s = StageError { path: "a".into(), slew: 1e-11, input_rises: true, from: "U1/A".into(), to: "U1/Y".into(), sta: 3e-12, spice: -1e-12, share: 2.0 };
+        assert_eq!(s.error_pct(), None);
+        assert!((s.error_ps() - 4.0).abs() < 1e-9);
     }
 }

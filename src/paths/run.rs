@@ -2,7 +2,7 @@
 //! corner's merged library, ngspice runs them all at once, and the two are joined pin by pin.
 
 use super::sta::{run_sta, StaPath, StaRun};
-use super::{read_set, spef, spice, worst_endpoint, worst_stage, Arrival, PathDef, PathRun, PATH_SET};
+use super::{read_set, spef, spice, worst_endpoint, worst_stage, Arrival, Bound, PathDef, PathRun, PATH_SET};
 use crate::cells::Library;
 use crate::charfile::Manifest;
 use crate::corners::Corner;
@@ -217,7 +217,7 @@ fn edge(rises: bool) -> &'static str {
 
 /// The figures as "name = value" lines and the tables behind them. A skipped path fails unless
 /// its cell's present row stands in the pending list.
-pub fn report(c: &CornerPaths, pending: &str) -> Result<(String, String), String> {
+pub fn report(c: &CornerPaths, pending: &str, bound: Bound) -> Result<(String, String), String> {
     let mut table = String::new();
     writeln!(table, "Timed paths at {}: endpoint arrival, OpenSTA against ngspice\n", c.corner).unwrap();
     writeln!(table, "| path | slew (ps) | input | endpoint | STA (ps) | ngspice (ps) | error (%) |").unwrap();
@@ -226,6 +226,14 @@ pub fn report(c: &CornerPaths, pending: &str) -> Result<(String, String), String
         let e = r.endpoint()?;
         let err = super::error_pct(e.sta, e.spice)?;
         writeln!(table, "| {} | {:.1} | {} | {} {} | {:.2} | {:.2} | {:.2} |", r.path, r.slew * 1e12, edge(r.input_rises), e.pin, edge(e.rises), e.sta * 1e12, e.spice * 1e12, err).unwrap();
+    }
+    writeln!(table, "\nStages, cell delay from input pin to output pin:\n").unwrap();
+    writeln!(table, "| path | slew (ps) | input | stage | STA (ps) | ngspice (ps) | error (ps) | over the arc bound |").unwrap();
+    writeln!(table, "|---|---|---|---|---|---|---|---|").unwrap();
+    for r in &c.runs {
+        for s in r.stages(bound)? {
+            writeln!(table, "| {} | {:.1} | {} | {} to {} | {:.2} | {:.2} | {:.2} | {:.2} |", r.path, r.slew * 1e12, edge(r.input_rises), s.from, s.to, s.sta * 1e12, s.spice * 1e12, s.error_ps(), s.share).unwrap();
+        }
     }
     let mut failures = vec![];
     for s in &c.skipped {
@@ -238,10 +246,11 @@ pub fn report(c: &CornerPaths, pending: &str) -> Result<(String, String), String
         return Err(format!("{table}\n{}", failures.join("\n")));
     }
     let (worst, err) = worst_endpoint(&c.runs)?;
-    let stage = worst_stage(&c.runs)?;
+    let stage = worst_stage(&c.runs, bound)?;
+    let pct = stage.error_pct().map_or("no percentage, ngspice's delay is not positive".to_string(), |x| format!("{x:.2} %"));
     writeln!(
         table,
-        "\nWorst endpoint: {} at {:.1} ps, input {}: {:.2} %. Worst stage: {} {} to {} at {:.1} ps, input {}: STA {:.2} ps, ngspice {:.2} ps, {:.2} %.",
+        "\nWorst endpoint: {} at {:.1} ps, input {}: {:.2} %. Worst stage: {} {} to {} at {:.1} ps, input {}: STA {:.2} ps, ngspice {:.2} ps, {:.2} ps off ({pct}), {:.2} times the arc bound.",
         worst.path,
         worst.slew * 1e12,
         edge(worst.input_rises),
@@ -253,15 +262,15 @@ pub fn report(c: &CornerPaths, pending: &str) -> Result<(String, String), String
         edge(stage.input_rises),
         stage.sta * 1e12,
         stage.spice * 1e12,
-        stage.error_pct
+        stage.error_ps(),
+        stage.share
     )
     .unwrap();
-    let rows = format!(
-        "timed_path_error_pct = {err:.6}\ntimed_path_worst_stage_error_pct = {:.6}\ntimed_path_runs = {}\ntimed_path_skipped = {}\n",
-        stage.error_pct,
-        c.runs.len(),
-        c.skipped.len()
-    );
+    let mut rows = format!("timed_path_error_pct = {err:.6}\ntimed_path_worst_stage_share = {:.6}\ntimed_path_worst_stage_error_ps = {:.6}\n", stage.share, stage.error_ps());
+    if let Some(x) = stage.error_pct() {
+        writeln!(rows, "timed_path_worst_stage_error_pct = {x:.6}").unwrap();
+    }
+    writeln!(rows, "timed_path_runs = {}\ntimed_path_skipped = {}", c.runs.len(), c.skipped.len()).unwrap();
     Ok((rows, table))
 }
 
@@ -305,9 +314,10 @@ mod tests {
             ],
         };
         let c = CornerPaths { corner: "ss_n40C_1v60".into(), runs: vec![run("U1/Y")], skipped };
-        let e = report(&c, "plan:x not built\n").unwrap_err();
+        let bound = Bound { pct: 5.0, floor: 2e-12 };
+        let e = report(&c, "plan:x not built\n", bound).unwrap_err();
         assert!(e.contains("path nor2b not run at ss_n40C_1v60: cell fermata__nor2b_1 is left out (A-Y cell_rise misses") && e.contains("no present row"), "{e}");
-        let (rows, table) = report(&c, "fermata:liberty:fermata__nor2b_1/ss_n40C_1v60/present misses between points\n").unwrap();
+        let (rows, table) = report(&c, "fermata:liberty:fermata__nor2b_1/ss_n40C_1v60/present misses between points\n", bound).unwrap();
         assert!(rows.contains("timed_path_error_pct = 5.000000\n") && rows.contains("timed_path_skipped = 1\n"), "{rows}");
         assert!(table.contains("path nor2b not run"), "{table}");
 

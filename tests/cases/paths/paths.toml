@@ -40,7 +40,7 @@ c_ff = [5.0, 5.0]
 name = "nor2b"
 input = "in"
 endpoint = "out"
-slews_ns = [0.1224745, 0.2]
+slews_ns = [0.122474, 0.2]
 loads_ff = { out = 20.0 }
 
 [[path.wire]]
