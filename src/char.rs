@@ -99,7 +99,8 @@ impl Setup {
         let pdk = pdk_root()?;
         let kit_path = kit::kit_liberty_path(&limits.kit, &pdk)?;
         let kit_text = std::fs::read_to_string(&kit_path).map_err(|e| format!("{}: {e}", kit_path.display()))?;
-        let header = kit::read_header(&kit_text).map_err(|e| format!("{}: {e}", kit_path.display()))?;
+        let mut header = kit::read_header(&kit_text).map_err(|e| format!("{}: {e}", kit_path.display()))?;
+        header.driver_waveform = crate::driver::Shape::read(root)?.waveform(&header.driver_waveform);
         let models = models_path(&limits.kit, &pdk)?;
         let tu = header.time_unit_s()?;
         let cu = header.cap_unit_f()?;

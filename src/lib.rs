@@ -7,6 +7,7 @@ pub mod charfile;
 pub mod corners;
 pub mod csm;
 pub mod deck;
+pub mod driver;
 pub mod gate;
 pub mod kit;
 pub mod lef;

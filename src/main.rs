@@ -64,6 +64,12 @@ enum Command {
         #[command(flatten)]
         run: RunArgs,
     },
+    /// Measure the library's normalized_driver_waveform on decks/driver.sp and write
+    /// cells/driver_waveform.toml
+    DriverWaveform {
+        #[command(flatten)]
+        run: RunArgs,
+    },
     /// Print every latch gate's parameters at every corner from build/char as a Markdown table,
     /// and each gate's least resolution rate
     Gates {
@@ -195,6 +201,27 @@ fn paths_at(root: &Path, build: &Path, corners: &[String], models: &Models, jobs
     Ok(if failed { 1 } else { 0 })
 }
 
+/// The kit's ramp drives the stage, so the kit's own header is read here, not the setup's
+fn driver_waveform(root: &Path, build: &Path) -> Result<i32, String> {
+    use fermata_check::driver;
+    let limits = fermata_check::corners::LimitsFile::read(&root.join("signoff/fermata.limits.toml"))?;
+    let corner = limits.select(&[driver::CORNER.to_string()])?.remove(0);
+    let pdk = char::pdk_root()?;
+    let kit_path = fermata_check::kit::kit_liberty_path(&limits.kit, &pdk)?;
+    let text = std::fs::read_to_string(&kit_path).map_err(|e| format!("{}: {e}", kit_path.display()))?;
+    let header = fermata_check::kit::read_header(&text)?;
+    let (slews, _) = fermata_check::kit::read_grid(&text, "sky130_fd_sc_hd__inv_1")?;
+    let slew = slews[slews.len() / 2] * header.time_unit_s()?;
+    let mut pool = ngspice::pool::Pool::new(1, &build.join("run"), None)?;
+    let shape = driver::measure(root, &char::models_path(&limits.kit, &pdk)?, &header, &corner, slew, &mut pool);
+    pool.shutdown();
+    let shape = shape?;
+    let file = root.join(driver::FILE);
+    std::fs::write(&file, driver::to_toml(&shape)?).map_err(|e| format!("{}: {e}", file.display()))?;
+    eprintln!("driver-waveform: wrote {}", file.display());
+    Ok(0)
+}
+
 fn gates(build: &Path) -> Result<i32, String> {
     let root = std::env::current_dir().map_err(|e| e.to_string())?;
     let limits = fermata_check::corners::LimitsFile::read(&root.join("signoff/fermata.limits.toml"))?;
@@ -215,6 +242,7 @@ fn main() {
             options(run, vec![], vec![], command).and_then(|o| points::run(&o.root, &o.build, Path::new(&file), o.jobs, o.cache)),
         ),
         Command::Gates { build } => report("gates", gates(&build)),
+        Command::DriverWaveform { run } => report("driver-waveform", options(run, vec![], vec![], command).and_then(|o| driver_waveform(&o.root, &o.build))),
         Command::Paths { corners, run } => report(
             "paths",
             options(run, list(corners.as_deref()), vec![], command).and_then(|o| {

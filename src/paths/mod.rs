@@ -175,6 +175,9 @@ pub struct Arrival {
     pub rises: bool,
     pub sta: f64,
     pub spice: f64,
+    /// Transitions at the pin, reported beside the arrivals
+    pub sta_slew: f64,
+    pub spice_slew: f64,
 }
 
 /// One path at one slew and input edge
@@ -396,10 +399,10 @@ mod tests {
             slew: 1e-11,
             input_rises: true,
             arrivals: vec![
-                Arrival { pin: "in".into(), rises: true, sta: 0.0, spice: 0.0 },
-                Arrival { pin: "U1/A".into(), rises: true, sta: 0.0, spice: 0.0 },
-                Arrival { pin: "U1/Y".into(), rises: false, sta, spice },
-                Arrival { pin: "out".into(), rises: false, sta, spice },
+                Arrival { pin: "in".into(), rises: true, sta: 0.0, spice: 0.0, sta_slew: 0.0, spice_slew: 0.0 },
+                Arrival { pin: "U1/A".into(), rises: true, sta: 0.0, spice: 0.0, sta_slew: 0.0, spice_slew: 0.0 },
+                Arrival { pin: "U1/Y".into(), rises: false, sta, spice, sta_slew: 0.0, spice_slew: 0.0 },
+                Arrival { pin: "out".into(), rises: false, sta, spice, sta_slew: 0.0, spice_slew: 0.0 },
             ],
         }
     }
@@ -434,8 +437,8 @@ mod tests {
     #[test]
     fn stages_take_one_instance_each() {
         let mut r = run("a", 104e-12, 100e-12);
-        r.arrivals.insert(3, Arrival { pin: "U2/A".into(), rises: false, sta: 110e-12, spice: 105e-12 });
-        r.arrivals.insert(4, Arrival { pin: "U2/Y".into(), rises: true, sta: 140e-12, spice: 125e-12 });
+        r.arrivals.insert(3, Arrival { pin: "U2/A".into(), rises: false, sta: 110e-12, spice: 105e-12, sta_slew: 0.0, spice_slew: 0.0 });
+        r.arrivals.insert(4, Arrival { pin: "U2/Y".into(), rises: true, sta: 140e-12, spice: 125e-12, sta_slew: 0.0, spice_slew: 0.0 });
         let s = r.stages(BOUND).unwrap();
         assert_eq!(s.len(), 2);
         assert_eq!((s[1].from.as_str(), s[1].to.as_str()), ("U2/A", "U2/Y"));

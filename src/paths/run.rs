@@ -95,8 +95,9 @@ fn check_slews(p: &PathDef, lib_text: &str, time_unit: f64) -> Result<(), String
 }
 
 /// STA's pins joined with ngspice's arrivals; a pin that ngspice did not measure fails
-fn join(p: &PathDef, lib: &Library, sta: &StaRun, values: &std::collections::BTreeMap<String, f64>) -> Result<PathRun, String> {
+fn join(p: &PathDef, lib: &Library, sta: &StaRun, values: &std::collections::BTreeMap<String, f64>, slew_derate: f64) -> Result<PathRun, String> {
     let spice = spice::arrivals(values, p);
+    let slews = spice::transitions(values, p, slew_derate);
     let moving = spice::moving_pins(p, lib)?;
     let mut arrivals = vec![];
     for pt in &sta.points {
@@ -110,7 +111,8 @@ fn join(p: &PathDef, lib: &Library, sta: &StaRun, values: &std::collections::BTr
         } else {
             *spice.get(&pt.pin).ok_or_else(|| format!("path {}: no ngspice arrival at {}", p.name, pt.pin))?
         };
-        arrivals.push(Arrival { pin: pt.pin.clone(), rises, sta: pt.arrival, spice: at });
+        let slew = *slews.get(&pt.pin).ok_or_else(|| format!("path {}: no ngspice transition at {}", p.name, pt.pin))?;
+        arrivals.push(Arrival { pin: pt.pin.clone(), rises, sta: pt.arrival, spice: at, sta_slew: pt.slew, spice_slew: slew });
     }
     match arrivals.last() {
         Some(a) if a.pin == p.endpoint => {}
@@ -201,7 +203,7 @@ pub fn run_corner(root: &Path, build: &Path, corner: &Corner, models: &Models, p
         for s in sta {
             let k = p.slews.iter().position(|x| (x - s.slew).abs() <= 1e-9 * x).ok_or_else(|| format!("path {}: STA ran at slew {:e} s, which the path lacks", p.name, s.slew))?;
             let r = &results[2 * k + if s.input_rises { 0 } else { 1 }];
-            runs.push(join(p, &lib, s, &r.values)?);
+            runs.push(join(p, &lib, s, &r.values, header.slew_derate_from_library)?);
         }
     }
     Ok(CornerPaths { corner: corner.name.clone(), runs, skipped })
@@ -228,11 +230,27 @@ pub fn report(c: &CornerPaths, pending: &str, bound: Bound) -> Result<(String, S
         writeln!(table, "| {} | {:.1} | {} | {} {} | {:.2} | {:.2} | {:.2} |", r.path, r.slew * 1e12, edge(r.input_rises), e.pin, edge(e.rises), e.sta * 1e12, e.spice * 1e12, err).unwrap();
     }
     writeln!(table, "\nStages, cell delay from input pin to output pin:\n").unwrap();
-    writeln!(table, "| path | slew (ps) | input | stage | STA (ps) | ngspice (ps) | error (ps) | over the arc bound |").unwrap();
-    writeln!(table, "|---|---|---|---|---|---|---|---|").unwrap();
+    writeln!(table, "| path | slew (ps) | input | stage | STA (ps) | ngspice (ps) | error (ps) | over the arc bound | output transition, STA against ngspice (ps) |").unwrap();
+    writeln!(table, "|---|---|---|---|---|---|---|---|---|").unwrap();
     for r in &c.runs {
         for s in r.stages(bound)? {
-            writeln!(table, "| {} | {:.1} | {} | {} to {} | {:.2} | {:.2} | {:.2} | {:.2} |", r.path, r.slew * 1e12, edge(r.input_rises), s.from, s.to, s.sta * 1e12, s.spice * 1e12, s.error_ps(), s.share).unwrap();
+            let out = r.arrivals.iter().find(|a| a.pin == s.to).ok_or_else(|| format!("path {}: no pin {}", r.path, s.to))?;
+            writeln!(
+                table,
+                "| {} | {:.1} | {} | {} to {} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} / {:.2} |",
+                r.path,
+                r.slew * 1e12,
+                edge(r.input_rises),
+                s.from,
+                s.to,
+                s.sta * 1e12,
+                s.spice * 1e12,
+                s.error_ps(),
+                s.share,
+                out.sta_slew * 1e12,
+                out.spice_slew * 1e12
+            )
+            .unwrap();
         }
     }
     let mut failures = vec![];
@@ -308,9 +326,9 @@ mod tests {
             slew: 5e-11,
             input_rises: true,
             arrivals: vec![
-                Arrival { pin: "in".into(), rises: true, sta: 0.0, spice: 0.0 },
-                Arrival { pin: "U1/A".into(), rises: true, sta: 0.0, spice: 0.0 },
-                Arrival { pin: pin.into(), rises: false, sta: 21e-12, spice: 20e-12 },
+                Arrival { pin: "in".into(), rises: true, sta: 0.0, spice: 0.0, sta_slew: 0.0, spice_slew: 0.0 },
+                Arrival { pin: "U1/A".into(), rises: true, sta: 0.0, spice: 0.0, sta_slew: 0.0, spice_slew: 0.0 },
+                Arrival { pin: pin.into(), rises: false, sta: 21e-12, spice: 20e-12, sta_slew: 0.0, spice_slew: 0.0 },
             ],
         };
         let c = CornerPaths { corner: "ss_n40C_1v60".into(), runs: vec![run("U1/Y")], skipped };

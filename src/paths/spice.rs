@@ -195,6 +195,11 @@ pub fn measure_name(path: &str, pin: &str) -> String {
     format!("{path}|{pin}")
 }
 
+/// The name of a pin's transition measure
+pub fn slew_name(path: &str, pin: &str) -> String {
+    format!("{path}|{pin}|slew")
+}
+
 /// The job of one slew (each path's `slews[slew_index]`) and input edge: the delay from each
 /// path's input to every pin that moves, at the library's thresholds
 pub fn job(paths: &[&PathDef], lib: &Library, header: &KitHeader, corner: &Corner, slew_index: usize, input_rises: bool) -> Result<Job, String> {
@@ -215,12 +220,14 @@ pub fn job(paths: &[&PathDef], lib: &Library, header: &KitHeader, corner: &Corne
         alterparams.push((format!("v1_{tag}"), v1));
         let from = net_node(p, &p.input);
         for (pin, high_when_rising) in moving_pins(p, lib)? {
-            if pin == p.input {
-                continue;
-            }
             let rises = high_when_rising == input_rises;
             let oe = if rises { Edge::Rise } else { Edge::Fall };
             let to = pin_node(p, lib, &pin)?;
+            let (lower, upper) = lv.slew(oe);
+            measures.push(Measure::Slew { name: slew_name(&p.name, &pin), vec: to.clone(), edge: oe, lower, upper, after: 0.0 });
+            if pin == p.input {
+                continue;
+            }
             let to_level = if is_output_pin(p, lib, &pin)? { lv.output(oe) } else { lv.input(oe) };
             measures.push(Measure::Delay { name: measure_name(&p.name, &pin), from: from.clone(), from_edge: ie, from_level: lv.input(ie), to: to.clone(), to_edge: oe, to_level, after: 0.0 });
             reach.push((to, oe, lv.settled(oe)));
@@ -252,8 +259,15 @@ fn is_output_pin(p: &PathDef, lib: &Library, pin: &str) -> Result<bool, String> 
     }
 }
 
-/// Each path's arrivals of one job: pin to (arrival, rises)
+/// Each path's arrivals of one job: pin to arrival (s)
 pub fn arrivals(values: &BTreeMap<String, f64>, p: &PathDef) -> BTreeMap<String, f64> {
     let prefix = format!("{}|", p.name);
-    values.iter().filter_map(|(k, x)| k.strip_prefix(&prefix).map(|pin| (pin.to_string(), *x))).collect()
+    values.iter().filter_map(|(k, x)| k.strip_prefix(&prefix).filter(|pin| !pin.contains('|')).map(|pin| (pin.to_string(), *x))).collect()
+}
+
+/// Each path's transitions of one job (20 to 80 %, over slew_derate_from_library): pin to
+/// transition (s)
+pub fn transitions(values: &BTreeMap<String, f64>, p: &PathDef, slew_derate: f64) -> BTreeMap<String, f64> {
+    let prefix = format!("{}|", p.name);
+    values.iter().filter_map(|(k, x)| k.strip_prefix(&prefix).and_then(|pin| pin.strip_suffix("|slew")).map(|pin| (pin.to_string(), *x / slew_derate))).collect()
 }

@@ -40,6 +40,12 @@ stage tables (the two must agree within 1.5 %, or the model is left out), RC and
 response, and from these α, the region on the α-G plane, G_c, the predicted ringing frequency and
 the resolution rate. The transistor latch runs they are held against are not built yet.
 
+The written library is also timed over whole paths (doc/paths.md): a fixed set of structural
+Verilog paths in tests/cases/paths/, with fan-outs of 1, 2 and 4 and RC wires given to OpenSTA as
+SPEF, is timed by OpenSTA on each corner's merged library and simulated in ngspice on the
+transistor netlists. The worst endpoint error at each corner must stay within 10 %. OpenSTA writes
+each path's delays as SDF, and a fresh OpenSTA reads them back.
+
 ## The two commands
 
     make          # the main job: fermata-check char (every cell of cells/ at every corner), make lib
@@ -70,11 +76,14 @@ accuracy gate standing in signoff/pending.
     fermata-check bench csm [--corner C] [--cells X,Y]  # the model figures of build/char, for signoff
     fermata-check bench gain --cells GATE               # under signoff: the gate's transfer G again, against the model's
     fermata-check bench paper                           # the paper's worked examples through the solvers
+    fermata-check bench paths                           # under signoff: the timed paths at one corner, ngspice again on its netlist
+    fermata-check paths [--corners C1,C2] [--jobs N]    # the timed paths with the kit's models, into build/paths/CORNER
     fermata-check gates [--build DIR]                   # every latch gate's parameters at every corner, as a table
     make lib                                            # merge build/lib/CORNER/cells by manifest
     make sample                                         # renew reports/fermata_tt_027C_1v80.lib
     make bench                                          # the per-point benchmark (bench/README.md)
     make yosys-map                                      # tests/cases/adder4.v mapped on each corner's library
+    make paths                                          # fermata-check paths at every corner
 
 A corner subset writes into the same tree, so a cluster can run one job per corner and let
 `make lib` merge.
@@ -133,14 +142,15 @@ fails it.
 ## Layout
 
     cells/     the netlists (one .subckt a file, the kit's port order) and library.toml
-    decks/     SPICE deck templates (arc.sp, pincap.sp, iv.sp, cap.sp, playback.sp, transfer.sp, step.sp; per_point.sp is the benchmark's)
+    decks/     SPICE deck templates (arc.sp, pincap.sp, iv.sp, cap.sp, playback.sp, transfer.sp, step.sp, path.sp; per_point.sp is the benchmark's)
     src/       cells, corners, kit, measure, table, nldm, liberty, playback, gate (the paper's solvers), bench, char, points, pending
+    src/paths/ the timed paths: the path set, its Verilog and SPEF, OpenSTA (sta.rs), ngspice (spice.rs), one corner's run
     src/steps/ one module a step of char: nldm, csm (extraction), gate (transfer and step), capacitance, playback
     src/csm/   the model: grids, XSPICE table files, stages, the writer, the capacitance check
     src/ngspice/  FFI, session, worker, job runner, pool, cache
-    tcl/       merge_lib.tcl (make lib)
+    tcl/       merge_lib.tcl (make lib), paths.tcl (OpenSTA on one timed path)
     signoff/   fermata.toml, fermata.limits.toml (locked copy), pending
     tests/     cases, fixtures, faults (planted patches), integration tests
     reports/   the committed Liberty sample
     bench/     the benchmark against a per-point flow
-    doc/       design_review.rst, method notes (nldm.md, csm.md, gate.md)
+    doc/       design_review.rst, method notes (nldm.md, csm.md, gate.md, paths.md)

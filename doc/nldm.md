@@ -18,9 +18,10 @@ then `reset`, `option temp`, and a `bg_tran`. Because `reset` drops the temperat
 `option temp` set, the temperature is set again after every reset. Each deck carries a B source of
 `temper`, and a job whose reported temperature differs from its own fails.
 
-- Input edge: the library's normalized_driver_waveform ("ramp", read from the kit's
-  tt_025C_1v80 header), its time points interpolated in index_1 at the job's slew; the ramp's
-  0 to 100 % time is slew/0.6. The edge starts at 20 ps, after a flat start from the DC point.
+- Input edge: the library's normalized_driver_waveform, fermata_fo4, its time points
+  interpolated in index_1 at the job's slew. It is the measured output edge of an inv_1 at a
+  fan-out of four, not the kit's linear "ramp" ("Driver waveform" below). The edge starts at
+  20 ps, after a flat start from the DC point.
 - Delay: input at input_threshold_pct (50 %) to output at output_threshold_pct (50 %).
   Transition: output slew_lower to slew_upper (20 to 80 %), divided by slew_derate_from_library (1.0).
 - Side inputs (none for the inverters) hold their sensitising level from the function.
@@ -59,6 +60,29 @@ tenth of the transition moved 85 to 95 entries by more than 0.2 % (worst 0.43 %)
 200 ohm times the job's lightest load moved inv_4's fall_transition by up to 1.0 % (inv_4 and
 nor2_1 only). The larger of that and the edge over 100 moved light loads at slow slews by up to
 2.7 %, and by 8.8 % on a delay of 0.35 ps.
+
+## Driver waveform
+
+The kit's header declares a linear ramp, 0 to 100 % in slew/0.6. A cell inside a path is driven
+by another cell's output instead, whose edge has the same 20 to 80 % transition but a long tail
+into the rail, and an inverter whose switching point lies below 50 % of the supply responds to
+that tail. A probe at ss_027C_1v60 (plain ngspice, kit netlists) drove the inv_4 twin, loaded by
+an inv_1, once from a real inv_1 output (41.3 ps falling transition) and once from a linear ramp
+of the same transition: the delay was 48.7 ps against 41.8 ps, and it stayed 41.7 ps with the
+real load chain behind the ramp-driven copy, so the shape, not the load, made the difference. An
+NLDM table characterised with the ramp therefore times every inner stage of a path fast.
+
+So the library carries its own normalized_driver_waveform, fermata_fo4, and every table is
+characterised with it. `fermata-check driver-waveform` measures it on decks/driver.sp: the inv_1
+twin drives one inv_4 input (a fan-out of four) whose output drives another inv_4 and 5 fF, at
+tt_027C_1v80, from the kit's ramp at inv_1's middle grid transition (0.1225 ns). The rising and
+falling output edges are each sampled at 15 shares of the swing (the ends at 0.5 % and 99.5 %),
+normalized by their own 20 to 80 % transition and centred on their 50 % crossing, and averaged.
+The shape is written to cells/driver_waveform.toml (generated, committed with its generator) and
+scaled to each index_1 transition of the kit's waveform, so the 20 to 80 % time of every row is
+its transition. tests/driver_waveform.rs runs the generator again and compares. signoff's arcs
+check drives its decks from the library's normalized_driver_waveform, so it simulates the same
+edge.
 
 ## Pin capacitance
 
