@@ -617,12 +617,17 @@ mod tests {
         let csm = Path::new("build/csm/tt_027C_1v80/sky130_fd_sc_hd__inv_1.sp");
         let text = deck(&root, &su.models, inv, &corner, &su.header, csm).unwrap();
         check_deck(&text);
+        // The input follows the library's driver waveform, one breakpoint a share of the swing
+        let shares = &su.header.driver_waveform.index_2;
+        let pwl: Vec<String> = shares.iter().enumerate().map(|(k, x)| format!("{{t_edge+td_a+tw{k}}} {{v0_a+(v1_a-v0_a)*{x}}}")).collect();
+        let source_t = format!("vpin_a_t a_t 0 PWL(0 {{v0_a}} {})", pwl.join(" "));
+        let source_m = format!("vpin_a_m a_m 0 PWL(0 {{v0_a}} {})", pwl.join(" "));
         for line in [
             ".include \"build/csm/tt_027C_1v80/sky130_fd_sc_hd__inv_1.sp\"",
             "xt a_t vgnd vnb vpb vpwr y_t sky130_fd_sc_hd__inv_1",
             "xm a_m vgnd vnb vpb vpwr y_m sky130_fd_sc_hd__inv_1__csm",
-            "vpin_a_t a_t 0 PWL(0 {v0_a} {t_edge+td_a+tw0} {v0_a+(v1_a-v0_a)*0} {t_edge+td_a+tw1} {v0_a+(v1_a-v0_a)*0.5} {t_edge+td_a+tw2} {v0_a+(v1_a-v0_a)*1})",
-            "vpin_a_m a_m 0 PWL(0 {v0_a} {t_edge+td_a+tw0} {v0_a+(v1_a-v0_a)*0} {t_edge+td_a+tw1} {v0_a+(v1_a-v0_a)*0.5} {t_edge+td_a+tw2} {v0_a+(v1_a-v0_a)*1})",
+            source_t.as_str(),
+            source_m.as_str(),
             "cl_y_t y_t 0 {cl_y}",
             "cl_y_m y_m 0 {cl_y}",
             "bfermata_temp fermata_temp 0 V=temper",
@@ -643,8 +648,9 @@ mod tests {
             }
             assert_eq!(params["cl_y"], p.load);
             assert_eq!(params["v1_a"], if p.case == "A_rise" { corner.vdd } else { 0.0 });
-            // The ramp's 20 to 80 % span is the point's slew
-            assert!(((params["tw2"] - params["tw0"]) * 0.6 - p.slew).abs() < 1e-6 * p.slew, "{}", j.id);
+            // The waveform's 20 to 80 % span is the point's slew
+            let at = |share: f64| shares.iter().position(|x| (x - share).abs() < 1e-12).map(|k| params[format!("tw{k}").as_str()]).unwrap();
+            assert!((at(0.8) - at(0.2) - p.slew).abs() < 1e-6 * p.slew, "{}", j.id);
             let names: Vec<&str> = j.measures.iter().map(|m| m.name()).collect();
             assert_eq!(names, ["delay_t", "slew_t", "delay_m", "slew_m"]);
             match &j.measures[2] {

@@ -20,6 +20,7 @@ fn test_root() -> PathBuf {
         copy(&p, &root.join("cells").join(p.file_name().unwrap()));
     }
     copy(&here.join("signoff/fermata.limits.toml"), &root.join("signoff/fermata.limits.toml"));
+    copy(&here.join("cells/driver_waveform.toml"), &root.join("cells/driver_waveform.toml"));
     copy(&here.join("decks/iv.sp"), &root.join("decks/iv.sp"));
     root
 }
