@@ -6,7 +6,9 @@ how severe it is, the fix (or why there is none) and the test or run that covers
 come from "fermata-check: design review" (O, L and B findings, and its second round, C1 to C5),
 from "Cases from a second review of the plan" (cases 1 to 5, the project's issue 4) and from the
 first review of the landed code (issue 6, item 8), from building the current-source models
-(issue 7, rows m1 to m6) and from measuring the gate parameters (issue 8, rows g1 to g4).
+(issue 7, rows m1 to m6), from measuring the gate parameters (issue 8, rows g1 to g4), from the
+third round of "fermata-check: design review" (D1 to D5) and from building the timed paths
+(issue 13, rows t1 to t4).
 
 Severity is graded on one scale:
 
@@ -227,6 +229,58 @@ Design review, second round
        to each worker's input folder (NGSPICE_INPUT_DIR).
      - src/ngspice/cache.rs::table_files_enter_the_key_by_content_not_path
 
+Design review, third round
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - OpenSTA 3.1.0 looks up a latch arc's third axis (the other output's load) at zero, so STA
+       stays optimistic by that load's share of the arc.
+     - high
+     - index_3 starts at 0 with the fewest points the between-points check allows, and the timed
+       paths through each latch load its other output.
+     - not built yet: plan:cell:fermata__srnor_1, plan:cell:fermata__srnand_1,
+       plan:cell:fermata__srnor2b_1
+   * - D2
+     - A cell left out at one corner would fail the locked timed-path row, which cannot be pending.
+     - medium
+     - The paths bench reads the corner's manifest, does not run a path that holds a left-out
+       cell, prints it with the cause, and fails unless that cell's present row stands in
+       signoff/pending. The model-latch bench is to do the same.
+     - - src/paths/run.rs::tests::a_left_out_cell_skips_its_paths_and_fails_unless_pending
+       - not built yet for the model latch: plan:model-latch
+   * - D3
+     - The budgets did not add up: the five gates took 113 to 134 core-minutes against 80.
+     - medium
+     - Budgets rebuilt part by part; each part's issue measures its own cost.
+     - plan:budget:make-five-cells
+   * - D4
+     - One receiver capacitance does not hold over every driver: the charge up to 50 % moves with
+       the driver's edge and the receiver's own load.
+     - medium
+     - rise_capacitance and fall_capacitance are taken at the grid's middle slew and load, and
+       char records their spread over the grid's 7 slews at the first and middle load. The path set
+       holds an inv_4 into four inv_4 at the grid's first slew and slow edges through RC wires.
+     - - tests/pincap.rs (charge up to the threshold on a linear network, swapped edge and
+         integral to the end each off by 2 or more)
+       - src/nldm.rs::tests (the threshold crossing, the spread in both orders)
+       - run: "Timed path notes", Figures (the spread at tt_027C_1v80 and the path errors at
+         other points of it)
+   * - D5
+     - A locked frequency row has no figure where the transistor latch does not oscillate.
+     - medium
+     - The model-latch bench prints a worst share and a count of disagreeing corners, both at
+       every corner.
+     - not built yet: plan:model-latch
+
 Second review of the plan
 -------------------------
 
@@ -264,9 +318,17 @@ Second review of the plan
    * - 4
      - No timed-path gate, so a Liberty writer that halves every pin capacitance passes every row.
      - high
-     - None yet. The planned gate compares OpenSTA's delay on fixed multi-cell paths with fan-out
-       against ngspice on the same netlists, at each corner.
-     - not built yet: plan:timed-paths
+     - The timed-path gate: OpenSTA on each corner's merged library against ngspice on the
+       transistor netlists over the fixed path set of tests/cases/paths (fan-outs of 1, 2 and 4, RC
+       wires as SPEF), the worst endpoint error at most 10 % at every corner.
+     - - signoff spec row timed_path_error_pct at nine corners (bench paths, ngspice again on
+         signoff's netlist)
+       - signoff fault halve-pin-caps (tests/faults/halve_pin_caps.patch)
+       - src/paths/mod.rs::tests::the_path_set_covers_the_design
+       - tests/paths_spice.rs::one_stage_path_gives_the_direct_arc_delay
+       - src/paths/sta.rs (the hand lookups off the grid and in the last interval, a missing or
+         garbled SPEF, a cell the library lacks, an OpenSTA warning, a load past max_capacitance)
+       - run: "Timed path notes", Figures
    * - 5
      - The build id in the cache key made every planted source fault repeat the whole
        characterisation, past the fault budget.
@@ -466,3 +528,52 @@ Found while the models were built (issue 7).
      - none yet: found by a probe of the written tables after the issue's runs.
      - not built yet: plan:csm-stack-model-gain (waits for the model latch, plan:model-latch)
 
+Timed paths
+-----------
+
+Found while the timed paths were built (issue 13).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - t1
+     - With the receiver capacitance alone, OpenSTA was fast on every path, by up to 10.8 %
+       (inv_chain at ss_027C_1v60): the tables were characterised with the kit's linear ramp,
+       and a real output edge of the same 20 to 80 % transition has a long tail that a gate
+       switching below 50 % responds to (48.7 ps against 41.8 ps for one inv_4 stage).
+     - high
+     - The library carries a measured normalized_driver_waveform, an inv_1's output at a fan-out
+       of four, and every table is characterised with it. This departs from the architecture's
+       rule that the kit's driver waveform is written unchanged.
+     - - tests/driver_waveform.rs::the_committed_shape_is_what_its_generator_measures
+       - src/driver.rs::tests
+       - run: "Timed path notes", Figures (worst 4.73 to 6.78 % over the corners, against 6.56 to
+         10.76 % with the ramp)
+   * - t2
+     - Once the locked limits file held [[spec]] rows, the Makefile's corner list took their
+       names as corners, and make lib failed on "playback_sky130_fd_sc_hd__inv_1".
+     - medium
+     - The Makefile takes the name of each [[corner]] table only, and fermata-check's reader of
+       the file takes the [[spec]] rows.
+     - - src/corners.rs::tests::spec_rows_need_a_bound_and_a_name_of_their_own
+       - run: make lib in every CI run
+   * - t3
+     - A stage's delay can be below zero (an inv_4 under the slow edge of the inv_1 that drives
+       four of them: -16.6 ps at ff_n40C_1v95), so a percentage against it is undefined and the
+       first runs failed the corner.
+     - medium
+     - Stages are graded over the arc bound of the limits (5 % or 2 ps); the gate stays on the
+       endpoints.
+     - src/paths/mod.rs::tests::a_negative_stage_delay_is_graded_on_the_floor
+   * - t4
+     - The path bench needs every cell's netlist at once, and signoff gives a bench the netlists of
+       the cells it names; with inv_1 named beside fermata__nor2b_1 the subcircuit stood twice.
+     - low
+     - The bench names inv_4, nand2_2 and fermata__nor2b_1, which bring every subcircuit once.
+     - run: the paths bench at nine corners in every signoff run

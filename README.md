@@ -25,6 +25,10 @@ larger of the two as `capacitance`), max_capacitance and max_transition on each 
 largest characterised load and slew, and its drawn area. A twin's area is its
 kit cell's footprint in the kit's LEF, and fermata__nor2b_1's is the sum of the cells it
 instantiates, since it has no layout of its own.
+Every table is characterised with the library's own normalized_driver_waveform, fermata_fo4: the
+measured output edge of an inv_1 at a fan-out of four (cells/driver_waveform.toml, written by
+`fermata-check driver-waveform`), in place of the kit's linear ramp, because cells inside a path
+are driven by such edges ("NLDM method notes", Driver waveform).
 
 Each also gets a current-source model, build/csm/CORNER/CELL.sp, a chain of stage models (one for a
 twin, three for fermata__nor2b_1). A stage model holds the static currents into its output and its
@@ -40,7 +44,7 @@ stage tables (the two must agree within 1.5 %, or the model is left out), RC and
 response, and from these α, the region on the α-G plane, G_c, the predicted ringing frequency and
 the resolution rate. The transistor latch runs they are held against are not built yet.
 
-The written library is also timed over whole paths (doc/paths.md): a fixed set of structural
+The written library is also timed over whole paths ("Timed path notes"): a fixed set of structural
 Verilog paths in tests/cases/paths/, with fan-outs of 1, 2 and 4 and RC wires given to OpenSTA as
 SPEF, is timed by OpenSTA on each corner's merged library and simulated in ngspice on the
 transistor netlists. The worst endpoint error at each corner must stay within 10 %. OpenSTA writes
@@ -79,6 +83,7 @@ accuracy gate standing in signoff/pending.
     fermata-check bench paths                           # under signoff: the timed paths at one corner, ngspice again on its netlist
     fermata-check paths [--corners C1,C2] [--jobs N]    # the timed paths with the kit's models, into build/paths/CORNER
     fermata-check gates [--build DIR]                   # every latch gate's parameters at every corner, as a table
+    fermata-check driver-waveform                       # measure the driver waveform again into cells/driver_waveform.toml
     make lib                                            # merge build/lib/CORNER/cells by manifest
     make sample                                         # renew reports/fermata_tt_027C_1v80.lib
     make bench                                          # the per-point benchmark (bench/README.md)

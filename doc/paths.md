@@ -86,3 +86,86 @@ corner with the kit's models and cells/, through the cache.
 The bench reads the corner's manifest first. A path that holds a cell left out at that corner is
 not run; the bench prints it with the cause from the manifest, and fails unless that cell's
 present row (fermata:liberty:CELL/CORNER/present) stands in signoff/pending.
+
+## What limits the paths
+
+Two things made OpenSTA's paths differ from ngspice, and the library handles both.
+
+The receiver. A gate input that switches presents less charge up to the delay threshold than over
+its whole swing. With pin capacitance taken as charge over swing, the inv_1 that drives four inv_4
+inputs in fanout4_inv1 was 19 % slow in OpenSTA (131.7 ps against 110.5 ps at tt_027C_1v80, input
+rising). rise_capacitance and fall_capacitance are now the charge up to the delay threshold over
+that part of the swing, taken at the grid's middle slew and load ("NLDM method notes", Pin
+capacitance), and the same stage read 110.3 ps against 110.5 ps in the receiver run below.
+
+The driver waveform. With the receiver fixed, every path came out fast, by up to 10.8 %
+(inv_chain at ss_027C_1v60): each inner stage of a path is driven by another cell's output, whose
+tail into the rail is much longer than the kit's linear ramp of the same 20 to 80 % transition,
+and the tables were characterised with the ramp. The library now carries a measured
+normalized_driver_waveform ("NLDM method notes", Driver waveform), and the worst path error fell
+to 4.7 to 6.8 %.
+
+## Figures
+
+The endpoint error is the worst over the six paths, two transitions and two input edges at each
+corner. Runs, all on this machine on 2026-12-20, each `make JOBS=8` and then
+`fermata-check paths --jobs 8` on the library it wrote:
+
+- landed: the library of commit cae7701, kit ramp and pin capacitance as charge over swing;
+- receiver: commit a8e6e91, kit ramp and the receiver capacitance;
+- measured waveform: commit 90032a7, the measured driver waveform and the receiver capacitance, the
+  library as it stands.
+
+| corner | landed (%) | receiver (%) | measured waveform (%) |
+|---|---|---|---|
+| tt_n40C_1v80 | 9.89 | 8.41 | 5.73 |
+| tt_027C_1v80 | 10.01 | 8.40 | 5.96 |
+| tt_125C_1v80 | 10.13 | 8.39 | 6.78 |
+| ss_n40C_1v60 | 8.55 | 10.10 | 4.73 |
+| ss_027C_1v60 | 9.38 | 10.76 | 5.60 |
+| ss_125C_1v60 | 10.42 | 9.98 | 6.42 |
+| ff_n40C_1v95 | 8.92 | 6.65 | 5.28 |
+| ff_027C_1v95 | 9.04 | 6.56 | 5.32 |
+| ff_125C_1v95 | 8.58 | 6.61 | 6.42 |
+
+In the landed library OpenSTA was slow on the inverter paths (fanout4_inv1 by 7 to 10 %) and fast
+on rc_slow (by 5 to 9 %), whose inv_1 behind the 2 kohm wire was 22 ps fast at tt_n40C_1v80. With the receiver capacitance alone
+it was fast on every path. With the measured waveform the worst path at every corner is
+fanout4_inv1, and OpenSTA is fast on it (5.96 % at tt_027C_1v80, input falling at 53.1 ps:
+302.81 ps against 321.99 ps). The worst stage at tt_027C_1v80 is that path's U2, an inv_4 receiver with 5 fF, under
+the inv_1's slow edge: 64.55 ps in OpenSTA against 73.70 ps (9.16 ps, 12.4 %, 2.48 times the arc
+bound). The edge it is timed on is the cause: the inv_1's output transition into the four inputs
+reads 115.4 ps in OpenSTA against 146.4 ps in ngspice, since the receivers take more charge
+between 50 and 80 % of the swing than up to 50 %, which one NLDM pin capacitance cannot hold (CCS
+splits it into receiver_capacitance1 and receiver_capacitance2, a later release). The design target
+of 2 % is not met; it stands in signoff/pending.
+
+A probe took the measured library's pin capacitances at other points of the spread, rewrote them
+into copies of the merged libraries and timed the same paths again (OpenSTA only, the ngspice side
+from the cache). Over the nine corners the worst endpoint error was 6.78 % at the written point
+(0.1225 ns, middle load), 4.76 % at 0.651 ns with the middle load, 5.12 % at 0.282 ns, and 21.9 %
+at 10 ps with the first load. Taken as charge over swing at the written point the worst was
+11.62 %, so the receiver capacitance is needed with the measured waveform too. The written point
+stays the grid's middle, chosen before the paths ran, since a point picked on these paths would
+fit the gate to its own test.
+
+Receiver capacitance at tt_027C_1v80 (fF), the written rise and fall and the spread over the 7
+grid slews at the grid's first and middle load, with the ratio of each point to its own charge
+over swing (run: measured waveform):
+
+| cell | pin | rise | fall | rise, spread | fall, spread | ratio to charge over swing |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | A | 1.917 | 1.637 | 1.575 to 2.353 | 1.523 to 1.658 | 0.743 to 1.143 |
+| sky130_fd_sc_hd__inv_4 | A | 7.676 | 6.541 | 6.048 to 9.719 | 6.035 to 6.636 | 0.736 to 1.181 |
+| sky130_fd_sc_hd__nor2_1 | A | 1.909 | 1.619 | 1.732 to 2.158 | 1.544 to 1.664 | 0.760 to 1.064 |
+| sky130_fd_sc_hd__nor2_1 | B | 1.886 | 1.620 | 1.467 to 2.330 | 1.491 to 1.646 | 0.714 to 1.132 |
+| sky130_fd_sc_hd__nand2_2 | A | 3.786 | 3.250 | 3.091 to 4.560 | 2.841 to 3.323 | 0.693 to 1.108 |
+| sky130_fd_sc_hd__nand2_2 | B | 3.868 | 3.272 | 3.279 to 4.367 | 3.115 to 3.314 | 0.787 to 1.079 |
+| fermata__nor2b_1 | A | 1.909 | 1.617 | 1.748 to 2.117 | 1.559 to 1.664 | 0.765 to 1.044 |
+| fermata__nor2b_1 | B | 1.891 | 1.617 | 1.586 to 2.207 | 1.515 to 1.645 | 0.736 to 1.072 |
+
+The rising value moves with the input's slew far more than the falling one, because the inverters
+switch below 50 % of the supply: a rising input has already swung the output by its threshold and
+carries that Miller charge, a falling one has not. The written values lie between 0.79 and 0.94 of
+charge over swing, inside signoff's factor of 1.35. Some points of the spread at 10 ps and the
+first load lie below 1/1.35 of charge over swing; they are never written.
