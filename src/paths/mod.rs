@@ -11,7 +11,7 @@ pub mod spice;
 pub mod sta;
 
 use crate::cells::Library;
-use netlist::{Netlist, Sink};
+use netlist::{Netlist, Nets};
 use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -61,7 +61,7 @@ pub struct PathDef {
     pub loads: Vec<(String, f64)>,
     pub wires: Vec<Wire>,
     /// Every net's driver (instance, pin) and sinks
-    pub nets: BTreeMap<String, (Option<(String, String)>, Vec<Sink>)>,
+    pub nets: Nets,
 }
 
 impl PathDef {
@@ -234,7 +234,7 @@ pub struct Bound {
 
 impl Bound {
     pub fn share(&self, sta: f64, spice: f64) -> Result<f64, String> {
-        if !(sta.is_finite() && spice.is_finite()) || !(self.pct > 0.0 && self.floor > 0.0) {
+        if !(sta.is_finite() && spice.is_finite() && self.pct > 0.0 && self.floor > 0.0) {
             return Err(format!("stage delay {sta:e} s against {spice:e} s with bound {} % or {:e} s: not numbers", self.pct, self.floor));
         }
         Ok((sta - spice).abs() / (self.pct / 100.0 * spice.abs()).max(self.floor))
@@ -300,7 +300,7 @@ pub fn worst_stage(runs: &[PathRun], bound: Bound) -> Result<StageError, String>
 #[cfg(test)]
 mod tests {
     use super::*;
-    use netlist::Conn;
+    use netlist::{Conn, Sink};
 
     fn root() -> PathBuf {
         PathBuf::from(env!("CARGO_MANIFEST_DIR"))

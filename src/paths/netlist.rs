@@ -25,6 +25,13 @@ pub struct Netlist {
     pub instances: Vec<Instance>,
 }
 
+/// Every net's driver (instance, output pin) and its sinks
+pub type Nets = BTreeMap<String, (Option<(String, String)>, Vec<Sink>)>;
+/// A cell's output pins
+pub type Outputs<'a> = &'a dyn Fn(&str) -> Result<Vec<String>, String>;
+/// A cell output's level from its inputs' levels: (cell, output pin, levels)
+pub type Eval<'a> = &'a dyn Fn(&str, &str, &BTreeMap<String, bool>) -> Result<bool, String>;
+
 /// Where a net ends: a cell's input pin or an output port
 #[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Sink {
@@ -159,8 +166,8 @@ impl Netlist {
 
     /// The driver (instance, output pin) and the sinks of every net, with each cell's outputs
     /// taken from `outputs`. A net with two drivers fails.
-    pub fn connectivity(&self, outputs: &dyn Fn(&str) -> Result<Vec<String>, String>) -> Result<BTreeMap<String, (Option<(String, String)>, Vec<Sink>)>, String> {
-        let mut nets: BTreeMap<String, (Option<(String, String)>, Vec<Sink>)> = BTreeMap::new();
+    pub fn connectivity(&self, outputs: Outputs) -> Result<Nets, String> {
+        let mut nets: Nets = BTreeMap::new();
         for p in self.inputs.iter().chain(&self.outputs).chain(&self.wires) {
             nets.insert(p.clone(), (None, vec![]));
         }
@@ -197,7 +204,7 @@ impl Netlist {
 
     /// The logic level of every net with `input` at `level` and every tie at its own, from each
     /// cell's output functions. A loop or an unknown pin fails.
-    pub fn levels(&self, input: &str, level: bool, eval: &dyn Fn(&str, &str, &BTreeMap<String, bool>) -> Result<bool, String>, outputs: &dyn Fn(&str) -> Result<Vec<String>, String>) -> Result<BTreeMap<String, bool>, String> {
+    pub fn levels(&self, input: &str, level: bool, eval: Eval, outputs: Outputs) -> Result<BTreeMap<String, bool>, String> {
         let mut known: BTreeMap<String, bool> = BTreeMap::new();
         if !self.inputs.iter().any(|i| i == input) {
             return Err(format!("{}: {input} is not an input port", self.top));

@@ -29,7 +29,7 @@ fn wire_nodes(p: &PathDef, net: &str, resistors: usize) -> Vec<String> {
     n
 }
 
-/// The node where a net meets `sink`: its wire's far end, or the net itself
+/// The node where a net meets its sink: its wire's far end, or the net itself
 fn sink_node(p: &PathDef, net: &str) -> String {
     match p.wire(net) {
         Some(w) => wire_nodes(p, net, w.r_ohm.len()).pop().unwrap(),
@@ -100,6 +100,7 @@ pub fn local_netlists(lib: &Library) -> Result<Vec<PathBuf>, String> {
 }
 
 /// The one circuit of every path given
+#[allow(clippy::too_many_arguments)]
 pub fn circuit(root: &Path, kit: Kit, netlists: &[PathBuf], paths: &[&PathDef], lib: &Library, header: &KitHeader, process: &str, vdd: f64) -> Result<Circuit, String> {
     let t = deck::read_template(root, "path.sp")?;
     let mut v = deck::Values::default();
@@ -108,16 +109,7 @@ pub fn circuit(root: &Path, kit: Kit, netlists: &[PathBuf], paths: &[&PathDef], 
     v.single.insert("process", process.to_string());
     v.single.insert("vdd", format!("{vdd}"));
     v.single.insert("t_edge", num(EDGE_START));
-    match kit {
-        Kit::Models { path, process } => {
-            v.blocks.insert("models", vec![[("models", path.display().to_string()), ("process", process.to_string())].into_iter().collect()]);
-            v.blocks.insert("header", vec![]);
-        }
-        Kit::Header(h) => {
-            v.blocks.insert("models", vec![]);
-            v.blocks.insert("header", vec![[("header", h.display().to_string())].into_iter().collect()]);
-        }
-    }
+    kit.fill(&mut v);
     let mut files = vec![];
     for n in netlists {
         let abs = root.join(n).canonicalize().map_err(|e| format!("{}: {e}", n.display()))?;

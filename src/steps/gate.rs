@@ -44,6 +44,22 @@ pub enum Kit<'a> {
     Header(&'a Path),
 }
 
+impl Kit<'_> {
+    /// A deck's `models` and `header` blocks: one of them written, the other empty
+    pub fn fill(&self, v: &mut deck::Values) {
+        match self {
+            Kit::Models { path, process } => {
+                v.blocks.insert("models", vec![[("models", path.display().to_string()), ("process", process.to_string())].into_iter().collect()]);
+                v.blocks.insert("header", vec![]);
+            }
+            Kit::Header(h) => {
+                v.blocks.insert("models", vec![]);
+                v.blocks.insert("header", vec![[("header", h.display().to_string())].into_iter().collect()]);
+            }
+        }
+    }
+}
+
 /// The level of a gate's other input that lets the feedback input control the output
 pub fn idle_level(root: &Path, cell: &Cell, lib: &crate::cells::Library, vdd: f64) -> Result<f64, String> {
     let refs = crate::csm::stages::stage_refs(root, cell, lib)?;
@@ -67,16 +83,7 @@ pub fn circuit(root: &Path, template: &str, kit: Kit, cell: &Cell, netlist: &Pat
     // The models go in through a block of their own, so the shared value is dropped.
     let mut v = deck::cell_values(root, Path::new(""), &cell.name, netlist, process, vdd)?;
     v.single.remove("models");
-    match kit {
-        Kit::Models { path, process } => {
-            v.blocks.insert("models", vec![[("models", path.display().to_string()), ("process", process.to_string())].into_iter().collect()]);
-            v.blocks.insert("header", vec![]);
-        }
-        Kit::Header(h) => {
-            v.blocks.insert("models", vec![]);
-            v.blocks.insert("header", vec![[("header", h.display().to_string())].into_iter().collect()]);
-        }
-    }
+    kit.fill(&mut v);
     v.single.insert("idle", format!("{idle:e}"));
     v.single.insert("gate_ports", ports(cell, feedback, "in", "out"));
     v.single.insert("load_ports", ports(cell, feedback, "out", "mid"));
