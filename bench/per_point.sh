@@ -112,6 +112,18 @@ wv = [nums(r) for r in rows]
 if len(wv) != len(wi1) or any(len(r) != len(wi2) for r in wv):
     fail(f"{kit_lib}: normalized_driver_waveform values do not match its indices")
 
+# The library's own waveform, as driver.rs Shape::waveform builds it: the measured shape, times from
+# its start, times each of the kit waveform's transitions
+try:
+    shape = tomllib.loads(read("cells/driver_waveform.toml").decode())
+    wi2 = [float(x) for x in shape["shares"]]
+    st = [float(x) for x in shape["times"]]
+except (KeyError, ValueError, tomllib.TOMLDecodeError) as e:
+    fail(f"cells/driver_waveform.toml: {e}")
+if len(st) != len(wi2) or any(b <= a for a, b in zip(st, st[1:])):
+    fail("cells/driver_waveform.toml: times do not match its shares")
+wv = [[(t - st[0]) * s for t in st] for s in wi1]
+
 def waveform(slew_ns):
     # As kit.rs points_at: linear in the transition between index_1 points, extrapolated past the ends.
     x = wi1

@@ -34,7 +34,7 @@ A session point is the same: one (slew, load, input edge) of inv_1's A to Y arc 
 
 The two flows measure a point alike:
 
-- the kit's "ramp" driver waveform, starting 20 ps into the run;
+- the library's driver waveform fermata_fo4 (cells/driver_waveform.toml scaled to the kit waveform's transitions), starting 20 ps into the run;
 - delay from input 50 % to output 50 %;
 - transition from output 20 to 80 % over slew_derate_from_library;
 - option temp at the corner's temperature, checked against ngspice's "Doing analysis at TEMP" line;
