@@ -23,7 +23,7 @@ transitions, a load on every output port and the RC wires.
 | rc_slow | inv_4, inv_1, nor2_1 (A) | edges slowed by wires, one into the endpoint | 2 kohm with 20 + 20 fF, 1 kohm with 5 + 5 fF, 300 ohm with 2.5 + 2.5 fF |
 
 Each path's first transition lies on the index_1 of the cell its input drives, as the library
-writes it, and the second lies between two of its points; the bench checks both against the
+writes it, and the second lies between two of its points. The bench checks both against the
 corner's library. Every output port carries a load (5 to 20 fF), so that no output is timed into
 nothing. src/paths/mod.rs has a test that the set holds every cell and every input of the two-input
 cells, fan-outs of 1, 2 and 4, and at least three wires of 100 ohm to 10 kohm and 5 to 50 fF.
@@ -55,7 +55,8 @@ the corner's merged library) at the path's transition. One transient runs a tran
 an input edge for every path at once, so a corner costs one model load and four transients. Each
 job measures, for every pin that moves, the time from the path input's 50 % crossing to the pin's
 50 % crossing in the edge that the cells' functions give, and stops once every such node is within
-1 % of its final rail; the largest step is 1 ps, as in the arc jobs. OpenSTA's edge at each pin must
+1 % of its final rail. The largest step is 1 ps, as in the arc jobs. Each pin's 20 to 80 %
+transition is measured too and printed beside OpenSTA's in the stage table. OpenSTA's edge at each pin must
 match the edge from the functions, or the path fails.
 
 ## The figures
@@ -84,7 +85,7 @@ instantiate, and fermata__nor2b_1 brings nor2_1 and inv_1. `make paths` runs the
 corner with the kit's models and cells/, through the cache.
 
 The bench reads the corner's manifest first. A path that holds a cell left out at that corner is
-not run; the bench prints it with the cause from the manifest, and fails unless that cell's
+not run. The bench prints it with the cause from the manifest, and fails unless that cell's
 present row (fermata:liberty:CELL/CORNER/present) stands in signoff/pending.
 
 ## What limits the paths
@@ -138,7 +139,7 @@ bound). The edge it is timed on is the cause: the inv_1's output transition into
 reads 115.4 ps in OpenSTA against 146.4 ps in ngspice, since the receivers take more charge
 between 50 and 80 % of the swing than up to 50 %, which one NLDM pin capacitance cannot hold (CCS
 splits it into receiver_capacitance1 and receiver_capacitance2, a later release). The design target
-of 2 % is not met; it stands in signoff/pending.
+of 2 % is not met, and it stands in signoff/pending.
 
 A probe took the measured library's pin capacitances at other points of the spread, rewrote them
 into copies of the merged libraries and timed the same paths again (OpenSTA only, the ngspice side
@@ -168,4 +169,4 @@ The rising value moves with the input's slew far more than the falling one, beca
 switch below 50 % of the supply: a rising input has already swung the output by its threshold and
 carries that Miller charge, a falling one has not. The written values lie between 0.79 and 0.94 of
 charge over swing, inside signoff's factor of 1.35. Some points of the spread at 10 ps and the
-first load lie below 1/1.35 of charge over swing; they are never written.
+first load lie below 1/1.35 of charge over swing, but they are never written.
