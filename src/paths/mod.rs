@@ -17,8 +17,6 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 pub const PATH_SET: &str = "tests/cases/paths/paths.toml";
-/// The specification's bound on the worst endpoint error (%)
-pub const ENDPOINT_ERROR_PCT: f64 = 10.0;
 
 /// A wire as a ladder: c_ff[0] at the driver, then each resistor with the capacitance at its far
 /// end, the last at the sink

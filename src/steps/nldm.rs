@@ -216,10 +216,8 @@ impl Step for NldmStep<'_> {
             let cell = self.cells[u.cell];
             let lv = Levels { vdd: u.corner.vdd, h: self.header };
             let pc = &self.circuits[&(cell.name.clone(), u.corner.process.clone(), "pincap")];
-            let mut points: Vec<nldm::Pt> = u.spread_slews.iter().flat_map(|&s| u.spread_loads.iter().map(move |&l| nldm::pt(s, l))).collect();
-            if !points.contains(&nldm::pt(u.pin_at.0, u.pin_at.1)) {
-                points.push(nldm::pt(u.pin_at.0, u.pin_at.1));
-            }
+            // The written point is the grid's middle slew and load, so it is one of the spread's
+            let points: Vec<nldm::Pt> = u.spread_slews.iter().flat_map(|&s| u.spread_loads.iter().map(move |&l| nldm::pt(s, l))).collect();
             for pin in cell.inputs() {
                 let spec = self.arc_specs[u.cell].iter().find(|a| a.related_pin == pin).ok_or_else(|| format!("{}: input {pin} has no arc", cell.name))?;
                 for &(sb, lb) in &points {

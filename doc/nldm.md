@@ -66,7 +66,8 @@ nor2_1 only). The larger of that and the edge over 100 moved light loads at slow
 The kit's header declares a linear ramp, 0 to 100 % in slew/0.6. A cell inside a path is driven
 by another cell's output instead, whose edge has the same 20 to 80 % transition but a long tail
 into the rail, and an inverter whose switching point lies below 50 % of the supply responds to
-that tail. A probe at ss_027C_1v60 (plain ngspice, kit netlists) drove the inv_4 twin, loaded by
+that tail. A probe on 2026-12-20 at ss_027C_1v60 (plain ngspice on the project's twins, not the
+product) drove the inv_4 twin, loaded by
 an inv_1, once from a real inv_1 output (41.3 ps falling transition) and once from a linear ramp
 of the same transition: the delay was 48.7 ps against 41.8 ps, and it stayed 41.7 ps with the
 real load chain behind the ramp-driven copy, so the shape, not the load, made the difference. An
@@ -81,8 +82,8 @@ normalized by their own 20 to 80 % transition and centred on their 50 % crossing
 The shape is written to cells/driver_waveform.toml (generated, committed with its generator) and
 scaled to each index_1 transition of the kit's waveform, so the 20 to 80 % time of every row is
 its transition. tests/driver_waveform.rs runs the generator again and compares. signoff's arcs
-check drives its decks from the library's normalized_driver_waveform, so it simulates the same
-edge.
+check drives its decks from the library's normalized_driver_waveform (seen in the decks it wrote
+for a probe library with a 13-point waveform, 2026-12-20), so it simulates the same edge.
 
 ## Pin capacitance
 
@@ -117,7 +118,9 @@ fails it outside a factor of 1.35, so a written figure must stay between 0.741 a
 charge over swing.
 
 Run: `fermata-check char --corners tt_027C_1v80 --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_4
---jobs 2 --build /tmp/recv_build`, 2026-12-20 (562 jobs, none failed). Figures of pin A in fF, at the
+--jobs 2 --build /tmp/recv_build`, 2026-12-20 (562 jobs, none failed), with the kit's ramp as the
+input edge, before the measured driver waveform. The library as it stands, with that waveform, is
+within 0.3 % of these figures ("Timed path notes", Figures). Figures of pin A in fF, at the
 written point (0.1225 ns, and 9.52 fF on inv_1's output or 16.78 fF on inv_4's):
 
 | cell | rise | fall | charge over swing, rise / fall | ratio rise / fall |
