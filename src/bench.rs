@@ -155,6 +155,8 @@ mod tests {
             cache_keys: vec![],
             csm: f,
             gate: None,
+            pulse_widths: vec![],
+            arcs_left_out: vec![],
         };
         let p = dir.join("char/tt_027C_1v80");
         std::fs::create_dir_all(&p).unwrap();

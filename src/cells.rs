@@ -20,10 +20,11 @@ pub struct Pin {
     pub direction: Direction,
 }
 
-/// Only "combinational" is read so far.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Kind {
     Combinational,
+    /// An RS latch of two gates, each output fed back to the other gate's feedback input
+    Latch,
 }
 
 /// A Liberty boolean function.
@@ -43,6 +44,78 @@ pub enum Sense {
     PositiveUnate,
     NegativeUnate,
     NonUnate,
+}
+
+/// Liberty's timing_type of an arc
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum TimingType {
+    Combinational,
+    Preset,
+    Clear,
+}
+
+impl TimingType {
+    pub fn liberty_name(&self) -> &'static str {
+        match self {
+            TimingType::Combinational => "combinational",
+            TimingType::Preset => "preset",
+            TimingType::Clear => "clear",
+        }
+    }
+}
+
+/// A latch's group as Liberty writes it, latch ("IQ", "IQN") { preset clear clear_preset_var1/2 },
+/// with the pins it names.
+#[derive(Debug, Clone, PartialEq)]
+pub struct LatchGroup {
+    /// The outputs whose functions are IQ and IQN
+    pub q: String,
+    pub qn: String,
+    /// Liberty expressions, "S" or "!S_N"
+    pub preset: String,
+    pub clear: String,
+    /// "L" or "H": IQ and IQN while preset and clear are both asserted
+    pub clear_preset_var1: String,
+    pub clear_preset_var2: String,
+    pub preset_pin: String,
+    pub preset_high: bool,
+    pub clear_pin: String,
+    pub clear_high: bool,
+    /// The gate cell drawn twice
+    pub gate: String,
+    /// The output that the preset input's own gate drives
+    pub preset_drives: String,
+}
+
+impl LatchGroup {
+    fn preset_forces_qn(&self) -> bool {
+        self.preset_drives == self.qn
+    }
+
+    /// The asserted level of a latch input
+    pub fn asserted(&self, pin: &str) -> Option<bool> {
+        if pin == self.preset_pin {
+            Some(self.preset_high)
+        } else if pin == self.clear_pin {
+            Some(self.clear_high)
+        } else {
+            None
+        }
+    }
+}
+
+/// What a latch arc adds to an arc: its one input edge and the state it starts from.
+#[derive(Debug, Clone, PartialEq)]
+pub struct LatchArc {
+    /// The asserting edge of related_pin rises; the arc has no other edge
+    pub edge_rises: bool,
+    /// The other input and its asserted level: held from the start, so that the latch starts in
+    /// the state this arc leaves, and released before the edge
+    pub released: String,
+    pub released_level: bool,
+    /// For an arc through both gates, the output that switches first: its load lies inside the
+    /// arc and is the table's third axis
+    pub related_output: Option<String>,
 }
 
 impl Sense {
@@ -73,6 +146,8 @@ pub struct Cell {
     pub stages: Vec<String>,
     /// For a latch's gate: the input that its latch drives from the other gate's output
     pub feedback: Option<String>,
+    /// For a latch: its group
+    pub latch: Option<LatchGroup>,
 }
 
 impl Cell {
@@ -100,6 +175,9 @@ pub struct ArcSpec {
     /// The function's other inputs at their sensitising values.
     pub side_state: BTreeMap<String, bool>,
     pub input_rise_gives_output_rise: bool,
+    pub timing_type: TimingType,
+    /// For a latch's arc
+    pub latch: Option<LatchArc>,
 }
 
 /// Supply and well ports in the kit's order, between inputs and outputs.
@@ -108,9 +186,10 @@ pub const SUPPLY_PORTS: [&str; 4] = ["VGND", "VNB", "VPB", "VPWR"];
 /// arcs() visits 2^(n-1) side states for each of n inputs, so the count is capped.
 pub const MAX_FUNCTION_INPUTS: usize = 16;
 
-/// Every key is required and no other is allowed, but for OPTIONAL_KEYS.
+/// Every key is required and no other is allowed, but for OPTIONAL_KEYS. A latch takes LATCH_KEYS.
 const CELL_KEYS: [&str; 6] = ["name", "kind", "pins", "function", "grid", "stages"];
 const OPTIONAL_KEYS: [&str; 1] = ["feedback"];
+const LATCH_KEYS: [&str; 6] = ["name", "kind", "pins", "latch", "gate", "grid"];
 
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -148,7 +227,7 @@ pub fn load_library(root: &Path) -> Result<Library, String> {
             Some(toml::Value::String(s)) => s.clone(),
             _ => format!("[[cell]] number {}", i + 1),
         };
-        let cell = read_cell(root, &path, &label, table)?;
+        let cell = read_cell(root, &path, &label, table, &cells)?;
         if cells.iter().any(|c| c.name == cell.name) {
             return Err(format!("{}: field name: cell listed twice in {}", cell.name, path.display()));
         }
@@ -160,40 +239,39 @@ pub fn load_library(root: &Path) -> Result<Library, String> {
     Ok(Library { cells })
 }
 
-fn read_cell(root: &Path, path: &Path, label: &str, table: toml::Table) -> Result<Cell, String> {
+fn field<T: serde::de::DeserializeOwned>(table: &toml::Table, label: &str, key: &str) -> Result<T, String> {
+    table[key].clone().try_into().map_err(|e: toml::de::Error| format!("{label}: field {key}: {}", e.message().trim()))
+}
+
+fn read_cell(root: &Path, path: &Path, label: &str, table: toml::Table, earlier: &[Cell]) -> Result<Cell, String> {
+    let kind = match table.get("kind") {
+        Some(toml::Value::String(k)) if k == "combinational" => Kind::Combinational,
+        Some(toml::Value::String(k)) if k == "latch" => Kind::Latch,
+        Some(toml::Value::String(k)) => return Err(format!("{label}: field kind: unknown kind {k:?}; this version reads \"combinational\" and \"latch\"")),
+        Some(_) => return Err(format!("{label}: field kind: not a string")),
+        None => return Err(format!("{label}: field kind: missing in {}", path.display())),
+    };
+    let (required, optional): (&[&str], &[&str]) = match kind {
+        Kind::Combinational => (&CELL_KEYS, &OPTIONAL_KEYS),
+        Kind::Latch => (&LATCH_KEYS, &[]),
+    };
     for key in table.keys() {
-        if !CELL_KEYS.contains(&key.as_str()) && !OPTIONAL_KEYS.contains(&key.as_str()) {
-            return Err(format!(
-                "{label}: field {key}: unknown key in {}; the keys are {}, and optionally {}",
-                path.display(),
-                CELL_KEYS.join(", "),
-                OPTIONAL_KEYS.join(", ")
-            ));
+        if !required.contains(&key.as_str()) && !optional.contains(&key.as_str()) {
+            let also = if optional.is_empty() { String::new() } else { format!(", and optionally {}", optional.join(", ")) };
+            return Err(format!("{label}: field {key}: unknown key in {}; the keys of a {} cell are {}{also}", path.display(), table["kind"].as_str().unwrap_or(""), required.join(", ")));
         }
     }
-    for key in CELL_KEYS {
-        if !table.contains_key(key) {
+    for key in required {
+        if !table.contains_key(*key) {
             return Err(format!("{label}: field {key}: missing in {}", path.display()));
         }
     }
-    // Typed fields
-    fn field<T: serde::de::DeserializeOwned>(table: &toml::Table, label: &str, key: &str) -> Result<T, String> {
-        table[key].clone().try_into().map_err(|e: toml::de::Error| format!("{label}: field {key}: {}", e.message().trim()))
-    }
     let name: String = field(&table, label, "name")?;
-    let raw_kind: String = field(&table, label, "kind")?;
     let raw_pins: Vec<RawPin> = field(&table, label, "pins")?;
-    let raw_function: BTreeMap<String, String> = field(&table, label, "function")?;
     let grid: String = field(&table, label, "grid")?;
-    let stages: Vec<String> = field(&table, label, "stages")?;
-    let feedback: Option<String> = if table.contains_key("feedback") { Some(field(&table, label, "feedback")?) } else { None };
     if !is_identifier(&name) {
         return Err(format!("{name:?}: field name: not a cell name ([A-Za-z_][A-Za-z0-9_]*)"));
     }
-    let kind = match raw_kind.as_str() {
-        "combinational" => Kind::Combinational,
-        other => return Err(format!("{name}: field kind: unknown kind {other:?}; this version reads \"combinational\"")),
-    };
 
     // Pins
     let mut pins: Vec<Pin> = Vec::new();
@@ -235,6 +313,13 @@ fn read_cell(root: &Path, path: &Path, label: &str, table: toml::Table) -> Resul
     if outputs.is_empty() {
         return Err(format!("{name}: field pins: no output"));
     }
+
+    if kind == Kind::Latch {
+        return read_latch(root, &name, &table, pins, grid, earlier);
+    }
+    let raw_function: BTreeMap<String, String> = field(&table, label, "function")?;
+    let stages: Vec<String> = field(&table, label, "stages")?;
+    let feedback: Option<String> = if table.contains_key("feedback") { Some(field(&table, label, "feedback")?) } else { None };
 
     // Functions
     let mut functions = BTreeMap::new();
@@ -299,11 +384,186 @@ fn read_cell(root: &Path, path: &Path, label: &str, table: toml::Table) -> Resul
         grid,
         stages,
         feedback,
+        latch: None,
     };
     // Every named input must sensitise its output
     arcs(&cell)?;
     check_netlist(&cell)?;
     Ok(cell)
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawLatch {
+    q: String,
+    qn: String,
+    preset: String,
+    clear: String,
+    clear_preset_var1: String,
+    clear_preset_var2: String,
+}
+
+/// An input of a latch's gate that forces its output whatever the other input holds: the level
+/// that asserts it and the output it forces.
+fn controlling(gate: &Cell, input: &str) -> Option<(bool, bool)> {
+    let out = gate.outputs()[0].to_string();
+    let f = &gate.functions[&out];
+    let other = gate.inputs().into_iter().find(|i| *i != input)?.to_string();
+    for level in [false, true] {
+        let at = |o: bool| f.eval(&[(input.to_string(), level), (other.clone(), o)].into_iter().collect());
+        if let (Ok(a), Ok(b)) = (at(false), at(true)) {
+            if a == b {
+                return Some((level, a));
+            }
+        }
+    }
+    None
+}
+
+fn read_latch(root: &Path, name: &str, table: &toml::Table, pins: Vec<Pin>, grid: String, earlier: &[Cell]) -> Result<Cell, String> {
+    let raw: RawLatch = field(table, name, "latch")?;
+    let gate_name: String = field(table, name, "gate")?;
+    let gate = earlier
+        .iter()
+        .find(|c| c.name == gate_name)
+        .ok_or_else(|| format!("{name}: field gate: {gate_name} is not a cell listed before it in cells/library.toml"))?;
+    if gate.kind != Kind::Combinational || gate.inputs().len() != 2 || gate.outputs().len() != 1 {
+        return Err(format!("{name}: field gate: {gate_name} is not a gate of two inputs and one output"));
+    }
+    let feedback = gate.feedback.clone().ok_or_else(|| format!("{name}: field gate: {gate_name} names no feedback input"))?;
+    if !is_identifier(&grid) {
+        return Err(format!("{name}: field grid: {grid:?} is not a kit cell name"));
+    }
+    let inputs: Vec<String> = pins.iter().filter(|p| p.direction == Direction::Input).map(|p| p.name.clone()).collect();
+    let outputs: Vec<String> = pins.iter().filter(|p| p.direction == Direction::Output).map(|p| p.name.clone()).collect();
+    if inputs.len() != 2 || outputs.len() != 2 {
+        return Err(format!("{name}: field pins: a latch has two inputs and two outputs"));
+    }
+    for (f, v) in [("q", &raw.q), ("qn", &raw.qn)] {
+        if !outputs.contains(v) {
+            return Err(format!("{name}: field latch: {f} = {v:?} is not an output pin"));
+        }
+    }
+    if raw.q == raw.qn {
+        return Err(format!("{name}: field latch: q and qn are both {}", raw.q));
+    }
+    let mut cell = Cell {
+        name: name.to_string(),
+        netlist: root.join("cells").join(format!("{name}.spice")),
+        kind: Kind::Latch,
+        pins,
+        functions: BTreeMap::new(),
+        function_text: [(raw.q.clone(), "IQ".to_string()), (raw.qn.clone(), "IQN".to_string())].into_iter().collect(),
+        grid,
+        stages: vec![],
+        feedback: None,
+        latch: None,
+    };
+    check_netlist(&cell)?;
+
+    // The group that the netlist gives
+    let drive = latch_instances(&cell, gate, &feedback)?;
+    let mut preset: Option<(String, bool)> = None;
+    let mut clear: Option<(String, bool)> = None;
+    let mut both: BTreeMap<String, bool> = BTreeMap::new();
+    let mut preset_drives = String::new();
+    for (output, input) in &drive {
+        let gate_input = gate.inputs().into_iter().find(|i| *i != feedback).unwrap().to_string();
+        let (level, forced) = controlling(gate, &gate_input).ok_or_else(|| format!("{name}: field gate: input {gate_input} of {gate_name} controls no output level"))?;
+        both.insert(output.clone(), forced);
+        let sets_q = (output == &raw.q) == forced;
+        let slot = if sets_q { &mut preset } else { &mut clear };
+        if slot.is_some() {
+            return Err(format!("{name}: field latch: both inputs {} the latch in the netlist", if sets_q { "set" } else { "clear" }));
+        }
+        *slot = Some((input.clone(), level));
+        if sets_q {
+            preset_drives = output.clone();
+        }
+    }
+    let (preset_pin, preset_high) = preset.ok_or_else(|| format!("{name}: field latch: no input sets the latch in the netlist"))?;
+    let (clear_pin, clear_high) = clear.ok_or_else(|| format!("{name}: field latch: no input clears the latch in the netlist"))?;
+    let expr = |pin: &str, high: bool| if high { pin.to_string() } else { format!("!{pin}") };
+    let level = |v: bool| if v { "H" } else { "L" }.to_string();
+    let group = LatchGroup {
+        q: raw.q.clone(),
+        qn: raw.qn.clone(),
+        preset: expr(&preset_pin, preset_high),
+        clear: expr(&clear_pin, clear_high),
+        clear_preset_var1: level(both[&raw.q]),
+        clear_preset_var2: level(both[&raw.qn]),
+        preset_pin,
+        preset_high,
+        clear_pin,
+        clear_high,
+        gate: gate_name,
+        preset_drives,
+    };
+    for (f, given, netlist) in [
+        ("preset", &raw.preset, &group.preset),
+        ("clear", &raw.clear, &group.clear),
+        ("clear_preset_var1", &raw.clear_preset_var1, &group.clear_preset_var1),
+        ("clear_preset_var2", &raw.clear_preset_var2, &group.clear_preset_var2),
+    ] {
+        if given.replace(' ', "") != *netlist {
+            return Err(format!("{name}: field latch: {f} = {given:?}, but the netlist gives {netlist:?}"));
+        }
+    }
+    cell.latch = Some(group);
+    arcs(&cell)?;
+    Ok(cell)
+}
+
+/// The latch's two instances of its gate: each output with the latch input its gate takes. Each
+/// gate must take the other output on its feedback input and the supplies in order, and the
+/// subcircuit must hold nothing else.
+fn latch_instances(cell: &Cell, gate: &Cell, feedback: &str) -> Result<Vec<(String, String)>, String> {
+    let name = &cell.name;
+    let file = cell.netlist.display();
+    let text = std::fs::read_to_string(&cell.netlist).map_err(|e| format!("{name}: field netlist: cannot read {file}: {e}"))?;
+    let lines = logical_lines(&text);
+    let start = lines.iter().position(|(_, l)| l.split_whitespace().next().is_some_and(|w| w.eq_ignore_ascii_case(".subckt"))).unwrap();
+    let mut gate_ports: Vec<String> = gate.inputs().iter().map(|s| s.to_string()).collect();
+    gate_ports.extend(SUPPLY_PORTS.iter().map(|s| s.to_string()));
+    gate_ports.push(gate.outputs()[0].to_string());
+    let outputs = cell.outputs();
+    let inputs = cell.inputs();
+    let mut drive: Vec<(String, String)> = vec![];
+    for (n, l) in lines[start + 1..].iter() {
+        let words: Vec<&str> = l.split_whitespace().collect();
+        if words[0].eq_ignore_ascii_case(".ends") {
+            break;
+        }
+        if !words[0].to_ascii_lowercase().starts_with('x') {
+            return Err(format!("{name}: field gate: {file} line {n}: {} is not an instance of {}; a latch draws nothing of its own", words[0], gate.name));
+        }
+        let sub = words.last().unwrap();
+        if !sub.eq_ignore_ascii_case(&gate.name) || words.len() != gate_ports.len() + 2 {
+            return Err(format!("{name}: field gate: {file} line {n}: {} is not an instance of {}", words[0], gate.name));
+        }
+        let nets: BTreeMap<&str, &str> = gate_ports.iter().map(|p| p.as_str()).zip(words[1..words.len() - 1].iter().copied()).collect();
+        for s in SUPPLY_PORTS {
+            if !nets[s].eq_ignore_ascii_case(s) {
+                return Err(format!("{name}: field gate: {file} line {n}: {s} of {} is on {}", words[0], nets[s]));
+            }
+        }
+        let out_net = nets[gate.outputs()[0]];
+        let output = outputs.iter().find(|o| o.eq_ignore_ascii_case(out_net)).ok_or_else(|| format!("{name}: field gate: {file} line {n}: {} drives {out_net}, which is not an output", words[0]))?;
+        let other = outputs.iter().find(|o| *o != output).unwrap();
+        if !nets[feedback].eq_ignore_ascii_case(other) {
+            return Err(format!("{name}: field gate: {file} line {n}: {} takes {} on its feedback input {feedback}, not the other output {other}", words[0], nets[feedback]));
+        }
+        let data = gate.inputs().into_iter().find(|i| *i != feedback).unwrap();
+        let input = inputs.iter().find(|i| i.eq_ignore_ascii_case(nets[data])).ok_or_else(|| format!("{name}: field gate: {file} line {n}: {} takes {} on {data}, which is not an input of the latch", words[0], nets[data]))?;
+        if drive.iter().any(|(o, i)| o == output || i == input) {
+            return Err(format!("{name}: field gate: {file} line {n}: {} drives an output or takes an input that the other gate already does", words[0]));
+        }
+        drive.push((output.to_string(), input.to_string()));
+    }
+    if drive.len() != 2 {
+        return Err(format!("{name}: field gate: {file} holds {} instances of {}; a latch has two", drive.len(), gate.name));
+    }
+    Ok(drive)
 }
 
 /// Lines without comments, `+` continuations joined.
@@ -740,6 +1000,9 @@ pub fn timing_sense(expr: &Expr, input: &str) -> Result<Sense, String> {
 /// Arcs in pin order of outputs, then inputs, then side states (first side input slowest, 0 before
 /// 1). For a NOR2 the arc from A has B at 0 and is negative_unate.
 pub fn arcs(cell: &Cell) -> Result<Vec<ArcSpec>, String> {
+    if let Some(g) = &cell.latch {
+        return latch_arcs(cell, g);
+    }
     let name = &cell.name;
     let inputs = cell.inputs();
     let mut out = Vec::new();
@@ -766,8 +1029,39 @@ pub fn arcs(cell: &Cell) -> Result<Vec<ArcSpec>, String> {
                     sense: if rise { Sense::PositiveUnate } else { Sense::NegativeUnate },
                     side_state,
                     input_rise_gives_output_rise: rise,
+                    timing_type: TimingType::Combinational,
+                    latch: None,
                 });
             }
+        }
+    }
+    Ok(out)
+}
+
+/// A latch's arcs, in pin order of outputs, then inputs. Asserting an input forces the output of
+/// its own gate (one gate); the other output follows through the other gate (two gates), with the
+/// first output's load inside the arc. Each arc starts from the state the other input leaves.
+fn latch_arcs(cell: &Cell, g: &LatchGroup) -> Result<Vec<ArcSpec>, String> {
+    let mut out = vec![];
+    for output in cell.outputs() {
+        for input in cell.inputs() {
+            let high = g.asserted(input).ok_or_else(|| format!("{}: field latch: input {input} is neither preset nor clear", cell.name))?;
+            let other = cell.inputs().into_iter().find(|i| *i != input).unwrap().to_string();
+            let other_high = g.asserted(&other).unwrap();
+            // Setting raises Q and lowers QN
+            let sets = input == g.preset_pin;
+            let rises = sets == (output == g.q);
+            let direct = if (input == g.preset_pin) == g.preset_forces_qn() { &g.qn } else { &g.q };
+            let related_output = if output == direct { None } else { Some(direct.clone()) };
+            out.push(ArcSpec {
+                related_pin: input.to_string(),
+                output: output.to_string(),
+                sense: if rises == high { Sense::PositiveUnate } else { Sense::NegativeUnate },
+                side_state: [(other.clone(), !other_high)].into_iter().collect(),
+                input_rise_gives_output_rise: rises == high,
+                timing_type: if rises { TimingType::Preset } else { TimingType::Clear },
+                latch: Some(LatchArc { edge_rises: high, released: other, released_level: other_high, related_output }),
+            });
         }
     }
     Ok(out)
@@ -879,6 +1173,7 @@ mod tests {
             grid: name.into(),
             stages: vec!["s".into()],
             feedback: None,
+            latch: None,
         }
     }
 
@@ -1004,7 +1299,8 @@ mod tests {
             ("fermata__nor2b_1", "(!(A|B))", "sky130_fd_sc_hd__inv_1", vec!["nor2", "inv", "inv"]),
         ];
         let names: Vec<&str> = l.cells.iter().map(|c| c.name.as_str()).collect();
-        assert_eq!(names, expected.iter().map(|e| e.0).collect::<Vec<_>>());
+        let latches = ["fermata__srnor_1", "fermata__srnand_1", "fermata__srnor2b_1"];
+        assert_eq!(names, expected.iter().map(|e| e.0).chain(latches).collect::<Vec<_>>());
         for (c, (_, function, grid, stages)) in l.cells.iter().zip(&expected) {
             let inputs = if c.name.contains("inv") { vec!["A"] } else { vec!["A", "B"] };
             assert_eq!(c.inputs(), inputs, "{}", c.name);
@@ -1017,6 +1313,112 @@ mod tests {
             assert_eq!(a.len(), inputs.len(), "{}", c.name);
             assert!(a.iter().all(|x| x.sense == Sense::NegativeUnate), "{}", c.name);
         }
+    }
+
+    /// (related pin, output, timing_type, sense, edge rises, released pin and level, related output)
+    fn latch_arc_rows(c: &Cell) -> Vec<(String, String, &'static str, &'static str, bool, String, bool, Option<String>)> {
+        arcs(c)
+            .unwrap()
+            .into_iter()
+            .map(|a| {
+                let l = a.latch.unwrap();
+                assert_eq!(a.side_state, [(l.released.clone(), !l.released_level)].into_iter().collect());
+                (a.related_pin, a.output, a.timing_type.liberty_name(), a.sense.liberty_name(), l.edge_rises, l.released, l.released_level, l.related_output)
+            })
+            .collect()
+    }
+
+    #[test]
+    fn latch_groups_and_arcs_follow_from_the_netlists() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let l = load_library(root).unwrap();
+        let get = |n: &str| l.cells.iter().find(|c| c.name == n).unwrap();
+        let s = |x: &str| x.to_string();
+        let nor = get("fermata__srnor_1");
+        let g = nor.latch.as_ref().unwrap();
+        assert_eq!((g.preset.as_str(), g.clear.as_str(), g.clear_preset_var1.as_str(), g.clear_preset_var2.as_str()), ("S", "R", "L", "L"));
+        assert_eq!(nor.inputs(), ["S", "R"]);
+        assert_eq!(nor.outputs(), ["Q", "QN"]);
+        assert_eq!(nor.function_text["Q"], "IQ");
+        // S to Q runs through both gates: QN falls first, then Q rises
+        assert_eq!(
+            latch_arc_rows(nor),
+            vec![
+                (s("S"), s("Q"), "preset", "positive_unate", true, s("R"), true, Some(s("QN"))),
+                (s("R"), s("Q"), "clear", "negative_unate", true, s("S"), true, None),
+                (s("S"), s("QN"), "clear", "negative_unate", true, s("R"), true, None),
+                (s("R"), s("QN"), "preset", "positive_unate", true, s("S"), true, Some(s("Q"))),
+            ]
+        );
+        let nand = get("fermata__srnand_1");
+        let g = nand.latch.as_ref().unwrap();
+        assert_eq!((g.preset.as_str(), g.clear.as_str(), g.clear_preset_var1.as_str(), g.clear_preset_var2.as_str()), ("!S_N", "!R_N", "H", "H"));
+        // S_N low sets Q through one gate; QN follows through the second
+        assert_eq!(
+            latch_arc_rows(nand),
+            vec![
+                (s("S_N"), s("Q"), "preset", "negative_unate", false, s("R_N"), false, None),
+                (s("R_N"), s("Q"), "clear", "positive_unate", false, s("S_N"), false, Some(s("QN"))),
+                (s("S_N"), s("QN"), "clear", "positive_unate", false, s("R_N"), false, Some(s("Q"))),
+                (s("R_N"), s("QN"), "preset", "negative_unate", false, s("S_N"), false, None),
+            ]
+        );
+        assert_eq!(latch_arc_rows(get("fermata__srnor2b_1")), latch_arc_rows(nor));
+        for c in [nor, nand] {
+            for a in arcs(c).unwrap() {
+                let rises = a.timing_type == TimingType::Preset;
+                assert_eq!(rises, a.input_rise_gives_output_rise == a.latch.as_ref().unwrap().edge_rises, "{} {}-{}", c.name, a.related_pin, a.output);
+            }
+        }
+    }
+
+    const LATCH_TOML: &str = r#"
+[[cell]]
+name = "t_nor2"
+kind = "combinational"
+pins = [{ name = "A", direction = "input" }, { name = "B", direction = "input" }, { name = "Y", direction = "output" }]
+function = { Y = "!(A|B)" }
+grid = "sky130_fd_sc_hd__nor2_1"
+stages = ["nor2"]
+feedback = "B"
+
+[[cell]]
+name = "t_sr"
+kind = "latch"
+pins = [{ name = "S", direction = "input" }, { name = "R", direction = "input" }, { name = "Q", direction = "output" }, { name = "QN", direction = "output" }]
+latch = { q = "Q", qn = "QN", preset = "S", clear = "R", clear_preset_var1 = "L", clear_preset_var2 = "L" }
+gate = "t_nor2"
+grid = "sky130_fd_sc_hd__nor2_1"
+"#;
+    const SR_NET: &str = "* test\n.subckt t_sr S R VGND VNB VPB VPWR Q QN\nXQ R QN VGND VNB VPB VPWR Q t_nor2\nXQN S Q VGND VNB VPB VPWR QN t_nor2\n.ends t_sr\n";
+
+    #[test]
+    fn latch_errors_name_the_cell_and_the_field() {
+        let nets = |sr: &str| vec![("t_nor2", NOR2_NET.to_string()), ("t_sr", sr.to_string())];
+        let run = |toml: &str, sr: &str, wants: &[&str]| {
+            let n = nets(sr);
+            let refs: Vec<(&str, &str)> = n.iter().map(|(a, b)| (*a, b.as_str())).collect();
+            fails(toml, &refs, wants)
+        };
+        let n = nets(SR_NET);
+        let refs: Vec<(&str, &str)> = n.iter().map(|(a, b)| (*a, b.as_str())).collect();
+        assert_eq!(arcs(&Tree::new(LATCH_TOML, &refs).load().unwrap().cells[1]).unwrap().len(), 4);
+        let t = |from: &str, to: &str| LATCH_TOML.replace(from, to);
+        run(&t("preset = \"S\", clear = \"R\"", "preset = \"R\", clear = \"S\""), SR_NET, &["t_sr", "field latch", "preset", "\"S\""]);
+        run(&t("preset = \"S\"", "preset = \"!S\""), SR_NET, &["t_sr", "field latch", "preset"]);
+        run(&t("clear_preset_var1 = \"L\"", "clear_preset_var1 = \"H\""), SR_NET, &["t_sr", "field latch", "clear_preset_var1", "\"L\""]);
+        run(&t("clear_preset_var2 = \"L\"", "clear_preset_var2 = \"H\""), SR_NET, &["t_sr", "field latch", "clear_preset_var2"]);
+        run(&t("qn = \"QN\"", "qn = \"Y\""), SR_NET, &["t_sr", "field latch", "qn"]);
+        run(&t("gate = \"t_nor2\"", "gate = \"t_nand\""), SR_NET, &["t_sr", "field gate", "t_nand"]);
+        run(&t("feedback = \"B\"\n", ""), SR_NET, &["t_sr", "field gate", "no feedback"]);
+        run(&t("gate = \"t_nor2\"\n", ""), SR_NET, &["t_sr", "field gate", "missing"]);
+        run(&format!("{LATCH_TOML}stages = [\"nor2\"]\n"), SR_NET, &["t_sr", "field stages", "unknown key"]);
+        // the fed-back output on the data input, an instance of another cell, a device of its own
+        run(LATCH_TOML, &SR_NET.replace("XQ R QN", "XQ QN R"), &["t_sr", "field gate", "feedback"]);
+        run(LATCH_TOML, &SR_NET.replace("QN t_nor2", "QN t_nor3"), &["t_sr", "field gate", "not an instance"]);
+        run(LATCH_TOML, &SR_NET.replace(".ends", "C1 Q 0 1f\n.ends"), &["t_sr", "field gate", "draws nothing"]);
+        run(LATCH_TOML, &SR_NET.replace("XQN S Q VGND VNB VPB VPWR QN", "XQN S Q VNB VGND VPB VPWR QN"), &["t_sr", "field gate", "VGND"]);
+        run(LATCH_TOML, &SR_NET.replace("XQN S Q", "XQN R Q"), &["t_sr", "field gate", "already"]);
     }
 
     static TREE: AtomicUsize = AtomicUsize::new(0);
@@ -1147,7 +1549,8 @@ stages = ["inv"]
         fails(&f("{ Y = \"!(A|B)\" }", "{ Y = \"!(A|B)\", A = \"B\" }"), net, &["t_nor2", "field function", "A is an input"]);
         fails(&f("{ Y = \"!(A|B)\" }", "{ Y = \"!(A|B)\", Q = \"B\" }"), net, &["t_nor2", "field function", "Q is not a pin"]);
         fails(&f("{ Y = \"!(A|B)\" }", "{}"), net, &["t_nor2", "field function", "output Y has no function"]);
-        fails(&f("combinational", "latch"), net, &["t_nor2", "field kind", "latch"]);
+        fails(&f("combinational", "latch"), net, &["t_nor2", "field function", "keys of a latch cell"]);
+        fails(&f("combinational", "flop"), net, &["t_nor2", "field kind", "flop"]);
         fails(&f("stages = [\"nor2\"]", "stages = [\"nor2\"]\ncolour = \"red\""), net, &["t_nor2", "field colour", "unknown key"]);
         fails(&f("grid = \"sky130_fd_sc_hd__nor2_1\"\n", ""), net, &["t_nor2", "field grid", "missing"]);
         fails(&f("stages = [\"nor2\"]", "stages = []"), net, &["t_nor2", "field stages", "empty"]);

@@ -17,12 +17,57 @@ pub struct ArcTables {
     pub index_1: Vec<f64>,
     /// total_output_net_capacitance (F)
     pub index_2: Vec<f64>,
-    /// values[i][j] at index_1[i], index_2[j] (s)
+    /// values[i][j] at index_1[i], index_2[j] (s). A table on three axes holds Liberty's own rows:
+    /// row i * index_2.len() + j gives the values at index_3. A latch arc has one input edge, so
+    /// the two tables of the other output edge are empty.
     pub cell_rise: Vec<Vec<f64>>,
     pub cell_fall: Vec<Vec<f64>>,
     pub rise_transition: Vec<Vec<f64>>,
     pub fall_transition: Vec<Vec<f64>>,
     pub between_points: BetweenPoints,
+    /// Liberty's timing_type: combinational, preset or clear
+    #[serde(default = "combinational")]
+    pub timing_type: String,
+    /// For a latch arc through both gates: the output that switches first, whose load is index_3
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub related_output_pin: Option<String>,
+    /// related_out_total_output_net_capacitance (F); empty for a table on two axes
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub index_3: Vec<f64>,
+}
+
+fn combinational() -> String {
+    "combinational".into()
+}
+
+/// A latch input's min_pulse_width: the least width at which related_output_pin reaches 90 % of
+/// its swing within 1.1 t_pn, rounded up to 1 ps
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct PulseWidth {
+    pub related_pin: String,
+    pub related_output_pin: String,
+    /// A high pulse (rise_constraint) or a low one (fall_constraint)
+    pub high: bool,
+    /// Width between the pulse's two threshold crossings (s)
+    pub width: f64,
+    /// The pulse's edges' transition (s) and the load on each output (F)
+    pub slew: f64,
+    pub load: f64,
+    /// Input threshold to related_output_pin's 90 % level under a held input (s)
+    pub t_pn: f64,
+    pub bisection_steps: u32,
+    /// 0.7 times width, and the share of its swing that related_output_pin ends at there; the
+    /// latch must not set
+    pub short_width: f64,
+    pub short_end_share: f64,
+}
+
+/// An arc measured but left out of the written library, with its measured error
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct ArcLeftOut {
+    pub related_pin: String,
+    pub output: String,
+    pub reason: String,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq, Default)]
@@ -100,6 +145,12 @@ pub struct CellChar {
     /// The paper's gate parameters, where the cell is a latch's gate
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub gate: Option<GateFigures>,
+    /// A latch's min_pulse_width on each input
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub pulse_widths: Vec<PulseWidth>,
+    /// Arcs that `arcs` holds no tables for, because they were left out
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub arcs_left_out: Vec<ArcLeftOut>,
 }
 
 /// A latch gate's parameters at one corner (V, s, 1/s), each with the runs that made it
@@ -184,6 +235,17 @@ pub struct Manifest {
     pub csm_written: Vec<String>,
     #[serde(default)]
     pub csm_left_out: Vec<LeftOut>,
+    /// Arcs of written cells that their cell files leave out
+    #[serde(default)]
+    pub arcs_left_out: Vec<ManifestArc>,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct ManifestArc {
+    pub cell: String,
+    pub related_pin: String,
+    pub output: String,
+    pub reason: String,
 }
 
 /// Writes through a temporary name and a rename, so that no reader sees half a file.

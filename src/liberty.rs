@@ -454,6 +454,7 @@ mod tests {
             grid: "sky130_fd_sc_hd__inv_1".into(),
             stages: vec![],
             feedback: None,
+            latch: None,
         }
     }
 
@@ -475,6 +476,9 @@ mod tests {
             rise_transition: grid(40e-12),
             fall_transition: grid(50e-12),
             between_points: BetweenPoints::default(),
+            timing_type: "combinational".into(),
+            related_output_pin: None,
+            index_3: vec![],
         }
     }
 
@@ -500,6 +504,8 @@ mod tests {
             cache_keys: vec![],
             csm: None,
             gate: None,
+            pulse_widths: vec![],
+            arcs_left_out: vec![],
         }
     }
 

@@ -718,7 +718,7 @@ mod tests {
     }
 
     fn inv_arc() -> ArcSpec {
-        ArcSpec { related_pin: "A".into(), output: "Y".into(), sense: Sense::NegativeUnate, side_state: BTreeMap::new(), input_rise_gives_output_rise: false }
+        ArcSpec { related_pin: "A".into(), output: "Y".into(), sense: Sense::NegativeUnate, side_state: BTreeMap::new(), input_rise_gives_output_rise: false, timing_type: crate::cells::TimingType::Combinational, latch: None }
     }
 
     fn fill(g: &mut ArcGrid, f: &dyn Fn(f64, f64) -> f64) {

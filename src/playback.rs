@@ -713,7 +713,7 @@ mod tests {
     }
 
     fn inv_points() -> Vec<Point> {
-        let arc = ArcSpec { related_pin: "A".into(), output: "Y".into(), sense: Sense::NegativeUnate, side_state: BTreeMap::new(), input_rise_gives_output_rise: false };
+        let arc = ArcSpec { related_pin: "A".into(), output: "Y".into(), sense: Sense::NegativeUnate, side_state: BTreeMap::new(), input_rise_gives_output_rise: false, timing_type: crate::cells::TimingType::Combinational, latch: None };
         (0..3).map(|k| Point { case: "A_rise".into(), index: k, stimulus: Stimulus::Arc { arc: arc.clone(), edge: InEdge::Rise }, slew: 1e-10 * (k + 1) as f64, load: 1e-15 }).collect()
     }
 

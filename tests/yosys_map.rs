@@ -73,6 +73,9 @@ fn library(build: &Path) -> PathBuf {
                 rise_transition: table(base + 5e-12),
                 fall_transition: table(base + 4e-12),
                 between_points: BetweenPoints::default(),
+                timing_type: "combinational".into(),
+                related_output_pin: None,
+                index_3: vec![],
             })
             .collect();
         let pins = cell
@@ -97,6 +100,8 @@ fn library(build: &Path) -> PathBuf {
             cache_keys: vec![],
             csm: None,
             gate: None,
+            pulse_widths: vec![],
+            arcs_left_out: vec![],
         };
         let area = cell_area(&root(), &cell.name, &cell.netlist, &pdk()).unwrap();
         let text = write_cell_library(&header, &corner, cell, &ch, area).unwrap();

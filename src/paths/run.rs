@@ -306,6 +306,7 @@ mod tests {
             left_out: left_out.iter().map(|c| LeftOut { cell: c.to_string(), reason: "A-Y cell_rise misses between points by 1.20 times the bound".into() }).collect(),
             csm_written: vec![],
             csm_left_out: vec![],
+            arcs_left_out: vec![],
         }
     }
 

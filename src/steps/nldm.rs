@@ -338,6 +338,9 @@ fn cell_char(cell: &Cell, u: &Unit, run: &RunInfo) -> Result<CellChar, String> {
             rise_transition: take("rise_transition")?,
             fall_transition: take("fall_transition")?,
             between_points: g.bp.clone(),
+            timing_type: g.spec.timing_type.liberty_name().to_string(),
+            related_output_pin: None,
+            index_3: vec![],
         });
     }
     let mut keys = u.keys.clone();
@@ -355,5 +358,7 @@ fn cell_char(cell: &Cell, u: &Unit, run: &RunInfo) -> Result<CellChar, String> {
         cache_keys: keys,
         csm: None,
         gate: None,
+        pulse_widths: vec![],
+        arcs_left_out: vec![],
     })
 }
