@@ -6,8 +6,8 @@
 .param {{edge_params}}
 * inputs, varied by alterparam
 *@begin input
-.param v0_{{pin}}=0 v1_{{pin}}=0
-vpin_{{pin}} {{pin}} 0 PWL(0 {v0_{{pin}}} {{pwl}})
+.param v0_{{pin}}=0 v1_{{pin}}=0{{release}}
+vpin_{{pin}} {{pin}} 0 PWL(0 {{start}} {{pwl}})
 *@end input
 vgnd vgnd 0 0
 vnb vnb 0 0

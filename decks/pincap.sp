@@ -6,9 +6,14 @@
 .param {{edge_params}}
 * inputs, varied by alterparam
 *@begin input
-.param v0_{{pin}}=0 v1_{{pin}}=0
-vpin_{{pin}} {{pin}} 0 PWL(0 {v0_{{pin}}} {{pwl}})
+.param v0_{{pin}}=0 v1_{{pin}}=0{{release}}
+vpin_{{pin}} {{pin}} {{return}} PWL(0 {{start}} {{pwl}})
 *@end input
+*@begin pulse
+* a latch input's pulse, its width varied by alterparam
+.param pw_{{pin}}=1
+vpulse_{{pin}} {{pin}}_return 0 PWL(0 0 {{pulse_pwl}})
+*@end pulse
 vgnd vgnd 0 0
 vnb vnb 0 0
 vpb vpb 0 {vdd}

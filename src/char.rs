@@ -191,10 +191,14 @@ pub fn run(o: &Options) -> Result<i32, String> {
         }
     }
 
+    // A latch has Liberty of its own; its models are its gate's.
     let ctx = Ctx { root: &o.root, build: &o.build, setup: &su, corners: &corners, cells: &chosen, run: &run_info };
+    let gate_cells: Vec<&Cell> = chosen.iter().copied().filter(|c| c.kind == crate::cells::Kind::Combinational).collect();
+    let in_chosen: Vec<usize> = gate_cells.iter().map(|g| chosen.iter().position(|c| c.name == g.name).unwrap()).collect();
+    let gate_ctx = Ctx { cells: &gate_cells, ..ctx };
     let mut nldm_step = NldmStep::new(&ctx)?;
-    let mut csm_step = CsmStep::new(&ctx)?;
-    let mut gate_step = GateStep::new(&ctx)?;
+    let mut csm_step = CsmStep::new(&gate_ctx)?;
+    let mut gate_step = GateStep::new(&gate_ctx)?;
     let circuits = nldm_step.circuits() + csm_step.circuits() + gate_step.circuits();
     eprintln!("char: {} cells at {} corners, {} circuits, {} workers", chosen.len(), corners.len(), circuits, o.jobs);
     let mut step_stats = run_phase(&mut pool, &mut [&mut nldm_step, &mut csm_step, &mut gate_step])?;
@@ -207,7 +211,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
         format!("Made from the ngspice runs of fermata-check char, build {BUILD_ID}, {}; their cache keys are in build/char/CORNER/CELL.json.", run_info.ngspice_version),
     ];
     for (ci, corner, m) in csm_step.models() {
-        let cell = chosen[ci];
+        let cell = gate_cells[ci];
         let mut f = CsmFigures::default();
         match m {
             Ok((model, vms, keys)) => {
@@ -229,7 +233,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
     // Gate parameters. A model whose G misses the transfer's is left out.
     let mut gates: BTreeMap<(String, String), crate::charfile::GateFigures> = BTreeMap::new();
     for (ci, corner, g) in gate_step.finish(&csm_step) {
-        let cell = chosen[ci];
+        let cell = gate_cells[ci];
         if let Some(e) = &g.failure {
             if g.g_agrees == Some(false) {
                 if let Some(f) = figures.get_mut(&(corner.name.clone(), cell.name.clone())) {
@@ -243,19 +247,19 @@ pub fn run(o: &Options) -> Result<i32, String> {
     }
 
     // Checks of the written models that are still kept: capacitances and playback
-    let written: Vec<(usize, Corner)> = chosen
+    let written: Vec<(usize, Corner)> = gate_cells
         .iter()
         .enumerate()
         .flat_map(|(ci, cell)| corners.iter().filter(|c| figures.get(&(c.name.clone(), cell.name.clone())).is_some_and(|f| f.written && f.left_out.is_none())).map(move |c| (ci, c.clone())))
         .collect();
-    let mut cap_step = CapacitanceStep::new(&ctx, &csm_root, &written)?;
-    let transition = |ci: usize, corner: &str, pin: &str, e: crate::nldm::InEdge, slew: f64, load: f64| nldm_step.transition(ci, corner, pin, e, slew, load);
-    let mut playback_step = PlaybackStep::new(&ctx, &csm_root, &written, &transition)?;
+    let mut cap_step = CapacitanceStep::new(&gate_ctx, &csm_root, &written)?;
+    let transition = |ci: usize, corner: &str, pin: &str, e: crate::nldm::InEdge, slew: f64, load: f64| nldm_step.transition(in_chosen[ci], corner, pin, e, slew, load);
+    let mut playback_step = PlaybackStep::new(&gate_ctx, &csm_root, &written, &transition)?;
     let circuits = circuits + cap_step.circuits() + playback_step.circuits();
     step_stats.extend(run_phase(&mut pool, &mut [&mut cap_step, &mut playback_step])?);
     pool.shutdown();
     for c in cap_step.results() {
-        let (cell, corner) = (chosen[c.cell], &c.corner);
+        let (cell, corner) = (gate_cells[c.cell], &c.corner);
         let f = figures.get_mut(&(corner.name.clone(), cell.name.clone())).unwrap();
         f.capacitance_points = c.points;
         f.cache_keys.extend(c.keys);
@@ -282,7 +286,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
         }
     }
     for c in playback_step.results() {
-        let (cell, corner) = (chosen[c.cell], &c.corner);
+        let (cell, corner) = (gate_cells[c.cell], &c.corner);
         let f = figures.get_mut(&(corner.name.clone(), cell.name.clone())).unwrap();
         f.playback_points = c.points;
         f.cache_keys.extend(c.keys);
@@ -337,6 +341,9 @@ pub fn run(o: &Options) -> Result<i32, String> {
                 let text = liberty::write_cell_library(&su.header, &corner, cell, &ch, nldm_step.areas[ci])?;
                 write_atomic(&libp, &text)?;
                 m.written.push(cell.name.clone());
+                for a in &ch.arcs_left_out {
+                    m.arcs_left_out.push(crate::charfile::ManifestArc { cell: cell.name.clone(), related_pin: a.related_pin.clone(), output: a.output.clone(), reason: a.reason.clone() });
+                }
             }
         }
     }
@@ -398,6 +405,9 @@ pub fn run(o: &Options) -> Result<i32, String> {
         }
         for l in &m.csm_left_out {
             eprintln!("char: the model of {} at {name} left out: {}", l.cell, l.reason);
+        }
+        for a in &m.arcs_left_out {
+            eprintln!("char: arc {}-{} of {} at {name} left out: {}", a.related_pin, a.output, a.cell, a.reason);
         }
     }
     if !failed_jobs.is_empty() {

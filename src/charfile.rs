@@ -79,10 +79,15 @@ pub struct BetweenPoints {
     pub worst_table: String,
     pub worst_slew: f64,
     pub worst_load: f64,
+    /// The load on a latch's other output there (F)
+    #[serde(default)]
+    pub worst_related_load: f64,
     pub worst_sim: f64,
     pub worst_interp: f64,
     pub added_index_1: Vec<f64>,
     pub added_index_2: Vec<f64>,
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub added_index_3: Vec<f64>,
     pub passed: bool,
 }
 

@@ -42,6 +42,24 @@ pub struct LimitsFile {
     pub specs: Vec<SpecRow>,
 }
 
+/// A [[spec]] row by name, from the locked limits file or from signoff/fermata.toml, where a row
+/// stands until it joins the lock. A row in neither, or in both, is an error.
+pub fn spec_row(root: &Path, name: &str) -> Result<SpecRow, String> {
+    let mut found: Vec<SpecRow> = LimitsFile::read(&root.join("signoff/fermata.limits.toml"))?.specs.into_iter().filter(|s| s.name == name).collect();
+    let path = root.join("signoff/fermata.toml");
+    let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
+    let table: toml::Table = toml::from_str(&text).map_err(|e| format!("{}: {e}", path.display()))?;
+    if let Some(rows) = table.get("spec") {
+        let rows: Vec<SpecRow> = rows.clone().try_into().map_err(|e| format!("{}: [[spec]]: {e}", path.display()))?;
+        found.extend(rows.into_iter().filter(|s| s.name == name));
+    }
+    match found.len() {
+        1 => Ok(found.remove(0)),
+        0 => Err(format!("no [[spec]] row {name} in signoff/fermata.limits.toml or signoff/fermata.toml")),
+        _ => Err(format!("[[spec]] row {name} stands {} times", found.len())),
+    }
+}
+
 impl LimitsFile {
     pub fn read(path: &Path) -> Result<LimitsFile, String> {
         let text = std::fs::read_to_string(path)

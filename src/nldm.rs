@@ -9,7 +9,7 @@ use crate::kit::KitHeader;
 use crate::measure::Edge;
 use crate::ngspice::job::{Job, Measure, Stop};
 use crate::ngspice::pool::Circuit;
-use crate::table::{geometric_midpoints, Table};
+use crate::table::{geometric_midpoints, Table, Table3};
 use std::collections::BTreeMap;
 use std::path::Path;
 
@@ -22,6 +22,13 @@ pub const MAX_ROUNDS: u32 = 3;
 pub const DESIGN_SHARE: f64 = 0.8;
 /// The input edge starts here, after a flat start from the DC operating point.
 pub const EDGE_START: f64 = 20e-12;
+/// A latch starts in the state its other input leaves: that input is asserted at the operating
+/// point, released from RELEASE_AT over RELEASE_RAMP, and the arc's edge starts at LATCH_EDGE_START.
+pub const LATCH_EDGE_START: f64 = 220e-12;
+pub const RELEASE_AT: f64 = 20e-12;
+pub const RELEASE_RAMP: f64 = 20e-12;
+/// A pulse job with no pulse holds its input this long (s)
+pub const NO_PULSE: f64 = 1.0;
 /// Time allowed after the input edge for the outputs to settle; with the largest step it bounds
 /// the step count.
 pub const SETTLE_LIMIT: f64 = 200e-9;
@@ -108,6 +115,14 @@ pub fn out_edge(arc: &ArcSpec, e: InEdge) -> Edge {
     }
 }
 
+pub fn edge_start(cell: &Cell) -> f64 {
+    if cell.latch.is_some() {
+        LATCH_EDGE_START
+    } else {
+        EDGE_START
+    }
+}
+
 fn node(pin: &str) -> String {
     pin.to_ascii_lowercase()
 }
@@ -147,7 +162,7 @@ pub fn fixture_circuit(
     let t = deck::read_template(root, template)?;
     let npts = header.driver_waveform.index_2.clone();
     let mut v = deck::cell_values(root, models, &cell.name, &cell.netlist, process, vdd)?;
-    v.single.insert("t_edge", num(EDGE_START));
+    v.single.insert("t_edge", num(edge_start(cell)));
     v.single.insert("edge_params", (0..npts.len()).map(|k| format!("tw{k}=0")).collect::<Vec<_>>().join(" "));
     if template == "arc.sp" {
         v.single.insert("copies", copies.to_string());
@@ -161,10 +176,32 @@ pub fn fixture_circuit(
             .map(|p| {
                 let n = node(p);
                 let pwl = input_pwl(&npts, &n, "");
-                [("pin", n), ("pwl", pwl)].into_iter().collect()
+                let (start, release) = if cell.latch.is_some() {
+                    (format!("{{vr_{n}}} {} {{vr_{n}}} {} {{v0_{n}}}", num(RELEASE_AT), num(RELEASE_AT + RELEASE_RAMP)), format!(" vr_{n}=0"))
+                } else {
+                    (format!("{{v0_{n}}}"), String::new())
+                };
+                let ret = if template == "pincap.sp" && cell.latch.is_some() { format!("{n}_return") } else { "0".to_string() };
+                [("pin", n), ("pwl", pwl), ("start", start), ("release", release), ("return", ret)].into_iter().collect()
             })
             .collect(),
     );
+    // A latch's pulse: a second source in series holds the same edge, delayed by pw_PIN and inverted
+    if template == "pincap.sp" {
+        let pulses = if cell.latch.is_some() {
+            inputs
+                .iter()
+                .map(|p| {
+                    let n = node(p);
+                    let pwl = npts.iter().enumerate().map(|(k, share)| format!("{{t_edge+pw_{n}+tw{k}}} {{(v0_{n}-v1_{n})*{share}}}")).collect::<Vec<_>>().join(" ");
+                    [("pin", n), ("pulse_pwl", pwl)].into_iter().collect()
+                })
+                .collect()
+        } else {
+            vec![]
+        };
+        v.blocks.insert("pulse", pulses);
+    }
     let ports = |k: usize| {
         let mut p: Vec<String> = inputs.iter().map(|i| node(i)).collect();
         p.extend(crate::cells::SUPPLY_PORTS.iter().map(|s| s.to_ascii_lowercase()));
@@ -277,7 +314,10 @@ pub fn edge_params(h: &KitHeader, slew: f64) -> Result<(Vec<(String, f64)>, f64)
 }
 
 /// Input levels of one edge: the driven pin goes v0 to v1, side pins hold their level.
-pub fn input_params(cell: &Cell, driven: &str, e: InEdge, side: &BTreeMap<String, bool>, vdd: f64) -> Result<Vec<(String, f64)>, String> {
+/// Input levels of one edge: the driven pin goes v0 to v1, side pins hold their level. A latch's
+/// inputs also start at vr: the released pin at its asserted level, every other at v0.
+pub fn input_params(cell: &Cell, driven: &str, e: InEdge, side: &BTreeMap<String, bool>, released: Option<(&str, bool)>, vdd: f64) -> Result<Vec<(String, f64)>, String> {
+    let level = |l: bool| if l { vdd } else { 0.0 };
     let mut v = vec![];
     for p in cell.inputs() {
         let n = node(p);
@@ -288,13 +328,26 @@ pub fn input_params(cell: &Cell, driven: &str, e: InEdge, side: &BTreeMap<String
             }
         } else {
             let l = *side.get(p).ok_or_else(|| format!("{}: input {p} has no side level for the arc from {driven}", cell.name))?;
-            let x = if l { vdd } else { 0.0 };
-            (x, x)
+            (level(l), level(l))
         };
         v.push((format!("v0_{n}"), a));
         v.push((format!("v1_{n}"), b));
+        if cell.latch.is_some() {
+            let start = match released {
+                Some((r, l)) if r == p => level(l),
+                _ => a,
+            };
+            v.push((format!("vr_{n}"), start));
+        }
+    }
+    if let (Some((r, _)), None) = (released, &cell.latch) {
+        return Err(format!("{}: input {r} is released, but the cell is not a latch", cell.name));
     }
     Ok(v)
+}
+
+fn released(arc: &ArcSpec) -> Option<(&str, bool)> {
+    arc.latch.as_ref().map(|l| (l.released.as_str(), l.released_level))
 }
 
 /// The largest step of a job from the transition measured on the next lighter load, if any.
@@ -302,23 +355,27 @@ pub fn tmax(lighter_transition: Option<f64>) -> f64 {
     lighter_transition.map_or(TMAX_FLOOR, |t| (t / STEPS_PER_TRANSITION).max(TMAX_FLOOR))
 }
 
-fn analysis(edge_end: f64, tmax: f64) -> String {
-    format!("tran {} {} 0 {}", num(tmax), num(EDGE_START + edge_end + SETTLE_LIMIT), num(tmax))
+fn analysis(start: f64, edge_end: f64, tmax: f64) -> String {
+    format!("tran {} {} 0 {}", num(tmax), num(start + edge_end + SETTLE_LIMIT), num(tmax))
 }
 
 /// One arc job: one input edge at one slew, up to COPIES loads (the rest of the copies repeat the
-/// last load and are not measured), at the largest step `tmax`.
+/// last load and are not measured), at the largest step `tmax`. A latch's other output carries
+/// `related` in every copy.
 #[allow(clippy::too_many_arguments)]
-pub fn arc_job(id: String, cell: &Cell, arc: &ArcSpec, e: InEdge, slew: f64, loads: &[f64], tmax: f64, corner: &Corner, lv: &Levels) -> Result<Job, String> {
+pub fn arc_job(id: String, cell: &Cell, arc: &ArcSpec, e: InEdge, slew: f64, loads: &[f64], related: f64, tmax: f64, corner: &Corner, lv: &Levels) -> Result<Job, String> {
     if loads.is_empty() || loads.len() > COPIES {
         return Err(format!("{id}: {} loads for {COPIES} copies", loads.len()));
     }
+    if !arc_edges(arc).contains(&e) {
+        return Err(format!("{id}: the arc has no {} edge", e.name()));
+    }
     let (mut ap, end) = edge_params(lv.h, slew)?;
-    ap.extend(input_params(cell, &arc.related_pin, e, &arc.side_state, corner.vdd)?);
+    ap.extend(input_params(cell, &arc.related_pin, e, &arc.side_state, released(arc), corner.vdd)?);
     for k in 1..=COPIES {
         let l = loads[(k - 1).min(loads.len() - 1)];
         for o in cell.outputs() {
-            ap.push((format!("cl_{}", out_node(o, k)), l));
+            ap.push((format!("cl_{}", out_node(o, k)), if o == arc.output { l } else { related }));
         }
     }
     let oe = out_edge(arc, e);
@@ -331,13 +388,14 @@ pub fn arc_job(id: String, cell: &Cell, arc: &ArcSpec, e: InEdge, slew: f64, loa
         measures.extend(lv.delay_and_slew(&k.to_string(), &inn, ie, &y, oe));
         reach.push((y, oe, lv.settled(oe)));
     }
+    let start = edge_start(cell);
     Ok(Job {
         id,
         temp: corner.temp,
         alterparams: ap,
         alters: vec![],
-        analysis: analysis(end, tmax),
-        stop: Some(Stop { after: EDGE_START + end, reach }),
+        analysis: analysis(start, end, tmax),
+        stop: Some(Stop { after: start + end, reach }),
         measures,
         sweeps: vec![],
     })
@@ -366,21 +424,36 @@ pub fn threshold_time(h: &KitHeader, slew: f64, e: InEdge) -> Result<f64, String
 }
 
 /// One pin-capacitance job: the pin's edge, the charge its source delivers up to the input
-/// threshold crossing (charge_threshold) and until the outputs settle (charge).
+/// threshold crossing (charge_threshold) and until the outputs settle (charge). A latch input's
+/// asserting edge starts from the state its other input leaves; its other edge moves no output.
 #[allow(clippy::too_many_arguments)]
 pub fn pincap_job(id: String, cell: &Cell, pin: &str, side: &BTreeMap<String, bool>, e: InEdge, slew: f64, load: f64, corner: &Corner, lv: &Levels, arcs: &[ArcSpec]) -> Result<Job, String> {
     let (mut ap, end) = edge_params(lv.h, slew)?;
-    let crossing = EDGE_START + threshold_time(lv.h, slew, e)?;
-    ap.extend(input_params(cell, pin, e, side, corner.vdd)?);
-    for o in cell.outputs() {
-        ap.push((format!("cl_{}", out_node(o, 1)), load));
-    }
+    let start = edge_start(cell);
+    let crossing = start + threshold_time(lv.h, slew, e)?;
     let mut reach = vec![];
+    let mut release = None;
     for a in arcs.iter().filter(|a| a.related_pin == pin && &a.side_state == side) {
-        reach.push((out_node(&a.output, 1), out_edge(a, e), lv.settled(out_edge(a, e))));
+        match &a.latch {
+            Some(l) if arc_edges(a).contains(&e) => {
+                release = Some((l.released.as_str(), l.released_level));
+                reach.push((out_node(&a.output, 1), out_edge(a, e), lv.settled(out_edge(a, e))));
+            }
+            // Held where the asserted pin left it
+            Some(_) => {
+                let held = if a.input_rise_gives_output_rise == (e == InEdge::Rise) { Edge::Fall } else { Edge::Rise };
+                reach.push((out_node(&a.output, 1), held, lv.settled(held)));
+            }
+            None => reach.push((out_node(&a.output, 1), out_edge(a, e), lv.settled(out_edge(a, e)))),
+        }
     }
     if reach.is_empty() {
         return Err(format!("{}: pin {pin} moves no output in its side state", cell.name));
+    }
+    ap.extend(input_params(cell, pin, e, side, release, corner.vdd)?);
+    ap.extend(no_pulse(cell));
+    for o in cell.outputs() {
+        ap.push((format!("cl_{}", out_node(o, 1)), load));
     }
     let source = format!("i(vpin_{})", node(pin));
     Ok(Job {
@@ -388,11 +461,187 @@ pub fn pincap_job(id: String, cell: &Cell, pin: &str, side: &BTreeMap<String, bo
         temp: corner.temp,
         alterparams: ap,
         alters: vec![],
-        analysis: analysis(end, TMAX_FLOOR),
-        stop: Some(Stop { after: EDGE_START + end, reach }),
+        analysis: analysis(start, end, TMAX_FLOOR),
+        stop: Some(Stop { after: start + end, reach }),
         measures: vec![
-            Measure::Integral { name: "charge".into(), vec: source.clone(), t0: EDGE_START, t1: None },
-            Measure::Integral { name: "charge_threshold".into(), vec: source, t0: EDGE_START, t1: Some(crossing) },
+            Measure::Integral { name: "charge".into(), vec: source.clone(), t0: start, t1: None },
+            Measure::Integral { name: "charge_threshold".into(), vec: source, t0: start, t1: Some(crossing) },
+        ],
+        sweeps: vec![],
+    })
+}
+
+/// A latch's pulse sources held off
+fn no_pulse(cell: &Cell) -> Vec<(String, f64)> {
+    if cell.latch.is_none() {
+        return vec![];
+    }
+    cell.inputs().iter().map(|p| (format!("pw_{}", node(p)), NO_PULSE)).collect()
+}
+
+/// Where a latch input's edge, held, would cross its threshold: the reference of t_pn, also for a
+/// pulse too short to reach the threshold (s)
+pub fn pulse_reference(cell: &Cell, h: &KitHeader, slew: f64, e: InEdge) -> Result<f64, String> {
+    Ok(edge_start(cell) + threshold_time(h, slew, e)?)
+}
+
+/// The output a latch input's pulse sets, rising: Q for the preset input, QN for the clear input
+pub fn pulse_output(cell: &Cell, pin: &str) -> Result<String, String> {
+    let g = cell.latch.as_ref().ok_or_else(|| format!("{}: not a latch", cell.name))?;
+    if pin == g.preset_pin {
+        Ok(g.q.clone())
+    } else if pin == g.clear_pin {
+        Ok(g.qn.clone())
+    } else {
+        Err(format!("{}: {pin} is not a latch input", cell.name))
+    }
+}
+
+/// What a pulse job looks for
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum PulseRun {
+    /// The input held: t_pn
+    Held,
+    /// A pulse of this width (s), run until 1.2 t_pn after the input's threshold crossing
+    Width { width: f64, t_pn: f64 },
+    /// A pulse of this width, run 20 t_pn past its end, for the level the output settles at
+    Settle { width: f64, t_pn: f64 },
+}
+
+/// Bisection steps of a pulse width search, at most
+pub const MAX_PULSE_STEPS: u32 = 24;
+/// Resolution of the width, and its rounding (s)
+pub const PULSE_RESOLUTION: f64 = 1e-12;
+/// The set output must reach 90 % within this multiple of t_pn
+pub const PULSE_T_PN_SHARE: f64 = 1.1;
+/// A pulse this share of the width must leave the latch unset
+pub const PULSE_SHORT_SHARE: f64 = 0.7;
+/// After the short pulse the set output must end within this share of the swing of its starting
+/// rail; ending within it of the other rail means the latch set, and between the two is undecided
+pub const PULSE_END_SHARE: f64 = 0.1;
+
+/// One latch input's min_pulse_width search: t_pn under a held input, then bisection on the width
+/// between lo (fails) and hi (passes), the rounded width run to confirm it, and the short pulse.
+#[derive(Debug, Clone)]
+pub struct PulseSearch {
+    pub slew: f64,
+    pub load: f64,
+    pub t_pn: Option<f64>,
+    pub lo: f64,
+    pub hi: f64,
+    pub steps: u32,
+    pub width: Option<f64>,
+    pub short_width: Option<f64>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub enum PulseStep {
+    Run(PulseRun),
+    Done { short_sets: bool },
+}
+
+impl PulseSearch {
+    pub fn new(slew: f64, load: f64) -> PulseSearch {
+        PulseSearch { slew, load, t_pn: None, lo: 0.0, hi: 0.0, steps: 0, width: None, short_width: None }
+    }
+
+    /// The next run after `run`, given when the set output first reached 90 % (from the reference
+    /// crossing, none if never), the share of the swing it ended at, the time from the edge's start
+    /// to the reference crossing, and the time the edge takes.
+    pub fn next(&mut self, run: PulseRun, reached: Option<f64>, end_share: f64, before: f64, edge: f64) -> Result<PulseStep, String> {
+        match run {
+            PulseRun::Held => {
+                let t_pn = reached.ok_or("the set output never reaches 90 % under a held input")?;
+                if !(t_pn > 0.0 && t_pn.is_finite()) {
+                    return Err(format!("t_pn {t_pn:e} s is not a delay"));
+                }
+                // Past this width the pulse ends after the window closes, as a held input does
+                self.t_pn = Some(t_pn);
+                self.lo = 0.0;
+                self.hi = before + PULSE_T_PN_SHARE * t_pn + edge;
+            }
+            PulseRun::Width { width, t_pn } => {
+                let pass = reached.is_some_and(|t| t <= PULSE_T_PN_SHARE * t_pn);
+                if self.width.is_some() {
+                    if !pass {
+                        return Err(format!("the rounded width {:.1} ps fails where {:.3} ps passed", width * 1e12, self.hi * 1e12));
+                    }
+                    self.short_width = Some(PULSE_SHORT_SHARE * width);
+                    return Ok(PulseStep::Run(PulseRun::Settle { width: PULSE_SHORT_SHARE * width, t_pn }));
+                }
+                self.steps += 1;
+                if pass {
+                    self.hi = width;
+                } else {
+                    self.lo = width;
+                }
+            }
+            PulseRun::Settle { width, .. } => {
+                if self.short_width != Some(width) {
+                    return Err("a short pulse ran out of turn".into());
+                }
+                if !end_share.is_finite() {
+                    return Err(format!("the set output ends at {end_share} of the swing"));
+                }
+                if end_share >= 1.0 - PULSE_END_SHARE {
+                    return Ok(PulseStep::Done { short_sets: true });
+                }
+                if end_share > PULSE_END_SHARE {
+                    return Err(format!("after a pulse of {:.1} ps the set output ends at {end_share:.3} of the swing: undecided", width * 1e12));
+                }
+                return Ok(PulseStep::Done { short_sets: false });
+            }
+        }
+        let t_pn = self.t_pn.ok_or("a pulse ran before t_pn was known")?;
+        if self.hi - self.lo > PULSE_RESOLUTION && self.steps < MAX_PULSE_STEPS {
+            return Ok(PulseStep::Run(PulseRun::Width { width: 0.5 * (self.lo + self.hi), t_pn }));
+        }
+        if self.hi - self.lo > PULSE_RESOLUTION {
+            return Err(format!("no width within {} ps after {MAX_PULSE_STEPS} steps ({:e} to {:e} s)", PULSE_RESOLUTION * 1e12, self.lo, self.hi));
+        }
+        let width = (self.hi / PULSE_RESOLUTION).ceil() * PULSE_RESOLUTION;
+        self.width = Some(width);
+        Ok(PulseStep::Run(PulseRun::Width { width, t_pn }))
+    }
+}
+
+/// A latch input's pulse on the pin-capacitance fixture, from the state the other input leaves:
+/// measures the time the set output first reaches 90 % ("reach", absent when it never does) and its
+/// last value ("last"). Times count from the edge's start, at pulse_reference().
+#[allow(clippy::too_many_arguments)]
+pub fn pulse_job(id: String, cell: &Cell, pin: &str, run: PulseRun, slew: f64, load: f64, corner: &Corner, lv: &Levels, arcs: &[ArcSpec]) -> Result<Job, String> {
+    let arc = arcs.iter().find(|a| a.related_pin == pin && a.latch.is_some()).ok_or_else(|| format!("{}: {pin} has no latch arc", cell.name))?;
+    let e = arc_edges(arc)[0];
+    let output = pulse_output(cell, pin)?;
+    let (mut ap, end) = edge_params(lv.h, slew)?;
+    ap.extend(input_params(cell, pin, e, &arc.side_state, released(arc), corner.vdd)?);
+    let start = edge_start(cell);
+    let crossing = threshold_time(lv.h, slew, e)?;
+    let (width, stop_at, stop) = match run {
+        PulseRun::Held => (NO_PULSE, start + end + SETTLE_LIMIT, Some(Stop { after: start + end, reach: vec![(out_node(&output, 1), Edge::Rise, lv.settled(Edge::Rise))] })),
+        PulseRun::Width { width, t_pn } => (width, start + crossing + 1.2 * t_pn, None),
+        PulseRun::Settle { width, t_pn } => (width, start + width + end + 20.0 * t_pn, None),
+    };
+    if !(width > 0.0 && width.is_finite()) {
+        return Err(format!("{id}: pulse width {width:e} s"));
+    }
+    for p in cell.inputs() {
+        ap.push((format!("pw_{}", node(p)), if p == pin { width } else { NO_PULSE }));
+    }
+    for o in cell.outputs() {
+        ap.push((format!("cl_{}", out_node(o, 1)), load));
+    }
+    let y = out_node(&output, 1);
+    Ok(Job {
+        id,
+        temp: corner.temp,
+        alterparams: ap,
+        alters: vec![],
+        analysis: format!("tran {} {} 0 {}", num(TMAX_FLOOR), num(stop_at), num(TMAX_FLOOR)),
+        stop,
+        measures: vec![
+            Measure::Reach { name: "reach".into(), vec: y.clone(), edge: Edge::Rise, level: 0.9 * corner.vdd, after: start, required: false },
+            Measure::Last { name: "last".into(), vec: y },
         ],
         sweeps: vec![],
     })
@@ -479,28 +728,48 @@ pub fn pt(s: f64, l: f64) -> Pt {
     (s.to_bits(), l.to_bits())
 }
 
-/// The four measured figures at a point: delay and transition for each input edge.
+/// The measured figures at a point: delay and transition for each input edge of the arc.
 #[derive(Debug, Clone, Default)]
 pub struct PointVals {
     pub delay: BTreeMap<InEdge, f64>,
     pub slew: BTreeMap<InEdge, f64>,
 }
 
-/// The state of one arc's grid through the rounds.
+/// Key of a grid point (slew, load, load on a latch's other output): the values' bits, exact since
+/// every value is computed the same way.
+pub type Pt3 = (u64, u64, u64);
+fn pt3(s: f64, l: f64, r: f64) -> Pt3 {
+    (s.to_bits(), l.to_bits(), r.to_bits())
+}
+
+/// A grid cell's worst check figure: (ratio, table, slew, load, related load, sim, interp)
+type Worst = (f64, String, f64, f64, f64, f64, f64);
+
+/// The state of one arc's grid through the rounds. A gate's arc has two axes and both input edges.
+/// A latch arc has its asserting edge only; an arc through one gate holds the other output at one
+/// load, and an arc through both gates takes that load as a third axis (index_3), from 0.
 #[derive(Debug, Clone)]
 pub struct ArcGrid {
     pub spec: ArcSpec,
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
-    pub points: BTreeMap<Pt, PointVals>,
-    /// Worst check figure of each grid cell checked so far: (ratio, table, slew, load, sim, interp).
-    checked: BTreeMap<(u64, u64, u64, u64), (f64, String, f64, f64, f64, f64)>,
+    /// index_3, or the one load on the other output (0 for a gate, which has none)
+    pub related: Vec<f64>,
+    pub three_axis: bool,
+    pub edges: Vec<InEdge>,
+    pub points: BTreeMap<Pt3, PointVals>,
+    checked: BTreeMap<(Pt3, Pt3), Worst>,
     pub bp: BetweenPoints,
     pub done: bool,
     /// Rounds of the between-points check run so far.
     pub round: u32,
     /// Points whose jobs are running.
-    in_flight: std::collections::BTreeSet<Pt>,
+    in_flight: std::collections::BTreeSet<Pt3>,
+    /// A three-axis grid first runs its grid points at the first and last related load only, to
+    /// see whether OpenSTA's reading of it can stand; this is set once that has passed.
+    pub screened: bool,
+    /// Why the arc is left out of the written cell, with its measured error
+    pub left_out: Option<String>,
 }
 
 pub fn union_sorted(a: &[f64], b: &[f64]) -> Vec<f64> {
@@ -508,6 +777,10 @@ pub fn union_sorted(a: &[f64], b: &[f64]) -> Vec<f64> {
     v.sort_by(|x, y| x.partial_cmp(y).unwrap());
     v.dedup();
     v
+}
+
+fn arithmetic_midpoints(index: &[f64]) -> Vec<f64> {
+    index.windows(2).map(|w| 0.5 * (w[0] + w[1])).collect()
 }
 
 /// The Liberty table an input edge fills: (delay table, transition table) names.
@@ -518,28 +791,69 @@ pub fn table_names(arc: &ArcSpec, e: InEdge) -> (&'static str, &'static str) {
     }
 }
 
+/// The input edges an arc runs: a latch arc has its asserting edge only.
+pub fn arc_edges(arc: &ArcSpec) -> Vec<InEdge> {
+    match &arc.latch {
+        Some(l) if l.edge_rises => vec![InEdge::Rise],
+        Some(_) => vec![InEdge::Fall],
+        None => vec![InEdge::Rise, InEdge::Fall],
+    }
+}
+
 impl ArcGrid {
+    /// A gate's arc
     pub fn new(spec: ArcSpec, slews: Vec<f64>, loads: Vec<f64>) -> ArcGrid {
-        ArcGrid { spec, slews, loads, points: BTreeMap::new(), checked: BTreeMap::new(), bp: BetweenPoints::default(), done: false, round: 0, in_flight: Default::default() }
+        ArcGrid::with_related(spec, slews, loads, vec![0.0], false)
     }
 
-    /// Points this round needs: the grid and its midpoints in both axes, less those measured or running.
-    pub fn needed(&self) -> BTreeMap<u64, Vec<f64>> {
+    pub fn with_related(spec: ArcSpec, slews: Vec<f64>, loads: Vec<f64>, related: Vec<f64>, three_axis: bool) -> ArcGrid {
+        let edges = arc_edges(&spec);
+        ArcGrid { spec, slews, loads, related, three_axis, edges, points: BTreeMap::new(), checked: BTreeMap::new(), bp: BetweenPoints::default(), done: false, round: 0, in_flight: Default::default(), screened: !three_axis, left_out: None }
+    }
+
+    /// Points this round needs, by (slew, related load): the grid and its midpoints in slew and load
+    /// on every index_3 plane, and index_3's midpoints at the grid's slews and loads, less those
+    /// measured or running.
+    pub fn needed(&self) -> BTreeMap<(u64, u64), Vec<f64>> {
         let s_all = union_sorted(&self.slews, &geometric_midpoints(&self.slews));
         let l_all = union_sorted(&self.loads, &geometric_midpoints(&self.loads));
-        let mut m: BTreeMap<u64, Vec<f64>> = BTreeMap::new();
-        for &s in &s_all {
-            for &l in &l_all {
-                if !self.measured(s, l) && !self.in_flight.contains(&pt(s, l)) {
-                    m.entry(s.to_bits()).or_default().push(l);
+        let mut want: Vec<(f64, f64, f64)> = vec![];
+        if !self.screened {
+            for r in [self.related[0], self.related[self.related.len() - 1]] {
+                want.push((self.slews[0], self.loads[0], r));
+            }
+        }
+        for &r in self.related.iter().filter(|_| self.screened) {
+            for &s in &s_all {
+                for &l in &l_all {
+                    want.push((s, l, r));
                 }
+            }
+        }
+        if self.three_axis && self.screened {
+            for r in arithmetic_midpoints(&self.related) {
+                for &s in &self.slews {
+                    for &l in &self.loads {
+                        want.push((s, l, r));
+                    }
+                }
+            }
+        }
+        let mut m: BTreeMap<(u64, u64), Vec<f64>> = BTreeMap::new();
+        for (s, l, r) in want {
+            if !self.measured(s, l, r) && !self.in_flight.contains(&pt3(s, l, r)) {
+                m.entry((s.to_bits(), r.to_bits())).or_default().push(l);
             }
         }
         m
     }
 
-    fn measured(&self, s: f64, l: f64) -> bool {
-        self.points.get(&pt(s, l)).map_or(false, |p| p.delay.len() == 2 && p.slew.len() == 2)
+    fn needed_at(&self, s: f64, l: f64, r: f64) -> bool {
+        self.needed().get(&(s.to_bits(), r.to_bits())).is_some_and(|ls| ls.contains(&l))
+    }
+
+    fn measured(&self, s: f64, l: f64, r: f64) -> bool {
+        self.points.get(&pt3(s, l, r)).map_or(false, |p| self.edges.iter().all(|e| p.delay.contains_key(e) && p.slew.contains_key(e)))
     }
 
     /// No point needed and none running: the grid is ready for its check.
@@ -548,67 +862,106 @@ impl ArcGrid {
     }
 
     /// Marks a job's points as running.
-    pub fn start(&mut self, s: f64, loads: &[f64]) {
+    pub fn start(&mut self, s: f64, r: f64, loads: &[f64]) {
         for &l in loads {
-            self.in_flight.insert(pt(s, l));
+            self.in_flight.insert(pt3(s, l, r));
         }
     }
 
-    /// The next jobs of each slew still short of points, up to COPIES loads each, lightest first.
-    /// A slew with nothing measured yet gets only its lightest job, and nothing while that runs, so
-    /// that the heavier jobs can take their step from its transitions.
-    pub fn next_chunks(&self) -> Vec<(f64, Vec<f64>)> {
+    /// The next jobs of each (slew, related load) row still short of points, up to COPIES loads
+    /// each, lightest first. A row with nothing measured yet gets only its lightest job, and nothing
+    /// while that runs, so that the heavier jobs can take their step from its transitions. That
+    /// job waits for the next faster slew's run on its lightest load, which bounds its step.
+    pub fn next_chunks(&self) -> Vec<(f64, f64, Vec<f64>)> {
         let mut out = vec![];
-        for (sb, mut ls) in self.needed() {
-            let row_measured = self.points.iter().any(|((s, l), _)| *s == sb && self.measured(f64::from_bits(*s), f64::from_bits(*l)));
-            let row_running = self.in_flight.iter().any(|(s, _)| *s == sb);
+        let needed = self.needed();
+        let mut slews: Vec<f64> = self.points.keys().map(|k| f64::from_bits(k.0)).chain(needed.keys().map(|k| f64::from_bits(k.0))).collect();
+        slews.sort_by(|a, b| a.partial_cmp(b).unwrap());
+        slews.dedup();
+        for ((sb, rb), mut ls) in needed {
+            let (s, r) = (f64::from_bits(sb), f64::from_bits(rb));
+            let row_measured = self.points.keys().any(|k| k.0 == sb && k.2 == rb && self.measured(s, f64::from_bits(k.1), r));
+            let row_running = self.in_flight.iter().any(|k| k.0 == sb && k.2 == rb);
             if !row_measured && row_running {
                 continue;
             }
             ls.sort_by(|a, b| a.partial_cmp(b).unwrap());
+            if !row_measured {
+                if let Some(&faster) = slews.iter().filter(|&&x| x < s).last() {
+                    let known = self.measured(faster, ls[0], r);
+                    let coming = self.in_flight.contains(&pt3(faster, ls[0], r)) || self.needed_at(faster, ls[0], r);
+                    if !known && coming {
+                        continue;
+                    }
+                }
+            }
             for chunk in ls.chunks(COPIES).take(if row_measured { usize::MAX } else { 1 }) {
-                out.push((f64::from_bits(sb), chunk.to_vec()));
+                out.push((s, r, chunk.to_vec()));
             }
         }
         out
     }
 
-    /// The transition measured at slew `s` and input edge `e` on the heaviest load lighter than `load`.
-    pub fn lighter_transition(&self, s: f64, e: InEdge, load: f64) -> Option<f64> {
-        self.points
-            .iter()
-            .filter(|((sb, lb), _)| *sb == s.to_bits() && f64::from_bits(*lb) < load)
-            .filter_map(|((_, lb), p)| p.slew.get(&e).map(|t| (f64::from_bits(*lb), *t)))
-            .max_by(|a, b| a.0.partial_cmp(&b.0).unwrap())
-            .map(|(_, t)| t)
+    /// A lower bound on the output transition of a job at slew `s` whose lightest load is `load`:
+    /// the transition on the heaviest lighter load at the same slew, or else the one at the next
+    /// faster slew on the same load, which a slower input edge does not make faster.
+    pub fn lighter_transition(&self, s: f64, r: f64, e: InEdge, load: f64) -> Option<f64> {
+        let at = |sb: u64, keep: &dyn Fn(f64) -> bool| {
+            self.points
+                .iter()
+                .filter(|(k, _)| k.0 == sb && k.2 == r.to_bits() && keep(f64::from_bits(k.1)))
+                .filter_map(|(k, p)| p.slew.get(&e).map(|t| (f64::from_bits(k.1), *t)))
+                .max_by(|a, b| a.0.partial_cmp(&b.0).unwrap())
+                .map(|(_, t)| t)
+        };
+        if let Some(t) = at(s.to_bits(), &|l| l < load) {
+            return Some(t);
+        }
+        let faster = self.points.keys().map(|k| f64::from_bits(k.0)).filter(|&x| x < s).fold(None, |m: Option<f64>, x| Some(m.map_or(x, |m| m.max(x))))?;
+        at(faster.to_bits(), &|l| l == load)
     }
 
-    pub fn record(&mut self, s: f64, l: f64, e: InEdge, delay: f64, slew: f64) {
-        let p = self.points.entry(pt(s, l)).or_default();
+    pub fn record(&mut self, s: f64, l: f64, r: f64, e: InEdge, delay: f64, slew: f64) {
+        let p = self.points.entry(pt3(s, l, r)).or_default();
         p.delay.insert(e, delay);
         p.slew.insert(e, slew);
-        if self.measured(s, l) {
-            self.in_flight.remove(&pt(s, l));
+        if self.measured(s, l, r) {
+            self.in_flight.remove(&pt3(s, l, r));
         }
     }
 
-    fn value(&self, s: f64, l: f64, e: InEdge, transition: bool) -> Result<f64, String> {
-        let p = self.points.get(&pt(s, l)).ok_or_else(|| format!("no run at slew {s:e}, load {l:e}"))?;
+    fn value(&self, s: f64, l: f64, r: f64, e: InEdge, transition: bool) -> Result<f64, String> {
+        let p = self.points.get(&pt3(s, l, r)).ok_or_else(|| format!("no run at slew {s:e}, load {l:e}, related load {r:e}"))?;
         let m = if transition { &p.slew } else { &p.delay };
-        m.get(&e).copied().ok_or_else(|| format!("no {} run at slew {s:e}, load {l:e}", e.name()))
+        m.get(&e).copied().ok_or_else(|| format!("no {} run at slew {s:e}, load {l:e}, related load {r:e}", e.name()))
     }
 
-    /// The grid table of one input edge's delay or transition.
-    pub fn table(&self, e: InEdge, transition: bool) -> Result<Table, String> {
+    /// One plane of an input edge's delay or transition, at related load `r`
+    pub fn plane(&self, e: InEdge, transition: bool, r: f64) -> Result<Table, String> {
         let mut rows = vec![];
         for &s in &self.slews {
-            let mut r = vec![];
+            let mut row = vec![];
             for &l in &self.loads {
-                r.push(self.value(s, l, e, transition)?);
+                row.push(self.value(s, l, r, e, transition)?);
             }
-            rows.push(r);
+            rows.push(row);
         }
         Table::new(self.slews.clone(), self.loads.clone(), rows)
+    }
+
+    /// The grid table of one input edge's delay or transition, on two axes
+    pub fn table(&self, e: InEdge, transition: bool) -> Result<Table, String> {
+        if self.three_axis {
+            return Err(format!("arc {}-{} has three axes", self.spec.related_pin, self.spec.output));
+        }
+        self.plane(e, transition, self.related[0])
+    }
+
+    /// The same on three axes
+    pub fn table3(&self, e: InEdge, transition: bool) -> Result<Table3, String> {
+        let planes: Vec<Table> = self.related.iter().map(|&r| self.plane(e, transition, r)).collect::<Result<_, _>>()?;
+        let values = (0..self.slews.len()).map(|i| (0..self.loads.len()).map(|j| planes.iter().map(|p| p.values[i][j]).collect()).collect()).collect();
+        Table3::new(self.slews.clone(), self.loads.clone(), self.related.clone(), values)
     }
 
     /// Runs the between-points check on the cells of the grid not checked before. Returns true
@@ -618,74 +971,92 @@ impl ArcGrid {
         let bound = |sim: f64| DESIGN_SHARE * (limits.arc_error_pct / 100.0 * sim.abs()).max(limits.arc_error_ps * 1e-12);
         let mut add_s: Vec<f64> = vec![];
         let mut add_l: Vec<f64> = vec![];
+        let mut add_r: Vec<f64> = vec![];
         let mut tables = vec![];
-        for e in [InEdge::Rise, InEdge::Fall] {
+        for &e in &self.edges {
             for tr in [false, true] {
                 let (d, t) = table_names(&self.spec, e);
-                tables.push((e, tr, if tr { t } else { d }, self.table(e, tr)?));
+                let t3 = if self.three_axis { Some(self.table3(e, tr)?) } else { None };
+                tables.push((e, tr, if tr { t } else { d }, t3));
             }
         }
+        let planes = planes_of(&self.related, self.three_axis);
         for i in 0..self.slews.len() - 1 {
             for j in 0..self.loads.len() - 1 {
-                let (s0, s1, l0, l1) = (self.slews[i], self.slews[i + 1], self.loads[j], self.loads[j + 1]);
-                let key = (s0.to_bits(), s1.to_bits(), l0.to_bits(), l1.to_bits());
-                if self.checked.contains_key(&key) {
-                    continue;
-                }
-                let sm = (s0 * s1).sqrt();
-                let lm = (l0 * l1).sqrt();
-                let mut miss_s = false;
-                let mut miss_l = false;
-                let mut miss_c = false;
-                let mut worst = (-1.0, String::new(), 0.0, 0.0, 0.0, 0.0);
-                for (e, tr, name, tab) in &tables {
-                    for (s, l, kind) in [(sm, l0, 0), (sm, l1, 0), (s0, lm, 1), (s1, lm, 1), (sm, lm, 2)] {
-                        let sim = self.value(s, l, *e, *tr)?;
-                        let interp = tab.lookup_checked(s, l)?;
-                        let ratio = (interp - sim).abs() / bound(sim);
-                        self.bp.points_checked += 1;
-                        if ratio > worst.0 {
-                            worst = (ratio, name.to_string(), s, l, sim, interp);
-                        }
-                        if ratio > 1.0 {
-                            match kind {
-                                0 => miss_s = true,
-                                1 => miss_l = true,
-                                _ => miss_c = true,
+                for &(r0, r1) in &planes {
+                    let (s0, s1, l0, l1) = (self.slews[i], self.slews[i + 1], self.loads[j], self.loads[j + 1]);
+                    let key = (pt3(s0, l0, r0), pt3(s1, l1, r1));
+                    if self.checked.contains_key(&key) {
+                        continue;
+                    }
+                    let sm = (s0 * s1).sqrt();
+                    let lm = (l0 * l1).sqrt();
+                    let rm = 0.5 * (r0 + r1);
+                    // Each point with the axis its miss names: 0 slew, 1 load, 2 both (centre), 3 related load
+                    let mut points: Vec<(f64, f64, f64, u8)> = vec![];
+                    let faces: &[f64] = if self.three_axis { &[r0, r1] } else { &[r0] };
+                    for &r in faces {
+                        points.extend([(sm, l0, r, 0), (sm, l1, r, 0), (s0, lm, r, 1), (s1, lm, r, 1), (sm, lm, r, 2)]);
+                    }
+                    if self.three_axis {
+                        points.extend([(s0, l0, rm, 3), (s0, l1, rm, 3), (s1, l0, rm, 3), (s1, l1, rm, 3)]);
+                    }
+                    let mut miss = [false; 4];
+                    let mut worst: Worst = (-1.0, String::new(), 0.0, 0.0, 0.0, 0.0, 0.0);
+                    for (e, tr, name, t3) in &tables {
+                        for &(s, l, r, axis) in &points {
+                            let sim = self.value(s, l, r, *e, *tr)?;
+                            let interp = match t3 {
+                                Some(t) => t.lookup_checked(s, l, r)?,
+                                None => self.plane(*e, *tr, r)?.lookup_checked(s, l)?,
+                            };
+                            let ratio = (interp - sim).abs() / bound(sim);
+                            self.bp.points_checked += 1;
+                            if ratio > worst.0 {
+                                worst = (ratio, name.to_string(), s, l, r, sim, interp);
+                            }
+                            if ratio > 1.0 {
+                                miss[axis as usize] = true;
                             }
                         }
                     }
+                    // An edge midpoint that misses names its axis; a miss at the centre alone splits both.
+                    let centre_only = miss[2] && !miss[0] && !miss[1];
+                    if miss[0] || centre_only {
+                        add_s.push(sm);
+                    }
+                    if miss[1] || centre_only {
+                        add_l.push(lm);
+                    }
+                    if miss[3] {
+                        add_r.push(rm);
+                    }
+                    self.checked.insert(key, worst);
                 }
-                // An edge midpoint that misses names its axis; a miss at the centre alone splits both.
-                let centre_only = miss_c && !miss_s && !miss_l;
-                if miss_s || centre_only {
-                    add_s.push(sm);
-                }
-                if miss_l || centre_only {
-                    add_l.push(lm);
-                }
-                self.checked.insert(key, worst);
             }
         }
         self.bp.rounds = round + 1;
-        let refine = !(add_s.is_empty() && add_l.is_empty());
+        let refine = !(add_s.is_empty() && add_l.is_empty() && add_r.is_empty());
         if refine && round < MAX_ROUNDS {
             self.bp.added_index_1 = union_sorted(&self.bp.added_index_1, &add_s);
             self.bp.added_index_2 = union_sorted(&self.bp.added_index_2, &add_l);
+            self.bp.added_index_3 = union_sorted(&self.bp.added_index_3, &add_r);
             self.slews = union_sorted(&self.slews, &add_s);
             self.loads = union_sorted(&self.loads, &add_l);
+            self.related = union_sorted(&self.related, &add_r);
             return Ok(false);
         }
         // The worst figure over the cells of the final grid (split cells no longer count).
-        let cells: Vec<(u64, u64, u64, u64)> = (0..self.slews.len() - 1)
-            .flat_map(|i| (0..self.loads.len() - 1).map(move |j| (i, j)))
-            .map(|(i, j)| (self.slews[i].to_bits(), self.slews[i + 1].to_bits(), self.loads[j].to_bits(), self.loads[j + 1].to_bits()))
-            .collect();
-        let mut worst: Option<&(f64, String, f64, f64, f64, f64)> = None;
-        for c in &cells {
-            let w = self.checked.get(c).ok_or("a cell of the final grid was not checked")?;
-            if worst.map_or(true, |x| w.0 > x.0) {
-                worst = Some(w);
+        let mut worst: Option<&Worst> = None;
+        for i in 0..self.slews.len() - 1 {
+            for j in 0..self.loads.len() - 1 {
+                for &(r0, r1) in &planes_of(&self.related, self.three_axis) {
+                    let key = (pt3(self.slews[i], self.loads[j], r0), pt3(self.slews[i + 1], self.loads[j + 1], r1));
+                    let w = self.checked.get(&key).ok_or("a cell of the final grid was not checked")?;
+                    if worst.map_or(true, |x| w.0 > x.0) {
+                        worst = Some(w);
+                    }
+                }
             }
         }
         let w = worst.ok_or("the grid has no cell")?.clone();
@@ -693,11 +1064,20 @@ impl ArcGrid {
         self.bp.worst_table = w.1;
         self.bp.worst_slew = w.2;
         self.bp.worst_load = w.3;
-        self.bp.worst_sim = w.4;
-        self.bp.worst_interp = w.5;
+        self.bp.worst_related_load = w.4;
+        self.bp.worst_sim = w.5;
+        self.bp.worst_interp = w.6;
         self.bp.passed = !refine;
         self.done = true;
         Ok(self.bp.passed)
+    }
+}
+
+fn planes_of(related: &[f64], three_axis: bool) -> Vec<(f64, f64)> {
+    if three_axis {
+        related.windows(2).map(|w| (w[0], w[1])).collect()
+    } else {
+        vec![(related[0], related[0])]
     }
 }
 
@@ -722,11 +1102,15 @@ mod tests {
     }
 
     fn fill(g: &mut ArcGrid, f: &dyn Fn(f64, f64) -> f64) {
-        for (sb, ls) in g.needed() {
-            let s = f64::from_bits(sb);
+        fill3(g, &|s, l, _| f(s, l));
+    }
+
+    fn fill3(g: &mut ArcGrid, f: &dyn Fn(f64, f64, f64) -> f64) {
+        for ((sb, rb), ls) in g.needed() {
+            let (s, r) = (f64::from_bits(sb), f64::from_bits(rb));
             for l in ls {
-                for e in [InEdge::Rise, InEdge::Fall] {
-                    g.record(s, l, e, f(s, l), 2.0 * f(s, l));
+                for e in g.edges.clone() {
+                    g.record(s, l, r, e, f(s, l, r), 2.0 * f(s, l, r));
                 }
             }
         }
@@ -841,16 +1225,16 @@ mod tests {
         for order in [[1e-15, 2e-15, 4e-15], [4e-15, 2e-15, 1e-15]] {
             let mut g = ArcGrid::new(inv_arc(), vec![1e-10, 4e-10], vec![1e-15, 2e-15, 4e-15, 8e-15]);
             for l in order {
-                g.record(1e-10, l, InEdge::Rise, 1e-11, 1e-11 * l / 1e-15);
-                g.record(1e-10, l, InEdge::Fall, 1e-11, 5e-12 * l / 1e-15);
-                g.record(4e-10, l, InEdge::Rise, 1e-11, 9e-9);
+                g.record(1e-10, l, 0.0, InEdge::Rise, 1e-11, 1e-11 * l / 1e-15);
+                g.record(1e-10, l, 0.0, InEdge::Fall, 1e-11, 5e-12 * l / 1e-15);
+                g.record(4e-10, l, 0.0, InEdge::Rise, 1e-11, 9e-9);
             }
-            assert_eq!(g.lighter_transition(1e-10, InEdge::Rise, 8e-15), Some(4e-11));
-            assert_eq!(g.lighter_transition(1e-10, InEdge::Fall, 8e-15), Some(2e-11));
-            assert_eq!(g.lighter_transition(1e-10, InEdge::Rise, 4e-15), Some(2e-11));
-            assert_eq!(g.lighter_transition(1e-10, InEdge::Rise, 1e-15), None);
-            assert_eq!(g.lighter_transition(4e-10, InEdge::Fall, 8e-15), None);
-            assert_eq!(g.lighter_transition(2e-10, InEdge::Rise, 8e-15), None);
+            assert_eq!(g.lighter_transition(1e-10, 0.0, InEdge::Rise, 8e-15), Some(4e-11));
+            assert_eq!(g.lighter_transition(1e-10, 0.0, InEdge::Fall, 8e-15), Some(2e-11));
+            assert_eq!(g.lighter_transition(1e-10, 0.0, InEdge::Rise, 4e-15), Some(2e-11));
+            assert_eq!(g.lighter_transition(1e-10, 0.0, InEdge::Rise, 1e-15), None);
+            assert_eq!(g.lighter_transition(4e-10, 0.0, InEdge::Fall, 8e-15), None);
+            assert_eq!(g.lighter_transition(2e-10, 0.0, InEdge::Rise, 8e-15), None);
         }
     }
 
@@ -858,47 +1242,225 @@ mod tests {
     fn jobs_take_the_lightest_needed_loads_first() {
         let loads: Vec<f64> = (0..7).map(|k| 1e-15 * 2f64.powi(k)).collect();
         let mut g = ArcGrid::new(inv_arc(), vec![1e-10, 4e-10], loads.clone());
-        // 13 loads a slew with the midpoints: the 7 lightest first, then the other 6
+        // Slews 1e-10, 2e-10 and 4e-10 with the midpoint; 13 loads a slew. Only the fastest row
+        // starts, with its 7 lightest loads.
         let first = g.next_chunks();
-        assert_eq!(first.len(), 3);
-        for (_, c) in &first {
-            assert_eq!(c.len(), COPIES);
-            assert_eq!(c[0], 1e-15);
-            assert!(c.windows(2).all(|w| w[0] < w[1]));
-        }
-        // Nothing more while the lightest jobs run, or while one edge of them is still out
-        for (s, c) in &first {
-            g.start(*s, c);
-        }
+        assert_eq!(first.len(), 1);
+        let (s0, _, c) = &first[0];
+        assert_eq!((*s0, c.len(), c[0]), (1e-10, COPIES, 1e-15));
+        assert!(c.windows(2).all(|w| w[0] < w[1]));
+        // Nothing more while it runs, or while one edge of it is still out
+        g.start(1e-10, 0.0, c);
         assert!(g.next_chunks().is_empty() && !g.idle());
-        for (s, c) in &first {
-            for &l in c {
-                g.record(*s, l, InEdge::Rise, 1e-11, 1e-11);
-            }
+        for &l in c {
+            g.record(1e-10, l, 0.0, InEdge::Rise, 1e-11, 1e-11);
         }
         assert!(g.next_chunks().is_empty());
-        for (s, c) in &first {
-            for &l in c {
-                g.record(*s, l, InEdge::Fall, 1e-11, 1e-11);
-            }
+        for &l in c {
+            g.record(1e-10, l, 0.0, InEdge::Fall, 1e-11, 1e-11);
         }
+        // Then the rest of that row, 6 loads, and the next slower row's lightest job, whose step
+        // the faster row's transition on the same load bounds
         let second = g.next_chunks();
-        assert_eq!(second.len(), 3);
-        for ((_, c1), (_, c2)) in first.iter().zip(&second) {
-            assert_eq!(c2.len(), 6);
-            assert!(c2[0] > *c1.last().unwrap());
-        }
+        let rows: Vec<(f64, usize, f64)> = second.iter().map(|(s, _, c)| (*s, c.len(), c[0])).collect();
+        let sm = (1e-10f64 * 4e-10).sqrt();
+        assert_eq!(rows, vec![(1e-10, 6, (c[COPIES - 1] * 2.0 * c[COPIES - 1]).sqrt()), (sm, COPIES, 1e-15)]);
+        assert_eq!(g.lighter_transition(sm, 0.0, InEdge::Rise, 1e-15), Some(1e-11));
+        assert_eq!(g.lighter_transition(4e-10, 0.0, InEdge::Rise, 2e-15), Some(1e-11));
+        assert_eq!(g.lighter_transition(4e-10, 0.0, InEdge::Rise, 3e-15), None);
+        assert_eq!(g.lighter_transition(1e-10, 0.0, InEdge::Rise, 1e-15), None);
 
         // A measured row with 8 loads still needed runs them all in one pass, 7 and 1
         let mut h = ArcGrid::new(inv_arc(), vec![1e-10, 4e-10], vec![1e-15, 2e-15]);
-        h.record(1e-10, 1e-15, InEdge::Rise, 1e-11, 1e-11);
-        h.record(1e-10, 1e-15, InEdge::Fall, 1e-11, 1e-11);
+        h.record(1e-10, 1e-15, 0.0, InEdge::Rise, 1e-11, 1e-11);
+        h.record(1e-10, 1e-15, 0.0, InEdge::Fall, 1e-11, 1e-11);
         h.loads = (0..9).map(|k| 1e-15 * 2f64.powf(k as f64 / 4.0)).collect();
         h.slews = vec![1e-10];
         let rows = h.next_chunks();
-        let sizes: Vec<usize> = rows.iter().map(|(_, c)| c.len()).collect();
-        assert!(rows.iter().all(|(s, _)| *s == 1e-10));
+        let sizes: Vec<usize> = rows.iter().map(|(_, _, c)| c.len()).collect();
+        assert!(rows.iter().all(|(s, _, _)| *s == 1e-10));
         assert!(sizes.iter().sum::<usize>() > COPIES && sizes.len() >= 2, "{sizes:?}");
+    }
+
+    /// A latch whose set output reaches 90 % at t_pn for a pulse of at least `pass`, later for one
+    /// of at least `late`, and never for a shorter one
+    fn run_search(pass: f64, late: f64, t_pn: f64) -> (PulseSearch, u32) {
+        let mut p = PulseSearch::new(1.5e-9, 5e-16);
+        let mut run = match p.next(PulseRun::Held, Some(t_pn), 1.0, 2e-10, 1e-9).unwrap() {
+            PulseStep::Run(r) => r,
+            other => panic!("{other:?}"),
+        };
+        let mut runs = 1;
+        loop {
+            let (reached, end) = match run {
+                PulseRun::Width { width, .. } | PulseRun::Settle { width, .. } if width >= pass => (Some(t_pn), 1.0),
+                PulseRun::Width { width, .. } | PulseRun::Settle { width, .. } if width >= late => (Some(1.2 * t_pn), 1.0),
+                _ => (None, 0.0),
+            };
+            runs += 1;
+            match p.next(run, reached, end, 2e-10, 1e-9).unwrap() {
+                PulseStep::Run(r) => run = r,
+                PulseStep::Done { short_sets } => {
+                    assert!(!short_sets);
+                    return (p, runs);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn pulse_width_bisects_to_the_next_whole_picosecond() {
+        let (p, runs) = run_search(300.5e-12, 250e-12, 150e-12);
+        let w = p.width.unwrap();
+        assert!(w >= 300.5e-12 && w < 302.5e-12, "{w:e}");
+        assert!(((w / 1e-12).round() - w / 1e-12).abs() < 1e-6);
+        assert!((p.short_width.unwrap() - 0.7 * w).abs() < 1e-18);
+        assert!(p.steps <= MAX_PULSE_STEPS && runs == p.steps + 3, "{runs} runs, {} steps", p.steps);
+    }
+
+    #[test]
+    fn pulse_width_limits() {
+        let t_pn = 100e-12;
+        let fresh = || {
+            let mut p = PulseSearch::new(1.5e-9, 5e-16);
+            p.next(PulseRun::Held, Some(t_pn), 1.0, 2e-10, 1e-9).unwrap();
+            p
+        };
+        // Reaching 90 % at exactly 1.1 t_pn passes, just after it fails
+        for (reached, pass) in [(1.1 * t_pn, true), (1.1 * t_pn * (1.0 + 1e-9), false), (0.5 * t_pn, true)] {
+            let mut p = fresh();
+            let hi = p.hi;
+            p.next(PulseRun::Width { width: 0.5 * hi, t_pn }, Some(reached), 1.0, 2e-10, 1e-9).unwrap();
+            assert_eq!(p.hi == 0.5 * hi, pass, "reached {reached:e}");
+            assert_eq!(p.lo == 0.5 * hi, !pass);
+        }
+        // The held run must reach 90 %, at a positive time
+        let mut p = PulseSearch::new(1.5e-9, 5e-16);
+        assert!(p.next(PulseRun::Held, None, 0.0, 2e-10, 1e-9).unwrap_err().contains("never"));
+        assert!(p.next(PulseRun::Held, Some(-1e-12), 1.0, 2e-10, 1e-9).is_err());
+        // The short pulse: ends within 10 % of its starting rail, or sets, or is undecided
+        let short = |end: f64| {
+            let (mut p, _) = run_search(300.5e-12, 250e-12, 150e-12);
+            let width = p.short_width.unwrap();
+            p.next(PulseRun::Settle { width, t_pn }, None, end, 2e-10, 1e-9)
+        };
+        assert_eq!(short(0.1).unwrap(), PulseStep::Done { short_sets: false });
+        assert!(short(0.1001).unwrap_err().contains("undecided"));
+        assert!(short(0.8999).unwrap_err().contains("undecided"));
+        assert_eq!(short(0.9).unwrap(), PulseStep::Done { short_sets: true });
+        assert!(short(f64::NAN).is_err());
+        // A rounded width that fails after its bisection passed is an error
+        let mut p = fresh();
+        p.width = Some(301e-12);
+        assert!(p.next(PulseRun::Width { width: 301e-12, t_pn }, None, 0.0, 2e-10, 1e-9).unwrap_err().contains("rounded"));
+        // A search that cannot close within its step count fails
+        let mut p = PulseSearch::new(1.5e-9, 5e-16);
+        let mut run = match p.next(PulseRun::Held, Some(t_pn), 1.0, 2e-10, 1.0).unwrap() {
+            PulseStep::Run(r) => r,
+            other => panic!("{other:?}"),
+        };
+        let err = loop {
+            match p.next(run, Some(t_pn), 1.0, 2e-10, 1.0) {
+                Ok(PulseStep::Run(r)) => run = r,
+                Ok(other) => panic!("{other:?}"),
+                Err(e) => break e,
+            }
+        };
+        assert!(err.contains("steps") && p.steps == MAX_PULSE_STEPS, "{err}");
+    }
+
+    fn srnor() -> (Cell, Vec<ArcSpec>) {
+        let lib = crate::cells::load_library(Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap();
+        let c = lib.cells.into_iter().find(|c| c.name == "fermata__srnor_1").unwrap();
+        let a = crate::cells::arcs(&c).unwrap();
+        (c, a)
+    }
+
+    #[test]
+    fn a_three_axis_grid_screens_two_points_then_checks_index_3() {
+        let (_, arcs) = srnor();
+        let s_q = arcs.iter().find(|a| a.related_pin == "S" && a.output == "Q").unwrap().clone();
+        let mut g = ArcGrid::with_related(s_q, vec![1e-11, 1e-10], vec![1e-15, 1e-14], vec![0.0, 1e-13], true);
+        assert_eq!(g.edges, vec![InEdge::Rise]);
+        let screen: Vec<_> = g.needed().into_iter().collect();
+        assert_eq!(screen.len(), 2);
+        assert!(screen.iter().all(|((s, _), ls)| f64::from_bits(*s) == 1e-11 && ls == &vec![1e-15]));
+        g.screened = true;
+        // Linear in the related load: passes in one round with index_3 as it is
+        let f = |s: f64, l: f64, r: f64| 1e-10 + 0.3 * s + 2000.0 * l + 1000.0 * r;
+        fill3(&mut g, &f);
+        assert!(g.check(&limits(), 0).unwrap(), "{:?}", g.bp);
+        assert_eq!(g.related, vec![0.0, 1e-13]);
+        // The related load's midpoints are run at the grid's own slews and loads only
+        assert!(g.points.contains_key(&pt3(1e-11, 1e-15, 5e-14)) && !g.points.contains_key(&pt3((1e-11f64 * 1e-10).sqrt(), 1e-15, 5e-14)));
+        let t = g.table3(InEdge::Rise, false).unwrap();
+        assert!((t.lookup_checked(1e-11, 1e-15, 5e-14).unwrap() - f(1e-11, 1e-15, 5e-14)).abs() < 1e-18);
+    }
+
+    #[test]
+    fn a_bend_in_the_related_load_adds_its_midpoint() {
+        let (_, arcs) = srnor();
+        let s_q = arcs.iter().find(|a| a.related_pin == "S" && a.output == "Q").unwrap().clone();
+        // A bend of 4.2 % at the middle of index_3 misses the 4 % design target, 4.1 % does not
+        for (bend, pass) in [(0.042, false), (0.041, true)] {
+            let mut g = ArcGrid::with_related(s_q.clone(), vec![1e-11, 1e-10], vec![1e-15, 1e-14], vec![0.0, 1e-13], true);
+            g.screened = true;
+            let f = move |_s: f64, _l: f64, r: f64| 1e-9 * (1.0 + 4.0 * bend * (r / 1e-13) * (1.0 - r / 1e-13)) * (1.0 + r / 1e-13);
+            fill3(&mut g, &f);
+            assert_eq!(g.check(&limits(), 0).unwrap(), pass, "bend {bend}");
+            assert_eq!(g.related.len(), if pass { 2 } else { 3 });
+            assert_eq!(g.slews.len(), 2);
+        }
+    }
+
+    #[test]
+    fn latch_jobs_start_from_the_state_the_other_input_leaves() {
+        let (cell, arcs) = srnor();
+        let h = kit_header();
+        let lv = Levels { vdd: 1.8, h: &h };
+        let corner = Corner { name: "tt_027C_1v80".into(), process: "tt".into(), vdd: 1.8, temp: 27.0 };
+        let s_q = arcs.iter().find(|a| a.related_pin == "S" && a.output == "Q").unwrap();
+        let job = arc_job("j".into(), &cell, s_q, InEdge::Rise, 1e-10, &[1e-15, 2e-15], 3e-14, 1e-12, &corner, &lv).unwrap();
+        let ap: BTreeMap<&str, f64> = job.alterparams.iter().map(|(n, v)| (n.as_str(), *v)).collect();
+        assert_eq!((ap["v0_s"], ap["v1_s"], ap["vr_s"]), (0.0, 1.8, 0.0));
+        assert_eq!((ap["v0_r"], ap["v1_r"], ap["vr_r"]), (0.0, 0.0, 1.8));
+        assert_eq!((ap["cl_q_1"], ap["cl_q_2"], ap["cl_q_7"], ap["cl_qn_1"], ap["cl_qn_7"]), (1e-15, 2e-15, 2e-15, 3e-14, 3e-14));
+        assert!(job.stop.as_ref().unwrap().after > LATCH_EDGE_START);
+        assert!(arc_job("j".into(), &cell, s_q, InEdge::Fall, 1e-10, &[1e-15], 0.0, 1e-12, &corner, &lv).unwrap_err().contains("no in_fall edge"));
+        // S falling from the set state moves nothing: Q and QN are held where S left them
+        let side = s_q.side_state.clone();
+        let fall = pincap_job("p".into(), &cell, "S", &side, InEdge::Fall, 1e-10, 1e-15, &corner, &lv, &arcs).unwrap();
+        let reach: Vec<(String, Edge)> = fall.stop.unwrap().reach.into_iter().map(|(n, e, _)| (n, e)).collect();
+        assert_eq!(reach, vec![("q_1".to_string(), Edge::Rise), ("qn_1".to_string(), Edge::Fall)]);
+        let ap: BTreeMap<String, f64> = fall.alterparams.into_iter().collect();
+        assert_eq!((ap["vr_s"], ap["vr_r"], ap["pw_s"], ap["pw_r"]), (1.8, 0.0, NO_PULSE, NO_PULSE));
+        let rise = pincap_job("p".into(), &cell, "S", &side, InEdge::Rise, 1e-10, 1e-15, &corner, &lv, &arcs).unwrap();
+        let ap: BTreeMap<String, f64> = rise.alterparams.into_iter().collect();
+        assert_eq!((ap["vr_s"], ap["vr_r"]), (0.0, 1.8));
+        // A pulse on R sets QN; the pulse source of S stays off
+        let pulse = pulse_job("u".into(), &cell, "R", PulseRun::Width { width: 3e-10, t_pn: 1e-10 }, 1.5e-9, 5e-16, &corner, &lv, &arcs).unwrap();
+        let ap: BTreeMap<String, f64> = pulse.alterparams.iter().cloned().collect();
+        assert_eq!((ap["pw_r"], ap["pw_s"], ap["vr_s"], ap["v1_r"]), (3e-10, NO_PULSE, 1.8, 1.8));
+        assert!(pulse.stop.is_none());
+        assert!(pulse.measures.iter().any(|m| matches!(m, Measure::Reach { vec, required: false, .. } if vec == "qn_1")));
+        assert!(pulse_job("u".into(), &cell, "R", PulseRun::Width { width: 0.0, t_pn: 1e-10 }, 1.5e-9, 5e-16, &corner, &lv, &arcs).is_err());
+    }
+
+    #[test]
+    fn gate_decks_hold_no_latch_sources() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let h = kit_header();
+        let models = crate::char::models_path("sky130hd", Path::new(&std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into()))).unwrap();
+        let inv = inv_1();
+        let (latch, _) = srnor();
+        for tpl in ["arc.sp", "pincap.sp"] {
+            let kind = tpl.trim_end_matches(".sp");
+            let gate = fixture_circuit(root, tpl, kind, &models, &inv, "tt", 1.8, &h, COPIES).unwrap().lines.join("\n");
+            assert!(gate.contains("vpin_a a 0 PWL(0 {v0_a} {t_edge+tw0}") && !gate.contains("vr_") && !gate.contains("vpulse"), "{tpl}");
+            let sr = fixture_circuit(root, tpl, kind, &models, &latch, "tt", 1.8, &h, COPIES).unwrap().lines.join("\n");
+            assert!(sr.contains("PWL(0 {vr_s} 2e-11 {vr_s} 4e-11 {v0_s} {t_edge+tw0}"), "{tpl}");
+            assert_eq!(sr.contains("vpulse_s s_return 0 PWL(0 0 {t_edge+pw_s+tw0}"), tpl == "pincap.sp");
+        }
     }
 
     #[test]

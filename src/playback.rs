@@ -324,7 +324,7 @@ pub fn job(corner: &Corner, cell: &Cell, p: &Point, lv: &Levels, tmax: f64) -> R
     let mut skew = 0.0;
     match &p.stimulus {
         Stimulus::Arc { arc, .. } => {
-            ap.extend(nldm::input_params(cell, &arc.related_pin, e, &arc.side_state, corner.vdd)?);
+            ap.extend(nldm::input_params(cell, &arc.related_pin, e, &arc.side_state, None, corner.vdd)?);
             for pin in cell.inputs() {
                 ap.push((format!("td_{}", pin.to_ascii_lowercase()), 0.0));
             }

@@ -104,6 +104,52 @@ impl Table {
     }
 }
 
+/// A table on three axes, index_3 the load on a latch's other output. `values[i][j][k]`
+#[derive(Debug, Clone, PartialEq)]
+pub struct Table3 {
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub index_3: Vec<f64>,
+    pub values: Vec<Vec<Vec<f64>>>,
+}
+
+impl Table3 {
+    pub fn new(index_1: Vec<f64>, index_2: Vec<f64>, index_3: Vec<f64>, values: Vec<Vec<Vec<f64>>>) -> Result<Table3, String> {
+        check_index("index_3", &index_3)?;
+        let mut planes = vec![];
+        for k in 0..index_3.len() {
+            let plane: Result<Vec<Vec<f64>>, String> = values
+                .iter()
+                .enumerate()
+                .map(|(i, row)| row.iter().enumerate().map(|(j, v)| v.get(k).copied().ok_or_else(|| format!("table: values[{i}][{j}] has {} entries, index_3 has {}", v.len(), index_3.len()))).collect())
+                .collect();
+            planes.push(Table::new(index_1.clone(), index_2.clone(), plane?)?);
+        }
+        if values.iter().flatten().any(|v| v.len() != index_3.len()) {
+            return Err(format!("table: a values entry does not have index_3's {} entries", index_3.len()));
+        }
+        Ok(Table3 { index_1, index_2, index_3, values })
+    }
+
+    /// The plane at index_3[k]
+    pub fn plane(&self, k: usize) -> Table {
+        Table { index_1: self.index_1.clone(), index_2: self.index_2.clone(), values: self.values.iter().map(|r| r.iter().map(|v| v[k]).collect()).collect() }
+    }
+
+    /// Trilinear inside the grid; a point outside it, edges excepted, is an error.
+    pub fn lookup_checked(&self, x1: f64, x2: f64, x3: f64) -> Result<f64, String> {
+        let (lo, hi) = (self.index_3[0], self.index_3[self.index_3.len() - 1]);
+        if !(x3 >= lo && x3 <= hi) {
+            return Err(format!("table lookup: {x3} is outside index_3, {lo} to {hi}"));
+        }
+        let k = axis_interval(&self.index_3, x3);
+        let d = (x3 - self.index_3[k]) / (self.index_3[k + 1] - self.index_3[k]);
+        let a = self.plane(k).lookup_checked(x1, x2)?;
+        let b = self.plane(k + 1).lookup_checked(x1, x2)?;
+        Ok((1.0 - d) * a + d * b)
+    }
+}
+
 /// sqrt(a·b) of each neighbouring pair. An entry at or below 0 gives 0 or NaN, which
 /// `geometric_midpoints_checked` refuses.
 pub fn geometric_midpoints(index: &[f64]) -> Vec<f64> {
@@ -138,6 +184,31 @@ mod tests {
 
     fn close(a: f64, b: f64) -> bool {
         (a - b).abs() < 1e-12
+    }
+
+    /// Planes at index_3 = 0, 10, 30: t3, t3 + 50 and 2 t3 + 7, so that every corner differs
+    fn cube() -> Table3 {
+        let t = t3();
+        let values = t.values.iter().map(|r| r.iter().map(|&v| vec![v, v + 50.0, 2.0 * v + 7.0]).collect()).collect();
+        Table3::new(t.index_1, t.index_2, vec![0.0, 10.0, 30.0], values).unwrap()
+    }
+
+    #[test]
+    fn three_axes_off_the_grid_in_the_last_interval_of_each() {
+        // (3, 3.5) is the centre of the last cell: (48 + 94 + 117 + 61) / 4 = 80 on the first plane,
+        // 130 on the second, 167 on the third; x3 = 25 lies 0.75 of the way from 10 to 30
+        let c = cube();
+        assert!(close(c.lookup_checked(3.0, 3.5, 25.0).unwrap(), 0.25 * 130.0 + 0.75 * 167.0));
+        assert!(close(c.lookup_checked(3.0, 3.5, 10.0).unwrap(), 130.0));
+        // first interval of index_3, off the grid in index_1 and index_2 too: 28.375 and 78.375
+        assert!(close(c.lookup_checked(1.25, 2.5, 4.0).unwrap(), 0.6 * 28.375 + 0.4 * 78.375));
+        assert!(c.lookup_checked(3.0, 3.5, 30.5).unwrap_err().contains("index_3"));
+        assert!(c.lookup_checked(3.0, 3.5, -0.5).unwrap_err().contains("index_3"));
+        assert!(c.lookup_checked(4.5, 3.5, 5.0).unwrap_err().contains("index_1"));
+        let mut ragged = c.values.clone();
+        ragged[1][2].pop();
+        assert!(Table3::new(c.index_1.clone(), c.index_2.clone(), c.index_3.clone(), ragged).unwrap_err().contains("index_3"));
+        assert!(Table3::new(c.index_1.clone(), c.index_2.clone(), vec![0.0, 30.0, 10.0], c.values.clone()).is_err());
     }
 
     #[test]

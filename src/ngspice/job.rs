@@ -19,6 +19,11 @@ pub enum Measure {
     /// Every value of a vector of each sweep, joined in sweep order, into JobResult::vectors.
     /// An AC vector gives its imaginary part where `imaginary` is set, else its real part.
     Vector { name: String, vec: String, imaginary: bool },
+    /// The first crossing of `level` in the direction of `edge` after `after` (s). Where it is not
+    /// required, a wave that never crosses gives no value, and no failure.
+    Reach { name: String, vec: String, edge: Edge, level: f64, after: f64, required: bool },
+    /// The vector's last value
+    Last { name: String, vec: String },
 }
 
 /// A further analysis on the same reset circuit, after its alters (DC sweeps and AC points)
@@ -40,6 +45,7 @@ impl Measure {
     pub fn name(&self) -> &str {
         match self {
             Measure::Delay { name, .. } | Measure::Slew { name, .. } | Measure::Integral { name, .. } | Measure::Vector { name, .. } => name,
+            Measure::Reach { name, .. } | Measure::Last { name, .. } => name,
         }
     }
 }
@@ -178,10 +184,22 @@ pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
                     };
                     measure::integral(&time, &get(vec)?, *t0, end)
                 }
+                Measure::Reach { vec, edge, level, after, required, .. } => {
+                    let v = get(vec)?;
+                    measure::check_wave(&time, &v)?;
+                    match measure::crossing(&time, &v, *level, *edge, *after) {
+                        Ok(t) => Ok(t),
+                        Err(_) if !*required && level.is_finite() && after.is_finite() => Ok(f64::NAN),
+                        Err(e) => Err(e),
+                    }
+                }
+                Measure::Last { vec, .. } => get(vec)?.last().copied().ok_or_else(|| "empty vector".to_string()),
                 Measure::Vector { .. } => unreachable!(),
             }
         })();
         match r {
+            // A crossing that need not exist and does not
+            Ok(x) if x.is_nan() && matches!(m, Measure::Reach { required: false, .. }) => {}
             Ok(x) => {
                 values.insert(m.name().to_string(), x);
             }

@@ -4,12 +4,12 @@
 
 use super::{failure_text, Ctx, Step, Tagged};
 use crate::cells::{self, ArcSpec, Cell};
-use crate::charfile::{ArcTables, CellChar, LeftOut, PinCap, RunInfo};
+use crate::charfile::{ArcLeftOut, ArcTables, CellChar, LeftOut, PinCap, PulseWidth, RunInfo};
 use crate::corners::{Corner, Limits};
 use crate::kit::{self, KitHeader};
 use crate::lef;
 use crate::ngspice::pool::{Circuit, Outcome, PoolJob};
-use crate::nldm::{self, ArcGrid, InEdge, Levels, PinPoints, COPIES};
+use crate::nldm::{self, ArcGrid, InEdge, Levels, PinPoints, PulseRun, PulseSearch, PulseStep, COPIES, PULSE_SHORT_SHARE};
 use std::collections::BTreeMap;
 
 /// One (cell, corner) through the run
@@ -22,13 +22,37 @@ pub struct Unit {
     pin_at: (f64, f64),
     spread_slews: Vec<f64>,
     spread_loads: Vec<f64>,
+    /// A latch input's min_pulse_width search
+    pulses: BTreeMap<String, Pulse>,
     keys: Vec<String>,
     pub failures: Vec<String>,
+    /// Measured figures that leave the cell out
+    misses: Vec<String>,
+}
+
+/// One latch input's search, with the result once it has run
+struct Pulse {
+    search: PulseSearch,
+    result: Option<PulseWidth>,
+}
+
+impl std::ops::Deref for Pulse {
+    type Target = PulseSearch;
+    fn deref(&self) -> &PulseSearch {
+        &self.search
+    }
+}
+
+impl std::ops::DerefMut for Pulse {
+    fn deref_mut(&mut self) -> &mut PulseSearch {
+        &mut self.search
+    }
 }
 
 enum Dest {
-    Arc { unit: usize, arc: usize, e: InEdge, slew: f64, loads: Vec<f64> },
+    Arc { unit: usize, arc: usize, e: InEdge, slew: f64, related: f64, loads: Vec<f64> },
     Pin { unit: usize, pin: String, e: InEdge, slew: f64, load: f64 },
+    Pulse { unit: usize, pin: String, run: PulseRun },
 }
 
 pub struct NldmStep<'a> {
@@ -43,6 +67,9 @@ pub struct NldmStep<'a> {
     dest: Vec<Dest>,
     /// Arc points measured, one (slew, load, input edge) each
     pub points_measured: u64,
+    /// The timed-path limit (%), against which a latch arc through both gates is held as OpenSTA
+    /// looks it up
+    path_limit_pct: Option<f64>,
 }
 
 /// A Liberty cell file's outcome for one (cell, corner)
@@ -69,7 +96,12 @@ impl<'a> NldmStep<'a> {
             areas: vec![],
             dest: vec![],
             points_measured: 0,
+            path_limit_pct: None,
         };
+        if ctx.cells.iter().any(|c| c.latch.is_some()) {
+            let row = crate::corners::spec_row(ctx.root, "timed_path_error_pct")?;
+            s.path_limit_pct = Some(row.max.ok_or("[[spec]] timed_path_error_pct has no max")?);
+        }
         let pdk = crate::char::pdk_root()?;
         for (ci, cell) in ctx.cells.iter().enumerate() {
             let specs = cells::arcs(cell)?;
@@ -87,10 +119,27 @@ impl<'a> NldmStep<'a> {
                         s.circuits.insert(key, circ);
                     }
                 }
+                // A latch's other output carries the grid's first load, or for an arc through both
+                // gates the third axis, from 0 to the grid's largest load.
+                let grid = |sp: &ArcSpec| match &sp.latch {
+                    None => ArcGrid::new(sp.clone(), slews.clone(), loads.clone()),
+                    Some(l) if l.related_output.is_some() => ArcGrid::with_related(sp.clone(), slews.clone(), loads.clone(), vec![0.0, loads[loads.len() - 1]], true),
+                    Some(_) => ArcGrid::with_related(sp.clone(), slews.clone(), loads.clone(), vec![loads[0]], false),
+                };
+                let pulses = if cell.latch.is_some() {
+                    cell.inputs()
+                        .iter()
+                        .map(|p| (p.to_string(), Pulse { search: PulseSearch::new(slews[slews.len() - 1], loads[0]), result: None }))
+                        .collect()
+                } else {
+                    BTreeMap::new()
+                };
                 s.units.push(Unit {
                     cell: ci,
                     corner: c.clone(),
-                    arcs: specs.iter().map(|sp| ArcGrid::new(sp.clone(), slews.clone(), loads.clone())).collect(),
+                    arcs: specs.iter().map(grid).collect(),
+                    pulses,
+                    misses: vec![],
                     pins: BTreeMap::new(),
                     pin_at: (slews[slews.len() / 2], loads[loads.len() / 2]),
                     spread_slews: slews.clone(),
@@ -112,11 +161,12 @@ impl<'a> NldmStep<'a> {
         let arc_c = &self.circuits[&(cell.name.clone(), u.corner.process.clone(), "arc")];
         let g = &mut u.arcs[ai];
         let mut jobs = vec![];
-        for (s, chunk) in g.next_chunks() {
-            g.start(s, &chunk);
-            for e in [InEdge::Rise, InEdge::Fall] {
+        for (s, r, chunk) in g.next_chunks() {
+            g.start(s, r, &chunk);
+            for e in g.edges.clone() {
+                let related = if g.three_axis { format!("/related={r:.4e}") } else { String::new() };
                 let id = format!(
-                    "{}/{}/{}-{}/{}/slew={:.4e}/loads={:.4e}..{:.4e}",
+                    "{}/{}/{}-{}/{}/slew={:.4e}{related}/loads={:.4e}..{:.4e}",
                     u.corner.name,
                     cell.name,
                     g.spec.related_pin,
@@ -126,14 +176,70 @@ impl<'a> NldmStep<'a> {
                     chunk[0],
                     chunk[chunk.len() - 1]
                 );
-                let tmax = nldm::tmax(g.lighter_transition(s, e, chunk[0]));
-                let job = nldm::arc_job(id, cell, &g.spec, e, s, &chunk, tmax, &u.corner, &lv)?;
+                let tmax = nldm::tmax(g.lighter_transition(s, r, e, chunk[0]));
+                let job = nldm::arc_job(id, cell, &g.spec, e, s, &chunk, r, tmax, &u.corner, &lv)?;
                 let cost = nldm::JOB_SECONDS_PER_DEVICE * self.devices[u.cell] as f64;
-                self.dest.push(Dest::Arc { unit: ui, arc: ai, e, slew: s, loads: chunk.clone() });
+                self.dest.push(Dest::Arc { unit: ui, arc: ai, e, slew: s, related: r, loads: chunk.clone() });
                 jobs.push((PoolJob { circuit: arc_c.clone(), job, cost }, (self.dest.len() - 1) as u64));
             }
         }
         Ok(jobs)
+    }
+
+    fn pulse_job(&mut self, ui: usize, pin: &str, run: PulseRun) -> Result<Tagged, String> {
+        let u = &self.units[ui];
+        let cell = self.cells[u.cell];
+        let p = &u.pulses[pin];
+        let lv = Levels { vdd: u.corner.vdd, h: self.header };
+        let what = match run {
+            PulseRun::Held => "held".to_string(),
+            PulseRun::Width { width, .. } => format!("width={:.4}ps", width * 1e12),
+            PulseRun::Settle { width, .. } => format!("settle/width={:.4}ps", width * 1e12),
+        };
+        let id = format!("{}/{}/{pin}/pulse/{what}/slew={:.4e}/load={:.4e}", u.corner.name, cell.name, p.slew, p.load);
+        let job = nldm::pulse_job(id, cell, pin, run, p.slew, p.load, &u.corner, &lv, &self.arc_specs[u.cell])?;
+        let pc = &self.circuits[&(cell.name.clone(), u.corner.process.clone(), "pincap")];
+        let cost = nldm::JOB_SECONDS_PER_DEVICE * self.devices[u.cell] as f64 / COPIES as f64;
+        self.dest.push(Dest::Pulse { unit: ui, pin: pin.to_string(), run });
+        Ok((PoolJob { circuit: pc.clone(), job, cost }, (self.dest.len() - 1) as u64))
+    }
+
+    /// The next pulse job of a search after one outcome, if any
+    fn pulse_next(&mut self, ui: usize, pin: &str, run: PulseRun, values: &BTreeMap<String, f64>) -> Result<Option<PulseRun>, String> {
+        let cell = self.cells[self.units[ui].cell];
+        let vdd = self.units[ui].corner.vdd;
+        let slew = self.units[ui].pulses[pin].slew;
+        let end = nldm::edge_params(self.header, slew)?.1;
+        let spec = self.arc_specs[self.units[ui].cell].iter().find(|a| a.related_pin == pin).ok_or("no arc")?;
+        let reference = nldm::pulse_reference(cell, self.header, slew, nldm::arc_edges(spec)[0])?;
+        let last = *values.get("last").ok_or("no last value in its result")?;
+        let reached = values.get("reach").map(|t| t - reference);
+        let before = reference - nldm::edge_start(cell);
+        let p = self.units[ui].pulses.get_mut(pin).unwrap();
+        match p.next(run, reached, last / vdd, before, end)? {
+            PulseStep::Run(next) => Ok(Some(next)),
+            PulseStep::Done { short_sets } => {
+                let (width, short) = (p.width.unwrap(), p.short_width.unwrap());
+                let result = PulseWidth {
+                    related_pin: pin.to_string(),
+                    related_output_pin: nldm::pulse_output(cell, pin)?,
+                    high: cell.latch.as_ref().unwrap().asserted(pin).unwrap(),
+                    width,
+                    slew: p.slew,
+                    load: p.load,
+                    t_pn: p.t_pn.unwrap(),
+                    bisection_steps: p.steps,
+                    short_width: short,
+                    short_end_share: last / vdd,
+                };
+                p.result = Some(result);
+                if short_sets {
+                    let msg = format!("min_pulse_width of {pin}: a pulse of {:.1} ps, {PULSE_SHORT_SHARE} times {:.0} ps, still sets the latch", short * 1e12, width * 1e12);
+                    self.units[ui].misses.push(msg);
+                }
+                Ok(None)
+            }
+        }
     }
 
     /// The Liberty figures of each (cell, corner), or why it is left out; failed jobs go to `failed`.
@@ -145,6 +251,9 @@ impl<'a> NldmStep<'a> {
             for g in u.arcs.iter().filter(|g| !g.done && u.failures.is_empty()) {
                 failures.push(format!("{} at {}: arc {}-{} ended with its grid unfinished", cell.name, u.corner.name, g.spec.related_pin, g.spec.output));
             }
+            for (pin, p) in u.pulses.iter().filter(|(_, p)| p.result.is_none() && u.failures.is_empty() && u.misses.is_empty()) {
+                failures.push(format!("{} at {}: the min_pulse_width search of {pin} ended unfinished after {} steps", cell.name, u.corner.name, p.steps));
+            }
             if !failures.is_empty() {
                 failed.extend(failures.iter().cloned());
                 let reason = format!("{} failed jobs; first: {}", failures.len(), failures[0].lines().next().unwrap_or(""));
@@ -154,26 +263,28 @@ impl<'a> NldmStep<'a> {
             let misses: Vec<String> = u
                 .arcs
                 .iter()
-                .filter(|g| !g.bp.passed)
+                .filter(|g| !g.bp.passed && g.left_out.is_none())
                 .map(|g| {
                     format!(
-                        "{}-{} {} misses between points by {:.2} times the bound at slew {:.4} ns, load {:.5} pF: table {:.2} ps, ngspice {:.2} ps",
+                        "{}-{} {} misses between points by {:.2} times the bound at slew {:.4} ns, load {:.5} pF{}: table {:.2} ps, ngspice {:.2} ps",
                         g.spec.related_pin,
                         g.spec.output,
                         g.bp.worst_table,
                         g.bp.worst_ratio,
                         g.bp.worst_slew * 1e9,
                         g.bp.worst_load * 1e12,
+                        if g.three_axis { format!(" and {:.5} pF on the other output (index_3 {:?} pF)", g.bp.worst_related_load * 1e12, g.related.iter().map(|r| r * 1e12).collect::<Vec<_>>()) } else { String::new() },
                         g.bp.worst_interp * 1e12,
                         g.bp.worst_sim * 1e12
                     )
                 })
                 .collect();
+            let misses: Vec<String> = misses.into_iter().chain(u.misses.iter().cloned()).collect();
             if !misses.is_empty() {
                 out.push((u.cell, u.corner.clone(), Written::LeftOut(LeftOut { cell: cell.name.clone(), reason: misses.join("; ") })));
                 continue;
             }
-            out.push((u.cell, u.corner.clone(), Written::Cell(Box::new(cell_char(cell, u, run)?))));
+            out.push((u.cell, u.corner.clone(), Written::Cell(Box::new(cell_char(cell, u, run, self.path_limit_pct)?))));
         }
         Ok(out)
     }
@@ -212,6 +323,10 @@ impl Step for NldmStep<'_> {
             for ai in 0..self.units[ui].arcs.len() {
                 batch.extend(self.arc_jobs(ui, ai)?);
             }
+            let pulse_pins: Vec<String> = self.units[ui].pulses.keys().cloned().collect();
+            for pin in pulse_pins {
+                batch.push(self.pulse_job(ui, &pin, PulseRun::Held)?);
+            }
             let u = &self.units[ui];
             let cell = self.cells[u.cell];
             let lv = Levels { vdd: u.corner.vdd, h: self.header };
@@ -238,7 +353,7 @@ impl Step for NldmStep<'_> {
     fn outcome(&mut self, tag: u64, out: &Outcome) -> Vec<Tagged> {
         let i = tag as usize;
         let ui = match &self.dest[i] {
-            Dest::Arc { unit, .. } | Dest::Pin { unit, .. } => *unit,
+            Dest::Arc { unit, .. } | Dest::Pin { unit, .. } | Dest::Pulse { unit, .. } => *unit,
         };
         let slew_derate = self.header.slew_derate_from_library;
         match out {
@@ -246,13 +361,27 @@ impl Step for NldmStep<'_> {
             Outcome::Ok { result, key, .. } => {
                 self.units[ui].keys.push(key.clone());
                 match &self.dest[i] {
-                    Dest::Arc { unit, arc, e, slew, loads } => {
+                    Dest::Pulse { unit, pin, run } => {
+                        let (unit, pin, run) = (*unit, pin.clone(), *run);
+                        if !self.units[unit].failures.is_empty() {
+                            return vec![];
+                        }
+                        let next = self.pulse_next(unit, &pin, run, &result.values).and_then(|n| n.map(|r| self.pulse_job(unit, &pin, r)).transpose());
+                        return match next {
+                            Ok(job) => job.into_iter().collect(),
+                            Err(e) => {
+                                self.units[unit].failures.push(format!("{}: {e}", result.id));
+                                vec![]
+                            }
+                        };
+                    }
+                    Dest::Arc { unit, arc, e, slew, related, loads } => {
                         self.points_measured += loads.len() as u64;
                         for (k, l) in loads.iter().enumerate() {
                             let dl = result.values.get(&format!("delay_{}", k + 1));
                             let sl = result.values.get(&format!("slew_{}", k + 1));
                             match (dl, sl) {
-                                (Some(&dl), Some(&sl)) => self.units[*unit].arcs[*arc].record(*slew, *l, *e, dl, sl / slew_derate),
+                                (Some(&dl), Some(&sl)) => self.units[*unit].arcs[*arc].record(*slew, *l, *related, *e, dl, sl / slew_derate),
                                 _ => self.units[*unit].failures.push(format!("{}: a measurement is missing from its result", result.id)),
                             }
                         }
@@ -283,7 +412,22 @@ impl Step for NldmStep<'_> {
             if g.done {
                 return vec![];
             }
-            if g.idle() {
+            if g.idle() && !g.screened {
+                let limit = self.path_limit_pct.unwrap_or(0.0);
+                match opensta_screen(g, limit) {
+                    Ok(Some(reason)) => {
+                        g.left_out = Some(reason);
+                        g.done = true;
+                        return vec![];
+                    }
+                    Ok(None) => g.screened = true,
+                    Err(e) => {
+                        let msg = format!("OpenSTA's reading of {}-{}: {e}", g.spec.related_pin, g.spec.output);
+                        self.units[ui].failures.push(msg);
+                        return vec![];
+                    }
+                }
+            } else if g.idle() {
                 let round = g.round;
                 g.round += 1;
                 if let Err(e) = g.check(&limits, round) {
@@ -307,7 +451,7 @@ impl Step for NldmStep<'_> {
     }
 }
 
-fn cell_char(cell: &Cell, u: &Unit, run: &RunInfo) -> Result<CellChar, String> {
+fn cell_char(cell: &Cell, u: &Unit, run: &RunInfo, path_limit_pct: Option<f64>) -> Result<CellChar, String> {
     let mut pins = BTreeMap::new();
     for p in cell.inputs() {
         let m = u.pins.get(p).ok_or_else(|| format!("{}: no pin capacitance of {p}", cell.name))?;
@@ -318,14 +462,31 @@ fn cell_char(cell: &Cell, u: &Unit, run: &RunInfo) -> Result<CellChar, String> {
         pins.insert(p.to_string(), PinCap { rise_capacitance: r, fall_capacitance: f, slew: u.pin_at.0, load: u.pin_at.1, spread: Some(spread) });
     }
     let mut arcs = vec![];
+    let mut arcs_left_out = vec![];
     for g in &u.arcs {
-        let mut t: BTreeMap<&str, Vec<Vec<f64>>> = BTreeMap::new();
-        for e in [InEdge::Rise, InEdge::Fall] {
-            let (d, s) = nldm::table_names(&g.spec, e);
-            t.insert(d, g.table(e, false)?.values);
-            t.insert(s, g.table(e, true)?.values);
+        if let Some(reason) = &g.left_out {
+            arcs_left_out.push(ArcLeftOut { related_pin: g.spec.related_pin.clone(), output: g.spec.output.clone(), reason: reason.clone() });
+            continue;
         }
-        let take = |n: &str| t.get(n).cloned().ok_or_else(|| format!("{}: arc {}-{} has no {n}", cell.name, g.spec.related_pin, g.spec.output));
+        let mut t: BTreeMap<&str, Vec<Vec<f64>>> = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"].into_iter().map(|n| (n, vec![])).collect();
+        for &e in &g.edges {
+            let (d, s) = nldm::table_names(&g.spec, e);
+            if g.three_axis {
+                let rows = |t3: crate::table::Table3| t3.values.into_iter().flatten().collect::<Vec<Vec<f64>>>();
+                t.insert(d, rows(g.table3(e, false)?));
+                t.insert(s, rows(g.table3(e, true)?));
+            } else {
+                t.insert(d, g.table(e, false)?.values);
+                t.insert(s, g.table(e, true)?.values);
+            }
+        }
+        if g.three_axis {
+            let limit = path_limit_pct.ok_or("no timed-path limit for a latch arc")?;
+            if let Some(reason) = opensta_miss(g, limit)? {
+                arcs_left_out.push(ArcLeftOut { related_pin: g.spec.related_pin.clone(), output: g.spec.output.clone(), reason });
+                continue;
+            }
+        }
         arcs.push(ArcTables {
             related_pin: g.spec.related_pin.clone(),
             output: g.spec.output.clone(),
@@ -333,16 +494,17 @@ fn cell_char(cell: &Cell, u: &Unit, run: &RunInfo) -> Result<CellChar, String> {
             side_state: g.spec.side_state.clone(),
             index_1: g.slews.clone(),
             index_2: g.loads.clone(),
-            cell_rise: take("cell_rise")?,
-            cell_fall: take("cell_fall")?,
-            rise_transition: take("rise_transition")?,
-            fall_transition: take("fall_transition")?,
+            cell_rise: t.remove("cell_rise").unwrap(),
+            cell_fall: t.remove("cell_fall").unwrap(),
+            rise_transition: t.remove("rise_transition").unwrap(),
+            fall_transition: t.remove("fall_transition").unwrap(),
             between_points: g.bp.clone(),
             timing_type: g.spec.timing_type.liberty_name().to_string(),
-            related_output_pin: None,
-            index_3: vec![],
+            related_output_pin: g.spec.latch.as_ref().and_then(|l| l.related_output.clone()),
+            index_3: if g.three_axis { g.related.clone() } else { vec![] },
         });
     }
+    let pulse_widths = u.pulses.iter().map(|(pin, p)| p.result.clone().ok_or_else(|| format!("{}: no min_pulse_width of {pin}", cell.name))).collect::<Result<Vec<_>, _>>()?;
     let mut keys = u.keys.clone();
     keys.sort();
     keys.dedup();
@@ -358,7 +520,115 @@ fn cell_char(cell: &Cell, u: &Unit, run: &RunInfo) -> Result<CellChar, String> {
         cache_keys: keys,
         csm: None,
         gate: None,
-        pulse_widths: vec![],
-        arcs_left_out: vec![],
+        pulse_widths,
+        arcs_left_out,
     })
+}
+
+/// The screen of a three-axis arc before its grid: its fastest slew and lightest load at zero and
+/// at the largest related load. Where OpenSTA's reading at zero misses the timed-path limit there,
+/// the arc is left out with that figure, and the rest of its grid is not run.
+pub fn opensta_screen(g: &ArcGrid, limit_pct: f64) -> Result<Option<String>, String> {
+    let (s, l) = (g.slews[0], g.loads[0]);
+    let (r0, r1) = (g.related[0], g.related[g.related.len() - 1]);
+    if r0 != 0.0 {
+        return Err(format!("index_3 starts at {r0:e}, not 0"));
+    }
+    let other = g.spec.latch.as_ref().and_then(|l| l.related_output.clone()).unwrap_or_default();
+    let mut worst: Option<(f64, String)> = None;
+    for &e in &g.edges {
+        let (d, t) = nldm::table_names(&g.spec, e);
+        let p0 = g.points.get(&(s.to_bits(), l.to_bits(), r0.to_bits())).ok_or("no run at zero related load")?;
+        let p1 = g.points.get(&(s.to_bits(), l.to_bits(), r1.to_bits())).ok_or("no run at the largest related load")?;
+        for (name, a, b) in [(d, p0.delay.get(&e), p1.delay.get(&e)), (t, p0.slew.get(&e), p1.slew.get(&e))] {
+            let (Some(&a), Some(&b)) = (a, b) else { return Err(format!("no {} run of {name}", e.name())) };
+            let share = 100.0 * (b - a).abs() / b.abs();
+            if worst.as_ref().map_or(true, |w| share > w.0) {
+                let what = format!(
+                    "{name} at slew {:.4} ns, load {:.5} pF: {:.2} ps with {:.5} pF on {other}, {:.2} ps at zero, {share:.1} % against the timed-path limit of {limit_pct} %",
+                    s * 1e9,
+                    l * 1e12,
+                    b * 1e12,
+                    r1 * 1e12,
+                    a * 1e12
+                );
+                worst = Some((share, what));
+            }
+        }
+    }
+    let (share, what) = worst.ok_or("the arc has no edge")?;
+    Ok(if share > limit_pct { Some(format!("OpenSTA times it at zero related load: {what}")) } else { None })
+}
+
+/// OpenSTA 3.1.0 looks a three-axis table up at zero related load whatever the other output
+/// carries. Over the grid and every related load up to the largest characterised, the delay or
+/// transition it then reads must stay within the timed-path limit of the table's value; the worst
+/// miss, if any, is the arc's reason to be left out.
+pub fn opensta_miss(g: &ArcGrid, limit_pct: f64) -> Result<Option<String>, String> {
+    let mut worst: Option<(f64, String)> = None;
+    for &e in &g.edges {
+        for tr in [false, true] {
+            let t = g.table3(e, tr)?;
+            if t.index_3[0] != 0.0 {
+                return Err(format!("arc {}-{}: index_3 starts at {:e}, not 0", g.spec.related_pin, g.spec.output, t.index_3[0]));
+            }
+            let (d, s) = nldm::table_names(&g.spec, e);
+            for (i, row) in t.values.iter().enumerate() {
+                for (j, v) in row.iter().enumerate() {
+                    for k in 1..v.len() {
+                        let share = 100.0 * (v[k] - v[0]).abs() / v[k].abs();
+                        if worst.as_ref().map_or(true, |w| share > w.0) {
+                            let what = format!(
+                                "{} at slew {:.4} ns, load {:.5} pF and {:.5} pF on {}: {:.2} ps, {:.2} ps at zero, {share:.1} % against the timed-path limit of {limit_pct} %",
+                                if tr { s } else { d },
+                                t.index_1[i] * 1e9,
+                                t.index_2[j] * 1e12,
+                                t.index_3[k] * 1e12,
+                                g.spec.latch.as_ref().and_then(|l| l.related_output.clone()).unwrap_or_default(),
+                                v[k] * 1e12,
+                                v[0] * 1e12
+                            );
+                            worst = Some((share, what));
+                        }
+                    }
+                }
+            }
+        }
+    }
+    let (share, what) = worst.ok_or("the arc's table has one related load")?;
+    Ok(if share > limit_pct { Some(format!("OpenSTA times it at zero related load: {what}")) } else { None })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn s_to_q() -> ArcGrid {
+        let lib = crate::cells::load_library(std::path::Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap();
+        let c = lib.cells.iter().find(|c| c.name == "fermata__srnor_1").unwrap();
+        let spec = cells::arcs(c).unwrap().into_iter().find(|a| a.related_pin == "S" && a.output == "Q").unwrap();
+        ArcGrid::with_related(spec, vec![1e-11, 1e-10], vec![1e-15, 1e-14], vec![0.0, 1e-13], true)
+    }
+
+    #[test]
+    fn opensta_screen_holds_the_related_load_to_the_path_limit() {
+        // 90 ps at zero against 100 ps at the largest related load is 10 %: a shade slower at zero
+        // is inside the limit and a shade faster past it, whether the delay or the transition moves.
+        for (zero, zero_slew, left_out) in [(90.001e-12, 50e-12, false), (89.99e-12, 50e-12, true), (95e-12, 44.99e-12, true), (95e-12, 45.001e-12, false)] {
+            let mut g = s_to_q();
+            g.record(1e-11, 1e-15, 0.0, InEdge::Rise, zero, zero_slew);
+            g.record(1e-11, 1e-15, 1e-13, InEdge::Rise, 100e-12, 50e-12);
+            let miss = opensta_screen(&g, 10.0).unwrap();
+            assert_eq!(miss.is_some(), left_out, "{zero:e} {zero_slew:e}: {miss:?}");
+            if let Some(m) = miss {
+                assert!(m.contains(if zero_slew < 45e-12 { "rise_transition" } else { "cell_rise" }) && m.contains("on QN"), "{m}");
+            }
+        }
+        let mut g = s_to_q();
+        g.record(1e-11, 1e-15, 0.0, InEdge::Rise, 90e-12, 50e-12);
+        assert!(opensta_screen(&g, 10.0).unwrap_err().contains("largest related load"));
+        let mut g = s_to_q();
+        g.related = vec![1e-15, 1e-13];
+        assert!(opensta_screen(&g, 10.0).unwrap_err().contains("not 0"));
+    }
 }
