@@ -21,6 +21,10 @@ vin_{{path}} {{node}} 0 PWL(0 {v0_{{path}}} {{pwl}})
 *@begin instance
 x{{name}} {{ports}} {{cell}}
 *@end instance
+*@begin nodeset
+* {{path}}: each latch in the state its arc leaves
+.nodeset {{levels}}
+*@end nodeset
 *@begin resistor
 r{{name}} {{a}} {{b}} {{value}}
 *@end resistor

@@ -154,7 +154,8 @@ fn bench(what: &str, corner: Option<String>, cells: Vec<String>, build: &Path) -
     }
     let cells = if cells.is_empty() {
         let root = std::env::current_dir().map_err(|e| e.to_string())?;
-        cells::load_library(&root)?.cells.into_iter().map(|c| c.name).collect()
+        // A latch's models are its gate's
+        cells::load_library(&root)?.cells.into_iter().filter(|c| c.kind == cells::Kind::Combinational).map(|c| c.name).collect()
     } else {
         cells
     };

@@ -7,6 +7,11 @@ if {$spef_file ne ""} {
     read_spef $spef_file
 }
 
+# Preset and clear arcs
+# OpenSTA keeps a latch's preset and clear arcs out of the timing graph unless told, and a path
+# through an RS latch runs on nothing else.
+set sta_preset_clear_arcs_enabled 1
+
 # SI to command units
 # set_load and set_input_transition take the first library's units, so scale from what OpenSTA
 # read rather than from a fixed pF and ns.
@@ -29,7 +34,7 @@ foreach slew $input_slews {
     set_input_transition $transition [get_ports $input_port]
     puts "set_input_transition $transition $input_port"
 
-    foreach edge {rise fall} {
+    foreach edge $input_edges {
         set report ${top_module}_slew${index}_$edge
         report_checks -unconstrained -${edge}_from [get_ports $input_port] \
             -to [get_ports $endpoint_port] -format json > $report.json

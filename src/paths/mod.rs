@@ -1,8 +1,9 @@
 //! Timed paths: OpenSTA on a corner's written library against ngspice on the transistor netlists.
 //! The fixed path set of tests/cases/paths/ gives each path's netlist, input slews, port loads and
 //! RC wires; the wires go to OpenSTA as SPEF and to ngspice as the same resistors and capacitors.
-//! Both sides report the arrival at every pin of the path for a rising and a falling input, and
-//! the gate is the worst endpoint error over every path, slew and edge.
+//! Both sides report the arrival at every pin of the path for each input edge it runs (a path
+//! through an RS latch runs only the latch's asserting edge), and the gate is the worst endpoint
+//! error over every path, slew and edge.
 
 pub mod netlist;
 pub mod run;
@@ -10,8 +11,8 @@ pub mod spef;
 pub mod spice;
 pub mod sta;
 
-use crate::cells::Library;
-use netlist::{Netlist, Nets};
+use crate::cells::{Cell, Kind, Library};
+use netlist::{Conn, Instance, Netlist, Nets, Sink};
 use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -38,6 +39,8 @@ struct PathEntry {
     loads_ff: BTreeMap<String, f64>,
     #[serde(default)]
     wire: Vec<Wire>,
+    #[serde(default)]
+    edges: Option<Vec<String>>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -60,6 +63,33 @@ pub struct PathDef {
     pub wires: Vec<Wire>,
     /// Every net's driver (instance, pin) and sinks
     pub nets: Nets,
+    /// The input edges the path runs, a rising one first where both run: true for a rising input
+    pub edges: Vec<bool>,
+    /// Every RS latch on the path
+    pub latches: Vec<LatchUse>,
+}
+
+/// An RS latch on a path: the input it takes from the path, whose one arc edge is the asserting
+/// one, with the other input tied deasserted
+#[derive(Debug, Clone, PartialEq)]
+pub struct LatchUse {
+    pub instance: String,
+    pub cell: String,
+    pub pin: String,
+    pub edge_rises: bool,
+    /// Each output and its level before the asserting edge: the state that the arcs from `pin`
+    /// leave from
+    pub start: Vec<(String, bool)>,
+    /// The outputs that lead to the path's endpoint, whose arcs from `pin` the path times
+    pub timed: Vec<String>,
+}
+
+impl LatchUse {
+    /// An output's level with `pin` at `level`: set where asserted, else held at the start
+    fn level(&self, output: &str, level: bool) -> Result<bool, String> {
+        let (_, before) = self.start.iter().find(|(o, _)| o == output).ok_or_else(|| format!("{}: {} has no output {output}", self.instance, self.cell))?;
+        Ok(if level == self.edge_rises { !before } else { *before })
+    }
 }
 
 impl PathDef {
@@ -73,6 +103,70 @@ impl PathDef {
     pub fn wire(&self, net: &str) -> Option<&Wire> {
         self.wires.iter().find(|w| w.net == net)
     }
+
+    pub fn latch(&self, instance: &str) -> Option<&LatchUse> {
+        self.latches.iter().find(|u| u.instance == instance)
+    }
+
+    /// The level the input rests at while the path does not run: where its first edge starts
+    pub fn input_rests_high(&self) -> bool {
+        !self.edges[0]
+    }
+
+    /// Whether `net` leads to the endpoint through cells and ports
+    fn reaches_endpoint(&self, net: &str, seen: &mut Vec<String>) -> bool {
+        if seen.iter().any(|n| n == net) {
+            return false;
+        }
+        seen.push(net.to_string());
+        let Some((_, sinks)) = self.nets.get(net) else { return false };
+        for s in sinks {
+            match s {
+                Sink::Port(port) if *port == self.endpoint => return true,
+                Sink::Port(_) => {}
+                Sink::Pin { instance, .. } => {
+                    let driven: Vec<String> = self.nets.iter().filter(|(_, (d, _))| d.as_ref().is_some_and(|(i, _)| i == instance)).map(|(n, _)| n.clone()).collect();
+                    if driven.iter().any(|n| self.reaches_endpoint(n, seen)) {
+                        return true;
+                    }
+                }
+            }
+        }
+        false
+    }
+}
+
+fn edge_word(rises: bool) -> &'static str {
+    if rises {
+        "rise"
+    } else {
+        "fall"
+    }
+}
+
+/// A latch instance on a path: one input on a net, the other tied to its deasserted level, and
+/// the starting state from the cell's arcs
+fn latch_use(i: &Instance, cell: &Cell) -> Result<LatchUse, String> {
+    let on_nets: Vec<&str> = cell.inputs().into_iter().filter(|pin| i.pins.iter().any(|(q, c)| q == pin && matches!(c, Conn::Net(_)))).collect();
+    let [pin] = on_nets.as_slice() else {
+        return Err(format!("{} ({}) takes {} inputs from nets; a latch on a path takes one and ties the other deasserted", i.name, cell.name, on_nets.len()));
+    };
+    let arcs: Vec<crate::cells::ArcSpec> = crate::cells::arcs(cell)?.into_iter().filter(|a| a.related_pin == *pin).collect();
+    let mut start = vec![];
+    let mut edge_rises = None;
+    for a in &arcs {
+        let l = a.latch.as_ref().ok_or_else(|| format!("{}: arc {}-{} is no latch arc", cell.name, a.related_pin, a.output))?;
+        let deasserted = !l.released_level;
+        match i.pins.iter().find(|(q, _)| *q == l.released) {
+            Some((_, Conn::Tie(level))) if *level == deasserted => {}
+            _ => return Err(format!("{} ({}): {} must be tied to 1'b{}, its deasserted level", i.name, cell.name, l.released, u8::from(deasserted))),
+        }
+        let output_rises = a.input_rise_gives_output_rise == l.edge_rises;
+        start.push((a.output.clone(), !output_rises));
+        edge_rises = Some(l.edge_rises);
+    }
+    let edge_rises = edge_rises.ok_or_else(|| format!("{}: no arc from {pin}", cell.name))?;
+    Ok(LatchUse { instance: i.name.clone(), cell: cell.name.clone(), pin: pin.to_string(), edge_rises, start, timed: vec![] })
 }
 
 fn outputs_of(lib: &Library) -> impl Fn(&str) -> Result<Vec<String>, String> + '_ {
@@ -152,14 +246,105 @@ fn entry(dir: &Path, lib: &Library, e: PathEntry) -> Result<PathDef, String> {
             return Err(format!("path {name}: net {} has two wires", w.net));
         }
     }
-    Ok(PathDef { name, verilog, netlist, input: e.input, endpoint: e.endpoint, slews: e.slews_ns.iter().map(|s| s * 1e-9).collect(), loads, wires: e.wire, nets })
+
+    // Latches and edges
+    let mut latches = vec![];
+    for i in &netlist.instances {
+        let cell = lib.cells.iter().find(|c| c.name == i.cell).ok_or_else(|| format!("path {name}: cell {} is not in cells/library.toml", i.cell))?;
+        if cell.kind == Kind::Latch {
+            latches.push(latch_use(i, cell).map_err(|err| format!("path {name}: {err}"))?);
+        }
+    }
+    let edges = match (&e.edges, latches.first()) {
+        (None, None) => vec![true, false],
+        (None, Some(u)) => return Err(format!("path {name} runs through latch {} ({}) and must name its input edges", u.instance, u.cell)),
+        (Some(words), _) => {
+            let mut edges = vec![];
+            for w in words {
+                let rises = match w.as_str() {
+                    "rise" => true,
+                    "fall" => false,
+                    other => return Err(format!("path {name}: edge '{other}' is neither rise nor fall")),
+                };
+                if edges.contains(&rises) {
+                    return Err(format!("path {name}: edge {w} stands twice"));
+                }
+                edges.push(rises);
+            }
+            if edges.is_empty() {
+                return Err(format!("path {name}: edges is empty"));
+            }
+            edges.sort_by_key(|rises| !rises);
+            edges
+        }
+    };
+    let mut p = PathDef { name, verilog, netlist, input: e.input, endpoint: e.endpoint, slews: e.slews_ns.iter().map(|s| s * 1e-9).collect(), loads, wires: e.wire, nets, edges, latches };
+    for k in 0..p.latches.len() {
+        let u = &p.latches[k];
+        let mut timed = vec![];
+        for (output, _) in &u.start {
+            let i = p.netlist.instance(&u.instance)?;
+            if let Some((_, Conn::Net(net))) = i.pins.iter().find(|(q, _)| q == output) {
+                if p.reaches_endpoint(net, &mut vec![]) {
+                    timed.push(output.clone());
+                }
+            }
+        }
+        if timed.is_empty() {
+            return Err(format!("path {}: no output of latch {} leads to endpoint {}", p.name, u.instance, p.endpoint));
+        }
+        p.latches[k].timed = timed;
+    }
+    check_latch_edges(&p, lib)?;
+    Ok(p)
 }
 
-/// The level of every net for each input level, from the cells' functions
+/// The edge that reaches each latch on the path must be its asserting edge, for every edge the
+/// path runs
+fn check_latch_edges(p: &PathDef, lib: &Library) -> Result<(), String> {
+    if p.latches.is_empty() {
+        return Ok(());
+    }
+    let low = net_levels(p, lib, false)?;
+    let high = net_levels(p, lib, true)?;
+    for u in &p.latches {
+        let i = p.netlist.instance(&u.instance)?;
+        let Some((_, Conn::Net(net))) = i.pins.iter().find(|(q, _)| *q == u.pin) else {
+            return Err(format!("path {}: {}/{} is on no net", p.name, u.instance, u.pin));
+        };
+        if low[net] == high[net] {
+            return Err(format!("path {}: {}/{} does not move with the input", p.name, u.instance, u.pin));
+        }
+        for &rises in &p.edges {
+            let pin_rises = if rises { high[net] } else { low[net] };
+            if pin_rises != u.edge_rises {
+                return Err(format!(
+                    "path {}: an input {} reaches {}/{} of {} as a {}, but its asserting edge is a {}; name only edges that assert every latch",
+                    p.name,
+                    edge_word(rises),
+                    u.instance,
+                    u.pin,
+                    u.cell,
+                    edge_word(pin_rises),
+                    edge_word(u.edge_rises)
+                ));
+            }
+        }
+    }
+    Ok(())
+}
+
+/// The level of every net for each input level, from the cells' functions, and for a latch from
+/// its arcs: set while its input is asserted, else held in the state its arcs leave from
 pub fn net_levels(p: &PathDef, lib: &Library, input_high: bool) -> Result<BTreeMap<String, bool>, String> {
     let outputs = outputs_of(lib);
-    let eval = |cell: &str, pin: &str, env: &BTreeMap<String, bool>| -> Result<bool, String> {
-        let c = lib.cells.iter().find(|c| c.name == cell).ok_or_else(|| format!("cell {cell} is not in cells/library.toml"))?;
+    let eval = |i: &Instance, pin: &str, env: &BTreeMap<String, bool>| -> Result<bool, String> {
+        if let Some(u) = p.latch(&i.name) {
+            let level = *env.get(&u.pin).ok_or_else(|| format!("{}/{} has no level", i.name, u.pin))?;
+            return u.level(pin, level);
+        }
+        let cell = &i.cell;
+        let c = lib.cells.iter().find(|c| c.name == *cell).ok_or_else(|| format!("cell {cell} is not in cells/library.toml"))?;
         c.functions.get(pin).ok_or_else(|| format!("{cell}: output {pin} has no function"))?.eval(env)
     };
     p.netlist.levels(&p.input, input_high, &eval, &outputs).map_err(|e| format!("path {}: {e}", p.name))
@@ -306,7 +491,9 @@ mod tests {
 
     // Every combinational cell, each input of the two-input cells with its side input tied to the
     // non-controlling level, fan-outs of 1, 2 and 4, inv_1 and inv_4 driving each other both ways,
-    // and three or more RC wires of 100 ohm to 10 kohm and 5 to 50 fF
+    // three or more RC wires of 100 ohm to 10 kohm and 5 to 50 fF, and each latch's set input
+    // through its arc of both gates and its arc of one, each with the other output into one inv_1
+    // input and into four
     #[test]
     fn the_path_set_covers_the_design() {
         let lib = crate::cells::load_library(&root()).unwrap();
@@ -314,6 +501,7 @@ mod tests {
         let mut driven: Vec<(String, String)> = vec![];
         let mut fanouts = std::collections::BTreeSet::new();
         let mut pairs = std::collections::BTreeSet::new();
+        let mut latch_arcs = std::collections::BTreeSet::new();
         let mut wires = 0;
         for p in &paths {
             let low = net_levels(p, &lib, false).unwrap();
@@ -328,6 +516,9 @@ mod tests {
                     let i = p.netlist.instance(instance).unwrap();
                     driven.push((i.cell.clone(), pin.clone()));
                     let cell = lib.cells.iter().find(|c| c.name == i.cell).unwrap();
+                    if cell.kind == Kind::Latch {
+                        continue;
+                    }
                     for (side, c) in &i.pins {
                         if let Conn::Tie(level) = c {
                             let mut env: BTreeMap<String, bool> = [(side.clone(), *level), (pin.clone(), false)].into_iter().collect();
@@ -341,6 +532,16 @@ mod tests {
                     }
                 }
             }
+            for u in &p.latches {
+                assert_eq!(p.edges, [u.edge_rises], "{}", p.name);
+                let i = p.netlist.instance(&u.instance).unwrap();
+                for output in &u.timed {
+                    let (other, _) = u.start.iter().find(|(o, _)| o != output).unwrap();
+                    let Some((_, Conn::Net(net))) = i.pins.iter().find(|(q, _)| q == other) else { panic!("{} {other}", p.name) };
+                    let receivers = p.nets[net].1.iter().filter(|s| matches!(s, Sink::Pin { .. })).count();
+                    latch_arcs.insert((u.cell.clone(), u.pin.clone(), output.clone(), receivers));
+                }
+            }
             for w in &p.wires {
                 let r: f64 = w.r_ohm.iter().sum();
                 let c: f64 = w.c_ff.iter().sum();
@@ -349,8 +550,20 @@ mod tests {
             }
         }
         for cell in &lib.cells {
-            for pin in cell.inputs() {
+            let inputs = match &cell.latch {
+                Some(g) => vec![g.preset_pin.as_str()],
+                None => cell.inputs(),
+            };
+            for pin in inputs {
                 assert!(driven.contains(&(cell.name.clone(), pin.to_string())), "{} {pin} is on no path", cell.name);
+            }
+            let Some(g) = &cell.latch else { continue };
+            let from_set: Vec<crate::cells::ArcSpec> = crate::cells::arcs(cell).unwrap().into_iter().filter(|a| a.related_pin == g.preset_pin).collect();
+            assert_eq!(from_set.iter().filter(|a| a.latch.as_ref().unwrap().related_output.is_some()).count(), 1, "{}", cell.name);
+            for a in &from_set {
+                for receivers in [1, 4] {
+                    assert!(latch_arcs.contains(&(cell.name.clone(), a.related_pin.clone(), a.output.clone(), receivers)), "{} {}-{} with {receivers} inv_1 on the other output is on no path", cell.name, a.related_pin, a.output);
+                }
             }
         }
         assert!([1, 2, 4].iter().all(|f| fanouts.contains(f)), "{fanouts:?}");
@@ -358,6 +571,111 @@ mod tests {
             assert!(pairs.contains(&(pair.0.to_string(), pair.1.to_string())), "{pair:?}");
         }
         assert!(wires >= 3, "{wires} wires");
+    }
+
+    fn scratch(name: &str) -> PathBuf {
+        let d = std::env::temp_dir().join(format!("fermata-paths-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        std::fs::create_dir_all(&d).unwrap();
+        d
+    }
+
+    const LATCH_PATH: &str = "[[path]]\nname = \"srnor_s_q_qn1\"\ninput = \"in\"\nendpoint = \"out\"\nslews_ns = [0.0531329, 0.09]\nloads_ff = { out = 5.0, y3 = 5.0 }\nedges = [\"rise\"]\n";
+
+    // S to Q of srnor_1 starts with Q low and QN high, and QN falls on the way to Q
+    #[test]
+    fn a_latch_path_takes_its_state_and_edge_from_the_arcs() {
+        let lib = crate::cells::load_library(&root()).unwrap();
+        let paths = read_set(&root(), &lib).unwrap();
+        let get = |n: &str| paths.iter().find(|p| p.name == n).unwrap();
+        let both = get("srnor_s_q_qn1");
+        assert_eq!(both.edges, [true]);
+        assert_eq!(both.latches.len(), 1);
+        let u = &both.latches[0];
+        assert_eq!((u.instance.as_str(), u.pin.as_str(), u.edge_rises), ("U1", "S", true));
+        assert_eq!(u.start, [("Q".to_string(), false), ("QN".to_string(), true)]);
+        assert_eq!(u.timed, ["Q"]);
+        assert_eq!(get("srnor_s_qn_q4").latches[0].timed, ["QN"]);
+        let low = net_levels(both, &lib, false).unwrap();
+        let high = net_levels(both, &lib, true).unwrap();
+        assert_eq!((low["q"], low["qn"], low["out"], low["y3"]), (false, true, true, false));
+        assert_eq!((high["q"], high["qn"], high["out"], high["y3"]), (true, false, false, true));
+
+        // S_N falls: QN starts high and falls through both gates, after Q rises
+        let nand = get("srnand_sn_qn_q4");
+        assert_eq!(nand.edges, [false]);
+        assert!(nand.input_rests_high());
+        let u = &nand.latches[0];
+        assert_eq!((u.pin.as_str(), u.edge_rises), ("S_N", false));
+        assert_eq!(u.start, [("Q".to_string(), false), ("QN".to_string(), true)]);
+        assert_eq!(u.timed, ["QN"]);
+        let rest = net_levels(nand, &lib, true).unwrap();
+        let set = net_levels(nand, &lib, false).unwrap();
+        assert_eq!((rest["q"], rest["qn"], set["q"], set["qn"]), (false, true, true, false));
+
+        let gate = get("inv_chain");
+        assert_eq!(gate.edges, [true, false]);
+        assert!(gate.latches.is_empty());
+    }
+
+    #[test]
+    fn a_latch_path_must_name_only_its_asserting_edge_and_tie_its_reset() {
+        let lib = crate::cells::load_library(&root()).unwrap();
+        let d = scratch("latch");
+        let v = std::fs::read_to_string(root().join("tests/cases/paths/srnor_s_q_qn1.v")).unwrap();
+        std::fs::write(d.join("srnor_s_q_qn1.v"), &v).unwrap();
+        let f = d.join("paths.toml");
+        std::fs::write(&f, LATCH_PATH).unwrap();
+        assert_eq!(read_set_file(&f, &lib).unwrap()[0].edges, [true]);
+        for (bad, says) in [
+            (LATCH_PATH.replace("edges = [\"rise\"]\n", ""), "must name its input edges"),
+            (LATCH_PATH.replace("[\"rise\"]", "[\"fall\"]"), "asserting edge is a rise"),
+            (LATCH_PATH.replace("[\"rise\"]", "[\"rise\", \"fall\"]"), "an input fall reaches U1/S"),
+            (LATCH_PATH.replace("[\"rise\"]", "[\"fall\", \"rise\"]"), "an input fall reaches U1/S"),
+            (LATCH_PATH.replace("[\"rise\"]", "[\"rise\", \"rise\"]"), "stands twice"),
+            (LATCH_PATH.replace("[\"rise\"]", "[\"up\"]"), "neither rise nor fall"),
+            (LATCH_PATH.replace("[\"rise\"]", "[]"), "edges is empty"),
+        ] {
+            std::fs::write(&f, &bad).unwrap();
+            let e = read_set_file(&f, &lib).unwrap_err();
+            assert!(e.contains(says), "{says}: {e}");
+        }
+        std::fs::write(&f, LATCH_PATH).unwrap();
+        for (netlist, says) in [
+            (v.replace(".R(1'b0)", ".R(1'b1)"), "R must be tied to 1'b0"),
+            (v.replace(".R(1'b0)", ".R(in)"), "takes 2 inputs from nets"),
+            (v.replace(".S(in)", ".S(1'b0)").replace("sky130_fd_sc_hd__inv_1 U2 (.A(q)", "sky130_fd_sc_hd__inv_1 U2 (.A(in)"), "takes 0 inputs from nets"),
+            (v.replace("(.A(q), .Y(out))", "(.A(in), .Y(out))"), "no output of latch U1 leads to endpoint out"),
+        ] {
+            std::fs::write(d.join("srnor_s_q_qn1.v"), &netlist).unwrap();
+            let e = read_set_file(&f, &lib).unwrap_err();
+            assert!(e.contains(says), "{says}: {e}");
+        }
+
+        // An inverter ahead of the latch turns the edge: only a falling input asserts S
+        let inverted = v.replace(".S(in)", ".S(sn)").replace("wire q, qn;", "wire q, qn, sn;").replace("  fermata__srnor_1", "  sky130_fd_sc_hd__inv_1 U7 (.A(in), .Y(sn));\n  fermata__srnor_1");
+        std::fs::write(d.join("srnor_s_q_qn1.v"), &inverted).unwrap();
+        assert!(read_set_file(&f, &lib).unwrap_err().contains("an input rise reaches U1/S of fermata__srnor_1 as a fall"));
+        std::fs::write(&f, LATCH_PATH.replace("[\"rise\"]", "[\"fall\"]")).unwrap();
+        let p = read_set_file(&f, &lib).unwrap().remove(0);
+        assert_eq!(p.edges, [false]);
+        assert!(p.input_rests_high());
+        std::fs::remove_dir_all(&d).ok();
+    }
+
+    // A gate-only path may name its edges too, and runs rising first
+    #[test]
+    fn a_gate_path_takes_edges_in_either_order() {
+        let lib = crate::cells::load_library(&root()).unwrap();
+        let d = scratch("edges");
+        std::fs::copy(root().join("tests/cases/paths/rc_slow.v"), d.join("rc_slow.v")).unwrap();
+        let f = d.join("paths.toml");
+        let good = "[[path]]\nname = \"rc_slow\"\ninput = \"in\"\nendpoint = \"out\"\nslews_ns = [0.01, 0.04]\nloads_ff = { out = 5.0 }\n";
+        for (edges, want) in [("", vec![true, false]), ("edges = [\"fall\", \"rise\"]\n", vec![true, false]), ("edges = [\"fall\"]\n", vec![false])] {
+            std::fs::write(&f, format!("{good}{edges}")).unwrap();
+            assert_eq!(read_set_file(&f, &lib).unwrap()[0].edges, want, "{edges}");
+        }
+        std::fs::remove_dir_all(&d).ok();
     }
 
     #[test]

@@ -29,8 +29,8 @@ pub struct Netlist {
 pub type Nets = BTreeMap<String, (Option<(String, String)>, Vec<Sink>)>;
 /// A cell's output pins
 pub type Outputs<'a> = &'a dyn Fn(&str) -> Result<Vec<String>, String>;
-/// A cell output's level from its inputs' levels: (cell, output pin, levels)
-pub type Eval<'a> = &'a dyn Fn(&str, &str, &BTreeMap<String, bool>) -> Result<bool, String>;
+/// An instance output's level from its inputs' levels: (instance, output pin, levels)
+pub type Eval<'a> = &'a dyn Fn(&Instance, &str, &BTreeMap<String, bool>) -> Result<bool, String>;
 
 /// Where a net ends: a cell's input pin or an output port
 #[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord)]
@@ -203,7 +203,7 @@ impl Netlist {
     }
 
     /// The logic level of every net with `input` at `level` and every tie at its own, from each
-    /// cell's output functions. A loop or an unknown pin fails.
+    /// instance's outputs as `eval` gives them. A loop or an unknown pin fails.
     pub fn levels(&self, input: &str, level: bool, eval: Eval, outputs: Outputs) -> Result<BTreeMap<String, bool>, String> {
         let mut known: BTreeMap<String, bool> = BTreeMap::new();
         if !self.inputs.iter().any(|i| i == input) {
@@ -242,7 +242,7 @@ impl Netlist {
                 }
                 for (pin, c) in inst.pins.iter().filter(|(p, _)| outs.contains(p)) {
                     if let Conn::Net(n) = c {
-                        known.insert(n.clone(), eval(&inst.cell, pin, &env).map_err(|e| format!("instance {}: {e}", inst.name))?);
+                        known.insert(n.clone(), eval(inst, pin, &env).map_err(|e| format!("instance {}: {e}", inst.name))?);
                     }
                 }
             }
@@ -266,11 +266,11 @@ mod tests {
         Ok(vec!["Y".into()])
     }
 
-    fn eval(cell: &str, _: &str, env: &BTreeMap<String, bool>) -> Result<bool, String> {
-        match cell {
+    fn eval(i: &Instance, _: &str, env: &BTreeMap<String, bool>) -> Result<bool, String> {
+        match i.cell.as_str() {
             "inv" => Ok(!env["A"]),
             "nor" => Ok(!(env["A"] | env["B"])),
-            _ => Err(format!("no cell {cell}")),
+            cell => Err(format!("no cell {cell}")),
         }
     }
 

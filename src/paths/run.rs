@@ -1,5 +1,6 @@
 //! One corner's timed paths: the manifest decides which paths can run, OpenSTA times each on the
-//! corner's merged library, ngspice runs them all at once, and the two are joined pin by pin.
+//! corner's merged library, ngspice runs them all at once on one netlist of every subcircuit, and
+//! the two are joined pin by pin.
 
 use super::sta::{run_sta, StaPath, StaRun};
 use super::{read_set, spef, spice, worst_endpoint, worst_stage, Arrival, Bound, PathDef, PathRun, PATH_SET};
@@ -20,11 +21,13 @@ pub enum Models {
     Signoff { header: PathBuf, netlist: PathBuf },
 }
 
-/// A path that did not run at a corner, and why
+/// A path that did not run at a corner, and why: a cell left out, or an arc of a written cell
+/// ("S-Q") left out
 #[derive(Debug, Clone, PartialEq)]
 pub struct Skipped {
     pub path: String,
     pub cell: String,
+    pub arc: Option<String>,
     pub cause: String,
 }
 
@@ -35,19 +38,32 @@ pub struct CornerPaths {
     pub skipped: Vec<Skipped>,
 }
 
-/// The paths of the set that hold a cell left out at this corner, with the cause
+/// The paths of the set that hold a cell left out at this corner, or time a latch arc that the
+/// written cell leaves out, with the cause
 pub fn skipped_paths(paths: &[PathDef], manifest: &Manifest) -> Result<Vec<Skipped>, String> {
     let mut out = vec![];
     for p in paths {
+        let mut skipped = None;
         for c in p.cells() {
             if let Some(l) = manifest.left_out.iter().find(|l| l.cell == c) {
-                out.push(Skipped { path: p.name.clone(), cell: c.clone(), cause: l.reason.clone() });
+                skipped = Some(Skipped { path: p.name.clone(), cell: c.clone(), arc: None, cause: l.reason.clone() });
                 break;
             }
             if !manifest.written.contains(&c) {
                 return Err(format!("path {}: cell {c} is neither written nor left out at {}", p.name, manifest.corner));
             }
         }
+        if skipped.is_none() {
+            'latches: for u in &p.latches {
+                for output in &u.timed {
+                    if let Some(a) = manifest.arcs_left_out.iter().find(|a| a.cell == u.cell && a.related_pin == u.pin && a.output == *output) {
+                        skipped = Some(Skipped { path: p.name.clone(), cell: u.cell.clone(), arc: Some(format!("{}-{output}", u.pin)), cause: a.reason.clone() });
+                        break 'latches;
+                    }
+                }
+            }
+        }
+        out.extend(skipped);
     }
     Ok(out)
 }
@@ -60,6 +76,16 @@ pub fn present_row_pending(pending: &str, cell: &str, corner: &str) -> Result<bo
     Ok(rows.iter().any(|r| {
         let parts: Vec<&str> = r.key.splitn(3, ':').collect();
         parts.len() == 3 && glob(parts[0], "fermata") && parts[1] == "liberty" && glob(parts[2], &item)
+    }))
+}
+
+/// Whether signoff/pending holds the row arc:CELL:RELATED-OUTPUT of a left-out arc, with *
+/// allowed in the cell and the arc
+pub fn arc_row_pending(pending: &str, cell: &str, arc: &str) -> Result<bool, String> {
+    let rows = crate::pending::parse(pending)?;
+    Ok(rows.iter().any(|r| {
+        let parts: Vec<&str> = r.key.splitn(3, ':').collect();
+        parts.len() == 3 && parts[0] == "arc" && glob(parts[1], cell) && glob(parts[2], arc)
     }))
 }
 
@@ -104,7 +130,7 @@ fn join(p: &PathDef, lib: &Library, sta: &StaRun, values: &std::collections::BTr
         let (_, high) = moving.iter().find(|(q, _)| *q == pt.pin).ok_or_else(|| format!("path {}: STA's pin {} does not move with the input", p.name, pt.pin))?;
         let rises = *high == sta.input_rises;
         if rises != pt.rises {
-            return Err(format!("path {}: OpenSTA has {} {}, the cells' functions {}", p.name, pt.pin, edge(pt.rises), edge(rises)));
+            return Err(format!("path {}: OpenSTA has {} {}, the cells' functions and latch arcs {}", p.name, pt.pin, edge(pt.rises), edge(rises)));
         }
         let at = if pt.pin == p.input {
             0.0
@@ -165,6 +191,7 @@ pub fn run_corner(root: &Path, build: &Path, corner: &Corner, models: &Models, p
             endpoint: &p.endpoint,
             loads: &p.loads,
             slews: &p.slews,
+            edges: &p.edges,
             work: &dir,
         })
         .map_err(|e| format!("path {} at {}: OpenSTA: {e}", p.name, corner.name))?;
@@ -175,12 +202,19 @@ pub fn run_corner(root: &Path, build: &Path, corner: &Corner, models: &Models, p
         Models::Kit(lib_file) => (Kit::Models { path: lib_file, process: &corner.process }, spice::local_netlists(&lib)?),
         Models::Signoff { header, netlist } => (Kit::Header(header), vec![netlist.clone()]),
     };
-    let circuit = spice::circuit(root, kit, &netlists, &runnable, &lib, &header, &corner.process, corner.vdd)?;
+    let netlist = work.join("subcircuits.spice");
+    std::fs::write(&netlist, spice::subcircuits(&netlists)?).map_err(|e| format!("{}: {e}", netlist.display()))?;
+    let circuit = spice::circuit(root, kit, &netlist, &runnable, &lib, &header, &corner.process, corner.vdd)?;
     let mut batch = vec![];
+    let mut keys = vec![];
     for k in 0..2 {
         for rises in [true, false] {
+            if !runnable.iter().any(|p| p.edges.contains(&rises)) {
+                continue;
+            }
             let job = spice::job(&runnable, &lib, &header, corner, k, rises)?;
             batch.push(PoolJob { circuit: circuit.clone(), job, cost: 1.0 });
+            keys.push((k, rises));
         }
     }
     let outcomes = pool.run(batch);
@@ -191,18 +225,20 @@ pub fn run_corner(root: &Path, build: &Path, corner: &Corner, models: &Models, p
             Outcome::Failed(f) => return Err(format!("{}: {}\n    log: {}", f.id, f.error, f.log.join("\n         "))),
         }
     }
-    if results.len() != 4 {
-        return Err(format!("{} of 4 path jobs returned", results.len()));
+    if results.len() != keys.len() {
+        return Err(format!("{} of {} path jobs returned", results.len(), keys.len()));
     }
 
     let mut runs = vec![];
     for (p, sta) in runnable.iter().zip(&sta_runs) {
-        if sta.len() != 4 {
-            return Err(format!("path {}: OpenSTA gave {} runs, 4 expected", p.name, sta.len()));
+        if sta.len() != 2 * p.edges.len() {
+            return Err(format!("path {}: OpenSTA gave {} runs, {} expected", p.name, sta.len(), 2 * p.edges.len()));
         }
         for s in sta {
             let k = p.slews.iter().position(|x| (x - s.slew).abs() <= 1e-9 * x).ok_or_else(|| format!("path {}: STA ran at slew {:e} s, which the path lacks", p.name, s.slew))?;
-            let r = &results[2 * k + if s.input_rises { 0 } else { 1 }];
+            let at = keys.iter().position(|key| *key == (k, s.input_rises)).ok_or_else(|| format!("path {}: no ngspice job at slew {k}, input {}", p.name, edge(s.input_rises)))?;
+            let r = &results[at];
+            spice::check_starts(&r.values, p, &lib, s.input_rises, corner.vdd).map_err(|e| format!("{}: {e}", r.id))?;
             runs.push(join(p, &lib, s, &r.values, header.slew_derate_from_library)?);
         }
     }
@@ -218,7 +254,7 @@ fn edge(rises: bool) -> &'static str {
 }
 
 /// The figures as "name = value" lines and the tables behind them. A skipped path fails unless
-/// its cell's present row stands in the pending list.
+/// its cell's present row, or its arc's row, stands in the pending list.
 pub fn report(c: &CornerPaths, pending: &str, bound: Bound) -> Result<(String, String), String> {
     let mut table = String::new();
     writeln!(table, "Timed paths at {}: endpoint arrival, OpenSTA against ngspice\n", c.corner).unwrap();
@@ -255,9 +291,19 @@ pub fn report(c: &CornerPaths, pending: &str, bound: Bound) -> Result<(String, S
     }
     let mut failures = vec![];
     for s in &c.skipped {
-        writeln!(table, "\npath {} not run at {}: cell {} is left out ({})", s.path, c.corner, s.cell, s.cause).unwrap();
-        if !present_row_pending(pending, &s.cell, &c.corner)? {
-            failures.push(format!("path {} holds {}, left out at {} with no present row in signoff/pending", s.path, s.cell, c.corner));
+        match &s.arc {
+            None => {
+                writeln!(table, "\npath {} not run at {}: cell {} is left out ({})", s.path, c.corner, s.cell, s.cause).unwrap();
+                if !present_row_pending(pending, &s.cell, &c.corner)? {
+                    failures.push(format!("path {} holds {}, left out at {} with no present row in signoff/pending", s.path, s.cell, c.corner));
+                }
+            }
+            Some(arc) => {
+                writeln!(table, "\npath {} not run at {}: arc {arc} of {} is left out ({})", s.path, c.corner, s.cell, s.cause).unwrap();
+                if !arc_row_pending(pending, &s.cell, arc)? {
+                    failures.push(format!("path {} times arc {arc} of {}, left out at {} with no row arc:{}:{arc} in signoff/pending", s.path, s.cell, c.corner, s.cell));
+                }
+            }
         }
     }
     if !failures.is_empty() {
@@ -295,10 +341,19 @@ pub fn report(c: &CornerPaths, pending: &str, bound: Bound) -> Result<(String, S
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::charfile::{LeftOut, RunInfo};
+    use crate::charfile::{LeftOut, ManifestArc, RunInfo};
 
     fn manifest(left_out: &[&str]) -> Manifest {
-        let all = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__nand2_2", "fermata__nor2b_1"];
+        let all = [
+            "sky130_fd_sc_hd__inv_1",
+            "sky130_fd_sc_hd__inv_4",
+            "sky130_fd_sc_hd__nor2_1",
+            "sky130_fd_sc_hd__nand2_2",
+            "fermata__nor2b_1",
+            "fermata__srnor_1",
+            "fermata__srnand_1",
+            "fermata__srnor2b_1",
+        ];
         Manifest {
             corner: "ss_n40C_1v60".into(),
             run: RunInfo { command: "t".into(), fermata_build_id: "t".into(), ngspice_version: "t".into(), started_utc: "t".into() },
@@ -320,7 +375,7 @@ mod tests {
         assert!(skipped_paths(&paths, &manifest(&[])).unwrap().is_empty());
         let skipped = skipped_paths(&paths, &manifest(&["fermata__nor2b_1"])).unwrap();
         assert_eq!(skipped.len(), 1);
-        assert_eq!((skipped[0].path.as_str(), skipped[0].cell.as_str()), ("nor2b", "fermata__nor2b_1"));
+        assert_eq!((skipped[0].path.as_str(), skipped[0].cell.as_str(), skipped[0].arc.as_deref()), ("nor2b", "fermata__nor2b_1", None));
 
         let run = |pin: &str| PathRun {
             path: "inv_chain".into(),
@@ -343,6 +398,66 @@ mod tests {
         let mut odd = manifest(&[]);
         odd.written.retain(|c| c != "sky130_fd_sc_hd__inv_4");
         assert!(skipped_paths(&paths, &odd).unwrap_err().contains("neither written nor left out"));
+    }
+
+    fn run_of(path: &str) -> PathRun {
+        PathRun {
+            path: path.into(),
+            slew: 5e-11,
+            input_rises: true,
+            arrivals: vec![
+                Arrival { pin: "in".into(), rises: true, sta: 0.0, spice: 0.0, sta_slew: 0.0, spice_slew: 0.0 },
+                Arrival { pin: "U1/A".into(), rises: true, sta: 0.0, spice: 0.0, sta_slew: 0.0, spice_slew: 0.0 },
+                Arrival { pin: "U1/Y".into(), rises: false, sta: 21e-12, spice: 20e-12, sta_slew: 0.0, spice_slew: 0.0 },
+            ],
+        }
+    }
+
+    // An arc left out of a written latch takes out the paths that time it, and only those: S to Q
+    // of srnor_1 is timed by srnor_s_q_qn1 and srnor_s_q_qn4, not by the paths that end at QN.
+    // The bench fails unless the arc's row stands in the pending list.
+    #[test]
+    fn a_left_out_arc_skips_its_paths_and_fails_unless_pending() {
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let lib = crate::cells::load_library(&root).unwrap();
+        let paths = read_set(&root, &lib).unwrap();
+        let mut m = manifest(&[]);
+        m.arcs_left_out.push(ManifestArc { cell: "fermata__srnor_1".into(), related_pin: "S".into(), output: "Q".into(), reason: "S-Q cell_rise misses between points by 1.31 times the bound".into() });
+        m.arcs_left_out.push(ManifestArc { cell: "fermata__srnand_1".into(), related_pin: "R_N".into(), output: "Q".into(), reason: "R_N-Q left out".into() });
+        let skipped = skipped_paths(&paths, &m).unwrap();
+        let names: Vec<&str> = skipped.iter().map(|s| s.path.as_str()).collect();
+        assert_eq!(names, ["srnor_s_q_qn1", "srnor_s_q_qn4"]);
+        assert!(skipped.iter().all(|s| s.cell == "fermata__srnor_1" && s.arc.as_deref() == Some("S-Q")), "{skipped:?}");
+
+        let c = CornerPaths { corner: "tt_027C_1v80".into(), runs: vec![run_of("inv_chain")], skipped };
+        let bound = Bound { pct: 5.0, floor: 2e-12 };
+        let e = report(&c, "plan:x not built\n", bound).unwrap_err();
+        assert!(e.contains("path srnor_s_q_qn1 not run at tt_027C_1v80: arc S-Q of fermata__srnor_1 is left out (S-Q cell_rise misses"), "{e}");
+        assert!(e.contains("no row arc:fermata__srnor_1:S-Q in signoff/pending"), "{e}");
+        let present = "fermata:liberty:fermata__srnor_1/tt_027C_1v80/present left out\n";
+        assert!(report(&c, present, bound).unwrap_err().contains("no row arc:fermata__srnor_1:S-Q"));
+        let (rows, table) = report(&c, "arc:fermata__srnor_1:S-Q misses between points\n", bound).unwrap();
+        assert!(rows.contains("timed_path_skipped = 2\n"), "{rows}");
+        assert!(table.contains("path srnor_s_q_qn4 not run at tt_027C_1v80: arc S-Q of fermata__srnor_1"), "{table}");
+
+        // A left-out cell is named before any arc of it
+        let mut both = manifest(&["fermata__srnor_1"]);
+        both.arcs_left_out = m.arcs_left_out.clone();
+        let skipped = skipped_paths(&paths, &both).unwrap();
+        assert_eq!(skipped.len(), 4);
+        assert!(skipped.iter().all(|s| s.arc.is_none()), "{skipped:?}");
+    }
+
+    #[test]
+    fn arc_rows_match_by_cell_and_arc_with_stars() {
+        let p = "plan:x not built\narc:fermata__srnor_1:S-Q misses between points\n";
+        assert!(arc_row_pending(p, "fermata__srnor_1", "S-Q").unwrap());
+        assert!(!arc_row_pending(p, "fermata__srnor_1", "S-QN").unwrap());
+        assert!(!arc_row_pending(p, "fermata__srnor2b_1", "S-Q").unwrap());
+        assert!(arc_row_pending("arc:fermata__sr*:S-* x\n", "fermata__srnor2b_1", "S-QN").unwrap());
+        assert!(!arc_row_pending("arcs:fermata__srnor_1:S-Q x\n", "fermata__srnor_1", "S-Q").unwrap());
+        assert!(!arc_row_pending("fermata:liberty:fermata__srnor_1/tt_027C_1v80/present x\n", "fermata__srnor_1", "S-Q").unwrap());
+        assert!(arc_row_pending("garbled", "a", "b").is_err());
     }
 
     #[test]

@@ -93,7 +93,19 @@ mod tests {
         let v = "module w (in, out);\ninput in;\noutput out;\nwire n1;\ninv U1 (.A(in), .Y(n1));\ninv U2 (.A(n1), .Y(out));\nendmodule\n";
         let netlist = Netlist::parse(v).unwrap();
         let nets = netlist.connectivity(&|_| Ok(vec!["Y".to_string()])).unwrap();
-        PathDef { name: "w".into(), verilog: "w.v".into(), netlist, input: "in".into(), endpoint: "out".into(), slews: vec![1e-11, 2e-11], loads: vec![("out".into(), 1e-15)], wires: vec![wire], nets }
+        PathDef {
+            name: "w".into(),
+            verilog: "w.v".into(),
+            netlist,
+            input: "in".into(),
+            endpoint: "out".into(),
+            slews: vec![1e-11, 2e-11],
+            loads: vec![("out".into(), 1e-15)],
+            wires: vec![wire],
+            nets,
+            edges: vec![true, false],
+            latches: vec![],
+        }
     }
 
     #[test]

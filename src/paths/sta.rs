@@ -1,6 +1,6 @@
-//! OpenSTA on one timed path. A driver script sets the path's files, ports, loads and slews and
-//! sources tcl/paths.tcl in a fresh `sta`, which reports the path for a rising and a falling input
-//! at each slew, as JSON and as text, and writes each slew's delays as SDF. The two reports must
+//! OpenSTA on one timed path. A driver script sets the path's files, ports, loads, slews and input
+//! edges and sources tcl/paths.tcl in a fresh `sta`, which reports the path for each input edge at
+//! each slew, as JSON and as text, and writes each slew's delays as SDF. The two reports must
 //! agree pin by pin, each SDF is read back by another fresh `sta`, and any warning or error on the
 //! way fails the run.
 
@@ -29,6 +29,8 @@ pub struct StaPath<'a> {
     pub loads: &'a [(String, f64)],
     /// Input transitions (s)
     pub slews: &'a [f64],
+    /// The input edges reported at each slew, rising first: true for a rising input
+    pub edges: &'a [bool],
     /// Takes the driver script, the logs, the reports and the SDF
     pub work: &'a Path,
 }
@@ -50,11 +52,14 @@ pub struct StaRun {
     pub points: Vec<StaPoint>,
 }
 
-/// The path through OpenSTA at every slew, rising input first. Logs, reports and SDF stay in
-/// `work`: sta.log, TOP_slewN_rise.json and .txt, TOP_slewN.sdf and sdf_read_TOP_slewN.log.
+/// The path through OpenSTA at every slew and edge, rising input first. Logs, reports and SDF stay
+/// in `work`: sta.log, TOP_slewN_rise.json and .txt, TOP_slewN.sdf and sdf_read_TOP_slewN.log.
 pub fn run_sta(path: &StaPath) -> Result<Vec<StaRun>, String> {
     if path.slews.is_empty() || path.slews.iter().any(|s| !(*s > 0.0 && s.is_finite())) {
         return Err(format!("{}: input slews must be positive, got {:?}", path.top, path.slews));
+    }
+    if !matches!(path.edges, [true] | [false] | [true, false]) {
+        return Err(format!("{}: input edges must be rise, fall or rise then fall, got {:?}", path.top, path.edges));
     }
     if let Some((port, c)) = path.loads.iter().find(|(_, c)| !(*c >= 0.0 && c.is_finite())) {
         return Err(format!("{}: load on {port} is {c:e} F", path.top));
@@ -78,6 +83,7 @@ pub fn run_sta(path: &StaPath) -> Result<Vec<StaRun>, String> {
         loads.push(format!("{} {c:e}", tcl_word(port)?));
     }
     let slews: Vec<String> = path.slews.iter().map(|s| format!("{s:e}")).collect();
+    let edges: Vec<&str> = path.edges.iter().map(|r| if *r { "rise" } else { "fall" }).collect();
     let driver = [
         format!("set liberty_file {}", tcl_word(&liberty.to_string_lossy())?),
         format!("set verilog_file {}", tcl_word(&verilog.to_string_lossy())?),
@@ -87,6 +93,7 @@ pub fn run_sta(path: &StaPath) -> Result<Vec<StaRun>, String> {
         format!("set endpoint_port {}", tcl_word(path.endpoint)?),
         format!("set port_loads {{{}}}", loads.join(" ")),
         format!("set input_slews {{{}}}", slews.join(" ")),
+        format!("set input_edges {{{}}}", edges.join(" ")),
         format!("set run_list {RUN_LIST}"),
         format!("source {}", tcl_word(&tcl.to_string_lossy())?),
     ];
@@ -95,7 +102,7 @@ pub fn run_sta(path: &StaPath) -> Result<Vec<StaRun>, String> {
     run_script(&script, &work, &work.join("sta.log"))?;
 
     let list = read_text(&run_list)?;
-    let list = read_run_list(&list, path.slews).map_err(|e| format!("{}: {e}", run_list.display()))?;
+    let list = read_run_list(&list, path.slews, path.edges).map_err(|e| format!("{}: {e}", run_list.display()))?;
 
     // Reports
     let mut runs = Vec::new();
@@ -248,9 +255,9 @@ struct RunList {
     limits: Vec<String>,
 }
 
-/// The run list that paths.tcl writes: the units line, then for each slew a rising and a falling
-/// report and one SDF, in the order the slews were given
-fn read_run_list(text: &str, slews: &[f64]) -> Result<RunList, String> {
+/// The run list that paths.tcl writes: the units line, then for each slew a report for each of
+/// `edges` in order, one limit report and one SDF, in the order the slews were given
+fn read_run_list(text: &str, slews: &[f64], edges: &[bool]) -> Result<RunList, String> {
     let mut time_unit = None;
     let mut reports = Vec::new();
     let mut sdfs: Vec<(f64, String)> = Vec::new();
@@ -273,19 +280,21 @@ fn read_run_list(text: &str, slews: &[f64]) -> Result<RunList, String> {
     }
     let time_unit = time_unit.filter(|u| *u > 0.0 && u.is_finite()).ok_or("no units line with a positive time unit")?;
 
-    if reports.len() != 2 * slews.len() || sdfs.len() != slews.len() || limits.len() != slews.len() {
+    let names: Vec<&str> = edges.iter().map(|r| edge_name(*r)).collect();
+    if edges.is_empty() || reports.len() != edges.len() * slews.len() || sdfs.len() != slews.len() || limits.len() != slews.len() {
         return Err(format!(
-            "{} reports, {} SDF files and {} limit reports for {} slews; each slew needs a rising and a falling report, one SDF and one limit report",
+            "{} reports, {} SDF files and {} limit reports for {} slews; each slew needs a report for each edge ({}), one SDF and one limit report",
             reports.len(),
             sdfs.len(),
             limits.len(),
-            slews.len()
+            slews.len(),
+            names.join(", ")
         ));
     }
     for (k, &slew) in slews.iter().enumerate() {
-        let (rise, fall) = (&reports[2 * k], &reports[2 * k + 1]);
-        if rise.slew != slew || fall.slew != slew || !rise.input_rises || fall.input_rises {
-            return Err(format!("slew {k} ({slew:e} s) needs a rising then a falling report, got {rise:?} and {fall:?}"));
+        let got = &reports[edges.len() * k..edges.len() * (k + 1)];
+        if got.iter().zip(edges).any(|(r, e)| r.slew != slew || r.input_rises != *e) {
+            return Err(format!("slew {k} ({slew:e} s) needs a {} report in that order, got {got:?}", names.join(" then a ")));
         }
         if sdfs[k].0 != slew || limits[k].0 != slew {
             return Err(format!("SDF {} at {:e} s and limit report {} at {:e} s, slew {k} is {slew:e} s", sdfs[k].1, sdfs[k].0, limits[k].1, limits[k].0));
@@ -410,6 +419,8 @@ fn annotation_complete(log: &str) -> Result<(), String> {
 mod tests {
     use super::*;
 
+    const BOTH: [bool; 2] = [true, false];
+
     fn cases() -> PathBuf {
         Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/sta")
     }
@@ -433,6 +444,7 @@ mod tests {
             endpoint: "out",
             loads: &loads,
             slews: &slews,
+            edges: &BOTH,
             work,
         };
         run_sta(&p).unwrap()
@@ -451,6 +463,7 @@ mod tests {
             endpoint: "out",
             loads: &loads,
             slews: &slews,
+            edges: &BOTH,
             work,
         };
         run_sta(&p)
@@ -560,7 +573,7 @@ mod tests {
         let slews = [2e-11];
         for (load, fails) in [(0.049e-12, false), (0.051e-12, true)] {
             let loads = [("out".to_string(), load)];
-            let p = StaPath { liberty: &dir.join("case_lib.lib"), verilog: &dir.join("one_stage.v"), top: "one_stage", spef: None, input: "in", endpoint: "out", loads: &loads, slews: &slews, work: &work(&format!("maxcap{fails}")) };
+            let p = StaPath { liberty: &dir.join("case_lib.lib"), verilog: &dir.join("one_stage.v"), top: "one_stage", spef: None, input: "in", endpoint: "out", loads: &loads, slews: &slews, edges: &BOTH, work: &work(&format!("maxcap{fails}")) };
             match run_sta(&p) {
                 Ok(_) => assert!(!fails, "{load:e} F passed"),
                 Err(e) => assert!(fails && e.contains("max_capacitance") && e.contains("VIOLATED"), "{load:e} F: {e}"),
@@ -610,25 +623,72 @@ mod tests {
 
     #[test]
     fn run_list_takes_two_reports_and_one_sdf_a_slew() {
-        let list = read_run_list(RUNS, &[2e-11, 1.4e-10]).unwrap();
+        let list = read_run_list(RUNS, &[2e-11, 1.4e-10], &BOTH).unwrap();
         assert_eq!(list.time_unit, 1e-9);
         assert_eq!(list.reports.len(), 4);
         assert_eq!(list.reports[3].json, "t_slew1_fall.json");
         assert_eq!(list.sdfs, ["t_slew0.sdf", "t_slew1.sdf"]);
         assert_eq!(list.limits, ["t_slew0_limits.txt", "t_slew1_limits.txt"]);
         let no_limits = RUNS.replace("limits 1.4e-10 t_slew1_limits.txt\n", "");
-        assert!(read_run_list(&no_limits, &[2e-11, 1.4e-10]).unwrap_err().contains("1 limit reports"));
+        assert!(read_run_list(&no_limits, &[2e-11, 1.4e-10], &BOTH).unwrap_err().contains("1 limit reports"));
 
-        assert!(read_run_list(RUNS, &[2e-11]).unwrap_err().contains("for 1 slews"));
-        assert!(read_run_list(RUNS, &[2e-11, 1.4e-10, 3e-10]).unwrap_err().contains("for 3 slews"));
-        assert!(read_run_list(RUNS, &[2e-11, 1.5e-10]).unwrap_err().contains("slew 1"));
+        assert!(read_run_list(RUNS, &[2e-11], &BOTH).unwrap_err().contains("for 1 slews"));
+        assert!(read_run_list(RUNS, &[2e-11, 1.4e-10, 3e-10], &BOTH).unwrap_err().contains("for 3 slews"));
+        assert!(read_run_list(RUNS, &[2e-11, 1.5e-10], &BOTH).unwrap_err().contains("slew 1"));
         let one_short = RUNS.replace("path 1.4e-10 fall t_slew1_fall.json t_slew1_fall.txt\n", "");
-        assert!(read_run_list(&one_short, &[2e-11, 1.4e-10]).unwrap_err().contains("3 reports"));
+        assert!(read_run_list(&one_short, &[2e-11, 1.4e-10], &BOTH).unwrap_err().contains("3 reports"));
         let swapped = RUNS.replace("2e-11 rise", "2e-11 RISE").replace("2e-11 fall", "2e-11 rise").replace("2e-11 RISE", "2e-11 fall");
-        assert!(read_run_list(&swapped, &[2e-11, 1.4e-10]).unwrap_err().contains("rising then a falling"));
-        assert!(read_run_list(&RUNS.replace("units 1e-09 1e-12\n", ""), &[2e-11, 1.4e-10]).unwrap_err().contains("units"));
-        assert!(read_run_list(&(RUNS.to_string() + "path 2e-11\n"), &[2e-11, 1.4e-10]).unwrap_err().contains("unparsed"));
-        assert!(read_run_list("", &[2e-11]).is_err());
+        assert!(read_run_list(&swapped, &[2e-11, 1.4e-10], &BOTH).unwrap_err().contains("rising then a falling"));
+        assert!(read_run_list(&RUNS.replace("units 1e-09 1e-12\n", ""), &[2e-11, 1.4e-10], &BOTH).unwrap_err().contains("units"));
+        assert!(read_run_list(&(RUNS.to_string() + "path 2e-11\n"), &[2e-11, 1.4e-10], &BOTH).unwrap_err().contains("unparsed"));
+        assert!(read_run_list("", &[2e-11], &BOTH).is_err());
+    }
+
+    // A path through a latch reports its one edge at each slew
+    #[test]
+    fn run_list_takes_the_edges_asked() {
+        let rising = RUNS.replace("path 2e-11 fall t_slew0_fall.json t_slew0_fall.txt\n", "").replace("path 1.4e-10 fall t_slew1_fall.json t_slew1_fall.txt\n", "");
+        let list = read_run_list(&rising, &[2e-11, 1.4e-10], &[true]).unwrap();
+        assert_eq!(list.reports.len(), 2);
+        assert!(list.reports.iter().all(|r| r.input_rises));
+        assert!(read_run_list(&rising, &[2e-11, 1.4e-10], &[false]).unwrap_err().contains("needs a falling report"));
+        assert!(read_run_list(&rising, &[2e-11, 1.4e-10], &BOTH).unwrap_err().contains("2 reports"));
+        assert!(read_run_list(RUNS, &[2e-11, 1.4e-10], &[true]).unwrap_err().contains("4 reports"));
+        assert!(read_run_list(&rising, &[2e-11, 1.4e-10], &[]).is_err());
+    }
+
+    fn latch_path(edges: &[bool], qn_load: f64, work: &Path) -> Result<Vec<StaRun>, String> {
+        let dir = cases();
+        let loads = [("out".to_string(), 6.4e-15), ("qn".to_string(), qn_load)];
+        let slews = [2e-11];
+        let p = StaPath { liberty: &dir.join("case_latch.lib"), verilog: &dir.join("latch_path.v"), top: "latch_path", spef: None, input: "in", endpoint: "out", loads: &loads, slews: &slews, edges, work };
+        run_sta(&p)
+    }
+
+    // S to Q of the case latch at 0.02 ns and 6.4 fF reads 0.0658 ns and 0.0669 ns of transition
+    // at no load on QN, and 0.1 ns more at 0.02 pF. OpenSTA 3.1.0 takes the first whatever QN
+    // carries.
+    #[test]
+    fn a_latch_arc_is_looked_up_at_no_load_on_the_other_output() {
+        for qn_load in [1e-15, 2e-14] {
+            let runs = latch_path(&[true], qn_load, &work(&format!("latch{qn_load:e}"))).unwrap();
+            assert_eq!(runs.len(), 1);
+            let pins: Vec<&str> = runs[0].points.iter().map(|p| p.pin.as_str()).collect();
+            assert_eq!(pins, ["in", "U1/S", "U1/Q", "out"]);
+            assert!(runs[0].points.iter().all(|p| p.rises));
+            assert_close("cell_rise", endpoint_of(&runs[0]).arrival, 0.0658e-9);
+            assert_close("rise_transition", endpoint_of(&runs[0]).slew, 0.0669e-9);
+        }
+    }
+
+    // A latch has no arc on its input's other edge
+    #[test]
+    fn a_latch_path_on_the_other_edge_finds_no_path() {
+        let e = latch_path(&[false], 1e-15, &work("latchfall")).unwrap_err();
+        assert!(e.contains("no path"), "{e}");
+        for edges in [&[][..], &[false, true][..], &[true, true][..]] {
+            assert!(latch_path(edges, 1e-15, &work("latchedges")).unwrap_err().contains("input edges must be"), "{edges:?}");
+        }
     }
 
     const JSON: &str = r#"{"checks": [
@@ -750,6 +810,7 @@ Path Type: max
             endpoint: "out",
             loads: &loads,
             slews: &slews,
+            edges: &BOTH,
             work: &work("sample"),
         };
         let runs = run_sta(&p).unwrap();

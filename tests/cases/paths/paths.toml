@@ -2,6 +2,8 @@
 # output port where it ends, two input transitions in ns (the first on the grid of the cell it
 # drives, the second between two of its points), a load on every output port in fF, and RC wires
 # as ladders: c_ff[0] at the driver, then each resistor with the capacitance at its far end.
+# edges names the input edges a path runs, both where it is left out; a path through an RS latch
+# must name it and run only the latch's asserting edge.
 
 [[path]]
 name = "inv_chain"
@@ -69,3 +71,99 @@ c_ff = [5.0, 5.0]
 net = "out"
 r_ohm = [300.0]
 c_ff = [2.5, 2.5]
+
+[[path]]
+name = "srnor_s_q_qn1"
+input = "in"
+endpoint = "out"
+slews_ns = [0.0531329, 0.09]
+loads_ff = { out = 5.0, y3 = 5.0 }
+edges = ["rise"]
+
+[[path]]
+name = "srnor_s_q_qn4"
+input = "in"
+endpoint = "out"
+slews_ns = [0.0531329, 0.09]
+loads_ff = { out = 5.0, y3 = 5.0, y4 = 5.0, y5 = 5.0, y6 = 5.0 }
+edges = ["rise"]
+
+[[path]]
+name = "srnor_s_qn_q1"
+input = "in"
+endpoint = "out"
+slews_ns = [0.0531329, 0.09]
+loads_ff = { out = 5.0, y3 = 5.0 }
+edges = ["rise"]
+
+[[path]]
+name = "srnor_s_qn_q4"
+input = "in"
+endpoint = "out"
+slews_ns = [0.0531329, 0.09]
+loads_ff = { out = 5.0, y3 = 5.0, y4 = 5.0, y5 = 5.0, y6 = 5.0 }
+edges = ["rise"]
+
+[[path]]
+name = "srnand_sn_qn_q1"
+input = "in"
+endpoint = "out"
+slews_ns = [0.0230506, 0.04]
+loads_ff = { out = 5.0, y3 = 5.0 }
+edges = ["fall"]
+
+[[path]]
+name = "srnand_sn_qn_q4"
+input = "in"
+endpoint = "out"
+slews_ns = [0.0230506, 0.04]
+loads_ff = { out = 5.0, y3 = 5.0, y4 = 5.0, y5 = 5.0, y6 = 5.0 }
+edges = ["fall"]
+
+[[path]]
+name = "srnand_sn_q_qn1"
+input = "in"
+endpoint = "out"
+slews_ns = [0.0230506, 0.04]
+loads_ff = { out = 5.0, y3 = 5.0 }
+edges = ["fall"]
+
+[[path]]
+name = "srnand_sn_q_qn4"
+input = "in"
+endpoint = "out"
+slews_ns = [0.0230506, 0.04]
+loads_ff = { out = 5.0, y3 = 5.0, y4 = 5.0, y5 = 5.0, y6 = 5.0 }
+edges = ["fall"]
+
+[[path]]
+name = "srnor2b_s_q_qn1"
+input = "in"
+endpoint = "out"
+slews_ns = [0.122474, 0.2]
+loads_ff = { out = 5.0, y3 = 5.0 }
+edges = ["rise"]
+
+[[path]]
+name = "srnor2b_s_q_qn4"
+input = "in"
+endpoint = "out"
+slews_ns = [0.122474, 0.2]
+loads_ff = { out = 5.0, y3 = 5.0, y4 = 5.0, y5 = 5.0, y6 = 5.0 }
+edges = ["rise"]
+
+[[path]]
+name = "srnor2b_s_qn_q1"
+input = "in"
+endpoint = "out"
+slews_ns = [0.122474, 0.2]
+loads_ff = { out = 5.0, y3 = 5.0 }
+edges = ["rise"]
+
+[[path]]
+name = "srnor2b_s_qn_q4"
+input = "in"
+endpoint = "out"
+slews_ns = [0.122474, 0.2]
+loads_ff = { out = 5.0, y3 = 5.0, y4 = 5.0, y5 = 5.0, y6 = 5.0 }
+edges = ["rise"]

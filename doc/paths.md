@@ -21,12 +21,19 @@ transitions, a load on every output port and the RC wires.
 | nor_nand | nor2_1 (A), nand2_2 (B), nor2_1 (B), nand2_2 (A), and inv_1 on U3's output | every input of the two twins, side inputs tied to 0 (NOR) or 1 (NAND), fan-out 2 | 400 ohm, 5 + 5 fF |
 | nor2b | fermata__nor2b_1 (A), fermata__nor2b_1 (B), inv_4 | both inputs of the buffered NOR2 | 3 x 500 ohm, 10 fF at each inner node and the far end |
 | rc_slow | inv_4, inv_1, nor2_1 (A) | edges slowed by wires, one into the endpoint | 2 kohm with 20 + 20 fF, 1 kohm with 5 + 5 fF, 300 ohm with 2.5 + 2.5 fF |
+| srnor_s_q_qn1, srnor_s_q_qn4 | fermata__srnor_1 (S to Q), inv_1 | the arc through both gates, QN into one inv_1 input or four | none |
+| srnor_s_qn_q1, srnor_s_qn_q4 | fermata__srnor_1 (S to QN), inv_1 | the arc through one gate, Q into one inv_1 input or four | none |
+| srnand_sn_qn_q1, srnand_sn_qn_q4 | fermata__srnand_1 (S_N to QN), inv_1 | the arc through both gates, Q into one inv_1 input or four | none |
+| srnand_sn_q_qn1, srnand_sn_q_qn4 | fermata__srnand_1 (S_N to Q), inv_1 | the arc through one gate, QN into one inv_1 input or four | none |
+| srnor2b_s_q_qn1, srnor2b_s_q_qn4 | fermata__srnor2b_1 (S to Q), inv_1 | the arc through both gates, QN into one inv_1 input or four | none |
+| srnor2b_s_qn_q1, srnor2b_s_qn_q4 | fermata__srnor2b_1 (S to QN), inv_1 | the arc through one gate, Q into one inv_1 input or four | none |
 
 Each path's first transition lies on the index_1 of the cell its input drives, as the library
 writes it, and the second lies between two of its points. The bench checks both against the
 corner's library. Every output port carries a load (5 to 20 fF), so that no output is timed into
 nothing. src/paths/mod.rs has a test that the set holds every cell and every input of the two-input
-cells, fan-outs of 1, 2 and 4, and at least three wires of 100 ohm to 10 kohm and 5 to 50 fF.
+cells, fan-outs of 1, 2 and 4, at least three wires of 100 ohm to 10 kohm and 5 to 50 fF, and each
+latch's set input along both its arcs with one and with four inv_1 inputs on the other output.
 
 A wire is a ladder: c_ff[0] at the driver pin, then each resistor with the capacitance at its far
 end, the last at the net's one sink (a cell input or the output port). The generator
@@ -39,25 +46,27 @@ capacitors, so the two sides see one RC.
 tcl/paths.tcl reads the corner's merged library build/lib/CORNER/fermata_CORNER.lib, the path's
 netlist and its SPEF, sets set_load on every output port, and for each input transition
 set_input_transition on the input port, then reports the path from the input port to the endpoint
-for a rising and for a falling input with OpenSTA's default delay calculator, and writes the delays
-as SDF with write_sdf (one SDF a transition). It also reports max_slew and max_capacitance
-violators, and a path with any violator fails. A second, fresh OpenSTA reads each SDF back and
-must find every delay of the design annotated. src/paths/sta.rs takes the arrivals from the text
-report (six decimals of the time unit) and checks them pin by pin against the JSON report of the
-same path. Any line with "Warning" or "Error" in a log or report fails the path, and so does a
-report with no path.
+for each input edge that the path runs (both, but on the latch paths) with OpenSTA's default delay
+calculator, and writes the delays as SDF with write_sdf (one SDF a transition). It also reports
+max_slew and max_capacitance violators, and a path with any violator fails. A second, fresh
+OpenSTA reads each SDF back and must find every delay of the design annotated. src/paths/sta.rs
+takes the arrivals from the text report (six decimals of the time unit) and checks them pin by pin
+against the JSON report of the same path. Any line with "Warning" or "Error" in a log or report
+fails the path, and so does a report with no path.
 
 ## ngspice side
 
 decks/path.sp holds every path of the corner in one circuit, on the transistor netlists, with each
 path's input driven by its own PWL source along the library's normalized_driver_waveform (read from
 the corner's merged library) at the path's transition. One transient runs a transition index and
-an input edge for every path at once, so a corner costs one model load and four transients. Each
-job measures, for every pin that moves, the time from the path input's 50 % crossing to the pin's
-50 % crossing in the edge that the cells' functions give, and stops once every such node is within
-1 % of its final rail. The largest step is 1 ps, as in the arc jobs. Each pin's 20 to 80 %
-transition is measured too and printed beside OpenSTA's in the stage table. OpenSTA's edge at each pin must
-match the edge from the functions, or the path fails.
+an input edge for every path that runs that edge at once, so a corner costs one model load and four
+transients. Each job measures, for every pin that moves, the time from the path input's 50 %
+crossing to the pin's 50 % crossing in the edge that the cells' functions and the latches' arcs
+give, and stops once every such node is within 1 % of its final rail. The largest step is 1 ps, as
+in the arc jobs. Each pin's 20 to 80 % transition is measured too and printed beside OpenSTA's in
+the stage table. OpenSTA's edge at each pin must match that edge, or the path fails. Before the
+edge every such pin must rest within 1 % of the swing of the rail its edge starts from, which the
+job takes as the pin's mean from the operating point to the edge's start (20 ps).
 
 ## The figures
 
@@ -79,14 +88,60 @@ input reaches 50 %. The table of every endpoint and every stage goes to stderr a
 build/paths/CORNER/report.md.
 
 Under signoff the bench simulates the transistor side again on one worker with no cache, on
-signoff's $SIGNOFF_NETLIST under $SIGNOFF_HEADER. The bench names inv_4, nand2_2 and
-fermata__nor2b_1 as its cells, because signoff's netlist holds the named cells and what they
-instantiate, and fermata__nor2b_1 brings nor2_1 and inv_1. `make paths` runs the same at every
-corner with the kit's models and cells/, through the cache.
+signoff's $SIGNOFF_NETLIST under $SIGNOFF_HEADER. The bench names inv_4, fermata__srnand_1,
+fermata__srnor2b_1 and fermata__srnor_1 as its cells, because signoff's netlist holds the named
+cells and what they instantiate: srnand_1 brings nand2_2, srnor2b_1 brings fermata__nor2b_1 and
+with it nor2_1 and inv_1, and srnor_1 brings nor2_1 again. No list brings each subcircuit once, so
+the bench reads the netlist and writes build/paths/CORNER/subcircuits.spice with every subcircuit
+once: of two definitions alike it keeps the first, and two that differ fail the bench, since
+ngspice would keep the first of them with no more than a warning. A line that is neither a
+subcircuit, an include nor a comment fails too. `make paths` runs the same at every corner with
+the kit's models and the cells' own files, through the cache.
 
 The bench reads the corner's manifest first. A path that holds a cell left out at that corner is
 not run. The bench prints it with the cause from the manifest, and fails unless that cell's
-present row (fermata:liberty:CELL/CORNER/present) stands in signoff/pending.
+present row (fermata:liberty:CELL/CORNER/present) stands in signoff/pending. The same holds for a
+latch arc left out of a written cell (below).
+
+## The latch paths
+
+Each RS latch is timed from its set input, S rising or S_N falling, with the reset input tied to
+its deasserted level, along both arcs from that input: the arc through both gates (S to Q of
+srnor_1 and srnor2b_1, S_N to QN of srnand_1) and the arc through one gate (S to QN, S_N to Q).
+The latch output on the arc drives one inv_1 whose output is the endpoint port, so the latch, like
+every other cell of the set, drives a real receiver; the other output drives one inv_1 input or
+four. Every inv_1 output is a port with 5 fF. The transitions are 53.1 and 90 ps for srnor_1 (on
+and between nor2_1's grid), 23.1 and 40 ps for srnand_1 (nand2_2's) and 122.5 and 200 ps for
+srnor2b_1 (inv_1's), checked against the corner's library as for the other paths.
+
+Starting state. With both inputs deasserted the latch holds either state. The deck sets its two
+output nets by .nodeset to the state that the arc leaves, which the cell's arcs give: the state
+that the other input, asserted, would leave, Q low and QN high for every set path. Only the latch
+paths write nodeset lines; a deck of gate paths holds none. A latch that the operating point
+leaves in the other state fails the check before the edge.
+
+One edge. A latch input has an arc on its asserting edge only, so paths.toml names each latch
+path's edges: ["rise"] for srnor_1 and srnor2b_1, ["fall"] for srnand_1. The set is refused where
+a latch path names no edges, or where an edge it names reaches a latch as the other edge. OpenSTA
+reports those edges alone; it needs sta_preset_clear_arcs_enabled, without which it keeps preset
+and clear arcs out of its timing graph and finds no path. Through the transient of the other edge
+the path's input rests at its deasserted level and nothing of the path is measured.
+
+The other output's load. On an arc through both gates the other output switches first, and its
+load lies inside the arc; the library holds it as the table's third axis,
+related_out_total_output_net_capacitance. OpenSTA 3.1.0 reads such a table but looks it up at no
+load on the other output, whatever that output drives: in src/paths/sta.rs a made-up latch whose
+S to Q reads 0.1 ns more at 0.02 pF on QN gives the value at no load with 1 fF or 20 fF there.
+ngspice sees that load. In tests/paths_spice.rs at tt_027C_1v80 (the kit's linear ramp, 53.1 ps),
+Q of srnor_1 arrives 133.1 ps after S with QN into one inv_1 input and 159.0 ps with four, and the
+paths with four inv_1 show what OpenSTA misses of it in the endpoint error.
+
+Left-out arcs. A latch arc that char leaves out of a written cell stands in the corner's manifest
+under arcs_left_out. A path that times such an arc is not run: the bench prints the path with the
+cell, the arc and the reason, and fails unless signoff/pending holds the row
+arc:CELL:RELATED-OUTPUT, for example arc:fermata__srnor_1:S-Q. A path times the arcs from the
+latch's input to the outputs that lead to its endpoint, so srnor_s_q_qn4 times S to Q and not S to
+QN.
 
 ## What limits the paths
 

@@ -1,0 +1,89 @@
+# Latch cell notes
+
+The three RS latches are drawn as two instances of their gate, each output fed back to the other
+gate's feedback input, so that the latch is the loop the gate parameters were measured in.
+
+| cell | gate | Q | QN | latch group |
+|---|---|---|---|---|
+| fermata__srnor_1 | sky130_fd_sc_hd__nor2_1 | NOR(R, QN) | NOR(S, Q) | preset S, clear R, L, L |
+| fermata__srnand_1 | sky130_fd_sc_hd__nand2_2 | NAND(S_N, QN) | NAND(R_N, Q) | preset !S_N, clear !R_N, H, H |
+| fermata__srnor2b_1 | fermata__nor2b_1 | NOR(R, QN) | NOR(S, Q) | preset S, clear R, L, L |
+
+cells/library.toml gives each latch its pins, its gate and its latch group, and src/cells.rs
+checks the group against the netlist: each output's gate must take one latch input and, on its
+feedback input, the other output, with the supplies in order and nothing else drawn. The input
+that forces an output high through its own gate is the preset (for the NOR latch, S forces QN low,
+so Q high), and clear_preset_var1 and clear_preset_var2 are the outputs' levels with both inputs
+asserted. A group that disagrees with the netlist is an error naming the cell and the field.
+
+## Arcs
+
+Each input has an arc to each output, on its asserting edge only, with Liberty's timing_type from
+the output's edge (rising is preset, falling is clear), as the kit writes its set and reset
+flip-flops. For fermata__srnor_1:
+
+| arc | timing_type | timing_sense | gates | other output's load |
+|---|---|---|---|---|
+| S to QN | clear | negative_unate | one | the grid's first load |
+| S to Q | preset | positive_unate | two | third axis (QN) |
+| R to Q | clear | negative_unate | one | the grid's first load |
+| R to QN | preset | positive_unate | two | third axis (Q) |
+
+The NAND latch is the mirror: S_N falling sets Q through one gate and QN through two, and its
+senses are negative_unate on the one-gate arcs and positive_unate on the others.
+
+Each job starts the latch in the state its arc leaves from. The other input is asserted at the
+operating point, released from 20 to 40 ps, and the arc's edge starts at 220 ps, so that the
+operating point is never the bistable one with both inputs deasserted. The same release sets the
+state for the pin capacitance of the asserting edge; the deasserting edge starts from the state
+that the pin itself holds, and moves no output.
+
+## The other output's load
+
+An arc through both gates carries the first output's load inside it: for S to Q, QN must fall
+before Q rises. Its tables take that load as a third axis, related_out_total_output_net_capacitance,
+from 0 to the grid's largest load. OpenSTA 3.1.0 reads such a table but looks it up at zero
+related load whatever the other output carries, so before its grid runs, each such arc is run at
+its fastest slew and lightest load with nothing and with the largest load on the other output.
+Where OpenSTA's reading at zero then misses the table's value by more than the timed-path limit,
+the arc is left out of the written cell, named with that figure in the cell's characterisation and
+the corner's manifest, and the rest of its grid is not run. An arc that passes the screen runs its
+full grid, with the between-points check on every index_3 plane and index_3's midpoints checked at
+the grid's slews and loads.
+
+The arcs through one gate keep two axes. Their other output carries the grid's first load, as
+signoff's arcs check loads it (see below), and the timed paths measure what a heavier load there
+does.
+
+## min_pulse_width
+
+The width on each input is the least at which the output that the pulse sets (Q for the preset
+input, QN for the clear input) reaches 90 % of the supply within 1.1 t_pn, at the grid's slowest
+slew with the grid's first load on both outputs. t_pn is the time from the held edge's threshold
+crossing to that 90 % level. A pulse is two edges of the driver waveform, the second inverted and
+delayed by the width, added by a second source in series with the input's own (decks/pincap.sp),
+so that a pulse shorter than its edges stays below the rail. We bisect between zero and a width
+whose second edge starts after the window closes, to 1 ps, round up to the next whole picosecond,
+run that width to confirm it, and then run 0.7 times it for 20 t_pn past its end: the set output
+must end within 10 % of the supply of its starting rail. A latch that sets there is left out with
+that figure; one that ends between 10 and 90 % fails the run as undecided. The width is written as
+a min_pulse_width timing group on the input, a rise_constraint for a high pulse and a
+fall_constraint for a low one, with related_output_pin.
+
+## What signoff does with a latch
+
+A probe on 2026-12-20 ran `signoff run` (signoff 1.6c) on a hand-written one-corner library of
+fermata__srnor_1 at tt_027C_1v80, with a latch group, two-axis clear arcs, three-axis preset arcs
+and min_pulse_width groups, under a throwaway configuration in /tmp. Its tables were rough guesses,
+so only what signoff did was taken from it, not its errors.
+
+- liberty: OpenSTA and Yosys read the latch group and the three-axis tables with no complaint.
+- logic: eleven steps through the states, each output agreeing.
+- arcs: each arc is simulated at one grid point and one point between. A three-axis arc is run
+  with the other output at index_3's last point at the grid point and at index_3's midpoint
+  between, so the third axis is judged. A two-axis arc is run with the other output at the grid's
+  first load and again at zero.
+- pulse: the input gets two superposed edges the width apart; the cell must work at 1.05 times
+  the width and be disturbed at 0.7 times it, from the state the other input leaves.
+
+So signoff serves the latches, and no 'tool:' row was needed for them.
