@@ -1,9 +1,10 @@
 //! NLDM Liberty of one cell at one corner, a whole library holding one cell, written from what
-//! `fermata-check char` measured. Units, thresholds, slew derate and the driver waveform are the kit
-//! header's, operating conditions the corner's. Each table writes its own indices and names the
-//! template of its shape (del_1_8_10 for 8 slews by 10 loads), as ABC needs.
+//! `fermata-check char` measured; an RS latch adds its latch group, its preset and clear arcs and
+//! the min_pulse_width of its inputs. Units, thresholds, slew derate and the driver waveform are
+//! the kit header's, operating conditions the corner's. Each table writes its own indices and
+//! names the template of its shape (del_1_8_10 for 8 slews by 10 loads), as ABC needs.
 
-use crate::charfile::{ArcTables, CellChar};
+use crate::charfile::{ArcTables, CellChar, PulseWidth};
 use crate::{cells::Cell, corners::Corner, kit::KitHeader};
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
@@ -94,6 +95,11 @@ fn check_indexes(what: &str, arc: &ArcTables) -> Result<(), String> {
             return Err(format!("{what}: {iname} is not positive and increasing"));
         }
     }
+    // index_3, the related output's load, may start at 0
+    let ix = &arc.index_3;
+    if ix.iter().any(|x| !x.is_finite() || *x < 0.0) || !ix.windows(2).all(|p| p[0] < p[1]) {
+        return Err(format!("{what}: index_3 is not non-negative and increasing"));
+    }
     Ok(())
 }
 
@@ -113,53 +119,98 @@ fn output_limits(cell: &str, output: &str, arcs: &[&ArcTables], u: &Units) -> Re
     Ok((load / u.cap_f, slew / u.time_s))
 }
 
-/// One table in library units, checked against its indexes.
-fn table(
-    cell: &str,
-    arc: &ArcTables,
-    name: &str,
-    values: &[Vec<f64>],
-    u: &Units,
-) -> Result<(Vec<f64>, Vec<f64>, Vec<Vec<f64>>), String> {
+/// One table in library units
+struct Table {
+    index_1: Vec<f64>,
+    index_2: Vec<f64>,
+    index_3: Vec<f64>,
+    values: Vec<Vec<f64>>,
+}
+
+/// One table in library units, checked against its indexes. A table on three axes has a row for
+/// each index_1, index_2 pair, index_2 fastest, holding its values over index_3.
+fn table(cell: &str, arc: &ArcTables, name: &str, values: &[Vec<f64>], u: &Units) -> Result<Table, String> {
     let what = format!(
         "cell {cell}: {name} of {} to {}{}",
         arc.related_pin,
         arc.output,
-        if arc.side_state.is_empty() { String::new() } else { format!(" when {}", when_and_sdf(&arc.side_state).0) }
+        if arc.side_state.is_empty() || arc.timing_type != "combinational" {
+            String::new()
+        } else {
+            format!(" when {}", when_and_sdf(&arc.side_state).0)
+        }
     );
     check_indexes(&what, arc)?;
-    if values.len() != arc.index_1.len() {
-        return Err(format!(
-            "{what}: {} rows for {} index_1 entries",
-            values.len(),
-            arc.index_1.len()
-        ));
+    let (rows, rows_over, row_len, row_over) = if arc.index_3.is_empty() {
+        (arc.index_1.len(), "index_1", arc.index_2.len(), "index_2")
+    } else {
+        (arc.index_1.len() * arc.index_2.len(), "index_1 by index_2", arc.index_3.len(), "index_3")
+    };
+    if values.len() != rows {
+        return Err(format!("{what}: {} rows for {rows} {rows_over} entries", values.len()));
     }
     for (i, r) in values.iter().enumerate() {
-        if r.len() != arc.index_2.len() {
-            return Err(format!(
-                "{what}: row {i} has {} values for {} index_2 entries (ragged)",
-                r.len(),
-                arc.index_2.len()
-            ));
+        if r.len() != row_len {
+            return Err(format!("{what}: row {i} has {} values for {row_len} {row_over} entries (ragged)", r.len()));
         }
         if r.iter().any(|x| !x.is_finite()) {
             return Err(format!("{what}: row {i} holds a value that is not a number"));
         }
     }
-    Ok((
-        arc.index_1.iter().map(|x| x / u.time_s).collect(),
-        arc.index_2.iter().map(|x| x / u.cap_f).collect(),
-        values.iter().map(|r| r.iter().map(|x| x / u.time_s).collect()).collect(),
-    ))
+    Ok(Table {
+        index_1: arc.index_1.iter().map(|x| x / u.time_s).collect(),
+        index_2: arc.index_2.iter().map(|x| x / u.cap_f).collect(),
+        index_3: arc.index_3.iter().map(|x| x / u.cap_f).collect(),
+        values: values.iter().map(|r| r.iter().map(|x| x / u.time_s).collect()).collect(),
+    })
 }
 
-/// The template of a table of n1 slews by n2 loads, named as the kit names its del_1_7_7.
-fn template_name(n1: usize, n2: usize) -> String {
-    format!("del_1_{n1}_{n2}")
+/// The template of a table of n1 slews by n2 loads, named as the kit names its del_1_7_7, and by
+/// n3 related output loads where there is a third axis (del_1_7_7_3).
+fn template_name(shape: &[usize]) -> String {
+    let counts: Vec<String> = shape.iter().map(|n| n.to_string()).collect();
+    format!("del_1_{}", counts.join("_"))
 }
 
-/// A whole Liberty library holding one cell, at one corner, without an area.
+/// The template of a min_pulse_width table: one related_pin_transition
+const PULSE_TEMPLATE: &str = "mpw_1";
+
+/// The arc's tables by name. A preset arc only raises its output and a clear arc only lowers it,
+/// so a latch arc fills the pair of its output edge and leaves the other pair empty.
+fn arc_tables(a: &ArcTables) -> [(&'static str, &Vec<Vec<f64>>, bool); 4] {
+    let rises = a.timing_type != "clear";
+    let falls = a.timing_type != "preset";
+    [
+        ("cell_rise", &a.cell_rise, rises),
+        ("cell_fall", &a.cell_fall, falls),
+        ("rise_transition", &a.rise_transition, rises),
+        ("fall_transition", &a.fall_transition, falls),
+    ]
+}
+
+/// A latch input's pulse width, checked against the cell
+fn check_pulse_width(cell: &Cell, p: &PulseWidth) -> Result<(), String> {
+    let what = format!("cell {}: min_pulse_width of {}", cell.name, p.related_pin);
+    if !cell.inputs().contains(&p.related_pin.as_str()) {
+        return Err(format!("{what}: {} is not an input", p.related_pin));
+    }
+    if !cell.outputs().contains(&p.related_output_pin.as_str()) {
+        return Err(format!("{what}: related_output_pin {} is not an output", p.related_output_pin));
+    }
+    for (field, x) in [("width", p.width), ("slew", p.slew)] {
+        if !(x.is_finite() && x > 0.0) {
+            return Err(format!("{what}: {field} {x} s is not positive"));
+        }
+    }
+    let latch = cell.latch.as_ref().ok_or_else(|| format!("{what}: the cell is not a latch"))?;
+    let asserted = latch.asserted(&p.related_pin).ok_or_else(|| format!("{what}: {} is neither preset nor clear", p.related_pin))?;
+    if p.high != asserted {
+        let level = |high: bool| if high { "high" } else { "low" };
+        return Err(format!("{what}: a {} pulse, but {} is asserted {}", level(p.high), p.related_pin, level(asserted)));
+    }
+    Ok(())
+}
+
 /// A whole Liberty library holding one cell, at one corner; `area` is the drawn area in um^2
 /// (lef::cell_area), written when known. tcl/merge_lib.tcl relies on the layout: the header is
 /// every line before the one that starts with `    cell (`, it ends with the cell's table
@@ -231,6 +282,70 @@ pub fn write_cell_library(
                 spec.sense.liberty_name()
             ));
         }
+        let label = format!("cell {name}: arc {} to {}", a.related_pin, a.output);
+        if spec.timing_type.liberty_name() != a.timing_type {
+            return Err(format!("{label}: timing_type '{}', but the cell gives '{}'", a.timing_type, spec.timing_type.liberty_name()));
+        }
+        let related_output = spec.latch.as_ref().and_then(|l| l.related_output.as_ref());
+        if a.related_output_pin.as_ref() != related_output {
+            let pin_or_none = |p: Option<&String>| p.map_or("none", |p| p.as_str()).to_string();
+            return Err(format!(
+                "{label}: related_output_pin {}, but the cell gives {}",
+                pin_or_none(a.related_output_pin.as_ref()),
+                pin_or_none(related_output)
+            ));
+        }
+        if a.index_3.is_empty() != related_output.is_none() {
+            return Err(match related_output {
+                Some(o) => format!("{label}: no index_3, though the load of related_output_pin {o} lies inside the arc"),
+                None => format!("{label}: an index_3, but no related_output_pin whose load it is"),
+            });
+        }
+        for (tname, values, filled) in arc_tables(a) {
+            if values.is_empty() && filled {
+                return Err(format!("{label}: {tname} is empty"));
+            }
+            if !values.is_empty() && !filled {
+                return Err(format!("{label}: a {} arc, but it holds {tname}", a.timing_type));
+            }
+        }
+    }
+    for l in &ch.arcs_left_out {
+        let label = format!("cell {name}: left-out arc {} to {}", l.related_pin, l.output);
+        if !specs.iter().any(|x| x.related_pin == l.related_pin && x.output == l.output) {
+            return Err(format!("{label} does not follow from the cell"));
+        }
+        if ch.arcs.iter().any(|a| a.related_pin == l.related_pin && a.output == l.output) {
+            return Err(format!("{label} is also written"));
+        }
+        if ch.arcs_left_out.iter().filter(|x| x.related_pin == l.related_pin && x.output == l.output).count() > 1 {
+            return Err(format!("{label} stands twice"));
+        }
+    }
+    let mut pulses: BTreeMap<&str, &PulseWidth> = BTreeMap::new();
+    for p in &ch.pulse_widths {
+        check_pulse_width(cell, p)?;
+        if pulses.insert(p.related_pin.as_str(), p).is_some() {
+            return Err(format!("cell {name}: min_pulse_width of {} stands twice", p.related_pin));
+        }
+    }
+    if let Some(g) = &cell.latch {
+        for (o, f) in [(&g.q, "IQ"), (&g.qn, "IQN")] {
+            let func = cell.function_text.get(o.as_str()).map_or("", |x| x.as_str());
+            if func != f {
+                return Err(format!("cell {name}: latch output pin {o} has function {func:?}, not {f}"));
+            }
+        }
+        for (field, v) in [("preset", &g.preset), ("clear", &g.clear)] {
+            if v.is_empty() || v.contains('"') {
+                return Err(format!("cell {name}: latch {field} {v:?} is not a Liberty expression"));
+            }
+        }
+        for (field, v) in [("clear_preset_var1", &g.clear_preset_var1), ("clear_preset_var2", &g.clear_preset_var2)] {
+            if !["L", "H", "N", "T", "X"].contains(&v.as_str()) {
+                return Err(format!("cell {name}: latch {field} {v:?} is none of L, H, N, T, X"));
+            }
+        }
     }
     // Side states of each (input, output) pair: one writes no `when`, several write one each.
     let mut states: BTreeMap<(&str, &str), Vec<&BTreeMap<String, bool>>> = BTreeMap::new();
@@ -250,6 +365,9 @@ pub fn write_cell_library(
     writeln!(c, "    cell (\"{name}\") {{").unwrap();
     // The run is named inside the cell group, which the merge keeps for each cell.
     writeln!(c, "        /* Characterised by `{}`, fermata build {}, {} */", comment_text(&ch.run.command), comment_text(&ch.run.fermata_build_id), comment_text(&ch.run.ngspice_version)).unwrap();
+    for l in &ch.arcs_left_out {
+        writeln!(c, "        /* Arc {} to {} left out: {} */", l.related_pin, l.output, comment_text(&l.reason)).unwrap();
+    }
     if let Some(a) = area {
         if !(a.is_finite() && a > 0.0) {
             return Err(format!("cell {name}: area {a} um^2 is not an area"));
@@ -258,6 +376,14 @@ pub fn write_cell_library(
     }
     writeln!(c, "        driver_waveform_fall : \"{}\";", h.driver_waveform.name).unwrap();
     writeln!(c, "        driver_waveform_rise : \"{}\";", h.driver_waveform.name).unwrap();
+    if let Some(g) = &cell.latch {
+        writeln!(c, "        latch (\"IQ\", \"IQN\") {{").unwrap();
+        writeln!(c, "            clear : \"{}\";", g.clear).unwrap();
+        writeln!(c, "            clear_preset_var1 : \"{}\";", g.clear_preset_var1).unwrap();
+        writeln!(c, "            clear_preset_var2 : \"{}\";", g.clear_preset_var2).unwrap();
+        writeln!(c, "            preset : \"{}\";", g.preset).unwrap();
+        writeln!(c, "        }}").unwrap();
+    }
     for (pg, ty, extra) in [
         ("VGND", "primary_ground", "related_bias_pin : \"VNB\""),
         ("VNB", "pwell", "physical_connection : \"device_layer\""),
@@ -286,6 +412,18 @@ pub fn write_cell_library(
         writeln!(c, "            related_ground_pin : \"VGND\";").unwrap();
         writeln!(c, "            related_power_pin : \"VPWR\";").unwrap();
         writeln!(c, "            rise_capacitance : {};", fmt_num(rise)).unwrap();
+        if let Some(pw) = pulses.get(p) {
+            writeln!(c, "            timing () {{").unwrap();
+            writeln!(c, "                related_output_pin : \"{}\";", pw.related_output_pin).unwrap();
+            writeln!(c, "                related_pin : \"{p}\";").unwrap();
+            writeln!(c, "                timing_type : \"min_pulse_width\";").unwrap();
+            let constraint = if pw.high { "rise_constraint" } else { "fall_constraint" };
+            writeln!(c, "                {constraint} (\"{PULSE_TEMPLATE}\") {{").unwrap();
+            writeln!(c, "                    index_1 (\"{}\");", fmt_num(pw.slew / u.time_s)).unwrap();
+            writeln!(c, "                    values (\"{}\");", fmt_num(pw.width / u.time_s)).unwrap();
+            writeln!(c, "                }}").unwrap();
+            writeln!(c, "            }}").unwrap();
+        }
         writeln!(c, "        }}").unwrap();
     }
     for o in &outputs {
@@ -310,6 +448,9 @@ pub fn write_cell_library(
         writeln!(c, "            related_power_pin : \"VPWR\";").unwrap();
         for a in arcs {
             writeln!(c, "            timing () {{").unwrap();
+            if let Some(o) = &a.related_output_pin {
+                writeln!(c, "                related_output_pin : \"{o}\";").unwrap();
+            }
             writeln!(c, "                related_pin : \"{}\";", a.related_pin).unwrap();
             if states[&(a.related_pin.as_str(), a.output.as_str())].len() > 1 {
                 if a.side_state.is_empty() {
@@ -323,19 +464,24 @@ pub fn write_cell_library(
                 writeln!(c, "                when : \"{when}\";").unwrap();
             }
             writeln!(c, "                timing_sense : \"{}\";", a.timing_sense).unwrap();
-            writeln!(c, "                timing_type : \"combinational\";").unwrap();
-            for (tname, values) in [
-                ("cell_rise", &a.cell_rise),
-                ("cell_fall", &a.cell_fall),
-                ("rise_transition", &a.rise_transition),
-                ("fall_transition", &a.fall_transition),
-            ] {
-                let (i1, i2, v) = table(name, a, tname, values, &u)?;
-                shapes.insert((i1.len(), i2.len()));
-                writeln!(c, "                {tname} (\"{}\") {{", template_name(i1.len(), i2.len())).unwrap();
-                writeln!(c, "                    index_1 (\"{}\");", num_list(&i1)).unwrap();
-                writeln!(c, "                    index_2 (\"{}\");", num_list(&i2)).unwrap();
-                let rows: Vec<String> = v.iter().map(|r| format!("\"{}\"", num_list(r))).collect();
+            writeln!(c, "                timing_type : \"{}\";", a.timing_type).unwrap();
+            for (tname, values, _) in arc_tables(a) {
+                if values.is_empty() {
+                    continue;
+                }
+                let t = table(name, a, tname, values, &u)?;
+                let mut shape = vec![t.index_1.len(), t.index_2.len()];
+                if !t.index_3.is_empty() {
+                    shape.push(t.index_3.len());
+                }
+                writeln!(c, "                {tname} (\"{}\") {{", template_name(&shape)).unwrap();
+                writeln!(c, "                    index_1 (\"{}\");", num_list(&t.index_1)).unwrap();
+                writeln!(c, "                    index_2 (\"{}\");", num_list(&t.index_2)).unwrap();
+                if !t.index_3.is_empty() {
+                    writeln!(c, "                    index_3 (\"{}\");", num_list(&t.index_3)).unwrap();
+                }
+                shapes.insert(shape);
+                let rows: Vec<String> = t.values.iter().map(|r| format!("\"{}\"", num_list(r))).collect();
                 writeln!(c, "                    values ({});", rows.join(", \\\n                        ")).unwrap();
                 writeln!(c, "                }}").unwrap();
             }
@@ -406,13 +552,23 @@ pub fn write_cell_library(
     writeln!(s, "        values ({});", rows.join(", \\\n            ")).unwrap();
     writeln!(s, "    }}").unwrap();
     // The indexes of a template only give its shape: every table writes its own.
-    for (n1, n2) in shapes {
+    for shape in shapes {
         let count = |n: usize| (1..=n).map(|i| i.to_string()).collect::<Vec<_>>().join(", ");
-        writeln!(s, "    lu_table_template (\"{}\") {{", template_name(n1, n2)).unwrap();
+        writeln!(s, "    lu_table_template (\"{}\") {{", template_name(&shape)).unwrap();
         writeln!(s, "        variable_1 : \"input_net_transition\";").unwrap();
         writeln!(s, "        variable_2 : \"total_output_net_capacitance\";").unwrap();
-        writeln!(s, "        index_1 (\"{}\");", count(n1)).unwrap();
-        writeln!(s, "        index_2 (\"{}\");", count(n2)).unwrap();
+        if shape.len() == 3 {
+            writeln!(s, "        variable_3 : \"related_out_total_output_net_capacitance\";").unwrap();
+        }
+        for (k, n) in shape.iter().enumerate() {
+            writeln!(s, "        index_{} (\"{}\");", k + 1, count(*n)).unwrap();
+        }
+        writeln!(s, "    }}").unwrap();
+    }
+    if !pulses.is_empty() {
+        writeln!(s, "    lu_table_template (\"{PULSE_TEMPLATE}\") {{").unwrap();
+        writeln!(s, "        variable_1 : \"related_pin_transition\";").unwrap();
+        writeln!(s, "        index_1 (\"1\");").unwrap();
         writeln!(s, "    }}").unwrap();
     }
     s.push_str(&c);
@@ -424,8 +580,8 @@ pub fn write_cell_library(
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cells::{Direction, Kind, Pin};
-    use crate::charfile::{BetweenPoints, PinCap, RunInfo};
+    use crate::cells::{Direction, Kind, Pin, TimingType};
+    use crate::charfile::{ArcLeftOut, BetweenPoints, PinCap, RunInfo};
     use crate::kit::{kit_liberty_path, parse_library, read_header, LibGroup, LibItem};
     use std::path::PathBuf;
     use std::process::Command;
@@ -535,29 +691,38 @@ mod tests {
         (i1, i2, v)
     }
 
-    /// Every NLDM table names a template of its own shape, and each template stands once.
+    /// Every table names a template of its own shape, and each template stands once.
     fn check_templates(lib: &LibGroup) -> Vec<String> {
-        let templates: Vec<&LibGroup> = lib.groups("lu_table_template").filter(|t| t.args[0].starts_with("del_")).collect();
+        let templates: Vec<&LibGroup> = lib.groups("lu_table_template").filter(|t| t.args[0] != "driver_waveform_template").collect();
         let names: Vec<String> = templates.iter().map(|t| t.args[0].clone()).collect();
-        let shape = |n: &String| -> (usize, usize) {
-            let mut w = n.strip_prefix("del_1_").unwrap().split('_').map(|x| x.parse::<usize>().unwrap());
-            (w.next().unwrap(), w.next().unwrap())
+        // del_1_7_7_3 as ("del", [1, 7, 7, 3])
+        let key = |n: &String| -> (String, Vec<usize>) {
+            let mut w = n.split('_');
+            (w.next().unwrap().to_string(), w.map(|x| x.parse::<usize>().unwrap()).collect())
         };
-        assert!(names.windows(2).all(|p| shape(&p[0]) < shape(&p[1])), "templates stand once, by shape: {names:?}");
+        assert!(names.windows(2).all(|p| key(&p[0]) < key(&p[1])), "templates stand once, by shape: {names:?}");
         for t in &templates {
-            assert_eq!(t.simple("variable_1").unwrap(), Some("input_net_transition"));
-            assert_eq!(t.simple("variable_2").unwrap(), Some("total_output_net_capacitance"));
+            let (kind, counts) = key(&t.args[0]);
+            let variables: &[&str] = match (kind.as_str(), counts.len()) {
+                ("del", 3) => &["input_net_transition", "total_output_net_capacitance"],
+                ("del", 4) => &["input_net_transition", "total_output_net_capacitance", "related_out_total_output_net_capacitance"],
+                ("mpw", 1) => &["related_pin_transition"],
+                _ => panic!("template {}", t.args[0]),
+            };
+            for k in 1..=3 {
+                assert_eq!(t.simple(&format!("variable_{k}")).unwrap(), variables.get(k - 1).copied(), "{} variable_{k}", t.args[0]);
+            }
         }
         let mut used = BTreeSet::new();
         for c in lib.groups("cell") {
             for p in c.groups("pin") {
                 for t in p.groups("timing") {
-                    for name in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"] {
-                        let g = t.groups(name).next().unwrap();
+                    for name in ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint"] {
+                        let Some(g) = t.groups(name).next() else { continue };
                         let tpl = templates.iter().find(|x| x.args[0] == g.args[0]).unwrap_or_else(|| panic!("no template {}", g.args[0]));
-                        for ix in ["index_1", "index_2"] {
-                            let n = nums(&g.complex(ix).unwrap().unwrap()[0]).len();
-                            assert_eq!(nums(&tpl.complex(ix).unwrap().unwrap()[0]).len(), n, "{} {ix}", g.args[0]);
+                        for ix in ["index_1", "index_2", "index_3"] {
+                            let n = |x: &LibGroup| x.complex(ix).unwrap().map(|v| nums(&v[0]).len());
+                            assert_eq!(n(tpl), n(g), "{} {ix}", g.args[0]);
                         }
                         used.insert(g.args[0].clone());
                     }
@@ -655,13 +820,16 @@ mod tests {
         let all = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
         assert!(out.status.success(), "sta: {all}");
         assert!(!all.contains("Warning") && !all.contains("Error"), "sta: {all}");
+        // Yosys takes a latch group only with enable and data_in: its functional read must be told
+        // to leave the RS latches out, while -lib reads them as black boxes.
+        let lib = lib.display();
         let out = Command::new("yosys")
-            .args(["-q", "-p", &format!("read_liberty -lib {}", lib.display())])
+            .args(["-q", "-p", &format!("read_liberty -lib {lib}; design -reset; read_liberty -ignore_miss_data_latch {lib}")])
             .output()
             .expect("yosys runs");
         let all = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
         assert!(out.status.success(), "yosys: {all}");
-        assert!(!all.contains("ERROR"), "yosys: {all}");
+        assert!(!all.contains("ERROR") && !all.contains("Warning"), "yosys: {all}");
         std::fs::remove_dir_all(&dir).unwrap();
     }
 
@@ -1000,5 +1168,334 @@ mod tests {
         assert_eq!(check_templates(&lib), ["del_1_2_3", "del_1_3_3"]);
         assert_eq!(lib.groups("cell").nth(1).unwrap().simple("area").unwrap(), Some("3.7536"));
         run_sta_and_yosys(&merged, "merged");
+    }
+
+    /// A latch of cells/library.toml
+    fn latch(name: &str) -> Cell {
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        crate::cells::load_library(root).unwrap().cells.into_iter().find(|c| c.name == name).unwrap()
+    }
+
+    /// A 2 by 3 by 2 table in Liberty's rows, entries all differing, from `base` (s)
+    fn grid3(base: f64) -> Vec<Vec<f64>> {
+        (0..6).map(|row| (0..2).map(|k| base + (row * 2 + k) as f64 * 1e-12).collect()).collect()
+    }
+
+    /// index_3 of the arcs through both gates: no related load, then 10 fF
+    const RELATED_LOADS: [f64; 2] = [0.0, 1e-14];
+
+    /// The latch's four arcs, 100 ps apart, each with the delay and transition of its output edge
+    /// (transition 50 ps above delay), and a pulse width on each input at its asserted level:
+    /// 150 ps on the first input, related to Q, and 160 ps on the second, related to QN.
+    fn latch_char(c: &Cell) -> CellChar {
+        let g = c.latch.as_ref().unwrap();
+        let mut arcs = vec![];
+        for (k, s) in crate::cells::arcs(c).unwrap().into_iter().enumerate() {
+            let mut a = arc(&s.related_pin, &[]);
+            a.output = s.output.clone();
+            a.side_state = s.side_state.clone();
+            a.timing_sense = s.sense.liberty_name().into();
+            a.timing_type = s.timing_type.liberty_name().into();
+            a.related_output_pin = s.latch.unwrap().related_output;
+            let base = 20e-12 + k as f64 * 100e-12;
+            let (delay, transition) = match a.related_output_pin {
+                Some(_) => (grid3(base), grid3(base + 50e-12)),
+                None => (grid(base), grid(base + 50e-12)),
+            };
+            if a.related_output_pin.is_some() {
+                a.index_3 = RELATED_LOADS.to_vec();
+            }
+            (a.cell_rise, a.cell_fall, a.rise_transition, a.fall_transition) = match s.timing_type {
+                TimingType::Preset => (delay, vec![], transition, vec![]),
+                _ => (vec![], delay, vec![], transition),
+            };
+            arcs.push(a);
+        }
+        let inputs = c.inputs();
+        let mut ch = char_of(&c.name, &[(inputs[0], pincap(2e-15, 3e-15)), (inputs[1], pincap(3e-15, 2e-15))], arcs);
+        for (k, (input, output)) in inputs.iter().zip([&g.q, &g.qn]).enumerate() {
+            ch.pulse_widths.push(PulseWidth {
+                related_pin: input.to_string(),
+                related_output_pin: output.clone(),
+                high: g.asserted(input).unwrap(),
+                width: 150e-12 + k as f64 * 10e-12,
+                slew: 1e-10,
+                load: 2e-15,
+                t_pn: 100e-12,
+                bisection_steps: 8,
+                short_width: 105e-12,
+                short_end_share: 0.2,
+            });
+        }
+        ch
+    }
+
+    /// related_output_pin, related_pin, timing_sense, timing_type and when of a timing group, and
+    /// the tables it holds
+    fn timing_of(t: &LibGroup) -> (Vec<Option<&str>>, Vec<&str>) {
+        let attrs = ["related_output_pin", "related_pin", "timing_sense", "timing_type", "when"].map(|a| t.simple(a).unwrap());
+        let tables = t.items.iter().filter_map(|i| if let LibItem::Group(g) = i { Some(g.name.as_str()) } else { None }).collect();
+        (attrs.to_vec(), tables)
+    }
+
+    /// The latch group's attributes, in the order written
+    fn latch_group(c: &LibGroup) -> Vec<(String, String)> {
+        let g = c.groups("latch").next().unwrap();
+        assert_eq!(g.args, ["IQ", "IQN"]);
+        g.items.iter().map(|i| if let LibItem::Simple { name, value, .. } = i { (name.clone(), value.clone()) } else { panic!("{i:?}") }).collect()
+    }
+
+    /// The one min_pulse_width group of an input: related_output_pin, constraint, index_1, values
+    fn pulse_of<'a>(c: &'a LibGroup, input: &str) -> (&'a str, &'a str, &'a str, &'a str) {
+        let t: Vec<&LibGroup> = pin(c, input).groups("timing").collect();
+        assert_eq!(t.len(), 1);
+        assert_eq!(t[0].simple("related_pin").unwrap(), Some(input));
+        assert_eq!(t[0].simple("timing_type").unwrap(), Some("min_pulse_width"));
+        let g = t[0].items.iter().find_map(|i| if let LibItem::Group(g) = i { Some(g) } else { None }).unwrap();
+        assert_eq!(g.args, ["mpw_1"]);
+        assert_eq!(g.complex("index_2").unwrap(), None);
+        let index_1 = &g.complex("index_1").unwrap().unwrap()[0];
+        let values = &g.complex("values").unwrap().unwrap()[0];
+        (t[0].simple("related_output_pin").unwrap().unwrap(), g.name.as_str(), index_1.as_str(), values.as_str())
+    }
+
+    #[test]
+    fn sr_nor_latch_writes_its_group_preset_and_clear_arcs_and_pulse_widths() {
+        let c = latch("fermata__srnor_1");
+        let mut ch = latch_char(&c);
+        // R to QN, the second arc through both gates, is left out.
+        let left = ch.arcs.remove(3);
+        let reason = "delay 7.2 % off at an unseen point */ beyond 5 %\nat 1.5 ns, 0.17 pF";
+        ch.arcs_left_out.push(ArcLeftOut { related_pin: left.related_pin, output: left.output, reason: reason.into() });
+        let text = write_cell_library(&header(), &corner(), &c, &ch, None).unwrap();
+        assert!(text.contains("\n        /* Arc R to QN left out: delay 7.2 % off at an unseen point * / beyond 5 % at 1.5 ns, 0.17 pF */\n"), "{text}");
+        let lib = parse_library(&text).unwrap();
+        let cg = cell_group(&lib);
+        let s = |x: &str| x.to_string();
+        assert_eq!(latch_group(cg), [(s("clear"), s("R")), (s("clear_preset_var1"), s("L")), (s("clear_preset_var2"), s("L")), (s("preset"), s("S"))]);
+        assert_eq!(pin(cg, "Q").simple("function").unwrap(), Some("IQ"));
+        assert_eq!(pin(cg, "QN").simple("function").unwrap(), Some("IQN"));
+
+        // S to Q runs through both gates, QN's load its third axis; no arc writes a when.
+        let q: Vec<&LibGroup> = pin(cg, "Q").groups("timing").collect();
+        let qn: Vec<&LibGroup> = pin(cg, "QN").groups("timing").collect();
+        assert_eq!((q.len(), qn.len()), (2, 1));
+        assert_eq!(timing_of(q[0]), (vec![Some("QN"), Some("S"), Some("positive_unate"), Some("preset"), None], vec!["cell_rise", "rise_transition"]));
+        assert_eq!(timing_of(q[1]), (vec![None, Some("R"), Some("negative_unate"), Some("clear"), None], vec!["cell_fall", "fall_transition"]));
+        assert_eq!(timing_of(qn[0]), (vec![None, Some("S"), Some("negative_unate"), Some("clear"), None], vec!["cell_fall", "fall_transition"]));
+
+        // Liberty's rows: index_2 fastest, values over index_3 (0 and 10 fF, 0.01 pF)
+        let g = q[0].groups("rise_transition").next().unwrap();
+        assert_eq!(g.args, ["del_1_2_3_2"]);
+        assert_eq!(nums(&g.complex("index_3").unwrap().unwrap()[0]), [0.0, 0.01]);
+        let rows: Vec<Vec<f64>> = g.complex("values").unwrap().unwrap().iter().map(|r| nums(r)).collect();
+        assert_eq!(rows.len(), 6);
+        for (i, j, k) in [(0, 0, 1), (0, 2, 0), (1, 0, 1), (1, 2, 1)] {
+            let want = (70e-12 + ((i * 3 + j) * 2 + k) as f64 * 1e-12) / 1e-9;
+            assert!(close(rows[i * 3 + j][k], want), "rise_transition [{i}][{j}][{k}] {} != {want}", rows[i * 3 + j][k]);
+        }
+        assert_eq!(q[1].groups("cell_fall").next().unwrap().args, ["del_1_2_3"]);
+        assert!(close(table_of(q[1], "cell_fall").2[1][2], 0.125));
+        assert_eq!(pin(cg, "Q").simple("max_capacitance").unwrap(), Some("0.008"));
+
+        assert_eq!(pulse_of(cg, "S"), ("Q", "rise_constraint", "0.1", "0.15"));
+        assert_eq!(pulse_of(cg, "R"), ("QN", "rise_constraint", "0.1", "0.16"));
+        assert_eq!(check_templates(&lib), ["del_1_2_3", "del_1_2_3_2", "mpw_1"]);
+        run_sta_and_yosys(&text, "srnor");
+    }
+
+    #[test]
+    fn sr_nand_latch_is_preset_and_cleared_by_low_inputs() {
+        let c = latch("fermata__srnand_1");
+        let text = write_cell_library(&header(), &corner(), &c, &latch_char(&c), None).unwrap();
+        let lib = parse_library(&text).unwrap();
+        let cg = cell_group(&lib);
+        let s = |x: &str| x.to_string();
+        assert_eq!(latch_group(cg), [(s("clear"), s("!R_N")), (s("clear_preset_var1"), s("H")), (s("clear_preset_var2"), s("H")), (s("preset"), s("!S_N"))]);
+        // S_N low sets Q through its own gate; R_N low clears Q after QN has risen.
+        let q: Vec<&LibGroup> = pin(cg, "Q").groups("timing").collect();
+        assert_eq!(timing_of(q[0]), (vec![None, Some("S_N"), Some("negative_unate"), Some("preset"), None], vec!["cell_rise", "rise_transition"]));
+        assert_eq!(timing_of(q[1]), (vec![Some("QN"), Some("R_N"), Some("positive_unate"), Some("clear"), None], vec!["cell_fall", "fall_transition"]));
+        assert_eq!(q[1].groups("cell_fall").next().unwrap().args, ["del_1_2_3_2"]);
+        assert_eq!(pulse_of(cg, "S_N"), ("Q", "fall_constraint", "0.1", "0.15"));
+        assert_eq!(pulse_of(cg, "R_N"), ("QN", "fall_constraint", "0.1", "0.16"));
+        assert!(!text.contains("left out"));
+        assert_eq!(check_templates(&lib), ["del_1_2_3", "del_1_2_3_2", "mpw_1"]);
+        run_sta_and_yosys(&text, "srnand");
+    }
+
+    /// The error of writing fermata__srnor_1 with `bad`, which names the cell and each of `words`
+    fn srnor_fails(bad: impl Fn(&mut CellChar), words: &[&str]) {
+        let c = latch("fermata__srnor_1");
+        let mut ch = latch_char(&c);
+        bad(&mut ch);
+        let e = write_cell_library(&header(), &corner(), &c, &ch, None).unwrap_err();
+        assert!(e.contains("fermata__srnor_1") && words.iter().all(|w| e.contains(w)), "{e}");
+    }
+
+    #[test]
+    fn a_latch_arc_with_garbled_tables_fails() {
+        // S to Q: a row short of index_1 by index_2, and a row one value short of index_3
+        srnor_fails(|ch| _ = ch.arcs[0].cell_rise.pop(), &["cell_rise of S to Q", "5 rows for 6 index_1 by index_2"]);
+        srnor_fails(|ch| _ = ch.arcs[0].rise_transition[5].pop(), &["rise_transition", "row 5", "index_3", "ragged"]);
+        // The tables of the other edge, or of both
+        let swap = |ch: &mut CellChar| {
+            let a = &mut ch.arcs[0];
+            (a.cell_rise, a.cell_fall, a.rise_transition, a.fall_transition) = (vec![], a.cell_rise.clone(), vec![], a.rise_transition.clone());
+        };
+        srnor_fails(swap, &["arc S to Q", "cell_rise is empty"]);
+        srnor_fails(|ch| ch.arcs[1].cell_rise = grid(20e-12), &["arc R to Q", "a clear arc, but it holds cell_rise"]);
+        // timing_type and related_output_pin against the cell
+        srnor_fails(|ch| ch.arcs[0].timing_type = "clear".into(), &["arc S to Q", "timing_type 'clear'", "'preset'"]);
+        srnor_fails(|ch| ch.arcs[1].timing_type = "combinational".into(), &["arc R to Q", "timing_type 'combinational'", "'clear'"]);
+        srnor_fails(|ch| ch.arcs[0].related_output_pin = Some("Q".into()), &["arc S to Q", "related_output_pin Q, but the cell gives QN"]);
+        srnor_fails(|ch| ch.arcs[0].index_3.clear(), &["arc S to Q", "no index_3"]);
+        // index_3 need not start at 0, but may not go below it or back
+        let c = latch("fermata__srnor_1");
+        let mut good = latch_char(&c);
+        good.arcs[0].index_3 = vec![1e-18, 1e-14];
+        write_cell_library(&header(), &corner(), &c, &good, None).unwrap();
+        for bad_index in [vec![-1e-18, 1e-14], vec![1e-14, 0.0], vec![0.0, f64::NAN]] {
+            srnor_fails(|ch| ch.arcs[0].index_3 = bad_index.clone(), &["of Q: arc from S", "index_3 is not non-negative and increasing"]);
+        }
+    }
+
+    #[test]
+    fn a_garbled_pulse_width_fails() {
+        srnor_fails(|ch| ch.pulse_widths[0].related_pin = "Q".into(), &["min_pulse_width of Q", "not an input"]);
+        srnor_fails(|ch| ch.pulse_widths[0].related_output_pin = "R".into(), &["min_pulse_width of S", "related_output_pin R is not an output"]);
+        srnor_fails(|ch| ch.pulse_widths[1].width = 0.0, &["min_pulse_width of R", "width 0 s is not positive"]);
+        srnor_fails(|ch| ch.pulse_widths[1].width = f64::NAN, &["min_pulse_width of R", "width NaN s"]);
+        srnor_fails(|ch| ch.pulse_widths[1].slew = 0.0, &["min_pulse_width of R", "slew 0 s is not positive"]);
+        srnor_fails(|ch| ch.pulse_widths[1].high = false, &["min_pulse_width of R", "a low pulse, but R is asserted high"]);
+        srnor_fails(|ch| ch.pulse_widths[1].related_pin = "S".into(), &["min_pulse_width of S stands twice"]);
+    }
+
+    #[test]
+    fn a_left_out_arc_is_one_of_the_cell_and_not_written() {
+        let left = |pin: &str, output: &str| ArcLeftOut { related_pin: pin.into(), output: output.into(), reason: "delay error".into() };
+        srnor_fails(|ch| ch.arcs_left_out.push(left("S", "Q")), &["left-out arc S to Q is also written"]);
+        srnor_fails(
+            |ch| {
+                ch.arcs.remove(3);
+                ch.arcs_left_out.push(left("R", "R"));
+            },
+            &["left-out arc R to R does not follow from the cell"],
+        );
+        srnor_fails(
+            |ch| {
+                ch.arcs.remove(3);
+                ch.arcs_left_out.extend([left("R", "QN"), left("R", "QN")]);
+            },
+            &["left-out arc R to QN stands twice"],
+        );
+    }
+
+    #[test]
+    fn a_gate_arc_has_all_four_tables_and_no_third_axis() {
+        let (c, ch) = inverter();
+        let mut bad = ch.clone();
+        bad.arcs[0].fall_transition.clear();
+        let e = write_cell_library(&header(), &corner(), &c, &bad, None).unwrap_err();
+        assert!(e.contains("arc A to Y: fall_transition is empty"), "{e}");
+        let mut bad = ch.clone();
+        bad.arcs[0].index_3 = RELATED_LOADS.to_vec();
+        let e = write_cell_library(&header(), &corner(), &c, &bad, None).unwrap_err();
+        assert!(e.contains("arc A to Y: an index_3, but no related_output_pin"), "{e}");
+        let mut bad = ch.clone();
+        bad.arcs[0].timing_type = "preset".into();
+        let e = write_cell_library(&header(), &corner(), &c, &bad, None).unwrap_err();
+        assert!(e.contains("timing_type 'preset', but the cell gives 'combinational'"), "{e}");
+        let mut bad = ch.clone();
+        bad.pulse_widths = latch_char(&latch("fermata__srnor_1")).pulse_widths;
+        bad.pulse_widths.truncate(1);
+        bad.pulse_widths[0].related_pin = "A".into();
+        bad.pulse_widths[0].related_output_pin = "Y".into();
+        let e = write_cell_library(&header(), &corner(), &c, &bad, None).unwrap_err();
+        assert!(e.contains("min_pulse_width of A: the cell is not a latch"), "{e}");
+    }
+
+    /// Bilinear in the last interval of index_1 and index_2, at index_3's first entry (s)
+    fn last_interval_delay(a: &ArcTables, table: &[Vec<f64>], slew: f64, load: f64) -> f64 {
+        let (n1, n2) = (a.index_1.len(), a.index_2.len());
+        let at = |i: usize, j: usize| if a.index_3.is_empty() { table[i][j] } else { table[i * n2 + j][0] };
+        let x = (slew - a.index_1[n1 - 2]) / (a.index_1[n1 - 1] - a.index_1[n1 - 2]);
+        let y = (load - a.index_2[n2 - 2]) / (a.index_2[n2 - 1] - a.index_2[n2 - 2]);
+        assert!(x > 0.0 && x < 1.0 && y > 0.0 && y < 1.0, "off the grid, inside its last interval");
+        let (lo, hi) = ((1.0 - y) * at(n1 - 2, n2 - 2) + y * at(n1 - 2, n2 - 1), (1.0 - y) * at(n1 - 1, n2 - 2) + y * at(n1 - 1, n2 - 1));
+        (1.0 - x) * lo + x * hi
+    }
+
+    /// The three latches of cells/library.toml with the three gates ABC needs, each cell written
+    /// on its own and merged by tcl/merge_lib.tcl
+    fn latches_merged(tag: &str) -> (Vec<(Cell, CellChar)>, String) {
+        let names = ["fermata__srnor_1", "fermata__srnand_1", "fermata__srnor2b_1"];
+        let latches: Vec<(Cell, CellChar)> = names
+            .iter()
+            .map(|n| {
+                let c = latch(n);
+                let ch = latch_char(&c);
+                (c, ch)
+            })
+            .collect();
+        let nand = cell("sky130_fd_sc_hd__nand2_2", &["A", "B"], "Y", "(!A) | (!B)");
+        let nand_char = char_of(&nand.name, &[("A", pincap(2e-15, 3e-15)), ("B", pincap(3e-15, 2e-15))], vec![arc("A", &[("B", true)]), arc("B", &[("A", true)])]);
+        let mut cells: Vec<(Cell, CellChar)> = latches.clone();
+        cells.extend([inverter(), nor2(), (nand, nand_char)]);
+        let files: Vec<(&str, String)> = cells.iter().map(|(c, ch)| (c.name.as_str(), write_cell_library(&header(), &corner(), c, ch, None).unwrap())).collect();
+        (latches, merge(tag, &files))
+    }
+
+    #[test]
+    fn latches_merge_with_gates_and_abc_leaves_them_out() {
+        let (_, merged) = latches_merged("abc");
+        let lib = parse_library(&merged).unwrap();
+        assert_eq!(lib.groups("cell").count(), 6);
+        assert_eq!(check_templates(&lib), ["del_1_2_3", "del_1_2_3_2", "del_1_3_3", "mpw_1"]);
+        run_sta_and_yosys(&merged, "latches_merged");
+        let abc = run_abc(&merged, "latches");
+        assert!(abc.contains("has 3 cells in 3 classes"), "{abc}");
+    }
+
+    #[test]
+    fn opensta_times_set_to_q_at_no_related_load_whatever_the_qn_load() {
+        let (cells, merged) = latches_merged("sta");
+        let dir = std::env::temp_dir().join(format!("fermata_liberty_sta_latch_{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let lib_file = dir.join("latches.lib");
+        std::fs::write(&lib_file, &merged).unwrap();
+        let netlist = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/sta_latch/latches.v");
+        // Set to Q of each latch: S rises (S_N falls), at 70 ps into 5 fF, QN's load none or 50 fF.
+        // OpenSTA leaves preset and clear arcs out of its paths unless told. OpenSTA 3.1.0 reads
+        // the third axis but looks it up at no related load, so QN's load does not show.
+        let (slew, load) = (70e-12, 5e-15);
+        let mut tcl = format!("read_liberty {}\nread_verilog {}\nlink_design latches\nset sta_preset_clear_arcs_enabled 1\n", lib_file.display(), netlist.display());
+        let paths = [("s_nor", "q_nor", "qn_nor", "rise"), ("s_n_nand", "q_nand", "qn_nand", "fall"), ("s_nor2b", "q_nor2b", "qn_nor2b", "rise")];
+        for qn_load in [0.0, 5e-14] {
+            for (input, q, qn, edge) in paths {
+                writeln!(tcl, "set_input_transition {} [get_ports {input}]", slew / 1e-9).unwrap();
+                writeln!(tcl, "set_load {} [get_ports {q}]\nset_load {} [get_ports {qn}]", load / 1e-12, qn_load / 1e-12).unwrap();
+                writeln!(tcl, "report_checks -unconstrained -{edge}_from [get_ports {input}] -to [get_ports {q}] -digits 6").unwrap();
+            }
+        }
+        let script = dir.join("time.tcl");
+        std::fs::write(&script, tcl).unwrap();
+        let out = Command::new("sta").args(["-no_init", "-no_splash", "-exit"]).arg(&script).output().expect("sta runs");
+        let all = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
+        std::fs::remove_dir_all(&dir).unwrap();
+        assert!(out.status.success() && !all.contains("Warning") && !all.contains("Error"), "sta: {all}");
+        let arrivals: Vec<f64> = all
+            .lines()
+            .filter(|l| l.trim_end().ends_with("data arrival time"))
+            .map(|l| l.split_whitespace().next().unwrap().parse::<f64>().unwrap() * 1e-9)
+            .collect();
+        assert_eq!(arrivals.len(), 6, "sta: {all}");
+        for (k, (c, ch)) in cells.iter().enumerate() {
+            let a = ch.arcs.iter().find(|a| a.related_pin == c.inputs()[0] && a.output == "Q").unwrap();
+            let want = last_interval_delay(a, &a.cell_rise, slew, load);
+            for got in [arrivals[k], arrivals[k + 3]] {
+                assert!((got - want).abs() < 2e-15, "{}: {got:e} s, table {want:e} s\n{all}", c.name);
+            }
+        }
     }
 }

@@ -240,3 +240,23 @@ fn headers_that_differ_before_their_templates_fail() {
     t.cell("nor2_1", &cell_file_with("nor2_1", &[(7, 7)]).replace("1ns", "1ps"));
     t.fails_with(&["nor2_1.lib", "header differs", "inv_1.lib"]);
 }
+
+#[test]
+fn templates_of_three_axes_and_of_pulse_widths_merge_once_each() {
+    let t = Tree::new("latchtpl");
+    t.written(&["inv_1", "srnor_1"]);
+    let three = "    lu_table_template (\"del_1_7_7_3\") {\n        variable_1 : \"input_net_transition\";\n        variable_2 : \"total_output_net_capacitance\";\n        variable_3 : \"related_out_total_output_net_capacitance\";\n        index_1 (\"1, 2, 3, 4, 5, 6, 7\");\n        index_2 (\"1, 2, 3, 4, 5, 6, 7\");\n        index_3 (\"1, 2, 3\");\n    }\n";
+    let pulse = "    lu_table_template (\"mpw_1\") {\n        variable_1 : \"related_pin_transition\";\n        index_1 (\"1\");\n    }\n";
+    t.cell("inv_1", &cell_file_with("inv_1", &[(7, 7)]));
+    t.cell("srnor_1", &cell_file_with("srnor_1", &[(7, 7)]).replacen("    cell (", &format!("{three}{pulse}    cell ("), 1));
+    let (ok, text) = t.run();
+    assert!(ok, "{text}");
+    let m = std::fs::read_to_string(t.merged()).unwrap();
+    assert!(m.contains(&format!("    time_unit : \"1ns\";\n{}{three}{pulse}    cell (\"inv_1\") {{\n", template(7, 7))), "{m}");
+    assert_eq!(m.matches("lu_table_template (").count(), 3, "{m}");
+
+    // A third axis of another length under the same name
+    let shorter = three.replace("index_3 (\"1, 2, 3\")", "index_3 (\"1, 2\")");
+    t.cell("inv_1", &cell_file_with("inv_1", &[(7, 7)]).replacen("    cell (", &format!("{shorter}    cell ("), 1));
+    t.fails_with(&["srnor_1.lib", "template del_1_7_7_3 differs", "inv_1.lib"]);
+}

@@ -2,7 +2,7 @@
 //! made-up tables, which only the mapping reads, and on missing or garbled inputs.
 //! Needs PDK_ROOT (the kit's header and LEF), yosys and tclsh.
 
-use fermata_check::cells::{arcs, load_library};
+use fermata_check::cells::{TimingType, arcs, load_library};
 use fermata_check::charfile::{ArcTables, BetweenPoints, CellChar, PinCap, RunInfo};
 use fermata_check::corners::Corner;
 use fermata_check::kit::{kit_liberty_path, read_header};
@@ -58,24 +58,33 @@ fn library(build: &Path) -> PathBuf {
         let index_1: Vec<f64> = (0..7).map(|i| 1e-11 * 2f64.powi(i)).collect();
         let index_2: Vec<f64> = (0..7).map(|j| 5e-16 * 2.5f64.powi(j)).collect();
         let base = 20e-12 + k as f64 * 3e-12;
+        // A latch arc fills the two tables of its output edge; one through both gates has a third
+        // axis, whose rows repeat the two-axis table at each related load.
         let arc_tables = arcs(cell)
             .unwrap()
             .into_iter()
-            .map(|a| ArcTables {
-                related_pin: a.related_pin,
-                output: a.output,
-                timing_sense: a.sense.liberty_name().into(),
-                side_state: a.side_state,
-                index_1: index_1.clone(),
-                index_2: index_2.clone(),
-                cell_rise: table(base),
-                cell_fall: table(base + 2e-12),
-                rise_transition: table(base + 5e-12),
-                fall_transition: table(base + 4e-12),
-                between_points: BetweenPoints::default(),
-                timing_type: "combinational".into(),
-                related_output_pin: None,
-                index_3: vec![],
+            .map(|a| {
+                let related_output = a.latch.as_ref().and_then(|l| l.related_output.clone());
+                let index_3 = if related_output.is_some() { vec![0.0, 1e-14] } else { vec![] };
+                let shaped = |t: Vec<Vec<f64>>| if index_3.is_empty() { t } else { t.into_iter().flatten().map(|v| vec![v, v + 1e-12]).collect() };
+                let rises = a.timing_type == TimingType::Preset;
+                let keep = |t: Vec<Vec<f64>>, rise: bool| if a.latch.is_some() && rise != rises { vec![] } else { shaped(t) };
+                ArcTables {
+                    related_pin: a.related_pin,
+                    output: a.output,
+                    timing_sense: a.sense.liberty_name().into(),
+                    side_state: a.side_state,
+                    index_1: index_1.clone(),
+                    index_2: index_2.clone(),
+                    cell_rise: keep(table(base), true),
+                    cell_fall: keep(table(base + 2e-12), false),
+                    rise_transition: keep(table(base + 5e-12), true),
+                    fall_transition: keep(table(base + 4e-12), false),
+                    between_points: BetweenPoints::default(),
+                    timing_type: a.timing_type.liberty_name().into(),
+                    related_output_pin: related_output,
+                    index_3,
+                }
             })
             .collect();
         let pins = cell

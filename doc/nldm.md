@@ -32,9 +32,11 @@ then `reset`, `option temp`, and a `bg_tran`. Because `reset` drops the temperat
   batch as soon as those are measured. A job's largest
   step is a twentieth of the 20 to 80 % transition measured at the same slew and input edge on the
   next lighter load, and never below 1 ps. An output edge slows as its load grows, so that
-  transition bounds every transition of the job from below. A job with no lighter load measured
-  (the lightest loads of a slew) runs at 1 ps. The figures of this rule are in "Largest step
-  against a fixed 1 ps step" below.
+  transition bounds every transition of the job from below. The lightest loads of a slew have no
+  lighter load, so that job waits for the next faster slew's run on the same load and takes its
+  step from that transition, because a slower input edge does not make the output edge faster.
+  Only the fastest slew's first job runs at 1 ps. The figures of the first rule are in "Largest
+  step against a fixed 1 ps step" below; the second came with the latches.
 - Pin capacitance: rise_capacitance and fall_capacitance are the charge that the input's source
   delivers from the edge's start until the pin crosses its input threshold, over that part of the
   swing, at the middle grid point (index_1[3], index_2[3]). `capacitance` is the larger of the two.
