@@ -552,8 +552,9 @@ pub fn read_header(text: &str) -> Result<KitHeader, String> {
     Ok(h)
 }
 
-/// The index grid of a kit cell: index_1 (input transitions) and index_2 (loads) of its first
-/// cell_rise table, in library units.
+/// The index grid of a cell: index_1 (input transitions) and index_2 (loads) of its first
+/// cell_rise table, or of its first cell_fall table where it has none (a latch whose arcs are all
+/// clear arcs), in library units.
 pub fn read_grid(text: &str, cell: &str) -> Result<(Vec<f64>, Vec<f64>), String> {
     let (start, end) = cell_range(text, Part::Cell(cell))?.ok_or_else(|| format!("kit Liberty: cell {cell} is missing"))?;
     // Padded with newlines so that the crate's line numbers are the file's.
@@ -563,10 +564,11 @@ pub fn read_grid(text: &str, cell: &str) -> Result<(Vec<f64>, Vec<f64>), String>
         .groups("cell")
         .find(|g| g.args.first().map(|s| s.as_str()) == Some(cell))
         .ok_or_else(|| format!("kit Liberty: cell {cell} is missing"))?;
-    let t = g
-        .find_deep("cell_rise")
-        .ok_or_else(|| format!("kit Liberty: cell {cell} has no cell_rise table"))?;
-    let field = format!("kit Liberty: cell {cell} cell_rise");
+    let (name, t) = ["cell_rise", "cell_fall"]
+        .into_iter()
+        .find_map(|n| g.find_deep(n).map(|t| (n, t)))
+        .ok_or_else(|| format!("kit Liberty: cell {cell} has no cell_rise or cell_fall table"))?;
+    let field = format!("kit Liberty: cell {cell} {name}");
     let i1 = index_attr(t, "index_1", &field)?;
     let i2 = index_attr(t, "index_2", &field)?;
     for (n, ix) in [("index_1", &i1), ("index_2", &i2)] {
@@ -638,7 +640,12 @@ mod tests {
         let t = format!("{}", kit_header_text().trim_end().trim_end_matches('}'))
             + "    cell (\"x\") { pin (\"A\") { direction : input; } }\n}\n";
         let e = read_grid(&t, "x").unwrap_err();
-        assert!(e.contains("cell x") && e.contains("cell_rise"), "{e}");
+        assert!(e.contains("cell x") && e.contains("cell_rise or cell_fall"), "{e}");
+        // A cell with clear arcs only takes its grid from cell_fall
+        let t = format!("{}", kit_header_text().trim_end().trim_end_matches('}'))
+            + r#"    cell ("y") { pin ("Q") { timing () { cell_fall ("t") { index_1 ("0.01, 0.02"); index_2 ("0.001, 0.003"); values ("1, 2", "3, 4"); } } } }"#
+            + "\n}\n";
+        assert_eq!(read_grid(&t, "y").unwrap(), (vec![0.01, 0.02], vec![0.001, 0.003]));
     }
 
     #[test]

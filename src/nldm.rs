@@ -361,9 +361,10 @@ fn analysis(start: f64, edge_end: f64, tmax: f64) -> String {
 
 /// One arc job: one input edge at one slew, up to COPIES loads (the rest of the copies repeat the
 /// last load and are not measured), at the largest step `tmax`. A latch's other output carries
-/// `related` in every copy.
+/// `related` in every copy, or where that is none, the same load as the arc's output, as signoff's
+/// arcs check loads a two-axis latch arc.
 #[allow(clippy::too_many_arguments)]
-pub fn arc_job(id: String, cell: &Cell, arc: &ArcSpec, e: InEdge, slew: f64, loads: &[f64], related: f64, tmax: f64, corner: &Corner, lv: &Levels) -> Result<Job, String> {
+pub fn arc_job(id: String, cell: &Cell, arc: &ArcSpec, e: InEdge, slew: f64, loads: &[f64], related: Option<f64>, tmax: f64, corner: &Corner, lv: &Levels) -> Result<Job, String> {
     if loads.is_empty() || loads.len() > COPIES {
         return Err(format!("{id}: {} loads for {COPIES} copies", loads.len()));
     }
@@ -375,7 +376,7 @@ pub fn arc_job(id: String, cell: &Cell, arc: &ArcSpec, e: InEdge, slew: f64, loa
     for k in 1..=COPIES {
         let l = loads[(k - 1).min(loads.len() - 1)];
         for o in cell.outputs() {
-            ap.push((format!("cl_{}", out_node(o, k)), if o == arc.output { l } else { related }));
+            ap.push((format!("cl_{}", out_node(o, k)), if o == arc.output { l } else { related.unwrap_or(l) }));
         }
     }
     let oe = out_edge(arc, e);
@@ -753,7 +754,8 @@ pub struct ArcGrid {
     pub spec: ArcSpec,
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
-    /// index_3, or the one load on the other output (0 for a gate, which has none)
+    /// index_3; for an arc of two axes one entry, 0, since a gate has no other output and a latch's
+    /// other output carries the arc's own load
     pub related: Vec<f64>,
     pub three_axis: bool,
     pub edges: Vec<InEdge>,
@@ -1420,13 +1422,18 @@ mod tests {
         let lv = Levels { vdd: 1.8, h: &h };
         let corner = Corner { name: "tt_027C_1v80".into(), process: "tt".into(), vdd: 1.8, temp: 27.0 };
         let s_q = arcs.iter().find(|a| a.related_pin == "S" && a.output == "Q").unwrap();
-        let job = arc_job("j".into(), &cell, s_q, InEdge::Rise, 1e-10, &[1e-15, 2e-15], 3e-14, 1e-12, &corner, &lv).unwrap();
+        let job = arc_job("j".into(), &cell, s_q, InEdge::Rise, 1e-10, &[1e-15, 2e-15], Some(3e-14), 1e-12, &corner, &lv).unwrap();
         let ap: BTreeMap<&str, f64> = job.alterparams.iter().map(|(n, v)| (n.as_str(), *v)).collect();
         assert_eq!((ap["v0_s"], ap["v1_s"], ap["vr_s"]), (0.0, 1.8, 0.0));
         assert_eq!((ap["v0_r"], ap["v1_r"], ap["vr_r"]), (0.0, 0.0, 1.8));
         assert_eq!((ap["cl_q_1"], ap["cl_q_2"], ap["cl_q_7"], ap["cl_qn_1"], ap["cl_qn_7"]), (1e-15, 2e-15, 2e-15, 3e-14, 3e-14));
         assert!(job.stop.as_ref().unwrap().after > LATCH_EDGE_START);
-        assert!(arc_job("j".into(), &cell, s_q, InEdge::Fall, 1e-10, &[1e-15], 0.0, 1e-12, &corner, &lv).unwrap_err().contains("no in_fall edge"));
+        assert!(arc_job("j".into(), &cell, s_q, InEdge::Fall, 1e-10, &[1e-15], None, 1e-12, &corner, &lv).unwrap_err().contains("no in_fall edge"));
+        // An arc through one gate loads the other output as its own
+        let s_qn = arcs.iter().find(|a| a.related_pin == "S" && a.output == "QN").unwrap();
+        let job = arc_job("j".into(), &cell, s_qn, InEdge::Rise, 1e-10, &[1e-15, 2e-15], None, 1e-12, &corner, &lv).unwrap();
+        let ap: BTreeMap<&str, f64> = job.alterparams.iter().map(|(n, v)| (n.as_str(), *v)).collect();
+        assert_eq!((ap["cl_qn_1"], ap["cl_q_1"], ap["cl_qn_2"], ap["cl_q_2"], ap["cl_q_7"]), (1e-15, 1e-15, 2e-15, 2e-15, 2e-15));
         // S falling from the set state moves nothing: Q and QN are held where S left them
         let side = s_q.side_state.clone();
         let fall = pincap_job("p".into(), &cell, "S", &side, InEdge::Fall, 1e-10, 1e-15, &corner, &lv, &arcs).unwrap();

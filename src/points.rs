@@ -81,7 +81,7 @@ pub fn run(root: &Path, build: &Path, file: &Path, jobs: usize, cache: bool) -> 
         loads.sort_by(|a, b| a.partial_cmp(b).unwrap());
         for chunk in loads.chunks(COPIES) {
             let id = format!("{corner_name}/{cell_name}/{}/slew={slew:.4e}", e.name());
-            let job = nldm::arc_job(id, cell, &spec, e, slew, chunk, 0.0, nldm::TMAX_FLOOR, &corner, &lv)?;
+            let job = nldm::arc_job(id, cell, &spec, e, slew, chunk, None, nldm::TMAX_FLOOR, &corner, &lv)?;
             let steps = tran_steps(&job.analysis).map_err(|e| format!("{}: {e}", job.id))?;
             batch.push(PoolJob { circuit: circuits[&key].clone(), job, cost: 1.0 });
             dest.push((cell_name.clone(), corner_name.clone(), edge.clone(), slew, chunk.to_vec(), steps));

@@ -53,7 +53,7 @@ fn one_stage_path_gives_the_direct_arc_delay() {
         batch.push(PoolJob { circuit: circuit.clone(), job: spice::job(&[p], &lib, &header, &corner, 0, rises).unwrap(), cost: 1.0 });
     }
     for e in [InEdge::Rise, InEdge::Fall] {
-        let job = arc_job(format!("arc/{}", e.name()), cell, &arc, e, slew, &[load], 0.0, TMAX_FLOOR, &corner, &lv).unwrap();
+        let job = arc_job(format!("arc/{}", e.name()), cell, &arc, e, slew, &[load], None, TMAX_FLOOR, &corner, &lv).unwrap();
         batch.push(PoolJob { circuit: arc_circuit.clone(), job, cost: 1.0 });
     }
     let mut pool = Pool::with_executable(2, &work.join("run"), None, PathBuf::from(env!("CARGO_BIN_EXE_fermata-check"))).unwrap();

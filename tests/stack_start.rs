@@ -22,7 +22,7 @@ fn nor2_a_arc_is_the_same_after_a_long_hold() {
     let hold = 2e-9;
     let mut jobs = vec![];
     for (id, start) in [("dc start", EDGE_START), ("long hold", hold)] {
-        let mut job = nldm::arc_job(id.into(), cell, &arc, InEdge::Fall, 1e-11, &loads, 0.0, nldm::TMAX_FLOOR, &corner, &lv).unwrap();
+        let mut job = nldm::arc_job(id.into(), cell, &arc, InEdge::Fall, 1e-11, &loads, None, nldm::TMAX_FLOOR, &corner, &lv).unwrap();
         job.alterparams.push(("t_edge".into(), start));
         if let Some(stop) = job.stop.as_mut() {
             stop.after += start - EDGE_START;

@@ -119,12 +119,11 @@ impl<'a> NldmStep<'a> {
                         s.circuits.insert(key, circ);
                     }
                 }
-                // A latch's other output carries the grid's first load, or for an arc through both
+                // A latch's other output carries the arc's own load, or for an arc through both
                 // gates the third axis, from 0 to the grid's largest load.
                 let grid = |sp: &ArcSpec| match &sp.latch {
-                    None => ArcGrid::new(sp.clone(), slews.clone(), loads.clone()),
                     Some(l) if l.related_output.is_some() => ArcGrid::with_related(sp.clone(), slews.clone(), loads.clone(), vec![0.0, loads[loads.len() - 1]], true),
-                    Some(_) => ArcGrid::with_related(sp.clone(), slews.clone(), loads.clone(), vec![loads[0]], false),
+                    _ => ArcGrid::new(sp.clone(), slews.clone(), loads.clone()),
                 };
                 let pulses = if cell.latch.is_some() {
                     cell.inputs()
@@ -177,7 +176,7 @@ impl<'a> NldmStep<'a> {
                     chunk[chunk.len() - 1]
                 );
                 let tmax = nldm::tmax(g.lighter_transition(s, r, e, chunk[0]));
-                let job = nldm::arc_job(id, cell, &g.spec, e, s, &chunk, r, tmax, &u.corner, &lv)?;
+                let job = nldm::arc_job(id, cell, &g.spec, e, s, &chunk, if g.three_axis { Some(r) } else { None }, tmax, &u.corner, &lv)?;
                 let cost = nldm::JOB_SECONDS_PER_DEVICE * self.devices[u.cell] as f64;
                 self.dest.push(Dest::Arc { unit: ui, arc: ai, e, slew: s, related: r, loads: chunk.clone() });
                 jobs.push((PoolJob { circuit: arc_c.clone(), job, cost }, (self.dest.len() - 1) as u64));

@@ -7,8 +7,8 @@ Liberty and a CSM subcircuit per cell and corner, plays the models back against 
 netlist, and judges the written library and models with `signoff`. The design is in the architecture document, and doc/design_review.rst holds the review
 table: every finding of the reviews with its severity, its fix and the test or run that covers it.
 
-Built so far: five combinational cells at the nine corners (tt, ss, ff at -40, 27 and 125 C), with
-NLDM Liberty and a current-source model each.
+Built so far: five combinational cells and the three RS latches at the nine corners (tt, ss, ff at
+-40, 27 and 125 C), with NLDM Liberty each and a current-source model for each combinational cell.
 
 | cell | what it is | function |
 |---|---|---|
@@ -17,6 +17,9 @@ NLDM Liberty and a current-source model each.
 | sky130_fd_sc_hd__nor2_1 | NOR2 twin | Y = !(A \| B) |
 | sky130_fd_sc_hd__nand2_2 | NAND2 twin, two fingers a device | Y = !(A & B) |
 | fermata__nor2b_1 | nor2_1 followed by two inv_1 | Y = !(A \| B) |
+| fermata__srnor_1 | RS latch of two nor2_1 | latch, preset S, clear R |
+| fermata__srnand_1 | RS latch of two nand2_2 | latch, preset !S_N, clear !R_N |
+| fermata__srnor2b_1 | RS latch of two fermata__nor2b_1 | latch, preset S, clear R |
 
 Each gets NLDM cell_rise, cell_fall, rise_transition and fall_transition from every input in the
 side state that sensitises it, on the kit's 7 by 7 grid with the points the between-points check
@@ -30,7 +33,14 @@ measured output edge of an inv_1 at a fan-out of four (cells/driver_waveform.tom
 `fermata-check driver-waveform`), in place of the kit's linear ramp, because cells inside a path
 are driven by such edges ("NLDM method notes", Driver waveform).
 
-Each also gets a current-source model, build/csm/CORNER/CELL.sp, a chain of stage models (one for a
+A latch gets its latch group, preset and clear arcs from each input to each output on the
+input's asserting edge, min_pulse_width on each input, pin capacitances and max_capacitance and
+max_transition as the gates do ("Latch cell notes"). An arc through both gates (S to Q of
+fermata__srnor_1) carries the other output's load inside it, which OpenSTA 3.1.0 does not look up,
+so such an arc is left out of the written cell where OpenSTA would time it more than the
+timed-path limit away, and it stands in signoff/pending with its measured error.
+
+Each combinational cell also gets a current-source model, build/csm/CORNER/CELL.sp, a chain of stage models (one for a
 twin, three for fermata__nor2b_1). A stage model holds the static currents into its output and its
 stack node over the node voltages, and the small-signal capacitance matrix over the same nodes,
 as XSPICE tables (doc/csm.md). Every model is checked against its transistor netlist before it is
@@ -48,7 +58,8 @@ The written library is also timed over whole paths ("Timed path notes"): a fixed
 Verilog paths in tests/cases/paths/, with fan-outs of 1, 2 and 4 and RC wires given to OpenSTA as
 SPEF, is timed by OpenSTA on each corner's merged library and simulated in ngspice on the
 transistor netlists. The worst endpoint error at each corner must stay within 10 %. OpenSTA writes
-each path's delays as SDF, and a fresh OpenSTA reads them back.
+each path's delays as SDF, and a fresh OpenSTA reads them back. The set holds a path through each
+latch with its other output into one and into four inv_1 inputs.
 
 ## The two commands
 

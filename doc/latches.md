@@ -24,9 +24,9 @@ flip-flops. For fermata__srnor_1:
 
 | arc | timing_type | timing_sense | gates | other output's load |
 |---|---|---|---|---|
-| S to QN | clear | negative_unate | one | the grid's first load |
+| S to QN | clear | negative_unate | one | the same as Q's |
 | S to Q | preset | positive_unate | two | third axis (QN) |
-| R to Q | clear | negative_unate | one | the grid's first load |
+| R to Q | clear | negative_unate | one | the same as QN's |
 | R to QN | preset | positive_unate | two | third axis (Q) |
 
 The NAND latch is the mirror: S_N falling sets Q through one gate and QN through two, and its
@@ -51,9 +51,11 @@ the corner's manifest, and the rest of its grid is not run. An arc that passes t
 full grid, with the between-points check on every index_3 plane and index_3's midpoints checked at
 the grid's slews and loads.
 
-The arcs through one gate keep two axes. Their other output carries the grid's first load, as
-signoff's arcs check loads it (see below), and the timed paths measure what a heavier load there
-does.
+The arcs through one gate keep two axes. Their other output carries the same load as the
+measured one, as signoff's arcs check loads them (see below), and the timed paths measure what a
+different load there does. The other output's load moves these arcs a little: Q of
+fermata__srnand_1 rises 4.7 % faster in slew at 23 ps and 4.2 fF at tt_125C_1v80 with 4.2 fF on
+QN than with 0.5 fF, because a slower QN couples less charge back into Q.
 
 ## min_pulse_width
 
@@ -81,8 +83,8 @@ so only what signoff did was taken from it, not its errors.
 - logic: eleven steps through the states, each output agreeing.
 - arcs: each arc is simulated at one grid point and one point between. A three-axis arc is run
   with the other output at index_3's last point at the grid point and at index_3's midpoint
-  between, so the third axis is judged. A two-axis arc is run with the other output at the grid's
-  first load and again at zero.
+  between, so the third axis is judged. A two-axis arc is run with both outputs at the same load,
+  and some further runs put the grid's first load and zero on the other output.
 - pulse: the input gets two superposed edges the width apart; the cell must work at 1.05 times
   the width and be disturbed at 0.7 times it, from the state the other input leaves.
 
