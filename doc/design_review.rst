@@ -7,8 +7,8 @@ come from "fermata-check: design review" (O, L and B findings, and its second ro
 from "Cases from a second review of the plan" (cases 1 to 5, the project's issue 4) and from the
 first review of the landed code (issue 6, item 8), from building the current-source models
 (issue 7, rows m1 to m6), from measuring the gate parameters (issue 8, rows g1 to g4), from the
-third round of "fermata-check: design review" (D1 to D5) and from building the timed paths
-(issue 13, rows t1 to t4).
+third round of "fermata-check: design review" (D1 to D5), from building the timed paths
+(issue 13, rows t1 to t4) and from building the latches (issue 14, rows r1 to r6).
 
 Severity is graded on one scale:
 
@@ -78,7 +78,12 @@ Design review
      - medium
      - The least width at which the output reaches 90 % within 1.1 t_pn at the slowest slew,
        rounded up to 1 ps, and 0.7 times that width must fail to set.
-     - not built yet: plan:cell:fermata__srnor_1
+     - - src/nldm.rs::tests::pulse_width_bisects_to_the_next_whole_picosecond,
+         src/nldm.rs::tests::pulse_width_limits (1.1 t_pn just met and just missed, the short
+         pulse's end at 10 and 90 % of the swing and just inside them, the step count)
+       - signoff arcs, pulse items of the three latches at nine corners: each works at 1.05 times
+         its width and is disturbed at 0.7 times it
+       - run: "Latch cell notes", Figures
    * - L1
      - ``reset`` drops ``option temp`` and every ``alter``, so a -40 C job ran at 27 C without an
        error and was cached as -40 C.
@@ -246,9 +251,15 @@ Design review, third round
        stays optimistic by that load's share of the arc.
      - high
      - index_3 starts at 0 with the fewest points the between-points check allows, and the timed
-       paths through each latch load its other output.
-     - not built yet: plan:cell:fermata__srnor_1, plan:cell:fermata__srnand_1,
-       plan:cell:fermata__srnor2b_1
+       paths through each latch load its other output. Each arc on three axes is first screened at
+       one point with zero and the largest load on the other output, and left out where OpenSTA's
+       reading at zero misses the timed-path limit: all six such arcs are, at every corner.
+     - - src/liberty.rs::tests::opensta_times_set_to_q_at_no_related_load_whatever_the_qn_load
+       - src/steps/nldm.rs::tests::opensta_screen_holds_the_related_load_to_the_path_limit
+       - tests/latch_screen.rs (the screen's two runs against a plain deck)
+       - src/paths/run.rs::tests::a_left_out_arc_skips_its_paths_and_fails_unless_pending
+       - signoff/pending rows arc:fermata__srnor_1:S-Q and the five others, with their errors
+       - run: "Latch cell notes", Figures
    * - D2
      - A cell left out at one corner would fail the locked timed-path row, which cannot be pending.
      - medium
@@ -260,8 +271,12 @@ Design review, third round
    * - D3
      - The budgets did not add up: the five gates took 113 to 134 core-minutes against 80.
      - medium
-     - Budgets rebuilt part by part; each part's issue measures its own cost.
-     - plan:budget:make-five-cells
+     - Budgets rebuilt part by part; each part's issue measures its own cost. A job's first step
+       now comes from the next faster slew's transition on the same load, and an arc on three
+       axes runs two screen points before its grid.
+     - - src/nldm.rs::tests::jobs_take_the_lightest_needed_loads_first
+       - plan:budget:make-five-cells, plan:budget:latches-nldm
+       - run: "Latch cell notes", Cost
    * - D4
      - One receiver capacitance does not hold over every driver: the charge up to 50 % moves with
        the driver's edge and the receiver's own load.
@@ -299,8 +314,13 @@ Second review of the plan
      - high
      - The other output's load becomes Liberty's third axis,
        related_out_total_output_net_capacitance, and a point is gated with both outputs loaded.
-     - not built yet: plan:cell:fermata__srnor_1, plan:cell:fermata__srnand_1,
-       plan:cell:fermata__srnor2b_1
+     - - src/table.rs::tests::three_axes_off_the_grid_in_the_last_interval_of_each
+       - src/nldm.rs::tests::a_three_axis_grid_screens_two_points_then_checks_index_3,
+         src/nldm.rs::tests::a_bend_in_the_related_load_adds_its_midpoint
+       - signoff arcs: a three-axis arc is run with both outputs loaded, the other at index_3's
+         points ("Latch cell notes", What signoff does with a latch); the arcs of two axes are
+         run with both outputs at the same load, as char runs them
+       - the six arcs through both gates are left out (D1), so no written table has three axes
    * - 2
      - The sum-of-inputs CSM gives minus I_0 for a NOR2 with A = B = 1 and drives the output below
        VSS, and no gated case has both inputs active.
@@ -575,5 +595,70 @@ Found while the timed paths were built (issue 13).
      - The path bench needs every cell's netlist at once, and signoff gives a bench the netlists of
        the cells it names; with inv_1 named beside fermata__nor2b_1 the subcircuit stood twice.
      - low
-     - The bench names inv_4, nand2_2 and fermata__nor2b_1, which bring every subcircuit once.
+     - The bench named inv_4, nand2_2 and fermata__nor2b_1, which brought every subcircuit once.
+       With the latches no such list exists, and the bench keeps the first of identical
+       subcircuits (r4).
      - run: the paths bench at nine corners in every signoff run
+
+RS latches
+----------
+
+Found while the latches were built (issue 14).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - r1
+     - OpenSTA drops preset and clear arcs unless told otherwise: a path from S to Q reported
+       "No paths found".
+     - high
+     - tcl/paths.tcl and the latch tests set ``sta_preset_clear_arcs_enabled`` to 1.
+     - - src/liberty.rs::tests::opensta_times_set_to_q_at_no_related_load_whatever_the_qn_load
+       - the latch paths at nine corners in every signoff run
+   * - r2
+     - Yosys's ``read_liberty`` refuses a latch without data_in and enable, so the adder's
+       equivalence step failed on a library with the RS latches.
+     - medium
+     - tests/cases/map_adder.ys reads the library with ``-ignore_miss_data_latch`` for the
+       equivalence; the adder uses no latch, and ABC leaves the latches out.
+     - - tests/yosys_map.rs
+       - src/liberty.rs::tests::latches_merge_with_gates_and_abc_leaves_them_out
+       - make yosys-map at nine corners in every CI run
+   * - r3
+     - A latch arc through one gate moves with the other output's load. With it at the grid's
+       first load, signoff, which runs both outputs at the same load, found fermata__srnand_1's
+       S_N to Q rise_transition 4.7 % off at a grid point (0.94 of the bound at tt_125C_1v80).
+     - medium
+     - An arc of two axes is characterised with the other output at the arc's own load.
+     - - src/nldm.rs::tests::latch_jobs_start_from_the_state_the_other_input_leaves
+       - signoff arcs at nine corners
+   * - r4
+     - signoff's netlist for the paths bench holds nor2_1 twice when both srnor_1 and
+       srnor2b_1 are named, and no list of cells brings each subcircuit once.
+     - low
+     - The bench keeps the first of two identical subcircuits and fails on two that differ.
+     - - src/paths/spice.rs::tests::signoffs_netlist_gives_each_subcircuit_once (on
+         tests/fixtures/paths/signoff_netlist.spice, signoff's netlist for the four cells)
+       - src/paths/spice.rs::tests::alike_subcircuits_keep_the_first_and_unlike_ones_fail
+   * - r5
+     - Run over its whole grid, S to Q of fermata__srnor_1 missed its between-points check on
+       index_3 after three rounds (1.96 times the bound at 5.4 fF on QN, tt_027C_1v80), and the
+       third axis cost about 7 core-minutes for that latch and corner alone.
+     - medium
+     - The arc is screened at two points first; since OpenSTA's reading at zero misses the
+       timed-path limit there by 79 to 95 %, the grid of such an arc is not run and the arc is
+       left out (D1).
+     - - src/steps/nldm.rs::tests::opensta_screen_holds_the_related_load_to_the_path_limit
+       - signoff/pending rows arc:fermata__srnor_1:S-Q and the five others
+   * - r6
+     - At the slowest slew a short pulse never reaches the input threshold, so a search that
+       timed the output from the input's own crossing failed its first bisection step.
+     - medium
+     - t_pn and every pulse are timed from where the held edge crosses the threshold.
+     - src/nldm.rs::tests::pulse_width_limits

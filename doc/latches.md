@@ -53,9 +53,11 @@ the grid's slews and loads.
 
 The arcs through one gate keep two axes. Their other output carries the same load as the
 measured one, as signoff's arcs check loads them (see below), and the timed paths measure what a
-different load there does. The other output's load moves these arcs a little: Q of
-fermata__srnand_1 rises 4.7 % faster in slew at 23 ps and 4.2 fF at tt_125C_1v80 with 4.2 fF on
-QN than with 0.5 fF, because a slower QN couples less charge back into Q.
+different load there does. The other output's load moves these arcs a little. A first build took
+them with the grid's first load (0.5 fF) on the other output, and signoff's run on it (2026-12-20,
+22:50 UTC) found the rise_transition of Q of fermata__srnand_1 at 23 ps and 4.2 fF, tt_125C_1v80,
+at 56.1 ps with 4.2 fF on QN against the table's 58.73 ps, 0.94 of the bound: a slower QN
+couples less charge back into Q.
 
 ## min_pulse_width
 
@@ -71,6 +73,63 @@ must end within 10 % of the supply of its starting rail. A latch that sets there
 that figure; one that ends between 10 and 90 % fails the run as undecided. The width is written as
 a min_pulse_width timing group on the input, a rise_constraint for a high pulse and a
 fall_constraint for a low one, with related_output_pin.
+
+## Figures
+
+Every figure here comes from `make JOBS=8` at commit 14ae901 (2026-12-20, 23:07 to 23:14 UTC, on 8
+cores), which took the runs it shared with the `make JOBS=8` of 22:27 UTC (the screens, pulses and
+pin capacitances) from the cache, and from `signoff run signoff/fermata.toml` on that build
+(23:16 UTC).
+
+All three latches are written at all nine corners, each with its two arcs through one gate, its two
+min_pulse_width groups and its pin capacitances. The six arcs through both gates are left out at
+every corner by the screen, and stand in signoff/pending with their figures. The other output's
+load is most of such an arc: for S to Q of fermata__srnor_1 at tt_027C_1v80, slew 10 ps and
+0.5 fF on Q, the arc takes 88.57 ps with nothing on QN and 477.11 ps with 86.07 fF on QN.
+
+| latch | arcs left out | OpenSTA's reading at zero, over the corners |
+|---|---|---|
+| fermata__srnor_1 | S to Q, R to QN | 78.9 to 82.5 % fast |
+| fermata__srnand_1 | S_N to QN, R_N to Q | 93.1 to 95.1 % fast |
+| fermata__srnor2b_1 | S to Q, R to QN | 79.1 to 81.7 % fast |
+
+min_pulse_width at the grid's slowest slew (1.5 ns) with 0.5 fF on both outputs. By symmetry both
+inputs of a latch give the same figures. In every case the set output ended on its starting rail
+(share 0.0000 of the swing) after the pulse of 0.7 times the width.
+
+| latch | corner | t_pn (ps) | width (ps) | 0.7 times (ps) | bisection steps |
+|---|---|---|---|---|---|
+| fermata__srnor_1 | tt_027C_1v80 | 232.0 | 1494 | 1045.8 | 13 |
+| fermata__srnand_1 | tt_027C_1v80 | 476.7 | 1714 | 1199.8 | 13 |
+| fermata__srnor2b_1 | tt_027C_1v80 | 297.3 | 1460 | 1022.0 | 13 |
+| fermata__srnor_1 | ss_n40C_1v60 | 558.7 | 1646 | 1152.2 | 13 |
+| fermata__srnand_1 | ss_n40C_1v60 | 994.9 | 2152 | 1506.4 | 13 |
+| fermata__srnor2b_1 | ss_n40C_1v60 | 680.3 | 1610 | 1127.0 | 13 |
+
+Pin capacitance at tt_027C_1v80: 1.910 fF rising and 1.621 fF falling on each input of
+fermata__srnor_1 and fermata__srnor2b_1 (both inputs see a nor2_1's A), 3.801 and 3.273 fF on
+fermata__srnand_1. Over the grid's slews at two loads the rising figure of fermata__srnor_1 spans
+1.743 to 2.106 fF.
+
+signoff's arcs check passed every latch item at every corner. The worst delay or slew item of each
+latch, as a share of its bound (5 % or 2 ps), and the timed paths through the arcs of one gate:
+
+| latch | worst arc item | share | worst latch path, endpoint error |
+|---|---|---|---|
+| fermata__srnor_1 | R-Q delay at ss_125C_1v60 between points: 264.5 ps against 273.8 ps (slew 1075 ps, 4.671 fF) | 0.68 | 2.79 % (srnor_s_qn_q4 at ff_n40C_1v95, 53.1 ps) |
+| fermata__srnand_1 | S_N-Q delay at ss_125C_1v60 between points: 618.4 ps against 641 ps (slew 1075 ps, 23.7 fF) | 0.71 | 2.31 % (srnand_sn_q_qn1 at ss_125C_1v60, 23.1 ps) |
+| fermata__srnor2b_1 | S-QN delay at tt_125C_1v80 between points: 156.5 ps against 160.4 ps (slew 1075 ps, 0.9176 fF) | 0.49 | 1.23 % (srnor2b_s_qn_q1 at ss_125C_1v60, 200.0 ps) |
+
+## Cost
+
+The latches' NLDM, summed over the cache entries that build/char's latch files name: 24.2
+core-minutes of analyses for the arcs through one gate, 3.3 for the screens, 9.0 for the pulse
+width searches and 9.9 for the pin capacitances, 46.4 in all, with about 2.0 more for loading the
+18 latch circuits (at the run's mean of 6.8 s a load). That is 48.4 core-minutes of analyses and
+loads against the budget of 50; with the worker CPU of the run (1.10 times its analyses and loads)
+it is about 53, so the budget stands in signoff/pending. The same sum for the five gates' NLDM is
+52.0 core-minutes of analyses, down from 70.4 in the clean-clone CI run at commit 8d029b7, since a
+job's first step now comes from the next faster slew.
 
 ## What signoff does with a latch
 
