@@ -275,7 +275,8 @@ Design review, third round
        now comes from the next faster slew's transition on the same load, and an arc on three
        axes runs two screen points before its grid.
      - - src/nldm.rs::tests::jobs_take_the_lightest_needed_loads_first
-       - plan:budget:make-five-cells, plan:budget:latches-nldm
+       - plan:budget:make-five-cells (the latches' NLDM, 49.0 core-minutes against 50, is within
+         its own budget)
        - run: "Latch cell notes", Cost
    * - D4
      - One receiver capacitance does not hold over every driver: the charge up to 50 % moves with

@@ -122,14 +122,17 @@ latch, as a share of its bound (5 % or 2 ps), and the timed paths through the ar
 
 ## Cost
 
-The latches' NLDM, summed over the cache entries that build/char's latch files name: 24.2
-core-minutes of analyses for the arcs through one gate, 3.3 for the screens, 9.0 for the pulse
-width searches and 9.9 for the pin capacitances, 46.4 in all, with about 2.0 more for loading the
-18 latch circuits (at the run's mean of 6.8 s a load). That is 48.4 core-minutes of analyses and
-loads against the budget of 50; with the worker CPU of the run (1.10 times its analyses and loads)
-it is about 53, so the budget stands in signoff/pending. The same sum for the five gates' NLDM is
-52.0 core-minutes of analyses, down from 70.4 in the clean-clone CI run at commit 8d029b7, since a
-job's first step now comes from the next faster slew.
+The clean-clone CI run of commit af504c0 (2026-12-20 23:23 to about 00:20 UTC, 8 cores, no cache)
+ran `make` in 221.9 core-minutes of worker CPU (2021 s wall), against 174.7 in the CI run of commit
+8d029b7 before the latches. Summed over the cache entries that build/char's latch files name, the
+latches' NLDM took 43.2 core-minutes of analyses: 28.1 for the arcs through one gate, 2.3 for the
+screens, 6.3 for the pulse width searches and 6.5 for the pin capacitances. Their 18 circuits took
+about 2.2 more to load (at the run's mean of 7.5 s a load), and at the run's worker CPU of 1.08
+times analyses and loads that is 49.0 core-minutes against the budget of 50. A local `make` that
+shared the machine with other runs (22:27 UTC) measured 46.4 core-minutes of analyses for the same
+jobs, so the margin is within what the machine's load moves. The same sum for the five gates' NLDM
+is 58.2 core-minutes of analyses in that CI run, against 70.4 in the run of 8d029b7, since a job's
+first step now comes from the next faster slew.
 
 ## What signoff does with a latch
 

@@ -133,8 +133,10 @@ related_out_total_output_net_capacitance. OpenSTA 3.1.0 reads such a table but l
 load on the other output, whatever that output drives: in src/paths/sta.rs a made-up latch whose
 S to Q reads 0.1 ns more at 0.02 pF on QN gives the value at no load with 1 fF or 20 fF there.
 ngspice sees that load. In tests/paths_spice.rs at tt_027C_1v80 (the kit's linear ramp, 53.1 ps),
-Q of srnor_1 arrives 133.1 ps after S with QN into one inv_1 input and 159.0 ps with four, and the
-paths with four inv_1 show what OpenSTA misses of it in the endpoint error.
+Q of srnor_1 arrives 133.1 ps after S with QN into one inv_1 input and 159.0 ps with four. char
+leaves every arc through both gates out of the written library, because OpenSTA's reading at zero
+load misses it by 79 to 95 % ("Latch cell notes"), so the six paths through those arcs are not run
+and the paths through one gate are the ones timed.
 
 Left-out arcs. A latch arc that char leaves out of a written cell stands in the corner's manifest
 under arcs_left_out. A path that times such an arc is not run: the bench prints the path with the
@@ -163,8 +165,11 @@ to 4.7 to 6.8 %.
 
 ## Figures
 
-The endpoint error is the worst over the six paths, two transitions and two input edges at each
-corner. Runs, all on this machine on 2026-12-20, each `make JOBS=8` and then
+The endpoint error is the worst over the six gate paths, two transitions and two input edges at each
+corner. The latch paths came later, with the same worst figure at every corner to the
+second decimal: under the `signoff run` of 2026-12-20 23:16 UTC on the build of commit 14ae901, the
+worst latch path was srnor_s_qn_q4 at ff_n40C_1v95 (2.79 %), and fanout4_inv1 stayed the worst
+path at every corner. Runs, all on this machine on 2026-12-20, each `make JOBS=8` and then
 `fermata-check paths --jobs 8` on the library it wrote:
 
 - landed: the library of commit cae7701, kit ramp and pin capacitance as charge over swing;
