@@ -45,7 +45,8 @@ before Q rises. Its tables take that load as a third axis, related_out_total_out
 from 0 to the grid's largest load. OpenSTA 3.1.0 reads such a table but looks it up at zero
 related load whatever the other output carries, so before its grid runs, each such arc is run at
 its fastest slew and lightest load with nothing and with the largest load on the other output.
-Where OpenSTA's reading at zero then misses the table's value by more than the timed-path limit,
+Where the delay or transition at zero then misses the one with the load by more than the
+timed-path limit,
 the arc is left out of the written cell, named with that figure in the cell's characterisation and
 the corner's manifest, and the rest of its grid is not run. An arc that passes the screen runs its
 full grid, with the between-points check on every index_3 plane and index_3's midpoints checked at
@@ -122,7 +123,7 @@ latch, as a share of its bound (5 % or 2 ps), and the timed paths through the ar
 
 ## Cost
 
-The clean-clone CI run of commit af504c0 (2026-12-20 23:23 to about 00:20 UTC, 8 cores, no cache)
+The clean-clone CI run of commit af504c0 (2026-12-20 23:23 to 00:13 UTC, 8 cores, no cache)
 ran `make` in 221.9 core-minutes of worker CPU (2021 s wall), against 174.7 in the CI run of commit
 8d029b7 before the latches. Summed over the cache entries that build/char's latch files name, the
 latches' NLDM took 43.2 core-minutes of analyses: 28.1 for the arcs through one gate, 2.3 for the
