@@ -850,10 +850,6 @@ impl ArcGrid {
         m
     }
 
-    fn needed_at(&self, s: f64, l: f64, r: f64) -> bool {
-        self.needed().get(&(s.to_bits(), r.to_bits())).is_some_and(|ls| ls.contains(&l))
-    }
-
     fn measured(&self, s: f64, l: f64, r: f64) -> bool {
         self.points.get(&pt3(s, l, r)).map_or(false, |p| self.edges.iter().all(|e| p.delay.contains_key(e) && p.slew.contains_key(e)))
     }
@@ -880,7 +876,8 @@ impl ArcGrid {
         let mut slews: Vec<f64> = self.points.keys().map(|k| f64::from_bits(k.0)).chain(needed.keys().map(|k| f64::from_bits(k.0))).collect();
         slews.sort_by(|a, b| a.partial_cmp(b).unwrap());
         slews.dedup();
-        for ((sb, rb), mut ls) in needed {
+        for ((sb, rb), ls) in &needed {
+            let (sb, rb, mut ls) = (*sb, *rb, ls.clone());
             let (s, r) = (f64::from_bits(sb), f64::from_bits(rb));
             let row_measured = self.points.keys().any(|k| k.0 == sb && k.2 == rb && self.measured(s, f64::from_bits(k.1), r));
             let row_running = self.in_flight.iter().any(|k| k.0 == sb && k.2 == rb);
@@ -891,7 +888,7 @@ impl ArcGrid {
             if !row_measured {
                 if let Some(&faster) = slews.iter().filter(|&&x| x < s).last() {
                     let known = self.measured(faster, ls[0], r);
-                    let coming = self.in_flight.contains(&pt3(faster, ls[0], r)) || self.needed_at(faster, ls[0], r);
+                    let coming = self.in_flight.contains(&pt3(faster, ls[0], r)) || needed.get(&(faster.to_bits(), rb)).is_some_and(|x| x.contains(&ls[0]));
                     if !known && coming {
                         continue;
                     }

@@ -412,8 +412,8 @@ impl Step for NldmStep<'_> {
                 return vec![];
             }
             if g.idle() && !g.screened {
-                let limit = self.path_limit_pct.unwrap_or(0.0);
-                match opensta_screen(g, limit) {
+                let screen = self.path_limit_pct.ok_or("no timed-path limit for a latch arc".to_string()).and_then(|limit| opensta_screen(g, limit));
+                match screen {
                     Ok(Some(reason)) => {
                         g.left_out = Some(reason);
                         g.done = true;
