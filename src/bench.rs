@@ -107,6 +107,94 @@ pub fn gate_table(build: &Path, corners: &[String], cells: &[String]) -> Result<
     Ok(out)
 }
 
+/// Every latch's transistor-level study at every corner as a Markdown table a latch, beside its
+/// gate's predictions, then each latch's least resolution rate over the corners that have one. A
+/// latch without a study or a gate without figures fails; a study's own failure is a row with
+/// "none" where a figure is missing, and a note below the table.
+pub fn latch_table(build: &Path, corners: &[String], cells: &[String]) -> Result<String, String> {
+    let mut out = String::new();
+    let mut least = String::new();
+    let show = |x: Option<f64>, scale: f64, digits: usize| x.map_or("none".to_string(), |v| format!("{:.*}", digits, v * scale));
+    let difference = |measured: Option<f64>, predicted: Option<f64>| match (measured, predicted) {
+        (Some(m), Some(p)) if p != 0.0 => Some(100.0 * (m - p) / p),
+        _ => None,
+    };
+    for cell in cells {
+        let mut rows = String::new();
+        let mut gates: Vec<String> = vec![];
+        let mut notes = vec![];
+        let mut rates = vec![];
+        for corner in corners {
+            let ch = read_char(build, corner, cell).map_err(|e| format!("{cell} at {corner}: {e}"))?;
+            let s = ch.latch.ok_or_else(|| format!("{cell} at {corner}: no latch study in build/char"))?;
+            let gate = read_char(build, corner, &s.gate).map_err(|e| format!("{cell} at {corner}: its gate {}: {e}", s.gate))?;
+            let figures = gate.gate.ok_or_else(|| format!("{cell} at {corner}: its gate {} has no gate figures in build/char", s.gate))?;
+            let (predicted_rate, predicted_frequency) = figures.prediction.map_or((None, None), |p| (p.rate, p.frequency));
+            if !gates.contains(&s.gate) {
+                gates.push(s.gate.clone());
+            }
+
+            // Measured figures
+            let halvings = format!("{} ({})", s.halvings.len(), show(s.halvings.last().map(|h| h.tmax), 1e12, 3));
+            let drift = if s.delta0_drift.is_empty() {
+                "none".to_string()
+            } else {
+                s.delta0_drift.iter().map(|d| format!("{:.4}", d * 1e12)).collect::<Vec<_>>().join(" ")
+            };
+            let t_pn = format!("{} / {}", show(s.t_pn[0], 1e12, 2), show(s.t_pn[1], 1e12, 2));
+            let cit = s.cit.map_or("none".to_string(), |(lo, hi)| format!("[{:.4}, {:.4}]", lo * 1e12, hi * 1e12));
+            let oscillates = match s.oscillates {
+                Some(o) => format!("{} ({} of {})", if o { "yes" } else { "no" }, s.oscillation_runs.0, s.oscillation_runs.1),
+                None => "none".to_string(),
+            };
+            // A latch that does not oscillate has no frequency, whatever the file holds
+            let frequency = s.frequency.filter(|_| s.oscillates == Some(true));
+
+            rows.push_str(&format!(
+                "| {corner} | {halvings} | {} | {drift} | {t_pn} | {cit} | {} | {} | {} | {} | {oscillates} | {} | {} | {} |\n",
+                show(s.delta0, 1e12, 4),
+                show(s.tau_m, 1e12, 2),
+                show(s.rate, 1e-9, 3),
+                show(predicted_rate, 1e-9, 3),
+                show(difference(s.rate, predicted_rate), 1.0, 2),
+                show(frequency, 1e-9, 3),
+                show(predicted_frequency, 1e-9, 3),
+                show(difference(frequency, predicted_frequency), 1.0, 2),
+            ));
+            if let Some(f) = &s.failure {
+                notes.push(format!("- {cell} at {corner}: {f}"));
+            }
+            if !s.converged {
+                notes.push(format!("- {cell} at {corner}: not converged after {} halvings", s.halvings.len()));
+            }
+            rates.push((corner.clone(), s.rate));
+        }
+
+        // Table and notes
+        out.push_str(&format!("## {cell} (gate {})\n\n", gates.join(", ")));
+        out.push_str("| corner | halvings (last tmax, ps) | delta0 (ps) | delta0 drift (ps) | t_pn (ps) | CIT (ps) | tau_m (ps) | rate (1/ns) | predicted rate (1/ns) | rate difference (%) | oscillates | f (GHz) | predicted f (GHz) | f difference (%) |\n");
+        out.push_str("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n");
+        out.push_str(&rows);
+        if !notes.is_empty() {
+            out.push_str(&format!("\n{}\n", notes.join("\n")));
+        }
+        out.push('\n');
+
+        // Least rate
+        let none: Vec<&str> = rates.iter().filter(|(_, r)| r.is_none()).map(|(c, _)| c.as_str()).collect();
+        match crate::gate::least_rate(&rates).map_err(|e| format!("{cell}: {e}"))? {
+            Some((c, r)) => least.push_str(&format!("- {cell}: {:.3} per ns at {c}", r * 1e-9)),
+            None => least.push_str(&format!("- {cell}: none")),
+        }
+        if !none.is_empty() {
+            least.push_str(&format!(" (no rate at {})", none.join(", ")));
+        }
+        least.push('\n');
+    }
+    out.push_str(&format!("Least resolution rate over the corners:\n\n{least}"));
+    Ok(out)
+}
+
 /// The figures of every cell at one corner. A cell with no file, no model figures or a figure
 /// that was never measured fails the command, so signoff never reads a default.
 pub fn csm_rows(build: &Path, corner: &str, cells: &[String]) -> Result<String, String> {
@@ -157,6 +245,7 @@ mod tests {
             gate: None,
             pulse_widths: vec![],
             arcs_left_out: vec![],
+            latch: None,
         };
         let p = dir.join("char/tt_027C_1v80");
         std::fs::create_dir_all(&p).unwrap();
@@ -240,6 +329,61 @@ mod tests {
             assert!(t.contains("- x at tt_027C_1v80: the step job failed"), "{t}");
             assert!(t.contains("| x | tt_027C_1v80 | none | 18.00 | none |"), "{t}");
         }
+        std::fs::remove_dir_all(&d).ok();
+    }
+
+    fn save(dir: &Path, ch: &CellChar) {
+        let p = dir.join("char").join(&ch.corner);
+        std::fs::create_dir_all(&p).unwrap();
+        std::fs::write(p.join(format!("{}.json", ch.cell)), serde_json::to_string(ch).unwrap()).unwrap();
+    }
+
+    // Latch x on gate g at three corners: tt holds the lower rate and ff none
+    #[test]
+    fn latch_table_sets_each_study_beside_its_gate() {
+        use crate::charfile::{GateFigures, LatchHalving, LatchStudy};
+        let d = std::env::temp_dir().join(format!("fermata-bench-latches-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        write(&d, "x", None);
+        let base: CellChar = serde_json::from_str(&std::fs::read_to_string(d.join("char/tt_027C_1v80/x.json")).unwrap()).unwrap();
+        let prediction = crate::gate::Prediction { alpha: None, two_omega_tau: None, critical_gain: None, frequency: Some(5e9), region: None, rate: Some(66.2e9), notes: vec![] };
+        let halvings = vec![LatchHalving { tmax: 2e-12, ..Default::default() }, LatchHalving { tmax: 1e-12, ..Default::default() }];
+        let study = |rate: Option<f64>, oscillates: bool, frequency: Option<f64>| LatchStudy {
+            gate: "g".into(),
+            halvings: halvings.clone(),
+            delta0: Some(1.23456e-12),
+            delta0_drift: vec![2e-15],
+            t_pn: [Some(300e-12), Some(310e-12)],
+            cit: Some((1.2e-12, 1.3e-12)),
+            tau_m: rate.map(|r| 1.0 / r),
+            rate,
+            converged: rate.is_some(),
+            oscillates: Some(oscillates),
+            oscillation_runs: (if oscillates { 6 } else { 1 }, 9),
+            frequency,
+            failure: rate.is_none().then(|| "too few points to fit".to_string()),
+            ..Default::default()
+        };
+        for (corner, s) in [("tt_027C_1v80", study(Some(1.368e9), false, None)), ("ss_n40C_1v60", study(Some(2e9), true, Some(3e9))), ("ff_n40C_1v95", study(None, false, None))] {
+            save(&d, &CellChar { cell: "x".into(), corner: corner.into(), latch: Some(s), ..base.clone() });
+            save(&d, &CellChar { cell: "g".into(), corner: corner.into(), gate: Some(GateFigures { prediction: Some(prediction.clone()), ..Default::default() }), ..base.clone() });
+        }
+        for order in [["tt_027C_1v80", "ss_n40C_1v60", "ff_n40C_1v95"], ["ff_n40C_1v95", "ss_n40C_1v60", "tt_027C_1v80"]] {
+            let corners: Vec<String> = order.iter().map(|c| c.to_string()).collect();
+            let t = latch_table(&d, &corners, &["x".into()]).unwrap();
+            // 100 (1.368 - 66.2) / 66.2 = -97.93 %; no oscillation, so no f and no f difference
+            assert!(t.contains("| tt_027C_1v80 | 2 (1.000) | 1.2346 | 0.0020 | 300.00 / 310.00 | [1.2000, 1.3000] | 730.99 | 1.368 | 66.200 | -97.93 | no (1 of 9) | none | 5.000 | none |"), "{t}");
+            assert!(t.contains("| 2.000 | 66.200 | -96.98 | yes (6 of 9) | 3.000 | 5.000 | -40.00 |"), "{t}");
+            assert!(t.contains("| none | none | 66.200 | none | no (1 of 9) | none | 5.000 | none |"), "{t}");
+            assert!(t.contains("- x at ff_n40C_1v95: too few points to fit\n- x at ff_n40C_1v95: not converged after 2 halvings"), "{t}");
+            assert!(t.contains("- x: 1.368 per ns at tt_027C_1v80 (no rate at ff_n40C_1v95)"), "{t}");
+        }
+        let corners = ["tt_027C_1v80".to_string(), "ss_n40C_1v60".to_string()];
+        std::fs::remove_file(d.join("char/ss_n40C_1v60/g.json")).unwrap();
+        let e = latch_table(&d, &corners, &["x".into()]).unwrap_err();
+        assert!(e.contains("x at ss_n40C_1v60: its gate g"), "{e}");
+        save(&d, &CellChar { cell: "x".into(), corner: "tt_027C_1v80".into(), latch: None, ..base.clone() });
+        assert!(latch_table(&d, &corners, &["x".into()]).unwrap_err().contains("x at tt_027C_1v80: no latch study"));
         std::fs::remove_dir_all(&d).ok();
     }
 }

@@ -156,6 +156,101 @@ pub struct CellChar {
     /// Arcs that `arcs` holds no tables for, because they were left out
     #[serde(default, skip_serializing_if = "Vec::is_empty")]
     pub arcs_left_out: Vec<ArcLeftOut>,
+    /// A latch's transistor-level study (latch.rs)
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub latch: Option<LatchStudy>,
+}
+
+/// One run of decks/latch.sp at input timing δ (s)
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq, Default)]
+pub struct LatchRun {
+    pub delta: f64,
+    /// The sign of V_Q - V_QN once it exceeded 100 mV; none where it had not by the limit
+    pub q_high: Option<bool>,
+    /// Both outputs in their logic regions before the limit (runs that go on to resolution)
+    pub resolved: bool,
+    /// From the first input's crossing to the moving output's last entry into its region (s)
+    pub t_p: Option<f64>,
+    /// Crossings of V_m by V_Q with the hysteresis, from release to the run's end
+    pub crossings: Option<u32>,
+    pub oscillates: Option<bool>,
+    /// From the rising crossings (Hz), where it oscillates
+    pub frequency: Option<f64>,
+    /// The run's cache key
+    pub key: String,
+}
+
+/// A t_p point at δ0 + side 10^-exponent s
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq, Default)]
+pub struct LatchPoint {
+    pub side: i8,
+    pub exponent: i32,
+    pub run: LatchRun,
+}
+
+/// A point left out of the fit: it moved by more than 1 % between the last two halvings (none:
+/// it has a t_p in one and not in the other)
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq, Default)]
+pub struct MovedPoint {
+    pub side: i8,
+    pub exponent: i32,
+    pub moved: Option<f64>,
+}
+
+/// One pass of the study at one largest timestep
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq, Default)]
+pub struct LatchHalving {
+    pub tmax: f64,
+    /// t_p at δ = -200 ps and +200 ps, and those runs, which are also the bisection's first bracket
+    pub t_pn: [Option<f64>; 2],
+    pub nominal: Vec<LatchRun>,
+    pub delta0: Option<f64>,
+    /// The last bracket, the bisection's steps, and the midpoint that had not split by the limit
+    pub bracket: Option<(f64, f64)>,
+    pub bisection_steps: u32,
+    pub unresolved_at: Option<f64>,
+    pub bisection_runs: Vec<LatchRun>,
+    pub points: Vec<LatchPoint>,
+    /// Offsets below and above δ0 of the critical input timing's edges (s), and their runs
+    pub cit_edges: [Option<f64>; 2],
+    pub cit_runs: Vec<LatchRun>,
+    /// τ_m of this halving alone, over its points inside the critical input timing
+    pub tau_m: Option<f64>,
+}
+
+/// The transistor-level latch study of one latch at one corner (s, Hz)
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq, Default)]
+pub struct LatchStudy {
+    /// The latch's gate and its V_m (from decks/transfer.sp), the level of the crossings
+    pub gate: String,
+    pub v_m: Option<f64>,
+    pub halvings: Vec<LatchHalving>,
+    /// From the last halving, and δ0's change from each halving to the next
+    pub delta0: Option<f64>,
+    pub delta0_drift: Vec<f64>,
+    pub t_pn: [Option<f64>; 2],
+    /// The critical input timing as an interval of δ
+    pub cit: Option<(f64, f64)>,
+    /// τ_m below and above δ0 with their point counts, τ_m (their mean) and the rate 1/τ_m
+    pub tau_sides: Option<(f64, f64)>,
+    pub fit_points: (usize, usize),
+    pub tau_m: Option<f64>,
+    pub rate: Option<f64>,
+    /// (τ_m - τ_m before) / τ_m before, over the same points, between the last two halvings
+    pub tau_change: Option<f64>,
+    pub converged: bool,
+    pub numerically_unresolved: Vec<MovedPoint>,
+    /// Whether most of the points inside the critical input timing oscillate: (oscillating, all)
+    pub oscillates: Option<bool>,
+    pub oscillation_runs: (usize, usize),
+    pub frequency: Option<f64>,
+    /// Why a figure is missing
+    pub failure: Option<String>,
+    /// Every run's cache key, the transfer's first
+    pub cache_keys: Vec<String>,
+    /// Runs and their seconds of analysis, cached runs not counted
+    pub runs: u32,
+    pub analysis_seconds: f64,
 }
 
 /// A latch gate's parameters at one corner (V, s, 1/s), each with the runs that made it

@@ -10,6 +10,7 @@ pub mod deck;
 pub mod driver;
 pub mod gate;
 pub mod kit;
+pub mod latch;
 pub mod lef;
 pub mod liberty;
 pub mod measure;

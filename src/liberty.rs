@@ -662,6 +662,7 @@ mod tests {
             gate: None,
             pulse_widths: vec![],
             arcs_left_out: vec![],
+            latch: None,
         }
     }
 

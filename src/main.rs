@@ -76,6 +76,24 @@ enum Command {
         #[arg(long, value_name = "DIR", default_value = "build")]
         build: PathBuf,
     },
+    /// Print every latch's transistor-level study at every corner from build/char beside its
+    /// gate's predictions, a Markdown table a latch, and each latch's least resolution rate
+    Latches {
+        #[arg(long, value_name = "DIR", default_value = "build")]
+        build: PathBuf,
+    },
+    /// Run the transistor-level latch study alone on the latches named (every latch where none
+    /// is) and write BUILD/latch/CORNER/CELL.json; char runs it with the rest into build/char
+    LatchStudy {
+        /// Corners to run, comma-separated
+        #[arg(long, value_name = "C1,C2")]
+        corners: Option<String>,
+        /// Latches to run, comma-separated
+        #[arg(long, value_name = "X,Y")]
+        cells: Option<String>,
+        #[command(flatten)]
+        run: RunArgs,
+    },
     /// One libngspice session; started by the pool, not by hand
     Worker,
 }
@@ -232,6 +250,15 @@ fn gates(build: &Path) -> Result<i32, String> {
     Ok(0)
 }
 
+fn latches(build: &Path) -> Result<i32, String> {
+    let root = std::env::current_dir().map_err(|e| e.to_string())?;
+    let limits = fermata_check::corners::LimitsFile::read(&root.join("signoff/fermata.limits.toml"))?;
+    let corners: Vec<String> = limits.corners.iter().map(|c| c.name.clone()).collect();
+    let cells: Vec<String> = cells::load_library(&root)?.cells.into_iter().filter(|c| c.kind == cells::Kind::Latch && c.latch.is_some()).map(|c| c.name).collect();
+    print!("{}", fermata_check::bench::latch_table(build, &corners, &cells)?);
+    Ok(0)
+}
+
 fn main() {
     let words: Vec<String> = std::env::args().skip(1).collect();
     let command = format!("fermata-check {}", words.join(" "));
@@ -243,6 +270,7 @@ fn main() {
             options(run, vec![], vec![], command).and_then(|o| points::run(&o.root, &o.build, Path::new(&file), o.jobs, o.cache)),
         ),
         Command::Gates { build } => report("gates", gates(&build)),
+        Command::Latches { build } => report("latches", latches(&build)),
         Command::DriverWaveform { run } => report("driver-waveform", options(run, vec![], vec![], command).and_then(|o| driver_waveform(&o.root, &o.build))),
         Command::Paths { corners, run } => report(
             "paths",
@@ -255,6 +283,10 @@ fn main() {
             }),
         ),
         Command::Bench { what, corner, cells, build } => report("bench", bench(&what, corner, list(cells.as_deref()), &build)),
+        Command::LatchStudy { corners, cells, run } => report(
+            "latch-study",
+            options(run, list(corners.as_deref()), list(cells.as_deref()), command).and_then(|o| char::run_study(&o)),
+        ),
         Command::Char { corners, cells, run } => report(
             "char",
             options(run, list(corners.as_deref()), list(cells.as_deref()), command).and_then(|o| char::run(&o)),
@@ -324,6 +356,15 @@ mod tests {
         assert!(matches!(parse(&["pending", "signoff/pending"]).unwrap(), Command::Pending { .. }));
         assert!(parse(&["pending"]).is_err());
         assert!(matches!(parse(&["worker"]).unwrap(), Command::Worker));
+    }
+
+    #[test]
+    fn latches_reads_build_by_default() {
+        let Command::Latches { build } = parse(&["latches"]).unwrap() else { panic!() };
+        assert_eq!(build, PathBuf::from("build"));
+        let Command::Latches { build } = parse(&["latches", "--build", "/tmp/b"]).unwrap() else { panic!() };
+        assert_eq!(build, PathBuf::from("/tmp/b"));
+        assert!(parse(&["latches", "--corners", "a"]).is_err());
     }
 
     #[test]

@@ -202,6 +202,85 @@ pub fn integral(t: &[f64], y: &[f64], t0: f64, t1: f64) -> Result<f64, String> {
     Ok(sum)
 }
 
+/// The last crossing of `level` in the direction `edge` at or after `after`: where the wave enters
+/// the region past the level and stays in it. None where it never crosses there.
+pub fn last_crossing(t: &[f64], v: &[f64], level: f64, edge: Edge, after: f64) -> Result<Option<f64>, String> {
+    check_wave(t, v)?;
+    if !level.is_finite() || !after.is_finite() {
+        return Err(format!("last crossing: level {level}, start time {after}"));
+    }
+    let start = t.partition_point(|&ti| ti < after).saturating_sub(1);
+    let mut last = None;
+    for i in start..t.len() - 1 {
+        let (v0, v1) = (v[i], v[i + 1]);
+        let crosses = match edge {
+            Edge::Rise => v0 < level && level <= v1,
+            Edge::Fall => v0 > level && level >= v1,
+        };
+        if !crosses {
+            continue;
+        }
+        let dt = t[i + 1] - t[i];
+        let tc = if dt == 0.0 { t[i] } else { t[i] + (level - v0) / (v1 - v0) * dt };
+        if tc >= after {
+            last = Some(tc);
+        }
+    }
+    Ok(last)
+}
+
+/// The crossings of `level` at or after `after`, with hysteresis: the wave is first placed on one
+/// side, by where it lies past `level` by `hysteresis`, and a crossing counts when it next passes
+/// `level` by `hysteresis` on the other side. Each crossing is timed where the wave last passed
+/// `level` itself before that, interpolated. (time, true for rising) in order.
+pub fn hysteresis_crossings(t: &[f64], v: &[f64], level: f64, hysteresis: f64, after: f64) -> Result<Vec<(f64, bool)>, String> {
+    check_wave(t, v)?;
+    if !level.is_finite() || !after.is_finite() || !(hysteresis > 0.0) || !hysteresis.is_finite() {
+        return Err(format!("crossings: level {level}, hysteresis {hysteresis}, start time {after}"));
+    }
+    let start = t.partition_point(|&ti| ti < after);
+    // The side the wave is on: Some(true) above level + h, Some(false) below level - h
+    let mut side: Option<bool> = None;
+    // The time the wave last passed `level` itself
+    let mut at_level: Option<f64> = None;
+    let mut out = vec![];
+    for i in start..t.len() {
+        let x = v[i];
+        if i > start {
+            let (v0, t0) = (v[i - 1], t[i - 1]);
+            if (v0 < level && level <= x) || (v0 > level && level >= x) {
+                let dt = t[i] - t0;
+                at_level = Some(if dt == 0.0 { t0 } else { t0 + (level - v0) / (x - v0) * dt });
+            }
+        }
+        let now = if x >= level + hysteresis {
+            Some(true)
+        } else if x <= level - hysteresis {
+            Some(false)
+        } else {
+            None
+        };
+        match (side, now) {
+            (None, Some(s)) => side = Some(s),
+            (Some(a), Some(b)) if a != b => {
+                out.push((at_level.unwrap_or(t[i]), b));
+                side = Some(b);
+            }
+            _ => {}
+        }
+    }
+    Ok(out)
+}
+
+/// The mean period of the rising crossings: (last - first) / (count - 1); None with fewer than two
+pub fn rising_period(crossings: &[(f64, bool)]) -> Option<f64> {
+    let rising: Vec<f64> = crossings.iter().filter(|c| c.1).map(|c| c.0).collect();
+    if rising.len() < 2 {
+        return None;
+    }
+    Some((rising[rising.len() - 1] - rising[0]) / (rising.len() - 1) as f64)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -408,5 +487,35 @@ mod tests {
         assert!(integral(&[0.0, 1.0], &[0.0, f64::NAN], 0.0, 1.0).is_err());
         assert!(delay(&[], &[], Edge::Rise, 0.5, &[], Edge::Rise, 0.5, 0.0).is_err());
         assert!(crossing(&[0.0, 1.0], &[0.0, 1.0], f64::NAN, Edge::Rise, 0.0).is_err());
+    }
+
+    #[test]
+    fn last_crossing_takes_the_entry_that_stays() {
+        let t = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0];
+        let v = [0.0, 1.0, 0.0, 0.5, 1.0, 1.0];
+        assert_eq!(last_crossing(&t, &v, 0.9, Edge::Rise, 0.0).unwrap(), Some(3.8));
+        assert_eq!(last_crossing(&t, &v, 0.9, Edge::Fall, 0.0).unwrap(), Some(1.1));
+        assert_eq!(last_crossing(&t, &v, 1.5, Edge::Rise, 0.0).unwrap(), None);
+        assert!(last_crossing(&t, &v[..5], 0.9, Edge::Rise, 0.0).is_err());
+    }
+
+    #[test]
+    fn crossings_need_the_hysteresis_band_passed() {
+        // A wave about 1.0 with swings of 0.05 inside the band of 0.1, then a swing out and back
+        let t: Vec<f64> = (0..8).map(|k| k as f64).collect();
+        let v = [0.8, 1.05, 0.95, 1.05, 1.2, 0.95, 0.8, 1.3];
+        let c = hysteresis_crossings(&t, &v, 1.0, 0.1, 0.0).unwrap();
+        // Below at 0; the first pass of 1.1 is at 4, timed at the last crossing of 1.0 (between 2 and 3)
+        assert_eq!(c.len(), 3);
+        assert!((c[0].0 - 2.5).abs() < 1e-12 && c[0].1);
+        assert!((c[1].0 - 4.8).abs() < 1e-12 && !c[1].1);
+        assert!((c[2].0 - 6.4).abs() < 1e-12 && c[2].1);
+        assert_eq!(rising_period(&c), Some(6.4 - 2.5));
+        // Just inside the band: no crossing at all
+        let w = [0.91, 1.09, 0.91, 1.09];
+        assert!(hysteresis_crossings(&t[..4], &w, 1.0, 0.1, 0.0).unwrap().is_empty());
+        assert_eq!(rising_period(&[(1.0, true), (2.0, false)]), None);
+        assert!(hysteresis_crossings(&t[..4], &w, 1.0, 0.0, 0.0).is_err());
+        assert!(hysteresis_crossings(&t[..4], &w[..3], 1.0, 0.1, 0.0).is_err());
     }
 }

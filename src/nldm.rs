@@ -396,7 +396,7 @@ pub fn arc_job(id: String, cell: &Cell, arc: &ArcSpec, e: InEdge, slew: f64, loa
         alterparams: ap,
         alters: vec![],
         analysis: analysis(start, end, tmax),
-        stop: Some(Stop { after: start + end, reach }),
+        stop: Some(Stop::on_reach(start + end, reach)),
         measures,
         sweeps: vec![],
     })
@@ -463,7 +463,7 @@ pub fn pincap_job(id: String, cell: &Cell, pin: &str, side: &BTreeMap<String, bo
         alterparams: ap,
         alters: vec![],
         analysis: analysis(start, end, TMAX_FLOOR),
-        stop: Some(Stop { after: start + end, reach }),
+        stop: Some(Stop::on_reach(start + end, reach)),
         measures: vec![
             Measure::Integral { name: "charge".into(), vec: source.clone(), t0: start, t1: None },
             Measure::Integral { name: "charge_threshold".into(), vec: source, t0: start, t1: Some(crossing) },
@@ -619,7 +619,7 @@ pub fn pulse_job(id: String, cell: &Cell, pin: &str, run: PulseRun, slew: f64, l
     let start = edge_start(cell);
     let crossing = threshold_time(lv.h, slew, e)?;
     let (width, stop_at, stop) = match run {
-        PulseRun::Held => (NO_PULSE, start + end + SETTLE_LIMIT, Some(Stop { after: start + end, reach: vec![(out_node(&output, 1), Edge::Rise, lv.settled(Edge::Rise))] })),
+        PulseRun::Held => (NO_PULSE, start + end + SETTLE_LIMIT, Some(Stop::on_reach(start + end, vec![(out_node(&output, 1), Edge::Rise, lv.settled(Edge::Rise))]))),
         PulseRun::Width { width, t_pn } => (width, start + crossing + 1.2 * t_pn, None),
         PulseRun::Settle { width, t_pn } => (width, start + width + end + 20.0 * t_pn, None),
     };

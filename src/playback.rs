@@ -366,7 +366,7 @@ pub fn job(corner: &Corner, cell: &Cell, p: &Point, lv: &Levels, tmax: f64) -> R
         alterparams: ap,
         alters: vec![],
         analysis: format!("tran {} {} 0 {}", num(TMAX_FLOOR), num(stop_at), num(tmax.max(TMAX_FLOOR))),
-        stop: Some(Stop { after: EDGE_START + skew + end, reach }),
+        stop: Some(Stop::on_reach(EDGE_START + skew + end, reach)),
         measures,
         sweeps: vec![],
     })

@@ -131,7 +131,7 @@ fn a_charge_up_to_the_stop_condition_repeats_exactly() {
         alterparams: vec![],
         alters: vec![],
         analysis: "tran 1e-12 1e-8 0 1e-12".into(),
-        stop: Some(Stop { after: 4e-11, reach: vec![("b".into(), Edge::Rise, 1.782)] }),
+        stop: Some(Stop::on_reach(4e-11, vec![("b".into(), Edge::Rise, 1.782)])),
         sweeps: vec![],
         measures: vec![Measure::Integral { name: "charge".into(), vec: "i(vpin_a)".into(), t0: 1e-11, t1: None }],
     };

@@ -24,6 +24,14 @@ pub enum Measure {
     Reach { name: String, vec: String, edge: Edge, level: f64, after: f64, required: bool },
     /// The vector's last value
     Last { name: String, vec: String },
+    /// The last crossing of `level` in the direction of `edge` after `after` (s): where a wave
+    /// enters a region and stays in it. A wave that never crosses gives no value.
+    LastReach { name: String, vec: String, edge: Edge, level: f64, after: f64 },
+    /// How many times the vector crosses `level` after `after`, each crossing counted once the
+    /// wave has passed `level` by `hysteresis` on the other side (measure::hysteresis_crossings)
+    Crossings { name: String, vec: String, level: f64, hysteresis: f64, after: f64 },
+    /// The mean period of the rising crossings of the same kind; no value with fewer than two
+    RisingPeriod { name: String, vec: String, level: f64, hysteresis: f64, after: f64 },
 }
 
 /// A further analysis on the same reset circuit, after its alters (DC sweeps and AC points)
@@ -34,18 +42,67 @@ pub struct Sweep {
 }
 
 /// Halts a run once time has passed `after` and every vector has reached its level (at or above
-/// for Rise). A run that reaches its end time first fails, so the end time is a limit.
+/// for Rise), and `split` holds where it is given. A run that reaches its end time first fails,
+/// unless `end_is_limit`: then it ends there unhalted, and its value `stop_met` is 1 where the
+/// condition was met and 0 where it was not.
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub struct Stop {
     pub after: f64,
     pub reach: Vec<(String, Edge, f64)>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub split: Option<Split>,
+    #[serde(default, skip_serializing_if = "std::ops::Not::not")]
+    pub end_is_limit: bool,
+}
+
+/// Two vectors apart: |a - b| above `difference`, the one that leads in the direction of `leader`
+/// (the higher for Rise, the lower for Fall) past its level, and, where `rails` = (low, high) is
+/// given, one of them at or above high while the other is at or below low (a latch that has
+/// resolved), all of it without a break for `hold` (s). The leader's level keeps an output that an
+/// input edge pushes past its starting rail from counting as a split, and the hold keeps outputs
+/// that ring in common mode, slightly out of phase, from counting at one instant of a cycle.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct Split {
+    pub a: String,
+    pub b: String,
+    pub difference: f64,
+    pub leader: (Edge, f64),
+    pub rails: Option<(f64, f64)>,
+    pub hold: f64,
+}
+
+impl Split {
+    pub fn holds(&self, a: f64, b: f64) -> bool {
+        if !((a - b).abs() > self.difference) {
+            return false;
+        }
+        let led = match self.leader {
+            (Edge::Rise, level) => a.max(b) >= level,
+            (Edge::Fall, level) => a.min(b) <= level,
+        };
+        if !led {
+            return false;
+        }
+        match self.rails {
+            None => true,
+            Some((lo, hi)) => (a >= hi && b <= lo) || (b >= hi && a <= lo),
+        }
+    }
+}
+
+impl Stop {
+    /// Halts once every vector has reached its level after `after`
+    pub fn on_reach(after: f64, reach: Vec<(String, Edge, f64)>) -> Stop {
+        Stop { after, reach, split: None, end_is_limit: false }
+    }
 }
 
 impl Measure {
     pub fn name(&self) -> &str {
         match self {
             Measure::Delay { name, .. } | Measure::Slew { name, .. } | Measure::Integral { name, .. } | Measure::Vector { name, .. } => name,
-            Measure::Reach { name, .. } | Measure::Last { name, .. } => name,
+            Measure::Reach { name, .. } | Measure::Last { name, .. } | Measure::LastReach { name, .. } => name,
+            Measure::Crossings { name, .. } | Measure::RisingPeriod { name, .. } => name,
         }
     }
 }
@@ -133,7 +190,7 @@ pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
     let met = met_at.lock().unwrap().is_some();
     let points = match run {
         Ok((RunEnd::Halted, p)) => p,
-        Ok((RunEnd::Finished, p)) if job.stop.is_none() || met => p,
+        Ok((RunEnd::Finished, p)) if job.stop.as_ref().is_none_or(|st| st.end_is_limit) || met => p,
         Ok((RunEnd::Finished, p)) => {
             return Err(fail(format!("not settled by the end of '{}' ({p} time points): the stop condition {:?} was not met", commands[last], job.stop), s))
         }
@@ -165,6 +222,9 @@ pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
         vec![]
     };
     let mut values = BTreeMap::new();
+    if job.stop.as_ref().is_some_and(|st| st.end_is_limit) {
+        values.insert("stop_met".to_string(), if met { 1.0 } else { 0.0 });
+    }
     for m in job.measures.iter().filter(|m| !matches!(m, Measure::Vector { .. })) {
         let r = (|| -> Result<f64, String> {
             match m {
@@ -194,12 +254,26 @@ pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
                     }
                 }
                 Measure::Last { vec, .. } => get(vec)?.last().copied().ok_or_else(|| "empty vector".to_string()),
+                Measure::LastReach { vec, edge, level, after, .. } => {
+                    let v = get(vec)?;
+                    measure::check_wave(&time, &v)?;
+                    Ok(measure::last_crossing(&time, &v, *level, *edge, *after)?.unwrap_or(f64::NAN))
+                }
+                Measure::Crossings { vec, level, hysteresis, after, .. } => {
+                    let v = get(vec)?;
+                    Ok(measure::hysteresis_crossings(&time, &v, *level, *hysteresis, *after)?.len() as f64)
+                }
+                Measure::RisingPeriod { vec, level, hysteresis, after, .. } => {
+                    let v = get(vec)?;
+                    let c = measure::hysteresis_crossings(&time, &v, *level, *hysteresis, *after)?;
+                    Ok(measure::rising_period(&c).unwrap_or(f64::NAN))
+                }
                 Measure::Vector { .. } => unreachable!(),
             }
         })();
         match r {
             // A crossing that need not exist and does not
-            Ok(x) if x.is_nan() && matches!(m, Measure::Reach { required: false, .. }) => {}
+            Ok(x) if x.is_nan() && matches!(m, Measure::Reach { required: false, .. } | Measure::LastReach { .. } | Measure::RisingPeriod { .. }) => {}
             Ok(x) => {
                 values.insert(m.name().to_string(), x);
             }
@@ -241,21 +315,26 @@ pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
 /// Asks to halt once the stop condition holds, and keeps the time it first held in `met_at`.
 fn watcher(stop: Stop, met_at: std::sync::Arc<std::sync::Mutex<Option<f64>>>) -> Box<dyn FnMut(&[(String, f64)]) -> bool + Send> {
     let mut reached = vec![false; stop.reach.len()];
-    let mut index: Option<(usize, Vec<Option<usize>>)> = None;
+    let mut split_since: Option<f64> = None;
+    let mut index: Option<(usize, Vec<Option<usize>>, Option<(usize, usize)>)> = None;
     Box::new(move |vals: &[(String, f64)]| {
-        let (ti, idx) = index.get_or_insert_with(|| {
+        let (ti, idx, split_idx) = index.get_or_insert_with(|| {
             let norm = |n: &str| {
                 let l = n.to_ascii_lowercase();
                 l.strip_prefix("v(").and_then(|x| x.strip_suffix(')')).map(|x| x.to_string()).unwrap_or(l)
             };
-            let ti = vals.iter().position(|(n, _)| norm(n) == "time").unwrap_or(usize::MAX);
-            let idx = stop.reach.iter().map(|(v, _, _)| vals.iter().position(|(n, _)| norm(n) == v.to_ascii_lowercase())).collect();
-            (ti, idx)
+            let find = |v: &str| vals.iter().position(|(n, _)| norm(n) == norm(v));
+            let ti = find("time").unwrap_or(usize::MAX);
+            let idx = stop.reach.iter().map(|(v, _, _)| find(v)).collect();
+            // A split on a vector that is not sent never holds, so the run goes to its end.
+            let split_idx = stop.split.as_ref().and_then(|s| Some((find(&s.a)?, find(&s.b)?)));
+            (ti, idx, split_idx)
         });
         let Some((_, t)) = vals.get(*ti) else { return false };
         if *t < stop.after {
             return false;
         }
+
         for (k, (_, edge, level)) in stop.reach.iter().enumerate() {
             if let Some(Some(i)) = idx.get(k) {
                 let v = vals[*i].1;
@@ -266,7 +345,20 @@ fn watcher(stop: Stop, met_at: std::sync::Arc<std::sync::Mutex<Option<f64>>>) ->
                 reached[k] |= ok;
             }
         }
-        let all = reached.iter().all(|r| *r);
+        let split = match (&stop.split, split_idx) {
+            (None, _) => true,
+            (Some(sp), Some((ia, ib))) => {
+                if sp.holds(vals[*ia].1, vals[*ib].1) {
+                    let from = *split_since.get_or_insert(*t);
+                    *t - from >= sp.hold
+                } else {
+                    split_since = None;
+                    false
+                }
+            }
+            (Some(_), None) => false,
+        };
+        let all = reached.iter().all(|r| *r) && split;
         if all {
             let mut m = met_at.lock().unwrap();
             if m.is_none() {

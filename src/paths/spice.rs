@@ -377,7 +377,7 @@ pub fn job(paths: &[&PathDef], lib: &Library, header: &KitHeader, corner: &Corne
         alterparams,
         alters: vec![],
         analysis: format!("tran {} {} 0 {}", num(TMAX_FLOOR), num(EDGE_START + last_end + SETTLE_LIMIT), num(TMAX_FLOOR)),
-        stop: Some(Stop { after: EDGE_START + last_end, reach }),
+        stop: Some(Stop::on_reach(EDGE_START + last_end, reach)),
         measures,
         sweeps: vec![],
     })

@@ -5,6 +5,7 @@
 pub mod capacitance;
 pub mod csm;
 pub mod gate;
+pub mod latch;
 pub mod nldm;
 pub mod playback;
 

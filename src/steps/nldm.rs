@@ -521,6 +521,7 @@ fn cell_char(cell: &Cell, u: &Unit, run: &RunInfo, path_limit_pct: Option<f64>) 
         gate: None,
         pulse_widths,
         arcs_left_out,
+        latch: None,
     })
 }
 

@@ -1,0 +1,711 @@
+//! The transistor-level latch study (architecture, Metastability: transistor-level latch runs), the
+//! part that decides: which runs come next, how a run is read, the bisection on δ for δ0, the
+//! edges of the critical input timing, the fit of τ_m and the convergence over halvings of the
+//! largest timestep. steps/latch.rs turns its runs into jobs on decks/latch.sp.
+//!
+//! δ is positive when R lags S. Both inputs are held active and released; the input released last
+//! wins, so the two ends of δ = ±200 ps resolve to opposite states.
+
+use crate::charfile::{LatchHalving, LatchRun, LatchStudy};
+use serde::{Deserialize, Serialize};
+
+/// Each input edge (s)
+pub const EDGE: f64 = 5e-12;
+/// The first input's edge starts here (s); the DC point before it holds both inputs active.
+pub const RELEASE: f64 = 50e-12;
+/// |δ| of the nominal runs, t_pn (s)
+pub const NOMINAL_DELTA: f64 = 200e-12;
+/// A run is called by the sign of V_Q - V_QN once it exceeds this (V).
+pub const SPLIT: f64 = 0.1;
+/// An output has entered its logic region at this share of VDD from the rail it left
+pub const REGION_SHARE: f64 = 0.9;
+/// A split, or a resolution, counts once it has held without a break this long (s). Two outputs
+/// that ring in common mode slightly out of phase meet either condition for less than half a
+/// period in each cycle; the slowest ringing is the buffered NOR latch's near 3.05 GHz at
+/// ss_n40C_1v60 (half a period 164 ps; `fermata-check latch-study` of 2026-12-21 03:22 UTC), and
+/// the hold is half as long again.
+pub const HOLD: f64 = 250e-12;
+/// The largest timestep of the first pass, and how often it is halved at most
+pub const FIRST_TMAX: f64 = 2e-12;
+pub const MAX_HALVINGS: usize = 3;
+/// Simulated time after the last input edge: sized from Δ = 1e-19 s at the slowest latch and corner
+/// (the NAND latch at ss_n40C_1v60, τ_m near 1.0 ns, t_p near 16.6 ns at 1e-19 s) with a margin.
+pub const LIMIT: f64 = 25e-9;
+/// The bisection ends at this bracket width (s) or step count.
+pub const BISECT_WIDTH: f64 = 1e-18;
+pub const BISECT_STEPS: u32 = 60;
+/// t_p points at δ0 ± 10^-k s
+pub const OFFSET_EXPONENTS: [i32; 7] = [11, 12, 13, 14, 15, 16, 17];
+/// The critical input timing: t_p above this share of t_pn
+pub const CIT_FACTOR: f64 = 1.1;
+/// Each edge of the critical input timing is sought between these offsets from δ0 (s), by
+/// bisection on the logarithm, to this ratio of the bracket's ends.
+pub const CIT_INNER: f64 = 1e-17;
+pub const CIT_OUTER: f64 = 200e-12;
+pub const CIT_RATIO: f64 = 1.01;
+/// τ_m and the t_p points must agree within this share between the last two halvings.
+pub const AGREE: f64 = 0.01;
+/// Points a side the fit needs
+pub const MIN_FIT_POINTS: usize = 4;
+/// Crossings of V_m: the hysteresis as a share of VDD, and how many make an oscillation
+pub const HYSTERESIS_SHARE: f64 = 0.05;
+pub const OSCILLATION_CROSSINGS: u32 = 3;
+
+/// What a run is for: Call runs halt once V_Q and V_QN are SPLIT apart and give only the winner;
+/// Full runs go on until both outputs are in their logic regions and give t_p and the crossings.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
+pub enum RunKind {
+    Call,
+    Full,
+}
+
+/// The output that leads must have moved SPLIT from the rail both outputs start at (0 V in a NOR
+/// latch, VDD in a NAND latch): an input edge that pushes an output past its rail by coupling is
+/// no split.
+pub fn leader(nand: bool, vdd: f64) -> (crate::measure::Edge, f64) {
+    if nand {
+        (crate::measure::Edge::Fall, vdd - SPLIT)
+    } else {
+        (crate::measure::Edge::Rise, SPLIT)
+    }
+}
+
+/// The sign of V_Q - V_QN where the two are split as the run's stop condition counts it
+pub fn called(q: f64, qn: f64, nand: bool, vdd: f64) -> Option<bool> {
+    let led = match leader(nand, vdd) {
+        (crate::measure::Edge::Rise, level) => q.max(qn) >= level,
+        (crate::measure::Edge::Fall, level) => q.min(qn) <= level,
+    };
+    if !led {
+        None
+    } else if q - qn > SPLIT {
+        Some(true)
+    } else if qn - q > SPLIT {
+        Some(false)
+    } else {
+        None
+    }
+}
+
+/// The release times (t_s, t_r) of the set and reset inputs for δ
+pub fn release_times(delta: f64) -> (f64, f64) {
+    (RELEASE + (-delta).max(0.0), RELEASE + delta.max(0.0))
+}
+
+/// Where the first input edge (a half cosine from RELEASE) reaches the paper's reference level: a
+/// falling NOR input at 0.1 VDD, a rising NAND input at 0.9 VDD, each 90 % of its swing, which
+/// the cosine makes at acos(1 - 2 0.9) / pi of the edge.
+pub fn first_input_crossing() -> f64 {
+    RELEASE + EDGE * (1.0 - 2.0 * REGION_SHARE).acos() / std::f64::consts::PI
+}
+
+/// Edges that start within GRID_SPAN of the first are sampled at GRID_STEP (s): sampled at the
+/// largest step alone, a 5 ps edge moved t_p at equal offsets by 1.3 % between 0.5 and 0.125 ps
+/// (fermata__srnor_1 at ss_027C_1v60, 10 fs from δ0, plain ngspice), and by 0.04 % with these.
+pub const GRID_STEP: f64 = 0.05e-12;
+pub const GRID_SPAN: f64 = 20e-12;
+
+/// The breakpoint grid of decks/latch.sp as PWL pairs, a corner at every step
+pub fn grid_pwl() -> String {
+    let n = ((EDGE + GRID_SPAN) / GRID_STEP).round() as usize;
+    let mut pairs = vec!["0 0".to_string()];
+    for k in 0..=n {
+        pairs.push(format!("{:e} {}", RELEASE + k as f64 * GRID_STEP, (k + 1) % 2));
+    }
+    pairs.join(" ")
+}
+
+/// The runs' end, the same for every δ: the latest edge's end plus the limit. An end that moved
+/// with δ would leave ngspice a last step of |δ| less a round time, far below its least step.
+pub fn end_time() -> f64 {
+    RELEASE + NOMINAL_DELTA + EDGE + LIMIT
+}
+
+/// A run's values as the job's measures give them: q_end and qn_end always; for a Full run q_in
+/// and qn_in (where each output last entered the region it moves to), crossings and period (of V_Q
+/// about V_m). t_p is from the first input's crossing, first_input_crossing.
+pub fn read_run(kind: RunKind, delta: f64, nand: bool, vdd: f64, values: &std::collections::BTreeMap<String, f64>, key: &str) -> Result<LatchRun, String> {
+    let get = |n: &str| values.get(n).copied().ok_or_else(|| format!("latch run at delta {delta:e} s: no value {n}"));
+    let (q, qn, met) = (get("q_end")?, get("qn_end")?, get("stop_met")?);
+    if !(q.is_finite() && qn.is_finite()) || !(met == 0.0 || met == 1.0) {
+        return Err(format!("latch run at delta {delta:e} s: outputs {q} and {qn} V, stop met {met}"));
+    }
+    let met = met == 1.0;
+    // Where the stop was met the outputs are still apart at the run's end, since the halt comes a
+    // few steps later; where it was not, the end is the limit and calls nothing.
+    let q_high = if met {
+        Some(called(q, qn, nand, vdd).ok_or_else(|| format!("latch run at delta {delta:e} s: the stop was met, but it ends with outputs {q} and {qn} V"))?)
+    } else {
+        None
+    };
+    let mut run = LatchRun { delta, q_high, resolved: false, t_p: None, crossings: None, oscillates: None, frequency: None, key: key.to_string() };
+    if kind == RunKind::Call {
+        return Ok(run);
+    }
+    run.resolved = met;
+    let crossings = get("crossings")?;
+    if !(crossings >= 0.0 && crossings.fract() == 0.0) {
+        return Err(format!("latch run at delta {delta:e} s: {crossings} crossings"));
+    }
+    let n = crossings as u32;
+    run.crossings = Some(n);
+    // Counted between release and the run's end, which is resolution or the limit
+    run.oscillates = Some(n >= OSCILLATION_CROSSINGS);
+    if n >= OSCILLATION_CROSSINGS {
+        if let Some(p) = values.get("period") {
+            if !(*p > 0.0) {
+                return Err(format!("latch run at delta {delta:e} s: rising period {p} s"));
+            }
+            run.frequency = Some(1.0 / p);
+        }
+    }
+    if run.resolved {
+        // The output that moves: the one that ends high in a NOR latch, low in a NAND latch
+        let q_moves = q_high.unwrap() != nand;
+        let name = if q_moves { "q_in" } else { "qn_in" };
+        let t_out = get(name)?;
+        run.t_p = Some(t_out - first_input_crossing());
+    }
+    Ok(run)
+}
+
+/// Bisection on δ between two runs that resolved to opposite states
+#[derive(Debug, Clone, PartialEq)]
+pub struct Bisection {
+    /// (δ, Q high) at each end, lo < hi
+    lo: (f64, bool),
+    hi: (f64, bool),
+    pub steps: u32,
+    /// The midpoint that had not split by the limit, which ended the bisection
+    pub unresolved_at: Option<f64>,
+}
+
+impl Bisection {
+    pub fn new(a: &LatchRun, b: &LatchRun) -> Result<Bisection, String> {
+        let (lo, hi) = if a.delta < b.delta { (a, b) } else { (b, a) };
+        let (Some(sl), Some(sh)) = (lo.q_high, hi.q_high) else {
+            return Err(format!("bisection: a bracket end did not split by {SPLIT} V (delta {:e} s: {:?}, {:e} s: {:?})", lo.delta, lo.q_high, hi.delta, hi.q_high));
+        };
+        if sl == sh || lo.delta == hi.delta {
+            return Err(format!(
+                "bisection: both ends of the bracket [{:e}, {:e}] s resolve with Q {}",
+                lo.delta,
+                hi.delta,
+                if sl { "high" } else { "low" }
+            ));
+        }
+        Ok(Bisection { lo: (lo.delta, sl), hi: (hi.delta, sh), steps: 0, unresolved_at: None })
+    }
+
+    pub fn width(&self) -> f64 {
+        self.hi.0 - self.lo.0
+    }
+
+    /// Done at the width, the step count, an unsplit midpoint, or where the midpoint can no longer
+    /// be told from an end in floating point
+    pub fn done(&self) -> bool {
+        let mid = 0.5 * (self.lo.0 + self.hi.0);
+        self.unresolved_at.is_some() || self.width() <= BISECT_WIDTH || self.steps >= BISECT_STEPS || !(self.lo.0 < mid && mid < self.hi.0)
+    }
+
+    /// The next midpoint, none once done
+    pub fn next(&self) -> Option<f64> {
+        if self.done() {
+            return None;
+        }
+        Some(0.5 * (self.lo.0 + self.hi.0))
+    }
+
+    pub fn take(&mut self, run: &LatchRun) -> Result<(), String> {
+        let mid = 0.5 * (self.lo.0 + self.hi.0);
+        if run.delta != mid {
+            return Err(format!("bisection: a run at {:e} s, the midpoint is {mid:e} s", run.delta));
+        }
+        self.steps += 1;
+        match run.q_high {
+            None => self.unresolved_at = Some(mid),
+            Some(s) if s == self.lo.1 => self.lo.0 = mid,
+            Some(_) => self.hi.0 = mid,
+        }
+        Ok(())
+    }
+
+    pub fn delta0(&self) -> f64 {
+        0.5 * (self.lo.0 + self.hi.0)
+    }
+
+    pub fn bracket(&self) -> (f64, f64) {
+        (self.lo.0, self.hi.0)
+    }
+}
+
+/// One edge of the critical input timing, by bisection on ln(offset) between an offset inside
+/// (t_p above CIT_FACTOR t_pn) and one outside
+#[derive(Debug, Clone, PartialEq)]
+pub struct EdgeSearch {
+    pub inside: f64,
+    pub outside: f64,
+    pub steps: u32,
+}
+
+impl EdgeSearch {
+    pub fn new() -> EdgeSearch {
+        EdgeSearch { inside: CIT_INNER, outside: CIT_OUTER, steps: 0 }
+    }
+
+    pub fn next(&self) -> Option<f64> {
+        if self.outside / self.inside <= CIT_RATIO {
+            return None;
+        }
+        Some((self.inside * self.outside).sqrt())
+    }
+
+    /// A run at `offset` whose t_p (none: unresolved at the limit) is held against t_pn
+    pub fn take(&mut self, offset: f64, t_p: Option<f64>, t_pn: f64) {
+        self.steps += 1;
+        let inside = match t_p {
+            Some(t) => t > CIT_FACTOR * t_pn,
+            None => true,
+        };
+        if inside {
+            self.inside = offset;
+        } else {
+            self.outside = offset;
+        }
+    }
+
+    pub fn edge(&self) -> f64 {
+        (self.inside * self.outside).sqrt()
+    }
+}
+
+impl Default for EdgeSearch {
+    fn default() -> Self {
+        Self::new()
+    }
+}
+
+/// τ by least squares of t_p against ln(offset): t_p = t0 - τ ln(offset). (τ, t0)
+pub fn fit_tau(points: &[(f64, f64)]) -> Result<(f64, f64), String> {
+    if points.len() < MIN_FIT_POINTS {
+        return Err(format!("{} points, at least {MIN_FIT_POINTS} needed", points.len()));
+    }
+    for (x, y) in points {
+        if !(*x > 0.0 && x.is_finite() && y.is_finite()) {
+            return Err(format!("a point at offset {x:e} s with t_p {y:e} s"));
+        }
+    }
+    let n = points.len() as f64;
+    let xs: Vec<f64> = points.iter().map(|p| p.0.ln()).collect();
+    let mx = xs.iter().sum::<f64>() / n;
+    let my = points.iter().map(|p| p.1).sum::<f64>() / n;
+    let sxx: f64 = xs.iter().map(|x| (x - mx).powi(2)).sum();
+    if !(sxx > 0.0) {
+        return Err("every point at one offset".into());
+    }
+    let sxy: f64 = xs.iter().zip(points).map(|(x, p)| (x - mx) * (p.1 - my)).sum();
+    let slope = sxy / sxx;
+    Ok((-slope, my - slope * mx))
+}
+
+/// Side index: 0 for δ below δ0 (R first), 1 above
+pub fn side_index(side: i8) -> usize {
+    if side < 0 {
+        0
+    } else {
+        1
+    }
+}
+
+/// The fit of one halving over the points inside its critical input timing that `keep` allows.
+/// (τ below δ0, τ above δ0), each with its point count, or why it fails.
+pub fn fit_sides(h: &LatchHalving, keep: &dyn Fn(i8, i32) -> bool) -> Result<[(f64, usize); 2], String> {
+    let mut out = [(0.0, 0); 2];
+    for side in [-1i8, 1] {
+        let si = side_index(side);
+        let t_pn = h.t_pn[si].ok_or("no t_pn")?;
+        let pts: Vec<(f64, f64)> = h
+            .points
+            .iter()
+            .filter(|p| p.side == side && keep(p.side, p.exponent))
+            .filter_map(|p| p.run.t_p.map(|t| (10f64.powi(-p.exponent), t)))
+            .filter(|(_, t)| *t > CIT_FACTOR * t_pn)
+            .collect();
+        let name = if side < 0 { "below" } else { "above" };
+        let (tau, _) = fit_tau(&pts).map_err(|e| format!("tau_m {name} delta0: {e}"))?;
+        if !(tau > 0.0) {
+            return Err(format!("tau_m {name} delta0 is {tau:e} s: t_p does not grow towards delta0"));
+        }
+        out[si] = (tau, pts.len());
+    }
+    Ok(out)
+}
+
+/// The points of `cur` whose t_p moved by more than AGREE from `prev` at the same offset, or that
+/// resolved in one and not in the other: (side, exponent, share moved; none where one has no t_p)
+pub fn moved_points(prev: &LatchHalving, cur: &LatchHalving) -> Vec<(i8, i32, Option<f64>)> {
+    let mut out = vec![];
+    for p in &cur.points {
+        let q = prev.points.iter().find(|q| q.side == p.side && q.exponent == p.exponent);
+        let share = match (q.and_then(|q| q.run.t_p), p.run.t_p) {
+            (Some(a), Some(b)) => Some((b - a).abs() / a.abs()),
+            _ => None,
+        };
+        if share.is_none_or(|s| !(s <= AGREE)) {
+            out.push((p.side, p.exponent, share));
+        }
+    }
+    out
+}
+
+/// The study's figures from its halvings in order: δ0 and its drift, τ_m from the last halving
+/// over the points that did not move since the one before, whether τ_m agrees between the two,
+/// the oscillation and the critical input timing. `failure` is set where a figure is missing.
+pub fn conclude(s: &mut LatchStudy) {
+    s.failure = None;
+    s.delta0_drift = s.halvings.windows(2).filter_map(|w| Some(w[1].delta0? - w[0].delta0?)).collect();
+    let Some(last) = s.halvings.last() else {
+        s.failure = Some("no halving ran".into());
+        return;
+    };
+    s.delta0 = last.delta0;
+    s.t_pn = last.t_pn;
+    s.cit = match (last.delta0, last.cit_edges) {
+        (Some(d), [Some(a), Some(b)]) => Some((d - a, d + b)),
+        _ => None,
+    };
+    let n = s.halvings.len();
+    let moved = if n >= 2 { moved_points(&s.halvings[n - 2], last) } else { vec![] };
+    s.numerically_unresolved = moved.iter().map(|(side, k, share)| crate::charfile::MovedPoint { side: *side, exponent: *k, moved: *share }).collect();
+    let keep = |side: i8, k: i32| !moved.iter().any(|m| m.0 == side && m.1 == k);
+    let fit = fit_sides(last, &keep);
+    match &fit {
+        Ok([(a, na), (b, nb)]) => {
+            s.tau_sides = Some((*a, *b));
+            s.fit_points = (*na, *nb);
+            let tau = 0.5 * (a + b);
+            s.tau_m = Some(tau);
+            s.rate = Some(1.0 / tau);
+        }
+        Err(e) => {
+            s.tau_sides = None;
+            s.tau_m = None;
+            s.rate = None;
+            s.failure = Some(e.clone());
+        }
+    }
+    s.converged = false;
+    if n >= 2 {
+        let prev = fit_sides(&s.halvings[n - 2], &keep);
+        if let (Ok(p), Ok(c)) = (&prev, &fit) {
+            let (tp, tc) = (0.5 * (p[0].0 + p[1].0), 0.5 * (c[0].0 + c[1].0));
+            s.tau_change = Some((tc - tp) / tp);
+            s.converged = ((tc - tp) / tp).abs() <= AGREE;
+        }
+    }
+    if s.failure.is_none() && !s.converged {
+        s.failure = Some(match s.tau_change {
+            Some(c) => format!("tau_m moved by {:.2} % between the last two halvings (at most {:.0} %)", 100.0 * c, 100.0 * AGREE),
+            None => "tau_m has no earlier halving to agree with".into(),
+        });
+    }
+    // Oscillation over the points inside the critical input timing that did not move
+    let inside: Vec<&LatchRun> = last
+        .points
+        .iter()
+        .filter(|p| keep(p.side, p.exponent))
+        .filter(|p| match (p.run.t_p, last.t_pn[side_index(p.side)]) {
+            (Some(t), Some(n)) => t > CIT_FACTOR * n,
+            _ => false,
+        })
+        .map(|p| &p.run)
+        .collect();
+    let osc: Vec<&LatchRun> = inside.iter().copied().filter(|r| r.oscillates == Some(true)).collect();
+    s.oscillation_runs = (osc.len(), inside.len());
+    s.oscillates = if inside.is_empty() { None } else { Some(2 * osc.len() > inside.len()) };
+    let mut f: Vec<f64> = osc.iter().filter_map(|r| r.frequency).collect();
+    f.sort_by(|a, b| a.total_cmp(b));
+    s.frequency = if s.oscillates == Some(true) && !f.is_empty() { Some(median(&f)) } else { None };
+}
+
+fn median(sorted: &[f64]) -> f64 {
+    let n = sorted.len();
+    if n % 2 == 1 {
+        sorted[n / 2]
+    } else {
+        0.5 * (sorted[n / 2 - 1] + sorted[n / 2])
+    }
+}
+
+/// Whether another halving is due after the halvings so far
+pub fn another_halving(s: &LatchStudy) -> bool {
+    s.halvings.len() < 1 + MAX_HALVINGS && !s.converged
+}
+
+/// One line of a study's figures (ps, GHz, 1/ns)
+pub fn summary(s: &LatchStudy) -> String {
+    let ps = |x: Option<f64>| x.map(|v| format!("{:.4}", v * 1e12)).unwrap_or_else(|| "-".into());
+    let mut t = format!(
+        "{} halvings, delta0 {} ps (drift {}), t_pn {}/{} ps, tau_m {} ps ({}/{}, {} and {} points), rate {} /ns, CIT {}, oscillates {} ({} of {}), f {} GHz",
+        s.halvings.len(),
+        ps(s.delta0),
+        s.delta0_drift.iter().map(|d| format!("{:.4}", d * 1e12)).collect::<Vec<_>>().join(" "),
+        ps(s.t_pn[0]),
+        ps(s.t_pn[1]),
+        ps(s.tau_m),
+        ps(s.tau_sides.map(|t| t.0)),
+        ps(s.tau_sides.map(|t| t.1)),
+        s.fit_points.0,
+        s.fit_points.1,
+        s.rate.map(|r| format!("{:.3}", r * 1e-9)).unwrap_or_else(|| "-".into()),
+        s.cit.map(|(a, b)| format!("[{:.4}, {:.4}] ps", a * 1e12, b * 1e12)).unwrap_or_else(|| "-".into()),
+        match s.oscillates {
+            Some(true) => "yes",
+            Some(false) => "no",
+            None => "-",
+        },
+        s.oscillation_runs.0,
+        s.oscillation_runs.1,
+        s.frequency.map(|f| format!("{:.3}", f * 1e-9)).unwrap_or_else(|| "-".into()),
+    );
+    if let Some(e) = &s.failure {
+        t.push_str(&format!("; no figure: {e}"));
+    }
+    t
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::charfile::LatchPoint;
+    use std::collections::BTreeMap;
+
+    fn run(delta: f64, q_high: Option<bool>) -> LatchRun {
+        LatchRun { delta, q_high, resolved: q_high.is_some(), t_p: None, crossings: None, oscillates: None, frequency: None, key: String::new() }
+    }
+
+    // A latch whose winner flips at 3.3 ps: the bisection closes on it from ±200 ps.
+    #[test]
+    fn bisection_closes_on_the_flip() {
+        let flip = 3.3e-12;
+        let mut b = Bisection::new(&run(200e-12, Some(false)), &run(-200e-12, Some(true))).unwrap();
+        while let Some(d) = b.next() {
+            b.take(&run(d, Some(d < flip))).unwrap();
+        }
+        assert!(b.width() <= BISECT_WIDTH, "{b:?}");
+        assert!((b.delta0() - flip).abs() < 1e-18);
+        assert!(b.steps < BISECT_STEPS && b.unresolved_at.is_none());
+        // A run at the wrong point is refused
+        let mut c = Bisection::new(&run(-1e-12, Some(true)), &run(1e-12, Some(false))).unwrap();
+        assert!(c.take(&run(0.5e-12, Some(true))).is_err());
+    }
+
+    #[test]
+    fn a_bracket_whose_ends_agree_fails() {
+        let e = Bisection::new(&run(-200e-12, Some(true)), &run(200e-12, Some(true))).unwrap_err();
+        assert!(e.contains("both ends"), "{e}");
+        assert!(Bisection::new(&run(-200e-12, None), &run(200e-12, Some(true))).unwrap_err().contains("did not split"));
+    }
+
+    // A midpoint that has not split ends the bisection at the last bracket whose midpoints resolved.
+    #[test]
+    fn an_unsplit_midpoint_ends_the_bisection() {
+        let mut b = Bisection::new(&run(-4e-12, Some(true)), &run(4e-12, Some(false))).unwrap();
+        b.take(&run(0.0, Some(true))).unwrap();
+        b.take(&run(2e-12, None)).unwrap();
+        assert!(b.done() && b.next().is_none());
+        assert_eq!(b.bracket(), (0.0, 4e-12));
+        assert_eq!(b.unresolved_at, Some(2e-12));
+    }
+
+    #[test]
+    fn the_bisection_stops_at_its_step_count() {
+        // 60 steps from a bracket of 2 s about 0 end at 1.7e-18 s, short of 1e-18 s
+        let mut b = Bisection::new(&run(-1.0, Some(true)), &run(1.0, Some(false))).unwrap();
+        while let Some(d) = b.next() {
+            b.take(&run(d, Some(d < 0.0))).unwrap();
+        }
+        assert_eq!(b.steps, BISECT_STEPS);
+        assert!(b.width() > BISECT_WIDTH && b.width() < 2.0 * BISECT_WIDTH);
+    }
+
+    // Synthetic t_p = t0 - τ ln|δ| with noise of ±0.5 % of τ: the fit recovers τ within 0.5 %.
+    #[test]
+    fn the_fit_recovers_tau_from_noisy_points() {
+        let (tau, t0) = (700e-12, -20e-9);
+        let noise = [0.004, -0.005, 0.002, 0.005, -0.003, -0.001, 0.003];
+        let pts: Vec<(f64, f64)> = OFFSET_EXPONENTS.iter().zip(noise).map(|(k, n)| {
+            let x = 10f64.powi(-k);
+            (x, t0 - tau * x.ln() + n * tau)
+        }).collect();
+        let (t, _) = fit_tau(&pts).unwrap();
+        assert!((t - tau).abs() / tau < 0.005, "{t:e}");
+        assert!(fit_tau(&pts[..3]).unwrap_err().contains("at least 4"));
+        assert!(fit_tau(&[(1e-12, 1.0), (1e-12, 2.0), (1e-12, 3.0), (1e-12, 4.0)]).is_err());
+        assert!(fit_tau(&[(0.0, 1.0), (1e-12, 2.0), (1e-13, 3.0), (1e-14, 4.0)]).is_err());
+    }
+
+    // An edge of the critical input timing at 2.5 ps: t_p = t_pn + τ ln(2.5 ps / offset) inside.
+    #[test]
+    fn the_edge_search_finds_where_t_p_passes_the_share() {
+        let (t_pn, tau, edge) = (300e-12, 50e-12, 2.5e-12);
+        // t_p = 1.1 t_pn at the edge
+        let tp = |x: f64| t_pn * CIT_FACTOR + tau * (edge / x).ln();
+        let mut s = EdgeSearch::new();
+        while let Some(x) = s.next() {
+            s.take(x, Some(tp(x)), t_pn);
+        }
+        assert!((s.edge() / edge - 1.0).abs() < 0.006, "{}", s.edge());
+        assert!(s.steps <= 12);
+        // An unresolved run counts as inside
+        let mut u = EdgeSearch::new();
+        let x = u.next().unwrap();
+        u.take(x, None, t_pn);
+        assert_eq!(u.inside, x);
+    }
+
+    fn values(pairs: &[(&str, f64)]) -> BTreeMap<String, f64> {
+        pairs.iter().map(|(k, v)| (k.to_string(), *v)).collect()
+    }
+
+    // A NOR latch's run: QN wins and rises, so t_p is to QN's entry; a NAND latch's: the output
+    // that ends low moves.
+    #[test]
+    fn a_run_reads_its_winner_and_t_p() {
+        let v = values(&[("stop_met", 1.0), ("q_end", 0.01), ("qn_end", 1.79), ("q_in", 1e-9), ("qn_in", 300e-12), ("crossings", 1.0)]);
+        let r = read_run(RunKind::Full, 1e-12, false, 1.8, &v, "k").unwrap();
+        assert_eq!(r.q_high, Some(false));
+        // The input at 90 % of its swing: 50 ps + 5 ps acos(-0.8) / pi = 53.97584 ps
+        assert!(r.resolved && (r.t_p.unwrap() - (300e-12 - 53.97584e-12)).abs() < 1e-17, "{:?}", r.t_p);
+        assert_eq!(r.oscillates, Some(false));
+        let r = read_run(RunKind::Full, 1e-12, true, 1.8, &v, "k").unwrap();
+        assert!((r.t_p.unwrap() - (1e-9 - 53.97584e-12)).abs() < 1e-17);
+        // Not resolved at the limit: a run that is apart there calls nothing and has no t_p
+        let w = values(&[("stop_met", 0.0), ("q_end", 0.9), ("qn_end", 0.6), ("crossings", 0.0)]);
+        let r = read_run(RunKind::Full, 1e-12, false, 1.8, &w, "k").unwrap();
+        assert_eq!((r.q_high, r.resolved, r.t_p), (None, false, None));
+        let r = read_run(RunKind::Call, 1e-12, false, 1.8, &values(&[("stop_met", 0.0), ("q_end", 0.8), ("qn_end", 0.1)]), "k").unwrap();
+        assert_eq!(r.q_high, None);
+        // Met, and just past the split either way
+        let r = read_run(RunKind::Call, 0.0, false, 1.8, &values(&[("stop_met", 1.0), ("q_end", 0.9001), ("qn_end", 0.8)]), "k").unwrap();
+        assert_eq!(r.q_high, Some(true));
+        let r = read_run(RunKind::Call, 0.0, false, 1.8, &values(&[("stop_met", 1.0), ("q_end", 0.8), ("qn_end", 0.9001)]), "k").unwrap();
+        assert_eq!(r.q_high, Some(false));
+        // Met but not apart at the end, an output pushed below its rail, a missing or garbled value
+        assert!(read_run(RunKind::Call, 0.0, false, 1.8, &values(&[("stop_met", 1.0), ("q_end", 0.8), ("qn_end", 0.75)]), "k").unwrap_err().contains("stop was met"));
+        assert!(read_run(RunKind::Call, 0.0, false, 1.8, &values(&[("stop_met", 1.0), ("q_end", 0.05), ("qn_end", -0.3)]), "k").is_err());
+        assert!(read_run(RunKind::Call, 0.0, false, 1.8, &values(&[("stop_met", 1.0), ("q_end", 0.8)]), "k").unwrap_err().contains("qn_end"));
+        assert!(read_run(RunKind::Call, 0.0, false, 1.8, &values(&[("q_end", 0.8), ("qn_end", 0.1)]), "k").unwrap_err().contains("stop_met"));
+        assert!(read_run(RunKind::Call, 0.0, false, 1.8, &values(&[("stop_met", 0.5), ("q_end", 0.8), ("qn_end", 0.1)]), "k").is_err());
+        assert!(read_run(RunKind::Full, 0.0, false, 1.8, &values(&[("stop_met", 1.0), ("q_end", 0.0), ("qn_end", 1.8)]), "k").unwrap_err().contains("crossings"));
+        // Three crossings oscillate, and the frequency is from the rising period
+        let o = values(&[("stop_met", 1.0), ("q_end", 1.8), ("qn_end", 0.0), ("q_in", 1e-9), ("crossings", 3.0), ("period", 200e-12)]);
+        let r = read_run(RunKind::Full, 0.0, false, 1.8, &o, "k").unwrap();
+        assert_eq!(r.oscillates, Some(true));
+        assert!((r.frequency.unwrap() - 5e9).abs() < 1.0);
+        let o2 = values(&[("stop_met", 1.0), ("q_end", 1.8), ("qn_end", 0.0), ("q_in", 1e-9), ("crossings", 2.0), ("period", 200e-12)]);
+        let r = read_run(RunKind::Full, 0.0, false, 1.8, &o2, "k").unwrap();
+        assert_eq!((r.oscillates, r.frequency), (Some(false), None));
+    }
+
+    fn halving(tmax: f64, delta0: f64, tau: f64, t_pn: f64, bump: f64) -> LatchHalving {
+        let mut points = vec![];
+        for side in [-1i8, 1] {
+            for k in OFFSET_EXPONENTS {
+                let x = 10f64.powi(-k);
+                let mut r = run(delta0 + side as f64 * x, Some(side < 0));
+                // Inside the critical timing for every point: t_p = t_pn + τ ln(1e-10 / x)
+                let extra = if k == 17 { bump } else { 0.0 };
+                r.t_p = Some(t_pn + tau * (1e-10 / x).ln() + extra);
+                r.crossings = Some(1);
+                r.oscillates = Some(false);
+                points.push(LatchPoint { side, exponent: k, run: r });
+            }
+        }
+        LatchHalving { tmax, delta0: Some(delta0), t_pn: [Some(t_pn), Some(t_pn)], points, cit_edges: [Some(1e-11), Some(1e-11)], ..Default::default() }
+    }
+
+    // Two halvings with τ 1 % apart converge; 1.2 % apart do not; a point that moved is left out.
+    // With t_pn = 5 ns each point moves by less than 1 % when τ moves by 1.2 %: t_p at 1e-17 s is
+    // 5 ns + 700 ps ln 1e7 = 16.28 ns and moves by 8.5 ps ln 1e7 = 137 ps, 0.84 %.
+    #[test]
+    fn convergence_is_judged_on_tau_and_equal_offsets() {
+        let mut s = LatchStudy { halvings: vec![halving(2e-12, 4e-12, 700e-12, 5e-9, 0.0), halving(1e-12, 3e-12, 707e-12, 5e-9, 0.0)], ..Default::default() };
+        conclude(&mut s);
+        assert!(s.converged, "{:?}", s.failure);
+        assert!(s.numerically_unresolved.is_empty());
+        assert!((s.tau_m.unwrap() - 707e-12).abs() < 1e-15);
+        assert!(s.delta0_drift.len() == 1 && (s.delta0_drift[0] + 1e-12).abs() < 1e-24);
+        let mut t = LatchStudy { halvings: vec![halving(2e-12, 4e-12, 700e-12, 5e-9, 0.0), halving(1e-12, 3e-12, 708.5e-12, 5e-9, 0.0)], ..Default::default() };
+        conclude(&mut t);
+        assert!(t.numerically_unresolved.is_empty());
+        assert!(!t.converged && t.failure.as_ref().unwrap().contains("moved by 1.21 %"), "{:?}", t.failure);
+        assert!(another_halving(&t));
+        // A point that moved by 3.7 % is left out of both fits and named
+        let mut u = LatchStudy { halvings: vec![halving(2e-12, 4e-12, 700e-12, 5e-9, 0.0), halving(1e-12, 3e-12, 700e-12, 5e-9, 600e-12)], ..Default::default() };
+        conclude(&mut u);
+        assert!(u.converged, "{:?}", u.failure);
+        assert_eq!(u.numerically_unresolved.len(), 2);
+        assert_eq!(u.fit_points, (6, 6));
+        assert!((u.tau_m.unwrap() - 700e-12).abs() < 1e-15);
+        assert!(!another_halving(&u));
+        // The critical input timing is δ0 less the lower edge to δ0 plus the upper
+        let (a, b) = u.cit.unwrap();
+        assert!((a - (3e-12 - 1e-11)).abs() < 1e-24 && (b - (3e-12 + 1e-11)).abs() < 1e-24);
+    }
+
+    // Fewer than four points a side inside the critical timing fails τ_m; the halving limit holds.
+    #[test]
+    fn too_few_points_inside_fail_tau() {
+        let mut h = halving(2e-12, 0.0, 700e-12, 500e-12, 0.0);
+        // Only three points above δ0 exceed 1.1 t_pn
+        for p in h.points.iter_mut().filter(|p| p.side > 0 && p.exponent < 15) {
+            p.run.t_p = Some(500e-12);
+        }
+        let mut s = LatchStudy { halvings: vec![h.clone(), h], ..Default::default() };
+        conclude(&mut s);
+        assert!(s.tau_m.is_none() && s.failure.as_ref().unwrap().contains("above delta0: 3 points"), "{:?}", s.failure);
+        let full = LatchStudy { halvings: vec![LatchHalving::default(); 1 + MAX_HALVINGS], ..Default::default() };
+        assert!(!another_halving(&full));
+    }
+
+    // Oscillation is decided by most of the inside points, and a latch that does not oscillate has
+    // no frequency.
+    #[test]
+    fn oscillation_takes_most_points_and_the_median_frequency() {
+        let mut h = halving(1e-12, 0.0, 700e-12, 500e-12, 0.0);
+        for (i, p) in h.points.iter_mut().enumerate() {
+            if i < 8 {
+                p.run.oscillates = Some(true);
+                p.run.frequency = Some(3e9 + i as f64 * 1e8);
+            }
+        }
+        let mut s = LatchStudy { halvings: vec![h.clone(), h.clone()], ..Default::default() };
+        conclude(&mut s);
+        assert_eq!(s.oscillates, Some(true));
+        assert_eq!(s.oscillation_runs, (8, 14));
+        assert!((s.frequency.unwrap() - 3.35e9).abs() < 1.0);
+        for p in h.points.iter_mut().skip(6) {
+            p.run.oscillates = Some(false);
+        }
+        let mut t = LatchStudy { halvings: vec![h.clone(), h], ..Default::default() };
+        conclude(&mut t);
+        assert_eq!((t.oscillates, t.frequency), (Some(false), None));
+    }
+
+    #[test]
+    fn the_grid_covers_both_close_edges_in_rising_steps() {
+        let g: Vec<f64> = grid_pwl().split_whitespace().step_by(2).map(|t| t.parse().unwrap()).collect();
+        assert_eq!(g.len(), 2 + 500);
+        assert_eq!(g[1], RELEASE);
+        assert!((g[g.len() - 1] - (RELEASE + EDGE + GRID_SPAN)).abs() < 1e-21);
+        assert!(g.windows(2).all(|w| w[1] - w[0] > 0.99 * GRID_STEP || w[0] == 0.0));
+    }
+
+    #[test]
+    fn release_times_follow_the_sign_of_delta() {
+        assert_eq!(release_times(2e-12), (RELEASE, RELEASE + 2e-12));
+        assert_eq!(release_times(-2e-12), (RELEASE + 2e-12, RELEASE));
+        assert_eq!(end_time(), RELEASE + NOMINAL_DELTA + EDGE + LIMIT);
+    }
+}

@@ -1,0 +1,404 @@
+//! The transistor-level latch study at every latch and corner, on decks/latch.sp. Each (latch,
+//! corner) first finds its gate's V_m by the gate step's transfer search (the same jobs on the same
+//! circuit), then runs its passes one largest timestep after another: the nominal runs at
+//! δ = ±200 ps, the bisection for δ0 from them, then the t_p points and the two edges of the
+//! critical input timing at once. latch.rs decides what each result means and when to stop.
+
+use super::gate::{idle_level, transfer_circuit, Kit, TransferSearch};
+use super::{failure_text, Ctx, Step, Tagged};
+use crate::cells::Cell;
+use crate::charfile::{LatchHalving, LatchPoint, LatchRun, LatchStudy};
+use crate::corners::Corner;
+use crate::deck;
+use crate::latch::{self as study, Bisection, EdgeSearch, RunKind};
+use crate::measure::Edge;
+use crate::ngspice::job::{Job, Measure, Split, Stop};
+use crate::ngspice::pool::{Circuit, Outcome, PoolJob};
+use crate::nldm::num;
+use std::path::Path;
+
+/// The nodes and levels of one latch in decks/latch.sp
+#[derive(Debug, Clone)]
+pub struct LatchNodes {
+    pub set: String,
+    pub reset: String,
+    pub q: String,
+    pub qn: String,
+    /// Inputs active low and outputs that move by falling, as in a NAND latch
+    pub nand: bool,
+}
+
+impl LatchNodes {
+    pub fn of(cell: &Cell) -> Result<LatchNodes, String> {
+        let g = cell.latch.as_ref().ok_or_else(|| format!("{}: not a latch", cell.name))?;
+        if g.preset_high != g.clear_high {
+            return Err(format!("{}: the set and reset inputs are active at different levels", cell.name));
+        }
+        Ok(LatchNodes { set: g.preset_pin.to_ascii_lowercase(), reset: g.clear_pin.to_ascii_lowercase(), q: g.q.to_ascii_lowercase(), qn: g.qn.to_ascii_lowercase(), nand: !g.preset_high })
+    }
+}
+
+/// decks/latch.sp filled for one latch, with an optional load (F) on each output
+pub fn latch_circuit(root: &Path, models: &Path, cell: &Cell, process: &str, vdd: f64, loads: &[(&str, f64)]) -> Result<Circuit, String> {
+    let n = LatchNodes::of(cell)?;
+    let t = deck::read_template(root, "latch.sp")?;
+    let mut v = deck::cell_values(root, models, &cell.name, &cell.netlist, process, vdd)?;
+    let (active, idle) = if n.nand { (0.0, vdd) } else { (vdd, 0.0) };
+    v.single.insert("set", n.set.clone());
+    v.single.insert("reset", n.reset.clone());
+    v.single.insert("q", n.q.clone());
+    v.single.insert("qn", n.qn.clone());
+    v.single.insert("active", format!("{active}"));
+    v.single.insert("idle", format!("{idle}"));
+    v.single.insert("release", num(study::RELEASE));
+    v.single.insert("edge", num(study::EDGE));
+    v.single.insert("pi", format!("{:?}", std::f64::consts::PI));
+    v.single.insert("grid", study::grid_pwl());
+    v.single.insert("grid_step", num(study::GRID_STEP));
+    v.single.insert("grid_span", num(study::GRID_SPAN));
+    let mut ports: Vec<String> = cell.inputs().iter().map(|x| x.to_ascii_lowercase()).collect();
+    ports.extend(crate::cells::SUPPLY_PORTS.iter().map(|s| s.to_ascii_lowercase()));
+    ports.extend(cell.outputs().iter().map(|x| x.to_ascii_lowercase()));
+    v.single.insert("ports", ports.join(" "));
+    let mut blocks = vec![];
+    for (node, c) in loads {
+        let node = node.to_ascii_lowercase();
+        if node != n.q && node != n.qn {
+            return Err(format!("{}: a load on {node}, which is no output", cell.name));
+        }
+        if !(*c > 0.0 && c.is_finite()) {
+            return Err(format!("{}: a load of {c:e} F on {node}", cell.name));
+        }
+        blocks.push([("node", node), ("load", num(*c))].into_iter().collect());
+    }
+    v.blocks.insert("load", blocks);
+    let text = deck::fill_blocks(&t, &v).map_err(|e| format!("decks/latch.sp: {e}"))?;
+    Circuit::new(&format!("{}/{process}/latch", cell.name), &text, root)
+}
+
+/// The job of one run at δ (s) with the largest step `tmax` (s). A Full run measures each output's
+/// last entry into the region it moves to (90 % rising, 10 % falling for a NAND latch) and V_Q's
+/// crossings of `v_m` with the hysteresis; the first input's crossing is the edge's own
+/// (latch::first_input_crossing).
+pub fn run_job(id: &str, temp: f64, vdd: f64, n: &LatchNodes, v_m: f64, delta: f64, tmax: f64, kind: RunKind) -> Job {
+    let (ts, tr) = study::release_times(delta);
+    let (lo, hi) = ((1.0 - study::REGION_SHARE) * vdd, study::REGION_SHARE * vdd);
+    let (q, qn) = (format!("v({})", n.q), format!("v({})", n.qn));
+    let split = Split { a: q.clone(), b: qn.clone(), difference: study::SPLIT, leader: study::leader(n.nand, vdd), rails: (kind == RunKind::Full).then_some((lo, hi)), hold: study::HOLD };
+    let mut measures = vec![Measure::Last { name: "q_end".into(), vec: q.clone() }, Measure::Last { name: "qn_end".into(), vec: qn.clone() }];
+    if kind == RunKind::Full {
+        let (out_edge, out_level) = if n.nand { (Edge::Fall, lo) } else { (Edge::Rise, hi) };
+        let h = study::HYSTERESIS_SHARE * vdd;
+        measures.extend([
+            Measure::LastReach { name: "q_in".into(), vec: q.clone(), edge: out_edge, level: out_level, after: study::RELEASE },
+            Measure::LastReach { name: "qn_in".into(), vec: qn, edge: out_edge, level: out_level, after: study::RELEASE },
+            Measure::Crossings { name: "crossings".into(), vec: q.clone(), level: v_m, hysteresis: h, after: study::RELEASE },
+            Measure::RisingPeriod { name: "period".into(), vec: q, level: v_m, hysteresis: h, after: study::RELEASE },
+        ]);
+    }
+    Job {
+        id: id.to_string(),
+        temp,
+        alterparams: vec![("t_s".into(), ts), ("t_r".into(), tr)],
+        alters: vec![],
+        analysis: format!("tran {} {} 0 {}", num(tmax), num(study::end_time()), num(tmax)),
+        stop: Some(Stop { after: 0.0, reach: vec![], split: Some(split), end_is_limit: true }),
+        measures,
+        sweeps: vec![],
+    }
+}
+
+/// What a run is for
+#[derive(Debug, Clone, Copy)]
+enum Dest {
+    Transfer,
+    Nominal(usize),
+    Bisect,
+    Point(i8, i32),
+    Cit(usize, f64),
+}
+
+/// The pass at one largest timestep, while it runs
+struct Pass {
+    h: LatchHalving,
+    nominal: [Option<LatchRun>; 2],
+    bisection: Option<Bisection>,
+    cit: [EdgeSearch; 2],
+    cit_done: [bool; 2],
+    points_due: usize,
+}
+
+impl Pass {
+    fn new(tmax: f64) -> Pass {
+        Pass { h: LatchHalving { tmax, ..Default::default() }, nominal: [None, None], bisection: None, cit: [EdgeSearch::new(), EdgeSearch::new()], cit_done: [false; 2], points_due: 0 }
+    }
+}
+
+struct Unit {
+    cell: usize,
+    corner: Corner,
+    nodes: LatchNodes,
+    latch: Circuit,
+    transfer: Circuit,
+    search: TransferSearch,
+    study: LatchStudy,
+    pass: Option<Pass>,
+    failure: Option<String>,
+}
+
+pub struct LatchStudyStep<'a> {
+    cells: &'a [&'a Cell],
+    units: Vec<Unit>,
+    /// Each tag's unit, what the run is for and its δ
+    dest: Vec<(usize, Dest, f64)>,
+    circuits: usize,
+}
+
+impl<'a> LatchStudyStep<'a> {
+    /// A unit for every chosen latch at every corner
+    pub fn new(ctx: &Ctx<'a>) -> Result<LatchStudyStep<'a>, String> {
+        let su = ctx.setup;
+        let mut units = vec![];
+        let mut loaded = std::collections::BTreeSet::new();
+        for (ci, cell) in ctx.cells.iter().enumerate() {
+            let Some(g) = &cell.latch else { continue };
+            let gate = su.cell(&g.gate)?;
+            let nodes = LatchNodes::of(cell)?;
+            for c in ctx.corners {
+                let vdd = su.limits.process_vdd(&c.process)?;
+                let idle = idle_level(ctx.root, gate, &su.lib, vdd)?;
+                let kit = Kit::Models { path: &su.models, process: &c.process };
+                let transfer = transfer_circuit(ctx.root, kit, gate, &gate.netlist, &c.process, vdd, idle)?;
+                let latch = latch_circuit(ctx.root, &su.models, cell, &c.process, vdd, &[])?;
+                loaded.insert(transfer.sha.clone());
+                loaded.insert(latch.sha.clone());
+                let s = LatchStudy { gate: gate.name.clone(), ..Default::default() };
+                units.push(Unit { cell: ci, corner: c.clone(), nodes: nodes.clone(), latch, transfer, search: TransferSearch::new(vdd), study: s, pass: None, failure: None });
+            }
+        }
+        Ok(LatchStudyStep { cells: ctx.cells, units, dest: vec![], circuits: loaded.len() })
+    }
+
+    fn tag(&mut self, ui: usize, d: Dest, delta: f64) -> u64 {
+        self.dest.push((ui, d, delta));
+        (self.dest.len() - 1) as u64
+    }
+
+    fn transfer_job(&mut self, ui: usize) -> Tagged {
+        let u = &self.units[ui];
+        let id = format!("{}/{}/latch/transfer", u.corner.name, self.cells[u.cell].name);
+        let job = u.search.job(&id, u.corner.temp);
+        let pj = PoolJob { circuit: u.transfer.clone(), job, cost: 1.0 };
+        (pj, self.tag(ui, Dest::Transfer, f64::NAN))
+    }
+
+    fn run(&mut self, ui: usize, delta: f64, kind: RunKind, d: Dest) -> Tagged {
+        let u = &self.units[ui];
+        let tmax = u.pass.as_ref().unwrap().h.tmax;
+        let what = match d {
+            Dest::Nominal(_) => "nominal".to_string(),
+            Dest::Bisect => "bisect".to_string(),
+            Dest::Point(s, k) => format!("point{}{k}", if s < 0 { "-" } else { "+" }),
+            Dest::Cit(s, _) => format!("cit{s}"),
+            Dest::Transfer => unreachable!(),
+        };
+        let id = format!("{}/{}/latch/h{}/{what}/{delta:e}", u.corner.name, self.cells[u.cell].name, u.study.halvings.len());
+        let job = run_job(&id, u.corner.temp, u.corner.vdd, &u.nodes, u.study.v_m.unwrap_or(f64::NAN), delta, tmax, kind);
+        // Scheduling only: about 10 ns of simulated time at 60 us a point
+        let cost = 1e-8 / tmax * 6e-5;
+        let pj = PoolJob { circuit: u.latch.clone(), job, cost };
+        (pj, self.tag(ui, d, delta))
+    }
+
+    fn start_pass(&mut self, ui: usize, tmax: f64) -> Vec<Tagged> {
+        self.units[ui].pass = Some(Pass::new(tmax));
+        vec![self.run(ui, -study::NOMINAL_DELTA, RunKind::Full, Dest::Nominal(0)), self.run(ui, study::NOMINAL_DELTA, RunKind::Full, Dest::Nominal(1))]
+    }
+
+    fn fail(&mut self, ui: usize, e: String) -> Vec<Tagged> {
+        let u = &mut self.units[ui];
+        if u.failure.is_none() {
+            u.failure = Some(e);
+        }
+        vec![]
+    }
+
+    /// After the bisection: the t_p points and the first run of each edge search
+    fn after_bisection(&mut self, ui: usize) -> Vec<Tagged> {
+        let p = self.units[ui].pass.as_mut().unwrap();
+        let b = p.bisection.as_ref().unwrap();
+        let d0 = b.delta0();
+        p.h.delta0 = Some(d0);
+        p.h.bracket = Some(b.bracket());
+        p.h.bisection_steps = b.steps;
+        p.h.unresolved_at = b.unresolved_at;
+        p.points_due = 2 * study::OFFSET_EXPONENTS.len();
+        let firsts = [p.cit[0].next(), p.cit[1].next()];
+        let mut jobs = vec![];
+        for side in [-1i8, 1] {
+            for k in study::OFFSET_EXPONENTS {
+                jobs.push(self.run(ui, d0 + side as f64 * 10f64.powi(-k), RunKind::Full, Dest::Point(side, k)));
+            }
+        }
+        for (si, x) in firsts.iter().enumerate() {
+            let x = x.expect("a new edge search has a first offset");
+            let sign = if si == 0 { -1.0 } else { 1.0 };
+            jobs.push(self.run(ui, d0 + sign * x, RunKind::Full, Dest::Cit(si, x)));
+        }
+        jobs
+    }
+
+    /// Once the points and both edges are in: the pass's own τ_m, the study's figures so far, and
+    /// the next pass or the end
+    fn maybe_end_pass(&mut self, ui: usize) -> Vec<Tagged> {
+        let p = self.units[ui].pass.as_ref().unwrap();
+        if p.points_due > 0 || !p.cit_done.iter().all(|d| *d) {
+            return vec![];
+        }
+        let mut pass = self.units[ui].pass.take().unwrap();
+        pass.h.cit_edges = [Some(pass.cit[0].edge()), Some(pass.cit[1].edge())];
+        pass.h.points.sort_by_key(|q| (q.side, q.exponent));
+        pass.h.tau_m = study::fit_sides(&pass.h, &|_, _| true).ok().map(|f| 0.5 * (f[0].0 + f[1].0));
+        let tmax = pass.h.tmax;
+        let u = &mut self.units[ui];
+        u.study.halvings.push(pass.h);
+        study::conclude(&mut u.study);
+        if study::another_halving(&u.study) {
+            return self.start_pass(ui, tmax / 2.0);
+        }
+        vec![]
+    }
+
+    /// Each latch's study at each corner, with why it has no figures where it has none
+    pub fn finish(self) -> Vec<(usize, Corner, LatchStudy)> {
+        self.units
+            .into_iter()
+            .map(|mut u| {
+                if let Some(e) = u.failure {
+                    u.study.failure = Some(e);
+                } else if u.pass.is_some() {
+                    u.study.failure = Some("the study stopped in a pass".into());
+                }
+                (u.cell, u.corner, u.study)
+            })
+            .collect()
+    }
+
+    /// Failed runs and studies that could not run, as char reports failed jobs
+    pub fn failures(&self) -> Vec<String> {
+        self.units.iter().filter_map(|u| u.failure.as_ref().map(|e| format!("{} at {}: latch study: {e}", self.cells[u.cell].name, u.corner.name))).collect()
+    }
+}
+
+impl Step for LatchStudyStep<'_> {
+    fn name(&self) -> &'static str {
+        "latch"
+    }
+
+    fn circuits(&self) -> usize {
+        self.circuits
+    }
+
+    fn first_jobs(&mut self) -> Result<Vec<Tagged>, String> {
+        Ok((0..self.units.len()).map(|ui| self.transfer_job(ui)).collect())
+    }
+
+    fn outcome(&mut self, tag: u64, out: &Outcome) -> Vec<Tagged> {
+        let (ui, d, delta) = self.dest[tag as usize];
+        if self.units[ui].failure.is_some() {
+            return vec![];
+        }
+        let (result, key) = match out {
+            Outcome::Failed(_) => return self.fail(ui, failure_text(out).unwrap_or_default()),
+            Outcome::Ok { result, key, cached } => {
+                let u = &mut self.units[ui];
+                if !cached {
+                    u.study.runs += 1;
+                    u.study.analysis_seconds += result.analysis_seconds;
+                }
+                u.study.cache_keys.push(key.clone());
+                (result, key.clone())
+            }
+        };
+        if let Dest::Transfer = d {
+            let u = &mut self.units[ui];
+            let (Some(v_in), Some(v_out)) = (result.vectors.get("v_in"), result.vectors.get("v_out")) else {
+                return self.fail(ui, format!("{}: no v(in) or v(out) in its result", result.id));
+            };
+            return match u.search.take(v_in, v_out) {
+                Ok(true) => {
+                    u.study.v_m = Some(u.search.result.unwrap().v_m);
+                    self.start_pass(ui, study::FIRST_TMAX)
+                }
+                Ok(false) => vec![self.transfer_job(ui)],
+                Err(e) => self.fail(ui, format!("{}: {e}", result.id)),
+            };
+        }
+        let (vdd, nand) = (self.units[ui].corner.vdd, self.units[ui].nodes.nand);
+        if self.units[ui].pass.is_none() {
+            return self.fail(ui, format!("{}: a run with no pass under way", result.id));
+        }
+        let kind = if matches!(d, Dest::Bisect) { RunKind::Call } else { RunKind::Full };
+        let run = match study::read_run(kind, delta, nand, vdd, &result.values, &key) {
+            Ok(r) => r,
+            Err(e) => return self.fail(ui, format!("{}: {e}", result.id)),
+        };
+        let p = self.units[ui].pass.as_mut().unwrap();
+        match d {
+            Dest::Transfer => unreachable!(),
+            Dest::Nominal(si) => {
+                if !run.resolved {
+                    return self.fail(ui, format!("{}: the nominal run at {:e} s did not resolve by the limit", result.id, run.delta));
+                }
+                p.h.t_pn[si] = run.t_p;
+                p.h.nominal.push(run.clone());
+                p.nominal[si] = Some(run);
+                let [Some(a), Some(b)] = &p.nominal else { return vec![] };
+                match Bisection::new(a, b) {
+                    Ok(bis) => {
+                        let mid = bis.next();
+                        p.bisection = Some(bis);
+                        match mid {
+                            Some(m) => vec![self.run(ui, m, RunKind::Call, Dest::Bisect)],
+                            None => self.after_bisection(ui),
+                        }
+                    }
+                    Err(e) => self.fail(ui, e),
+                }
+            }
+            Dest::Bisect => {
+                let b = p.bisection.as_mut().unwrap();
+                if let Err(e) = b.take(&run) {
+                    return self.fail(ui, e);
+                }
+                let next = b.next();
+                p.h.bisection_runs.push(run);
+                match next {
+                    Some(m) => vec![self.run(ui, m, RunKind::Call, Dest::Bisect)],
+                    None => self.after_bisection(ui),
+                }
+            }
+            Dest::Point(side, k) => {
+                p.h.points.push(LatchPoint { side, exponent: k, run });
+                p.points_due -= 1;
+                self.maybe_end_pass(ui)
+            }
+            Dest::Cit(si, x) => {
+                let Some(t_pn) = p.h.t_pn[si] else { return self.fail(ui, "no t_pn".into()) };
+                p.cit[si].take(x, if run.resolved { run.t_p } else { None }, t_pn);
+                p.h.cit_runs.push(run);
+                match p.cit[si].next() {
+                    Some(x) => {
+                        let d0 = p.h.delta0.unwrap();
+                        let sign = if si == 0 { -1.0 } else { 1.0 };
+                        vec![self.run(ui, d0 + sign * x, RunKind::Full, Dest::Cit(si, x))]
+                    }
+                    None => {
+                        p.cit_done[si] = true;
+                        self.maybe_end_pass(ui)
+                    }
+                }
+            }
+        }
+    }
+}

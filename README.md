@@ -52,7 +52,11 @@ The three latch gates (nor2_1, nand2_2 and fermata__nor2b_1) also get the RS fli
 parameters at every corner (doc/gate.md): V_m and G from a DC transfer, G again from the model's
 stage tables (the two must agree within 1.5 %, or the model is left out), RC and τ from the step
 response, and from these α, the region on the α-G plane, G_c, the predicted ringing frequency and
-the resolution rate. The transistor latch runs they are held against are not built yet.
+the resolution rate. Each latch is also run at transistor level ("Latch study notes"): its inputs
+are released δ apart, δ0 is found by bisection, t_p is measured at δ0 ± 10^-k s, and from these
+come τ_m and the resolution rate, the critical input timing and whether the latch rings and at
+what frequency, each checked by halving the largest timestep. `fermata-check latches` prints them
+beside the gate's predictions.
 
 The written library is also timed over whole paths ("Timed path notes"): a fixed set of structural
 Verilog paths in tests/cases/paths/, with fan-outs of 1, 2 and 4 and RC wires given to OpenSTA as
@@ -94,6 +98,8 @@ accuracy gate standing in signoff/pending.
     fermata-check bench paths                           # under signoff: the timed paths at one corner, ngspice again on its netlist
     fermata-check paths [--corners C1,C2] [--jobs N]    # the timed paths with the kit's models, into build/paths/CORNER
     fermata-check gates [--build DIR]                   # every latch gate's parameters at every corner, as a table
+    fermata-check latches [--build DIR]                 # the latch study at every corner beside its gate's predictions
+    fermata-check latch-study [--corners C1,C2] [--cells X,Y] [--jobs N]   # the latch study alone, into build/latch/CORNER
     fermata-check driver-waveform                       # measure the driver waveform again into cells/driver_waveform.toml
     make lib                                            # merge build/lib/CORNER/cells by manifest
     make sample                                         # renew reports/fermata_tt_027C_1v80.lib
@@ -108,7 +114,7 @@ A corner subset writes into the same tree, so a cluster can run one job per corn
 
 | file | what |
 |---|---|
-| build/char/CORNER/CELL.json | measured tables (SI units), grids, pin capacitances, the between-points check, the model's figures, a latch gate's parameters, cache keys of the runs |
+| build/char/CORNER/CELL.json | measured tables (SI units), grids, pin capacitances, the between-points check, the model's figures, a latch gate's parameters, a latch's study (section `latch`), cache keys of the runs |
 | build/lib/CORNER/cells/CELL.lib | a whole Liberty library holding one cell |
 | build/csm/CORNER/CELL.sp | the cell's current-source model, the subcircuit CELL__csm (generated) |
 | build/csm/CORNER/CELL/*.tbl | its XSPICE table files |
