@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 CORNERS := $(shell awk '/^\[/ { corner = ($$0 == "[[corner]]") } corner && /^name = / { gsub(/"/, "", $$3); print $$3 }' signoff/fermata.limits.toml)
 SAMPLE_CORNER := tt_027C_1v80
 
-.PHONY: all bin char lib test signoff pending check sample bench yosys-map paths
+.PHONY: all bin char lib test signoff pending latches check sample bench yosys-map paths
 
 all: char lib
 
@@ -42,7 +42,12 @@ signoff:
 pending: bin
 	$(BIN) pending signoff/pending
 
-check: test all yosys-map signoff pending
+# The latch study beside its gates' predictions; fails where a study that misses a figure has no
+# study:CELL:CORNER row in signoff/pending, or such a row has nothing under it
+latches: bin
+	$(BIN) latches
+
+check: test all yosys-map signoff pending latches
 
 # The timed paths at every corner on the merged libraries, with the kit's models (build/paths)
 paths: bin

@@ -8,7 +8,8 @@ from "Cases from a second review of the plan" (cases 1 to 5, the project's issue
 first review of the landed code (issue 6, item 8), from building the current-source models
 (issue 7, rows m1 to m6), from measuring the gate parameters (issue 8, rows g1 to g4), from the
 third round of "fermata-check: design review" (D1 to D5), from building the timed paths
-(issue 13, rows t1 to t4) and from building the latches (issue 14, rows r1 to r6).
+(issue 13, rows t1 to t4), from building the latches (issue 14, rows r1 to r6) and from the
+transistor-level latch study (issue 15, rows s1 to s6).
 
 Severity is graded on one scale:
 
@@ -71,7 +72,11 @@ Design review
      - high
      - Crossings of the measured V_m with 5 % hysteresis, an oscillates flag that must agree at
        every corner, and the frequency gated only where the transistor latch oscillates.
-     - not built yet: plan:latch-study, plan:model-latch
+     - - src/measure.rs::tests::crossings_need_the_hysteresis_band_passed
+       - tests/latch_study.rs::frequency_detector_on_a_ring_oscillator
+       - src/latch.rs::tests::oscillation_takes_most_points_and_the_median_frequency
+       - run: "Latch study notes", Figures (every latch and corner)
+       - not built yet: the model latch's agreement, plan:model-latch
    * - O5
      - min_pulse_width found by bisection sits on the metastable edge, so signoff's check at that
        width is a coin toss.
@@ -208,7 +213,9 @@ Design review, second round
      - medium
      - Each halving measures t_p at offsets from its own δ0. Convergence is judged on τ_m and on
        t_p at equal offsets, with δ0 and its drift reported.
-     - not built yet: plan:latch-study
+     - - src/latch.rs::tests::convergence_is_judged_on_tau_and_equal_offsets
+       - tests/latch_study.rs::the_symmetric_nor_latch_at_tt_has_delta0_at_zero_at_every_step
+       - run: "Latch study notes", Figures (δ0 and its drift at every latch and corner)
    * - C3
      - cap.sp and the capacitance matrix split C_in and C_m by different conventions, 0.42 fF
        apart, so the gate could fail an exact model or pass a wrong one.
@@ -225,7 +232,9 @@ Design review, second round
      - medium
      - A run is called by the sign of V_Q - V_QN past 100 mV, the limit is sized from
        Δ = 1e-19 s, and an unresolved run ends the bisection at the last resolved bracket.
-     - not built yet: plan:latch-study
+     - - src/latch.rs::tests::an_unsplit_midpoint_ends_the_bisection
+       - tests/latch_study.rs::a_run_that_never_resolves_is_unresolved_at_the_limit
+       - run: "Latch study notes", Figures (no midpoint went unresolved)
    * - C5
      - The cache key did not see the files that table2D reads through ``file=``, so a regenerated
        table could hit a stale entry.
@@ -663,3 +672,71 @@ Found while the latches were built (issue 14).
      - medium
      - t_pn and every pulse are timed from where the held edge crosses the threshold.
      - src/nldm.rs::tests::pulse_width_limits
+
+Latch study
+-----------
+
+Found while the transistor-level latch study was built (issue 15).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - s1
+     - An input edge pushes the output of its own gate past the rail by coupling (QN to
+       -0.30 V as S falls, fermata__srnor_1 at tt, 0.25 ps step), so a 100 mV split counted
+       there called the latch for the wrong side and sent the bisection to 194 ps.
+     - high
+     - The output that leads must have moved 100 mV from the rail both outputs start at.
+     - - src/ngspice/job.rs::tests::a_split_needs_its_leader_past_the_rail_and_the_rails_where_asked
+       - src/latch.rs::tests::a_run_reads_its_winner_and_t_p
+   * - s2
+     - Two PWL corners 7.45e-19 s apart stopped ngspice (with ngbehavior=hsa, as the workers
+       run) with "Timestep too small" at the edge, and an end time that moved with δ left a
+       last step of |δ|.
+     - medium
+     - Half-cosine edges from behavioural sources, which set no breakpoints, and one end time
+       for every run.
+     - run: "Latch study notes", Figures (no failed run at 27 latch-corners)
+   * - s3
+     - The buffered NOR latch rings in common mode with its outputs slightly out of phase, so
+       the split and the rails condition each held for an instant of a cycle, and runs stopped
+       there unresolved.
+     - high
+     - Either condition must hold without a break for 250 ps, more than half the slowest
+       ringing period (164 ps), and a run is read by whether its stop was met.
+     - - src/ngspice/job.rs::tests::the_watcher_halts_only_on_a_split_held_for_its_hold
+       - tests/latch_study.rs::a_run_that_never_resolves_is_unresolved_at_the_limit
+   * - s4
+     - Edges sampled at the largest step alone moved t_p at equal offsets by 1.3 % between
+       0.5 and 0.125 ps (fermata__srnor_1 at ss_027C_1v60, 10 fs from δ0), so points at
+       several corners moved by more than 1 % at the last halving and τ_m failed.
+     - medium
+     - Breakpoints every 0.05 ps from the first edge to 20 ps past its end (0.04 % over the
+       same steps).
+     - - src/latch.rs::tests::the_grid_covers_both_close_edges_in_rising_steps
+       - run: "Latch study notes", Figures
+   * - s5
+     - The NOR latch at ss_n40C_1v60 changes its winner three times in δ (near -3.8 ps, 0 and
+       +3.8 ps), so the bisection lands on an outer flip when the call at δ = 0 goes that way.
+       The 3 to 4 ps "δ0 bias" of the architecture's probe is this flip, not the discretisation:
+       its place converges as the step halves.
+     - medium
+     - Reported as found: δ0 is any point where the winner changes between the bracket's ends,
+       and τ_m is measured about it.
+     - - tests/latch_study.rs::the_nor_latch_at_ss_n40c_flips_three_times
+       - run: "Latch study notes", Figures
+   * - s6
+     - Fitted over every point inside the critical input timing, τ_m of fermata__srnor_1 at
+       tt_027C_1v80 came out 32.5 ps against 28.9 ps from two points nearer δ0, because t_p
+       grows faster than τ_m ln(1/offset) near the timing's edge.
+     - medium
+     - The outermost point leaves the fit while the fit without it differs by more than 1 %,
+       down to four points a side.
+     - - src/latch.rs::tests::the_fit_leaves_out_outer_points_off_the_line
+       - tests/latch_study.rs::the_symmetric_nor_latch_at_tt_has_delta0_at_zero_at_every_step

@@ -225,6 +225,34 @@ pub fn csm_rows(build: &Path, corner: &str, cells: &[String]) -> Result<String, 
     Ok(out)
 }
 
+/// Studies with a missing figure whose `study:CELL:CORNER` row is not in the pending list, and such
+/// rows under which no study fails: each as a line saying which
+pub fn study_rows_out_of_step(build: &Path, corners: &[String], cells: &[String], pending: &str) -> Result<Vec<String>, String> {
+    let rows = crate::pending::parse(pending)?;
+    let listed: Vec<&str> = rows.iter().map(|r| r.key.as_str()).filter(|k| k.starts_with("study:")).collect();
+    let mut failing = vec![];
+    let mut out = vec![];
+    for cell in cells {
+        for corner in corners {
+            let ch = read_char(build, corner, cell)?;
+            let s = ch.latch.ok_or_else(|| format!("{cell} at {corner}: no latch study in build/char"))?;
+            let key = format!("study:{cell}:{corner}");
+            if let Some(e) = &s.failure {
+                if !listed.contains(&key.as_str()) {
+                    out.push(format!("{key} is not in the pending list: {e}"));
+                }
+                failing.push(key);
+            }
+        }
+    }
+    for k in listed {
+        if !failing.iter().any(|f| f == k) {
+            out.push(format!("{k} stands in the pending list, but that study has every figure"));
+        }
+    }
+    Ok(out)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -378,6 +406,15 @@ mod tests {
             assert!(t.contains("- x at ff_n40C_1v95: too few points to fit\n- x at ff_n40C_1v95: not converged after 2 halvings"), "{t}");
             assert!(t.contains("- x: 1.368 per ns at tt_027C_1v80 (no rate at ff_n40C_1v95)"), "{t}");
         }
+        // ff_n40C_1v95 has no rate, so its row must stand, and a row under a study with every figure must go
+        let all: Vec<String> = ["tt_027C_1v80", "ss_n40C_1v60", "ff_n40C_1v95"].iter().map(|c| c.to_string()).collect();
+        assert_eq!(study_rows_out_of_step(&d, &all, &["x".into()], "study:x:ff_n40C_1v95 too few points\n").unwrap(), Vec::<String>::new());
+        let e = study_rows_out_of_step(&d, &all, &["x".into()], "plan:x other\n").unwrap();
+        assert!(e.len() == 1 && e[0].starts_with("study:x:ff_n40C_1v95 is not in the pending list: too few points"), "{e:?}");
+        let e = study_rows_out_of_step(&d, &all, &["x".into()], "study:x:ff_n40C_1v95 r\nstudy:x:tt_027C_1v80 r\n").unwrap();
+        assert!(e.len() == 1 && e[0].contains("study:x:tt_027C_1v80 stands"), "{e:?}");
+        assert!(study_rows_out_of_step(&d, &all, &["x".into()], "study:x\n").is_err());
+
         let corners = ["tt_027C_1v80".to_string(), "ss_n40C_1v60".to_string()];
         std::fs::remove_file(d.join("char/ss_n40C_1v60/g.json")).unwrap();
         let e = latch_table(&d, &corners, &["x".into()]).unwrap_err();

@@ -308,6 +308,24 @@ pub fn fit_tau(points: &[(f64, f64)]) -> Result<(f64, f64), String> {
     Ok((-slope, my - slope * mx))
 }
 
+/// The points of one side from the largest offset inward, less those at the outer end that are not
+/// yet on the logarithmic line: the outermost point goes while the fit without it differs by more
+/// than AGREE, down to MIN_FIT_POINTS. Near the edge of the critical input timing t_p grows faster
+/// than τ_m ln(1/offset) (fermata__srnor_1 at tt_027C_1v80: 134 ps from 1e-11 to 1e-12 s against
+/// 65 to 67 ps a decade nearer δ0), which made τ_m 12 % high.
+pub fn log_linear_tail(mut points: Vec<(f64, f64)>) -> Result<Vec<(f64, f64)>, String> {
+    points.sort_by(|a, b| b.0.total_cmp(&a.0));
+    while points.len() > MIN_FIT_POINTS {
+        let (with, _) = fit_tau(&points)?;
+        let (without, _) = fit_tau(&points[1..])?;
+        if (with - without).abs() <= AGREE * without.abs() {
+            break;
+        }
+        points.remove(0);
+    }
+    Ok(points)
+}
+
 /// Side index: 0 for δ below δ0 (R first), 1 above
 pub fn side_index(side: i8) -> usize {
     if side < 0 {
@@ -332,6 +350,7 @@ pub fn fit_sides(h: &LatchHalving, keep: &dyn Fn(i8, i32) -> bool) -> Result<[(f
             .filter(|(_, t)| *t > CIT_FACTOR * t_pn)
             .collect();
         let name = if side < 0 { "below" } else { "above" };
+        let pts = log_linear_tail(pts).map_err(|e| format!("tau_m {name} delta0: {e}"))?;
         let (tau, _) = fit_tau(&pts).map_err(|e| format!("tau_m {name} delta0: {e}"))?;
         if !(tau > 0.0) {
             return Err(format!("tau_m {name} delta0 is {tau:e} s: t_p does not grow towards delta0"));
@@ -700,6 +719,32 @@ mod tests {
         assert_eq!(g[1], RELEASE);
         assert!((g[g.len() - 1] - (RELEASE + EDGE + GRID_SPAN)).abs() < 1e-21);
         assert!(g.windows(2).all(|w| w[1] - w[0] > 0.99 * GRID_STEP || w[0] == 0.0));
+    }
+
+    // t_p = t0 + 30 ps ln(1/x) near δ0, with 70 ps and 30 ps more at the two outer offsets
+    #[test]
+    fn the_fit_leaves_out_outer_points_off_the_line() {
+        let tau = 30e-12;
+        let pts: Vec<(f64, f64)> = OFFSET_EXPONENTS
+            .iter()
+            .map(|k| {
+                let x = 10f64.powi(-k);
+                let extra = match k {
+                    11 => -100e-12,
+                    12 => -30e-12,
+                    _ => 0.0,
+                };
+                (x, 1e-9 - tau * x.ln() + extra)
+            })
+            .collect();
+        let kept = log_linear_tail(pts.clone()).unwrap();
+        assert_eq!(kept.len(), 5);
+        assert!((fit_tau(&kept).unwrap().0 - tau).abs() < 1e-18);
+        assert!(fit_tau(&pts).unwrap().0 > 1.1 * tau);
+        // Points on the line stay, and four are never cut further
+        let line: Vec<(f64, f64)> = pts.iter().map(|(x, _)| (*x, 1e-9 - tau * x.ln())).collect();
+        assert_eq!(log_linear_tail(line.clone()).unwrap().len(), 7);
+        assert_eq!(log_linear_tail(pts[..4].to_vec()).unwrap().len(), 4);
     }
 
     #[test]

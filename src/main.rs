@@ -256,7 +256,13 @@ fn latches(build: &Path) -> Result<i32, String> {
     let corners: Vec<String> = limits.corners.iter().map(|c| c.name.clone()).collect();
     let cells: Vec<String> = cells::load_library(&root)?.cells.into_iter().filter(|c| c.kind == cells::Kind::Latch && c.latch.is_some()).map(|c| c.name).collect();
     print!("{}", fermata_check::bench::latch_table(build, &corners, &cells)?);
-    Ok(0)
+    let pending_file = root.join("signoff/pending");
+    let pending = std::fs::read_to_string(&pending_file).map_err(|e| format!("{}: {e}", pending_file.display()))?;
+    let out_of_step = fermata_check::bench::study_rows_out_of_step(build, &corners, &cells, &pending)?;
+    for l in &out_of_step {
+        eprintln!("latches: {l}");
+    }
+    Ok(if out_of_step.is_empty() { 0 } else { 1 })
 }
 
 fn main() {

@@ -368,3 +368,47 @@ fn watcher(stop: Stop, met_at: std::sync::Arc<std::sync::Mutex<Option<f64>>>) ->
         all
     })
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn split(rails: Option<(f64, f64)>, hold: f64) -> Split {
+        Split { a: "v(q)".into(), b: "v(qn)".into(), difference: 0.1, leader: (Edge::Rise, 0.1), rails, hold }
+    }
+
+    fn at(t: f64, q: f64, qn: f64) -> Vec<(String, f64)> {
+        vec![("time".into(), t), ("V(q)".into(), q), ("V(qn)".into(), qn)]
+    }
+
+    #[test]
+    fn a_split_needs_its_leader_past_the_rail_and_the_rails_where_asked() {
+        let s = split(None, 0.0);
+        assert!(s.holds(0.2001, 0.1) && s.holds(0.1, 0.2001));
+        assert!(!s.holds(0.2, 0.1001));
+        // An output pushed 0.3 V below its rail by an input edge
+        assert!(!s.holds(0.0, -0.3));
+        let r = split(Some((0.18, 1.62)), 0.0);
+        assert!(r.holds(1.62, 0.18) && r.holds(0.18, 1.62));
+        assert!(!r.holds(1.61, 0.0) && !r.holds(0.19, 1.8));
+    }
+
+    // Outputs that meet the split for 100 ps of each cycle never halt a run with a 240 ps hold.
+    #[test]
+    fn the_watcher_halts_only_on_a_split_held_for_its_hold() {
+        let stop = Stop { after: 0.0, reach: vec![], split: Some(split(None, 240e-12)), end_is_limit: true };
+        let met: std::sync::Arc<std::sync::Mutex<Option<f64>>> = Default::default();
+        let mut w = watcher(stop, met.clone());
+        for k in 0..18 {
+            let t = k as f64 * 50e-12;
+            let apart = k % 6 < 2;
+            assert!(!w(&at(t, if apart { 0.8 } else { 0.6 }, 0.6)), "{k}");
+        }
+        assert!(met.lock().unwrap().is_none());
+        for k in 0..6 {
+            let t = 1e-9 + k as f64 * 50e-12;
+            assert_eq!(w(&at(t, 1.0, 0.6)), k == 5, "{k}");
+        }
+        assert!((met.lock().unwrap().unwrap() - 1.25e-9).abs() < 1e-21);
+    }
+}
