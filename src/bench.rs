@@ -55,6 +55,20 @@ pub fn transfer_gain(root: &Path, corner: &str, cell: &str, header: &Path, netli
 
 /// Every latch gate's figures at every corner as a Markdown table, then each gate's least
 /// resolution rate over the corners that have one. A gate without a file or without gate figures
+/// "- CELL: R per ns at CORNER (no rate at ...)" over the corners' rates
+fn least_rate_line(cell: &str, rates: &[(String, Option<f64>)]) -> Result<String, String> {
+    let none: Vec<&str> = rates.iter().filter(|(_, r)| r.is_none()).map(|(c, _)| c.as_str()).collect();
+    let mut line = match crate::gate::least_rate(rates).map_err(|e| format!("{cell}: {e}"))? {
+        Some((c, r)) => format!("- {cell}: {:.3} per ns at {c}", r * 1e-9),
+        None => format!("- {cell}: none"),
+    };
+    if !none.is_empty() {
+        line.push_str(&format!(" (no rate at {})", none.join(", ")));
+    }
+    line.push('\n');
+    Ok(line)
+}
+
 /// fails; a figure that is missing prints as "none" with its reason below the table.
 pub fn gate_table(build: &Path, corners: &[String], cells: &[String]) -> Result<String, String> {
     let mut out = String::from("| gate | corner | V_m (V) | G transfer | G CSM | error (%) | RC (ps) | tau (ps) | alpha | region | G_c | f (GHz) | rate (1/ns) |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|\n");
@@ -90,15 +104,7 @@ pub fn gate_table(build: &Path, corners: &[String], cells: &[String]) -> Result<
             }
             rates.push((corner.clone(), p.rate));
         }
-        let none: Vec<&str> = rates.iter().filter(|(_, r)| r.is_none()).map(|(c, _)| c.as_str()).collect();
-        match crate::gate::least_rate(&rates).map_err(|e| format!("{cell}: {e}"))? {
-            Some((c, r)) => least.push_str(&format!("- {cell}: {:.3} per ns at {c}", r * 1e-9)),
-            None => least.push_str(&format!("- {cell}: none")),
-        }
-        if !none.is_empty() {
-            least.push_str(&format!(" (no rate at {})", none.join(", ")));
-        }
-        least.push('\n');
+        least.push_str(&least_rate_line(cell, &rates)?);
     }
     if !notes.is_empty() {
         out.push_str(&format!("\n{}\n", notes.join("\n")));
@@ -181,15 +187,7 @@ pub fn latch_table(build: &Path, corners: &[String], cells: &[String]) -> Result
         out.push('\n');
 
         // Least rate
-        let none: Vec<&str> = rates.iter().filter(|(_, r)| r.is_none()).map(|(c, _)| c.as_str()).collect();
-        match crate::gate::least_rate(&rates).map_err(|e| format!("{cell}: {e}"))? {
-            Some((c, r)) => least.push_str(&format!("- {cell}: {:.3} per ns at {c}", r * 1e-9)),
-            None => least.push_str(&format!("- {cell}: none")),
-        }
-        if !none.is_empty() {
-            least.push_str(&format!(" (no rate at {})", none.join(", ")));
-        }
-        least.push('\n');
+        least.push_str(&least_rate_line(cell, &rates)?);
     }
     out.push_str(&format!("Least resolution rate over the corners:\n\n{least}"));
     Ok(out)

@@ -6,6 +6,9 @@
 //! δ is positive when R lags S. Both inputs are held active and released; the input released last
 //! wins, so the two ends of δ = ±200 ps resolve to opposite states.
 
+// `!(a < b)` also holds for NaN, which is meant.
+#![allow(clippy::neg_cmp_op_on_partial_ord)]
+
 use crate::charfile::{LatchHalving, LatchRun, LatchStudy};
 use serde::{Deserialize, Serialize};
 

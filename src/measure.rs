@@ -89,27 +89,8 @@ pub fn crossing(t: &[f64], v: &[f64], level: f64, edge: Edge, after: f64) -> Res
         return Err(format!("crossing: start time `after` is {after}"));
     }
     let n = t.len();
-    // skip pairs ending before `after`
-    let start = t.partition_point(|&ti| ti < after).saturating_sub(1);
-    for i in start..n - 1 {
-        let (v0, v1) = (v[i], v[i + 1]);
-        let crosses = match edge {
-            Edge::Rise => v0 < level && level <= v1,
-            Edge::Fall => v0 > level && level >= v1,
-        };
-        if !crosses {
-            continue;
-        }
-        let dt = t[i + 1] - t[i];
-        let tc = if dt == 0.0 {
-            t[i]
-        } else {
-            // v1 != v0 here since the level lies strictly past v0
-            t[i] + (level - v0) / (v1 - v0) * dt
-        };
-        if tc >= after {
-            return Ok(tc);
-        }
+    if let Some(tc) = level_crossings(t, v, level, edge, after).next() {
+        return Ok(tc);
     }
     // report the range seen
     let t_end = t[n - 1];
@@ -209,24 +190,27 @@ pub fn last_crossing(t: &[f64], v: &[f64], level: f64, edge: Edge, after: f64) -
     if !level.is_finite() || !after.is_finite() {
         return Err(format!("last crossing: level {level}, start time {after}"));
     }
+    Ok(level_crossings(t, v, level, edge, after).last())
+}
+
+/// Every crossing of `level` in the direction `edge` at or after `after`, interpolated, in order
+fn level_crossings<'a>(t: &'a [f64], v: &'a [f64], level: f64, edge: Edge, after: f64) -> impl Iterator<Item = f64> + 'a {
+    // pairs ending before `after` are skipped
     let start = t.partition_point(|&ti| ti < after).saturating_sub(1);
-    let mut last = None;
-    for i in start..t.len() - 1 {
+    (start..t.len() - 1).filter_map(move |i| {
         let (v0, v1) = (v[i], v[i + 1]);
         let crosses = match edge {
             Edge::Rise => v0 < level && level <= v1,
             Edge::Fall => v0 > level && level >= v1,
         };
         if !crosses {
-            continue;
+            return None;
         }
         let dt = t[i + 1] - t[i];
+        // v1 != v0 here since the level lies strictly past v0
         let tc = if dt == 0.0 { t[i] } else { t[i] + (level - v0) / (v1 - v0) * dt };
-        if tc >= after {
-            last = Some(tc);
-        }
-    }
-    Ok(last)
+        (tc >= after).then_some(tc)
+    })
 }
 
 /// The crossings of `level` at or after `after`, with hysteresis: the wave is first placed on one

@@ -1,5 +1,8 @@
 //! Jobs on a loaded circuit, and how a worker runs them
 
+// `!(a < b)` also holds for NaN, which is meant.
+#![allow(clippy::neg_cmp_op_on_partial_ord)]
+
 use super::session::{RunEnd, Session};
 use crate::measure::{self, Edge};
 use serde::{Deserialize, Serialize};
@@ -316,7 +319,9 @@ pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
 fn watcher(stop: Stop, met_at: std::sync::Arc<std::sync::Mutex<Option<f64>>>) -> Box<dyn FnMut(&[(String, f64)]) -> bool + Send> {
     let mut reached = vec![false; stop.reach.len()];
     let mut split_since: Option<f64> = None;
-    let mut index: Option<(usize, Vec<Option<usize>>, Option<(usize, usize)>)> = None;
+    // Where time, each reached vector and the split's two vectors sit in SendData's list
+    type Index = (usize, Vec<Option<usize>>, Option<(usize, usize)>);
+    let mut index: Option<Index> = None;
     Box::new(move |vals: &[(String, f64)]| {
         let (ti, idx, split_idx) = index.get_or_insert_with(|| {
             let norm = |n: &str| {

@@ -80,6 +80,7 @@ pub fn latch_circuit(root: &Path, models: &Path, cell: &Cell, process: &str, vdd
 /// last entry into the region it moves to (90 % rising, 10 % falling for a NAND latch) and V_Q's
 /// crossings of `v_m` with the hysteresis; the first input's crossing is the edge's own
 /// (latch::first_input_crossing).
+#[allow(clippy::too_many_arguments)]
 pub fn run_job(id: &str, temp: f64, vdd: f64, n: &LatchNodes, v_m: f64, delta: f64, tmax: f64, kind: RunKind) -> Job {
     let (ts, tr) = study::release_times(delta);
     let (lo, hi) = ((1.0 - study::REGION_SHARE) * vdd, study::REGION_SHARE * vdd);
