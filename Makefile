@@ -47,7 +47,17 @@ pending: bin
 latches: bin
 	$(BIN) latches
 
-check: test all yosys-map signoff pending latches
+# The tests run beside char, their output held back until both end, so that CI's wall time is not
+# their sum; then the steps that read the library
+check: bin
+	@mkdir -p $(BUILD)
+	@$(MAKE) --no-print-directory test > $(BUILD)/test.out 2>&1 & tests=$$!; \
+	built=0; $(MAKE) --no-print-directory all || built=$$?; \
+	tested=0; wait $$tests || tested=$$?; \
+	cat $(BUILD)/test.out; \
+	echo "make check: tests exit $$tested, make exit $$built"; \
+	[ $$built -eq 0 ] && [ $$tested -eq 0 ]
+	@$(MAKE) --no-print-directory yosys-map signoff pending latches
 
 # The timed paths at every corner on the merged libraries, with the kit's models (build/paths)
 paths: bin

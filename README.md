@@ -68,7 +68,7 @@ latch with its other output into one and into four inv_1 inputs.
 ## The two commands
 
     make          # the main job: fermata-check char (every cell of cells/ at every corner), make lib
-    make check    # cargo test, make, make yosys-map, signoff run, the pending list printed
+    make check    # cargo test beside make, then make yosys-map, signoff run, the pending list, make latches
 
 `make` runs on the embedded default: the cell set in cells/ and the kit at `$PDK_ROOT`
 (sky130A's libs.tech/combined models and the sky130_fd_sc_hd tt_025C_1v80 header). `JOBS=N` sets
