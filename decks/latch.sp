@@ -1,4 +1,4 @@
-* fermata-check latch fixture: {{cell}} at {{process}}, {{vdd}} V
+* fermata-check latch fixture: {{cell}} at {{corner}}, {{vdd}} V
 * Both inputs are held active from time 0 and released: the set input's edge starts at t_s and
 * the reset input's at t_r (alterparam), so that delta = t_r - t_s. Each edge is a half cosine
 * {{edge}} s long, from behavioural sources: they set no breakpoints, since two breakpoints 1e-18 s

@@ -32,7 +32,7 @@ pub const HOLD: f64 = 250e-12;
 pub const FIRST_TMAX: f64 = 2e-12;
 pub const MAX_HALVINGS: usize = 3;
 /// Simulated time after the last input edge: sized from Δ = 1e-19 s at the slowest latch and corner
-/// (the NAND latch at ss_n40C_1v60, τ_m near 1.0 ns, t_p near 16.6 ns at 1e-19 s) with a margin.
+/// with a margin (the buffered NOR latch at ss_n40C_1v60, t_p near 15 ns at 1e-19 s).
 pub const LIMIT: f64 = 25e-9;
 /// The bisection ends at this bracket width (s) or step count.
 pub const BISECT_WIDTH: f64 = 1e-18;

@@ -85,7 +85,7 @@ fn t_p_agrees_with_plain_ngspice_meas() {
     let cell = su.cell(LATCH).unwrap();
     let nodes = LatchNodes::of(cell).unwrap();
     let (vdd, temp, delta, tmax) = (1.8, 27.0, 1e-13, 1e-12);
-    let circuit = latch_circuit(&root, &su.models, cell, "tt", vdd, &[]).unwrap();
+    let circuit = latch_circuit(&root, &su.models, cell, "tt_027C_1v80", "tt", vdd, &[]).unwrap();
     let work = work_dir("t-p");
     let mut pool = pool(&work, 1);
     // V_m is the level of the crossings only
@@ -198,7 +198,7 @@ fn a_run_that_never_resolves_is_unresolved_at_the_limit() {
     let cell = su.cell(LATCH).unwrap();
     let nodes = LatchNodes::of(cell).unwrap();
     let (vdd, temp, delta, tmax) = (1.8, 27.0, 1e-15, 1e-12);
-    let circuit = latch_circuit(&root, &su.models, cell, "tt", vdd, &[]).unwrap();
+    let circuit = latch_circuit(&root, &su.models, cell, "tt_027C_1v80", "tt", vdd, &[]).unwrap();
     // 100 ps after the release: the latch cannot have split by then
     let end = study::RELEASE + 100e-12;
     let jobs: Vec<Job> = [RunKind::Call, RunKind::Full]
@@ -238,13 +238,13 @@ fn a_garbled_or_missing_deck_fails() {
     std::fs::create_dir_all(&missing).unwrap();
     let e = deck::read_template(&missing, "latch.sp").unwrap_err();
     assert!(e.contains("latch.sp"), "{e}");
-    let e = latch_circuit(&missing, &su.models, &cell, "tt", vdd, &[]).unwrap_err();
+    let e = latch_circuit(&missing, &su.models, &cell, "tt_027C_1v80", "tt", vdd, &[]).unwrap_err();
     assert!(e.contains("decks/latch.sp"), "{e}");
 
     let unknown = work.join("unknown");
     std::fs::create_dir_all(unknown.join("decks")).unwrap();
     std::fs::write(unknown.join("decks/latch.sp"), template.replace(".end\n", "* {{nosuch}}\n.end\n")).unwrap();
-    let e = latch_circuit(&unknown, &su.models, &cell, "tt", vdd, &[]).unwrap_err();
+    let e = latch_circuit(&unknown, &su.models, &cell, "tt_027C_1v80", "tt", vdd, &[]).unwrap_err();
     assert!(e.contains("nosuch"), "{e}");
 
     // Fills, since {{cell}} is still in the title, but the instance has no subcircuit
@@ -253,7 +253,7 @@ fn a_garbled_or_missing_deck_fails() {
     let line = "x1 {{ports}} {{cell}}";
     assert!(template.contains(line));
     std::fs::write(broken.join("decks/latch.sp"), template.replace(line, "x1 {{ports}}")).unwrap();
-    let circuit = latch_circuit(&broken, &su.models, &cell, "tt", vdd, &[]).unwrap();
+    let circuit = latch_circuit(&broken, &su.models, &cell, "tt_027C_1v80", "tt", vdd, &[]).unwrap();
     let nodes = LatchNodes::of(&cell).unwrap();
     let job = run_job("srnor broken", 27.0, vdd, &nodes, vdd / 2.0, -study::NOMINAL_DELTA, 2e-12, RunKind::Call);
     let mut pool = pool(&work, 1);
@@ -265,11 +265,11 @@ fn a_garbled_or_missing_deck_fails() {
     }
 
     // Loads: on an input, of 0 F, and one that is allowed
-    let e = latch_circuit(&root, &su.models, &cell, "tt", vdd, &[("S", 1e-15)]).unwrap_err();
+    let e = latch_circuit(&root, &su.models, &cell, "tt_027C_1v80", "tt", vdd, &[("S", 1e-15)]).unwrap_err();
     assert!(e.contains("no output"), "{e}");
-    let e = latch_circuit(&root, &su.models, &cell, "tt", vdd, &[("QN", 0.0)]).unwrap_err();
+    let e = latch_circuit(&root, &su.models, &cell, "tt_027C_1v80", "tt", vdd, &[("QN", 0.0)]).unwrap_err();
     assert!(e.contains("load of 0e0 F"), "{e}");
-    let c = latch_circuit(&root, &su.models, &cell, "tt", vdd, &[("QN", 1e-15)]).unwrap();
+    let c = latch_circuit(&root, &su.models, &cell, "tt_027C_1v80", "tt", vdd, &[("QN", 1e-15)]).unwrap();
     assert!(c.lines.iter().any(|l| l.starts_with("cl_qn qn 0 ")), "{:?}", c.lines);
     std::fs::remove_dir_all(&work).ok();
 }
@@ -348,7 +348,7 @@ fn the_nor_latch_at_ss_n40c_flips_three_times() {
     let cell = su.cell(LATCH).unwrap();
     let nodes = LatchNodes::of(cell).unwrap();
     let (vdd, temp, tmax, v_m) = (1.6, -40.0, 0.5e-12, 0.667);
-    let circuit = latch_circuit(&root, &su.models, cell, "ss", vdd, &[]).unwrap();
+    let circuit = latch_circuit(&root, &su.models, cell, "ss_n40C_1v60", "ss", vdd, &[]).unwrap();
     let deltas = [-6e-12, -1.5e-12, 1.5e-12, 6e-12];
     let jobs = deltas.iter().map(|d| run_job(&format!("srnor ss {d:e}"), temp, vdd, &nodes, v_m, *d, tmax, RunKind::Call)).collect();
     let work = work_dir("ss");

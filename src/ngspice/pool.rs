@@ -538,16 +538,17 @@ impl Pool {
                 }
             }
         }
-        // Free slots (empty, or idle with nothing left on their circuit) start a worker on the
-        // group with the most work per worker; a group gets a second worker only where its
-        // remaining work is worth another load.
+        // Free slots (empty, or idle with nothing left on their circuit) start a worker on a
+        // group that has none, the one with the most work, and only then on the group with the
+        // most work per worker, where its remaining work is worth another load. A group of short
+        // jobs that follow one another (a bisection) would otherwise wait behind every long one.
         loop {
             let free = (0..self.slots.len()).find(|&s| match &self.slots[s] {
                 None => true,
                 Some(w) => w.state == State::Idle && pending.get(&w.circuit).map_or(true, |q| q.is_empty()),
             });
             let Some(slot) = free else { break };
-            let mut best: Option<(f64, String)> = None;
+            let mut best: Option<((bool, f64), String)> = None;
             for (sha, q) in pending.iter() {
                 if q.is_empty() {
                     continue;
@@ -560,8 +561,8 @@ impl Pool {
                 if !worth {
                     continue;
                 }
-                let score = cost / (on as f64 + 1.0);
-                if best.as_ref().map_or(true, |(b, _)| score > *b) {
+                let score = (on == 0, cost / (on as f64 + 1.0));
+                if best.as_ref().map_or(true, |(b, _)| score.0 > b.0 || (score.0 == b.0 && score.1 > b.1)) {
                     best = Some((score, sha.clone()));
                 }
             }

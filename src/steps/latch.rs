@@ -38,12 +38,15 @@ impl LatchNodes {
     }
 }
 
-/// decks/latch.sp filled for one latch, with an optional load (F) on each output
-pub fn latch_circuit(root: &Path, models: &Path, cell: &Cell, process: &str, vdd: f64, loads: &[(&str, f64)]) -> Result<Circuit, String> {
+/// decks/latch.sp filled for one latch at one corner, with an optional load (F) on each output.
+/// The corner's name is in the title, so that each corner is a circuit of its own and the pool
+/// gives each corner's runs, which mostly follow one another, a worker of their own.
+pub fn latch_circuit(root: &Path, models: &Path, cell: &Cell, corner: &str, process: &str, vdd: f64, loads: &[(&str, f64)]) -> Result<Circuit, String> {
     let n = LatchNodes::of(cell)?;
     let t = deck::read_template(root, "latch.sp")?;
     let mut v = deck::cell_values(root, models, &cell.name, &cell.netlist, process, vdd)?;
     let (active, idle) = if n.nand { (0.0, vdd) } else { (vdd, 0.0) };
+    v.single.insert("corner", corner.to_string());
     v.single.insert("set", n.set.clone());
     v.single.insert("reset", n.reset.clone());
     v.single.insert("q", n.q.clone());
@@ -73,7 +76,7 @@ pub fn latch_circuit(root: &Path, models: &Path, cell: &Cell, process: &str, vdd
     }
     v.blocks.insert("load", blocks);
     let text = deck::fill_blocks(&t, &v).map_err(|e| format!("decks/latch.sp: {e}"))?;
-    Circuit::new(&format!("{}/{process}/latch", cell.name), &text, root)
+    Circuit::new(&format!("{}/{corner}/latch", cell.name), &text, root)
 }
 
 /// The job of one run at δ (s) with the largest step `tmax` (s). A Full run measures each output's
@@ -170,7 +173,7 @@ impl<'a> LatchStudyStep<'a> {
                 let idle = idle_level(ctx.root, gate, &su.lib, vdd)?;
                 let kit = Kit::Models { path: &su.models, process: &c.process };
                 let transfer = transfer_circuit(ctx.root, kit, gate, &gate.netlist, &c.process, vdd, idle)?;
-                let latch = latch_circuit(ctx.root, &su.models, cell, &c.process, vdd, &[])?;
+                let latch = latch_circuit(ctx.root, &su.models, cell, &c.name, &c.process, vdd, &[])?;
                 loaded.insert(transfer.sha.clone());
                 loaded.insert(latch.sha.clone());
                 let s = LatchStudy { gate: gate.name.clone(), ..Default::default() };

@@ -5,8 +5,8 @@ The RS flip-flop paper models each gate of a latch as a static transfer F follow
 gain G, and from G and α = RC/τ the paper predicts whether the latch rings while it resolves (its
 region on the α-G plane), at what frequency, (8a) and (8b), and how fast it resolves, (4). We
 measure G, RC and τ for each latch gate at each corner with ngspice, measure G a second time from
-the current-source model's stage tables, and run the solvers on the results. The latch runs these
-predictions are held against are not built yet.
+the current-source model's stage tables, and run the solvers on the results. The transistor-level
+latch runs these predictions are held against are in "Latch study notes".
 
 ## The gates and their fixtures
 
@@ -129,6 +129,6 @@ corner and found the same G (its rows gain_CELL give the same errors).
 
 RC here is a large-signal figure of the step response. Near V_m the devices of a gate at
 ss_n40C_1v60 conduct far less than along a rail-to-rail edge, so the rates of (4) need not match
-the latch's measured resolution; the latch runs, not built yet, will show by how much. The
-architecture's steering probe of the kit's nor2_1 latch put τ_m near 0.7 ns at ss_n40C_1v60 and
-about 30 ps at tt_027C_1v80, against 1/Ω = 15 ps and 8.8 ps here.
+the latch's measured resolution. The latch study ("Latch study notes", Figures) measured τ_m of
+758 ps at ss_n40C_1v60 and 28.7 ps at tt_027C_1v80 for the nor2_1 latch, against 1/Ω = 15 ps and
+8.8 ps here, while (8a) and (8b) gave the buffered NOR latch's ringing within 0.3 to 6.6 %.

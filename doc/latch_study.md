@@ -29,8 +29,8 @@ slowest ringing is near 3.05 GHz, so half a period is 164 ps. The output that le
 moved 100 mV from the rail both outputs start at, because an input edge couples into its own gate's
 output and pushes it past the rail (QN to -0.30 V as S falls, at tt with a 0.25 ps step). A run
 that meets neither by 25 ns after the last edge is unresolved. It gets no t_p and calls nothing.
-The NAND latch at ss_n40C_1v60 would reach t_p of about 14 ns at 1e-19 s from δ0, so 25 ns leaves a
-margin.
+At ss_n40C_1v60 the buffered NOR latch would reach t_p of about 15 ns at 1e-19 s from δ0 (11.76 ns
+at 1e-17 s plus τ_m ln 100), the slowest of the three, so 25 ns leaves a margin.
 
 t_p runs from where the first input crosses 0.1 VDD falling (0.9 VDD rising for the NAND latch),
 which the cosine gives exactly at 53.976 ps, to the last time the output that moves entered its
@@ -77,7 +77,80 @@ tests/latch_study.rs::the_nor_latch_at_ss_n40c_flips_three_times shows the four 
 
 ## Figures
 
-FIGURES
+The tables below are printed by `fermata-check latches` from build/char of `make JOBS=8` at commit
+4207932 (2026-12-21, 04:04 to 04:52 UTC on 8 cores, no cache). The predicted rate and frequency are
+the gate's, from (4) and from (8a) and (8b) (doc/gate.md). Times are in ps, δ0 and the critical
+input timing (CIT) as δ, t_pn below and above δ0.
+
+### fermata__srnor_1 (gate sky130_fd_sc_hd__nor2_1)
+
+| corner | halvings (last tmax, ps) | delta0 (ps) | delta0 drift (ps) | t_pn (ps) | CIT (ps) | tau_m (ps) | rate (1/ns) | predicted rate (1/ns) | rate difference (%) | oscillates | f (GHz) | predicted f (GHz) | f difference (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_n40C_1v80 | 2 (1.000) | 1.1568 | 0.0003 | 115.25 / 115.25 | [-12.3311, 12.3241] | 65.45 | 15.280 | 111.375 | -86.28 | no (0 of 8) | none | 21.533 | none |
+| tt_027C_1v80 | 2 (1.000) | -0.0000 | 0.0000 | 109.95 / 109.95 | [-11.9253, 11.9253] | 28.72 | 34.816 | 114.016 | -69.46 | no (0 of 14) | none | 23.252 | none |
+| tt_125C_1v80 | 2 (1.000) | -0.0000 | 0.0000 | 105.44 / 105.44 | [-11.7311, 11.7311] | 21.27 | 47.013 | 115.083 | -59.15 | no (0 of 14) | none | 24.799 | none |
+| ss_n40C_1v60 | 2 (1.000) | -3.8253 | -0.0045 | 202.86 / 202.86 | [-18.5877, 18.6119] | 758.37 | 1.319 | 66.207 | -98.01 | no (0 of 14) | none | 11.435 | none |
+| ss_027C_1v60 | 2 (1.000) | -0.0000 | 0.0000 | 200.54 / 200.54 | [-14.5220, 14.5220] | 149.44 | 6.692 | 74.369 | -91.00 | no (0 of 14) | none | 13.373 | none |
+| ss_125C_1v60 | 2 (1.000) | -0.0027 | -0.0000 | 155.01 / 155.01 | [-17.8326, 17.8273] | 47.25 | 21.164 | 84.682 | -75.01 | no (0 of 14) | none | 15.613 | none |
+| ff_n40C_1v95 | 2 (1.000) | -1.1125 | -0.0001 | 89.65 / 89.65 | [-9.3547, 9.3450] | 17.61 | 56.801 | 126.889 | -55.24 | no (0 of 8) | none | 31.611 | none |
+| ff_027C_1v95 | 4 (0.250) | -0.4515 | 0.0000 0.0000 0.0000 | 87.41 / 87.41 | [-9.4726, 9.5035] | 4.24 | 235.954 | 121.697 | 93.89 | no (0 of 12) | none | 31.779 | none |
+| ff_125C_1v95 | 2 (1.000) | -0.4771 | -0.0033 | 88.77 / 88.77 | [-10.4321, 10.4185] | 14.97 | 66.801 | 110.855 | -39.74 | no (0 of 11) | none | 30.032 | none |
+
+### fermata__srnand_1 (gate sky130_fd_sc_hd__nand2_2)
+
+| corner | halvings (last tmax, ps) | delta0 (ps) | delta0 drift (ps) | t_pn (ps) | CIT (ps) | tau_m (ps) | rate (1/ns) | predicted rate (1/ns) | rate difference (%) | oscillates | f (GHz) | predicted f (GHz) | f difference (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_n40C_1v80 | 2 (1.000) | -0.0000 | 0.0000 | 34.55 / 34.55 | [-4.7166, 4.7166] | 47.82 | 20.913 | 163.347 | -87.20 | no (0 of 12) | none | 30.040 | none |
+| tt_027C_1v80 | 2 (1.000) | 0.0000 | 0.0000 | 41.77 / 41.77 | [-5.2477, 5.2477] | 27.27 | 36.664 | 153.955 | -76.19 | no (0 of 12) | none | 29.629 | none |
+| tt_125C_1v80 | 2 (1.000) | 0.0000 | 0.0000 | 52.45 / 52.45 | [-5.9843, 5.9843] | 21.29 | 46.969 | 137.508 | -65.84 | no (0 of 12) | none | 28.006 | none |
+| ss_n40C_1v60 | 2 (1.000) | -0.0000 | 0.0000 | 48.73 / 48.73 | [-6.9371, 6.9371] | 748.60 | 1.336 | 110.688 | -98.79 | no (0 of 12) | none | 18.825 | none |
+| ss_027C_1v60 | 2 (1.000) | 0.0000 | 0.0000 | 58.56 / 58.56 | [-7.5927, 7.5927] | 143.87 | 6.951 | 111.781 | -93.78 | no (0 of 12) | none | 19.506 | none |
+| ss_125C_1v60 | 2 (1.000) | 0.0000 | 0.0000 | 72.69 / 72.69 | [-8.4477, 8.4477] | 49.12 | 20.358 | 111.262 | -81.70 | no (0 of 12) | none | 19.630 | none |
+| ff_n40C_1v95 | 2 (1.000) | 0.0000 | 0.0000 | 26.93 / 26.93 | [-3.6569, 3.6569] | 15.37 | 65.071 | 165.987 | -60.80 | no (0 of 12) | none | 38.537 | none |
+| ff_027C_1v95 | 2 (1.000) | 0.0000 | 0.0000 | 32.43 / 32.43 | [-4.0687, 4.0687] | 14.85 | 67.353 | 147.616 | -54.37 | no (0 of 12) | none | 35.970 | none |
+| ff_125C_1v95 | 2 (1.000) | -0.0000 | 0.0000 | 40.69 / 40.69 | [-4.7947, 4.7947] | 15.79 | 63.336 | 121.621 | -47.92 | no (0 of 12) | none | 31.053 | none |
+
+### fermata__srnor2b_1 (gate fermata__nor2b_1)
+
+| corner | halvings (last tmax, ps) | delta0 (ps) | delta0 drift (ps) | t_pn (ps) | CIT (ps) | tau_m (ps) | rate (1/ns) | predicted rate (1/ns) | rate difference (%) | oscillates | f (GHz) | predicted f (GHz) | f difference (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_n40C_1v80 | 2 (1.000) | 0.0000 | 0.0000 | 151.78 / 151.78 | [-25.5864, 25.5864] | 280.96 | 3.559 | 97.697 | -96.36 | yes (14 of 14) | 5.302 | 5.139 | 3.16 |
+| tt_027C_1v80 | 2 (1.000) | 0.0000 | 0.0000 | 145.37 / 145.37 | [-24.9640, 24.9640] | 272.71 | 3.667 | 97.308 | -96.23 | yes (14 of 14) | 5.421 | 5.283 | 2.61 |
+| tt_125C_1v80 | 2 (1.000) | -0.0000 | 0.0000 | 140.16 / 140.16 | [-24.5575, 24.5575] | 282.83 | 3.536 | 95.254 | -96.29 | yes (14 of 14) | 5.508 | 5.367 | 2.63 |
+| ss_n40C_1v60 | 2 (1.000) | -0.0000 | 0.0000 | 261.89 / 261.89 | [-45.8269, 45.8269] | 716.56 | 1.396 | 59.878 | -97.67 | yes (14 of 14) | 3.049 | 3.017 | 1.07 |
+| ss_027C_1v60 | 2 (1.000) | 0.0000 | 0.0000 | 234.85 / 234.85 | [-42.5633, 42.5633] | 554.87 | 1.802 | 64.384 | -97.20 | yes (14 of 14) | 3.315 | 3.295 | 0.61 |
+| ss_125C_1v60 | 2 (1.000) | -0.0000 | 0.0000 | 210.48 / 210.48 | [-39.2090, 39.2090] | 486.81 | 2.054 | 69.786 | -97.06 | yes (14 of 14) | 3.589 | 3.579 | 0.30 |
+| ff_n40C_1v95 | 2 (1.000) | 0.0000 | 0.0000 | 113.83 / 113.83 | [-18.2745, 18.2745] | 187.97 | 5.320 | 111.992 | -95.25 | yes (13 of 13) | 7.292 | 6.840 | 6.62 |
+| ff_027C_1v95 | 2 (1.000) | 0.0000 | 0.0000 | 112.57 / 112.57 | [-18.4251, 18.4251] | 182.91 | 5.467 | 106.766 | -94.88 | yes (14 of 14) | 7.208 | 6.801 | 5.98 |
+| ff_125C_1v95 | 2 (1.000) | 0.0000 | 0.0000 | 117.14 / 117.14 | [-19.8379, 19.8379] | 187.35 | 5.337 | 96.808 | -94.49 | yes (14 of 14) | 6.811 | 6.414 | 6.20 |
+
+Least resolution rate over the corners:
+
+- fermata__srnor_1: 1.319 per ns at ss_n40C_1v60
+- fermata__srnand_1: 1.336 per ns at ss_n40C_1v60
+- fermata__srnor2b_1: 1.396 per ns at ss_n40C_1v60
+
+Every study has its τ_m, so no `study:` row stands in signoff/pending. Most converged after one
+halving (2 and 1 ps), and the NOR latch at ff_027C_1v95 after three.
+
+The NOR and NAND latches never ring, and the buffered NOR latch rings at every corner, at 3.05 to
+7.29 GHz. There the paper's frequency from (8a) and (8b) holds within 0.3 to 6.6 %. Its resolution
+rate from (4) does not: it is 1.7 to 83 times the measured rate, because RC from the step response
+is a large-signal figure (doc/gate.md), and most of all at ss_n40C_1v60. The one exception is the
+NOR latch at ff_027C_1v95, whose measured rate is twice the prediction (see below). The least rate
+of every latch is at ss_n40C_1v60, near 1.3 per ns.
+
+The NAND latch and the buffered NOR latch put δ0 within 1e-18 s of 0 at every corner and every
+step. The NOR latch does so at three corners. At the other six the bisection closed on an outer
+flip, between -3.83 and +1.16 ps. At ff_027C_1v95 and tt_n40C_1v80 that flip lies about 1 ps or less
+from the one at 0, and τ_m there (4.24 and 65.45 ps) stands apart from the corners beside it. t_p
+near such a flip may be shaped by the other one. We have not looked further into these two.
+
+The study took 3812 runs and 1896 s of analysis in that `make`, about 32 core-minutes with its 9
+circuit loads, against its budget of 60. `make`'s char took 2565 s and 260.9 core-minutes of
+workers in all, against 2021 s and 221.9 in the clean-clone CI run of commit af504c0 before the
+study. Run alone (`fermata-check latch-study`, 03:46 to 03:58 UTC on the code before the fit's
+outer points were cut), the same study took 711 s and 39.0 core-minutes.
 
 ## Checks
 
