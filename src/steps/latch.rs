@@ -1,6 +1,7 @@
 //! The transistor-level latch study at every latch and corner, on decks/latch.sp. Each (latch,
 //! corner) first finds its gate's V_m by the gate step's transfer search (the same jobs on the same
-//! circuit), then runs its passes one largest timestep after another: the nominal runs at
+//! circuit), then runs its passes, the first two (2 and 1 ps) at once and each later one after
+//! them, since at least two are needed to judge convergence: the nominal runs at
 //! δ = ±200 ps, the bisection for δ0 from them, then the t_p points and the two edges of the
 //! critical input timing at once. latch.rs decides what each result means and when to stop.
 
@@ -113,13 +114,23 @@ pub fn run_job(id: &str, temp: f64, vdd: f64, n: &LatchNodes, v_m: f64, delta: f
 }
 
 /// What a run is for
+/// What a run is for, with its pass where it has one
 #[derive(Debug, Clone, Copy)]
 enum Dest {
     Transfer,
-    Nominal(usize),
-    Bisect,
-    Point(i8, i32),
-    Cit(usize, f64),
+    Nominal(usize, usize),
+    Bisect(usize),
+    Point(usize, i8, i32),
+    Cit(usize, usize, f64),
+}
+
+impl Dest {
+    fn pass(&self) -> Option<usize> {
+        match *self {
+            Dest::Transfer => None,
+            Dest::Nominal(h, _) | Dest::Bisect(h) | Dest::Point(h, _, _) | Dest::Cit(h, _, _) => Some(h),
+        }
+    }
 }
 
 /// The pass at one largest timestep, while it runs
@@ -146,7 +157,9 @@ struct Unit {
     transfer: Circuit,
     search: TransferSearch,
     study: LatchStudy,
-    pass: Option<Pass>,
+    /// Passes under way, and those done but not yet in the study, by index
+    passes: std::collections::BTreeMap<usize, Pass>,
+    done: std::collections::BTreeMap<usize, LatchHalving>,
     failure: Option<String>,
 }
 
@@ -177,7 +190,7 @@ impl<'a> LatchStudyStep<'a> {
                 loaded.insert(transfer.sha.clone());
                 loaded.insert(latch.sha.clone());
                 let s = LatchStudy { gate: gate.name.clone(), ..Default::default() };
-                units.push(Unit { cell: ci, corner: c.clone(), nodes: nodes.clone(), latch, transfer, search: TransferSearch::new(vdd), study: s, pass: None, failure: None });
+                units.push(Unit { cell: ci, corner: c.clone(), nodes: nodes.clone(), latch, transfer, search: TransferSearch::new(vdd), study: s, passes: Default::default(), done: Default::default(), failure: None });
             }
         }
         Ok(LatchStudyStep { cells: ctx.cells, units, dest: vec![], circuits: loaded.len() })
@@ -198,15 +211,16 @@ impl<'a> LatchStudyStep<'a> {
 
     fn run(&mut self, ui: usize, delta: f64, kind: RunKind, d: Dest) -> Tagged {
         let u = &self.units[ui];
-        let tmax = u.pass.as_ref().unwrap().h.tmax;
+        let h = d.pass().expect("a latch run belongs to a pass");
+        let tmax = u.passes[&h].h.tmax;
         let what = match d {
-            Dest::Nominal(_) => "nominal".to_string(),
-            Dest::Bisect => "bisect".to_string(),
-            Dest::Point(s, k) => format!("point{}{k}", if s < 0 { "-" } else { "+" }),
-            Dest::Cit(s, _) => format!("cit{s}"),
+            Dest::Nominal(..) => "nominal".to_string(),
+            Dest::Bisect(_) => "bisect".to_string(),
+            Dest::Point(_, s, k) => format!("point{}{k}", if s < 0 { "-" } else { "+" }),
+            Dest::Cit(_, s, _) => format!("cit{s}"),
             Dest::Transfer => unreachable!(),
         };
-        let id = format!("{}/{}/latch/h{}/{what}/{delta:e}", u.corner.name, self.cells[u.cell].name, u.study.halvings.len());
+        let id = format!("{}/{}/latch/h{h}/{what}/{delta:e}", u.corner.name, self.cells[u.cell].name);
         let job = run_job(&id, u.corner.temp, u.corner.vdd, &u.nodes, u.study.v_m.unwrap_or(f64::NAN), delta, tmax, kind);
         // Scheduling only: about 10 ns of simulated time at 60 us a point
         let cost = 1e-8 / tmax * 6e-5;
@@ -214,9 +228,11 @@ impl<'a> LatchStudyStep<'a> {
         (pj, self.tag(ui, d, delta))
     }
 
-    fn start_pass(&mut self, ui: usize, tmax: f64) -> Vec<Tagged> {
-        self.units[ui].pass = Some(Pass::new(tmax));
-        vec![self.run(ui, -study::NOMINAL_DELTA, RunKind::Full, Dest::Nominal(0)), self.run(ui, study::NOMINAL_DELTA, RunKind::Full, Dest::Nominal(1))]
+    /// Pass h at its largest step, from its nominal runs
+    fn start_pass(&mut self, ui: usize, h: usize) -> Vec<Tagged> {
+        let tmax = study::FIRST_TMAX / 2f64.powi(h as i32);
+        self.units[ui].passes.insert(h, Pass::new(tmax));
+        vec![self.run(ui, -study::NOMINAL_DELTA, RunKind::Full, Dest::Nominal(h, 0)), self.run(ui, study::NOMINAL_DELTA, RunKind::Full, Dest::Nominal(h, 1))]
     }
 
     fn fail(&mut self, ui: usize, e: String) -> Vec<Tagged> {
@@ -228,8 +244,8 @@ impl<'a> LatchStudyStep<'a> {
     }
 
     /// After the bisection: the t_p points and the first run of each edge search
-    fn after_bisection(&mut self, ui: usize) -> Vec<Tagged> {
-        let p = self.units[ui].pass.as_mut().unwrap();
+    fn after_bisection(&mut self, ui: usize, h: usize) -> Vec<Tagged> {
+        let p = self.units[ui].passes.get_mut(&h).unwrap();
         let b = p.bisection.as_ref().unwrap();
         let d0 = b.delta0();
         p.h.delta0 = Some(d0);
@@ -241,34 +257,39 @@ impl<'a> LatchStudyStep<'a> {
         let mut jobs = vec![];
         for side in [-1i8, 1] {
             for k in study::OFFSET_EXPONENTS {
-                jobs.push(self.run(ui, d0 + side as f64 * 10f64.powi(-k), RunKind::Full, Dest::Point(side, k)));
+                jobs.push(self.run(ui, d0 + side as f64 * 10f64.powi(-k), RunKind::Full, Dest::Point(h, side, k)));
             }
         }
         for (si, x) in firsts.iter().enumerate() {
             let x = x.expect("a new edge search has a first offset");
             let sign = if si == 0 { -1.0 } else { 1.0 };
-            jobs.push(self.run(ui, d0 + sign * x, RunKind::Full, Dest::Cit(si, x)));
+            jobs.push(self.run(ui, d0 + sign * x, RunKind::Full, Dest::Cit(h, si, x)));
         }
         jobs
     }
 
-    /// Once the points and both edges are in: the pass's own τ_m, the study's figures so far, and
-    /// the next pass or the end
-    fn maybe_end_pass(&mut self, ui: usize) -> Vec<Tagged> {
-        let p = self.units[ui].pass.as_ref().unwrap();
+    /// Once a pass's points and both edges are in: its own τ_m. Once no pass is under way: the
+    /// passes done join the study in order, and the next pass starts or the study ends.
+    fn maybe_end_pass(&mut self, ui: usize, h: usize) -> Vec<Tagged> {
+        let p = &self.units[ui].passes[&h];
         if p.points_due > 0 || !p.cit_done.iter().all(|d| *d) {
             return vec![];
         }
-        let mut pass = self.units[ui].pass.take().unwrap();
+        let u = &mut self.units[ui];
+        let mut pass = u.passes.remove(&h).unwrap();
         pass.h.cit_edges = [Some(pass.cit[0].edge()), Some(pass.cit[1].edge())];
         pass.h.points.sort_by_key(|q| (q.side, q.exponent));
         pass.h.tau_m = study::fit_sides(&pass.h, &|_, _| true).ok().map(|f| 0.5 * (f[0].0 + f[1].0));
-        let tmax = pass.h.tmax;
-        let u = &mut self.units[ui];
-        u.study.halvings.push(pass.h);
+        u.done.insert(h, pass.h);
+        if !u.passes.is_empty() {
+            return vec![];
+        }
+        let done = std::mem::take(&mut u.done);
+        u.study.halvings.extend(done.into_values());
         study::conclude(&mut u.study);
         if study::another_halving(&u.study) {
-            return self.start_pass(ui, tmax / 2.0);
+            let next = u.study.halvings.len();
+            return self.start_pass(ui, next);
         }
         vec![]
     }
@@ -280,7 +301,7 @@ impl<'a> LatchStudyStep<'a> {
             .map(|mut u| {
                 if let Some(e) = u.failure {
                     u.study.failure = Some(e);
-                } else if u.pass.is_some() {
+                } else if !u.passes.is_empty() {
                     u.study.failure = Some("the study stopped in a pass".into());
                 }
                 (u.cell, u.corner, u.study)
@@ -332,25 +353,28 @@ impl Step for LatchStudyStep<'_> {
             return match u.search.take(v_in, v_out) {
                 Ok(true) => {
                     u.study.v_m = Some(u.search.result.unwrap().v_m);
-                    self.start_pass(ui, study::FIRST_TMAX)
+                    let mut jobs = self.start_pass(ui, 0);
+                    jobs.extend(self.start_pass(ui, 1));
+                    jobs
                 }
                 Ok(false) => vec![self.transfer_job(ui)],
                 Err(e) => self.fail(ui, format!("{}: {e}", result.id)),
             };
         }
         let (vdd, nand) = (self.units[ui].corner.vdd, self.units[ui].nodes.nand);
-        if self.units[ui].pass.is_none() {
-            return self.fail(ui, format!("{}: a run with no pass under way", result.id));
+        let h = d.pass().unwrap();
+        if !self.units[ui].passes.contains_key(&h) {
+            return self.fail(ui, format!("{}: a run of pass {h}, which is not under way", result.id));
         }
-        let kind = if matches!(d, Dest::Bisect) { RunKind::Call } else { RunKind::Full };
+        let kind = if matches!(d, Dest::Bisect(_)) { RunKind::Call } else { RunKind::Full };
         let run = match study::read_run(kind, delta, nand, vdd, &result.values, &key) {
             Ok(r) => r,
             Err(e) => return self.fail(ui, format!("{}: {e}", result.id)),
         };
-        let p = self.units[ui].pass.as_mut().unwrap();
+        let p = self.units[ui].passes.get_mut(&h).unwrap();
         match d {
             Dest::Transfer => unreachable!(),
-            Dest::Nominal(si) => {
+            Dest::Nominal(_, si) => {
                 if !run.resolved {
                     return self.fail(ui, format!("{}: the nominal run at {:e} s did not resolve by the limit", result.id, run.delta));
                 }
@@ -363,14 +387,14 @@ impl Step for LatchStudyStep<'_> {
                         let mid = bis.next();
                         p.bisection = Some(bis);
                         match mid {
-                            Some(m) => vec![self.run(ui, m, RunKind::Call, Dest::Bisect)],
-                            None => self.after_bisection(ui),
+                            Some(m) => vec![self.run(ui, m, RunKind::Call, Dest::Bisect(h))],
+                            None => self.after_bisection(ui, h),
                         }
                     }
                     Err(e) => self.fail(ui, e),
                 }
             }
-            Dest::Bisect => {
+            Dest::Bisect(_) => {
                 let b = p.bisection.as_mut().unwrap();
                 if let Err(e) = b.take(&run) {
                     return self.fail(ui, e);
@@ -378,16 +402,16 @@ impl Step for LatchStudyStep<'_> {
                 let next = b.next();
                 p.h.bisection_runs.push(run);
                 match next {
-                    Some(m) => vec![self.run(ui, m, RunKind::Call, Dest::Bisect)],
-                    None => self.after_bisection(ui),
+                    Some(m) => vec![self.run(ui, m, RunKind::Call, Dest::Bisect(h))],
+                    None => self.after_bisection(ui, h),
                 }
             }
-            Dest::Point(side, k) => {
+            Dest::Point(_, side, k) => {
                 p.h.points.push(LatchPoint { side, exponent: k, run });
                 p.points_due -= 1;
-                self.maybe_end_pass(ui)
+                self.maybe_end_pass(ui, h)
             }
-            Dest::Cit(si, x) => {
+            Dest::Cit(_, si, x) => {
                 let Some(t_pn) = p.h.t_pn[si] else { return self.fail(ui, "no t_pn".into()) };
                 p.cit[si].take(x, if run.resolved { run.t_p } else { None }, t_pn);
                 p.h.cit_runs.push(run);
@@ -395,11 +419,11 @@ impl Step for LatchStudyStep<'_> {
                     Some(x) => {
                         let d0 = p.h.delta0.unwrap();
                         let sign = if si == 0 { -1.0 } else { 1.0 };
-                        vec![self.run(ui, d0 + sign * x, RunKind::Full, Dest::Cit(si, x))]
+                        vec![self.run(ui, d0 + sign * x, RunKind::Full, Dest::Cit(h, si, x))]
                     }
                     None => {
                         p.cit_done[si] = true;
-                        self.maybe_end_pass(ui)
+                        self.maybe_end_pass(ui, h)
                     }
                 }
             }

@@ -53,7 +53,8 @@ One pass at a largest timestep does the following:
    points a side. τ_m is the mean of the two sides, and the resolution rate is 1/τ_m.
 
 The first pass runs at a largest step of 2 ps. Each later pass halves it, at most three times, and
-measures its points about its own δ0. The study stops once τ_m of the last two passes agrees within
+measures its points about its own δ0. The first two passes run at once, since two are needed to
+judge convergence, and each later one waits for them. The study stops once τ_m of the last two passes agrees within
 1 %. A point whose t_p moved by more than 1 % between the last two passes is numerically
 unresolved and leaves both fits. With fewer than four points a side, or no agreement after three
 halvings, τ_m is missing. Such a study stands in signoff/pending as `study:CELL:CORNER`, and
@@ -147,7 +148,10 @@ from the one at 0, and τ_m there (4.24 and 65.45 ps) stands apart from the corn
 near such a flip may be shaped by the other one. We have not looked further into these two.
 
 The study took 3812 runs and 1896 s of analysis in that `make`, about 32 core-minutes with its 9
-circuit loads, against its budget of 60. `make`'s char took 2565 s and 260.9 core-minutes of
+circuit loads, against its budget of 60. The clean-clone CI run of commit ef6e104 (04:57 to
+05:54 UTC, with the tests beside `make`) printed the same table, and there the study took 2118.5 s
+of analysis, char 2592 s and 266.9 core-minutes, and the whole run 57 minutes. Its passes then ran
+one after another; the first two now run at once. `make`'s char took 2565 s and 260.9 core-minutes of
 workers in all, against 2021 s and 221.9 in the clean-clone CI run of commit af504c0 before the
 study. Run alone (`fermata-check latch-study`, 03:46 to 03:58 UTC on the code before the fit's
 outer points were cut), the same study took 711 s and 39.0 core-minutes.
