@@ -10,6 +10,8 @@
 #![allow(clippy::neg_cmp_op_on_partial_ord)]
 
 use crate::charfile::{LatchHalving, LatchRun, LatchStudy};
+use crate::measure::Edge;
+use crate::ngspice::job::Split;
 use serde::{Deserialize, Serialize};
 
 /// Each input edge (s)
@@ -62,32 +64,19 @@ pub enum RunKind {
     Full,
 }
 
-/// The output that leads must have moved SPLIT from the rail both outputs start at (0 V in a NOR
-/// latch, VDD in a NAND latch): an input edge that pushes an output past its rail by coupling is
-/// no split.
-pub fn leader(nand: bool, vdd: f64) -> (crate::measure::Edge, f64) {
-    if nand {
-        (crate::measure::Edge::Fall, vdd - SPLIT)
-    } else {
-        (crate::measure::Edge::Rise, SPLIT)
-    }
+/// The stop condition of a run on outputs `q` and `qn`: SPLIT apart, and for a Full run each in its
+/// logic region, held for HOLD. The output that leads must have moved SPLIT from the rail both
+/// start at (0 V in a NOR latch, VDD in a NAND latch): an input edge that pushes an output past its
+/// rail by coupling is no split.
+pub fn split(q: &str, qn: &str, nand: bool, vdd: f64, kind: RunKind) -> Split {
+    let leader = if nand { (Edge::Fall, vdd - SPLIT) } else { (Edge::Rise, SPLIT) };
+    let rails = (kind == RunKind::Full).then_some(((1.0 - REGION_SHARE) * vdd, REGION_SHARE * vdd));
+    Split { a: q.to_string(), b: qn.to_string(), difference: SPLIT, leader, rails, hold: HOLD }
 }
 
-/// The sign of V_Q - V_QN where the two are split as the run's stop condition counts it
+/// The sign of V_Q - V_QN where the two are split as a call run's stop condition counts it
 pub fn called(q: f64, qn: f64, nand: bool, vdd: f64) -> Option<bool> {
-    let led = match leader(nand, vdd) {
-        (crate::measure::Edge::Rise, level) => q.max(qn) >= level,
-        (crate::measure::Edge::Fall, level) => q.min(qn) <= level,
-    };
-    if !led {
-        None
-    } else if q - qn > SPLIT {
-        Some(true)
-    } else if qn - q > SPLIT {
-        Some(false)
-    } else {
-        None
-    }
+    split("q", "qn", nand, vdd, RunKind::Call).holds(q, qn).then_some(q > qn)
 }
 
 /// The release times (t_s, t_r) of the set and reset inputs for δ

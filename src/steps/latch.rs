@@ -13,7 +13,7 @@ use crate::corners::Corner;
 use crate::deck;
 use crate::latch::{self as study, Bisection, EdgeSearch, RunKind};
 use crate::measure::Edge;
-use crate::ngspice::job::{Job, Measure, Split, Stop};
+use crate::ngspice::job::{Job, Measure, Stop};
 use crate::ngspice::pool::{Circuit, Outcome, PoolJob};
 use crate::nldm::num;
 use std::path::Path;
@@ -89,7 +89,7 @@ pub fn run_job(id: &str, temp: f64, vdd: f64, n: &LatchNodes, v_m: f64, delta: f
     let (ts, tr) = study::release_times(delta);
     let (lo, hi) = ((1.0 - study::REGION_SHARE) * vdd, study::REGION_SHARE * vdd);
     let (q, qn) = (format!("v({})", n.q), format!("v({})", n.qn));
-    let split = Split { a: q.clone(), b: qn.clone(), difference: study::SPLIT, leader: study::leader(n.nand, vdd), rails: (kind == RunKind::Full).then_some((lo, hi)), hold: study::HOLD };
+    let split = study::split(&q, &qn, n.nand, vdd, kind);
     let mut measures = vec![Measure::Last { name: "q_end".into(), vec: q.clone() }, Measure::Last { name: "qn_end".into(), vec: qn.clone() }];
     if kind == RunKind::Full {
         let (out_edge, out_level) = if n.nand { (Edge::Fall, lo) } else { (Edge::Rise, hi) };
