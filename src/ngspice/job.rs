@@ -35,6 +35,9 @@ pub enum Measure {
     Crossings { name: String, vec: String, level: f64, hysteresis: f64, after: f64 },
     /// The mean period of the rising crossings of the same kind; no value with fewer than two
     RisingPeriod { name: String, vec: String, level: f64, hysteresis: f64, after: f64 },
+    /// Every pole(k) of a pole-zero sweep's plot in the order of k, as the vectors NAME_re and
+    /// NAME_im of JobResult::vectors; both are empty where the plot holds no pole
+    Poles { name: String },
 }
 
 /// A further analysis on the same reset circuit, after its alters (DC sweeps and AC points)
@@ -105,7 +108,7 @@ impl Measure {
         match self {
             Measure::Delay { name, .. } | Measure::Slew { name, .. } | Measure::Integral { name, .. } | Measure::Vector { name, .. } => name,
             Measure::Reach { name, .. } | Measure::Last { name, .. } | Measure::LastReach { name, .. } => name,
-            Measure::Crossings { name, .. } | Measure::RisingPeriod { name, .. } => name,
+            Measure::Crossings { name, .. } | Measure::RisingPeriod { name, .. } | Measure::Poles { name } => name,
         }
     }
 }
@@ -215,7 +218,8 @@ pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
         vecs.insert(name.to_string(), v.clone());
         Ok(v)
     };
-    let needs_time = job.measures.iter().any(|m| !matches!(m, Measure::Vector { .. }));
+    // An operating point has no time vector, and its values are read with Last
+    let needs_time = job.measures.iter().any(|m| !matches!(m, Measure::Vector { .. } | Measure::Poles { .. } | Measure::Last { .. }));
     let time = if needs_time {
         match get("time") {
             Ok(t) => t,
@@ -228,7 +232,7 @@ pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
     if job.stop.as_ref().is_some_and(|st| st.end_is_limit) {
         values.insert("stop_met".to_string(), if met { 1.0 } else { 0.0 });
     }
-    for m in job.measures.iter().filter(|m| !matches!(m, Measure::Vector { .. })) {
+    for m in job.measures.iter().filter(|m| !matches!(m, Measure::Vector { .. } | Measure::Poles { .. })) {
         let r = (|| -> Result<f64, String> {
             match m {
                 Measure::Delay { from, from_edge, from_level, to, to_edge, to_level, after, .. } => {
@@ -271,7 +275,7 @@ pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
                     let c = measure::hysteresis_crossings(&time, &v, *level, *hysteresis, *after)?;
                     Ok(measure::rising_period(&c).unwrap_or(f64::NAN))
                 }
-                Measure::Vector { .. } => unreachable!(),
+                Measure::Vector { .. } | Measure::Poles { .. } => unreachable!(),
             }
         })();
         match r {
@@ -305,6 +309,15 @@ pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
                     Err(e) => return Err(fail(format!("measurement {name} after '{}': {e}", sw.analysis), s)),
                 }
             }
+            if let Measure::Poles { name } = m {
+                match poles(s) {
+                    Ok((re, im)) => {
+                        vectors.entry(format!("{name}_re")).or_default().extend(re);
+                        vectors.entry(format!("{name}_im")).or_default().extend(im);
+                    }
+                    Err(e) => return Err(fail(format!("measurement {name} after '{}': {e}", sw.analysis), s)),
+                }
+            }
         }
         if let Err(e) = s.command("destroy all") {
             return Err(fail(e, s));
@@ -313,6 +326,28 @@ pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
     let analysis_seconds = t0.elapsed().as_secs_f64();
     s.take_log();
     Ok(JobResult { id: job.id.clone(), values, temp_reported: temp, analysis_seconds, points, vectors })
+}
+
+/// The index k of a vector named pole(k)
+fn pole_index(name: &str) -> Option<usize> {
+    name.to_ascii_lowercase().strip_prefix("pole(")?.strip_suffix(')')?.parse().ok()
+}
+
+/// The real and imaginary parts of the current plot's poles, in the order of k
+fn poles(s: &Session) -> Result<(Vec<f64>, Vec<f64>), String> {
+    let mut named: Vec<(usize, String)> = s.vector_names().into_iter().filter_map(|n| Some((pole_index(&n)?, n))).collect();
+    named.sort();
+    let (mut re, mut im) = (vec![], vec![]);
+    for (_, n) in &named {
+        let r = s.vector(n)?;
+        let i = s.vector_imaginary(n)?;
+        if r.len() != 1 || i.len() != 1 || !(r[0].is_finite() && i[0].is_finite()) {
+            return Err(format!("{n} holds {r:?} + j{i:?}"));
+        }
+        re.push(r[0]);
+        im.push(i[0]);
+    }
+    Ok((re, im))
 }
 
 /// Asks to halt once the stop condition holds, and keeps the time it first held in `met_at`.
@@ -396,6 +431,15 @@ mod tests {
         let r = split(Some((0.18, 1.62)), 0.0);
         assert!(r.holds(1.62, 0.18) && r.holds(0.18, 1.62));
         assert!(!r.holds(1.61, 0.0) && !r.holds(0.19, 1.8));
+    }
+
+    #[test]
+    fn pole_vectors_are_told_by_name() {
+        assert_eq!(pole_index("pole(1)"), Some(1));
+        assert_eq!(pole_index("POLE(12)"), Some(12));
+        for n in ["zero(1)", "pole", "pole()", "pole(x)", "v(pole(1))"] {
+            assert_eq!(pole_index(n), None, "{n}");
+        }
     }
 
     // Outputs that meet the split for 100 ps of each cycle never halt a run with a 240 ps hold.

@@ -13,7 +13,7 @@ use crate::corners::Corner;
 use crate::deck;
 use crate::latch::{self as study, Bisection, EdgeSearch, RunKind};
 use crate::measure::Edge;
-use crate::ngspice::job::{Job, Measure, Stop};
+use crate::ngspice::job::{Job, Measure, Stop, Sweep};
 use crate::ngspice::pool::{Circuit, Outcome, PoolJob};
 use crate::nldm::num;
 use std::path::Path;
@@ -60,10 +60,7 @@ pub fn latch_circuit(root: &Path, models: &Path, cell: &Cell, corner: &str, proc
     v.single.insert("grid", study::grid_pwl());
     v.single.insert("grid_step", num(study::GRID_STEP));
     v.single.insert("grid_span", num(study::GRID_SPAN));
-    let mut ports: Vec<String> = cell.inputs().iter().map(|x| x.to_ascii_lowercase()).collect();
-    ports.extend(crate::cells::SUPPLY_PORTS.iter().map(|s| s.to_ascii_lowercase()));
-    ports.extend(cell.outputs().iter().map(|x| x.to_ascii_lowercase()));
-    v.single.insert("ports", ports.join(" "));
+    v.single.insert("ports", latch_ports(cell));
     let mut blocks = vec![];
     for (node, c) in loads {
         let node = node.to_ascii_lowercase();
@@ -78,6 +75,50 @@ pub fn latch_circuit(root: &Path, models: &Path, cell: &Cell, corner: &str, proc
     v.blocks.insert("load", blocks);
     let text = deck::fill_blocks(&t, &v).map_err(|e| format!("decks/latch.sp: {e}"))?;
     Circuit::new(&format!("{}/{corner}/latch", cell.name), &text, root)
+}
+
+/// decks/pole.sp filled for one latch at one corner: the inputs released, both outputs started at
+/// the gate's V_m, which each job sets
+pub fn pole_circuit(root: &Path, models: &Path, cell: &Cell, corner: &str, process: &str, vdd: f64) -> Result<Circuit, String> {
+    let n = LatchNodes::of(cell)?;
+    let t = deck::read_template(root, "pole.sp")?;
+    let mut v = deck::cell_values(root, models, &cell.name, &cell.netlist, process, vdd)?;
+    let idle = if n.nand { vdd } else { 0.0 };
+    v.single.insert("corner", corner.to_string());
+    v.single.insert("set", n.set.clone());
+    v.single.insert("reset", n.reset.clone());
+    v.single.insert("q", n.q.clone());
+    v.single.insert("qn", n.qn.clone());
+    v.single.insert("idle", format!("{idle}"));
+    v.single.insert("ports", latch_ports(cell));
+    let text = deck::fill_blocks(&t, &v).map_err(|e| format!("decks/pole.sp: {e}"))?;
+    Circuit::new(&format!("{}/{corner}/pole", cell.name), &text, root)
+}
+
+fn latch_ports(cell: &Cell) -> String {
+    let mut ports: Vec<String> = cell.inputs().iter().map(|x| x.to_ascii_lowercase()).collect();
+    ports.extend(crate::cells::SUPPLY_PORTS.iter().map(|s| s.to_ascii_lowercase()));
+    ports.extend(cell.outputs().iter().map(|x| x.to_ascii_lowercase()));
+    ports.join(" ")
+}
+
+/// The operating point from V_m and the poles there. pz with a current input leaves the circuit
+/// as it is, so its poles are the latch's own natural frequencies.
+pub fn pole_job(id: &str, temp: f64, n: &LatchNodes, v_m: f64) -> Job {
+    Job {
+        id: id.to_string(),
+        temp,
+        alterparams: vec![("v_m".into(), v_m)],
+        alters: vec![],
+        analysis: "op".into(),
+        stop: None,
+        measures: vec![
+            Measure::Last { name: "q_op".into(), vec: format!("v({})", n.q) },
+            Measure::Last { name: "qn_op".into(), vec: format!("v({})", n.qn) },
+            Measure::Poles { name: "pole".into() },
+        ],
+        sweeps: vec![Sweep { alters: vec![], analysis: format!("pz {} 0 {} 0 cur pol", n.q, n.qn) }],
+    }
 }
 
 /// The job of one run at δ (s) with the largest step `tmax` (s). A Full run measures each output's
