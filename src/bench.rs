@@ -156,10 +156,13 @@ pub fn latch_table(build: &Path, corners: &[String], cells: &[String]) -> Result
             // A latch that does not oscillate has no frequency, whatever the file holds
             let frequency = s.frequency.filter(|_| s.oscillates == Some(true));
 
+            let pole = s.pole.as_ref();
             rows.push_str(&format!(
-                "| {corner} | {halvings} | {} | {drift} | {t_pn} | {cit} | {} | {} | {} | {} | {oscillates} | {} | {} | {} |\n",
+                "| {corner} | {halvings} | {} | {drift} | {t_pn} | {cit} | {} | {} | {} | {} | {} | {} | {oscillates} | {} | {} | {} |\n",
                 show(s.delta0, 1e12, 4),
                 show(s.tau_m, 1e12, 2),
+                show(pole.and_then(|p| p.tau_pole), 1e12, 2),
+                show(pole.and_then(|p| p.difference_pct), 1.0, 2),
                 show(s.rate, 1e-9, 3),
                 show(predicted_rate, 1e-9, 3),
                 show(difference(s.rate, predicted_rate), 1.0, 2),
@@ -170,6 +173,24 @@ pub fn latch_table(build: &Path, corners: &[String], cells: &[String]) -> Result
             if let Some(f) = &s.failure {
                 notes.push(format!("- {cell} at {corner}: {f}"));
             }
+            if !s.other_flips.is_empty() || !s.flip_left_out.is_empty() {
+                let flips: Vec<String> = s.other_flips.iter().map(|d| format!("{:+.4} ps", d * 1e12)).collect();
+                let left: Vec<String> = s
+                    .flip_left_out
+                    .iter()
+                    .map(|l| format!("{}1e-{} s ({} {:+.4} ps)", if l.side < 0 { "-" } else { "+" }, l.exponent, if l.reason == crate::charfile::FlipReason::Beyond { "beyond" } else { "near" }, l.flip * 1e12))
+                    .collect();
+                notes.push(format!("- {cell} at {corner}: other flips at {}; left out of the fit: {}", if flips.is_empty() { "none".into() } else { flips.join(", ") }, if left.is_empty() { "none".into() } else { left.join(", ") }));
+            }
+            if let Some(p) = pole {
+                if !p.growing_pairs.is_empty() {
+                    let pairs: Vec<String> = p.growing_pairs.iter().map(|(re, im)| format!("{re:.3e} ± j{:.3e} per s ({:.3} GHz)", im.abs(), im.abs() / (2.0 * std::f64::consts::PI) * 1e-9)).collect();
+                    notes.push(format!("- {cell} at {corner}: poles with a positive real part besides 1/lambda: {}", pairs.join(", ")));
+                }
+                if let Some(e) = &p.failure {
+                    notes.push(format!("- {cell} at {corner}: pole check: {e}"));
+                }
+            }
             if !s.converged {
                 notes.push(format!("- {cell} at {corner}: not converged after {} halvings", s.halvings.len()));
             }
@@ -178,8 +199,8 @@ pub fn latch_table(build: &Path, corners: &[String], cells: &[String]) -> Result
 
         // Table and notes
         out.push_str(&format!("## {cell} (gate {})\n\n", gates.join(", ")));
-        out.push_str("| corner | halvings (last tmax, ps) | delta0 (ps) | delta0 drift (ps) | t_pn (ps) | CIT (ps) | tau_m (ps) | rate (1/ns) | predicted rate (1/ns) | rate difference (%) | oscillates | f (GHz) | predicted f (GHz) | f difference (%) |\n");
-        out.push_str("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n");
+        out.push_str("| corner | halvings (last tmax, ps) | delta0 (ps) | delta0 drift (ps) | t_pn (ps) | CIT (ps) | tau_m (ps) | 1/lambda (ps) | tau_m against 1/lambda (%) | rate (1/ns) | predicted rate (1/ns) | rate difference (%) | oscillates | f (GHz) | predicted f (GHz) | f difference (%) |\n");
+        out.push_str("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n");
         out.push_str(&rows);
         if !notes.is_empty() {
             out.push_str(&format!("\n{}\n", notes.join("\n")));
@@ -367,7 +388,7 @@ mod tests {
     // Latch x on gate g at three corners: tt holds the lower rate and ff none
     #[test]
     fn latch_table_sets_each_study_beside_its_gate() {
-        use crate::charfile::{GateFigures, LatchHalving, LatchStudy};
+        use crate::charfile::{FlipLeftOut, FlipReason, GateFigures, LatchHalving, LatchPole, LatchStudy};
         let d = std::env::temp_dir().join(format!("fermata-bench-latches-{}", std::process::id()));
         let _ = std::fs::remove_dir_all(&d);
         write(&d, "x", None);
@@ -390,7 +411,14 @@ mod tests {
             failure: rate.is_none().then(|| "too few points to fit".to_string()),
             ..Default::default()
         };
-        for (corner, s) in [("tt_027C_1v80", study(Some(1.368e9), false, None)), ("ss_n40C_1v60", study(Some(2e9), true, Some(3e9))), ("ff_n40C_1v95", study(None, false, None))] {
+        // tt has its pole and another flip; ss rings, with a growing pair
+        let mut tt = study(Some(1.368e9), false, None);
+        tt.pole = Some(LatchPole { tau_pole: Some(740e-12), difference_pct: Some(-1.2176), ..Default::default() });
+        tt.other_flips = vec![-3.8253e-12];
+        tt.flip_left_out = vec![FlipLeftOut { side: -1, exponent: 12, reason: FlipReason::Near, flip: -3.8253e-12 }, FlipLeftOut { side: -1, exponent: 11, reason: FlipReason::Beyond, flip: -3.8253e-12 }];
+        let mut ss = study(Some(2e9), true, Some(3e9));
+        ss.pole = Some(LatchPole { tau_pole: Some(24.6e-12), growing_pairs: vec![(2.69e10, 3.97e10)], ..Default::default() });
+        for (corner, s) in [("tt_027C_1v80", tt), ("ss_n40C_1v60", ss), ("ff_n40C_1v95", study(None, false, None))] {
             save(&d, &CellChar { cell: "x".into(), corner: corner.into(), latch: Some(s), ..base.clone() });
             save(&d, &CellChar { cell: "g".into(), corner: corner.into(), gate: Some(GateFigures { prediction: Some(prediction.clone()), ..Default::default() }), ..base.clone() });
         }
@@ -398,9 +426,11 @@ mod tests {
             let corners: Vec<String> = order.iter().map(|c| c.to_string()).collect();
             let t = latch_table(&d, &corners, &["x".into()]).unwrap();
             // 100 (1.368 - 66.2) / 66.2 = -97.93 %; no oscillation, so no f and no f difference
-            assert!(t.contains("| tt_027C_1v80 | 2 (1.000) | 1.2346 | 0.0020 | 300.00 / 310.00 | [1.2000, 1.3000] | 730.99 | 1.368 | 66.200 | -97.93 | no (1 of 9) | none | 5.000 | none |"), "{t}");
-            assert!(t.contains("| 2.000 | 66.200 | -96.98 | yes (6 of 9) | 3.000 | 5.000 | -40.00 |"), "{t}");
-            assert!(t.contains("| none | none | 66.200 | none | no (1 of 9) | none | 5.000 | none |"), "{t}");
+            assert!(t.contains("| tt_027C_1v80 | 2 (1.000) | 1.2346 | 0.0020 | 300.00 / 310.00 | [1.2000, 1.3000] | 730.99 | 740.00 | -1.22 | 1.368 | 66.200 | -97.93 | no (1 of 9) | none | 5.000 | none |"), "{t}");
+            assert!(t.contains("| 500.00 | 24.60 | none | 2.000 | 66.200 | -96.98 | yes (6 of 9) | 3.000 | 5.000 | -40.00 |"), "{t}");
+            assert!(t.contains("| none | none | none | none | 66.200 | none | no (1 of 9) | none | 5.000 | none |"), "{t}");
+            assert!(t.contains("- x at tt_027C_1v80: other flips at -3.8253 ps; left out of the fit: -1e-12 s (near -3.8253 ps), -1e-11 s (beyond -3.8253 ps)"), "{t}");
+            assert!(t.contains("- x at ss_n40C_1v60: poles with a positive real part besides 1/lambda: 2.690e10 ± j3.970e10 per s (6.318 GHz)"), "{t}");
             assert!(t.contains("- x at ff_n40C_1v95: too few points to fit\n- x at ff_n40C_1v95: not converged after 2 halvings"), "{t}");
             assert!(t.contains("- x: 1.368 per ns at tt_027C_1v80 (no rate at ff_n40C_1v95)"), "{t}");
         }

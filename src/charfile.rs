@@ -197,13 +197,44 @@ pub struct MovedPoint {
     pub moved: Option<f64>,
 }
 
+/// Another flip than the one at δ0: where the winner changes between two t_p points of one side
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq, Default)]
+pub struct Flip {
+    pub side: i8,
+    /// The midpoint of the last bracket (s), the bracket and the bisection's steps
+    pub delta: f64,
+    pub bracket: (f64, f64),
+    pub steps: u32,
+    pub runs: Vec<LatchRun>,
+}
+
+/// Why a t_p point left the fit: it resolved to the other side's winner, beyond another flip, or
+/// its offset lies within a decade of the distance to another flip
+#[derive(Debug, Clone, Copy, Serialize, Deserialize, PartialEq)]
+pub enum FlipReason {
+    Beyond,
+    Near,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct FlipLeftOut {
+    pub side: i8,
+    pub exponent: i32,
+    pub reason: FlipReason,
+    /// The flip it is beyond or near (s)
+    pub flip: f64,
+}
+
 /// One pass of the study at one largest timestep
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq, Default)]
 pub struct LatchHalving {
     pub tmax: f64,
-    /// t_p at δ = -200 ps and +200 ps, and those runs, which are also the bisection's first bracket
+    /// t_p at δ = -200 ps and +200 ps, and those runs
     pub t_pn: [Option<f64>; 2],
     pub nominal: Vec<LatchRun>,
+    /// The bisection's first bracket, δ = ±0.1 ps, whose calls differ by symmetry
+    #[serde(default)]
+    pub start: Vec<LatchRun>,
     pub delta0: Option<f64>,
     /// The last bracket, the bisection's steps, and the midpoint that had not split by the limit
     pub bracket: Option<(f64, f64)>,
@@ -216,6 +247,31 @@ pub struct LatchHalving {
     pub cit_runs: Vec<LatchRun>,
     /// τ_m of this halving alone, over its points inside the critical input timing
     pub tau_m: Option<f64>,
+    /// Other flips found among the t_p points, and the points that leave the fit for them
+    #[serde(default)]
+    pub flips: Vec<Flip>,
+    #[serde(default)]
+    pub flip_left_out: Vec<FlipLeftOut>,
+}
+
+/// The pole analysis at the latch's DC metastable point (V, 1/s, s)
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq, Default)]
+pub struct LatchPole {
+    /// The operating point that pz started from, against the gate's V_m
+    pub v_q: f64,
+    pub v_qn: f64,
+    /// Every pole that pz returned, (real, imaginary); its search may stop short of the full list
+    pub poles: Vec<(f64, f64)>,
+    /// The largest positive real pole and 1/λ, and the complex pairs with a positive real part
+    pub lambda: Option<f64>,
+    pub tau_pole: Option<f64>,
+    pub growing_pairs: Vec<(f64, f64)>,
+    /// 100 (τ_m - 1/λ) / (1/λ), where the latch does not ring and both exist
+    pub difference_pct: Option<f64>,
+    /// Why the check failed: the operating point off the metastable point, or no positive real
+    /// pole where the latch does not ring
+    pub failure: Option<String>,
+    pub key: String,
 }
 
 /// The transistor-level latch study of one latch at one corner (s, Hz)
@@ -240,6 +296,14 @@ pub struct LatchStudy {
     pub tau_change: Option<f64>,
     pub converged: bool,
     pub numerically_unresolved: Vec<MovedPoint>,
+    /// The last halving's other flips (s) and the points that left its fit for them
+    #[serde(default)]
+    pub other_flips: Vec<f64>,
+    #[serde(default)]
+    pub flip_left_out: Vec<FlipLeftOut>,
+    /// The pole at the metastable point, a second simulation of τ_m
+    #[serde(default)]
+    pub pole: Option<LatchPole>,
     /// Whether most of the points inside the critical input timing oscillate: (oscillating, all)
     pub oscillates: Option<bool>,
     pub oscillation_runs: (usize, usize),

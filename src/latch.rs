@@ -9,7 +9,7 @@
 // `!(a < b)` also holds for NaN, which is meant.
 #![allow(clippy::neg_cmp_op_on_partial_ord)]
 
-use crate::charfile::{LatchHalving, LatchRun, LatchStudy};
+use crate::charfile::{FlipLeftOut, FlipReason, LatchHalving, LatchPole, LatchRun, LatchStudy};
 use crate::measure::Edge;
 use crate::ngspice::job::Split;
 use serde::{Deserialize, Serialize};
@@ -20,6 +20,10 @@ pub const EDGE: f64 = 5e-12;
 pub const RELEASE: f64 = 50e-12;
 /// |δ| of the nominal runs, t_pn (s)
 pub const NOMINAL_DELTA: f64 = 200e-12;
+/// |δ| of the bisection's first bracket (s). Both gates are equal, so the runs at ±δ are mirror
+/// images and their calls differ; from ±200 ps the bisection could close on a flip other than the
+/// one at the centre.
+pub const START_DELTA: f64 = 0.1e-12;
 /// A run is called by the sign of V_Q - V_QN once it exceeds this (V).
 pub const SPLIT: f64 = 0.1;
 /// An output has entered its logic region at this share of VDD from the rail it left
@@ -39,6 +43,15 @@ pub const LIMIT: f64 = 25e-9;
 /// The bisection ends at this bracket width (s) or step count.
 pub const BISECT_WIDTH: f64 = 1e-18;
 pub const BISECT_STEPS: u32 = 60;
+/// Another flip is bisected to this share of its first bracket
+pub const FLIP_SHARE: f64 = 1e-3;
+/// A point whose offset lies within this factor either side of the distance to another flip
+/// leaves the fit.
+pub const FLIP_DECADE: f64 = 10.0;
+/// The pole at the metastable point: the operating point within this of V_m and of the other
+/// output (V), and τ_m within this share of 1/λ
+pub const POLE_LANDING: f64 = 1e-3;
+pub const POLE_AGREE: f64 = 0.02;
 /// t_p points at δ0 ± 10^-k s
 pub const OFFSET_EXPONENTS: [i32; 7] = [11, 12, 13, 14, 15, 16, 17];
 /// The critical input timing: t_p above this share of t_pn
@@ -170,10 +183,16 @@ pub struct Bisection {
     pub steps: u32,
     /// The midpoint that had not split by the limit, which ended the bisection
     pub unresolved_at: Option<f64>,
+    /// Done at this bracket width (s)
+    pub goal: f64,
 }
 
 impl Bisection {
     pub fn new(a: &LatchRun, b: &LatchRun) -> Result<Bisection, String> {
+        Self::to_width(a, b, BISECT_WIDTH)
+    }
+
+    pub fn to_width(a: &LatchRun, b: &LatchRun, goal: f64) -> Result<Bisection, String> {
         let (lo, hi) = if a.delta < b.delta { (a, b) } else { (b, a) };
         let (Some(sl), Some(sh)) = (lo.q_high, hi.q_high) else {
             return Err(format!("bisection: a bracket end did not split by {SPLIT} V (delta {:e} s: {:?}, {:e} s: {:?})", lo.delta, lo.q_high, hi.delta, hi.q_high));
@@ -186,7 +205,7 @@ impl Bisection {
                 if sl { "high" } else { "low" }
             ));
         }
-        Ok(Bisection { lo: (lo.delta, sl), hi: (hi.delta, sh), steps: 0, unresolved_at: None })
+        Ok(Bisection { lo: (lo.delta, sl), hi: (hi.delta, sh), steps: 0, unresolved_at: None, goal })
     }
 
     pub fn width(&self) -> f64 {
@@ -197,7 +216,7 @@ impl Bisection {
     /// be told from an end in floating point
     pub fn done(&self) -> bool {
         let mid = 0.5 * (self.lo.0 + self.hi.0);
-        self.unresolved_at.is_some() || self.width() <= BISECT_WIDTH || self.steps >= BISECT_STEPS || !(self.lo.0 < mid && mid < self.hi.0)
+        self.unresolved_at.is_some() || self.width() <= self.goal || self.steps >= BISECT_STEPS || !(self.lo.0 < mid && mid < self.hi.0)
     }
 
     /// The next midpoint, none once done
@@ -229,6 +248,113 @@ impl Bisection {
     pub fn bracket(&self) -> (f64, f64) {
         (self.lo.0, self.hi.0)
     }
+
+    /// Whether Q ends high below and above the flip
+    pub fn winners(&self) -> (bool, bool) {
+        (self.lo.1, self.hi.1)
+    }
+}
+
+/// The winner on each side of δ0 (below, above), from the bisection's first bracket
+pub fn side_winners(h: &LatchHalving) -> Option<[bool; 2]> {
+    let below = h.start.iter().find(|r| r.delta < 0.0)?.q_high?;
+    let above = h.start.iter().find(|r| r.delta > 0.0)?.q_high?;
+    Some([below, above])
+}
+
+/// Where the winner changes between neighbouring t_p points of one side, from δ0 outward: each
+/// change marks another flip between the two runs, (side, inner run, outer run). The innermost
+/// reference is the bracket's end on that side. Points that did not resolve call nothing and are
+/// passed over.
+pub fn flip_brackets(h: &LatchHalving) -> Result<Vec<(i8, LatchRun, LatchRun)>, String> {
+    let winners = side_winners(h).ok_or("no winner on one side of the first bracket")?;
+    let (lo, hi) = h.bracket.ok_or("no bracket about delta0")?;
+    let mut out = vec![];
+    for side in [-1i8, 1] {
+        let si = side_index(side);
+        let end = LatchRun { delta: if side < 0 { lo } else { hi }, q_high: Some(winners[si]), resolved: true, ..Default::default() };
+        let mut points: Vec<&LatchRun> = h.points.iter().filter(|p| p.side == side).map(|p| &p.run).filter(|r| r.q_high.is_some()).collect();
+        let d0 = h.delta0.ok_or("no delta0")?;
+        points.sort_by(|a, b| (a.delta - d0).abs().total_cmp(&(b.delta - d0).abs()));
+        let mut inner = end;
+        for r in points {
+            if r.q_high != inner.q_high {
+                out.push((side, inner.clone(), r.clone()));
+            }
+            inner = r.clone();
+        }
+    }
+    Ok(out)
+}
+
+/// The t_p points that leave the fit for other flips (δ of each): a point that resolved to the
+/// other side's winner is beyond one, and a point whose offset lies within FLIP_DECADE either side
+/// of the distance from δ0 to one is near it.
+pub fn flip_left_out(h: &LatchHalving, flips: &[f64]) -> Vec<FlipLeftOut> {
+    let (Some(winners), Some(d0)) = (side_winners(h), h.delta0) else { return vec![] };
+    // The flip whose distance from δ0 is nearest the offset on a logarithmic scale
+    let closest = |offset: f64, among: &mut dyn Iterator<Item = f64>| among.min_by(|a, b| ((a - d0).abs() / offset).ln().abs().total_cmp(&((b - d0).abs() / offset).ln().abs()));
+    let mut out = vec![];
+    for p in &h.points {
+        let offset = (p.run.delta - d0).abs();
+        if p.run.resolved && p.run.q_high.is_some_and(|w| w != winners[side_index(p.side)]) {
+            let inside = flips.iter().copied().filter(|f| (f - d0) * p.side as f64 > 0.0 && (f - d0).abs() < offset);
+            if let Some(f) = inside.max_by(|a, b| (a - d0).abs().total_cmp(&(b - d0).abs())).or_else(|| closest(offset, &mut flips.iter().copied())) {
+                out.push(FlipLeftOut { side: p.side, exponent: p.exponent, reason: FlipReason::Beyond, flip: f });
+                continue;
+            }
+        }
+        let mut near = flips.iter().copied().filter(|f| {
+            let distance = (f - d0).abs();
+            offset >= distance / FLIP_DECADE && offset <= distance * FLIP_DECADE
+        });
+        if let Some(f) = closest(offset, &mut near) {
+            out.push(FlipLeftOut { side: p.side, exponent: p.exponent, reason: FlipReason::Near, flip: f });
+        }
+    }
+    out
+}
+
+/// The pole check from pz's operating point and poles: the operating point must be the metastable
+/// point, and where the latch does not ring there must be a positive real pole λ, with τ_m within
+/// POLE_AGREE of 1/λ. A latch that rings, or whose study has not decided whether it rings, is
+/// reported and not judged, because pz's list may be cut short. (the figures, why the study
+/// fails where τ_m misses 1/λ)
+pub fn judge_pole(v_q: f64, v_qn: f64, poles: &[(f64, f64)], v_m: f64, oscillates: Option<bool>, tau_m: Option<f64>, key: &str) -> (LatchPole, Option<String>) {
+    let real = |p: &(f64, f64)| p.1.abs() <= 1e-9 * p.0.abs();
+    let lambda = poles.iter().filter(|p| real(p) && p.0 > 0.0).map(|p| p.0).max_by(f64::total_cmp);
+    let mut pole = LatchPole {
+        v_q,
+        v_qn,
+        poles: poles.to_vec(),
+        lambda,
+        tau_pole: lambda.map(|l| 1.0 / l),
+        growing_pairs: poles.iter().filter(|p| !real(p) && p.0 > 0.0).copied().collect(),
+        difference_pct: None,
+        failure: None,
+        key: key.to_string(),
+    };
+    if !((v_q - v_qn).abs() < POLE_LANDING && (v_q - v_m).abs() < POLE_LANDING) {
+        pole.failure = Some(format!(
+            "the operating point V_Q {v_q:.6} V, V_QN {v_qn:.6} V is not the metastable point at V_m {v_m:.6} V (each within {:.0} mV)",
+            POLE_LANDING * 1e3
+        ));
+        return (pole, None);
+    }
+    if oscillates != Some(false) {
+        return (pole, None);
+    }
+    let Some(tau_pole) = pole.tau_pole else {
+        pole.failure = Some(format!("no positive real pole among the {} that pz returned, and the latch does not ring", poles.len()));
+        return (pole, None);
+    };
+    let Some(tau) = tau_m else { return (pole, None) };
+    let difference = (tau - tau_pole) / tau_pole;
+    pole.difference_pct = Some(100.0 * difference);
+    let miss = (!(difference.abs() <= POLE_AGREE)).then(|| {
+        format!("tau_m {:.2} ps against 1/lambda {:.2} ps at the metastable point, {:+.2} % (at most {:.0} %)", tau * 1e12, tau_pole * 1e12, 100.0 * difference, 100.0 * POLE_AGREE)
+    });
+    (pole, miss)
 }
 
 /// One edge of the critical input timing, by bisection on ln(offset) between an offset inside
@@ -388,7 +514,11 @@ pub fn conclude(s: &mut LatchStudy) {
     let n = s.halvings.len();
     let moved = if n >= 2 { moved_points(&s.halvings[n - 2], last) } else { vec![] };
     s.numerically_unresolved = moved.iter().map(|(side, k, share)| crate::charfile::MovedPoint { side: *side, exponent: *k, moved: *share }).collect();
-    let keep = |side: i8, k: i32| !moved.iter().any(|m| m.0 == side && m.1 == k);
+    s.other_flips = last.flips.iter().map(|f| f.delta).collect();
+    s.flip_left_out = last.flip_left_out.clone();
+    // A point near another flip in either of the two halvings leaves both fits
+    let near_flip: Vec<(i8, i32)> = s.halvings[n.saturating_sub(2)..].iter().flat_map(|h| h.flip_left_out.iter().map(|l| (l.side, l.exponent))).collect();
+    let keep = |side: i8, k: i32| !moved.iter().any(|m| m.0 == side && m.1 == k) && !near_flip.contains(&(side, k));
     let fit = fit_sides(last, &keep);
     match &fit {
         Ok([(a, na), (b, nb)]) => {
@@ -737,6 +867,132 @@ mod tests {
         let line: Vec<(f64, f64)> = pts.iter().map(|(x, _)| (*x, 1e-9 - tau * x.ln())).collect();
         assert_eq!(log_linear_tail(line.clone()).unwrap().len(), 7);
         assert_eq!(log_linear_tail(pts[..4].to_vec()).unwrap().len(), 4);
+    }
+
+    /// A halving about δ0 = 0 whose first bracket calls Q high below and low above, with t_p points
+    /// at the given offsets of the side above, each with its winner
+    fn flipped(points: &[(f64, bool)]) -> LatchHalving {
+        let start = vec![run(-START_DELTA, Some(true)), run(START_DELTA, Some(false))];
+        let points = points
+            .iter()
+            .enumerate()
+            .map(|(i, (x, q))| {
+                let mut r = run(*x, Some(*q));
+                r.t_p = Some(1e-9);
+                LatchPoint { side: 1, exponent: 11 + i as i32, run: r }
+            })
+            .collect();
+        LatchHalving { start, delta0: Some(0.0), bracket: Some((-1e-19, 1e-19)), points, ..Default::default() }
+    }
+
+    // A flip at 2 ps above δ0: the point at 3 ps resolves to the other winner and is beyond it, and
+    // the two points between it and δ0 bracket it
+    #[test]
+    fn a_point_beyond_another_flip_brackets_it_and_leaves_the_fit() {
+        let h = flipped(&[(1e-13, false), (1e-12, false), (3e-12, true)]);
+        let b = flip_brackets(&h).unwrap();
+        assert_eq!(b.len(), 1);
+        assert_eq!((b[0].0, b[0].1.delta, b[0].2.delta), (1, 1e-12, 3e-12));
+        let mut search = Bisection::to_width(&b[0].1, &b[0].2, FLIP_SHARE * 2e-12).unwrap();
+        while let Some(d) = search.next() {
+            search.take(&run(d, Some(d > 2e-12))).unwrap();
+        }
+        assert!((search.delta0() - 2e-12).abs() < 2e-15 && search.steps <= 11, "{search:?}");
+        let out = flip_left_out(&h, &[2e-12]);
+        // 1e-13 s is a twentieth of the distance and stays; 1e-12 s is near; 3e-12 s is beyond
+        assert_eq!(out.len(), 2, "{out:?}");
+        assert_eq!((out[0].exponent, out[0].reason), (12, FlipReason::Near));
+        assert_eq!((out[1].exponent, out[1].reason, out[1].flip), (13, FlipReason::Beyond, 2e-12));
+        // The side's own winner all the way out: no flip
+        assert!(flip_brackets(&flipped(&[(1e-13, false), (1e-12, false)])).unwrap().is_empty());
+        // A point that did not resolve is passed over
+        let mut u = flipped(&[(1e-13, false), (1e-12, false), (3e-12, true)]);
+        u.points[1].run.q_high = None;
+        assert_eq!(flip_brackets(&u).unwrap()[0].1.delta, 1e-13);
+    }
+
+    // Offsets at 0.09, 0.11, 9 and 11 times the distance to a flip below δ0 at -1 ps, each
+    // resolving to its own side's winner: 0.11 and 9 leave the fit, 0.09 and 11 stay.
+    #[test]
+    fn points_within_a_decade_of_another_flip_leave_the_fit() {
+        let d = 1e-12;
+        let h = flipped(&[(0.09 * d, false), (0.11 * d, false), (9.0 * d, false), (11.0 * d, false)]);
+        let out = flip_left_out(&h, &[-d]);
+        let kept: Vec<i32> = (11..15).filter(|k| !out.iter().any(|l| l.exponent == *k)).collect();
+        assert_eq!(kept, [11, 14], "{out:?}");
+        assert!(out.iter().all(|l| l.reason == FlipReason::Near && l.flip == -d));
+        // Of two flips, a point is named with the one whose distance is nearer its offset, in
+        // either order
+        for flips in [[-d, 5e-15], [5e-15, -d]] {
+            let out = flip_left_out(&h, &flips);
+            assert_eq!(out.iter().find(|l| l.exponent == 12).unwrap().flip, -d, "{out:?}");
+        }
+    }
+
+    // The bisection starts from ±0.1 ps, and ends that call alike fail.
+    #[test]
+    fn the_first_bracket_is_a_tenth_of_a_picosecond_about_the_centre() {
+        let b = Bisection::new(&run(-START_DELTA, Some(true)), &run(START_DELTA, Some(false))).unwrap();
+        assert_eq!(b.bracket(), (-START_DELTA, START_DELTA));
+        assert_eq!(b.winners(), (true, false));
+        let e = Bisection::new(&run(-START_DELTA, Some(false)), &run(START_DELTA, Some(false))).unwrap_err();
+        assert!(e.contains("both ends") && e.contains("-1e-13"), "{e}");
+        assert_eq!(side_winners(&flipped(&[])), Some([true, false]));
+        assert_eq!(side_winners(&LatchHalving::default()), None);
+    }
+
+    const V_M: f64 = 0.7858;
+    const POLES: [(f64, f64); 4] = [(-4.87e13, 0.0), (-1.6e11, 0.0), (3.4948e10, 0.0), (-8.06e10, 0.0)];
+
+    // 1/λ = 28.614 ps: τ_m 1.9 % above agrees, 2.1 % above and below miss.
+    #[test]
+    fn the_pole_rule_holds_tau_within_two_percent() {
+        let tau = 1.0 / 3.4948e10;
+        let (p, miss) = judge_pole(V_M, V_M, &POLES, V_M, Some(false), Some(1.019 * tau), "k");
+        assert!(miss.is_none() && p.failure.is_none(), "{miss:?}");
+        assert!((p.tau_pole.unwrap() - 28.614e-12).abs() < 1e-15 && (p.difference_pct.unwrap() - 1.9).abs() < 1e-9);
+        for share in [1.021, 0.979] {
+            let (p, miss) = judge_pole(V_M, V_M, &POLES, V_M, Some(false), Some(share * tau), "k");
+            assert!(p.failure.is_none());
+            assert!(miss.unwrap().contains("1/lambda 28.61 ps"));
+        }
+        // Of two positive real poles the larger is λ, in either order
+        for two in [[(3.4948e10, 0.0), (1e9, 0.0)], [(1e9, 0.0), (3.4948e10, 0.0)]] {
+            assert_eq!(judge_pole(V_M, V_M, &two, V_M, Some(false), Some(tau), "k").0.lambda, Some(3.4948e10));
+        }
+    }
+
+    #[test]
+    fn a_latch_that_rings_is_reported_whatever_its_poles() {
+        for poles in [&POLES[..], &[(2.69e10, 3.97e10), (2.69e10, -3.97e10), (4.06e10, 0.0)][..], &[(-1e11, 0.0)][..], &[][..]] {
+            let (p, miss) = judge_pole(V_M, V_M, poles, V_M, Some(true), Some(273e-12), "k");
+            assert!(p.failure.is_none() && miss.is_none() && p.difference_pct.is_none(), "{poles:?}");
+        }
+        let (p, _) = judge_pole(V_M, V_M, &[(2.69e10, 3.97e10), (2.69e10, -3.97e10), (4.06e10, 0.0)], V_M, Some(true), None, "k");
+        assert_eq!(p.growing_pairs.len(), 2);
+        assert!((p.tau_pole.unwrap() - 24.63e-12).abs() < 0.01e-12);
+    }
+
+    #[test]
+    fn no_positive_real_pole_where_the_latch_does_not_ring_fails() {
+        let stable = [(-4.87e13, 0.0), (-1.6e11, 0.0), (2.0e10, 1e10), (2.0e10, -1e10)];
+        let (p, miss) = judge_pole(V_M, V_M, &stable, V_M, Some(false), Some(28e-12), "k");
+        assert!(p.failure.unwrap().contains("no positive real pole") && miss.is_none());
+        let (p, _) = judge_pole(V_M, V_M, &[], V_M, Some(false), Some(28e-12), "k");
+        assert!(p.failure.unwrap().contains("among the 0"));
+    }
+
+    // The operating point 2 mV off V_m, or the outputs 2 mV apart, is no metastable point; 0.9 mV is.
+    #[test]
+    fn an_operating_point_off_v_m_fails() {
+        let tau = 1.0 / 3.4948e10;
+        for (q, qn) in [(V_M + 2e-3, V_M + 2e-3), (V_M, V_M + 2e-3), (V_M - 2e-3, V_M - 2e-3)] {
+            let (p, _) = judge_pole(q, qn, &POLES, V_M, Some(true), Some(tau), "k");
+            assert!(p.failure.unwrap().contains("not the metastable point"), "{q} {qn}");
+        }
+        let (p, miss) = judge_pole(V_M + 0.9e-3, V_M + 0.9e-3, &POLES, V_M, Some(false), Some(tau), "k");
+        assert!(p.failure.is_none() && miss.is_none());
+        assert!(judge_pole(f64::NAN, V_M, &POLES, V_M, Some(false), Some(tau), "k").0.failure.is_some());
     }
 
     #[test]

@@ -8,7 +8,7 @@
 use super::gate::{idle_level, transfer_circuit, Kit, TransferSearch};
 use super::{failure_text, Ctx, Step, Tagged};
 use crate::cells::Cell;
-use crate::charfile::{LatchHalving, LatchPoint, LatchRun, LatchStudy};
+use crate::charfile::{Flip, LatchHalving, LatchPoint, LatchRun, LatchStudy};
 use crate::corners::Corner;
 use crate::deck;
 use crate::latch::{self as study, Bisection, EdgeSearch, RunKind};
@@ -121,6 +121,18 @@ pub fn pole_job(id: &str, temp: f64, n: &LatchNodes, v_m: f64) -> Job {
     }
 }
 
+/// pz's operating point and poles from its job's result
+fn read_pole(result: &crate::ngspice::job::JobResult, key: &str) -> Result<PoleRun, String> {
+    let get = |n: &str| result.values.get(n).copied().filter(|v| v.is_finite()).ok_or_else(|| format!("{}: no value {n}", result.id));
+    let (Some(re), Some(im)) = (result.vectors.get("pole_re"), result.vectors.get("pole_im")) else {
+        return Err(format!("{}: no pole list in its result", result.id));
+    };
+    if re.len() != im.len() {
+        return Err(format!("{}: {} real parts and {} imaginary parts", result.id, re.len(), im.len()));
+    }
+    Ok(PoleRun { v_q: get("q_op")?, v_qn: get("qn_op")?, poles: re.iter().copied().zip(im.iter().copied()).collect(), key: key.to_string() })
+}
+
 /// The job of one run at δ (s) with the largest step `tmax` (s). A Full run measures each output's
 /// last entry into the region it moves to (90 % rising, 10 % falling for a NAND latch) and V_Q's
 /// crossings of `v_m` with the hysteresis; the first input's crossing is the edge's own
@@ -154,40 +166,75 @@ pub fn run_job(id: &str, temp: f64, vdd: f64, n: &LatchNodes, v_m: f64, delta: f
     }
 }
 
-/// What a run is for
 /// What a run is for, with its pass where it has one
 #[derive(Debug, Clone, Copy)]
 enum Dest {
     Transfer,
+    Pole,
     Nominal(usize, usize),
+    Start(usize, usize),
     Bisect(usize),
     Point(usize, i8, i32),
+    Flip(usize, usize),
     Cit(usize, usize, f64),
 }
 
 impl Dest {
     fn pass(&self) -> Option<usize> {
         match *self {
-            Dest::Transfer => None,
-            Dest::Nominal(h, _) | Dest::Bisect(h) | Dest::Point(h, _, _) | Dest::Cit(h, _, _) => Some(h),
+            Dest::Transfer | Dest::Pole => None,
+            Dest::Nominal(h, _) | Dest::Start(h, _) | Dest::Bisect(h) | Dest::Point(h, _, _) | Dest::Flip(h, _) | Dest::Cit(h, _, _) => Some(h),
         }
     }
+}
+
+/// A bisection for another flip between two t_p points of one side
+struct FlipSearch {
+    side: i8,
+    bisection: Bisection,
+    runs: Vec<LatchRun>,
 }
 
 /// The pass at one largest timestep, while it runs
 struct Pass {
     h: LatchHalving,
     nominal: [Option<LatchRun>; 2],
+    start: [Option<LatchRun>; 2],
     bisection: Option<Bisection>,
     cit: [EdgeSearch; 2],
+    cit_started: bool,
     cit_done: [bool; 2],
     points_due: usize,
+    /// None until every point is in
+    flips: Option<Vec<FlipSearch>>,
 }
 
 impl Pass {
     fn new(tmax: f64) -> Pass {
-        Pass { h: LatchHalving { tmax, ..Default::default() }, nominal: [None, None], bisection: None, cit: [EdgeSearch::new(), EdgeSearch::new()], cit_done: [false; 2], points_due: 0 }
+        Pass {
+            h: LatchHalving { tmax, ..Default::default() },
+            nominal: [None, None],
+            start: [None, None],
+            bisection: None,
+            cit: [EdgeSearch::new(), EdgeSearch::new()],
+            cit_started: false,
+            cit_done: [false; 2],
+            points_due: 0,
+            flips: None,
+        }
     }
+
+    fn flips_done(&self) -> bool {
+        self.flips.as_ref().is_some_and(|f| f.iter().all(|s| s.bisection.done()))
+    }
+}
+
+/// pz's operating point and poles, as its job gave them
+struct PoleRun {
+    v_q: f64,
+    v_qn: f64,
+    poles: Vec<(f64, f64)>,
+    key: String,
 }
 
 struct Unit {
@@ -196,12 +243,14 @@ struct Unit {
     nodes: LatchNodes,
     latch: Circuit,
     transfer: Circuit,
+    pole: Circuit,
     search: TransferSearch,
     study: LatchStudy,
     /// Passes under way, and those done but not yet in the study, by index
     passes: std::collections::BTreeMap<usize, Pass>,
     done: std::collections::BTreeMap<usize, LatchHalving>,
     failure: Option<String>,
+    pole_run: Result<Option<PoleRun>, String>,
 }
 
 pub struct LatchStudyStep<'a> {
@@ -228,10 +277,25 @@ impl<'a> LatchStudyStep<'a> {
                 let kit = Kit::Models { path: &su.models, process: &c.process };
                 let transfer = transfer_circuit(ctx.root, kit, gate, &gate.netlist, &c.process, vdd, idle)?;
                 let latch = latch_circuit(ctx.root, &su.models, cell, &c.name, &c.process, vdd, &[])?;
-                loaded.insert(transfer.sha.clone());
-                loaded.insert(latch.sha.clone());
+                let pole = pole_circuit(ctx.root, &su.models, cell, &c.name, &c.process, vdd)?;
+                for circuit in [&transfer, &latch, &pole] {
+                    loaded.insert(circuit.sha.clone());
+                }
                 let s = LatchStudy { gate: gate.name.clone(), ..Default::default() };
-                units.push(Unit { cell: ci, corner: c.clone(), nodes: nodes.clone(), latch, transfer, search: TransferSearch::new(vdd), study: s, passes: Default::default(), done: Default::default(), failure: None });
+                units.push(Unit {
+                    cell: ci,
+                    corner: c.clone(),
+                    nodes: nodes.clone(),
+                    latch,
+                    transfer,
+                    pole,
+                    search: TransferSearch::new(vdd),
+                    study: s,
+                    passes: Default::default(),
+                    done: Default::default(),
+                    failure: None,
+                    pole_run: Ok(None),
+                });
             }
         }
         Ok(LatchStudyStep { cells: ctx.cells, units, dest: vec![], circuits: loaded.len() })
@@ -250,16 +314,25 @@ impl<'a> LatchStudyStep<'a> {
         (pj, self.tag(ui, Dest::Transfer, f64::NAN))
     }
 
+    fn pole_job(&mut self, ui: usize, v_m: f64) -> Tagged {
+        let u = &self.units[ui];
+        let id = format!("{}/{}/latch/pole", u.corner.name, self.cells[u.cell].name);
+        let pj = PoolJob { circuit: u.pole.clone(), job: pole_job(&id, u.corner.temp, &u.nodes, v_m), cost: 1.0 };
+        (pj, self.tag(ui, Dest::Pole, f64::NAN))
+    }
+
     fn run(&mut self, ui: usize, delta: f64, kind: RunKind, d: Dest) -> Tagged {
         let u = &self.units[ui];
         let h = d.pass().expect("a latch run belongs to a pass");
         let tmax = u.passes[&h].h.tmax;
         let what = match d {
             Dest::Nominal(..) => "nominal".to_string(),
+            Dest::Start(..) => "start".to_string(),
             Dest::Bisect(_) => "bisect".to_string(),
             Dest::Point(_, s, k) => format!("point{}{k}", if s < 0 { "-" } else { "+" }),
+            Dest::Flip(_, i) => format!("flip{i}"),
             Dest::Cit(_, s, _) => format!("cit{s}"),
-            Dest::Transfer => unreachable!(),
+            Dest::Transfer | Dest::Pole => unreachable!(),
         };
         let id = format!("{}/{}/latch/h{h}/{what}/{delta:e}", u.corner.name, self.cells[u.cell].name);
         let job = run_job(&id, u.corner.temp, u.corner.vdd, &u.nodes, u.study.v_m.unwrap_or(f64::NAN), delta, tmax, kind);
@@ -269,11 +342,16 @@ impl<'a> LatchStudyStep<'a> {
         (pj, self.tag(ui, d, delta))
     }
 
-    /// Pass h at its largest step, from its nominal runs
+    /// Pass h at its largest step: the nominal runs for t_pn and the bisection's first bracket
     fn start_pass(&mut self, ui: usize, h: usize) -> Vec<Tagged> {
         let tmax = study::FIRST_TMAX / 2f64.powi(h as i32);
         self.units[ui].passes.insert(h, Pass::new(tmax));
-        vec![self.run(ui, -study::NOMINAL_DELTA, RunKind::Full, Dest::Nominal(h, 0)), self.run(ui, study::NOMINAL_DELTA, RunKind::Full, Dest::Nominal(h, 1))]
+        vec![
+            self.run(ui, -study::NOMINAL_DELTA, RunKind::Full, Dest::Nominal(h, 0)),
+            self.run(ui, study::NOMINAL_DELTA, RunKind::Full, Dest::Nominal(h, 1)),
+            self.run(ui, -study::START_DELTA, RunKind::Call, Dest::Start(h, 0)),
+            self.run(ui, study::START_DELTA, RunKind::Call, Dest::Start(h, 1)),
+        ]
     }
 
     fn fail(&mut self, ui: usize, e: String) -> Vec<Tagged> {
@@ -284,7 +362,7 @@ impl<'a> LatchStudyStep<'a> {
         vec![]
     }
 
-    /// After the bisection: the t_p points and the first run of each edge search
+    /// After the bisection: the t_p points, and the edge searches once t_pn is in
     fn after_bisection(&mut self, ui: usize, h: usize) -> Vec<Tagged> {
         let p = self.units[ui].passes.get_mut(&h).unwrap();
         let b = p.bisection.as_ref().unwrap();
@@ -294,13 +372,26 @@ impl<'a> LatchStudyStep<'a> {
         p.h.bisection_steps = b.steps;
         p.h.unresolved_at = b.unresolved_at;
         p.points_due = 2 * study::OFFSET_EXPONENTS.len();
-        let firsts = [p.cit[0].next(), p.cit[1].next()];
         let mut jobs = vec![];
         for side in [-1i8, 1] {
             for k in study::OFFSET_EXPONENTS {
                 jobs.push(self.run(ui, d0 + side as f64 * 10f64.powi(-k), RunKind::Full, Dest::Point(h, side, k)));
             }
         }
+        jobs.extend(self.start_cit(ui, h));
+        jobs
+    }
+
+    /// The first run of each edge search of the critical input timing, once δ0 and both t_pn are in
+    fn start_cit(&mut self, ui: usize, h: usize) -> Vec<Tagged> {
+        let p = self.units[ui].passes.get_mut(&h).unwrap();
+        if p.cit_started || p.h.delta0.is_none() || p.h.t_pn.iter().any(|t| t.is_none()) {
+            return vec![];
+        }
+        p.cit_started = true;
+        let d0 = p.h.delta0.unwrap();
+        let firsts = [p.cit[0].next(), p.cit[1].next()];
+        let mut jobs = vec![];
         for (si, x) in firsts.iter().enumerate() {
             let x = x.expect("a new edge search has a first offset");
             let sign = if si == 0 { -1.0 } else { 1.0 };
@@ -309,18 +400,52 @@ impl<'a> LatchStudyStep<'a> {
         jobs
     }
 
-    /// Once a pass's points and both edges are in: its own τ_m. Once no pass is under way: the
-    /// passes done join the study in order, and the next pass starts or the study ends.
+    /// Once every point is in: a bisection for each other flip among them
+    fn start_flips(&mut self, ui: usize, h: usize) -> Vec<Tagged> {
+        let p = self.units[ui].passes.get_mut(&h).unwrap();
+        let brackets = match study::flip_brackets(&p.h) {
+            Ok(b) => b,
+            Err(e) => return self.fail(ui, e),
+        };
+        let mut searches = vec![];
+        for (side, inner, outer) in brackets {
+            let goal = study::BISECT_WIDTH.max(study::FLIP_SHARE * (outer.delta - inner.delta).abs());
+            match Bisection::to_width(&inner, &outer, goal) {
+                Ok(b) => searches.push(FlipSearch { side, bisection: b, runs: vec![] }),
+                Err(e) => return self.fail(ui, format!("another flip: {e}")),
+            }
+        }
+        let mids: Vec<(usize, f64)> = searches.iter().enumerate().filter_map(|(i, f)| Some((i, f.bisection.next()?))).collect();
+        p.flips = Some(searches);
+        let mut jobs: Vec<Tagged> = mids.into_iter().map(|(i, m)| self.run(ui, m, RunKind::Call, Dest::Flip(h, i))).collect();
+        jobs.extend(self.maybe_end_pass(ui, h));
+        jobs
+    }
+
+    /// Once a pass's points, flips and both edges are in: the points that leave its fit for other
+    /// flips and its own τ_m. Once no pass is under way: the passes done join the study in order,
+    /// and the next pass starts or the study ends.
     fn maybe_end_pass(&mut self, ui: usize, h: usize) -> Vec<Tagged> {
         let p = &self.units[ui].passes[&h];
-        if p.points_due > 0 || !p.cit_done.iter().all(|d| *d) {
+        if p.points_due > 0 || !p.flips_done() || !p.cit_done.iter().all(|d| *d) {
             return vec![];
         }
         let u = &mut self.units[ui];
         let mut pass = u.passes.remove(&h).unwrap();
         pass.h.cit_edges = [Some(pass.cit[0].edge()), Some(pass.cit[1].edge())];
         pass.h.points.sort_by_key(|q| (q.side, q.exponent));
-        pass.h.tau_m = study::fit_sides(&pass.h, &|_, _| true).ok().map(|f| 0.5 * (f[0].0 + f[1].0));
+        pass.h.flips = pass
+            .flips
+            .take()
+            .unwrap_or_default()
+            .into_iter()
+            .map(|f| Flip { side: f.side, delta: f.bisection.delta0(), bracket: f.bisection.bracket(), steps: f.bisection.steps, runs: f.runs })
+            .collect();
+        pass.h.flips.sort_by(|a, b| a.delta.total_cmp(&b.delta));
+        let deltas: Vec<f64> = pass.h.flips.iter().map(|f| f.delta).collect();
+        pass.h.flip_left_out = study::flip_left_out(&pass.h, &deltas);
+        let out = pass.h.flip_left_out.clone();
+        pass.h.tau_m = study::fit_sides(&pass.h, &|side, k| !out.iter().any(|l| l.side == side && l.exponent == k)).ok().map(|f| 0.5 * (f[0].0 + f[1].0));
         u.done.insert(h, pass.h);
         if !u.passes.is_empty() {
             return vec![];
@@ -335,24 +460,41 @@ impl<'a> LatchStudyStep<'a> {
         vec![]
     }
 
-    /// Each latch's study at each corner, with why it has no figures where it has none
-    pub fn finish(self) -> Vec<(usize, Corner, LatchStudy)> {
-        self.units
-            .into_iter()
-            .map(|mut u| {
-                if let Some(e) = u.failure {
-                    u.study.failure = Some(e);
-                } else if !u.passes.is_empty() {
-                    u.study.failure = Some("the study stopped in a pass".into());
+    /// Each latch's study at each corner, with why it has no figures where it has none, and the
+    /// failed runs and checks, as char reports failed jobs. A study whose τ_m misses the pole has
+    /// that as its failure; a pole check that cannot judge fails.
+    pub fn finish(self) -> (Vec<(usize, Corner, LatchStudy)>, Vec<String>) {
+        let mut failures = vec![];
+        let mut studies = vec![];
+        for mut u in self.units {
+            let name = format!("{} at {}", self.cells[u.cell].name, u.corner.name);
+            if let Some(e) = u.failure {
+                failures.push(format!("{name}: latch study: {e}"));
+                u.study.failure = Some(e);
+            } else if !u.passes.is_empty() {
+                u.study.failure = Some("the study stopped in a pass".into());
+            }
+            match (&u.pole_run, u.study.v_m) {
+                (Err(e), _) => failures.push(format!("{name}: latch pole: {e}")),
+                (Ok(Some(r)), Some(v_m)) => {
+                    let (pole, miss) = study::judge_pole(r.v_q, r.v_qn, &r.poles, v_m, u.study.oscillates, u.study.tau_m, &r.key);
+                    if let Some(e) = &pole.failure {
+                        failures.push(format!("{name}: latch pole: {e}"));
+                    }
+                    if let Some(m) = miss {
+                        u.study.failure = Some(match u.study.failure.take() {
+                            Some(f) => format!("{f}; {m}"),
+                            None => m,
+                        });
+                    }
+                    u.study.pole = Some(pole);
                 }
-                (u.cell, u.corner, u.study)
-            })
-            .collect()
-    }
-
-    /// Failed runs and studies that could not run, as char reports failed jobs
-    pub fn failures(&self) -> Vec<String> {
-        self.units.iter().filter_map(|u| u.failure.as_ref().map(|e| format!("{} at {}: latch study: {e}", self.cells[u.cell].name, u.corner.name))).collect()
+                // No V_m, so no pole job ran: the study's own failure says why.
+                (Ok(_), _) => {}
+            }
+            studies.push((u.cell, u.corner, u.study));
+        }
+        (studies, failures)
     }
 }
 
@@ -375,6 +517,11 @@ impl Step for LatchStudyStep<'_> {
             return vec![];
         }
         let (result, key) = match out {
+            // A failed pz is the pole check's, and the study goes on.
+            Outcome::Failed(_) if matches!(d, Dest::Pole) => {
+                self.units[ui].pole_run = Err(failure_text(out).unwrap_or_default());
+                return vec![];
+            }
             Outcome::Failed(_) => return self.fail(ui, failure_text(out).unwrap_or_default()),
             Outcome::Ok { result, key, cached } => {
                 let u = &mut self.units[ui];
@@ -393,8 +540,10 @@ impl Step for LatchStudyStep<'_> {
             };
             return match u.search.take(v_in, v_out) {
                 Ok(true) => {
-                    u.study.v_m = Some(u.search.result.unwrap().v_m);
-                    let mut jobs = self.start_pass(ui, 0);
+                    let v_m = u.search.result.unwrap().v_m;
+                    u.study.v_m = Some(v_m);
+                    let mut jobs = vec![self.pole_job(ui, v_m)];
+                    jobs.extend(self.start_pass(ui, 0));
                     jobs.extend(self.start_pass(ui, 1));
                     jobs
                 }
@@ -402,19 +551,23 @@ impl Step for LatchStudyStep<'_> {
                 Err(e) => self.fail(ui, format!("{}: {e}", result.id)),
             };
         }
+        if let Dest::Pole = d {
+            self.units[ui].pole_run = read_pole(result, &key).map(Some);
+            return vec![];
+        }
         let (vdd, nand) = (self.units[ui].corner.vdd, self.units[ui].nodes.nand);
         let h = d.pass().unwrap();
         if !self.units[ui].passes.contains_key(&h) {
             return self.fail(ui, format!("{}: a run of pass {h}, which is not under way", result.id));
         }
-        let kind = if matches!(d, Dest::Bisect(_)) { RunKind::Call } else { RunKind::Full };
+        let kind = if matches!(d, Dest::Start(..) | Dest::Bisect(_) | Dest::Flip(..)) { RunKind::Call } else { RunKind::Full };
         let run = match study::read_run(kind, delta, nand, vdd, &result.values, &key) {
             Ok(r) => r,
             Err(e) => return self.fail(ui, format!("{}: {e}", result.id)),
         };
         let p = self.units[ui].passes.get_mut(&h).unwrap();
         match d {
-            Dest::Transfer => unreachable!(),
+            Dest::Transfer | Dest::Pole => unreachable!(),
             Dest::Nominal(_, si) => {
                 if !run.resolved {
                     return self.fail(ui, format!("{}: the nominal run at {:e} s did not resolve by the limit", result.id, run.delta));
@@ -422,7 +575,13 @@ impl Step for LatchStudyStep<'_> {
                 p.h.t_pn[si] = run.t_p;
                 p.h.nominal.push(run.clone());
                 p.nominal[si] = Some(run);
-                let [Some(a), Some(b)] = &p.nominal else { return vec![] };
+                self.start_cit(ui, h)
+            }
+            Dest::Start(_, si) => {
+                p.h.start.push(run.clone());
+                p.start[si] = Some(run);
+                let [Some(a), Some(b)] = &p.start else { return vec![] };
+                // Ends that agree mean that the latch's runs are not mirror images to 0.1 ps.
                 match Bisection::new(a, b) {
                     Ok(bis) => {
                         let mid = bis.next();
@@ -450,7 +609,21 @@ impl Step for LatchStudyStep<'_> {
             Dest::Point(_, side, k) => {
                 p.h.points.push(LatchPoint { side, exponent: k, run });
                 p.points_due -= 1;
-                self.maybe_end_pass(ui, h)
+                if p.points_due > 0 {
+                    return vec![];
+                }
+                self.start_flips(ui, h)
+            }
+            Dest::Flip(_, i) => {
+                let f = &mut p.flips.as_mut().unwrap()[i];
+                if let Err(e) = f.bisection.take(&run) {
+                    return self.fail(ui, e);
+                }
+                f.runs.push(run);
+                match f.bisection.next() {
+                    Some(m) => vec![self.run(ui, m, RunKind::Call, Dest::Flip(h, i))],
+                    None => self.maybe_end_pass(ui, h),
+                }
             }
             Dest::Cit(_, si, x) => {
                 let Some(t_pn) = p.h.t_pn[si] else { return self.fail(ui, "no t_pn".into()) };
