@@ -609,6 +609,12 @@ pub fn summary(s: &LatchStudy) -> String {
         s.oscillation_runs.1,
         s.frequency.map(|f| format!("{:.3}", f * 1e-9)).unwrap_or_else(|| "-".into()),
     );
+    if let Some(p) = &s.pole {
+        t.push_str(&format!(", 1/lambda {} ps", ps(p.tau_pole)));
+    }
+    if !s.other_flips.is_empty() {
+        t.push_str(&format!(", other flips at {} ps, {} points left out", s.other_flips.iter().map(|d| format!("{:+.4}", d * 1e12)).collect::<Vec<_>>().join(" "), s.flip_left_out.len()));
+    }
     if let Some(e) = &s.failure {
         t.push_str(&format!("; no figure: {e}"));
     }

@@ -7,7 +7,7 @@ use fermata_check::deck;
 use fermata_check::latch::{self as study, RunKind};
 use fermata_check::ngspice::job::{Job, Measure};
 use fermata_check::ngspice::pool::{Circuit, Outcome, Pool, PoolJob};
-use fermata_check::steps::latch::{latch_circuit, run_job, LatchNodes, LatchStudyStep};
+use fermata_check::steps::latch::{latch_circuit, pole_circuit, run_job, LatchNodes, LatchStudyStep};
 use fermata_check::steps::Ctx;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -289,9 +289,8 @@ fn the_symmetric_nor_latch_at_tt_has_delta0_at_zero_at_every_step() {
     run_phase(&mut pool, &mut [&mut step]).unwrap();
     pool.shutdown();
     eprintln!("study: {:.1} s", t0.elapsed().as_secs_f64());
-    let failures = step.failures();
+    let (mut done, failures) = step.finish();
     assert!(failures.is_empty(), "{failures:?}");
-    let mut done = step.finish();
     assert_eq!(done.len(), 1);
     let s = done.remove(0).2;
     eprintln!("study: {}", study::summary(&s));
@@ -324,6 +323,13 @@ fn the_symmetric_nor_latch_at_tt_has_delta0_at_zero_at_every_step() {
     }
     if let Some(e) = &s.failure {
         missed.push(format!("study failure: {e}"));
+    }
+    if !s.other_flips.is_empty() || !s.flip_left_out.is_empty() {
+        missed.push(format!("other flips {:?}, points left out {:?}", s.other_flips, s.flip_left_out));
+    }
+    match s.pole.as_ref().and_then(|p| p.difference_pct) {
+        Some(d) if d.abs() <= 2.0 => {}
+        d => missed.push(format!("tau_m against 1/lambda: {d:?} %")),
     }
 
     // τ by hand from two points of the last halving
@@ -358,5 +364,79 @@ fn the_nor_latch_at_ss_n40c_flips_three_times() {
     let called: Vec<Option<bool>> = out.iter().zip(deltas).map(|((values, key), d)| study::read_run(RunKind::Call, d, nodes.nand, vdd, values, key).unwrap().q_high).collect();
     eprintln!("ss_n40C_1v60: Q high at {deltas:?} s: {called:?}");
     assert_eq!(called, [Some(true), Some(false), Some(true), Some(false)]);
+    std::fs::remove_dir_all(&work).ok();
+}
+
+/// Plain ngspice's pz on the pole circuit at `v_m`: the largest positive real pole (1/s) and the
+/// operating point
+fn plain_pole(work: &Path, circuit: &Circuit, v_m: f64, q: &str, qn: &str) -> (f64, f64, f64) {
+    let control = [format!("alterparam v_m={v_m:e}"), "reset".into(), "op".into(), format!("print v({q}) v({qn})"), format!("pz {q} 0 {qn} 0 cur pol"), "print all".into()];
+    std::fs::write(work.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n").unwrap();
+    let mut lines = control.to_vec();
+    lines.insert(2, "option temp=27".into());
+    std::fs::write(work.join("pole.sp"), with_control(circuit, &lines)).unwrap();
+    let run = Command::new("ngspice").arg("-b").arg("pole.sp").current_dir(work).output().expect("ngspice is not on PATH");
+    let log = format!("{}\n{}", String::from_utf8_lossy(&run.stdout), String::from_utf8_lossy(&run.stderr));
+    assert!(run.status.success(), "{log}");
+    let value = |name: &str| -> f64 {
+        let line = log.lines().find(|l| l.trim_start().to_ascii_lowercase().starts_with(&format!("{name} ="))).unwrap_or_else(|| panic!("no {name}\n{log}"));
+        line.split('=').nth(1).unwrap().trim().split(',').next().unwrap().trim().parse().unwrap()
+    };
+    let mut lambda = f64::NEG_INFINITY;
+    for line in log.lines().filter(|l| l.trim_start().starts_with("pole(")) {
+        let parts: Vec<f64> = line.split('=').nth(1).unwrap().split(',').map(|x| x.trim().parse().unwrap()).collect();
+        if parts[1] == 0.0 && parts[0] > lambda {
+            lambda = parts[0];
+        }
+    }
+    (lambda, value(&format!("v({q})")), value(&format!("v({qn})")))
+}
+
+// The NOR latch at ff_027C_1v95 closed on a flip 0.45 ps from the centre when it bisected from
+// ±200 ps. From ±0.1 ps the study closes on the centre, and its τ_m and its pole both agree with
+// plain ngspice's pz on the same deck (1/λ 14.68 ps).
+#[test]
+fn the_nor_latch_at_ff_027c_closes_on_the_centre_and_its_pole() {
+    let root = root();
+    let su = Setup::read(&root).unwrap();
+    let corners = su.limits.select(&["ff_027C_1v95".to_string()]).unwrap();
+    let cells = [su.cell(LATCH).unwrap()];
+    let work = work_dir("ff027");
+    let run = RunInfo { command: "test".into(), fermata_build_id: "test".into(), ngspice_version: String::new(), started_utc: String::new() };
+    let ctx = Ctx { root: &root, build: &work, setup: &su, corners: &corners, cells: &cells, run: &run };
+    let mut step = LatchStudyStep::new(&ctx).unwrap();
+    let mut pool = pool(&work, STUDY_WORKERS);
+    run_phase(&mut pool, &mut [&mut step]).unwrap();
+    pool.shutdown();
+    let (mut done, failures) = step.finish();
+    assert!(failures.is_empty(), "{failures:?}");
+    let s = done.remove(0).2;
+    eprintln!("study: {}", study::summary(&s));
+    let pole = s.pole.clone().expect("no pole figures");
+
+    let c = &corners[0];
+    let circuit = pole_circuit(&root, &su.models, cells[0], &c.name, &c.process, c.vdd).unwrap();
+    let nodes = LatchNodes::of(cells[0]).unwrap();
+    let (lambda, v_q, v_qn) = plain_pole(&work, &circuit, s.v_m.unwrap(), &nodes.q, &nodes.qn);
+    eprintln!("plain pz: lambda {lambda:e} per s (1/lambda {:.3} ps), V_Q {v_q} V, V_QN {v_qn} V; the pool's {:?}", 1e12 / lambda, pole.lambda);
+
+    let mut missed = vec![];
+    if !s.delta0.is_some_and(|d| d.abs() < 0.01e-12) {
+        missed.push(format!("delta0 {:?} s is not the centre", s.delta0));
+    }
+    if !pole.lambda.is_some_and(|l| ((l - lambda) / lambda).abs() < 1e-3) {
+        missed.push(format!("the pool's lambda {:?} against plain pz {lambda:e}", pole.lambda));
+    }
+    if !((v_q - pole.v_q).abs() < 1e-6 && (v_qn - pole.v_qn).abs() < 1e-6) {
+        missed.push(format!("operating point {} {} against plain {v_q} {v_qn}", pole.v_q, pole.v_qn));
+    }
+    match s.tau_m {
+        Some(t) if ((t * lambda) - 1.0).abs() <= 0.02 => {}
+        t => missed.push(format!("tau_m {t:?} s against 1/lambda {:e} s from plain pz", 1.0 / lambda)),
+    }
+    if s.failure.is_some() {
+        missed.push(format!("study failure: {:?}", s.failure));
+    }
+    assert!(missed.is_empty(), "{}", missed.join("\n"));
     std::fs::remove_dir_all(&work).ok();
 }
