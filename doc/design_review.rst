@@ -4,12 +4,13 @@ Design review table
 We keep one row here for every finding raised against the design or the code: its failing case,
 how severe it is, the fix (or why there is none) and the test or run that covers it. The findings
 come from "fermata-check: design review" (O, L and B findings, and its second round, C1 to C5),
-from "Cases from a second review of the plan" (cases 1 to 5, the project's issue 4) and from the
-first review of the landed code (issue 6, item 8), from building the current-source models
-(issue 7, rows m1 to m6), from measuring the gate parameters (issue 8, rows g1 to g4), from the
+from "Cases from a second review of the plan" (cases 1 to 5) and from the first review of the
+landed code (item 8 of the issue "The gates: NOR2 and NAND2 twins and the buffered NOR2 at nine corners, a design mapped by Yosys, and the first review's repairs"), from building the current-source models (the issue "Current-source models of the five gates, played back against the transistors on points the fit never saw",
+rows m1 to m6), from measuring the gate parameters (the issue "The paper's gate parameters and solvers at every gate and corner", rows g1 to g4), from the
 third round of "fermata-check: design review" (D1 to D5), from building the timed paths
-(issue 13, rows t1 to t4), from building the latches (issue 14, rows r1 to r6) and from the
-transistor-level latch study (issue 15, rows s1 to s6).
+(the issue "Timed paths: OpenSTA on the written library against ngspice on the transistor netlists", rows t1 to t4), from building the latches (the issue "The three RS latches as cells", rows r1 to r6), from the
+transistor-level latch study (the issue "The transistor-level latch study", rows s1 to s6) and from the fourth round of
+"fermata-check: design review" (E1 to E7).
 
 Severity is graded on one scale:
 
@@ -344,7 +345,9 @@ Second review of the plan
      - signoff was told only of the cells written, so a cell left out at every corner passed.
      - high
      - signoff/fermata.toml lists every cell that cells/library.toml builds, written or not.
-     - run: closing note of issue 2 (a copy without inv_4 at tt_027C_1v80 failed its present row)
+     - run: closing note of the issue "The method on its first cells: the two inverter twins
+       through signoff at nine corners" (a copy without inv_4 at tt_027C_1v80 failed its present
+       row)
    * - 4
      - No timed-path gate, so a Liberty writer that halves every pin capacitance passes every row.
      - high
@@ -365,7 +368,8 @@ Second review of the plan
      - medium
      - The build id hashes only the simulation and measurement code (build.rs), so writers run
        again on cached results. The CSM fault is to stay on one cell.
-     - - run: closing note of issue 2 (the fault's copy ran char with every job cached)
+     - - run: closing note of the issue "The method on its first cells: the two inverter twins
+         through signoff at nine corners" (the fault's copy ran char with every job cached)
        - not built yet: plan:fault:miller-x1000
 
 First review of the landed code
@@ -466,7 +470,7 @@ First review of the landed code
 Current-source models
 ---------------------
 
-Found while the models were built (issue 7).
+Found while the models were built (the issue "Current-source models of the five gates, played back against the transistors on points the fit never saw").
 
 .. list-table::
    :header-rows: 1
@@ -561,7 +565,7 @@ Found while the models were built (issue 7).
 Timed paths
 -----------
 
-Found while the timed paths were built (issue 13).
+Found while the timed paths were built (the issue "Timed paths: OpenSTA on the written library against ngspice on the transistor netlists").
 
 .. list-table::
    :header-rows: 1
@@ -613,7 +617,7 @@ Found while the timed paths were built (issue 13).
 RS latches
 ----------
 
-Found while the latches were built (issue 14).
+Found while the latches were built (the issue "The three RS latches as cells").
 
 .. list-table::
    :header-rows: 1
@@ -676,7 +680,7 @@ Found while the latches were built (issue 14).
 Latch study
 -----------
 
-Found while the transistor-level latch study was built (issue 15).
+Found while the transistor-level latch study was built (the issue "The transistor-level latch study").
 
 .. list-table::
    :header-rows: 1
