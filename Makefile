@@ -1,14 +1,24 @@
-# fermata-check: `make` runs the main job, `make check` passes the tests
+# fermata-check: `make` runs the main job, `make check` passes the tests on the kit corners and
+# `make signoff` judges all nine corners
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 BIN := target/release/fermata-check
 BUILD := build
 JOBS ?= $(shell nproc)
-# Corners from the locked limits file: the name of each [[corner]] table, not of its [[spec]] rows
-CORNERS := $(shell awk '/^\[/ { corner = ($$0 == "[[corner]]") } corner && /^name = / { gsub(/"/, "", $$3); print $$3 }' signoff/fermata.limits.toml)
+CONFIG ?= signoff/fermata.toml
+CI_CONFIG := signoff/fermata-ci.toml
+ALL_CONFIG := signoff/fermata.toml
+# The configuration's corners as C1,C2, read only when a recipe runs, after bin; CORNERS=C1,C2 on
+# the command line takes their place
+CORNERS = $(shell test ! -x $(BIN) || $(BIN) corners $(CONFIG))
+comma := ,
+corner_words = $(subst $(comma), ,$(CORNERS))
+# An empty list would let char run every corner, so a recipe stops on one
+need_corners = test -n "$(CORNERS)" || { echo "make $@: no corners from $(BIN) corners $(CONFIG)"; exit 1; }
+need_bin = test -x $(BIN) || { echo "make $@: $(BIN) is missing (make bin)"; exit 1; }
 SAMPLE_CORNER := tt_027C_1v80
 
-.PHONY: all bin char lib test signoff pending latches check sample bench yosys-map paths
+.PHONY: all bin char lib test verdict signoff pending latches check sample bench yosys-map paths
 
 all: char lib
 
@@ -16,26 +26,29 @@ bin:
 	cargo build --release --locked
 
 char: bin
-	$(BIN) char --jobs $(JOBS)
+	@$(need_corners)
+	$(BIN) char --corners $(CORNERS) --jobs $(JOBS)
 
 # Each corner's cell files, as its manifest lists them
 lib:
-	@test -n "$(CORNERS)" || { echo "make lib: no corner in signoff/fermata.limits.toml"; exit 1; }
-	@for c in $(CORNERS); do tclsh tcl/merge_lib.tcl $(BUILD) $$c; done
+	@$(need_bin)
+	@$(need_corners)
+	@for c in $(corner_words); do tclsh tcl/merge_lib.tcl $(BUILD) $$c; done
 
 test: bin
 	cargo test --release --locked
 
-# Only SIGNOFF PASS is signed off. SIGNOFF OPEN, where all that failed stands in signoff/pending,
-# lets the work go on. FAIL, ERROR or a run that prints no verdict fails.
-signoff:
-	@command -v signoff >/dev/null || { echo "make signoff: the signoff command is missing"; exit 1; }
+# signoff run on the configuration. Only SIGNOFF PASS is signed off. SIGNOFF OPEN, where all that
+# failed stands in signoff/pending, lets the work go on. FAIL, ERROR or a run that prints no
+# verdict fails.
+verdict:
+	@command -v signoff >/dev/null || { echo "make verdict: the signoff command is missing"; exit 1; }
 	@mkdir -p $(BUILD)
-	signoff run signoff/fermata.toml 2>&1 | tee $(BUILD)/signoff.out || true
+	signoff run $(CONFIG) 2>&1 | tee $(BUILD)/signoff.out || true
 	@last=$$(tail -n 1 $(BUILD)/signoff.out); \
 	case "$$last" in \
-	  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) echo "make signoff: $$last" ;; \
-	  *) echo "make signoff: failed: $$last"; exit 1 ;; \
+	  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) echo "make verdict: $$last" ;; \
+	  *) echo "make verdict: failed: $$last"; exit 1 ;; \
 	esac
 
 # The pending list, which fails on an accuracy gate
@@ -47,21 +60,27 @@ pending: bin
 latches: bin
 	$(BIN) latches
 
-# The tests run beside char, their output held back until both end, so that CI's wall time is not
-# their sum; then the steps that read the library
+# The tests run beside the kit corners' build, their output held back until both end, so that
+# CI's wall time is not their sum; then the steps that read the library
 check: bin
 	@mkdir -p $(BUILD)
 	@$(MAKE) --no-print-directory test > $(BUILD)/test.out 2>&1 & tests=$$!; \
-	built=0; $(MAKE) --no-print-directory all || built=$$?; \
+	built=0; $(MAKE) --no-print-directory all CONFIG=$(CI_CONFIG) || built=$$?; \
 	tested=0; wait $$tests || tested=$$?; \
 	cat $(BUILD)/test.out; \
 	echo "make check: tests exit $$tested, make exit $$built"; \
 	[ $$built -eq 0 ] && [ $$tested -eq 0 ]
-	@$(MAKE) --no-print-directory yosys-map signoff pending latches
+	@$(MAKE) --no-print-directory yosys-map verdict pending latches CONFIG=$(CI_CONFIG)
 
-# The timed paths at every corner on the merged libraries, with the kit's models (build/paths)
+# Every corner built by this tree first (corners that did not change hit the cache), then judged
+signoff: bin
+	@$(MAKE) --no-print-directory all CONFIG=$(ALL_CONFIG)
+	@$(MAKE) --no-print-directory verdict pending latches CONFIG=$(ALL_CONFIG)
+
+# The timed paths at each corner on the merged libraries, with the kit's models (build/paths)
 paths: bin
-	$(BIN) paths --jobs $(JOBS)
+	@$(need_corners)
+	$(BIN) paths --corners $(CORNERS) --jobs $(JOBS)
 
 # The committed sample
 sample:
@@ -76,8 +95,9 @@ bench: bin
 # The adder of tests/cases mapped onto each corner's library and proved equal to its RTL. A missing
 # library fails after the other corners ran.
 yosys-map:
-	@test -n "$(CORNERS)" || { echo "make yosys-map: no corner in signoff/fermata.limits.toml"; exit 1; }
-	@failed=0; for c in $(CORNERS); do \
+	@$(need_bin)
+	@$(need_corners)
+	@failed=0; for c in $(corner_words); do \
 	  bash tests/cases/yosys_map.sh $(BUILD)/lib/$$c/fermata_$$c.lib || failed=1; \
 	done; \
 	test $$failed -eq 0 || { echo "make yosys-map: failed"; exit 1; }

@@ -72,12 +72,8 @@ try:
     points = tomllib.loads(read("bench/sample.toml").decode())["point"]
 except (tomllib.TOMLDecodeError, KeyError) as e:
     fail(f"bench/sample.toml: does not parse or has no [[point]]: {e}")
-try:
-    corners = {c["name"]: c for c in tomllib.loads(read("signoff/fermata.limits.toml").decode())["corner"]}
-except (tomllib.TOMLDecodeError, KeyError) as e:
-    fail(f"signoff/fermata.limits.toml: no [[corner]] list: {e}")
 pool = list(csv.DictReader(read(pool_csv).decode().splitlines()))
-for col in ["cell", "corner", "input_edge", "slew_ns", "load_pf", "tstep_s", "tmax_s"]:
+for col in ["cell", "corner", "process", "vdd", "temp", "input_edge", "slew_ns", "load_pf", "tstep_s", "tmax_s"]:
     if not pool or col not in pool[0]:
         fail(f"{pool_csv}: no rows or no column {col}")
 
@@ -150,15 +146,20 @@ for n, p in enumerate(points, 1):
             fail(f"bench/sample.toml: point {n} has no {k}")
     if p["edge"] not in ("rise", "fall"):
         fail(f"bench/sample.toml: point {n}: edge '{p['edge']}' is not rise or fall")
-    c = corners.get(p["corner"]) or fail(f"bench/sample.toml: point {n}: corner {p['corner']} is not in signoff/fermata.limits.toml")
     netlist = os.path.abspath(f"cells/{p['cell']}.spice")
     if not os.path.isfile(netlist):
         fail(f"bench/sample.toml: point {n}: cells/{p['cell']}.spice is missing")
-    vdd, slew, load = float(c["vdd"]), float(p["slew_ns"]), float(p["load_pf"])
+    slew, load = float(p["slew_ns"]), float(p["load_pf"])
     hits = [r for r in pool if r["cell"] == p["cell"] and r["corner"] == p["corner"] and r["input_edge"] == p["edge"]
             and close(float(r["slew_ns"]), slew) and close(float(r["load_pf"]), load)]
     if len(hits) != 1:
         fail(f"{pool_csv} has {len(hits)} rows for point {n} ({p['cell']} {p['edge']} slew {slew} ns load {load} pF)")
+    # The corner as the points run read it from the locked files
+    c = hits[0]
+    try:
+        vdd, temp = float(c["vdd"]), float(c["temp"])
+    except ValueError as e:
+        fail(f"{pool_csv}: point {n}: vdd or temp of corner {p['corner']}: {e}")
     ie = p["edge"]
     oe = "fall" if ie == "rise" else "rise"  # an inverter
     pts = waveform(slew)
@@ -170,7 +171,7 @@ for n, p in enumerate(points, 1):
     load_f = load * 1e-12
     tstop = T_EDGE + ramp + 2e-9 + 50e3 * load_f
     val = {
-        "cell": p["cell"], "corner": p["corner"], "process": c["process"], "vdd": f"{vdd:g}", "temp": f"{c['temp']:g}",
+        "cell": p["cell"], "corner": p["corner"], "process": c["process"], "vdd": f"{vdd:g}", "temp": f"{temp:g}",
         "in_edge": ie, "out_edge": oe, "slew_ns": f"{slew:g}", "load_pf": f"{load:g}", "models": models,
         "netlist": netlist, "v0": f"{v0:g}", "pwl": pwl, "load": f"{load_f:.6e}",
         "tstep": hits[0]["tstep_s"], "tmax": hits[0]["tmax_s"], "tstop": f"{tstop:.6e}",
@@ -182,7 +183,7 @@ for n, p in enumerate(points, 1):
     name = f"{n:02d}"
     with open(os.path.join(decks, name + ".sp"), "w") as f:
         f.write(deck)
-    rows_out.append(f"{name}\t{p['cell']}\t{p['corner']}\t{ie}\t{slew!r}\t{load!r}\t{c['temp']:g}\t{pct['slew_derate_from_library']!r}")
+    rows_out.append(f"{name}\t{p['cell']}\t{p['corner']}\t{ie}\t{slew!r}\t{load!r}\t{temp:g}\t{pct['slew_derate_from_library']!r}")
 with open(os.path.join(decks, "points.tsv"), "w") as f:
     f.write("\n".join(rows_out) + "\n")
 PY

@@ -3,7 +3,7 @@
 //! again on signoff's own netlist and models; `paper` prints the paper's examples through the solvers.
 
 use crate::charfile::CellChar;
-use crate::corners::LimitsFile;
+use crate::corners::Locked;
 use crate::ngspice::pool::Pool;
 use crate::steps::gate::{idle_level, run_transfer, transfer_circuit, Kit};
 use std::path::Path;
@@ -41,7 +41,7 @@ pub fn gain_rows(g_transfer: f64, v_m: f64, g_csm: f64) -> Result<String, String
 /// decks/transfer.sp on `netlist` under `header` at the named corner, round by round on one worker
 /// in `run_dir`, with no cache, so that every run is fresh
 pub fn transfer_gain(root: &Path, corner: &str, cell: &str, header: &Path, netlist: &Path, run_dir: &Path) -> Result<(f64, f64), String> {
-    let limits = LimitsFile::read(&root.join("signoff/fermata.limits.toml"))?;
+    let limits = Locked::read(root)?;
     let c = limits.select(&[corner.to_string()])?.remove(0);
     let lib = crate::cells::load_library(root)?;
     let cell = lib.cells.iter().find(|x| x.name == cell).ok_or_else(|| format!("cell '{cell}' is not in cells/library.toml"))?;

@@ -4,7 +4,7 @@
 
 use crate::cells::{self, Cell};
 use crate::charfile::{write_atomic, CsmFigures, LeftOut, Manifest, RunInfo};
-use crate::corners::LimitsFile;
+use crate::corners::Locked;
 use crate::csm;
 use crate::kit;
 use crate::liberty;
@@ -82,9 +82,10 @@ pub fn char_paths(build: &Path, corner: &str, cell: &str) -> [PathBuf; 3] {
     ]
 }
 
-/// What every command that simulates reads first: limits, cells, the kit's header and models.
+/// What every command that simulates reads first: limits and corners, cells, the kit's header
+/// and models.
 pub struct Setup {
-    pub limits: LimitsFile,
+    pub limits: Locked,
     pub lib: cells::Library,
     pub kit_text: String,
     pub header: kit::KitHeader,
@@ -95,7 +96,7 @@ pub struct Setup {
 
 impl Setup {
     pub fn read(root: &Path) -> Result<Setup, String> {
-        let limits = LimitsFile::read(&root.join("signoff/fermata.limits.toml"))?;
+        let limits = Locked::read(root)?;
         let lib = cells::load_library(root)?;
         let pdk = pdk_root()?;
         let kit_path = kit::kit_liberty_path(&limits.kit, &pdk)?;

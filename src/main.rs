@@ -2,6 +2,7 @@
 
 use clap::{Args, Parser, Subcommand};
 use fermata_check::paths::run::{self, Models};
+use fermata_check::corners::Locked;
 use fermata_check::{cells, char, ngspice, pending, points};
 use std::path::{Path, PathBuf};
 
@@ -15,8 +16,8 @@ struct Cli {
 
 #[derive(Subcommand, Debug)]
 enum Command {
-    /// Characterise every cell of cells/library.toml at every corner of signoff/fermata.limits.toml
-    /// (or the subsets named); writes build/char, build/lib/CORNER/cells and the manifests
+    /// Characterise every cell of cells/library.toml at every corner of the two locked files (or
+    /// the subsets named); writes build/char, build/lib/CORNER/cells and the manifests
     Char {
         /// Corners to run, comma-separated
         #[arg(long, value_name = "C1,C2")]
@@ -36,6 +37,9 @@ enum Command {
     },
     /// Print the pending list; fails when it holds an accuracy gate or a row does not parse
     Pending { file: PathBuf },
+    /// Print the corners that a signoff configuration judges, comma-separated: those of the locked
+    /// files it includes, each of which it must give a lib
+    Corners { config: PathBuf },
     /// Print figures for signoff's benches, "name = value" a line; fails where a figure is missing.
     /// csm: the model figures that char measured at one corner. gain: one gate's transfer G,
     /// simulated again on $SIGNOFF_NETLIST under $SIGNOFF_HEADER in $SIGNOFF_DIR, against the CSM's
@@ -119,6 +123,15 @@ fn list(v: Option<&str>) -> Vec<String> {
     v.unwrap_or("").split(',').map(|s| s.trim().to_string()).filter(|s| !s.is_empty()).collect()
 }
 
+/// An empty --corners would mean every corner, so it is refused: make passes the list it read.
+fn corner_flag(v: Option<&str>) -> Result<Vec<String>, String> {
+    let names = list(v);
+    if v.is_some() && names.is_empty() {
+        return Err("--corners names no corner".into());
+    }
+    Ok(names)
+}
+
 fn options(run: RunArgs, corners: Vec<String>, cells: Vec<String>, command: String) -> Result<char::Options, String> {
     let root = std::env::current_dir().map_err(|e| e.to_string())?;
     Ok(char::Options {
@@ -152,8 +165,8 @@ fn bench(what: &str, corner: Option<String>, cells: Vec<String>, build: &Path) -
         return Err(format!("unknown bench '{what}' (known: csm, gain, paper, paths)"));
     }
     let corner = corner.or_else(|| std::env::var("SIGNOFF_CORNER").ok()).ok_or("no --corner and no SIGNOFF_CORNER")?;
+    let root = std::env::current_dir().map_err(|e| e.to_string())?;
     if what == "paths" {
-        let root = std::env::current_dir().map_err(|e| e.to_string())?;
         let models = Models::Signoff { header: signoff_var("SIGNOFF_HEADER")?, netlist: signoff_var("SIGNOFF_NETLIST")? };
         let run_dir = signoff_var("SIGNOFF_DIR")?.join("run");
         return paths_at(&root, build, &[corner], &models, 1, None, &run_dir, true);
@@ -162,7 +175,6 @@ fn bench(what: &str, corner: Option<String>, cells: Vec<String>, build: &Path) -
         let [cell] = cells.as_slice() else {
             return Err("the gain bench takes exactly one cell (--cells)".into());
         };
-        let root = std::env::current_dir().map_err(|e| e.to_string())?;
         let (header, netlist) = (signoff_var("SIGNOFF_HEADER")?, signoff_var("SIGNOFF_NETLIST")?);
         let run_dir = signoff_var("SIGNOFF_DIR")?.join("run");
         let g_csm = fermata_check::bench::committed_g_csm(build, &corner, cell)?;
@@ -171,7 +183,6 @@ fn bench(what: &str, corner: Option<String>, cells: Vec<String>, build: &Path) -
         return Ok(0);
     }
     let cells = if cells.is_empty() {
-        let root = std::env::current_dir().map_err(|e| e.to_string())?;
         // A latch's models are its gate's
         cells::load_library(&root)?.cells.into_iter().filter(|c| c.kind == cells::Kind::Combinational).map(|c| c.name).collect()
     } else {
@@ -184,7 +195,7 @@ fn bench(what: &str, corner: Option<String>, cells: Vec<String>, build: &Path) -
 /// The timed paths at each corner, one pool for all. A figure that can't be made fails the command.
 #[allow(clippy::too_many_arguments)]
 fn paths_at(root: &Path, build: &Path, corners: &[String], models: &Models, jobs: usize, cache: Option<ngspice::cache::Cache>, run_dir: &Path, rows: bool) -> Result<i32, String> {
-    let limits = fermata_check::corners::LimitsFile::read(&root.join("signoff/fermata.limits.toml"))?;
+    let limits = Locked::read(root)?;
     let pending_file = root.join("signoff/pending");
     let pending = std::fs::read_to_string(&pending_file).map_err(|e| format!("{}: {e}", pending_file.display()))?;
     let mut pool = ngspice::pool::Pool::new(jobs, run_dir, cache)?;
@@ -223,7 +234,7 @@ fn paths_at(root: &Path, build: &Path, corners: &[String], models: &Models, jobs
 /// The kit's ramp drives the stage, so the kit's own header is read here, not the setup's
 fn driver_waveform(root: &Path, build: &Path) -> Result<i32, String> {
     use fermata_check::driver;
-    let limits = fermata_check::corners::LimitsFile::read(&root.join("signoff/fermata.limits.toml"))?;
+    let limits = Locked::read(root)?;
     let corner = limits.select(&[driver::CORNER.to_string()])?.remove(0);
     let pdk = char::pdk_root()?;
     let kit_path = fermata_check::kit::kit_liberty_path(&limits.kit, &pdk)?;
@@ -243,8 +254,7 @@ fn driver_waveform(root: &Path, build: &Path) -> Result<i32, String> {
 
 fn gates(build: &Path) -> Result<i32, String> {
     let root = std::env::current_dir().map_err(|e| e.to_string())?;
-    let limits = fermata_check::corners::LimitsFile::read(&root.join("signoff/fermata.limits.toml"))?;
-    let corners: Vec<String> = limits.corners.iter().map(|c| c.name.clone()).collect();
+    let corners = Locked::read(&root)?.names();
     let cells: Vec<String> = cells::load_library(&root)?.cells.into_iter().filter(|c| c.feedback.is_some()).map(|c| c.name).collect();
     print!("{}", fermata_check::bench::gate_table(build, &corners, &cells)?);
     Ok(0)
@@ -252,8 +262,7 @@ fn gates(build: &Path) -> Result<i32, String> {
 
 fn latches(build: &Path) -> Result<i32, String> {
     let root = std::env::current_dir().map_err(|e| e.to_string())?;
-    let limits = fermata_check::corners::LimitsFile::read(&root.join("signoff/fermata.limits.toml"))?;
-    let corners: Vec<String> = limits.corners.iter().map(|c| c.name.clone()).collect();
+    let corners = Locked::read(&root)?.names();
     let cells: Vec<String> = cells::load_library(&root)?.cells.into_iter().filter(|c| c.kind == cells::Kind::Latch && c.latch.is_some()).map(|c| c.name).collect();
     print!("{}", fermata_check::bench::latch_table(build, &corners, &cells)?);
     let pending_file = root.join("signoff/pending");
@@ -265,12 +274,19 @@ fn latches(build: &Path) -> Result<i32, String> {
     Ok(if out_of_step.is_empty() { 0 } else { 1 })
 }
 
+fn configuration_corners(config: &Path) -> Result<i32, String> {
+    let root = std::env::current_dir().map_err(|e| e.to_string())?;
+    println!("{}", fermata_check::corners::configuration_corners(&root, config)?.join(","));
+    Ok(0)
+}
+
 fn main() {
     let words: Vec<String> = std::env::args().skip(1).collect();
     let command = format!("fermata-check {}", words.join(" "));
     let code = match Cli::parse().command {
         Command::Worker => ngspice::worker::main(),
         Command::Pending { file } => report("pending", pending::run(&file).map(|ok| if ok { 0 } else { 1 })),
+        Command::Corners { config } => report("corners", configuration_corners(&config)),
         Command::Points { file, run } => report(
             "points",
             options(run, vec![], vec![], command).and_then(|o| points::run(&o.root, &o.build, Path::new(&file), o.jobs, o.cache)),
@@ -280,22 +296,22 @@ fn main() {
         Command::DriverWaveform { run } => report("driver-waveform", options(run, vec![], vec![], command).and_then(|o| driver_waveform(&o.root, &o.build))),
         Command::Paths { corners, run } => report(
             "paths",
-            options(run, list(corners.as_deref()), vec![], command).and_then(|o| {
-                let limits = fermata_check::corners::LimitsFile::read(&o.root.join("signoff/fermata.limits.toml"))?;
+            corner_flag(corners.as_deref()).and_then(|c| options(run, c, vec![], command)).and_then(|o| {
+                let limits = Locked::read(&o.root)?;
                 let models = Models::Kit(char::models_path(&limits.kit, &char::pdk_root()?)?);
                 let cache = o.cache.then(|| ngspice::cache::Cache::new(o.build.join("cache")));
-                let corners = if o.corners.is_empty() { limits.corners.into_iter().map(|c| c.name).collect() } else { o.corners.clone() };
+                let corners = if o.corners.is_empty() { limits.names() } else { o.corners.clone() };
                 paths_at(&o.root, &o.build, &corners, &models, o.jobs, cache, &o.build.join("run"), false)
             }),
         ),
         Command::Bench { what, corner, cells, build } => report("bench", bench(&what, corner, list(cells.as_deref()), &build)),
         Command::LatchStudy { corners, cells, run } => report(
             "latch-study",
-            options(run, list(corners.as_deref()), list(cells.as_deref()), command).and_then(|o| char::run_study(&o)),
+            corner_flag(corners.as_deref()).and_then(|c| options(run, c, list(cells.as_deref()), command)).and_then(|o| char::run_study(&o)),
         ),
         Command::Char { corners, cells, run } => report(
             "char",
-            options(run, list(corners.as_deref()), list(cells.as_deref()), command).and_then(|o| char::run(&o)),
+            corner_flag(corners.as_deref()).and_then(|c| options(run, c, list(cells.as_deref()), command)).and_then(|o| char::run(&o)),
         ),
     };
     std::process::exit(code);
@@ -371,6 +387,19 @@ mod tests {
         let Command::Latches { build } = parse(&["latches", "--build", "/tmp/b"]).unwrap() else { panic!() };
         assert_eq!(build, PathBuf::from("/tmp/b"));
         assert!(parse(&["latches", "--corners", "a"]).is_err());
+    }
+
+    #[test]
+    fn an_empty_corner_list_is_refused() {
+        for words in [&["char", "--corners", ""][..], &["paths", "--corners", " ,"], &["latch-study", "--corners", ","]] {
+            let corners = match parse(words).unwrap() {
+                Command::Char { corners, .. } | Command::Paths { corners, .. } | Command::LatchStudy { corners, .. } => corners,
+                _ => panic!(),
+            };
+            assert!(corner_flag(corners.as_deref()).unwrap_err().contains("names no corner"), "{words:?}");
+        }
+        assert!(matches!(parse(&["corners", "signoff/fermata-ci.toml"]).unwrap(), Command::Corners { .. }));
+        assert!(parse(&["corners"]).is_err());
     }
 
     #[test]

@@ -84,7 +84,7 @@ pub fn run(root: &Path, build: &Path, file: &Path, jobs: usize, cache: bool) -> 
             let job = nldm::arc_job(id, cell, &spec, e, slew, chunk, None, nldm::TMAX_FLOOR, &corner, &lv)?;
             let steps = tran_steps(&job.analysis).map_err(|e| format!("{}: {e}", job.id))?;
             batch.push(PoolJob { circuit: circuits[&key].clone(), job, cost: 1.0 });
-            dest.push((cell_name.clone(), corner_name.clone(), edge.clone(), slew, chunk.to_vec(), steps));
+            dest.push((cell_name.clone(), corner.clone(), edge.clone(), slew, chunk.to_vec(), steps));
         }
     }
     let n_jobs = batch.len();
@@ -92,7 +92,7 @@ pub fn run(root: &Path, build: &Path, file: &Path, jobs: usize, cache: bool) -> 
     pool.shutdown();
     let wall = t0.elapsed().as_secs_f64();
     let mut failed = 0;
-    println!("cell,corner,input_edge,slew_ns,load_pf,delay_ps,transition_ps,tstep_s,tmax_s");
+    println!("cell,corner,process,vdd,temp,input_edge,slew_ns,load_pf,delay_ps,transition_ps,tstep_s,tmax_s");
     for ((cell, corner, edge, slew, loads, (tstep, tmax)), out) in dest.into_iter().zip(outcomes) {
         match out {
             Outcome::Ok { result, .. } => {
@@ -101,7 +101,17 @@ pub fn run(root: &Path, build: &Path, file: &Path, jobs: usize, cache: bool) -> 
                     let s = result.values.get(&format!("slew_{}", k + 1));
                     match (d, s) {
                         (Some(d), Some(s)) => {
-                            println!("{cell},{corner},{edge},{},{},{:.4},{:.4},{tstep:e},{tmax:e}", slew * 1e9, l * 1e12, d * 1e12, s * 1e12 / su.header.slew_derate_from_library)
+                            println!(
+                                "{cell},{},{},{},{},{edge},{},{},{:.4},{:.4},{tstep:e},{tmax:e}",
+                                corner.name,
+                                corner.process,
+                                corner.vdd,
+                                corner.temp,
+                                slew * 1e9,
+                                l * 1e12,
+                                d * 1e12,
+                                s * 1e12 / su.header.slew_derate_from_library
+                            )
                         }
                         _ => {
                             failed += 1;

@@ -64,3 +64,19 @@ fn points_reports_a_missing_file() {
     assert_eq!(o.status.code(), Some(2));
     assert!(stderr(&o).starts_with("fermata-check points: "), "{}", stderr(&o));
 }
+
+#[test]
+fn corners_prints_the_corners_that_a_configuration_judges() {
+    let o = run(&["corners", "signoff/fermata-ci.toml"]);
+    assert_eq!(o.status.code(), Some(0), "{}", stderr(&o));
+    assert_eq!(String::from_utf8_lossy(&o.stdout), "tt_027C_1v80,ss_n40C_1v60,ff_n40C_1v95\n");
+    let o = run(&["corners", "signoff/fermata.toml"]);
+    assert_eq!(String::from_utf8_lossy(&o.stdout).trim().split(',').count(), 9);
+
+    // The limits file names no lib, and a missing configuration can't be read
+    for (config, says) in [("signoff/fermata.limits.toml", "has no lib"), ("signoff/nokit.toml", "nokit.toml")] {
+        let o = run(&["corners", config]);
+        assert_eq!(o.status.code(), Some(2), "{config}");
+        assert!(o.stdout.is_empty() && stderr(&o).starts_with("fermata-check corners: ") && stderr(&o).contains(says), "{config}: {}", stderr(&o));
+    }
+}

@@ -19,7 +19,9 @@ fn test_root() -> PathBuf {
         let p = f.unwrap().path();
         copy(&p, &root.join("cells").join(p.file_name().unwrap()));
     }
-    copy(&here.join("signoff/fermata.limits.toml"), &root.join("signoff/fermata.limits.toml"));
+    for f in ["signoff/fermata.limits.toml", "signoff/fermata.corners.toml"] {
+        copy(&here.join(f), &root.join(f));
+    }
     copy(&here.join("cells/driver_waveform.toml"), &root.join("cells/driver_waveform.toml"));
     copy(&here.join("decks/iv.sp"), &root.join("decks/iv.sp"));
     root

@@ -1,6 +1,6 @@
 //! cells/driver_waveform.toml against a fresh run of its generator. Needs PDK_ROOT and libngspice.
 
-use fermata_check::corners::LimitsFile;
+use fermata_check::corners::Locked;
 use fermata_check::driver::{self, Shape, SHARES};
 use fermata_check::kit::{kit_liberty_path, read_grid, read_header};
 use fermata_check::ngspice::pool::Pool;
@@ -10,7 +10,7 @@ use std::path::PathBuf;
 fn the_committed_shape_is_what_its_generator_measures() {
     let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
     let pdk = PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into()));
-    let limits = LimitsFile::read(&root.join("signoff/fermata.limits.toml")).unwrap();
+    let limits = Locked::read(&root).unwrap();
     let corner = limits.select(&[driver::CORNER.to_string()]).unwrap().remove(0);
     let text = std::fs::read_to_string(kit_liberty_path("sky130hd", &pdk).unwrap()).unwrap();
     let header = read_header(&text).unwrap();

@@ -5,7 +5,7 @@
 
 use fermata_check::cells::{arcs, load_library};
 use fermata_check::char::models_path;
-use fermata_check::corners::LimitsFile;
+use fermata_check::corners::Locked;
 use fermata_check::kit::{kit_liberty_path, read_header};
 use fermata_check::ngspice::job::Measure;
 use fermata_check::ngspice::pool::{Circuit, Outcome, Pool, PoolJob};
@@ -33,7 +33,7 @@ fn one_stage_path_gives_the_direct_arc_delay() {
     let paths = read_set_file(&root.join("tests/cases/paths_one/paths.toml"), &lib).unwrap();
     let p = &paths[0];
     let header = read_header(&std::fs::read_to_string(kit_liberty_path("sky130hd", &pdk).unwrap()).unwrap()).unwrap();
-    let limits = LimitsFile::read(&root.join("signoff/fermata.limits.toml")).unwrap();
+    let limits = Locked::read(&root).unwrap();
     let corner = limits.select(&["tt_027C_1v80".to_string()]).unwrap().remove(0);
     let models = models_path("sky130hd", &pdk).unwrap();
     let work = std::env::temp_dir().join(format!("fermata-paths-spice-{}", std::process::id()));
@@ -84,7 +84,7 @@ fn a_latch_path_starts_in_its_arc_state_and_runs_its_asserting_edge() {
     let get = |n: &str| set.iter().find(|p| p.name == n).unwrap();
     let paths = [get("srnor_s_q_qn1"), get("srnor_s_q_qn4"), get("srnand_sn_qn_q4")];
     let header = read_header(&std::fs::read_to_string(kit_liberty_path("sky130hd", &pdk).unwrap()).unwrap()).unwrap();
-    let limits = LimitsFile::read(&root.join("signoff/fermata.limits.toml")).unwrap();
+    let limits = Locked::read(&root).unwrap();
     let corner = limits.select(&["tt_027C_1v80".to_string()]).unwrap().remove(0);
     let models = models_path("sky130hd", &pdk).unwrap();
     let work = std::env::temp_dir().join(format!("fermata-paths-latch-{}", std::process::id()));

@@ -433,7 +433,7 @@ pub fn transitions(values: &BTreeMap<String, f64>, p: &PathDef, slew_derate: f64
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::corners::LimitsFile;
+    use crate::corners::Locked;
     use crate::kit::{kit_liberty_path, read_header};
 
     fn root() -> PathBuf {
@@ -556,7 +556,7 @@ mod tests {
     }
 
     fn corner() -> Corner {
-        LimitsFile::read(&root().join("signoff/fermata.limits.toml")).unwrap().select(&["tt_027C_1v80".to_string()]).unwrap().remove(0)
+        Locked::read(&root()).unwrap().select(&["tt_027C_1v80".to_string()]).unwrap().remove(0)
     }
 
     // The nodeset block writes nothing for paths of gates alone, so their deck is as it was

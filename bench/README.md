@@ -40,7 +40,7 @@ The two flows measure a point alike:
 - option temp at the corner's temperature, checked against ngspice's "Doing analysis at TEMP" line;
 - ngbehavior=hsa, ng_nomodcheck and one thread. ngspice reads these before it parses a deck, so the script writes the template's `*spiceinit` lines to .spiceinit beside the decks.
 
-The thresholds, derate and waveform are read from the header of the kit's tt_025C_1v80 Liberty, and the corner from signoff/fermata.limits.toml. The per-point deck stops at a fixed time (20 ps + ramp + 2 ns + 50 kohm x load) instead of the session's stop condition.
+The thresholds, derate and waveform are read from the header of the kit's tt_025C_1v80 Liberty, and the corner's process, supply and temperature from the CSV of `fermata-check points`, which reads them from the two locked files. The per-point deck stops at a fixed time (20 ps + ramp + 2 ns + 50 kohm x load) instead of the session's stop condition.
 
 ## What it does not measure
 
