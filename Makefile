@@ -29,11 +29,13 @@ char: bin
 	@$(need_corners)
 	$(BIN) char --corners $(CORNERS) --jobs $(JOBS)
 
-# Each corner's cell files, as its manifest lists them
+# Each corner's cell files, as its manifest lists them. tcl/merge_lib.tcl refuses a corner whose
+# manifest another source tree wrote.
 lib:
 	@$(need_bin)
 	@$(need_corners)
-	@for c in $(corner_words); do tclsh tcl/merge_lib.tcl $(BUILD) $$c; done
+	@tree=$$($(BIN) tree-hash); \
+	for c in $(corner_words); do tclsh tcl/merge_lib.tcl $(BUILD) $$c $$tree; done
 
 test: bin
 	cargo test --release --locked

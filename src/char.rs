@@ -164,6 +164,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
     let t_start = std::time::Instant::now();
     let su = Setup::read(&o.root)?;
     let corners = su.limits.select(&o.corners)?;
+    let tree = crate::tree::hash(&o.root)?;
     let chosen: Vec<&Cell> = if o.cells.is_empty() {
         su.lib.cells.iter().collect()
     } else {
@@ -323,7 +324,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
     // Outputs
     let mut manifests: BTreeMap<String, Manifest> = corners
         .iter()
-        .map(|c| (c.name.clone(), Manifest { corner: c.name.clone(), run: run_info.clone(), written: vec![], left_out: vec![], csm_written: vec![], csm_left_out: vec![], arcs_left_out: vec![] }))
+        .map(|c| (c.name.clone(), Manifest { corner: c.name.clone(), run: run_info.clone(), source_tree: tree.clone(), written: vec![], left_out: vec![], csm_written: vec![], csm_left_out: vec![], arcs_left_out: vec![] }))
         .collect();
     for ((corner, cell), f) in &figures {
         let m = manifests.get_mut(corner).unwrap();

@@ -327,6 +327,8 @@ pub struct LeftOut {
 pub struct Manifest {
     pub corner: String,
     pub run: RunInfo,
+    /// The source tree's hash (tree::hash) when the run started
+    pub source_tree: String,
     /// Cells with a build/lib/CORNER/cells/CELL.lib
     pub written: Vec<String>,
     pub left_out: Vec<LeftOut>,

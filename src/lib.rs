@@ -22,3 +22,4 @@ pub mod playback;
 pub mod points;
 pub mod steps;
 pub mod table;
+pub mod tree;

@@ -1113,6 +1113,8 @@ mod tests {
         }
     }
 
+    const TREE: &str = "00112233445566778899aabbccddeeff00112233445566778899aabbccddeeff";
+
     /// Cell files (name, text) merged by tcl/merge_lib.tcl, as `make lib` does.
     fn merge(tag: &str, files: &[(&str, String)]) -> String {
         let build = std::env::temp_dir().join(format!("fermata_liberty_merge_{tag}_{}", std::process::id())).join("build");
@@ -1125,11 +1127,11 @@ mod tests {
         let written: Vec<String> = files.iter().map(|(n, _)| format!("\"{n}\"")).collect();
         std::fs::write(
             build.join("char/tt_027C_1v80/manifest.json"),
-            format!("{{\"corner\": \"tt_027C_1v80\", \"written\": [{}]}}", written.join(", ")),
+            format!("{{\"corner\": \"tt_027C_1v80\", \"source_tree\": \"{TREE}\", \"written\": [{}]}}", written.join(", ")),
         )
         .unwrap();
         let script = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tcl/merge_lib.tcl");
-        let out = Command::new("tclsh").arg(script).arg(&build).arg("tt_027C_1v80").output().unwrap();
+        let out = Command::new("tclsh").arg(script).arg(&build).args(["tt_027C_1v80", TREE]).output().unwrap();
         assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
         let merged = std::fs::read_to_string(build.join("lib/tt_027C_1v80/fermata_tt_027C_1v80.lib")).unwrap();
         std::fs::remove_dir_all(build.parent().unwrap()).unwrap();

@@ -3,7 +3,7 @@
 use clap::{Args, Parser, Subcommand};
 use fermata_check::paths::run::{self, Models};
 use fermata_check::corners::Locked;
-use fermata_check::{cells, char, ngspice, pending, points};
+use fermata_check::{cells, char, ngspice, pending, points, tree};
 use std::path::{Path, PathBuf};
 
 #[derive(Parser, Debug)]
@@ -40,6 +40,8 @@ enum Command {
     /// Print the corners that a signoff configuration judges, comma-separated: those of the locked
     /// files it includes, each of which it must give a lib
     Corners { config: PathBuf },
+    /// Print the hash of the source tree that each manifest records
+    TreeHash,
     /// Print figures for signoff's benches, "name = value" a line; fails where a figure is missing.
     /// csm: the model figures that char measured at one corner. gain: one gate's transfer G,
     /// simulated again on $SIGNOFF_NETLIST under $SIGNOFF_HEADER in $SIGNOFF_DIR, against the CSM's
@@ -166,6 +168,7 @@ fn bench(what: &str, corner: Option<String>, cells: Vec<String>, build: &Path) -
     }
     let corner = corner.or_else(|| std::env::var("SIGNOFF_CORNER").ok()).ok_or("no --corner and no SIGNOFF_CORNER")?;
     let root = std::env::current_dir().map_err(|e| e.to_string())?;
+    tree::check_corner(build, &corner, &tree::hash(&root)?)?;
     if what == "paths" {
         let models = Models::Signoff { header: signoff_var("SIGNOFF_HEADER")?, netlist: signoff_var("SIGNOFF_NETLIST")? };
         let run_dir = signoff_var("SIGNOFF_DIR")?.join("run");
@@ -280,6 +283,12 @@ fn configuration_corners(config: &Path) -> Result<i32, String> {
     Ok(0)
 }
 
+fn tree_hash() -> Result<i32, String> {
+    let root = std::env::current_dir().map_err(|e| e.to_string())?;
+    println!("{}", tree::hash(&root)?);
+    Ok(0)
+}
+
 fn main() {
     let words: Vec<String> = std::env::args().skip(1).collect();
     let command = format!("fermata-check {}", words.join(" "));
@@ -287,6 +296,7 @@ fn main() {
         Command::Worker => ngspice::worker::main(),
         Command::Pending { file } => report("pending", pending::run(&file).map(|ok| if ok { 0 } else { 1 })),
         Command::Corners { config } => report("corners", configuration_corners(&config)),
+        Command::TreeHash => report("tree-hash", tree_hash()),
         Command::Points { file, run } => report(
             "points",
             options(run, vec![], vec![], command).and_then(|o| points::run(&o.root, &o.build, Path::new(&file), o.jobs, o.cache)),
@@ -400,6 +410,7 @@ mod tests {
         }
         assert!(matches!(parse(&["corners", "signoff/fermata-ci.toml"]).unwrap(), Command::Corners { .. }));
         assert!(parse(&["corners"]).is_err());
+        assert!(matches!(parse(&["tree-hash"]).unwrap(), Command::TreeHash));
     }
 
     #[test]

@@ -1,9 +1,11 @@
 #!/usr/bin/env tclsh
-# make lib: one corner's cell libraries merged by its manifest (tclsh tcl/merge_lib.tcl BUILD CORNER)
+# make lib: one corner's cell libraries merged by its manifest
+# (tclsh tcl/merge_lib.tcl BUILD CORNER TREE, TREE from fermata-check tree-hash)
 #
 # One header, the union of the table templates by name, the cells in the manifest's order. Headers
 # must be equal but for their templates, and a template of one name equal in every file. A cell
-# file that the manifest does not list fails the merge.
+# file that the manifest does not list fails the merge, and so does a manifest that another source
+# tree wrote.
 
 package require json
 
@@ -42,10 +44,13 @@ proc split_templates {lines} {
     return [list [lrange $lines 0 $end-1] $templates]
 }
 
-if {[llength $argv] != 2} {
-    fail "usage: tclsh tcl/merge_lib.tcl BUILD CORNER"
+if {[llength $argv] != 3} {
+    fail "usage: tclsh tcl/merge_lib.tcl BUILD CORNER TREE"
 }
-lassign $argv build corner
+lassign $argv build corner tree
+if {![regexp {^[0-9a-f]{64}$} $tree]} {
+    fail "'$tree' is not a source tree hash (fermata-check tree-hash)"
+}
 
 set manifest [file join $build char $corner manifest.json]
 set libdir [file join $build lib $corner]
@@ -63,6 +68,13 @@ if {[catch {dict exists $m written} has] || !$has} {
 }
 if {![dict exists $m corner] || [dict get $m corner] ne $corner} {
     fail "$manifest is not the manifest of corner $corner"
+}
+if {![dict exists $m source_tree]} {
+    fail "corner $corner: $manifest holds no source_tree, so the tree that wrote it is unknown; run make char for this corner again"
+}
+set written_by [dict get $m source_tree]
+if {$written_by ne $tree} {
+    fail "corner $corner: $manifest was written by source tree $written_by, not by this tree $tree; run make char for this corner again"
 }
 set written [dict get $m written]
 if {[catch {llength $written}]} {

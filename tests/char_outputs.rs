@@ -20,11 +20,13 @@ fn a_cell_whose_jobs_fail_leaves_no_file_to_merge() {
     let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
     let t = std::env::temp_dir().join(format!("fermata-failed-cell-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&t);
-    for d in ["cells", "decks", "tcl"] {
+    for d in ["cells", "decks", "tcl", "src"] {
         copy_tree(&root.join(d), &t.join(d));
     }
-    std::fs::create_dir_all(t.join("signoff")).unwrap();
-    std::fs::copy(root.join("signoff/fermata.limits.toml"), t.join("signoff/fermata.limits.toml")).unwrap();
+    for f in ["signoff/fermata.limits.toml", "signoff/fermata.corners.toml", "build.rs", "Cargo.toml", "Cargo.lock", "Makefile"] {
+        std::fs::create_dir_all(t.join(f).parent().unwrap()).unwrap();
+        std::fs::copy(root.join(f), t.join(f)).unwrap();
+    }
     // inv_1 with a device model the kit lacks
     let net = t.join("cells/sky130_fd_sc_hd__inv_1.spice");
     let text = std::fs::read_to_string(&net).unwrap().replace("sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__nfet_01v8_nokit ");
@@ -57,10 +59,13 @@ fn a_cell_whose_jobs_fail_leaves_no_file_to_merge() {
     let m: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&manifest).unwrap()).unwrap();
     assert_eq!(m["written"].as_array().unwrap().len(), 0);
     assert_eq!(m["left_out"][0]["cell"], cell);
+    let hash = Command::new(env!("CARGO_BIN_EXE_fermata-check")).arg("tree-hash").current_dir(&t).output().unwrap();
+    let tree = String::from_utf8(hash.stdout).unwrap().trim().to_string();
+    assert_eq!(m["source_tree"], tree.as_str());
 
     let merged = build.join("lib").join(corner).join(format!("fermata_{corner}.lib"));
     std::fs::write(&merged, "stale").unwrap();
-    let mg = Command::new("tclsh").args(["tcl/merge_lib.tcl", "build", corner]).current_dir(&t).output().unwrap();
+    let mg = Command::new("tclsh").args(["tcl/merge_lib.tcl", "build", corner, &tree]).current_dir(&t).output().unwrap();
     assert!(mg.status.success(), "{}", String::from_utf8_lossy(&mg.stderr));
     assert!(!merged.exists(), "make lib left a library holding the failed cell");
     let _ = std::fs::remove_dir_all(&t);

@@ -80,3 +80,45 @@ fn corners_prints_the_corners_that_a_configuration_judges() {
         assert!(o.stdout.is_empty() && stderr(&o).starts_with("fermata-check corners: ") && stderr(&o).contains(says), "{config}: {}", stderr(&o));
     }
 }
+
+#[test]
+fn a_bench_refuses_a_corner_of_another_tree_before_it_prints() {
+    let hash = run(&["tree-hash"]);
+    assert_eq!(hash.status.code(), Some(0));
+    let tree = String::from_utf8(hash.stdout).unwrap().trim().to_string();
+    assert_eq!(tree.len(), 64);
+
+    let build = std::env::temp_dir().join(format!("fermata-cli-stale-{}", std::process::id()));
+    let dir = build.join("char/tt_027C_1v80");
+    std::fs::create_dir_all(&dir).unwrap();
+    let other = "0".repeat(64);
+    let manifest = |source_tree: &str| {
+        std::fs::write(dir.join("manifest.json"), format!("{{\"corner\": \"tt_027C_1v80\", {source_tree}\"written\": [], \"left_out\": []}}")).unwrap();
+    };
+    let bench = |what: &str| {
+        let mut words = vec!["bench", what, "--corner", "tt_027C_1v80", "--build", build.to_str().unwrap()];
+        if what == "gain" {
+            words.extend(["--cells", "sky130_fd_sc_hd__nor2_1"]);
+        }
+        run(&words)
+    };
+
+    manifest(&format!("\"source_tree\": \"{other}\", "));
+    for what in ["csm", "gain", "paths"] {
+        let o = bench(what);
+        assert_eq!(o.status.code(), Some(2), "{what}");
+        assert!(o.stdout.is_empty(), "{what}");
+        let e = stderr(&o);
+        assert!(e.contains("corner tt_027C_1v80") && e.contains(&format!("was written by source tree {other}, not by this tree {tree}")), "{what}: {e}");
+    }
+    manifest("");
+    assert!(stderr(&bench("csm")).contains("holds no source_tree"));
+    std::fs::remove_file(dir.join("manifest.json")).unwrap();
+    assert!(stderr(&bench("csm")).contains("manifest.json"));
+
+    // This tree's corner passes the check and fails later, on the missing cell files
+    manifest(&format!("\"source_tree\": \"{tree}\", "));
+    let e = stderr(&bench("csm"));
+    assert!(!e.contains("source tree") && e.contains("sky130_fd_sc_hd__inv_1.json"), "{e}");
+    std::fs::remove_dir_all(&build).ok();
+}

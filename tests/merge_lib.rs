@@ -4,6 +4,8 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 const CORNER: &str = "tt_027C_1v80";
+const TREE: &str = "3a5d0c6f1e2b4a798c0d1e2f3a4b5c6d7e8f90a1b2c3d4e5f60718293a4b5c6d";
+const OTHER_TREE: &str = "9e1f2a3b4c5d6e7f80910a1b2c3d4e5f6a7b8c9d0e1f2a3b4c5d6e7f8091a2b3";
 
 fn header(run: &str) -> String {
     format!(
@@ -37,9 +39,13 @@ impl Tree {
     }
 
     fn written(&self, cells: &[&str]) {
+        self.written_by(cells, TREE);
+    }
+
+    fn written_by(&self, cells: &[&str], tree: &str) {
         let list: Vec<String> = cells.iter().map(|c| format!("\"{c}\"")).collect();
         self.manifest(&format!(
-            "{{\"corner\": \"{CORNER}\", \"run\": {{\"command\": \"fermata-check char\"}}, \"written\": [{}], \"left_out\": []}}",
+            "{{\"corner\": \"{CORNER}\", \"run\": {{\"command\": \"fermata-check char\"}}, \"source_tree\": \"{tree}\", \"written\": [{}], \"left_out\": []}}",
             list.join(", ")
         ));
     }
@@ -58,8 +64,12 @@ impl Tree {
 
     /// Exit status and stdout plus stderr.
     fn run(&self) -> (bool, String) {
+        self.run_with(&[CORNER, TREE])
+    }
+
+    fn run_with(&self, words: &[&str]) -> (bool, String) {
         let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("tcl/merge_lib.tcl");
-        let out = Command::new("tclsh").arg(script).arg(&self.build).arg(CORNER).output().expect("tclsh runs");
+        let out = Command::new("tclsh").arg(script).arg(&self.build).args(words).output().expect("tclsh runs");
         let text = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
         (out.status.success(), text)
     }
@@ -121,6 +131,82 @@ fn garbled_manifest_fails() {
     t.fails_with(&["manifest.json", "\"written\""]);
     t.manifest("{\"corner\": \"ss_n40C_1v60\", \"written\": []}");
     t.fails_with(&["manifest.json", "tt_027C_1v80"]);
+}
+
+#[test]
+fn a_manifest_of_another_tree_is_refused() {
+    let t = Tree::new("stale");
+    t.cell("inv_1", &cell_file("inv_1", "r1"));
+    std::fs::write(t.merged(), "old").unwrap();
+    t.written_by(&["inv_1"], OTHER_TREE);
+    t.fails_with(&[&format!("corner {CORNER}"), &format!("was written by source tree {OTHER_TREE}, not by this tree {TREE}")]);
+    t.manifest(&format!("{{\"corner\": \"{CORNER}\", \"written\": [\"inv_1\"], \"left_out\": []}}"));
+    t.fails_with(&[&format!("corner {CORNER}"), "holds no source_tree"]);
+    assert_eq!(std::fs::read_to_string(t.merged()).unwrap(), "old");
+    t.written(&["inv_1"]);
+    let (ok, text) = t.run();
+    assert!(ok, "{text}");
+}
+
+#[test]
+fn a_missing_or_garbled_tree_argument_fails() {
+    let t = Tree::new("treearg");
+    t.written(&["inv_1"]);
+    t.cell("inv_1", &cell_file("inv_1", "r1"));
+    let (ok, text) = t.run_with(&[CORNER]);
+    assert!(!ok && text.contains("usage"), "{text}");
+    let (ok, text) = t.run_with(&[CORNER, &TREE[1..]]);
+    assert!(!ok && text.contains("is not a source tree hash"), "{text}");
+    let (ok, text) = t.run_with(&[CORNER, &TREE.to_uppercase()]);
+    assert!(!ok && text.contains("is not a source tree hash"), "{text}");
+}
+
+/// `make lib` in the project with BUILD and BIN pointed elsewhere, free of any outer make's flags
+fn make_lib(build: &Path, words: &[&str]) -> (bool, String) {
+    let out = Command::new("make")
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .args(["--no-print-directory", "lib", &format!("BUILD={}", build.display()), concat!("BIN=", env!("CARGO_BIN_EXE_fermata-check"))])
+        .args(words)
+        .env_remove("MAKEFLAGS")
+        .env_remove("MFLAGS")
+        .env_remove("MAKELEVEL")
+        .output()
+        .expect("make runs");
+    (out.status.success(), format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr)))
+}
+
+#[test]
+fn make_lib_merges_the_configuration_corners_of_this_tree_only() {
+    let hash = Command::new(env!("CARGO_BIN_EXE_fermata-check")).arg("tree-hash").current_dir(env!("CARGO_MANIFEST_DIR")).output().unwrap();
+    assert!(hash.status.success());
+    let tree = String::from_utf8(hash.stdout).unwrap().trim().to_string();
+    let build = std::env::temp_dir().join(format!("fermata_make_lib_{}", std::process::id())).join("build");
+    let _ = std::fs::remove_dir_all(build.parent().unwrap());
+    let manifest = |corner: &str, tree: &str| {
+        let dir = build.join("char").join(corner);
+        std::fs::create_dir_all(&dir).unwrap();
+        std::fs::write(dir.join("manifest.json"), format!("{{\"corner\": \"{corner}\", \"source_tree\": \"{tree}\", \"written\": [], \"left_out\": []}}")).unwrap();
+    };
+    for corner in ["tt_027C_1v80", "ss_n40C_1v60", "ff_n40C_1v95"] {
+        manifest(corner, &tree);
+    }
+
+    // The CI configuration's three corners; the nine-corner one lacks six manifests
+    let (ok, text) = make_lib(&build, &["CONFIG=signoff/fermata-ci.toml"]);
+    assert!(ok, "{text}");
+    assert_eq!(text.matches("has no written cell").count(), 3, "{text}");
+    let (ok, text) = make_lib(&build, &["CONFIG=signoff/fermata.toml"]);
+    assert!(!ok && text.contains("tt_n40C_1v80/manifest.json is missing"), "{text}");
+
+    // A corner of another tree, then CORNERS in place of the configuration's
+    manifest("ss_n40C_1v60", OTHER_TREE);
+    let (ok, text) = make_lib(&build, &["CONFIG=signoff/fermata-ci.toml"]);
+    assert!(!ok && text.contains("corner ss_n40C_1v60: ") && text.contains(&format!("was written by source tree {OTHER_TREE}, not by this tree {tree}")), "{text}");
+    let (ok, text) = make_lib(&build, &["CORNERS=tt_027C_1v80,ff_n40C_1v95"]);
+    assert!(ok && text.matches("has no written cell").count() == 2, "{text}");
+    let (ok, text) = make_lib(&build, &["CONFIG=signoff/nokit.toml"]);
+    assert!(!ok && text.contains("nokit.toml") && text.contains("no corners"), "{text}");
+    std::fs::remove_dir_all(build.parent().unwrap()).ok();
 }
 
 #[test]

@@ -357,6 +357,7 @@ mod tests {
         Manifest {
             corner: "ss_n40C_1v60".into(),
             run: RunInfo { command: "t".into(), fermata_build_id: "t".into(), ngspice_version: "t".into(), started_utc: "t".into() },
+            source_tree: "t".into(),
             written: all.iter().filter(|c| !left_out.contains(c)).map(|c| c.to_string()).collect(),
             left_out: left_out.iter().map(|c| LeftOut { cell: c.to_string(), reason: "A-Y cell_rise misses between points by 1.20 times the bound".into() }).collect(),
             csm_written: vec![],
