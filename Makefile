@@ -53,14 +53,16 @@ verdict:
 	  *) echo "make verdict: failed: $$last"; exit 1 ;; \
 	esac
 
-# The pending list, which fails on an accuracy gate
+# The pending list, which fails on an accuracy gate or a row keyed for the wrong corners
 pending: bin
-	$(BIN) pending signoff/pending
+	@$(need_corners)
+	$(BIN) pending signoff/pending --corners $(CORNERS)
 
 # The latch study beside its gates' predictions; fails where a study that misses a figure has no
 # study:CELL:CORNER row in signoff/pending, or such a row has nothing under it
 latches: bin
-	$(BIN) latches
+	@$(need_corners)
+	$(BIN) latches --corners $(CORNERS)
 
 # The tests run beside the kit corners' build, their output held back until both end, so that
 # CI's wall time is not their sum; then the steps that read the library

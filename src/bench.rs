@@ -224,7 +224,8 @@ pub fn csm_rows(build: &Path, corner: &str, cells: &[String]) -> Result<String, 
 }
 
 /// Studies with a missing figure whose `study:CELL:CORNER` row is not in the pending list, and such
-/// rows under which no study fails: each as a line saying which
+/// rows under which no study fails: each as a line saying which. A row for a corner outside
+/// `corners` is neither required nor refused, since this run did not build that corner.
 pub fn study_rows_out_of_step(build: &Path, corners: &[String], cells: &[String], pending: &str) -> Result<Vec<String>, String> {
     let rows = crate::pending::parse(pending)?;
     let listed: Vec<&str> = rows.iter().map(|r| r.key.as_str()).filter(|k| k.starts_with("study:")).collect();
@@ -244,7 +245,8 @@ pub fn study_rows_out_of_step(build: &Path, corners: &[String], cells: &[String]
         }
     }
     for k in listed {
-        if !failing.iter().any(|f| f == k) {
+        let corner = k.rsplit(':').next().unwrap_or("");
+        if corners.iter().any(|c| c == corner) && !failing.iter().any(|f| f == k) {
             out.push(format!("{k} stands in the pending list, but that study has every figure"));
         }
     }
@@ -412,6 +414,15 @@ mod tests {
         let e = study_rows_out_of_step(&d, &all, &["x".into()], "study:x:ff_n40C_1v95 r\nstudy:x:tt_027C_1v80 r\n").unwrap();
         assert!(e.len() == 1 && e[0].contains("study:x:tt_027C_1v80 stands"), "{e:?}");
         assert!(study_rows_out_of_step(&d, &all, &["x".into()], "study:x\n").is_err());
+
+        // A row at a corner that the run did not build: ignored by a kit-corner run, and judged by
+        // a run that built it, where that study has every figure
+        let rows = "study:x:ff_n40C_1v95 r\nstudy:x:ss_125C_1v60 r\n";
+        assert_eq!(study_rows_out_of_step(&d, &all, &["x".into()], rows).unwrap(), Vec::<String>::new());
+        save(&d, &CellChar { cell: "x".into(), corner: "ss_125C_1v60".into(), latch: Some(study(Some(1.5e9), false, None)), ..base.clone() });
+        let nine: Vec<String> = all.iter().cloned().chain(["ss_125C_1v60".to_string()]).collect();
+        let e = study_rows_out_of_step(&d, &nine, &["x".into()], rows).unwrap();
+        assert!(e.len() == 1 && e[0].contains("study:x:ss_125C_1v60 stands"), "{e:?}");
 
         let corners = ["tt_027C_1v80".to_string(), "ss_n40C_1v60".to_string()];
         std::fs::remove_file(d.join("char/ss_n40C_1v60/g.json")).unwrap();

@@ -35,8 +35,15 @@ enum Command {
         #[command(flatten)]
         run: RunArgs,
     },
-    /// Print the pending list; fails when it holds an accuracy gate or a row does not parse
-    Pending { file: PathBuf },
+    /// Print the pending list; fails when it holds an accuracy gate, a row keyed for configurations
+    /// that do not judge its corner, or a row that does not parse. Study rows are judged only at
+    /// the corners given
+    Pending {
+        file: PathBuf,
+        /// Corners of this run, comma-separated [default: every corner]
+        #[arg(long, value_name = "C1,C2")]
+        corners: Option<String>,
+    },
     /// Print the corners that a signoff configuration judges, comma-separated: those of the locked
     /// files it includes, each of which it must give a lib
     Corners { config: PathBuf },
@@ -82,11 +89,15 @@ enum Command {
         #[arg(long, value_name = "DIR", default_value = "build")]
         build: PathBuf,
     },
-    /// Print every latch's transistor-level study at every corner from build/char beside its
-    /// gate's predictions, a Markdown table a latch, and each latch's least resolution rate
+    /// Print every latch's transistor-level study at each corner from build/char beside its
+    /// gate's predictions, a Markdown table a latch, and each latch's least resolution rate; study
+    /// rows of the pending list are judged only at these corners
     Latches {
         #[arg(long, value_name = "DIR", default_value = "build")]
         build: PathBuf,
+        /// Corners, comma-separated [default: every corner]
+        #[arg(long, value_name = "C1,C2")]
+        corners: Option<String>,
     },
     /// Run the transistor-level latch study alone on the latches named (every latch where none
     /// is) and write BUILD/latch/CORNER/CELL.json; char runs it with the rest into build/char
@@ -263,9 +274,9 @@ fn gates(build: &Path) -> Result<i32, String> {
     Ok(0)
 }
 
-fn latches(build: &Path) -> Result<i32, String> {
+fn latches(build: &Path, corners: &[String]) -> Result<i32, String> {
     let root = std::env::current_dir().map_err(|e| e.to_string())?;
-    let corners = Locked::read(&root)?.names();
+    let corners: Vec<String> = Locked::read(&root)?.select(corners)?.into_iter().map(|c| c.name).collect();
     let cells: Vec<String> = cells::load_library(&root)?.cells.into_iter().filter(|c| c.kind == cells::Kind::Latch && c.latch.is_some()).map(|c| c.name).collect();
     print!("{}", fermata_check::bench::latch_table(build, &corners, &cells)?);
     let pending_file = root.join("signoff/pending");
@@ -275,6 +286,14 @@ fn latches(build: &Path) -> Result<i32, String> {
         eprintln!("latches: {l}");
     }
     Ok(if out_of_step.is_empty() { 0 } else { 1 })
+}
+
+fn pending_list(file: &Path, corners: &[String]) -> Result<i32, String> {
+    let root = std::env::current_dir().map_err(|e| e.to_string())?;
+    let locked = Locked::read(&root)?;
+    let corners: Vec<String> = locked.select(corners)?.into_iter().map(|c| c.name).collect();
+    let latches: Vec<String> = cells::load_library(&root)?.cells.into_iter().filter(|c| c.kind == cells::Kind::Latch).map(|c| c.name).collect();
+    Ok(if pending::run(file, &locked, &corners, &latches)? { 0 } else { 1 })
 }
 
 fn configuration_corners(config: &Path) -> Result<i32, String> {
@@ -294,7 +313,7 @@ fn main() {
     let command = format!("fermata-check {}", words.join(" "));
     let code = match Cli::parse().command {
         Command::Worker => ngspice::worker::main(),
-        Command::Pending { file } => report("pending", pending::run(&file).map(|ok| if ok { 0 } else { 1 })),
+        Command::Pending { file, corners } => report("pending", corner_flag(corners.as_deref()).and_then(|c| pending_list(&file, &c))),
         Command::Corners { config } => report("corners", configuration_corners(&config)),
         Command::TreeHash => report("tree-hash", tree_hash()),
         Command::Points { file, run } => report(
@@ -302,7 +321,7 @@ fn main() {
             options(run, vec![], vec![], command).and_then(|o| points::run(&o.root, &o.build, Path::new(&file), o.jobs, o.cache)),
         ),
         Command::Gates { build } => report("gates", gates(&build)),
-        Command::Latches { build } => report("latches", latches(&build)),
+        Command::Latches { build, corners } => report("latches", corner_flag(corners.as_deref()).and_then(|c| latches(&build, &c))),
         Command::DriverWaveform { run } => report("driver-waveform", options(run, vec![], vec![], command).and_then(|o| driver_waveform(&o.root, &o.build))),
         Command::Paths { corners, run } => report(
             "paths",
@@ -391,23 +410,36 @@ mod tests {
     }
 
     #[test]
-    fn latches_reads_build_by_default() {
-        let Command::Latches { build } = parse(&["latches"]).unwrap() else { panic!() };
+    fn latches_reads_build_and_every_corner_by_default() {
+        let Command::Latches { build, corners } = parse(&["latches"]).unwrap() else { panic!() };
         assert_eq!(build, PathBuf::from("build"));
-        let Command::Latches { build } = parse(&["latches", "--build", "/tmp/b"]).unwrap() else { panic!() };
+        assert_eq!(corner_flag(corners.as_deref()).unwrap(), Vec::<String>::new());
+        let Command::Latches { build, corners } = parse(&["latches", "--build", "/tmp/b", "--corners", "tt_027C_1v80,ss_n40C_1v60"]).unwrap() else { panic!() };
         assert_eq!(build, PathBuf::from("/tmp/b"));
-        assert!(parse(&["latches", "--corners", "a"]).is_err());
+        assert_eq!(corner_flag(corners.as_deref()).unwrap(), ["tt_027C_1v80", "ss_n40C_1v60"]);
     }
 
     #[test]
     fn an_empty_corner_list_is_refused() {
-        for words in [&["char", "--corners", ""][..], &["paths", "--corners", " ,"], &["latch-study", "--corners", ","]] {
+        for words in [
+            &["latches", "--corners", ""][..],
+            &["pending", "signoff/pending", "--corners", " ,"],
+            &["char", "--corners", ""],
+            &["paths", "--corners", " ,"],
+            &["latch-study", "--corners", ","],
+        ] {
             let corners = match parse(words).unwrap() {
-                Command::Char { corners, .. } | Command::Paths { corners, .. } | Command::LatchStudy { corners, .. } => corners,
+                Command::Latches { corners, .. }
+                | Command::Pending { corners, .. }
+                | Command::Char { corners, .. }
+                | Command::Paths { corners, .. }
+                | Command::LatchStudy { corners, .. } => corners,
                 _ => panic!(),
             };
             assert!(corner_flag(corners.as_deref()).unwrap_err().contains("names no corner"), "{words:?}");
         }
+        let Command::Pending { file, corners } = parse(&["pending", "signoff/pending"]).unwrap() else { panic!() };
+        assert_eq!((file, corners), (PathBuf::from("signoff/pending"), None));
         assert!(matches!(parse(&["corners", "signoff/fermata-ci.toml"]).unwrap(), Command::Corners { .. }));
         assert!(parse(&["corners"]).is_err());
         assert!(matches!(parse(&["tree-hash"]).unwrap(), Command::TreeHash));
