@@ -8,8 +8,9 @@ from "Cases from a second review of the plan" (cases 1 to 5, the project's issue
 first review of the landed code (issue 6, item 8), from building the current-source models
 (issue 7, rows m1 to m6), from measuring the gate parameters (issue 8, rows g1 to g4), from the
 third round of "fermata-check: design review" (D1 to D5), from building the timed paths
-(issue 13, rows t1 to t4), from building the latches (issue 14, rows r1 to r6) and from the
-transistor-level latch study (issue 15, rows s1 to s6).
+(issue 13, rows t1 to t4), from building the latches (issue 14, rows r1 to r6), from the
+transistor-level latch study (issue 15, rows s1 to s6) and from the fourth round of the design
+review (E1 to E3).
 
 Severity is graded on one scale:
 
@@ -306,6 +307,56 @@ Design review, third round
        every corner.
      - not built yet: plan:model-latch
 
+Design review, fourth round
+---------------------------
+
+CI on the kit corners, with the lock in two files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With three corners in the limits file, `make` built three, `make signoff` failed at six for
+       want of their libraries, and a bench at ss_125C_1v60 erred on an unknown corner. Reading
+       both files everywhere would make each CI fault's build characterise nine corners.
+     - high
+     - One corner list from both locked files (src/corners.rs), read by every command, the
+       benchmark and the tests. `fermata-check corners CONFIG` gives a configuration's corners,
+       make builds those (CONFIG, or CORNERS), and each fault's build passes its configuration's
+       corners through $config.
+     - - src/corners.rs::tests::reads_both_locked_copies_as_one_list
+       - src/corners.rs::tests::a_configuration_corner_without_a_lib_or_unlocked_fails
+       - src/corners.rs::tests::a_corner_list_from_a_garbled_locked_file_fails
+       - tests/cli.rs::corners_prints_the_corners_that_a_configuration_judges
+       - tests/merge_lib.rs::make_lib_merges_the_configuration_corners_of_this_tree_only
+   * - E2
+     - After `make` at one commit and `make check` at a later one, `make signoff` judged six
+       corners written by the earlier tree and could pass a method that never ran there.
+     - high
+     - `make signoff` runs `make` at all nine corners first. Each manifest records the source
+       tree's hash (src/tree.rs), and tcl/merge_lib.tcl and every bench refuse a corner that
+       another tree wrote, or one whose manifest records none.
+     - - src/tree.rs::tests (every covered change moves the hash, a missing part fails, a corner
+         of another tree is refused)
+       - tests/merge_lib.rs::a_manifest_of_another_tree_is_refused
+       - tests/cli.rs::a_bench_refuses_a_corner_of_another_tree_before_it_prints
+       - signoff fault nor2-long-pmos-stale (`make lib` on a patched copy)
+   * - E3
+     - A pending row keyed fermata*: for an item at one of the six other corners fails CI, which
+       has no such item, and `make latches` refused a study row for a corner it did not run.
+     - medium
+     - `fermata-check pending` fails a row keyed for configurations that do not judge its
+       corner. With --corners, pending and latches judge study rows only at the corners given.
+     - - src/pending.rs::tests::each_key_fits_the_configurations_that_judge_its_corner
+       - src/pending.rs::tests::a_study_row_is_judged_only_at_the_corners_of_the_run
+       - src/bench.rs::tests::latch_table_sets_each_study_beside_its_gate
+
 Second review of the plan
 -------------------------
 
@@ -343,7 +394,8 @@ Second review of the plan
    * - 3
      - signoff was told only of the cells written, so a cell left out at every corner passed.
      - high
-     - signoff/fermata.toml lists every cell that cells/library.toml builds, written or not.
+     - signoff/fermata.project.toml, which both configurations include, lists every cell that
+       cells/library.toml builds, written or not.
      - run: closing note of issue 2 (a copy without inv_4 at tt_027C_1v80 failed its present row)
    * - 4
      - No timed-path gate, so a Liberty writer that halves every pin capacitance passes every row.

@@ -65,18 +65,38 @@ transistor netlists. The worst endpoint error at each corner must stay within 10
 each path's delays as SDF, and a fresh OpenSTA reads them back. The set holds a path through each
 latch with its other output into one and into four inv_1 inputs.
 
-## The two commands
+## The commands
 
-    make          # the main job: fermata-check char (every cell of cells/ at every corner), make lib
-    make check    # cargo test beside make, then make yosys-map, signoff run, the pending list, make latches
+    make          # the main job: fermata-check char (every cell of cells/ at all nine corners), make lib
+    make check    # cargo test beside make at the three kit corners, then make yosys-map,
+                  # signoff run signoff/fermata-ci.toml, the pending list and make latches there
+    make signoff  # make at all nine corners, then signoff run signoff/fermata.toml, the pending
+                  # list and make latches at all nine
 
 `make` runs on the embedded default: the cell set in cells/ and the kit at `$PDK_ROOT`
 (sky130A's libs.tech/combined models and the sky130_fd_sc_hd tt_025C_1v80 header). `JOBS=N` sets
-the worker count (default: the core count). On a fresh machine `.ci/run` installs what these use
-and runs `make check`.
+the worker count (default: the core count). Make builds the corners of a signoff configuration,
+`CONFIG=FILE` (default signoff/fermata.toml, all nine), as `fermata-check corners` reads them, and
+`CORNERS=C1,C2` names corners directly. On a fresh machine `.ci/run` installs what these use and
+runs `make check`.
 
-`make check` fails on SIGNOFF FAIL or SIGNOFF ERROR, on a run that prints no verdict, and on an
-accuracy gate standing in signoff/pending.
+CI covers every cell at the three corners where the kit ships tables (tt_027C_1v80, ss_n40C_1v60
+and ff_n40C_1v95) and judges them with `signoff run signoff/fermata-ci.toml`. It does not cover
+the six other corners, which only `make signoff` judges, with the same limits. A release needs
+SIGNOFF PASS from `make signoff`, and so does every change to a method or a deck.
+
+Each corner's manifest records the hash of the source tree that wrote it (`fermata-check
+tree-hash`: every file of src/, decks/, cells/ and tcl/, build.rs, Cargo.toml, Cargo.lock and the
+Makefile). `make lib` and every bench refuse a corner that another tree wrote, so after a change
+that `make check` has built at the kit corners, the six others are refused until `make signoff`
+builds them again. Their unchanged jobs hit the cache.
+
+`make check` and `make signoff` fail on SIGNOFF FAIL or SIGNOFF ERROR, on a run that prints no
+verdict, on an accuracy gate standing in signoff/pending, and on a row keyed for the wrong
+corners. A row for an item at a kit corner is keyed `fermata*:`, because both configurations
+judge it, and a row for an item at one of the six other corners is keyed `fermata:`, because only
+signoff/fermata.toml judges it. The project's own study rows (`study:CELL:CORNER`) are judged only
+in a run that built their corner.
 
 ## Tools the project needs
 
@@ -91,21 +111,24 @@ accuracy gate standing in signoff/pending.
 
     fermata-check char [--corners C1,C2] [--cells X,Y] [--jobs N] [--no-cache] [--build DIR]
     fermata-check points FILE [--jobs N] [--no-cache] [--build DIR]   # a sample of arc points, as CSV
-    fermata-check pending signoff/pending               # the list; fails on an accuracy gate
+    fermata-check corners CONFIG                        # the corners a signoff configuration judges, as C1,C2
+    fermata-check tree-hash                             # the source tree's hash, as each manifest records it
+    fermata-check pending signoff/pending [--corners C1,C2]   # the list; fails on an accuracy gate or a misplaced key
     fermata-check bench csm [--corner C] [--cells X,Y]  # the model figures of build/char, for signoff
     fermata-check bench gain --cells GATE               # under signoff: the gate's transfer G again, against the model's
     fermata-check bench paper                           # the paper's worked examples through the solvers
     fermata-check bench paths                           # under signoff: the timed paths at one corner, ngspice again on its netlist
     fermata-check paths [--corners C1,C2] [--jobs N]    # the timed paths with the kit's models, into build/paths/CORNER
     fermata-check gates [--build DIR]                   # every latch gate's parameters at every corner, as a table
-    fermata-check latches [--build DIR]                 # the latch study at every corner beside its gate's predictions
+    fermata-check latches [--build DIR] [--corners C1,C2]   # the latch study beside its gate's predictions
     fermata-check latch-study [--corners C1,C2] [--cells X,Y] [--jobs N]   # the latch study alone, into build/latch/CORNER
     fermata-check driver-waveform                       # measure the driver waveform again into cells/driver_waveform.toml
-    make lib                                            # merge build/lib/CORNER/cells by manifest
+    make lib                                            # merge build/lib/CORNER/cells by manifest, this tree's corners only
+    make verdict                                        # signoff run $(CONFIG) and its verdict
     make sample                                         # renew reports/fermata_tt_027C_1v80.lib
     make bench                                          # the per-point benchmark (bench/README.md)
     make yosys-map                                      # tests/cases/adder4.v mapped on each corner's library
-    make paths                                          # fermata-check paths at every corner
+    make paths                                          # fermata-check paths at each corner
 
 A corner subset writes into the same tree, so a cluster can run one job per corner and let
 `make lib` merge.
@@ -118,7 +141,7 @@ A corner subset writes into the same tree, so a cluster can run one job per corn
 | build/lib/CORNER/cells/CELL.lib | a whole Liberty library holding one cell |
 | build/csm/CORNER/CELL.sp | the cell's current-source model, the subcircuit CELL__csm (generated) |
 | build/csm/CORNER/CELL/*.tbl | its XSPICE table files |
-| build/char/CORNER/manifest.json | written last: the run, the cells and models written, those left out with their measured error or failed job |
+| build/char/CORNER/manifest.json | written last: the run, the source tree's hash, the cells and models written, those left out with their measured error or failed job |
 | build/lib/CORNER/fermata_CORNER.lib | `make lib`: the cells the manifest lists, one header |
 | build/char/run_stats.json | loads, load and analysis seconds, worker CPU, jobs run, cached and failed |
 | build/cache/ | results keyed by the expanded circuit, commands, temperature, ngspice build and the simulation code's hash |
@@ -165,14 +188,24 @@ fails it.
 
     cells/     the netlists (one .subckt a file, the kit's port order) and library.toml
     decks/     SPICE deck templates (arc.sp, pincap.sp, iv.sp, cap.sp, playback.sp, transfer.sp, step.sp, path.sp; per_point.sp is the benchmark's)
-    src/       cells, corners, kit, measure, table, nldm, liberty, playback, gate (the paper's solvers), bench, char, points, pending
+    src/       cells, corners (the locked files as one list, a configuration's corners), tree (the source tree's hash),
+               kit, measure, table, nldm, liberty, playback, gate (the paper's solvers), bench, char, points, pending
     src/paths/ the timed paths: the path set, its Verilog and SPEF, OpenSTA (sta.rs), ngspice (spice.rs), one corner's run
     src/steps/ one module a step of char: nldm, csm (extraction), gate (transfer and step), capacitance, playback
     src/csm/   the model: grids, XSPICE table files, stages, the writer, the capacitance check
     src/ngspice/  FFI, session, worker, job runner, pool, cache
     tcl/       merge_lib.tcl (make lib), paths.tcl (OpenSTA on one timed path)
-    signoff/   fermata.toml, fermata.limits.toml (locked copy), pending
+    signoff/   the sign-off configurations and the pending list (below)
     tests/     cases, fixtures, faults (planted patches), integration tests
     reports/   the committed Liberty sample
     bench/     the benchmark against a per-point flow
     doc/       design_review.rst, method notes (nldm.md, csm.md, gate.md, paths.md)
+
+| file in signoff/ | what |
+|---|---|
+| fermata.limits.toml | locked copy: kind, kit, limits, the three kit corners and every [[spec]] row |
+| fermata.corners.toml | locked copy: the six other corners |
+| fermata.project.toml | the part both configurations share: cells, benches, the committed sample, faults |
+| fermata-ci.toml | CI's configuration: the limits file and the project file, a lib for each kit corner |
+| fermata.toml | the release configuration: both locked files and the project file, a lib for each of the nine corners |
+| pending | every figure not met yet and every part not built yet, a row each |
