@@ -203,7 +203,9 @@ mod tests {
     }
 
     fn list(tag: &str, text: &str) -> std::path::PathBuf {
-        let p = std::env::temp_dir().join(format!("fermata-pending-{tag}-{}", std::process::id()));
+        let d = std::env::temp_dir().join(format!("fermata-pending-{}", std::process::id()));
+        std::fs::create_dir_all(&d).unwrap();
+        let p = d.join(tag);
         std::fs::write(&p, text).unwrap();
         p
     }
@@ -232,5 +234,6 @@ mod tests {
         assert!(run(&list("empty", ""), &l, &kit, &latches).unwrap());
         std::fs::remove_file(&p).ok();
         assert!(run(&p, &l, &kit, &latches).is_err());
+        std::fs::remove_dir_all(p.parent().unwrap()).ok();
     }
 }
