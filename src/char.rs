@@ -4,7 +4,7 @@
 
 use crate::cells::{self, Cell};
 use crate::charfile::{write_atomic, CsmFigures, LeftOut, Manifest, RunInfo};
-use crate::corners::LimitsFile;
+use crate::corners::Locked;
 use crate::csm;
 use crate::kit;
 use crate::liberty;
@@ -82,9 +82,10 @@ pub fn char_paths(build: &Path, corner: &str, cell: &str) -> [PathBuf; 3] {
     ]
 }
 
-/// What every command that simulates reads first: limits, cells, the kit's header and models.
+/// What every command that simulates reads first: limits and corners, cells, the kit's header
+/// and models.
 pub struct Setup {
-    pub limits: LimitsFile,
+    pub limits: Locked,
     pub lib: cells::Library,
     pub kit_text: String,
     pub header: kit::KitHeader,
@@ -95,7 +96,7 @@ pub struct Setup {
 
 impl Setup {
     pub fn read(root: &Path) -> Result<Setup, String> {
-        let limits = LimitsFile::read(&root.join("signoff/fermata.limits.toml"))?;
+        let limits = Locked::read(root)?;
         let lib = cells::load_library(root)?;
         let pdk = pdk_root()?;
         let kit_path = kit::kit_liberty_path(&limits.kit, &pdk)?;
@@ -163,6 +164,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
     let t_start = std::time::Instant::now();
     let su = Setup::read(&o.root)?;
     let corners = su.limits.select(&o.corners)?;
+    let tree = crate::tree::hash(&o.root)?;
     let chosen: Vec<&Cell> = if o.cells.is_empty() {
         su.lib.cells.iter().collect()
     } else {
@@ -323,7 +325,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
     // Outputs
     let mut manifests: BTreeMap<String, Manifest> = corners
         .iter()
-        .map(|c| (c.name.clone(), Manifest { corner: c.name.clone(), run: run_info.clone(), written: vec![], left_out: vec![], csm_written: vec![], csm_left_out: vec![], arcs_left_out: vec![] }))
+        .map(|c| (c.name.clone(), Manifest { corner: c.name.clone(), run: run_info.clone(), source_tree: tree.clone(), written: vec![], left_out: vec![], csm_written: vec![], csm_left_out: vec![], arcs_left_out: vec![] }))
         .collect();
     for ((corner, cell), f) in &figures {
         let m = manifests.get_mut(corner).unwrap();
