@@ -5,6 +5,10 @@
 * apart stop ngspice with a timestep too small, and both edges meet the same largest step.
 .lib "{{models}}" {{process}}
 .include "{{netlist}}"
+* At ngspice's default reltol (1e-3) a solver step of about 1 uV in V_Q - V_QN decides the winner
+* near a flip and flattens t_p there, which halving the largest step does not show. At 1e-6 the NOR
+* latch's outer flip at ff_027C_1v95 lies where 1e-7 puts it, 52 fs from where 1e-3 did.
+.option reltol=1e-6
 .param vdd={{vdd}}
 .param t_s={{release}} t_r={{release}}
 vgnd vgnd 0 0

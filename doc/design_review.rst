@@ -362,6 +362,39 @@ CI on the kit corners, with the lock in two files.
      - - src/pending.rs::tests::each_key_fits_the_configurations_that_judge_its_corner
        - src/pending.rs::tests::a_study_row_is_judged_only_at_the_corners_of_the_run
        - src/bench.rs::tests::latch_table_sets_each_study_beside_its_gate
+   * - E5
+     - Bisecting from ±200 ps, the NOR latch's study closed on flips other than the centre one
+       (-0.45 ps at ff_027C_1v95, +1.16 ps at tt_n40C_1v80) and fitted τ_m over points near or
+       beyond them: 4.24 and 65.45 ps against poles of 14.68 and 50.94 ps.
+     - high
+     - The bisection starts from δ = ±0.1 ps, whose calls differ by symmetry; ends that agree fail
+       the study. A t_p point that resolves to the other side's winner marks another flip, which
+       is bisected and reported with its δ, and every point within a decade either side of the
+       distance to another flip leaves the fit.
+     - - src/latch.rs::tests::the_first_bracket_is_a_tenth_of_a_picosecond_about_the_centre
+       - src/latch.rs::tests::a_point_beyond_another_flip_brackets_it_and_leaves_the_fit
+       - src/latch.rs::tests::points_within_a_decade_of_another_flip_leave_the_fit
+       - tests/latch_study.rs::the_nor_latch_at_ff_027c_closes_on_the_centre_and_its_pole
+       - run: "Latch study notes", Figures
+   * - E6
+     - pz may stop with "Pole-zero iteration limit reached" and return a short list, so a latch
+       that rings could be judged by one real pole and fail a correct study.
+     - high
+     - Whether a latch rings comes from the study's own oscillates. A latch that rings is reported
+       and not judged. Where it does not ring the list must hold a positive real pole, or the check
+       fails, and τ_m must lie within 2 % of 1/λ, or the study fails and stands in pending.
+     - - src/latch.rs::tests::a_latch_that_rings_is_reported_whatever_its_poles
+       - src/latch.rs::tests::no_positive_real_pole_where_the_latch_does_not_ring_fails
+       - src/latch.rs::tests::the_pole_rule_holds_tau_within_two_percent
+   * - E7
+     - A .nodeset 15 mV off V_m lands on a stable state with no error, and its pole list holds
+       only stable poles.
+     - high
+     - V_m comes from the same corner's transfer, and the check fails unless |V_Q - V_QN| and
+       |V_Q - V_m| are each under 1 mV.
+     - - src/latch.rs::tests::an_operating_point_off_v_m_fails
+       - tests/latch_study.rs::the_nor_latch_at_ff_027c_closes_on_the_centre_and_its_pole (the
+         pool's operating point and λ against plain ngspice's pz)
 
 Second review of the plan
 -------------------------
@@ -787,11 +820,10 @@ Found while the transistor-level latch study was built ("The transistor-level la
    * - s5
      - The NOR latch at ss_n40C_1v60 changes its winner three times in δ (near -3.8 ps, 0 and
        +3.8 ps), so the bisection lands on an outer flip when the call at δ = 0 goes that way.
-       The 3 to 4 ps "δ0 bias" of the architecture's probe is this flip, not the discretisation:
-       its place converges as the step halves.
+       The 3 to 4 ps "δ0 bias" of the architecture's probe is this flip, not the discretisation.
      - medium
-     - Reported as found: δ0 is any point where the winner changes between the bracket's ends,
-       and τ_m is measured about it.
+     - The bisection starts from ±0.1 ps and closes on the centre flip, and the others are
+       bracketed and reported (E5).
      - - tests/latch_study.rs::the_nor_latch_at_ss_n40c_flips_three_times
        - run: "Latch study notes", Figures
    * - s6
@@ -803,3 +835,13 @@ Found while the transistor-level latch study was built ("The transistor-level la
        down to four points a side.
      - - src/latch.rs::tests::the_fit_leaves_out_outer_points_off_the_line
        - tests/latch_study.rs::the_symmetric_nor_latch_at_tt_has_delta0_at_zero_at_every_step
+   * - s7
+     - At ngspice's default reltol (1e-3) a solver step of about 1 uV in V_Q - V_QN decided the
+       winner near a flip: the NOR latch's outer flip at ff_027C_1v95 sat at -0.4515 ps against
+       -0.3997 ps at 1e-6 and 1e-7, and t_p stopped growing within about 1e-15 s of it. Halving
+       the largest step moved neither, so the convergence check could not see it.
+     - high
+     - decks/latch.sp runs at reltol 1e-6.
+     - - run: "Latch study notes", The NOR latch's outer flips (plain ngspice at reltol 1e-3 to
+         1e-7)
+       - tests/latch_study.rs::the_nor_latch_at_ff_027c_closes_on_the_centre_and_its_pole
