@@ -53,10 +53,14 @@ parameters at every corner (doc/gate.md): V_m and G from a DC transfer, G again 
 stage tables (the two must agree within 1.5 %, or the model is left out), RC and τ from the step
 response, and from these α, the region on the α-G plane, G_c, the predicted ringing frequency and
 the resolution rate. Each latch is also run at transistor level ("Latch study notes"): its inputs
-are released δ apart, δ0 is found by bisection, t_p is measured at δ0 ± 10^-k s, and from these
-come τ_m and the resolution rate, the critical input timing and whether the latch rings and at
-what frequency, each checked by halving the largest timestep. `fermata-check latches` prints them
-beside the gate's predictions.
+are released δ apart, δ0 is found by bisection from δ = ±0.1 ps (the flip at the centre, since
+both gates are equal), t_p is measured at δ0 ± 10^-k s, and from these come τ_m and the
+resolution rate, the critical input timing and whether the latch rings and at what frequency,
+each checked by halving the largest timestep. A t_p point that resolves to the other side's
+winner marks another flip, which is bisected and reported, and the points near it leave the fit.
+τ_m is simulated a second way: a pole-zero analysis of the latch at its DC metastable point gives
+its positive real pole λ, and where the latch does not ring τ_m must lie within 2 % of 1/λ.
+`fermata-check latches` prints them beside the gate's predictions.
 
 The written library is also timed over whole paths ("Timed path notes"): a fixed set of structural
 Verilog paths in tests/cases/paths/, with fan-outs of 1, 2 and 4 and RC wires given to OpenSTA as
@@ -187,7 +191,7 @@ fails it.
 ## Layout
 
     cells/     the netlists (one .subckt a file, the kit's port order) and library.toml
-    decks/     SPICE deck templates (arc.sp, pincap.sp, iv.sp, cap.sp, playback.sp, transfer.sp, step.sp, path.sp; per_point.sp is the benchmark's)
+    decks/     SPICE deck templates (arc.sp, pincap.sp, iv.sp, cap.sp, playback.sp, transfer.sp, step.sp, latch.sp, pole.sp, path.sp; per_point.sp is the benchmark's)
     src/       cells, corners (the locked files as one list, a configuration's corners), tree (the source tree's hash),
                kit, measure, table, nldm, liberty, playback, gate (the paper's solvers), bench, char, points, pending
     src/paths/ the timed paths: the path set, its Verilog and SPEF, OpenSTA (sta.rs), ngspice (spice.rs), one corner's run
