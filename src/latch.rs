@@ -292,14 +292,18 @@ pub fn flip_brackets(h: &LatchHalving) -> Result<Vec<(i8, LatchRun, LatchRun)>, 
 /// of the distance from δ0 to one is near it.
 pub fn flip_left_out(h: &LatchHalving, flips: &[f64]) -> Vec<FlipLeftOut> {
     let (Some(winners), Some(d0)) = (side_winners(h), h.delta0) else { return vec![] };
-    // The flip whose distance from δ0 is nearest the offset on a logarithmic scale
-    let closest = |offset: f64, among: &mut dyn Iterator<Item = f64>| among.min_by(|a, b| ((a - d0).abs() / offset).ln().abs().total_cmp(&((b - d0).abs() / offset).ln().abs()));
+    // The flip whose distance from δ0 is nearest the offset on a logarithmic scale, one on the
+    // point's own side first where two are as near
+    let closest = |offset: f64, side: i8, among: &mut dyn Iterator<Item = f64>| {
+        let key = |f: f64| (((f - d0).abs() / offset).ln().abs(), (f - d0) * side as f64 <= 0.0);
+        among.min_by(|a, b| key(*a).partial_cmp(&key(*b)).unwrap_or(std::cmp::Ordering::Equal))
+    };
     let mut out = vec![];
     for p in &h.points {
         let offset = (p.run.delta - d0).abs();
         if p.run.resolved && p.run.q_high.is_some_and(|w| w != winners[side_index(p.side)]) {
             let inside = flips.iter().copied().filter(|f| (f - d0) * p.side as f64 > 0.0 && (f - d0).abs() < offset);
-            if let Some(f) = inside.max_by(|a, b| (a - d0).abs().total_cmp(&(b - d0).abs())).or_else(|| closest(offset, &mut flips.iter().copied())) {
+            if let Some(f) = inside.max_by(|a, b| (a - d0).abs().total_cmp(&(b - d0).abs())).or_else(|| closest(offset, p.side, &mut flips.iter().copied())) {
                 out.push(FlipLeftOut { side: p.side, exponent: p.exponent, reason: FlipReason::Beyond, flip: f });
                 continue;
             }
@@ -308,8 +312,19 @@ pub fn flip_left_out(h: &LatchHalving, flips: &[f64]) -> Vec<FlipLeftOut> {
             let distance = (f - d0).abs();
             offset >= distance / FLIP_DECADE && offset <= distance * FLIP_DECADE
         });
-        if let Some(f) = closest(offset, &mut near) {
+        if let Some(f) = closest(offset, p.side, &mut near) {
             out.push(FlipLeftOut { side: p.side, exponent: p.exponent, reason: FlipReason::Near, flip: f });
+        }
+    }
+    out
+}
+
+/// The complex poles with a positive real part, one of each conjugate pair, as (real, |imaginary|)
+fn growing_pairs(poles: &[(f64, f64)]) -> Vec<(f64, f64)> {
+    let mut out: Vec<(f64, f64)> = vec![];
+    for &(re, im) in poles {
+        if re > 0.0 && im.abs() > 1e-9 * re && !out.iter().any(|p| *p == (re, im.abs())) {
+            out.push((re, im.abs()));
         }
     }
     out
@@ -329,7 +344,7 @@ pub fn judge_pole(v_q: f64, v_qn: f64, poles: &[(f64, f64)], v_m: f64, oscillate
         poles: poles.to_vec(),
         lambda,
         tau_pole: lambda.map(|l| 1.0 / l),
-        growing_pairs: poles.iter().filter(|p| !real(p) && p.0 > 0.0).copied().collect(),
+        growing_pairs: growing_pairs(poles),
         difference_pct: None,
         failure: None,
         key: key.to_string(),
@@ -927,11 +942,15 @@ mod tests {
         let kept: Vec<i32> = (11..15).filter(|k| !out.iter().any(|l| l.exponent == *k)).collect();
         assert_eq!(kept, [11, 14], "{out:?}");
         assert!(out.iter().all(|l| l.reason == FlipReason::Near && l.flip == -d));
-        // Of two flips, a point is named with the one whose distance is nearer its offset, in
-        // either order
+        // Of two flips, a point is named with the one whose distance is nearer its offset, and of
+        // two mirror flips with the one on its own side, in either order
         for flips in [[-d, 5e-15], [5e-15, -d]] {
             let out = flip_left_out(&h, &flips);
             assert_eq!(out.iter().find(|l| l.exponent == 12).unwrap().flip, -d, "{out:?}");
+        }
+        for flips in [[-d, d], [d, -d]] {
+            let out = flip_left_out(&h, &flips);
+            assert!(out.iter().all(|l| l.flip == d), "{out:?}");
         }
     }
 
@@ -975,7 +994,7 @@ mod tests {
             assert!(p.failure.is_none() && miss.is_none() && p.difference_pct.is_none(), "{poles:?}");
         }
         let (p, _) = judge_pole(V_M, V_M, &[(2.69e10, 3.97e10), (2.69e10, -3.97e10), (4.06e10, 0.0)], V_M, Some(true), None, "k");
-        assert_eq!(p.growing_pairs.len(), 2);
+        assert_eq!(p.growing_pairs, [(2.69e10, 3.97e10)]);
         assert!((p.tau_pole.unwrap() - 24.63e-12).abs() < 0.01e-12);
     }
 

@@ -83,11 +83,14 @@ enum Command {
         #[command(flatten)]
         run: RunArgs,
     },
-    /// Print every latch gate's parameters at every corner from build/char as a Markdown table,
+    /// Print every latch gate's parameters at each corner from build/char as a Markdown table,
     /// and each gate's least resolution rate
     Gates {
         #[arg(long, value_name = "DIR", default_value = "build")]
         build: PathBuf,
+        /// Corners, comma-separated [default: every corner]
+        #[arg(long, value_name = "C1,C2")]
+        corners: Option<String>,
     },
     /// Print every latch's transistor-level study at each corner from build/char beside its
     /// gate's predictions, a Markdown table a latch, and each latch's least resolution rate; study
@@ -266,9 +269,9 @@ fn driver_waveform(root: &Path, build: &Path) -> Result<i32, String> {
     Ok(0)
 }
 
-fn gates(build: &Path) -> Result<i32, String> {
+fn gates(build: &Path, corners: &[String]) -> Result<i32, String> {
     let root = std::env::current_dir().map_err(|e| e.to_string())?;
-    let corners = Locked::read(&root)?.names();
+    let corners: Vec<String> = Locked::read(&root)?.select(corners)?.into_iter().map(|c| c.name).collect();
     let cells: Vec<String> = cells::load_library(&root)?.cells.into_iter().filter(|c| c.feedback.is_some()).map(|c| c.name).collect();
     print!("{}", fermata_check::bench::gate_table(build, &corners, &cells)?);
     Ok(0)
@@ -320,7 +323,7 @@ fn main() {
             "points",
             options(run, vec![], vec![], command).and_then(|o| points::run(&o.root, &o.build, Path::new(&file), o.jobs, o.cache)),
         ),
-        Command::Gates { build } => report("gates", gates(&build)),
+        Command::Gates { build, corners } => report("gates", corner_flag(corners.as_deref()).and_then(|c| gates(&build, &c))),
         Command::Latches { build, corners } => report("latches", corner_flag(corners.as_deref()).and_then(|c| latches(&build, &c))),
         Command::DriverWaveform { run } => report("driver-waveform", options(run, vec![], vec![], command).and_then(|o| driver_waveform(&o.root, &o.build))),
         Command::Paths { corners, run } => report(
