@@ -352,7 +352,12 @@ CI on the kit corners, with the lock in two files.
          of another tree is refused)
        - tests/merge_lib.rs::a_manifest_of_another_tree_is_refused
        - tests/cli.rs::a_bench_refuses_a_corner_of_another_tree_before_it_prints
-       - signoff fault nor2-long-pmos-stale (`make lib` on a patched copy)
+       - signoff faults nor2-long-pmos-stale (`make lib` on a patched copy) and
+         nor2-long-pmos-bench (`fermata-check bench csm` on a patched copy)
+       - The fault nor2-long-pmos-g planted the same netlist change under the gain row, which the
+         gain bench now refuses before it simulates. signoff counts a refusing bench as an error
+         and no catch, so that entry is gone: its premise is planted by the two faults above, and
+         the gain row's own comparison by the fault csm-gain-high (the model's G 3 % high).
    * - E3
      - A pending row keyed fermata*: for an item at one of the six other corners fails CI, which
        has no such item, and `make latches` refused a study row for a corner it did not run.

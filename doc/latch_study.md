@@ -36,21 +36,34 @@ t_p runs from where the first input crosses 0.1 VDD falling (0.9 VDD rising for 
 which the cosine gives exactly at 53.976 ps, to the last time the output that moves entered its
 logic region at 90 % (10 % falling for the NAND latch).
 
+The deck runs at reltol 1e-6. Near δ0 the outputs hover at V_m a few microvolts apart for most of
+t_p, and at ngspice's default of 1e-3 a solver step of about 1 µV in V_Q - V_QN, not δ, decided
+the winner near a flip. That moved the NOR latch's outer flips and flattened t_p about them (below),
+and halving the largest step showed neither.
+
 ## δ0, t_p and τ_m
 
 One pass at a largest timestep does the following:
 
-1. The runs at δ = -200 ps and +200 ps give t_pn on each side and the bisection's bracket. Ends
-   that resolve alike are an error.
+1. The runs at δ = -200 ps and +200 ps give t_pn on each side, and call runs at δ = -0.1 ps and
+   +0.1 ps give the bisection's bracket. Both gates of every latch here are equal, so the runs at
+   δ and -δ are mirror images and those two calls differ. Ends that agree mean the simulation is
+   not symmetric to 0.1 ps, and the study fails.
 2. Bisection on δ with call runs, until the bracket is 1e-18 s wide or after 60 steps. A midpoint
    that has not split by the limit ends the bisection at the last bracket, and that is reported.
+   From ±0.1 ps it closes on the flip at the centre.
 3. t_p at δ0 ± 10^-k s for k = 11 to 17, and the two edges of the critical input timing, where
    t_p passes 1.1 t_pn, each by bisection on the logarithm of the offset to 1 %.
-4. τ_m on each side by least squares of t_p against ln|δ - δ0| over the points inside the critical
-   input timing. Near the timing's edge t_p grows faster than the logarithm (at tt_027C_1v80 the
-   NOR latch gained 134 ps from 1e-11 to 1e-12 s and 65 to 67 ps a decade nearer δ0), so the
-   outermost point leaves the fit while the fit without it differs by more than 1 %, down to four
-   points a side. τ_m is the mean of the two sides, and the resolution rate is 1/τ_m.
+4. Every t_p point must resolve to the winner of its side of δ0. Where two neighbouring points of
+   a side (or the innermost one and the bracket's end) resolve to different winners, another flip
+   lies between them. It is bisected with call runs to 0.1 % of that interval and reported with
+   its δ. A point beyond another flip, and every point whose offset lies within a decade either
+   side of the distance from δ0 to another flip, leaves the fit.
+5. τ_m on each side by least squares of t_p against ln|δ - δ0| over the remaining points inside
+   the critical input timing. Near the timing's edge t_p grows faster than the logarithm (at
+   tt_027C_1v80 the NOR latch gained 134 ps from 1e-11 to 1e-12 s and 65 to 67 ps a decade nearer
+   δ0), so the outermost point leaves the fit while the fit without it differs by more than 1 %,
+   down to four points a side. τ_m is the mean of the two sides, and the resolution rate is 1/τ_m.
 
 The first pass runs at a largest step of 2 ps. Each later pass halves it, at most three times, and
 measures its points about its own δ0. The first two passes run at once, since two are needed to
@@ -66,15 +79,70 @@ the last pass's points inside the critical input timing do. Its frequency is the
 points of each run's frequency, taken from the mean period of its rising crossings. A latch that
 does not oscillate has no frequency.
 
+## The pole at the metastable point
+
+τ_m is also simulated a second way. decks/pole.sp holds the latch with both inputs released and
+both outputs started at the gate's V_m (from the same corner's transfer) by .nodeset, at reltol
+1e-7, and a pole-zero analysis (`pz Q 0 QN 0 cur pol`) there gives the latch's natural frequencies.
+A current input leaves the circuit as it is, so the poles are the latch's own. Linearised at its
+metastable point a latch that does not ring has one positive real pole λ, and t_p grows as
+(1/λ) ln(1/|δ - δ0|) close enough to δ0.
+
+The check first asks whether the operating point landed on the metastable point: |V_Q - V_QN| and
+|V_Q - V_m| must each be under 1 mV, since a nodeset 15 mV off V_m lands on a stable state with no
+error and only stable poles. Where the latch does not ring (the study's own oscillates), the list
+must hold a positive real pole, and τ_m must lie within 2 % of 1/λ, or the study fails and stands in
+signoff/pending as `study:CELL:CORNER` with both figures. ngspice's pole search often stops with
+"Pole-zero iteration limit reached; giving up" and may return part of the list, so whether a latch
+rings is never read from the poles. Where it rings, λ and any complex pair with a positive real
+part are reported and nothing is judged. An operating point off V_m, or no positive real pole where
+the latch does not ring, fails char.
+
 ## The NOR latch's outer flips
 
-The NOR latch is symmetric, so δ0 = 0 exactly, and at most corners the bisection finds it to
-1e-18 s. At ss_n40C_1v60, though, the winner changes three times: near -3.8 ps, at 0 and near
-+3.8 ps. Released less than 3.8 ps apart, the input released first wins. The call at δ = 0 decides
-which flip the bisection closes on, and there it lands on the one near -3.8 ps. Its place moves by
-less than 0.02 ps as the step halves, so it is the circuit's and not the discretisation's. Each flip
-is a boundary between the two states, and τ_m is measured about the one found.
-tests/latch_study.rs::the_nor_latch_at_ss_n40c_flips_three_times shows the four states.
+The NOR latch is symmetric, so the centre flip is at δ = 0 exactly. At ss_n40C_1v60, ff_027C_1v95
+and tt_n40C_1v80 the winner changes two more times, at mirror places either side, and released
+closer together than those the input released first wins. The study of commit 4207932 bisected from
+±200 ps, and the call at δ = 0 sent it to one of the outer flips: -3.83 ps at ss_n40C_1v60,
+-0.4515 ps at ff_027C_1v95 and +1.1568 ps at tt_n40C_1v80. At the last two its τ_m (4.24 and
+65.45 ps) was far from the latch's pole (14.68 and 50.94 ps).
+
+We looked at these two flips in plain ngspice on decks filled as char fills decks/latch.sp (TMAX
+1 ps and 0.25 ps, reltol 1e-3 to 1e-7, 462 runs):
+
+- Each is a boundary between the latch's two states. The winner changes there and stays changed,
+  its mirror exists, and t_p at +x and -x agree to 1 fs.
+- The call rule is not the cause. In every run the first 100 mV split, the call, the full
+  condition and the state at the run's end named the same winner.
+- Nor are the edges or the largest step. Halving TMAX from 1 to 0.25 ps moved the flip by 0 fs at
+  ff_027C_1v95 and 0.27 fs at tt_n40C_1v80.
+- The place comes from the solver's tolerance. Two runs 7.6e-19 s apart either side of the flip at
+  ff_027C_1v95 share every time point, hover at 0.834 V a few µV apart, and differ by a step of
+  about 0.9 µV in V_Q - V_QN between 54 and 55 ps that then grows with a time constant of 14.7 ps
+  (1/λ). A change of δ a hundred times larger moves V_Q - V_QN at 100 ps by only 0.08 µV. The flip
+  sat at -0.4515 ps at reltol 1e-3, -0.4112 ps at 1e-4, -0.4016 ps at 1e-5 and -0.39965 ps at 1e-6
+  and 1e-7. At tt_n40C_1v80 it moved from +1.1568 to +0.9881 ps at 1e-6.
+- At reltol 1e-3 t_p stopped growing within about 1e-15 s of these flips (slopes of 1.0 and 0.1 ps
+  a decade at ff_027C_1v95 against 14.3 to 14.9 ps at 1e-6), which gave the short τ_m.
+
+About the centre at reltol 1e-6 the inner points gave 1/λ within 0.5 % at ff_027C_1v95,
+tt_n40C_1v80, ff_125C_1v95 and ss_125C_1v60. The fits of commit 4207932 missed the pole at
+ss_125C_1v60, ff_n40C_1v95 and ff_125C_1v95 for three reasons:
+
+- points past an outer flip: the points at ±10 ps resolve to the other side's winner at every ff
+  corner, and the points at ±1 ps at ff_125C_1v95;
+- outer points not yet on the logarithmic line: from 1e-11 to 1e-12 s the slope is 1.6 to 5 times
+  1/λ;
+- the solver's tolerance: at reltol 1e-3 the inner slopes at ss_125C_1v60 scatter between 32 and
+  69 ps against 50.72 ps, the centre flip moves to -2.7 fs there and +0.8 fs at ff_125C_1v95, and
+  at ff_125C_1v95 a point at 1e-16 s resolves to the wrong winner.
+
+The study now runs at reltol 1e-6, bisects from ±0.1 ps, and leaves out of the fit every point
+beyond or near another flip. tests/latch_study.rs::the_nor_latch_at_ff_027c_closes_on_the_centre_and_its_pole
+runs it at ff_027C_1v95: δ0 = 0, other flips at ±0.3993 ps, the points at 1e-11 to 1e-13 s out on
+each side, and τ_m 14.675 ps against 14.683 ps from plain ngspice's pz on the same deck.
+tests/latch_study.rs::the_nor_latch_at_ss_n40c_flips_three_times shows the four states at
+ss_n40C_1v60.
 
 ## Figures
 
