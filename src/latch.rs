@@ -293,10 +293,18 @@ pub fn flip_brackets(h: &LatchHalving) -> Result<Vec<(i8, LatchRun, LatchRun)>, 
 pub fn flip_left_out(h: &LatchHalving, flips: &[f64]) -> Vec<FlipLeftOut> {
     let (Some(winners), Some(d0)) = (side_winners(h), h.delta0) else { return vec![] };
     // The flip whose distance from δ0 is nearest the offset on a logarithmic scale, one on the
-    // point's own side first where two are as near
+    // point's own side first where two are as near. Mirror flips lie a few fs apart in distance
+    // once δ0 is off 0 by as much, so distances within 0.1 % count as equal.
     let closest = |offset: f64, side: i8, among: &mut dyn Iterator<Item = f64>| {
-        let key = |f: f64| (((f - d0).abs() / offset).ln().abs(), (f - d0) * side as f64 <= 0.0);
-        among.min_by(|a, b| key(*a).partial_cmp(&key(*b)).unwrap_or(std::cmp::Ordering::Equal))
+        let far = |f: f64| ((f - d0).abs() / offset).ln().abs();
+        let other_side = |f: f64| (f - d0) * side as f64 <= 0.0;
+        among.min_by(|&a, &b| {
+            if (far(a) - far(b)).abs() <= 1e-3 && other_side(a) != other_side(b) {
+                other_side(a).cmp(&other_side(b))
+            } else {
+                far(a).total_cmp(&far(b))
+            }
+        })
     };
     let mut out = vec![];
     for p in &h.points {
@@ -950,6 +958,13 @@ mod tests {
         }
         for flips in [[-d, d], [d, -d]] {
             let out = flip_left_out(&h, &flips);
+            assert!(out.iter().all(|l| l.flip == d), "{out:?}");
+        }
+        // δ0 a tenth of a femtosecond off 0, so that the mirror flips' distances differ
+        let mut off = h.clone();
+        off.delta0 = Some(1e-16);
+        for flips in [[-d, d], [d, -d]] {
+            let out = flip_left_out(&off, &flips);
             assert!(out.iter().all(|l| l.flip == d), "{out:?}");
         }
     }
