@@ -146,83 +146,105 @@ ss_n40C_1v60.
 
 ## Figures
 
-The tables below are printed by `fermata-check latches` from build/char of `make JOBS=8` at commit
-4207932 (2026-12-21, 04:04 to 04:52 UTC on 8 cores, no cache). The predicted rate and frequency are
-the gate's, from (4) and from (8a) and (8b) (doc/gate.md). Times are in ps, δ0 and the critical
-input timing (CIT) as δ, t_pn below and above δ0.
+The tables below are printed by `fermata-check latches` from build/char of `make signoff` at
+commit ff60ac1 (2026-12-21, 12:04 to 12:14 UTC on 8 cores). Every job of that run came from the
+cache. The study's runs were made by `make signoff` at commit 67e4c79 (11:46 to 12:03 UTC), the
+first run of the study at reltol 1e-6, from ±0.1 ps and with the pole, and the two runs hold the
+same cache keys. The predicted rate and frequency are the gate's, from (4) and from (8a) and (8b)
+(doc/gate.md). Times are in ps, δ0 and the critical input timing (CIT) as δ, t_pn below and above
+δ0, and 1/λ is the pole at the metastable point.
 
 ### fermata__srnor_1 (gate sky130_fd_sc_hd__nor2_1)
 
-| corner | halvings (last tmax, ps) | delta0 (ps) | delta0 drift (ps) | t_pn (ps) | CIT (ps) | tau_m (ps) | rate (1/ns) | predicted rate (1/ns) | rate difference (%) | oscillates | f (GHz) | predicted f (GHz) | f difference (%) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_n40C_1v80 | 2 (1.000) | 1.1568 | 0.0003 | 115.25 / 115.25 | [-12.3311, 12.3241] | 65.45 | 15.280 | 111.375 | -86.28 | no (0 of 8) | none | 21.533 | none |
-| tt_027C_1v80 | 2 (1.000) | -0.0000 | 0.0000 | 109.95 / 109.95 | [-11.9253, 11.9253] | 28.72 | 34.816 | 114.016 | -69.46 | no (0 of 14) | none | 23.252 | none |
-| tt_125C_1v80 | 2 (1.000) | -0.0000 | 0.0000 | 105.44 / 105.44 | [-11.7311, 11.7311] | 21.27 | 47.013 | 115.083 | -59.15 | no (0 of 14) | none | 24.799 | none |
-| ss_n40C_1v60 | 2 (1.000) | -3.8253 | -0.0045 | 202.86 / 202.86 | [-18.5877, 18.6119] | 758.37 | 1.319 | 66.207 | -98.01 | no (0 of 14) | none | 11.435 | none |
-| ss_027C_1v60 | 2 (1.000) | -0.0000 | 0.0000 | 200.54 / 200.54 | [-14.5220, 14.5220] | 149.44 | 6.692 | 74.369 | -91.00 | no (0 of 14) | none | 13.373 | none |
-| ss_125C_1v60 | 2 (1.000) | -0.0027 | -0.0000 | 155.01 / 155.01 | [-17.8326, 17.8273] | 47.25 | 21.164 | 84.682 | -75.01 | no (0 of 14) | none | 15.613 | none |
-| ff_n40C_1v95 | 2 (1.000) | -1.1125 | -0.0001 | 89.65 / 89.65 | [-9.3547, 9.3450] | 17.61 | 56.801 | 126.889 | -55.24 | no (0 of 8) | none | 31.611 | none |
-| ff_027C_1v95 | 4 (0.250) | -0.4515 | 0.0000 0.0000 0.0000 | 87.41 / 87.41 | [-9.4726, 9.5035] | 4.24 | 235.954 | 121.697 | 93.89 | no (0 of 12) | none | 31.779 | none |
-| ff_125C_1v95 | 2 (1.000) | -0.4771 | -0.0033 | 88.77 / 88.77 | [-10.4321, 10.4185] | 14.97 | 66.801 | 110.855 | -39.74 | no (0 of 11) | none | 30.032 | none |
+| corner | halvings (last tmax, ps) | delta0 (ps) | delta0 drift (ps) | t_pn (ps) | CIT (ps) | tau_m (ps) | 1/lambda (ps) | tau_m against 1/lambda (%) | rate (1/ns) | predicted rate (1/ns) | rate difference (%) | oscillates | f (GHz) | predicted f (GHz) | f difference (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 2 (1.000) | 0.0000 | 0.0000 | 109.95 / 109.95 | [-11.9253, 11.9253] | 28.62 | 28.61 | 0.02 | 34.942 | 114.016 | -69.35 | no (0 of 14) | none | 23.252 | none |
+| ss_n40C_1v60 | 2 (1.000) | 0.0000 | 0.0000 | 202.84 / 202.84 | [-18.5770, 18.5770] | 757.68 | 757.60 | 0.01 | 1.320 | 66.207 | -98.01 | no (0 of 10) | none | 11.435 | none |
+| ff_n40C_1v95 | 2 (1.000) | 0.0000 | 0.0000 | 89.64 / 89.64 | [-9.3222, 9.3222] | 16.06 | 16.08 | -0.14 | 62.271 | 126.889 | -50.92 | no (0 of 10) | none | 31.611 | none |
+| tt_n40C_1v80 | 2 (1.000) | 0.0000 | 0.0000 | 115.25 / 115.25 | [-12.3233, 12.3233] | 50.92 | 50.94 | -0.04 | 19.637 | 111.375 | -82.37 | no (0 of 8) | none | 21.533 | none |
+| tt_125C_1v80 | 2 (1.000) | 0.0000 | 0.0000 | 105.44 / 105.44 | [-11.7311, 11.7311] | 21.24 | 21.07 | 0.78 | 47.085 | 115.083 | -59.09 | no (0 of 14) | none | 24.799 | none |
+| ss_027C_1v60 | 2 (1.000) | -0.0000 | 0.0000 | 200.64 / 200.64 | [-14.5220, 14.5220] | 149.25 | 148.43 | 0.55 | 6.700 | 74.369 | -90.99 | no (0 of 14) | none | 13.373 | none |
+| ss_125C_1v60 | 2 (1.000) | -0.0000 | 0.0000 | 155.01 / 155.01 | [-17.8300, 17.8300] | 50.91 | 50.72 | 0.37 | 19.644 | 84.682 | -76.80 | no (0 of 14) | none | 15.613 | none |
+| ff_027C_1v95 | 2 (1.000) | 0.0000 | 0.0000 | 87.42 / 87.42 | [-9.4765, 9.4765] | 14.68 | 14.68 | -0.05 | 68.141 | 121.697 | -44.01 | no (0 of 8) | none | 31.779 | none |
+| ff_125C_1v95 | 2 (1.000) | 0.0000 | 0.0000 | 88.77 / 88.77 | [-10.3720, 10.3720] | 14.56 | 14.53 | 0.17 | 68.697 | 110.855 | -38.03 | no (0 of 8) | none | 30.032 | none |
+
+- fermata__srnor_1 at ss_n40C_1v60: other flips at -3.7905 ps, +3.7905 ps; left out of the fit: -1e-11 s (beyond -3.7905 ps), -1e-12 s (near -3.7905 ps), +1e-11 s (beyond +3.7905 ps), +1e-12 s (near +3.7905 ps)
+- fermata__srnor_1 at ff_n40C_1v95: other flips at -1.0396 ps, +1.0396 ps; left out of the fit: -1e-11 s (beyond -1.0396 ps), -1e-12 s (near -1.0396 ps), +1e-11 s (beyond +1.0396 ps), +1e-12 s (near +1.0396 ps)
+- fermata__srnor_1 at tt_n40C_1v80: other flips at -0.9881 ps, +0.9881 ps; left out of the fit: -1e-11 s (beyond -0.9881 ps), -1e-12 s (beyond -0.9881 ps), -1e-13 s (near -0.9881 ps), +1e-11 s (beyond +0.9881 ps), +1e-12 s (beyond +0.9881 ps), +1e-13 s (near +0.9881 ps)
+- fermata__srnor_1 at ff_027C_1v95: other flips at -0.3993 ps, +0.3993 ps; left out of the fit: -1e-11 s (beyond -0.3993 ps), -1e-12 s (beyond -0.3993 ps), -1e-13 s (near +0.3993 ps), +1e-11 s (beyond +0.3993 ps), +1e-12 s (beyond +0.3993 ps), +1e-13 s (near +0.3993 ps)
+- fermata__srnor_1 at ff_125C_1v95: other flips at -0.5460 ps, +0.5460 ps; left out of the fit: -1e-11 s (beyond -0.5460 ps), -1e-12 s (beyond -0.5460 ps), -1e-13 s (near -0.5460 ps), +1e-11 s (beyond +0.5460 ps), +1e-12 s (beyond +0.5460 ps), +1e-13 s (near +0.5460 ps)
 
 ### fermata__srnand_1 (gate sky130_fd_sc_hd__nand2_2)
 
-| corner | halvings (last tmax, ps) | delta0 (ps) | delta0 drift (ps) | t_pn (ps) | CIT (ps) | tau_m (ps) | rate (1/ns) | predicted rate (1/ns) | rate difference (%) | oscillates | f (GHz) | predicted f (GHz) | f difference (%) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_n40C_1v80 | 2 (1.000) | -0.0000 | 0.0000 | 34.55 / 34.55 | [-4.7166, 4.7166] | 47.82 | 20.913 | 163.347 | -87.20 | no (0 of 12) | none | 30.040 | none |
-| tt_027C_1v80 | 2 (1.000) | 0.0000 | 0.0000 | 41.77 / 41.77 | [-5.2477, 5.2477] | 27.27 | 36.664 | 153.955 | -76.19 | no (0 of 12) | none | 29.629 | none |
-| tt_125C_1v80 | 2 (1.000) | 0.0000 | 0.0000 | 52.45 / 52.45 | [-5.9843, 5.9843] | 21.29 | 46.969 | 137.508 | -65.84 | no (0 of 12) | none | 28.006 | none |
-| ss_n40C_1v60 | 2 (1.000) | -0.0000 | 0.0000 | 48.73 / 48.73 | [-6.9371, 6.9371] | 748.60 | 1.336 | 110.688 | -98.79 | no (0 of 12) | none | 18.825 | none |
-| ss_027C_1v60 | 2 (1.000) | 0.0000 | 0.0000 | 58.56 / 58.56 | [-7.5927, 7.5927] | 143.87 | 6.951 | 111.781 | -93.78 | no (0 of 12) | none | 19.506 | none |
-| ss_125C_1v60 | 2 (1.000) | 0.0000 | 0.0000 | 72.69 / 72.69 | [-8.4477, 8.4477] | 49.12 | 20.358 | 111.262 | -81.70 | no (0 of 12) | none | 19.630 | none |
-| ff_n40C_1v95 | 2 (1.000) | 0.0000 | 0.0000 | 26.93 / 26.93 | [-3.6569, 3.6569] | 15.37 | 65.071 | 165.987 | -60.80 | no (0 of 12) | none | 38.537 | none |
-| ff_027C_1v95 | 2 (1.000) | 0.0000 | 0.0000 | 32.43 / 32.43 | [-4.0687, 4.0687] | 14.85 | 67.353 | 147.616 | -54.37 | no (0 of 12) | none | 35.970 | none |
-| ff_125C_1v95 | 2 (1.000) | -0.0000 | 0.0000 | 40.69 / 40.69 | [-4.7947, 4.7947] | 15.79 | 63.336 | 121.621 | -47.92 | no (0 of 12) | none | 31.053 | none |
+| corner | halvings (last tmax, ps) | delta0 (ps) | delta0 drift (ps) | t_pn (ps) | CIT (ps) | tau_m (ps) | 1/lambda (ps) | tau_m against 1/lambda (%) | rate (1/ns) | predicted rate (1/ns) | rate difference (%) | oscillates | f (GHz) | predicted f (GHz) | f difference (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 2 (1.000) | 0.0000 | 0.0000 | 41.77 / 41.77 | [-5.2477, 5.2477] | 27.27 | 27.31 | -0.17 | 36.677 | 153.955 | -76.18 | no (0 of 12) | none | 29.629 | none |
+| ss_n40C_1v60 | 2 (1.000) | 0.0000 | 0.0000 | 48.73 / 48.73 | [-6.9371, 6.9371] | 748.58 | 749.18 | -0.08 | 1.336 | 110.688 | -98.79 | no (0 of 12) | none | 18.825 | none |
+| ff_n40C_1v95 | 2 (1.000) | -0.0000 | 0.0000 | 26.93 / 26.93 | [-3.6569, 3.6569] | 15.38 | 15.46 | -0.47 | 64.999 | 165.987 | -60.84 | no (0 of 12) | none | 38.537 | none |
+| tt_n40C_1v80 | 2 (1.000) | 0.0000 | 0.0000 | 34.55 / 34.55 | [-4.7166, 4.7166] | 47.81 | 47.84 | -0.05 | 20.916 | 163.347 | -87.20 | no (0 of 12) | none | 30.040 | none |
+| tt_125C_1v80 | 2 (1.000) | -0.0000 | 0.0000 | 52.45 / 52.45 | [-5.9843, 5.9843] | 21.28 | 21.31 | -0.13 | 46.984 | 137.508 | -65.83 | no (0 of 12) | none | 28.006 | none |
+| ss_027C_1v60 | 2 (1.000) | -0.0000 | 0.0000 | 58.57 / 58.57 | [-7.5927, 7.5927] | 143.84 | 143.98 | -0.09 | 6.952 | 111.781 | -93.78 | no (0 of 12) | none | 19.506 | none |
+| ss_125C_1v60 | 2 (1.000) | -0.0000 | 0.0000 | 72.69 / 72.69 | [-8.4477, 8.4477] | 49.12 | 49.19 | -0.14 | 20.359 | 111.262 | -81.70 | no (0 of 12) | none | 19.630 | none |
+| ff_027C_1v95 | 2 (1.000) | -0.0000 | 0.0000 | 32.43 / 32.43 | [-4.0687, 4.0687] | 14.84 | 14.87 | -0.20 | 67.376 | 147.616 | -54.36 | no (0 of 12) | none | 35.970 | none |
+| ff_125C_1v95 | 2 (1.000) | -0.0000 | 0.0000 | 40.69 / 40.69 | [-4.7947, 4.7947] | 15.78 | 15.82 | -0.21 | 63.361 | 121.621 | -47.90 | no (0 of 12) | none | 31.053 | none |
 
 ### fermata__srnor2b_1 (gate fermata__nor2b_1)
 
-| corner | halvings (last tmax, ps) | delta0 (ps) | delta0 drift (ps) | t_pn (ps) | CIT (ps) | tau_m (ps) | rate (1/ns) | predicted rate (1/ns) | rate difference (%) | oscillates | f (GHz) | predicted f (GHz) | f difference (%) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_n40C_1v80 | 2 (1.000) | 0.0000 | 0.0000 | 151.78 / 151.78 | [-25.5864, 25.5864] | 280.96 | 3.559 | 97.697 | -96.36 | yes (14 of 14) | 5.302 | 5.139 | 3.16 |
-| tt_027C_1v80 | 2 (1.000) | 0.0000 | 0.0000 | 145.37 / 145.37 | [-24.9640, 24.9640] | 272.71 | 3.667 | 97.308 | -96.23 | yes (14 of 14) | 5.421 | 5.283 | 2.61 |
-| tt_125C_1v80 | 2 (1.000) | -0.0000 | 0.0000 | 140.16 / 140.16 | [-24.5575, 24.5575] | 282.83 | 3.536 | 95.254 | -96.29 | yes (14 of 14) | 5.508 | 5.367 | 2.63 |
-| ss_n40C_1v60 | 2 (1.000) | -0.0000 | 0.0000 | 261.89 / 261.89 | [-45.8269, 45.8269] | 716.56 | 1.396 | 59.878 | -97.67 | yes (14 of 14) | 3.049 | 3.017 | 1.07 |
-| ss_027C_1v60 | 2 (1.000) | 0.0000 | 0.0000 | 234.85 / 234.85 | [-42.5633, 42.5633] | 554.87 | 1.802 | 64.384 | -97.20 | yes (14 of 14) | 3.315 | 3.295 | 0.61 |
-| ss_125C_1v60 | 2 (1.000) | -0.0000 | 0.0000 | 210.48 / 210.48 | [-39.2090, 39.2090] | 486.81 | 2.054 | 69.786 | -97.06 | yes (14 of 14) | 3.589 | 3.579 | 0.30 |
-| ff_n40C_1v95 | 2 (1.000) | 0.0000 | 0.0000 | 113.83 / 113.83 | [-18.2745, 18.2745] | 187.97 | 5.320 | 111.992 | -95.25 | yes (13 of 13) | 7.292 | 6.840 | 6.62 |
-| ff_027C_1v95 | 2 (1.000) | 0.0000 | 0.0000 | 112.57 / 112.57 | [-18.4251, 18.4251] | 182.91 | 5.467 | 106.766 | -94.88 | yes (14 of 14) | 7.208 | 6.801 | 5.98 |
-| ff_125C_1v95 | 2 (1.000) | 0.0000 | 0.0000 | 117.14 / 117.14 | [-19.8379, 19.8379] | 187.35 | 5.337 | 96.808 | -94.49 | yes (14 of 14) | 6.811 | 6.414 | 6.20 |
+| corner | halvings (last tmax, ps) | delta0 (ps) | delta0 drift (ps) | t_pn (ps) | CIT (ps) | tau_m (ps) | 1/lambda (ps) | tau_m against 1/lambda (%) | rate (1/ns) | predicted rate (1/ns) | rate difference (%) | oscillates | f (GHz) | predicted f (GHz) | f difference (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 2 (1.000) | -0.0000 | 0.0000 | 145.36 / 145.36 | [-24.9640, 24.9640] | 277.87 | 24.63 | none | 3.599 | 97.308 | -96.30 | yes (12 of 12) | 5.421 | 5.283 | 2.62 |
+| ss_n40C_1v60 | 2 (1.000) | 0.0000 | 0.0000 | 261.89 / 261.89 | [-45.8269, 45.8269] | 716.53 | 705.69 | none | 1.396 | 59.878 | -97.67 | yes (14 of 14) | 3.049 | 3.017 | 1.05 |
+| ff_n40C_1v95 | 2 (1.000) | 0.0000 | 0.0000 | 113.84 / 113.84 | [-18.2745, 18.2745] | 181.22 | 13.71 | none | 5.518 | 111.992 | -95.07 | yes (13 of 13) | 7.238 | 6.840 | 5.83 |
+| tt_n40C_1v80 | 2 (1.000) | -0.0000 | 0.0000 | 151.78 / 151.78 | [-25.5864, 25.5864] | 280.97 | 45.03 | none | 3.559 | 97.697 | -96.36 | yes (14 of 14) | 5.303 | 5.139 | 3.19 |
+| tt_125C_1v80 | 2 (1.000) | 0.0000 | 0.0000 | 140.16 / 140.16 | [-24.5575, 24.5575] | 282.71 | 18.01 | none | 3.537 | 95.254 | -96.29 | yes (14 of 14) | 5.508 | 5.367 | 2.63 |
+| ss_027C_1v60 | 2 (1.000) | -0.0000 | 0.0000 | 234.86 / 234.86 | [-42.5633, 42.5633] | 554.94 | 135.00 | none | 1.802 | 64.384 | -97.20 | yes (14 of 14) | 3.316 | 3.295 | 0.65 |
+| ss_125C_1v60 | 2 (1.000) | -0.0000 | 0.0000 | 210.48 / 210.48 | [-39.2090, 39.2090] | 486.83 | 44.02 | none | 2.054 | 69.786 | -97.06 | yes (14 of 14) | 3.589 | 3.579 | 0.29 |
+| ff_027C_1v95 | 2 (1.000) | -0.0000 | 0.0000 | 112.57 / 112.57 | [-18.4251, 18.4251] | 182.82 | 12.65 | none | 5.470 | 106.766 | -94.88 | yes (14 of 14) | 7.211 | 6.801 | 6.03 |
+| ff_125C_1v95 | 3 (0.500) | -0.0000 | 0.0000 0.0000 | 117.14 / 117.14 | [-19.8379, 19.8379] | 186.91 | 12.75 | none | 5.350 | 96.808 | -94.47 | yes (14 of 14) | 6.814 | 6.414 | 6.24 |
+
+- fermata__srnor2b_1 at tt_027C_1v80: poles with a positive real part besides 1/lambda: 2.688e10 ± j3.972e10 per s (6.322 GHz)
+- fermata__srnor2b_1 at ss_n40C_1v60: poles with a positive real part besides 1/lambda: 8.915e8 ± j1.390e9 per s (0.221 GHz)
+- fermata__srnor2b_1 at ff_n40C_1v95: poles with a positive real part besides 1/lambda: 4.817e10 ± j7.296e10 per s (11.613 GHz)
+- fermata__srnor2b_1 at tt_n40C_1v80: poles with a positive real part besides 1/lambda: 1.470e10 ± j2.161e10 per s (3.439 GHz)
+- fermata__srnor2b_1 at tt_125C_1v80: poles with a positive real part besides 1/lambda: 3.663e10 ± j5.475e10 per s (8.714 GHz)
+- fermata__srnor2b_1 at ss_027C_1v60: poles with a positive real part besides 1/lambda: 4.800e9 ± j7.210e9 per s (1.147 GHz)
+- fermata__srnor2b_1 at ss_125C_1v60: poles with a positive real part besides 1/lambda: 1.493e10 ± j2.202e10 per s (3.504 GHz)
+- fermata__srnor2b_1 at ff_027C_1v95: poles with a positive real part besides 1/lambda: 5.183e10 ± j8.000e10 per s (12.732 GHz)
 
 Least resolution rate over the corners:
 
-- fermata__srnor_1: 1.319 per ns at ss_n40C_1v60
+- fermata__srnor_1: 1.320 per ns at ss_n40C_1v60
 - fermata__srnand_1: 1.336 per ns at ss_n40C_1v60
 - fermata__srnor2b_1: 1.396 per ns at ss_n40C_1v60
 
-Every study has its τ_m, so no `study:` row stands in signoff/pending. Most converged after one
-halving (2 and 1 ps), and the NOR latch at ff_027C_1v95 after three.
+Every study has its τ_m, and each NOR and NAND latch-corner agrees with its pole within 2 %:
+the worst is the NOR latch at tt_125C_1v80, 0.78 % above 1/λ, and every NAND latch-corner lies
+within 0.47 %. So no `study:` row stands in signoff/pending. Every study converged after one
+halving (2 and 1 ps), except the buffered NOR latch at ff_125C_1v95, which took two.
 
-The NOR and NAND latches never ring, and the buffered NOR latch rings at every corner, at 3.05 to
-7.29 GHz. There the paper's frequency from (8a) and (8b) holds within 0.3 to 6.6 %. Its resolution
-rate from (4) does not: it is 1.7 to 83 times the measured rate, because RC from the step response
-is a large-signal figure (doc/gate.md), and most of all at ss_n40C_1v60. The one exception is the
-NOR latch at ff_027C_1v95, whose measured rate is twice the prediction (see below). The least rate
-of every latch is at ss_n40C_1v60, near 1.3 per ns.
+Every latch closed on the flip at the centre, within 1e-18 s of 0 at every corner and step. The
+NOR latch has two more flips at mirror places at five corners: ±3.7905 ps at ss_n40C_1v60,
+±1.0396 ps at ff_n40C_1v95, ±0.9881 ps at tt_n40C_1v80, ±0.5460 ps at ff_125C_1v95 and ±0.3993 ps at
+ff_027C_1v95. There the points at 1e-11 s resolve beyond them (and those at 1e-12 s too, where the
+flip is within 1 ps), and with the points near them 4 or 6 a side leave the fit, leaving 4 or 5. The
+NAND latch and the buffered NOR latch have no other flip among their points.
 
-The NAND latch and the buffered NOR latch put δ0 within 1e-18 s of 0 at every corner and every
-step. The NOR latch does so at three corners. At the other six the bisection closed on an outer
-flip, between -3.83 and +1.16 ps. At ff_027C_1v95 and tt_n40C_1v80 that flip lies about 1 ps or less
-from the one at 0, and τ_m there (4.24 and 65.45 ps) stands apart from the corners beside it. t_p
-near such a flip may be shaped by the other one. We have not looked further into these two.
+The buffered NOR latch rings at every corner, at 3.05 to 7.24 GHz, and its pole analysis there is
+reported only. Its real pole is far from τ_m (24.63 ps against 277.87 ps at tt_027C_1v80), and at
+eight corners pz also returned a complex pair with a positive real part, 0.22 to 12.7 GHz. At
+ff_125C_1v95 pz stopped at its iteration limit with no such pair, which is why whether a latch
+rings is taken from the study. The paper's frequency from (8a) and (8b) holds within 0.3 to 6.2 %
+of the measured one. Its resolution rate from (4) is 1.6 to 83 times the measured rate, because RC
+from the step response is a large-signal figure (doc/gate.md). The least rate of every latch is at
+ss_n40C_1v60, near 1.3 per ns.
 
-The study took 3812 runs and 1896 s of analysis in that `make`, about 32 core-minutes with its 9
-circuit loads, against its budget of 60. The clean-clone CI run of commit ef6e104 (04:57 to
-05:54 UTC, with the tests beside `make`) printed the same table, and there the study took 2118.5 s
-of analysis, char 2592 s and 266.9 core-minutes, and the whole run 57 minutes. Its passes then ran
-one after another; the first two now run at once. `make`'s char took 2565 s and 260.9 core-minutes of
-workers in all, against 2021 s and 221.9 in the clean-clone CI run of commit af504c0 before the
-study. Run alone (`fermata-check latch-study`, 03:46 to 03:58 UTC on the code before the fit's
-outer points were cut), the same study took 711 s and 39.0 core-minutes.
+In the run at commit 67e4c79 the study took 3417 runs (the 27 pz jobs among them) and 1553.6 s of
+analysis, and char, which took every other job from the cache, 361.5 s wall and 27.4 core-minutes of
+workers, against the study's budget of 60. In the `make JOBS=8` of 11:02 to 11:42 UTC (no cache, on the
+tree committed as aed7abd, the study still at reltol 1e-3 and from ±200 ps) the study took 3812 runs
+and 2439.5 s of analysis. reltol 1e-6 costs about a quarter more Newton iterations a run at the same
+time points (11,543 against 9,267 for one run of the NOR latch at ff_027C_1v95 over 2 ns at a 1 ps
+step, plain ngspice), and starting from ±0.1 ps saves the bisection's first steps.
 
 ## Checks
 
@@ -233,7 +255,10 @@ outer points were cut), the same study took 711 s and 39.0 core-minutes.
 | frequency | a ring of three inv_1 at tt, whose period plain ngspice measures: 152.257 ps both |
 | τ_m | two points of the last pass by hand, (t_p(1e-16) - t_p(1e-14)) / ln 100, within 5 % |
 | δ0 | the symmetric NOR latch at tt_027C_1v80: within 1e-18 s of 0 at every pass |
+| τ_m and the pole | plain ngspice's pz on the same deck, NOR latch at ff_027C_1v95: λ within 0.1 %, the operating point within 1 µV, and the study's τ_m 14.675 ps within 2 % of 1/λ 14.683 ps (tests/latch_study.rs) |
+| other flips and the fit | synthetic runs: a point beyond a flip, points at 0.09, 0.11, 9 and 11 times its distance (src/latch.rs) |
+| the pole rule | 1.9 % and 2.1 %, a latch that rings whatever its poles, no positive real pole, an operating point 2 mV off V_m (src/latch.rs) |
 | the fit and convergence | synthetic t_p with noise, and halvings whose τ_m differs by 1 % and 1.2 % (src/latch.rs) |
 
 These are in tests/latch_study.rs and src/latch.rs. The study's figures are not simulated again by
-`signoff run`.
+`signoff run`; the pole is the study's own second simulation of τ_m.
