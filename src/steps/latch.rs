@@ -43,15 +43,9 @@ impl LatchNodes {
 /// The corner's name is in the title, so that each corner is a circuit of its own and the pool
 /// gives each corner's runs, which mostly follow one another, a worker of their own.
 pub fn latch_circuit(root: &Path, models: &Path, cell: &Cell, corner: &str, process: &str, vdd: f64, loads: &[(&str, f64)]) -> Result<Circuit, String> {
-    let n = LatchNodes::of(cell)?;
+    let (n, mut v) = latch_values(root, models, cell, corner, process, vdd)?;
     let t = deck::read_template(root, "latch.sp")?;
-    let mut v = deck::cell_values(root, models, &cell.name, &cell.netlist, process, vdd)?;
     let (active, idle) = if n.nand { (0.0, vdd) } else { (vdd, 0.0) };
-    v.single.insert("corner", corner.to_string());
-    v.single.insert("set", n.set.clone());
-    v.single.insert("reset", n.reset.clone());
-    v.single.insert("q", n.q.clone());
-    v.single.insert("qn", n.qn.clone());
     v.single.insert("active", format!("{active}"));
     v.single.insert("idle", format!("{idle}"));
     v.single.insert("release", num(study::RELEASE));
@@ -60,7 +54,6 @@ pub fn latch_circuit(root: &Path, models: &Path, cell: &Cell, corner: &str, proc
     v.single.insert("grid", study::grid_pwl());
     v.single.insert("grid_step", num(study::GRID_STEP));
     v.single.insert("grid_span", num(study::GRID_SPAN));
-    v.single.insert("ports", latch_ports(cell));
     let mut blocks = vec![];
     for (node, c) in loads {
         let node = node.to_ascii_lowercase();
@@ -80,26 +73,27 @@ pub fn latch_circuit(root: &Path, models: &Path, cell: &Cell, corner: &str, proc
 /// decks/pole.sp filled for one latch at one corner: the inputs released, both outputs started at
 /// the gate's V_m, which each job sets
 pub fn pole_circuit(root: &Path, models: &Path, cell: &Cell, corner: &str, process: &str, vdd: f64) -> Result<Circuit, String> {
-    let n = LatchNodes::of(cell)?;
+    let (n, mut v) = latch_values(root, models, cell, corner, process, vdd)?;
     let t = deck::read_template(root, "pole.sp")?;
+    v.single.insert("idle", format!("{}", if n.nand { vdd } else { 0.0 }));
+    let text = deck::fill_blocks(&t, &v).map_err(|e| format!("decks/pole.sp: {e}"))?;
+    Circuit::new(&format!("{}/{corner}/pole", cell.name), &text, root)
+}
+
+/// What both latch decks take: the cell and kit, the corner's name and the latch's nodes
+fn latch_values<'v>(root: &Path, models: &Path, cell: &Cell, corner: &str, process: &str, vdd: f64) -> Result<(LatchNodes, deck::Values<'v>), String> {
+    let n = LatchNodes::of(cell)?;
     let mut v = deck::cell_values(root, models, &cell.name, &cell.netlist, process, vdd)?;
-    let idle = if n.nand { vdd } else { 0.0 };
     v.single.insert("corner", corner.to_string());
     v.single.insert("set", n.set.clone());
     v.single.insert("reset", n.reset.clone());
     v.single.insert("q", n.q.clone());
     v.single.insert("qn", n.qn.clone());
-    v.single.insert("idle", format!("{idle}"));
-    v.single.insert("ports", latch_ports(cell));
-    let text = deck::fill_blocks(&t, &v).map_err(|e| format!("decks/pole.sp: {e}"))?;
-    Circuit::new(&format!("{}/{corner}/pole", cell.name), &text, root)
-}
-
-fn latch_ports(cell: &Cell) -> String {
     let mut ports: Vec<String> = cell.inputs().iter().map(|x| x.to_ascii_lowercase()).collect();
     ports.extend(crate::cells::SUPPLY_PORTS.iter().map(|s| s.to_ascii_lowercase()));
     ports.extend(cell.outputs().iter().map(|x| x.to_ascii_lowercase()));
-    ports.join(" ")
+    v.single.insert("ports", ports.join(" "));
+    Ok((n, v))
 }
 
 /// The operating point from V_m and the poles there. pz with a current input leaves the circuit
