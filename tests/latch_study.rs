@@ -78,6 +78,29 @@ fn plain_ngspice(work: &Path, deck: &str, names: &[&str]) -> BTreeMap<String, f6
     out
 }
 
+/// The whole study of the NOR latch at one corner on STUDY_WORKERS workers in `work`; a failed run or
+/// check fails the test
+fn whole_study(corner: &str, work: &Path) -> fermata_check::charfile::LatchStudy {
+    let root = root();
+    let su = Setup::read(&root).unwrap();
+    let corners = su.limits.select(&[corner.to_string()]).unwrap();
+    let cells = [su.cell(LATCH).unwrap()];
+    let run = RunInfo { command: "test".into(), fermata_build_id: "test".into(), ngspice_version: String::new(), started_utc: String::new() };
+    let ctx = Ctx { root: &root, build: work, setup: &su, corners: &corners, cells: &cells, run: &run };
+    let mut step = LatchStudyStep::new(&ctx).unwrap();
+    let mut pool = pool(work, STUDY_WORKERS);
+    let t0 = std::time::Instant::now();
+    run_phase(&mut pool, &mut [&mut step]).unwrap();
+    pool.shutdown();
+    eprintln!("study at {corner}: {:.1} s", t0.elapsed().as_secs_f64());
+    let (mut done, failures) = step.finish();
+    assert!(failures.is_empty(), "{failures:?}");
+    assert_eq!(done.len(), 1);
+    let s = done.remove(0).2;
+    eprintln!("study: {}", study::summary(&s));
+    s
+}
+
 #[test]
 fn t_p_agrees_with_plain_ngspice_meas() {
     let root = root();
@@ -276,24 +299,8 @@ fn a_garbled_or_missing_deck_fails() {
 
 #[test]
 fn the_symmetric_nor_latch_at_tt_has_delta0_at_zero_at_every_step() {
-    let root = root();
-    let su = Setup::read(&root).unwrap();
-    let corners = su.limits.select(&["tt_027C_1v80".to_string()]).unwrap();
-    let cells = [su.cell(LATCH).unwrap()];
     let work = work_dir("study");
-    let run = RunInfo { command: "test".into(), fermata_build_id: "test".into(), ngspice_version: String::new(), started_utc: String::new() };
-    let ctx = Ctx { root: &root, build: &work, setup: &su, corners: &corners, cells: &cells, run: &run };
-    let mut step = LatchStudyStep::new(&ctx).unwrap();
-    let mut pool = pool(&work, STUDY_WORKERS);
-    let t0 = std::time::Instant::now();
-    run_phase(&mut pool, &mut [&mut step]).unwrap();
-    pool.shutdown();
-    eprintln!("study: {:.1} s", t0.elapsed().as_secs_f64());
-    let (mut done, failures) = step.finish();
-    assert!(failures.is_empty(), "{failures:?}");
-    assert_eq!(done.len(), 1);
-    let s = done.remove(0).2;
-    eprintln!("study: {}", study::summary(&s));
+    let s = whole_study("tt_027C_1v80", &work);
 
     // Every check is made before any fails, so that one run shows them all
     let mut missed: Vec<String> = vec![];
@@ -397,26 +404,16 @@ fn plain_pole(work: &Path, circuit: &Circuit, v_m: f64, q: &str, qn: &str) -> (f
 // plain ngspice's pz on the same deck (1/λ 14.68 ps).
 #[test]
 fn the_nor_latch_at_ff_027c_closes_on_the_centre_and_its_pole() {
-    let root = root();
-    let su = Setup::read(&root).unwrap();
-    let corners = su.limits.select(&["ff_027C_1v95".to_string()]).unwrap();
-    let cells = [su.cell(LATCH).unwrap()];
     let work = work_dir("ff027");
-    let run = RunInfo { command: "test".into(), fermata_build_id: "test".into(), ngspice_version: String::new(), started_utc: String::new() };
-    let ctx = Ctx { root: &root, build: &work, setup: &su, corners: &corners, cells: &cells, run: &run };
-    let mut step = LatchStudyStep::new(&ctx).unwrap();
-    let mut pool = pool(&work, STUDY_WORKERS);
-    run_phase(&mut pool, &mut [&mut step]).unwrap();
-    pool.shutdown();
-    let (mut done, failures) = step.finish();
-    assert!(failures.is_empty(), "{failures:?}");
-    let s = done.remove(0).2;
-    eprintln!("study: {}", study::summary(&s));
+    let s = whole_study("ff_027C_1v95", &work);
     let pole = s.pole.clone().expect("no pole figures");
 
-    let c = &corners[0];
-    let circuit = pole_circuit(&root, &su.models, cells[0], &c.name, &c.process, c.vdd).unwrap();
-    let nodes = LatchNodes::of(cells[0]).unwrap();
+    let root = root();
+    let su = Setup::read(&root).unwrap();
+    let c = su.limits.select(&["ff_027C_1v95".to_string()]).unwrap().remove(0);
+    let cell = su.cell(LATCH).unwrap();
+    let circuit = pole_circuit(&root, &su.models, cell, &c.name, &c.process, c.vdd).unwrap();
+    let nodes = LatchNodes::of(cell).unwrap();
     let (lambda, v_q, v_qn) = plain_pole(&work, &circuit, s.v_m.unwrap(), &nodes.q, &nodes.qn);
     eprintln!("plain pz: lambda {lambda:e} per s (1/lambda {:.3} ps), V_Q {v_q} V, V_QN {v_qn} V; the pool's {:?}", 1e12 / lambda, pole.lambda);
 
