@@ -123,7 +123,7 @@ in a run that built their corner.
     fermata-check bench paper                           # the paper's worked examples through the solvers
     fermata-check bench paths                           # under signoff: the timed paths at one corner, ngspice again on its netlist
     fermata-check paths [--corners C1,C2] [--jobs N]    # the timed paths with the kit's models, into build/paths/CORNER
-    fermata-check gates [--build DIR] [--corners C1,C2] # every latch gate's parameters at every corner, as a table
+    fermata-check gates [--build DIR] [--corners C1,C2] # every latch gate's parameters at each corner, as a table
     fermata-check latches [--build DIR] [--corners C1,C2]   # the latch study beside its gate's predictions
     fermata-check latch-study [--corners C1,C2] [--cells X,Y] [--jobs N]   # the latch study alone, into build/latch/CORNER
     fermata-check driver-waveform                       # measure the driver waveform again into cells/driver_waveform.toml
