@@ -65,9 +65,11 @@ latches: bin
 	$(BIN) latches --corners $(CORNERS)
 
 # The tests run beside the kit corners' build, their output held back until both end, so that
-# CI's wall time is not their sum; then the steps that read the library
+# CI's wall time is not their sum; then the steps that read the library. The test binaries are
+# built first on every core, since built beside char's workers they took longer than char.
 check: bin
 	@mkdir -p $(BUILD)
+	cargo test --release --locked --no-run
 	@$(MAKE) --no-print-directory test > $(BUILD)/test.out 2>&1 & tests=$$!; \
 	built=0; $(MAKE) --no-print-directory all CONFIG=$(CI_CONFIG) || built=$$?; \
 	tested=0; wait $$tests || tested=$$?; \

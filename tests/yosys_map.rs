@@ -118,12 +118,13 @@ fn library(build: &Path) -> PathBuf {
         std::fs::write(cells.join(format!("{}.lib", cell.name)), text).unwrap();
         written.push(format!("\"{}\"", cell.name));
     }
+    let tree = fermata_check::tree::hash(&root()).unwrap();
     std::fs::write(
         build.join("char").join(CORNER).join("manifest.json"),
-        format!("{{\"corner\": \"{CORNER}\", \"written\": [{}]}}", written.join(", ")),
+        format!("{{\"corner\": \"{CORNER}\", \"source_tree\": \"{tree}\", \"written\": [{}]}}", written.join(", ")),
     )
     .unwrap();
-    let out = Command::new("tclsh").arg(root().join("tcl/merge_lib.tcl")).arg(build).arg(CORNER).output().unwrap();
+    let out = Command::new("tclsh").arg(root().join("tcl/merge_lib.tcl")).arg(build).arg(CORNER).arg(&tree).output().unwrap();
     assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
     build.join("lib").join(CORNER).join(format!("fermata_{CORNER}.lib"))
 }
