@@ -147,7 +147,7 @@ ss_n40C_1v60.
 ## Figures
 
 The tables below are printed by `fermata-check latches` from build/char of `make signoff` at
-commit ff60ac1 (2026-12-21, 12:04 to 12:14 UTC on 8 cores). Every job of that run came from the
+commit b18fc3d (2026-12-21, 12:34 to 12:43 UTC on 8 cores). Every job of that run came from the
 cache. The study's runs were made by `make signoff` at commit 67e4c79 (11:46 to 12:03 UTC), the
 first run of the study at reltol 1e-6, from ±0.1 ps and with the pole, and the two runs hold the
 same cache keys. The predicted rate and frequency are the gate's, from (4) and from (8a) and (8b)
@@ -171,7 +171,7 @@ same cache keys. The predicted rate and frequency are the gate's, from (4) and f
 - fermata__srnor_1 at ss_n40C_1v60: other flips at -3.7905 ps, +3.7905 ps; left out of the fit: -1e-11 s (beyond -3.7905 ps), -1e-12 s (near -3.7905 ps), +1e-11 s (beyond +3.7905 ps), +1e-12 s (near +3.7905 ps)
 - fermata__srnor_1 at ff_n40C_1v95: other flips at -1.0396 ps, +1.0396 ps; left out of the fit: -1e-11 s (beyond -1.0396 ps), -1e-12 s (near -1.0396 ps), +1e-11 s (beyond +1.0396 ps), +1e-12 s (near +1.0396 ps)
 - fermata__srnor_1 at tt_n40C_1v80: other flips at -0.9881 ps, +0.9881 ps; left out of the fit: -1e-11 s (beyond -0.9881 ps), -1e-12 s (beyond -0.9881 ps), -1e-13 s (near -0.9881 ps), +1e-11 s (beyond +0.9881 ps), +1e-12 s (beyond +0.9881 ps), +1e-13 s (near +0.9881 ps)
-- fermata__srnor_1 at ff_027C_1v95: other flips at -0.3993 ps, +0.3993 ps; left out of the fit: -1e-11 s (beyond -0.3993 ps), -1e-12 s (beyond -0.3993 ps), -1e-13 s (near +0.3993 ps), +1e-11 s (beyond +0.3993 ps), +1e-12 s (beyond +0.3993 ps), +1e-13 s (near +0.3993 ps)
+- fermata__srnor_1 at ff_027C_1v95: other flips at -0.3993 ps, +0.3993 ps; left out of the fit: -1e-11 s (beyond -0.3993 ps), -1e-12 s (beyond -0.3993 ps), -1e-13 s (near -0.3993 ps), +1e-11 s (beyond +0.3993 ps), +1e-12 s (beyond +0.3993 ps), +1e-13 s (near +0.3993 ps)
 - fermata__srnor_1 at ff_125C_1v95: other flips at -0.5460 ps, +0.5460 ps; left out of the fit: -1e-11 s (beyond -0.5460 ps), -1e-12 s (beyond -0.5460 ps), -1e-13 s (near -0.5460 ps), +1e-11 s (beyond +0.5460 ps), +1e-12 s (beyond +0.5460 ps), +1e-13 s (near +0.5460 ps)
 
 ### fermata__srnand_1 (gate sky130_fd_sc_hd__nand2_2)
