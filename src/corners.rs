@@ -112,6 +112,14 @@ fn check_corners(corners: &[Corner]) -> Result<(), String> {
     Ok(())
 }
 
+/// No corner in both locked files
+fn apart(kit: &[Corner], others: &[Corner]) -> Result<(), String> {
+    match others.iter().find(|c| kit.iter().any(|k| k.name == c.name)) {
+        Some(c) => Err(format!("corner {} stands in both {LIMITS_FILE} and {CORNERS_FILE}", c.name)),
+        None => Ok(()),
+    }
+}
+
 impl LimitsFile {
     pub fn read(path: &Path) -> Result<LimitsFile, String> {
         Self::parse(&read_text(path)?).map_err(|e| format!("{}: {e}", path.display()))
@@ -156,9 +164,7 @@ impl Locked {
     }
 
     pub fn join(limits: LimitsFile, others: CornersFile) -> Result<Locked, String> {
-        if let Some(c) = others.corners.iter().find(|c| limits.corners.iter().any(|k| k.name == c.name)) {
-            return Err(format!("corner {} stands in both {LIMITS_FILE} and {CORNERS_FILE}", c.name));
-        }
+        apart(&limits.corners, &others.corners)?;
         let kit_corners = limits.corners.iter().map(|c| c.name.clone()).collect();
         let mut corners = limits.corners;
         corners.extend(others.corners);
@@ -171,6 +177,11 @@ impl Locked {
 
     pub fn is_kit_corner(&self, name: &str) -> bool {
         self.kit_corners.iter().any(|k| k == name)
+    }
+
+    /// The names of `select`
+    pub fn select_names(&self, only: &[String]) -> Result<Vec<String>, String> {
+        Ok(self.select(only)?.into_iter().map(|c| c.name).collect())
     }
 
     /// All corners when `only` is empty. An unknown name is an error.
@@ -259,9 +270,7 @@ pub fn configuration_corners(root: &Path, config: &Path) -> Result<Vec<String>, 
     if kit.is_empty() && others.is_empty() {
         return Err(format!("{} includes neither {LIMITS_FILE} nor {CORNERS_FILE}", config.display()));
     }
-    if let Some(c) = others.iter().find(|c| kit.iter().any(|k| k.name == c.name)) {
-        return Err(format!("corner {} stands in both {LIMITS_FILE} and {CORNERS_FILE}", c.name));
-    }
+    apart(&kit, &others)?;
 
     let defined: Vec<String> = kit.iter().chain(&others).map(|c| c.name.clone()).collect();
     if let Some((name, file, _)) = given.iter().find(|(n, _, _)| !defined.contains(n)) {

@@ -271,7 +271,7 @@ fn driver_waveform(root: &Path, build: &Path) -> Result<i32, String> {
 
 fn gates(build: &Path, corners: &[String]) -> Result<i32, String> {
     let root = std::env::current_dir().map_err(|e| e.to_string())?;
-    let corners: Vec<String> = Locked::read(&root)?.select(corners)?.into_iter().map(|c| c.name).collect();
+    let corners = Locked::read(&root)?.select_names(corners)?;
     let cells: Vec<String> = cells::load_library(&root)?.cells.into_iter().filter(|c| c.feedback.is_some()).map(|c| c.name).collect();
     print!("{}", fermata_check::bench::gate_table(build, &corners, &cells)?);
     Ok(0)
@@ -279,7 +279,7 @@ fn gates(build: &Path, corners: &[String]) -> Result<i32, String> {
 
 fn latches(build: &Path, corners: &[String]) -> Result<i32, String> {
     let root = std::env::current_dir().map_err(|e| e.to_string())?;
-    let corners: Vec<String> = Locked::read(&root)?.select(corners)?.into_iter().map(|c| c.name).collect();
+    let corners = Locked::read(&root)?.select_names(corners)?;
     let cells: Vec<String> = cells::load_library(&root)?.cells.into_iter().filter(|c| c.kind == cells::Kind::Latch && c.latch.is_some()).map(|c| c.name).collect();
     print!("{}", fermata_check::bench::latch_table(build, &corners, &cells)?);
     let pending_file = root.join("signoff/pending");
@@ -294,7 +294,7 @@ fn latches(build: &Path, corners: &[String]) -> Result<i32, String> {
 fn pending_list(file: &Path, corners: &[String]) -> Result<i32, String> {
     let root = std::env::current_dir().map_err(|e| e.to_string())?;
     let locked = Locked::read(&root)?;
-    let corners: Vec<String> = locked.select(corners)?.into_iter().map(|c| c.name).collect();
+    let corners = locked.select_names(corners)?;
     let latches: Vec<String> = cells::load_library(&root)?.cells.into_iter().filter(|c| c.kind == cells::Kind::Latch).map(|c| c.name).collect();
     Ok(if pending::run(file, &locked, &corners, &latches)? { 0 } else { 1 })
 }

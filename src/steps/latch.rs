@@ -166,7 +166,7 @@ enum Dest {
     Transfer,
     Pole,
     Nominal(usize, usize),
-    Start(usize, usize),
+    Start(usize),
     Bisect(usize),
     Point(usize, i8, i32),
     Flip(usize, usize),
@@ -177,7 +177,7 @@ impl Dest {
     fn pass(&self) -> Option<usize> {
         match *self {
             Dest::Transfer | Dest::Pole => None,
-            Dest::Nominal(h, _) | Dest::Start(h, _) | Dest::Bisect(h) | Dest::Point(h, _, _) | Dest::Flip(h, _) | Dest::Cit(h, _, _) => Some(h),
+            Dest::Nominal(h, _) | Dest::Start(h) | Dest::Bisect(h) | Dest::Point(h, _, _) | Dest::Flip(h, _) | Dest::Cit(h, _, _) => Some(h),
         }
     }
 }
@@ -192,8 +192,6 @@ struct FlipSearch {
 /// The pass at one largest timestep, while it runs
 struct Pass {
     h: LatchHalving,
-    nominal: [Option<LatchRun>; 2],
-    start: [Option<LatchRun>; 2],
     bisection: Option<Bisection>,
     cit: [EdgeSearch; 2],
     cit_started: bool,
@@ -207,8 +205,6 @@ impl Pass {
     fn new(tmax: f64) -> Pass {
         Pass {
             h: LatchHalving { tmax, ..Default::default() },
-            nominal: [None, None],
-            start: [None, None],
             bisection: None,
             cit: [EdgeSearch::new(), EdgeSearch::new()],
             cit_started: false,
@@ -321,7 +317,7 @@ impl<'a> LatchStudyStep<'a> {
         let tmax = u.passes[&h].h.tmax;
         let what = match d {
             Dest::Nominal(..) => "nominal".to_string(),
-            Dest::Start(..) => "start".to_string(),
+            Dest::Start(_) => "start".to_string(),
             Dest::Bisect(_) => "bisect".to_string(),
             Dest::Point(_, s, k) => format!("point{}{k}", if s < 0 { "-" } else { "+" }),
             Dest::Flip(_, i) => format!("flip{i}"),
@@ -343,8 +339,8 @@ impl<'a> LatchStudyStep<'a> {
         vec![
             self.run(ui, -study::NOMINAL_DELTA, RunKind::Full, Dest::Nominal(h, 0)),
             self.run(ui, study::NOMINAL_DELTA, RunKind::Full, Dest::Nominal(h, 1)),
-            self.run(ui, -study::START_DELTA, RunKind::Call, Dest::Start(h, 0)),
-            self.run(ui, study::START_DELTA, RunKind::Call, Dest::Start(h, 1)),
+            self.run(ui, -study::START_DELTA, RunKind::Call, Dest::Start(h)),
+            self.run(ui, study::START_DELTA, RunKind::Call, Dest::Start(h)),
         ]
     }
 
@@ -554,7 +550,7 @@ impl Step for LatchStudyStep<'_> {
         if !self.units[ui].passes.contains_key(&h) {
             return self.fail(ui, format!("{}: a run of pass {h}, which is not under way", result.id));
         }
-        let kind = if matches!(d, Dest::Start(..) | Dest::Bisect(_) | Dest::Flip(..)) { RunKind::Call } else { RunKind::Full };
+        let kind = if matches!(d, Dest::Start(_) | Dest::Bisect(_) | Dest::Flip(..)) { RunKind::Call } else { RunKind::Full };
         let run = match study::read_run(kind, delta, nand, vdd, &result.values, &key) {
             Ok(r) => r,
             Err(e) => return self.fail(ui, format!("{}: {e}", result.id)),
@@ -567,14 +563,12 @@ impl Step for LatchStudyStep<'_> {
                     return self.fail(ui, format!("{}: the nominal run at {:e} s did not resolve by the limit", result.id, run.delta));
                 }
                 p.h.t_pn[si] = run.t_p;
-                p.h.nominal.push(run.clone());
-                p.nominal[si] = Some(run);
+                p.h.nominal.push(run);
                 self.start_cit(ui, h)
             }
-            Dest::Start(_, si) => {
-                p.h.start.push(run.clone());
-                p.start[si] = Some(run);
-                let [Some(a), Some(b)] = &p.start else { return vec![] };
+            Dest::Start(_) => {
+                p.h.start.push(run);
+                let [a, b] = p.h.start.as_slice() else { return vec![] };
                 // Ends that agree mean that the latch's runs are not mirror images to 0.1 ps.
                 match Bisection::new(a, b) {
                     Ok(bis) => {
