@@ -147,7 +147,7 @@ ss_n40C_1v60.
 ## Figures
 
 The tables below are printed by `fermata-check latches` from build/char of `make signoff` at
-commit b18fc3d (2026-12-21, 12:34 to 12:43 UTC on 8 cores). Every job of that run came from the
+commit 91342b1 (2026-12-21, 13:06 to 13:15 UTC on 8 cores). Every job of that run came from the
 cache. The study's runs were made by `make signoff` at commit 67e4c79 (11:46 to 12:03 UTC), the
 first run of the study at reltol 1e-6, from ±0.1 ps and with the pole, and the two runs hold the
 same cache keys. The predicted rate and frequency are the gate's, from (4) and from (8a) and (8b)
