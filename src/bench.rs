@@ -295,6 +295,7 @@ mod tests {
             pulse_widths: vec![],
             arcs_left_out: vec![],
             latch: None,
+            model_latch: None,
         };
         let p = dir.join("char/tt_027C_1v80");
         std::fs::create_dir_all(&p).unwrap();

@@ -325,7 +325,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
     // Outputs
     let mut manifests: BTreeMap<String, Manifest> = corners
         .iter()
-        .map(|c| (c.name.clone(), Manifest { corner: c.name.clone(), run: run_info.clone(), source_tree: tree.clone(), written: vec![], left_out: vec![], csm_written: vec![], csm_left_out: vec![], arcs_left_out: vec![] }))
+        .map(|c| (c.name.clone(), Manifest { corner: c.name.clone(), run: run_info.clone(), source_tree: tree.clone(), written: vec![], left_out: vec![], csm_written: vec![], csm_left_out: vec![], arcs_left_out: vec![], model_latch_written: vec![], model_latch_left_out: vec![] }))
         .collect();
     for ((corner, cell), f) in &figures {
         let m = manifests.get_mut(corner).unwrap();

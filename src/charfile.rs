@@ -159,6 +159,34 @@ pub struct CellChar {
     /// A latch's transistor-level study (latch.rs)
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub latch: Option<LatchStudy>,
+    /// A latch built from its gate's models, against the transistor latch
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub model_latch: Option<ModelLatch>,
+}
+
+/// The latch built from its gate's written models at one corner (build/csm/CORNER/LATCH.sp), run
+/// through the transistor study's passes, and its errors against the transistor latch (%, s)
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq, Default)]
+pub struct ModelLatch {
+    /// Where build/csm/CORNER/LATCH.sp is written
+    pub written: bool,
+    /// Why it is not: its gate's model left out, a study that failed or a figure that missed, with
+    /// both errors
+    pub left_out: Option<String>,
+    /// The model latch's own study, where it ran
+    pub study: Option<LatchStudy>,
+    /// 100 |rate - transistor rate| / transistor rate, and the same for the frequency where the
+    /// transistor latch oscillates
+    pub rate_error_pct: Option<f64>,
+    pub frequency_error_pct: Option<f64>,
+    /// Whether the model latch's oscillates is the transistor latch's
+    pub oscillation_agrees: Option<bool>,
+    /// The larger of the rate error and the frequency error (where it counts), each over 5 %
+    pub worst_share: Option<f64>,
+    /// Seconds of its jobs before their first time point (reading the tables and the operating
+    /// point) and of their whole analyses, cached jobs not counted
+    pub setup_seconds: f64,
+    pub analysis_seconds: f64,
 }
 
 /// One run of decks/latch.sp at input timing δ (s)
@@ -404,6 +432,11 @@ pub struct Manifest {
     /// Arcs of written cells that their cell files leave out
     #[serde(default)]
     pub arcs_left_out: Vec<ManifestArc>,
+    /// Latches with a build/csm/CORNER/LATCH.sp, and those left out with both errors
+    #[serde(default)]
+    pub model_latch_written: Vec<String>,
+    #[serde(default)]
+    pub model_latch_left_out: Vec<LeftOut>,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]

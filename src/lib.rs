@@ -14,6 +14,7 @@ pub mod latch;
 pub mod lef;
 pub mod liberty;
 pub mod measure;
+pub mod model_latch;
 pub mod ngspice;
 pub mod nldm;
 pub mod paths;

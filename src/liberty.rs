@@ -663,6 +663,7 @@ mod tests {
             pulse_widths: vec![],
             arcs_left_out: vec![],
             latch: None,
+            model_latch: None,
         }
     }
 

@@ -112,6 +112,7 @@ fn library(build: &Path) -> PathBuf {
             pulse_widths: vec![],
             arcs_left_out: vec![],
             latch: None,
+            model_latch: None,
         };
         let area = cell_area(&root(), &cell.name, &cell.netlist, &pdk()).unwrap();
         let text = write_cell_library(&header, &corner, cell, &ch, area).unwrap();

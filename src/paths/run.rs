@@ -363,6 +363,8 @@ mod tests {
             csm_written: vec![],
             csm_left_out: vec![],
             arcs_left_out: vec![],
+            model_latch_written: vec![],
+            model_latch_left_out: vec![],
         }
     }
 

@@ -522,6 +522,7 @@ fn cell_char(cell: &Cell, u: &Unit, run: &RunInfo, path_limit_pct: Option<f64>) 
         pulse_widths,
         arcs_left_out,
         latch: None,
+        model_latch: None,
     })
 }
 
