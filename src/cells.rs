@@ -567,7 +567,7 @@ fn latch_instances(cell: &Cell, gate: &Cell, feedback: &str) -> Result<Vec<(Stri
 }
 
 /// Lines without comments, `+` continuations joined.
-fn logical_lines(text: &str) -> Vec<(usize, String)> {
+pub(crate) fn logical_lines(text: &str) -> Vec<(usize, String)> {
     let mut out: Vec<(usize, String)> = Vec::new();
     for (i, raw) in text.lines().enumerate() {
         let mut line = raw;

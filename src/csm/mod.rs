@@ -6,6 +6,7 @@
 
 pub mod capcheck;
 pub mod grid;
+pub mod latch_model;
 pub mod stages;
 pub mod writer;
 pub mod xspice;

@@ -47,7 +47,7 @@ pub fn write(model: &CellModel, csm_root: &Path, header: &[String]) -> Result<Pa
     Ok(sp)
 }
 
-fn plain(name: &str) -> bool {
+pub(super) fn plain(name: &str) -> bool {
     !name.is_empty() && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
 }
 
