@@ -3,7 +3,10 @@
 * the reset input's at t_r (alterparam), so that delta = t_r - t_s. Each edge is a half cosine
 * {{edge}} s long, from behavioural sources: they set no breakpoints, since two breakpoints 1e-18 s
 * apart stop ngspice with a timestep too small, and both edges meet the same largest step.
+* A model latch (build/csm/CORNER/LATCH.sp) needs no device models.
+*@begin kit
 .lib "{{models}}" {{process}}
+*@end kit
 .include "{{netlist}}"
 * At ngspice's default reltol (1e-3) a solver step of about 1 uV in V_Q - V_QN decides the winner
 * near a flip and flattens t_p there, which halving the largest step does not show. At 1e-6 the NOR

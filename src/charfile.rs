@@ -183,9 +183,9 @@ pub struct ModelLatch {
     pub oscillation_agrees: Option<bool>,
     /// The larger of the rate error and the frequency error (where it counts), each over 5 %
     pub worst_share: Option<f64>,
-    /// Seconds of its jobs before their first time point (reading the tables and the operating
-    /// point) and of their whole analyses, cached jobs not counted
-    pub setup_seconds: f64,
+    /// Seconds of its runs spent reading the tables (its read job's analysis, an operating point,
+    /// once a run) and of the runs' whole analyses, cached runs as their entries give them
+    pub setup_seconds: Option<f64>,
     pub analysis_seconds: f64,
 }
 

@@ -9,9 +9,9 @@
 // `!(a < b)` also holds for NaN, which is meant.
 #![allow(clippy::neg_cmp_op_on_partial_ord)]
 
-use crate::charfile::{FlipLeftOut, FlipReason, LatchHalving, LatchPole, LatchRun, LatchStudy};
+use crate::charfile::{Flip, FlipLeftOut, FlipReason, LatchHalving, LatchPoint, LatchPole, LatchRun, LatchStudy};
 use crate::measure::Edge;
-use crate::ngspice::job::Split;
+use crate::ngspice::job::{Measure, Split, Stop};
 use serde::{Deserialize, Serialize};
 
 /// Each input edge (s)
@@ -172,6 +172,267 @@ pub fn read_run(kind: RunKind, delta: f64, nand: bool, vdd: f64, values: &std::c
         run.t_p = Some(t_out - first_input_crossing());
     }
     Ok(run)
+}
+
+/// The stop condition and measures of a run on outputs `q` and `qn`, with `v_m` the level of the
+/// crossings. A Full run measures each output's last entry into the region it moves to (90 %
+/// rising, 10 % falling for a NAND latch) and V_Q's crossings of `v_m` with the hysteresis; the
+/// first input's crossing is the edge's own (first_input_crossing).
+pub fn run_spec(q: &str, qn: &str, nand: bool, vdd: f64, v_m: f64, kind: RunKind) -> (Stop, Vec<Measure>) {
+    let (lo, hi) = ((1.0 - REGION_SHARE) * vdd, REGION_SHARE * vdd);
+    let (q, qn) = (format!("v({q})"), format!("v({qn})"));
+    let stop = Stop { after: 0.0, reach: vec![], split: Some(split(&q, &qn, nand, vdd, kind)), end_is_limit: true };
+    let mut measures = vec![Measure::Last { name: "q_end".into(), vec: q.clone() }, Measure::Last { name: "qn_end".into(), vec: qn.clone() }];
+    if kind == RunKind::Full {
+        let (out_edge, out_level) = if nand { (Edge::Fall, lo) } else { (Edge::Rise, hi) };
+        let h = HYSTERESIS_SHARE * vdd;
+        measures.extend([
+            Measure::LastReach { name: "q_in".into(), vec: q.clone(), edge: out_edge, level: out_level, after: RELEASE },
+            Measure::LastReach { name: "qn_in".into(), vec: qn, edge: out_edge, level: out_level, after: RELEASE },
+            Measure::Crossings { name: "crossings".into(), vec: q.clone(), level: v_m, hysteresis: h, after: RELEASE },
+            Measure::RisingPeriod { name: "period".into(), vec: q, level: v_m, hysteresis: h, after: RELEASE },
+        ]);
+    }
+    (stop, measures)
+}
+
+/// What a run of a pass is for
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub enum Purpose {
+    /// t_pn at -NOMINAL_DELTA (0) and +NOMINAL_DELTA (1)
+    Nominal(usize),
+    Start,
+    Bisect,
+    Point(i8, i32),
+    /// A bisection for the pass's i-th other flip
+    Flip(usize),
+    /// An edge search of the critical input timing (0 below δ0, 1 above) at its offset
+    Cit(usize, f64),
+}
+
+impl Purpose {
+    pub fn kind(&self) -> RunKind {
+        match self {
+            Purpose::Start | Purpose::Bisect | Purpose::Flip(_) => RunKind::Call,
+            _ => RunKind::Full,
+        }
+    }
+
+    /// For job names and logs
+    pub fn label(&self) -> String {
+        match *self {
+            Purpose::Nominal(_) => "nominal".into(),
+            Purpose::Start => "start".into(),
+            Purpose::Bisect => "bisect".into(),
+            Purpose::Point(s, k) => format!("point{}{k}", if s < 0 { "-" } else { "+" }),
+            Purpose::Flip(i) => format!("flip{i}"),
+            Purpose::Cit(s, _) => format!("cit{s}"),
+        }
+    }
+}
+
+/// A run that a pass asks for
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Request {
+    pub purpose: Purpose,
+    pub delta: f64,
+}
+
+/// A bisection for another flip between two t_p points of one side
+#[derive(Debug, Clone)]
+struct FlipSearch {
+    side: i8,
+    bisection: Bisection,
+    runs: Vec<LatchRun>,
+}
+
+/// One pass at one largest timestep: the nominal runs at ±NOMINAL_DELTA, the bisection for δ0
+/// from ±START_DELTA, then the t_p points and both edges of the critical input timing, then a
+/// bisection for each other flip among the points. It says which runs come next from the runs
+/// so far, in whatever order they come back, so that the transistor study can run them at once
+/// on many workers and the model latch one after another in one transient.
+#[derive(Debug, Clone)]
+pub struct Pass {
+    h: LatchHalving,
+    bisection: Option<Bisection>,
+    cit: [EdgeSearch; 2],
+    cit_started: bool,
+    cit_done: [bool; 2],
+    points_due: usize,
+    /// None until every point is in
+    flips: Option<Vec<FlipSearch>>,
+}
+
+impl Pass {
+    pub fn new(tmax: f64) -> Pass {
+        Pass {
+            h: LatchHalving { tmax, ..Default::default() },
+            bisection: None,
+            cit: [EdgeSearch::new(), EdgeSearch::new()],
+            cit_started: false,
+            cit_done: [false; 2],
+            points_due: 0,
+            flips: None,
+        }
+    }
+
+    pub fn tmax(&self) -> f64 {
+        self.h.tmax
+    }
+
+    /// The nominal runs for t_pn and the bisection's first bracket
+    pub fn first(&self) -> Vec<Request> {
+        vec![
+            Request { purpose: Purpose::Nominal(0), delta: -NOMINAL_DELTA },
+            Request { purpose: Purpose::Nominal(1), delta: NOMINAL_DELTA },
+            Request { purpose: Purpose::Start, delta: -START_DELTA },
+            Request { purpose: Purpose::Start, delta: START_DELTA },
+        ]
+    }
+
+    /// A run back, and the runs that follow from it
+    pub fn take(&mut self, purpose: Purpose, run: LatchRun) -> Result<Vec<Request>, String> {
+        match purpose {
+            Purpose::Nominal(si) => {
+                if !run.resolved {
+                    return Err(format!("the nominal run at {:e} s did not resolve by the limit", run.delta));
+                }
+                self.h.t_pn[si] = run.t_p;
+                self.h.nominal.push(run);
+                Ok(self.start_cit())
+            }
+            Purpose::Start => {
+                self.h.start.push(run);
+                let [a, b] = self.h.start.as_slice() else { return Ok(vec![]) };
+                // Ends that agree mean that the latch's runs are not mirror images to 0.1 ps.
+                let bisection = Bisection::new(a, b)?;
+                let mid = bisection.next();
+                self.bisection = Some(bisection);
+                Ok(match mid {
+                    Some(m) => vec![Request { purpose: Purpose::Bisect, delta: m }],
+                    None => self.after_bisection(),
+                })
+            }
+            Purpose::Bisect => {
+                let b = self.bisection.as_mut().ok_or("a bisection run before the bisection started")?;
+                b.take(&run)?;
+                let next = b.next();
+                self.h.bisection_runs.push(run);
+                Ok(match next {
+                    Some(m) => vec![Request { purpose: Purpose::Bisect, delta: m }],
+                    None => self.after_bisection(),
+                })
+            }
+            Purpose::Point(side, exponent) => {
+                self.h.points.push(LatchPoint { side, exponent, run });
+                self.points_due = self.points_due.checked_sub(1).ok_or("a t_p point that was not asked for")?;
+                if self.points_due > 0 {
+                    return Ok(vec![]);
+                }
+                self.start_flips()
+            }
+            Purpose::Flip(i) => {
+                let f = self.flips.as_mut().and_then(|f| f.get_mut(i)).ok_or("a run for a flip that is not sought")?;
+                f.bisection.take(&run)?;
+                f.runs.push(run);
+                Ok(f.bisection.next().map(|m| Request { purpose: Purpose::Flip(i), delta: m }).into_iter().collect())
+            }
+            Purpose::Cit(si, x) => {
+                let t_pn = self.h.t_pn[si].ok_or("no t_pn")?;
+                self.cit[si].take(x, if run.resolved { run.t_p } else { None }, t_pn);
+                self.h.cit_runs.push(run);
+                match self.cit[si].next() {
+                    Some(x) => {
+                        let d0 = self.h.delta0.ok_or("no delta0")?;
+                        Ok(vec![Request { purpose: Purpose::Cit(si, x), delta: d0 + cit_sign(si) * x }])
+                    }
+                    None => {
+                        self.cit_done[si] = true;
+                        Ok(vec![])
+                    }
+                }
+            }
+        }
+    }
+
+    /// After the bisection: the t_p points, and the edge searches once t_pn is in
+    fn after_bisection(&mut self) -> Vec<Request> {
+        let b = self.bisection.as_ref().unwrap();
+        let d0 = b.delta0();
+        self.h.delta0 = Some(d0);
+        self.h.bracket = Some(b.bracket());
+        self.h.bisection_steps = b.steps;
+        self.h.unresolved_at = b.unresolved_at;
+        self.points_due = 2 * OFFSET_EXPONENTS.len();
+        let mut out = vec![];
+        for side in [-1i8, 1] {
+            for k in OFFSET_EXPONENTS {
+                out.push(Request { purpose: Purpose::Point(side, k), delta: d0 + side as f64 * 10f64.powi(-k) });
+            }
+        }
+        out.extend(self.start_cit());
+        out
+    }
+
+    /// The first run of each edge search, once δ0 and both t_pn are in
+    fn start_cit(&mut self) -> Vec<Request> {
+        if self.cit_started || self.h.delta0.is_none() || self.h.t_pn.iter().any(|t| t.is_none()) {
+            return vec![];
+        }
+        self.cit_started = true;
+        let d0 = self.h.delta0.unwrap();
+        (0..2)
+            .map(|si| {
+                let x = self.cit[si].next().expect("a new edge search has a first offset");
+                Request { purpose: Purpose::Cit(si, x), delta: d0 + cit_sign(si) * x }
+            })
+            .collect()
+    }
+
+    /// Once every point is in: a bisection for each other flip among them
+    fn start_flips(&mut self) -> Result<Vec<Request>, String> {
+        let mut searches = vec![];
+        for (side, inner, outer) in flip_brackets(&self.h)? {
+            let goal = BISECT_WIDTH.max(FLIP_SHARE * (outer.delta - inner.delta).abs());
+            let bisection = Bisection::to_width(&inner, &outer, goal).map_err(|e| format!("another flip: {e}"))?;
+            searches.push(FlipSearch { side, bisection, runs: vec![] });
+        }
+        let out = searches.iter().enumerate().filter_map(|(i, f)| Some(Request { purpose: Purpose::Flip(i), delta: f.bisection.next()? })).collect();
+        self.flips = Some(searches);
+        Ok(out)
+    }
+
+    /// Every point, flip and edge is in.
+    pub fn done(&self) -> bool {
+        self.points_due == 0 && self.flips.as_ref().is_some_and(|f| f.iter().all(|s| s.bisection.done())) && self.cit_done.iter().all(|d| *d)
+    }
+
+    /// The halving: the points that leave its fit for other flips, and its own τ_m
+    pub fn finish(mut self) -> LatchHalving {
+        self.h.cit_edges = [Some(self.cit[0].edge()), Some(self.cit[1].edge())];
+        self.h.points.sort_by_key(|q| (q.side, q.exponent));
+        self.h.flips = self
+            .flips
+            .take()
+            .unwrap_or_default()
+            .into_iter()
+            .map(|f| Flip { side: f.side, delta: f.bisection.delta0(), bracket: f.bisection.bracket(), steps: f.bisection.steps, runs: f.runs })
+            .collect();
+        self.h.flips.sort_by(|a, b| a.delta.total_cmp(&b.delta));
+        let deltas: Vec<f64> = self.h.flips.iter().map(|f| f.delta).collect();
+        self.h.flip_left_out = flip_left_out(&self.h, &deltas);
+        let out = self.h.flip_left_out.clone();
+        self.h.tau_m = fit_sides(&self.h, &|side, k| !out.iter().any(|l| l.side == side && l.exponent == k)).ok().map(|f| 0.5 * (f[0].0 + f[1].0));
+        self.h
+    }
+}
+
+fn cit_sign(si: usize) -> f64 {
+    if si == 0 {
+        -1.0
+    } else {
+        1.0
+    }
 }
 
 /// Bisection on δ between two runs that resolved to opposite states

@@ -32,6 +32,9 @@ pub struct Circuit {
     pub name: String,
     pub lines: Vec<String>,
     pub sha: String,
+    /// The scheduling estimate of loading it (core-seconds): LOAD_COST_ESTIMATE where it loads the
+    /// kit's models
+    pub load_estimate: f64,
 }
 
 impl Circuit {
@@ -46,7 +49,13 @@ impl Circuit {
     pub fn with_tables(name: &str, text: &str, base: &Path, tables: Option<&Path>) -> Result<Circuit, String> {
         let expanded = super::cache::expand_with_tables(text, base, tables).map_err(|e| format!("circuit {name}: {e}"))?;
         let lines = text.lines().map(|l| super::cache::absolute_include(l, base)).collect();
-        Ok(Circuit { name: name.to_string(), lines, sha: sha256_hex(expanded.as_bytes()) })
+        Ok(Circuit { name: name.to_string(), lines, sha: sha256_hex(expanded.as_bytes()), load_estimate: LOAD_COST_ESTIMATE })
+    }
+
+    /// The same circuit with a load that costs `seconds`, for a circuit without the kit's models
+    pub fn loading_in(mut self, seconds: f64) -> Circuit {
+        self.load_estimate = seconds;
+        self
     }
 }
 
@@ -557,7 +566,8 @@ impl Pool {
                 let on = self.workers_on(sha);
                 // A worker that is about to be retired from this slot does not count.
                 let on = on - usize::from(matches!(&self.slots[slot], Some(w) if &w.circuit == sha));
-                let worth = on == 0 || cost / (on as f64 + 1.0) > SPREAD_LOADS * LOAD_COST_ESTIMATE;
+                let load = self.circuits.get(sha).map_or(LOAD_COST_ESTIMATE, |c| c.load_estimate);
+                let worth = on == 0 || cost / (on as f64 + 1.0) > SPREAD_LOADS * load;
                 if !worth {
                     continue;
                 }

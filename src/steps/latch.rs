@@ -8,12 +8,11 @@
 use super::gate::{idle_level, transfer_circuit, Kit, TransferSearch};
 use super::{failure_text, Ctx, Step, Tagged};
 use crate::cells::Cell;
-use crate::charfile::{Flip, LatchHalving, LatchPoint, LatchRun, LatchStudy};
+use crate::charfile::{LatchHalving, LatchStudy};
 use crate::corners::Corner;
 use crate::deck;
-use crate::latch::{self as study, Bisection, EdgeSearch, RunKind};
-use crate::measure::Edge;
-use crate::ngspice::job::{Job, Measure, Stop, Sweep};
+use crate::latch::{self as study, Purpose, Request, RunKind};
+use crate::ngspice::job::{Job, Measure, Sweep};
 use crate::ngspice::pool::{Circuit, Outcome, PoolJob};
 use crate::nldm::num;
 use std::path::Path;
@@ -43,6 +42,31 @@ impl LatchNodes {
 /// The corner's name is in the title, so that each corner is a circuit of its own and the pool
 /// gives each corner's runs, which mostly follow one another, a worker of their own.
 pub fn latch_circuit(root: &Path, models: &Path, cell: &Cell, corner: &str, process: &str, vdd: f64, loads: &[(&str, f64)]) -> Result<Circuit, String> {
+    let text = latch_deck(root, models, cell, corner, process, vdd, loads, None)?;
+    Circuit::new(&format!("{}/{corner}/latch", cell.name), &text, root)
+}
+
+/// The model latch in decks/latch.sp: `netlist` (build/csm/CORNER/LATCH.sp) holds `subckt`,
+/// whose tables are named from `csm_root`. The kit's models are not loaded.
+pub fn model_latch_circuit(root: &Path, cell: &Cell, corner: &str, vdd: f64, netlist: &Path, subckt: &str, csm_root: &Path) -> Result<Circuit, String> {
+    let model = ModelDeck { netlist, subckt };
+    let text = latch_deck(root, Path::new(""), cell, corner, "", vdd, &[], Some(&model))?;
+    // Without the kit a load takes a small part of a second, and each analysis reads the tables.
+    Ok(Circuit::with_tables(&format!("{}/{corner}/model_latch", cell.name), &text, root, Some(csm_root))?.loading_in(MODEL_LOAD_SECONDS))
+}
+
+/// Scheduling estimates for a model latch: a load, and the table reading of each run (core-seconds)
+pub const MODEL_LOAD_SECONDS: f64 = 0.2;
+pub const MODEL_READ_SECONDS: f64 = 1.5;
+
+/// The model latch's netlist and subcircuit
+struct ModelDeck<'a> {
+    netlist: &'a Path,
+    subckt: &'a str,
+}
+
+#[allow(clippy::too_many_arguments)]
+fn latch_deck(root: &Path, models: &Path, cell: &Cell, corner: &str, process: &str, vdd: f64, loads: &[(&str, f64)], model: Option<&ModelDeck>) -> Result<String, String> {
     let (n, mut v) = latch_values(root, models, cell, corner, process, vdd)?;
     let t = deck::read_template(root, "latch.sp")?;
     let (active, idle) = if n.nand { (0.0, vdd) } else { (vdd, 0.0) };
@@ -66,8 +90,15 @@ pub fn latch_circuit(root: &Path, models: &Path, cell: &Cell, corner: &str, proc
         blocks.push([("node", node), ("load", num(*c))].into_iter().collect());
     }
     v.blocks.insert("load", blocks);
-    let text = deck::fill_blocks(&t, &v).map_err(|e| format!("decks/latch.sp: {e}"))?;
-    Circuit::new(&format!("{}/{corner}/latch", cell.name), &text, root)
+    match model {
+        None => v.blocks.insert("kit", vec![Default::default()]),
+        Some(m) => {
+            v.single.insert("netlist", m.netlist.display().to_string());
+            v.single.insert("cell", m.subckt.to_string());
+            v.blocks.insert("kit", vec![])
+        }
+    };
+    deck::fill_blocks(&t, &v).map_err(|e| format!("decks/latch.sp: {e}"))
 }
 
 /// decks/pole.sp filled for one latch at one corner: the inputs released, both outputs started at
@@ -127,96 +158,32 @@ fn read_pole(result: &crate::ngspice::job::JobResult, key: &str) -> Result<PoleR
     Ok(PoleRun { v_q: get("q_op")?, v_qn: get("qn_op")?, poles: re.iter().copied().zip(im.iter().copied()).collect(), key: key.to_string() })
 }
 
-/// The job of one run at δ (s) with the largest step `tmax` (s). A Full run measures each output's
-/// last entry into the region it moves to (90 % rising, 10 % falling for a NAND latch) and V_Q's
-/// crossings of `v_m` with the hysteresis; the first input's crossing is the edge's own
-/// (latch::first_input_crossing).
+/// The job of one run at δ (s) with the largest step `tmax` (s), as latch::run_spec measures it
 #[allow(clippy::too_many_arguments)]
 pub fn run_job(id: &str, temp: f64, vdd: f64, n: &LatchNodes, v_m: f64, delta: f64, tmax: f64, kind: RunKind) -> Job {
     let (ts, tr) = study::release_times(delta);
-    let (lo, hi) = ((1.0 - study::REGION_SHARE) * vdd, study::REGION_SHARE * vdd);
-    let (q, qn) = (format!("v({})", n.q), format!("v({})", n.qn));
-    let split = study::split(&q, &qn, n.nand, vdd, kind);
-    let mut measures = vec![Measure::Last { name: "q_end".into(), vec: q.clone() }, Measure::Last { name: "qn_end".into(), vec: qn.clone() }];
-    if kind == RunKind::Full {
-        let (out_edge, out_level) = if n.nand { (Edge::Fall, lo) } else { (Edge::Rise, hi) };
-        let h = study::HYSTERESIS_SHARE * vdd;
-        measures.extend([
-            Measure::LastReach { name: "q_in".into(), vec: q.clone(), edge: out_edge, level: out_level, after: study::RELEASE },
-            Measure::LastReach { name: "qn_in".into(), vec: qn, edge: out_edge, level: out_level, after: study::RELEASE },
-            Measure::Crossings { name: "crossings".into(), vec: q.clone(), level: v_m, hysteresis: h, after: study::RELEASE },
-            Measure::RisingPeriod { name: "period".into(), vec: q, level: v_m, hysteresis: h, after: study::RELEASE },
-        ]);
-    }
+    let (stop, measures) = study::run_spec(&n.q, &n.qn, n.nand, vdd, v_m, kind);
     Job {
         id: id.to_string(),
         temp,
         alterparams: vec![("t_s".into(), ts), ("t_r".into(), tr)],
         alters: vec![],
         analysis: format!("tran {} {} 0 {}", num(tmax), num(study::end_time()), num(tmax)),
-        stop: Some(Stop { after: 0.0, reach: vec![], split: Some(split), end_is_limit: true }),
+        stop: Some(stop),
         measures,
         sweeps: vec![],
+       
     }
 }
 
-/// What a run is for, with its pass where it has one
+/// What a run is for: the transfer, the pole, or a run of pass h
 #[derive(Debug, Clone, Copy)]
 enum Dest {
     Transfer,
     Pole,
-    Nominal(usize, usize),
-    Start(usize),
-    Bisect(usize),
-    Point(usize, i8, i32),
-    Flip(usize, usize),
-    Cit(usize, usize, f64),
-}
-
-impl Dest {
-    fn pass(&self) -> Option<usize> {
-        match *self {
-            Dest::Transfer | Dest::Pole => None,
-            Dest::Nominal(h, _) | Dest::Start(h) | Dest::Bisect(h) | Dest::Point(h, _, _) | Dest::Flip(h, _) | Dest::Cit(h, _, _) => Some(h),
-        }
-    }
-}
-
-/// A bisection for another flip between two t_p points of one side
-struct FlipSearch {
-    side: i8,
-    bisection: Bisection,
-    runs: Vec<LatchRun>,
-}
-
-/// The pass at one largest timestep, while it runs
-struct Pass {
-    h: LatchHalving,
-    bisection: Option<Bisection>,
-    cit: [EdgeSearch; 2],
-    cit_started: bool,
-    cit_done: [bool; 2],
-    points_due: usize,
-    /// None until every point is in
-    flips: Option<Vec<FlipSearch>>,
-}
-
-impl Pass {
-    fn new(tmax: f64) -> Pass {
-        Pass {
-            h: LatchHalving { tmax, ..Default::default() },
-            bisection: None,
-            cit: [EdgeSearch::new(), EdgeSearch::new()],
-            cit_started: false,
-            cit_done: [false; 2],
-            points_due: 0,
-            flips: None,
-        }
-    }
-
-    fn flips_done(&self) -> bool {
-        self.flips.as_ref().is_some_and(|f| f.iter().all(|s| s.bisection.done()))
-    }
+    /// A model latch's operating point alone, whose analysis is mostly the reading of its tables
+    Read,
+    Run(usize, Purpose),
 }
 
 /// pz's operating point and poles, as its job gave them
@@ -232,15 +199,21 @@ struct Unit {
     corner: Corner,
     nodes: LatchNodes,
     latch: Circuit,
-    transfer: Circuit,
-    pole: Circuit,
+    /// The gate's transfer and the pole, for the transistor latch; a model latch takes V_m from
+    /// the transistor latch's study and has no pole
+    transfer: Option<Circuit>,
+    pole: Option<Circuit>,
     search: TransferSearch,
     study: LatchStudy,
     /// Passes under way, and those done but not yet in the study, by index
-    passes: std::collections::BTreeMap<usize, Pass>,
+    passes: std::collections::BTreeMap<usize, study::Pass>,
     done: std::collections::BTreeMap<usize, LatchHalving>,
     failure: Option<String>,
     pole_run: Result<Option<PoleRun>, String>,
+    /// The model latch's read job's analysis, and every run's analysis, cached ones too
+    read_seconds: Option<f64>,
+    run_seconds: f64,
+    runs: usize,
 }
 
 pub struct LatchStudyStep<'a> {
@@ -249,6 +222,8 @@ pub struct LatchStudyStep<'a> {
     /// Each tag's unit, what the run is for and its δ
     dest: Vec<(usize, Dest, f64)>,
     circuits: usize,
+    /// "latch" or "model_latch", in job names and the run's statistics
+    name: &'static str,
 }
 
 impl<'a> LatchStudyStep<'a> {
@@ -277,18 +252,51 @@ impl<'a> LatchStudyStep<'a> {
                     corner: c.clone(),
                     nodes: nodes.clone(),
                     latch,
-                    transfer,
-                    pole,
+                    transfer: Some(transfer),
+                    pole: Some(pole),
                     search: TransferSearch::new(vdd),
                     study: s,
                     passes: Default::default(),
                     done: Default::default(),
                     failure: None,
                     pole_run: Ok(None),
+                    read_seconds: None,
+                    run_seconds: 0.0,
+                    runs: 0,
                 });
             }
         }
-        Ok(LatchStudyStep { cells: ctx.cells, units, dest: vec![], circuits: loaded.len() })
+        Ok(LatchStudyStep { cells: ctx.cells, units, dest: vec![], circuits: loaded.len(), name: "latch" })
+    }
+
+    /// The same study on model latches: each (cell index, corner, circuit from
+    /// model_latch_circuit, the transistor latch's study), at V_m of that study
+    pub fn for_models(cells: &'a [&'a Cell], models: Vec<(usize, Corner, Circuit, &LatchStudy)>) -> Result<LatchStudyStep<'a>, String> {
+        let mut units = vec![];
+        for (ci, corner, latch, transistor) in models {
+            let cell = cells[ci];
+            let v_m = transistor.v_m.ok_or_else(|| format!("{} at {}: the transistor latch's study has no V_m", cell.name, corner.name))?;
+            let study = LatchStudy { gate: transistor.gate.clone(), v_m: Some(v_m), ..Default::default() };
+            units.push(Unit {
+                cell: ci,
+                nodes: LatchNodes::of(cell)?,
+                search: TransferSearch::new(corner.vdd),
+                corner,
+                latch,
+                transfer: None,
+                pole: None,
+                study,
+                passes: Default::default(),
+                done: Default::default(),
+                failure: None,
+                pole_run: Ok(None),
+                read_seconds: None,
+                run_seconds: 0.0,
+                runs: 0,
+            });
+        }
+        let circuits = units.len();
+        Ok(LatchStudyStep { cells, units, dest: vec![], circuits, name: "model_latch" })
     }
 
     fn tag(&mut self, ui: usize, d: Dest, delta: f64) -> u64 {
@@ -300,48 +308,57 @@ impl<'a> LatchStudyStep<'a> {
         let u = &self.units[ui];
         let id = format!("{}/{}/latch/transfer", u.corner.name, self.cells[u.cell].name);
         let job = u.search.job(&id, u.corner.temp);
-        let pj = PoolJob { circuit: u.transfer.clone(), job, cost: 1.0 };
+        let pj = PoolJob { circuit: u.transfer.clone().expect("a transfer job of a transistor latch"), job, cost: 1.0 };
         (pj, self.tag(ui, Dest::Transfer, f64::NAN))
     }
 
     fn pole_job(&mut self, ui: usize, v_m: f64) -> Tagged {
         let u = &self.units[ui];
         let id = format!("{}/{}/latch/pole", u.corner.name, self.cells[u.cell].name);
-        let pj = PoolJob { circuit: u.pole.clone(), job: pole_job(&id, u.corner.temp, &u.nodes, v_m), cost: 1.0 };
+        let pj = PoolJob { circuit: u.pole.clone().expect("a pole job of a transistor latch"), job: pole_job(&id, u.corner.temp, &u.nodes, v_m), cost: 1.0 };
         (pj, self.tag(ui, Dest::Pole, f64::NAN))
     }
 
-    fn run(&mut self, ui: usize, delta: f64, kind: RunKind, d: Dest) -> Tagged {
+    fn read_job(&mut self, ui: usize) -> Tagged {
         let u = &self.units[ui];
-        let h = d.pass().expect("a latch run belongs to a pass");
-        let tmax = u.passes[&h].h.tmax;
-        let what = match d {
-            Dest::Nominal(..) => "nominal".to_string(),
-            Dest::Start(_) => "start".to_string(),
-            Dest::Bisect(_) => "bisect".to_string(),
-            Dest::Point(_, s, k) => format!("point{}{k}", if s < 0 { "-" } else { "+" }),
-            Dest::Flip(_, i) => format!("flip{i}"),
-            Dest::Cit(_, s, _) => format!("cit{s}"),
-            Dest::Transfer | Dest::Pole => unreachable!(),
+        let id = format!("{}/{}/{}/read", u.corner.name, self.cells[u.cell].name, self.name);
+        let job = Job {
+            id,
+            temp: u.corner.temp,
+            alterparams: vec![],
+            alters: vec![],
+            analysis: "op".into(),
+            stop: None,
+            measures: vec![Measure::Last { name: "q_op".into(), vec: format!("v({})", u.nodes.q) }],
+            sweeps: vec![],
         };
-        let id = format!("{}/{}/latch/h{h}/{what}/{delta:e}", u.corner.name, self.cells[u.cell].name);
-        let job = run_job(&id, u.corner.temp, u.corner.vdd, &u.nodes, u.study.v_m.unwrap_or(f64::NAN), delta, tmax, kind);
-        // Scheduling only: about 10 ns of simulated time at 60 us a point
-        let cost = 1e-8 / tmax * 6e-5;
-        let pj = PoolJob { circuit: u.latch.clone(), job, cost };
-        (pj, self.tag(ui, d, delta))
+        let pj = PoolJob { circuit: u.latch.clone(), job, cost: 1.0 };
+        (pj, self.tag(ui, Dest::Read, f64::NAN))
     }
 
-    /// Pass h at its largest step: the nominal runs for t_pn and the bisection's first bracket
+    /// Each model latch's (cell index, corner, seconds of its read job's analysis, seconds of its
+    /// runs' analyses and their count, cached runs too)
+    pub fn reads(&self) -> Vec<(usize, String, Option<f64>, f64, usize)> {
+        self.units.iter().filter(|u| u.transfer.is_none()).map(|u| (u.cell, u.corner.name.clone(), u.read_seconds, u.run_seconds, u.runs)).collect()
+    }
+
+    fn run(&mut self, ui: usize, h: usize, r: Request) -> Tagged {
+        let u = &self.units[ui];
+        let tmax = u.passes[&h].tmax();
+        let id = format!("{}/{}/{}/h{h}/{}/{:e}", u.corner.name, self.cells[u.cell].name, self.name, r.purpose.label(), r.delta);
+        let job = run_job(&id, u.corner.temp, u.corner.vdd, &u.nodes, u.study.v_m.unwrap_or(f64::NAN), r.delta, tmax, r.purpose.kind());
+        // Scheduling only: about 10 ns of simulated time at 60 us a point, and a model latch's tables
+        let cost = 1e-8 / tmax * 6e-5 + if u.transfer.is_none() { MODEL_READ_SECONDS } else { 0.0 };
+        let pj = PoolJob { circuit: u.latch.clone(), job, cost };
+        (pj, self.tag(ui, Dest::Run(h, r.purpose), r.delta))
+    }
+
+    /// Pass h at its largest step
     fn start_pass(&mut self, ui: usize, h: usize) -> Vec<Tagged> {
-        let tmax = study::FIRST_TMAX / 2f64.powi(h as i32);
-        self.units[ui].passes.insert(h, Pass::new(tmax));
-        vec![
-            self.run(ui, -study::NOMINAL_DELTA, RunKind::Full, Dest::Nominal(h, 0)),
-            self.run(ui, study::NOMINAL_DELTA, RunKind::Full, Dest::Nominal(h, 1)),
-            self.run(ui, -study::START_DELTA, RunKind::Call, Dest::Start(h)),
-            self.run(ui, study::START_DELTA, RunKind::Call, Dest::Start(h)),
-        ]
+        let pass = study::Pass::new(study::FIRST_TMAX / 2f64.powi(h as i32));
+        let first = pass.first();
+        self.units[ui].passes.insert(h, pass);
+        first.into_iter().map(|r| self.run(ui, h, r)).collect()
     }
 
     fn fail(&mut self, ui: usize, e: String) -> Vec<Tagged> {
@@ -352,102 +369,15 @@ impl<'a> LatchStudyStep<'a> {
         vec![]
     }
 
-    /// After the bisection: the t_p points, and the edge searches once t_pn is in
-    fn after_bisection(&mut self, ui: usize, h: usize) -> Vec<Tagged> {
-        let p = self.units[ui].passes.get_mut(&h).unwrap();
-        let b = p.bisection.as_ref().unwrap();
-        let d0 = b.delta0();
-        p.h.delta0 = Some(d0);
-        p.h.bracket = Some(b.bracket());
-        p.h.bisection_steps = b.steps;
-        p.h.unresolved_at = b.unresolved_at;
-        p.points_due = 2 * study::OFFSET_EXPONENTS.len();
-        let mut jobs = vec![];
-        for side in [-1i8, 1] {
-            for k in study::OFFSET_EXPONENTS {
-                jobs.push(self.run(ui, d0 + side as f64 * 10f64.powi(-k), RunKind::Full, Dest::Point(h, side, k)));
-            }
-        }
-        jobs.extend(self.start_cit(ui, h));
-        jobs
-    }
-
-    /// The first run of each edge search of the critical input timing, once δ0 and both t_pn are in
-    fn start_cit(&mut self, ui: usize, h: usize) -> Vec<Tagged> {
-        let p = self.units[ui].passes.get_mut(&h).unwrap();
-        if p.cit_started || p.h.delta0.is_none() || p.h.t_pn.iter().any(|t| t.is_none()) {
-            return vec![];
-        }
-        p.cit_started = true;
-        let d0 = p.h.delta0.unwrap();
-        let firsts = [p.cit[0].next(), p.cit[1].next()];
-        let mut jobs = vec![];
-        for (si, x) in firsts.iter().enumerate() {
-            let x = x.expect("a new edge search has a first offset");
-            let sign = if si == 0 { -1.0 } else { 1.0 };
-            jobs.push(self.run(ui, d0 + sign * x, RunKind::Full, Dest::Cit(h, si, x)));
-        }
-        jobs
-    }
-
-    /// Once every point is in: a bisection for each other flip among them
-    fn start_flips(&mut self, ui: usize, h: usize) -> Vec<Tagged> {
-        let p = self.units[ui].passes.get_mut(&h).unwrap();
-        let brackets = match study::flip_brackets(&p.h) {
-            Ok(b) => b,
-            Err(e) => return self.fail(ui, e),
-        };
-        let mut searches = vec![];
-        for (side, inner, outer) in brackets {
-            let goal = study::BISECT_WIDTH.max(study::FLIP_SHARE * (outer.delta - inner.delta).abs());
-            match Bisection::to_width(&inner, &outer, goal) {
-                Ok(b) => searches.push(FlipSearch { side, bisection: b, runs: vec![] }),
-                Err(e) => return self.fail(ui, format!("another flip: {e}")),
-            }
-        }
-        let mids: Vec<(usize, f64)> = searches.iter().enumerate().filter_map(|(i, f)| Some((i, f.bisection.next()?))).collect();
-        p.flips = Some(searches);
-        let mut jobs: Vec<Tagged> = mids.into_iter().map(|(i, m)| self.run(ui, m, RunKind::Call, Dest::Flip(h, i))).collect();
-        jobs.extend(self.maybe_end_pass(ui, h));
-        jobs
-    }
-
-    /// Once a pass's points, flips and both edges are in: the points that leave its fit for other
-    /// flips and its own τ_m. Once no pass is under way: the passes done join the study in order,
-    /// and the next pass starts or the study ends.
-    fn maybe_end_pass(&mut self, ui: usize, h: usize) -> Vec<Tagged> {
-        let p = &self.units[ui].passes[&h];
-        if p.points_due > 0 || !p.flips_done() || !p.cit_done.iter().all(|d| *d) {
-            return vec![];
-        }
+    /// Once a pass is done: it joins the study with the others in order once no pass is under
+    /// way, and the next pass starts or the study ends.
+    fn end_pass(&mut self, ui: usize, h: usize) -> Vec<Tagged> {
         let u = &mut self.units[ui];
-        let mut pass = u.passes.remove(&h).unwrap();
-        pass.h.cit_edges = [Some(pass.cit[0].edge()), Some(pass.cit[1].edge())];
-        pass.h.points.sort_by_key(|q| (q.side, q.exponent));
-        pass.h.flips = pass
-            .flips
-            .take()
-            .unwrap_or_default()
-            .into_iter()
-            .map(|f| Flip { side: f.side, delta: f.bisection.delta0(), bracket: f.bisection.bracket(), steps: f.bisection.steps, runs: f.runs })
-            .collect();
-        pass.h.flips.sort_by(|a, b| a.delta.total_cmp(&b.delta));
-        let deltas: Vec<f64> = pass.h.flips.iter().map(|f| f.delta).collect();
-        pass.h.flip_left_out = study::flip_left_out(&pass.h, &deltas);
-        let out = pass.h.flip_left_out.clone();
-        pass.h.tau_m = study::fit_sides(&pass.h, &|side, k| !out.iter().any(|l| l.side == side && l.exponent == k)).ok().map(|f| 0.5 * (f[0].0 + f[1].0));
-        u.done.insert(h, pass.h);
-        if !u.passes.is_empty() {
-            return vec![];
+        let pass = u.passes.remove(&h).unwrap();
+        match conclude_pass(&mut u.study, &mut u.done, u.passes.is_empty(), h, pass.finish()) {
+            Some(next) => self.start_pass(ui, next),
+            None => vec![],
         }
-        let done = std::mem::take(&mut u.done);
-        u.study.halvings.extend(done.into_values());
-        study::conclude(&mut u.study);
-        if study::another_halving(&u.study) {
-            let next = u.study.halvings.len();
-            return self.start_pass(ui, next);
-        }
-        vec![]
     }
 
     /// Each latch's study at each corner, with why it has no figures where it has none, and the
@@ -490,7 +420,7 @@ impl<'a> LatchStudyStep<'a> {
 
 impl Step for LatchStudyStep<'_> {
     fn name(&self) -> &'static str {
-        "latch"
+        self.name
     }
 
     fn circuits(&self) -> usize {
@@ -498,7 +428,17 @@ impl Step for LatchStudyStep<'_> {
     }
 
     fn first_jobs(&mut self) -> Result<Vec<Tagged>, String> {
-        Ok((0..self.units.len()).map(|ui| self.transfer_job(ui)).collect())
+        let mut jobs = vec![];
+        for ui in 0..self.units.len() {
+            if self.units[ui].transfer.is_some() {
+                jobs.push(self.transfer_job(ui));
+            } else {
+                jobs.push(self.read_job(ui));
+                jobs.extend(self.start_pass(ui, 0));
+                jobs.extend(self.start_pass(ui, 1));
+            }
+        }
+        Ok(jobs)
     }
 
     fn outcome(&mut self, tag: u64, out: &Outcome) -> Vec<Tagged> {
@@ -545,90 +485,44 @@ impl Step for LatchStudyStep<'_> {
             self.units[ui].pole_run = read_pole(result, &key).map(Some);
             return vec![];
         }
+        if let Dest::Read = d {
+            self.units[ui].read_seconds = Some(result.analysis_seconds);
+            return vec![];
+        }
+        self.units[ui].run_seconds += result.analysis_seconds;
+        self.units[ui].runs += 1;
+        let Dest::Run(h, purpose) = d else { unreachable!() };
         let (vdd, nand) = (self.units[ui].corner.vdd, self.units[ui].nodes.nand);
-        let h = d.pass().unwrap();
         if !self.units[ui].passes.contains_key(&h) {
             return self.fail(ui, format!("{}: a run of pass {h}, which is not under way", result.id));
         }
-        let kind = if matches!(d, Dest::Start(_) | Dest::Bisect(_) | Dest::Flip(..)) { RunKind::Call } else { RunKind::Full };
-        let run = match study::read_run(kind, delta, nand, vdd, &result.values, &key) {
+        let run = match study::read_run(purpose.kind(), delta, nand, vdd, &result.values, &key) {
             Ok(r) => r,
             Err(e) => return self.fail(ui, format!("{}: {e}", result.id)),
         };
-        let p = self.units[ui].passes.get_mut(&h).unwrap();
-        match d {
-            Dest::Transfer | Dest::Pole => unreachable!(),
-            Dest::Nominal(_, si) => {
-                if !run.resolved {
-                    return self.fail(ui, format!("{}: the nominal run at {:e} s did not resolve by the limit", result.id, run.delta));
-                }
-                p.h.t_pn[si] = run.t_p;
-                p.h.nominal.push(run);
-                self.start_cit(ui, h)
-            }
-            Dest::Start(_) => {
-                p.h.start.push(run);
-                let [a, b] = p.h.start.as_slice() else { return vec![] };
-                // Ends that agree mean that the latch's runs are not mirror images to 0.1 ps.
-                match Bisection::new(a, b) {
-                    Ok(bis) => {
-                        let mid = bis.next();
-                        p.bisection = Some(bis);
-                        match mid {
-                            Some(m) => vec![self.run(ui, m, RunKind::Call, Dest::Bisect(h))],
-                            None => self.after_bisection(ui, h),
-                        }
-                    }
-                    Err(e) => self.fail(ui, e),
-                }
-            }
-            Dest::Bisect(_) => {
-                let b = p.bisection.as_mut().unwrap();
-                if let Err(e) = b.take(&run) {
-                    return self.fail(ui, e);
-                }
-                let next = b.next();
-                p.h.bisection_runs.push(run);
-                match next {
-                    Some(m) => vec![self.run(ui, m, RunKind::Call, Dest::Bisect(h))],
-                    None => self.after_bisection(ui, h),
-                }
-            }
-            Dest::Point(_, side, k) => {
-                p.h.points.push(LatchPoint { side, exponent: k, run });
-                p.points_due -= 1;
-                if p.points_due > 0 {
-                    return vec![];
-                }
-                self.start_flips(ui, h)
-            }
-            Dest::Flip(_, i) => {
-                let f = &mut p.flips.as_mut().unwrap()[i];
-                if let Err(e) = f.bisection.take(&run) {
-                    return self.fail(ui, e);
-                }
-                f.runs.push(run);
-                match f.bisection.next() {
-                    Some(m) => vec![self.run(ui, m, RunKind::Call, Dest::Flip(h, i))],
-                    None => self.maybe_end_pass(ui, h),
-                }
-            }
-            Dest::Cit(_, si, x) => {
-                let Some(t_pn) = p.h.t_pn[si] else { return self.fail(ui, "no t_pn".into()) };
-                p.cit[si].take(x, if run.resolved { run.t_p } else { None }, t_pn);
-                p.h.cit_runs.push(run);
-                match p.cit[si].next() {
-                    Some(x) => {
-                        let d0 = p.h.delta0.unwrap();
-                        let sign = if si == 0 { -1.0 } else { 1.0 };
-                        vec![self.run(ui, d0 + sign * x, RunKind::Full, Dest::Cit(h, si, x))]
-                    }
-                    None => {
-                        p.cit_done[si] = true;
-                        self.maybe_end_pass(ui, h)
-                    }
-                }
-            }
+        let pass = self.units[ui].passes.get_mut(&h).unwrap();
+        let more = match pass.take(purpose, run) {
+            Ok(m) => m,
+            Err(e) => return self.fail(ui, e),
+        };
+        let done = pass.done();
+        let mut jobs: Vec<Tagged> = more.into_iter().map(|r| self.run(ui, h, r)).collect();
+        if done {
+            jobs.extend(self.end_pass(ui, h));
         }
+        jobs
     }
+}
+
+/// A pass's halving joins the study: the halvings done wait in `done` until no pass is under way,
+/// then join in order, and the study is concluded. The next pass's index where another halving is
+/// due.
+pub fn conclude_pass(s: &mut LatchStudy, done: &mut std::collections::BTreeMap<usize, LatchHalving>, none_under_way: bool, h: usize, halving: LatchHalving) -> Option<usize> {
+    done.insert(h, halving);
+    if !none_under_way {
+        return None;
+    }
+    s.halvings.extend(std::mem::take(done).into_values());
+    study::conclude(s);
+    study::another_halving(s).then_some(s.halvings.len())
 }
