@@ -372,25 +372,8 @@ pub fn run(o: &Options) -> Result<i32, String> {
         let m = model_latches.get_mut(&key).unwrap();
         m.analysis_seconds = run_seconds;
         m.setup_seconds = read.map(|r| r * runs as f64);
-        let gate_figures = &figures[&(corner.name.clone(), gate.clone())];
-        if let Some(why) = gate_figures.left_out.clone() {
-            m.left_out = Some(format!("the model of its gate {gate} is left out: {why}"));
-        } else if let Some(e) = &study.failure {
-            m.left_out = Some(format!("the model latch's study has no figure: {e}"));
-        } else {
-            match crate::model_latch::judge(&studies[&key], &study) {
-                Ok(j) => {
-                    m.rate_error_pct = Some(j.rate_error_pct);
-                    m.frequency_error_pct = j.frequency_error_pct;
-                    m.oscillation_agrees = Some(j.oscillation_agrees);
-                    m.worst_share = Some(j.worst_share);
-                    m.left_out = j.miss;
-                }
-                Err(e) => m.left_out = Some(e),
-            }
-        }
-        m.written = m.left_out.is_none();
-        m.study = Some(study);
+        let gate_left_out = figures[&(corner.name.clone(), gate.clone())].left_out.clone();
+        crate::model_latch::decide(m, gate, gate_left_out.as_deref(), &studies[&key], study);
     }
     for ((corner, cell), m) in &model_latches {
         if !m.written {

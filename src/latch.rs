@@ -911,6 +911,63 @@ mod tests {
     use crate::charfile::LatchPoint;
     use std::collections::BTreeMap;
 
+    /// A latch whose winner flips at δ0 and whose t_p is t0 + τ ln(1e-11 / |δ - δ0|) near it
+    fn modelled(delta: f64, kind: RunKind, d0: f64, tau: f64) -> LatchRun {
+        let x = (delta - d0).abs().max(1e-22);
+        let t_p = 100e-12 + tau * (1e-11 / x).ln().max(0.0);
+        let mut r = LatchRun { delta, q_high: Some(delta > d0), ..Default::default() };
+        if kind == RunKind::Full {
+            r.resolved = true;
+            r.t_p = Some(t_p);
+            r.crossings = Some(1);
+            r.oscillates = Some(false);
+        }
+        r
+    }
+
+    // A pass driven to its end one run at a time, the order the model latch's runs come back in,
+    // and the same pass with every run of a round back at once in reverse order: the same halving
+    #[test]
+    fn a_pass_gives_its_halving_in_any_order_of_runs() {
+        let (d0, tau) = (3e-16, 30e-12);
+        let mut halvings = vec![];
+        for reverse in [false, true] {
+            let mut pass = Pass::new(1e-12);
+            let mut queue: Vec<Request> = pass.first();
+            let mut runs = 0;
+            while !queue.is_empty() {
+                let round: Vec<Request> = if reverse { queue.drain(..).rev().collect() } else { vec![queue.remove(0)] };
+                for r in round {
+                    runs += 1;
+                    queue.extend(pass.take(r.purpose, modelled(r.delta, r.purpose.kind(), d0, tau)).unwrap());
+                }
+                assert!(runs < 500);
+            }
+            assert!(pass.done());
+            let h = pass.finish();
+            assert!((h.delta0.unwrap() - d0).abs() <= BISECT_WIDTH, "{:?}", h.delta0);
+            assert!((h.tau_m.unwrap() - tau).abs() < 1e-3 * tau, "{:?}", h.tau_m);
+            assert_eq!(h.points.len(), 14);
+            assert!(h.flips.is_empty() && h.cit_edges.iter().all(|e| e.is_some()));
+            halvings.push(h);
+        }
+        assert_eq!(halvings[0].delta0, halvings[1].delta0);
+        assert_eq!(halvings[0].points.iter().map(|p| p.run.t_p).collect::<Vec<_>>(), halvings[1].points.iter().map(|p| p.run.t_p).collect::<Vec<_>>());
+    }
+
+    // Start runs whose winners agree end the pass: the flip is not within 0.1 ps of the centre.
+    #[test]
+    fn a_pass_whose_start_runs_agree_fails() {
+        let mut pass = Pass::new(1e-12);
+        let d0 = 0.3e-12;
+        assert!(pass.take(Purpose::Start, modelled(-START_DELTA, RunKind::Call, d0, 30e-12)).unwrap().is_empty());
+        let e = pass.take(Purpose::Start, modelled(START_DELTA, RunKind::Call, d0, 30e-12)).unwrap_err();
+        assert!(e.contains("both ends of the bracket") && e.contains("resolve with Q low"), "{e}");
+        let mut nominal = modelled(-NOMINAL_DELTA, RunKind::Full, 0.0, 30e-12);
+        nominal.resolved = false;
+        assert!(Pass::new(1e-12).take(Purpose::Nominal(0), nominal).unwrap_err().contains("did not resolve"));
+    }
+
     fn run(delta: f64, q_high: Option<bool>) -> LatchRun {
         LatchRun { delta, q_high, resolved: q_high.is_some(), t_p: None, crossings: None, oscillates: None, frequency: None, key: String::new() }
     }

@@ -1,7 +1,7 @@
 //! The latch built from its gate's models against the transistor latch: the gate on rate,
 //! oscillation and frequency at one latch and corner.
 
-use crate::charfile::LatchStudy;
+use crate::charfile::{LatchStudy, ModelLatch};
 
 /// The rate and the frequency must each lie within this share (%) of the transistor latch's.
 pub const LIMIT_PCT: f64 = 5.0;
@@ -61,9 +61,57 @@ pub fn judge(transistor: &LatchStudy, model: &LatchStudy) -> Result<Judged, Stri
     Ok(Judged { rate_error_pct, frequency_error_pct, oscillation_agrees, worst_share, miss })
 }
 
+/// The model latch's figures and whether it is written, from its gate's model (left out with its
+/// reason, or kept), its own study and the transistor latch's. Where the gate's model is left out,
+/// so is the latch's, with the gate's error, whatever its own study gave.
+pub fn decide(m: &mut ModelLatch, gate: &str, gate_left_out: Option<&str>, transistor: &LatchStudy, study: LatchStudy) {
+    if let Ok(j) = judge(transistor, &study) {
+        m.rate_error_pct = Some(j.rate_error_pct);
+        m.frequency_error_pct = j.frequency_error_pct;
+        m.oscillation_agrees = Some(j.oscillation_agrees);
+        m.worst_share = Some(j.worst_share);
+    }
+    m.left_out = if let Some(why) = gate_left_out {
+        Some(format!("the model of its gate {gate} is left out: {why}"))
+    } else if let Some(e) = &study.failure {
+        Some(format!("the model latch's study has no figure: {e}"))
+    } else {
+        match judge(transistor, &study) {
+            Ok(j) => j.miss,
+            Err(e) => Some(e),
+        }
+    };
+    m.written = m.left_out.is_none();
+    m.study = Some(study);
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_latch_is_written_only_where_its_gate_and_its_own_figures_pass() {
+        let t = study(Some(1e10), Some(false), None);
+        let mut m = ModelLatch::default();
+        decide(&mut m, "g", None, &t, study(Some(1.01e10), Some(false), None));
+        assert!(m.written && m.left_out.is_none() && (m.worst_share.unwrap() - 0.2).abs() < 1e-9, "{m:?}");
+
+        // its gate's model left out after the study: the latch goes too, with the gate's error, and
+        // keeps its own figures
+        let mut m = ModelLatch::default();
+        decide(&mut m, "g", Some("playback misses by 1.20 times the bound"), &t, study(Some(1.01e10), Some(false), None));
+        assert!(!m.written && m.left_out.as_deref() == Some("the model of its gate g is left out: playback misses by 1.20 times the bound") && m.worst_share.is_some(), "{m:?}");
+
+        let mut m = ModelLatch::default();
+        decide(&mut m, "g", None, &t, study(Some(1.2e10), Some(false), None));
+        assert!(!m.written && m.left_out.as_deref().unwrap().contains("20.00 % off"), "{m:?}");
+
+        let mut failed = study(None, Some(false), None);
+        failed.failure = Some("bisection: both ends of the bracket resolve with Q high".into());
+        let mut m = ModelLatch::default();
+        decide(&mut m, "g", None, &t, failed);
+        assert!(!m.written && m.left_out.as_deref().unwrap().starts_with("the model latch's study has no figure: bisection") && m.worst_share.is_none(), "{m:?}");
+    }
 
     fn study(rate: Option<f64>, oscillates: Option<bool>, frequency: Option<f64>) -> LatchStudy {
         LatchStudy { rate, tau_m: rate.map(|r| 1.0 / r), oscillates, frequency, ..Default::default() }

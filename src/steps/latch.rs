@@ -210,6 +210,10 @@ struct Unit {
     done: std::collections::BTreeMap<usize, LatchHalving>,
     failure: Option<String>,
     pole_run: Result<Option<PoleRun>, String>,
+    /// A model latch's study that stopped on what its runs gave (a bracket whose ends agree), which
+    /// leaves the model latch out and is no failed run; and the transistor latch's δ0 beside it
+    miss: Option<String>,
+    transistor_delta0: Option<f64>,
     /// The model latch's read job's analysis, and every run's analysis, cached ones too
     read_seconds: Option<f64>,
     run_seconds: f64,
@@ -260,6 +264,8 @@ impl<'a> LatchStudyStep<'a> {
                     done: Default::default(),
                     failure: None,
                     pole_run: Ok(None),
+                    miss: None,
+                    transistor_delta0: None,
                     read_seconds: None,
                     run_seconds: 0.0,
                     runs: 0,
@@ -290,6 +296,8 @@ impl<'a> LatchStudyStep<'a> {
                 done: Default::default(),
                 failure: None,
                 pole_run: Ok(None),
+                miss: None,
+                transistor_delta0: transistor.delta0,
                 read_seconds: None,
                 run_seconds: 0.0,
                 runs: 0,
@@ -389,7 +397,9 @@ impl<'a> LatchStudyStep<'a> {
         for mut u in self.units {
             let name = format!("{} at {}", self.cells[u.cell].name, u.corner.name);
             if let Some(e) = u.failure {
-                failures.push(format!("{name}: latch study: {e}"));
+                failures.push(format!("{name}: {} study: {e}", self.name));
+                u.study.failure = Some(e);
+            } else if let Some(e) = u.miss {
                 u.study.failure = Some(e);
             } else if !u.passes.is_empty() {
                 u.study.failure = Some("the study stopped in a pass".into());
@@ -443,7 +453,7 @@ impl Step for LatchStudyStep<'_> {
 
     fn outcome(&mut self, tag: u64, out: &Outcome) -> Vec<Tagged> {
         let (ui, d, delta) = self.dest[tag as usize];
-        if self.units[ui].failure.is_some() {
+        if self.units[ui].failure.is_some() || self.units[ui].miss.is_some() {
             return vec![];
         }
         let (result, key) = match out {
@@ -503,6 +513,15 @@ impl Step for LatchStudyStep<'_> {
         let pass = self.units[ui].passes.get_mut(&h).unwrap();
         let more = match pass.take(purpose, run) {
             Ok(m) => m,
+            Err(e) if self.units[ui].transfer.is_none() => {
+                let u = &mut self.units[ui];
+                let shift = match (purpose, u.transistor_delta0) {
+                    (Purpose::Start, Some(d0)) => format!("; its centre flip lies more than {:.1} ps from delta = 0, the transistor latch's at {:+.4} fs", study::START_DELTA * 1e12, d0 * 1e15),
+                    _ => String::new(),
+                };
+                u.miss.get_or_insert(format!("{e}{shift}"));
+                return vec![];
+            }
             Err(e) => return self.fail(ui, e),
         };
         let done = pass.done();
