@@ -18,7 +18,7 @@ need_corners = test -n "$(CORNERS)" || { echo "make $@: no corners from $(BIN) c
 need_bin = test -x $(BIN) || { echo "make $@: $(BIN) is missing (make bin)"; exit 1; }
 SAMPLE_CORNER := tt_027C_1v80
 
-.PHONY: all bin char lib test verdict signoff pending latches check sample bench yosys-map paths
+.PHONY: all bin char lib test verdict signoff pending latches check sample bench yosys-map paths model-latch-test
 
 all: char lib
 
@@ -76,7 +76,12 @@ check: bin
 	cat $(BUILD)/test.out; \
 	echo "make check: tests exit $$tested, make exit $$built"; \
 	[ $$built -eq 0 ] && [ $$tested -eq 0 ]
-	@$(MAKE) --no-print-directory yosys-map verdict pending latches CONFIG=$(CI_CONFIG)
+	@$(MAKE) --no-print-directory yosys-map model-latch-test verdict pending latches CONFIG=$(CI_CONFIG)
+
+# The tests that run on the models that make wrote (build/csm at tt_027C_1v80): a model latch's
+# run against plain ngspice, and runs after either winner
+model-latch-test:
+	cargo test --release --locked --test model_latch -- --ignored
 
 # Every corner built by this tree first (corners that did not change hit the cache), then judged
 signoff: bin
