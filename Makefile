@@ -58,8 +58,9 @@ pending: bin
 	@$(need_corners)
 	$(BIN) pending signoff/pending --corners $(CORNERS)
 
-# The latch study beside its gates' predictions; fails where a study that misses a figure has no
-# study:CELL:CORNER row in signoff/pending, or such a row has nothing under it
+# The latch study beside its gates' predictions and its model latch; fails where a study that
+# misses a figure has no study:CELL:CORNER row in signoff/pending, a model latch left out has no
+# csm:CELL:CORNER row, or such a row has nothing under it
 latches: bin
 	@$(need_corners)
 	$(BIN) latches --corners $(CORNERS)

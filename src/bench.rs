@@ -1,8 +1,9 @@
 //! signoff's benches, "name = value" a line. `csm` prints the model figures that `make` measured
-//! from build/char/CORNER/CELL.json and simulates nothing again; `gain` simulates a gate's transfer
-//! again on signoff's own netlist and models; `paper` prints the paper's examples through the solvers.
+//! from build/char/CORNER/CELL.json and simulates nothing again, and so does `model-latch` for the
+//! latches built from those models; `gain` simulates a gate's transfer again on signoff's own
+//! netlist and models; `paper` prints the paper's examples through the solvers.
 
-use crate::charfile::CellChar;
+use crate::charfile::{CellChar, LatchStudy, Manifest, ModelLatch};
 use crate::corners::Locked;
 use crate::ngspice::pool::Pool;
 use crate::steps::gate::{idle_level, run_transfer, transfer_circuit, Kit};
@@ -114,9 +115,10 @@ pub fn gate_table(build: &Path, corners: &[String], cells: &[String]) -> Result<
 }
 
 /// Every latch's transistor-level study at every corner as a Markdown table a latch, beside its
-/// gate's predictions, then each latch's least resolution rate over the corners that have one. A
-/// latch without a study or a gate without figures fails; a study's own failure is a row with
-/// "none" where a figure is missing, and a note below the table.
+/// gate's predictions and its model latch, then each latch's least resolution rate over the
+/// corners that have one. A latch without a study or a gate without figures fails; a study's own
+/// failure is a row with "none" where a figure is missing, and a note below the table. So is a
+/// model latch left out, or none at all, since a run that built no models still has its study.
 pub fn latch_table(build: &Path, corners: &[String], cells: &[String]) -> Result<String, String> {
     let mut out = String::new();
     let mut least = String::new();
@@ -156,9 +158,30 @@ pub fn latch_table(build: &Path, corners: &[String], cells: &[String]) -> Result
             // A latch that does not oscillate has no frequency, whatever the file holds
             let frequency = s.frequency.filter(|_| s.oscillates == Some(true));
 
+            // Model latch
+            let model = ch.model_latch.as_ref();
+            let model_study = model.and_then(|m| m.study.as_ref());
+            let model_oscillates = match model_study.and_then(|m| m.oscillates.map(|o| (o, m.oscillation_runs))) {
+                Some((o, (oscillating, all))) => format!("{} ({oscillating} of {all})", if o { "yes" } else { "no" }),
+                None => "none".to_string(),
+            };
+            let model_columns = format!(
+                "{} | {} | {} | {model_oscillates} | {} | {} | {}",
+                show(model_study.and_then(|m| m.tau_m), 1e12, 2),
+                show(model_study.and_then(|m| m.rate), 1e-9, 3),
+                show(model.and_then(|m| m.rate_error_pct), 1.0, 2),
+                show(model_study.and_then(|m| m.frequency.filter(|_| m.oscillates == Some(true))), 1e-9, 3),
+                show(model.and_then(|m| m.frequency_error_pct), 1.0, 2),
+                match model {
+                    Some(m) if m.written => "written",
+                    Some(_) => "left out",
+                    None => "none",
+                },
+            );
+
             let pole = s.pole.as_ref();
             rows.push_str(&format!(
-                "| {corner} | {halvings} | {} | {drift} | {t_pn} | {cit} | {} | {} | {} | {} | {} | {} | {oscillates} | {} | {} | {} |\n",
+                "| {corner} | {halvings} | {} | {drift} | {t_pn} | {cit} | {} | {} | {} | {} | {} | {} | {oscillates} | {} | {} | {} | {model_columns} |\n",
                 show(s.delta0, 1e12, 4),
                 show(s.tau_m, 1e12, 2),
                 show(pole.and_then(|p| p.tau_pole), 1e12, 2),
@@ -194,13 +217,34 @@ pub fn latch_table(build: &Path, corners: &[String], cells: &[String]) -> Result
             if !s.converged {
                 notes.push(format!("- {cell} at {corner}: not converged after {} halvings", s.halvings.len()));
             }
+            match model {
+                None => notes.push(format!("- {cell} at {corner}: no model latch in build/char")),
+                Some(m) => {
+                    if let Some(cause) = m.left_out.as_deref().filter(|_| !m.written) {
+                        notes.push(format!("- {cell} at {corner}: model latch left out: {cause}"));
+                    }
+                    if let Some(ms) = model_study {
+                        let model_cit = ms.cit.map_or("none".to_string(), |(lo, hi)| format!("[{:.4}, {:.4}]", lo * 1e12, hi * 1e12));
+                        notes.push(format!(
+                            "- {cell} at {corner}: model latch against transistor latch (ps): delta0 {} against {}, t_pn {} / {} against {t_pn}, CIT {model_cit} against {cit}",
+                            show(ms.delta0, 1e12, 4),
+                            show(s.delta0, 1e12, 4),
+                            show(ms.t_pn[0], 1e12, 2),
+                            show(ms.t_pn[1], 1e12, 2),
+                        ));
+                        if let Some(f) = &ms.failure {
+                            notes.push(format!("- {cell} at {corner}: model latch study: {f}"));
+                        }
+                    }
+                }
+            }
             rates.push((corner.clone(), s.rate));
         }
 
         // Table and notes
         out.push_str(&format!("## {cell} (gate {})\n\n", gates.join(", ")));
-        out.push_str("| corner | halvings (last tmax, ps) | delta0 (ps) | delta0 drift (ps) | t_pn (ps) | CIT (ps) | tau_m (ps) | 1/lambda (ps) | tau_m against 1/lambda (%) | rate (1/ns) | predicted rate (1/ns) | rate difference (%) | oscillates | f (GHz) | predicted f (GHz) | f difference (%) |\n");
-        out.push_str("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n");
+        out.push_str("| corner | halvings (last tmax, ps) | delta0 (ps) | delta0 drift (ps) | t_pn (ps) | CIT (ps) | tau_m (ps) | 1/lambda (ps) | tau_m against 1/lambda (%) | rate (1/ns) | predicted rate (1/ns) | rate difference (%) | oscillates | f (GHz) | predicted f (GHz) | f difference (%) | model tau_m (ps) | model rate (1/ns) | model rate error (%) | model oscillates | model f (GHz) | model f error (%) | model latch |\n");
+        out.push_str(&format!("|{}\n", "---|".repeat(23)));
         out.push_str(&rows);
         if !notes.is_empty() {
             out.push_str(&format!("\n{}\n", notes.join("\n")));
@@ -244,13 +288,17 @@ pub fn csm_rows(build: &Path, corner: &str, cells: &[String]) -> Result<String, 
     Ok(out)
 }
 
-/// Studies with a missing figure whose `study:CELL:CORNER` row is not in the pending list, and such
-/// rows under which no study fails: each as a line saying which. A row for a corner outside
-/// `corners` is neither required nor refused, since this run did not build that corner.
-pub fn study_rows_out_of_step(build: &Path, corners: &[String], cells: &[String], pending: &str) -> Result<Vec<String>, String> {
+/// Studies with a missing figure whose `study:CELL:CORNER` row is not in the pending list, model
+/// latches left out whose `csm:CELL:CORNER` row is not, and such rows under which nothing is
+/// missing or left out: each as a line saying which. A row for a corner outside `corners` is
+/// neither required nor refused, since this run did not build that corner, and neither is a csm
+/// row where build/char holds no model latch.
+pub fn latch_rows_out_of_step(build: &Path, corners: &[String], cells: &[String], pending: &str) -> Result<Vec<String>, String> {
     let rows = crate::pending::parse(pending)?;
-    let listed: Vec<&str> = rows.iter().map(|r| r.key.as_str()).filter(|k| k.starts_with("study:")).collect();
+    let listed = |prefix: &str| -> Vec<String> { rows.iter().map(|r| r.key.clone()).filter(|k| k.starts_with(prefix)).collect() };
+    let (studies, models) = (listed("study:"), listed("csm:"));
     let mut failing = vec![];
+    let mut written = vec![];
     let mut out = vec![];
     for cell in cells {
         for corner in corners {
@@ -258,19 +306,168 @@ pub fn study_rows_out_of_step(build: &Path, corners: &[String], cells: &[String]
             let s = ch.latch.ok_or_else(|| format!("{cell} at {corner}: no latch study in build/char"))?;
             let key = format!("study:{cell}:{corner}");
             if let Some(e) = &s.failure {
-                if !listed.contains(&key.as_str()) {
+                if !studies.contains(&key) {
                     out.push(format!("{key} is not in the pending list: {e}"));
                 }
                 failing.push(key);
             }
+
+            let Some(m) = &ch.model_latch else { continue };
+            let key = model_latch_key(cell, corner);
+            if m.written {
+                written.push(key);
+            } else if !models.contains(&key) {
+                let file = build.join("char").join(corner).join(format!("{cell}.json"));
+                out.push(format!("{key} is not in the pending list: the model latch is left out ({})", first_line(m.left_out.as_deref().unwrap_or(""), &file.display().to_string())));
+            }
         }
     }
-    for k in listed {
-        let corner = k.rsplit(':').next().unwrap_or("");
-        if corners.iter().any(|c| c == corner) && !failing.iter().any(|f| f == k) {
-            out.push(format!("{k} stands in the pending list, but that study has every figure"));
+
+    let built = |k: &str| corners.iter().any(|c| c == k.rsplit(':').next().unwrap_or(""));
+    for k in studies.iter().filter(|k| built(k) && !failing.contains(k)) {
+        out.push(format!("{k} stands in the pending list, but that study has every figure"));
+    }
+    for k in models.iter().filter(|k| built(k) && written.contains(k)) {
+        out.push(format!("{k} stands in the pending list, but that model latch is written"));
+    }
+    Ok(out)
+}
+
+/// The pending row of a latch's model latch at one corner
+pub fn model_latch_key(cell: &str, corner: &str) -> String {
+    format!("csm:{cell}:{corner}")
+}
+
+fn read_manifest(build: &Path, corner: &str) -> Result<Manifest, String> {
+    let p = build.join("char").join(corner).join("manifest.json");
+    let text = std::fs::read_to_string(&p).map_err(|e| format!("{}: {e}", p.display()))?;
+    let m: Manifest = serde_json::from_str(&text).map_err(|e| format!("{}: {e}", p.display()))?;
+    if m.corner != corner {
+        return Err(format!("{}: is the manifest of {}", p.display(), m.corner));
+    }
+    Ok(m)
+}
+
+/// A model latch's figures as the bench counts them
+#[derive(Debug, Clone, PartialEq)]
+pub struct ModelLatchFigures {
+    pub rate_error_pct: f64,
+    /// Only where the transistor latch oscillates
+    pub frequency_error_pct: Option<f64>,
+    pub oscillation_agrees: bool,
+    pub worst_share: f64,
+}
+
+/// The figures of a model latch's record, none where it holds none. The frequency error counts only
+/// where the transistor latch oscillates. A record that holds some figures and not others, or whose
+/// worst share is not its larger counted error over the limit, fails.
+pub fn model_latch_figures(cell: &str, corner: &str, transistor: Option<&LatchStudy>, m: &ModelLatch) -> Result<Option<ModelLatchFigures>, String> {
+    let (rate_error_pct, oscillation_agrees, recorded) = match (m.rate_error_pct, m.oscillation_agrees, m.worst_share) {
+        (None, None, None) => return Ok(None),
+        (Some(r), Some(a), Some(w)) => (r, a, w),
+        _ => return Err(format!("{cell} at {corner}: the model latch's record holds some of its figures and not the others")),
+    };
+    let number = |x: f64, what: &str| if x.is_finite() && x >= 0.0 { Ok(x) } else { Err(format!("{cell} at {corner}: the model latch's {what} is {x}")) };
+    let rate_error_pct = number(rate_error_pct, "rate error")?;
+    let recorded = number(recorded, "worst share")?;
+
+    let t = transistor.ok_or_else(|| format!("{cell} at {corner}: the model latch has figures, but build/char holds no transistor latch study"))?;
+    let oscillates = t.oscillates.ok_or_else(|| format!("{cell} at {corner}: the transistor latch has no oscillates, so the model latch's frequency error can't be counted or left out"))?;
+    let frequency_error_pct = if oscillates && oscillation_agrees {
+        let f = m.frequency_error_pct.ok_or_else(|| format!("{cell} at {corner}: both latches oscillate and the model latch's record holds no frequency error"))?;
+        Some(number(f, "frequency error")?)
+    } else {
+        None
+    };
+
+    let worst_share = rate_error_pct.max(frequency_error_pct.unwrap_or(0.0)) / crate::model_latch::LIMIT_PCT;
+    if (worst_share - recorded).abs() > 1e-9 * worst_share.max(1.0) {
+        return Err(format!("{cell} at {corner}: the model latch's record gives a worst share of {recorded}, and its errors give {worst_share}"));
+    }
+    Ok(Some(ModelLatchFigures { rate_error_pct, frequency_error_pct, oscillation_agrees, worst_share }))
+}
+
+// signoff reads any line of a bench's output that opens with "name =" as a figure, and takes
+// ngspice's error phrases anywhere in it for a failed run. So a cause is printed as its first line,
+// without the commands and log of a failed job that may follow.
+fn first_line(text: &str, file: &str) -> String {
+    let mut lines = text.trim().lines();
+    let first = lines.next().unwrap_or("no cause recorded").trim().to_string();
+    if lines.next().is_some() {
+        format!("{first} (more in {file})")
+    } else {
+        first
+    }
+}
+
+/// The model latch bench at one corner: the largest worst share and the count of oscillation
+/// mismatches over the latches judged there, and a line of text for each latch left out.
+///
+/// A written model latch is judged. A left-out one is not judged where its csm:CELL:CORNER row
+/// stands in `pending`; without its row it is judged on the figures it has, and one with none
+/// fails. A missing or garbled file, a record that disagrees with the manifest, a written model
+/// latch with no figures, or a corner where no latch is judged fails.
+pub fn model_latch_rows(build: &Path, corner: &str, cells: &[String], pending: &str) -> Result<String, String> {
+    if cells.is_empty() {
+        return Err("no latches named".into());
+    }
+    let rows = crate::pending::parse(pending)?;
+    let manifest = read_manifest(build, corner)?;
+    let mut out = String::new();
+    let mut judged: Vec<(&String, ModelLatchFigures)> = vec![];
+    let mut failures = vec![];
+    for cell in cells {
+        let ch = read_char(build, corner, cell)?;
+        let m = ch.model_latch.as_ref().ok_or_else(|| format!("{cell} at {corner}: no model latch in build/char"))?;
+        let listed_written = manifest.model_latch_written.contains(cell);
+        let listed_left_out = manifest.model_latch_left_out.iter().find(|l| &l.cell == cell);
+        if m.written != listed_written || m.written == listed_left_out.is_some() {
+            return Err(format!(
+                "{cell} at {corner}: its file says the model latch is {}, and the manifest lists it {}",
+                if m.written { "written" } else { "left out" },
+                match (listed_written, listed_left_out.is_some()) {
+                    (true, true) => "both written and left out",
+                    (true, false) => "written",
+                    (false, true) => "left out",
+                    (false, false) => "neither written nor left out",
+                }
+            ));
+        }
+        if m.written && m.left_out.is_some() {
+            return Err(format!("{cell} at {corner}: the model latch is written with a cause to leave it out"));
+        }
+        let figures = model_latch_figures(cell, corner, ch.latch.as_ref(), m)?;
+
+        if m.written {
+            let f = figures.ok_or_else(|| format!("{cell} at {corner}: the model latch is written with no figures"))?;
+            judged.push((cell, f));
+            continue;
+        }
+        let file = build.join("char").join(corner).join(format!("{cell}.json"));
+        let cause = first_line(m.left_out.as_deref().or(listed_left_out.map(|l| l.reason.as_str())).unwrap_or(""), &file.display().to_string());
+        let key = model_latch_key(cell, corner);
+        if rows.iter().any(|r| r.key == key) {
+            out.push_str(&format!("model latch {cell} left out at {corner}, not judged under {key}: {cause}\n"));
+        } else if let Some(f) = figures {
+            out.push_str(&format!("model latch {cell} left out at {corner} with no {key} row in signoff/pending, judged on its figures: {cause}\n"));
+            judged.push((cell, f));
+        } else {
+            out.push_str(&format!("model latch {cell} left out at {corner} with no figures: {cause}\n"));
+            failures.push(format!("{cell} at {corner}: the model latch is left out with no figures and no {key} row in signoff/pending: {cause}"));
         }
     }
+    if !failures.is_empty() {
+        return Err(format!("{out}{}", failures.join("\n")));
+    }
+
+    let worst = judged.iter().reduce(|w, j| if j.1.worst_share > w.1.worst_share { j } else { w });
+    let Some((cell, f)) = worst else {
+        return Err(format!("{out}no latch is judged at {corner}"));
+    };
+    let frequency = f.frequency_error_pct.map_or("not counted".to_string(), |x| format!("{x:.3} % off"));
+    out.push_str(&format!("model latch worst share at {corner}: {cell}, rate {:.3} % off, frequency {frequency}\n", f.rate_error_pct));
+    let mismatches = judged.iter().filter(|j| !j.1.oscillation_agrees).count();
+    out.push_str(&format!("model_latch_worst_share = {:.6}\nmodel_latch_oscillation_mismatches = {mismatches}\n", f.worst_share));
     Ok(out)
 }
 
@@ -439,20 +636,20 @@ mod tests {
         }
         // ff_n40C_1v95 has no rate, so its row must stand, and a row under a study with every figure must go
         let all: Vec<String> = ["tt_027C_1v80", "ss_n40C_1v60", "ff_n40C_1v95"].iter().map(|c| c.to_string()).collect();
-        assert_eq!(study_rows_out_of_step(&d, &all, &["x".into()], "study:x:ff_n40C_1v95 too few points\n").unwrap(), Vec::<String>::new());
-        let e = study_rows_out_of_step(&d, &all, &["x".into()], "plan:x other\n").unwrap();
+        assert_eq!(latch_rows_out_of_step(&d, &all, &["x".into()], "study:x:ff_n40C_1v95 too few points\n").unwrap(), Vec::<String>::new());
+        let e = latch_rows_out_of_step(&d, &all, &["x".into()], "plan:x other\n").unwrap();
         assert!(e.len() == 1 && e[0].starts_with("study:x:ff_n40C_1v95 is not in the pending list: too few points"), "{e:?}");
-        let e = study_rows_out_of_step(&d, &all, &["x".into()], "study:x:ff_n40C_1v95 r\nstudy:x:tt_027C_1v80 r\n").unwrap();
+        let e = latch_rows_out_of_step(&d, &all, &["x".into()], "study:x:ff_n40C_1v95 r\nstudy:x:tt_027C_1v80 r\n").unwrap();
         assert!(e.len() == 1 && e[0].contains("study:x:tt_027C_1v80 stands"), "{e:?}");
-        assert!(study_rows_out_of_step(&d, &all, &["x".into()], "study:x\n").is_err());
+        assert!(latch_rows_out_of_step(&d, &all, &["x".into()], "study:x\n").is_err());
 
         // A row at a corner that the run did not build: ignored by a kit-corner run, and judged by
         // a run that built it, where that study has every figure
         let rows = "study:x:ff_n40C_1v95 r\nstudy:x:ss_125C_1v60 r\n";
-        assert_eq!(study_rows_out_of_step(&d, &all, &["x".into()], rows).unwrap(), Vec::<String>::new());
+        assert_eq!(latch_rows_out_of_step(&d, &all, &["x".into()], rows).unwrap(), Vec::<String>::new());
         save(&d, &CellChar { cell: "x".into(), corner: "ss_125C_1v60".into(), latch: Some(study(Some(1.5e9), false, None)), ..base.clone() });
         let nine: Vec<String> = all.iter().cloned().chain(["ss_125C_1v60".to_string()]).collect();
-        let e = study_rows_out_of_step(&d, &nine, &["x".into()], rows).unwrap();
+        let e = latch_rows_out_of_step(&d, &nine, &["x".into()], rows).unwrap();
         assert!(e.len() == 1 && e[0].contains("study:x:ss_125C_1v60 stands"), "{e:?}");
 
         let corners = ["tt_027C_1v80".to_string(), "ss_n40C_1v60".to_string()];
@@ -461,6 +658,320 @@ mod tests {
         assert!(e.contains("x at ss_n40C_1v60: its gate g"), "{e}");
         save(&d, &CellChar { cell: "x".into(), corner: "tt_027C_1v80".into(), latch: None, ..base.clone() });
         assert!(latch_table(&d, &corners, &["x".into()]).unwrap_err().contains("x at tt_027C_1v80: no latch study"));
+        std::fs::remove_dir_all(&d).ok();
+    }
+
+    fn scratch(tag: &str) -> std::path::PathBuf {
+        let d = std::env::temp_dir().join(format!("fermata-bench-{tag}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        d
+    }
+
+    fn blank(cell: &str, corner: &str) -> CellChar {
+        CellChar {
+            cell: cell.into(),
+            corner: corner.into(),
+            process: "tt".into(),
+            vdd: 1.8,
+            temp: 27.0,
+            run: RunInfo { command: "t".into(), fermata_build_id: "t".into(), ngspice_version: "t".into(), started_utc: "t".into() },
+            pins: Default::default(),
+            arcs: vec![],
+            cache_keys: vec![],
+            csm: None,
+            gate: None,
+            pulse_widths: vec![],
+            arcs_left_out: vec![],
+            latch: None,
+            model_latch: None,
+        }
+    }
+
+    fn transistor(oscillates: bool) -> LatchStudy {
+        LatchStudy { gate: "g".into(), rate: Some(1e10), tau_m: Some(1e-10), oscillates: Some(oscillates), frequency: oscillates.then_some(5e9), ..Default::default() }
+    }
+
+    /// A model latch's record as char writes it, its worst share counting the frequency error only
+    /// where `counted`
+    fn record(rate_error: f64, frequency_error: Option<f64>, agrees: bool, counted: bool) -> ModelLatch {
+        let share = rate_error.max(frequency_error.filter(|_| counted).unwrap_or(0.0)) / crate::model_latch::LIMIT_PCT;
+        ModelLatch {
+            written: true,
+            study: Some(LatchStudy { gate: "g".into(), rate: Some(1e10 * (1.0 + rate_error / 100.0)), oscillates: Some(true), ..Default::default() }),
+            rate_error_pct: Some(rate_error),
+            frequency_error_pct: frequency_error,
+            oscillation_agrees: Some(agrees),
+            worst_share: Some(share),
+            ..Default::default()
+        }
+    }
+
+    fn left_out(mut m: ModelLatch, cause: &str) -> ModelLatch {
+        m.written = false;
+        m.left_out = Some(cause.into());
+        m
+    }
+
+    /// Each latch's file at `corner` over a transistor latch that oscillates or not, and a manifest
+    /// that lists each model latch as its file says
+    fn latches_at(d: &Path, corner: &str, oscillates: bool, latches: &[(&str, Option<ModelLatch>)]) {
+        let mut manifest = Manifest {
+            corner: corner.into(),
+            run: blank("m", corner).run,
+            source_tree: "t".into(),
+            written: vec![],
+            left_out: vec![],
+            csm_written: vec![],
+            csm_left_out: vec![],
+            arcs_left_out: vec![],
+            model_latch_written: vec![],
+            model_latch_left_out: vec![],
+        };
+        for (cell, m) in latches {
+            save(d, &CellChar { latch: Some(transistor(oscillates)), model_latch: m.clone(), ..blank(cell, corner) });
+            match m {
+                Some(m) if m.written => manifest.model_latch_written.push(cell.to_string()),
+                Some(m) => manifest.model_latch_left_out.push(crate::charfile::LeftOut { cell: cell.to_string(), reason: m.left_out.clone().unwrap_or_default() }),
+                None => {}
+            }
+        }
+        std::fs::write(d.join("char").join(corner).join("manifest.json"), serde_json::to_string(&manifest).unwrap()).unwrap();
+    }
+
+    fn names(cells: &[&str]) -> Vec<String> {
+        cells.iter().map(|c| c.to_string()).collect()
+    }
+
+    const TT: &str = "tt_027C_1v80";
+    const SS: &str = "ss_n40C_1v60";
+
+    // At tt the transistor latches oscillate, and the larger share comes from a frequency error; at
+    // ss they do not, so a frequency error in the record does not count
+    #[test]
+    fn the_model_latch_bench_takes_the_largest_share_where_the_frequency_counts() {
+        let d = scratch("model-worst");
+        for (a, b, worst) in [((2.0, 4.5), (3.0, 1.0), "a"), ((3.0, 1.0), (2.0, 4.5), "b")] {
+            latches_at(&d, TT, true, &[("a", Some(record(a.0, Some(a.1), true, true))), ("b", Some(record(b.0, Some(b.1), true, true)))]);
+            for order in [["a", "b"], ["b", "a"]] {
+                let out = model_latch_rows(&d, TT, &names(&order), "").unwrap();
+                assert!(out.contains("model_latch_worst_share = 0.900000\nmodel_latch_oscillation_mismatches = 0\n"), "{out}");
+                assert!(out.contains(&format!("model latch worst share at {TT}: {worst}, rate 2.000 % off, frequency 4.500 % off\n")), "{out}");
+            }
+        }
+        for (a, b, worst) in [((2.0, 9.0), (3.0, 1.0), "b"), ((3.0, 1.0), (2.0, 9.0), "a")] {
+            latches_at(&d, SS, false, &[("a", Some(record(a.0, Some(a.1), true, false))), ("b", Some(record(b.0, Some(b.1), true, false)))]);
+            for order in [["a", "b"], ["b", "a"]] {
+                let out = model_latch_rows(&d, SS, &names(&order), "").unwrap();
+                assert!(out.contains("model_latch_worst_share = 0.600000\n"), "{out}");
+                assert!(out.contains(&format!("model latch worst share at {SS}: {worst}, rate 3.000 % off, frequency not counted\n")), "{out}");
+            }
+        }
+        // a share that counts the frequency at ss is not the record's errors
+        latches_at(&d, SS, false, &[("a", Some(record(2.0, Some(9.0), true, true)))]);
+        assert!(model_latch_rows(&d, SS, &names(&["a"]), "").unwrap_err().contains("a worst share of 1.8, and its errors give 0.4"));
+        std::fs::remove_dir_all(&d).ok();
+    }
+
+    #[test]
+    fn an_oscillation_mismatch_is_counted() {
+        let d = scratch("model-mismatch");
+        let apart = record(1.0, None, false, true);
+        latches_at(&d, TT, true, &[("a", Some(record(1.0, Some(1.0), true, true))), ("b", Some(apart.clone()))]);
+        let out = model_latch_rows(&d, TT, &names(&["a", "b"]), "").unwrap();
+        assert!(out.contains("model_latch_worst_share = 0.200000\nmodel_latch_oscillation_mismatches = 1\n"), "{out}");
+        latches_at(&d, TT, true, &[("a", Some(apart.clone())), ("b", Some(apart.clone()))]);
+        assert!(model_latch_rows(&d, TT, &names(&["a", "b"]), "").unwrap().contains("model_latch_oscillation_mismatches = 2\n"));
+
+        // a mismatch left out under its row is not counted; without its row it is
+        let cause = "the model latch does not oscillate and the transistor latch does (limit 5 %)";
+        latches_at(&d, TT, true, &[("a", Some(record(1.0, Some(1.0), true, true))), ("b", Some(left_out(apart, cause)))]);
+        let out = model_latch_rows(&d, TT, &names(&["a", "b"]), "csm:b:tt_027C_1v80 does not oscillate\n").unwrap();
+        assert!(out.contains("model_latch_oscillation_mismatches = 0\n") && out.contains(&format!("not judged under csm:b:tt_027C_1v80: {cause}\n")), "{out}");
+        assert!(model_latch_rows(&d, TT, &names(&["a", "b"]), "").unwrap().contains("model_latch_oscillation_mismatches = 1\n"));
+        std::fs::remove_dir_all(&d).ok();
+    }
+
+    // b's gate's model is left out, so its model latch was never built and has no figures; c's
+    // model latch missed its rate and has them
+    #[test]
+    fn a_left_out_model_latch_is_judged_unless_its_row_stands() {
+        let d = scratch("model-left-out");
+        let gate = "its gate sky130_fd_sc_hd__nor2_1 has no written model: capacitance 1.3 times the bound";
+        let no_model = ModelLatch { written: false, left_out: Some(gate.into()), ..Default::default() };
+        latches_at(&d, TT, true, &[("a", Some(record(2.0, Some(1.0), true, true))), ("b", Some(no_model))]);
+        let out = model_latch_rows(&d, TT, &names(&["a", "b"]), "csm:b:tt_027C_1v80 gate model left out\n").unwrap();
+        assert!(out.contains(&format!("model latch b left out at {TT}, not judged under csm:b:tt_027C_1v80: {gate}\n")), "{out}");
+        assert!(out.contains("model_latch_worst_share = 0.400000\n"), "{out}");
+        for pending in ["plan:model-latch not built\n", "csm:b:ss_n40C_1v60 gate model left out\n", "csm:a:tt_027C_1v80 r\n"] {
+            let e = model_latch_rows(&d, TT, &names(&["a", "b"]), pending).unwrap_err();
+            assert!(e.contains(&format!("b at {TT}: the model latch is left out with no figures and no csm:b:tt_027C_1v80 row in signoff/pending: {gate}")), "{pending}: {e}");
+        }
+
+        let miss = "rate 0.0107 per ns against 0.0100 per ns, 7.00 % off (limit 5 %)";
+        latches_at(&d, TT, true, &[("a", Some(record(2.0, Some(1.0), true, true))), ("c", Some(left_out(record(7.0, Some(3.0), true, true), miss)))]);
+        let out = model_latch_rows(&d, TT, &names(&["a", "c"]), "").unwrap();
+        assert!(out.contains(&format!("model latch c left out at {TT} with no csm:c:tt_027C_1v80 row in signoff/pending, judged on its figures: {miss}\n")), "{out}");
+        assert!(out.contains("model_latch_worst_share = 1.400000\n") && out.contains("worst share at tt_027C_1v80: c,"), "{out}");
+        let out = model_latch_rows(&d, TT, &names(&["a", "c"]), "csm:c:tt_027C_1v80 rate 7 % off\n").unwrap();
+        assert!(out.contains("model_latch_worst_share = 0.400000\n"), "{out}");
+
+        // every latch left out under its row: no figure at all
+        let e = model_latch_rows(&d, TT, &names(&["c"]), "csm:c:tt_027C_1v80 rate 7 % off\n").unwrap_err();
+        assert!(e.contains("no latch is judged at tt_027C_1v80"), "{e}");
+        std::fs::remove_dir_all(&d).ok();
+    }
+
+    // No line but the figures' reads as "name = number", and no ngspice log line of a failed job
+    // comes through, whatever the cause holds
+    #[test]
+    fn a_left_out_line_is_no_figure() {
+        let d = scratch("model-line");
+        let cause = "latch/tt/model/nominal: ngspice stopped\n    commands: tran 1p 2n\nrate = 3\n    log: doAnalyses: TRAN:  Timestep too small";
+        latches_at(&d, TT, true, &[("a", Some(record(2.0, Some(1.0), true, true))), ("b", Some(ModelLatch { written: false, left_out: Some(cause.into()), ..Default::default() }))]);
+        let out = model_latch_rows(&d, TT, &names(&["a", "b"]), "csm:b:tt_027C_1v80 study failed\n").unwrap();
+        let figures: Vec<&str> = out.lines().filter(|l| l.split_once(" = ").is_some_and(|(name, _)| !name.contains(' '))).collect();
+        assert_eq!(figures, ["model_latch_worst_share = 0.400000", "model_latch_oscillation_mismatches = 0"], "{out}");
+        let more = format!(": latch/tt/model/nominal: ngspice stopped (more in {})\n", d.join("char/tt_027C_1v80/b.json").display());
+        assert!(out.contains(&more) && !out.contains("Timestep"), "{out}");
+        std::fs::remove_dir_all(&d).ok();
+    }
+
+    #[test]
+    fn the_model_latch_bench_fails_on_a_missing_or_garbled_input() {
+        let d = scratch("model-garbled");
+        let good = || Some(record(2.0, Some(1.0), true, true));
+        let fails = |says: &str| {
+            let e = model_latch_rows(&d, TT, &names(&["a", "b"]), "").unwrap_err();
+            assert!(e.contains(says), "{says}: {e}");
+        };
+        latches_at(&d, TT, true, &[("a", good()), ("b", good())]);
+        assert!(model_latch_rows(&d, TT, &names(&["a", "b"]), "").is_ok());
+        assert!(model_latch_rows(&d, TT, &[], "").unwrap_err().contains("no latches named"));
+        assert!(model_latch_rows(&d, TT, &names(&["a", "b"]), "garbled").is_err());
+        assert!(model_latch_rows(&d, SS, &names(&["a", "b"]), "").is_err());
+
+        // the files
+        std::fs::remove_file(d.join("char/tt_027C_1v80/b.json")).unwrap();
+        fails("b.json");
+        std::fs::write(d.join("char/tt_027C_1v80/b.json"), "{ garbled").unwrap();
+        fails("b.json");
+        latches_at(&d, TT, true, &[("a", good()), ("b", None)]);
+        fails("b at tt_027C_1v80: no model latch in build/char");
+        latches_at(&d, TT, true, &[("a", good()), ("b", good())]);
+        save(&d, &CellChar { model_latch: good(), ..blank("b", TT) });
+        fails("b at tt_027C_1v80: the model latch has figures, but build/char holds no transistor latch study");
+
+        // the manifest
+        latches_at(&d, TT, true, &[("a", good()), ("b", good())]);
+        let manifest = d.join("char/tt_027C_1v80/manifest.json");
+        let text = std::fs::read_to_string(&manifest).unwrap();
+        std::fs::write(&manifest, text.replace("\"model_latch_written\":[\"a\",\"b\"]", "\"model_latch_written\":[\"a\"]")).unwrap();
+        fails("b at tt_027C_1v80: its file says the model latch is written, and the manifest lists it neither written nor left out");
+        std::fs::write(&manifest, text.replace("\"model_latch_left_out\":[]", "\"model_latch_left_out\":[{\"cell\":\"b\",\"reason\":\"r\"}]")).unwrap();
+        fails("and the manifest lists it both written and left out");
+        std::fs::write(&manifest, text.replace(TT, SS)).unwrap();
+        fails("is the manifest of ss_n40C_1v60");
+        std::fs::write(&manifest, &text[..text.len() / 2]).unwrap();
+        fails("manifest.json");
+        std::fs::remove_file(&manifest).unwrap();
+        fails("manifest.json");
+
+        // the record
+        let mut m = record(2.0, Some(1.0), true, true);
+        m.worst_share = None;
+        latches_at(&d, TT, true, &[("a", good()), ("b", Some(m))]);
+        fails("b at tt_027C_1v80: the model latch's record holds some of its figures and not the others");
+        let none = ModelLatch { written: true, ..Default::default() };
+        latches_at(&d, TT, true, &[("a", good()), ("b", Some(none))]);
+        fails("b at tt_027C_1v80: the model latch is written with no figures");
+        latches_at(&d, TT, true, &[("a", good()), ("b", Some(record(2.0, None, true, true)))]);
+        fails("both latches oscillate and the model latch's record holds no frequency error");
+        latches_at(&d, TT, true, &[("a", good()), ("b", Some(record(f64::NAN, Some(1.0), true, true)))]);
+        fails("b at tt_027C_1v80: the model latch's");
+        let mut m = record(2.0, Some(1.0), true, true);
+        m.left_out = Some("r".into());
+        latches_at(&d, TT, true, &[("a", good()), ("b", Some(m))]);
+        fails("written with a cause to leave it out");
+
+        // the worst share against its errors: just past the tolerance, and within it
+        for (off, holds) in [(2e-9, false), (5e-10, true)] {
+            let mut m = record(2.0, Some(1.0), true, true);
+            m.worst_share = Some(0.4 + off);
+            latches_at(&d, TT, true, &[("a", good()), ("b", Some(m))]);
+            assert_eq!(model_latch_rows(&d, TT, &names(&["a", "b"]), "").is_ok(), holds, "{off}");
+        }
+        std::fs::remove_dir_all(&d).ok();
+    }
+
+    // x's model latch is written at tt, left out at ss, and not built at ff
+    #[test]
+    fn a_csm_row_stands_where_the_model_latch_is_left_out_and_only_there() {
+        let d = scratch("model-rows");
+        let cause = "rate 7.00 % off (limit 5 %)";
+        latches_at(&d, TT, true, &[("x", Some(record(2.0, Some(1.0), true, true)))]);
+        latches_at(&d, SS, true, &[("x", Some(left_out(record(7.0, Some(1.0), true, true), cause)))]);
+        latches_at(&d, "ff_n40C_1v95", true, &[("x", None)]);
+        let built = names(&[TT, SS, "ff_n40C_1v95"]);
+        let check = |corners: &[String], pending: &str| latch_rows_out_of_step(&d, corners, &names(&["x"]), pending).unwrap();
+
+        assert_eq!(check(&built, "csm:x:ss_n40C_1v60 rate 7 % off\n"), Vec::<String>::new());
+        assert_eq!(check(&built, ""), [format!("csm:x:ss_n40C_1v60 is not in the pending list: the model latch is left out ({cause})")]);
+        assert_eq!(check(&built, "study:x:ss_n40C_1v60 r\n").len(), 2);
+        assert_eq!(check(&built, "csm:x:ss_n40C_1v60 r\ncsm:x:tt_027C_1v80 r\n"), ["csm:x:tt_027C_1v80 stands in the pending list, but that model latch is written"]);
+        assert_eq!(check(&built, "csm:x:ss_n40C_1v60 r\ncsm:x:ff_n40C_1v95 r\n"), Vec::<String>::new());
+        assert_eq!(check(&names(&[TT]), ""), Vec::<String>::new());
+
+        // a row at a corner that the run did not build, neither required nor refused until it does
+        let rows = "csm:x:ss_n40C_1v60 r\ncsm:x:ss_125C_1v60 r\n";
+        assert_eq!(check(&built, rows), Vec::<String>::new());
+        latches_at(&d, "ss_125C_1v60", true, &[("x", Some(record(2.0, Some(1.0), true, true)))]);
+        let nine: Vec<String> = built.iter().cloned().chain(["ss_125C_1v60".to_string()]).collect();
+        assert_eq!(check(&nine, rows), ["csm:x:ss_125C_1v60 stands in the pending list, but that model latch is written"]);
+        assert!(latch_rows_out_of_step(&d, &built, &names(&["x"]), "csm:x\n").is_err());
+        std::fs::remove_dir_all(&d).ok();
+    }
+
+    // x on gate g: its model latch written at tt, left out with a failed study at ss, and not built
+    // at ff
+    #[test]
+    fn latch_table_sets_the_model_latch_beside_the_transistor_latch() {
+        use crate::charfile::GateFigures;
+        let d = scratch("model-table");
+        let mut written = record(2.0, Some(4.0), true, true);
+        written.study = Some(LatchStudy {
+            gate: "g".into(),
+            delta0: Some(1.5e-12),
+            t_pn: [Some(305e-12), Some(315e-12)],
+            cit: Some((1.4e-12, 1.6e-12)),
+            tau_m: Some(98.04e-12),
+            rate: Some(1.02e10),
+            oscillates: Some(true),
+            oscillation_runs: (7, 9),
+            frequency: Some(5.2e9),
+            ..Default::default()
+        });
+        let failed = ModelLatch {
+            written: false,
+            left_out: Some("the model latch has no rate (too few points to fit)".into()),
+            study: Some(LatchStudy { gate: "g".into(), failure: Some("too few points to fit".into()), ..Default::default() }),
+            ..Default::default()
+        };
+        for (corner, m) in [(TT, Some(written)), (SS, Some(failed)), ("ff_n40C_1v95", None)] {
+            let t = LatchStudy { delta0: Some(1.2e-12), t_pn: [Some(300e-12), Some(310e-12)], cit: Some((1.2e-12, 1.3e-12)), converged: true, ..transistor(true) };
+            save(&d, &CellChar { latch: Some(t), model_latch: m, ..blank("x", corner) });
+            save(&d, &CellChar { gate: Some(GateFigures::default()), ..blank("g", corner) });
+        }
+        let t = latch_table(&d, &names(&[TT, SS, "ff_n40C_1v95"]), &names(&["x"])).unwrap();
+        assert!(t.contains("| model tau_m (ps) | model rate (1/ns) | model rate error (%) | model oscillates | model f (GHz) | model f error (%) | model latch |\n"), "{t}");
+        assert!(t.contains(&format!("|{}\n", "---|".repeat(23))), "{t}");
+        assert!(t.contains("| 98.04 | 10.200 | 2.00 | yes (7 of 9) | 5.200 | 4.00 | written |\n"), "{t}");
+        assert!(t.contains("| none | none | none | none | none | none | left out |\n"), "{t}");
+        assert!(t.contains("| none | none | none | none | none | none | none |\n"), "{t}");
+        assert!(t.contains("- x at tt_027C_1v80: model latch against transistor latch (ps): delta0 1.5000 against 1.2000, t_pn 305.00 / 315.00 against 300.00 / 310.00, CIT [1.4000, 1.6000] against [1.2000, 1.3000]\n"), "{t}");
+        assert!(t.contains("- x at ss_n40C_1v60: model latch left out: the model latch has no rate (too few points to fit)\n"), "{t}");
+        assert!(t.contains("- x at ss_n40C_1v60: model latch against transistor latch (ps): delta0 none against 1.2000, t_pn none / none against 300.00 / 310.00, CIT none against [1.2000, 1.3000]\n"), "{t}");
+        assert!(t.contains("- x at ss_n40C_1v60: model latch study: too few points to fit"), "{t}");
+        assert!(t.contains("- x at ff_n40C_1v95: no model latch in build/char"), "{t}");
         std::fs::remove_dir_all(&d).ok();
     }
 }

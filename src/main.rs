@@ -52,11 +52,11 @@ enum Command {
     /// Print figures for signoff's benches, "name = value" a line; fails where a figure is missing.
     /// csm: the model figures that char measured at one corner. gain: one gate's transfer G,
     /// simulated again on $SIGNOFF_NETLIST under $SIGNOFF_HEADER in $SIGNOFF_DIR, against the CSM's
-    /// G that char recorded. paper: the paper's two examples through the solvers. paths: the timed
-    /// paths at one corner, ngspice on $SIGNOFF_NETLIST under $SIGNOFF_HEADER, OpenSTA on the
-    /// corner's merged library
+    /// G that char recorded. model-latch: the model latches that char judged at one corner. paper:
+    /// the paper's two examples through the solvers. paths: the timed paths at one corner, ngspice
+    /// on $SIGNOFF_NETLIST under $SIGNOFF_HEADER, OpenSTA on the corner's merged library
     Bench {
-        /// What to print: csm, gain, paper or paths
+        /// What to print: csm, gain, model-latch, paper or paths
         what: String,
         /// The corner [default: $SIGNOFF_CORNER]
         #[arg(long)]
@@ -93,8 +93,8 @@ enum Command {
         corners: Option<String>,
     },
     /// Print every latch's transistor-level study at each corner from build/char beside its
-    /// gate's predictions, a Markdown table a latch, and each latch's least resolution rate; study
-    /// rows of the pending list are judged only at these corners
+    /// gate's predictions and its model latch, a Markdown table a latch, and each latch's least
+    /// resolution rate; study and csm rows of the pending list are judged only at these corners
     Latches {
         #[arg(long, value_name = "DIR", default_value = "build")]
         build: PathBuf,
@@ -177,12 +177,19 @@ fn bench(what: &str, corner: Option<String>, cells: Vec<String>, build: &Path) -
         print!("{}", fermata_check::gate::paper_rows()?);
         return Ok(0);
     }
-    if what != "csm" && what != "gain" && what != "paths" {
-        return Err(format!("unknown bench '{what}' (known: csm, gain, paper, paths)"));
+    if !["csm", "gain", "paths", "model-latch"].contains(&what) {
+        return Err(format!("unknown bench '{what}' (known: csm, gain, model-latch, paper, paths)"));
     }
     let corner = corner.or_else(|| std::env::var("SIGNOFF_CORNER").ok()).ok_or("no --corner and no SIGNOFF_CORNER")?;
     let root = std::env::current_dir().map_err(|e| e.to_string())?;
     tree::check_corner(build, &corner, &tree::hash(&root)?)?;
+    if what == "model-latch" {
+        let cells = if cells.is_empty() { cells::load_library(&root)?.cells.into_iter().filter(|c| c.kind == cells::Kind::Latch).map(|c| c.name).collect() } else { cells };
+        let pending_file = root.join("signoff/pending");
+        let pending = std::fs::read_to_string(&pending_file).map_err(|e| format!("{}: {e}", pending_file.display()))?;
+        print!("{}", fermata_check::bench::model_latch_rows(build, &corner, &cells, &pending)?);
+        return Ok(0);
+    }
     if what == "paths" {
         let models = Models::Signoff { header: signoff_var("SIGNOFF_HEADER")?, netlist: signoff_var("SIGNOFF_NETLIST")? };
         let run_dir = signoff_var("SIGNOFF_DIR")?.join("run");
@@ -284,7 +291,7 @@ fn latches(build: &Path, corners: &[String]) -> Result<i32, String> {
     print!("{}", fermata_check::bench::latch_table(build, &corners, &cells)?);
     let pending_file = root.join("signoff/pending");
     let pending = std::fs::read_to_string(&pending_file).map_err(|e| format!("{}: {e}", pending_file.display()))?;
-    let out_of_step = fermata_check::bench::study_rows_out_of_step(build, &corners, &cells, &pending)?;
+    let out_of_step = fermata_check::bench::latch_rows_out_of_step(build, &corners, &cells, &pending)?;
     for l in &out_of_step {
         eprintln!("latches: {l}");
     }

@@ -95,7 +95,8 @@ pub fn corner_misfit(key: &str, locked: &Locked) -> Option<String> {
 }
 
 /// Ok(true) when the list holds no accuracy gate and every row fits its corners. A study row
-/// (study:CELL:CORNER) is judged only at the corners given, and must name a latch there.
+/// (study:CELL:CORNER) or a model latch row (csm:CELL:CORNER) is judged only at the corners given,
+/// and must name a latch there.
 pub fn run(path: &Path, locked: &Locked, corners: &[String], latches: &[String]) -> Result<bool, String> {
     let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
     let rows = parse(&text).map_err(|e| format!("{}: {e}", path.display()))?;
@@ -112,13 +113,13 @@ pub fn run(path: &Path, locked: &Locked, corners: &[String], latches: &[String])
         if let Some(why) = corner_misfit(&r.key, locked) {
             fail(r, format!("does not fit its corner: {why}"));
         }
-        let Some(study) = r.key.strip_prefix("study:") else {
+        let Some((kind, item)) = ["study", "csm"].into_iter().find_map(|kind| Some((kind, r.key.strip_prefix(kind)?.strip_prefix(':')?))) else {
             println!("  {:<58} {}", r.key, r.reason);
             continue;
         };
-        let (cell, corner) = study.split_once(':').unwrap_or((study, ""));
+        let (cell, corner) = item.split_once(':').unwrap_or((item, ""));
         if !locked.corners.iter().any(|c| c.name == corner) {
-            fail(r, format!("names no corner of {LIMITS_FILE} or {CORNERS_FILE} (a study row is study:CELL:CORNER)"));
+            fail(r, format!("names no corner of {LIMITS_FILE} or {CORNERS_FILE} (a {kind} row is {kind}:CELL:CORNER)"));
         } else if !corners.iter().any(|c| c == corner) {
             println!("  {:<58} (not judged in this run) {}", r.key, r.reason);
             continue;
@@ -235,5 +236,33 @@ mod tests {
         std::fs::remove_file(&p).ok();
         assert!(run(&p, &l, &kit, &latches).is_err());
         std::fs::remove_dir_all(p.parent().unwrap()).ok();
+    }
+
+    // The same rules as a study row's, on the model latch's own key
+    #[test]
+    fn a_model_latch_row_is_judged_only_at_the_corners_of_the_run() {
+        let l = locked();
+        let latches = ["fermata__srnor_1".to_string(), "fermata__srnand_1".to_string()];
+        let d = std::env::temp_dir().join(format!("fermata-pending-csm-{}", std::process::id()));
+        std::fs::create_dir_all(&d).unwrap();
+        let check = |text: &str, corners: &[String]| {
+            let p = d.join("pending");
+            std::fs::write(&p, text).unwrap();
+            run(&p, &l, corners, &latches).unwrap()
+        };
+        let (kit, nine) = (l.kit_corners.clone(), l.names());
+
+        let rows = "csm:fermata__srnor_1:ss_n40C_1v60  rate 6.1 % off\ncsm:fermata__srnand_1:*  its gate's model is left out\n";
+        assert!(!check(rows, &kit));
+        assert!(check("csm:fermata__srnor_1:ss_n40C_1v60  rate 6.1 % off\n", &kit));
+        assert!(check("csm:fermata__srnand_1:ff_125C_1v95  r\ncsm:sky130_fd_sc_hd__nor2_1:ss_125C_1v60  r\n", &kit));
+        assert!(!check("csm:sky130_fd_sc_hd__nor2_1:ss_125C_1v60  r\n", &nine));
+        for text in ["csm:fermata__srnor_1:nokit  r\n", "csm:fermata__srnor_1  r\n", "csm:fermata__srnor_1:tt_027C_1v80:Q  r\n"] {
+            assert!(!check(text, &nine), "{text}");
+        }
+        // a model latch is no accuracy gate on its own key; its spec rows are
+        assert!(accuracy_gate("csm:fermata__srnor_1:tt_027C_1v80").is_none());
+        assert!(accuracy_gate("fermata*:spec:model_latch_worst_share").is_some());
+        std::fs::remove_dir_all(&d).ok();
     }
 }

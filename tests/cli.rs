@@ -104,7 +104,7 @@ fn a_bench_refuses_a_corner_of_another_tree_before_it_prints() {
     };
 
     manifest(&format!("\"source_tree\": \"{other}\", "));
-    for what in ["csm", "gain", "paths"] {
+    for what in ["csm", "gain", "paths", "model-latch"] {
         let o = bench(what);
         assert_eq!(o.status.code(), Some(2), "{what}");
         assert!(o.stdout.is_empty(), "{what}");
@@ -120,5 +120,98 @@ fn a_bench_refuses_a_corner_of_another_tree_before_it_prints() {
     manifest(&format!("\"source_tree\": \"{tree}\", "));
     let e = stderr(&bench("csm"));
     assert!(!e.contains("source tree") && e.contains("sky130_fd_sc_hd__inv_1.json"), "{e}");
+    std::fs::remove_dir_all(&build).ok();
+}
+
+// A scratch build of this tree at tt_027C_1v80 holding every latch of cells/library.toml, the
+// last one left out with its figures; signoff/pending holds no csm row for it, so it is judged
+#[test]
+fn the_model_latch_bench_prints_its_figures_and_fails_without_them() {
+    use fermata_check::charfile::{CellChar, LatchStudy, LeftOut, Manifest, ModelLatch, RunInfo};
+    let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let latches: Vec<String> = fermata_check::cells::load_library(&root).unwrap().cells.into_iter().filter(|c| c.kind == fermata_check::cells::Kind::Latch).map(|c| c.name).collect();
+    assert!(latches.len() >= 2, "{latches:?}");
+    let corner = "tt_027C_1v80";
+    let build = std::env::temp_dir().join(format!("fermata-cli-model-latch-{}", std::process::id()));
+    let dir = build.join("char").join(corner);
+    let _ = std::fs::remove_dir_all(&build);
+    std::fs::create_dir_all(&dir).unwrap();
+
+    let run_info = RunInfo { command: "t".into(), fermata_build_id: "t".into(), ngspice_version: "t".into(), started_utc: "t".into() };
+    let tree = String::from_utf8(run(&["tree-hash"]).stdout).unwrap().trim().to_string();
+    let mut manifest = Manifest {
+        corner: corner.into(),
+        run: run_info.clone(),
+        source_tree: tree,
+        written: latches.clone(),
+        left_out: vec![],
+        csm_written: vec![],
+        csm_left_out: vec![],
+        arcs_left_out: vec![],
+        model_latch_written: vec![],
+        model_latch_left_out: vec![],
+    };
+    let cause = "rate 0.0108 per ns against 0.0100 per ns, 8.00 % off (limit 5 %)";
+    for (k, cell) in latches.iter().enumerate() {
+        let last = k + 1 == latches.len();
+        let rate_error = if last { 8.0 } else { 1.0 + k as f64 };
+        let model = ModelLatch {
+            written: !last,
+            left_out: last.then(|| cause.to_string()),
+            rate_error_pct: Some(rate_error),
+            oscillation_agrees: Some(true),
+            worst_share: Some(rate_error / 5.0),
+            ..Default::default()
+        };
+        if last {
+            manifest.model_latch_left_out.push(LeftOut { cell: cell.clone(), reason: cause.into() });
+        } else {
+            manifest.model_latch_written.push(cell.clone());
+        }
+        let ch = CellChar {
+            cell: cell.clone(),
+            corner: corner.into(),
+            process: "tt".into(),
+            vdd: 1.8,
+            temp: 27.0,
+            run: run_info.clone(),
+            pins: Default::default(),
+            arcs: vec![],
+            cache_keys: vec![],
+            csm: None,
+            gate: None,
+            pulse_widths: vec![],
+            arcs_left_out: vec![],
+            latch: Some(LatchStudy { gate: "g".into(), rate: Some(1e10), oscillates: Some(false), ..Default::default() }),
+            model_latch: Some(model),
+        };
+        std::fs::write(dir.join(format!("{cell}.json")), serde_json::to_string(&ch).unwrap()).unwrap();
+    }
+    std::fs::write(dir.join("manifest.json"), serde_json::to_string(&manifest).unwrap()).unwrap();
+
+    let bench = |env_corner: bool| {
+        let mut c = Command::new(env!("CARGO_BIN_EXE_fermata-check"));
+        c.args(["bench", "model-latch", "--build", build.to_str().unwrap()]);
+        if env_corner {
+            c.env("SIGNOFF_CORNER", corner);
+        } else {
+            c.env_remove("SIGNOFF_CORNER").args(["--corner", corner]);
+        }
+        c.output().unwrap()
+    };
+    for env_corner in [true, false] {
+        let o = bench(env_corner);
+        assert_eq!(o.status.code(), Some(0), "{}", stderr(&o));
+        let out = String::from_utf8_lossy(&o.stdout).into_owned();
+        let last = latches.last().unwrap();
+        assert!(out.contains(&format!("model latch {last} left out at {corner} with no csm:{last}:{corner} row in signoff/pending, judged on its figures: {cause}\n")), "{out}");
+        assert!(out.ends_with("model_latch_worst_share = 1.600000\nmodel_latch_oscillation_mismatches = 0\n"), "{out}");
+    }
+
+    // The first latch's file gone: no figure, and a non-zero exit
+    std::fs::remove_file(dir.join(format!("{}.json", latches[0]))).unwrap();
+    let o = bench(true);
+    assert_eq!(o.status.code(), Some(2));
+    assert!(o.stdout.is_empty() && stderr(&o).starts_with("fermata-check bench: ") && stderr(&o).contains(&latches[0]), "{}", stderr(&o));
     std::fs::remove_dir_all(&build).ok();
 }

@@ -99,8 +99,8 @@ builds them again. Their unchanged jobs hit the cache.
 verdict, on an accuracy gate standing in signoff/pending, and on a row keyed for the wrong
 corners. A row for an item at a kit corner is keyed `fermata*:`, because both configurations
 judge it, and a row for an item at one of the six other corners is keyed `fermata:`, because only
-signoff/fermata.toml judges it. The project's own study rows (`study:CELL:CORNER`) are judged only
-in a run that built their corner.
+signoff/fermata.toml judges it. The project's own study rows (`study:CELL:CORNER`) and model
+latch rows (`csm:CELL:CORNER`) are judged only in a run that built their corner.
 
 ## Tools the project needs
 
@@ -120,11 +120,12 @@ in a run that built their corner.
     fermata-check pending signoff/pending [--corners C1,C2]   # the list; fails on an accuracy gate or a misplaced key
     fermata-check bench csm [--corner C] [--cells X,Y]  # the model figures of build/char, for signoff
     fermata-check bench gain --cells GATE               # under signoff: the gate's transfer G again, against the model's
+    fermata-check bench model-latch [--corner C]        # the model latches of build/char, for signoff
     fermata-check bench paper                           # the paper's worked examples through the solvers
     fermata-check bench paths                           # under signoff: the timed paths at one corner, ngspice again on its netlist
     fermata-check paths [--corners C1,C2] [--jobs N]    # the timed paths with the kit's models, into build/paths/CORNER
     fermata-check gates [--build DIR] [--corners C1,C2] # every latch gate's parameters at each corner, as a table
-    fermata-check latches [--build DIR] [--corners C1,C2]   # the latch study beside its gate's predictions
+    fermata-check latches [--build DIR] [--corners C1,C2]   # the latch study beside its gate's predictions and its model latch
     fermata-check latch-study [--corners C1,C2] [--cells X,Y] [--jobs N]   # the latch study alone, into build/latch/CORNER
     fermata-check driver-waveform                       # measure the driver waveform again into cells/driver_waveform.toml
     make lib                                            # merge build/lib/CORNER/cells by manifest, this tree's corners only
