@@ -10,14 +10,21 @@ const SIM_SOURCES: &[&str] = &[
     "src/measure.rs",
 ];
 
-fn main() {
+// What a job of trials in one transient runs besides, so that only those jobs miss when it changes
+const TRIAL_SOURCES: &[&str] = &["src/ngspice/trials.rs", "src/latch.rs"];
+
+fn id_of(sources: &[&str]) -> String {
     let mut h = Sha256::new();
-    for f in SIM_SOURCES {
+    for f in sources {
         println!("cargo:rerun-if-changed={f}");
         let text = std::fs::read(f).unwrap_or_else(|e| panic!("{f}: {e}"));
         h.update(f.as_bytes());
         h.update(&text);
     }
-    let id: String = h.finalize().iter().take(8).map(|b| format!("{b:02x}")).collect();
-    println!("cargo:rustc-env=FERMATA_SIM_BUILD_ID=sim-{id}");
+    h.finalize().iter().take(8).map(|b| format!("{b:02x}")).collect()
+}
+
+fn main() {
+    println!("cargo:rustc-env=FERMATA_SIM_BUILD_ID=sim-{}", id_of(SIM_SOURCES));
+    println!("cargo:rustc-env=FERMATA_TRIALS_BUILD_ID=trials-{}", id_of(TRIAL_SOURCES));
 }

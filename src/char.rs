@@ -286,8 +286,8 @@ pub fn run(o: &Options) -> Result<i32, String> {
                 let gate = su.cell(&g.gate)?;
                 match crate::csm::latch_model::write(cell, gate, &c.name, &csm_root, &latch_header) {
                     Ok(file) => {
-                        let circuit = crate::steps::latch::model_latch_circuit(&o.root, cell, &c.name, c.vdd, &file.path, &file.subckt, &csm_root)?;
-                        model_units.push((ci, c.clone(), circuit, t));
+                        let circuit = crate::steps::latch::model_latch_circuit(&o.root, cell, &c.name, c.vdd, &file.path, &file.subckt, &file.state_nodes, &csm_root)?;
+                        model_units.push((ci, c.clone(), circuit, file.state_nodes, t));
                     }
                     Err(e) => {
                         failed_jobs.push(format!("{} at {}: model latch writer: {e}", cell.name, c.name));
@@ -304,7 +304,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
     let circuits = circuits + cap_step.circuits() + playback_step.circuits() + model_step.circuits();
     step_stats.extend(run_phase(&mut pool, &mut [&mut model_step, &mut cap_step, &mut playback_step])?);
     pool.shutdown();
-    let reads = model_step.reads();
+    let setups = model_step.setups();
     let (model_studies, model_failures) = model_step.finish();
     failed_jobs.extend(model_failures);
     for c in cap_step.results() {
@@ -365,13 +365,13 @@ pub fn run(o: &Options) -> Result<i32, String> {
     }
 
     // Each model latch against its transistor latch, after its gate's checks
-    for ((ci, corner, study), (_, _, read, run_seconds, runs)) in model_studies.into_iter().zip(reads) {
+    for ((ci, corner, study), (_, _, setup_seconds, job_seconds)) in model_studies.into_iter().zip(setups) {
         let cell = chosen[ci];
         let key = (corner.name.clone(), cell.name.clone());
         let gate = &cell.latch.as_ref().unwrap().gate;
         let m = model_latches.get_mut(&key).unwrap();
-        m.analysis_seconds = run_seconds;
-        m.setup_seconds = read.map(|r| r * runs as f64);
+        m.analysis_seconds = job_seconds;
+        m.setup_seconds = Some(setup_seconds).filter(|x| x.is_finite());
         let gate_left_out = figures[&(corner.name.clone(), gate.clone())].left_out.clone();
         crate::model_latch::decide(m, gate, gate_left_out.as_deref(), &studies[&key], study);
     }

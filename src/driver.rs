@@ -108,7 +108,7 @@ pub fn job(corner: &Corner) -> Job {
         measures.push(Measure::Delay { name: format!("fall_{k}"), from: "in".into(), from_edge: Edge::Rise, from_level: corner.vdd / 2.0, to: "edge".into(), to_edge: Edge::Fall, to_level: (1.0 - s) * corner.vdd, after: 0.0 });
         measures.push(Measure::Delay { name: format!("rise_{k}"), from: "in".into(), from_edge: Edge::Fall, from_level: corner.vdd / 2.0, to: "edge".into(), to_edge: Edge::Rise, to_level: s * corner.vdd, after: EDGE_START + HOLD });
     }
-    Job {
+    Job { trials: None,
         id: format!("{}/driver_waveform", corner.name),
         temp: corner.temp,
         alterparams: vec![],

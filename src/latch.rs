@@ -112,10 +112,15 @@ pub const GRID_SPAN: f64 = 20e-12;
 
 /// The breakpoint grid of decks/latch.sp as PWL pairs, a corner at every step
 pub fn grid_pwl() -> String {
+    grid_pwl_at(0.0)
+}
+
+/// The same grid for a run whose edges start RELEASE after `origin`
+pub fn grid_pwl_at(origin: f64) -> String {
     let n = ((EDGE + GRID_SPAN) / GRID_STEP).round() as usize;
     let mut pairs = vec!["0 0".to_string()];
     for k in 0..=n {
-        pairs.push(format!("{:e} {}", RELEASE + k as f64 * GRID_STEP, (k + 1) % 2));
+        pairs.push(format!("{:e} {}", origin + RELEASE + k as f64 * GRID_STEP, (k + 1) % 2));
     }
     pairs.join(" ")
 }

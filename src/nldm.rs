@@ -390,7 +390,7 @@ pub fn arc_job(id: String, cell: &Cell, arc: &ArcSpec, e: InEdge, slew: f64, loa
         reach.push((y, oe, lv.settled(oe)));
     }
     let start = edge_start(cell);
-    Ok(Job {
+    Ok(Job { trials: None,
         id,
         temp: corner.temp,
         alterparams: ap,
@@ -457,7 +457,7 @@ pub fn pincap_job(id: String, cell: &Cell, pin: &str, side: &BTreeMap<String, bo
         ap.push((format!("cl_{}", out_node(o, 1)), load));
     }
     let source = format!("i(vpin_{})", node(pin));
-    Ok(Job {
+    Ok(Job { trials: None,
         id,
         temp: corner.temp,
         alterparams: ap,
@@ -633,7 +633,7 @@ pub fn pulse_job(id: String, cell: &Cell, pin: &str, run: PulseRun, slew: f64, l
         ap.push((format!("cl_{}", out_node(o, 1)), load));
     }
     let y = out_node(&output, 1);
-    Ok(Job {
+    Ok(Job { trials: None,
         id,
         temp: corner.temp,
         alterparams: ap,

@@ -360,7 +360,7 @@ pub fn job(corner: &Corner, cell: &Cell, p: &Point, lv: &Levels, tmax: f64) -> R
         reach.push((y, oe, lv.settled(oe)));
     }
     let stop_at = EDGE_START + skew + end + SETTLE_LIMIT;
-    Ok(Job {
+    Ok(Job { trials: None,
         id,
         temp: corner.temp,
         alterparams: ap,

@@ -175,7 +175,7 @@ rfermata_temp fermata_temp 0 1
     );
     let circuit = Circuit::new("ring3", &deck, &root).unwrap();
     let (level, hysteresis) = (vdd / 2.0, 0.09);
-    let job = Job {
+    let job = Job { trials: None,
         id: "ring3".into(),
         temp,
         alterparams: vec![],

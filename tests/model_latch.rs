@@ -1,4 +1,4 @@
-//! The model latch's runs against plain ngspice and against runs after either winner, on the
+//! The model latch's trials against plain ngspice and against a run from the DC point, on the
 //! models that `make` wrote. They need build/csm and run in `make check` after the build
 //! (`cargo test --test model_latch -- --ignored`); a model that is missing fails them.
 
@@ -7,7 +7,8 @@ use fermata_check::corners::Locked;
 use fermata_check::latch::{self as study, RunKind};
 use fermata_check::ngspice::job::Job;
 use fermata_check::ngspice::pool::{Circuit, Outcome, Pool, PoolJob};
-use fermata_check::steps::latch::{model_latch_circuit, run_job, LatchNodes};
+use fermata_check::ngspice::trials::{Plan, Program, Record, GAP};
+use fermata_check::steps::latch::{holds, model_latch_circuit, LatchNodes, HOLD_END_SOURCE, RESET_SOURCE, SET_SOURCE, TRIALS_END};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -20,8 +21,12 @@ fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
+fn build() -> PathBuf {
+    std::env::var("FERMATA_BUILD").map(PathBuf::from).unwrap_or_else(|_| root().join("build"))
+}
+
 fn csm_root() -> PathBuf {
-    root().join("build/csm")
+    build().join("csm")
 }
 
 fn work_dir(name: &str) -> PathBuf {
@@ -31,66 +36,103 @@ fn work_dir(name: &str) -> PathBuf {
     d
 }
 
-/// The model latch that char wrote at CORNER, in decks/latch.sp, with its nodes, VDD, temperature
-/// and the transistor latch's V_m from the same run
-fn circuit() -> (Circuit, LatchNodes, f64, f64, f64) {
+/// The model latch at CORNER in decks/latch.sp, with its nodes, state nodes, VDD, temperature and
+/// the transistor latch's V_m, from the run that make wrote. The test's own LATCH.sp is written in
+/// `work`, beside links to the gate's model and tables, so that build/csm is only read.
+fn circuit(work: &Path) -> (Circuit, LatchNodes, Vec<String>, f64, f64, f64) {
     let lib = load_library(&root()).unwrap();
     let cell = lib.cells.iter().find(|c| c.name == LATCH).unwrap();
+    let gate = lib.cells.iter().find(|c| c.name == cell.latch.as_ref().unwrap().gate).unwrap();
     let corner = Locked::read(&root()).unwrap().select(&[CORNER.to_string()]).unwrap().remove(0);
-    let netlist = csm_root().join(CORNER).join(format!("{LATCH}.sp"));
-    assert!(netlist.is_file(), "{} is missing: make writes it", netlist.display());
-    let ch: fermata_check::charfile::CellChar = serde_json::from_str(&std::fs::read_to_string(root().join(format!("build/char/{CORNER}/{LATCH}.json"))).unwrap()).unwrap();
+    let built = csm_root().join(CORNER).join(format!("{LATCH}.sp"));
+    assert!(built.is_file(), "{} is missing: make writes it", built.display());
+    let ch: fermata_check::charfile::CellChar = serde_json::from_str(&std::fs::read_to_string(build().join(format!("char/{CORNER}/{LATCH}.json"))).unwrap()).unwrap();
     let v_m = ch.latch.and_then(|s| s.v_m).expect("the transistor latch's study has V_m");
-    let c = model_latch_circuit(&root(), cell, CORNER, corner.vdd, &netlist, &fermata_check::playback::model_name(LATCH), &csm_root()).unwrap();
-    (c, LatchNodes::of(cell).unwrap(), corner.vdd, corner.temp, v_m)
+    let tables = work.join("csm");
+    std::fs::create_dir_all(tables.join(CORNER)).unwrap();
+    for name in [format!("{}.sp", gate.name), gate.name.clone()] {
+        std::os::unix::fs::symlink(csm_root().join(CORNER).join(&name), tables.join(CORNER).join(&name)).unwrap();
+    }
+    let file = fermata_check::csm::latch_model::write(cell, gate, CORNER, &tables, &["the test's copy".to_string()]).unwrap();
+    let c = model_latch_circuit(&root(), cell, CORNER, corner.vdd, &file.path, &fermata_check::playback::model_name(LATCH), &file.state_nodes, &tables).unwrap();
+    (c, LatchNodes::of(cell).unwrap(), file.state_nodes, corner.vdd, corner.temp, v_m)
+}
+
+/// A job of the listed trials in one transient
+fn trials(id: &str, temp: f64, n: &LatchNodes, nodes: &[String], vdd: f64, v_m: f64, list: Vec<(f64, RunKind)>) -> Job {
+    let plan = Plan {
+        program: Program::Runs(list),
+        q: n.q.clone(),
+        qn: n.qn.clone(),
+        nand: n.nand,
+        vdd,
+        v_m,
+        tmax: TMAX,
+        holds: holds(nodes),
+        set_source: SET_SOURCE.into(),
+        reset_source: RESET_SOURCE.into(),
+        hold_end_source: HOLD_END_SOURCE.into(),
+    };
+    Job { id: id.into(), temp, alterparams: vec![], alters: vec![], analysis: format!("tran {TMAX:e} {TRIALS_END:e} 0 {TMAX:e}"), stop: None, measures: vec![], sweeps: vec![], trials: Some(plan) }
 }
 
 fn pool(work: &Path, workers: usize) -> Pool {
     let mut p = Pool::with_executable(workers, &work.join("run"), None, PathBuf::from(env!("CARGO_BIN_EXE_fermata-check"))).unwrap();
-    p.set_input_dir(&csm_root().canonicalize().unwrap());
+    p.set_input_dir(&work.join("csm"));
     p
 }
 
-fn runs(pool: &mut Pool, circuit: &Circuit, jobs: Vec<Job>, n: &LatchNodes, vdd: f64) -> Vec<fermata_check::charfile::LatchRun> {
-    let kinds: Vec<(f64, RunKind)> = jobs.iter().map(|j| (j.alterparams[1].1 - j.alterparams[0].1, if j.measures.len() > 2 { RunKind::Full } else { RunKind::Call })).collect();
+fn runs(pool: &mut Pool, circuit: &Circuit, jobs: Vec<Job>) -> Vec<Vec<fermata_check::charfile::LatchRun>> {
     let batch = jobs.into_iter().map(|job| PoolJob { circuit: circuit.clone(), job, cost: 1.0 }).collect();
     pool.run(batch)
         .into_iter()
-        .zip(kinds)
-        .map(|(o, (delta, kind))| match o {
-            Outcome::Ok { result, key, .. } => study::read_run(kind, delta, n.nand, vdd, &result.values, &key).unwrap(),
+        .map(|o| match o {
+            Outcome::Ok { result, .. } => match serde_json::from_value::<Record>(result.record.expect("a job of trials gives a record")).unwrap() {
+                Record::Runs(r) => r,
+                Record::Pass(_) => panic!("a list of runs gave a pass"),
+            },
             Outcome::Failed(f) => panic!("{}: {}\n{}", f.id, f.error, f.log.join("\n")),
         })
         .collect()
 }
 
-// A run at one δ after a run that Q won and after one that QN won, on one worker, against the same
-// run first: every run starts from the DC point with both inputs active, so the winner and t_p
-// agree within 0.1 % (design review E4)
+// A trial at one δ after a trial that Q won, and after one that QN won, in one transient, against
+// the same run as the first trial of its transient, from the DC point: the same winner and t_p
+// within 0.1 % (design review E4)
 #[test]
 #[ignore = "needs build/csm from make; make check runs it after the build"]
-fn a_run_after_either_winner_starts_from_the_dc_point() {
+fn a_trial_after_either_winner_starts_from_the_dc_point() {
     let work = work_dir("e4");
-    let (c, n, vdd, temp, v_m) = circuit();
+    let (c, n, nodes, vdd, temp, v_m) = circuit(&work);
     let delta = 1e-15;
-    let job = |id: &str, d: f64| run_job(id, temp, vdd, &n, v_m, d, TMAX, RunKind::Full);
-    let mut p = pool(&work, 1);
-    let out = runs(&mut p, &c, vec![job("dc", delta), job("minus", -study::START_DELTA), job("after-minus", delta), job("plus", study::START_DELTA), job("after-plus", delta)], &n, vdd);
+    let full = |d: f64| (d, RunKind::Full);
+    let mut p = pool(&work, 3);
+    let out = runs(
+        &mut p,
+        &c,
+        vec![
+            trials("dc", temp, &n, &nodes, vdd, v_m, vec![full(delta)]),
+            trials("after-minus", temp, &n, &nodes, vdd, v_m, vec![full(-study::START_DELTA), full(delta)]),
+            trials("after-plus", temp, &n, &nodes, vdd, v_m, vec![full(study::START_DELTA), full(delta)]),
+        ],
+    );
     p.shutdown();
-    assert_ne!(out[1].q_high, out[3].q_high, "the runs at -0.1 and +0.1 ps must leave different winners: {:?} {:?}", out[1], out[3]);
-    let t = out[0].t_p.expect("the run from the DC point resolves");
-    for after in [&out[2], &out[4]] {
-        assert_eq!(after.q_high, out[0].q_high, "{after:?} against {:?}", out[0]);
+    let from_dc = &out[0][0];
+    assert_ne!(out[1][0].q_high, out[2][0].q_high, "the first trials must leave different winners: {:?} {:?}", out[1][0], out[2][0]);
+    let t = from_dc.t_p.expect("the run from the DC point resolves");
+    for after in [&out[1][1], &out[2][1]] {
+        assert_eq!(after.q_high, from_dc.q_high, "{after:?} against {from_dc:?}");
         let share = (after.t_p.unwrap() - t).abs() / t;
-        assert!(share < 1e-3, "t_p {:e} s after a winner against {t:e} s first, {:.4} %", after.t_p.unwrap(), 100.0 * share);
+        assert!(share < 1e-3, "t_p {:e} s after a winner against {t:e} s from the DC point, {:.4} %", after.t_p.unwrap(), 100.0 * share);
     }
+    eprintln!("t_p {:.4} ps from the DC point, {:.4} and {:.4} ps after the two winners", t * 1e12, out[1][1].t_p.unwrap() * 1e12, out[2][1].t_p.unwrap() * 1e12);
 }
 
 /// Runs `deck` in `work` with the workers' settings and gives the named `meas` results
 fn plain_ngspice(work: &Path, deck: &str, names: &[&str]) -> BTreeMap<String, f64> {
     std::fs::write(work.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n").unwrap();
     std::fs::write(work.join("plain.sp"), deck).unwrap();
-    let run = Command::new("ngspice").arg("-b").arg("plain.sp").current_dir(work).env("NGSPICE_INPUT_DIR", csm_root()).output().expect("ngspice is not on PATH");
+    let run = Command::new("ngspice").arg("-b").arg("plain.sp").current_dir(work).env("NGSPICE_INPUT_DIR", work.join("csm")).output().expect("ngspice is not on PATH");
     let log = format!("{}\n{}", String::from_utf8_lossy(&run.stdout), String::from_utf8_lossy(&run.stderr));
     assert!(run.status.success(), "ngspice -b plain.sp: {}\n{log}", run.status);
     let mut out = BTreeMap::new();
@@ -113,10 +155,10 @@ fn plain_ngspice(work: &Path, deck: &str, names: &[&str]) -> BTreeMap<String, f6
 #[ignore = "needs build/csm from make; make check runs it after the build"]
 fn the_model_latch_t_p_agrees_with_plain_ngspice() {
     let work = work_dir("meas");
-    let (c, n, vdd, temp, v_m) = circuit();
+    let (c, n, nodes, vdd, temp, v_m) = circuit(&work);
     let delta = 1e-12;
     let mut p = pool(&work, 1);
-    let run = runs(&mut p, &c, vec![run_job("one", temp, vdd, &n, v_m, delta, TMAX, RunKind::Full)], &n, vdd).remove(0);
+    let run = runs(&mut p, &c, vec![trials("one", temp, &n, &nodes, vdd, v_m, vec![(delta, RunKind::Full)])]).remove(0).remove(0);
     p.shutdown();
     let t_p = run.t_p.expect("the run resolves");
     // δ > 0: S falls first, and QN (NOR latch: the output that rises) is the one that moves
@@ -125,11 +167,10 @@ fn the_model_latch_t_p_agrees_with_plain_ngspice() {
     let mut lines: Vec<String> = c.lines[..end].to_vec();
     lines.extend([
         ".control".to_string(),
-        format!("alterparam t_s = {ts:e}"),
-        format!("alterparam t_r = {tr:e}"),
-        "reset".into(),
+        format!("alter vfermata_ts dc = {:e}", GAP + ts),
+        format!("alter vfermata_tr dc = {:e}", GAP + tr),
         format!("option temp = {temp}"),
-        format!("tran {TMAX:e} 3e-9 0 {TMAX:e}"),
+        format!("tran {TMAX:e} {:e} 0 {TMAX:e}", GAP + 3e-9),
         format!("meas tran tin when v({})={} fall=1", n.set, 0.1 * vdd),
         format!("meas tran tq when v({})={} rise=last", if run.q_high == Some(true) { &n.q } else { &n.qn }, 0.9 * vdd),
         "let tp = tq - tin".into(),
@@ -140,4 +181,5 @@ fn the_model_latch_t_p_agrees_with_plain_ngspice() {
     let plain = plain_ngspice(&work, &(lines.join("\n") + "\n"), &["tp"]);
     let share = (plain["tp"] - t_p).abs() / plain["tp"];
     assert!(share < 1e-3, "t_p {t_p:e} s in the study against {:e} s in plain ngspice, {:.4} %", plain["tp"], 100.0 * share);
+    eprintln!("t_p {:.4} ps in the trial against {:.4} ps in plain ngspice", t_p * 1e12, plain["tp"] * 1e12);
 }

@@ -28,7 +28,7 @@ fn rc_circuit(dir: &Path, name: &str, r0: &str) -> Circuit {
 }
 
 fn rc_job(id: &str, temp: f64, stop_ns: f64) -> Job {
-    Job {
+    Job { trials: None,
         id: id.into(),
         temp,
         alterparams: vec![("tr".into(), 2e-11)],
@@ -91,7 +91,7 @@ fn charge_over_swing_of_an_ideal_capacitor_is_its_capacitance() {
     let text = "* cap\n.param v0=0 v1=1.8\nvpin_a a 0 PWL(0 {v0} 20p {v0} 120p {v1})\nc1 a 0 2f\n\
                 bfermata_temp fermata_temp 0 V=temper\nrfermata_temp fermata_temp 0 1\n.save a i(vpin_a) fermata_temp\n.end\n";
     let c = Circuit::new("cap", text, &d).unwrap();
-    let job = |id: &str, v0: f64, v1: f64| Job {
+    let job = |id: &str, v0: f64, v1: f64| Job { trials: None,
         id: id.into(),
         temp: 27.0,
         alterparams: vec![("v0".into(), v0), ("v1".into(), v1)],
@@ -125,7 +125,7 @@ fn a_charge_up_to_the_stop_condition_repeats_exactly() {
     let text = "* rc charge\nvpin_a a 0 PWL(0 0 20p 0 40p 1.8)\nr1 a b 10k\nc1 b 0 10f\n\
                 bfermata_temp fermata_temp 0 V=temper\nrfermata_temp fermata_temp 0 1\n.save a b i(vpin_a) fermata_temp\n.end\n";
     let c = Circuit::new("stop", text, &d).unwrap();
-    let job = |id: &str| Job {
+    let job = |id: &str| Job { trials: None,
         id: id.into(),
         temp: 27.0,
         alterparams: vec![],

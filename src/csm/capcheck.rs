@@ -290,7 +290,7 @@ pub fn cap_job(id: &str, sched: &Schedule, corner: &Corner) -> Job {
             measures.push(Measure::Integral { name: format!("w{w}_q_down_{n}"), vec, t0: *t1, t1: Some(*t2) });
         }
     }
-    Job {
+    Job { trials: None,
         id: id.to_string(),
         temp: corner.temp,
         alterparams: vec![],

@@ -187,7 +187,7 @@ mod tests {
     }
 
     fn job() -> Job {
-        Job { id: "x".into(), temp: 27.0, alterparams: vec![("slew".into(), 1e-11)], alters: vec![], analysis: "tran 1p 1n".into(), stop: None, measures: vec![], sweeps: vec![] }
+        Job { trials: None, id: "x".into(), temp: 27.0, alterparams: vec![("slew".into(), 1e-11)], alters: vec![], analysis: "tran 1p 1n".into(), stop: None, measures: vec![], sweeps: vec![] }
     }
 
     #[test]
@@ -277,7 +277,7 @@ mod tests {
         let c = Cache::new(d.clone());
         let key = sha256_hex(b"k");
         assert!(c.get(&key).is_none());
-        let r = JobResult { id: "x".into(), values: [("d".to_string(), 1.5e-11)].into_iter().collect(), temp_reported: 27.0, analysis_seconds: 0.1, points: 10, vectors: Default::default() };
+        let r = JobResult { record: None, id: "x".into(), values: [("d".to_string(), 1.5e-11)].into_iter().collect(), temp_reported: 27.0, analysis_seconds: 0.1, points: 10, vectors: Default::default() };
         c.put(&key, &r).unwrap();
         assert_eq!(c.get(&key).unwrap(), r);
         std::fs::write(d.join(&key[..2]).join(format!("{key}.json")), "{\"id\": \"x\", \"values\": {\"d\": 1.5e-").unwrap();
@@ -291,7 +291,7 @@ mod tests {
         let c = Cache::new(d);
         let key = sha256_hex(b"bits");
         let xs = [2.0632417726232877e-10, 1.0316208863116438e-11 * 20.0, 2.537281205077207e-10, 4.0809084080184614e-10];
-        let r = JobResult {
+        let r = JobResult { record: None,
             id: "x".into(),
             values: xs.iter().enumerate().map(|(k, x)| (format!("v{k}"), *x)).collect(),
             temp_reported: 27.0,

@@ -63,6 +63,7 @@ type VecInfoFn = unsafe extern "C" fn(*const c_char) -> *mut VectorInfo;
 type CurPlotFn = unsafe extern "C" fn() -> *mut c_char;
 type AllVecsFn = unsafe extern "C" fn(*const c_char) -> *mut *mut c_char;
 type RunningFn = unsafe extern "C" fn() -> bool;
+type SetBkptFn = unsafe extern "C" fn(f64) -> bool;
 
 pub struct Api {
     _lib: Library,
@@ -74,6 +75,7 @@ pub struct Api {
     pub cur_plot: CurPlotFn,
     pub all_vecs: AllVecsFn,
     pub running: RunningFn,
+    pub set_bkpt: SetBkptFn,
 }
 
 /// NGSPICE_LIB if set, else libngspice.so.0
@@ -102,7 +104,8 @@ impl Api {
         let cur_plot = sym!(b"ngSpice_CurPlot\0", CurPlotFn);
         let all_vecs = sym!(b"ngSpice_AllVecs\0", AllVecsFn);
         let running = sym!(b"ngSpice_running\0", RunningFn);
-        Ok(Api { _lib: lib, path: resolved, init, command, circ, get_vec_info, cur_plot, all_vecs, running })
+        let set_bkpt = sym!(b"ngSpice_SetBkpt\0", SetBkptFn);
+        Ok(Api { _lib: lib, path: resolved, init, command, circ, get_vec_info, cur_plot, all_vecs, running, set_bkpt })
     }
 }
 

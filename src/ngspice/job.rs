@@ -129,6 +129,10 @@ pub struct Job {
     /// Run after the analysis, in order; Vector measures read each of them
     #[serde(default)]
     pub sweeps: Vec<Sweep>,
+    /// Trials in one transient in place of one run (ngspice/trials.rs): `analysis` starts the
+    /// transient and the plan chooses each trial from the ones before
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub trials: Option<super::trials::Plan>,
 }
 
 impl Job {
@@ -143,6 +147,9 @@ impl Job {
         for sw in &self.sweeps {
             c.extend(sw.alters.iter().cloned());
             c.push(sw.analysis.clone());
+        }
+        if let Some(plan) = &self.trials {
+            c.push(format!("trials {} {}", super::trials::TRIALS_BUILD_ID, serde_json::to_string(plan).unwrap()));
         }
         c
     }
@@ -163,6 +170,9 @@ pub struct JobResult {
     pub points: u64,
     #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
     pub vectors: BTreeMap<String, Vec<f64>>,
+    /// What a job of trials gives back besides its values
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub record: Option<serde_json::Value>,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
@@ -174,6 +184,9 @@ pub struct JobFailure {
 }
 
 pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
+    if let Some(plan) = &job.trials {
+        return super::trials::run(s, job, plan);
+    }
     let commands = job.commands();
     let fail = |e: String, s: &Session| JobFailure { id: job.id.clone(), error: e, commands: commands.clone(), log: s.take_log() };
     s.take_log();
@@ -232,60 +245,10 @@ pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
     if job.stop.as_ref().is_some_and(|st| st.end_is_limit) {
         values.insert("stop_met".to_string(), if met { 1.0 } else { 0.0 });
     }
-    for m in job.measures.iter().filter(|m| !matches!(m, Measure::Vector { .. } | Measure::Poles { .. })) {
-        let r = (|| -> Result<f64, String> {
-            match m {
-                Measure::Delay { from, from_edge, from_level, to, to_edge, to_level, after, .. } => {
-                    let a = get(from)?;
-                    let b = get(to)?;
-                    measure::delay(&time, &a, *from_edge, *from_level, &b, *to_edge, *to_level, *after)
-                }
-                Measure::Slew { vec, edge, lower, upper, after, .. } => {
-                    measure::slew(&time, &get(vec)?, *edge, *lower, *upper, *after)
-                }
-                Measure::Integral { vec, t0, t1, .. } => {
-                    let end = match (t1, job.stop.is_some()) {
-                        (Some(t), _) => *t,
-                        (None, true) => met_at.lock().unwrap().ok_or("the stop condition's time was not recorded")?,
-                        (None, false) => *time.last().unwrap(),
-                    };
-                    measure::integral(&time, &get(vec)?, *t0, end)
-                }
-                Measure::Reach { vec, edge, level, after, required, .. } => {
-                    let v = get(vec)?;
-                    measure::check_wave(&time, &v)?;
-                    match measure::crossing(&time, &v, *level, *edge, *after) {
-                        Ok(t) => Ok(t),
-                        Err(_) if !*required && level.is_finite() && after.is_finite() => Ok(f64::NAN),
-                        Err(e) => Err(e),
-                    }
-                }
-                Measure::Last { vec, .. } => get(vec)?.last().copied().ok_or_else(|| "empty vector".to_string()),
-                Measure::LastReach { vec, edge, level, after, .. } => {
-                    let v = get(vec)?;
-                    measure::check_wave(&time, &v)?;
-                    Ok(measure::last_crossing(&time, &v, *level, *edge, *after)?.unwrap_or(f64::NAN))
-                }
-                Measure::Crossings { vec, level, hysteresis, after, .. } => {
-                    let v = get(vec)?;
-                    Ok(measure::hysteresis_crossings(&time, &v, *level, *hysteresis, *after)?.len() as f64)
-                }
-                Measure::RisingPeriod { vec, level, hysteresis, after, .. } => {
-                    let v = get(vec)?;
-                    let c = measure::hysteresis_crossings(&time, &v, *level, *hysteresis, *after)?;
-                    Ok(measure::rising_period(&c).unwrap_or(f64::NAN))
-                }
-                Measure::Vector { .. } | Measure::Poles { .. } => unreachable!(),
-            }
-        })();
-        match r {
-            // A crossing that need not exist and does not
-            Ok(x) if x.is_nan() && matches!(m, Measure::Reach { required: false, .. } | Measure::LastReach { .. } | Measure::RisingPeriod { .. }) => {}
-            Ok(x) => {
-                values.insert(m.name().to_string(), x);
-            }
-            Err(e) => return Err(fail(format!("measurement {}: {e}", m.name()), s)),
-        }
+    let stop_time = *met_at.lock().unwrap();
+    match take_measures(&job.measures, &time, &mut get, job.stop.is_some(), stop_time) {
+        Ok(v) => values.extend(v),
+        Err(e) => return Err(fail(e, s)),
     }
 
     // Sweeps
@@ -325,7 +288,69 @@ pub fn run_job(s: &Session, job: &Job) -> Result<JobResult, JobFailure> {
     }
     let analysis_seconds = t0.elapsed().as_secs_f64();
     s.take_log();
-    Ok(JobResult { id: job.id.clone(), values, temp_reported: temp, analysis_seconds, points, vectors })
+    Ok(JobResult { id: job.id.clone(), values, temp_reported: temp, analysis_seconds, points, vectors, record: None })
+}
+
+/// The scalar measures of a run over `time`, each vector read through `get`. `stop_time` is where
+/// the stop condition first held, which an Integral without t1 ends at where the job has a stop.
+pub(super) fn take_measures(measures: &[Measure], time: &[f64], get: &mut dyn FnMut(&str) -> Result<Vec<f64>, String>, has_stop: bool, stop_time: Option<f64>) -> Result<BTreeMap<String, f64>, String> {
+    let mut values = BTreeMap::new();
+    for m in measures.iter().filter(|m| !matches!(m, Measure::Vector { .. } | Measure::Poles { .. })) {
+        let r = (|| -> Result<f64, String> {
+            match m {
+                Measure::Delay { from, from_edge, from_level, to, to_edge, to_level, after, .. } => {
+                    let a = get(from)?;
+                    let b = get(to)?;
+                    measure::delay(time, &a, *from_edge, *from_level, &b, *to_edge, *to_level, *after)
+                }
+                Measure::Slew { vec, edge, lower, upper, after, .. } => {
+                    measure::slew(time, &get(vec)?, *edge, *lower, *upper, *after)
+                }
+                Measure::Integral { vec, t0, t1, .. } => {
+                    let end = match (t1, has_stop) {
+                        (Some(t), _) => *t,
+                        (None, true) => stop_time.ok_or("the stop condition's time was not recorded")?,
+                        (None, false) => *time.last().unwrap(),
+                    };
+                    measure::integral(time, &get(vec)?, *t0, end)
+                }
+                Measure::Reach { vec, edge, level, after, required, .. } => {
+                    let v = get(vec)?;
+                    measure::check_wave(time, &v)?;
+                    match measure::crossing(time, &v, *level, *edge, *after) {
+                        Ok(t) => Ok(t),
+                        Err(_) if !*required && level.is_finite() && after.is_finite() => Ok(f64::NAN),
+                        Err(e) => Err(e),
+                    }
+                }
+                Measure::Last { vec, .. } => get(vec)?.last().copied().ok_or_else(|| "empty vector".to_string()),
+                Measure::LastReach { vec, edge, level, after, .. } => {
+                    let v = get(vec)?;
+                    measure::check_wave(time, &v)?;
+                    Ok(measure::last_crossing(time, &v, *level, *edge, *after)?.unwrap_or(f64::NAN))
+                }
+                Measure::Crossings { vec, level, hysteresis, after, .. } => {
+                    let v = get(vec)?;
+                    Ok(measure::hysteresis_crossings(time, &v, *level, *hysteresis, *after)?.len() as f64)
+                }
+                Measure::RisingPeriod { vec, level, hysteresis, after, .. } => {
+                    let v = get(vec)?;
+                    let c = measure::hysteresis_crossings(time, &v, *level, *hysteresis, *after)?;
+                    Ok(measure::rising_period(&c).unwrap_or(f64::NAN))
+                }
+                Measure::Vector { .. } | Measure::Poles { .. } => unreachable!(),
+            }
+        })();
+        match r {
+            // A crossing that need not exist and does not
+            Ok(x) if x.is_nan() && matches!(m, Measure::Reach { required: false, .. } | Measure::LastReach { .. } | Measure::RisingPeriod { .. }) => {}
+            Ok(x) => {
+                values.insert(m.name().to_string(), x);
+            }
+            Err(e) => return Err(format!("measurement {}: {e}", m.name())),
+        }
+    }
+    Ok(values)
 }
 
 /// The index k of a vector named pole(k)
@@ -351,7 +376,7 @@ fn poles(s: &Session) -> Result<(Vec<f64>, Vec<f64>), String> {
 }
 
 /// Asks to halt once the stop condition holds, and keeps the time it first held in `met_at`.
-fn watcher(stop: Stop, met_at: std::sync::Arc<std::sync::Mutex<Option<f64>>>) -> Box<dyn FnMut(&[(String, f64)]) -> bool + Send> {
+pub(super) fn watcher(stop: Stop, met_at: std::sync::Arc<std::sync::Mutex<Option<f64>>>) -> Box<dyn FnMut(&[(String, f64)]) -> bool + Send> {
     let mut reached = vec![false; stop.reach.len()];
     let mut split_since: Option<f64> = None;
     // Where time, each reached vector and the split's two vectors sit in SendData's list

@@ -4,4 +4,5 @@ pub mod ffi;
 pub mod job;
 pub mod pool;
 pub mod session;
+pub mod trials;
 pub mod worker;

@@ -25,6 +25,8 @@ struct Shared {
     /// May ask to halt the background run
     watcher: Mutex<Option<Box<dyn FnMut(&[(String, f64)]) -> bool + Send>>>,
     halt_wanted: AtomicBool,
+    /// Set by the foreground just before it sends bg_halt
+    halt_sent: AtomicBool,
 }
 
 static SHARED: OnceLock<Shared> = OnceLock::new();
@@ -40,6 +42,7 @@ fn shared() -> &'static Shared {
         points: AtomicU64::new(0),
         watcher: Mutex::new(None),
         halt_wanted: AtomicBool::new(false),
+        halt_sent: AtomicBool::new(false),
     })
 }
 
@@ -129,12 +132,32 @@ extern "C" fn cb_send_data(all: *mut VecValuesAll, count: c_int, _id: c_int, _u:
             let name = unsafe { CStr::from_ptr(v.name) }.to_string_lossy().into_owned();
             vals.push((name, v.creal));
         }
-        if w(&vals) {
-            sh.halt_wanted.store(true, Ordering::SeqCst);
+        if w(&vals) && !sh.halt_wanted.swap(true, Ordering::SeqCst) {
+            drop(guard);
+            hold_for_halt(sh);
         }
     }
     0
 }
+
+/// The background thread waits here, at the time point where the watcher asked to halt, until the
+/// foreground has sent bg_halt, and a little longer so that ngspice's interrupt flag is set when
+/// it returns. The run then halts within a step or two of that point, not a thread-timing number
+/// of points later, which a run that goes on after it (trials in one transient) needs.
+fn hold_for_halt(sh: &Shared) {
+    if let Ok(r) = sh.bg_running.lock() {
+        sh.bg_cv.notify_all();
+        drop(r);
+    }
+    let t0 = Instant::now();
+    while !sh.halt_sent.load(Ordering::SeqCst) && t0.elapsed() < HALT_WAIT {
+        std::thread::sleep(Duration::from_micros(200));
+    }
+    std::thread::sleep(Duration::from_millis(2));
+}
+
+/// The longest the background thread waits for bg_halt; ngspice's bg_halt gives up after 1 s.
+const HALT_WAIT: Duration = Duration::from_millis(500);
 
 extern "C" fn cb_send_init_data(_info: *mut c_void, _id: c_int, _u: *mut c_void) -> c_int {
     0
@@ -269,6 +292,18 @@ impl Session {
         Ok(t0.elapsed().as_secs_f64())
     }
 
+    /// A breakpoint at `time` (s) for the halted or coming analysis, where a time step must land
+    pub fn set_breakpoint(&self, time: f64) -> Result<(), String> {
+        if self.is_dead() {
+            return Err("the ngspice session is dead".into());
+        }
+        if unsafe { (self.api.set_bkpt)(time) } {
+            Ok(())
+        } else {
+            Err(format!("ngspice refused a breakpoint at {time:e} s"))
+        }
+    }
+
     pub fn set_watcher(&self, w: Option<Box<dyn FnMut(&[(String, f64)]) -> bool + Send>>) {
         *shared().watcher.lock().unwrap() = w;
     }
@@ -279,6 +314,7 @@ impl Session {
         let sh = shared();
         sh.points.store(0, Ordering::SeqCst);
         sh.halt_wanted.store(false, Ordering::SeqCst);
+        sh.halt_sent.store(false, Ordering::SeqCst);
         *sh.bg_running.lock().unwrap() = true;
         self.command(&format!("bg_{analysis}"))?;
         let mut halted = false;
@@ -294,6 +330,7 @@ impl Session {
                 break;
             }
             if !halted && sh.halt_wanted.load(Ordering::SeqCst) {
+                sh.halt_sent.store(true, Ordering::SeqCst);
                 let c = CString::new("bg_halt").unwrap();
                 unsafe { (self.api.command)(c.as_ptr()) };
                 halted = true;

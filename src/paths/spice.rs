@@ -371,7 +371,7 @@ pub fn job(paths: &[&PathDef], lib: &Library, header: &KitHeader, corner: &Corne
     }
     reach.sort_by(|a, b| a.0.cmp(&b.0));
     reach.dedup_by(|a, b| a.0 == b.0);
-    Ok(Job {
+    Ok(Job { trials: None,
         id: format!("{}/paths/slew{slew_index}/{}", corner.name, if input_rises { "rise" } else { "fall" }),
         temp: corner.temp,
         alterparams,

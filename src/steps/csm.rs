@@ -281,7 +281,7 @@ impl<'a> CsmStep<'a> {
 
     fn job(&self, ui: usize, id: String, alters: Vec<String>, sweeps: Vec<Sweep>, measures: Vec<Measure>) -> Job {
         let u = &self.units[ui];
-        Job { id: format!("{}/{}/csm/{id}", u.corner.name, self.lib[u.cell].name), temp: u.corner.temp, alterparams: vec![], alters, analysis: "op".into(), stop: None, measures, sweeps }
+        Job { trials: None, id: format!("{}/{}/csm/{id}", u.corner.name, self.lib[u.cell].name), temp: u.corner.temp, alterparams: vec![], alters, analysis: "op".into(), stop: None, measures, sweeps }
     }
 
     fn free_job(&mut self, ui: usize, input: &str) -> Result<Tagged, String> {

@@ -219,7 +219,7 @@ impl TransferSearch {
     }
 
     pub fn job(&self, id: &str, temp: f64) -> Job {
-        Job {
+        Job { trials: None,
             id: format!("{id}/r{}", self.round),
             temp,
             alterparams: vec![],
@@ -268,7 +268,7 @@ pub fn step_job(id: &str, temp: f64, vdd: f64) -> Job {
         Measure::Delay { name: name.into(), from: "v(in)".into(), from_edge: in_edge, from_level: vdd / 2.0, to: "v(out)".into(), to_edge: out_edge, to_level: level, after }
     };
     let after_fall = fall_at - HOLD / 2.0;
-    Job {
+    Job { trials: None,
         id: id.to_string(),
         temp,
         alterparams: vec![],

@@ -46,23 +46,44 @@ pub fn latch_circuit(root: &Path, models: &Path, cell: &Cell, corner: &str, proc
     Circuit::new(&format!("{}/{corner}/latch", cell.name), &text, root)
 }
 
-/// The model latch in decks/latch.sp: `netlist` (build/csm/CORNER/LATCH.sp) holds `subckt`,
-/// whose tables are named from `csm_root`. The kit's models are not loaded.
-pub fn model_latch_circuit(root: &Path, cell: &Cell, corner: &str, vdd: f64, netlist: &Path, subckt: &str, csm_root: &Path) -> Result<Circuit, String> {
-    let model = ModelDeck { netlist, subckt };
+/// The model latch in decks/latch.sp, for trials in one transient: `netlist` (build/csm/CORNER/
+/// LATCH.sp) holds `subckt`, whose state nodes below the latch's instance are `state_nodes`
+/// ("q", "xq.stack0"). Its tables are named from `csm_root`; the kit's models are not loaded.
+#[allow(clippy::too_many_arguments)]
+pub fn model_latch_circuit(root: &Path, cell: &Cell, corner: &str, vdd: f64, netlist: &Path, subckt: &str, state_nodes: &[String], csm_root: &Path) -> Result<Circuit, String> {
+    let model = ModelDeck { netlist, subckt, state_nodes };
     let text = latch_deck(root, Path::new(""), cell, corner, "", vdd, &[], Some(&model))?;
-    // Without the kit a load takes a small part of a second, and each analysis reads the tables.
+    // Without the kit a load takes a small part of a second.
     Ok(Circuit::with_tables(&format!("{}/{corner}/model_latch", cell.name), &text, root, Some(csm_root))?.loading_in(MODEL_LOAD_SECONDS))
 }
 
-/// Scheduling estimates for a model latch: a load, and the table reading of each run (core-seconds)
+/// The scheduling estimate of loading a model latch (core-seconds)
 pub const MODEL_LOAD_SECONDS: f64 = 0.2;
-pub const MODEL_READ_SECONDS: f64 = 1.5;
 
-/// The model latch's netlist and subcircuit
+/// The model latch's netlist, subcircuit and state nodes
 struct ModelDeck<'a> {
     netlist: &'a Path,
     subckt: &'a str,
+    state_nodes: &'a [String],
+}
+
+/// The trials' DC sources in decks/latch.sp: the edge times and the hold's end
+pub const SET_SOURCE: &str = "vfermata_ts";
+pub const RESET_SOURCE: &str = "vfermata_tr";
+pub const HOLD_END_SOURCE: &str = "vfermata_hold_end";
+
+/// The vector and hold source of each state node, in the deck's order
+pub fn holds(state_nodes: &[String]) -> Vec<(String, String)> {
+    state_nodes.iter().enumerate().map(|(i, n)| (format!("v({})", deck_node(n)), format!("vfermata_h{i}"))).collect()
+}
+
+/// A state node as the deck names it: inside the latch's instance x1 unless it is one of its nets
+fn deck_node(node: &str) -> String {
+    if node.contains('.') {
+        format!("x1.{node}")
+    } else {
+        node.to_string()
+    }
 }
 
 #[allow(clippy::too_many_arguments)]
@@ -91,13 +112,36 @@ fn latch_deck(root: &Path, models: &Path, cell: &Cell, corner: &str, process: &s
     }
     v.blocks.insert("load", blocks);
     match model {
-        None => v.blocks.insert("kit", vec![Default::default()]),
+        None => {
+            v.single.insert("t_s", "t_s".into());
+            v.single.insert("t_r", "t_r".into());
+            v.blocks.insert("kit", vec![Default::default()]);
+            v.blocks.insert("grid", vec![Default::default()]);
+            v.blocks.insert("trials", vec![]);
+            v.blocks.insert("hold", vec![]);
+        }
         Some(m) => {
+            if m.state_nodes.is_empty() {
+                return Err(format!("{}: the model latch has no state nodes to hold", cell.name));
+            }
+            v.single.insert("t_s", "v(fermata_ts)".into());
+            v.single.insert("t_r", "v(fermata_tr)".into());
             v.single.insert("netlist", m.netlist.display().to_string());
             v.single.insert("cell", m.subckt.to_string());
-            v.blocks.insert("kit", vec![])
+            v.blocks.insert("kit", vec![]);
+            // The first trial's grid; each later one's is set while the run is halted.
+            v.single.insert("grid", study::grid_pwl_at(crate::ngspice::trials::GAP));
+            v.blocks.insert("grid", vec![Default::default()]);
+            v.blocks.insert("trials", vec![Default::default()]);
+            let holds = m
+                .state_nodes
+                .iter()
+                .enumerate()
+                .map(|(i, node)| [("index", i.to_string()), ("node", deck_node(node)), ("conductance", num(crate::ngspice::trials::HOLD_CONDUCTANCE))].into_iter().collect())
+                .collect();
+            v.blocks.insert("hold", holds);
         }
-    };
+    }
     deck::fill_blocks(&t, &v).map_err(|e| format!("decks/latch.sp: {e}"))
 }
 
@@ -130,7 +174,7 @@ fn latch_values<'v>(root: &Path, models: &Path, cell: &Cell, corner: &str, proce
 /// The operating point from V_m and the poles there. pz with a current input leaves the circuit
 /// as it is, so its poles are the latch's own natural frequencies.
 pub fn pole_job(id: &str, temp: f64, n: &LatchNodes, v_m: f64) -> Job {
-    Job {
+    Job { trials: None,
         id: id.to_string(),
         temp,
         alterparams: vec![("v_m".into(), v_m)],
@@ -163,7 +207,7 @@ fn read_pole(result: &crate::ngspice::job::JobResult, key: &str) -> Result<PoleR
 pub fn run_job(id: &str, temp: f64, vdd: f64, n: &LatchNodes, v_m: f64, delta: f64, tmax: f64, kind: RunKind) -> Job {
     let (ts, tr) = study::release_times(delta);
     let (stop, measures) = study::run_spec(&n.q, &n.qn, n.nand, vdd, v_m, kind);
-    Job {
+    Job { trials: None,
         id: id.to_string(),
         temp,
         alterparams: vec![("t_s".into(), ts), ("t_r".into(), tr)],
@@ -181,8 +225,8 @@ pub fn run_job(id: &str, temp: f64, vdd: f64, n: &LatchNodes, v_m: f64, delta: f
 enum Dest {
     Transfer,
     Pole,
-    /// A model latch's operating point alone, whose analysis is mostly the reading of its tables
-    Read,
+    /// A model latch's pass h, all its runs as trials in one transient
+    Trials(usize),
     Run(usize, Purpose),
 }
 
@@ -214,10 +258,11 @@ struct Unit {
     /// leaves the model latch out and is no failed run; and the transistor latch's δ0 beside it
     miss: Option<String>,
     transistor_delta0: Option<f64>,
-    /// The model latch's read job's analysis, and every run's analysis, cached ones too
-    read_seconds: Option<f64>,
-    run_seconds: f64,
-    runs: usize,
+    /// A model latch's holds (ngspice/trials.rs), and its jobs' seconds before their first time
+    /// point and of their whole analyses, cached jobs as their entries give them
+    holds: Vec<(String, String)>,
+    setup_seconds: f64,
+    job_seconds: f64,
 }
 
 pub struct LatchStudyStep<'a> {
@@ -266,9 +311,9 @@ impl<'a> LatchStudyStep<'a> {
                     pole_run: Ok(None),
                     miss: None,
                     transistor_delta0: None,
-                    read_seconds: None,
-                    run_seconds: 0.0,
-                    runs: 0,
+                    holds: vec![],
+                    setup_seconds: 0.0,
+                    job_seconds: 0.0,
                 });
             }
         }
@@ -277,9 +322,9 @@ impl<'a> LatchStudyStep<'a> {
 
     /// The same study on model latches: each (cell index, corner, circuit from
     /// model_latch_circuit, the transistor latch's study), at V_m of that study
-    pub fn for_models(cells: &'a [&'a Cell], models: Vec<(usize, Corner, Circuit, &LatchStudy)>) -> Result<LatchStudyStep<'a>, String> {
+    pub fn for_models(cells: &'a [&'a Cell], models: Vec<(usize, Corner, Circuit, Vec<String>, &LatchStudy)>) -> Result<LatchStudyStep<'a>, String> {
         let mut units = vec![];
-        for (ci, corner, latch, transistor) in models {
+        for (ci, corner, latch, state_nodes, transistor) in models {
             let cell = cells[ci];
             let v_m = transistor.v_m.ok_or_else(|| format!("{} at {}: the transistor latch's study has no V_m", cell.name, corner.name))?;
             let study = LatchStudy { gate: transistor.gate.clone(), v_m: Some(v_m), ..Default::default() };
@@ -298,9 +343,9 @@ impl<'a> LatchStudyStep<'a> {
                 pole_run: Ok(None),
                 miss: None,
                 transistor_delta0: transistor.delta0,
-                read_seconds: None,
-                run_seconds: 0.0,
-                runs: 0,
+                holds: holds(&state_nodes),
+                setup_seconds: 0.0,
+                job_seconds: 0.0,
             });
         }
         let circuits = units.len();
@@ -327,27 +372,45 @@ impl<'a> LatchStudyStep<'a> {
         (pj, self.tag(ui, Dest::Pole, f64::NAN))
     }
 
-    fn read_job(&mut self, ui: usize) -> Tagged {
+    /// A model latch's pass h as one job of trials
+    fn trials_job(&mut self, ui: usize, h: usize) -> Tagged {
         let u = &self.units[ui];
-        let id = format!("{}/{}/{}/read", u.corner.name, self.cells[u.cell].name, self.name);
+        let tmax = u.passes[&h].tmax();
+        let plan = crate::ngspice::trials::Plan {
+            program: crate::ngspice::trials::Program::Pass,
+            q: u.nodes.q.clone(),
+            qn: u.nodes.qn.clone(),
+            nand: u.nodes.nand,
+            vdd: u.corner.vdd,
+            v_m: u.study.v_m.unwrap_or(f64::NAN),
+            tmax,
+            holds: u.holds.clone(),
+            set_source: SET_SOURCE.into(),
+            reset_source: RESET_SOURCE.into(),
+            hold_end_source: HOLD_END_SOURCE.into(),
+        };
         let job = Job {
-            id,
+            id: format!("{}/{}/{}/h{h}", u.corner.name, self.cells[u.cell].name, self.name),
             temp: u.corner.temp,
             alterparams: vec![],
             alters: vec![],
-            analysis: "op".into(),
+            // The trials end by halting, long before this.
+            analysis: format!("tran {} {} 0 {}", num(tmax), num(TRIALS_END), num(tmax)),
             stop: None,
-            measures: vec![Measure::Last { name: "q_op".into(), vec: format!("v({})", u.nodes.q) }],
+            measures: vec![],
             sweeps: vec![],
+            trials: Some(plan),
         };
-        let pj = PoolJob { circuit: u.latch.clone(), job, cost: 1.0 };
-        (pj, self.tag(ui, Dest::Read, f64::NAN))
+        // Scheduling only: a hundred runs of about 10 ns at 60 us a point
+        let cost = 100.0 * 1e-8 / tmax * 6e-5;
+        let pj = PoolJob { circuit: u.latch.clone(), job, cost };
+        (pj, self.tag(ui, Dest::Trials(h), f64::NAN))
     }
 
-    /// Each model latch's (cell index, corner, seconds of its read job's analysis, seconds of its
-    /// runs' analyses and their count, cached runs too)
-    pub fn reads(&self) -> Vec<(usize, String, Option<f64>, f64, usize)> {
-        self.units.iter().filter(|u| u.transfer.is_none()).map(|u| (u.cell, u.corner.name.clone(), u.read_seconds, u.run_seconds, u.runs)).collect()
+    /// Each model latch's (cell index, corner, seconds of its jobs before their first time point,
+    /// seconds of its jobs), cached jobs as their entries give them
+    pub fn setups(&self) -> Vec<(usize, String, f64, f64)> {
+        self.units.iter().filter(|u| u.transfer.is_none()).map(|u| (u.cell, u.corner.name.clone(), u.setup_seconds, u.job_seconds)).collect()
     }
 
     fn run(&mut self, ui: usize, h: usize, r: Request) -> Tagged {
@@ -355,18 +418,46 @@ impl<'a> LatchStudyStep<'a> {
         let tmax = u.passes[&h].tmax();
         let id = format!("{}/{}/{}/h{h}/{}/{:e}", u.corner.name, self.cells[u.cell].name, self.name, r.purpose.label(), r.delta);
         let job = run_job(&id, u.corner.temp, u.corner.vdd, &u.nodes, u.study.v_m.unwrap_or(f64::NAN), r.delta, tmax, r.purpose.kind());
-        // Scheduling only: about 10 ns of simulated time at 60 us a point, and a model latch's tables
-        let cost = 1e-8 / tmax * 6e-5 + if u.transfer.is_none() { MODEL_READ_SECONDS } else { 0.0 };
+        // Scheduling only: about 10 ns of simulated time at 60 us a point
+        let cost = 1e-8 / tmax * 6e-5;
         let pj = PoolJob { circuit: u.latch.clone(), job, cost };
         (pj, self.tag(ui, Dest::Run(h, r.purpose), r.delta))
     }
 
-    /// Pass h at its largest step
+    /// Pass h at its largest step: its first runs, or for a model latch the job of its trials
     fn start_pass(&mut self, ui: usize, h: usize) -> Vec<Tagged> {
         let pass = study::Pass::new(study::FIRST_TMAX / 2f64.powi(h as i32));
         let first = pass.first();
         self.units[ui].passes.insert(h, pass);
+        if self.units[ui].transfer.is_none() {
+            return vec![self.trials_job(ui, h)];
+        }
         first.into_iter().map(|r| self.run(ui, h, r)).collect()
+    }
+
+    /// A model latch's pass back from its job: each run keyed by the job and its trial, then as a
+    /// transistor latch's pass that is done
+    fn trials_done(&mut self, ui: usize, h: usize, result: &crate::ngspice::job::JobResult, key: &str) -> Vec<Tagged> {
+        let u = &mut self.units[ui];
+        u.setup_seconds += result.values.get("setup_seconds").copied().unwrap_or(f64::NAN);
+        u.job_seconds += result.analysis_seconds;
+        let record = result.record.clone().ok_or("no record").and_then(|r| serde_json::from_value::<crate::ngspice::trials::Record>(r).map_err(|_| "a record that does not parse"));
+        let mut halving = match record {
+            Ok(crate::ngspice::trials::Record::Pass(h)) => h,
+            _ => return self.fail(ui, format!("{}: the job of trials gave no pass", result.id)),
+        };
+        let rekey = |r: &mut crate::charfile::LatchRun| r.key = format!("{key} {}", r.key);
+        halving.nominal.iter_mut().chain(halving.start.iter_mut()).chain(halving.bisection_runs.iter_mut()).chain(halving.cit_runs.iter_mut()).for_each(rekey);
+        halving.points.iter_mut().for_each(|p| rekey(&mut p.run));
+        halving.flips.iter_mut().flat_map(|f| f.runs.iter_mut()).for_each(rekey);
+        let u = &mut self.units[ui];
+        if u.passes.remove(&h).is_none() {
+            return self.fail(ui, format!("{}: pass {h}, which is not under way", result.id));
+        }
+        match conclude_pass(&mut u.study, &mut u.done, u.passes.is_empty(), h, halving) {
+            Some(next) => self.start_pass(ui, next),
+            None => vec![],
+        }
     }
 
     fn fail(&mut self, ui: usize, e: String) -> Vec<Tagged> {
@@ -443,7 +534,6 @@ impl Step for LatchStudyStep<'_> {
             if self.units[ui].transfer.is_some() {
                 jobs.push(self.transfer_job(ui));
             } else {
-                jobs.push(self.read_job(ui));
                 jobs.extend(self.start_pass(ui, 0));
                 jobs.extend(self.start_pass(ui, 1));
             }
@@ -495,12 +585,9 @@ impl Step for LatchStudyStep<'_> {
             self.units[ui].pole_run = read_pole(result, &key).map(Some);
             return vec![];
         }
-        if let Dest::Read = d {
-            self.units[ui].read_seconds = Some(result.analysis_seconds);
-            return vec![];
+        if let Dest::Trials(h) = d {
+            return self.trials_done(ui, h, result, &key);
         }
-        self.units[ui].run_seconds += result.analysis_seconds;
-        self.units[ui].runs += 1;
         let Dest::Run(h, purpose) = d else { unreachable!() };
         let (vdd, nand) = (self.units[ui].corner.vdd, self.units[ui].nodes.nand);
         if !self.units[ui].passes.contains_key(&h) {
@@ -532,6 +619,9 @@ impl Step for LatchStudyStep<'_> {
         jobs
     }
 }
+
+/// The end of a model latch's transient of trials, which the trials end long before by halting (s)
+pub const TRIALS_END: f64 = 1e-5;
 
 /// A pass's halving joins the study: the halvings done wait in `done` until no pass is under way,
 /// then join in order, and the study is concluded. The next pass's index where another halving is
