@@ -17,6 +17,9 @@ is named by its title:
   netlists"
 - rows r1 to r6, "The three RS latches as cells"
 - rows s1 to s6, "The transistor-level latch study"
+- rows u1 to u5, "Latches from the models: the three RS latches built from their gates'
+  current-source models, run through the same study as the transistor latches, gated on
+  resolution rate, oscillation and frequency at every corner"
 
 Severity is graded on one scale:
 
@@ -367,6 +370,17 @@ CI on the kit corners, with the lock in two files.
      - - src/pending.rs::tests::each_key_fits_the_configurations_that_judge_its_corner
        - src/pending.rs::tests::a_study_row_is_judged_only_at_the_corners_of_the_run
        - src/bench.rs::tests::latch_table_sets_each_study_beside_its_gate
+   * - E4
+     - Several trials in one transient carry the last winner into the next: the stack nodes keep
+       about 1.4 mV of it after 2 ns at ss_n40C_1v60, worth about 1e-14 s of δ.
+     - high
+     - Every state node of the model latch is held at its value in the first trial's operating
+       point through 1 mS until each trial's first edge, and the inputs are asserted again at
+       once after each trial. Each trial's breakpoint grid is set as the transistor deck's, and
+       the first trial also waits 200 ps at the DC point (rows u1 and u2).
+     - - tests/model_latch.rs::a_trial_after_either_winner_starts_from_the_dc_point (NOR latch at
+         tt_027C_1v80, δ = 1 fs: 374.7924 ps from the DC point, 374.7323 ps after either winner)
+       - run: "Model latch notes", Trials in one transient
    * - E5
      - Bisecting from ±200 ps, the NOR latch's study closed on flips other than the centre one
        (-0.45 ps at ff_027C_1v95, +1.16 ps at tt_n40C_1v80) and fitted τ_m over points near or
@@ -850,3 +864,56 @@ Found while the transistor-level latch study was built ("The transistor-level la
      - - run: "Latch study notes", The NOR latch's outer flips (plain ngspice at reltol 1e-3 to
          1e-7)
        - tests/latch_study.rs::the_nor_latch_at_ff_027c_closes_on_the_centre_and_its_pole
+
+Latches from the models
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - u1
+     - A grid of breakpoints altered into a PWL source while the run is halted sets none, because
+       a voltage source sets its next breakpoint only on reaching one of its own. A trial at
+       δ = 1 fs after a trial at ±0.1 ps gave t_p 359.3 ps against 375.2 ps from the DC point
+       (NOR model latch, tt_027C_1v80), and without any grid a trial went to the other winner.
+     - high
+     - Each later trial's grid is set through ngSpice_SetBkpt while the run is halted; the first
+       trial's is the deck's PWL, since breakpoints set before an analysis are lost when it starts.
+     - - tests/model_latch.rs::a_trial_after_either_winner_starts_from_the_dc_point
+       - src/ngspice/trials.rs::tests::the_grid_moves_with_the_origin
+   * - u2
+     - With its edges at 50 ps the first trial met them after ngspice's first short steps, the
+       later ones after steps of the largest size, and t_p differed by 0.093 % (bound 0.1 %).
+     - medium
+     - The first trial also waits 200 ps at the DC point: 0.016 % apart.
+     - - tests/model_latch.rs::a_trial_after_either_winner_starts_from_the_dc_point
+   * - u3
+     - Read once a run, a model latch's tables took about 191 s of the NOR latch's 361 s of
+       analysis at tt_027C_1v80 (53 %), against a share of at most 10 %.
+     - medium
+     - Each pass is one transient of trials, so the tables are read once a pass.
+     - - run: "Model latch notes", Trials in one transient and Figures
+   * - u4
+     - A model latch study that stops on its own runs (a first bracket whose ends agree, a
+       nominal run that never resolves) would fail char like a failed job.
+     - medium
+     - For a model latch such a stop is a miss: it is left out with the study's reason and the
+       transistor latch's δ0, and stands in signoff/pending; a job that fails still fails char.
+     - - src/latch.rs::tests::a_pass_whose_start_runs_agree_fails
+       - src/model_latch.rs::tests::a_latch_is_written_only_where_its_gate_and_its_own_figures_pass
+   * - u5
+     - The study's passes were code of the transistor step, which the model latch's transient of
+       trials could not run.
+     - medium
+     - One pass machine, latch::Pass, takes the runs in any order; the transistor step sends
+       them as jobs at once, the trials one after another. The transistor study's jobs are
+       unchanged.
+     - - src/latch.rs::tests::a_pass_gives_its_halving_in_any_order_of_runs
+       - run: `fermata-check latch-study --corners tt_027C_1v80 --cells fermata__srnor_1` after the
+         change took all 119 runs from the cache and gave τ_m 28.6191 ps as before

@@ -427,6 +427,9 @@ pub fn run(o: &Options) -> Result<i32, String> {
         write_atomic(&o.build.join("char").join(name).join("manifest.json"), &serde_json::to_string_pretty(m).map_err(|e| e.to_string())?)?;
     }
 
+    // The model latches' reading of their tables: their jobs' seconds before the first time point
+    let model_setup: f64 = model_latches.values().filter_map(|m| m.setup_seconds).sum();
+    let model_jobs: f64 = model_latches.values().map(|m| m.analysis_seconds).sum();
     let cpu = cpu_seconds_children();
     let st = &pool.stats;
     let wall = t_start.elapsed().as_secs_f64();
@@ -455,6 +458,8 @@ pub fn run(o: &Options) -> Result<i32, String> {
         "rounds": nldm_step.rounds(),
         "points": nldm_step.points_measured,
         "steps": step_stats,
+        "model_latch_setup_seconds": model_setup,
+        "model_latch_job_seconds": model_jobs,
     });
     let stats_path = o.build.join("char").join("run_stats.json");
     write_atomic(&stats_path, &serde_json::to_string_pretty(&stats).unwrap())?;
@@ -474,6 +479,12 @@ pub fn run(o: &Options) -> Result<i32, String> {
     );
     for (name, st) in &step_stats {
         eprintln!("char: step {name}: {} jobs run ({:.1} s of analysis), {} cached, {} failed", st.jobs_run, st.analysis_seconds, st.jobs_cached, st.jobs_failed);
+    }
+    if model_jobs > 0.0 {
+        eprintln!(
+            "char: model latches: {model_jobs:.1} s of jobs of trials, {model_setup:.1} s of them before their first time point, reading the tables ({:.1} %), cached jobs as their entries give them",
+            100.0 * model_setup / model_jobs
+        );
     }
     for (name, m) in &manifests {
         for l in &m.left_out {

@@ -60,7 +60,16 @@ each checked by halving the largest timestep. A t_p point that resolves to the o
 winner marks another flip, which is bisected and reported, and the points near it leave the fit.
 τ_m is simulated a second way: a pole-zero analysis of the latch at its DC metastable point gives
 its positive real pole λ, and where the latch does not ring τ_m must lie within 2 % of 1/λ.
-`fermata-check latches` prints them beside the gate's predictions.
+
+Each latch is then built from its gate's written model, build/csm/CORNER/LATCH.sp ("Model latch
+notes"), and run through the same study. Each pass of the study is one transient of trials, so the
+model's tables are read once a pass: the run halts after each trial, the next trial's edges and
+breakpoints are set, every state node is held at its DC value until the next edges, and the run goes
+on. The model latch must agree with the transistor latch on whether it rings, and its resolution
+rate, and where the transistor latch rings its frequency, must each lie within 5 %. A model latch
+that misses is left out and listed as `csm:LATCH:CORNER` in signoff/pending. `fermata-check
+latches` prints the studies beside the gate's predictions and the model latch beside the transistor
+latch.
 
 The written library is also timed over whole paths ("Timed path notes"): a fixed set of structural
 Verilog paths in tests/cases/paths/, with fan-outs of 1, 2 and 4 and RC wires given to OpenSTA as
@@ -72,8 +81,9 @@ latch with its other output into one and into four inv_1 inputs.
 ## The commands
 
     make          # the main job: fermata-check char (every cell of cells/ at all nine corners), make lib
-    make check    # cargo test beside make at the three kit corners, then make yosys-map,
-                  # signoff run signoff/fermata-ci.toml, the pending list and make latches there
+    make check    # cargo test beside make at the three kit corners, then make yosys-map, the model
+                  # latch's tests on the models written, signoff run signoff/fermata-ci.toml, the
+                  # pending list and make latches there
     make signoff  # make at all nine corners, then signoff run signoff/fermata.toml, the pending
                   # list and make latches at all nine
 
@@ -142,10 +152,11 @@ A corner subset writes into the same tree, so a cluster can run one job per corn
 
 | file | what |
 |---|---|
-| build/char/CORNER/CELL.json | measured tables (SI units), grids, pin capacitances, the between-points check, the model's figures, a latch gate's parameters, a latch's study (section `latch`), cache keys of the runs |
+| build/char/CORNER/CELL.json | measured tables (SI units), grids, pin capacitances, the between-points check, the model's figures, a latch gate's parameters, a latch's study (section `latch`) and its model latch's (section `model_latch`), cache keys of the runs |
 | build/lib/CORNER/cells/CELL.lib | a whole Liberty library holding one cell |
 | build/csm/CORNER/CELL.sp | the cell's current-source model, the subcircuit CELL__csm (generated) |
 | build/csm/CORNER/CELL/*.tbl | its XSPICE table files |
+| build/csm/CORNER/LATCH.sp | a latch built from its gate's model, the subcircuit LATCH__csm (generated), where it passes |
 | build/char/CORNER/manifest.json | written last: the run, the source tree's hash, the cells and models written, those left out with their measured error or failed job |
 | build/lib/CORNER/fermata_CORNER.lib | `make lib`: the cells the manifest lists, one header |
 | build/char/run_stats.json | loads, load and analysis seconds, worker CPU, jobs run, cached and failed |
