@@ -1,8 +1,8 @@
 //! Writes a cell's current-source model as one ngspice subcircuit and its XSPICE table files.
 //! Every table reads clamped copies of its node voltages, so that no input leaves the table. The
-//! static currents are table outputs driven into their nodes, each self capacitance a capacitor
-//! current scaled by its table and each cross capacitance a ddt() current, both reading their
-//! tables through voltage nodes in fF.
+//! static currents are table outputs driven into their nodes, and each capacitance, self or cross,
+//! a capacitor current on a copy of its node voltage scaled by its table, read through a voltage
+//! node in fF.
 
 use super::grid::Grid;
 use super::{CellModel, InputTables, StageModel};
@@ -192,14 +192,14 @@ impl Deck<'_> {
             self.lines.push(format!("b{prefix}_edge_{node} {node} {GROUND} I={G_EDGE:e}*(v({node},{GROUND})-max({lo:e},min({hi:e},v({node},{GROUND}))))"));
         }
 
-        // self terms
-        for &i in &nodes {
-            if let Some(sum) = summed.get(&(i, i)) {
-                self.lines.extend(self_term(&prefix, i, sum));
-            }
+        // Copies of the node voltages, each on a 1 fF capacitor; self and cross terms
+        let copied: std::collections::BTreeSet<&str> = summed.keys().map(|(_, j)| *j).collect();
+        for &j in &copied {
+            self.lines.extend(copy(&prefix, j));
         }
-
-        self.lines.extend(cross_terms(&prefix, &summed));
+        for ((i, j), sum) in &summed {
+            self.lines.push(term(&prefix, i, j, sum));
+        }
         Ok(())
     }
 
@@ -224,27 +224,23 @@ impl Deck<'_> {
     }
 }
 
-/// The self term C_ii dV_i/dt as ngspice builds a capacitor C='1e-15*v(sum)': a capacitor on a
-/// copy of the node voltage whose current, scaled by the table, is drawn from the node. It is
-/// written out here with 1 fF in place of ngspice's 1 F, because the 1 F capacitor's current enters
-/// the convergence test in amperes, and a node held only by tables (a stack node, an inner stage
-/// output) then cut the timestep to 1e-20 s in a synthetic NOR2 stage and never converged.
-fn self_term(prefix: &str, i: &str, sum: &str) -> [String; 3] {
-    let copy = format!("{prefix}_q_{i}");
-    [
-        format!("e{copy} {copy} {GROUND} {GROUND} {i} 1"),
-        format!("c{copy} {copy} {GROUND} 1e-15"),
-        format!("b{copy} {i} {GROUND} I=i(e{copy})*v({sum},{GROUND})"),
-    ]
+/// A copy of node j's voltage on a 1 fF capacitor, whose current is 1e-15 dV_j/dt. This is
+/// ngspice's own form of a capacitor C='1e-15*v(sum)', written out with 1 fF in place of 1 F,
+/// because the 1 F capacitor's current enters the convergence test in amperes, and a node held
+/// only by tables (a stack node, an inner stage output) then cut the timestep to 1e-20 s in a
+/// synthetic NOR2 stage and never converged.
+fn copy(prefix: &str, j: &str) -> [String; 2] {
+    let copy = format!("{prefix}_q_{j}");
+    [format!("e{copy} {copy} {GROUND} {GROUND} {j} 1"), format!("c{copy} {copy} {GROUND} 1e-15")]
 }
 
-/// The cross terms C_ij dV_j/dt (i != j), each drawn from node i into the stage
-fn cross_terms(prefix: &str, summed: &BTreeMap<(&str, &str), String>) -> Vec<String> {
-    summed
-        .iter()
-        .filter(|((i, j), _)| i != j)
-        .map(|((i, j), sum)| format!("b{prefix}_m_{i}_{j} {i} {GROUND} I=1e-15*v({sum},{GROUND})*ddt(v({j},{GROUND}))"))
-        .collect()
+/// The term C_ij dV_j/dt drawn from node i into the stage, the copy's current scaled by the table.
+/// The cross terms were ddt() currents once, whose step error grew with the step: the buffered
+/// NOR latch built from the models resolved at 245.8 ps at a 0.5 ps step and 268.7 ps at 0.03 ps
+/// (tt_027C_1v80, plain ngspice), against 271 to 272 ps from 0.125 ps down in this form.
+fn term(prefix: &str, i: &str, j: &str, sum: &str) -> String {
+    let name = if i == j { format!("b{prefix}_q_{i}") } else { format!("b{prefix}_m_{i}_{j}") };
+    format!("{name} {i} {GROUND} I=i(e{prefix}_q_{j})*v({sum},{GROUND})")
 }
 
 /// The tables of each input and, with two inputs or more, the idle tables, after checking that
