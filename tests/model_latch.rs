@@ -89,7 +89,7 @@ fn runs(pool: &mut Pool, circuit: &Circuit, jobs: Vec<Job>) -> Vec<Vec<fermata_c
         .map(|o| match o {
             Outcome::Ok { result, .. } => match serde_json::from_value::<Record>(result.record.expect("a job of trials gives a record")).unwrap() {
                 Record::Runs(r) => r,
-                Record::Pass(_) => panic!("a list of runs gave a pass"),
+                other => panic!("a list of runs gave {other:?}"),
             },
             Outcome::Failed(f) => panic!("{}: {}\n{}", f.id, f.error, f.log.join("\n")),
         })

@@ -54,6 +54,8 @@ pub struct Plan {
 pub enum Record {
     Pass(LatchHalving),
     Runs(Vec<LatchRun>),
+    /// A pass that its own runs stopped (a first bracket whose ends agree), with the reason
+    Stopped(String),
 }
 
 /// The breakpoints of a trial whose origin is `origin`: the transistor deck's grid (latch::grid_pwl),
@@ -90,6 +92,7 @@ pub fn run(s: &Session, job: &Job, plan: &Plan) -> Result<JobResult, JobFailure>
     let mut origin = GAP;
     let mut trials = 0usize;
     let mut points = 0u64;
+    let mut stopped = None;
 
     while let Some(req) = queue.pop_front() {
         trials += 1;
@@ -193,7 +196,10 @@ pub fn run(s: &Session, job: &Job, plan: &Plan) -> Result<JobResult, JobFailure>
         match &plan.program {
             Program::Pass => match pass.take(req.purpose, run) {
                 Ok(more) => queue.extend(more),
-                Err(e) => return Err(fail(format!("trial {trials}: {e}"), s)),
+                Err(e) => {
+                    stopped = Some(e);
+                    break;
+                }
             },
             Program::Runs(_) => listed.push(run),
         }
@@ -207,6 +213,7 @@ pub fn run(s: &Session, job: &Job, plan: &Plan) -> Result<JobResult, JobFailure>
         return Err(fail(format!("ran at {temp} C, the job asked for {} C", job.temp), s));
     }
     let record = match &plan.program {
+        _ if stopped.is_some() => Record::Stopped(stopped.unwrap()),
         Program::Pass if !pass.done() => return Err(fail("no runs are left and the pass is not done".into(), s)),
         Program::Pass => Record::Pass(pass.finish()),
         Program::Runs(_) => Record::Runs(listed),

@@ -444,6 +444,14 @@ impl<'a> LatchStudyStep<'a> {
         let record = result.record.clone().ok_or("no record").and_then(|r| serde_json::from_value::<crate::ngspice::trials::Record>(r).map_err(|_| "a record that does not parse"));
         let mut halving = match record {
             Ok(crate::ngspice::trials::Record::Pass(h)) => h,
+            Ok(crate::ngspice::trials::Record::Stopped(e)) => {
+                let shift = match u.transistor_delta0 {
+                    Some(d0) if e.contains("both ends of the bracket") => format!("; its centre flip lies more than {:.1} ps from delta = 0, the transistor latch's at {:+.4} fs", study::START_DELTA * 1e12, d0 * 1e15),
+                    _ => String::new(),
+                };
+                u.miss.get_or_insert(format!("pass {h}: {e}{shift}"));
+                return vec![];
+            }
             _ => return self.fail(ui, format!("{}: the job of trials gave no pass", result.id)),
         };
         let rekey = |r: &mut crate::charfile::LatchRun| r.key = format!("{key} {}", r.key);
