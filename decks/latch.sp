@@ -20,18 +20,21 @@ vpb vpb 0 {vdd}
 vpwr vpwr 0 {vdd}
 * Trials in one transient (a model latch) read the edge times from DC sources, which alter sets
 * while the run is halted, and hold every state node at its DC value until the trial's release.
+* After each trial both inputs go back to active by the edge's half cosine from fermata_tb, since
+* a step of an input stops ngspice with a timestep too small.
 *@begin trials
 vfermata_ts fermata_ts 0 {t_s}
 vfermata_tr fermata_tr 0 {t_r}
 vfermata_hold_end fermata_hold_end 0 0
+vfermata_tb fermata_tb 0 -1
 *@end trials
 *@begin hold
 vfermata_h{{index}} fermata_h{{index}} 0 0
 bfermata_h{{index}} {{node}} 0 I = (time < v(fermata_hold_end) ? {{conductance}} : 0) * (v({{node}}) - v(fermata_h{{index}}))
 .save v({{node}})
 *@end hold
-bset {{set}} 0 V = {{active}} + ({{idle}} - {{active}}) * (time < {{t_s}} ? 0 : (time > {{t_s}} + {{edge}} ? 1 : 0.5 - 0.5 * cos({{pi}} * (time - {{t_s}}) / {{edge}})))
-breset {{reset}} 0 V = {{active}} + ({{idle}} - {{active}}) * (time < {{t_r}} ? 0 : (time > {{t_r}} + {{edge}} ? 1 : 0.5 - 0.5 * cos({{pi}} * (time - {{t_r}}) / {{edge}})))
+bset {{set}} 0 V = {{active}} + ({{idle}} - {{active}}) * (time < {{t_s}} ? 0 : (time > {{t_s}} + {{edge}} ? 1 : 0.5 - 0.5 * cos({{pi}} * (time - {{t_s}}) / {{edge}}))){{back}}
+breset {{reset}} 0 V = {{active}} + ({{idle}} - {{active}}) * (time < {{t_r}} ? 0 : (time > {{t_r}} + {{edge}} ? 1 : 0.5 - 0.5 * cos({{pi}} * (time - {{t_r}}) / {{edge}}))){{back}}
 * breakpoints every {{grid_step}} s from the first edge to {{grid_span}} s past its end, so that
 * every edge that starts there is sampled alike at every largest step; trials in one transient set
 * their own through ngSpice_SetBkpt

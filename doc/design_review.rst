@@ -17,7 +17,7 @@ is named by its title:
   netlists"
 - rows r1 to r6, "The three RS latches as cells"
 - rows s1 to s6, "The transistor-level latch study"
-- rows u1 to u5, "Latches from the models: the three RS latches built from their gates'
+- rows u1 to u7, "Latches from the models: the three RS latches built from their gates'
   current-source models, run through the same study as the transistor latches, gated on
   resolution rate, oscillation and frequency at every corner"
 
@@ -212,11 +212,11 @@ Design review, second round
      - medium
      - Each self term is a capacitor on a copy of the node voltage whose current, scaled by the
        table, is drawn from the node (ngspice's own form of ``C='expr'``, with 1 fF in place of
-       1 F, since the 1 F form stalled the timestep on a node held only by tables). Only the cross
-       terms stay ddt() B-sources.
+       1 F, since the 1 F form stalled the timestep on a node held only by tables). The cross
+       terms take the same form since row u6.
      - - tests/csm_writer.rs (unloaded inverter stage and three-stage chain)
        - tests/csm_model.rs::written_models_run_unloaded_and_hold_a_nor2_low
-       - not built yet: the model latch, plan:model-latch
+       - run: "Model latch notes", Figures (the model latches at every corner, unloaded)
    * - C2
      - The convergence rule on δ0 kept at most two t_p points a side at ss_n40C_1v60, so τ_m
        failed at the headline corner.
@@ -917,3 +917,22 @@ Latches from the models
      - - src/latch.rs::tests::a_pass_gives_its_halving_in_any_order_of_runs
        - run: `fermata-check latch-study --corners tt_027C_1v80 --cells fermata__srnor_1` after the
          change took all 119 runs from the cache and gave τ_m 28.6191 ps as before
+   * - u6
+     - The cross terms of the capacitance matrix were ddt() B-sources, whose error grew with the
+       step: the buffered NOR latch built from the models resolved at 245.8 ps at a 0.5 ps step and
+       268.7 ps at 0.03 ps against about 277 ps for the transistor latch, and at 1 and 2 ps its
+       runs at ±0.1 ps were no mirror images, so no bracket formed (plain ngspice probes of
+       2026-12-21, tt_027C_1v80).
+     - high
+     - Each cross term is the current of the 1 fF capacitor on the other node's copy, scaled by
+       its table, as the self terms are; the latch then settled at 271 to 272 ps from a 0.125 ps
+       step down in the same probes.
+     - - tests/csm_writer.rs::cross_terms_carry_the_coupling_seen_from_each_side (each entry's
+         charge within 1 %)
+       - run: "Model latch notes", Figures
+   * - u7
+     - Inputs asserted again at once after a trial stop ngspice with "Timestep too small" once the
+       cross terms are capacitor currents: a step of an input is an infinite current on its copy.
+     - high
+     - After each trial both inputs go back to active by the edge's half cosine.
+     - - tests/model_latch.rs::a_trial_after_either_winner_starts_from_the_dc_point

@@ -216,6 +216,17 @@ pub enum Purpose {
 }
 
 impl Purpose {
+    /// Runs of one group follow only from runs of the same group once the bisection is done, so a
+    /// pass's groups can run apart: the nominal runs and the bisection, the t_p points and the
+    /// other flips among them, and each edge search of the critical input timing.
+    pub fn group(&self) -> usize {
+        match self {
+            Purpose::Nominal(_) | Purpose::Start | Purpose::Bisect => 0,
+            Purpose::Point(..) | Purpose::Flip(_) => 1,
+            Purpose::Cit(si, _) => 2 + si,
+        }
+    }
+
     pub fn kind(&self) -> RunKind {
         match self {
             Purpose::Start | Purpose::Bisect | Purpose::Flip(_) => RunKind::Call,
@@ -237,14 +248,14 @@ impl Purpose {
 }
 
 /// A run that a pass asks for
-#[derive(Debug, Clone, Copy, PartialEq)]
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 pub struct Request {
     pub purpose: Purpose,
     pub delta: f64,
 }
 
 /// A bisection for another flip between two t_p points of one side
-#[derive(Debug, Clone)]
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 struct FlipSearch {
     side: i8,
     bisection: Bisection,
@@ -256,7 +267,7 @@ struct FlipSearch {
 /// bisection for each other flip among the points. It says which runs come next from the runs
 /// so far, in whatever order they come back, so that the transistor study can run them at once
 /// on many workers and the model latch one after another in one transient.
-#[derive(Debug, Clone)]
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Pass {
     h: LatchHalving,
     bisection: Option<Bisection>,
@@ -441,7 +452,7 @@ fn cit_sign(si: usize) -> f64 {
 }
 
 /// Bisection on δ between two runs that resolved to opposite states
-#[derive(Debug, Clone, PartialEq)]
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Bisection {
     /// (δ, Q high) at each end, lo < hi
     lo: (f64, bool),
@@ -648,7 +659,7 @@ pub fn judge_pole(v_q: f64, v_qn: f64, poles: &[(f64, f64)], v_m: f64, oscillate
 
 /// One edge of the critical input timing, by bisection on ln(offset) between an offset inside
 /// (t_p above CIT_FACTOR t_pn) and one outside
-#[derive(Debug, Clone, PartialEq)]
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct EdgeSearch {
     pub inside: f64,
     pub outside: f64,

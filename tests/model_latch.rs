@@ -8,7 +8,7 @@ use fermata_check::latch::{self as study, RunKind};
 use fermata_check::ngspice::job::Job;
 use fermata_check::ngspice::pool::{Circuit, Outcome, Pool, PoolJob};
 use fermata_check::ngspice::trials::{Plan, Program, Record, GAP};
-use fermata_check::steps::latch::{holds, model_latch_circuit, LatchNodes, HOLD_END_SOURCE, RESET_SOURCE, SET_SOURCE, TRIALS_END};
+use fermata_check::steps::latch::{holds, model_latch_circuit, LatchNodes, BACK_SOURCE, HOLD_END_SOURCE, RESET_SOURCE, SET_SOURCE, TRIALS_END};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -72,6 +72,7 @@ fn trials(id: &str, temp: f64, n: &LatchNodes, nodes: &[String], vdd: f64, v_m: 
         set_source: SET_SOURCE.into(),
         reset_source: RESET_SOURCE.into(),
         hold_end_source: HOLD_END_SOURCE.into(),
+        back_source: BACK_SOURCE.into(),
     };
     Job { id: id.into(), temp, alterparams: vec![], alters: vec![], analysis: format!("tran {TMAX:e} {TRIALS_END:e} 0 {TMAX:e}"), stop: None, measures: vec![], sweeps: vec![], trials: Some(plan) }
 }

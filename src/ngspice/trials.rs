@@ -2,13 +2,13 @@
 //! loaded circuit, so that a code model reads its table files once a pass and not once a run. After
 //! each trial the run is halted, the next trial's edge times are set by `alter` of DC sources, its
 //! breakpoint grid through ngSpice_SetBkpt, and it goes on with `resume`. Between trials the inputs
-//! are asserted again and every state node is held at its value in the first trial's operating
-//! point, so that each trial starts from the state the first one started from, whatever the last
-//! winner was.
+//! go back to active by the edge's half cosine and every state node is held at its value in the
+//! first trial's operating point, so that each trial starts from the state the first one started
+//! from, whatever the last winner was.
 
 use super::job::{take_measures, watcher, Job, JobFailure, JobResult, TEMP_NODE};
 use super::session::{RunEnd, Session};
-use crate::charfile::{LatchHalving, LatchRun};
+use crate::charfile::LatchRun;
 use crate::latch::{self, Purpose, Request, RunKind};
 use serde::{Deserialize, Serialize};
 use std::collections::{BTreeMap, VecDeque};
@@ -23,10 +23,11 @@ pub const HOLD_CONDUCTANCE: f64 = 1e-3;
 /// Trials a job runs at most
 pub const MAX_TRIALS: usize = 400;
 
-/// What the trials run: a whole pass at one largest step, or the listed runs in order
+/// What the trials run: requests of a pass in the state given, with every later run of the same
+/// group that follows from them, or the listed runs in order
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub enum Program {
-    Pass,
+    Pass { state: latch::Pass, requests: Vec<Request> },
     Runs(Vec<(f64, RunKind)>),
 }
 
@@ -43,16 +44,19 @@ pub struct Plan {
     pub tmax: f64,
     /// Each held state node's vector and the DC source that its hold reads
     pub holds: Vec<(String, String)>,
-    /// The DC sources of the edge times and of the hold's end
+    /// The DC sources of the edge times, of the hold's end and of the inputs' way back to active
     pub set_source: String,
     pub reset_source: String,
     pub hold_end_source: String,
+    pub back_source: String,
 }
 
 /// What a job of trials gives back in JobResult::record
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub enum Record {
-    Pass(LatchHalving),
+    /// The pass's runs in the order they were taken, and the requests of other groups that
+    /// followed from them, not run
+    Pass { runs: Vec<(Purpose, LatchRun)>, left: Vec<Request> },
     Runs(Vec<LatchRun>),
     /// A pass that its own runs stopped (a first bracket whose ends agree), with the reason
     Stopped(String),
@@ -79,12 +83,13 @@ pub fn run(s: &Session, job: &Job, plan: &Plan) -> Result<JobResult, JobFailure>
         }
     }
 
-    let mut pass = latch::Pass::new(plan.tmax);
-    let mut queue: VecDeque<Request> = match &plan.program {
-        Program::Pass => pass.first().into(),
-        Program::Runs(list) => list.iter().map(|(d, k)| Request { purpose: if *k == RunKind::Call { Purpose::Start } else { Purpose::Nominal(0) }, delta: *d }).collect(),
+    let (mut pass, mut queue): (Option<latch::Pass>, VecDeque<Request>) = match &plan.program {
+        Program::Pass { state, requests } => (Some(state.clone()), requests.iter().copied().collect()),
+        Program::Runs(list) => (None, list.iter().map(|(d, k)| Request { purpose: if *k == RunKind::Call { Purpose::Start } else { Purpose::Nominal(0) }, delta: *d }).collect()),
     };
     let mut listed: Vec<LatchRun> = vec![];
+    let mut taken: Vec<(Purpose, LatchRun)> = vec![];
+    let mut left: Vec<Request> = vec![];
     let t0 = std::time::Instant::now();
     let mut setup_seconds = None;
     // The first trial waits GAP at the DC point too, where the deck's grid starts, so that every
@@ -93,6 +98,7 @@ pub fn run(s: &Session, job: &Job, plan: &Plan) -> Result<JobResult, JobFailure>
     let mut trials = 0usize;
     let mut points = 0u64;
     let mut stopped = None;
+    let mut halted_at = 0.0;
 
     while let Some(req) = queue.pop_front() {
         trials += 1;
@@ -106,6 +112,7 @@ pub fn run(s: &Session, job: &Job, plan: &Plan) -> Result<JobResult, JobFailure>
         let mut alters = vec![format!("alter {} dc = {:e}", plan.set_source, origin + ts), format!("alter {} dc = {:e}", plan.reset_source, origin + tr)];
         if trials > 1 {
             alters.push(format!("alter {} dc = {:e}", plan.hold_end_source, origin + latch::RELEASE));
+            alters.push(format!("alter {} dc = {:e}", plan.back_source, halted_at));
         }
         for c in &alters {
             if let Err(e) = s.command(c) {
@@ -187,21 +194,30 @@ pub fn run(s: &Session, job: &Job, plan: &Plan) -> Result<JobResult, JobFailure>
         // The next origin, from where the trial ended; a halt past it would start the next trial
         // late
         let end = met.unwrap_or(limit);
-        let halted_at = *time_all.last().unwrap();
+        halted_at = *time_all.last().unwrap();
         origin = end + GAP;
         if halted_at > origin {
             return Err(fail(format!("trial {trials} halted at {halted_at:e} s, {:e} s after its end", halted_at - end), s));
         }
 
-        match &plan.program {
-            Program::Pass => match pass.take(req.purpose, run) {
-                Ok(more) => queue.extend(more),
+        match pass.as_mut() {
+            Some(p) => match p.take(req.purpose, run.clone()) {
+                Ok(more) => {
+                    taken.push((req.purpose, run));
+                    for m in more {
+                        if m.purpose.group() == req.purpose.group() {
+                            queue.push_back(m);
+                        } else {
+                            left.push(m);
+                        }
+                    }
+                }
                 Err(e) => {
                     stopped = Some(e);
                     break;
                 }
             },
-            Program::Runs(_) => listed.push(run),
+            None => listed.push(run),
         }
     }
 
@@ -212,11 +228,10 @@ pub fn run(s: &Session, job: &Job, plan: &Plan) -> Result<JobResult, JobFailure>
     if (temp - job.temp).abs() > 1e-9 {
         return Err(fail(format!("ran at {temp} C, the job asked for {} C", job.temp), s));
     }
-    let record = match &plan.program {
-        _ if stopped.is_some() => Record::Stopped(stopped.unwrap()),
-        Program::Pass if !pass.done() => return Err(fail("no runs are left and the pass is not done".into(), s)),
-        Program::Pass => Record::Pass(pass.finish()),
-        Program::Runs(_) => Record::Runs(listed),
+    let record = match (stopped, pass) {
+        (Some(e), _) => Record::Stopped(e),
+        (None, Some(_)) => Record::Pass { runs: taken, left },
+        (None, None) => Record::Runs(listed),
     };
     let analysis_seconds = t0.elapsed().as_secs_f64();
     let Some(setup) = setup_seconds else {

@@ -71,6 +71,8 @@ struct ModelDeck<'a> {
 pub const SET_SOURCE: &str = "vfermata_ts";
 pub const RESET_SOURCE: &str = "vfermata_tr";
 pub const HOLD_END_SOURCE: &str = "vfermata_hold_end";
+/// The DC source of the time at which the inputs go back to active after a trial
+pub const BACK_SOURCE: &str = "vfermata_tb";
 
 /// The vector and hold source of each state node, in the deck's order
 pub fn holds(state_nodes: &[String]) -> Vec<(String, String)> {
@@ -115,6 +117,7 @@ fn latch_deck(root: &Path, models: &Path, cell: &Cell, corner: &str, process: &s
         None => {
             v.single.insert("t_s", "t_s".into());
             v.single.insert("t_r", "t_r".into());
+            v.single.insert("back", String::new());
             v.blocks.insert("kit", vec![Default::default()]);
             v.blocks.insert("grid", vec![Default::default()]);
             v.blocks.insert("trials", vec![]);
@@ -126,6 +129,8 @@ fn latch_deck(root: &Path, models: &Path, cell: &Cell, corner: &str, process: &s
             }
             v.single.insert("t_s", "v(fermata_ts)".into());
             v.single.insert("t_r", "v(fermata_tr)".into());
+            let edge = num(study::EDGE);
+            v.single.insert("back", format!(" + ({idle} - {active}) * (time < v(fermata_tb) ? 0 : (time > v(fermata_tb) + {edge} ? 0 : 0.5 + 0.5 * cos({:?} * (time - v(fermata_tb)) / {edge})))", std::f64::consts::PI));
             v.single.insert("netlist", m.netlist.display().to_string());
             v.single.insert("cell", m.subckt.to_string());
             v.blocks.insert("kit", vec![]);
@@ -372,12 +377,15 @@ impl<'a> LatchStudyStep<'a> {
         (pj, self.tag(ui, Dest::Pole, f64::NAN))
     }
 
-    /// A model latch's pass h as one job of trials
-    fn trials_job(&mut self, ui: usize, h: usize) -> Tagged {
+    /// A model latch's requests of pass h as one job of trials, from the pass's state now; the job
+    /// goes on with every later run of their group
+    fn trials_job(&mut self, ui: usize, h: usize, requests: Vec<Request>) -> Tagged {
         let u = &self.units[ui];
-        let tmax = u.passes[&h].tmax();
+        let state = u.passes[&h].clone();
+        let tmax = state.tmax();
+        let group = requests.first().map_or(0, |r| r.purpose.group());
         let plan = crate::ngspice::trials::Plan {
-            program: crate::ngspice::trials::Program::Pass,
+            program: crate::ngspice::trials::Program::Pass { state, requests },
             q: u.nodes.q.clone(),
             qn: u.nodes.qn.clone(),
             nand: u.nodes.nand,
@@ -388,9 +396,10 @@ impl<'a> LatchStudyStep<'a> {
             set_source: SET_SOURCE.into(),
             reset_source: RESET_SOURCE.into(),
             hold_end_source: HOLD_END_SOURCE.into(),
+            back_source: BACK_SOURCE.into(),
         };
         let job = Job {
-            id: format!("{}/{}/{}/h{h}", u.corner.name, self.cells[u.cell].name, self.name),
+            id: format!("{}/{}/{}/h{h}/group{group}", u.corner.name, self.cells[u.cell].name, self.name),
             temp: u.corner.temp,
             alterparams: vec![],
             alters: vec![],
@@ -401,8 +410,8 @@ impl<'a> LatchStudyStep<'a> {
             sweeps: vec![],
             trials: Some(plan),
         };
-        // Scheduling only: a hundred runs of about 10 ns at 60 us a point
-        let cost = 100.0 * 1e-8 / tmax * 6e-5;
+        // Scheduling only: twenty runs of about 10 ns at 60 us a point
+        let cost = 20.0 * 1e-8 / tmax * 6e-5;
         let pj = PoolJob { circuit: u.latch.clone(), job, cost };
         (pj, self.tag(ui, Dest::Trials(h), f64::NAN))
     }
@@ -430,20 +439,22 @@ impl<'a> LatchStudyStep<'a> {
         let first = pass.first();
         self.units[ui].passes.insert(h, pass);
         if self.units[ui].transfer.is_none() {
-            return vec![self.trials_job(ui, h)];
+            return vec![self.trials_job(ui, h, first)];
         }
         first.into_iter().map(|r| self.run(ui, h, r)).collect()
     }
 
-    /// A model latch's pass back from its job: each run keyed by the job and its trial, then as a
-    /// transistor latch's pass that is done
+    /// A model latch's job of trials back: its runs, each keyed by the job and its trial, are taken
+    /// by the pass in the order they ran, which gives the same requests as in the job; the requests
+    /// of other groups that they led to go out as jobs of their own. A pass that its own runs
+    /// stopped is a miss.
     fn trials_done(&mut self, ui: usize, h: usize, result: &crate::ngspice::job::JobResult, key: &str) -> Vec<Tagged> {
         let u = &mut self.units[ui];
         u.setup_seconds += result.values.get("setup_seconds").copied().unwrap_or(f64::NAN);
         u.job_seconds += result.analysis_seconds;
         let record = result.record.clone().ok_or("no record").and_then(|r| serde_json::from_value::<crate::ngspice::trials::Record>(r).map_err(|_| "a record that does not parse"));
-        let mut halving = match record {
-            Ok(crate::ngspice::trials::Record::Pass(h)) => h,
+        let (runs, left) = match record {
+            Ok(crate::ngspice::trials::Record::Pass { runs, left }) => (runs, left),
             Ok(crate::ngspice::trials::Record::Stopped(e)) => {
                 let shift = match u.transistor_delta0 {
                     Some(d0) if e.contains("both ends of the bracket") => format!("; its centre flip lies more than {:.1} ps from delta = 0, the transistor latch's at {:+.4} fs", study::START_DELTA * 1e12, d0 * 1e15),
@@ -454,18 +465,25 @@ impl<'a> LatchStudyStep<'a> {
             }
             _ => return self.fail(ui, format!("{}: the job of trials gave no pass", result.id)),
         };
-        let rekey = |r: &mut crate::charfile::LatchRun| r.key = format!("{key} {}", r.key);
-        halving.nominal.iter_mut().chain(halving.start.iter_mut()).chain(halving.bisection_runs.iter_mut()).chain(halving.cit_runs.iter_mut()).for_each(rekey);
-        halving.points.iter_mut().for_each(|p| rekey(&mut p.run));
-        halving.flips.iter_mut().flat_map(|f| f.runs.iter_mut()).for_each(rekey);
-        let u = &mut self.units[ui];
-        if u.passes.remove(&h).is_none() {
+        let Some(pass) = u.passes.get_mut(&h) else {
             return self.fail(ui, format!("{}: pass {h}, which is not under way", result.id));
+        };
+        for (purpose, mut run) in runs {
+            run.key = format!("{key} {}", run.key);
+            if let Err(e) = pass.take(purpose, run) {
+                return self.fail(ui, format!("{}: the pass refused a run its job took: {e}", result.id));
+            }
         }
-        match conclude_pass(&mut u.study, &mut u.done, u.passes.is_empty(), h, halving) {
-            Some(next) => self.start_pass(ui, next),
-            None => vec![],
+        let done = pass.done();
+        let mut groups: std::collections::BTreeMap<usize, Vec<Request>> = Default::default();
+        for r in left {
+            groups.entry(r.purpose.group()).or_default().push(r);
         }
+        let mut jobs: Vec<Tagged> = groups.into_values().map(|requests| self.trials_job(ui, h, requests)).collect();
+        if done {
+            jobs.extend(self.end_pass(ui, h));
+        }
+        jobs
     }
 
     fn fail(&mut self, ui: usize, e: String) -> Vec<Tagged> {

@@ -41,10 +41,12 @@ the idle tables take that back. With A = B = VDD and the output at 0 V the nor2_
 Each table is an XSPICE table2d or table3d instance. Its inputs are copies of the node voltages
 clamped 1 µV inside the axis ends, because a table whose input leaves its range returns without
 setting its output. A state node (a stack node or a stage output) that leaves the range is drawn
-back by 1 mS. Self capacitances are capacitors on a copy of the node voltage whose current, scaled
-by the table, is drawn from the node; this is ngspice's own form of `C='expr'` with 1 fF in place of
-1 F, which stalled the timestep on nodes held only by tables. Cross terms are ddt() B-sources. The
-model has no other element, so it starts and runs with no load on its output or inner nodes.
+back by 1 mS. Every capacitance, self or cross, is a current drawn from its node: the current of a
+1 fF capacitor on a copy of the other node's voltage (its own for a self term), scaled by the table.
+This is ngspice's own form of `C='expr'` with 1 fF in place of 1 F, which stalled the timestep on
+nodes held only by tables. The cross terms were ddt() B-sources until the model latch ("Model latch
+notes") showed their error growing with the step. The model has no other element, so it starts and
+runs with no load on its output or inner nodes.
 
 Table files are named relative to build/csm, found through NGSPICE_INPUT_DIR, and enter the cache
 key by the hash of their content, so a copy of the project under another root hits the same
