@@ -27,7 +27,7 @@ pub const MAX_TRIALS: usize = 400;
 /// group that follows from them, or the listed runs in order
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub enum Program {
-    Pass { state: latch::Pass, requests: Vec<Request> },
+    Pass { state: Box<latch::Pass>, requests: Vec<Request> },
     Runs(Vec<(f64, RunKind)>),
 }
 
@@ -84,7 +84,7 @@ pub fn run(s: &Session, job: &Job, plan: &Plan) -> Result<JobResult, JobFailure>
     }
 
     let (mut pass, mut queue): (Option<latch::Pass>, VecDeque<Request>) = match &plan.program {
-        Program::Pass { state, requests } => (Some(state.clone()), requests.iter().copied().collect()),
+        Program::Pass { state, requests } => (Some((**state).clone()), requests.iter().copied().collect()),
         Program::Runs(list) => (None, list.iter().map(|(d, k)| Request { purpose: if *k == RunKind::Call { Purpose::Start } else { Purpose::Nominal(0) }, delta: *d }).collect()),
     };
     let mut listed: Vec<LatchRun> = vec![];

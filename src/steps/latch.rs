@@ -385,7 +385,7 @@ impl<'a> LatchStudyStep<'a> {
         let tmax = state.tmax();
         let group = requests.first().map_or(0, |r| r.purpose.group());
         let plan = crate::ngspice::trials::Plan {
-            program: crate::ngspice::trials::Program::Pass { state, requests },
+            program: crate::ngspice::trials::Program::Pass { state: Box::new(state), requests },
             q: u.nodes.q.clone(),
             qn: u.nodes.qn.clone(),
             nand: u.nodes.nand,
