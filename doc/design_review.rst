@@ -17,7 +17,7 @@ is named by its title:
   netlists"
 - rows r1 to r6, "The three RS latches as cells"
 - rows s1 to s6, "The transistor-level latch study"
-- rows u1 to u7, "Latches from the models: the three RS latches built from their gates'
+- rows u1 to u8, "Latches from the models: the three RS latches built from their gates'
   current-source models, run through the same study as the transistor latches, gated on
   resolution rate, oscillation and frequency at every corner"
 
@@ -375,11 +375,12 @@ CI on the kit corners, with the lock in two files.
        about 1.4 mV of it after 2 ns at ss_n40C_1v60, worth about 1e-14 s of δ.
      - high
      - Every state node of the model latch is held at its value in the first trial's operating
-       point through 1 mS until each trial's first edge, and the inputs are asserted again at
-       once after each trial. Each trial's breakpoint grid is set as the transistor deck's, and
-       the first trial also waits 200 ps at the DC point (rows u1 and u2).
+       point through 1 mS until each trial's first edge, and the inputs are asserted again
+       after each trial, by the edge's half cosine (row u7). Each trial's breakpoint grid is
+       set as the transistor deck's, and the first trial also waits 200 ps at the DC point (rows
+       u1 and u2).
      - - tests/model_latch.rs::a_trial_after_either_winner_starts_from_the_dc_point (NOR latch at
-         tt_027C_1v80, δ = 1 fs: 374.7924 ps from the DC point, 374.7323 ps after either winner)
+         tt_027C_1v80, δ = 1 fs: 378.1862 ps from the DC point, 378.1794 ps after either winner)
        - run: "Model latch notes", Trials in one transient
    * - E5
      - Bisecting from ±200 ps, the NOR latch's study closed on flips other than the centre one
@@ -891,7 +892,8 @@ Latches from the models
      - With its edges at 50 ps the first trial met them after ngspice's first short steps, the
        later ones after steps of the largest size, and t_p differed by 0.093 % (bound 0.1 %).
      - medium
-     - The first trial also waits 200 ps at the DC point: 0.016 % apart.
+     - The first trial also waits 200 ps at the DC point: 0.016 % apart on the models of that
+       time, 0.0018 % on those with the cross terms of row u6.
      - - tests/model_latch.rs::a_trial_after_either_winner_starts_from_the_dc_point
    * - u3
      - Read once a run, a model latch's tables took about 191 s of the NOR latch's 361 s of
@@ -936,3 +938,16 @@ Latches from the models
      - high
      - After each trial both inputs go back to active by the edge's half cosine.
      - - tests/model_latch.rs::a_trial_after_either_winner_starts_from_the_dc_point
+   * - u8
+     - The Miller fault's patch scales the cross terms of the inv_1 twin's model alone (row 5
+       keeps the fault's rebuild to one cell), and no latch holds inv_1, so a second entry of the
+       same patch under the model latch's worst-share row would change no model latch and not be
+       caught. With the cross terms of nor2_1 scaled by 1000 instead, the NOR model latch stopped
+       with "Timestep too small" 3.7 ps into its first run (plain ngspice, tt_027C_1v80, the
+       ddt() form), which fails the copy's build, and a crash is no catch.
+     - medium
+     - The worst-share row gets its own planted fault, model-latch-feedback-a: the writer wires
+       the NOR model latch with each gate's feedback on A. The Miller entry stands in
+       signoff/pending as plan:fault:miller-model-latch.
+     - - signoff fault model-latch-feedback-a (spec:model_latch_worst_share)
+       - signoff/pending: plan:fault:miller-model-latch

@@ -47,29 +47,33 @@ An XSPICE table model reads its files at the start of every analysis. A model la
 analysis a run paid that at every run. Run that way (`fermata-check char --corners tt_027C_1v80
 --cells sky130_fd_sc_hd__nor2_1,fermata__srnor_1`, 2026-12-21 14:22 UTC, before the runner below was
 built), the NOR latch's 189 runs at tt_027C_1v80 took 361 s of analysis, and an `op` of the model
-latch alone took 1.01 s, so about 191 s of it was reading two nor2_1 models. So each pass is one
-transient of trials, and the tables are read once a pass (src/ngspice/trials.rs):
+latch alone took 1.01 s, so about 191 s of it was reading two nor2_1 models. So the runs of a job
+are trials in one transient, and the tables are read once a job (src/ngspice/trials.rs):
 
 1. The deck (decks/latch.sp, its `trials` and `hold` blocks) reads the two edge times from DC
    sources, and holds every state node of both models (each output, each stack node, each inner
    stage output) at a DC source's value through a conductance of 1 mS while `time` is below the
-   hold's end, a third DC source.
+   hold's end, a third DC source. A fourth gives the time from which both inputs go back to
+   active by the edge's half cosine.
 2. The first trial starts from the DC point with both inputs active, and its edges start 200 ps
    later than the transistor deck's, on the deck's own breakpoint grid there.
 3. A trial ends where its stop condition is met or at its limit, as a single run does; the
    watcher on SendData then holds the background thread until bg_halt is sent, so the run halts
    within a step of that point.
-4. While the run is halted the next trial is set up: its origin 200 ps after the last trial's end,
-   its edge times by `alter` of the two DC sources, the hold's end at its first edge, and its grid
-   of breakpoints (every 0.05 ps from the first edge for 25 ps, as the transistor deck's PWL) through
-   ngSpice_SetBkpt. The run goes on with `resume`. Each trial's figures are taken over its own
-   stretch of the run, its times from its origin.
+4. While the run is halted the next trial is set up: the inputs' way back to active from the
+   halt, its origin 200 ps after the last trial's end, its edge times by `alter` of the two DC
+   sources, the hold's end at its first edge, and its grid of breakpoints (every 0.05 ps from the
+   first edge for 25 ps, as the transistor deck's PWL) through ngSpice_SetBkpt. The run goes on
+   with `resume`. Each trial's figures are taken over its own stretch of the run, its times from
+   its origin.
 5. After the first trial the holds take that trial's operating point.
 
-Between trials the inputs are asserted again at once and the hold draws every state node back to
-its DC value, so that each trial starts from the state the first one started from, whatever the
-last winner was (design review E4). Without the hold, the two stack nodes keep a few millivolts of
-the last winner for nanoseconds.
+Between trials the inputs are asserted again and the hold draws every state node back to its DC
+value, so that each trial starts from the state the first one started from, whatever the last
+winner was (design review E4). Without the hold, the two stack nodes keep a few millivolts of the
+last winner for nanoseconds. The inputs go back by a half cosine, not at once: a step of an input
+is an infinite current on its copy in the model's capacitance terms, and stopped ngspice with
+"Timestep too small" in most passes.
 
 The grid must be set through ngSpice_SetBkpt. An `alter` of a PWL source while the run is halted
 changes its values but sets no breakpoints: ngspice's voltage sources set their next breakpoint only
@@ -82,7 +86,11 @@ starts, so the first trial's grid is the deck's own PWL, moved to 200 ps.
 
 The check of this is tests/model_latch.rs::a_trial_after_either_winner_starts_from_the_dc_point, on
 the NOR latch at tt_027C_1v80 at 1 ps largest step: δ = 1 fs as the first trial of its transient,
-and after a trial at -0.1 ps and at +0.1 ps, which end with opposite winners. It gave the same
-winner and t_p of 374.7924 ps first and 374.7323 ps after either winner, 0.016 % apart (the bound
-is 0.1 %). The first trial's edges meet steps as long as the later trials' because it also waits
-200 ps at the DC point; started at 50 ps it differed by 0.093 %.
+and after a trial at -0.1 ps and at +0.1 ps, which end with opposite winners. On the models of the
+final writer (a `fermata-check char` of 2026-12-21 15:23 UTC into a scratch build) it gave the same
+winner and t_p of 378.1862 ps first and 378.1794 ps after either winner, 0.0018 % apart (the bound
+is 0.1 %). Two earlier forms missed: with the first trial's edges at 50 ps, after ngspice's first
+short steps where the later trials meet theirs after steps of the largest size, they were 0.093 %
+apart, and with the ddt() cross terms of the models of that time, 0.016 % with the wait.
+tests/model_latch.rs::the_model_latch_t_p_agrees_with_plain_ngspice runs one trial at δ = 1 ps
+against plain ngspice's own .meas on the same deck and LATCH.sp: 180.0351 ps against 180.0350 ps.
