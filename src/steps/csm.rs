@@ -28,6 +28,12 @@ pub const GAIN_STEP: f64 = 0.001;
 pub const GAIN_WINDOW_IN: f64 = 0.025;
 pub const GAIN_WINDOW_OUT: f64 = 0.1;
 pub const CAP_STEP: f64 = 0.1;
+/// The capacitance step of a stage without a stack (an inverter). At CAP_STEP its capacitances
+/// missed the transistor's by up to 15 % between the points near the rails, where a latch that
+/// rings from rail to rail spends much of each cycle, and the buffered NOR latch built from the
+/// models resolved 6 % fast at ss_n40C_1v60 (674.1 ps against 716.5 ps; 715.5 ps with its first
+/// inverter's tables at 0.05 V, plain ngspice).
+pub const CAP_INVERTER_STEP: f64 = 0.05;
 pub const CAP_STACK_STEP: f64 = 0.2;
 /// The stack node's capacitance step within CAP_RAIL_SPAN of its rail
 pub const CAP_RAIL_STEP: f64 = 0.05;
@@ -368,14 +374,14 @@ impl<'a> CsmStep<'a> {
         let vdd = u.corner.vdd;
         let (lo, hi) = (-MARGIN, vdd + MARGIN);
         let stacked = u.kind.stack().is_some();
-        let vk = if stacked { union(&axis(lo, hi, CAP_STEP), &[u.kind.idle(vdd)]) } else { axis(lo, hi, CAP_STEP) };
+        let vk = if stacked { union(&axis(lo, hi, CAP_STEP), &[u.kind.idle(vdd)]) } else { axis(lo, hi, CAP_INVERTER_STEP) };
         // The series device at the rail leaves saturation within a few hundred millivolts of it,
         // where the stack node's coupling to the input changes sharply, so the axis is finer there.
         let vint = match u.kind.stack_rail(vdd) {
             Some(rail) => union(&axis(lo, hi, CAP_STACK_STEP), &axis((rail - CAP_RAIL_SPAN).max(lo), (rail + CAP_RAIL_SPAN).min(hi), CAP_RAIL_STEP)),
             None => vec![],
         };
-        let vout = axis(lo, hi, CAP_STEP);
+        let vout = axis(lo, hi, if stacked { CAP_STEP } else { CAP_INVERTER_STEP });
         let all: Vec<String> = {
             let mut n: Vec<String> = u.inputs.iter().map(|p| node(p)).collect();
             if stacked {
