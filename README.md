@@ -8,7 +8,8 @@ netlist, and judges the written library and models with `signoff`. The design is
 table: every finding of the reviews with its severity, its fix and the test or run that covers it.
 
 Built so far: five combinational cells and the three RS latches at the nine corners (tt, ss, ff at
--40, 27 and 125 C), with NLDM Liberty each and a current-source model for each combinational cell.
+-40, 27 and 125 C), with NLDM Liberty each, a current-source model for each combinational cell, and
+each latch built from its gate's model and held against the transistor latch.
 
 | cell | what it is | function |
 |---|---|---|
