@@ -17,7 +17,7 @@ is named by its title:
   netlists"
 - rows r1 to r6, "The three RS latches as cells"
 - rows s1 to s6, "The transistor-level latch study"
-- rows u1 to u8, "Latches from the models: the three RS latches built from their gates'
+- rows u1 to u9, "Latches from the models: the three RS latches built from their gates'
   current-source models, run through the same study as the transistor latches, gated on
   resolution rate, oscillation and frequency at every corner"
 
@@ -951,3 +951,14 @@ Latches from the models
        signoff/pending as plan:fault:miller-model-latch.
      - - signoff fault model-latch-feedback-a (spec:model_latch_worst_share)
        - signoff/pending: plan:fault:miller-model-latch
+   * - u9
+     - The buffered NOR latch built from the models resolved 6.17 % fast at ss_n40C_1v60 and
+       6.22 % slow at tt_n40C_1v80 (`make signoff` of commit 0e7fd84, stopped after char). At
+       ss_n40C_1v60 stage 1 (the first inverter) alone in a hybrid latch made it 4 % fast, and its
+       100 mV capacitance tables missed the transistor's by up to 15 % between the points near the
+       rails, where the common mode spends much of each 330 ps cycle.
+     - high
+     - An inverter stage's capacitance matrix is taken at 50 mV. With only that stage's tables at
+       50 mV the latch's t_p slope came to 715.45 ps against 716.47 ps (plain ngspice probes of
+       2026-12-21).
+     - - run: "Model latch notes", Figures

@@ -365,15 +365,13 @@ pub fn run(o: &Options) -> Result<i32, String> {
     }
 
     // Each model latch against its transistor latch, after its gate's checks
-    for ((ci, corner, study), (_, _, setup_seconds, job_seconds, read_seconds, jobs)) in model_studies.into_iter().zip(setups) {
+    for ((ci, corner, study), (_, _, setup_seconds, job_seconds)) in model_studies.into_iter().zip(setups) {
         let cell = chosen[ci];
         let key = (corner.name.clone(), cell.name.clone());
         let gate = &cell.latch.as_ref().unwrap().gate;
         let m = model_latches.get_mut(&key).unwrap();
         m.analysis_seconds = job_seconds;
         m.setup_seconds = Some(setup_seconds).filter(|x| x.is_finite());
-        m.read_seconds = read_seconds;
-        m.jobs = jobs;
         let gate_left_out = figures[&(corner.name.clone(), gate.clone())].left_out.clone();
         crate::model_latch::decide(m, gate, gate_left_out.as_deref(), &studies[&key], study);
     }
@@ -432,7 +430,6 @@ pub fn run(o: &Options) -> Result<i32, String> {
     // The model latches' reading of their tables: their jobs' seconds before the first time point
     let model_setup: f64 = model_latches.values().filter_map(|m| m.setup_seconds).sum();
     let model_jobs: f64 = model_latches.values().map(|m| m.analysis_seconds).sum();
-    let model_reads: f64 = model_latches.values().filter_map(|m| Some(m.read_seconds? * m.jobs as f64)).sum();
     let cpu = cpu_seconds_children();
     let st = &pool.stats;
     let wall = t_start.elapsed().as_secs_f64();
@@ -462,7 +459,6 @@ pub fn run(o: &Options) -> Result<i32, String> {
         "points": nldm_step.points_measured,
         "steps": step_stats,
         "model_latch_setup_seconds": model_setup,
-        "model_latch_read_seconds": model_reads,
         "model_latch_job_seconds": model_jobs,
     });
     let stats_path = o.build.join("char").join("run_stats.json");
@@ -486,8 +482,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
     }
     if model_jobs > 0.0 {
         eprintln!(
-            "char: model latches: {model_jobs:.1} s of jobs of trials; reading their tables once a job {model_reads:.1} s ({:.1} %); before their first time point, the reading and the operating point, {model_setup:.1} s ({:.1} %); cached jobs as their entries give them",
-            100.0 * model_reads / model_jobs,
+            "char: model latches: {model_jobs:.1} s of jobs of trials, {model_setup:.1} s of them before their first time point, reading the tables ({:.1} %), cached jobs as their entries give them",
             100.0 * model_setup / model_jobs
         );
     }

@@ -187,12 +187,6 @@ pub struct ModelLatch {
     /// once a run) and of the runs' whole analyses, cached runs as their entries give them
     pub setup_seconds: Option<f64>,
     pub analysis_seconds: f64,
-    /// One reading of its tables: the analysis of a single short step from zero with no
-    /// operating point, and how many jobs of trials read them
-    #[serde(default)]
-    pub read_seconds: Option<f64>,
-    #[serde(default)]
-    pub jobs: usize,
 }
 
 /// One run of decks/latch.sp at input timing δ (s)

@@ -232,9 +232,6 @@ enum Dest {
     Pole,
     /// A model latch's pass h, all its runs as trials in one transient
     Trials(usize),
-    /// A model latch's one short step from zero with no operating point (uic): its analysis is
-    /// the reading of its tables
-    Read,
     Run(usize, Purpose),
 }
 
@@ -271,8 +268,6 @@ struct Unit {
     holds: Vec<(String, String)>,
     setup_seconds: f64,
     job_seconds: f64,
-    read_seconds: Option<f64>,
-    jobs: usize,
 }
 
 pub struct LatchStudyStep<'a> {
@@ -324,8 +319,6 @@ impl<'a> LatchStudyStep<'a> {
                     holds: vec![],
                     setup_seconds: 0.0,
                     job_seconds: 0.0,
-                    read_seconds: None,
-                    jobs: 0,
                 });
             }
         }
@@ -358,8 +351,6 @@ impl<'a> LatchStudyStep<'a> {
                 holds: holds(&state_nodes),
                 setup_seconds: 0.0,
                 job_seconds: 0.0,
-                read_seconds: None,
-                jobs: 0,
             });
         }
         let circuits = units.len();
@@ -426,27 +417,9 @@ impl<'a> LatchStudyStep<'a> {
     }
 
     /// Each model latch's (cell index, corner, seconds of its jobs before their first time point,
-    /// seconds of its jobs, its read job's seconds and its count of jobs of trials), cached jobs as
-    /// their entries give them
-    pub fn setups(&self) -> Vec<(usize, String, f64, f64, Option<f64>, usize)> {
-        self.units.iter().filter(|u| u.transfer.is_none()).map(|u| (u.cell, u.corner.name.clone(), u.setup_seconds, u.job_seconds, u.read_seconds, u.jobs)).collect()
-    }
-
-    fn read_job(&mut self, ui: usize) -> Tagged {
-        let u = &self.units[ui];
-        let job = Job {
-            id: format!("{}/{}/{}/read", u.corner.name, self.cells[u.cell].name, self.name),
-            temp: u.corner.temp,
-            alterparams: vec![],
-            alters: vec![],
-            analysis: "tran 1e-15 1e-15 0 1e-15 uic".into(),
-            stop: None,
-            measures: vec![Measure::Last { name: "q_end".into(), vec: format!("v({})", u.nodes.q) }],
-            sweeps: vec![],
-            trials: None,
-        };
-        let pj = PoolJob { circuit: u.latch.clone(), job, cost: 1.0 };
-        (pj, self.tag(ui, Dest::Read, f64::NAN))
+    /// seconds of its jobs), cached jobs as their entries give them
+    pub fn setups(&self) -> Vec<(usize, String, f64, f64)> {
+        self.units.iter().filter(|u| u.transfer.is_none()).map(|u| (u.cell, u.corner.name.clone(), u.setup_seconds, u.job_seconds)).collect()
     }
 
     fn run(&mut self, ui: usize, h: usize, r: Request) -> Tagged {
@@ -479,7 +452,6 @@ impl<'a> LatchStudyStep<'a> {
         let u = &mut self.units[ui];
         u.setup_seconds += result.values.get("setup_seconds").copied().unwrap_or(f64::NAN);
         u.job_seconds += result.analysis_seconds;
-        u.jobs += 1;
         let record = result.record.clone().ok_or("no record").and_then(|r| serde_json::from_value::<crate::ngspice::trials::Record>(r).map_err(|_| "a record that does not parse"));
         let (runs, left) = match record {
             Ok(crate::ngspice::trials::Record::Pass { runs, left }) => (runs, left),
@@ -588,7 +560,6 @@ impl Step for LatchStudyStep<'_> {
             if self.units[ui].transfer.is_some() {
                 jobs.push(self.transfer_job(ui));
             } else {
-                jobs.push(self.read_job(ui));
                 jobs.extend(self.start_pass(ui, 0));
                 jobs.extend(self.start_pass(ui, 1));
             }
@@ -642,10 +613,6 @@ impl Step for LatchStudyStep<'_> {
         }
         if let Dest::Trials(h) = d {
             return self.trials_done(ui, h, result, &key);
-        }
-        if let Dest::Read = d {
-            self.units[ui].read_seconds = Some(result.analysis_seconds);
-            return vec![];
         }
         let Dest::Run(h, purpose) = d else { unreachable!() };
         let (vdd, nand) = (self.units[ui].corner.vdd, self.units[ui].nodes.nand);

@@ -17,7 +17,8 @@ input).
 | I_out of an inverter stage | V_in, V_out | 10 mV everywhere, and 1 mV over V_m ± 25 mV on V_in and V_m ± 0.1 V on V_out |
 | I_out with the stack node free, each input of a stacked stage | V_in, V_out | the same (used for V_m and for the model's G, not written) |
 | I_out and I_stack, each input of a stacked stage | V_in, V_stack, V_out | 50 mV, and 10 mV within 0.1 V of the stage's V_m on V_in and V_out |
-| capacitance matrix, each input | the same nodes | 100 mV on V_in and V_out; on V_stack 200 mV, and 50 mV within 0.4 V of the stack's rail |
+| capacitance matrix of an inverter stage | V_in, V_out | 50 mV |
+| capacitance matrix, each input of a stacked stage | the same nodes | 100 mV on V_in and V_out; on V_stack 200 mV, and 50 mV within 0.4 V of the stack's rail |
 
 Every axis runs from 0.2 V below VSS to 0.2 V above VDD. V_m is where I_out(V, V) changes sign on
 the 10 mV free-stack table; the 1 mV blocks are swept after it, about that V_m, and joined to the
@@ -27,7 +28,12 @@ whole column set. The stack axis of the matrix is finer near the rail because th
 there leaves saturation within a few hundred millivolts of it, and the coupling of the input to
 the stack node changes sharply (nor2_1 at tt_027C_1v80: dQ_A/dV_stack runs from -0.08 fF at 1.6 V
 to -0.35 fF at 1.8 V). With the 200 mV axis alone that entry missed the direct check by 0.75 of its
-bound (`fermata-check char` of nor2_1 at tt_027C_1v80, 2026-12-20, before the finer axis).
+bound (`fermata-check char` of nor2_1 at tt_027C_1v80, 2026-12-20, before the finer axis). An
+inverter stage's matrix is taken at 50 mV: at 100 mV its output capacitance missed the transistor's
+by up to 15 % between the points near the rails (fermata__nor2b_1's first inverter at
+ss_n40C_1v60, plain ngspice AC probes), where a latch that rings from rail to rail spends much of
+each cycle, and the buffered NOR latch built from the models resolved 6 % fast there ("Model latch
+notes").
 
 With two inputs moving, every table is summed over the inputs less the idle tables, which are the
 first input's tables at its idle level: I = I_A(V_A, V_stack, V_out) + I_B(V_B, V_stack, V_out) -
