@@ -63,10 +63,10 @@ winner marks another flip, which is bisected and reported, and the points near i
 its positive real pole λ, and where the latch does not ring τ_m must lie within 2 % of 1/λ.
 
 Each latch is then built from its gate's written model, build/csm/CORNER/LATCH.sp ("Model latch
-notes"), and run through the same study. Each pass of the study is one transient of trials, so the
-model's tables are read once a pass: the run halts after each trial, the next trial's edges and
-breakpoints are set, every state node is held at its DC value until the next edges, and the run goes
-on. The model latch must agree with the transistor latch on whether it rings, and its resolution
+notes"), and run through the same study. Its runs are trials in one transient, four jobs of trials
+a pass, so the model's tables are read once a job and not once a run: the run halts after each trial,
+the next trial's edges and breakpoints are set, every state node is held at its DC value until the
+next edges, and the run goes on. The model latch must agree with the transistor latch on whether it rings, and its resolution
 rate, and where the transistor latch rings its frequency, must each lie within 5 %. A model latch
 that misses is left out and listed as `csm:LATCH:CORNER` in signoff/pending. `fermata-check
 latches` prints the studies beside the gate's predictions and the model latch beside the transistor
@@ -216,7 +216,7 @@ fails it.
     tests/     cases, fixtures, faults (planted patches), integration tests
     reports/   the committed Liberty sample
     bench/     the benchmark against a per-point flow
-    doc/       design_review.rst, method notes (nldm.md, csm.md, gate.md, paths.md)
+    doc/       design_review.rst, method notes (nldm.md, csm.md, gate.md, paths.md, latches.md, latch_study.md, model_latch.md)
 
 | file in signoff/ | what |
 |---|---|
