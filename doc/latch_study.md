@@ -1,8 +1,8 @@
 # Latch study notes
 
 Each RS latch is run at transistor level to see how it resolves from metastability, so that the
-gate parameters' predictions (doc/gate.md) and, later, the latches built from the models can be
-held against it. decks/latch.sp holds the latch at one corner with both inputs active (S = R = 1
+gate parameters' predictions (doc/gate.md) and the latches built from the models ("Model latch
+notes") can be held against it. decks/latch.sp holds the latch at one corner with both inputs active (S = R = 1
 for the NOR latches, S_N = R_N = 0 for the NAND latch) and then releases them δ apart, with δ
 positive when R lags S. The input released last wins when δ is large, so the runs at δ = -200 ps
 and +200 ps resolve to opposite states. Between them lies δ0, where the winner changes, and near

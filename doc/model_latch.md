@@ -177,6 +177,12 @@ reported and not gated. t_pn is the latch's delay far from metastability, and th
 critical input timing is where t_p first exceeds 1.1 t_pn, so it moves with t_pn and with the bend
 of t_p near that edge. We have not looked further into either.
 
+`signoff run signoff/fermata.toml` on that build (`make verdict pending latches
+CONFIG=signoff/fermata.toml`, 16:30 to 16:50 UTC) gave SIGNOFF PASS: the model latch's two rows
+held at every corner (worst share 0.836, the buffered NOR latch at ff_125C_1v95), and its planted
+fault model-latch-feedback-a, the NOR model latch rebuilt with its feedback on A, was caught by the
+worst-share row: 1.57 to 5.54 over the nine corners, the NOR model latch 7.8 to 27.7 % off.
+
 ## Cost
 
 In the same run the model latches' 232 jobs of trials took 6327.7 s, 105.5 core-minutes against
