@@ -953,7 +953,7 @@ Latches from the models
        - signoff/pending: plan:fault:miller-model-latch
    * - u9
      - The buffered NOR latch built from the models resolved 6.17 % fast at ss_n40C_1v60 and
-       6.22 % slow at tt_n40C_1v80 (`make signoff` of commit 0e7fd84, stopped after char). At
+       6.22 % slow at tt_n40C_1v80 (`make signoff` of commit 0e7fd84, stopped in its faults). At
        ss_n40C_1v60 stage 1 (the first inverter) alone in a hybrid latch made it 4 % fast, and its
        100 mV capacitance tables missed the transistor's by up to 15 % between the points near the
        rails, where the common mode spends much of each 330 ps cycle.

@@ -37,9 +37,14 @@ The study's passes are one piece of code, `latch::Pass`: from the runs back so f
 runs come next (the nominal runs at ±200 ps, the bisection from ±0.1 ps, the t_p points at
 δ0 ± 10^-11 to 10^-17 s, the two edge searches of the critical input timing, and a bisection for
 each other flip). It takes the runs in whatever order they come back. The transistor study sends
-each run to the pool as a job of its own and runs many at once. The model latch runs a whole pass
-in one job, one run after another, for the reason below. The halvings of the largest step, the fit,
-the flip rule and the convergence test are the same code on both.
+each run to the pool as a job of its own and runs many at once. The model latch runs its runs as
+trials in one transient, for the reason below, in four jobs a pass: the nominal runs and the
+bisection, then at once the t_p points with the other flips among them, and each edge search of the
+critical input timing. Once δ0 is known, runs of one group follow only from runs of the same group,
+so each job carries the pass's state when it starts, runs its requests and every later run of its
+group, and sends back its runs in order; the pass takes them in that order, which gives the same
+requests again, and sends the other groups' requests out as jobs of their own. The halvings of the
+largest step, the fit, the flip rule and the convergence test are the same code on both.
 
 ## Trials in one transient
 
@@ -47,7 +52,8 @@ An XSPICE table model reads its files at the start of every analysis. A model la
 analysis a run paid that at every run. Run that way (`fermata-check char --corners tt_027C_1v80
 --cells sky130_fd_sc_hd__nor2_1,fermata__srnor_1`, 2026-12-21 14:22 UTC, before the runner below was
 built), the NOR latch's 189 runs at tt_027C_1v80 took 361 s of analysis, and an `op` of the model
-latch alone took 1.01 s, so about 191 s of it was reading two nor2_1 models. So the runs of a job
+latch alone took 1.01 s, so about 191 s of it went on reading two nor2_1 models' tables and the
+operating point. So the runs of a job
 are trials in one transient, and the tables are read once a job (src/ngspice/trials.rs):
 
 1. The deck (decks/latch.sp, its `trials` and `hold` blocks) reads the two edge times from DC
@@ -70,10 +76,10 @@ are trials in one transient, and the tables are read once a job (src/ngspice/tri
 
 Between trials the inputs are asserted again and the hold draws every state node back to its DC
 value, so that each trial starts from the state the first one started from, whatever the last
-winner was (design review E4). Without the hold, the two stack nodes keep a few millivolts of the
-last winner for nanoseconds. The inputs go back by a half cosine, not at once: a step of an input
-is an infinite current on its copy in the model's capacitance terms, and stopped ngspice with
-"Timestep too small" in most passes.
+winner was (design review E4, where the stack nodes keep about 1.4 mV of the last winner after
+2 ns without a hold). The inputs go back by a half cosine, not at once: a step of an input is an
+infinite current on its copy in the model's capacitance terms, and stopped ngspice with "Timestep
+too small" in 9 of the first 18 passes at the kit corners, most of them on their second trial.
 
 The grid must be set through ngSpice_SetBkpt. An `alter` of a PWL source while the run is halted
 changes its values but sets no breakpoints: ngspice's voltage sources set their next breakpoint only
@@ -89,9 +95,10 @@ the NOR latch at tt_027C_1v80 at 1 ps largest step: δ = 1 fs as the first trial
 and after a trial at -0.1 ps and at +0.1 ps, which end with opposite winners. On the models of the
 final writer (a `fermata-check char` of 2026-12-21 15:23 UTC into a scratch build) it gave the same
 winner and t_p of 378.1862 ps first and 378.1794 ps after either winner, 0.0018 % apart (the bound
-is 0.1 %). Two earlier forms missed: with the first trial's edges at 50 ps, after ngspice's first
-short steps where the later trials meet theirs after steps of the largest size, they were 0.093 %
-apart, and with the ddt() cross terms of the models of that time, 0.016 % with the wait.
+is 0.1 %). Two earlier forms came nearer the bound: with the first trial's edges at 50 ps, after
+ngspice's first short steps where the later trials meet theirs after steps of the largest size,
+they were 0.093 % apart, and with the wait on the ddt() cross terms of the models of that time,
+0.016 %.
 tests/model_latch.rs::the_model_latch_t_p_agrees_with_plain_ngspice runs one trial at δ = 1 ps
 against plain ngspice's own .meas on the same deck and LATCH.sp: 180.0351 ps against 180.0350 ps.
 
@@ -107,7 +114,7 @@ both within the method ("Current-source model notes"):
   the current of the capacitor on the other node's copy, as the self terms are, it settled at 271 to
   272 ps from a 0.125 ps step down.
 - With that, the buffered NOR latch still resolved 6.17 % fast at ss_n40C_1v60 and 6.22 % slow at
-  tt_n40C_1v80 (`make signoff` of commit 0e7fd84, stopped after char). At ss_n40C_1v60 a hybrid
+  tt_n40C_1v80 (`make signoff` of commit 0e7fd84, stopped in its faults). At ss_n40C_1v60 a hybrid
   latch with only the first inverter stage from the model resolved 4 % fast. That stage's 100 mV
   capacitance tables missed the transistor's by up to 15 % between the points near the rails, where
   the common mode, ringing from rail to rail, spends much of each 330 ps cycle. The stage's current
@@ -115,7 +122,8 @@ both within the method ("Current-source model notes"):
   latch's t_p slope came to 715.45 ps against 716.47 ps. An inverter stage's matrix is now taken at
   50 mV, and every latch-corner passes.
 
-The NOR and NAND latches passed from the first, within 2.52 % and 2.41 %.
+On the final models the NOR and NAND latches are within 2.52 % and 2.41 % at every corner; the
+inverter grid leaves their gates' models as they were.
 
 ## Figures
 
