@@ -899,7 +899,8 @@ Latches from the models
      - Read once a run, a model latch's tables took about 191 s of the NOR latch's 361 s of
        analysis at tt_027C_1v80 (53 %), against a share of at most 10 %.
      - medium
-     - Each pass is one transient of trials, so the tables are read once a pass.
+     - A pass's runs are trials in one transient, four jobs a pass, so the tables are read once
+       a job; the cost that remains stands in signoff/pending as plan:budget:model-latch.
      - - run: "Model latch notes", Trials in one transient and Figures
    * - u4
      - A model latch study that stops on its own runs (a first bracket whose ends agree, a
