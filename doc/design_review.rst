@@ -909,6 +909,7 @@ Latches from the models
      - For a model latch such a stop is a miss: it is left out with the study's reason and the
        transistor latch's δ0, and stands in signoff/pending; a job that fails still fails char.
      - - src/latch.rs::tests::a_pass_whose_start_runs_agree_fails
+       - src/steps/latch.rs::tests::a_stopped_pass_names_the_transistor_latch_delta0_where_its_bracket_failed
        - src/model_latch.rs::tests::a_latch_is_written_only_where_its_gate_and_its_own_figures_pass
    * - u5
      - The study's passes were code of the transistor step, which the model latch's transient of

@@ -380,7 +380,7 @@ pub fn model_latch_figures(cell: &str, corner: &str, transistor: Option<&LatchSt
         None
     };
 
-    let worst_share = rate_error_pct.max(frequency_error_pct.unwrap_or(0.0)) / crate::model_latch::LIMIT_PCT;
+    let worst_share = crate::model_latch::worst_share(rate_error_pct, frequency_error_pct);
     if (worst_share - recorded).abs() > 1e-9 * worst_share.max(1.0) {
         return Err(format!("{cell} at {corner}: the model latch's record gives a worst share of {recorded}, and its errors give {worst_share}"));
     }

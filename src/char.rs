@@ -427,7 +427,8 @@ pub fn run(o: &Options) -> Result<i32, String> {
         write_atomic(&o.build.join("char").join(name).join("manifest.json"), &serde_json::to_string_pretty(m).map_err(|e| e.to_string())?)?;
     }
 
-    // The model latches' reading of their tables: their jobs' seconds before the first time point
+    // The model latches' jobs, and their seconds before the first time point: the tables' reading
+    // and the operating point
     let model_setup: f64 = model_latches.values().filter_map(|m| m.setup_seconds).sum();
     let model_jobs: f64 = model_latches.values().map(|m| m.analysis_seconds).sum();
     let cpu = cpu_seconds_children();
@@ -482,7 +483,7 @@ pub fn run(o: &Options) -> Result<i32, String> {
     }
     if model_jobs > 0.0 {
         eprintln!(
-            "char: model latches: {model_jobs:.1} s of jobs of trials, {model_setup:.1} s of them before their first time point, reading the tables ({:.1} %), cached jobs as their entries give them",
+            "char: model latches: {model_jobs:.1} s of jobs of trials, {model_setup:.1} s of them before their first time point, reading the tables and solving the operating point ({:.1} %), cached jobs as their entries give them",
             100.0 * model_setup / model_jobs
         );
     }

@@ -22,6 +22,11 @@ fn error_pct(model: f64, transistor: f64) -> f64 {
     100.0 * (model - transistor).abs() / transistor
 }
 
+/// The larger of the rate error and the frequency error where it counts (%), over LIMIT_PCT
+pub fn worst_share(rate_error_pct: f64, frequency_error_pct: Option<f64>) -> f64 {
+    rate_error_pct.max(frequency_error_pct.unwrap_or(0.0)) / LIMIT_PCT
+}
+
 /// Judges `model` against `transistor`. A figure missing from either study fails: no figure is
 /// taken for the other's, and no error is set to zero.
 pub fn judge(transistor: &LatchStudy, model: &LatchStudy) -> Result<Judged, String> {
@@ -45,7 +50,7 @@ pub fn judge(transistor: &LatchStudy, model: &LatchStudy) -> Result<Judged, Stri
     } else {
         None
     };
-    let worst_share = rate_error_pct.max(frequency_error_pct.unwrap_or(0.0)) / LIMIT_PCT;
+    let worst_share = worst_share(rate_error_pct, frequency_error_pct);
 
     let mut causes = vec![];
     if !oscillation_agrees {
@@ -65,7 +70,8 @@ pub fn judge(transistor: &LatchStudy, model: &LatchStudy) -> Result<Judged, Stri
 /// reason, or kept), its own study and the transistor latch's. Where the gate's model is left out,
 /// so is the latch's, with the gate's error, whatever its own study gave.
 pub fn decide(m: &mut ModelLatch, gate: &str, gate_left_out: Option<&str>, transistor: &LatchStudy, study: LatchStudy) {
-    if let Ok(j) = judge(transistor, &study) {
+    let judged = judge(transistor, &study);
+    if let Ok(j) = &judged {
         m.rate_error_pct = Some(j.rate_error_pct);
         m.frequency_error_pct = j.frequency_error_pct;
         m.oscillation_agrees = Some(j.oscillation_agrees);
@@ -76,7 +82,7 @@ pub fn decide(m: &mut ModelLatch, gate: &str, gate_left_out: Option<&str>, trans
     } else if let Some(e) = &study.failure {
         Some(format!("the model latch's study has no figure: {e}"))
     } else {
-        match judge(transistor, &study) {
+        match judged {
             Ok(j) => j.miss,
             Err(e) => Some(e),
         }

@@ -99,7 +99,7 @@ fn runs(pool: &mut Pool, circuit: &Circuit, jobs: Vec<Job>) -> Vec<Vec<fermata_c
 
 // A trial at one δ after a trial that Q won, and after one that QN won, in one transient, against
 // the same run as the first trial of its transient, from the DC point: the same winner and t_p
-// within 0.1 % (design review E4)
+// within 0.1 %
 #[test]
 #[ignore = "needs build/csm from make; make check runs it after the build"]
 fn a_trial_after_either_winner_starts_from_the_dc_point() {

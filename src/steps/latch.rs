@@ -456,11 +456,7 @@ impl<'a> LatchStudyStep<'a> {
         let (runs, left) = match record {
             Ok(crate::ngspice::trials::Record::Pass { runs, left }) => (runs, left),
             Ok(crate::ngspice::trials::Record::Stopped(e)) => {
-                let shift = match u.transistor_delta0 {
-                    Some(d0) if e.contains("both ends of the bracket") => format!("; its centre flip lies more than {:.1} ps from delta = 0, the transistor latch's at {:+.4} fs", study::START_DELTA * 1e12, d0 * 1e15),
-                    _ => String::new(),
-                };
-                u.miss.get_or_insert(format!("pass {h}: {e}{shift}"));
+                u.miss.get_or_insert(stopped_pass(h, &e, u.transistor_delta0));
                 return vec![];
             }
             _ => return self.fail(ui, format!("{}: the job of trials gave no pass", result.id)),
@@ -626,15 +622,6 @@ impl Step for LatchStudyStep<'_> {
         let pass = self.units[ui].passes.get_mut(&h).unwrap();
         let more = match pass.take(purpose, run) {
             Ok(m) => m,
-            Err(e) if self.units[ui].transfer.is_none() => {
-                let u = &mut self.units[ui];
-                let shift = match (purpose, u.transistor_delta0) {
-                    (Purpose::Start, Some(d0)) => format!("; its centre flip lies more than {:.1} ps from delta = 0, the transistor latch's at {:+.4} fs", study::START_DELTA * 1e12, d0 * 1e15),
-                    _ => String::new(),
-                };
-                u.miss.get_or_insert(format!("{e}{shift}"));
-                return vec![];
-            }
             Err(e) => return self.fail(ui, e),
         };
         let done = pass.done();
@@ -643,6 +630,17 @@ impl Step for LatchStudyStep<'_> {
             jobs.extend(self.end_pass(ui, h));
         }
         jobs
+    }
+}
+
+/// Why a model latch's pass h stopped on its own runs; a first bracket whose ends agree names the
+/// transistor latch's δ0, which the model latch's centre flip lies more than START_DELTA from
+pub fn stopped_pass(h: usize, reason: &str, transistor_delta0: Option<f64>) -> String {
+    match transistor_delta0 {
+        Some(d0) if reason.contains("both ends of the bracket") => {
+            format!("pass {h}: {reason}; its centre flip lies more than {:.1} ps from delta = 0, the transistor latch's at {:+.4} fs", study::START_DELTA * 1e12, d0 * 1e15)
+        }
+        _ => format!("pass {h}: {reason}"),
     }
 }
 
@@ -660,4 +658,22 @@ pub fn conclude_pass(s: &mut LatchStudy, done: &mut std::collections::BTreeMap<u
     s.halvings.extend(std::mem::take(done).into_values());
     study::conclude(s);
     study::another_halving(s).then_some(s.halvings.len())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    // A first bracket whose ends agree names the transistor latch's δ0; another stop is told as it
+    // came
+    #[test]
+    fn a_stopped_pass_names_the_transistor_latch_delta0_where_its_bracket_failed() {
+        let bracket = "bisection: both ends of the bracket [-1e-13, 1e-13] s resolve with Q high";
+        assert_eq!(
+            stopped_pass(1, bracket, Some(-2.7e-15)),
+            format!("pass 1: {bracket}; its centre flip lies more than 0.1 ps from delta = 0, the transistor latch's at -2.7000 fs")
+        );
+        assert_eq!(stopped_pass(0, bracket, None), format!("pass 0: {bracket}"));
+        assert_eq!(stopped_pass(2, "the nominal run at 2e-10 s did not resolve by the limit", Some(0.0)), "pass 2: the nominal run at 2e-10 s did not resolve by the limit");
+    }
 }
