@@ -1,5 +1,5 @@
-//! Trials in one transient: the runs of a latch pass, or a list of runs, one after another on one
-//! loaded circuit, so that a code model reads its table files once a pass and not once a run. After
+//! Trials in one transient: runs of a latch pass, or a list of runs, one after another on one
+//! loaded circuit, so that a code model reads its table files once a job and not once a run. After
 //! each trial the run is halted, the next trial's edge times are set by `alter` of DC sources, its
 //! breakpoint grid through ngSpice_SetBkpt, and it goes on with `resume`. Between trials the inputs
 //! go back to active by the edge's half cosine and every state node is held at its value in the
