@@ -1,5 +1,10 @@
 * fermata-check arc fixture: {{copies}} copies of {{cell}} at {{process}}, {{vdd}} V
+*@begin models
 .lib "{{models}}" {{process}}
+*@end models
+*@begin header
+.include "{{header}}"
+*@end header
 .include "{{netlist}}"
 .param vdd={{vdd}}
 .param t_edge={{t_edge}}

@@ -21,6 +21,7 @@ pub mod paths;
 pub mod pending;
 pub mod playback;
 pub mod points;
+pub mod pulse_load;
 pub mod steps;
 pub mod table;
 pub mod tree;

@@ -54,9 +54,11 @@ enum Command {
     /// simulated again on $SIGNOFF_NETLIST under $SIGNOFF_HEADER in $SIGNOFF_DIR, against the CSM's
     /// G that char recorded. model-latch: the model latches that char judged at one corner. paper:
     /// the paper's two examples through the solvers. paths: the timed paths at one corner, ngspice
-    /// on $SIGNOFF_NETLIST under $SIGNOFF_HEADER, OpenSTA on the corner's merged library
+    /// on $SIGNOFF_NETLIST under $SIGNOFF_HEADER, OpenSTA on the corner's merged library.
+    /// pulse-load: each latch input's written min_pulse_width with its outputs' max_capacitance,
+    /// on $SIGNOFF_NETLIST under $SIGNOFF_HEADER
     Bench {
-        /// What to print: csm, gain, model-latch, paper or paths
+        /// What to print: csm, gain, model-latch, paper, paths or pulse-load
         what: String,
         /// The corner [default: $SIGNOFF_CORNER]
         #[arg(long)]
@@ -177,8 +179,8 @@ fn bench(what: &str, corner: Option<String>, cells: Vec<String>, build: &Path) -
         print!("{}", fermata_check::gate::paper_rows()?);
         return Ok(0);
     }
-    if !["csm", "gain", "paths", "model-latch"].contains(&what) {
-        return Err(format!("unknown bench '{what}' (known: csm, gain, model-latch, paper, paths)"));
+    if !["csm", "gain", "paths", "model-latch", "pulse-load"].contains(&what) {
+        return Err(format!("unknown bench '{what}' (known: csm, gain, model-latch, paper, paths, pulse-load)"));
     }
     let corner = corner.or_else(|| std::env::var("SIGNOFF_CORNER").ok()).ok_or("no --corner and no SIGNOFF_CORNER")?;
     let root = std::env::current_dir().map_err(|e| e.to_string())?;
@@ -188,6 +190,12 @@ fn bench(what: &str, corner: Option<String>, cells: Vec<String>, build: &Path) -
         let pending_file = root.join("signoff/pending");
         let pending = std::fs::read_to_string(&pending_file).map_err(|e| format!("{}: {e}", pending_file.display()))?;
         print!("{}", fermata_check::bench::model_latch_rows(build, &corner, &cells, &pending)?);
+        return Ok(0);
+    }
+    if what == "pulse-load" {
+        let (header, netlist) = (signoff_var("SIGNOFF_HEADER")?, signoff_var("SIGNOFF_NETLIST")?);
+        let run_dir = signoff_var("SIGNOFF_DIR")?.join("run");
+        print!("{}", pulse_load_at(&root, build, &corner, &cells, &header, &netlist, &run_dir)?);
         return Ok(0);
     }
     if what == "paths" {
@@ -214,6 +222,30 @@ fn bench(what: &str, corner: Option<String>, cells: Vec<String>, build: &Path) -
     };
     print!("{}", fermata_check::bench::csm_rows(build, &corner, &cells)?);
     Ok(0)
+}
+
+/// The pulse-load bench at one corner: the corner's merged library, and signoff's netlist with
+/// each subcircuit once (as the paths bench reads it) under signoff's header
+fn pulse_load_at(root: &Path, build: &Path, corner: &str, cells: &[String], header: &Path, netlist: &Path, run_dir: &Path) -> Result<String, String> {
+    let limits = Locked::read(root)?;
+    let c = limits.select(&[corner.to_string()])?.remove(0);
+    let lib_file = build.join("lib").join(corner).join(format!("fermata_{corner}.lib"));
+    let lib_text = std::fs::read_to_string(&lib_file).map_err(|e| format!("{}: {e}", lib_file.display()))?;
+    let lib = cells::load_library(root)?;
+    let latches: Vec<&cells::Cell> = lib.cells.iter().filter(|x| x.kind == cells::Kind::Latch && (cells.is_empty() || cells.contains(&x.name))).collect();
+    if let Some(x) = cells.iter().find(|x| !latches.iter().any(|l| &l.name == *x)) {
+        return Err(format!("{x} is not a latch of cells/library.toml"));
+    }
+    std::fs::create_dir_all(run_dir).map_err(|e| format!("{}: {e}", run_dir.display()))?;
+    let subcircuits = run_dir.join("subcircuits.spice");
+    std::fs::write(&subcircuits, fermata_check::paths::spice::subcircuits(&[netlist.to_path_buf()])?).map_err(|e| format!("{}: {e}", subcircuits.display()))?;
+    let mut pool = ngspice::pool::Pool::new(1, run_dir, None)?;
+    let kit = fermata_check::steps::gate::Kit::Header(header);
+    let out = fermata_check::pulse_load::bench(&lib_text, &latches, &c, &mut pool, |cell, h| {
+        fermata_check::nldm::fixture_circuit_on(root, "pincap.sp", "pincap", kit, cell, &subcircuits, &c.process, c.vdd, h, 1)
+    });
+    pool.shutdown();
+    out
 }
 
 /// The timed paths at each corner, one pool for all. A figure that can't be made fails the command.

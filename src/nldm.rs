@@ -9,6 +9,7 @@ use crate::kit::KitHeader;
 use crate::measure::Edge;
 use crate::ngspice::job::{Job, Measure, Stop};
 use crate::ngspice::pool::Circuit;
+use crate::steps::gate::Kit;
 use crate::table::{geometric_midpoints, Table, Table3};
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -147,7 +148,8 @@ pub fn input_pwl(waveform: &[f64], pin: &str, delay: &str) -> String {
         .join(" ")
 }
 
-/// Fills a fixture template for one cell at one process.
+/// Fills a fixture template for one cell at one process, on the kit's models.
+#[allow(clippy::too_many_arguments)]
 pub fn fixture_circuit(
     root: &Path,
     template: &str,
@@ -159,9 +161,30 @@ pub fn fixture_circuit(
     header: &KitHeader,
     copies: usize,
 ) -> Result<Circuit, String> {
+    fixture_circuit_on(root, template, kind, Kit::Models { path: models, process }, cell, &cell.netlist, process, vdd, header, copies)
+}
+
+/// Fills a fixture template for one cell at one process, on the models and netlist given: the
+/// kit's, or signoff's header and netlist in a bench.
+#[allow(clippy::too_many_arguments)]
+pub fn fixture_circuit_on(
+    root: &Path,
+    template: &str,
+    kind: &str,
+    kit: Kit,
+    cell: &Cell,
+    netlist: &Path,
+    process: &str,
+    vdd: f64,
+    header: &KitHeader,
+    copies: usize,
+) -> Result<Circuit, String> {
     let t = deck::read_template(root, template)?;
     let npts = header.driver_waveform.index_2.clone();
-    let mut v = deck::cell_values(root, models, &cell.name, &cell.netlist, process, vdd)?;
+    // The models go in through a block of their own, so the shared value is dropped.
+    let mut v = deck::cell_values(root, Path::new(""), &cell.name, netlist, process, vdd)?;
+    v.single.remove("models");
+    kit.fill(&mut v);
     v.single.insert("t_edge", num(edge_start(cell)));
     v.single.insert("edge_params", (0..npts.len()).map(|k| format!("tw{k}=0")).collect::<Vec<_>>().join(" "));
     if template == "arc.sp" {

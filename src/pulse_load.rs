@@ -1,0 +1,318 @@
+//! The written min_pulse_width at the largest load the library allows. STA holds a design to a
+//! latch input's min_pulse_width at any load up to its outputs' max_capacitance, so a pulse of the
+//! written width, built as the library defines it (two superposed edges of its
+//! normalized_driver_waveform at the written related_pin_transition, the second inverted and
+//! delayed by the width), must set the latch with max_capacitance on both outputs. The pulse runs
+//! on the pin-capacitance fixture (decks/pincap.sp) from the state the other input leaves; a held
+//! input first gives t_pn at that load, and the pulse then runs 20 t_pn past its end.
+
+use crate::cells::{self, Cell};
+use crate::corners::Corner;
+use crate::kit::{self, KitHeader, LibGroup};
+use crate::ngspice::pool::{Circuit, Outcome, Pool, PoolJob};
+use crate::nldm::{self, Levels, PulseRun, PULSE_END_SHARE};
+use std::collections::BTreeMap;
+
+/// One point of a latch input's written min_pulse_width, with the outputs' max_capacitance
+#[derive(Debug, Clone, PartialEq)]
+pub struct WrittenPulse {
+    pub cell: String,
+    pub pin: String,
+    pub related_output_pin: String,
+    /// A rise_constraint (high pulse) or a fall_constraint (low pulse)
+    pub high: bool,
+    /// related_pin_transition and the width (s)
+    pub slew: f64,
+    pub width: f64,
+    /// Each output's max_capacitance (F)
+    pub loads: BTreeMap<String, f64>,
+}
+
+fn numbers(what: &str, text: &str) -> Result<Vec<f64>, String> {
+    text.split(',')
+        .map(|x| x.trim().parse::<f64>().map_err(|_| format!("{what}: '{}' is not a number", x.trim())))
+        .collect::<Result<Vec<_>, _>>()
+        .and_then(|v| if v.iter().all(|x| x.is_finite() && *x > 0.0) { Ok(v) } else { Err(format!("{what}: {v:?} holds a value that is not positive")) })
+}
+
+fn one_list<'a>(g: &'a LibGroup, attr: &str, what: &str) -> Result<&'a str, String> {
+    match g.complex(attr).map_err(|e| format!("{what}: {e}"))? {
+        Some([one]) => Ok(one.as_str()),
+        Some(_) => Err(format!("{what}: {attr} is not one list")),
+        None => Err(format!("{what}: no {attr}")),
+    }
+}
+
+/// Every written min_pulse_width point of the latch `cell` in the library `lib`, whose units
+/// `h` gives; none where the library does not hold the cell. An input of the cell without exactly
+/// one min_pulse_width group, a constraint on the wrong edge, or an output without
+/// max_capacitance fails.
+pub fn written_pulses(lib: &LibGroup, h: &KitHeader, cell: &Cell) -> Result<Option<Vec<WrittenPulse>>, String> {
+    let latch = cell.latch.as_ref().ok_or_else(|| format!("{}: not a latch", cell.name))?;
+    let found: Vec<&LibGroup> = lib.groups("cell").filter(|g| g.args.first().map(|a| a.trim_matches('"')) == Some(cell.name.as_str())).collect();
+    let g = match found.as_slice() {
+        [] => return Ok(None),
+        [g] => *g,
+        _ => return Err(format!("cell {} stands {} times in the library", cell.name, found.len())),
+    };
+    let (tu, cu) = (h.time_unit_s()?, h.cap_unit_f()?);
+    let pin = |name: &str| -> Result<&LibGroup, String> {
+        let ps: Vec<&LibGroup> = g.groups("pin").filter(|p| p.args.first().map(|a| a.trim_matches('"')) == Some(name)).collect();
+        match ps.as_slice() {
+            [p] => Ok(*p),
+            _ => Err(format!("cell {}: pin {name} stands {} times", cell.name, ps.len())),
+        }
+    };
+    let mut loads = BTreeMap::new();
+    for o in cell.outputs() {
+        let what = format!("cell {}: pin {o}", cell.name);
+        let text = pin(o)?.simple("max_capacitance").map_err(|e| format!("{what}: {e}"))?.ok_or_else(|| format!("{what}: no max_capacitance"))?;
+        loads.insert(o.to_string(), numbers(&format!("{what}: max_capacitance"), text)?[0] * cu);
+    }
+    let mut out = vec![];
+    for p in cell.inputs() {
+        let what = format!("cell {}: min_pulse_width of {p}", cell.name);
+        let ts: Vec<&LibGroup> = pin(p)?.groups("timing").filter(|t| t.simple("timing_type").ok().flatten() == Some("min_pulse_width")).collect();
+        let [t] = ts.as_slice() else {
+            return Err(format!("{what}: {} groups, not one", ts.len()));
+        };
+        let output = t.simple("related_output_pin").map_err(|e| format!("{what}: {e}"))?.ok_or_else(|| format!("{what}: no related_output_pin"))?;
+        if !cell.outputs().contains(&output) {
+            return Err(format!("{what}: related_output_pin {output} is not an output"));
+        }
+        let high = latch.asserted(p).ok_or_else(|| format!("{what}: {p} is neither preset nor clear"))?;
+        let (want, other) = if high { ("rise_constraint", "fall_constraint") } else { ("fall_constraint", "rise_constraint") };
+        if t.groups(other).next().is_some() {
+            return Err(format!("{what}: a {other}, but {p} is asserted {}", if high { "high" } else { "low" }));
+        }
+        let cs: Vec<&LibGroup> = t.groups(want).collect();
+        let [c] = cs.as_slice() else {
+            return Err(format!("{what}: {} {want} groups, not one", cs.len()));
+        };
+        let slews = numbers(&format!("{what}: index_1"), one_list(c, "index_1", &what)?)?;
+        let widths = numbers(&format!("{what}: values"), one_list(c, "values", &what)?)?;
+        if slews.len() != widths.len() {
+            return Err(format!("{what}: {} values on {} points of index_1", widths.len(), slews.len()));
+        }
+        for (s, w) in slews.iter().zip(&widths) {
+            out.push(WrittenPulse { cell: cell.name.clone(), pin: p.to_string(), related_output_pin: output.to_string(), high, slew: s * tu, width: w * tu, loads: loads.clone() });
+        }
+    }
+    Ok(Some(out))
+}
+
+/// Whether the set output's last value, as a share of the swing, means the latch set: within
+/// PULSE_END_SHARE of the rail it rises to, or of the rail it started on; between the two is
+/// undecided and fails.
+pub fn sets(end_share: f64) -> Result<bool, String> {
+    if !end_share.is_finite() {
+        return Err(format!("the set output ends at {end_share} of the swing"));
+    }
+    if end_share >= 1.0 - PULSE_END_SHARE {
+        Ok(true)
+    } else if end_share <= PULSE_END_SHARE {
+        Ok(false)
+    } else {
+        Err(format!("the set output ends at {end_share:.3} of the swing: undecided"))
+    }
+}
+
+/// One pulse's outcome: t_pn at the load (s), and the share of the swing the set output ends at
+#[derive(Debug, Clone, PartialEq)]
+pub struct PulseAtLoad {
+    pub pulse: WrittenPulse,
+    pub t_pn: f64,
+    pub end_share: f64,
+    pub sets: bool,
+}
+
+fn run_one(pool: &mut Pool, circuit: &Circuit, job: crate::ngspice::job::Job) -> Result<BTreeMap<String, f64>, String> {
+    match pool.run(vec![PoolJob { circuit: circuit.clone(), job, cost: 1.0 }]).first() {
+        Some(Outcome::Ok { result, .. }) => Ok(result.values.clone()),
+        Some(Outcome::Failed(f)) => Err(format!("{}: {}\n    log: {}", f.id, f.error, f.log.join("\n         "))),
+        None => Err("the pool returned no outcome".into()),
+    }
+}
+
+/// The job of `run` with each output's load set to its own max_capacitance
+fn job_at_loads(cell: &Cell, p: &WrittenPulse, run: PulseRun, corner: &Corner, lv: &Levels, tag: &str) -> Result<crate::ngspice::job::Job, String> {
+    let arcs = cells::arcs(cell)?;
+    let id = format!("{}/{}/{}/pulse-load/{tag}", corner.name, cell.name, p.pin);
+    let mut job = nldm::pulse_job(id, cell, &p.pin, run, p.slew, 0.0, corner, lv, &arcs)?;
+    for (name, value) in job.alterparams.iter_mut() {
+        if let Some(o) = cell.outputs().iter().find(|o| *name == format!("cl_{}_1", o.to_ascii_lowercase())) {
+            *value = p.loads[*o];
+        }
+    }
+    Ok(job)
+}
+
+/// The held run for t_pn, then the pulse of the written width, each at max_capacitance
+pub fn run_pulse(pool: &mut Pool, circuit: &Circuit, cell: &Cell, p: &WrittenPulse, corner: &Corner, h: &KitHeader) -> Result<PulseAtLoad, String> {
+    let lv = Levels { vdd: corner.vdd, h };
+    let arcs = cells::arcs(cell)?;
+    let spec = arcs.iter().find(|a| a.related_pin == p.pin && a.latch.is_some()).ok_or_else(|| format!("{}: {} has no latch arc", cell.name, p.pin))?;
+    let reference = nldm::pulse_reference(cell, h, p.slew, nldm::arc_edges(spec)[0])?;
+    let held = run_one(pool, circuit, job_at_loads(cell, p, PulseRun::Held, corner, &lv, "held")?)?;
+    let reach = held.get("reach").ok_or_else(|| format!("{} {}: the set output never reaches 90 % under a held input at max_capacitance", cell.name, p.pin))?;
+    let t_pn = reach - reference;
+    if !(t_pn > 0.0 && t_pn.is_finite()) {
+        return Err(format!("{} {}: t_pn {t_pn:e} s is not a delay", cell.name, p.pin));
+    }
+    let run = PulseRun::Settle { width: p.width, t_pn };
+    let values = run_one(pool, circuit, job_at_loads(cell, p, run, corner, &lv, &format!("width={:.4}ps", p.width * 1e12))?)?;
+    let last = values.get("last").ok_or_else(|| format!("{} {}: no last value", cell.name, p.pin))?;
+    let end_share = last / corner.vdd;
+    let sets = sets(end_share).map_err(|e| format!("{} {}, a pulse of {:.1} ps: {e}", cell.name, p.pin, p.width * 1e12))?;
+    Ok(PulseAtLoad { pulse: p.clone(), t_pn, end_share, sets })
+}
+
+/// The bench's lines: one of text for each pulse, then each pulse's end share and the count of
+/// pulses that leave the latch unset
+pub fn rows(results: &[PulseAtLoad], absent: &[String]) -> String {
+    let mut out = String::new();
+    for c in absent {
+        out.push_str(&format!("{c}: not in the written library\n"));
+    }
+    for r in results {
+        let p = &r.pulse;
+        let loads: Vec<String> = p.loads.iter().map(|(o, c)| format!("{o} {:.2} fF", c * 1e15)).collect();
+        out.push_str(&format!(
+            "{} {}: width {:.1} ps at {:.1} ps, max_capacitance on {}: t_pn {:.1} ps, {} ({:.3} of the swing on {})\n",
+            p.cell,
+            p.pin,
+            p.width * 1e12,
+            p.slew * 1e12,
+            loads.join(" and "),
+            r.t_pn * 1e12,
+            if r.sets { "sets" } else { "stays unset" },
+            r.end_share,
+            p.related_output_pin
+        ));
+    }
+    for r in results {
+        out.push_str(&format!("pulse_end_share_{}_{} = {:.6}\n", r.pulse.cell, r.pulse.pin, r.end_share));
+    }
+    out.push_str(&format!("pulse_unset_at_max_capacitance = {}\n", results.iter().filter(|r| !r.sets).count()));
+    out
+}
+
+/// Every latch of `latches` in the written library text at `corner`, its pulses run on `circuit_of`'s
+/// circuit for each cell. A library that holds none of them fails: the bench would judge nothing.
+pub fn bench(lib_text: &str, latches: &[&Cell], corner: &Corner, pool: &mut Pool, mut circuit_of: impl FnMut(&Cell, &KitHeader) -> Result<Circuit, String>) -> Result<String, String> {
+    let h = kit::read_header(lib_text)?;
+    let lib = kit::parse_library(lib_text)?;
+    let (mut results, mut absent) = (vec![], vec![]);
+    for cell in latches {
+        let Some(pulses) = written_pulses(&lib, &h, cell)? else {
+            absent.push(cell.name.clone());
+            continue;
+        };
+        let circuit = circuit_of(cell, &h)?;
+        for p in &pulses {
+            eprintln!("pulse-load: {} {} at {}", cell.name, p.pin, corner.name);
+            results.push(run_pulse(pool, &circuit, cell, p, corner, &h)?);
+        }
+    }
+    if results.is_empty() {
+        return Err(format!("the library at {} holds none of the latches {}", corner.name, latches.iter().map(|c| c.name.as_str()).collect::<Vec<_>>().join(", ")));
+    }
+    Ok(rows(&results, &absent))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kit::{kit_liberty_path, parse_library, read_header};
+    use std::path::Path;
+
+    fn header() -> KitHeader {
+        let root = std::path::PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into()));
+        read_header(&std::fs::read_to_string(kit_liberty_path("sky130hd", &root).unwrap()).unwrap()).unwrap()
+    }
+
+    fn srnor() -> Cell {
+        let lib = cells::load_library(Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap();
+        lib.cells.into_iter().find(|c| c.name == "fermata__srnor_1").unwrap()
+    }
+
+    /// fermata__srnor_1 with a min_pulse_width on S and R and max_capacitance on Q and QN, in ns
+    /// and pF; `edit` changes the text before it is read
+    fn library(edit: impl Fn(String) -> String) -> String {
+        let pin = |p: &str, out: &str, width: &str| {
+            format!(
+                "pin (\"{p}\") {{ direction : \"input\"; timing () {{ related_output_pin : \"{out}\"; related_pin : \"{p}\"; timing_type : \"min_pulse_width\"; rise_constraint (\"mpw_1\") {{ index_1 (\"1.5\"); values (\"{width}\"); }} }} }}\n"
+            )
+        };
+        let text = format!(
+            "library (x) {{\ncell (\"fermata__srnor_1\") {{\n{}{}pin (\"Q\") {{ direction : \"output\"; max_capacitance : 0.08607; }}\npin (\"QN\") {{ direction : \"output\"; max_capacitance : 0.05; }}\n}}\n}}\n",
+            pin("S", "Q", "1.494"),
+            pin("R", "QN", "1.5")
+        );
+        edit(text)
+    }
+
+    fn read(text: &str) -> Result<Option<Vec<WrittenPulse>>, String> {
+        written_pulses(&parse_library(text)?, &header(), &srnor())
+    }
+
+    #[test]
+    fn each_input_gives_its_width_slew_and_both_loads() {
+        let ps = read(&library(|t| t)).unwrap().unwrap();
+        assert_eq!(ps.len(), 2);
+        let s = &ps.iter().find(|p| p.pin == "S").unwrap();
+        assert_eq!((s.related_output_pin.as_str(), s.high), ("Q", true));
+        assert!((s.width - 1.494e-9).abs() < 1e-18 && (s.slew - 1.5e-9).abs() < 1e-18, "{s:?}");
+        assert!((s.loads["Q"] - 86.07e-15).abs() < 1e-21 && (s.loads["QN"] - 50e-15).abs() < 1e-21, "{s:?}");
+        let r = &ps.iter().find(|p| p.pin == "R").unwrap();
+        assert!((r.width - 1.5e-9).abs() < 1e-18 && r.related_output_pin == "QN");
+    }
+
+    #[test]
+    fn a_library_without_the_cell_gives_none() {
+        assert_eq!(read(&library(|t| t.replace("fermata__srnor_1", "fermata__other"))).unwrap(), None);
+    }
+
+    #[test]
+    fn a_missing_or_garbled_figure_fails() {
+        let cases: [(&str, &str, &str); 7] = [
+            ("max_capacitance : 0.05;", "", "pin QN: no max_capacitance"),
+            ("max_capacitance : 0.05;", "max_capacitance : x;", "'x' is not a number"),
+            ("values (\"1.5\")", "values (\"0\")", "not positive"),
+            ("values (\"1.5\")", "values (\"1.5, 2\")", "2 values on 1 points"),
+            ("rise_constraint (\"mpw_1\") { index_1 (\"1.5\"); values (\"1.5\"); }", "fall_constraint (\"mpw_1\") { index_1 (\"1.5\"); values (\"1.5\"); }", "a fall_constraint, but R is asserted high"),
+            ("timing_type : \"min_pulse_width\"; rise_constraint (\"mpw_1\") { index_1 (\"1.5\"); values (\"1.5\"); }", "timing_type : \"combinational\";", "min_pulse_width of R: 0 groups"),
+            ("related_output_pin : \"QN\";", "related_output_pin : \"S\";", "related_output_pin S is not an output"),
+        ];
+        for (from, to, says) in cases {
+            let text = library(|t| t.replacen(from, to, 1));
+            assert_ne!(text, library(|t| t), "{from}");
+            let e = read(&text).unwrap_err();
+            assert!(e.contains(says), "{from}: {e}");
+        }
+        assert!(parse_library(&library(|t| t.replacen("{", "", 2))).is_err());
+    }
+
+    #[test]
+    fn the_end_share_decides_at_ten_and_ninety_percent() {
+        assert_eq!(sets(0.9).unwrap(), true);
+        assert_eq!(sets(0.9001).unwrap(), true);
+        assert!(sets(0.8999).unwrap_err().contains("undecided"));
+        assert_eq!(sets(0.1).unwrap(), false);
+        assert!(sets(0.1001).unwrap_err().contains("undecided"));
+        assert_eq!(sets(-0.002).unwrap(), false);
+        assert!(sets(f64::NAN).is_err());
+    }
+
+    #[test]
+    fn rows_count_the_pulses_that_leave_the_latch_unset() {
+        let p = read(&library(|t| t)).unwrap().unwrap();
+        let at = |k: usize, share: f64| PulseAtLoad { pulse: p[k].clone(), t_pn: 300e-12, end_share: share, sets: sets(share).unwrap() };
+        let text = rows(&[at(0, 0.0), at(1, 1.0)], &["fermata__srnand_1".into()]);
+        assert!(text.contains("pulse_unset_at_max_capacitance = 1\n"), "{text}");
+        assert!(text.contains("fermata__srnand_1: not in the written library"), "{text}");
+        assert!(text.contains("stays unset") && text.contains("Q 86.07 fF and QN 50.00 fF"), "{text}");
+        let text = rows(&[at(0, 1.0), at(1, 0.95)], &[]);
+        assert!(text.contains("pulse_unset_at_max_capacitance = 0\n"), "{text}");
+    }
+}
