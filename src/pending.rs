@@ -43,7 +43,7 @@ pub fn accuracy_gate(key: &str) -> Option<&'static str> {
     match check {
         "reference" => Some("the kit median (reference) is an accuracy gate"),
         "arcs" => Some("a missed delay or slew (arcs) can't be pending: leave the cell or arc out and list it as present"),
-        "spec" if ["playback", "unseen", "cap", "latch", "path"].iter().any(|w| item.contains(w)) => {
+        "spec" if ["playback", "unseen", "cap", "model_latch", "timed_path"].iter().any(|w| item.starts_with(w)) => {
             Some("playback, capacitance, model latch and timed paths are accuracy gates")
         }
         _ => None,
@@ -150,7 +150,7 @@ mod tests {
         for k in ["fermata:reference:tt_027C_1v80/plain", "fermata:arcs:X/tt/delay/A-Y/rise", "fermata:spec:playback_delay", "fermata:spec:model_latch_rate", "fermata:spec:timed_path_delay", "fermata:spec:cap_in"] {
             assert!(accuracy_gate(k).is_some(), "{k}");
         }
-        for k in ["plan:csm", "plan:timed-paths", "fermata:liberty:X/tt_027C_1v80/present", "fermata:spec:report", "plan:cell:fermata__srnor_1"] {
+        for k in ["plan:csm", "plan:timed-paths", "fermata:liberty:X/tt_027C_1v80/present", "fermata:spec:report", "plan:cell:fermata__srnor_1", "fermata*:spec:pulse_unset_at_max_capacitance"] {
             assert!(accuracy_gate(k).is_none(), "{k}");
         }
     }
