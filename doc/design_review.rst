@@ -20,6 +20,8 @@ is named by its title:
 - rows u1 to u9, "Latches from the models: the three RS latches built from their gates'
   current-source models, run through the same study as the transistor latches, gated on
   resolution rate, oscillation and frequency at every corner"
+- row p1, "min_pulse_width of fermata__srnor_1 and fermata__srnand_1 fails to set the latch at
+  loads the library allows"
 
 Severity is graded on one scale:
 
@@ -97,7 +99,8 @@ Design review
          src/nldm.rs::tests::pulse_width_limits (1.1 t_pn just met and just missed, the short
          pulse's end at 10 and 90 % of the swing and just inside them, the step count)
        - signoff arcs, pulse items of the three latches at nine corners: each works at 1.05 times
-         its width and is disturbed at 0.7 times it
+         its width with 0.5 fF on both outputs (the probe of "Latch cell notes", What signoff
+         does with a latch, found no run at 0.7 times it)
        - run: "Latch cell notes", Figures
    * - L1
      - ``reset`` drops ``option temp`` and every ``alter``, so a -40 C job ran at 27 C without an
@@ -964,3 +967,10 @@ Latches from the models
        50 mV the latch's t_p slope came to 715.45 ps against 716.47 ps (plain ngspice probes of
        2026-12-21).
      - - run: "Model latch notes", Figures
+   * - p1
+     - The width was searched with 0.5 fF on both outputs, yet STA applies it up to
+       max_capacitance: at 86.07 fF fermata__srnor_1 stayed unset after 1494 ps.
+     - high
+     - Searched at the largest load, tried at the first, written the wider.
+     - - signoff spec pulse_unset_at_max_capacitance
+       - signoff fault pulse-width-first-load

@@ -41,7 +41,8 @@ fn combinational() -> String {
 }
 
 /// A latch input's min_pulse_width: the least width at which related_output_pin reaches 90 % of
-/// its swing within 1.1 t_pn, rounded up to 1 ps
+/// its swing within 1.1 t_pn, rounded up to 1 ps, with the grid's largest load and with its first
+/// load on both outputs
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub struct PulseWidth {
     pub related_pin: String,
@@ -50,16 +51,26 @@ pub struct PulseWidth {
     pub high: bool,
     /// Width between the pulse's two threshold crossings (s)
     pub width: f64,
-    /// The pulse's edges' transition (s) and the load on each output (F)
+    /// The pulse's edges' transition (s), and the load on each output (F) of the search that gave
+    /// the width
     pub slew: f64,
     pub load: f64,
-    /// Input threshold to related_output_pin's 90 % level under a held input (s)
+    /// Input threshold to related_output_pin's 90 % level under a held input at that load (s)
     pub t_pn: f64,
     pub bisection_steps: u32,
     /// 0.7 times width, and the share of its swing that related_output_pin ends at there; the
     /// latch must not set
     pub short_width: f64,
     pub short_end_share: f64,
+    /// The search with the grid's largest load on both outputs: the load (F), t_pn and width (s)
+    pub largest_load: f64,
+    pub largest_t_pn: f64,
+    pub largest_width: f64,
+    /// The grid's first load (F), t_pn there, and when related_output_pin reached 90 % there under
+    /// largest_width (none if never)
+    pub first_load: f64,
+    pub first_t_pn: f64,
+    pub first_reach: Option<f64>,
 }
 
 /// An arc measured but left out of the written library, with its measured error

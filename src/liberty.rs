@@ -1229,6 +1229,12 @@ mod tests {
                 bisection_steps: 8,
                 short_width: 105e-12,
                 short_end_share: 0.2,
+                largest_load: 2e-15,
+                largest_t_pn: 100e-12,
+                largest_width: 150e-12 + k as f64 * 10e-12,
+                first_load: 5e-16,
+                first_t_pn: 60e-12,
+                first_reach: Some(50e-12),
             });
         }
         ch

@@ -629,6 +629,114 @@ impl PulseSearch {
     }
 }
 
+/// The end of the grid's loads that a pulse run carries on both outputs
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum PulseLoad {
+    First,
+    Largest,
+}
+
+/// A latch input's min_pulse_width at both ends of the grid's loads. STA holds a design to the width
+/// at any load up to max_capacitance, and a heavier load slows the latch's own loop, so the search
+/// runs with the largest load on both outputs. Its width is then tried at the first load, and
+/// where it misses 1.1 t_pn there (a latch whose outputs sit behind inverters sets sooner under a
+/// heavier load) a second search runs at the first load. The width written is the search's that
+/// passes at both, and its short pulse runs at that search's load.
+#[derive(Debug, Clone)]
+pub struct PulseLoads {
+    pub largest: PulseSearch,
+    pub first: PulseSearch,
+    /// The first load's search's next run after its held input, kept until it is needed
+    first_next: Option<PulseRun>,
+    /// The largest load's short pulse, kept until its width has been tried at the first load
+    short: Option<PulseRun>,
+    /// When related_output_pin reached 90 % at the first load under the largest load's width
+    pub trial: Option<Option<f64>>,
+    pub chosen: Option<PulseLoad>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub enum PulseLoadsStep {
+    Run(Vec<(PulseLoad, PulseRun)>),
+    Done { at: PulseLoad, short_sets: bool },
+}
+
+impl PulseLoads {
+    pub fn new(slew: f64, first_load: f64, largest_load: f64) -> PulseLoads {
+        PulseLoads { largest: PulseSearch::new(slew, largest_load), first: PulseSearch::new(slew, first_load), first_next: None, short: None, trial: None, chosen: None }
+    }
+
+    /// The held input at both loads
+    pub fn start(&self) -> Vec<(PulseLoad, PulseRun)> {
+        vec![(PulseLoad::Largest, PulseRun::Held), (PulseLoad::First, PulseRun::Held)]
+    }
+
+    pub fn search(&self, at: PulseLoad) -> &PulseSearch {
+        match at {
+            PulseLoad::First => &self.first,
+            PulseLoad::Largest => &self.largest,
+        }
+    }
+
+    /// The runs after one outcome at `at`, as PulseSearch::next takes it
+    pub fn next(&mut self, at: PulseLoad, run: PulseRun, reached: Option<f64>, end_share: f64, before: f64, edge: f64) -> Result<PulseLoadsStep, String> {
+        let searching_first = self.trial.is_some() && self.chosen != Some(PulseLoad::Largest);
+        let what = |x: PulseStep| format!("{x:?} out of turn");
+        match (at, run) {
+            (PulseLoad::First, PulseRun::Held) => {
+                self.first_next = match self.first.next(run, reached, end_share, before, edge)? {
+                    PulseStep::Run(r) => Some(r),
+                    other => return Err(what(other)),
+                };
+                Ok(PulseLoadsStep::Run(self.trial_run().into_iter().collect()))
+            }
+            (PulseLoad::Largest, PulseRun::Settle { .. }) => match self.largest.next(run, reached, end_share, before, edge)? {
+                PulseStep::Done { short_sets } => Ok(PulseLoadsStep::Done { at, short_sets }),
+                other => Err(what(other)),
+            },
+            (PulseLoad::Largest, _) => match self.largest.next(run, reached, end_share, before, edge)? {
+                PulseStep::Run(r @ PulseRun::Settle { .. }) => {
+                    self.short = Some(r);
+                    Ok(PulseLoadsStep::Run(self.trial_run().into_iter().collect()))
+                }
+                PulseStep::Run(r) => Ok(PulseLoadsStep::Run(vec![(at, r)])),
+                other => Err(what(other)),
+            },
+            (PulseLoad::First, PulseRun::Width { .. }) if self.trial.is_none() => {
+                let t_pn = self.first.t_pn.ok_or("the trial ran before t_pn at the first load was known")?;
+                self.trial = Some(reached);
+                if reached.is_some_and(|t| t <= PULSE_T_PN_SHARE * t_pn) {
+                    self.chosen = Some(PulseLoad::Largest);
+                    let short = self.short.take().ok_or("no short pulse at the largest load")?;
+                    return Ok(PulseLoadsStep::Run(vec![(PulseLoad::Largest, short)]));
+                }
+                let r = self.first_next.take().ok_or("no search at the first load")?;
+                Ok(PulseLoadsStep::Run(vec![(at, r)]))
+            }
+            (PulseLoad::First, _) if searching_first => match self.first.next(run, reached, end_share, before, edge)? {
+                PulseStep::Run(r) => Ok(PulseLoadsStep::Run(vec![(at, r)])),
+                PulseStep::Done { short_sets } => {
+                    let (first, largest) = (self.first.width.unwrap_or(f64::NAN), self.largest.width.unwrap_or(f64::NAN));
+                    if !(first > largest) {
+                        return Err(format!("the first load's width {:.1} ps is not above {:.1} ps, the largest load's, which missed there", first * 1e12, largest * 1e12));
+                    }
+                    self.chosen = Some(PulseLoad::First);
+                    Ok(PulseLoadsStep::Done { at, short_sets })
+                }
+            },
+            (PulseLoad::First, _) => Err(format!("{run:?} at the first load out of turn")),
+        }
+    }
+
+    /// The largest load's width at the first load, once both it and t_pn there are known
+    fn trial_run(&self) -> Option<(PulseLoad, PulseRun)> {
+        let (Some(_), Some(width), Some(t_pn), None) = (&self.short, self.largest.width, self.first.t_pn, self.trial) else {
+            return None;
+        };
+        Some((PulseLoad::First, PulseRun::Width { width, t_pn }))
+    }
+}
+
 /// A latch input's pulse on the pin-capacitance fixture, from the state the other input leaves:
 /// measures the time the set output first reaches 90 % ("reach", absent when it never does) and its
 /// last value ("last"). Times count from the edge's start, at pulse_reference().
@@ -1389,6 +1497,95 @@ mod tests {
             }
         };
         assert!(err.contains("steps") && p.steps == MAX_PULSE_STEPS, "{err}");
+    }
+
+    /// A latch model for PulseLoads: at each load the least width that reaches 90 % within t_pn,
+    /// and t_pn; the runs come back in the order given, the held runs swapped when `first_late`
+    fn run_loads(first: (f64, f64), largest: (f64, f64), first_late: bool) -> Result<(PulseLoads, PulseLoad, u32), String> {
+        let mut p = PulseLoads::new(1.5e-9, 5e-16, 8.6e-14);
+        let mut queue = p.start();
+        if first_late {
+            queue.reverse();
+        }
+        let mut runs = 0;
+        while let Some((at, run)) = queue.first().copied() {
+            queue.remove(0);
+            runs += 1;
+            let (pass, t_pn) = if at == PulseLoad::First { first } else { largest };
+            let (reached, end) = match run {
+                PulseRun::Held => (Some(t_pn), 1.0),
+                PulseRun::Width { width, .. } | PulseRun::Settle { width, .. } if width >= pass => (Some(t_pn), 1.0),
+                _ => (None, 0.0),
+            };
+            match p.next(at, run, reached, end, 2e-10, 1e-9)? {
+                PulseLoadsStep::Run(more) => queue.extend(more),
+                PulseLoadsStep::Done { at, short_sets } => {
+                    assert!(!short_sets && queue.is_empty());
+                    return Ok((p, at, runs));
+                }
+            }
+        }
+        Err("the runs ran out before the search ended".into())
+    }
+
+    #[test]
+    fn the_largest_load_gives_the_width_where_it_passes_at_the_first() {
+        for first_late in [false, true] {
+            let (p, at, runs) = run_loads((1494.2e-12, 232e-12), (1926.4e-12, 4042e-12), first_late).unwrap();
+            assert_eq!((at, p.chosen), (PulseLoad::Largest, Some(PulseLoad::Largest)));
+            assert_eq!(p.largest.width, Some(1927e-12));
+            assert_eq!(p.first.width, None);
+            assert_eq!(p.trial, Some(Some(232e-12)));
+            assert!((p.largest.short_width.unwrap() - 0.7 * 1927e-12).abs() < 1e-18);
+            // two held runs, the bisection, the rounded width, the trial and the short pulse
+            assert_eq!(runs, 2 + p.largest.steps + 1 + 1 + 1, "first late {first_late}");
+        }
+    }
+
+    #[test]
+    fn the_first_load_searches_where_the_largest_width_misses_there() {
+        for first_late in [false, true] {
+            let (p, at, _) = run_loads((1460.2e-12, 297e-12), (1121.3e-12, 3389e-12), first_late).unwrap();
+            assert_eq!((at, p.chosen), (PulseLoad::First, Some(PulseLoad::First)));
+            assert_eq!((p.largest.width, p.first.width), (Some(1122e-12), Some(1461e-12)));
+            assert_eq!(p.trial, Some(None));
+            assert!(p.largest.short_width.is_none() || p.largest.short_width == Some(0.7 * 1122e-12));
+            assert!((p.first.short_width.unwrap() - 0.7 * 1461e-12).abs() < 1e-18);
+        }
+    }
+
+    #[test]
+    fn the_trial_passes_at_exactly_its_limit() {
+        let t_pn = 232e-12;
+        for (reach, passes) in [(1.1 * t_pn, true), (1.1 * t_pn * (1.0 + 1e-9), false)] {
+            let mut p = PulseLoads::new(1.5e-9, 5e-16, 8.6e-14);
+            p.next(PulseLoad::First, PulseRun::Held, Some(t_pn), 1.0, 2e-10, 1e-9).unwrap();
+            p.largest.width = Some(1927e-12);
+            p.short = Some(PulseRun::Settle { width: 0.7 * 1927e-12, t_pn: 4e-9 });
+            let trial = p.trial_run().unwrap();
+            assert_eq!(trial, (PulseLoad::First, PulseRun::Width { width: 1927e-12, t_pn }));
+            let step = p.next(trial.0, trial.1, Some(reach), 1.0, 2e-10, 1e-9).unwrap();
+            let PulseLoadsStep::Run(next) = step else { panic!("{step:?}") };
+            assert_eq!(next[0].0 == PulseLoad::Largest, passes, "{reach:e}: {next:?}");
+        }
+    }
+
+    #[test]
+    fn a_first_width_not_above_the_largest_fails() {
+        // The largest load's width misses at the first load, yet the first load's search ends below it
+        let mut p = PulseLoads::new(1.5e-9, 5e-16, 8.6e-14);
+        p.next(PulseLoad::First, PulseRun::Held, Some(232e-12), 1.0, 2e-10, 1e-9).unwrap();
+        p.largest.width = Some(1500e-12);
+        p.short = Some(PulseRun::Settle { width: 1050e-12, t_pn: 4e-9 });
+        let (at, run) = p.trial_run().unwrap();
+        p.next(at, run, None, 0.0, 2e-10, 1e-9).unwrap();
+        p.first.width = Some(1400e-12);
+        p.first.short_width = Some(980e-12);
+        let e = p.next(PulseLoad::First, PulseRun::Settle { width: 980e-12, t_pn: 232e-12 }, None, 0.0, 2e-10, 1e-9).unwrap_err();
+        assert!(e.contains("1400.0 ps is not above 1500.0 ps"), "{e}");
+        // A run at the first load before the trial is out of turn
+        let mut p = PulseLoads::new(1.5e-9, 5e-16, 8.6e-14);
+        assert!(p.next(PulseLoad::First, PulseRun::Settle { width: 1e-9, t_pn: 2e-10 }, None, 0.0, 2e-10, 1e-9).unwrap_err().contains("out of turn"));
     }
 
     fn srnor() -> (Cell, Vec<ArcSpec>) {

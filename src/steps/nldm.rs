@@ -9,7 +9,7 @@ use crate::corners::{Corner, Limits};
 use crate::kit::{self, KitHeader};
 use crate::lef;
 use crate::ngspice::pool::{Circuit, Outcome, PoolJob};
-use crate::nldm::{self, ArcGrid, InEdge, Levels, PinPoints, PulseRun, PulseSearch, PulseStep, COPIES, PULSE_SHORT_SHARE};
+use crate::nldm::{self, ArcGrid, InEdge, Levels, PinPoints, PulseLoad, PulseLoads, PulseLoadsStep, PulseRun, COPIES, PULSE_SHORT_SHARE};
 use std::collections::BTreeMap;
 
 /// One (cell, corner) through the run
@@ -32,27 +32,14 @@ pub struct Unit {
 
 /// One latch input's search, with the result once it has run
 struct Pulse {
-    search: PulseSearch,
+    search: PulseLoads,
     result: Option<PulseWidth>,
-}
-
-impl std::ops::Deref for Pulse {
-    type Target = PulseSearch;
-    fn deref(&self) -> &PulseSearch {
-        &self.search
-    }
-}
-
-impl std::ops::DerefMut for Pulse {
-    fn deref_mut(&mut self) -> &mut PulseSearch {
-        &mut self.search
-    }
 }
 
 enum Dest {
     Arc { unit: usize, arc: usize, e: InEdge, slew: f64, related: f64, loads: Vec<f64> },
     Pin { unit: usize, pin: String, e: InEdge, slew: f64, load: f64 },
-    Pulse { unit: usize, pin: String, run: PulseRun },
+    Pulse { unit: usize, pin: String, at: PulseLoad, run: PulseRun },
 }
 
 pub struct NldmStep<'a> {
@@ -128,7 +115,7 @@ impl<'a> NldmStep<'a> {
                 let pulses = if cell.latch.is_some() {
                     cell.inputs()
                         .iter()
-                        .map(|p| (p.to_string(), Pulse { search: PulseSearch::new(slews[slews.len() - 1], loads[0]), result: None }))
+                        .map(|p| (p.to_string(), Pulse { search: PulseLoads::new(slews[slews.len() - 1], loads[0], loads[loads.len() - 1]), result: None }))
                         .collect()
                 } else {
                     BTreeMap::new()
@@ -185,10 +172,10 @@ impl<'a> NldmStep<'a> {
         Ok(jobs)
     }
 
-    fn pulse_job(&mut self, ui: usize, pin: &str, run: PulseRun) -> Result<Tagged, String> {
+    fn pulse_job(&mut self, ui: usize, pin: &str, at: PulseLoad, run: PulseRun) -> Result<Tagged, String> {
         let u = &self.units[ui];
         let cell = self.cells[u.cell];
-        let p = &u.pulses[pin];
+        let p = u.pulses[pin].search.search(at);
         let lv = Levels { vdd: u.corner.vdd, h: self.header };
         let what = match run {
             PulseRun::Held => "held".to_string(),
@@ -199,15 +186,15 @@ impl<'a> NldmStep<'a> {
         let job = nldm::pulse_job(id, cell, pin, run, p.slew, p.load, &u.corner, &lv, &self.arc_specs[u.cell])?;
         let pc = &self.circuits[&(cell.name.clone(), u.corner.process.clone(), "pincap")];
         let cost = nldm::JOB_SECONDS_PER_DEVICE * self.devices[u.cell] as f64 / COPIES as f64;
-        self.dest.push(Dest::Pulse { unit: ui, pin: pin.to_string(), run });
+        self.dest.push(Dest::Pulse { unit: ui, pin: pin.to_string(), at, run });
         Ok((PoolJob { circuit: pc.clone(), job, cost }, (self.dest.len() - 1) as u64))
     }
 
-    /// The next pulse job of a search after one outcome, if any
-    fn pulse_next(&mut self, ui: usize, pin: &str, run: PulseRun, values: &BTreeMap<String, f64>) -> Result<Option<PulseRun>, String> {
+    /// The next pulse jobs of a search after one outcome
+    fn pulse_next(&mut self, ui: usize, pin: &str, at: PulseLoad, run: PulseRun, values: &BTreeMap<String, f64>) -> Result<Vec<(PulseLoad, PulseRun)>, String> {
         let cell = self.cells[self.units[ui].cell];
         let vdd = self.units[ui].corner.vdd;
-        let slew = self.units[ui].pulses[pin].slew;
+        let slew = self.units[ui].pulses[pin].search.largest.slew;
         let end = nldm::edge_params(self.header, slew)?.1;
         let spec = self.arc_specs[self.units[ui].cell].iter().find(|a| a.related_pin == pin).ok_or("no arc")?;
         let reference = nldm::pulse_reference(cell, self.header, slew, nldm::arc_edges(spec)[0])?;
@@ -215,28 +202,36 @@ impl<'a> NldmStep<'a> {
         let reached = values.get("reach").map(|t| t - reference);
         let before = reference - nldm::edge_start(cell);
         let p = self.units[ui].pulses.get_mut(pin).unwrap();
-        match p.next(run, reached, last / vdd, before, end)? {
-            PulseStep::Run(next) => Ok(Some(next)),
-            PulseStep::Done { short_sets } => {
-                let (width, short) = (p.width.unwrap(), p.short_width.unwrap());
+        match p.search.next(at, run, reached, last / vdd, before, end)? {
+            PulseLoadsStep::Run(next) => Ok(next),
+            PulseLoadsStep::Done { at, short_sets } => {
+                let (l, f) = (&p.search.largest, &p.search.first);
+                let chosen = p.search.search(at);
+                let (width, short) = (chosen.width.ok_or("no width")?, chosen.short_width.ok_or("no short pulse")?);
                 let result = PulseWidth {
                     related_pin: pin.to_string(),
                     related_output_pin: nldm::pulse_output(cell, pin)?,
                     high: cell.latch.as_ref().unwrap().asserted(pin).unwrap(),
                     width,
-                    slew: p.slew,
-                    load: p.load,
-                    t_pn: p.t_pn.unwrap(),
-                    bisection_steps: p.steps,
+                    slew: chosen.slew,
+                    load: chosen.load,
+                    t_pn: chosen.t_pn.ok_or("no t_pn")?,
+                    bisection_steps: chosen.steps,
                     short_width: short,
                     short_end_share: last / vdd,
+                    largest_load: l.load,
+                    largest_t_pn: l.t_pn.ok_or("no t_pn at the largest load")?,
+                    largest_width: l.width.ok_or("no width at the largest load")?,
+                    first_load: f.load,
+                    first_t_pn: f.t_pn.ok_or("no t_pn at the first load")?,
+                    first_reach: p.search.trial.ok_or("the largest load's width was not tried at the first load")?,
                 };
                 p.result = Some(result);
                 if short_sets {
-                    let msg = format!("min_pulse_width of {pin}: a pulse of {:.1} ps, {PULSE_SHORT_SHARE} times {:.0} ps, still sets the latch", short * 1e12, width * 1e12);
+                    let msg = format!("min_pulse_width of {pin}: a pulse of {:.1} ps, {PULSE_SHORT_SHARE} times {:.0} ps, still sets the latch with {:.2} fF on both outputs", short * 1e12, width * 1e12, chosen.load * 1e15);
                     self.units[ui].misses.push(msg);
                 }
-                Ok(None)
+                Ok(vec![])
             }
         }
     }
@@ -251,7 +246,8 @@ impl<'a> NldmStep<'a> {
                 failures.push(format!("{} at {}: arc {}-{} ended with its grid unfinished", cell.name, u.corner.name, g.spec.related_pin, g.spec.output));
             }
             for (pin, p) in u.pulses.iter().filter(|(_, p)| p.result.is_none() && u.failures.is_empty() && u.misses.is_empty()) {
-                failures.push(format!("{} at {}: the min_pulse_width search of {pin} ended unfinished after {} steps", cell.name, u.corner.name, p.steps));
+                let steps = (p.search.largest.steps, p.search.first.steps);
+                failures.push(format!("{} at {}: the min_pulse_width search of {pin} ended unfinished after {} steps at the largest load and {} at the first", cell.name, u.corner.name, steps.0, steps.1));
             }
             if !failures.is_empty() {
                 failed.extend(failures.iter().cloned());
@@ -324,7 +320,9 @@ impl Step for NldmStep<'_> {
             }
             let pulse_pins: Vec<String> = self.units[ui].pulses.keys().cloned().collect();
             for pin in pulse_pins {
-                batch.push(self.pulse_job(ui, &pin, PulseRun::Held)?);
+                for (at, run) in self.units[ui].pulses[&pin].search.start() {
+                    batch.push(self.pulse_job(ui, &pin, at, run)?);
+                }
             }
             let u = &self.units[ui];
             let cell = self.cells[u.cell];
@@ -360,14 +358,14 @@ impl Step for NldmStep<'_> {
             Outcome::Ok { result, key, .. } => {
                 self.units[ui].keys.push(key.clone());
                 match &self.dest[i] {
-                    Dest::Pulse { unit, pin, run } => {
-                        let (unit, pin, run) = (*unit, pin.clone(), *run);
+                    Dest::Pulse { unit, pin, at, run } => {
+                        let (unit, pin, at, run) = (*unit, pin.clone(), *at, *run);
                         if !self.units[unit].failures.is_empty() {
                             return vec![];
                         }
-                        let next = self.pulse_next(unit, &pin, run, &result.values).and_then(|n| n.map(|r| self.pulse_job(unit, &pin, r)).transpose());
+                        let next = self.pulse_next(unit, &pin, at, run, &result.values).and_then(|n| n.into_iter().map(|(at, r)| self.pulse_job(unit, &pin, at, r)).collect::<Result<Vec<_>, _>>());
                         return match next {
-                            Ok(job) => job.into_iter().collect(),
+                            Ok(jobs) => jobs,
                             Err(e) => {
                                 self.units[unit].failures.push(format!("{}: {e}", result.id));
                                 vec![]

@@ -62,18 +62,35 @@ couples less charge back into Q.
 
 ## min_pulse_width
 
+STA holds a design to a latch input's min_pulse_width at any load up to the outputs'
+max_capacitance. The outputs of the NOR and NAND latches are the loop's own nodes, so the loop
+latches more slowly as their load grows, and the width is found with the grid's largest load (the
+written max_capacitance) on both outputs.
+
 The width on each input is the least at which the output that the pulse sets (Q for the preset
 input, QN for the clear input) reaches 90 % of the supply within 1.1 t_pn, at the grid's slowest
-slew with the grid's first load on both outputs. t_pn is the time from the held edge's threshold
-crossing to that 90 % level. A pulse is two edges of the driver waveform, the second inverted and
-delayed by the width, added by a second source in series with the input's own (decks/pincap.sp),
-so that a pulse shorter than its edges stays below the rail. We bisect between zero and a width
-whose second edge starts after the window closes, to 1 ps, round up to the next whole picosecond,
-run that width to confirm it, and then run 0.7 times it for 20 t_pn past its end: the set output
-must end within 10 % of the supply of its starting rail. A latch that sets there is left out with
-that figure; one that ends between 10 and 90 % fails the run as undecided. The width is written as
-a min_pulse_width timing group on the input, a rise_constraint for a high pulse and a
-fall_constraint for a low one, with related_output_pin.
+slew. t_pn is the time from the held edge's threshold crossing to that 90 % level at the same
+load. A pulse is two edges of the driver waveform, the second inverted and delayed by the width,
+added by a second source in series with the input's own (decks/pincap.sp), so that a pulse shorter
+than its edges stays below the rail. We bisect between zero and a width whose second edge starts
+after the window closes, to 1 ps, round up to the next whole picosecond, and run that width to
+confirm it.
+
+That width is then run with the grid's first load on both outputs, against 1.1 t_pn at that load.
+The buffered NOR latch's outputs sit behind inverters, so a heavier load lengthens its t_pn more
+than the width it needs, and there the largest load's width can miss at the first load. Where it
+misses, the search runs again at the first load and its wider width is written. Last, 0.7 times
+the written width runs for 20 t_pn past its end at the load of the search that gave it. The set
+output must end within 10 % of the supply of its starting rail. A latch that sets there is left
+out with that figure, and one that ends between 10 and 90 % fails the run as undecided. The width
+is written as a min_pulse_width timing group on the input, a rise_constraint for a high pulse and
+a fall_constraint for a low one, with related_output_pin.
+
+The pulse-load bench (`fermata-check bench pulse-load`, run by signoff at every corner) reads the
+written width, related_pin_transition and max_capacitance back from the merged library. It builds
+the pulse from the library's own driver waveform and runs it on signoff's netlist, with each output
+at its max_capacitance, for 20 t_pn past its end. The row pulse_unset_at_max_capacitance (at most
+0) counts the inputs whose latch stays unset.
 
 ## Figures
 
