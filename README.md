@@ -36,7 +36,9 @@ are driven by such edges ("NLDM method notes", Driver waveform).
 
 A latch gets its latch group, preset and clear arcs from each input to each output on the
 input's asserting edge, min_pulse_width on each input, pin capacitances and max_capacitance and
-max_transition as the gates do ("Latch cell notes"). An arc through both gates (S to Q of
+max_transition as the gates do ("Latch cell notes"). STA applies a min_pulse_width at any load up
+to max_capacitance, so the width is searched with the largest load on both outputs and tried at
+the first, and signoff's pulse-load bench runs each written width again at max_capacitance. An arc through both gates (S to Q of
 fermata__srnor_1) carries the other output's load inside it, which OpenSTA 3.1.0 does not look up,
 so such an arc is left out of the written cell where OpenSTA would time it more than the
 timed-path limit away, and it stands in signoff/pending with its measured error.
@@ -134,6 +136,7 @@ latch rows (`csm:CELL:CORNER`) are judged only in a run that built their corner.
     fermata-check bench model-latch [--corner C]        # the model latches of build/char, for signoff
     fermata-check bench paper                           # the paper's worked examples through the solvers
     fermata-check bench paths                           # under signoff: the timed paths at one corner, ngspice again on its netlist
+    fermata-check bench pulse-load                      # under signoff: each latch input's written min_pulse_width at max_capacitance
     fermata-check paths [--corners C1,C2] [--jobs N]    # the timed paths with the kit's models, into build/paths/CORNER
     fermata-check gates [--build DIR] [--corners C1,C2] # every latch gate's parameters at each corner, as a table
     fermata-check latches [--build DIR] [--corners C1,C2]   # the latch study beside its gate's predictions and its model latch

@@ -111,18 +111,40 @@ load is most of such an arc: for S to Q of fermata__srnor_1 at tt_027C_1v80, sle
 | fermata__srnand_1 | S_N to QN, R_N to Q | 93.1 to 95.1 % fast |
 | fermata__srnor2b_1 | S to Q, R to QN | 79.1 to 81.7 % fast |
 
-min_pulse_width at the grid's slowest slew (1.5 ns) with 0.5 fF on both outputs. By symmetry both
-inputs of a latch give the same figures. In every case the set output ended on its starting rail
-(share 0.0000 of the swing) after the pulse of 0.7 times the width.
+The min_pulse_width figures come from the `make JOBS=8` of 2026-12-22 (01:55 to 01:58 UTC, commit
+635290d), which ran the pulse searches and took every other run from the cache, and the pulse-load
+bench from `signoff run signoff/fermata.toml --only spec` on that build. The written width at
+1.5 ns, with the load of the search that gave it, is the same on both inputs of a latch by
+symmetry:
 
-| latch | corner | t_pn (ps) | width (ps) | 0.7 times (ps) | bisection steps |
-|---|---|---|---|---|---|
-| fermata__srnor_1 | tt_027C_1v80 | 232.0 | 1494 | 1045.8 | 13 |
-| fermata__srnand_1 | tt_027C_1v80 | 476.7 | 1714 | 1199.8 | 13 |
-| fermata__srnor2b_1 | tt_027C_1v80 | 297.3 | 1460 | 1022.0 | 13 |
-| fermata__srnor_1 | ss_n40C_1v60 | 558.7 | 1646 | 1152.2 | 13 |
-| fermata__srnand_1 | ss_n40C_1v60 | 994.9 | 2152 | 1506.4 | 13 |
-| fermata__srnor2b_1 | ss_n40C_1v60 | 680.3 | 1610 | 1127.0 | 13 |
+| corner | fermata__srnor_1 (ps) | fermata__srnand_1 (ps) | fermata__srnor2b_1 (ps) |
+|---|---|---|---|
+| tt_027C_1v80 | 1927 (86.07 fF) | 4035 (295.73 fF) | 1460 (0.50 fF) |
+| ss_n40C_1v60 | 2413 (86.07 fF) | 6600 (295.73 fF) | 1610 (0.50 fF) |
+| ff_n40C_1v95 | 1611 (86.07 fF) | 3469 (295.73 fF) | 1412 (0.50 fF) |
+| tt_n40C_1v80 | 1911 (86.07 fF) | 4395 (295.73 fF) | 1477 (0.50 fF) |
+| tt_125C_1v80 | 1943 (86.07 fF) | 3632 (295.73 fF) | 1474 (0.50 fF) |
+| ss_027C_1v60 | 2433 (86.07 fF) | 5770 (295.73 fF) | 1586 (181.28 fF) |
+| ss_125C_1v60 | 2441 (86.07 fF) | 4934 (295.73 fF) | 1787 (181.28 fF) |
+| ff_027C_1v95 | 1632 (86.07 fF) | 3297 (295.73 fF) | 1421 (0.50 fF) |
+| ff_125C_1v95 | 1675 (86.07 fF) | 3198 (295.73 fF) | 1439 (0.50 fF) |
+
+The NOR and NAND latches take their width from the largest load at every corner, and under it the
+set output reached 90 % at the first load at t_pn itself. The buffered NOR latch's largest-load
+width missed at the first load at seven corners, so the first load's search gave its width there.
+At ss_027C_1v60 and ss_125C_1v60 its largest-load width was the wider and passed at the first load.
+In every case the pulse of 0.7 times the width left the set output on its starting rail (share
+0.0000 of the swing). The pulse-load bench found every latch set at max_capacitance at every
+corner, the set output ending at 0.999999 of the swing or more. The searches in detail:
+
+| latch | corner | t_pn, largest load (ps) | width there (ps) | t_pn, first load (ps) | 90 % there under that width (ps) | written (ps) | bisection steps |
+|---|---|---|---|---|---|---|---|
+| fermata__srnor_1 | tt_027C_1v80 | 4041.8 | 1927 | 232.0 | 232.0 | 1927 | 14 |
+| fermata__srnand_1 | tt_027C_1v80 | 3427.4 | 4035 | 476.7 | 476.7 | 4035 | 14 |
+| fermata__srnor2b_1 | tt_027C_1v80 | 4123.0 | 1277 | 297.3 | never | 1460 | 13 |
+| fermata__srnor_1 | ss_n40C_1v60 | 7106.2 | 2413 | 558.7 | 558.7 | 2413 | 14 |
+| fermata__srnand_1 | ss_n40C_1v60 | 5726.8 | 6600 | 994.9 | 994.9 | 6600 | 14 |
+| fermata__srnor2b_1 | ss_n40C_1v60 | 7292.2 | 1485 | 680.3 | never | 1610 | 13 |
 
 Pin capacitance at tt_027C_1v80: 1.910 fF rising and 1.621 fF falling on each input of
 fermata__srnor_1 and fermata__srnor2b_1 (both inputs see a nor2_1's A), 3.801 and 3.273 fF on
@@ -151,6 +173,17 @@ shared the machine with other runs (22:27 UTC) measured 46.4 core-minutes of ana
 jobs, so the margin is within what the machine's load moves. The same sum for the five gates' NLDM
 is 58.2 core-minutes of analyses in that CI run, against 70.4 in the run of 8d029b7, since a job's
 first step now comes from the next faster slew.
+
+The pulse searches at both ends of the loads cost more than the search at the first load alone.
+Both were measured on 2026-12-22 on one 8-core machine, summed over the cache entries that the
+latch files name. The `make JOBS=8` at commit bc4750a (01:17 UTC, no cache) ran the first-load
+search in 3.82 core-minutes of analyses over 864 jobs, and the `make JOBS=8` at commit 635290d
+(01:55 UTC) ran the searches at both loads in 9.85 over 1222 jobs. The latches' NLDM then took 27.4
+core-minutes of analyses, against 21.4 with the first-load search. That machine ran the same NLDM
+jobs about twice as fast as the CI run of af504c0 above, so on that run's machine the growth of 6.0
+would come to about 12 and the latches' NLDM to about 61 core-minutes, past the budget of 50. That
+estimate stands in signoff/pending as plan:budget:latch-nldm until a run on such a machine
+measures it.
 
 ## What signoff does with a latch
 
