@@ -967,10 +967,29 @@ Latches from the models
        50 mV the latch's t_p slope came to 715.45 ps against 716.47 ps (plain ngspice probes of
        2026-12-21).
      - - run: "Model latch notes", Figures
+
+Latch pulse widths at max_capacitance
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - p1
      - The width was searched with 0.5 fF on both outputs, yet STA applies it up to
        max_capacitance: at 86.07 fF fermata__srnor_1 stayed unset after 1494 ps.
      - high
      - Searched at the largest load, tried at the first, written the wider.
-     - - signoff spec pulse_unset_at_max_capacitance
-       - signoff fault pulse-width-first-load
+     - - signoff spec pulse_unset_at_max_capacitance, and its fault pulse-width-first-load
+       - src/nldm.rs::tests::the_largest_load_gives_the_width_where_it_passes_at_the_first,
+         the_first_load_searches_where_the_largest_width_misses_there,
+         the_trial_passes_at_exactly_its_limit, a_first_width_not_above_the_largest_fails
+       - tests/pulse_load.rs::a_pulse_at_max_capacitance_agrees_with_a_plain_deck
+       - src/pulse_load.rs::tests (the written figures read back, a missing or garbled one, the
+         10 and 90 % limits)
+       - run: "Latch cell notes", Figures
