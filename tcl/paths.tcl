@@ -45,7 +45,7 @@ foreach slew $input_slews {
 
     # Design rules at this slew
     set limits ${top_module}_slew${index}_limits.txt
-    report_check_types -max_slew -max_capacitance -violators > $limits
+    report_check_types -max_slew -max_capacitance -violators -digits 4 > $limits
     puts $runs "limits $slew $limits"
 
     # Delays at this slew

@@ -370,6 +370,23 @@ pub struct PathRun {
     pub slew: f64,
     pub input_rises: bool,
     pub arrivals: Vec<Arrival>,
+    /// Why the run lies outside the library's limits, where it does; such a run is not judged
+    pub outside: Option<String>,
+}
+
+/// Why a run lies outside the library's limits, if it does: a pin that OpenSTA reports past its
+/// max_transition and whose transition in ngspice (`spice_slews`, by the library's measure) lies
+/// past it too. A pin past the limit in OpenSTA alone stays judged, because there the design is
+/// inside the characterised range and only OpenSTA's transition is off.
+pub fn outside_limits(violators: &[sta::SlewViolator], spice_slews: &BTreeMap<String, f64>) -> Result<Option<String>, String> {
+    let mut past = vec![];
+    for v in violators {
+        let spice = *spice_slews.get(&v.pin).ok_or_else(|| format!("OpenSTA reports {} past max_transition, and ngspice has no transition there", v.pin))?;
+        if spice > v.limit {
+            past.push(format!("{} past max_transition {:.4} ns: {:.4} ns in OpenSTA, {:.4} ns in ngspice", v.pin, v.limit * 1e9, v.slew * 1e9, spice * 1e9));
+        }
+    }
+    Ok((!past.is_empty()).then(|| past.join("; ")))
 }
 
 /// |STA - ngspice| / ngspice in percent; a reference that is not positive fails
@@ -454,10 +471,11 @@ impl PathRun {
     }
 }
 
-/// The run with the largest endpoint error, and that error. Ties keep the first.
+/// The run with the largest endpoint error, and that error, over the runs inside the library's
+/// limits. Ties keep the first.
 pub fn worst_endpoint(runs: &[PathRun]) -> Result<(&PathRun, f64), String> {
     let mut worst: Option<(&PathRun, f64)> = None;
-    for r in runs {
+    for r in runs.iter().filter(|r| r.outside.is_none()) {
         let e = r.endpoint()?;
         let err = error_pct(e.sta, e.spice).map_err(|x| format!("path {} at {}: {x}", r.path, e.pin))?;
         if worst.is_none_or(|(_, w)| err > w) {
@@ -467,10 +485,11 @@ pub fn worst_endpoint(runs: &[PathRun]) -> Result<(&PathRun, f64), String> {
     worst.ok_or_else(|| "no path ran".to_string())
 }
 
-/// The stage with the largest error over the bound in every run. Ties keep the first.
+/// The stage with the largest error over the bound in every run inside the library's limits. Ties
+/// keep the first.
 pub fn worst_stage(runs: &[PathRun], bound: Bound) -> Result<StageError, String> {
     let mut worst: Option<StageError> = None;
-    for r in runs {
+    for r in runs.iter().filter(|r| r.outside.is_none()) {
         for s in r.stages(bound)? {
             if worst.as_ref().is_none_or(|w| s.share > w.share) {
                 worst = Some(s);
@@ -490,7 +509,8 @@ mod tests {
     }
 
     // Every combinational cell, each input of the two-input cells with its side input tied to the
-    // non-controlling level, fan-outs of 1, 2 and 4, inv_1 and inv_4 driving each other both ways,
+    // non-controlling level, fan-outs of 1, 2 and 4, inv_1 into 4, 12 and 16 inv_4 inputs, inv_1
+    // and inv_4 driving each other both ways,
     // three or more RC wires of 100 ohm to 10 kohm and 5 to 50 fF, and each latch's set input
     // through its arc of both gates and its arc of one, each with the other output into one inv_1
     // input and into four
@@ -500,6 +520,7 @@ mod tests {
         let paths = read_set(&root(), &lib).unwrap();
         let mut driven: Vec<(String, String)> = vec![];
         let mut fanouts = std::collections::BTreeSet::new();
+        let mut inv1_into_inv4 = std::collections::BTreeSet::new();
         let mut pairs = std::collections::BTreeSet::new();
         let mut latch_arcs = std::collections::BTreeSet::new();
         let mut wires = 0;
@@ -511,6 +532,13 @@ mod tests {
                     continue;
                 }
                 fanouts.insert(sinks.iter().filter(|s| matches!(s, Sink::Pin { .. })).count());
+                let cell_of = |i: &str| p.netlist.instance(i).unwrap().cell.clone();
+                if let Some((d, _)) = driver {
+                    let inv4 = sinks.iter().filter(|s| matches!(s, Sink::Pin { instance, .. } if cell_of(instance) == "sky130_fd_sc_hd__inv_4")).count();
+                    if cell_of(d) == "sky130_fd_sc_hd__inv_1" && inv4 == sinks.len() {
+                        inv1_into_inv4.insert(inv4);
+                    }
+                }
                 for s in sinks {
                     let Sink::Pin { instance, pin } = s else { continue };
                     let i = p.netlist.instance(instance).unwrap();
@@ -567,6 +595,7 @@ mod tests {
             }
         }
         assert!([1, 2, 4].iter().all(|f| fanouts.contains(f)), "{fanouts:?}");
+        assert!([4, 12, 16].iter().all(|f| inv1_into_inv4.contains(f)), "inv_1 into inv_4 inputs: {inv1_into_inv4:?}");
         for pair in [("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4"), ("sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__inv_1"), ("sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__inv_4")] {
             assert!(pairs.contains(&(pair.0.to_string(), pair.1.to_string())), "{pair:?}");
         }
@@ -720,6 +749,7 @@ mod tests {
                 Arrival { pin: "U1/Y".into(), rises: false, sta, spice, sta_slew: 0.0, spice_slew: 0.0 },
                 Arrival { pin: "out".into(), rises: false, sta, spice, sta_slew: 0.0, spice_slew: 0.0 },
             ],
+            outside: None,
         }
     }
 
@@ -746,6 +776,35 @@ mod tests {
         let mut empty = a.clone();
         empty.arrivals.clear();
         assert!(worst_endpoint(&[a, empty]).is_err());
+    }
+
+    // A run outside the library's limits is not judged, whichever side of the judged one it stands
+    #[test]
+    fn a_run_outside_the_limits_is_not_judged() {
+        let judged = run("a", 104e-12, 100e-12);
+        let mut outside = run("b", 70e-12, 100e-12);
+        outside.outside = Some("U1/Y past max_transition".into());
+        for runs in [vec![judged.clone(), outside.clone()], vec![outside.clone(), judged.clone()]] {
+            let (r, e) = worst_endpoint(&runs).unwrap();
+            assert_eq!(r.path, "a");
+            assert!((e - 4.0).abs() < 1e-9);
+            assert_eq!(worst_stage(&runs, BOUND).unwrap().path, "a");
+        }
+        assert!(worst_endpoint(&[outside]).unwrap_err().contains("no path ran"));
+    }
+
+    // Outside only where OpenSTA and ngspice both put the pin past max_transition; just at the
+    // limit in ngspice stays inside
+    #[test]
+    fn outside_the_limits_needs_ngspice_past_the_limit_too() {
+        let v = |pin: &str| sta::SlewViolator { pin: pin.into(), limit: 1.5e-9, slew: 1.56e-9 };
+        let spice = |x: f64| BTreeMap::from([("U1/Y".to_string(), x), ("R1/Y".to_string(), 0.1e-9)]);
+        let why = outside_limits(&[v("U1/Y")], &spice(1.62e-9)).unwrap().unwrap();
+        assert!(why.contains("U1/Y past max_transition 1.5000 ns: 1.5600 ns in OpenSTA, 1.6200 ns in ngspice"), "{why}");
+        assert_eq!(outside_limits(&[v("U1/Y")], &spice(1.5e-9)).unwrap(), None);
+        assert_eq!(outside_limits(&[v("U1/Y")], &spice(1.49e-9)).unwrap(), None);
+        assert_eq!(outside_limits(&[], &spice(2e-9)).unwrap(), None);
+        assert!(outside_limits(&[v("R9/Y")], &spice(1.62e-9)).unwrap_err().contains("R9/Y"));
     }
 
     const BOUND: Bound = Bound { pct: 5.0, floor: 2e-12 };

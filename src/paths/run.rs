@@ -144,7 +144,8 @@ fn join(p: &PathDef, lib: &Library, sta: &StaRun, values: &std::collections::BTr
         Some(a) if a.pin == p.endpoint => {}
         _ => return Err(format!("path {}: STA's path does not end at {}", p.name, p.endpoint)),
     }
-    Ok(PathRun { path: p.name.clone(), slew: sta.slew, input_rises: sta.input_rises, arrivals })
+    let outside = super::outside_limits(&sta.past_max_transition, &slews).map_err(|e| format!("path {}: {e}", p.name))?;
+    Ok(PathRun { path: p.name.clone(), slew: sta.slew, input_rises: sta.input_rises, arrivals, outside })
 }
 
 /// Every path of the set at one corner. Work files (SPEF, SDF, OpenSTA's logs) go to `work`.
@@ -263,7 +264,15 @@ pub fn report(c: &CornerPaths, pending: &str, bound: Bound) -> Result<(String, S
     for r in &c.runs {
         let e = r.endpoint()?;
         let err = super::error_pct(e.sta, e.spice)?;
-        writeln!(table, "| {} | {:.1} | {} | {} {} | {:.2} | {:.2} | {:.2} |", r.path, r.slew * 1e12, edge(r.input_rises), e.pin, edge(e.rises), e.sta * 1e12, e.spice * 1e12, err).unwrap();
+        let mark = if r.outside.is_some() { " (outside the limits)" } else { "" };
+        writeln!(table, "| {} | {:.1} | {} | {} {} | {:.2} | {:.2} | {:.2}{mark} |", r.path, r.slew * 1e12, edge(r.input_rises), e.pin, edge(e.rises), e.sta * 1e12, e.spice * 1e12, err).unwrap();
+    }
+    let outside: Vec<&PathRun> = c.runs.iter().filter(|r| r.outside.is_some()).collect();
+    if !outside.is_empty() {
+        writeln!(table, "\nRuns outside the library's limits at {}, not judged:\n", c.corner).unwrap();
+        for r in &outside {
+            writeln!(table, "- {} at {:.1} ps, input {}: {}", r.path, r.slew * 1e12, edge(r.input_rises), r.outside.as_deref().unwrap_or("")).unwrap();
+        }
     }
     writeln!(table, "\nStages, cell delay from input pin to output pin:\n").unwrap();
     writeln!(table, "| path | slew (ps) | input | stage | STA (ps) | ngspice (ps) | error (ps) | over the arc bound | output transition, STA against ngspice (ps) |").unwrap();
@@ -334,7 +343,7 @@ pub fn report(c: &CornerPaths, pending: &str, bound: Bound) -> Result<(String, S
     if let Some(x) = stage.error_pct() {
         writeln!(rows, "timed_path_worst_stage_error_pct = {x:.6}").unwrap();
     }
-    writeln!(rows, "timed_path_runs = {}\ntimed_path_skipped = {}", c.runs.len(), c.skipped.len()).unwrap();
+    writeln!(rows, "timed_path_runs = {}\ntimed_path_outside_limits = {}\ntimed_path_skipped = {}", c.runs.len(), outside.len(), c.skipped.len()).unwrap();
     Ok((rows, table))
 }
 
@@ -389,6 +398,7 @@ mod tests {
                 Arrival { pin: "U1/A".into(), rises: true, sta: 0.0, spice: 0.0, sta_slew: 0.0, spice_slew: 0.0 },
                 Arrival { pin: pin.into(), rises: false, sta: 21e-12, spice: 20e-12, sta_slew: 0.0, spice_slew: 0.0 },
             ],
+            outside: None,
         };
         let c = CornerPaths { corner: "ss_n40C_1v60".into(), runs: vec![run("U1/Y")], skipped };
         let bound = Bound { pct: 5.0, floor: 2e-12 };
@@ -413,6 +423,7 @@ mod tests {
                 Arrival { pin: "U1/A".into(), rises: true, sta: 0.0, spice: 0.0, sta_slew: 0.0, spice_slew: 0.0 },
                 Arrival { pin: "U1/Y".into(), rises: false, sta: 21e-12, spice: 20e-12, sta_slew: 0.0, spice_slew: 0.0 },
             ],
+            outside: None,
         }
     }
 

@@ -50,6 +50,45 @@ pub struct StaRun {
     pub slew: f64,
     pub input_rises: bool,
     pub points: Vec<StaPoint>,
+    /// The pins past max_transition at this slew
+    pub past_max_transition: Vec<SlewViolator>,
+}
+
+/// A pin whose transition OpenSTA reports past its max_transition: the limit and the transition (s)
+#[derive(Debug, Clone, PartialEq)]
+pub struct SlewViolator {
+    pub pin: String,
+    pub limit: f64,
+    pub slew: f64,
+}
+
+/// The max_slew violators of a `report_check_types -max_slew -max_capacitance -violators` report,
+/// in library time units scaled by `time_unit`. A max_capacitance violator, or a line that is not
+/// part of the report's layout, fails.
+pub fn read_violators(report: &str, time_unit: f64) -> Result<Vec<SlewViolator>, String> {
+    let mut out = vec![];
+    let mut section = None;
+    for line in report.lines() {
+        let t = line.trim();
+        let words: Vec<&str> = t.split_whitespace().collect();
+        match words.as_slice() {
+            [] => {}
+            ["max", "slew"] => section = Some(true),
+            ["max", "capacitance"] => section = Some(false),
+            ["Pin", "Limit", "Slew" | "Cap", "Slack"] => {}
+            _ if t.chars().all(|c| c == '-') => {}
+            [pin, limit, value, _slack, "(VIOLATED)"] => {
+                let number = |w: &str| w.parse::<f64>().map_err(|_| format!("'{w}' is not a number in '{t}'"));
+                match section {
+                    Some(true) => out.push(SlewViolator { pin: pin.to_string(), limit: number(limit)? * time_unit, slew: number(value)? * time_unit }),
+                    Some(false) => return Err(format!("a max_capacitance violation: {t}")),
+                    None => return Err(format!("'{t}' stands before any section")),
+                }
+            }
+            _ => return Err(format!("unparsed line '{t}'")),
+        }
+    }
+    Ok(out)
 }
 
 /// The path through OpenSTA at every slew and edge, rising input first. Logs, reports and SDF stay
@@ -120,14 +159,15 @@ pub fn run_sta(path: &StaPath) -> Result<Vec<StaRun>, String> {
         let points = path_points(&json, &text, path.input, path.endpoint, list.time_unit)
             .map_err(|e| format!("{} and {}: {e}", json_file.display(), text_file.display()))?;
         check_start(&points[0], report).map_err(|e| format!("{}: {e}", text_file.display()))?;
-        runs.push(StaRun { slew: report.slew, input_rises: report.input_rises, points });
+        runs.push(StaRun { slew: report.slew, input_rises: report.input_rises, points, past_max_transition: vec![] });
     }
 
     // Design rules
-    for file in &list.limits {
+    for (file, slew) in list.limits.iter().zip(path.slews) {
         let report = read_text(&work.join(file))?;
-        if !report.trim().is_empty() {
-            return Err(format!("{}: a max_slew or max_capacitance violation:\n{}", work.join(file).display(), report.trim()));
+        let violators = read_violators(&report, list.time_unit).map_err(|e| format!("{}: {e}", work.join(file).display()))?;
+        for r in runs.iter_mut().filter(|r| r.slew == *slew) {
+            r.past_max_transition = violators.clone();
         }
     }
 
@@ -418,6 +458,30 @@ fn annotation_complete(log: &str) -> Result<(), String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    const VIOLATORS: &str = "max slew
+
+Pin                                      Limit      Slew     Slack
+------------------------------------------------------------------
+L2/Y                                    1.5000    3.8172   -2.3172 (VIOLATED)
+U1/Y                                    1.5000    2.0757   -0.5757 (VIOLATED)
+
+";
+
+    // As OpenSTA 3.1.0 printed them for fanout16_inv1 at ss_n40C_1v60 with 200 fF on y2
+    #[test]
+    fn violators_are_read_and_a_capacitance_one_fails() {
+        let v = read_violators(VIOLATORS, 1e-9).unwrap();
+        assert_eq!(v.len(), 2);
+        assert_eq!(v[1].pin, "U1/Y");
+        assert!((v[1].limit - 1.5e-9).abs() < 1e-18 && (v[1].slew - 2.0757e-9).abs() < 1e-18, "{v:?}");
+        assert!(read_violators("", 1e-9).unwrap().is_empty());
+        let cap = format!("{VIOLATORS}max capacitance\n\nPin    Limit    Cap    Slack\n-----\nL2/Y    0.1813    0.2000   -0.0187 (VIOLATED)\n");
+        assert!(read_violators(&cap, 1e-9).unwrap_err().contains("max_capacitance violation: L2/Y"));
+        assert!(read_violators(&VIOLATORS.replace("3.8172", "x"), 1e-9).unwrap_err().contains("'x' is not a number"));
+        assert!(read_violators(&VIOLATORS.replace("max slew", "max fanout"), 1e-9).unwrap_err().contains("unparsed"));
+        assert!(read_violators("U1/Y 1.5 2.0 -0.5 (VIOLATED)\n", 1e-9).unwrap_err().contains("before any section"));
+    }
 
     const BOTH: [bool; 2] = [true, false];
 

@@ -18,6 +18,7 @@ transitions, a load on every output port and the RC wires.
 | inv_chain | inv_1, inv_4, inv_1, inv_4 | the inverter twins driving each other both ways, fan-out 1 | none |
 | fanout4_inv4 | inv_4 into four inv_4 | fan-out 4 at the grid's first slew (10 ps) | none |
 | fanout4_inv1 | inv_1 into four inv_4 | fan-out 4 from the weak inverter | none |
+| fanout12_inv1, fanout16_inv1 | inv_1 into 12 or 16 inv_4, each inv_4 into one inv_1 | the weak inverter's slow edge into many receivers, inside max_capacitance | none |
 | nor_nand | nor2_1 (A), nand2_2 (B), nor2_1 (B), nand2_2 (A), and inv_1 on U3's output | every input of the two twins, side inputs tied to 0 (NOR) or 1 (NAND), fan-out 2 | 400 ohm, 5 + 5 fF |
 | nor2b | fermata__nor2b_1 (A), fermata__nor2b_1 (B), inv_4 | both inputs of the buffered NOR2 | 3 x 500 ohm, 10 fF at each inner node and the far end |
 | rc_slow | inv_4, inv_1, nor2_1 (A) | edges slowed by wires, one into the endpoint | 2 kohm with 20 + 20 fF, 1 kohm with 5 + 5 fF, 300 ohm with 2.5 + 2.5 fF |
@@ -32,7 +33,7 @@ Each path's first transition lies on the index_1 of the cell its input drives, a
 writes it, and the second lies between two of its points. The bench checks both against the
 corner's library. Every output port carries a load (5 to 20 fF), so that no output is timed into
 nothing. src/paths/mod.rs has a test that the set holds every cell and every input of the two-input
-cells, fan-outs of 1, 2 and 4, at least three wires of 100 ohm to 10 kohm and 5 to 50 fF, and each
+cells, fan-outs of 1, 2 and 4, inv_1 into 4, 12 and 16 inv_4 inputs, at least three wires of 100 ohm to 10 kohm and 5 to 50 fF, and each
 latch's set input along both its arcs with one and with four inv_1 inputs on the other output.
 
 A wire is a ladder: c_ff[0] at the driver pin, then each resistor with the capacitance at its far
@@ -48,7 +49,11 @@ netlist and its SPEF, sets set_load on every output port, and for each input tra
 set_input_transition on the input port, then reports the path from the input port to the endpoint
 for each input edge that the path runs (both, but on the latch paths) with OpenSTA's default delay
 calculator, and writes the delays as SDF with write_sdf (one SDF a transition). It also reports
-max_slew and max_capacitance violators, and a path with any violator fails. A second, fresh
+max_slew and max_capacitance violators. A max_capacitance violator fails the path. A run whose pin
+OpenSTA puts past its max_transition lies outside the library's limits where ngspice's transition
+there is past the limit too, and such a run is printed with both transitions and not judged (the
+figure timed_path_outside_limits counts them). Where only OpenSTA puts it past, the design lies
+inside the characterised range and the run is judged. A second, fresh
 OpenSTA reads each SDF back and must find every delay of the design annotated. src/paths/sta.rs
 takes the arrivals from the text report (six decimals of the time unit) and checks them pin by pin
 against the JSON report of the same path. Any line with "Warning" or "Error" in a log or report
@@ -78,7 +83,7 @@ For each corner `fermata-check bench paths` prints:
 | timed_path_worst_stage_share | worst stage error over the arc bound of the limits (5 % or 2 ps) |
 | timed_path_worst_stage_error_ps | that stage's error (ps) |
 | timed_path_worst_stage_error_pct | that stage's error in percent, where ngspice's stage delay is positive |
-| timed_path_runs, timed_path_skipped | runs joined, paths not run |
+| timed_path_runs, timed_path_outside_limits, timed_path_skipped | runs joined, runs outside the library's limits, paths not run |
 | timed_path_cpu_s | CPU seconds of the bench, its sta and ngspice processes included |
 
 A stage is one cell on the path, from its input pin to its output pin. Stages are graded over the
