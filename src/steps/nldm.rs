@@ -127,7 +127,9 @@ impl<'a> NldmStep<'a> {
                     pulses,
                     misses: vec![],
                     pins: BTreeMap::new(),
-                    pin_at: (slews[slews.len() / 2], loads[loads.len() / 2]),
+                    // A net whose load is mostly receiver pins, where their figure counts, has a
+                    // slow edge, and a receiver's Miller charge grows with its input's slew.
+                    pin_at: (slews[slews.len() - 1], loads[loads.len() / 2]),
                     spread_slews: slews.clone(),
                     spread_loads: nldm::union_sorted(&[loads[0]], &[loads[loads.len() / 2]]),
                     keys: vec![],
@@ -328,7 +330,7 @@ impl Step for NldmStep<'_> {
             let cell = self.cells[u.cell];
             let lv = Levels { vdd: u.corner.vdd, h: self.header };
             let pc = &self.circuits[&(cell.name.clone(), u.corner.process.clone(), "pincap")];
-            // The written point is the grid's middle slew and load, so it is one of the spread's
+            // The written point is the grid's slowest slew and middle load, so it is one of the spread's
             let points: Vec<nldm::Pt> = u.spread_slews.iter().flat_map(|&s| u.spread_loads.iter().map(move |&l| nldm::pt(s, l))).collect();
             for pin in cell.inputs() {
                 let spec = self.arc_specs[u.cell].iter().find(|a| a.related_pin == pin).ok_or_else(|| format!("{}: input {pin} has no arc", cell.name))?;
