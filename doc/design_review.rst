@@ -22,6 +22,8 @@ is named by its title:
   resolution rate, oscillation and frequency at every corner"
 - row p1, "min_pulse_width of fermata__srnor_1 and fermata__srnand_1 fails to set the latch at
   loads the library allows"
+- row h1, "Timed paths miss the 10 % limit at fan-outs above 8 from inv_1, inside the library's
+  max_capacitance"
 
 Severity is graded on one scale:
 
@@ -993,3 +995,26 @@ Latch pulse widths at max_capacitance
        - src/pulse_load.rs::tests (the written figures read back, a missing or garbled one, the
          10 and 90 % limits)
        - run: "Latch cell notes", Figures
+
+Timed paths at high fan-out
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - h1
+     - inv_1 into 16 inv_4 was 13.20 % fast at tt_027C_1v80: pin capacitance written at the
+       middle slew missed the receivers' charge under the slow edge.
+     - high
+     - Written at the slowest slew; runs past max_transition in OpenSTA and ngspice are not judged.
+     - - paths fanout12_inv1 and fanout16_inv1 under signoff's timed_path_error_pct
+       - src/paths/mod.rs::tests::a_run_outside_the_limits_is_not_judged,
+         outside_the_limits_needs_ngspice_past_the_limit_too, the_path_set_covers_the_design
+       - src/paths/sta.rs::tests::violators_are_read_and_a_capacitance_one_fails
+       - run: "Timed path notes", Figures

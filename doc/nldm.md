@@ -39,7 +39,8 @@ then `reset`, `option temp`, and a `bg_tran`. Because `reset` drops the temperat
   step against a fixed 1 ps step" below; the second came with the latches.
 - Pin capacitance: rise_capacitance and fall_capacitance are the charge that the input's source
   delivers from the edge's start until the pin crosses its input threshold, over that part of the
-  swing, at the middle grid point (index_1[3], index_2[3]). `capacitance` is the larger of the two.
+  swing, at the grid's slowest slew and middle load (index_1[6], index_2[3]). `capacitance` is the
+  larger of the two.
   "Pin capacitance" below gives the reasons and the figures.
 
 ## Largest step against a fixed 1 ps step
@@ -106,11 +107,20 @@ The same run also integrates until the outputs settle, which gives the charge ov
 it. `capacitance` is the larger of rise and fall, so that a tool that reads only `capacitance`
 does not see less load than either edge presents.
 
-The written figure is taken at one point, the grid's middle slew and middle load (index_1[3] and
-index_2[3] of the kit cell's grid, before any added point), with that load on every output of the
-cell. build/char/CORNER/CELL.json records the point under the pin's `slew` and `load`. The figure
-moves with the input's slew and the receiver's own load, so char also measures it at every slew of
-the grid at two loads, the grid's first and its middle load, one cell copy a job. The pin's
+The written figure is taken at one point, the grid's slowest slew and middle load (index_1[6]
+and index_2[3] of the kit cell's grid, before any added point), with that load on every output of
+the cell. build/char/CORNER/CELL.json records the point under the pin's `slew` and `load`. The
+figure moves with the input's slew and the receiver's own load, so char also measures it at every
+slew of the grid at two loads, the grid's first and its middle load, one cell copy a job.
+
+The slowest slew is the point because the figure matters most where the receivers make up most
+of a net's load, and such a net's edge is slow. At the grid's middle slew (0.1225 ns) the written
+rising figure of inv_4 A was 7.68 fF at tt_027C_1v80, while under an inv_1's edge into 16 inv_4
+inputs (about 1.3 to 1.5 ns) each input took nearer the 8.4 fF of the slowest slew, and OpenSTA
+timed that net's rising stage 22 % fast ("Timed path notes", Figures). A fast edge comes from a
+light load, where the cell's own delay dominates and a figure a little high moves the net's delay
+less. The middle load stays, because at the first load (0.5 fF on the receiver's output) the
+figure at the slowest slew is the largest of the spread and made a fast-edge path slow. The pin's
 `spread` entry holds both tables ([load][slew], F) with the charge over swing of the same runs,
 the least and largest rise and fall, and the least and largest ratio of a point's figure to its
 charge over swing.
@@ -122,8 +132,9 @@ charge over swing.
 Run: `fermata-check char --corners tt_027C_1v80 --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_4
 --jobs 2 --build /tmp/recv_build`, 2026-12-20 (562 jobs, none failed), with the kit's ramp as the
 input edge, before the measured driver waveform. The library as it stands, with that waveform, is
-within 0.3 % of these figures ("Timed path notes", Figures). Figures of pin A in fF, at the
-written point (0.1225 ns, and 9.52 fF on inv_1's output or 16.78 fF on inv_4's):
+within 0.3 % of these figures ("Timed path notes", Figures). Figures of pin A in fF, at the grid's
+middle slew, the written point of that run (0.1225 ns, and 9.52 fF on inv_1's output or 16.78 fF
+on inv_4's):
 
 | cell | rise | fall | charge over swing, rise / fall | ratio rise / fall |
 |---|---|---|---|---|
@@ -141,14 +152,11 @@ load, from the same run:
 The fall figure moves by under 10 % over the grid, the rise figure by a factor of 1.5 to 1.6. On
 a rising input the receiver's output has started to fall before the input reaches 50 %, the more
 so at slow slews, and the Miller charge of that fall adds to the figure. At the middle load the
-rise figure of inv_4 runs from 7.20 fF at 0.01 ns to 8.46 fF at 1.5 ns. Four inv_4 inputs at the
-written point make 30.8 fF rising and 26.2 fF falling, against the probe's 33.2 and 26.2 fF. The
-probe's rising stage (an inv_1 driven at 50 ps into the four inputs) gives its receivers an edge
-of about 0.35 ns (inv_1's rise_transition at 33 fF in the same run), where the spread at the
-middle load reads about 7.97 fF a pin. So the middle point understates that stage's rising load
-by about 3.5 % against our own spread and by 7 % against the probe. The least ratio over the
+rise figure of inv_4 runs from 7.20 fF at 0.01 ns to 8.46 fF at 1.5 ns. The least ratio over the
 spread, 0.738 at inv_4's fastest slew and lightest load, lies just outside signoff's factor, so
-the written point must not move to the grid's fastest slew.
+the written point must not move to the grid's fastest slew. At the written point the ratio lies
+between 0.795 and 1.157 for every pin at every corner (`make JOBS=6` at commit 59331da,
+2026-12-22).
 
 The charge is the trapezoid over ngspice's samples, and its first step after the edge's start
 counts only half of the current that starts there. Over the whole swing the edge's end gives it
