@@ -24,6 +24,8 @@ is named by its title:
   loads the library allows"
 - row h1, "Timed paths miss the 10 % limit at fan-outs above 8 from inv_1, inside the library's
   max_capacitance"
+- row d1, "Documents: say that the latch study's figures are for latches with nothing on their
+  outputs"
 
 Severity is graded on one scale:
 
@@ -1018,3 +1020,22 @@ Timed paths at high fan-out
          outside_the_limits_needs_ngspice_past_the_limit_too, the_path_set_covers_the_design
        - src/paths/sta.rs::tests::violators_are_read_and_a_capacitance_one_fails
        - run: "Timed path notes", Figures
+
+Latch study documents
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - d1
+     - "Latch study notes" and the README gave each latch's rate without saying that neither
+       output carries a load, and a load lowers it.
+     - medium
+     - Both now say so where the runs and the least rate are given.
+     - - "Latch study notes", The runs and the least rate; the README's latch paragraph

@@ -56,7 +56,7 @@ parameters at every corner (doc/gate.md): V_m and G from a DC transfer, G again 
 stage tables (the two must agree within 1.5 %, or the model is left out), RC and τ from the step
 response, and from these α, the region on the α-G plane, G_c, the predicted ringing frequency and
 the resolution rate. Each latch is also run at transistor level ("Latch study notes"): its inputs
-are released δ apart, δ0 is found by bisection from δ = ±0.1 ps (the flip at the centre, since
+are released δ apart with nothing on its outputs, δ0 is found by bisection from δ = ±0.1 ps (the flip at the centre, since
 both gates are equal), t_p is measured at δ0 ± 10^-k s, and from these come τ_m and the
 resolution rate, the critical input timing and whether the latch rings and at what frequency,
 each checked by halving the largest timestep. A t_p point that resolves to the other side's

@@ -10,7 +10,8 @@ it the propagation delay t_p grows as τ_m ln(1/|δ - δ0|).
 
 ## The runs
 
-Each input edge is a half cosine 5 ps long from a behavioural source. The first edge starts at
+Each input edge is a half cosine 5 ps long from a behavioural source. Q and QN carry no load, and a
+load on either output lowers the rate. The first edge starts at
 50 ps, and ngspice is given a breakpoint every 0.05 ps from there to 20 ps past its end, so both
 edges of every run near δ0 are sampled alike whatever the largest step. We first drew the edges as
 PWL sources, but two corners 1e-18 s apart stop ngspice with "Timestep too small", and without the
@@ -211,7 +212,7 @@ same cache keys. The predicted rate and frequency are the gate's, from (4) and f
 - fermata__srnor2b_1 at ss_125C_1v60: poles with a positive real part besides 1/lambda: 1.493e10 ± j2.202e10 per s (3.504 GHz)
 - fermata__srnor2b_1 at ff_027C_1v95: poles with a positive real part besides 1/lambda: 5.183e10 ± j8.000e10 per s (12.732 GHz)
 
-Least resolution rate over the corners:
+Least resolution rate over the corners (no load on Q or QN):
 
 - fermata__srnor_1: 1.320 per ns at ss_n40C_1v60
 - fermata__srnand_1: 1.336 per ns at ss_n40C_1v60
@@ -235,8 +236,8 @@ eight corners pz also returned a complex pair with a positive real part, 0.22 to
 ff_125C_1v95 pz stopped at its iteration limit with no such pair, which is why whether a latch
 rings is taken from the study. The paper's frequency from (8a) and (8b) holds within 0.3 to 6.2 %
 of the measured one. Its resolution rate from (4) is 1.6 to 83 times the measured rate, because RC
-from the step response is a large-signal figure (doc/gate.md). The least rate of every latch is at
-ss_n40C_1v60, near 1.3 per ns.
+from the step response is a large-signal figure (doc/gate.md). The least rate of every latch, with
+nothing on its outputs, is at ss_n40C_1v60, near 1.3 per ns.
 
 In the run at commit 67e4c79 the study took 3417 runs (the 27 pz jobs among them) and 1553.6 s of
 analysis, and char, which took every other job from the cache, 361.5 s wall and 27.4 core-minutes of
