@@ -392,7 +392,7 @@ pub fn kit_liberty_path(kit: &str, pdk_root: &Path) -> Result<PathBuf, String> {
     Ok(p)
 }
 
-fn numbers(field: &str, text: &str) -> Result<Vec<f64>, String> {
+pub(crate) fn numbers(field: &str, text: &str) -> Result<Vec<f64>, String> {
     text.split(',')
         .map(|s| {
             let s = s.trim();
@@ -407,7 +407,7 @@ fn numbers(field: &str, text: &str) -> Result<Vec<f64>, String> {
 }
 
 /// An index attribute: one string of comma-separated numbers.
-fn index_attr(g: &LibGroup, attr: &str, field: &str) -> Result<Vec<f64>, String> {
+pub(crate) fn index_attr(g: &LibGroup, attr: &str, field: &str) -> Result<Vec<f64>, String> {
     let args = g.complex(attr).map_err(|e| format!("{field}: {e}"))?;
     match args {
         Some([one]) => numbers(&format!("{field} {attr}"), one),

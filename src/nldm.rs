@@ -544,6 +544,22 @@ pub const PULSE_SHORT_SHARE: f64 = 0.7;
 /// rail; ending within it of the other rail means the latch set, and between the two is undecided
 pub const PULSE_END_SHARE: f64 = 0.1;
 
+/// Whether a pulse set the latch, from the share of its swing that the set output ends at: within
+/// PULSE_END_SHARE of the rail it rises to, or of the rail it started on; between the two is
+/// undecided and fails.
+pub fn pulse_sets(end_share: f64) -> Result<bool, String> {
+    if !end_share.is_finite() {
+        return Err(format!("the set output ends at {end_share} of the swing"));
+    }
+    if end_share >= 1.0 - PULSE_END_SHARE {
+        Ok(true)
+    } else if end_share <= PULSE_END_SHARE {
+        Ok(false)
+    } else {
+        Err(format!("the set output ends at {end_share:.3} of the swing: undecided"))
+    }
+}
+
 /// One latch input's min_pulse_width search: t_pn under a held input, then bisection on the width
 /// between lo (fails) and hi (passes), the rounded width run to confirm it, and the short pulse.
 #[derive(Debug, Clone)]
@@ -604,16 +620,8 @@ impl PulseSearch {
                 if self.short_width != Some(width) {
                     return Err("a short pulse ran out of turn".into());
                 }
-                if !end_share.is_finite() {
-                    return Err(format!("the set output ends at {end_share} of the swing"));
-                }
-                if end_share >= 1.0 - PULSE_END_SHARE {
-                    return Ok(PulseStep::Done { short_sets: true });
-                }
-                if end_share > PULSE_END_SHARE {
-                    return Err(format!("after a pulse of {:.1} ps the set output ends at {end_share:.3} of the swing: undecided", width * 1e12));
-                }
-                return Ok(PulseStep::Done { short_sets: false });
+                let short_sets = pulse_sets(end_share).map_err(|e| format!("after a pulse of {:.1} ps {e}", width * 1e12))?;
+                return Ok(PulseStep::Done { short_sets });
             }
         }
         let t_pn = self.t_pn.ok_or("a pulse ran before t_pn was known")?;
@@ -1446,6 +1454,18 @@ mod tests {
         assert!(((w / 1e-12).round() - w / 1e-12).abs() < 1e-6);
         assert!((p.short_width.unwrap() - 0.7 * w).abs() < 1e-18);
         assert!(p.steps <= MAX_PULSE_STEPS && runs == p.steps + 3, "{runs} runs, {} steps", p.steps);
+    }
+
+    // A pulse's end share decides at 10 and 90 % of the swing, and between them fails
+    #[test]
+    fn the_end_share_decides_decides_at_ten_and_ninety_percent() {
+        assert_eq!(pulse_sets(0.9).unwrap(), true);
+        assert_eq!(pulse_sets(0.9001).unwrap(), true);
+        assert!(pulse_sets(0.8999).unwrap_err().contains("undecided"));
+        assert_eq!(pulse_sets(0.1).unwrap(), false);
+        assert!(pulse_sets(0.1001).unwrap_err().contains("undecided"));
+        assert_eq!(pulse_sets(-0.002).unwrap(), false);
+        assert!(pulse_sets(f64::NAN).is_err());
     }
 
     #[test]

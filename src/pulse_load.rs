@@ -10,7 +10,8 @@ use crate::cells::{self, Cell};
 use crate::corners::Corner;
 use crate::kit::{self, KitHeader, LibGroup};
 use crate::ngspice::pool::{Circuit, Outcome, Pool, PoolJob};
-use crate::nldm::{self, Levels, PulseRun, PULSE_END_SHARE};
+use crate::cells::ArcSpec;
+use crate::nldm::{self, pulse_sets, Levels, PulseRun};
 use std::collections::BTreeMap;
 
 /// One point of a latch input's written min_pulse_width, with the outputs' max_capacitance
@@ -28,18 +29,12 @@ pub struct WrittenPulse {
     pub loads: BTreeMap<String, f64>,
 }
 
-fn numbers(what: &str, text: &str) -> Result<Vec<f64>, String> {
-    text.split(',')
-        .map(|x| x.trim().parse::<f64>().map_err(|_| format!("{what}: '{}' is not a number", x.trim())))
-        .collect::<Result<Vec<_>, _>>()
-        .and_then(|v| if v.iter().all(|x| x.is_finite() && *x > 0.0) { Ok(v) } else { Err(format!("{what}: {v:?} holds a value that is not positive")) })
-}
-
-fn one_list<'a>(g: &'a LibGroup, attr: &str, what: &str) -> Result<&'a str, String> {
-    match g.complex(attr).map_err(|e| format!("{what}: {e}"))? {
-        Some([one]) => Ok(one.as_str()),
-        Some(_) => Err(format!("{what}: {attr} is not one list")),
-        None => Err(format!("{what}: no {attr}")),
+/// Numbers that must all be positive
+fn positive(what: &str, v: Vec<f64>) -> Result<Vec<f64>, String> {
+    if v.iter().all(|x| *x > 0.0) {
+        Ok(v)
+    } else {
+        Err(format!("{what}: {v:?} holds a value that is not positive"))
     }
 }
 
@@ -67,7 +62,11 @@ pub fn written_pulses(lib: &LibGroup, h: &KitHeader, cell: &Cell) -> Result<Opti
     for o in cell.outputs() {
         let what = format!("cell {}: pin {o}", cell.name);
         let text = pin(o)?.simple("max_capacitance").map_err(|e| format!("{what}: {e}"))?.ok_or_else(|| format!("{what}: no max_capacitance"))?;
-        loads.insert(o.to_string(), numbers(&format!("{what}: max_capacitance"), text)?[0] * cu);
+        let cap = positive(&what, kit::numbers(&format!("{what}: max_capacitance"), text)?)?;
+        let [cap] = cap.as_slice() else {
+            return Err(format!("{what}: max_capacitance is not one number"));
+        };
+        loads.insert(o.to_string(), cap * cu);
     }
     let mut out = vec![];
     for p in cell.inputs() {
@@ -89,8 +88,8 @@ pub fn written_pulses(lib: &LibGroup, h: &KitHeader, cell: &Cell) -> Result<Opti
         let [c] = cs.as_slice() else {
             return Err(format!("{what}: {} {want} groups, not one", cs.len()));
         };
-        let slews = numbers(&format!("{what}: index_1"), one_list(c, "index_1", &what)?)?;
-        let widths = numbers(&format!("{what}: values"), one_list(c, "values", &what)?)?;
+        let slews = positive(&what, kit::index_attr(c, "index_1", &what)?)?;
+        let widths = positive(&what, kit::index_attr(c, "values", &what)?)?;
         if slews.len() != widths.len() {
             return Err(format!("{what}: {} values on {} points of index_1", widths.len(), slews.len()));
         }
@@ -99,22 +98,6 @@ pub fn written_pulses(lib: &LibGroup, h: &KitHeader, cell: &Cell) -> Result<Opti
         }
     }
     Ok(Some(out))
-}
-
-/// Whether the set output's last value, as a share of the swing, means the latch set: within
-/// PULSE_END_SHARE of the rail it rises to, or of the rail it started on; between the two is
-/// undecided and fails.
-pub fn sets(end_share: f64) -> Result<bool, String> {
-    if !end_share.is_finite() {
-        return Err(format!("the set output ends at {end_share} of the swing"));
-    }
-    if end_share >= 1.0 - PULSE_END_SHARE {
-        Ok(true)
-    } else if end_share <= PULSE_END_SHARE {
-        Ok(false)
-    } else {
-        Err(format!("the set output ends at {end_share:.3} of the swing: undecided"))
-    }
 }
 
 /// One pulse's outcome: t_pn at the load (s), and the share of the swing the set output ends at
@@ -135,10 +118,9 @@ fn run_one(pool: &mut Pool, circuit: &Circuit, job: crate::ngspice::job::Job) ->
 }
 
 /// The job of `run` with each output's load set to its own max_capacitance
-fn job_at_loads(cell: &Cell, p: &WrittenPulse, run: PulseRun, corner: &Corner, lv: &Levels, tag: &str) -> Result<crate::ngspice::job::Job, String> {
-    let arcs = cells::arcs(cell)?;
+fn job_at_loads(cell: &Cell, arcs: &[ArcSpec], p: &WrittenPulse, run: PulseRun, corner: &Corner, lv: &Levels, tag: &str) -> Result<crate::ngspice::job::Job, String> {
     let id = format!("{}/{}/{}/pulse-load/{tag}", corner.name, cell.name, p.pin);
-    let mut job = nldm::pulse_job(id, cell, &p.pin, run, p.slew, 0.0, corner, lv, &arcs)?;
+    let mut job = nldm::pulse_job(id, cell, &p.pin, run, p.slew, 0.0, corner, lv, arcs)?;
     for (name, value) in job.alterparams.iter_mut() {
         if let Some(o) = cell.outputs().iter().find(|o| *name == format!("cl_{}_1", o.to_ascii_lowercase())) {
             *value = p.loads[*o];
@@ -150,20 +132,20 @@ fn job_at_loads(cell: &Cell, p: &WrittenPulse, run: PulseRun, corner: &Corner, l
 /// The held run for t_pn, then the pulse of the written width, each at max_capacitance
 pub fn run_pulse(pool: &mut Pool, circuit: &Circuit, cell: &Cell, p: &WrittenPulse, corner: &Corner, h: &KitHeader) -> Result<PulseAtLoad, String> {
     let lv = Levels { vdd: corner.vdd, h };
-    let arcs = cells::arcs(cell)?;
+    let arcs = &cells::arcs(cell)?;
     let spec = arcs.iter().find(|a| a.related_pin == p.pin && a.latch.is_some()).ok_or_else(|| format!("{}: {} has no latch arc", cell.name, p.pin))?;
     let reference = nldm::pulse_reference(cell, h, p.slew, nldm::arc_edges(spec)[0])?;
-    let held = run_one(pool, circuit, job_at_loads(cell, p, PulseRun::Held, corner, &lv, "held")?)?;
+    let held = run_one(pool, circuit, job_at_loads(cell, arcs, p, PulseRun::Held, corner, &lv, "held")?)?;
     let reach = held.get("reach").ok_or_else(|| format!("{} {}: the set output never reaches 90 % under a held input at max_capacitance", cell.name, p.pin))?;
     let t_pn = reach - reference;
     if !(t_pn > 0.0 && t_pn.is_finite()) {
         return Err(format!("{} {}: t_pn {t_pn:e} s is not a delay", cell.name, p.pin));
     }
     let run = PulseRun::Settle { width: p.width, t_pn };
-    let values = run_one(pool, circuit, job_at_loads(cell, p, run, corner, &lv, &format!("width={:.4}ps", p.width * 1e12))?)?;
+    let values = run_one(pool, circuit, job_at_loads(cell, arcs, p, run, corner, &lv, &format!("width={:.4}ps", p.width * 1e12))?)?;
     let last = values.get("last").ok_or_else(|| format!("{} {}: no last value", cell.name, p.pin))?;
     let end_share = last / corner.vdd;
-    let sets = sets(end_share).map_err(|e| format!("{} {}, a pulse of {:.1} ps: {e}", cell.name, p.pin, p.width * 1e12))?;
+    let sets = pulse_sets(end_share).map_err(|e| format!("{} {}, a pulse of {:.1} ps: {e}", cell.name, p.pin, p.width * 1e12))?;
     Ok(PulseAtLoad { pulse: p.clone(), t_pn, end_share, sets })
 }
 
@@ -294,20 +276,9 @@ mod tests {
     }
 
     #[test]
-    fn the_end_share_decides_at_ten_and_ninety_percent() {
-        assert_eq!(sets(0.9).unwrap(), true);
-        assert_eq!(sets(0.9001).unwrap(), true);
-        assert!(sets(0.8999).unwrap_err().contains("undecided"));
-        assert_eq!(sets(0.1).unwrap(), false);
-        assert!(sets(0.1001).unwrap_err().contains("undecided"));
-        assert_eq!(sets(-0.002).unwrap(), false);
-        assert!(sets(f64::NAN).is_err());
-    }
-
-    #[test]
     fn rows_count_the_pulses_that_leave_the_latch_unset() {
         let p = read(&library(|t| t)).unwrap().unwrap();
-        let at = |k: usize, share: f64| PulseAtLoad { pulse: p[k].clone(), t_pn: 300e-12, end_share: share, sets: sets(share).unwrap() };
+        let at = |k: usize, share: f64| PulseAtLoad { pulse: p[k].clone(), t_pn: 300e-12, end_share: share, sets: pulse_sets(share).unwrap() };
         let text = rows(&[at(0, 0.0), at(1, 1.0)], &["fermata__srnand_1".into()]);
         assert!(text.contains("pulse_unset_at_max_capacitance = 1\n"), "{text}");
         assert!(text.contains("fermata__srnand_1: not in the written library"), "{text}");
