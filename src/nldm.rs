@@ -1458,7 +1458,7 @@ mod tests {
 
     // A pulse's end share decides at 10 and 90 % of the swing, and between them fails
     #[test]
-    fn the_end_share_decides_decides_at_ten_and_ninety_percent() {
+    fn the_end_share_decides_at_ten_and_ninety_percent() {
         assert_eq!(pulse_sets(0.9).unwrap(), true);
         assert_eq!(pulse_sets(0.9001).unwrap(), true);
         assert!(pulse_sets(0.8999).unwrap_err().contains("undecided"));

@@ -6,11 +6,10 @@
 //! on the pin-capacitance fixture (decks/pincap.sp) from the state the other input leaves; a held
 //! input first gives t_pn at that load, and the pulse then runs 20 t_pn past its end.
 
-use crate::cells::{self, Cell};
+use crate::cells::{self, ArcSpec, Cell};
 use crate::corners::Corner;
 use crate::kit::{self, KitHeader, LibGroup};
 use crate::ngspice::pool::{Circuit, Outcome, Pool, PoolJob};
-use crate::cells::ArcSpec;
 use crate::nldm::{self, pulse_sets, Levels, PulseRun};
 use std::collections::BTreeMap;
 
