@@ -301,8 +301,9 @@ pub fn run(o: &Options) -> Result<i32, String> {
         }
     }
     let mut model_step = LatchStudyStep::for_models(&chosen, model_units)?;
-    let circuits = circuits + cap_step.circuits() + playback_step.circuits() + model_step.circuits();
+    let circuits = circuits + playback_step.circuits() + model_step.circuits();
     step_stats.extend(run_phase(&mut pool, &mut [&mut model_step, &mut cap_step, &mut playback_step])?);
+    let circuits = circuits + cap_step.circuits();
     pool.shutdown();
     let setups = model_step.setups();
     let (model_studies, model_failures) = model_step.finish();
@@ -312,21 +313,18 @@ pub fn run(o: &Options) -> Result<i32, String> {
         let f = figures.get_mut(&(corner.name.clone(), cell.name.clone())).unwrap();
         f.capacitance_points = c.points;
         f.cache_keys.extend(c.keys);
+        let entry = |g: &crate::csm::capcheck::CapGate| format!("dQ_{}/dV_{} at {}: model {:.4} fF, transistor {:.4} fF", g.row, g.column, g.point, g.model * 1e15, g.direct * 1e15);
         match c.result {
-            Ok(g) => {
+            Ok(figures) => {
+                let g = &figures.worst;
                 f.capacitance_worst_share = Some(g.worst_share);
-                let what = format!(
-                    "dQ_{}/dV_{} at {}: model {:.4} fF, transistor {:.4} fF",
-                    g.row,
-                    g.column,
-                    g.point,
-                    g.model * 1e15,
-                    g.direct * 1e15
-                );
+                let what = entry(g);
                 if !g.passed {
                     f.left_out.get_or_insert(format!("capacitance misses by {:.2} times the bound, {what}", g.worst_share));
                 }
                 f.capacitance_worst = Some(what);
+                f.capacitance_worst_grid = Some(format!("{:.3} ({})", figures.grid.worst_share, entry(&figures.grid)));
+                f.capacitance_worst_in_use = figures.in_use.as_ref().map(|g| format!("{:.3} ({})", g.worst_share, entry(g)));
             }
             Err(e) => {
                 failed_jobs.push(format!("{} at {}: capacitance check: {e}", cell.name, corner.name));

@@ -405,6 +405,11 @@ pub struct CsmFigures {
     /// Worst share of the capacitance bound over the direct check points, and its entry
     pub capacitance_worst_share: Option<f64>,
     pub capacitance_worst: Option<String>,
+    /// The worst share and entry over the grid points alone, and over the in-use points alone
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub capacitance_worst_grid: Option<String>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub capacitance_worst_in_use: Option<String>,
     pub capacitance_points: usize,
     /// Worst share of the delay and slew bound over the unseen points, and its point
     pub playback_worst_share: Option<f64>,

@@ -1,11 +1,15 @@
 //! The direct capacitance check through the pool's workers (needs PDK_ROOT): a network of linear
-//! capacitors comes back exactly, and the inv_1 twin gives its matrix at mid-rail.
+//! capacitors comes back exactly, the inv_1 twin gives its matrix at mid-rail, and nor2_1's stack
+//! settles where a plain operating point puts it.
 
-use fermata_check::char::{models_path, pdk_root};
+use fermata_check::char::{models_path, pdk_root, Setup};
 use fermata_check::corners::Corner;
-use fermata_check::csm::capcheck::{cap_circuit, cap_job, check_points, gate, matrices, schedule, CheckPoint, DirectMatrix, StageCell};
+use fermata_check::csm::capcheck::{cap_circuit, cap_job, check_points, gate, matrices, schedule, stack_dc_job, stack_dc_values, CheckPoint, DirectMatrix, StageCell};
 use fermata_check::csm::derive;
+use fermata_check::csm::stages::StageKind;
 use fermata_check::ngspice::pool::{Circuit, Outcome, Pool, PoolJob};
+use fermata_check::steps::csm::iv_circuit;
+use std::process::Command;
 
 use std::path::{Path, PathBuf};
 
@@ -86,7 +90,7 @@ fn a_linear_network_comes_back_and_its_mirror_image_fails_the_gate() {
 #[test]
 fn inv_1_at_mid_rail() {
     let stage = StageCell::of_kind("inv", "sky130_fd_sc_hd__inv_1", &root().join("cells/sky130_fd_sc_hd__inv_1.spice")).unwrap();
-    let point = CheckPoint { input: "A".into(), bias: vec![("A".into(), 0.9), ("Y".into(), 0.9)] };
+    let point = CheckPoint { input: "A".into(), bias: vec![("A".into(), 0.9), ("Y".into(), 0.9)], in_use: false };
     let mut pool = pool("inv_1");
     let d = measure(&mut pool, &stage, &[point], &[]);
     let c = d[0].two_by_two().unwrap();
@@ -121,4 +125,43 @@ fn nor2_1_stack_node_is_driven_from_the_top_level() {
             assert!(c[i][i] > 0.05e-15, "{} ({i}, {i}): {:e}", d.point.label(), c[i][i]);
         }
     }
+}
+
+#[test]
+fn nor2_1_stack_dc_matches_a_plain_operating_point() {
+    let (vin, vout, vdd) = (0.45, 1.25, 1.8);
+    let su = Setup::read(root()).unwrap();
+    let cell = su.cell("sky130_fd_sc_hd__nor2_1").unwrap();
+    let circuit = iv_circuit(root(), &su.models, cell, StageKind::Nor2, "tt", vdd, "dcstack").unwrap();
+    let inputs = vec!["A".to_string(), "B".to_string()];
+    let job = stack_dc_job("stack_dc", &tt27(), &inputs, "A", "Y", 0.0, &[(vin, vout)]);
+    let mut pool = pool("stack_dc");
+    let project = match pool.run(vec![PoolJob { circuit, job, cost: 1.0 }]).pop().unwrap() {
+        Outcome::Ok { result, .. } => stack_dc_values(&result, 1).unwrap()[0],
+        Outcome::Failed(f) => panic!("job {} failed: {} {:?}", f.id, f.error, f.log),
+    };
+
+    // The same stage on its own deck, with the workers' settings
+    let work = std::env::temp_dir().join(format!("fermata-capcheck-{}-plain-op", std::process::id()));
+    let _ = std::fs::remove_dir_all(&work);
+    std::fs::create_dir_all(&work).unwrap();
+    std::fs::write(work.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n").unwrap();
+    let deck = format!(
+        "nor2_1 stack at one point\n.lib \"{}\" tt\n.include \"{}\"\n.temp 27\nvpwr vpwr 0 {vdd}\nvpb vpb 0 {vdd}\nvgnd vgnd 0 0\nvnb vnb 0 0\nva a 0 {vin}\nvb b 0 0\nvy y 0 {vout}\nxdut a b vgnd vnb vpb vpwr y sky130_fd_sc_hd__nor2_1\n.control\nop\nprint v(xdut.stack)\n.endc\n.end\n",
+        su.models.display(),
+        root().join("cells/sky130_fd_sc_hd__nor2_1.spice").display()
+    );
+    std::fs::write(work.join("op.sp"), deck).unwrap();
+    let run = Command::new("ngspice").arg("-b").arg("op.sp").current_dir(&work).output().expect("ngspice is not on PATH");
+    let log = format!("{}\n{}", String::from_utf8_lossy(&run.stdout), String::from_utf8_lossy(&run.stderr));
+    assert!(run.status.success(), "ngspice -b op.sp: {}\n{log}", run.status);
+    let plain: f64 = log
+        .lines()
+        .find_map(|l| l.trim().strip_prefix("v(xdut.stack) = ").and_then(|x| x.trim().parse().ok()))
+        .unwrap_or_else(|| panic!("no v(xdut.stack) in\n{log}"));
+    std::fs::remove_dir_all(&work).unwrap();
+
+    eprintln!("nor2_1 tt_027C_1v80 stack at A = {vin} V, B = 0 V, Y = {vout} V: {project:.6} V (project), {plain:.6} V (plain .op)");
+    assert!((project - plain).abs() < 1e-3, "{project} against {plain}");
+    assert!(project > vout && project < vdd, "{project}");
 }

@@ -7,7 +7,7 @@
 use super::InputTables;
 use crate::corners::Corner;
 use crate::deck;
-use crate::ngspice::job::{Job, Measure, TEMP_NODE};
+use crate::ngspice::job::{Job, JobResult, Measure, Sweep, TEMP_NODE};
 use crate::ngspice::pool::Circuit;
 use crate::nldm::num;
 use std::collections::BTreeMap;
@@ -153,11 +153,18 @@ pub struct CheckPoint {
     pub input: String,
     /// (node, V) in the tables' axis order: the input, the stack node where there is one, the output
     pub bias: Vec<(String, f64)>,
+    /// The stack node sits at the stage's own DC value for the input and output
+    pub in_use: bool,
 }
 
 impl CheckPoint {
     pub fn label(&self) -> String {
-        self.bias.iter().map(|(n, v)| format!("{n}={v:.3}")).collect::<Vec<_>>().join(" ")
+        let text = self.bias.iter().map(|(n, v)| format!("{n}={v:.3}")).collect::<Vec<_>>().join(" ");
+        if self.in_use {
+            text + " in use"
+        } else {
+            text
+        }
     }
 
     pub fn voltages(&self) -> Vec<f64> {
@@ -184,11 +191,103 @@ pub fn check_points(stage: &StageCell, vdd: f64) -> Vec<CheckPoint> {
                     bias.push((s.clone(), cell_centre(0.5 * (vout + rail))));
                 }
                 bias.push((stage.output.clone(), vout));
-                points.push(CheckPoint { input: input.clone(), bias });
+                points.push(CheckPoint { input: input.clone(), bias, in_use: false });
             }
         }
     }
     points
+}
+
+/// Output biases of the in-use points as shares of VDD, before they are moved to a cell centre
+pub const IN_USE_OUTPUT_SHARES: [f64; 4] = [0.27, 0.53, 0.68, 0.81];
+/// How far a stack's DC value may lie outside the span from the output to the stack's rail (V)
+pub const STACK_DC_MARGIN: f64 = 0.25;
+
+/// The (input, output) biases of a stacked stage's in-use points, input outer
+pub fn in_use_biases(vdd: f64) -> Vec<(f64, f64)> {
+    let mut biases = vec![];
+    for s in BIAS_SHARES {
+        for t in IN_USE_OUTPUT_SHARES {
+            biases.push((cell_centre(s * vdd), cell_centre(t * vdd)));
+        }
+    }
+    biases
+}
+
+/// The points of a stacked stage where it sits in use: the other inputs idle and the stack node at
+/// the value `dc(input, V_in, V_out)` that the stage settles to with its stack free. A DC value that
+/// cannot be had, is not finite or lies off the span from the output to the stack's rail by more
+/// than STACK_DC_MARGIN fails. An inverter stage has none.
+pub fn in_use_points(stage: &StageCell, vdd: f64, dc: &dyn Fn(&str, f64, f64) -> Result<f64, String>) -> Result<Vec<CheckPoint>, String> {
+    let Some(stack) = &stage.stack else { return Ok(vec![]) };
+    let rail = match stage.kind.as_str() {
+        "nor2" => vdd,
+        "nand2" => 0.0,
+        other => return Err(format!("{}: a {other} stage has no stack rail", stage.subckt)),
+    };
+    let mut points = vec![];
+    for input in &stage.inputs {
+        for (vin, vout) in in_use_biases(vdd) {
+            let at = format!("{} {input}={vin:.3} {}={vout:.3}", stage.subckt, stage.output);
+            let v = dc(input, vin, vout).map_err(|e| format!("{at}: no stack DC value: {e}"))?;
+            let (lo, hi) = (vout.min(rail) - STACK_DC_MARGIN, vout.max(rail) + STACK_DC_MARGIN);
+            if !v.is_finite() {
+                return Err(format!("{at}: the stack's DC value is {v}"));
+            }
+            if v < lo || v > hi {
+                return Err(format!("{at}: the stack's DC value {v} V lies outside {lo:.3} to {hi:.3} V, the span from the output to the rail widened by {STACK_DC_MARGIN} V"));
+            }
+            let bias = vec![(input.clone(), vin), (stack.clone(), v), (stage.output.clone(), vout)];
+            points.push(CheckPoint { input: input.clone(), bias, in_use: true });
+        }
+    }
+    Ok(points)
+}
+
+/// Each input's grid points followed by its in-use points
+pub fn stage_points(stage: &StageCell, vdd: f64, dc: &dyn Fn(&str, f64, f64) -> Result<f64, String>) -> Result<Vec<CheckPoint>, String> {
+    let grid = check_points(stage, vdd);
+    let in_use = in_use_points(stage, vdd, dc)?;
+    let mut points = vec![];
+    for input in &stage.inputs {
+        points.extend(grid.iter().chain(&in_use).filter(|p| &p.input == input).cloned());
+    }
+    Ok(points)
+}
+
+/// The job that finds a stacked stage cell's stack node at each bias, on iv_circuit's "dcstack"
+/// fixture: the stage pin `input` and the output held at each (V_in, V_out) in turn by an
+/// operating point, the other inputs at `idle` and the stack free.
+pub fn stack_dc_job(id: &str, corner: &Corner, inputs: &[String], input: &str, output: &str, idle: f64, biases: &[(f64, f64)]) -> Job {
+    let node = |p: &str| p.to_ascii_lowercase();
+    let alters = inputs.iter().filter(|p| p.as_str() != input).map(|p| format!("alter v{} dc={idle:e}", node(p))).collect();
+    let sweeps = biases
+        .iter()
+        .map(|(vin, vout)| Sweep { alters: vec![format!("alter v{} dc={vin:e}", node(input)), format!("alter v{} dc={vout:e}", node(output))], analysis: "op".into() })
+        .collect();
+    Job {
+        trials: None,
+        id: id.to_string(),
+        temp: corner.temp,
+        alterparams: vec![],
+        alters,
+        analysis: "op".into(),
+        stop: None,
+        measures: vec![Measure::Vector { name: "v_stack".into(), vec: "v(x1.stack)".into(), imaginary: false }],
+        sweeps,
+    }
+}
+
+/// The stack node's value at each of a stack DC job's `count` biases
+pub fn stack_dc_values(result: &JobResult, count: usize) -> Result<Vec<f64>, String> {
+    let v = result.vectors.get("v_stack").ok_or_else(|| format!("{}: no vector v_stack in its result", result.id))?;
+    if v.len() != count {
+        return Err(format!("{}: {} stack values for {count} biases", result.id, v.len()));
+    }
+    if let Some(x) = v.iter().find(|x| !x.is_finite()) {
+        return Err(format!("{}: a stack value is {x}", result.id));
+    }
+    Ok(v.clone())
 }
 
 /// Time for the nodes to move from one point's bias to the next (s)
@@ -458,7 +557,7 @@ mod tests {
     use crate::csm::grid::Grid;
 
     fn point2() -> CheckPoint {
-        CheckPoint { input: "A".into(), bias: vec![("A".into(), 0.45), ("Y".into(), 1.45)] }
+        CheckPoint { input: "A".into(), bias: vec![("A".into(), 0.45), ("Y".into(), 1.45)], in_use: false }
     }
 
     fn values(pairs: &[(&str, f64)]) -> BTreeMap<String, f64> {
@@ -641,7 +740,7 @@ mod tests {
         }
         let job = cap_job("t", &sched, &corner());
         assert_eq!(job.measures.len(), 6 * 3 * 2);
-        let short = CheckPoint { input: "A".into(), bias: vec![("A".into(), 0.45), ("Y".into(), 0.45)] };
+        let short = CheckPoint { input: "A".into(), bias: vec![("A".into(), 0.45), ("Y".into(), 0.45)], in_use: false };
         assert!(schedule(&nor, &[short], 1.8).is_err());
         assert!(schedule(&nor, &[], 1.8).is_err());
     }
@@ -649,7 +748,7 @@ mod tests {
     #[test]
     fn matrices_come_back_from_named_window_charges() {
         let inv = inv();
-        let p = CheckPoint { input: "A".into(), bias: vec![("A".into(), 0.45), ("Y".into(), 1.45)] };
+        let p = CheckPoint { input: "A".into(), bias: vec![("A".into(), 0.45), ("Y".into(), 1.45)], in_use: false };
         let sched = schedule(&inv, &[p], 1.8).unwrap();
         let mut values = BTreeMap::new();
         // Ramping A moves 4 DV x 1.5 fF into A and 4 DV x 0.5 fF out of Y between the legs
@@ -677,5 +776,100 @@ mod tests {
         for l in ["vnode_a a 0 PWL", "vnode_b b 0 PWL", "vnode_stack x1.stack 0 PWL", "vnode_y y 0 PWL", "x1 a b vgnd vnb vpb vpwr y sky130_fd_sc_hd__nand2_2"] {
             assert!(text.contains(l), "{l}");
         }
+    }
+
+    fn stacked(kind: &str, cell: &str) -> StageCell {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        StageCell::of_kind(kind, cell, &root.join(format!("cells/{cell}.spice"))).unwrap()
+    }
+
+    // A stack halfway between the output and VDD, offset by input so that a swap shows
+    fn nor_dc(input: &str, _vin: f64, vout: f64) -> Result<f64, String> {
+        Ok(0.5 * (vout + 1.8) + if input == "A" { 0.01 } else { 0.02 })
+    }
+
+    #[test]
+    fn in_use_points_take_the_stack_from_the_dc_values() {
+        let nor = stacked("nor2", "sky130_fd_sc_hd__nor2_1");
+        let p = in_use_points(&nor, 1.8, &nor_dc).unwrap();
+        assert_eq!(p.len(), 24);
+        let mut k = 0;
+        for input in ["A", "B"] {
+            for vin in [0.45, 0.95, 1.45] {
+                for vout in [0.45, 0.95, 1.25, 1.45] {
+                    let q = &p[k];
+                    assert!(q.in_use && q.input == input, "{q:?}");
+                    assert_eq!(q.bias.iter().map(|(n, _)| n.as_str()).collect::<Vec<_>>(), [input, "stack", "Y"]);
+                    assert!((q.bias[0].1 - vin).abs() < 1e-12 && (q.bias[2].1 - vout).abs() < 1e-12, "{q:?}");
+                    assert_eq!(q.bias[1].1, nor_dc(input, vin, vout).unwrap());
+                    assert!(q.label().ends_with(" in use"), "{}", q.label());
+                    k += 1;
+                }
+            }
+        }
+        assert!(in_use_points(&inv(), 1.8, &nor_dc).unwrap().is_empty());
+        // At 1.6 V the output shares are 0.432, 0.848, 1.088 and 1.296 V
+        let outs: Vec<f64> = in_use_biases(1.6).iter().take(4).map(|b| b.1).collect();
+        assert!(outs.iter().zip([0.45, 0.85, 1.05, 1.25]).all(|(x, w)| (x - w).abs() < 1e-12), "{outs:?}");
+    }
+
+    #[test]
+    fn each_input_keeps_its_grid_points_ahead_of_its_in_use_points() {
+        let nor = stacked("nor2", "sky130_fd_sc_hd__nor2_1");
+        let p = stage_points(&nor, 1.8, &nor_dc).unwrap();
+        assert_eq!(p.len(), 42);
+        let kinds: Vec<(&str, bool)> = p.iter().map(|q| (q.input.as_str(), q.in_use)).collect();
+        let mut want = vec![];
+        for input in ["A", "B"] {
+            want.extend([(input, false); 9]);
+            want.extend([(input, true); 12]);
+        }
+        assert_eq!(kinds, want);
+        let grid = check_points(&nor, 1.8);
+        assert_eq!(p[..9], grid[..9]);
+        assert_eq!(p[21..30], grid[9..]);
+        assert_eq!(grid[0].label(), "A=0.450 stack=1.150 Y=0.450");
+        assert_eq!(stage_points(&inv(), 1.8, &nor_dc).unwrap(), check_points(&inv(), 1.8));
+    }
+
+    #[test]
+    fn a_stack_value_that_fails_or_is_off_its_span_fails_the_points() {
+        let nor = stacked("nor2", "sky130_fd_sc_hd__nor2_1");
+        let failed = |_: &str, _: f64, _: f64| -> Result<f64, String> { Err("job failed".into()) };
+        assert!(in_use_points(&nor, 1.8, &failed).unwrap_err().contains("job failed"));
+        for bad in [f64::NAN, f64::INFINITY] {
+            assert!(in_use_points(&nor, 1.8, &move |_: &str, _: f64, _: f64| Ok(bad)).is_err());
+        }
+        // A NOR stack lies from the output up to VDD: at Y = 0.45 V from 0.20 to 2.05 V
+        let at = |v: f64| move |_: &str, _: f64, vout: f64| Ok(if vout == 0.45 { v } else { 1.7 });
+        assert!(in_use_points(&nor, 1.8, &at(0.21)).is_ok() && in_use_points(&nor, 1.8, &at(2.04)).is_ok());
+        assert!(in_use_points(&nor, 1.8, &at(0.19)).unwrap_err().contains("outside"));
+        assert!(in_use_points(&nor, 1.8, &at(2.06)).unwrap_err().contains("outside"));
+        // A NAND stack lies from the output down to 0 V: at Y = 1.45 V from -0.25 to 1.70 V
+        let nand = stacked("nand2", "sky130_fd_sc_hd__nand2_2");
+        let at = |v: f64| move |_: &str, _: f64, vout: f64| Ok(if vout == 1.45 { v } else { 0.1 });
+        assert!(in_use_points(&nand, 1.8, &at(-0.24)).is_ok() && in_use_points(&nand, 1.8, &at(1.69)).is_ok());
+        assert!(in_use_points(&nand, 1.8, &at(-0.26)).is_err() && in_use_points(&nand, 1.8, &at(1.71)).is_err());
+        assert!(stage_points(&nand, 1.8, &at(1.71)).is_err());
+    }
+
+    #[test]
+    fn the_stack_dc_job_holds_each_bias_in_turn() {
+        let biases = in_use_biases(1.8);
+        let inputs = vec!["A".to_string(), "B".to_string()];
+        let job = stack_dc_job("t", &corner(), &inputs, "B", "Y", 1.8, &biases);
+        assert_eq!(job.alters, ["alter va dc=1.8e0"]);
+        assert_eq!(job.sweeps.len(), 12);
+        assert_eq!(job.sweeps[5].alters, ["alter vb dc=9.5e-1", "alter vy dc=9.5e-1"]);
+        assert!(job.sweeps.iter().all(|s| s.analysis == "op"));
+        let result = |v: Vec<f64>| JobResult { id: "t".into(), values: BTreeMap::new(), temp_reported: 27.0, analysis_seconds: 0.0, points: 0, vectors: [("v_stack".to_string(), v)].into_iter().collect(), record: None };
+        assert_eq!(stack_dc_values(&result(vec![1.0; 12]), 12).unwrap(), vec![1.0; 12]);
+        assert!(stack_dc_values(&result(vec![1.0; 11]), 12).is_err());
+        let mut nan = vec![1.0; 12];
+        nan[3] = f64::NAN;
+        assert!(stack_dc_values(&result(nan), 12).is_err());
+        let mut none = result(vec![1.0; 12]);
+        none.vectors.clear();
+        assert!(stack_dc_values(&none, 12).unwrap_err().contains("v_stack"));
     }
 }

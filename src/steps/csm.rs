@@ -138,12 +138,16 @@ fn node(pin: &str) -> String {
 }
 
 /// Fills decks/iv.sp for one stage cell: one copy for DC, or one copy a node with the AC source on
-/// that node for the capacitance matrix.
+/// that node for the capacitance matrix. "dcstack" is the free-stack copy of "iv2" that also saves
+/// the stack node's voltage.
 pub fn iv_circuit(root: &Path, models: &Path, cell: &Cell, kind: StageKind, process: &str, vdd: f64, fixture: &str) -> Result<Circuit, String> {
     let t = deck::read_template(root, "iv.sp")?;
     let inputs: Vec<String> = cell.inputs().iter().map(|p| node(p)).collect();
     let output = node(cell.outputs()[0]);
-    let with_stack = fixture != "iv2" && kind.stack().is_some();
+    if fixture == "dcstack" && kind.stack().is_none() {
+        return Err(format!("{}: a {} stage has no stack node to save", cell.name, kind.name()));
+    }
+    let with_stack = !matches!(fixture, "iv2" | "dcstack") && kind.stack().is_some();
     let mut nodes = inputs.clone();
     if with_stack {
         nodes.push("stack".into());
@@ -171,6 +175,9 @@ pub fn iv_circuit(root: &Path, models: &Path, cell: &Cell, kind: StageKind, proc
         }
     }
     v.blocks.insert("probe", probes);
+    if fixture == "dcstack" {
+        saves.push("v(x1.stack)".into());
+    }
     saves.push(TEMP_NODE.to_string());
     v.single.insert("saves", saves.join(" "));
     let text = deck::fill_blocks(&t, &v).map_err(|e| format!("decks/iv.sp: {e}"))?;

@@ -67,11 +67,19 @@ the checks run as few analyses on a model as they can.
 
 Capacitance. decks/cap.sp holds the transistor cell, or its model, with every node of the cell
 driven by a source: the signal ports, the nodes between stages and each stack node. For each stage
-and input, nine points (input and output at 0.27, 0.53 and 0.81 of VDD moved to the centre of the
-100 mV cell, the stack node between the output and its rail) run in one transient a side. At each
-point every node of the stage in turn is ramped from 25 mV below its bias to 25 mV above and back at
-0.25 V/ns, and each source's charge on the rising leg less that on the falling leg gives one column
-of the matrix, since the static currents cross the same voltages at the same rate on both legs.
+and input, nine grid points (input and output at 0.27, 0.53 and 0.81 of VDD moved to the centre of
+the 100 mV cell, the stack node halfway between the output and its rail) run in one transient a
+side, and for a NOR2 or NAND2 stage twelve points in use follow them. There the input takes the
+same three levels and the output 0.27, 0.53, 0.68 and 0.81 of VDD, moved the same way, with the
+other input idle and the stack node where the stage settles with it free. We find that value first,
+with an operating point of the stage cell alone on decks/iv.sp for each stage cell, input and
+corner, so fermata__nor2b_1's first stage takes nor2_1's values. A run that fails, or a value more
+than 0.25 V outside the span from the output to the stack's rail, fails the cell's check. Reports
+mark these points "in use", and build/char also keeps the worst entry of the grid points and of the
+points in use apart. At each point every node of the stage in turn is ramped from 25 mV below its
+bias to 25 mV above and back at 0.25 V/ns, and each source's charge on the rising leg less that on
+the falling leg gives one column of the matrix, since the static currents cross the same voltages
+at the same rate on both legs.
 Every entry of the model's matrix must hold the transistor's within 5 % or 0.1 fF.
 
 Playback. decks/playback.sp holds the transistor cell and the model side by side, each driven by
