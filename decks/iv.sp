@@ -1,6 +1,12 @@
 * fermata-check stage I-V and capacitance fixture: {{copies}} copies of {{cell}} at {{process}}, {{vdd}} V
 .lib "{{models}}" {{process}}
+*@begin include
 .include "{{netlist}}"
+*@end include
+*@begin device
+* the devices of group {{group}} alone, in place of the cell
+{{subckt}}
+*@end device
 * node bias, moved by alter
 *@begin bias
 v{{node}} bias_{{node}} 0 dc 0

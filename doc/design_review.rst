@@ -26,6 +26,8 @@ is named by its title:
   max_capacitance"
 - row d1, "Documents: say that the latch study's figures are for latches with nothing on their
   outputs"
+- row c1, "Current-source models of nor2_1 and nand2_2 miss the capacitance bound where the stack
+  node sits in use"
 
 Severity is graded on one scale:
 
@@ -627,7 +629,8 @@ the transistors on points the fit never saw").
        saturation (``fermata-check char`` of nor2_1 at tt_027C_1v80, 2026-12-20, before the
        finer axis).
      - medium
-     - The stack axis of the capacitance tables runs at 50 mV within 0.4 V of the stack's rail.
+     - The rail device's group runs at 50 mV on its gate and on the stack node, finer within 0.2 V
+       of the rail.
      - run: "Current-source model notes", Figures
    * - m5
      - A comment line in a generated model names the command that wrote it, so the key of every
@@ -1039,3 +1042,26 @@ Latch study documents
      - medium
      - Both now say so where the runs and the least rate are given.
      - - "Latch study notes", The runs and the least rate; the README's latch paragraph
+
+Capacitance where the stack sits in use
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - c1
+     - With the side input idle the stack sits on a series device's source-drain line, where
+       interpolation mixed two branches: nor2_1 missed by 2.34 times the bound.
+     - high
+     - In-use check points; capacitance by device group, each line on a grid line.
+     - - capacitance_CELL rows at every corner
+       - tests/csm_groups.rs::groups_sum_to_the_stage
+       - tests/csm_writer.rs::a_device_group_reads_the_stack_less_the_output
+       - tests/capcheck.rs::nor2_1_stack_dc_matches_a_plain_operating_point
+       - run: "Current-source model notes", Figures

@@ -2,7 +2,7 @@
 
 use fermata_check::csm::grid::Grid;
 use fermata_check::csm::xspice::load_error;
-use fermata_check::csm::{writer, CellModel, InputTables, StageModel};
+use fermata_check::csm::{writer, CellModel, Coordinate, DeviceTables, InputTables, StageModel};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -69,6 +69,7 @@ fn one_input(input: &str, output: &str, axes: Vec<Vec<f64>>, current: Grid, caps
         idle: vec![],
         per_input: vec![tables(Some(input), &[input, output], axes, vec![(output, current)], caps)],
         idle_tables: None,
+        devices: vec![],
     }
 }
 
@@ -203,6 +204,7 @@ fn nor2(step: f64) -> StageModel {
         idle: vec![("A".into(), 0.0), ("B".into(), 0.0)],
         per_input: vec![a, b],
         idle_tables: Some(none),
+        devices: vec![],
     }
 }
 
@@ -262,6 +264,7 @@ fn two_input_stage_sums_its_inputs_less_the_idle_tables() {
             tables(Some("B"), &["B", "Y"], ax2(), vec![("Y", grid(ax2(), |v| -v[1] / r1 + (v[0] - v[1]) / r2))], caps),
         ],
         idle_tables: Some(tables(None, &["Y"], vec![axis(0.05)], vec![("Y", grid(vec![axis(0.05)], |v| -v[0] / r1 - v[0] / r2))], &[&[0.5e-15]])),
+        devices: vec![],
     };
     let sp = write(&scratch, &model("syn_sum", vec![stage], &["A", "B", "VGND", "Y"]));
     let deck = format!("two inputs\n.include {}\nva a 0 1.3\nvb b 0 0.7\nrl y 0 30k\nx1 a b 0 y syn_sum__csm\n.control\nop\nprint v(y)\n.endc\n.end\n", sp.display());
@@ -356,6 +359,47 @@ fn rewriting_removes_old_tables_and_keeps_the_cell_apart() {
     assert_eq!(count(&scratch.root().join("tt_027C_1v80/syn_inv")), 5);
 }
 
+/// nor2's stage with its capacitance in one device group over (B, stack, n1) that reads the stack
+/// less n1: C_stack,stack is `below` where the stack lies under n1 and `above` where it lies over
+fn nor2_by_group(below: f64, above: f64) -> StageModel {
+    let mut stage = nor2(0.1);
+    for t in stage.per_input.iter_mut().chain(stage.idle_tables.iter_mut()) {
+        t.caps.clear();
+    }
+    let difference = vec![-2.4, -0.01, 0.01, 2.4];
+    let axes = vec![axis(0.1), difference, axis(0.1)];
+    let zero = || grid(axes.clone(), |_| 0.0);
+    let step = grid(axes.clone(), |v| if v[1] < 0.0 { below } else { above });
+    stage.devices = vec![DeviceTables {
+        label: "b_stack_n1".into(),
+        nodes: vec!["B".into(), "stack".into(), "n1".into()],
+        coordinates: vec![Coordinate::Node("B".into()), Coordinate::Difference("stack".into(), "n1".into()), Coordinate::Node("n1".into())],
+        caps: vec![vec![zero(), zero(), zero()], vec![zero(), step, zero()], vec![zero(), zero(), zero()]],
+    }];
+    stage
+}
+
+// Both inputs high, so that no channel current swamps the charge. n1 held at 1 V and the stack
+// ramped from 0.6 to 0.8 V and back: the charge is the table's below the line, which a table read
+// on V_stack alone or on V_n1 - V_stack would not give.
+#[test]
+fn a_device_group_reads_the_stack_less_the_output() {
+    let scratch = Scratch::new("group");
+    let (below, above) = (1e-15, 3e-15);
+    let sp = write(&scratch, &model("syn_nor2g", vec![nor2_by_group(below, above)], &["A", "B", "VGND", "VNB", "VPB", "VPWR", "n1"]));
+    let text = std::fs::read_to_string(&sp).unwrap();
+    assert!(text.contains("v(stack,n1)"), "{text}");
+    let deck = format!(
+        "device group\n.include {}\nvdd vpwr 0 1.8\nva a 0 1.8\nvb b 0 1.8\nvn n1 0 1\nvs s 0 pwl(0 0.6 100p 0.6 300p 0.8 400p 0.8 600p 0.6)\n\
+         x1 a b 0 0 vpwr vpwr n1 syn_nor2g__csm\nvprobe s x1.stack 0\n.tran 0.5p 650p\n\
+         .meas tran q_up integ i(vs) from=100p to=300p\n.meas tran q_down integ i(vs) from=400p to=600p\n.end\n",
+        sp.display()
+    );
+    let v = ngspice(&scratch, &deck).unwrap();
+    let c = -(v["q_up"] - v["q_down"]) / (2.0 * 0.2);
+    assert!((c - below).abs() < 0.01 * below, "{c:e} against {below:e}");
+}
+
 #[test]
 fn models_that_cannot_be_written_fail() {
     let root = std::env::temp_dir().join("fermata-csm-never-written");
@@ -372,5 +416,14 @@ fn models_that_cannot_be_written_fail() {
     let mut wrong_current = model("syn_nor2", vec![nor2(0.2)], &PORTS);
     wrong_current.stages[0].per_input[1].currents[0].0 = "B".into();
     assert!(writer::write(&wrong_current, &root, &[]).is_err());
+    let mut stray = model("syn_nor2", vec![nor2_by_group(1e-15, 2e-15)], &PORTS);
+    stray.stages[0].devices[0].nodes[2] = "Y".into();
+    assert!(writer::write(&stray, &root, &[]).unwrap_err().contains("device group"));
+    let mut short = model("syn_nor2", vec![nor2_by_group(1e-15, 2e-15)], &PORTS);
+    short.stages[0].devices[0].caps[1].pop();
+    assert!(writer::write(&short, &root, &[]).unwrap_err().contains("device group"));
+    let mut both = model("syn_nor2", vec![nor2_by_group(1e-15, 2e-15)], &PORTS);
+    both.stages[0].per_input[0].caps = nor2(0.1).per_input[0].caps.clone();
+    assert!(writer::write(&both, &root, &[]).is_err());
     assert!(!root.exists());
 }

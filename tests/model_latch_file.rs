@@ -82,6 +82,7 @@ fn gate_model() -> CellModel {
         idle: vec![("A".into(), 0.0), ("B".into(), 0.0)],
         per_input: vec![tables(Some("A"), |x| (x, 0.0)), tables(Some("B"), |x| (0.0, x))],
         idle_tables: Some(tables(None, |_| (0.0, 0.0))),
+        devices: vec![],
     };
     let ports = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"];
     CellModel { cell: GATE.into(), corner: CORNER.into(), vdd: VDD, ports: ports.iter().map(|s| s.to_string()).collect(), stages: vec![stage] }

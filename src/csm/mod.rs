@@ -1,10 +1,12 @@
 //! Current-source models. A cell's model is a chain of stage models, one a channel-connected stage.
 //! A stage model holds, for each input with the other inputs idle, the static currents into its
 //! output and stack node over the node voltages, and the small-signal capacitance matrix over the
-//! same nodes; with several inputs the currents and capacitances are summed over the inputs less
-//! the idle tables, which is exact where each device's gate is one input.
+//! same nodes; with several inputs the currents are summed over the inputs less the idle tables,
+//! which is exact where each device's gate is one input. A stage with a stack node holds its
+//! capacitance a group of devices at a time, each over the group's own terminals.
 
 pub mod capcheck;
+pub mod devices;
 pub mod grid;
 pub mod latch_model;
 pub mod stages;
@@ -24,7 +26,27 @@ pub struct InputTables {
     /// Static current into each non-input node from the stage (A), as (node, grid)
     pub currents: Vec<(String, Grid)>,
     /// C[i][j] = dQ_i/dV_j (F): the charge into the stage at nodes[i] against nodes[j]. Off the
-    /// diagonal it is negative for a plain coupling capacitor.
+    /// diagonal it is negative for a plain coupling capacitor. Empty where the stage holds its
+    /// capacitance by device groups.
+    pub caps: Vec<Vec<Grid>>,
+}
+
+/// What an axis of a device group's tables reads
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub enum Coordinate {
+    Node(String),
+    /// V(first) - V(second)
+    Difference(String, String),
+}
+
+/// The capacitance of the devices of a stage that share a gate and channel nodes. `nodes` are the
+/// group's terminals other than the rails (its gate, then the stack node and the output where it
+/// touches them), `coordinates` what each axis of `caps` reads, and `caps[i][j]` dQ_i/dV_j (F).
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct DeviceTables {
+    pub label: String,
+    pub nodes: Vec<String>,
+    pub coordinates: Vec<Coordinate>,
     pub caps: Vec<Vec<Grid>>,
 }
 
@@ -42,6 +64,9 @@ pub struct StageModel {
     pub per_input: Vec<InputTables>,
     /// All inputs idle; present with two inputs or more
     pub idle_tables: Option<InputTables>,
+    /// The capacitance by device groups, in place of the input tables' matrices
+    #[serde(default)]
+    pub devices: Vec<DeviceTables>,
 }
 
 /// The model of one cell at one corner

@@ -5,7 +5,7 @@
 //! node in fF.
 
 use super::grid::Grid;
-use super::{CellModel, InputTables, StageModel};
+use super::{CellModel, Coordinate, DeviceTables, InputTables, StageModel};
 use crate::charfile::write_atomic;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -136,7 +136,14 @@ impl Deck<'_> {
             let t = set.tables;
             for grid in t.currents.iter().map(|(_, g)| g).chain(t.caps.iter().flatten()) {
                 for (node, axis) in t.nodes.iter().zip(&grid.axes) {
-                    clamps.get(&prefix, node, axis, &mut self.lines)?;
+                    clamps.get(&prefix, &Coordinate::Node(node.clone()), axis, &mut self.lines)?;
+                }
+            }
+        }
+        for d in &stage.devices {
+            for grid in d.caps.iter().flatten() {
+                for (coordinate, axis) in d.coordinates.iter().zip(&grid.axes) {
+                    clamps.get(&prefix, coordinate, axis, &mut self.lines)?;
                 }
             }
         }
@@ -149,7 +156,7 @@ impl Deck<'_> {
                 }
                 let (_, grid) = set.tables.currents.iter().find(|(n, _)| n == node).ok_or_else(|| format!("csm writer: stage {index} {} tables have no current into {node}", set.label))?;
                 let name = format!("{prefix}_{}_i_{node}", set.label);
-                let inputs = clamps.inputs(set.tables, grid);
+                let inputs = clamps.inputs(&node_coordinates(set.tables), grid);
                 let title = format!("{} {prefix} {}\ncurrent into {node} (A) over {}", self.title, set.label, set.tables.nodes.join(" "));
                 self.table(&name, &title, grid, &inputs, &format!("%id({GROUND} {node})"), set.weight)?;
             }
@@ -160,14 +167,23 @@ impl Deck<'_> {
         for &i in &nodes {
             for &j in &nodes {
                 let mut terms = vec![];
-                for set in &sets {
+                let mut parts: Vec<(String, &Grid, Vec<Coordinate>, f64)> = vec![];
+                for set in sets.iter().filter(|_| stage.devices.is_empty()) {
                     let at = |n: &str| set.tables.nodes.iter().position(|m| m == n);
                     let (Some(a), Some(b)) = (at(i), at(j)) else { continue };
-                    let grid = &set.tables.caps[a][b];
-                    let name = format!("{prefix}_{}_c_{i}_{j}", set.label);
-                    let inputs = clamps.inputs(set.tables, grid);
-                    let title = format!("{} {prefix} {}\nC {i} {j} (F) over {}", self.title, set.label, set.tables.nodes.join(" "));
-                    self.table(&name, &title, grid, &inputs, &format!("%vd({name} {GROUND})"), 1e15 * set.weight)?;
+                    parts.push((set.label.clone(), &set.tables.caps[a][b], node_coordinates(set.tables), set.weight));
+                }
+                for d in &stage.devices {
+                    let at = |n: &str| d.nodes.iter().position(|m| m == n);
+                    let (Some(a), Some(b)) = (at(i), at(j)) else { continue };
+                    parts.push((d.label.clone(), &d.caps[a][b], d.coordinates.clone(), 1.0));
+                }
+                for (label, grid, coordinates, weight) in parts {
+                    let name = format!("{prefix}_{label}_c_{i}_{j}");
+                    let inputs = clamps.inputs(&coordinates, grid);
+                    let over: Vec<String> = coordinates.iter().map(coordinate_key).collect();
+                    let title = format!("{} {prefix} {label}\nC {i} {j} (F) over {}", self.title, over.join(" "));
+                    self.table(&name, &title, grid, &inputs, &format!("%vd({name} {GROUND})"), 1e15 * weight)?;
                     terms.push(format!("v({name},{GROUND})"));
                 }
                 if terms.is_empty() {
@@ -282,17 +298,44 @@ fn weighted(index: usize, stage: &StageModel) -> Result<Vec<Weighted<'_>>, Strin
         }
         let n = t.nodes.len();
         let grids = t.currents.iter().map(|(_, g)| g).chain(t.caps.iter().flatten());
-        if t.caps.len() != n || t.caps.iter().any(|r| r.len() != n) || grids.clone().any(|g| g.axes.len() != n) {
-            return Err(format!("csm writer: stage {index} {} tables are not {n} by {n} over {n} axes", set.label));
+        let rows = if stage.devices.is_empty() { n } else { 0 };
+        if t.caps.len() != rows || t.caps.iter().any(|r| r.len() != n) || grids.clone().any(|g| g.axes.len() != n) {
+            return Err(format!("csm writer: stage {index} {} tables are not {rows} by {rows} over {n} axes", set.label));
         }
         if let Some((node, _)) = t.currents.iter().find(|(node, _)| !t.nodes[inputs..].contains(node)) {
             return Err(format!("csm writer: stage {index} {} tables give a current into {node}", set.label));
         }
     }
+    for d in &stage.devices {
+        check_device(index, stage, d)?;
+    }
     Ok(sets)
 }
 
-/// Clamped copies of node voltages, one for each node and axis range
+/// A device group's nodes are the stage's, its coordinates read them, and its matrix is square over
+/// them with one axis a coordinate
+fn check_device(index: usize, stage: &StageModel, d: &DeviceTables) -> Result<(), String> {
+    let known = |n: &String| stage.inputs.contains(n) || stage.stack.as_ref() == Some(n) || &stage.output == n;
+    if !plain(&d.label) || d.nodes.is_empty() || !d.nodes.iter().all(known) {
+        return Err(format!("csm writer: stage {index} device group {} runs over {:?}", d.label, d.nodes));
+    }
+    let read = d.coordinates.iter().all(|c| match c {
+        Coordinate::Node(n) => known(n),
+        Coordinate::Difference(a, b) => known(a) && known(b) && a != b,
+    });
+    let n = d.nodes.len();
+    if !read || d.coordinates.len() < 2 || d.caps.len() != n || d.caps.iter().any(|r| r.len() != n) || d.caps.iter().flatten().any(|g| g.axes.len() != d.coordinates.len()) {
+        return Err(format!("csm writer: stage {index} device group {} is not {n} by {n} over its {} coordinates", d.label, d.coordinates.len()));
+    }
+    Ok(())
+}
+
+fn node_coordinates(t: &InputTables) -> Vec<Coordinate> {
+    t.nodes.iter().map(|n| Coordinate::Node(n.clone())).collect()
+}
+
+
+/// Clamped copies of node voltages and their differences, one for each coordinate and axis range
 #[derive(Default)]
 struct Clamps {
     nodes: BTreeMap<(String, u64, u64), String>,
@@ -301,19 +344,24 @@ struct Clamps {
 impl Clamps {
     /// The clamps stop 1 uV inside the axis ends, because table2D and table3D compare their input
     /// with the ends as they parsed them, and an input rounded past an end leaves the output stale.
-    fn get(&mut self, prefix: &str, node: &str, axis: &[f64], lines: &mut Vec<String>) -> Result<(), String> {
+    fn get(&mut self, prefix: &str, coordinate: &Coordinate, axis: &[f64], lines: &mut Vec<String>) -> Result<(), String> {
         let (lo, hi) = (axis[0], axis[axis.len() - 1]);
-        let key = (node.to_string(), lo.to_bits(), hi.to_bits());
+        let (label, voltage) = match coordinate {
+            Coordinate::Node(n) => (n.clone(), format!("v({n},{GROUND})")),
+            Coordinate::Difference(a, b) => (format!("{a}_{b}"), format!("v({a},{b})")),
+        };
+        let key = (coordinate_key(coordinate), lo.to_bits(), hi.to_bits());
         if self.nodes.contains_key(&key) {
             return Ok(());
         }
-        let ranges = self.nodes.keys().filter(|(n, _, _)| n == node).count();
-        let name = if ranges == 0 { format!("{prefix}_v_{node}") } else { format!("{prefix}_v_{node}_{ranges}") };
+        let ranges = self.nodes.keys().filter(|(n, _, _)| *n == key.0).count();
+        let kind = if matches!(coordinate, Coordinate::Node(_)) { "v" } else { "d" };
+        let name = if ranges == 0 { format!("{prefix}_{kind}_{label}") } else { format!("{prefix}_{kind}_{label}_{ranges}") };
         let margin = 1e-6;
         if hi - lo < 1e-3 {
-            return Err(format!("csm writer: the {node} axis spans {:e} V", hi - lo));
+            return Err(format!("csm writer: the {label} axis spans {:e} V", hi - lo));
         }
-        lines.push(format!("b{name} {name} {GROUND} V=max({:e},min({:e},v({node},{GROUND})))", lo + margin, hi - margin));
+        lines.push(format!("b{name} {name} {GROUND} V=max({:e},min({:e},{voltage}))", lo + margin, hi - margin));
         self.nodes.insert(key, name);
         Ok(())
     }
@@ -321,20 +369,22 @@ impl Clamps {
     /// The narrowest range any table gives a node
     fn range(&self, node: &str) -> Option<(f64, f64)> {
         let mut r: Option<(f64, f64)> = None;
-        for (n, lo, hi) in self.nodes.keys().filter(|(n, _, _)| n == node) {
-            let _ = n;
+        for (_, lo, hi) in self.nodes.keys().filter(|(n, _, _)| n == node) {
             let (lo, hi) = (f64::from_bits(*lo), f64::from_bits(*hi));
             r = Some(r.map_or((lo, hi), |(a, b)| (a.max(lo), b.min(hi))));
         }
         r
     }
 
-    fn inputs(&self, tables: &InputTables, grid: &Grid) -> Vec<String> {
-        tables
-            .nodes
-            .iter()
-            .zip(&grid.axes)
-            .map(|(node, axis)| self.nodes[&(node.clone(), axis[0].to_bits(), axis[axis.len() - 1].to_bits())].clone())
-            .collect()
+    fn inputs(&self, coordinates: &[Coordinate], grid: &Grid) -> Vec<String> {
+        coordinates.iter().zip(&grid.axes).map(|(c, axis)| self.nodes[&(coordinate_key(c), axis[0].to_bits(), axis[axis.len() - 1].to_bits())].clone()).collect()
+    }
+}
+
+/// A node's key is its name; a difference's holds a character no node name has
+fn coordinate_key(c: &Coordinate) -> String {
+    match c {
+        Coordinate::Node(n) => n.clone(),
+        Coordinate::Difference(a, b) => format!("{a}-{b}"),
     }
 }

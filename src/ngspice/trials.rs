@@ -22,6 +22,9 @@ pub const GAP: f64 = 200e-12;
 pub const HOLD_CONDUCTANCE: f64 = 1e-3;
 /// Trials a job runs at most
 pub const MAX_TRIALS: usize = 400;
+/// A breakpoint this long after each halt (s), where the holds switch on, so that the integrator
+/// starts again from a small step of first order
+pub const RESUME_STEP: f64 = 1e-14;
 
 /// What the trials run: requests of a pass in the state given, with every later run of the same
 /// group that follows from them, or the listed runs in order
@@ -67,6 +70,12 @@ pub enum Record {
 pub fn grid_at(origin: f64) -> Vec<f64> {
     let n = ((latch::EDGE + latch::GRID_SPAN) / latch::GRID_STEP).round() as usize;
     (0..=n).map(|k| origin + latch::RELEASE + k as f64 * latch::GRID_STEP).collect()
+}
+
+/// The breakpoints set while the run is halted at `halted_at` before a trial whose origin is
+/// `origin`: one RESUME_STEP after the halt, then the trial's grid
+pub fn resume_breakpoints(halted_at: f64, origin: f64) -> Vec<f64> {
+    std::iter::once(halted_at + RESUME_STEP).chain(grid_at(origin)).collect()
 }
 
 pub fn run(s: &Session, job: &Job, plan: &Plan) -> Result<JobResult, JobFailure> {
@@ -121,7 +130,7 @@ pub fn run(s: &Session, job: &Job, plan: &Plan) -> Result<JobResult, JobFailure>
         }
         // The first trial's grid is the deck's: breakpoints set before an analysis starts are lost.
         if trials > 1 {
-            for t in grid_at(origin) {
+            for t in resume_breakpoints(halted_at, origin) {
                 if let Err(e) = s.set_breakpoint(t) {
                     return Err(fail(format!("trial {trials}: {e}"), s));
                 }
@@ -259,5 +268,14 @@ mod tests {
         let at = grid_at(3e-9);
         assert!((at[0] - (3e-9 + latch::RELEASE)).abs() < 1e-24);
         assert!((at[at.len() - 1] - at[0] - (latch::EDGE + latch::GRID_SPAN)).abs() < 1e-22);
+    }
+
+    #[test]
+    fn a_resume_steps_in_just_after_the_halt() {
+        let (halted_at, origin) = (2.5e-9, 2.7e-9);
+        let b = resume_breakpoints(halted_at, origin);
+        assert_eq!(b[0], halted_at + 1e-14);
+        assert_eq!(b[1..], grid_at(origin)[..]);
+        assert!(b.windows(2).all(|w| w[1] > w[0]));
     }
 }

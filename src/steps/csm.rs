@@ -8,7 +8,8 @@ use crate::cells::{Cell, SUPPLY_PORTS};
 use crate::corners::Corner;
 use crate::csm::grid::Grid;
 use crate::csm::stages::{stage_refs, StageKind, StageRef};
-use crate::csm::{CellModel, InputTables, StageModel};
+use crate::csm::devices::{device_groups, line_axis, reached, DeviceGroup};
+use crate::csm::{CellModel, Coordinate, DeviceTables, InputTables, StageModel};
 use crate::deck;
 use crate::ngspice::job::{Job, Measure, Sweep, TEMP_NODE};
 use crate::ngspice::pool::{Circuit, Outcome, PoolJob};
@@ -34,10 +35,8 @@ pub const CAP_STEP: f64 = 0.1;
 /// models resolved 6 % fast at ss_n40C_1v60 (674.1 ps against 716.5 ps; 715.5 ps with its first
 /// inverter's tables at 0.05 V, plain ngspice).
 pub const CAP_INVERTER_STEP: f64 = 0.05;
-pub const CAP_STACK_STEP: f64 = 0.2;
-/// The stack node's capacitance step within CAP_RAIL_SPAN of its rail
-pub const CAP_RAIL_STEP: f64 = 0.05;
-pub const CAP_RAIL_SPAN: f64 = 0.4;
+/// The gate and node step of a device group that runs over two axes
+pub const CAP_GROUP_STEP: f64 = 0.05;
 pub const AC_FREQUENCY: f64 = 1e6;
 
 /// Points from `lo` to `hi` at most `step` apart, both ends included
@@ -137,10 +136,34 @@ fn node(pin: &str) -> String {
     pin.to_ascii_lowercase()
 }
 
+/// The admittance of every pair of `roles`: y_N_C is the current into node N of the copy whose AC
+/// source sits on node C, copies numbered from 1 in the order of `all`
+fn ac_measures(roles: &[String], all: &[String]) -> Vec<Measure> {
+    let copy = |n: &str| all.iter().position(|x| x == n).unwrap() + 1;
+    let mut measures = vec![];
+    for n in roles {
+        for c in roles {
+            measures.push(Measure::Vector { name: format!("y_{n}_{c}"), vec: format!("i(vi{}_{n})", copy(c)), imaginary: true });
+        }
+    }
+    measures
+}
+
 /// Fills decks/iv.sp for one stage cell: one copy for DC, or one copy a node with the AC source on
 /// that node for the capacitance matrix. "dcstack" is the free-stack copy of "iv2" that also saves
 /// the stack node's voltage.
 pub fn iv_circuit(root: &Path, models: &Path, cell: &Cell, kind: StageKind, process: &str, vdd: f64, fixture: &str) -> Result<Circuit, String> {
+    stage_circuit(root, models, cell, kind, process, vdd, fixture, None)
+}
+
+/// The AC fixture of one device group of a stacked stage: the stage cell's ports and nodes, with
+/// the group's devices alone inside it
+pub fn group_circuit(root: &Path, models: &Path, cell: &Cell, kind: StageKind, process: &str, vdd: f64, group: &DeviceGroup) -> Result<Circuit, String> {
+    stage_circuit(root, models, cell, kind, process, vdd, "ac", Some(group))
+}
+
+#[allow(clippy::too_many_arguments)]
+fn stage_circuit(root: &Path, models: &Path, cell: &Cell, kind: StageKind, process: &str, vdd: f64, fixture: &str, group: Option<&DeviceGroup>) -> Result<Circuit, String> {
     let t = deck::read_template(root, "iv.sp")?;
     let inputs: Vec<String> = cell.inputs().iter().map(|p| node(p)).collect();
     let output = node(cell.outputs()[0]);
@@ -164,6 +187,20 @@ pub fn iv_circuit(root: &Path, models: &Path, cell: &Cell, kind: StageKind, proc
         p.join(" ")
     };
     v.blocks.insert("copy", (1..=copies).map(|k| [("k", k.to_string()), ("ports", ports(k))].into_iter().collect()).collect());
+    match group {
+        None => {
+            v.blocks.insert("include", vec![BTreeMap::new()]);
+            v.blocks.insert("device", vec![]);
+        }
+        Some(g) => {
+            let mut pins: Vec<String> = cell.inputs().iter().map(|p| p.to_string()).collect();
+            pins.extend(SUPPLY_PORTS.iter().map(|s| s.to_string()));
+            pins.push(cell.outputs()[0].to_string());
+            let subckt = format!(".subckt {} {}\n{}\n.ends {}", cell.name, pins.join(" "), g.lines.join("\n"), cell.name);
+            v.blocks.insert("include", vec![]);
+            v.blocks.insert("device", vec![[("group", g.label.clone()), ("subckt", subckt)].into_iter().collect()]);
+        }
+    }
     let mut probes = vec![];
     let mut saves = vec![];
     for k in 1..=copies {
@@ -181,7 +218,11 @@ pub fn iv_circuit(root: &Path, models: &Path, cell: &Cell, kind: StageKind, proc
     saves.push(TEMP_NODE.to_string());
     v.single.insert("saves", saves.join(" "));
     let text = deck::fill_blocks(&t, &v).map_err(|e| format!("decks/iv.sp: {e}"))?;
-    Circuit::new(&format!("{}/{process}/{fixture}", cell.name), &text, root)
+    let name = match group {
+        None => format!("{}/{process}/{fixture}", cell.name),
+        Some(g) => format!("{}/{process}/{fixture}-{}", cell.name, g.label),
+    };
+    Circuit::new(&name, &text, root)
 }
 
 /// The jobs' raw vectors of one stage input
@@ -193,7 +234,19 @@ struct InputRuns {
     /// Axes of the current table: input, stack, output; and the two output sweeps
     iv_axes: Option<(Vec<f64>, Vec<f64>, Vec<f64>, Vec<f64>, Vec<f64>)>,
     iv: BTreeMap<usize, (Vec<f64>, Vec<f64>)>,
-    cap_axes: (Vec<f64>, Vec<f64>, Vec<f64>),
+    cap_axes: (Vec<f64>, Vec<f64>),
+    ac: BTreeMap<usize, BTreeMap<String, Vec<f64>>>,
+}
+
+/// The AC runs of one device group of a stacked stage
+struct GroupRuns {
+    group: DeviceGroup,
+    /// Matrix nodes as the stage cell names them: the gate, then the stack and output nodes
+    nodes: Vec<String>,
+    coordinates: Vec<Coordinate>,
+    axes: Vec<Vec<f64>>,
+    /// The grid point of each sweep of a job, over the axes after the gate's
+    swept: Vec<usize>,
     ac: BTreeMap<usize, BTreeMap<String, Vec<f64>>>,
 }
 
@@ -205,6 +258,7 @@ struct StageUnit {
     inputs: Vec<String>,
     output: String,
     runs: BTreeMap<String, InputRuns>,
+    groups: Vec<GroupRuns>,
     outstanding: usize,
     keys: Vec<String>,
     failures: Vec<String>,
@@ -216,6 +270,15 @@ enum Dest {
     FreeFine { unit: usize, input: String },
     Iv { unit: usize, input: String, index: usize },
     Ac { unit: usize, input: String, index: usize },
+    Group { unit: usize, group: usize, index: usize },
+}
+
+impl Dest {
+    fn unit(&self) -> usize {
+        match self {
+            Dest::Free { unit, .. } | Dest::FreeFine { unit, .. } | Dest::Iv { unit, .. } | Dest::Ac { unit, .. } | Dest::Group { unit, .. } => *unit,
+        }
+    }
 }
 
 pub struct CsmStep<'a> {
@@ -223,7 +286,9 @@ pub struct CsmStep<'a> {
     lib: &'a [Cell],
     /// Stage refs of each chosen cell
     refs: Vec<Vec<StageRef>>,
-    circuits: BTreeMap<(String, String, &'static str), Circuit>,
+    circuits: BTreeMap<(String, String, String), Circuit>,
+    /// The device groups of each stacked stage cell
+    groups: BTreeMap<String, Vec<DeviceGroup>>,
     units: Vec<StageUnit>,
     dest: Vec<Dest>,
 }
@@ -242,17 +307,28 @@ impl<'a> CsmStep<'a> {
             }
             refs.push(r);
         }
-        let mut step = CsmStep { cells: ctx.cells, lib: &su.lib.cells, refs, circuits: BTreeMap::new(), units: vec![], dest: vec![] };
+        let mut step = CsmStep { cells: ctx.cells, lib: &su.lib.cells, refs, circuits: BTreeMap::new(), groups: BTreeMap::new(), units: vec![], dest: vec![] };
         for (name, kind) in stage_cells {
             let ci = su.lib.cells.iter().position(|c| c.name == name).unwrap();
             let cell = &su.lib.cells[ci];
+            if let Some(stack) = kind.stack() {
+                let text = std::fs::read_to_string(ctx.root.join(&cell.netlist)).map_err(|e| format!("{}: {e}", cell.netlist.display()))?;
+                let inputs: Vec<String> = cell.inputs().iter().map(|p| p.to_string()).collect();
+                step.groups.insert(name.clone(), device_groups(&text, &name, &inputs, stack, cell.outputs()[0])?);
+            }
             for c in ctx.corners {
                 let vdd = su.limits.process_vdd(&c.process)?;
-                let fixtures: &[&'static str] = if kind.stack().is_some() { &["iv2", "iv3", "ac"] } else { &["iv2", "ac"] };
+                let fixtures: &[&'static str] = if kind.stack().is_some() { &["iv2", "iv3"] } else { &["iv2", "ac"] };
                 for f in fixtures {
-                    let key = (name.clone(), c.process.clone(), *f);
+                    let key = (name.clone(), c.process.clone(), f.to_string());
                     if !step.circuits.contains_key(&key) {
                         step.circuits.insert(key, iv_circuit(ctx.root, &su.models, cell, kind, &c.process, vdd, f)?);
+                    }
+                }
+                for g in step.groups.get(&name).into_iter().flatten() {
+                    let key = (name.clone(), c.process.clone(), format!("ac-{}", g.label));
+                    if !step.circuits.contains_key(&key) {
+                        step.circuits.insert(key, group_circuit(ctx.root, &su.models, cell, kind, &c.process, vdd, g)?);
                     }
                 }
                 step.units.push(StageUnit {
@@ -262,6 +338,7 @@ impl<'a> CsmStep<'a> {
                     inputs: cell.inputs().iter().map(|p| p.to_string()).collect(),
                     output: cell.outputs()[0].to_string(),
                     runs: BTreeMap::new(),
+                    groups: vec![],
                     outstanding: 0,
                     keys: vec![],
                     failures: vec![],
@@ -272,9 +349,9 @@ impl<'a> CsmStep<'a> {
         Ok(step)
     }
 
-    fn circuit(&self, ui: usize, fixture: &'static str) -> Circuit {
+    fn circuit(&self, ui: usize, fixture: &str) -> Circuit {
         let u = &self.units[ui];
-        self.circuits[&(self.lib[u.cell].name.clone(), u.corner.process.clone(), fixture)].clone()
+        self.circuits[&(self.lib[u.cell].name.clone(), u.corner.process.clone(), fixture.to_string())].clone()
     }
 
     fn idle_alters(&self, ui: usize, input: &str) -> Vec<String> {
@@ -282,10 +359,8 @@ impl<'a> CsmStep<'a> {
         u.inputs.iter().filter(|p| p.as_str() != input).map(|p| format!("alter v{} dc={:e}", node(p), u.kind.idle(u.corner.vdd))).collect()
     }
 
-    fn push(&mut self, d: Dest, job: Job, fixture: &'static str, cost: f64) -> Tagged {
-        let ui = match &d {
-            Dest::Free { unit, .. } | Dest::FreeFine { unit, .. } | Dest::Iv { unit, .. } | Dest::Ac { unit, .. } => *unit,
-        };
+    fn push(&mut self, d: Dest, job: Job, fixture: &str, cost: f64) -> Tagged {
+        let ui = d.unit();
         self.units[ui].outstanding += 1;
         let circuit = self.circuit(ui, fixture);
         self.dest.push(d);
@@ -376,53 +451,15 @@ impl<'a> CsmStep<'a> {
         Ok(jobs)
     }
 
+    /// The AC jobs of an inverter stage's input: a job an input bias, a sweep an output bias
     fn ac_jobs(&mut self, ui: usize, input: &str) -> Vec<Tagged> {
         let u = &self.units[ui];
-        let vdd = u.corner.vdd;
-        let (lo, hi) = (-MARGIN, vdd + MARGIN);
-        let stacked = u.kind.stack().is_some();
-        let vk = if stacked { union(&axis(lo, hi, CAP_STEP), &[u.kind.idle(vdd)]) } else { axis(lo, hi, CAP_INVERTER_STEP) };
-        // The series device at the rail leaves saturation within a few hundred millivolts of it,
-        // where the stack node's coupling to the input changes sharply, so the axis is finer there.
-        let vint = match u.kind.stack_rail(vdd) {
-            Some(rail) => union(&axis(lo, hi, CAP_STACK_STEP), &axis((rail - CAP_RAIL_SPAN).max(lo), (rail + CAP_RAIL_SPAN).min(hi), CAP_RAIL_STEP)),
-            None => vec![],
-        };
-        let vout = axis(lo, hi, if stacked { CAP_STEP } else { CAP_INVERTER_STEP });
-        let all: Vec<String> = {
-            let mut n: Vec<String> = u.inputs.iter().map(|p| node(p)).collect();
-            if stacked {
-                n.push("stack".into());
-            }
-            n.push(node(&u.output));
-            n
-        };
-        let copy = |n: &str| all.iter().position(|x| x == n).unwrap() + 1;
-        let mut roles = vec![node(input)];
-        if stacked {
-            roles.push("stack".into());
-        }
-        roles.push(node(&u.output));
-        let mut measures = vec![];
-        for n in &roles {
-            for c in &roles {
-                measures.push(Measure::Vector { name: format!("y_{n}_{c}"), vec: format!("i(vi{}_{n})", copy(c)), imaginary: true });
-            }
-        }
+        let (lo, hi) = (-MARGIN, u.corner.vdd + MARGIN);
+        let vk = axis(lo, hi, CAP_INVERTER_STEP);
+        let vout = axis(lo, hi, CAP_INVERTER_STEP);
         let o = node(&u.output);
-        let mut sweeps = vec![];
-        let ints: Vec<Option<f64>> = if stacked { vint.iter().map(|x| Some(*x)).collect() } else { vec![None] };
-        // The stack node runs fastest, as the grid's axes do
-        for y in &vout {
-            for s in &ints {
-                let mut alters = vec![];
-                if let Some(s) = s {
-                    alters.push(format!("alter vstack dc={s:e}"));
-                }
-                alters.push(format!("alter v{o} dc={y:e}"));
-                sweeps.push(Sweep { alters, analysis: format!("ac lin 1 {AC_FREQUENCY:e} {AC_FREQUENCY:e}") });
-            }
-        }
+        let measures = ac_measures(&[node(input), o.clone()], &[node(input), o.clone()]);
+        let sweeps: Vec<Sweep> = vout.iter().map(|y| Sweep { alters: vec![format!("alter v{o} dc={y:e}")], analysis: format!("ac lin 1 {AC_FREQUENCY:e} {AC_FREQUENCY:e}") }).collect();
         let idle = self.idle_alters(ui, input);
         let cost = sweeps.len() as f64 * 0.003;
         let mut jobs = vec![];
@@ -432,8 +469,102 @@ impl<'a> CsmStep<'a> {
             let job = self.job(ui, format!("ac/{input}/{k}"), alters, sweeps.clone(), measures.clone());
             jobs.push(self.push(Dest::Ac { unit: ui, input: input.to_string(), index: k }, job, "ac", cost));
         }
-        self.units[ui].runs.entry(input.to_string()).or_default().cap_axes = (vk, vint, vout);
+        self.units[ui].runs.entry(input.to_string()).or_default().cap_axes = (vk, vout);
         jobs
+    }
+
+    /// The AC jobs of one device group: a job a gate bias, a sweep a point of the other axes. A
+    /// group over the stack node and the output runs over their difference and the output, and its
+    /// points whose stack node lies far outside the range that no lookup reaches are not run.
+    fn group_jobs(&mut self, ui: usize, index: usize) -> Result<Vec<Tagged>, String> {
+        let u = &self.units[ui];
+        let cell = &self.lib[u.cell];
+        let vdd = u.corner.vdd;
+        let (lo, hi) = (-MARGIN, vdd + MARGIN);
+        let group = self.groups[&cell.name][index].clone();
+        let stack = u.kind.stack().ok_or("a device group of a stage without a stack")?;
+        let (nodes, coordinates) = group.nodes(stack, &u.output)?;
+        let idle = u.kind.idle(vdd);
+        let (gate_axis, mut axes, mut points) = if nodes.len() == 3 {
+            let difference = line_axis(0.0, lo - hi, hi - lo);
+            let output = axis(lo, hi, CAP_STEP);
+            let o = node(&u.output);
+            let mut points = vec![];
+            for (j, y) in output.iter().enumerate() {
+                for (i, d) in difference.iter().enumerate() {
+                    if reached(&difference, &output, i, j, lo, hi) {
+                        points.push((i + difference.len() * j, vec![format!("alter vstack dc={:e}", round_nv(y + d)), format!("alter v{o} dc={y:e}")]));
+                    }
+                }
+            }
+            (union(&axis(lo, hi, CAP_STEP), &[idle]), vec![difference, output], points)
+        } else {
+            let rail = group.channel_rail(vdd).ok_or_else(|| format!("device group {} has no rail", group.label))?;
+            let along = line_axis(rail, lo, hi);
+            let n = node(&nodes[1]);
+            let points = along.iter().enumerate().map(|(i, x)| (i, vec![format!("alter v{n} dc={x:e}")])).collect();
+            (union(&axis(lo, hi, CAP_GROUP_STEP), &[idle]), vec![along], points)
+        };
+        axes.insert(0, gate_axis.clone());
+
+        let roles: Vec<String> = nodes.iter().map(|n| node(n)).collect();
+        let mut all: Vec<String> = u.inputs.iter().map(|p| node(p)).collect();
+        all.push("stack".into());
+        all.push(node(&u.output));
+        let measures = ac_measures(&roles, &all);
+        let sweeps: Vec<Sweep> = points.iter_mut().map(|(_, alters)| Sweep { alters: std::mem::take(alters), analysis: format!("ac lin 1 {AC_FREQUENCY:e} {AC_FREQUENCY:e}") }).collect();
+        let swept: Vec<usize> = points.iter().map(|(p, _)| *p).collect();
+        let others: Vec<String> = u.inputs.iter().filter(|p| !p.eq_ignore_ascii_case(&group.gate)).map(|p| format!("alter v{} dc={idle:e}", node(p))).collect();
+        let cost = sweeps.len() as f64 * 0.003;
+        let fixture = format!("ac-{}", group.label);
+        let mut jobs = vec![];
+        for (k, x) in gate_axis.iter().enumerate() {
+            let mut alters = others.clone();
+            alters.push(format!("alter v{} dc={x:e}", node(&group.gate)));
+            let job = self.job(ui, format!("ac/{}/{k}", group.label), alters, sweeps.clone(), measures.clone());
+            jobs.push(self.push(Dest::Group { unit: ui, group: index, index: k }, job, &fixture, cost));
+        }
+        self.units[ui].groups.push(GroupRuns { group, nodes, coordinates, axes, swept, ac: BTreeMap::new() });
+        Ok(jobs)
+    }
+
+    /// The capacitance of one device group from its runs. A point that was not run takes the value
+    /// of the nearest point run along the difference axis, since no lookup reaches it.
+    fn assemble_group(&self, runs: &GroupRuns) -> Result<DeviceTables, String> {
+        let omega = 2.0 * std::f64::consts::PI * AC_FREQUENCY;
+        let shape: Vec<usize> = runs.axes.iter().map(|a| a.len()).collect();
+        let (ng, rest) = (shape[0], shape[1..].iter().product::<usize>());
+        let first = shape[1];
+        let roles: Vec<String> = runs.nodes.iter().map(|n| node(n)).collect();
+        let mut caps = vec![];
+        for n in &roles {
+            let mut row = vec![];
+            for c in &roles {
+                let name = format!("y_{n}_{c}");
+                let mut values: Vec<Option<f64>> = vec![None; ng * rest];
+                for k in 0..ng {
+                    let y = runs.ac.get(&k).and_then(|m| m.get(&name)).ok_or_else(|| format!("group {}: no AC sweep {k} of {name}", runs.group.label))?;
+                    if y.len() != runs.swept.len() {
+                        return Err(format!("group {}: AC sweep {k} of {name} holds {} points, {} expected", runs.group.label, y.len(), runs.swept.len()));
+                    }
+                    for (p, im) in runs.swept.iter().zip(y) {
+                        values[k + ng * p] = Some(-im / omega);
+                    }
+                }
+                let mut full = vec![0.0; ng * rest];
+                for k in 0..ng {
+                    for p in 0..rest {
+                        let (i, j) = (p % first, p / first);
+                        let nearest = (0..first).filter(|q| values[k + ng * (q + first * j)].is_some()).min_by(|a, b| a.abs_diff(i).cmp(&b.abs_diff(i)));
+                        let q = nearest.ok_or_else(|| format!("group {}: no point run at output index {j}", runs.group.label))?;
+                        full[k + ng * p] = values[k + ng * (q + first * j)].unwrap();
+                    }
+                }
+                row.push(Grid::new(runs.axes.clone(), full)?);
+            }
+            caps.push(row);
+        }
+        Ok(DeviceTables { label: runs.group.label.clone(), nodes: runs.nodes.clone(), coordinates: runs.coordinates.clone(), caps })
     }
 
     /// Tables of one stage unit from its runs
@@ -487,16 +618,12 @@ impl<'a> CsmStep<'a> {
                 vec![(u.output.clone(), r.free.clone().ok_or("no current table")?)]
             };
 
-            // Capacitances
-            let (vk, vint, vout) = r.cap_axes.clone();
-            let mut axes = vec![vk.clone()];
-            if stacked {
-                axes.push(vint.clone());
-            }
-            axes.push(vout.clone());
-            let per_job: usize = if stacked { vint.len() * vout.len() } else { vout.len() };
+            // Capacitances of an inverter stage; a stacked stage's are its device groups'
+            let (vk, vout) = r.cap_axes.clone();
+            let axes = vec![vk.clone(), vout.clone()];
+            let per_job = vout.len();
             let mut caps = vec![];
-            for n in &roles {
+            for n in roles.iter().filter(|_| !stacked) {
                 let mut row = vec![];
                 for c in &roles {
                     let name = format!("y_{n}_{c}");
@@ -529,7 +656,7 @@ impl<'a> CsmStep<'a> {
                 Grid::new(g.axes[1..].to_vec(), (0..rest).map(|p| g.values[a + n0 * p]).collect())
             };
             let currents = first.currents.iter().map(|(n, g)| Ok((n.clone(), slice(g)?))).collect::<Result<Vec<_>, String>>()?;
-            let caps = first.caps[1..].iter().map(|row| row[1..].iter().map(slice).collect::<Result<Vec<_>, _>>()).collect::<Result<Vec<_>, _>>()?;
+            let caps = first.caps.iter().skip(1).map(|row| row[1..].iter().map(slice).collect::<Result<Vec<_>, _>>()).collect::<Result<Vec<_>, _>>()?;
             Some(InputTables { input: None, nodes: first.nodes[1..].to_vec(), currents, caps })
         } else {
             None
@@ -542,6 +669,7 @@ impl<'a> CsmStep<'a> {
             idle: u.inputs.iter().map(|p| (p.clone(), u.kind.idle(u.corner.vdd))).collect(),
             per_input,
             idle_tables,
+            devices: u.groups.iter().map(|g| self.assemble_group(g)).collect::<Result<_, _>>()?,
         })
     }
 
@@ -645,6 +773,15 @@ impl<'a> CsmStep<'a> {
             m.output = rename(&m.output);
             m.stack = m.stack.as_deref().map(rename);
             m.idle = m.idle.iter().map(|(p, v)| (rename(p), *v)).collect();
+            for d in m.devices.iter_mut() {
+                d.nodes = d.nodes.iter().map(|p| rename(p)).collect();
+                for c in d.coordinates.iter_mut() {
+                    *c = match c {
+                        Coordinate::Node(n) => Coordinate::Node(rename(n)),
+                        Coordinate::Difference(a, b) => Coordinate::Difference(rename(a), rename(b)),
+                    };
+                }
+            }
             for t in m.per_input.iter_mut().chain(m.idle_tables.iter_mut()) {
                 t.input = t.input.as_ref().map(|p| rename(p));
                 t.nodes = t.nodes.iter().map(|p| rename(p)).collect();
@@ -681,10 +818,17 @@ impl Step for CsmStep<'_> {
     fn first_jobs(&mut self) -> Result<Vec<Tagged>, String> {
         let mut jobs = vec![];
         for ui in 0..self.units.len() {
+            let stacked = self.units[ui].kind.stack().is_some();
             for input in self.units[ui].inputs.clone() {
                 self.units[ui].runs.entry(input.clone()).or_default();
                 jobs.push(self.free_job(ui, &input)?);
-                jobs.extend(self.ac_jobs(ui, &input));
+                if !stacked {
+                    jobs.extend(self.ac_jobs(ui, &input));
+                }
+            }
+            let groups = self.groups.get(&self.lib[self.units[ui].cell].name).map_or(0, |g| g.len());
+            for g in 0..groups {
+                jobs.extend(self.group_jobs(ui, g)?);
             }
         }
         Ok(jobs)
@@ -696,10 +840,9 @@ impl Step for CsmStep<'_> {
             Dest::FreeFine { unit, input } => Dest::FreeFine { unit: *unit, input: input.clone() },
             Dest::Iv { unit, input, index } => Dest::Iv { unit: *unit, input: input.clone(), index: *index },
             Dest::Ac { unit, input, index } => Dest::Ac { unit: *unit, input: input.clone(), index: *index },
+            Dest::Group { unit, group, index } => Dest::Group { unit: *unit, group: *group, index: *index },
         };
-        let ui = match &d {
-            Dest::Free { unit, .. } | Dest::FreeFine { unit, .. } | Dest::Iv { unit, .. } | Dest::Ac { unit, .. } => *unit,
-        };
+        let ui = d.unit();
         self.units[ui].outstanding -= 1;
         let result = match out {
             Outcome::Failed(_) => {
@@ -756,6 +899,11 @@ impl Step for CsmStep<'_> {
             Dest::Ac { input, index, .. } => {
                 let (input, index) = (input.clone(), *index);
                 self.units[ui].runs.get_mut(&input).unwrap().ac.insert(index, result.vectors.clone());
+                Ok(vec![])
+            }
+            Dest::Group { group, index, .. } => {
+                let (group, index) = (*group, *index);
+                self.units[ui].groups[group].ac.insert(index, result.vectors.clone());
                 Ok(vec![])
             }
         })();

@@ -46,10 +46,12 @@ timed-path limit away, and it stands in signoff/pending with its measured error.
 Each combinational cell also gets a current-source model, build/csm/CORNER/CELL.sp, a chain of stage models (one for a
 twin, three for fermata__nor2b_1). A stage model holds the static currents into its output and its
 stack node over the node voltages, and the small-signal capacitance matrix over the same nodes,
-as XSPICE tables (doc/csm.md). Every model is checked against its transistor netlist before it is
+as XSPICE tables (doc/csm.md). A stage with a stack node holds its matrix a device group at a time,
+each over its own terminals, so that the line where a series device's source and drain exchange
+lies on a grid line. Every model is checked against its transistor netlist before it is
 kept: delay and slew on unseen slew and load points within 5 % or 2 ps, and each capacitance matrix
-entry within 5 % or 0.1 fF. A model that misses is deleted and named in the manifest with its
-measured error. Every part not built yet stands in signoff/pending.
+entry within 5 % or 0.1 fF, also where the stack node sits in use. A model that misses is deleted
+and named in the manifest with its measured error. Every part not built yet stands in signoff/pending.
 
 The three latch gates (nor2_1, nand2_2 and fermata__nor2b_1) also get the RS flip-flop paper's gate
 parameters at every corner (doc/gate.md): V_m and G from a DC transfer, G again from the model's

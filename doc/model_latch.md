@@ -69,9 +69,9 @@ are trials in one transient, and the tables are read once a job (src/ngspice/tri
 4. While the run is halted the next trial is set up: the inputs' way back to active from the
    halt, its origin 200 ps after the last trial's end, its edge times by `alter` of the two DC
    sources, the hold's end at its first edge, and its grid of breakpoints (every 0.05 ps from the
-   first edge for 25 ps, as the transistor deck's PWL) through ngSpice_SetBkpt. The run goes on
-   with `resume`. Each trial's figures are taken over its own stretch of the run, its times from
-   its origin.
+   first edge for 25 ps, as the transistor deck's PWL) through ngSpice_SetBkpt, with one more
+   breakpoint 10 fs after the halt. The run goes on with `resume`. Each trial's figures are taken
+   over its own stretch of the run, its times from its origin.
 5. After the first trial the holds take that trial's operating point.
 
 Between trials the inputs are asserted again and the hold draws every state node back to its DC
@@ -80,6 +80,12 @@ winner was (design review E4, where the stack nodes keep about 1.4 mV of the las
 2 ns without a hold). The inputs go back by a half cosine, not at once: a step of an input is an
 infinite current on its copy in the model's capacitance terms, and stopped ngspice with "Timestep
 too small" in 9 of the first 18 passes at the kit corners, most of them on their second trial.
+
+The holds switch on at the halt, so the run goes on into a changed circuit. The breakpoint just
+after the halt makes ngspice take a small first-order step there. Without it the NAND model latch at ss_125C_1v60 and ss_n40C_1v60 and the buffered
+NOR model latch at ss_125C_1v60 stopped with "Timestep too small" in a trial after a halt (`make
+signoff` of 2026-12-22 16:08 UTC, before this breakpoint), and with it all three ran (`fermata-check char`
+of those latches at ss_125C_1v60 and ss_n40C_1v60 into a scratch build, 16:22 to 16:24 UTC).
 
 The grid must be set through ngSpice_SetBkpt. An `alter` of a PWL source while the run is halted
 changes its values but sets no breakpoints: ngspice's voltage sources set their next breakpoint only
@@ -122,84 +128,76 @@ both within the method ("Current-source model notes"):
   latch's t_p slope came to 715.45 ps against 716.47 ps. An inverter stage's matrix is now taken at
   50 mV, and every latch-corner passes.
 
-On the final models the NOR and NAND latches are within 2.52 % and 2.41 % at every corner; the
-inverter grid leaves their gates' models as they were.
+On the models of device groups ("Current-source model notes", Tables) the NOR and NAND latches are
+within 3.43 % and 2.58 % at every corner ("Figures" below).
 
 ## Figures
 
-The tables below are taken from build/char/CORNER/LATCH.json of `make all
-CONFIG=signoff/fermata.toml` at commit 519fd1f (2026-12-21, 16:23 to 16:30 UTC on 8 cores). Its
-model latch jobs came from the cache: those of the buffered NOR latch from the run at commit cf85081
-(16:05 UTC, the same models and runner), those of the other two from `make signoff` at commit
-0e7fd84 (15:31 UTC). The rate error is against the transistor latch, the frequency error only where
-the transistor latch rings; oscillates, f, t_pn (the mean of both sides) and the critical input
-timing's width (CIT) are given as transistor / model. The limit is 5 % on rate and frequency.
+The tables below are taken from build/char/CORNER/LATCH.json of the `make signoff` of 2026-12-22,
+16:28 to 16:52 UTC on 8 cores, which ran every model latch job anew and ended in SIGNOFF PASS at the
+nine corners. The rate error is against the transistor latch, the frequency error only where the
+transistor latch rings; oscillates, f, t_pn (the mean of both sides) and the critical input timing's
+width (CIT) are given as transistor / model. The limit is 5 % on rate and frequency.
 
 ### fermata__srnor_1 (gate sky130_fd_sc_hd__nor2_1)
 
 | corner | tau_m transistor / model (ps) | rate error (%) | oscillates | f transistor / model (GHz) | f error (%) | t_pn transistor / model (ps) | CIT transistor / model (ps) | halvings | written |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 28.62 / 28.72 | 0.34 | no / no | - | - | 109.95 / 105.84 | 23.851 / 16.484 | 2 | yes |
-| tt_n40C_1v80 | 50.92 / 49.67 | 2.52 | no / no | - | - | 115.25 / 111.36 | 24.647 / 17.748 | 2 | yes |
-| tt_125C_1v80 | 21.24 / 20.86 | 1.79 | no / no | - | - | 105.44 / 101.06 | 23.462 / 14.938 | 2 | yes |
-| ss_n40C_1v60 | 757.68 / 759.98 | 0.30 | no / no | - | - | 202.84 / 201.92 | 37.154 / 26.319 | 2 | yes |
-| ss_027C_1v60 | 149.25 / 146.19 | 2.09 | no / no | - | - | 200.64 / 167.12 | 29.044 / 28.807 | 2 | yes |
-| ss_125C_1v60 | 50.91 / 50.28 | 1.26 | no / no | - | - | 155.01 / 149.38 | 35.660 / 25.055 | 2 | yes |
-| ff_n40C_1v95 | 16.06 / 16.08 | 0.15 | no / no | - | - | 89.64 / 86.33 | 18.644 / 12.573 | 2 | yes |
-| ff_027C_1v95 | 14.68 / 14.66 | 0.11 | no / no | - | - | 87.42 / 83.55 | 18.953 / 12.117 | 2 | yes |
-| ff_125C_1v95 | 14.56 / 14.60 | 0.30 | no / no | - | - | 88.77 / 84.42 | 20.744 / 12.267 | 2 | yes |
+| tt_027C_1v80 | 28.62 / 28.65 | 0.11 | no / no | - | - | 109.95 / 105.79 | 23.851 / 16.895 | 2 | yes |
+| tt_n40C_1v80 | 50.92 / 49.24 | 3.43 | no / no | - | - | 115.25 / 111.39 | 24.647 / 18.191 | 2 | yes |
+| tt_125C_1v80 | 21.24 / 20.83 | 1.95 | no / no | - | - | 105.44 / 100.98 | 23.462 / 15.564 | 2 | yes |
+| ss_n40C_1v60 | 757.68 / 760.36 | 0.35 | no / no | - | - | 202.84 / 201.92 | 37.154 / 26.755 | 2 | yes |
+| ss_027C_1v60 | 149.25 / 146.15 | 2.12 | no / no | - | - | 200.64 / 167.29 | 29.044 / 29.044 | 2 | yes |
+| ss_125C_1v60 | 50.91 / 50.09 | 1.63 | no / no | - | - | 155.01 / 149.33 | 35.660 / 25.261 | 2 | yes |
+| ff_n40C_1v95 | 16.06 / 15.95 | 0.68 | no / no | - | - | 89.64 / 86.41 | 18.644 / 13.316 | 2 | yes |
+| ff_027C_1v95 | 14.68 / 14.62 | 0.37 | no / no | - | - | 87.42 / 83.66 | 18.953 / 12.781 | 2 | yes |
+| ff_125C_1v95 | 14.56 / 14.60 | 0.32 | no / no | - | - | 88.77 / 84.61 | 20.744 / 12.992 | 2 | yes |
 
 ### fermata__srnand_1 (gate sky130_fd_sc_hd__nand2_2)
 
 | corner | tau_m transistor / model (ps) | rate error (%) | oscillates | f transistor / model (GHz) | f error (%) | t_pn transistor / model (ps) | CIT transistor / model (ps) | halvings | written |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 27.27 / 26.88 | 1.45 | no / no | - | - | 41.77 / 40.12 | 10.495 / 7.195 | 2 | yes |
-| tt_n40C_1v80 | 47.81 / 46.69 | 2.41 | no / no | - | - | 34.55 / 33.52 | 9.433 / 6.628 | 2 | yes |
-| tt_125C_1v80 | 21.28 / 21.46 | 0.84 | no / no | - | - | 52.45 / 50.40 | 11.969 / 6.905 | 2 | yes |
-| ss_n40C_1v60 | 748.58 / 752.06 | 0.46 | no / no | - | - | 48.73 / 48.18 | 13.874 / 11.025 | 2 | yes |
-| ss_027C_1v60 | 143.84 / 142.65 | 0.84 | no / no | - | - | 58.57 / 57.15 | 15.185 / 10.156 | 2 | yes |
-| ss_125C_1v60 | 49.12 / 48.40 | 1.48 | no / no | - | - | 72.69 / 69.88 | 16.895 / 10.240 | 2 | yes |
-| ff_n40C_1v95 | 15.38 / 15.53 | 0.91 | no / no | - | - | 26.93 / 26.06 | 7.314 / 5.014 | 2 | yes |
-| ff_027C_1v95 | 14.84 / 14.96 | 0.80 | no / no | - | - | 32.43 / 31.17 | 8.137 / 5.354 | 2 | yes |
-| ff_125C_1v95 | 15.78 / 16.02 | 1.46 | no / no | - | - | 40.69 / 38.92 | 9.589 / 6.414 | 2 | yes |
+| tt_027C_1v80 | 27.27 / 27.00 | 1.00 | no / no | - | - | 41.77 / 40.41 | 10.495 / 7.810 | 2 | yes |
+| tt_n40C_1v80 | 47.81 / 46.61 | 2.58 | no / no | - | - | 34.55 / 33.70 | 9.433 / 7.496 | 2 | yes |
+| tt_125C_1v80 | 21.28 / 21.48 | 0.93 | no / no | - | - | 52.45 / 50.37 | 11.969 / 8.409 | 2 | yes |
+| ss_n40C_1v60 | 748.58 / 753.15 | 0.61 | no / no | - | - | 48.73 / 48.02 | 13.874 / 11.677 | 2 | yes |
+| ss_027C_1v60 | 143.84 / 142.67 | 0.83 | no / no | - | - | 58.57 / 57.09 | 15.185 / 11.393 | 2 | yes |
+| ss_125C_1v60 | 49.12 / 48.45 | 1.39 | no / no | - | - | 72.69 / 69.95 | 16.895 / 11.300 | 2 | yes |
+| ff_n40C_1v95 | 15.38 / 15.62 | 1.51 | no / no | - | - | 26.93 / 26.24 | 7.314 / 5.860 | 2 | yes |
+| ff_027C_1v95 | 14.84 / 15.00 | 1.04 | no / no | - | - | 32.43 / 31.42 | 8.137 / 6.258 | 2 | yes |
+| ff_125C_1v95 | 15.78 / 16.05 | 1.65 | no / no | - | - | 40.69 / 39.36 | 9.589 / 7.020 | 2 | yes |
 
 ### fermata__srnor2b_1 (gate fermata__nor2b_1)
 
 | corner | tau_m transistor / model (ps) | rate error (%) | oscillates | f transistor / model (GHz) | f error (%) | t_pn transistor / model (ps) | CIT transistor / model (ps) | halvings | written |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 277.87 / 277.47 | 0.14 | yes / yes | 5.421 / 5.451 | 0.56 | 145.36 / 143.14 | 49.928 / 50.339 | 2 | yes |
-| tt_n40C_1v80 | 280.97 / 279.61 | 0.49 | yes / yes | 5.303 / 5.305 | 0.04 | 151.78 / 150.27 | 51.173 / 51.173 | 4 | yes |
-| tt_125C_1v80 | 282.71 / 277.84 | 1.75 | yes / yes | 5.508 / 5.497 | 0.20 | 140.16 / 137.54 | 49.115 / 49.520 | 2 | yes |
-| ss_n40C_1v60 | 716.53 / 714.38 | 0.30 | yes / yes | 3.049 / 3.059 | 0.32 | 261.89 / 261.08 | 91.654 / 91.654 | 3 | yes |
-| ss_027C_1v60 | 554.94 / 576.76 | 3.78 | yes / yes | 3.316 / 3.324 | 0.23 | 234.86 / 234.15 | 85.127 / 85.127 | 2 | yes |
-| ss_125C_1v60 | 486.83 / 487.58 | 0.15 | yes / yes | 3.589 / 3.590 | 0.03 | 210.48 / 208.86 | 78.418 / 79.064 | 2 | yes |
-| ff_n40C_1v95 | 181.22 / 181.43 | 0.12 | yes / yes | 7.238 / 7.284 | 0.63 | 113.84 / 111.95 | 36.549 / 36.850 | 2 | yes |
-| ff_027C_1v95 | 182.82 / 182.54 | 0.15 | yes / yes | 7.211 / 7.204 | 0.09 | 112.57 / 110.04 | 36.850 / 37.460 | 3 | yes |
-| ff_125C_1v95 | 186.91 / 195.07 | 4.18 | yes / yes | 6.814 / 6.833 | 0.28 | 117.14 / 114.03 | 39.676 / 40.003 | 2 | yes |
+| tt_027C_1v80 | 277.87 / 281.29 | 1.21 | yes / yes | 5.421 / 5.455 | 0.62 | 145.36 / 143.03 | 49.928 / 50.339 | 2 | yes |
+| tt_n40C_1v80 | 280.97 / 281.82 | 0.30 | yes / yes | 5.303 / 5.295 | 0.14 | 151.78 / 150.26 | 51.173 / 51.173 | 2 | yes |
+| tt_125C_1v80 | 282.71 / 270.25 | 4.61 | yes / yes | 5.508 / 5.517 | 0.16 | 140.16 / 137.40 | 49.115 / 49.520 | 3 | yes |
+| ss_n40C_1v60 | 716.53 / 717.15 | 0.09 | yes / yes | 3.049 / 3.049 | 0.00 | 261.89 / 261.15 | 91.654 / 91.654 | 2 | yes |
+| ss_027C_1v60 | 554.94 / 567.16 | 2.16 | yes / yes | 3.316 / 3.315 | 0.04 | 234.86 / 234.01 | 85.127 / 85.127 | 2 | yes |
+| ss_125C_1v60 | 486.83 / 487.25 | 0.09 | yes / yes | 3.589 / 3.584 | 0.13 | 210.48 / 208.81 | 78.418 / 78.418 | 2 | yes |
+| ff_n40C_1v95 | 181.22 / 181.20 | 0.01 | yes / yes | 7.238 / 7.229 | 0.13 | 113.84 / 112.00 | 36.549 / 36.850 | 2 | yes |
+| ff_027C_1v95 | 182.82 / 188.23 | 2.87 | yes / yes | 7.211 / 7.169 | 0.58 | 112.57 / 110.10 | 36.850 / 37.460 | 2 | yes |
+| ff_125C_1v95 | 186.91 / 194.92 | 4.11 | yes / yes | 6.814 / 6.856 | 0.62 | 117.14 / 114.15 | 39.676 / 40.003 | 2 | yes |
 
 Every model latch agrees with its transistor latch on whether it rings. The largest rate error is
-the buffered NOR latch's 4.18 % at ff_125C_1v95, and its frequency is within 0.63 % everywhere. The
-model latches' t_pn is 0.3 to 16.7 % shorter (the NOR latch at ss_027C_1v60 the most), and their
-critical input timing between 42 % narrower (the NAND latch at tt_125C_1v80) and 1.7 % wider, both
+the buffered NOR latch's 4.61 % at tt_125C_1v80, and its frequency is within 0.62 % everywhere. The
+model latches' t_pn is 0.3 to 16.6 % shorter (the NOR latch at ss_027C_1v60 the most), and their
+critical input timing between 37 % narrower (the NOR latch at ff_125C_1v95) and 1.7 % wider, both
 reported and not gated. t_pn is the latch's delay far from metastability, and the
 critical input timing is where t_p first exceeds 1.1 t_pn, so it moves with t_pn and with the bend
 of t_p near that edge. We have not looked further into either.
 
-`signoff run signoff/fermata.toml` on that build (`make verdict pending latches
-CONFIG=signoff/fermata.toml`, 16:30 to 16:50 UTC) gave SIGNOFF PASS: the model latch's two rows
-held at every corner (worst share 0.836, the buffered NOR latch at ff_125C_1v95), and its planted
-fault model-latch-feedback-a, the NOR model latch rebuilt with its feedback on A, was caught by the
-worst-share row: 1.57 to 5.54 over the nine corners, the NOR model latch 7.8 to 27.7 % off.
-
 ## Cost
 
-In the same run the model latches' 232 jobs of trials took 6327.7 s, 105.5 core-minutes against
-the part's budget of 60, which stands in signoff/pending: the NOR latch 15.0, the NAND latch 33.2
-and the buffered NOR latch 57.3. A job's time before its first time point holds the reading of the
-tables and the operating point: 198.6 s (4.6 %) of the NOR and buffered NOR latches' 4338 s, and
-1180.4 s of the NAND latch's 1990.8 s. At reltol 1e-6 the NAND model latch's operating point fails
+In the same run the model latches' 220 jobs of trials took 4230.5 s, 70.5 core-minutes against
+the part's budget of 60, which stands in signoff/pending: the NOR latch 11.1, the NAND latch 24.7
+and the buffered NOR latch 34.8. A job's time before its first time point holds the reading of the
+tables and the operating point: 148.9 s (5.4 %) of the NOR and buffered NOR latches' 2749.9 s, and
+885.1 s of the NAND latch's 1480.7 s. At reltol 1e-6 the NAND model latch's operating point fails
 gmin and source stepping and ngspice's transient operating point takes over, which is most of that.
 Reading the tables of two nor2_1 models takes about 0.85 s an analysis (two `op` of both models
 with every port driven, 1.79 s in plain ngspice). Over all jobs the time before the first time point
-is 21.8 %. Read once a run instead, the NOR latch's study at tt_027C_1v80 spent 53 % of its
+is 24.4 %. Read once a run instead, the NOR latch's study at tt_027C_1v80 spent 53 % of its
 analysis reading (above).
