@@ -28,6 +28,8 @@ is named by its title:
   outputs"
 - row c1, "Current-source models of nor2_1 and nand2_2 miss the capacitance bound where the stack
   node sits in use"
+- row p2, "min_pulse_width of fermata__srnor2b_1 at ss_027C_1v60 fails to set the latch under fast
+  edges at max_capacitance"
 
 Severity is graded on one scale:
 
@@ -1000,6 +1002,14 @@ Latch pulse widths at max_capacitance
        - src/pulse_load.rs::tests (the written figures read back, a missing or garbled one, the
          10 and 90 % limits)
        - run: "Latch cell notes", Figures
+   * - p2
+     - Searched at 1.5 ns alone, the buffered NOR latch's 1586 ps stayed unset under a 10 ps edge
+       with max_capacitance on both outputs at ss_027C_1v60.
+     - high
+     - Searched at the grid's fastest and slowest slews, the wider written; the bench runs both.
+     - - src/steps/nldm.rs::tests::the_widest_search_of_each_input_is_written
+       - src/pulse_load.rs::tests::each_input_gives_its_width_at_its_slew_and_its_arcs_ends_with_both_loads
+       - signoff spec pulse_unset_at_max_capacitance at every corner
 
 Timed paths at high fan-out
 ---------------------------

@@ -51,8 +51,8 @@ pub struct PulseWidth {
     pub high: bool,
     /// Width between the pulse's two threshold crossings (s)
     pub width: f64,
-    /// The pulse's edges' transition (s), and the load on each output (F) of the search that gave
-    /// the width
+    /// related_pin_transition, the grid's slowest slew (s), and the load on each output (F) of the
+    /// search that gave the width
     pub slew: f64,
     pub load: f64,
     /// Input threshold to related_output_pin's 90 % level under a held input at that load (s)
@@ -71,6 +71,19 @@ pub struct PulseWidth {
     pub first_load: f64,
     pub first_t_pn: f64,
     pub first_reach: Option<f64>,
+    /// Every search of the input, at the grid's slowest and fastest slews: the width written is
+    /// the widest
+    #[serde(default)]
+    pub searches: Vec<PulseSearchWidth>,
+}
+
+/// One min_pulse_width search's slew, the load of its width, t_pn there and the width (s, F)
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct PulseSearchWidth {
+    pub slew: f64,
+    pub load: f64,
+    pub t_pn: f64,
+    pub width: f64,
 }
 
 /// An arc measured but left out of the written library, with its measured error

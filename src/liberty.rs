@@ -1235,6 +1235,7 @@ mod tests {
                 first_load: 5e-16,
                 first_t_pn: 60e-12,
                 first_reach: Some(50e-12),
+                searches: vec![],
             });
         }
         ch

@@ -2,9 +2,11 @@
 //! latch input's min_pulse_width at any load up to its outputs' max_capacitance, so a pulse of the
 //! written width, built as the library defines it (two superposed edges of its
 //! normalized_driver_waveform at the written related_pin_transition, the second inverted and
-//! delayed by the width), must set the latch with max_capacitance on both outputs. The pulse runs
-//! on the pin-capacitance fixture (decks/pincap.sp) from the state the other input leaves; a held
-//! input first gives t_pn at that load, and the pulse then runs 20 t_pn past its end.
+//! delayed by the width), must set the latch with max_capacitance on both outputs. STA applies a
+//! one-point table at every transition, so each width also runs at the fastest and slowest slews of
+//! the input's own arcs. The pulse runs on the pin-capacitance fixture (decks/pincap.sp) from the
+//! state the other input leaves; a held input first gives t_pn at that load, and the pulse then
+//! runs 20 t_pn past its end.
 
 use crate::cells::{self, ArcSpec, Cell};
 use crate::corners::Corner;
@@ -92,11 +94,41 @@ pub fn written_pulses(lib: &LibGroup, h: &KitHeader, cell: &Cell) -> Result<Opti
         if slews.len() != widths.len() {
             return Err(format!("{what}: {} values on {} points of index_1", widths.len(), slews.len()));
         }
-        for (s, w) in slews.iter().zip(&widths) {
+        let mut points: Vec<(f64, f64)> = slews.iter().zip(&widths).map(|(s, w)| (*s, *w)).collect();
+
+        // The arcs' slews outside the table take the width of its nearest end
+        let (fastest, slowest) = arc_slews(g, p, &what)?;
+        let (first, last) = (points[0].1, points[points.len() - 1].1);
+        for (slew, width) in [(fastest, first), (slowest, last)] {
+            if !points.iter().any(|(s, _)| (s - slew).abs() <= 1e-9 * slew) {
+                points.push((slew, width));
+            }
+        }
+        for (s, w) in points {
             out.push(WrittenPulse { cell: cell.name.clone(), pin: p.to_string(), related_output_pin: output.to_string(), high, slew: s * tu, width: w * tu, loads: loads.clone() });
         }
     }
     Ok(Some(out))
+}
+
+/// The least and greatest index_1 of the delay and transition tables of the arcs from `pin`, in
+/// the library's time unit. A pin with no such table fails.
+fn arc_slews(cell: &LibGroup, pin: &str, what: &str) -> Result<(f64, f64), String> {
+    let mut slews: Vec<f64> = vec![];
+    for o in cell.groups("pin") {
+        for t in o.groups("timing") {
+            if t.simple("related_pin").map_err(|e| format!("{what}: {e}"))? != Some(pin) || t.simple("timing_type").ok().flatten() == Some("min_pulse_width") {
+                continue;
+            }
+            for table in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"] {
+                for g in t.groups(table) {
+                    slews.extend(positive(what, kit::index_attr(g, "index_1", what)?)?);
+                }
+            }
+        }
+    }
+    let least = slews.iter().copied().reduce(f64::min).ok_or_else(|| format!("{what}: no delay or transition table of an arc from {pin}"))?;
+    Ok((least, slews.iter().copied().fold(least, f64::max)))
 }
 
 /// One pulse's outcome: t_pn at the load (s), and the share of the swing the set output ends at
@@ -172,7 +204,7 @@ pub fn rows(results: &[PulseAtLoad], absent: &[String]) -> String {
         ));
     }
     for r in results {
-        out.push_str(&format!("pulse_end_share_{}_{} = {:.6}\n", r.pulse.cell, r.pulse.pin, r.end_share));
+        out.push_str(&format!("pulse_end_share_{}_{}_{:.0}ps = {:.6}\n", r.pulse.cell, r.pulse.pin, r.pulse.slew * 1e12, r.end_share));
     }
     out.push_str(&format!("pulse_unset_at_max_capacitance = {}\n", results.iter().filter(|r| !r.sets).count()));
     out
@@ -225,10 +257,13 @@ mod tests {
                 "pin (\"{p}\") {{ direction : \"input\"; timing () {{ related_output_pin : \"{out}\"; related_pin : \"{p}\"; timing_type : \"min_pulse_width\"; rise_constraint (\"mpw_1\") {{ index_1 (\"1.5\"); values (\"{width}\"); }} }} }}\n"
             )
         };
+        let arc = |p: &str, slews: &str| format!("timing () {{ related_pin : \"{p}\"; timing_type : \"preset\"; cell_rise (\"del\") {{ index_1 (\"{slews}\"); values (\"1\"); }} }}");
         let text = format!(
-            "library (x) {{\ncell (\"fermata__srnor_1\") {{\n{}{}pin (\"Q\") {{ direction : \"output\"; max_capacitance : 0.08607; }}\npin (\"QN\") {{ direction : \"output\"; max_capacitance : 0.05; }}\n}}\n}}\n",
+            "library (x) {{\ncell (\"fermata__srnor_1\") {{\n{}{}pin (\"Q\") {{ direction : \"output\"; max_capacitance : 0.08607; {} }}\npin (\"QN\") {{ direction : \"output\"; max_capacitance : 0.05; {} }}\n}}\n}}\n",
             pin("S", "Q", "1.494"),
-            pin("R", "QN", "1.5")
+            pin("R", "QN", "1.5"),
+            arc("S", "0.01, 0.5, 1.5"),
+            arc("R", "0.3, 2.0, 0.02")
         );
         edit(text)
     }
@@ -237,14 +272,18 @@ mod tests {
         written_pulses(&parse_library(text)?, &header(), &srnor())
     }
 
+    // S's arcs end at its written 1.5 ns, R's run past it on both sides
     #[test]
-    fn each_input_gives_its_width_slew_and_both_loads() {
+    fn each_input_gives_its_width_at_its_slew_and_its_arcs_ends_with_both_loads() {
         let ps = read(&library(|t| t)).unwrap().unwrap();
-        assert_eq!(ps.len(), 2);
+        let slews = |pin: &str| ps.iter().filter(|p| p.pin == pin).map(|p| (p.slew * 1e12).round()).collect::<Vec<_>>();
+        assert_eq!(slews("S"), [1500.0, 10.0]);
+        assert_eq!(slews("R"), [1500.0, 20.0, 2000.0]);
         let s = &ps.iter().find(|p| p.pin == "S").unwrap();
         assert_eq!((s.related_output_pin.as_str(), s.high), ("Q", true));
         assert!((s.width - 1.494e-9).abs() < 1e-18 && (s.slew - 1.5e-9).abs() < 1e-18, "{s:?}");
         assert!((s.loads["Q"] - 86.07e-15).abs() < 1e-21 && (s.loads["QN"] - 50e-15).abs() < 1e-21, "{s:?}");
+        assert!(ps.iter().filter(|p| p.pin == "S").all(|p| (p.width - 1.494e-9).abs() < 1e-18));
         let r = &ps.iter().find(|p| p.pin == "R").unwrap();
         assert!((r.width - 1.5e-9).abs() < 1e-18 && r.related_output_pin == "QN");
     }
@@ -256,7 +295,9 @@ mod tests {
 
     #[test]
     fn a_missing_or_garbled_figure_fails() {
-        let cases: [(&str, &str, &str); 7] = [
+        let cases: [(&str, &str, &str); 9] = [
+            ("related_pin : \"R\"; timing_type : \"preset\";", "related_pin : \"B\"; timing_type : \"preset\";", "no delay or transition table of an arc from R"),
+            ("index_1 (\"0.3, 2.0, 0.02\")", "index_1 (\"0.3, -2.0, 0.02\")", "not positive"),
             ("max_capacitance : 0.05;", "", "pin QN: no max_capacitance"),
             ("max_capacitance : 0.05;", "max_capacitance : x;", "'x' is not a number"),
             ("values (\"1.5\")", "values (\"0\")", "not positive"),
@@ -278,11 +319,12 @@ mod tests {
     fn rows_count_the_pulses_that_leave_the_latch_unset() {
         let p = read(&library(|t| t)).unwrap().unwrap();
         let at = |k: usize, share: f64| PulseAtLoad { pulse: p[k].clone(), t_pn: 300e-12, end_share: share, sets: pulse_sets(share).unwrap() };
-        let text = rows(&[at(0, 0.0), at(1, 1.0)], &["fermata__srnand_1".into()]);
+        let text = rows(&[at(0, 0.0), at(1, 1.0), at(2, 1.0)], &["fermata__srnand_1".into()]);
         assert!(text.contains("pulse_unset_at_max_capacitance = 1\n"), "{text}");
+        assert!(text.contains("pulse_end_share_fermata__srnor_1_S_1500ps = 0.000000\n") && text.contains("pulse_end_share_fermata__srnor_1_S_10ps = 1.000000\n"), "{text}");
         assert!(text.contains("fermata__srnand_1: not in the written library"), "{text}");
         assert!(text.contains("stays unset") && text.contains("Q 86.07 fF and QN 50.00 fF"), "{text}");
-        let text = rows(&[at(0, 1.0), at(1, 0.95)], &[]);
+        let text = rows(&[at(0, 1.0), at(2, 0.95)], &[]);
         assert!(text.contains("pulse_unset_at_max_capacitance = 0\n"), "{text}");
     }
 }

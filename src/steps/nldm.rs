@@ -4,12 +4,12 @@
 
 use super::{failure_text, Ctx, Step, Tagged};
 use crate::cells::{self, ArcSpec, Cell};
-use crate::charfile::{ArcLeftOut, ArcTables, CellChar, LeftOut, PinCap, PulseWidth, RunInfo};
+use crate::charfile::{ArcLeftOut, ArcTables, CellChar, LeftOut, PinCap, PulseSearchWidth, PulseWidth, RunInfo};
 use crate::corners::{Corner, Limits};
 use crate::kit::{self, KitHeader};
 use crate::lef;
 use crate::ngspice::pool::{Circuit, Outcome, PoolJob};
-use crate::nldm::{self, ArcGrid, InEdge, Levels, PinPoints, PulseLoad, PulseLoads, PulseLoadsStep, PulseRun, COPIES, PULSE_SHORT_SHARE};
+use crate::nldm::{self, pulse_sets, ArcGrid, InEdge, Levels, PinPoints, PulseLoad, PulseLoads, PulseLoadsStep, PulseRun, COPIES, PULSE_SHORT_SHARE};
 use std::collections::BTreeMap;
 
 /// One (cell, corner) through the run
@@ -22,8 +22,8 @@ pub struct Unit {
     pin_at: (f64, f64),
     spread_slews: Vec<f64>,
     spread_loads: Vec<f64>,
-    /// A latch input's min_pulse_width search
-    pulses: BTreeMap<String, Pulse>,
+    /// A latch input's min_pulse_width searches, at the grid's slowest and fastest slews
+    pulses: BTreeMap<(String, PulseSlew), Pulse>,
     keys: Vec<String>,
     pub failures: Vec<String>,
     /// Measured figures that leave the cell out
@@ -36,10 +36,19 @@ struct Pulse {
     result: Option<PulseWidth>,
 }
 
+/// The end of the grid's slews a min_pulse_width search runs at. STA applies the width at every
+/// transition, and the slowest edge is not always the worst: behind the buffered NOR latch's
+/// inverters a fast edge needs the wider pulse under a heavy load.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum PulseSlew {
+    Slowest,
+    Fastest,
+}
+
 enum Dest {
     Arc { unit: usize, arc: usize, e: InEdge, slew: f64, related: f64, loads: Vec<f64> },
     Pin { unit: usize, pin: String, e: InEdge, slew: f64, load: f64 },
-    Pulse { unit: usize, pin: String, at: PulseLoad, run: PulseRun },
+    Pulse { unit: usize, pin: (String, PulseSlew), at: PulseLoad, run: PulseRun },
 }
 
 pub struct NldmStep<'a> {
@@ -113,9 +122,10 @@ impl<'a> NldmStep<'a> {
                     _ => ArcGrid::new(sp.clone(), slews.clone(), loads.clone()),
                 };
                 let pulses = if cell.latch.is_some() {
+                    let ends = [(PulseSlew::Slowest, slews[slews.len() - 1]), (PulseSlew::Fastest, slews[0])];
                     cell.inputs()
                         .iter()
-                        .map(|p| (p.to_string(), Pulse { search: PulseLoads::new(slews[slews.len() - 1], loads[0], loads[loads.len() - 1]), result: None }))
+                        .flat_map(|p| ends.map(|(end, slew)| ((p.to_string(), end), Pulse { search: PulseLoads::new(slew, loads[0], loads[loads.len() - 1]), result: None })))
                         .collect()
                 } else {
                     BTreeMap::new()
@@ -174,10 +184,11 @@ impl<'a> NldmStep<'a> {
         Ok(jobs)
     }
 
-    fn pulse_job(&mut self, ui: usize, pin: &str, at: PulseLoad, run: PulseRun) -> Result<Tagged, String> {
+    fn pulse_job(&mut self, ui: usize, key: &(String, PulseSlew), at: PulseLoad, run: PulseRun) -> Result<Tagged, String> {
         let u = &self.units[ui];
         let cell = self.cells[u.cell];
-        let p = u.pulses[pin].search.search(at);
+        let pin = key.0.as_str();
+        let p = u.pulses[key].search.search(at);
         let lv = Levels { vdd: u.corner.vdd, h: self.header };
         let what = match run {
             PulseRun::Held => "held".to_string(),
@@ -188,25 +199,26 @@ impl<'a> NldmStep<'a> {
         let job = nldm::pulse_job(id, cell, pin, run, p.slew, p.load, &u.corner, &lv, &self.arc_specs[u.cell])?;
         let pc = &self.circuits[&(cell.name.clone(), u.corner.process.clone(), "pincap")];
         let cost = nldm::JOB_SECONDS_PER_DEVICE * self.devices[u.cell] as f64 / COPIES as f64;
-        self.dest.push(Dest::Pulse { unit: ui, pin: pin.to_string(), at, run });
+        self.dest.push(Dest::Pulse { unit: ui, pin: key.clone(), at, run });
         Ok((PoolJob { circuit: pc.clone(), job, cost }, (self.dest.len() - 1) as u64))
     }
 
     /// The next pulse jobs of a search after one outcome
-    fn pulse_next(&mut self, ui: usize, pin: &str, at: PulseLoad, run: PulseRun, values: &BTreeMap<String, f64>) -> Result<Vec<(PulseLoad, PulseRun)>, String> {
+    fn pulse_next(&mut self, ui: usize, key: &(String, PulseSlew), at: PulseLoad, run: PulseRun, values: &BTreeMap<String, f64>) -> Result<Vec<(PulseLoad, PulseRun)>, String> {
         let cell = self.cells[self.units[ui].cell];
         let vdd = self.units[ui].corner.vdd;
-        let slew = self.units[ui].pulses[pin].search.largest.slew;
+        let pin = key.0.as_str();
+        let slew = self.units[ui].pulses[key].search.largest.slew;
         let end = nldm::edge_params(self.header, slew)?.1;
         let spec = self.arc_specs[self.units[ui].cell].iter().find(|a| a.related_pin == pin).ok_or("no arc")?;
         let reference = nldm::pulse_reference(cell, self.header, slew, nldm::arc_edges(spec)[0])?;
         let last = *values.get("last").ok_or("no last value in its result")?;
         let reached = values.get("reach").map(|t| t - reference);
         let before = reference - nldm::edge_start(cell);
-        let p = self.units[ui].pulses.get_mut(pin).unwrap();
+        let p = self.units[ui].pulses.get_mut(key).unwrap();
         match p.search.next(at, run, reached, last / vdd, before, end)? {
             PulseLoadsStep::Run(next) => Ok(next),
-            PulseLoadsStep::Done { at, short_sets } => {
+            PulseLoadsStep::Done { at, .. } => {
                 let (l, f) = (&p.search.largest, &p.search.first);
                 let chosen = p.search.search(at);
                 let (width, short) = (chosen.width.ok_or("no width")?, chosen.short_width.ok_or("no short pulse")?);
@@ -227,12 +239,9 @@ impl<'a> NldmStep<'a> {
                     first_load: f.load,
                     first_t_pn: f.t_pn.ok_or("no t_pn at the first load")?,
                     first_reach: p.search.trial.ok_or("the largest load's width was not tried at the first load")?,
+                    searches: vec![],
                 };
                 p.result = Some(result);
-                if short_sets {
-                    let msg = format!("min_pulse_width of {pin}: a pulse of {:.1} ps, {PULSE_SHORT_SHARE} times {:.0} ps, still sets the latch with {:.2} fF on both outputs", short * 1e12, width * 1e12, chosen.load * 1e15);
-                    self.units[ui].misses.push(msg);
-                }
                 Ok(vec![])
             }
         }
@@ -247,9 +256,9 @@ impl<'a> NldmStep<'a> {
             for g in u.arcs.iter().filter(|g| !g.done && u.failures.is_empty()) {
                 failures.push(format!("{} at {}: arc {}-{} ended with its grid unfinished", cell.name, u.corner.name, g.spec.related_pin, g.spec.output));
             }
-            for (pin, p) in u.pulses.iter().filter(|(_, p)| p.result.is_none() && u.failures.is_empty() && u.misses.is_empty()) {
+            for ((pin, end), p) in u.pulses.iter().filter(|(_, p)| p.result.is_none() && u.failures.is_empty() && u.misses.is_empty()) {
                 let steps = (p.search.largest.steps, p.search.first.steps);
-                failures.push(format!("{} at {}: the min_pulse_width search of {pin} ended unfinished after {} steps at the largest load and {} at the first", cell.name, u.corner.name, steps.0, steps.1));
+                failures.push(format!("{} at {}: the min_pulse_width search of {pin} at the {end:?} slew ended unfinished after {} steps at the largest load and {} at the first", cell.name, u.corner.name, steps.0, steps.1));
             }
             if !failures.is_empty() {
                 failed.extend(failures.iter().cloned());
@@ -276,7 +285,14 @@ impl<'a> NldmStep<'a> {
                     )
                 })
                 .collect();
-            let misses: Vec<String> = misses.into_iter().chain(u.misses.iter().cloned()).collect();
+            let mut misses: Vec<String> = misses.into_iter().chain(u.misses.iter().cloned()).collect();
+            if failures.is_empty() {
+                for p in widest(&u.pulses)? {
+                    if pulse_sets(p.short_end_share)? {
+                        misses.push(format!("min_pulse_width of {}: a pulse of {:.1} ps, {PULSE_SHORT_SHARE} times {:.0} ps, still sets the latch with {:.2} fF on both outputs", p.related_pin, p.short_width * 1e12, p.width * 1e12, p.load * 1e15));
+                    }
+                }
+            }
             if !misses.is_empty() {
                 out.push((u.cell, u.corner.clone(), Written::LeftOut(LeftOut { cell: cell.name.clone(), reason: misses.join("; ") })));
                 continue;
@@ -320,10 +336,10 @@ impl Step for NldmStep<'_> {
             for ai in 0..self.units[ui].arcs.len() {
                 batch.extend(self.arc_jobs(ui, ai)?);
             }
-            let pulse_pins: Vec<String> = self.units[ui].pulses.keys().cloned().collect();
-            for pin in pulse_pins {
-                for (at, run) in self.units[ui].pulses[&pin].search.start() {
-                    batch.push(self.pulse_job(ui, &pin, at, run)?);
+            let pulse_keys: Vec<(String, PulseSlew)> = self.units[ui].pulses.keys().cloned().collect();
+            for key in pulse_keys {
+                for (at, run) in self.units[ui].pulses[&key].search.start() {
+                    batch.push(self.pulse_job(ui, &key, at, run)?);
                 }
             }
             let u = &self.units[ui];
@@ -503,7 +519,7 @@ fn cell_char(cell: &Cell, u: &Unit, run: &RunInfo, path_limit_pct: Option<f64>) 
             index_3: if g.three_axis { g.related.clone() } else { vec![] },
         });
     }
-    let pulse_widths = u.pulses.iter().map(|(pin, p)| p.result.clone().ok_or_else(|| format!("{}: no min_pulse_width of {pin}", cell.name))).collect::<Result<Vec<_>, _>>()?;
+    let pulse_widths = widest(&u.pulses).map_err(|e| format!("{}: {e}", cell.name))?;
     let mut keys = u.keys.clone();
     keys.sort();
     keys.dedup();
@@ -524,6 +540,33 @@ fn cell_char(cell: &Cell, u: &Unit, run: &RunInfo, path_limit_pct: Option<f64>) 
         latch: None,
         model_latch: None,
     })
+}
+
+/// Each input's width from its searches at both ends of the slews: the widest, with every search's
+/// slew and width beside it. It is written at the slowest slew, as the one point of a table that
+/// STA applies at every transition, since signoff holds the written width to the cell's own at
+/// that point and a width that a fast edge needs at max_capacitance lies far over it there.
+fn widest(pulses: &BTreeMap<(String, PulseSlew), Pulse>) -> Result<Vec<PulseWidth>, String> {
+    let mut out: Vec<PulseWidth> = vec![];
+    for ((pin, end), p) in pulses {
+        let r = p.result.clone().ok_or_else(|| format!("no min_pulse_width of {pin} at the {end:?} slew"))?;
+        let search = PulseSearchWidth { slew: r.slew, load: r.load, t_pn: r.t_pn, width: r.width };
+        match out.iter_mut().find(|w| w.related_pin == *pin) {
+            Some(w) => {
+                let mut searches = std::mem::take(&mut w.searches);
+                searches.push(search);
+                if r.width > w.width {
+                    *w = r;
+                }
+                w.searches = searches;
+            }
+            None => out.push(PulseWidth { searches: vec![search], ..r }),
+        }
+    }
+    for w in out.iter_mut() {
+        w.slew = w.searches.iter().map(|x| x.slew).fold(w.slew, f64::max);
+    }
+    Ok(out)
 }
 
 /// The screen of a three-axis arc before its grid: its fastest slew and lightest load at zero and
@@ -603,6 +646,53 @@ pub fn opensta_miss(g: &ArcGrid, limit_pct: f64) -> Result<Option<String>, Strin
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn searched(pin: &str, slew: f64, width: f64) -> Pulse {
+        let mut search = PulseLoads::new(slew, 1e-15, 1e-13);
+        search.largest.width = Some(width);
+        let result = PulseWidth {
+            related_pin: pin.into(),
+            related_output_pin: "Q".into(),
+            high: true,
+            width,
+            slew,
+            load: 1e-13,
+            t_pn: 300e-12,
+            bisection_steps: 10,
+            short_width: 0.7 * width,
+            short_end_share: 0.0,
+            largest_load: 1e-13,
+            largest_t_pn: 300e-12,
+            largest_width: width,
+            first_load: 1e-15,
+            first_t_pn: 200e-12,
+            first_reach: Some(250e-12),
+            searches: vec![],
+        };
+        Pulse { search, result: Some(result) }
+    }
+
+    // The fast edge's width wider on S, the slow edge's on R
+    #[test]
+    fn the_widest_search_of_each_input_is_written() {
+        let mut pulses = BTreeMap::new();
+        pulses.insert(("S".to_string(), PulseSlew::Slowest), searched("S", 1.5e-9, 1586e-12));
+        pulses.insert(("S".to_string(), PulseSlew::Fastest), searched("S", 1e-11, 1689e-12));
+        pulses.insert(("R".to_string(), PulseSlew::Slowest), searched("R", 1.5e-9, 1610e-12));
+        pulses.insert(("R".to_string(), PulseSlew::Fastest), searched("R", 1e-11, 1607e-12));
+        let w = widest(&pulses).unwrap();
+        let s = w.iter().find(|p| p.related_pin == "S").unwrap();
+        assert_eq!((s.width, s.slew), (1689e-12, 1.5e-9));
+        let r = w.iter().find(|p| p.related_pin == "R").unwrap();
+        assert_eq!((r.width, r.slew), (1610e-12, 1.5e-9));
+        for p in &w {
+            let mut slews: Vec<f64> = p.searches.iter().map(|x| x.slew).collect();
+            slews.sort_by(f64::total_cmp);
+            assert_eq!(slews, [1e-11, 1.5e-9], "{p:?}");
+        }
+        pulses.get_mut(&("R".to_string(), PulseSlew::Fastest)).unwrap().result = None;
+        assert!(widest(&pulses).unwrap_err().contains("R at the Fastest slew"));
+    }
 
     fn s_to_q() -> ArcGrid {
         let lib = crate::cells::load_library(std::path::Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap();

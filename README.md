@@ -37,8 +37,10 @@ are driven by such edges ("NLDM method notes", Driver waveform).
 A latch gets its latch group, preset and clear arcs from each input to each output on the
 input's asserting edge, min_pulse_width on each input, pin capacitances and max_capacitance and
 max_transition as the gates do ("Latch cell notes"). STA applies a min_pulse_width at any load up
-to max_capacitance, so the width is searched with the largest load on both outputs and tried at
-the first, and signoff's pulse-load bench runs each written width again at max_capacitance. An arc through both gates (S to Q of
+to max_capacitance and at any transition, so the width is searched with the largest load on both
+outputs and tried at the first, at the grid's slowest and fastest slews, and the widest is
+written. signoff's pulse-load bench runs each written width again at max_capacitance, at both ends
+of the input's slews. An arc through both gates (S to Q of
 fermata__srnor_1) carries the other output's load inside it, which OpenSTA 3.1.0 does not look up,
 so such an arc is left out of the written cell where OpenSTA would time it more than the
 timed-path limit away, and it stands in signoff/pending with its measured error.

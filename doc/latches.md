@@ -68,8 +68,14 @@ latches more slowly as their load grows, and the width is found with the grid's 
 written max_capacitance) on both outputs.
 
 The width on each input is the least at which the output that the pulse sets (Q for the preset
-input, QN for the clear input) reaches 90 % of the supply within 1.1 t_pn, at the grid's slowest
-slew. t_pn is the time from the held edge's threshold crossing to that 90 % level at the same
+input, QN for the clear input) reaches 90 % of the supply within 1.1 t_pn. It is searched at the
+grid's slowest slew and again at its fastest, because STA applies the one-point table at every
+transition and the slowest edge is not always the worst. With a slow edge the pulse's trailing edge
+keeps the input past the NOR2's threshold for longer than the width, so behind the buffered NOR
+latch's inverters a fast edge needs the wider pulse under a heavy load. The wider of the two
+searches is written at the slowest slew, the table's one index_1 point. signoff holds a written
+width within a factor of the cell's own at its point, measured with light loads, and at the fastest
+slew the width that a fast edge needs at max_capacitance lies past that factor. t_pn is the time from the held edge's threshold crossing to that 90 % level at the same
 load. A pulse is two edges of the driver waveform, the second inverted and delayed by the width,
 added by a second source in series with the input's own (decks/pincap.sp), so that a pulse shorter
 than its edges stays below the rail. We bisect between zero and a width whose second edge starts
@@ -89,7 +95,9 @@ a fall_constraint for a low one, with related_output_pin.
 The pulse-load bench (`fermata-check bench pulse-load`, run by signoff at every corner) reads the
 written width, related_pin_transition and max_capacitance back from the merged library. It builds
 the pulse from the library's own driver waveform and runs it on signoff's netlist, with each output
-at its max_capacitance, for 20 t_pn past its end. The row pulse_unset_at_max_capacitance (at most
+at its max_capacitance, for 20 t_pn past its end. Each width runs at its related_pin_transition and
+at the fastest and slowest slews of the input's own arcs, a slew outside the table taking the width
+of its nearest end. The row pulse_unset_at_max_capacitance (at most
 0) counts the inputs whose latch stays unset.
 
 ## Figures
@@ -111,23 +119,28 @@ load is most of such an arc: for S to Q of fermata__srnor_1 at tt_027C_1v80, sle
 | fermata__srnand_1 | S_N to QN, R_N to Q | 93.1 to 95.1 % fast |
 | fermata__srnor2b_1 | S to Q, R to QN | 79.1 to 81.7 % fast |
 
-The min_pulse_width figures come from the `make JOBS=8` of 2026-12-22 (01:55 to 01:58 UTC, commit
-635290d), which ran the pulse searches and took every other run from the cache, and the pulse-load
-bench from `signoff run signoff/fermata.toml --only spec` on that build. The written width at
-1.5 ns, with the load of the search that gave it, is the same on both inputs of a latch by
-symmetry:
+The min_pulse_width figures come from the `make signoff` of 2026-12-22, 17:34 to 17:53 UTC on 8
+cores (SIGNOFF PASS at nine corners), whose searches at the fastest slew had run in the run of 17:16
+UTC and came from the cache with every other run, and the bench figures from signoff's run on that
+build. The written width, with the widths of the searches at 1.5 ns and at 10 ps, is the same on
+both inputs of a latch by symmetry:
 
 | corner | fermata__srnor_1 (ps) | fermata__srnand_1 (ps) | fermata__srnor2b_1 (ps) |
 |---|---|---|---|
-| tt_027C_1v80 | 1927 (86.07 fF) | 4035 (295.73 fF) | 1460 (0.50 fF) |
-| ss_n40C_1v60 | 2413 (86.07 fF) | 6600 (295.73 fF) | 1610 (0.50 fF) |
-| ff_n40C_1v95 | 1611 (86.07 fF) | 3469 (295.73 fF) | 1412 (0.50 fF) |
-| tt_n40C_1v80 | 1911 (86.07 fF) | 4395 (295.73 fF) | 1477 (0.50 fF) |
-| tt_125C_1v80 | 1943 (86.07 fF) | 3632 (295.73 fF) | 1474 (0.50 fF) |
-| ss_027C_1v60 | 2433 (86.07 fF) | 5770 (295.73 fF) | 1586 (181.28 fF) |
-| ss_125C_1v60 | 2441 (86.07 fF) | 4934 (295.73 fF) | 1787 (181.28 fF) |
-| ff_027C_1v95 | 1632 (86.07 fF) | 3297 (295.73 fF) | 1421 (0.50 fF) |
-| ff_125C_1v95 | 1675 (86.07 fF) | 3198 (295.73 fF) | 1439 (0.50 fF) |
+| tt_027C_1v80 | 1927 (1927 at 1.5 ns, 907 at 10 ps) | 4035 (4035 at 1.5 ns, 2524 at 10 ps) | 1460 (1460 at 1.5 ns, 1179 at 10 ps) |
+| ss_n40C_1v60 | 2413 (2413 at 1.5 ns, 1407 at 10 ps) | 6600 (6600 at 1.5 ns, 4475 at 10 ps) | 1691 (1610 at 1.5 ns, 1691 at 10 ps) |
+| ff_n40C_1v95 | 1611 (1611 at 1.5 ns, 644 at 10 ps) | 3469 (3469 at 1.5 ns, 2136 at 10 ps) | 1412 (1412 at 1.5 ns, 839 at 10 ps) |
+| tt_n40C_1v80 | 1911 (1911 at 1.5 ns, 881 at 10 ps) | 4395 (4395 at 1.5 ns, 2730 at 10 ps) | 1477 (1477 at 1.5 ns, 1115 at 10 ps) |
+| tt_125C_1v80 | 1943 (1943 at 1.5 ns, 947 at 10 ps) | 3632 (3632 at 1.5 ns, 2326 at 10 ps) | 1474 (1474 at 1.5 ns, 1277 at 10 ps) |
+| ss_027C_1v60 | 2433 (2433 at 1.5 ns, 1419 at 10 ps) | 5770 (5770 at 1.5 ns, 3886 at 10 ps) | 1763 (1586 at 1.5 ns, 1763 at 10 ps) |
+| ss_125C_1v60 | 2441 (2441 at 1.5 ns, 1428 at 10 ps) | 4934 (4934 at 1.5 ns, 3342 at 10 ps) | 1823 (1787 at 1.5 ns, 1823 at 10 ps) |
+| ff_027C_1v95 | 1632 (1632 at 1.5 ns, 668 at 10 ps) | 3297 (3297 at 1.5 ns, 2118 at 10 ps) | 1421 (1421 at 1.5 ns, 907 at 10 ps) |
+| ff_125C_1v95 | 1675 (1675 at 1.5 ns, 718 at 10 ps) | 3198 (3198 at 1.5 ns, 2164 at 10 ps) | 1439 (1439 at 1.5 ns, 1025 at 10 ps) |
+
+The fast edge gives the wider width only for the buffered NOR latch at the three ss corners, there
+from the search at the largest load, by 5.0 % (ss_n40C_1v60), 11.2 % (ss_027C_1v60) and 2.0 %
+(ss_125C_1v60). Everywhere else the width at 1.5 ns stands, and the NOR and NAND latches need far
+less at 10 ps. The searches at 1.5 ns behave as follows.
 
 The NOR and NAND latches take their width from the largest load at every corner, and under it the
 set output reached 90 % at the first load at t_pn itself. The buffered NOR latch's largest-load
@@ -144,7 +157,7 @@ corner, the set output ending at 0.999999 of the swing or more. The searches in 
 | fermata__srnor2b_1 | tt_027C_1v80 | 4123.0 | 1277 | 297.3 | never | 1460 | 13 |
 | fermata__srnor_1 | ss_n40C_1v60 | 7106.2 | 2413 | 558.7 | 558.7 | 2413 | 14 |
 | fermata__srnand_1 | ss_n40C_1v60 | 5726.8 | 6600 | 994.9 | 994.9 | 6600 | 14 |
-| fermata__srnor2b_1 | ss_n40C_1v60 | 7292.2 | 1485 | 680.3 | never | 1610 | 13 |
+| fermata__srnor2b_1 | ss_n40C_1v60 | 7292.2 | 1485 | 680.3 | never | 1610 (1691 written, from 10 ps) | 13 |
 
 Pin capacitance at tt_027C_1v80: 1.910 fF rising and 1.621 fF falling on each input of
 fermata__srnor_1 and fermata__srnor2b_1 (both inputs see a nor2_1's A), 3.801 and 3.273 fF on
@@ -181,9 +194,13 @@ search in 3.82 core-minutes of analyses over 864 jobs, and the `make JOBS=8` at 
 (01:55 UTC) ran the searches at both loads in 9.85 over 1222 jobs. The latches' NLDM then took 27.4
 core-minutes of analyses, against 21.4 with the first-load search. That machine ran the same NLDM
 jobs about twice as fast as the CI run of af504c0 above, so on that run's machine the growth of 6.0
-would come to about 12 and the latches' NLDM to about 61 core-minutes, past the budget of 50. That
-estimate stands in signoff/pending as plan:budget:latch-nldm until a run on such a machine
-measures it.
+would come to about 12 and the latches' NLDM to about 61 core-minutes, past the budget of 50.
+
+The searches at the fastest slew add to that. Summed the same way over the latch files of the
+`make signoff` of 17:34 UTC (2026-12-22, 8 cores), they took 8.43 core-minutes of analyses over
+942 jobs at nine corners, against 10.6 over 1222 for the searches at 1.5 ns. On the CI machine
+of af504c0 that would be about 17 more, the latches' NLDM about 78 core-minutes. The estimate
+stands in signoff/pending as plan:budget:latch-nldm until a run on such a machine measures it.
 
 ## What signoff does with a latch
 
