@@ -95,6 +95,7 @@ pub fn written_pulses(lib: &LibGroup, h: &KitHeader, cell: &Cell) -> Result<Opti
             return Err(format!("{what}: {} values on {} points of index_1", widths.len(), slews.len()));
         }
         let mut points: Vec<(f64, f64)> = slews.iter().zip(&widths).map(|(s, w)| (*s, *w)).collect();
+        points.sort_by(|a, b| a.0.total_cmp(&b.0));
 
         // The arcs' slews outside the table take the width of its nearest end
         let (fastest, slowest) = arc_slews(g, p, &what)?;
@@ -286,6 +287,15 @@ mod tests {
         assert!(ps.iter().filter(|p| p.pin == "S").all(|p| (p.width - 1.494e-9).abs() < 1e-18));
         let r = &ps.iter().find(|p| p.pin == "R").unwrap();
         assert!((r.width - 1.5e-9).abs() < 1e-18 && r.related_output_pin == "QN");
+    }
+
+    // A table written slowest first: the arcs' fastest slew takes the width of its fastest point
+    #[test]
+    fn the_arcs_ends_take_the_nearest_end_of_the_table() {
+        let text = library(|t| t.replacen("index_1 (\"1.5\"); values (\"1.494\")", "index_1 (\"1.5, 0.5\"); values (\"1.6, 1.2\")", 1));
+        let ps = read(&text).unwrap().unwrap();
+        let at = |slew_ps: f64| ps.iter().find(|p| p.pin == "S" && (p.slew * 1e12 - slew_ps).abs() < 1e-6).map(|p| (p.width * 1e12).round());
+        assert_eq!((at(10.0), at(500.0), at(1500.0)), (Some(1200.0), Some(1200.0), Some(1600.0)));
     }
 
     #[test]

@@ -4,6 +4,7 @@
 //! legs, so each source's charge on the rising leg less that on the falling leg leaves one column
 //! of the matrix. The model's tables, looked up at the same point, must hold each entry.
 
+use super::stages::StageKind;
 use super::InputTables;
 use crate::corners::Corner;
 use crate::deck;
@@ -128,6 +129,11 @@ impl StageCell {
         }
     }
 
+    /// The rail the stage's series stack hangs from, none for a stage without a stack
+    pub fn stack_rail(&self, vdd: f64) -> Option<f64> {
+        StageKind::parse(&self.kind).ok().and_then(|k| k.stack_rail(vdd))
+    }
+
     /// Every node that gets a source, as (source suffix, net from the top level)
     fn sources(&self) -> Vec<(String, String)> {
         self.nets.iter().map(|(n, net)| (source(n), net.clone())).collect()
@@ -186,8 +192,7 @@ pub fn check_points(stage: &StageCell, vdd: f64) -> Vec<CheckPoint> {
         for &vin in &levels {
             for &vout in &levels {
                 let mut bias = vec![(input.clone(), vin)];
-                if let Some(s) = &stage.stack {
-                    let rail = if stage.kind == "nor2" { vdd } else { 0.0 };
+                if let (Some(s), Some(rail)) = (&stage.stack, stage.stack_rail(vdd)) {
                     bias.push((s.clone(), cell_centre(0.5 * (vout + rail))));
                 }
                 bias.push((stage.output.clone(), vout));
@@ -220,11 +225,7 @@ pub fn in_use_biases(vdd: f64) -> Vec<(f64, f64)> {
 /// than STACK_DC_MARGIN fails. An inverter stage has none.
 pub fn in_use_points(stage: &StageCell, vdd: f64, dc: &dyn Fn(&str, f64, f64) -> Result<f64, String>) -> Result<Vec<CheckPoint>, String> {
     let Some(stack) = &stage.stack else { return Ok(vec![]) };
-    let rail = match stage.kind.as_str() {
-        "nor2" => vdd,
-        "nand2" => 0.0,
-        other => return Err(format!("{}: a {other} stage has no stack rail", stage.subckt)),
-    };
+    let rail = stage.stack_rail(vdd).ok_or_else(|| format!("{}: a {} stage has no stack rail", stage.subckt, stage.kind))?;
     let mut points = vec![];
     for input in &stage.inputs {
         for (vin, vout) in in_use_biases(vdd) {

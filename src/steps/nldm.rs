@@ -286,7 +286,8 @@ impl<'a> NldmStep<'a> {
                 })
                 .collect();
             let mut misses: Vec<String> = misses.into_iter().chain(u.misses.iter().cloned()).collect();
-            if failures.is_empty() {
+            // A search left unfinished by a miss leaves the cell out already
+            if failures.is_empty() && u.pulses.values().all(|p| p.result.is_some()) {
                 for p in widest(&u.pulses)? {
                     if pulse_sets(p.short_end_share)? {
                         misses.push(format!("min_pulse_width of {}: a pulse of {:.1} ps, {PULSE_SHORT_SHARE} times {:.0} ps, still sets the latch with {:.2} fF on both outputs", p.related_pin, p.short_width * 1e12, p.width * 1e12, p.load * 1e15));
