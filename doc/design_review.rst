@@ -1004,7 +1004,7 @@ Latch pulse widths at max_capacitance
        - run: "Latch cell notes", Figures
    * - p2
      - Searched at 1.5 ns alone, the buffered NOR latch's 1586 ps stayed unset under a 10 ps edge
-       with max_capacitance on both outputs at ss_027C_1v60.
+       with max_capacitance on both outputs at ss_027C_1v60 (the issue's runs).
      - high
      - Searched at the grid's fastest and slowest slews, the wider written; the bench runs both.
      - - src/steps/nldm.rs::tests::the_widest_search_of_each_input_is_written
@@ -1067,7 +1067,7 @@ Capacitance where the stack sits in use
      - Covered by
    * - c1
      - With the side input idle the stack sits on a series device's source-drain line, where
-       interpolation mixed two branches: nor2_1 missed by 2.34 times the bound.
+       interpolation mixed two branches: nor2_1 missed 2.34-fold (char, tt_027C_1v80, 2026-12-22 15:28 UTC).
      - high
      - In-use check points; capacitance by device group, each line on a grid line.
      - - capacitance_CELL rows at every corner

@@ -47,8 +47,9 @@ of the cell, over its own terminals, and the model sums the groups' entries. Thi
 each device's charge depends on its own terminals only, and at a bias off every line the groups
 sum to the whole stage within 1e-4 (tests/csm_groups.rs). The reason for the split is the line
 where a device's source and drain exchange. There the kit's charge model changes branch, and
-dQ/dV of its channel nodes jumps (nor2_1's pfet on A at tt_027C_1v80: dQ_stack/dV_stack is 1.018 fF
-at 1.79 V and 0.513 fF at 1.81 V). In use the stack node sits on such a line or within tens of
+dQ/dV of its channel nodes jumps (nor2_1's pfet on A at tt_027C_1v80 with A at 0 V: dQ_stack/dV_stack
+is 1.018 fF at 1.79 V and 0.513 fF at 1.81 V, read off that group's table from an extraction
+through tests/common's CSM step on 2026-12-22, ended 15:28 UTC). In use the stack node sits on such a line or within tens of
 millivolts of it: with B low nor2_1's stack follows Y, and with A low it sits at VDD. On axes of
 the node voltages that line runs across the grid's cells, and interpolation mixed both branches
 a few millivolts from it. Each group has one line, and its axes make that line a grid line of
