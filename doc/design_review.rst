@@ -312,12 +312,14 @@ Design review, third round
      - One receiver capacitance does not hold over every driver: the charge up to 50 % moves with
        the driver's edge and the receiver's own load.
      - medium
-     - rise_capacitance and fall_capacitance are taken at the grid's middle slew and load, and
-       char records their spread over the grid's 7 slews at the first and middle load. The path set
-       holds an inv_4 into four inv_4 at the grid's first slew and slow edges through RC wires.
-     - - tests/pincap.rs (charge up to the threshold on a linear network, swapped edge and
-         integral to the end each off by 2 or more)
-       - src/nldm.rs::tests (the threshold crossing, the spread in both orders)
+     - rise_capacitance and fall_capacitance are the charge up to the first output crossing,
+       taken at the grid's slowest slew and middle load, and char records their spread over the
+       grid's 7 slews at the first and middle load. The path set holds an inv_4 into four inv_4 at
+       the grid's first slew and slow edges through RC wires.
+     - - tests/pincap.rs (charge up to the threshold and up to a time on a linear network, swapped
+         edge and integral to the end each off by 2 or more; inv_4 against a plain ngspice run)
+       - src/nldm.rs::tests (the threshold crossing, the output crossings, the swing covered, the
+         spread in both orders)
        - run: "Timed path notes", Figures (the spread at tt_027C_1v80 and the path errors at
          other points of it)
    * - D5
@@ -1032,6 +1034,16 @@ Timed paths at high fan-out
        - src/paths/mod.rs::tests::a_run_outside_the_limits_is_not_judged,
          outside_the_limits_needs_ngspice_past_the_limit_too, the_path_set_covers_the_design
        - src/paths/sta.rs::tests::violators_are_read_and_a_capacitance_one_fails
+       - run: "Timed path notes", Figures
+   * - h2
+     - inv_1 into 16 inv_4 with 15 outputs open was 10.32 % fast at ff_n40C_1v95: the receivers'
+       Miller charge after 50 % was missing from their pin capacitance.
+     - high
+     - Pin capacitance is the charge up to the first output crossing.
+     - - path fanout16_open under signoff's timed_path_error_pct, and the planted fault
+         pin-cap-to-input-threshold (tests/faults/pin_cap_to_input_threshold.patch)
+       - src/paths/mod.rs::tests::the_path_set_covers_the_design
+       - tests/pincap.rs::inv_4_falling_input_to_its_output_matches_a_plain_run
        - run: "Timed path notes", Figures
 
 Latch study documents

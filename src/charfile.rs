@@ -117,8 +117,9 @@ pub struct BetweenPoints {
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub struct PinCap {
-    /// Charge into the pin from its starting rail to the input threshold, over that part of the
-    /// swing (F)
+    /// Charge into the pin from its starting rail until the first output that the edge moves
+    /// crosses its output threshold, over the part of the swing covered by then; on an edge that
+    /// moves no output, up to the input threshold (F)
     pub rise_capacitance: f64,
     pub fall_capacitance: f64,
     /// Measured at this slew (s) and output load (F)

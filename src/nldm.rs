@@ -448,8 +448,10 @@ pub fn threshold_time(h: &KitHeader, slew: f64, e: InEdge) -> Result<f64, String
 }
 
 /// One pin-capacitance job: the pin's edge, the charge its source delivers up to the input
-/// threshold crossing (charge_threshold) and until the outputs settle (charge). A latch input's
-/// asserting edge starts from the state its other input leaves; its other edge moves no output.
+/// threshold crossing (charge_threshold) and until the outputs settle (charge), and the time at
+/// which each output that the edge moves crosses its output threshold (cross_NODE). A latch
+/// input's asserting edge starts from the state its other input leaves; its other edge moves no
+/// output. pincap_charge_job runs the same edge again for the charge up to the first crossing.
 #[allow(clippy::too_many_arguments)]
 pub fn pincap_job(id: String, cell: &Cell, pin: &str, side: &BTreeMap<String, bool>, e: InEdge, slew: f64, load: f64, corner: &Corner, lv: &Levels, arcs: &[ArcSpec]) -> Result<Job, String> {
     let (mut ap, end) = edge_params(lv.h, slew)?;
@@ -480,6 +482,13 @@ pub fn pincap_job(id: String, cell: &Cell, pin: &str, side: &BTreeMap<String, bo
         ap.push((format!("cl_{}", out_node(o, 1)), load));
     }
     let source = format!("i(vpin_{})", node(pin));
+    let mut measures = vec![
+        Measure::Integral { name: "charge".into(), vec: source.clone(), t0: start, t1: None },
+        Measure::Integral { name: "charge_threshold".into(), vec: source, t0: start, t1: Some(crossing) },
+    ];
+    for (out, oe) in moved_outputs(pin, side, e, arcs) {
+        measures.push(Measure::Reach { name: format!("cross_{out}"), vec: out, edge: oe, level: lv.output(oe), after: start, required: true });
+    }
     Ok(Job { trials: None,
         id,
         temp: corner.temp,
@@ -487,12 +496,97 @@ pub fn pincap_job(id: String, cell: &Cell, pin: &str, side: &BTreeMap<String, bo
         alters: vec![],
         analysis: analysis(start, end, TMAX_FLOOR),
         stop: Some(Stop::on_reach(start + end, reach)),
-        measures: vec![
-            Measure::Integral { name: "charge".into(), vec: source.clone(), t0: start, t1: None },
-            Measure::Integral { name: "charge_threshold".into(), vec: source, t0: start, t1: Some(crossing) },
-        ],
+        measures,
         sweeps: vec![],
     })
+}
+
+/// The output nodes that a pin's edge moves in its side state, each with its edge, from the pin's
+/// arcs: every arc of a gate, and a latch arc on its asserting edge only
+pub fn moved_outputs(pin: &str, side: &BTreeMap<String, bool>, e: InEdge, arcs: &[ArcSpec]) -> Vec<(String, Edge)> {
+    let mut out: Vec<(String, Edge)> = vec![];
+    for a in arcs.iter().filter(|a| a.related_pin == pin && &a.side_state == side) {
+        let moves = match &a.latch {
+            Some(_) => arc_edges(a).contains(&e),
+            None => true,
+        };
+        let n = out_node(&a.output, 1);
+        if moves && !out.iter().any(|(o, _)| o == &n) {
+            out.push((n, out_edge(a, e)));
+        }
+    }
+    out
+}
+
+/// The time (s) at which the first of the moved outputs crossed its output threshold in a
+/// pin-capacitance job's values; None where the edge moves no output. A crossing missing from the
+/// values, or one that is not a finite time, fails.
+pub fn first_output_crossing(values: &BTreeMap<String, f64>, moved: &[(String, Edge)]) -> Result<Option<f64>, String> {
+    let mut first: Option<f64> = None;
+    for (out, _) in moved {
+        let t = values.get(&format!("cross_{out}")).copied().ok_or_else(|| format!("no cross_{out} in its result"))?;
+        if !t.is_finite() {
+            return Err(format!("cross_{out} is {t}"));
+        }
+        first = Some(first.map_or(t, |f| f.min(t)));
+    }
+    Ok(first)
+}
+
+/// The same edge run again for the charge that the pin's source delivers from the edge's start up
+/// to `t_out` (s), the first output's threshold crossing that the job measured (charge_output)
+pub fn pincap_charge_job(job: &Job, t_out: f64) -> Result<Job, String> {
+    let (vec, t0) = job
+        .measures
+        .iter()
+        .find_map(|m| match m {
+            Measure::Integral { name, vec, t0, .. } if name == "charge" => Some((vec.clone(), *t0)),
+            _ => None,
+        })
+        .ok_or_else(|| format!("{}: not a pin-capacitance job", job.id))?;
+    if !(t_out > t0) || !t_out.is_finite() {
+        return Err(format!("{}: the output crossed at {t_out:e} s, not after the edge's start at {t0:e} s", job.id));
+    }
+    let mut j = job.clone();
+    j.id = format!("{}/to_output", job.id);
+    j.measures = vec![Measure::Integral { name: "charge_output".into(), vec, t0, t1: Some(t_out) }];
+    Ok(j)
+}
+
+/// The share of its swing that a driven input has covered `t` seconds after its edge's start: the
+/// driver waveform at this transition (s), linear between its points, 0 before its first point
+/// and its last share after its last, as the deck's source follows it.
+pub fn swing_share_at(h: &KitHeader, slew: f64, t: f64) -> Result<f64, String> {
+    let tu = h.time_unit_s()?;
+    if !t.is_finite() {
+        return Err(format!("time {t} s"));
+    }
+    let pts: Vec<(f64, f64)> = h.driver_waveform.points_at(slew / tu)?.into_iter().map(|(x, v)| (x * tu, v)).collect();
+    let (first, last) = (pts[0], pts[pts.len() - 1]);
+    if t < first.0 {
+        return Ok(0.0);
+    }
+    if t >= last.0 {
+        return Ok(last.1);
+    }
+    for w in pts.windows(2) {
+        let ((t0, v0), (t1, v1)) = (w[0], w[1]);
+        if t0 <= t && t <= t1 {
+            return Ok(if t1 > t0 { v0 + (t - t0) / (t1 - t0) * (v1 - v0) } else { v1 });
+        }
+    }
+    Err(format!("driver waveform {}: {t:e} s lies between none of its points", h.driver_waveform.name))
+}
+
+/// The written capacitance of an edge that moves an output (F): the charge up to the first
+/// output's threshold crossing, `since_start` seconds after the edge's start, over the part of
+/// the swing that the input has covered by then
+pub fn pin_cap_to_output(charge: f64, e: InEdge, lv: &Levels, slew: f64, since_start: f64) -> Result<f64, String> {
+    let share = swing_share_at(lv.h, slew, since_start)?;
+    if !(share > 0.0) {
+        return Err(format!("the output crossed {since_start:e} s after the edge's start, before the input moved"));
+    }
+    pin_cap_from_charge(charge, e, share * lv.vdd)
 }
 
 /// A latch's pulse sources held off
@@ -805,7 +899,8 @@ pub fn pin_cap_from_charge(integral: f64, e: InEdge, span: f64) -> Result<f64, S
 }
 
 /// A pin-capacitance job's two figures (F): the charge up to the input threshold over that part of
-/// the swing, which the library writes, and the charge over the whole swing.
+/// the swing, which the library writes for an edge that moves no output, and the charge over the
+/// whole swing.
 pub fn pin_caps(values: &BTreeMap<String, f64>, e: InEdge, lv: &Levels) -> Result<(f64, f64), String> {
     let get = |n: &str| values.get(n).copied().ok_or_else(|| format!("no {n} in its result"));
     let to_threshold = pin_cap_from_charge(get("charge_threshold")?, e, lv.input_span(e.edge()))?;
@@ -813,7 +908,7 @@ pub fn pin_caps(values: &BTreeMap<String, f64>, e: InEdge, lv: &Levels) -> Resul
     Ok((to_threshold, over_swing))
 }
 
-/// Each measured (slew, load, input edge) of a pin: (to threshold, over swing) capacitances (F)
+/// Each measured (slew, load, input edge) of a pin: (written, over swing) capacitances (F)
 pub type PinPoints = BTreeMap<(Pt, InEdge), (f64, f64)>;
 
 /// A pin's capacitance over `slews` at each of `loads`, with its least and largest for each edge;
@@ -1802,14 +1897,16 @@ mod tests {
             let ends: BTreeMap<&str, (f64, Option<f64>)> = job
                 .measures
                 .iter()
-                .map(|m| match m {
+                .filter_map(|m| match m {
                     Measure::Integral { name, vec, t0, t1 } => {
                         assert_eq!(vec, "i(vpin_a)");
-                        (name.as_str(), (*t0, *t1))
+                        Some((name.as_str(), (*t0, *t1)))
                     }
+                    Measure::Reach { .. } => None,
                     _ => panic!("{m:?}"),
                 })
                 .collect();
+            assert_eq!(ends.len(), 2);
             let crossing = EDGE_START + slew / 0.6 / 2.0;
             let (t0, t1) = ends["charge_threshold"];
             assert_eq!(t0, EDGE_START);
@@ -1820,6 +1917,107 @@ mod tests {
             assert!(stop.after > t1.unwrap() && (stop.after - (EDGE_START + slew / 0.6)).abs() < 1e-16);
             assert!(job.alterparams.contains(&("cl_y_1".to_string(), 7.27e-15)));
         }
+    }
+
+    #[test]
+    fn the_edge_crosses_at_each_moved_output_on_its_own_edge() {
+        let h = kit_header();
+        let lv = Levels { vdd: 1.8, h: &h };
+        let cell = inv_1();
+        let arcs = crate::cells::arcs(&cell).unwrap();
+        // An inverter's output moves against its input, and is timed at the output threshold
+        for (e, oe) in [(InEdge::Rise, Edge::Fall), (InEdge::Fall, Edge::Rise)] {
+            assert_eq!(moved_outputs("A", &BTreeMap::new(), e, &arcs), vec![("y_1".to_string(), oe)]);
+            let job = pincap_job("p".into(), &cell, "A", &BTreeMap::new(), e, 1.5e-9, 7.27e-15, &corner(), &lv, &arcs).unwrap();
+            let cross: Vec<&Measure> = job.measures.iter().filter(|m| matches!(m, Measure::Reach { .. })).collect();
+            assert_eq!(cross.len(), 1);
+            match cross[0] {
+                Measure::Reach { name, vec, edge, level, after, required } => {
+                    assert_eq!((name.as_str(), vec.as_str(), *edge, *after, *required), ("cross_y_1", "y_1", oe, EDGE_START, true));
+                    assert!((level - lv.output(oe)).abs() < 1e-12 && (level - 0.9).abs() < 1e-12);
+                }
+                m => panic!("{m:?}"),
+            }
+        }
+        // A latch's asserting edge moves both outputs, its releasing edge none
+        let (latch, latch_arcs) = srnor();
+        let side = latch_arcs.iter().find(|a| a.related_pin == "S").unwrap().side_state.clone();
+        let set = moved_outputs("S", &side, InEdge::Rise, &latch_arcs);
+        assert_eq!(set.len(), 2, "{set:?}");
+        assert!(set.contains(&("q_1".to_string(), Edge::Rise)) && set.contains(&("qn_1".to_string(), Edge::Fall)), "{set:?}");
+        assert!(moved_outputs("S", &side, InEdge::Fall, &latch_arcs).is_empty());
+        let job = pincap_job("p".into(), &latch, "S", &side, InEdge::Fall, 1.5e-9, 7.27e-15, &corner(), &lv, &latch_arcs).unwrap();
+        assert!(!job.measures.iter().any(|m| matches!(m, Measure::Reach { .. })));
+    }
+
+    #[test]
+    fn the_first_crossing_is_the_earliest_in_either_order() {
+        let moved = vec![("q_1".to_string(), Edge::Rise), ("qn_1".to_string(), Edge::Fall)];
+        for (q, qn) in [(3e-10, 2e-10), (2e-10, 3e-10)] {
+            let v = BTreeMap::from([("cross_q_1".to_string(), q), ("cross_qn_1".to_string(), qn)]);
+            assert_eq!(first_output_crossing(&v, &moved).unwrap(), Some(2e-10));
+        }
+        assert_eq!(first_output_crossing(&BTreeMap::new(), &[]).unwrap(), None);
+        let missing = BTreeMap::from([("cross_q_1".to_string(), 3e-10)]);
+        assert!(first_output_crossing(&missing, &moved).unwrap_err().contains("cross_qn_1"));
+        let garbled = BTreeMap::from([("cross_q_1".to_string(), 3e-10), ("cross_qn_1".to_string(), f64::NAN)]);
+        assert!(first_output_crossing(&garbled, &moved).is_err());
+    }
+
+    #[test]
+    fn the_second_run_integrates_up_to_the_crossing() {
+        let h = kit_header();
+        let lv = Levels { vdd: 1.8, h: &h };
+        let cell = inv_1();
+        let arcs = crate::cells::arcs(&cell).unwrap();
+        let job = pincap_job("p".into(), &cell, "A", &BTreeMap::new(), InEdge::Fall, 1.5e-9, 7.27e-15, &corner(), &lv, &arcs).unwrap();
+        let second = pincap_charge_job(&job, 1.2e-9).unwrap();
+        assert_eq!(second.id, "p/to_output");
+        assert_eq!(second.measures, vec![Measure::Integral { name: "charge_output".into(), vec: "i(vpin_a)".into(), t0: EDGE_START, t1: Some(1.2e-9) }]);
+        // The same circuit, edge and stop
+        assert_eq!((&second.alterparams, &second.analysis, &second.stop), (&job.alterparams, &job.analysis, &job.stop));
+        assert!(pincap_charge_job(&job, EDGE_START).is_err());
+        assert!(pincap_charge_job(&job, f64::NAN).is_err());
+        let mut other = job.clone();
+        other.measures.retain(|m| m.name() != "charge");
+        assert!(pincap_charge_job(&other, 1.2e-9).unwrap_err().contains("not a pin-capacitance job"));
+    }
+
+    #[test]
+    fn the_swing_covered_by_a_time_on_the_driver_waveform() {
+        // The kit's ramp runs 0 to 100 % in slew / 0.6
+        let h = kit_header();
+        let ramp = 0.5e-9 / 0.6;
+        assert_eq!(swing_share_at(&h, 0.5e-9, -1e-12).unwrap(), 0.0);
+        for share in [0.1, 0.25, 0.5, 0.9] {
+            let s = swing_share_at(&h, 0.5e-9, share * ramp).unwrap();
+            assert!((s - share).abs() < 1e-6, "{share}: {s}");
+        }
+        assert_eq!(swing_share_at(&h, 0.5e-9, 2.0 * ramp).unwrap(), 1.0);
+        assert!(swing_share_at(&h, 0.5e-9, f64::NAN).is_err());
+        assert!(swing_share_at(&h, 0.0, 1e-10).is_err());
+    }
+
+    #[test]
+    fn the_charge_to_the_output_over_the_swing_covered_by_then() {
+        // 1.5 fF with the input a quarter of the way at 1.8 V: 0.675 fC, drawn negative on a rise
+        let h = kit_header();
+        let lv = Levels { vdd: 1.8, h: &h };
+        let ramp = 0.5e-9 / 0.6;
+        let q = 1.5e-15 * 0.25 * 1.8;
+        let c = pin_cap_to_output(q, InEdge::Fall, &lv, 0.5e-9, 0.25 * ramp).unwrap();
+        assert!((c - 1.5e-15).abs() < 1e-20, "{c:e}");
+        let c = pin_cap_to_output(-q, InEdge::Rise, &lv, 0.5e-9, 0.25 * ramp).unwrap();
+        assert!((c - 1.5e-15).abs() < 1e-20, "{c:e}");
+        // Divided by the whole swing, or by half of it, it is off by a factor of 4 or 2
+        let c = pin_cap_to_output(q, InEdge::Fall, &lv, 0.5e-9, 0.5 * ramp).unwrap();
+        assert!((c - 0.75e-15).abs() < 1e-20, "{c:e}");
+        // Past the edge's end the whole swing
+        let c = pin_cap_to_output(1.5e-15 * 1.8, InEdge::Fall, &lv, 0.5e-9, 3.0 * ramp).unwrap();
+        assert!((c - 1.5e-15).abs() < 1e-20, "{c:e}");
+        assert!(pin_cap_to_output(q, InEdge::Rise, &lv, 0.5e-9, 0.25 * ramp).is_err());
+        assert!(pin_cap_to_output(q, InEdge::Fall, &lv, 0.5e-9, -1e-12).unwrap_err().contains("before the input moved"));
+        assert!(pin_cap_to_output(f64::NAN, InEdge::Fall, &lv, 0.5e-9, 0.25 * ramp).is_err());
     }
 
     #[test]

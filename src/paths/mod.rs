@@ -509,8 +509,8 @@ mod tests {
     }
 
     // Every combinational cell, each input of the two-input cells with its side input tied to the
-    // non-controlling level, fan-outs of 1, 2 and 4, inv_1 into 4, 12 and 16 inv_4 inputs, inv_1
-    // and inv_4 driving each other both ways,
+    // non-controlling level, fan-outs of 1, 2 and 4, inv_1 into 4, 12 and 16 inv_4 inputs, and
+    // into 16 with 15 of their outputs open, inv_1 and inv_4 driving each other both ways,
     // three or more RC wires of 100 ohm to 10 kohm and 5 to 50 fF, and each latch's set input
     // through its arc of both gates and its arc of one, each with the other output into one inv_1
     // input and into four
@@ -521,6 +521,7 @@ mod tests {
         let mut driven: Vec<(String, String)> = vec![];
         let mut fanouts = std::collections::BTreeSet::new();
         let mut inv1_into_inv4 = std::collections::BTreeSet::new();
+        let mut inv1_open = std::collections::BTreeSet::new();
         let mut pairs = std::collections::BTreeSet::new();
         let mut latch_arcs = std::collections::BTreeSet::new();
         let mut wires = 0;
@@ -537,6 +538,18 @@ mod tests {
                     let inv4 = sinks.iter().filter(|s| matches!(s, Sink::Pin { instance, .. } if cell_of(instance) == "sky130_fd_sc_hd__inv_4")).count();
                     if cell_of(d) == "sky130_fd_sc_hd__inv_1" && inv4 == sinks.len() {
                         inv1_into_inv4.insert(inv4);
+                        // Receivers whose output drives nothing: no pin and no port
+                        let open = sinks
+                            .iter()
+                            .filter(|s| match s {
+                                Sink::Pin { instance, .. } => match p.netlist.instance(instance).unwrap().pins.iter().find(|(q, _)| q == "Y") {
+                                    Some((_, Conn::Net(y))) => p.nets.get(y).is_none_or(|(_, s)| s.is_empty()),
+                                    _ => false,
+                                },
+                                _ => false,
+                            })
+                            .count();
+                        inv1_open.insert((inv4, open));
                     }
                 }
                 for s in sinks {
@@ -596,6 +609,7 @@ mod tests {
         }
         assert!([1, 2, 4].iter().all(|f| fanouts.contains(f)), "{fanouts:?}");
         assert!([4, 12, 16].iter().all(|f| inv1_into_inv4.contains(f)), "inv_1 into inv_4 inputs: {inv1_into_inv4:?}");
+        assert!(inv1_open.contains(&(16, 15)), "inv_1 into 16 inv_4 inputs with 15 of their outputs open: {inv1_open:?}");
         for pair in [("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4"), ("sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__inv_1"), ("sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__inv_4")] {
             assert!(pairs.contains(&(pair.0.to_string(), pair.1.to_string())), "{pair:?}");
         }

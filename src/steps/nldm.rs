@@ -47,7 +47,9 @@ pub enum PulseSlew {
 
 enum Dest {
     Arc { unit: usize, arc: usize, e: InEdge, slew: f64, related: f64, loads: Vec<f64> },
-    Pin { unit: usize, pin: String, e: InEdge, slew: f64, load: f64 },
+    /// A pin's edge; `to_output` holds the first output crossing (s) and the capacitance over the
+    /// swing of the run that measured it, for the second run's charge up to that crossing
+    Pin { unit: usize, pin: String, e: InEdge, slew: f64, load: f64, to_output: Option<(f64, f64)> },
     Pulse { unit: usize, pin: (String, PulseSlew), at: PulseLoad, run: PulseRun },
 }
 
@@ -345,20 +347,13 @@ impl Step for NldmStep<'_> {
             }
             let u = &self.units[ui];
             let cell = self.cells[u.cell];
-            let lv = Levels { vdd: u.corner.vdd, h: self.header };
-            let pc = &self.circuits[&(cell.name.clone(), u.corner.process.clone(), "pincap")];
             // The written point is the grid's slowest slew and middle load, so it is one of the spread's
             let points: Vec<nldm::Pt> = u.spread_slews.iter().flat_map(|&s| u.spread_loads.iter().map(move |&l| nldm::pt(s, l))).collect();
             for pin in cell.inputs() {
-                let spec = self.arc_specs[u.cell].iter().find(|a| a.related_pin == pin).ok_or_else(|| format!("{}: input {pin} has no arc", cell.name))?;
                 for &(sb, lb) in &points {
                     let (slew, load) = (f64::from_bits(sb), f64::from_bits(lb));
                     for e in [InEdge::Rise, InEdge::Fall] {
-                        let id = format!("{}/{}/{pin}/pincap/{}/slew={slew:.4e}/load={load:.4e}", u.corner.name, cell.name, e.name());
-                        let job = nldm::pincap_job(id, cell, pin, &spec.side_state, e, slew, load, &u.corner, &lv, &self.arc_specs[u.cell])?;
-                        let cost = nldm::JOB_SECONDS_PER_DEVICE * self.devices[u.cell] as f64 / COPIES as f64;
-                        self.dest.push(Dest::Pin { unit: ui, pin: pin.to_string(), e, slew, load });
-                        batch.push((PoolJob { circuit: pc.clone(), job, cost }, (self.dest.len() - 1) as u64));
+                        batch.push(self.pin_job(ui, pin, e, slew, load, None)?);
                     }
                 }
             }
@@ -402,14 +397,25 @@ impl Step for NldmStep<'_> {
                             }
                         }
                     }
-                    Dest::Pin { unit, pin, e, slew, load } => {
-                        let lv = Levels { vdd: self.units[*unit].corner.vdd, h: self.header };
-                        match nldm::pin_caps(&result.values, *e, &lv) {
-                            Ok(c) => {
-                                let (unit, pin, key) = (*unit, pin.clone(), (nldm::pt(*slew, *load), *e));
-                                self.units[unit].pins.entry(pin).or_default().insert(key, c);
+                    Dest::Pin { unit, pin, e, slew, load, to_output } => {
+                        let (unit, pin, e, slew, load, to_output) = (*unit, pin.clone(), *e, *slew, *load, *to_output);
+                        match self.pin_outcome(unit, &pin, e, slew, to_output, &result.values) {
+                            Ok(Some(c)) => {
+                                self.units[unit].pins.entry(pin).or_default().insert((nldm::pt(slew, load), e), c);
                             }
-                            Err(err) => self.units[*unit].failures.push(format!("{}: {err}", result.id)),
+                            Ok(None) => match nldm::first_output_crossing(&result.values, &self.moved(unit, &pin, e)) {
+                                // The first run of an edge that moves an output: the charge up to its crossing next
+                                Ok(Some(t_out)) => match nldm::pin_caps(&result.values, e, &Levels { vdd: self.units[unit].corner.vdd, h: self.header }) {
+                                    Ok((_, over_swing)) => match self.pin_job(unit, &pin, e, slew, load, Some((t_out, over_swing))) {
+                                        Ok(job) => return vec![job],
+                                        Err(err) => self.units[unit].failures.push(format!("{}: {err}", result.id)),
+                                    },
+                                    Err(err) => self.units[unit].failures.push(format!("{}: {err}", result.id)),
+                                },
+                                Ok(None) => self.units[unit].failures.push(format!("{}: the edge moves no output", result.id)),
+                                Err(err) => self.units[unit].failures.push(format!("{}: {err}", result.id)),
+                            },
+                            Err(err) => self.units[unit].failures.push(format!("{}: {err}", result.id)),
                         }
                     }
                 }
@@ -463,6 +469,53 @@ impl Step for NldmStep<'_> {
                     return vec![];
                 }
             }
+        }
+    }
+}
+
+impl NldmStep<'_> {
+    /// A pin's edge at one point: its first run, or with `to_output` its run for the charge up to
+    /// the first output crossing
+    fn pin_job(&mut self, ui: usize, pin: &str, e: InEdge, slew: f64, load: f64, to_output: Option<(f64, f64)>) -> Result<Tagged, String> {
+        let u = &self.units[ui];
+        let cell = self.cells[u.cell];
+        let lv = Levels { vdd: u.corner.vdd, h: self.header };
+        let pc = self.circuits[&(cell.name.clone(), u.corner.process.clone(), "pincap")].clone();
+        let spec = self.arc_specs[u.cell].iter().find(|a| a.related_pin == pin).ok_or_else(|| format!("{}: input {pin} has no arc", cell.name))?;
+        let id = format!("{}/{}/{pin}/pincap/{}/slew={slew:.4e}/load={load:.4e}", u.corner.name, cell.name, e.name());
+        let first = nldm::pincap_job(id, cell, pin, &spec.side_state, e, slew, load, &u.corner, &lv, &self.arc_specs[u.cell])?;
+        let job = match to_output {
+            None => first,
+            Some((t_out, _)) => nldm::pincap_charge_job(&first, t_out)?,
+        };
+        let cost = nldm::JOB_SECONDS_PER_DEVICE * self.devices[u.cell] as f64 / COPIES as f64;
+        self.dest.push(Dest::Pin { unit: ui, pin: pin.to_string(), e, slew, load, to_output });
+        Ok((PoolJob { circuit: pc, job, cost }, (self.dest.len() - 1) as u64))
+    }
+
+    /// The outputs that a pin's edge moves
+    fn moved(&self, ui: usize, pin: &str, e: InEdge) -> Vec<(String, crate::measure::Edge)> {
+        let u = &self.units[ui];
+        let specs = &self.arc_specs[u.cell];
+        match specs.iter().find(|a| a.related_pin == pin) {
+            Some(spec) => nldm::moved_outputs(pin, &spec.side_state, e, specs),
+            None => vec![],
+        }
+    }
+
+    /// A pin run's (written, over swing) capacitances (F), or None where the edge moves an output
+    /// and its charge up to the first crossing is still to run. An edge that moves no output
+    /// writes the charge up to the input threshold.
+    fn pin_outcome(&self, ui: usize, pin: &str, e: InEdge, slew: f64, to_output: Option<(f64, f64)>, values: &BTreeMap<String, f64>) -> Result<Option<(f64, f64)>, String> {
+        let lv = Levels { vdd: self.units[ui].corner.vdd, h: self.header };
+        match to_output {
+            Some((t_out, over_swing)) => {
+                let q = values.get("charge_output").copied().ok_or("no charge_output in its result")?;
+                let start = nldm::edge_start(self.cells[self.units[ui].cell]);
+                Ok(Some((nldm::pin_cap_to_output(q, e, &lv, slew, t_out - start)?, over_swing)))
+            }
+            None if self.moved(ui, pin, e).is_empty() => Ok(Some(nldm::pin_caps(values, e, &lv)?)),
+            None => Ok(None),
         }
     }
 }

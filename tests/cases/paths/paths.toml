@@ -41,6 +41,13 @@ slews_ns = [0.0531329, 0.09]
 loads_ff = { y1 = 5.0, y2 = 5.0, y3 = 5.0, y4 = 5.0, y5 = 5.0, y6 = 5.0, y7 = 5.0, y8 = 5.0, y9 = 5.0, y10 = 5.0, y11 = 5.0, y12 = 5.0, y13 = 5.0, y14 = 5.0, y15 = 5.0, y16 = 5.0 }
 
 [[path]]
+name = "fanout16_open"
+input = "in"
+endpoint = "g0"
+slews_ns = [0.0531329, 0.09]
+loads_ff = { g0 = 0.0, y1 = 5.0 }
+
+[[path]]
 name = "nor_nand"
 input = "in"
 endpoint = "out"

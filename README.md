@@ -24,8 +24,8 @@ each latch built from its gate's model and held against the transistor latch.
 
 Each gets NLDM cell_rise, cell_fall, rise_transition and fall_transition from every input in the
 side state that sensitises it, on the kit's 7 by 7 grid with the points the between-points check
-adds, rise and fall pin capacitance by the charge into the pin up to the delay threshold (the
-larger of the two as `capacitance`), max_capacitance and max_transition on each output from the
+adds, rise and fall pin capacitance by the charge into the pin up to its first output's
+threshold crossing over the swing covered by then (the larger of the two as `capacitance`), max_capacitance and max_transition on each output from the
 largest characterised load and slew, and its drawn area. A twin's area is its
 kit cell's footprint in the kit's LEF, and fermata__nor2b_1's is the sum of the cells it
 instantiates, since it has no layout of its own.

@@ -159,10 +159,12 @@ corner, the set output ending at 0.999999 of the swing or more. The searches in 
 | fermata__srnand_1 | ss_n40C_1v60 | 5726.8 | 6600 | 994.9 | 994.9 | 6600 | 14 |
 | fermata__srnor2b_1 | ss_n40C_1v60 | 7292.2 | 1485 | 680.3 | never | 1610 (1691 written, from 10 ps) | 13 |
 
-Pin capacitance at tt_027C_1v80: 1.910 fF rising and 1.621 fF falling on each input of
-fermata__srnor_1 and fermata__srnor2b_1 (both inputs see a nor2_1's A), 3.801 and 3.273 fF on
-fermata__srnand_1. Over the grid's slews at two loads the rising figure of fermata__srnor_1 spans
-1.743 to 2.106 fF.
+Pin capacitance at tt_027C_1v80 (build/char of the nine-corner `make signoff` of 2026-12-22,
+21:02 UTC, "NLDM method notes", Pin capacitance): 2.135 fF rising and 1.642 fF falling on each
+input of fermata__srnor_1, 2.312 and 1.642 fF on fermata__srnor2b_1, whose outputs cross later
+behind the inverters, and 3.937 and 3.739 fF on fermata__srnand_1. The releasing edge moves no
+output and takes the charge up to the input threshold. Over the grid's slews at two loads the
+rising figure of fermata__srnor_1 spans 1.847 to 2.171 fF.
 
 signoff's arcs check passed every latch item at every corner. The worst delay or slew item of each
 latch, as a share of its bound (5 % or 2 ps), and the timed paths through the arcs of one gate:

@@ -38,9 +38,9 @@ then `reset`, `option temp`, and a `bg_tran`. Because `reset` drops the temperat
   Only the fastest slew's first job runs at 1 ps. The figures of the first rule are in "Largest
   step against a fixed 1 ps step" below; the second came with the latches.
 - Pin capacitance: rise_capacitance and fall_capacitance are the charge that the input's source
-  delivers from the edge's start until the pin crosses its input threshold, over that part of the
-  swing, at the grid's slowest slew and middle load (index_1[6], index_2[3]). `capacitance` is the
-  larger of the two.
+  delivers from the edge's start until the first output that the edge moves crosses its output
+  threshold, over the part of the swing that the input has covered by then, at the grid's slowest
+  slew and middle load (index_1[6], index_2[3]). `capacitance` is the larger of the two.
   "Pin capacitance" below gives the reasons and the figures.
 
 ## Largest step against a fixed 1 ps step
@@ -90,81 +90,78 @@ for a probe library with a 13-point waveform, 2026-12-20), so it simulates the s
 
 ## Pin capacitance
 
-A gate input that switches presents less charge up to the delay threshold than over its whole
-swing, because its own output starts to move before the input reaches 50 % and the Miller charge
-changes with it. A timing tool computes a driver's delay up to that threshold, so the load it
-needs is the charge up to the threshold. A probe on the library of 2026-12-20 showed the
-difference: an inv_1 driving four inv_4 inputs at tt_027C_1v80 was 19 % slow in OpenSTA with pin
-capacitance taken as charge over swing (32.9 fF for the four), while ideal capacitors of the charge
-up to 50 % over half the swing (26.2 fF falling, 33.2 fF rising) gave ngspice's delay within 0.7 %.
+A gate input that switches takes its charge unevenly over its edge. Its own output starts to move
+near the gate's switching point, and the Miller charge of that move comes in a short part of the
+input's swing. On a falling input of inv_4 at tt_027C_1v80 (1.5 ns, 16.78 fF on Y) the pin takes
+6.62 fF per volt up to the input's 50 %, 8.23 fF over the whole swing, and about 11 fF between 50
+and 80 % of it, where the output rises. A timing tool reads one figure a pin edge, and it sets both
+the driver's delay to 50 % and the driver's transition, which the receiver's own delay is then
+looked up with. The figure that the path needs is the charge the net has delivered by the time
+the receiver's output crosses its threshold, since that crossing is the path's next arrival.
 
-So rise_capacitance and fall_capacitance are the charge into the pin from its starting rail to
-input_threshold_pct_rise or input_threshold_pct_fall (50 % in the kit's header), divided by that
-part of the swing, which CCS calls receiver_capacitance1. The integral ends at the pin's own
-threshold crossing. Because an ideal source drives the pin along the driver waveform, that time is
-computed from the waveform's points at the job's slew (nldm::threshold_time) rather than measured.
-The same run also integrates until the outputs settle, which gives the charge over swing beside
-it. `capacitance` is the larger of rise and fall, so that a tool that reads only `capacitance`
-does not see less load than either edge presents.
+So rise_capacitance and fall_capacitance are the charge into the pin from the edge's start until
+the first output that the edge moves crosses its output threshold (output_threshold_pct_rise or
+_fall, 50 % in the kit's header), divided by the part of the swing that the input has covered by
+then. Where the output crosses after the input's edge is over, that part is the whole swing. A
+latch input's releasing edge moves no output, and its figure is the charge up to the input's own
+threshold over that part of the swing. `capacitance` is the larger of rise and fall, so that a
+tool that reads only `capacitance` does not see less load than either edge presents.
+
+Each point takes two runs of the same edge on decks/pincap.sp. The first measures the charge up to
+the input threshold, the charge until the outputs settle (charge over swing), and the time at which
+each output that the edge moves crosses its output threshold. The second integrates the source's
+current from the edge's start to the earliest of those crossings. The input's share of its swing
+at that time comes from the driver waveform's points at the job's slew
+(nldm::swing_share_at), because an ideal source drives the pin along them.
 
 The written figure is taken at one point, the grid's slowest slew and middle load (index_1[6]
 and index_2[3] of the kit cell's grid, before any added point), with that load on every output of
 the cell. build/char/CORNER/CELL.json records the point under the pin's `slew` and `load`. The
-figure moves with the input's slew and the receiver's own load, so char also measures it at every
-slew of the grid at two loads, the grid's first and its middle load, one cell copy a job.
-
-The slowest slew is the point because the figure matters most where the receivers make up most
-of a net's load, and such a net's edge is slow. At the grid's middle slew (0.1225 ns) the written
-rising figure of inv_4 A was 7.68 fF at tt_027C_1v80, while under an inv_1's edge into 16 inv_4
-inputs (about 1.3 to 1.5 ns) each input took nearer the 8.4 fF of the slowest slew, and OpenSTA
-timed that net's rising stage 22 % fast ("Timed path notes", Figures). A fast edge comes from a
-light load, where the cell's own delay dominates and a figure a little high moves the net's delay
-less. The middle load stays, because at the first load (0.5 fF on the receiver's output) the
-figure at the slowest slew is the largest of the spread and made a fast-edge path slow. The pin's
-`spread` entry holds both tables ([load][slew], F) with the charge over swing of the same runs,
-the least and largest rise and fall, and the least and largest ratio of a point's figure to its
-charge over swing.
+slowest slew is the point because the figure matters most where receivers make up most of a net's
+load, and such a net's edge is slow; the middle load because a receiver's output usually drives
+something. Under this rule the other points of the spread were not probed in paths. char
+also measures the figure at every slew of the grid at two loads, the grid's first and its middle
+load, one cell copy a job. The pin's `spread` entry holds both tables ([load][slew], F) with the
+charge over swing of the same runs, the least and largest rise and fall, and the least and largest
+ratio of a point's figure to its charge over swing.
 
 signoff's arcs check compares every written pin capacitance with its own charge over swing and
 fails it outside a factor of 1.35, so a written figure must stay between 0.741 and 1.35 times
 charge over swing.
 
-Run: `fermata-check char --corners tt_027C_1v80 --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_4
---jobs 2 --build /tmp/recv_build`, 2026-12-20 (562 jobs, none failed), with the kit's ramp as the
-input edge, before the measured driver waveform. The library as it stands, with that waveform, is
-within 0.3 % of these figures ("Timed path notes", Figures). Figures of pin A in fF, at the grid's
-middle slew, the written point of that run (0.1225 ns, and 9.52 fF on inv_1's output or 16.78 fF
-on inv_4's):
+Figures at tt_027C_1v80 in fF, read from build/char of the nine-corner `make signoff` of
+2026-12-22 (21:02 UTC, at the tree of commit COMMIT_TBD): the written point, its charge over swing
+and their ratio, and the spread over the seven grid slews (0.01 to 1.5 ns) at the first load
+(0.5 fF) and the middle load. The two inputs of each latch are alike.
 
-| cell | rise | fall | charge over swing, rise / fall | ratio rise / fall |
-|---|---|---|---|---|
-| inv_1 | 1.919 | 1.638 | 2.053 / 2.050 | 0.935 / 0.799 |
-| inv_4 | 7.692 | 6.545 | 8.211 / 8.201 | 0.937 / 0.798 |
+| cell | pin | rise | fall | charge over swing, rise / fall | ratio rise / fall | rise, spread | fall, spread | ratio over the spread |
+|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | A | 2.148 | 1.875 | 2.058 / 2.058 | 1.044 / 0.911 | 1.864 to 2.224 | 1.820 to 1.895 | 0.888 to 1.081 |
+| sky130_fd_sc_hd__inv_4 | A | 8.727 | 7.542 | 8.232 / 8.232 | 1.060 / 0.916 | 7.456 to 8.931 | 7.280 to 7.586 | 0.888 to 1.085 |
+| sky130_fd_sc_hd__nor2_1 | A | 2.142 | 1.873 | 2.028 / 2.039 | 1.056 / 0.919 | 1.845 to 2.182 | 1.855 to 1.881 | 0.911 to 1.076 |
+| sky130_fd_sc_hd__nor2_1 | B | 2.165 | 1.809 | 2.058 / 2.058 | 1.052 / 0.879 | 1.864 to 2.231 | 1.680 to 1.859 | 0.821 to 1.084 |
+| sky130_fd_sc_hd__nand2_2 | A | 4.251 | 3.762 | 4.116 / 4.116 | 1.033 / 0.914 | 3.550 to 4.411 | 3.640 to 3.793 | 0.866 to 1.072 |
+| sky130_fd_sc_hd__nand2_2 | B | 4.260 | 3.746 | 4.047 / 4.002 | 1.052 / 0.936 | 3.831 to 4.333 | 3.602 to 3.762 | 0.910 to 1.071 |
+| fermata__nor2b_1 | A | 2.310 | 1.989 | 2.028 / 2.039 | 1.139 / 0.976 | 2.013 to 2.310 | 1.923 to 2.027 | 0.943 to 1.139 |
+| fermata__nor2b_1 | B | 2.381 | 1.977 | 2.058 / 2.058 | 1.157 / 0.961 | 2.054 to 2.381 | 1.855 to 2.034 | 0.902 to 1.157 |
+| fermata__srnor_1 | S, R | 2.135 | 1.642 | 1.996 / 1.823 | 1.069 / 0.900 | 1.847 to 2.171 | 1.580 to 1.642 | 0.879 to 1.092 |
+| fermata__srnand_1 | S_N, R_N | 3.937 | 3.739 | 3.651 / 3.826 | 1.078 / 0.977 | 3.538 to 3.937 | 3.628 to 3.754 | 0.942 to 1.078 |
+| fermata__srnor2b_1 | S, R | 2.312 | 1.642 | 2.000 / 1.823 | 1.156 / 0.900 | 2.014 to 2.312 | 1.580 to 1.642 | 0.879 to 1.156 |
 
-Spread over the seven slews of the grid (0.01 to 1.5 ns) at the first load (0.5 fF) and the middle
-load, from the same run:
-
-| cell | rise, least to largest | fall, least to largest | ratio to charge over swing |
-|---|---|---|---|
-| inv_1 | 1.576 (0.01 ns, 0.5 fF) to 2.369 (1.5 ns, 0.5 fF) | 1.527 to 1.659 | 0.745 to 1.151 |
-| inv_4 | 6.063 (0.01 ns, 0.5 fF) to 9.751 (1.5 ns, 0.5 fF) | 6.061 to 6.637 | 0.738 to 1.185 |
-
-The fall figure moves by under 10 % over the grid, the rise figure by a factor of 1.5 to 1.6. On
-a rising input the receiver's output has started to fall before the input reaches 50 %, the more
-so at slow slews, and the Miller charge of that fall adds to the figure. At the middle load the
-rise figure of inv_4 runs from 7.20 fF at 0.01 ns to 8.46 fF at 1.5 ns. The least ratio over the
-spread, 0.738 at inv_4's fastest slew and lightest load, lies just outside signoff's factor, so
-the written point must not move to the grid's fastest slew. At the written point the ratio lies
-between 0.795 and 1.157 for every pin at every corner (`make JOBS=6` at commit 59331da,
-2026-12-22).
+fermata__nor2b_1's output lies two inverters behind its NOR2, so its crossing comes after the
+input's edge and the figure is close to charge over swing. At every corner the written figures lie
+between 0.864 (nor2_1 B falling, ss_n40C_1v60) and 1.181 (fermata__srnor2b_1 R rising,
+ff_n40C_1v95) times charge over swing, and every point of the spread between 0.809 and 1.181, inside
+signoff's factor.
 
 The charge is the trapezoid over ngspice's samples, and its first step after the edge's start
 counts only half of the current that starts there. Over the whole swing the edge's end gives it
-back, but a charge up to the threshold keeps the loss. On the linear capacitors of
-tests/cases/linear_caps.spice (tests/pincap.rs) the figure is 0.06 % low at a 100 ps slew and
-0.6 % low at 10 ps, while charge over swing matches the hand value to the fifth digit printed.
-
-The pincap jobs of that run took 8.6 s of analysis (56 jobs), against 184 s for the arc jobs.
+back, but a charge that ends inside the edge keeps the loss. On the linear capacitors of
+tests/cases/linear_caps.spice (tests/pincap.rs) the figure up to the threshold is 0.06 % low at a
+100 ps slew and 0.6 % low at 10 ps, the figure up to 30 % of the ramp 0.1 % low, and charge over
+swing matches the hand value to the fifth digit printed. tests/pincap.rs also runs inv_4's falling
+input at the point above on a plain ngspice deck measured by ngspice's own .meas: 7.5406 fF against
+the project's 7.5409 fF, with the output crossing at the same 1672.69 ps.
 
 ## Grid and the between-points check
 
@@ -205,8 +202,7 @@ JOBS=4` before that run was stopped in its second round (commit 19e4193, 2026-12
 
 Grids after the check (slews x loads of each arc), its worst miss as a share of the 4 % or 1.6 ps
 design target, and the pin capacitance of A, read from build/char/CORNER/CELL.json of that run.
-That run wrote charge over swing as the pin capacitance, before the change to the charge up to
-the input threshold:
+That run wrote charge over swing as the pin capacitance, an earlier rule:
 
 | corner | cell | arcs: grid (slews x loads) | worst of the design target (table) | A cap rise / fall, charge over swing (fF) |
 |---|---|---|---|---|

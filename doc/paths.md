@@ -19,6 +19,7 @@ transitions, a load on every output port and the RC wires.
 | fanout4_inv4 | inv_4 into four inv_4 | fan-out 4 at the grid's first slew (10 ps) | none |
 | fanout4_inv1 | inv_1 into four inv_4 | fan-out 4 from the weak inverter | none |
 | fanout12_inv1, fanout16_inv1 | inv_1 into 12 or 16 inv_4, each inv_4 into one inv_1 | the weak inverter's slow edge into many receivers, inside max_capacitance | none |
+| fanout16_open | inv_1 into 16 inv_4, the first inv_4 into one inv_1 and the other 15 outputs open | receivers whose outputs switch fast, with their Miller charge late in the net's edge | none |
 | nor_nand | nor2_1 (A), nand2_2 (B), nor2_1 (B), nand2_2 (A), and inv_1 on U3's output | every input of the two twins, side inputs tied to 0 (NOR) or 1 (NAND), fan-out 2 | 400 ohm, 5 + 5 fF |
 | nor2b | fermata__nor2b_1 (A), fermata__nor2b_1 (B), inv_4 | both inputs of the buffered NOR2 | 3 x 500 ohm, 10 fF at each inner node and the far end |
 | rc_slow | inv_4, inv_1, nor2_1 (A) | edges slowed by wires, one into the endpoint | 2 kohm with 20 + 20 fF, 1 kohm with 5 + 5 fF, 300 ohm with 2.5 + 2.5 fF |
@@ -32,8 +33,9 @@ transitions, a load on every output port and the RC wires.
 Each path's first transition lies on the index_1 of the cell its input drives, as the library
 writes it, and the second lies between two of its points. The bench checks both against the
 corner's library. Every output port carries a load (5 to 20 fF), so that no output is timed into
-nothing. src/paths/mod.rs has a test that the set holds every cell and every input of the two-input
-cells, fan-outs of 1, 2 and 4, inv_1 into 4, 12 and 16 inv_4 inputs, at least three wires of 100 ohm to 10 kohm and 5 to 50 fF, and each
+nothing, but fanout16_open's g0, whose only load is L1's input; its other receivers' outputs are
+left open, as a design may leave them. src/paths/mod.rs has a test that the set holds every cell and every input of the two-input
+cells, fan-outs of 1, 2 and 4, inv_1 into 4, 12 and 16 inv_4 inputs and into 16 with 15 of their outputs open, at least three wires of 100 ohm to 10 kohm and 5 to 50 fF, and each
 latch's set input along both its arcs with one and with four inv_1 inputs on the other output.
 
 A wire is a ladder: c_ff[0] at the driver pin, then each resistor with the capacitance at its far
@@ -154,60 +156,51 @@ QN.
 
 Two things made OpenSTA's paths differ from ngspice, and the library handles both.
 
-The receiver. A gate input that switches presents less charge up to the delay threshold than over
-its whole swing. With pin capacitance taken as charge over swing, the inv_1 that drives four inv_4
-inputs in fanout4_inv1 was 19 % slow in OpenSTA (131.7 ps against 110.5 ps at tt_027C_1v80, input
-rising). rise_capacitance and fall_capacitance are now the charge up to the delay threshold over
-that part of the swing ("NLDM method notes", Pin capacitance), and the same stage read 110.3 ps
-against 110.5 ps in the receiver run below, with the figure taken at the grid's middle slew.
+The receivers. A gate input that switches takes its Miller charge where its own output moves,
+and under a slow edge into many receivers that charge slows the net's edge after 50 %. One NLDM
+pin capacitance sets both the driver's delay and the transition the receiver is timed on.
+rise_capacitance and fall_capacitance are the charge up to the receiver's first output crossing
+over the swing covered by then ("NLDM method notes", Pin capacitance), so that OpenSTA's net has
+taken the receivers' charge by the time their outputs switch. The stages then err in opposite
+directions and the path agrees: in fanout16_open at tt_027C_1v80 (input rising at 53.1 ps) the
+inv_1 stage reads 420.37 ps against 373.44 ps, its falling transition 513.77 ps against 621.50 ps,
+and the first inv_4's stage 118.87 ps against 162.16 ps, with g0 at 539.24 ps against 535.60 ps
+(0.68 %).
 
-The driver waveform. With the receiver fixed, every path came out fast, by up to 10.8 %
-(inv_chain at ss_027C_1v60): each inner stage of a path is driven by another cell's output, whose
-tail into the rail is much longer than the kit's linear ramp of the same 20 to 80 % transition,
-and the tables were characterised with the ramp. The library now carries a measured
-normalized_driver_waveform ("NLDM method notes", Driver waveform), and the worst path error fell
-to 4.7 to 6.8 %.
-
-The receivers' own slew. That figure grows with the receiver's input slew, and a net whose load
-is mostly receiver pins has a slow edge. With inv_1 into 16 inv_4 inputs, each into one inv_1,
-OpenSTA was 13.20 % fast at tt_027C_1v80 (input falling at 53.1 ps: 1000.23 ps against
-1152.33 ps). Its inv_1 stage read 945.28 ps against 1211.16 ps, with a rising edge of about
-1.3 ns in OpenSTA and 1.5 ns in ngspice, where each inv_4 input takes about 8.4 fF up to its
-threshold against the 7.68 fF written at the middle slew. The figure is now taken at the grid's
-slowest slew and middle load, and the same path reads 1081.97 ps against 1152.33 ps (6.11 %).
+The driver waveform. Each inner stage of a path is driven by another cell's output, whose tail
+into the rail is much longer than the kit's linear ramp of the same 20 to 80 % transition. The
+library carries a measured normalized_driver_waveform ("NLDM method notes", Driver waveform), and
+the tables are characterised with it.
 
 ## Figures
 
-The library as it stands: `make JOBS=6` at commit 59331da and then `make paths` on the library it
-wrote (2026-12-22, 02:31 UTC). Beside it, the library of commit ef29bc9, whose pin capacitance was
-taken at the grid's middle slew, timed by the same path set and bench (`fermata-check paths` at
-commit 1d2d440). The error is the worst over every path, transition and input edge inside the
-library's limits. At the ss corners the inv_1's rising edge into 16 inv_4 inputs (and at
-ss_n40C_1v60 into 12) lies past max_transition in OpenSTA and in ngspice (1.81 to 2.40 ns in
-ngspice), and those runs are not judged.
+The library as it stands: the nine-corner `make signoff` of 2026-12-22 (21:02 UTC, at the tree of
+commit COMMIT_TBD) and then `make paths` on the library it wrote. The error is the worst over every
+path, transition and input edge inside the library's limits. At the ss corners and at
+tt_n40C_1v80 the inv_1's rising edge into 16 inv_4 inputs (and at ss_n40C_1v60 and ss_027C_1v60
+into 12) lies past max_transition in OpenSTA and in ngspice, and those runs are not judged; their
+errors are at most 2.92 % at tt_n40C_1v80.
 
-| corner | middle slew (%) | slowest slew (%) | worst path, slowest slew | runs outside the limits |
-|---|---|---|---|---|
-| tt_027C_1v80 | 13.20 | 7.93 | fanout16_inv1, input rising at 53.1 ps | 0 |
-| ss_n40C_1v60 | 5.73 | 5.08 | fanout16_inv1, input rising at 53.1 ps | 4 |
-| ff_n40C_1v95 | 12.18 | 8.62 | fanout16_inv1, input rising at 53.1 ps | 0 |
-| tt_n40C_1v80 | 12.73 | 7.92 | fanout16_inv1, input rising at 53.1 ps | 0 |
-| tt_125C_1v80 | 13.48 | 7.51 | fanout16_inv1, input rising at 53.1 ps | 0 |
-| ss_027C_1v60 | 10.89 | 7.32 | fanout12_inv1, input falling at 53.1 ps | 2 |
-| ss_125C_1v60 | 11.83 | 7.03 | fanout16_inv1, input rising at 53.1 ps | 2 |
-| ff_027C_1v95 | 11.77 | 8.07 | fanout16_inv1, input rising at 53.1 ps | 0 |
-| ff_125C_1v95 | 11.70 | 6.47 | fanout16_inv1, input rising at 53.1 ps | 0 |
+| corner | worst path (%) | worst path | runs outside the limits |
+|---|---|---|---|
+| tt_027C_1v80 | 5.60 | fanout4_inv4, input falling at 10 ps, OpenSTA slow | 0 |
+| ss_n40C_1v60 | 4.69 | fanout4_inv4, input falling at 10 ps, OpenSTA slow | 6 |
+| ff_n40C_1v95 | 4.86 | inv_chain, input rising at 90 ps, OpenSTA slow | 0 |
+| tt_n40C_1v80 | 5.93 | fanout4_inv4, input falling at 10 ps, OpenSTA slow | 4 |
+| tt_125C_1v80 | 5.38 | fanout4_inv4, input falling at 10 ps, OpenSTA slow | 0 |
+| ss_027C_1v60 | 5.03 | fanout4_inv4, input falling at 10 ps, OpenSTA slow | 6 |
+| ss_125C_1v60 | 5.17 | fanout4_inv4, input falling at 10 ps, OpenSTA slow | 4 |
+| ff_027C_1v95 | 4.79 | fanout4_inv4, input falling at 10 ps, OpenSTA slow | 0 |
+| ff_125C_1v95 | 5.05 | fanout4_inv4, input falling at 10 ps, OpenSTA slow | 0 |
 
-With the input rising, the inv_1's falling edge into the 16 inputs is timed within 0.1 % (373.00
-against 373.25 ps at tt_027C_1v80, since the falling figure barely moves with slew), but its
-transition reads 451.44 ps in OpenSTA against 622.63 ps in ngspice, and the inv_4 receiver's stage
-reads 109.35 against 146.24 ps. The receivers take more charge between 50 and 80 %
-of the swing than up to 50 %, which one NLDM pin capacitance cannot hold (CCS splits it into
-receiver_capacitance1 and receiver_capacitance2, a later release; OpenSTA 3.1.0 left the delays
-of a probe library unchanged when receiver_capacitance tables were added to inv_4's pin, with its
-default delay calculator and with ccs_ceff).
+The high fan-out paths read within 3.5 % at every corner: fanout16_open at most 2.18 %
+(tt_125C_1v80), fanout16_inv1 at most 3.45 % and fanout12_inv1 at most 2.91 % (ff_n40C_1v95).
+The worst path is now an inv_4 into four inv_4 under the grid's fastest slew, where the receivers'
+figure taken at the slowest slew is a little high for a fast edge. The design target of 2 % is
+not met, and it stands in signoff/pending.
 
-Which point of the spread to write was probed on copies of the merged libraries of commit ef29bc9,
+Under the earlier rule (the charge up to the input threshold), which point of the spread to write
+was probed on copies of the merged libraries of commit ef29bc9,
 each with every input pin's figure taken at another point of its spread (OpenSTA only, the
 ngspice side from the cache, 2026-12-22). The worst endpoint error over the nine corners:
 
@@ -220,8 +213,8 @@ ngspice side from the cache, 2026-12-22). The worst endpoint error over the nine
 
 At the first load the figure at slow slews is the largest of the spread, and OpenSTA came out
 slow on fanout4_inv4 (fast edges into four inputs) and fast elsewhere. The slowest slew with the
-middle load is written, for the reason given in "NLDM method notes", Pin capacitance, and it also
-gave the least worst error of these points.
+middle load was written, and it gave the least worst error of these points; it is the point
+written under the present rule too ("NLDM method notes", Pin capacitance).
 
 Earlier figures, before the high fan-out paths. The endpoint error is the worst over the six gate
 paths, two transitions and two input edges at each
@@ -284,6 +277,5 @@ to its own charge over swing (run: measured waveform):
 The rising value moves with the input's slew far more than the falling one, because the inverters
 switch below 50 % of the supply: a rising input has already swung the output by its threshold and
 carries that Miller charge, a falling one has not. The values then written lay between 0.79 and
-0.94 of charge over swing, and those written now at the slowest slew lie between 0.795 and 1.157
-at every corner, inside signoff's factor of 1.35. Some points of the spread at 10 ps and the
-first load lie below 1/1.35 of charge over swing, but they are never written.
+0.94 of charge over swing. The figures written now, and their ratios at every corner, are in "NLDM
+method notes", Pin capacitance.
