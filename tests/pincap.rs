@@ -35,25 +35,36 @@ fn hand(c_in: f64, c_m: f64, c_out: f64, load: f64) -> f64 {
     c_in + c_m * (c_out + load) / (c_m + c_out + load)
 }
 
-/// Each edge's (to threshold, over swing) capacitance, under `h`'s thresholds
-fn measure(pool: &mut Pool, h: &KitHeader, caps: (f64, f64, f64), slew: f64, load: f64) -> Vec<(InEdge, (f64, f64))> {
+/// tests/cases/linear_caps.spice on the pin-capacitance fixture
+fn linear_circuit(h: &KitHeader) -> fermata_check::ngspice::pool::Circuit {
     let models = models_path("sky130hd", &pdk_root().unwrap()).unwrap();
+    nldm::fixture_circuit(root(), "pincap.sp", "pincap", &models, &linear_caps(), "tt", 1.8, h, 1).unwrap()
+}
+
+/// The first run of one edge of A on the linear network
+fn linear_job(lv: &Levels, e: InEdge, caps: (f64, f64, f64), slew: f64, load: f64) -> fermata_check::ngspice::job::Job {
     let cell = linear_caps();
     let arcs = cells::arcs(&cell).unwrap();
     let corner = Corner { name: "tt_027C_1v80".into(), process: "tt".into(), vdd: 1.8, temp: 27.0 };
+    let mut job = nldm::pincap_job(format!("linear/{}", e.name()), &cell, "A", &BTreeMap::new(), e, slew, load, &corner, lv, &arcs).unwrap();
+    // Y follows A through C_m and settles on no rail, so the run ends 50 ps after the edge, and
+    // crosses no output threshold. Y has no DC path, which rshunt gives it (1 Tohm, whose 2 ms
+    // against 2 fF leaves the charge alone).
+    job.measures.retain(|m| !matches!(m, Measure::Reach { .. }));
+    job.stop = None;
+    job.alters.push("option rshunt=1e12".into());
+    job.analysis = format!("tran 1e-12 {:e} 0 1e-12", EDGE_START + slew / 0.6 + 50e-12);
+    job.alterparams.extend([("c_in".to_string(), caps.0), ("c_m".to_string(), caps.1), ("c_out".to_string(), caps.2)]);
+    job
+}
+
+/// Each edge's (to threshold, over swing) capacitance, under `h`'s thresholds
+fn measure(pool: &mut Pool, h: &KitHeader, caps: (f64, f64, f64), slew: f64, load: f64) -> Vec<(InEdge, (f64, f64))> {
     let lv = Levels { vdd: 1.8, h };
-    let circuit = nldm::fixture_circuit(root(), "pincap.sp", "pincap", &models, &cell, "tt", 1.8, h, 1).unwrap();
+    let circuit = linear_circuit(h);
     let mut batch = vec![];
     for e in [InEdge::Rise, InEdge::Fall] {
-        let mut job = nldm::pincap_job(format!("linear/{}", e.name()), &cell, "A", &BTreeMap::new(), e, slew, load, &corner, &lv, &arcs).unwrap();
-        // Y follows A through C_m and settles on no rail, so the run ends 50 ps after the edge, and
-        // crosses no output threshold. Y has no DC path, which rshunt gives it (1 Tohm, whose 2 ms
-        // against 2 fF leaves the charge alone).
-        job.measures.retain(|m| !matches!(m, Measure::Reach { .. }));
-        job.stop = None;
-        job.alters.push("option rshunt=1e12".into());
-        job.analysis = format!("tran 1e-12 {:e} 0 1e-12", EDGE_START + slew / 0.6 + 50e-12);
-        job.alterparams.extend([("c_in".to_string(), caps.0), ("c_m".to_string(), caps.1), ("c_out".to_string(), caps.2)]);
+        let job = linear_job(&lv, e, caps, slew, load);
         batch.push(PoolJob { circuit: circuit.clone(), job, cost: 1.0 });
     }
     pool.run(batch)
@@ -116,11 +127,7 @@ fn linear_capacitors_give_the_hand_value_up_to_any_time() {
     let mut pool = Pool::with_executable(2, &d.join("run"), None, PathBuf::from(env!("CARGO_BIN_EXE_fermata-check"))).unwrap();
     let h = header();
     let lv = Levels { vdd: 1.8, h: &h };
-    let models = models_path("sky130hd", &pdk_root().unwrap()).unwrap();
-    let cell = linear_caps();
-    let arcs = cells::arcs(&cell).unwrap();
-    let corner = Corner { name: "tt_027C_1v80".into(), process: "tt".into(), vdd: 1.8, temp: 27.0 };
-    let circuit = nldm::fixture_circuit(root(), "pincap.sp", "pincap", &models, &cell, "tt", 1.8, &h, 1).unwrap();
+    let circuit = linear_circuit(&h);
     let (caps, slew, load) = ((1e-15, 0.5e-15, 2.5e-15), 1e-10, 1e-15);
     let want = hand(caps.0, caps.1, caps.2, load);
     let ramp = slew / 0.6;
@@ -128,13 +135,7 @@ fn linear_capacitors_give_the_hand_value_up_to_any_time() {
     let mut runs = vec![];
     for e in [InEdge::Rise, InEdge::Fall] {
         for since in [0.3 * ramp, 1.2 * ramp] {
-            let mut job = nldm::pincap_job(format!("linear/{}", e.name()), &cell, "A", &BTreeMap::new(), e, slew, load, &corner, &lv, &arcs).unwrap();
-            job.measures.retain(|m| !matches!(m, Measure::Reach { .. }));
-            job.stop = None;
-            job.alters.push("option rshunt=1e12".into());
-            job.analysis = format!("tran 1e-12 {:e} 0 1e-12", EDGE_START + slew / 0.6 + 50e-12);
-            job.alterparams.extend([("c_in".to_string(), caps.0), ("c_m".to_string(), caps.1), ("c_out".to_string(), caps.2)]);
-            let second = nldm::pincap_charge_job(&job, EDGE_START + since).unwrap();
+            let second = nldm::pincap_charge_job(&linear_job(&lv, e, caps, slew, load), EDGE_START + since).unwrap();
             batch.push(PoolJob { circuit: circuit.clone(), job: second, cost: 1.0 });
             runs.push((e, since));
         }

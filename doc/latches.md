@@ -160,7 +160,7 @@ corner, the set output ending at 0.999999 of the swing or more. The searches in 
 | fermata__srnor2b_1 | ss_n40C_1v60 | 7292.2 | 1485 | 680.3 | never | 1610 (1691 written, from 10 ps) | 13 |
 
 Pin capacitance at tt_027C_1v80 (build/char of the nine-corner `make signoff` of 2026-12-22,
-21:02 UTC, "NLDM method notes", Pin capacitance): 2.135 fF rising and 1.642 fF falling on each
+21:36 to 22:04 UTC, "NLDM method notes", Pin capacitance): 2.135 fF rising and 1.642 fF falling on each
 input of fermata__srnor_1, 2.312 and 1.642 fF on fermata__srnor2b_1, whose outputs cross later
 behind the inverters, and 3.937 and 3.739 fF on fermata__srnand_1. The releasing edge moves no
 output and takes the charge up to the input threshold. Over the grid's slews at two loads the

@@ -130,7 +130,7 @@ fails it outside a factor of 1.35, so a written figure must stay between 0.741 a
 charge over swing.
 
 Figures at tt_027C_1v80 in fF, read from build/char of the nine-corner `make signoff` of
-2026-12-22 (21:02 UTC, at the tree of commit COMMIT_TBD): the written point, its charge over swing
+2026-12-22 (21:36 to 22:04 UTC, at commit 3d45f77): the written point, its charge over swing
 and their ratio, and the spread over the seven grid slews (0.01 to 1.5 ns) at the first load
 (0.5 fF) and the middle load. The two inputs of each latch are alike.
 

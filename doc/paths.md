@@ -174,8 +174,8 @@ the tables are characterised with it.
 
 ## Figures
 
-The library as it stands: the nine-corner `make signoff` of 2026-12-22 (21:02 UTC, at the tree of
-commit COMMIT_TBD) and then `make paths` on the library it wrote. The error is the worst over every
+The library as it stands: the nine-corner `make signoff` of 2026-12-22 (21:36 to 22:04 UTC, at
+commit 3d45f77) and then `make paths` on the library it wrote. The error is the worst over every
 path, transition and input edge inside the library's limits. At the ss corners and at
 tt_n40C_1v80 the inv_1's rising edge into 16 inv_4 inputs (and at ss_n40C_1v60 and ss_027C_1v60
 into 12) lies past max_transition in OpenSTA and in ngspice, and those runs are not judged; their
