@@ -179,7 +179,7 @@ commit 3d45f77) and then `make paths` on the library it wrote. The error is the 
 path, transition and input edge inside the library's limits. At the ss corners and at
 tt_n40C_1v80 the inv_1's rising edge into 16 inv_4 inputs (and at ss_n40C_1v60 and ss_027C_1v60
 into 12) lies past max_transition in OpenSTA and in ngspice, and those runs are not judged; their
-errors are at most 2.92 % at tt_n40C_1v80.
+errors are at most 3.47 % (fanout16_open at ss_n40C_1v60).
 
 | corner | worst path (%) | worst path | runs outside the limits |
 |---|---|---|---|
