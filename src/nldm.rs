@@ -460,17 +460,15 @@ pub fn pincap_job(id: String, cell: &Cell, pin: &str, side: &BTreeMap<String, bo
     let mut reach = vec![];
     let mut release = None;
     for a in arcs.iter().filter(|a| a.related_pin == pin && &a.side_state == side) {
-        match &a.latch {
-            Some(l) if arc_edges(a).contains(&e) => {
+        if arc_moves(a, e) {
+            if let Some(l) = &a.latch {
                 release = Some((l.released.as_str(), l.released_level));
-                reach.push((out_node(&a.output, 1), out_edge(a, e), lv.settled(out_edge(a, e))));
             }
+            reach.push((out_node(&a.output, 1), out_edge(a, e), lv.settled(out_edge(a, e))));
+        } else {
             // Held where the asserted pin left it
-            Some(_) => {
-                let held = if a.input_rise_gives_output_rise == (e == InEdge::Rise) { Edge::Fall } else { Edge::Rise };
-                reach.push((out_node(&a.output, 1), held, lv.settled(held)));
-            }
-            None => reach.push((out_node(&a.output, 1), out_edge(a, e), lv.settled(out_edge(a, e)))),
+            let held = if a.input_rise_gives_output_rise == (e == InEdge::Rise) { Edge::Fall } else { Edge::Rise };
+            reach.push((out_node(&a.output, 1), held, lv.settled(held)));
         }
     }
     if reach.is_empty() {
@@ -501,17 +499,19 @@ pub fn pincap_job(id: String, cell: &Cell, pin: &str, side: &BTreeMap<String, bo
     })
 }
 
+/// Whether an arc's output moves on this input edge: every arc of a gate, and a latch arc on its
+/// asserting edge only
+fn arc_moves(a: &ArcSpec, e: InEdge) -> bool {
+    a.latch.is_none() || arc_edges(a).contains(&e)
+}
+
 /// The output nodes that a pin's edge moves in its side state, each with its edge, from the pin's
-/// arcs: every arc of a gate, and a latch arc on its asserting edge only
+/// arcs (arc_moves)
 pub fn moved_outputs(pin: &str, side: &BTreeMap<String, bool>, e: InEdge, arcs: &[ArcSpec]) -> Vec<(String, Edge)> {
     let mut out: Vec<(String, Edge)> = vec![];
-    for a in arcs.iter().filter(|a| a.related_pin == pin && &a.side_state == side) {
-        let moves = match &a.latch {
-            Some(_) => arc_edges(a).contains(&e),
-            None => true,
-        };
+    for a in arcs.iter().filter(|a| a.related_pin == pin && &a.side_state == side && arc_moves(a, e)) {
         let n = out_node(&a.output, 1);
-        if moves && !out.iter().any(|(o, _)| o == &n) {
+        if !out.iter().any(|(o, _)| o == &n) {
             out.push((n, out_edge(a, e)));
         }
     }

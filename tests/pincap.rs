@@ -35,6 +35,18 @@ fn hand(c_in: f64, c_m: f64, c_out: f64, load: f64) -> f64 {
     c_in + c_m * (c_out + load) / (c_m + c_out + load)
 }
 
+/// A pool of `workers` on the built binary in a fresh temp folder named after `name`
+fn pool(name: &str, workers: usize) -> (PathBuf, Pool) {
+    let d = std::env::temp_dir().join(format!("fermata-{name}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&d);
+    let pool = Pool::with_executable(workers, &d.join("run"), None, PathBuf::from(env!("CARGO_BIN_EXE_fermata-check"))).unwrap();
+    (d, pool)
+}
+
+fn tt27(vdd: f64) -> Corner {
+    Corner { name: "tt_027C_1v80".into(), process: "tt".into(), vdd, temp: 27.0 }
+}
+
 /// tests/cases/linear_caps.spice on the pin-capacitance fixture
 fn linear_circuit(h: &KitHeader) -> fermata_check::ngspice::pool::Circuit {
     let models = models_path("sky130hd", &pdk_root().unwrap()).unwrap();
@@ -45,7 +57,7 @@ fn linear_circuit(h: &KitHeader) -> fermata_check::ngspice::pool::Circuit {
 fn linear_job(lv: &Levels, e: InEdge, caps: (f64, f64, f64), slew: f64, load: f64) -> fermata_check::ngspice::job::Job {
     let cell = linear_caps();
     let arcs = cells::arcs(&cell).unwrap();
-    let corner = Corner { name: "tt_027C_1v80".into(), process: "tt".into(), vdd: 1.8, temp: 27.0 };
+    let corner = tt27(1.8);
     let mut job = nldm::pincap_job(format!("linear/{}", e.name()), &cell, "A", &BTreeMap::new(), e, slew, load, &corner, lv, &arcs).unwrap();
     // Y follows A through C_m and settles on no rail, so the run ends 50 ps after the edge, and
     // crosses no output threshold. Y has no DC path, which rshunt gives it (1 Tohm, whose 2 ms
@@ -79,9 +91,7 @@ fn measure(pool: &mut Pool, h: &KitHeader, caps: (f64, f64, f64), slew: f64, loa
 
 #[test]
 fn linear_capacitors_give_the_hand_value_by_both_rules() {
-    let d = std::env::temp_dir().join(format!("fermata-pincap-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&d);
-    let mut pool = Pool::with_executable(2, &d.join("run"), None, PathBuf::from(env!("CARGO_BIN_EXE_fermata-check"))).unwrap();
+    let (d, mut pool) = pool("pincap", 2);
     let kit = header();
     let mut low = kit.clone();
     low.input_threshold_pct_rise = 30.0;
@@ -122,9 +132,7 @@ fn linear_capacitors_give_the_hand_value_by_both_rules() {
 fn linear_capacitors_give_the_hand_value_up_to_any_time() {
     // The charge up to a time inside the edge, and past its end, over the swing covered by then.
     // Y follows A through C_m and crosses no threshold, so the runs are the second run's alone.
-    let d = std::env::temp_dir().join(format!("fermata-pincap-to-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&d);
-    let mut pool = Pool::with_executable(2, &d.join("run"), None, PathBuf::from(env!("CARGO_BIN_EXE_fermata-check"))).unwrap();
+    let (d, mut pool) = pool("pincap-to", 2);
     let h = header();
     let lv = Levels { vdd: 1.8, h: &h };
     let circuit = linear_circuit(&h);
@@ -165,11 +173,9 @@ fn inv_4_falling_input_to_its_output_matches_a_plain_run() {
     let lib = cells::load_library(root()).unwrap();
     let cell = lib.cells.into_iter().find(|c| c.name == "sky130_fd_sc_hd__inv_4").unwrap();
     let arcs = cells::arcs(&cell).unwrap();
-    let corner = Corner { name: "tt_027C_1v80".into(), process: "tt".into(), vdd, temp: 27.0 };
+    let corner = tt27(vdd);
     let circuit = nldm::fixture_circuit(root(), "pincap.sp", "pincap", &models, &cell, "tt", vdd, &h, 1).unwrap();
-    let d = std::env::temp_dir().join(format!("fermata-pincap-inv4-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&d);
-    let mut pool = Pool::with_executable(1, &d.join("run"), None, PathBuf::from(env!("CARGO_BIN_EXE_fermata-check"))).unwrap();
+    let (d, mut pool) = pool("pincap-inv4", 1);
     let e = InEdge::Fall;
     let first = nldm::pincap_job("inv_4/fall".into(), &cell, "A", &BTreeMap::new(), e, slew, load, &corner, &lv, &arcs).unwrap();
     let values = |job: fermata_check::ngspice::job::Job, pool: &mut Pool| match pool.run(vec![PoolJob { circuit: circuit.clone(), job, cost: 1.0 }]).pop().unwrap() {

@@ -399,22 +399,18 @@ impl Step for NldmStep<'_> {
                     }
                     Dest::Pin { unit, pin, e, slew, load, to_output } => {
                         let (unit, pin, e, slew, load, to_output) = (*unit, pin.clone(), *e, *slew, *load, *to_output);
-                        match self.pin_outcome(unit, &pin, e, slew, to_output, &result.values) {
-                            Ok(Some(c)) => {
+                        let next = match self.pin_outcome(unit, &pin, e, slew, to_output, &result.values) {
+                            Ok(PinNext::Written(c)) => {
                                 self.units[unit].pins.entry(pin).or_default().insert((nldm::pt(slew, load), e), c);
+                                Ok(None)
                             }
-                            Ok(None) => match nldm::first_output_crossing(&result.values, &self.moved(unit, &pin, e)) {
-                                // The first run of an edge that moves an output: the charge up to its crossing next
-                                Ok(Some(t_out)) => match nldm::pin_caps(&result.values, e, &Levels { vdd: self.units[unit].corner.vdd, h: self.header }) {
-                                    Ok((_, over_swing)) => match self.pin_job(unit, &pin, e, slew, load, Some((t_out, over_swing))) {
-                                        Ok(job) => return vec![job],
-                                        Err(err) => self.units[unit].failures.push(format!("{}: {err}", result.id)),
-                                    },
-                                    Err(err) => self.units[unit].failures.push(format!("{}: {err}", result.id)),
-                                },
-                                Ok(None) => self.units[unit].failures.push(format!("{}: the edge moves no output", result.id)),
-                                Err(err) => self.units[unit].failures.push(format!("{}: {err}", result.id)),
-                            },
+                            // The first run of an edge that moves an output: the charge up to its crossing next
+                            Ok(PinNext::ToOutput(t_out, over_swing)) => self.pin_job(unit, &pin, e, slew, load, Some((t_out, over_swing))).map(Some),
+                            Err(err) => Err(err),
+                        };
+                        match next {
+                            Ok(Some(job)) => return vec![job],
+                            Ok(None) => {}
                             Err(err) => self.units[unit].failures.push(format!("{}: {err}", result.id)),
                         }
                     }
@@ -493,31 +489,33 @@ impl NldmStep<'_> {
         Ok((PoolJob { circuit: pc, job, cost }, (self.dest.len() - 1) as u64))
     }
 
-    /// The outputs that a pin's edge moves
-    fn moved(&self, ui: usize, pin: &str, e: InEdge) -> Vec<(String, crate::measure::Edge)> {
+    /// What a pin run gives: its (written, over swing) capacitances (F), or, from the first run of
+    /// an edge that moves an output, the first crossing (s) for the second run. An edge that moves
+    /// no output writes the charge up to the input threshold.
+    fn pin_outcome(&self, ui: usize, pin: &str, e: InEdge, slew: f64, to_output: Option<(f64, f64)>, values: &BTreeMap<String, f64>) -> Result<PinNext, String> {
         let u = &self.units[ui];
+        let lv = Levels { vdd: u.corner.vdd, h: self.header };
+        if let Some((t_out, over_swing)) = to_output {
+            let q = values.get("charge_output").copied().ok_or("no charge_output in its result")?;
+            let start = nldm::edge_start(self.cells[u.cell]);
+            return Ok(PinNext::Written((nldm::pin_cap_to_output(q, e, &lv, slew, t_out - start)?, over_swing)));
+        }
         let specs = &self.arc_specs[u.cell];
-        match specs.iter().find(|a| a.related_pin == pin) {
-            Some(spec) => nldm::moved_outputs(pin, &spec.side_state, e, specs),
-            None => vec![],
+        let spec = specs.iter().find(|a| a.related_pin == pin).ok_or_else(|| format!("input {pin} has no arc"))?;
+        let (to_threshold, over_swing) = nldm::pin_caps(values, e, &lv)?;
+        match nldm::first_output_crossing(values, &nldm::moved_outputs(pin, &spec.side_state, e, specs))? {
+            Some(t_out) => Ok(PinNext::ToOutput(t_out, over_swing)),
+            None => Ok(PinNext::Written((to_threshold, over_swing))),
         }
     }
+}
 
-    /// A pin run's (written, over swing) capacitances (F), or None where the edge moves an output
-    /// and its charge up to the first crossing is still to run. An edge that moves no output
-    /// writes the charge up to the input threshold.
-    fn pin_outcome(&self, ui: usize, pin: &str, e: InEdge, slew: f64, to_output: Option<(f64, f64)>, values: &BTreeMap<String, f64>) -> Result<Option<(f64, f64)>, String> {
-        let lv = Levels { vdd: self.units[ui].corner.vdd, h: self.header };
-        match to_output {
-            Some((t_out, over_swing)) => {
-                let q = values.get("charge_output").copied().ok_or("no charge_output in its result")?;
-                let start = nldm::edge_start(self.cells[self.units[ui].cell]);
-                Ok(Some((nldm::pin_cap_to_output(q, e, &lv, slew, t_out - start)?, over_swing)))
-            }
-            None if self.moved(ui, pin, e).is_empty() => Ok(Some(nldm::pin_caps(values, e, &lv)?)),
-            None => Ok(None),
-        }
-    }
+/// What a pin-capacitance run leaves to do
+enum PinNext {
+    /// The point's (written, over swing) capacitances (F)
+    Written((f64, f64)),
+    /// The first output crossing (s) and the capacitance over the swing (F), for the second run
+    ToOutput(f64, f64),
 }
 
 fn cell_char(cell: &Cell, u: &Unit, run: &RunInfo, path_limit_pct: Option<f64>) -> Result<CellChar, String> {
