@@ -117,15 +117,13 @@ pub struct BetweenPoints {
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub struct PinCap {
-    /// Charge into the pin from its starting rail until the first output that the edge moves
-    /// crosses its output threshold, over the part of the swing covered by then; on an edge that
-    /// moves no output, up to the input threshold (F)
+    /// The middle of the least and largest of the edge's two figures (PinSpread) at the slew
+    /// `slew` over every load of the spread (nldm::written_pin_cap) (F)
     pub rise_capacitance: f64,
     pub fall_capacitance: f64,
-    /// Measured at this slew (s) and output load (F)
+    /// Taken at this slew (s)
     pub slew: f64,
-    pub load: f64,
-    /// The same figure over every slew of the grid at two loads
+    /// The figures over every slew of the grid at two loads
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub spread: Option<PinSpread>,
 }
@@ -135,8 +133,13 @@ pub struct PinCap {
 pub struct PinSpread {
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
+    /// The charge up to the first output crossing over the swing covered by then (up to the input
+    /// threshold where the edge moves no output)
     pub rise: Vec<Vec<f64>>,
     pub fall: Vec<Vec<f64>>,
+    /// The charge up to the input threshold over that part of the swing
+    pub rise_to_threshold: Vec<Vec<f64>>,
+    pub fall_to_threshold: Vec<Vec<f64>>,
     /// Charge over the whole swing in the same runs
     pub rise_over_swing: Vec<Vec<f64>>,
     pub fall_over_swing: Vec<Vec<f64>>,
@@ -144,7 +147,8 @@ pub struct PinSpread {
     pub largest_rise: f64,
     pub least_fall: f64,
     pub largest_fall: f64,
-    /// Least and largest ratio of a point's capacitance to its charge over swing, either edge
+    /// Least and largest ratio of a point's figure, either of the two, to its charge over swing,
+    /// either edge
     pub least_ratio: f64,
     pub largest_ratio: f64,
 }

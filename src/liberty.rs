@@ -639,7 +639,7 @@ mod tests {
     }
 
     fn pincap(rise: f64, fall: f64) -> PinCap {
-        PinCap { rise_capacitance: rise, fall_capacitance: fall, slew: 1e-10, load: 2e-15, spread: None }
+        PinCap { rise_capacitance: rise, fall_capacitance: fall, slew: 1e-10, spread: None }
     }
 
     fn char_of(cell: &str, pins: &[(&str, PinCap)], arcs: Vec<ArcTables>) -> CellChar {

@@ -908,22 +908,32 @@ pub fn pin_caps(values: &BTreeMap<String, f64>, e: InEdge, lv: &Levels) -> Resul
     Ok((to_threshold, over_swing))
 }
 
-/// Each measured (slew, load, input edge) of a pin: (written, over swing) capacitances (F)
-pub type PinPoints = BTreeMap<(Pt, InEdge), (f64, f64)>;
+/// A pin edge's figures at one point (F): the charge up to the input threshold over that part of
+/// the swing, the charge up to the first output crossing over the swing covered by then (the
+/// threshold figure again where the edge moves no output), and the charge over the whole swing
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct PinPoint {
+    pub to_threshold: f64,
+    pub to_output: f64,
+    pub over_swing: f64,
+}
 
-/// A pin's capacitance over `slews` at each of `loads`, with its least and largest for each edge;
-/// a point missing or not a capacitance fails.
+/// Each measured (slew, load, input edge) of a pin
+pub type PinPoints = BTreeMap<(Pt, InEdge), PinPoint>;
+
+/// A pin's capacitance over `slews` at each of `loads`, with its least and largest for each edge
+/// over both figures; a point missing or not a capacitance fails.
 pub fn pin_spread(slews: &[f64], loads: &[f64], points: &PinPoints) -> Result<PinSpread, String> {
     if slews.is_empty() || loads.is_empty() {
         return Err("the spread has no slew or no load".into());
     }
-    let table = |e: InEdge, over_swing: bool| -> Result<Vec<Vec<f64>>, String> {
+    let table = |e: InEdge, which: fn(&PinPoint) -> f64| -> Result<Vec<Vec<f64>>, String> {
         let mut rows = vec![];
         for &l in loads {
             let mut r = vec![];
             for &s in slews {
-                let (c, q) = points.get(&(pt(s, l), e)).copied().ok_or_else(|| format!("no {} run at slew {s:e}, load {l:e}", e.name()))?;
-                let x = if over_swing { q } else { c };
+                let p = points.get(&(pt(s, l), e)).ok_or_else(|| format!("no {} run at slew {s:e}, load {l:e}", e.name()))?;
+                let x = which(p);
                 if !(x.is_finite() && x > 0.0) {
                     return Err(format!("{} at slew {s:e}, load {l:e}: {x} F is not a capacitance", e.name()));
                 }
@@ -933,28 +943,62 @@ pub fn pin_spread(slews: &[f64], loads: &[f64], points: &PinPoints) -> Result<Pi
         }
         Ok(rows)
     };
-    let (rise, fall) = (table(InEdge::Rise, false)?, table(InEdge::Fall, false)?);
-    let (rise_over_swing, fall_over_swing) = (table(InEdge::Rise, true)?, table(InEdge::Fall, true)?);
-    let least = |t: &[Vec<f64>]| t.iter().flatten().fold(f64::INFINITY, |a, &b| a.min(b));
-    let largest = |t: &[Vec<f64>]| t.iter().flatten().fold(f64::NEG_INFINITY, |a, &b| a.max(b));
-    let ratios: Vec<Vec<f64>> = [(&rise, &rise_over_swing), (&fall, &fall_over_swing)]
-        .iter()
-        .map(|(c, q)| c.iter().flatten().zip(q.iter().flatten()).map(|(a, b)| a / b).collect())
-        .collect();
+    let (rise, fall) = (table(InEdge::Rise, |p| p.to_output)?, table(InEdge::Fall, |p| p.to_output)?);
+    let (rise_to_threshold, fall_to_threshold) = (table(InEdge::Rise, |p| p.to_threshold)?, table(InEdge::Fall, |p| p.to_threshold)?);
+    let (rise_over_swing, fall_over_swing) = (table(InEdge::Rise, |p| p.over_swing)?, table(InEdge::Fall, |p| p.over_swing)?);
+    let least = |a: &[Vec<f64>], b: &[Vec<f64>]| a.iter().chain(b).flatten().fold(f64::INFINITY, |x, &y| x.min(y));
+    let largest = |a: &[Vec<f64>], b: &[Vec<f64>]| a.iter().chain(b).flatten().fold(f64::NEG_INFINITY, |x, &y| x.max(y));
+    let mut ratios = vec![];
+    for (c, t, q) in [(&rise, &rise_to_threshold, &rise_over_swing), (&fall, &fall_to_threshold, &fall_over_swing)] {
+        for (row, qrow) in c.iter().chain(t.iter()).zip(q.iter().chain(q.iter())) {
+            ratios.extend(row.iter().zip(qrow).map(|(a, b)| a / b));
+        }
+    }
     Ok(PinSpread {
         slews: slews.to_vec(),
         loads: loads.to_vec(),
-        least_rise: least(&rise),
-        largest_rise: largest(&rise),
-        least_fall: least(&fall),
-        largest_fall: largest(&fall),
-        least_ratio: least(&ratios),
-        largest_ratio: largest(&ratios),
+        least_rise: least(&rise, &rise_to_threshold),
+        largest_rise: largest(&rise, &rise_to_threshold),
+        least_fall: least(&fall, &fall_to_threshold),
+        largest_fall: largest(&fall, &fall_to_threshold),
+        least_ratio: ratios.iter().fold(f64::INFINITY, |x, &y| x.min(y)),
+        largest_ratio: ratios.iter().fold(f64::NEG_INFINITY, |x, &y| x.max(y)),
         rise,
         fall,
+        rise_to_threshold,
+        fall_to_threshold,
         rise_over_swing,
         fall_over_swing,
     })
+}
+
+/// The written capacitance of a pin edge (F): the middle of the least and the largest of its two
+/// figures, up to the input threshold and up to the first output crossing, at the spread's slew
+/// `slew` over every load of the spread. One figure sets both the driver's delay to the net's
+/// threshold, which needs the receivers' charge up to there, and the net's edge after it, which
+/// their Miller charge stretches until their outputs cross; and the charge up to the threshold
+/// depends on how soon the receiver's output moves, so on its load. The middle lies within half
+/// that range of each.
+pub fn written_pin_cap(spread: &PinSpread, slew: f64, e: InEdge) -> Result<f64, String> {
+    let i = spread.slews.iter().position(|&s| s == slew).ok_or_else(|| format!("slew {slew:e} s is not in the spread"))?;
+    let (to_output, to_threshold) = match e {
+        InEdge::Rise => (&spread.rise, &spread.rise_to_threshold),
+        InEdge::Fall => (&spread.fall, &spread.fall_to_threshold),
+    };
+    let mut least = f64::INFINITY;
+    let mut largest = f64::NEG_INFINITY;
+    for row in to_output.iter().chain(to_threshold) {
+        let x = *row.get(i).ok_or_else(|| format!("a {} row of the spread has no slew {slew:e} s", e.name()))?;
+        if !(x.is_finite() && x > 0.0) {
+            return Err(format!("{} at slew {slew:e} s: {x} F is not a capacitance", e.name()));
+        }
+        least = least.min(x);
+        largest = largest.max(x);
+    }
+    if !least.is_finite() {
+        return Err(format!("the spread holds no {} figure", e.name()));
+    }
+    Ok((least + largest) / 2.0)
 }
 
 /// Key of a grid value: its bits, exact since every value is computed the same way.
@@ -2066,8 +2110,10 @@ mod tests {
                 for (i, &s) in slews.iter().enumerate() {
                     let k = (j * 3 + i) as f64;
                     let step = if low_first { k } else { 5.0 - k };
-                    m.insert((pt(s, l), InEdge::Rise), ((2.0 + 0.1 * step) * 1e-15, 2.5e-15));
-                    m.insert((pt(s, l), InEdge::Fall), ((1.5 + 0.2 * step) * 1e-15, 2.5e-15));
+                    let rise = (2.0 + 0.1 * step) * 1e-15;
+                    let fall = (1.5 + 0.2 * step) * 1e-15;
+                    m.insert((pt(s, l), InEdge::Rise), PinPoint { to_threshold: rise - 0.1e-15, to_output: rise, over_swing: 2.5e-15 });
+                    m.insert((pt(s, l), InEdge::Fall), PinPoint { to_threshold: fall, to_output: fall + 0.3e-15, over_swing: 2.5e-15 });
                 }
             }
             m
@@ -2075,23 +2121,67 @@ mod tests {
         for low_first in [true, false] {
             let sp = pin_spread(&slews, &loads, &fill(low_first)).unwrap();
             let close = |a: f64, b: f64| (a - b).abs() < 1e-24;
-            assert!(close(sp.least_rise, 2.0e-15) && close(sp.largest_rise, 2.5e-15), "{sp:?}");
-            assert!(close(sp.least_fall, 1.5e-15) && close(sp.largest_fall, 2.5e-15), "{sp:?}");
-            assert!((sp.least_ratio - 0.6).abs() < 1e-12 && (sp.largest_ratio - 1.0).abs() < 1e-12, "{sp:?}");
+            assert!(close(sp.least_rise, 1.9e-15) && close(sp.largest_rise, 2.5e-15), "{sp:?}");
+            assert!(close(sp.least_fall, 1.5e-15) && close(sp.largest_fall, 2.8e-15), "{sp:?}");
+            assert!((sp.least_ratio - 0.6).abs() < 1e-12 && (sp.largest_ratio - 1.12).abs() < 1e-12, "{sp:?}");
             let first = if low_first { 2.0e-15 } else { 2.5e-15 };
-            assert!(close(sp.rise[0][0], first) && sp.rise.len() == 2 && sp.rise[1].len() == 3);
+            assert!(close(sp.rise[0][0], first) && close(sp.rise_to_threshold[0][0], first - 0.1e-15) && sp.rise.len() == 2 && sp.rise[1].len() == 3);
             assert!(close(sp.rise_over_swing[1][2], 2.5e-15));
         }
         // A missing point or a garbled value fails
         let mut m = fill(true);
         m.remove(&(pt(1e-9, 7e-15), InEdge::Fall));
         assert!(pin_spread(&slews, &loads, &m).unwrap_err().contains("in_fall"));
-        let mut m = fill(true);
-        m.insert((pt(1e-10, 5e-16), InEdge::Rise), (f64::NAN, 2.5e-15));
-        assert!(pin_spread(&slews, &loads, &m).is_err());
-        let mut m = fill(true);
-        m.insert((pt(1e-10, 5e-16), InEdge::Rise), (2e-15, 0.0));
-        assert!(pin_spread(&slews, &loads, &m).is_err());
+        for garble in [
+            PinPoint { to_threshold: 2e-15, to_output: f64::NAN, over_swing: 2.5e-15 },
+            PinPoint { to_threshold: -2e-15, to_output: 2e-15, over_swing: 2.5e-15 },
+            PinPoint { to_threshold: 2e-15, to_output: 2e-15, over_swing: 0.0 },
+        ] {
+            let mut m = fill(true);
+            m.insert((pt(1e-10, 5e-16), InEdge::Rise), garble);
+            assert!(pin_spread(&slews, &loads, &m).unwrap_err().contains("is not a capacitance"), "{garble:?}");
+        }
         assert!(pin_spread(&[], &loads, &fill(true)).is_err());
+    }
+
+    // inv_4 A at tt_027C_1v80 under a 1.5 ns edge (decks/pincap.sp's point figures in fF, rounded):
+    // rising, up to the threshold 9.67 at 0.5 fF and 8.38 at 16.78 fF, up to the output crossing
+    // 8.93 and 8.72; the middle of 8.38 and 9.67 is 9.025. Falling, 6.64 and 6.62 up to the
+    // threshold, 7.59 and 7.54 up to the crossing: 7.105. Only the slowest slew's column counts.
+    #[test]
+    fn the_written_figure_is_the_middle_of_the_least_and_largest_at_its_slew() {
+        let slews = [1e-11, 1.5e-9];
+        let f = 1e-15;
+        let spread = |swap: bool| {
+            let mut m = PinPoints::new();
+            let rows = [(5e-16, (9.67, 8.93), (6.64, 7.59)), (16.78e-15, (8.38, 8.72), (6.62, 7.54))];
+            for (j, (l, r, fl)) in rows.iter().enumerate() {
+                let (l, r, fl) = if swap { (*l, rows[1 - j].1, rows[1 - j].2) } else { (*l, *r, *fl) };
+                // the fast slew's figures lie outside the slow one's range and must not count
+                m.insert((pt(slews[0], l), InEdge::Rise), PinPoint { to_threshold: 12.0 * f, to_output: 5.0 * f, over_swing: 8.23 * f });
+                m.insert((pt(slews[0], l), InEdge::Fall), PinPoint { to_threshold: 12.0 * f, to_output: 5.0 * f, over_swing: 8.23 * f });
+                m.insert((pt(slews[1], l), InEdge::Rise), PinPoint { to_threshold: r.0 * f, to_output: r.1 * f, over_swing: 8.23 * f });
+                m.insert((pt(slews[1], l), InEdge::Fall), PinPoint { to_threshold: fl.0 * f, to_output: fl.1 * f, over_swing: 8.23 * f });
+            }
+            pin_spread(&slews, &[5e-16, 16.78e-15], &m).unwrap()
+        };
+        for swap in [false, true] {
+            let sp = spread(swap);
+            assert!((written_pin_cap(&sp, 1.5e-9, InEdge::Rise).unwrap() / f - 9.025).abs() < 1e-9);
+            assert!((written_pin_cap(&sp, 1.5e-9, InEdge::Fall).unwrap() / f - 7.105).abs() < 1e-9);
+            assert!((written_pin_cap(&sp, 1e-11, InEdge::Rise).unwrap() / f - 8.5).abs() < 1e-9);
+        }
+        // The largest taken from the crossing's table: the threshold's figure is not always the larger
+        let mut sp = spread(false);
+        sp.rise[1][1] = 10.0 * f;
+        assert!((written_pin_cap(&sp, 1.5e-9, InEdge::Rise).unwrap() / f - 9.19).abs() < 1e-9);
+        // A slew off the spread, a short row or a garbled figure fails
+        assert!(written_pin_cap(&sp, 1e-9, InEdge::Rise).unwrap_err().contains("not in the spread"));
+        let mut short = spread(false);
+        short.fall_to_threshold[0].pop();
+        assert!(written_pin_cap(&short, 1.5e-9, InEdge::Fall).unwrap_err().contains("has no slew"));
+        let mut garbled = spread(false);
+        garbled.fall[0][1] = f64::NAN;
+        assert!(written_pin_cap(&garbled, 1.5e-9, InEdge::Fall).unwrap_err().contains("not a capacitance"));
     }
 }

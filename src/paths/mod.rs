@@ -510,7 +510,8 @@ mod tests {
 
     // Every combinational cell, each input of the two-input cells with its side input tied to the
     // non-controlling level, fan-outs of 1, 2 and 4, inv_1 into 4, 12 and 16 inv_4 inputs, and
-    // into 16 with 15 of their outputs open, inv_1 and inv_4 driving each other both ways,
+    // into 16 with 15 of their outputs open, the endpoint on an inv_1's own net into 8 inv_4 inputs
+    // with their outputs open and into 16 with each into one inv_1, inv_1 and inv_4 driving each other both ways,
     // three or more RC wires of 100 ohm to 10 kohm and 5 to 50 fF, and each latch's set input
     // through its arc of both gates and its arc of one, each with the other output into one inv_1
     // input and into four
@@ -522,6 +523,7 @@ mod tests {
         let mut fanouts = std::collections::BTreeSet::new();
         let mut inv1_into_inv4 = std::collections::BTreeSet::new();
         let mut inv1_open = std::collections::BTreeSet::new();
+        let mut inv1_endpoint = std::collections::BTreeSet::new();
         let mut pairs = std::collections::BTreeSet::new();
         let mut latch_arcs = std::collections::BTreeSet::new();
         let mut wires = 0;
@@ -550,6 +552,11 @@ mod tests {
                             })
                             .count();
                         inv1_open.insert((inv4, open));
+                    }
+                    // The endpoint port on a net that also drives inputs
+                    if cell_of(d) == "sky130_fd_sc_hd__inv_1" && sinks.contains(&Sink::Port(p.endpoint.clone())) && inv4 == sinks.len() - 1 {
+                        let loaded = sinks.iter().filter(|s| matches!(s, Sink::Pin { instance, .. } if p.netlist.instance(instance).unwrap().pins.iter().any(|(q, c)| q == "Y" && matches!(c, Conn::Net(y) if p.nets.get(y).is_some_and(|(_, s)| !s.is_empty()))))).count();
+                        inv1_endpoint.insert((inv4, loaded));
                     }
                 }
                 for s in sinks {
@@ -610,6 +617,7 @@ mod tests {
         assert!([1, 2, 4].iter().all(|f| fanouts.contains(f)), "{fanouts:?}");
         assert!([4, 12, 16].iter().all(|f| inv1_into_inv4.contains(f)), "inv_1 into inv_4 inputs: {inv1_into_inv4:?}");
         assert!(inv1_open.contains(&(16, 15)), "inv_1 into 16 inv_4 inputs with 15 of their outputs open: {inv1_open:?}");
+        assert!(inv1_endpoint.contains(&(8, 0)) && inv1_endpoint.contains(&(16, 16)), "the endpoint on an inv_1's net into 8 inv_4 inputs with their outputs open and into 16 with each loaded: {inv1_endpoint:?}");
         for pair in [("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4"), ("sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__inv_1"), ("sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__inv_4")] {
             assert!(pairs.contains(&(pair.0.to_string(), pair.1.to_string())), "{pair:?}");
         }

@@ -9,7 +9,7 @@ use crate::corners::{Corner, Limits};
 use crate::kit::{self, KitHeader};
 use crate::lef;
 use crate::ngspice::pool::{Circuit, Outcome, PoolJob};
-use crate::nldm::{self, pulse_sets, ArcGrid, InEdge, Levels, PinPoints, PulseLoad, PulseLoads, PulseLoadsStep, PulseRun, COPIES, PULSE_SHORT_SHARE};
+use crate::nldm::{self, pulse_sets, ArcGrid, InEdge, Levels, PinPoint, PinPoints, PulseLoad, PulseLoads, PulseLoadsStep, PulseRun, COPIES, PULSE_SHORT_SHARE};
 use std::collections::BTreeMap;
 
 /// One (cell, corner) through the run
@@ -18,8 +18,8 @@ pub struct Unit {
     pub corner: Corner,
     pub arcs: Vec<ArcGrid>,
     pins: BTreeMap<String, PinPoints>,
-    /// The slew and load of the written pin capacitance, and the slews and loads of its spread
-    pin_at: (f64, f64),
+    /// The slew of the written pin capacitance, and the slews and loads of its spread
+    pin_slew: f64,
     spread_slews: Vec<f64>,
     spread_loads: Vec<f64>,
     /// A latch input's min_pulse_width searches, at the grid's slowest and fastest slews
@@ -47,9 +47,9 @@ pub enum PulseSlew {
 
 enum Dest {
     Arc { unit: usize, arc: usize, e: InEdge, slew: f64, related: f64, loads: Vec<f64> },
-    /// A pin's edge; `to_output` holds the first output crossing (s) and the capacitance over the
-    /// swing of the run that measured it, for the second run's charge up to that crossing
-    Pin { unit: usize, pin: String, e: InEdge, slew: f64, load: f64, to_output: Option<(f64, f64)> },
+    /// A pin's edge; `to_output` holds the first output crossing (s) and the figures of the run
+    /// that measured it, for the second run's charge up to that crossing
+    Pin { unit: usize, pin: String, e: InEdge, slew: f64, load: f64, to_output: Option<(f64, PinPoint)> },
     Pulse { unit: usize, pin: (String, PulseSlew), at: PulseLoad, run: PulseRun },
 }
 
@@ -141,7 +141,7 @@ impl<'a> NldmStep<'a> {
                     pins: BTreeMap::new(),
                     // A net whose load is mostly receiver pins, where their figure counts, has a
                     // slow edge, and a receiver's Miller charge grows with its input's slew.
-                    pin_at: (slews[slews.len() - 1], loads[loads.len() / 2]),
+                    pin_slew: slews[slews.len() - 1],
                     spread_slews: slews.clone(),
                     spread_loads: nldm::union_sorted(&[loads[0]], &[loads[loads.len() / 2]]),
                     keys: vec![],
@@ -347,7 +347,7 @@ impl Step for NldmStep<'_> {
             }
             let u = &self.units[ui];
             let cell = self.cells[u.cell];
-            // The written point is the grid's slowest slew and middle load, so it is one of the spread's
+            // The written figure is taken from the spread at its slowest slew
             let points: Vec<nldm::Pt> = u.spread_slews.iter().flat_map(|&s| u.spread_loads.iter().map(move |&l| nldm::pt(s, l))).collect();
             for pin in cell.inputs() {
                 for &(sb, lb) in &points {
@@ -405,7 +405,7 @@ impl Step for NldmStep<'_> {
                                 Ok(None)
                             }
                             // The first run of an edge that moves an output: the charge up to its crossing next
-                            Ok(PinNext::ToOutput(t_out, over_swing)) => self.pin_job(unit, &pin, e, slew, load, Some((t_out, over_swing))).map(Some),
+                            Ok(PinNext::ToOutput(t_out, first)) => self.pin_job(unit, &pin, e, slew, load, Some((t_out, first))).map(Some),
                             Err(err) => Err(err),
                         };
                         match next {
@@ -472,7 +472,7 @@ impl Step for NldmStep<'_> {
 impl NldmStep<'_> {
     /// A pin's edge at one point: its first run, or with `to_output` its run for the charge up to
     /// the first output crossing
-    fn pin_job(&mut self, ui: usize, pin: &str, e: InEdge, slew: f64, load: f64, to_output: Option<(f64, f64)>) -> Result<Tagged, String> {
+    fn pin_job(&mut self, ui: usize, pin: &str, e: InEdge, slew: f64, load: f64, to_output: Option<(f64, PinPoint)>) -> Result<Tagged, String> {
         let u = &self.units[ui];
         let cell = self.cells[u.cell];
         let lv = Levels { vdd: u.corner.vdd, h: self.header };
@@ -489,44 +489,44 @@ impl NldmStep<'_> {
         Ok((PoolJob { circuit: pc, job, cost }, (self.dest.len() - 1) as u64))
     }
 
-    /// What a pin run gives: its (written, over swing) capacitances (F), or, from the first run of
-    /// an edge that moves an output, the first crossing (s) for the second run. An edge that moves
-    /// no output writes the charge up to the input threshold.
-    fn pin_outcome(&self, ui: usize, pin: &str, e: InEdge, slew: f64, to_output: Option<(f64, f64)>, values: &BTreeMap<String, f64>) -> Result<PinNext, String> {
+    /// What a pin run gives: the point's figures, or, from the first run of an edge that moves an
+    /// output, the first crossing (s) for the second run. On an edge that moves no output the
+    /// figure up to the first crossing is the one up to the input threshold.
+    fn pin_outcome(&self, ui: usize, pin: &str, e: InEdge, slew: f64, to_output: Option<(f64, PinPoint)>, values: &BTreeMap<String, f64>) -> Result<PinNext, String> {
         let u = &self.units[ui];
         let lv = Levels { vdd: u.corner.vdd, h: self.header };
-        if let Some((t_out, over_swing)) = to_output {
+        if let Some((t_out, first)) = to_output {
             let q = values.get("charge_output").copied().ok_or("no charge_output in its result")?;
             let start = nldm::edge_start(self.cells[u.cell]);
-            return Ok(PinNext::Written((nldm::pin_cap_to_output(q, e, &lv, slew, t_out - start)?, over_swing)));
+            return Ok(PinNext::Written(PinPoint { to_output: nldm::pin_cap_to_output(q, e, &lv, slew, t_out - start)?, ..first }));
         }
         let specs = &self.arc_specs[u.cell];
         let spec = specs.iter().find(|a| a.related_pin == pin).ok_or_else(|| format!("input {pin} has no arc"))?;
         let (to_threshold, over_swing) = nldm::pin_caps(values, e, &lv)?;
+        let first = PinPoint { to_threshold, to_output: to_threshold, over_swing };
         match nldm::first_output_crossing(values, &nldm::moved_outputs(pin, &spec.side_state, e, specs))? {
-            Some(t_out) => Ok(PinNext::ToOutput(t_out, over_swing)),
-            None => Ok(PinNext::Written((to_threshold, over_swing))),
+            Some(t_out) => Ok(PinNext::ToOutput(t_out, first)),
+            None => Ok(PinNext::Written(first)),
         }
     }
 }
 
 /// What a pin-capacitance run leaves to do
 enum PinNext {
-    /// The point's (written, over swing) capacitances (F)
-    Written((f64, f64)),
-    /// The first output crossing (s) and the capacitance over the swing (F), for the second run
-    ToOutput(f64, f64),
+    /// The point's figures
+    Written(PinPoint),
+    /// The first output crossing (s) and the first run's figures, for the second run
+    ToOutput(f64, PinPoint),
 }
 
 fn cell_char(cell: &Cell, u: &Unit, run: &RunInfo, path_limit_pct: Option<f64>) -> Result<CellChar, String> {
     let mut pins = BTreeMap::new();
     for p in cell.inputs() {
         let m = u.pins.get(p).ok_or_else(|| format!("{}: no pin capacitance of {p}", cell.name))?;
-        let at = nldm::pt(u.pin_at.0, u.pin_at.1);
-        let r = m.get(&(at, InEdge::Rise)).ok_or_else(|| format!("{}: no rise capacitance of {p}", cell.name))?.0;
-        let f = m.get(&(at, InEdge::Fall)).ok_or_else(|| format!("{}: no fall capacitance of {p}", cell.name))?.0;
         let spread = nldm::pin_spread(&u.spread_slews, &u.spread_loads, m).map_err(|e| format!("{}: pin {p}: {e}", cell.name))?;
-        pins.insert(p.to_string(), PinCap { rise_capacitance: r, fall_capacitance: f, slew: u.pin_at.0, load: u.pin_at.1, spread: Some(spread) });
+        let r = nldm::written_pin_cap(&spread, u.pin_slew, InEdge::Rise).map_err(|e| format!("{}: pin {p}: {e}", cell.name))?;
+        let f = nldm::written_pin_cap(&spread, u.pin_slew, InEdge::Fall).map_err(|e| format!("{}: pin {p}: {e}", cell.name))?;
+        pins.insert(p.to_string(), PinCap { rise_capacitance: r, fall_capacitance: f, slew: u.pin_slew, spread: Some(spread) });
     }
     let mut arcs = vec![];
     let mut arcs_left_out = vec![];

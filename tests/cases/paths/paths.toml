@@ -48,6 +48,20 @@ slews_ns = [0.0531329, 0.09]
 loads_ff = { g0 = 0.0, y1 = 5.0 }
 
 [[path]]
+name = "fanout8_net"
+input = "in"
+endpoint = "out"
+slews_ns = [0.01, 0.04]
+loads_ff = { out = 0.0 }
+
+[[path]]
+name = "fanout16_net"
+input = "in"
+endpoint = "out"
+slews_ns = [0.01, 0.04]
+loads_ff = { out = 0.0 }
+
+[[path]]
 name = "nor_nand"
 input = "in"
 endpoint = "out"
