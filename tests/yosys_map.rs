@@ -90,7 +90,7 @@ fn library(build: &Path) -> PathBuf {
         let pins = cell
             .inputs()
             .iter()
-            .map(|p| (p.to_string(), PinCap { rise_capacitance: 2.3e-15, fall_capacitance: 2.2e-15, slew: 1e-10, load: 2e-15, spread: None }))
+            .map(|p| (p.to_string(), PinCap { rise_capacitance: 2.3e-15, fall_capacitance: 2.2e-15, slew: 1e-10, spread: None }))
             .collect();
         let ch = CellChar {
             cell: cell.name.clone(),
