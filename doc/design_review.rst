@@ -312,14 +312,15 @@ Design review, third round
      - One receiver capacitance does not hold over every driver: the charge up to 50 % moves with
        the driver's edge and the receiver's own load.
      - medium
-     - rise_capacitance and fall_capacitance are the charge up to the first output crossing,
-       taken at the grid's slowest slew and middle load, and char records their spread over the
-       grid's 7 slews at the first and middle load. The path set holds an inv_4 into four inv_4 at
-       the grid's first slew and slow edges through RC wires.
+     - rise_capacitance and fall_capacitance are the middle of the range of the charge up to the
+       input threshold and up to the first output crossing, at the grid's slowest slew and its
+       first and middle load, and char records both over the grid's 7 slews at those loads. The
+       path set holds an inv_4 into four inv_4 at the grid's first slew and slow edges through RC
+       wires.
      - - tests/pincap.rs (charge up to the threshold and up to a time on a linear network, swapped
          edge and integral to the end each off by 2 or more; inv_4 against a plain ngspice run)
        - src/nldm.rs::tests (the threshold crossing, the output crossings, the swing covered, the
-         spread in both orders)
+         spread in both orders, the written figure as the middle of the range at its slew)
        - run: "Timed path notes", Figures (the spread at tt_027C_1v80 and the path errors at
          other points of it)
    * - D5
@@ -1039,12 +1040,22 @@ Timed paths at high fan-out
      - inv_1 into 16 inv_4 with 15 outputs open was 10.32 % fast at ff_n40C_1v95: the receivers'
        Miller charge after 50 % was missing from their pin capacitance.
      - high
-     - Pin capacitance is the charge up to the first output crossing.
+     - Pin capacitance takes in the charge up to the first output crossing (row h3 gives the rule).
      - - path fanout16_open under signoff's timed_path_error_pct, and the planted fault
          pin-cap-to-input-threshold (tests/faults/pin_cap_to_input_threshold.patch)
        - src/paths/mod.rs::tests::the_path_set_covers_the_design
        - tests/pincap.rs::inv_4_falling_input_to_its_output_matches_a_plain_run
        - run: "Timed path notes", Figures
+   * - h3
+     - The endpoint on an inv_1's net into 16 inv_4 read 12.56 % slow (tt_027C_1v80): pin
+       capacitance stopped at the receivers' output crossing.
+     - high
+     - The middle of the charges up to the input threshold and up to the output crossing.
+     - - paths fanout8_net and fanout16_net under signoff's timed_path_error_pct, and the planted
+         faults pin-cap-to-input-threshold and pin-cap-to-output-crossing
+       - src/nldm.rs::tests::the_written_figure_is_the_middle_of_the_least_and_largest_at_its_slew
+       - src/paths/mod.rs::tests::the_path_set_covers_the_design
+       - run: "Timed path notes", What limits the paths and Figures
 
 Latch study documents
 ---------------------

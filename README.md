@@ -24,9 +24,11 @@ each latch built from its gate's model and held against the transistor latch.
 
 Each gets NLDM cell_rise, cell_fall, rise_transition and fall_transition from every input in the
 side state that sensitises it, on the kit's 7 by 7 grid with the points the between-points check
-adds, rise and fall pin capacitance by the charge into the pin up to its first output's
-threshold crossing over the swing covered by then (the larger of the two as `capacitance`), max_capacitance and max_transition on each output from the
-largest characterised load and slew, and its drawn area. A twin's area is its
+adds, rise and fall pin capacitance as the middle of the range of two figures at the grid's
+slowest slew and two output loads, the charge into the pin up to its input threshold and up to its
+first output's threshold crossing, each over the swing covered by then (the larger of rise and
+fall as `capacitance`), max_capacitance and max_transition on each output from the largest
+characterised load and slew, and its drawn area. A twin's area is its
 kit cell's footprint in the kit's LEF, and fermata__nor2b_1's is the sum of the cells it
 instantiates, since it has no layout of its own.
 Every table is characterised with the library's own normalized_driver_waveform, fermata_fo4: the
@@ -83,7 +85,8 @@ Verilog paths in tests/cases/paths/, with fan-outs of 1, 2 and 4 and RC wires gi
 SPEF, is timed by OpenSTA on each corner's merged library and simulated in ngspice on the
 transistor netlists. The worst endpoint error at each corner must stay within 10 %. OpenSTA writes
 each path's delays as SDF, and a fresh OpenSTA reads them back. The set holds a path through each
-latch with its other output into one and into four inv_1 inputs.
+latch with its other output into one and into four inv_1 inputs, and paths that end on a net that
+also drives other cells' inputs.
 
 ## The commands
 

@@ -94,18 +94,40 @@ A gate input that switches takes its charge unevenly over its edge. Its own outp
 near the gate's switching point, and the Miller charge of that move comes in a short part of the
 input's swing. On a falling input of inv_4 at tt_027C_1v80 (1.5 ns, 16.78 fF on Y) the pin takes
 6.62 fF per volt up to the input's 50 %, 8.23 fF over the whole swing, and about 11 fF between 50
-and 80 % of it, where the output rises. A timing tool reads one figure a pin edge, and it sets both
-the driver's delay to 50 % and the driver's transition, which the receiver's own delay is then
-looked up with. The figure that the path needs is the charge the net has delivered by the time
-the receiver's output crosses its threshold, since that crossing is the path's next arrival.
+and 80 % of it, where the output rises. A timing tool reads one figure a pin edge, and it serves
+two uses:
 
-So rise_capacitance and fall_capacitance are the charge into the pin from the edge's start until
-the first output that the edge moves crosses its output threshold (output_threshold_pct_rise or
-_fall, 50 % in the kit's header), divided by the part of the swing that the input has covered by
-then. Where the output crosses after the input's edge is over, that part is the whole swing. A
-latch input's releasing edge moves no output, and its figure is the charge up to the input's own
-threshold over that part of the swing. `capacitance` is the larger of rise and fall, so that a
-tool that reads only `capacitance` does not see less load than either edge presents.
+- The driver's delay to the net's 50 %, where a path that ends on the net arrives. This needs the
+  receivers' charge up to their input threshold.
+- The driver's transition, which the receiver's own delay is then looked up with. The receivers'
+  Miller charge after 50 % stretches the net's edge until their outputs cross their threshold, so
+  a path that ends behind a receiver needs the charge up to that crossing.
+
+The charge up to the threshold also depends on how soon the receiver's output moves, and so on its
+own load. inv_4's output falls on a rising input near 0.8 V, below the input's 50 %. With the
+output open it falls early, and the pin takes 9.72 fF per volt up to 50 %; with 16.78 fF on it,
+8.42 fF.
+
+rise_capacitance and fall_capacitance are therefore the middle of the least and the largest of two
+figures at the grid's slowest slew, over both loads of the spread (nldm::written_pin_cap):
+
+- the charge into the pin up to the input threshold over that part of the swing;
+- the charge up to the moment the first output that the edge moves crosses its output threshold
+  (output_threshold_pct_rise or _fall, 50 % in the kit's header), over the part of the swing the
+  input has covered by then. Where the output crosses after the input's edge is over, that part is
+  the whole swing.
+
+The written figure then lies within half that range of what either use needs. A latch input's
+releasing edge moves no output, and both of its figures are the charge up to the input's own
+threshold. `capacitance` is the larger of rise and fall, so that a tool that reads only
+`capacitance` does not see less load than either edge presents.
+
+One figure cannot follow the net's slew. Under a fast edge the receiver's output moves after the
+input's edge, and the charge up to the threshold falls: inv_4's rising figure is 6.05 fF at 10 ps
+with its output open, against 9.72 fF at 1.5 ns. The written figure is taken at the slowest slew
+because the figure matters most where receivers make up most of a net's load, and such a net's
+edge is slow. A strong driver into a few receivers then reads slow ("Timed path notes", What
+limits the paths).
 
 Each point takes two runs of the same edge on decks/pincap.sp. The first measures the charge up to
 the input threshold, the charge until the outputs settle (charge over swing), and the time at which
@@ -114,45 +136,45 @@ current from the edge's start to the earliest of those crossings. The input's sh
 at that time comes from the driver waveform's points at the job's slew
 (nldm::swing_share_at), because an ideal source drives the pin along them.
 
-The written figure is taken at one point, the grid's slowest slew and middle load (index_1[6]
-and index_2[3] of the kit cell's grid, before any added point), with that load on every output of
-the cell. build/char/CORNER/CELL.json records the point under the pin's `slew` and `load`. The
-slowest slew is the point because the figure matters most where receivers make up most of a net's
-load, and such a net's edge is slow; the middle load because a receiver's output usually drives
-something. Under this rule the other points of the spread were not probed in paths. char
-also measures the figure at every slew of the grid at two loads, the grid's first and its middle
-load, one cell copy a job. The pin's `spread` entry holds both tables ([load][slew], F) with the
-charge over swing of the same runs, the least and largest rise and fall, and the least and largest
-ratio of a point's figure to its charge over swing.
+char measures both figures at every slew of the grid at two loads, the grid's first and its middle
+load (index_2[0] and index_2[3] of the kit cell's grid, before any added point), with that load on
+every output of the cell, one cell copy a job. The pin's `spread` entry in
+build/char/CORNER/CELL.json holds the tables of both figures ([load][slew], F) with the charge over
+swing of the same runs, the least and largest rise and fall over both figures, and the least and
+largest ratio of a figure to its charge over swing. The pin's `slew` is the slew the written figure
+was taken at.
 
 signoff's arcs check compares every written pin capacitance with its own charge over swing and
 fails it outside a factor of 1.35, so a written figure must stay between 0.741 and 1.35 times
 charge over swing.
 
 Figures at tt_027C_1v80 in fF, read from build/char of the nine-corner `make signoff` of
-2026-12-22 (21:36 to 22:04 UTC, at commit 3d45f77): the written point, its charge over swing
-and their ratio, and the spread over the seven grid slews (0.01 to 1.5 ns) at the first load
-(0.5 fF) and the middle load. The two inputs of each latch are alike.
+RUN_NAME: the written figures, the range at 1.5 ns whose middle they are (both figures at both
+loads), the charge over swing at the middle load and the ratio of the written figure to it. The
+two inputs of each latch are alike.
 
-| cell | pin | rise | fall | charge over swing, rise / fall | ratio rise / fall | rise, spread | fall, spread | ratio over the spread |
-|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | A | 2.148 | 1.875 | 2.058 / 2.058 | 1.044 / 0.911 | 1.864 to 2.224 | 1.820 to 1.895 | 0.888 to 1.081 |
-| sky130_fd_sc_hd__inv_4 | A | 8.727 | 7.542 | 8.232 / 8.232 | 1.060 / 0.916 | 7.456 to 8.931 | 7.280 to 7.586 | 0.888 to 1.085 |
-| sky130_fd_sc_hd__nor2_1 | A | 2.142 | 1.873 | 2.028 / 2.039 | 1.056 / 0.919 | 1.845 to 2.182 | 1.855 to 1.881 | 0.911 to 1.076 |
-| sky130_fd_sc_hd__nor2_1 | B | 2.165 | 1.809 | 2.058 / 2.058 | 1.052 / 0.879 | 1.864 to 2.231 | 1.680 to 1.859 | 0.821 to 1.084 |
-| sky130_fd_sc_hd__nand2_2 | A | 4.251 | 3.762 | 4.116 / 4.116 | 1.033 / 0.914 | 3.550 to 4.411 | 3.640 to 3.793 | 0.866 to 1.072 |
-| sky130_fd_sc_hd__nand2_2 | B | 4.260 | 3.746 | 4.047 / 4.002 | 1.052 / 0.936 | 3.831 to 4.333 | 3.602 to 3.762 | 0.910 to 1.071 |
-| fermata__nor2b_1 | A | 2.310 | 1.989 | 2.028 / 2.039 | 1.139 / 0.976 | 2.013 to 2.310 | 1.923 to 2.027 | 0.943 to 1.139 |
-| fermata__nor2b_1 | B | 2.381 | 1.977 | 2.058 / 2.058 | 1.157 / 0.961 | 2.054 to 2.381 | 1.855 to 2.034 | 0.902 to 1.157 |
-| fermata__srnor_1 | S, R | 2.135 | 1.642 | 1.996 / 1.823 | 1.069 / 0.900 | 1.847 to 2.171 | 1.580 to 1.642 | 0.879 to 1.092 |
-| fermata__srnand_1 | S_N, R_N | 3.937 | 3.739 | 3.651 / 3.826 | 1.078 / 0.977 | 3.538 to 3.937 | 3.628 to 3.754 | 0.942 to 1.078 |
-| fermata__srnor2b_1 | S, R | 2.312 | 1.642 | 2.000 / 1.823 | 1.156 / 0.900 | 2.014 to 2.312 | 1.580 to 1.642 | 0.879 to 1.156 |
+| cell | pin | rise | fall | rise, range at 1.5 ns | fall, range at 1.5 ns | charge over swing, rise / fall | ratio rise / fall |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | A | 2.198 | 1.774 | 2.042 to 2.353 | 1.653 to 1.895 | 2.058 / 2.058 | 1.068 / 0.862 |
+| sky130_fd_sc_hd__inv_4 | A | 9.071 | 7.104 | 8.423 to 9.719 | 6.622 to 7.586 | 8.232 / 8.232 | 1.102 / 0.863 |
+| sky130_fd_sc_hd__nor2_1 | A | 2.114 | 1.772 | 2.047 to 2.182 | 1.664 to 1.881 | 2.028 / 2.039 | 1.043 / 0.869 |
+| sky130_fd_sc_hd__nor2_1 | B | 2.200 | 1.751 | 2.069 to 2.330 | 1.643 to 1.859 | 2.058 / 2.058 | 1.069 / 0.851 |
+| sky130_fd_sc_hd__nand2_2 | A | 4.311 | 3.552 | 4.063 to 4.560 | 3.312 to 3.793 | 4.116 / 4.116 | 1.047 / 0.863 |
+| sky130_fd_sc_hd__nand2_2 | B | 4.281 | 3.535 | 4.195 to 4.367 | 3.307 to 3.762 | 4.047 / 4.002 | 1.058 / 0.883 |
+| fermata__nor2b_1 | A | 2.213 | 1.827 | 2.117 to 2.310 | 1.664 to 1.989 | 2.028 / 2.039 | 1.092 / 0.896 |
+| fermata__nor2b_1 | B | 2.294 | 1.811 | 2.207 to 2.381 | 1.645 to 1.977 | 2.058 / 2.058 | 1.115 / 0.880 |
+| fermata__srnor_1 | S, R | 2.104 | 1.642 | 2.037 to 2.171 | 1.642 to 1.642 | 1.996 / 1.823 | 1.054 / 0.900 |
+| fermata__srnand_1 | S_N, R_N | 3.937 | 3.530 | 3.937 to 3.937 | 3.306 to 3.754 | 3.651 / 3.826 | 1.078 / 0.923 |
+| fermata__srnor2b_1 | S, R | 2.215 | 1.642 | 2.117 to 2.312 | 1.642 to 1.642 | 2.000 / 1.823 | 1.107 / 0.900 |
 
-fermata__nor2b_1's output lies two inverters behind its NOR2, so its crossing comes after the
-input's edge and the figure is close to charge over swing. At every corner the written figures lie
-between 0.864 (nor2_1 B falling, ss_n40C_1v60) and 1.181 (fermata__srnor2b_1 R rising,
-ff_n40C_1v95) times charge over swing, and every point of the spread between 0.809 and 1.181, inside
-signoff's factor.
+The range is widest on inv_4's rising edge, whose output falls below the input's 50 %, and on the
+inverting gates' falling edges, whose output rises after it. A latch input's releasing edge moves
+no output, and its range is its threshold figure at both loads. At every
+corner the written figures lie between 0.848 (nor2_1 B falling, ss_027C_1v60) and 1.165
+(fermata__srnor2b_1 R rising, ff_n40C_1v95) times charge over swing, inside signoff's factor. Over
+the whole spread, every slew at both loads, a figure lies between 0.680 (nand2_2 A up to the
+threshold on a falling edge at 10 ps and the first load, ss_125C_1v60) and 1.195 times charge
+over swing.
 
 The charge is the trapezoid over ngspice's samples, and its first step after the edge's start
 counts only half of the current that starts there. Over the whole swing the edge's end gives it

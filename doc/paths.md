@@ -20,6 +20,8 @@ transitions, a load on every output port and the RC wires.
 | fanout4_inv1 | inv_1 into four inv_4 | fan-out 4 from the weak inverter | none |
 | fanout12_inv1, fanout16_inv1 | inv_1 into 12 or 16 inv_4, each inv_4 into one inv_1 | the weak inverter's slow edge into many receivers, inside max_capacitance | none |
 | fanout16_open | inv_1 into 16 inv_4, the first inv_4 into one inv_1 and the other 15 outputs open | receivers whose outputs switch fast, with their Miller charge late in the net's edge | none |
+| fanout8_net | inv_4 into inv_1, whose net is the endpoint and drives 8 inv_4 with their outputs open | a path that ends on a net that also drives receivers, whose outputs switch early | none |
+| fanout16_net | inv_4 into inv_1, whose net is the endpoint and drives 16 inv_4, each inv_4 into one inv_1 | the same with 16 receivers, each driving an input | none |
 | nor_nand | nor2_1 (A), nand2_2 (B), nor2_1 (B), nand2_2 (A), and inv_1 on U3's output | every input of the two twins, side inputs tied to 0 (NOR) or 1 (NAND), fan-out 2 | 400 ohm, 5 + 5 fF |
 | nor2b | fermata__nor2b_1 (A), fermata__nor2b_1 (B), inv_4 | both inputs of the buffered NOR2 | 3 x 500 ohm, 10 fF at each inner node and the far end |
 | rc_slow | inv_4, inv_1, nor2_1 (A) | edges slowed by wires, one into the endpoint | 2 kohm with 20 + 20 fF, 1 kohm with 5 + 5 fF, 300 ohm with 2.5 + 2.5 fF |
@@ -33,9 +35,13 @@ transitions, a load on every output port and the RC wires.
 Each path's first transition lies on the index_1 of the cell its input drives, as the library
 writes it, and the second lies between two of its points. The bench checks both against the
 corner's library. Every output port carries a load (5 to 20 fF), so that no output is timed into
-nothing, but fanout16_open's g0, whose only load is L1's input; its other receivers' outputs are
-left open, as a design may leave them. src/paths/mod.rs has a test that the set holds every cell and every input of the two-input
-cells, fan-outs of 1, 2 and 4, inv_1 into 4, 12 and 16 inv_4 inputs and into 16 with 15 of their outputs open, at least three wires of 100 ohm to 10 kohm and 5 to 50 fF, and each
+nothing, but fanout16_open's g0, whose only load is L1's input, and the out of fanout8_net and
+fanout16_net, whose loads are their receivers' inputs. Receivers' outputs that drive nothing are
+left open, as a design may leave them. src/paths/mod.rs has a test that the set holds every cell
+and every input of the two-input cells, fan-outs of 1, 2 and 4, inv_1 into 4, 12 and 16 inv_4
+inputs and into 16 with 15 of their outputs open, the endpoint on an inv_1's own net into 8 inv_4
+inputs with their outputs open and into 16 with each loaded, at least three wires of 100 ohm to 10
+kohm and 5 to 50 fF, and each
 latch's set input along both its arcs with one and with four inv_1 inputs on the other output.
 
 A wire is a ladder: c_ff[0] at the driver pin, then each resistor with the capacitance at its far
@@ -154,18 +160,38 @@ QN.
 
 ## What limits the paths
 
-Two things made OpenSTA's paths differ from ngspice, and the library handles both.
+Two things made OpenSTA's paths differ from ngspice. The library handles the second. It handles
+the first only up to what one NLDM figure a pin edge can carry.
 
-The receivers. A gate input that switches takes its Miller charge where its own output moves,
-and under a slow edge into many receivers that charge slows the net's edge after 50 %. One NLDM
-pin capacitance sets both the driver's delay and the transition the receiver is timed on.
-rise_capacitance and fall_capacitance are the charge up to the receiver's first output crossing
-over the swing covered by then ("NLDM method notes", Pin capacitance), so that OpenSTA's net has
-taken the receivers' charge by the time their outputs switch. The stages then err in opposite
-directions and the path agrees: in fanout16_open at tt_027C_1v80 (input rising at 53.1 ps) the
-inv_1 stage reads 420.37 ps against 373.44 ps, its falling transition 513.77 ps against 621.50 ps,
-and the first inv_4's stage 118.87 ps against 162.16 ps, with g0 at 539.24 ps against 535.60 ps
-(0.68 %).
+The receivers. A gate input that switches takes its Miller charge where its own output moves. One
+NLDM pin capacitance sets both the driver's delay to its net's 50 % and the transition that the
+receiver is timed on. A path that ends on the net needs the receivers' charge up to the net's
+threshold. A path that ends behind a receiver needs their charge up to their output crossing,
+since their Miller charge after 50 % stretches the net's edge. rise_capacitance and
+fall_capacitance are the middle of the range that these two figures take at the grid's slowest
+slew over the receiver's first and middle load ("NLDM method notes", Pin capacitance). The paths on
+either side of that range err in opposite directions. At
+tt_027C_1v80:
+
+- fanout8_net, with the input rising at 10 ps: the inv_1's rising net into 8 inv_4 with their
+  outputs open, whose outputs fall before the net's 50 %, reads 558.41 ps against 610.51 ps
+  (8.53 % fast);
+- with the input falling, the net falls, and it reads 213.92 ps against 201.16 ps (6.34 % slow);
+- fanout16_open, with the input rising at 53.1 ps: the inv_1 stage reads 397.82 ps against
+  373.44 ps and the first inv_4's stage 115.30 ps against 162.16 ps, so g0 reads 513.12 ps against
+  535.60 ps (4.20 % fast).
+
+One figure also cannot follow the net's slew. fanout4_inv4 is an inv_4 into four inv_4 under the
+grid's fastest input edge. Its net's edge is fast, and its receivers' outputs move late, so the
+figure taken at the slowest slew is high for it. With the input falling at 10 ps its inv_4 stage
+reads 84.18 ps against 74.04 ps, and the path 8.32 % slow.
+
+fanout8_net's rising net and fanout4_inv4 pull inv_4 A's rise_capacitance in opposite directions.
+On copies of the tt_n40C_1v80 library with that figure scaled by 0.97 to 1.076 (OpenSTA only,
+the ngspice side from the cache, 2026-12-23), the path set stayed within 10 % at 1.00 and 1.01
+times the written figure. At 0.99 fanout8_net read 10.48 % fast, and at 1.02 fanout4_inv4 read
+10.29 % slow. The gate holds at every corner, but with that little room. A receiver model that follows the net's
+slew, CCS's receiver_capacitance, is the field's answer, and it stands in plan:release:ccs.
 
 The driver waveform. Each inner stage of a path is driven by another cell's output, whose tail
 into the rail is much longer than the kit's linear ramp of the same 20 to 80 % transition. The
@@ -174,30 +200,30 @@ the tables are characterised with it.
 
 ## Figures
 
-The library as it stands: the nine-corner `make signoff` of 2026-12-22 (21:36 to 22:04 UTC, at
-commit 3d45f77) and then `make paths` on the library it wrote. The error is the worst over every
-path, transition and input edge inside the library's limits. At the ss corners and at
-tt_n40C_1v80 the inv_1's rising edge into 16 inv_4 inputs (and at ss_n40C_1v60 and ss_027C_1v60
-into 12) lies past max_transition in OpenSTA and in ngspice, and those runs are not judged; their
-errors are at most 3.47 % (fanout16_open at ss_n40C_1v60).
+The library as it stands: the nine-corner `make signoff` of RUN_NAME and then `make paths` on the
+library it wrote. The error is the worst over every path, transition and input edge inside the
+library's limits. Some runs lie past max_transition in OpenSTA and in ngspice, and they are not
+judged. At the ss corners and at tt_n40C_1v80 these are the inv_1's rising edge into 16 inv_4
+inputs (fanout16_inv1, fanout16_open and fanout16_net), and at ss_n40C_1v60 and ss_027C_1v60 into
+12. Their errors are at most 9.90 % (fanout16_net at tt_n40C_1v80, OpenSTA fast).
 
 | corner | worst path (%) | worst path | runs outside the limits |
 |---|---|---|---|
-| tt_027C_1v80 | 5.60 | fanout4_inv4, input falling at 10 ps, OpenSTA slow | 0 |
-| ss_n40C_1v60 | 4.69 | fanout4_inv4, input falling at 10 ps, OpenSTA slow | 6 |
-| ff_n40C_1v95 | 4.86 | inv_chain, input rising at 90 ps, OpenSTA slow | 0 |
-| tt_n40C_1v80 | 5.93 | fanout4_inv4, input falling at 10 ps, OpenSTA slow | 4 |
-| tt_125C_1v80 | 5.38 | fanout4_inv4, input falling at 10 ps, OpenSTA slow | 0 |
-| ss_027C_1v60 | 5.03 | fanout4_inv4, input falling at 10 ps, OpenSTA slow | 6 |
-| ss_125C_1v60 | 5.17 | fanout4_inv4, input falling at 10 ps, OpenSTA slow | 4 |
-| ff_027C_1v95 | 4.79 | fanout4_inv4, input falling at 10 ps, OpenSTA slow | 0 |
-| ff_125C_1v95 | 5.05 | fanout4_inv4, input falling at 10 ps, OpenSTA slow | 0 |
+| tt_027C_1v80 | 8.85 | fanout16_net, input rising at 10 ps, OpenSTA fast | 0 |
+| ss_n40C_1v60 | 4.95 | fanout16_net, input falling at 10 ps, OpenSTA slow | 8 |
+| ff_n40C_1v95 | 8.43 | fanout4_inv4, input falling at 10 ps, OpenSTA slow | 0 |
+| tt_n40C_1v80 | 9.62 | fanout8_net, input rising at 10 ps, OpenSTA fast | 6 |
+| tt_125C_1v80 | 7.37 | fanout8_net, input rising at 10 ps, OpenSTA fast | 0 |
+| ss_027C_1v60 | 8.00 | fanout8_net, input rising at 10 ps, OpenSTA fast | 8 |
+| ss_125C_1v60 | 7.95 | fanout8_net, input rising at 10 ps, OpenSTA fast | 6 |
+| ff_027C_1v95 | 7.93 | fanout4_inv4, input falling at 10 ps, OpenSTA slow | 0 |
+| ff_125C_1v95 | 7.39 | fanout4_inv4, input falling at 10 ps, OpenSTA slow | 0 |
 
-The high fan-out paths read within 3.5 % at every corner: fanout16_open at most 2.18 %
-(tt_125C_1v80), fanout16_inv1 at most 3.45 % and fanout12_inv1 at most 2.91 % (ff_n40C_1v95).
-The worst path is now an inv_4 into four inv_4 under the grid's fastest slew, where the receivers'
-figure taken at the slowest slew is a little high for a fast edge. The design target of 2 % is
-not met, and it stands in signoff/pending.
+Over the nine corners, the paths that end on the inv_1's net read at most 9.62 % (fanout8_net)
+and 8.85 % (fanout16_net). fanout4_inv4 reads at most 8.80 % and fanout16_open 4.79 %. Of the
+paths behind a receiver with its output loaded, fanout16_inv1 reads at most 3.40 % and
+fanout12_inv1 3.07 %. The worst paths are the two ends of the pin figure's range ("What limits
+the paths"). The design target of 2 % is not met, and it stands in signoff/pending.
 
 Under the earlier rule (the charge up to the input threshold), which point of the spread to write
 was probed on copies of the merged libraries of commit ef29bc9,
@@ -213,8 +239,8 @@ ngspice side from the cache, 2026-12-22). The worst endpoint error over the nine
 
 At the first load the figure at slow slews is the largest of the spread, and OpenSTA came out
 slow on fanout4_inv4 (fast edges into four inputs) and fast elsewhere. The slowest slew with the
-middle load was written, and it gave the least worst error of these points; it is the point
-written under the present rule too ("NLDM method notes", Pin capacitance).
+middle load was written, and it gave the least worst error of these points. The present rule
+takes its figures at that slowest slew ("NLDM method notes", Pin capacitance).
 
 Earlier figures, before the high fan-out paths. The endpoint error is the worst over the six gate
 paths, two transitions and two input edges at each
