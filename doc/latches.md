@@ -159,7 +159,7 @@ corner, the set output ending at 0.999999 of the swing or more. The searches in 
 | fermata__srnand_1 | ss_n40C_1v60 | 5726.8 | 6600 | 994.9 | 994.9 | 6600 | 14 |
 | fermata__srnor2b_1 | ss_n40C_1v60 | 7292.2 | 1485 | 680.3 | never | 1610 (1691 written, from 10 ps) | 13 |
 
-Pin capacitance at tt_027C_1v80 (build/char of the nine-corner `make signoff` of RUN_NAME,
+Pin capacitance at tt_027C_1v80 (build/char of the nine-corner `make signoff` of 2026-12-23 (04:15 to 05:01 UTC, at commit 184c7db),
 "NLDM method notes", Pin capacitance): 2.104 fF rising and 1.642 fF falling on each input of
 fermata__srnor_1, 2.215 and 1.642 fF on fermata__srnor2b_1, whose outputs cross later behind the
 inverters, and 3.937 and 3.530 fF on fermata__srnand_1. Each is the middle of its figures up to

@@ -149,7 +149,7 @@ fails it outside a factor of 1.35, so a written figure must stay between 0.741 a
 charge over swing.
 
 Figures at tt_027C_1v80 in fF, read from build/char of the nine-corner `make signoff` of
-RUN_NAME: the written figures, the range at 1.5 ns whose middle they are (both figures at both
+2026-12-23 (04:15 to 05:01 UTC, at commit 184c7db): the written figures, the range at 1.5 ns whose middle they are (both figures at both
 loads), the charge over swing at the middle load and the ratio of the written figure to it. The
 two inputs of each latch are alike.
 

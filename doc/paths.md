@@ -200,7 +200,7 @@ the tables are characterised with it.
 
 ## Figures
 
-The library as it stands: the nine-corner `make signoff` of RUN_NAME and then `make paths` on the
+The library as it stands: the nine-corner `make signoff` of 2026-12-23 (04:15 to 05:01 UTC, at commit 184c7db) and then `make paths` on the
 library it wrote. The error is the worst over every path, transition and input edge inside the
 library's limits. Some runs lie past max_transition in OpenSTA and in ngspice, and they are not
 judged. At the ss corners and at tt_n40C_1v80 these are the inv_1's rising edge into 16 inv_4
