@@ -578,7 +578,7 @@ pub fn swing_share_at(h: &KitHeader, slew: f64, t: f64) -> Result<f64, String> {
     Err(format!("driver waveform {}: {t:e} s lies between none of its points", h.driver_waveform.name))
 }
 
-/// The written capacitance of an edge that moves an output (F): the charge up to the first
+/// The figure of an edge that moves an output up to its crossing (F): the charge up to the first
 /// output's threshold crossing, `since_start` seconds after the edge's start, over the part of
 /// the swing that the input has covered by then
 pub fn pin_cap_to_output(charge: f64, e: InEdge, lv: &Levels, slew: f64, since_start: f64) -> Result<f64, String> {
@@ -899,8 +899,8 @@ pub fn pin_cap_from_charge(integral: f64, e: InEdge, span: f64) -> Result<f64, S
 }
 
 /// A pin-capacitance job's two figures (F): the charge up to the input threshold over that part of
-/// the swing, which the library writes for an edge that moves no output, and the charge over the
-/// whole swing.
+/// the swing, the only figure of an edge that moves no output, and the charge over the whole
+/// swing.
 pub fn pin_caps(values: &BTreeMap<String, f64>, e: InEdge, lv: &Levels) -> Result<(f64, f64), String> {
     let get = |n: &str| values.get(n).copied().ok_or_else(|| format!("no {n} in its result"));
     let to_threshold = pin_cap_from_charge(get("charge_threshold")?, e, lv.input_span(e.edge()))?;

@@ -332,7 +332,7 @@ impl Step for NldmStep<'_> {
     }
 
     /// The lightest loads of every arc and slew, and the pin capacitances at every point of their
-    /// spread, the written point among them
+    /// spread, whose slowest slew gives the written figure
     fn first_jobs(&mut self) -> Result<Vec<Tagged>, String> {
         let mut batch = vec![];
         for ui in 0..self.units.len() {
