@@ -190,8 +190,24 @@ fanout8_net's rising net and fanout4_inv4 pull inv_4 A's rise_capacitance in opp
 On copies of the tt_n40C_1v80 library with that figure scaled by 0.97 to 1.076 (OpenSTA only,
 the ngspice side from the cache, 2026-12-23), the path set stayed within 10 % at 1.00 and 1.01
 times the written figure. At 0.99 fanout8_net read 10.48 % fast, and at 1.02 fanout4_inv4 read
-10.29 % slow. The gate holds at every corner, but with that little room. A receiver model that follows the net's
-slew, CCS's receiver_capacitance, is the field's answer, and it stands in plan:release:ccs.
+10.29 % slow. The gate holds at every corner, but with that little room.
+
+The receivers' own load pulls the figure the other way. A path outside the set, the endpoint on an
+inv_1's net into 12 inv_4, each inv_4 into one inv_1 through 100 ohm with 25 + 25 fF, is inside
+the library's limits. Its receivers' outputs fall late, and they take less than the written figure
+by the net's 50 %. It read 824.72 ps against 739.23 ps at tt_027C_1v80 (input rising at 10 ps,
+11.56 % slow) and 882.01 ps against 785.43 ps at tt_n40C_1v80 (12.30 % slow). These runs were
+`fermata-check paths` on a scratch copy of the path set with the libraries of the `make signoff`
+below, 2026-12-23, and the library copies above for tt_n40C_1v80.
+
+At tt_027C_1v80, with inv_4 A's rise_capacitance scaled by 0.985, this path read 9.94 % slow and
+fanout8_net 9.84 % fast. At 0.98 fanout8_net read 10.27 % fast. At tt_n40C_1v80 this path read
+11.75 % slow at 0.995 and 11.21 % at 0.99. fanout8_net read 10.05 % and 10.48 % fast there, so no
+one figure serves both paths at that corner. The same net with 16 such receivers
+read 10.70 % slow at tt_027C_1v80, past max_transition. So the library does not hold 10 % on every
+path inside its limits. The path is named here and is not in the set, where the gate would fail
+every build. A receiver model that follows the net's slew and the receiver's load, CCS's
+receiver_capacitance, is the field's answer, and it stands in plan:release:ccs.
 
 The driver waveform. Each inner stage of a path is driven by another cell's output, whose tail
 into the rail is much longer than the kit's linear ramp of the same 20 to 80 % transition. The
