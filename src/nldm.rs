@@ -2144,17 +2144,18 @@ mod tests {
         assert!(pin_spread(&[], &loads, &fill(true)).is_err());
     }
 
-    // inv_4 A at tt_027C_1v80 under a 1.5 ns edge (decks/pincap.sp's point figures in fF, rounded):
-    // rising, up to the threshold 9.67 at 0.5 fF and 8.38 at 16.78 fF, up to the output crossing
-    // 8.93 and 8.72; the middle of 8.38 and 9.67 is 9.025. Falling, 6.64 and 6.62 up to the
-    // threshold, 7.59 and 7.54 up to the crossing: 7.105. Only the slowest slew's column counts.
+    // inv_4 A at tt_027C_1v80 under a 1.5 ns edge, the spread's figures in fF from build/char of
+    // the nine-corner make signoff of 184c7db: rising, up to the threshold 9.719 at 0.5 fF and 8.423
+    // at 16.78 fF, up to the output crossing 8.931 and 8.727; the middle of 8.423 and 9.719 is 9.071,
+    // the written rise_capacitance. Falling, 6.636 and 6.622 up to the threshold, 7.586 and 7.542
+    // up to the crossing: 7.104, the written fall_capacitance. Only the slowest slew's column counts.
     #[test]
     fn the_written_figure_is_the_middle_of_the_least_and_largest_at_its_slew() {
         let slews = [1e-11, 1.5e-9];
         let f = 1e-15;
         let spread = |swap: bool| {
             let mut m = PinPoints::new();
-            let rows = [(5e-16, (9.67, 8.93), (6.64, 7.59)), (16.78e-15, (8.38, 8.72), (6.62, 7.54))];
+            let rows = [(5e-16, (9.719, 8.931), (6.636, 7.586)), (16.78e-15, (8.423, 8.727), (6.622, 7.542))];
             for (j, (l, r, fl)) in rows.iter().enumerate() {
                 let (l, r, fl) = if swap { (*l, rows[1 - j].1, rows[1 - j].2) } else { (*l, *r, *fl) };
                 // the fast slew's figures lie outside the slow one's range and must not count
@@ -2167,14 +2168,17 @@ mod tests {
         };
         for swap in [false, true] {
             let sp = spread(swap);
-            assert!((written_pin_cap(&sp, 1.5e-9, InEdge::Rise).unwrap() / f - 9.025).abs() < 1e-9);
-            assert!((written_pin_cap(&sp, 1.5e-9, InEdge::Fall).unwrap() / f - 7.105).abs() < 1e-9);
+            assert!((written_pin_cap(&sp, 1.5e-9, InEdge::Rise).unwrap() / f - 9.071).abs() < 1e-9);
+            assert!((written_pin_cap(&sp, 1.5e-9, InEdge::Fall).unwrap() / f - 7.104).abs() < 1e-9);
             assert!((written_pin_cap(&sp, 1e-11, InEdge::Rise).unwrap() / f - 8.5).abs() < 1e-9);
         }
-        // The largest taken from the crossing's table: the threshold's figure is not always the larger
+        // The largest and the least each taken from the crossing's table as well: neither table is
+        // always the larger
         let mut sp = spread(false);
         sp.rise[1][1] = 10.0 * f;
-        assert!((written_pin_cap(&sp, 1.5e-9, InEdge::Rise).unwrap() / f - 9.19).abs() < 1e-9);
+        assert!((written_pin_cap(&sp, 1.5e-9, InEdge::Rise).unwrap() / f - 9.2115).abs() < 1e-9);
+        sp.fall[0][1] = 6.0 * f;
+        assert!((written_pin_cap(&sp, 1.5e-9, InEdge::Fall).unwrap() / f - 6.771).abs() < 1e-9);
         // A slew off the spread, a short row or a garbled figure fails
         assert!(written_pin_cap(&sp, 1e-9, InEdge::Rise).unwrap_err().contains("not in the spread"));
         let mut short = spread(false);

@@ -104,9 +104,10 @@ two uses:
   a path that ends behind a receiver needs the charge up to that crossing.
 
 The charge up to the threshold also depends on how soon the receiver's output moves, and so on its
-own load. inv_4's output falls on a rising input near 0.8 V, below the input's 50 %. With the
-output open it falls early, and the pin takes 9.72 fF per volt up to 50 %; with 16.78 fF on it,
-8.42 fF.
+own load. Under a rising 1.5 ns input at tt_027C_1v80, inv_4's output crossed its 50 % when the
+input had covered 47 % of its swing with 0.5 fF on Y and 53 % with 16.78 fF (a plain ngspice
+probe with the driver waveform, 2026-12-23, not committed). With the output nearly open the pin
+takes 9.72 fF per volt up to 50 %; with 16.78 fF on it, 8.42 fF (build/char, below).
 
 rise_capacitance and fall_capacitance are therefore the middle of the least and the largest of two
 figures at the grid's slowest slew, over both loads of the spread (nldm::written_pin_cap):
