@@ -18,7 +18,7 @@ need_corners = test -n "$(CORNERS)" || { echo "make $@: no corners from $(BIN) c
 need_bin = test -x $(BIN) || { echo "make $@: $(BIN) is missing (make bin)"; exit 1; }
 SAMPLE_CORNER := tt_027C_1v80
 
-.PHONY: all bin char lib test verdict signoff pending latches check sample bench yosys-map paths model-latch-test
+.PHONY: all bin char lib test verdict signoff pending latches check sample bench yosys-map paths kit-paths model-latch-test
 
 all: char lib
 
@@ -93,6 +93,11 @@ signoff: bin
 paths: bin
 	@$(need_corners)
 	$(BIN) paths --corners $(CORNERS) --jobs $(JOBS)
+
+# The kit's own sky130_fd_sc_hd library timed on the same paths at the three kit corners, against
+# the same ngspice runs (build/paths/CORNER/kit.md), for the class of the Timed path notes
+kit-paths: bin
+	$(BIN) paths --kit-library --jobs $(JOBS)
 
 # The committed sample
 sample:

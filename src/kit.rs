@@ -392,6 +392,39 @@ pub fn kit_liberty_path(kit: &str, pdk_root: &Path) -> Result<PathBuf, String> {
     Ok(p)
 }
 
+/// The kit's shipped Liberty at a corner: the file of the same process and supply whose
+/// temperature lies nearest, within 5 C. sky130_fd_sc_hd ships tt_025C_1v80 for the corner at
+/// tt, 1.80 V, 27 C. A corner with no such file fails.
+pub fn kit_corner_liberty(kit: &str, pdk_root: &Path, corner: &crate::corners::Corner) -> Result<PathBuf, String> {
+    let dir = match kit {
+        "sky130hd" => pdk_root.join("sky130A/libs.ref/sky130_fd_sc_hd/lib"),
+        _ => return Err(format!("kit '{kit}' is not known: only sky130hd has a Liberty reader here")),
+    };
+    let prefix = "sky130_fd_sc_hd__";
+    let entries = std::fs::read_dir(&dir).map_err(|e| format!("kit {kit}: {}: {e}", dir.display()))?;
+    let mut best: Option<(f64, PathBuf)> = None;
+    for entry in entries {
+        let path = entry.map_err(|e| format!("{}: {e}", dir.display()))?.path();
+        let Some(name) = path.file_name().and_then(|n| n.to_str()) else { continue };
+        let Some(stem) = name.strip_prefix(prefix).and_then(|n| n.strip_suffix(".lib")) else { continue };
+        let [process, temp, vdd] = stem.split('_').collect::<Vec<_>>()[..] else { continue };
+        let Some(temp) = temp.strip_suffix('C').and_then(|t| match t.strip_prefix('n') { Some(m) => m.parse::<f64>().ok().map(|x| -x), None => t.parse().ok() }) else { continue };
+        let Some(vdd) = vdd.split_once('v').and_then(|(a, b)| format!("{a}.{b}").parse::<f64>().ok()) else { continue };
+        if process != corner.process || (vdd - corner.vdd).abs() > 1e-6 {
+            continue;
+        }
+        let off = (temp - corner.temp).abs();
+        if best.as_ref().is_none_or(|(b, _)| off < *b) {
+            best = Some((off, path));
+        }
+    }
+    match best {
+        Some((off, path)) if off <= 5.0 => Ok(path),
+        Some((off, path)) => Err(format!("kit {kit}: the nearest Liberty to {} is {}, {off} C away", corner.name, path.display())),
+        None => Err(format!("kit {kit}: no Liberty in {} at {} and {} V", dir.display(), corner.process, corner.vdd)),
+    }
+}
+
 pub(crate) fn numbers(field: &str, text: &str) -> Result<Vec<f64>, String> {
     text.split(',')
         .map(|s| {
@@ -581,6 +614,30 @@ pub fn read_grid(text: &str, cell: &str) -> Result<(Vec<f64>, Vec<f64>), String>
 
 #[cfg(test)]
 mod tests {
+    // Each of the three kit corners finds its own file, tt at 27 C the 25 C one; a corner whose
+    // temperature lies 10 C or more from every file, an unknown process, and a made-up kit fail.
+    // The nearest file wins in either order of distance.
+    #[test]
+    fn each_kit_corner_finds_its_shipped_liberty() {
+        let pdk = std::path::PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into()));
+        let corner = |name: &str, process: &str, vdd: f64, temp: f64| crate::corners::Corner { name: name.into(), process: process.into(), vdd, temp };
+        for (c, file) in [
+            (corner("tt_027C_1v80", "tt", 1.8, 27.0), "sky130_fd_sc_hd__tt_025C_1v80.lib"),
+            (corner("ss_n40C_1v60", "ss", 1.6, -40.0), "sky130_fd_sc_hd__ss_n40C_1v60.lib"),
+            (corner("ff_n40C_1v95", "ff", 1.95, -40.0), "sky130_fd_sc_hd__ff_n40C_1v95.lib"),
+            (corner("tt_097C_1v80", "tt", 1.8, 97.0), "sky130_fd_sc_hd__tt_100C_1v80.lib"),
+            (corner("tt_028C_1v80", "tt", 1.8, 28.0), "sky130_fd_sc_hd__tt_025C_1v80.lib"),
+        ] {
+            let p = super::kit_corner_liberty("sky130hd", &pdk, &c).unwrap();
+            assert_eq!(p.file_name().unwrap().to_str().unwrap(), file, "{}", c.name);
+        }
+        let e = super::kit_corner_liberty("sky130hd", &pdk, &corner("tt_n40C_1v80", "tt", 1.8, -40.0)).unwrap_err();
+        assert!(e.contains("tt_025C_1v80") && e.contains("65 C away"), "{e}");
+        assert!(super::kit_corner_liberty("sky130hd", &pdk, &corner("tt_125C_1v80", "tt", 1.8, 125.0)).unwrap_err().contains("25 C away"));
+        assert!(super::kit_corner_liberty("sky130hd", &pdk, &corner("xx_027C_1v80", "xx", 1.8, 27.0)).unwrap_err().contains("no Liberty"));
+        assert!(super::kit_corner_liberty("nokit", &pdk, &corner("tt_027C_1v80", "tt", 1.8, 27.0)).unwrap_err().contains("'nokit' is not known"));
+    }
+
     use super::*;
 
     fn pdk_root() -> PathBuf {

@@ -76,6 +76,10 @@ enum Command {
         /// Corners to run, comma-separated [default: every corner]
         #[arg(long, value_name = "C1,C2")]
         corners: Option<String>,
+        /// Also time the kit's own sky130_fd_sc_hd library, at the kit corners only, on each path
+        /// whose cells it ships, against the same ngspice runs (build/paths/CORNER/kit.md)
+        #[arg(long)]
+        kit_library: bool,
         #[command(flatten)]
         run: RunArgs,
     },
@@ -201,7 +205,7 @@ fn bench(what: &str, corner: Option<String>, cells: Vec<String>, build: &Path) -
     if what == "paths" {
         let models = Models::Signoff { header: signoff_var("SIGNOFF_HEADER")?, netlist: signoff_var("SIGNOFF_NETLIST")? };
         let run_dir = signoff_var("SIGNOFF_DIR")?.join("run");
-        return paths_at(&root, build, &[corner], &models, 1, None, &run_dir, true);
+        return paths_at(&root, build, &[corner], &models, 1, None, &run_dir, true, false);
     }
     if what == "gain" {
         let [cell] = cells.as_slice() else {
@@ -249,9 +253,20 @@ fn pulse_load_at(root: &Path, build: &Path, corner: &str, cells: &[String], head
 }
 
 /// The timed paths at each corner, one pool for all. A figure that can't be made fails the command.
+/// With `kit_library` every corner must be a kit corner, and the kit's library is timed there too.
 #[allow(clippy::too_many_arguments)]
-fn paths_at(root: &Path, build: &Path, corners: &[String], models: &Models, jobs: usize, cache: Option<ngspice::cache::Cache>, run_dir: &Path, rows: bool) -> Result<i32, String> {
+fn paths_at(root: &Path, build: &Path, corners: &[String], models: &Models, jobs: usize, cache: Option<ngspice::cache::Cache>, run_dir: &Path, rows: bool, kit_library: bool) -> Result<i32, String> {
     let limits = Locked::read(root)?;
+    let mut kit_files = std::collections::BTreeMap::new();
+    if kit_library {
+        let pdk = char::pdk_root()?;
+        for c in limits.select(corners)? {
+            if !limits.is_kit_corner(&c.name) {
+                return Err(format!("{} is not a kit corner: the kit's library is timed only at {}", c.name, limits.kit_corners.join(", ")));
+            }
+            kit_files.insert(c.name.clone(), fermata_check::kit::kit_corner_liberty(&limits.kit, &pdk, &c)?);
+        }
+    }
     let pending_file = root.join("signoff/pending");
     let pending = std::fs::read_to_string(&pending_file).map_err(|e| format!("{}: {e}", pending_file.display()))?;
     let mut pool = ngspice::pool::Pool::new(jobs, run_dir, cache)?;
@@ -260,7 +275,17 @@ fn paths_at(root: &Path, build: &Path, corners: &[String], models: &Models, jobs
     for c in limits.select(corners)? {
         let work = build.join("paths").join(&c.name);
         let bound = fermata_check::paths::Bound { pct: limits.limits.arc_error_pct, floor: limits.limits.arc_error_ps * 1e-12 };
-        let out = run::run_corner(root, build, &c, models, &mut pool, &work).and_then(|r| run::report(&r, &pending, bound));
+        let out = run::run_corner(root, build, &c, models, &mut pool, &work, kit_files.get(&c.name).map(|p| p.as_path())).and_then(|(r, kit)| {
+            let (figures, table) = run::report(&r, &pending, bound)?;
+            match kit {
+                None => Ok((figures, table)),
+                Some(k) => {
+                    let kit_table = run::kit_report(&k)?;
+                    std::fs::write(work.join("kit.md"), &kit_table).map_err(|e| format!("{}: {e}", work.display()))?;
+                    Ok((figures, format!("{table}\n{kit_table}")))
+                }
+            }
+        });
         match out {
             Ok((figures, table)) => {
                 eprintln!("{table}");
@@ -365,14 +390,18 @@ fn main() {
         Command::Gates { build, corners } => report("gates", corner_flag(corners.as_deref()).and_then(|c| gates(&build, &c))),
         Command::Latches { build, corners } => report("latches", corner_flag(corners.as_deref()).and_then(|c| latches(&build, &c))),
         Command::DriverWaveform { run } => report("driver-waveform", options(run, vec![], vec![], command).and_then(|o| driver_waveform(&o.root, &o.build))),
-        Command::Paths { corners, run } => report(
+        Command::Paths { corners, kit_library, run } => report(
             "paths",
             corner_flag(corners.as_deref()).and_then(|c| options(run, c, vec![], command)).and_then(|o| {
                 let limits = Locked::read(&o.root)?;
                 let models = Models::Kit(char::models_path(&limits.kit, &char::pdk_root()?)?);
                 let cache = o.cache.then(|| ngspice::cache::Cache::new(o.build.join("cache")));
-                let corners = if o.corners.is_empty() { limits.names() } else { o.corners.clone() };
-                paths_at(&o.root, &o.build, &corners, &models, o.jobs, cache, &o.build.join("run"), false)
+                let corners = match (o.corners.is_empty(), kit_library) {
+                    (false, _) => o.corners.clone(),
+                    (true, false) => limits.names(),
+                    (true, true) => limits.kit_corners.clone(),
+                };
+                paths_at(&o.root, &o.build, &corners, &models, o.jobs, cache, &o.build.join("run"), false, kit_library)
             }),
         ),
         Command::Bench { what, corner, cells, build } => report("bench", bench(&what, corner, list(cells.as_deref()), &build)),

@@ -108,6 +108,14 @@ impl PathDef {
         self.latches.iter().find(|u| u.instance == instance)
     }
 
+    /// Whether the path lies in the class that the Timed path notes state: its endpoint is an
+    /// output port on a net that also drives a cell input. By the net's threshold those receivers
+    /// have taken a charge that depends on their own load, which one NLDM pin capacitance cannot
+    /// follow.
+    pub fn in_class(&self) -> bool {
+        self.nets.values().any(|(_, sinks)| sinks.contains(&Sink::Port(self.endpoint.clone())) && sinks.iter().any(|s| matches!(s, Sink::Pin { .. })))
+    }
+
     /// The level the input rests at while the path does not run: where its first edge starts
     pub fn input_rests_high(&self) -> bool {
         !self.edges[0]
@@ -372,6 +380,9 @@ pub struct PathRun {
     pub arrivals: Vec<Arrival>,
     /// Why the run lies outside the library's limits, where it does; such a run is not judged
     pub outside: Option<String>,
+    /// Whether the path lies in the class of the Timed path notes (PathDef::in_class), which is
+    /// judged on a bound of its own
+    pub class: bool,
 }
 
 /// Why a run lies outside the library's limits, if it does: a pin that OpenSTA reports past its
@@ -524,6 +535,7 @@ mod tests {
         let mut inv1_into_inv4 = std::collections::BTreeSet::new();
         let mut inv1_open = std::collections::BTreeSet::new();
         let mut inv1_endpoint = std::collections::BTreeSet::new();
+        let mut inv1_endpoint_wired = std::collections::BTreeSet::new();
         let mut pairs = std::collections::BTreeSet::new();
         let mut latch_arcs = std::collections::BTreeSet::new();
         let mut wires = 0;
@@ -557,6 +569,8 @@ mod tests {
                     if cell_of(d) == "sky130_fd_sc_hd__inv_1" && sinks.contains(&Sink::Port(p.endpoint.clone())) && inv4 == sinks.len() - 1 {
                         let loaded = sinks.iter().filter(|s| matches!(s, Sink::Pin { instance, .. } if p.netlist.instance(instance).unwrap().pins.iter().any(|(q, c)| q == "Y" && matches!(c, Conn::Net(y) if p.nets.get(y).is_some_and(|(_, s)| !s.is_empty()))))).count();
                         inv1_endpoint.insert((inv4, loaded));
+                        let wired = sinks.iter().filter(|s| matches!(s, Sink::Pin { instance, .. } if p.netlist.instance(instance).unwrap().pins.iter().any(|(q, c)| q == "Y" && matches!(c, Conn::Net(y) if p.wire(y).is_some())))).count();
+                        inv1_endpoint_wired.insert((inv4, wired));
                     }
                 }
                 for s in sinks {
@@ -618,10 +632,26 @@ mod tests {
         assert!([4, 12, 16].iter().all(|f| inv1_into_inv4.contains(f)), "inv_1 into inv_4 inputs: {inv1_into_inv4:?}");
         assert!(inv1_open.contains(&(16, 15)), "inv_1 into 16 inv_4 inputs with 15 of their outputs open: {inv1_open:?}");
         assert!(inv1_endpoint.contains(&(8, 0)) && inv1_endpoint.contains(&(16, 16)), "the endpoint on an inv_1's net into 8 inv_4 inputs with their outputs open and into 16 with each loaded: {inv1_endpoint:?}");
+        assert!(inv1_endpoint_wired.contains(&(8, 8)) && inv1_endpoint_wired.contains(&(12, 12)), "the endpoint on an inv_1's net into 8 and into 12 inv_4 inputs, each inv_4 into a wire: {inv1_endpoint_wired:?}");
         for pair in [("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4"), ("sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__inv_1"), ("sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__inv_4")] {
             assert!(pairs.contains(&(pair.0.to_string(), pair.1.to_string())), "{pair:?}");
         }
         assert!(wires >= 3, "{wires} wires");
+    }
+
+    // The class is the paths whose endpoint port's net also drives a cell input: the five that
+    // end on a receivers' net, and no path whose endpoint drives only its port
+    #[test]
+    fn the_class_is_the_endpoints_on_nets_that_drive_inputs() {
+        let lib = crate::cells::load_library(&root()).unwrap();
+        let paths = read_set(&root(), &lib).unwrap();
+        let mut class: Vec<&str> = paths.iter().filter(|p| p.in_class()).map(|p| p.name.as_str()).collect();
+        class.sort();
+        assert_eq!(class, ["fanout12_net_wire", "fanout16_net", "fanout16_open", "fanout8_net", "fanout8_net_wire"]);
+        for p in paths.iter().filter(|p| !p.in_class()) {
+            let (_, sinks) = p.nets.values().find(|(_, s)| s.contains(&Sink::Port(p.endpoint.clone()))).unwrap();
+            assert!(sinks.iter().all(|s| matches!(s, Sink::Port(_))), "{}", p.name);
+        }
     }
 
     fn scratch(name: &str) -> PathBuf {
@@ -772,6 +802,7 @@ mod tests {
                 Arrival { pin: "out".into(), rises: false, sta, spice, sta_slew: 0.0, spice_slew: 0.0 },
             ],
             outside: None,
+            class: false,
         }
     }
 

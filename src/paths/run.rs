@@ -145,11 +145,49 @@ fn join(p: &PathDef, lib: &Library, sta: &StaRun, values: &std::collections::BTr
         _ => return Err(format!("path {}: STA's path does not end at {}", p.name, p.endpoint)),
     }
     let outside = super::outside_limits(&sta.past_max_transition, &slews).map_err(|e| format!("path {}: {e}", p.name))?;
-    Ok(PathRun { path: p.name.clone(), slew: sta.slew, input_rises: sta.input_rises, arrivals, outside })
+    Ok(PathRun { path: p.name.clone(), slew: sta.slew, input_rises: sta.input_rises, arrivals, outside, class: p.in_class() })
 }
 
-/// Every path of the set at one corner. Work files (SPEF, SDF, OpenSTA's logs) go to `work`.
-pub fn run_corner(root: &Path, build: &Path, corner: &Corner, models: &Models, pool: &mut Pool, work: &Path) -> Result<CornerPaths, String> {
+/// The kit's own library timed on the paths of the set that hold only cells it ships, against
+/// the same ngspice runs as the written library
+#[derive(Debug, Clone)]
+pub struct KitTiming {
+    pub corner: String,
+    pub liberty: PathBuf,
+    pub runs: Vec<PathRun>,
+    /// Paths not timed on it, with a cell that it lacks
+    pub not_timed: Vec<(String, String)>,
+}
+
+/// Whether a Liberty text defines `cell`
+fn defines_cell(lib_text: &str, cell: &str) -> bool {
+    lib_text.contains(&format!("cell (\"{cell}\")")) || lib_text.contains(&format!("cell ({cell})")) || lib_text.contains(&format!("cell(\"{cell}\")"))
+}
+
+/// The kit library's thresholds must be the written library's, since ngspice measures at the
+/// latter's
+fn same_thresholds(ours: &crate::kit::KitHeader, kit: &crate::kit::KitHeader) -> Result<(), String> {
+    let pairs = [
+        ("input_threshold_pct_rise", ours.input_threshold_pct_rise, kit.input_threshold_pct_rise),
+        ("input_threshold_pct_fall", ours.input_threshold_pct_fall, kit.input_threshold_pct_fall),
+        ("output_threshold_pct_rise", ours.output_threshold_pct_rise, kit.output_threshold_pct_rise),
+        ("output_threshold_pct_fall", ours.output_threshold_pct_fall, kit.output_threshold_pct_fall),
+        ("slew_lower_threshold_pct_rise", ours.slew_lower_threshold_pct_rise, kit.slew_lower_threshold_pct_rise),
+        ("slew_lower_threshold_pct_fall", ours.slew_lower_threshold_pct_fall, kit.slew_lower_threshold_pct_fall),
+        ("slew_upper_threshold_pct_rise", ours.slew_upper_threshold_pct_rise, kit.slew_upper_threshold_pct_rise),
+        ("slew_upper_threshold_pct_fall", ours.slew_upper_threshold_pct_fall, kit.slew_upper_threshold_pct_fall),
+    ];
+    for (name, a, b) in pairs {
+        if a != b {
+            return Err(format!("the kit's {name} is {b}, the written library's {a}: ngspice measures at the written library's"));
+        }
+    }
+    Ok(())
+}
+
+/// Every path of the set at one corner. Work files (SPEF, SDF, OpenSTA's logs) go to `work`. With
+/// `kit_liberty`, the kit's library is timed too on each path whose cells it ships, in work/kit.
+pub fn run_corner(root: &Path, build: &Path, corner: &Corner, models: &Models, pool: &mut Pool, work: &Path, kit_liberty: Option<&Path>) -> Result<(CornerPaths, Option<KitTiming>), String> {
     let lib = crate::cells::load_library(root)?;
     let paths = read_set(root, &lib)?;
     let manifest_path = build.join("char").join(&corner.name).join("manifest.json");
@@ -161,7 +199,10 @@ pub fn run_corner(root: &Path, build: &Path, corner: &Corner, models: &Models, p
     let skipped = skipped_paths(&paths, &manifest)?;
     let runnable: Vec<&PathDef> = paths.iter().filter(|p| !skipped.iter().any(|s| s.path == p.name)).collect();
     if runnable.is_empty() {
-        return Ok(CornerPaths { corner: corner.name.clone(), runs: vec![], skipped });
+        if kit_liberty.is_some() {
+            return Err(format!("no path runs at {}, so the kit's library has nothing to be timed on", corner.name));
+        }
+        return Ok((CornerPaths { corner: corner.name.clone(), runs: vec![], skipped }, None));
     }
 
     let liberty = build.join("lib").join(&corner.name).join(format!("fermata_{}.lib", corner.name));
@@ -197,6 +238,41 @@ pub fn run_corner(root: &Path, build: &Path, corner: &Corner, models: &Models, p
         })
         .map_err(|e| format!("path {} at {}: OpenSTA: {e}", p.name, corner.name))?;
         sta_runs.push(runs);
+    }
+
+    // The kit's library on the same paths, where it ships every cell
+    let mut kit_sta = vec![];
+    let mut kit_timing = None;
+    if let Some(kl) = kit_liberty {
+        let kit_text = std::fs::read_to_string(kl).map_err(|e| format!("{}: {e}", kl.display()))?;
+        let kit_header = read_header(&kit_text).map_err(|e| format!("{}: {e}", kl.display()))?;
+        same_thresholds(&header, &kit_header).map_err(|e| format!("{}: {e}", kl.display()))?;
+        let mut not_timed = vec![];
+        for (i, p) in runnable.iter().enumerate() {
+            if let Some(c) = p.cells().into_iter().find(|c| !defines_cell(&kit_text, c)) {
+                not_timed.push((p.name.clone(), c));
+                continue;
+            }
+            let spef_path = work.join(format!("{}.spef", p.name));
+            let runs = run_sta(&StaPath {
+                liberty: kl,
+                verilog: &p.verilog,
+                top: &p.netlist.top,
+                spef: if p.wires.is_empty() { None } else { Some(&spef_path) },
+                input: &p.input,
+                endpoint: &p.endpoint,
+                loads: &p.loads,
+                slews: &p.slews,
+                edges: &p.edges,
+                work: &work.join("kit").join(&p.name),
+            })
+            .map_err(|e| format!("path {} at {}: OpenSTA on {}: {e}", p.name, corner.name, kl.display()))?;
+            kit_sta.push((i, runs));
+        }
+        if kit_sta.is_empty() {
+            return Err(format!("{}: no path of the set holds only cells that it ships", kl.display()));
+        }
+        kit_timing = Some((kl.to_path_buf(), kit_header.slew_derate_from_library, not_timed));
     }
 
     let (kit, netlists) = match models {
@@ -243,7 +319,56 @@ pub fn run_corner(root: &Path, build: &Path, corner: &Corner, models: &Models, p
             runs.push(join(p, &lib, s, &r.values, header.slew_derate_from_library)?);
         }
     }
-    Ok(CornerPaths { corner: corner.name.clone(), runs, skipped })
+    let kit = match kit_timing {
+        None => None,
+        Some((liberty, derate, not_timed)) => {
+            let mut kit_runs = vec![];
+            for (i, sta) in &kit_sta {
+                let p = runnable[*i];
+                if sta.len() != 2 * p.edges.len() {
+                    return Err(format!("path {}: OpenSTA on the kit's library gave {} runs, {} expected", p.name, sta.len(), 2 * p.edges.len()));
+                }
+                for s in sta {
+                    let k = p.slews.iter().position(|x| (x - s.slew).abs() <= 1e-9 * x).ok_or_else(|| format!("path {}: STA ran at slew {:e} s, which the path lacks", p.name, s.slew))?;
+                    let at = keys.iter().position(|key| *key == (k, s.input_rises)).ok_or_else(|| format!("path {}: no ngspice job at slew {k}, input {}", p.name, edge(s.input_rises)))?;
+                    kit_runs.push(join(p, &lib, s, &results[at].values, derate).map_err(|e| format!("the kit's library: {e}"))?);
+                }
+            }
+            Some(KitTiming { corner: corner.name.clone(), liberty, runs: kit_runs, not_timed })
+        }
+    };
+    Ok((CornerPaths { corner: corner.name.clone(), runs, skipped }, kit))
+}
+
+/// The kit's library on the paths: every endpoint, and the worst in the class and outside it
+pub fn kit_report(k: &KitTiming) -> Result<String, String> {
+    let mut table = String::new();
+    writeln!(table, "The kit's library at {} ({}): endpoint arrival, OpenSTA against the same ngspice runs\n", k.corner, k.liberty.display()).unwrap();
+    writeln!(table, "| path | class | slew (ps) | input | endpoint | STA (ps) | ngspice (ps) | error (%) |").unwrap();
+    writeln!(table, "|---|---|---|---|---|---|---|---|").unwrap();
+    for r in &k.runs {
+        let e = r.endpoint()?;
+        let mark = if r.outside.is_some() { " (outside the kit's limits)" } else { "" };
+        let class = if r.class { "yes" } else { "no" };
+        writeln!(table, "| {} | {class} | {:.1} | {} | {} {} | {:.2} | {:.2} | {:+.2}{mark} |", r.path, r.slew * 1e12, edge(r.input_rises), e.pin, edge(e.rises), e.sta * 1e12, e.spice * 1e12, signed_error_pct(e.sta, e.spice)?).unwrap();
+    }
+    for (path, cell) in &k.not_timed {
+        writeln!(table, "\npath {path} not timed on the kit's library: it ships no {cell}").unwrap();
+    }
+    let (outside_class, class): (Vec<PathRun>, Vec<PathRun>) = k.runs.iter().cloned().partition(|r| !r.class);
+    for (name, runs) in [("outside the class", &outside_class), ("in the class", &class)] {
+        match worst_endpoint(runs) {
+            Ok((w, err)) => writeln!(table, "\nWorst endpoint {name}: {} at {:.1} ps, input {}: {err:.2} %.", w.path, w.slew * 1e12, edge(w.input_rises)).unwrap(),
+            Err(e) => return Err(format!("{table}\nthe kit's library at {}, {name}: {e}", k.corner)),
+        }
+    }
+    Ok(table)
+}
+
+/// (STA - ngspice) / ngspice in percent, with its sign: positive where OpenSTA reads slow
+pub fn signed_error_pct(sta: f64, spice: f64) -> Result<f64, String> {
+    let e = super::error_pct(sta, spice)?;
+    Ok(if sta < spice { -e } else { e })
 }
 
 fn edge(rises: bool) -> &'static str {
@@ -259,13 +384,14 @@ fn edge(rises: bool) -> &'static str {
 pub fn report(c: &CornerPaths, pending: &str, bound: Bound) -> Result<(String, String), String> {
     let mut table = String::new();
     writeln!(table, "Timed paths at {}: endpoint arrival, OpenSTA against ngspice\n", c.corner).unwrap();
-    writeln!(table, "| path | slew (ps) | input | endpoint | STA (ps) | ngspice (ps) | error (%) |").unwrap();
-    writeln!(table, "|---|---|---|---|---|---|---|").unwrap();
+    writeln!(table, "| path | class | slew (ps) | input | endpoint | STA (ps) | ngspice (ps) | error (%) |").unwrap();
+    writeln!(table, "|---|---|---|---|---|---|---|---|").unwrap();
     for r in &c.runs {
         let e = r.endpoint()?;
         let err = super::error_pct(e.sta, e.spice)?;
         let mark = if r.outside.is_some() { " (outside the limits)" } else { "" };
-        writeln!(table, "| {} | {:.1} | {} | {} {} | {:.2} | {:.2} | {:.2}{mark} |", r.path, r.slew * 1e12, edge(r.input_rises), e.pin, edge(e.rises), e.sta * 1e12, e.spice * 1e12, err).unwrap();
+        let class = if r.class { "yes" } else { "no" };
+        writeln!(table, "| {} | {class} | {:.1} | {} | {} {} | {:.2} | {:.2} | {:.2}{mark} |", r.path, r.slew * 1e12, edge(r.input_rises), e.pin, edge(e.rises), e.sta * 1e12, e.spice * 1e12, err).unwrap();
     }
     let outside: Vec<&PathRun> = c.runs.iter().filter(|r| r.outside.is_some()).collect();
     if !outside.is_empty() {
@@ -318,16 +444,22 @@ pub fn report(c: &CornerPaths, pending: &str, bound: Bound) -> Result<(String, S
     if !failures.is_empty() {
         return Err(format!("{table}\n{}", failures.join("\n")));
     }
-    let (worst, err) = worst_endpoint(&c.runs)?;
+    let (outside_class, class): (Vec<PathRun>, Vec<PathRun>) = c.runs.iter().cloned().partition(|r| !r.class);
+    let (worst, err) = worst_endpoint(&outside_class).map_err(|e| format!("{table}\nat {}, outside the class: {e}", c.corner))?;
+    let (class_worst, class_err) = worst_endpoint(&class).map_err(|e| format!("{table}\nat {}, in the class: {e}", c.corner))?;
     let stage = worst_stage(&c.runs, bound)?;
     let pct = stage.error_pct().map_or("no percentage, ngspice's delay is not positive".to_string(), |x| format!("{x:.2} %"));
     writeln!(
         table,
-        "\nWorst endpoint: {} at {:.1} ps, input {}: {:.2} %. Worst stage: {} {} to {} at {:.1} ps, input {}: STA {:.2} ps, ngspice {:.2} ps, {:.2} ps off ({pct}), {:.2} times the arc bound.",
+        "\nWorst endpoint outside the class: {} at {:.1} ps, input {}: {:.2} %. Worst endpoint in the class: {} at {:.1} ps, input {}: {:.2} %. Worst stage: {} {} to {} at {:.1} ps, input {}: STA {:.2} ps, ngspice {:.2} ps, {:.2} ps off ({pct}), {:.2} times the arc bound.",
         worst.path,
         worst.slew * 1e12,
         edge(worst.input_rises),
         err,
+        class_worst.path,
+        class_worst.slew * 1e12,
+        edge(class_worst.input_rises),
+        class_err,
         stage.path,
         stage.from,
         stage.to,
@@ -339,7 +471,7 @@ pub fn report(c: &CornerPaths, pending: &str, bound: Bound) -> Result<(String, S
         stage.share
     )
     .unwrap();
-    let mut rows = format!("timed_path_error_pct = {err:.6}\ntimed_path_worst_stage_share = {:.6}\ntimed_path_worst_stage_error_ps = {:.6}\n", stage.share, stage.error_ps());
+    let mut rows = format!("timed_path_error_pct = {err:.6}\ntimed_path_class_error_pct = {class_err:.6}\ntimed_path_worst_stage_share = {:.6}\ntimed_path_worst_stage_error_ps = {:.6}\n", stage.share, stage.error_ps());
     if let Some(x) = stage.error_pct() {
         writeln!(rows, "timed_path_worst_stage_error_pct = {x:.6}").unwrap();
     }
@@ -399,13 +531,14 @@ mod tests {
                 Arrival { pin: pin.into(), rises: false, sta: 21e-12, spice: 20e-12, sta_slew: 0.0, spice_slew: 0.0 },
             ],
             outside: None,
+            class: false,
         };
-        let c = CornerPaths { corner: "ss_n40C_1v60".into(), runs: vec![run("U1/Y")], skipped };
+        let c = CornerPaths { corner: "ss_n40C_1v60".into(), runs: vec![run("U1/Y"), class_run("fanout8_net_wire", 23e-12, 20e-12)], skipped };
         let bound = Bound { pct: 5.0, floor: 2e-12 };
         let e = report(&c, "plan:x not built\n", bound).unwrap_err();
         assert!(e.contains("path nor2b not run at ss_n40C_1v60: cell fermata__nor2b_1 is left out (A-Y cell_rise misses") && e.contains("no present row"), "{e}");
         let (rows, table) = report(&c, "fermata:liberty:fermata__nor2b_1/ss_n40C_1v60/present misses between points\n", bound).unwrap();
-        assert!(rows.contains("timed_path_error_pct = 5.000000\n") && rows.contains("timed_path_skipped = 1\n"), "{rows}");
+        assert!(rows.contains("timed_path_error_pct = 5.000000\n") && rows.contains("timed_path_class_error_pct = 15.000000\n") && rows.contains("timed_path_skipped = 1\n"), "{rows}");
         assert!(table.contains("path nor2b not run"), "{table}");
 
         let mut odd = manifest(&[]);
@@ -424,7 +557,110 @@ mod tests {
                 Arrival { pin: "U1/Y".into(), rises: false, sta: 21e-12, spice: 20e-12, sta_slew: 0.0, spice_slew: 0.0 },
             ],
             outside: None,
+            class: false,
         }
+    }
+
+    /// A run of a path in the class whose endpoint reads `sta` against `spice`
+    fn class_run(path: &str, sta: f64, spice: f64) -> PathRun {
+        let mut r = run_of(path);
+        r.class = true;
+        let e = r.arrivals.last_mut().unwrap();
+        (e.sta, e.spice) = (sta, spice);
+        r
+    }
+
+    // The paths outside the class and the class are judged apart: each figure is the worst of its
+    // own runs, whichever of them is the larger and in either order of the runs, a run outside the
+    // limits is not judged, and a corner with no judged run on either side fails
+    #[test]
+    fn the_class_is_judged_apart_from_the_other_paths() {
+        let bound = Bound { pct: 5.0, floor: 2e-12 };
+        let figure = |rows: &str, name: &str| -> f64 {
+            let line = rows.lines().find(|l| l.starts_with(&format!("{name} = "))).unwrap_or_else(|| panic!("{name}: {rows}"));
+            line.split(" = ").nth(1).unwrap().parse().unwrap()
+        };
+        // inv_chain 5 % slow; the class 15 % slow and 8 % fast
+        let mut runs = vec![run_of("inv_chain"), class_run("fanout8_net_wire", 23e-12, 20e-12), class_run("fanout8_net", 18.4e-12, 20e-12)];
+        for _ in 0..2 {
+            let c = CornerPaths { corner: "tt_027C_1v80".into(), runs: runs.clone(), skipped: vec![] };
+            let (rows, table) = report(&c, "", bound).unwrap();
+            assert!((figure(&rows, "timed_path_error_pct") - 5.0).abs() < 1e-9, "{rows}");
+            assert!((figure(&rows, "timed_path_class_error_pct") - 15.0).abs() < 1e-9, "{rows}");
+            assert!(table.contains("| fanout8_net_wire | yes |") && table.contains("| inv_chain | no |"), "{table}");
+            assert!(table.contains("Worst endpoint in the class: fanout8_net_wire"), "{table}");
+            runs.reverse();
+        }
+        // A class run that reads worse than any outside it does not move the other figure, and
+        // the other way
+        let c = CornerPaths { corner: "tt_027C_1v80".into(), runs: vec![class_run("fanout8_net", 20.2e-12, 20e-12), { let mut r = run_of("inv_chain"); r.arrivals.last_mut().unwrap().sta = 30e-12; r }], skipped: vec![] };
+        let (rows, _) = report(&c, "", bound).unwrap();
+        assert!((figure(&rows, "timed_path_error_pct") - 50.0).abs() < 1e-9 && (figure(&rows, "timed_path_class_error_pct") - 1.0).abs() < 1e-9, "{rows}");
+        // The worst class run outside the limits is not judged
+        let mut far = class_run("fanout8_net_wire", 40e-12, 20e-12);
+        far.outside = Some("U1/Y past max_transition".into());
+        let c = CornerPaths { corner: "tt_027C_1v80".into(), runs: vec![run_of("inv_chain"), far.clone(), class_run("fanout8_net", 21e-12, 20e-12)], skipped: vec![] };
+        let (rows, _) = report(&c, "", bound).unwrap();
+        assert!((figure(&rows, "timed_path_class_error_pct") - 5.0).abs() < 1e-9, "{rows}");
+        // No judged run in the class, or none outside it, fails
+        let c = CornerPaths { corner: "tt_027C_1v80".into(), runs: vec![run_of("inv_chain"), far], skipped: vec![] };
+        assert!(report(&c, "", bound).unwrap_err().contains("in the class: no path ran"));
+        let c = CornerPaths { corner: "tt_027C_1v80".into(), runs: vec![class_run("fanout8_net", 21e-12, 20e-12)], skipped: vec![] };
+        assert!(report(&c, "", bound).unwrap_err().contains("outside the class: no path ran"));
+    }
+
+    // The kit's own tt_025C_1v80 library through OpenSTA, as the kit timing reads it: inv_1 at
+    // 40 ps and 6 fF, between the second and third slew and the third and fourth load of its
+    // tables. By hand, bilinear in slew and load on the kit's cell_rise and cell_fall (ns):
+    // cell_rise 0.0439316 and 0.0783240 at 23.05 ps, 0.0566328 and 0.0903158 at 53.13 ps give
+    // 0.064985; cell_fall 0.0299354, 0.0501644, 0.0410519 and 0.0615784 give 0.044537. The values
+    // are checked against the file first.
+    #[test]
+    fn the_kit_library_reads_as_a_hand_lookup() {
+        let pdk = PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into()));
+        let tt = crate::corners::Corner { name: "tt_027C_1v80".into(), process: "tt".into(), vdd: 1.8, temp: 27.0 };
+        let liberty = crate::kit::kit_corner_liberty("sky130hd", &pdk, &tt).unwrap();
+        let text = std::fs::read_to_string(&liberty).unwrap();
+        let at = text.find("cell (\"sky130_fd_sc_hd__inv_1\")").unwrap();
+        let cell = &text[at..at + text[at..].find("cell (\"sky130_fd_sc_hd__inv_12\")").unwrap_or(20000)];
+        for row in ["\"0.0255253000, 0.0306373000, 0.0439316000, 0.0783240000,", "\"0.0373555000, 0.0435741000, 0.0566328000, 0.0903158000,", "\"0.0188850000, 0.0219910000, 0.0299354000, 0.0501644000,", "\"0.0258174000, 0.0306806000, 0.0410519000, 0.0615784000,"] {
+            assert!(cell.contains(row), "{row}");
+        }
+        let (s0, s1, l0, l1) = (0.0230506, 0.0531329, 0.0035653300, 0.0095206200);
+        let (ts, tl) = ((0.04 - s0) / (s1 - s0), (0.006 - l0) / (l1 - l0));
+        let bilinear = |a: f64, b: f64, c: f64, d: f64| (a + tl * (b - a)) * (1.0 - ts) + (c + tl * (d - c)) * ts;
+        let rise = bilinear(0.0439316, 0.0783240, 0.0566328, 0.0903158) * 1e-9;
+        let fall = bilinear(0.0299354, 0.0501644, 0.0410519, 0.0615784) * 1e-9;
+        assert!((rise - 64.985e-12).abs() < 5e-15 && (fall - 44.537e-12).abs() < 5e-15, "{rise:e} {fall:e}");
+
+        let dir = std::env::temp_dir().join(format!("fermata-kit-lookup-{}", std::process::id()));
+        let verilog = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/sta/one_kit_stage.v");
+        let loads = [("out".to_string(), 6e-15)];
+        let runs = run_sta(&StaPath { liberty: &liberty, verilog: &verilog, top: "one_kit_stage", spef: None, input: "in", endpoint: "out", loads: &loads, slews: &[4e-11], edges: &[true, false], work: &dir }).unwrap();
+        let end = |r: &StaRun| r.points.iter().find(|p| p.pin == "out").unwrap().arrival;
+        assert!(runs[0].input_rises && !runs[1].input_rises);
+        // Input rising: the output falls on cell_fall
+        assert!((end(&runs[0]) - fall).abs() < 1e-3 * fall, "{:e} against {fall:e}", end(&runs[0]));
+        assert!((end(&runs[1]) - rise).abs() < 1e-3 * rise, "{:e} against {rise:e}", end(&runs[1]));
+        std::fs::remove_dir_all(&dir).ok();
+    }
+
+    // The kit library's thresholds must be the written library's; one that differs fails by name
+    #[test]
+    fn a_kit_library_with_other_thresholds_fails() {
+        let pdk = PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into()));
+        let tt = crate::corners::Corner { name: "tt_027C_1v80".into(), process: "tt".into(), vdd: 1.8, temp: 27.0 };
+        let text = std::fs::read_to_string(crate::kit::kit_corner_liberty("sky130hd", &pdk, &tt).unwrap()).unwrap();
+        let kit = read_header(&text).unwrap();
+        assert!(same_thresholds(&kit, &kit).is_ok());
+        let mut other = kit.clone();
+        other.slew_upper_threshold_pct_fall = 90.0;
+        let e = same_thresholds(&kit, &other).unwrap_err();
+        assert!(e.contains("slew_upper_threshold_pct_fall is 90"), "{e}");
+        other = kit.clone();
+        other.input_threshold_pct_rise = 40.0;
+        assert!(same_thresholds(&other, &kit).unwrap_err().contains("input_threshold_pct_rise is 50, the written library's 40"));
+        assert!(defines_cell(&text, "sky130_fd_sc_hd__inv_4") && !defines_cell(&text, "fermata__nor2b_1") && !defines_cell(&text, "sky130_fd_sc_hd__inv"));
     }
 
     // An arc left out of a written latch takes out the paths that time it, and only those: S to Q
@@ -443,7 +679,7 @@ mod tests {
         assert_eq!(names, ["srnor_s_q_qn1", "srnor_s_q_qn4"]);
         assert!(skipped.iter().all(|s| s.cell == "fermata__srnor_1" && s.arc.as_deref() == Some("S-Q")), "{skipped:?}");
 
-        let c = CornerPaths { corner: "tt_027C_1v80".into(), runs: vec![run_of("inv_chain")], skipped };
+        let c = CornerPaths { corner: "tt_027C_1v80".into(), runs: vec![run_of("inv_chain"), class_run("fanout8_net", 19e-12, 20e-12)], skipped };
         let bound = Bound { pct: 5.0, floor: 2e-12 };
         let e = report(&c, "plan:x not built\n", bound).unwrap_err();
         assert!(e.contains("path srnor_s_q_qn1 not run at tt_027C_1v80: arc S-Q of fermata__srnor_1 is left out (S-Q cell_rise misses"), "{e}");

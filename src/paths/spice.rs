@@ -572,7 +572,7 @@ mod tests {
         let header = kit_header();
         let deck = |paths: &[&PathDef]| circuit(&root(), Kit::Models { path: &models, process: "tt" }, &netlist, paths, &lib, &header, "tt", 1.8).unwrap().lines;
         let gates: Vec<&PathDef> = set.iter().filter(|p| p.latches.is_empty()).collect();
-        assert_eq!(gates.len(), 11);
+        assert_eq!(gates.len(), 13);
         let lines = deck(&gates);
         assert!(lines.iter().all(|l| !l.starts_with(".nodeset") && !l.contains("each latch")), "{}", lines.join("\n"));
         let latches: Vec<&PathDef> = set.iter().filter(|p| !p.latches.is_empty()).collect();

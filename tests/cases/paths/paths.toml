@@ -62,6 +62,120 @@ slews_ns = [0.01, 0.04]
 loads_ff = { out = 0.0 }
 
 [[path]]
+name = "fanout8_net_wire"
+input = "in"
+endpoint = "out"
+slews_ns = [0.01, 0.3]
+loads_ff = { out = 0.0 }
+
+[[path.wire]]
+net = "r1"
+r_ohm = [100.0]
+c_ff = [25.0, 25.0]
+
+[[path.wire]]
+net = "r2"
+r_ohm = [100.0]
+c_ff = [25.0, 25.0]
+
+[[path.wire]]
+net = "r3"
+r_ohm = [100.0]
+c_ff = [25.0, 25.0]
+
+[[path.wire]]
+net = "r4"
+r_ohm = [100.0]
+c_ff = [25.0, 25.0]
+
+[[path.wire]]
+net = "r5"
+r_ohm = [100.0]
+c_ff = [25.0, 25.0]
+
+[[path.wire]]
+net = "r6"
+r_ohm = [100.0]
+c_ff = [25.0, 25.0]
+
+[[path.wire]]
+net = "r7"
+r_ohm = [100.0]
+c_ff = [25.0, 25.0]
+
+[[path.wire]]
+net = "r8"
+r_ohm = [100.0]
+c_ff = [25.0, 25.0]
+
+[[path]]
+name = "fanout12_net_wire"
+input = "in"
+endpoint = "out"
+slews_ns = [0.01, 0.3]
+loads_ff = { out = 0.0 }
+
+[[path.wire]]
+net = "r1"
+r_ohm = [100.0]
+c_ff = [25.0, 25.0]
+
+[[path.wire]]
+net = "r2"
+r_ohm = [100.0]
+c_ff = [25.0, 25.0]
+
+[[path.wire]]
+net = "r3"
+r_ohm = [100.0]
+c_ff = [25.0, 25.0]
+
+[[path.wire]]
+net = "r4"
+r_ohm = [100.0]
+c_ff = [25.0, 25.0]
+
+[[path.wire]]
+net = "r5"
+r_ohm = [100.0]
+c_ff = [25.0, 25.0]
+
+[[path.wire]]
+net = "r6"
+r_ohm = [100.0]
+c_ff = [25.0, 25.0]
+
+[[path.wire]]
+net = "r7"
+r_ohm = [100.0]
+c_ff = [25.0, 25.0]
+
+[[path.wire]]
+net = "r8"
+r_ohm = [100.0]
+c_ff = [25.0, 25.0]
+
+[[path.wire]]
+net = "r9"
+r_ohm = [100.0]
+c_ff = [25.0, 25.0]
+
+[[path.wire]]
+net = "r10"
+r_ohm = [100.0]
+c_ff = [25.0, 25.0]
+
+[[path.wire]]
+net = "r11"
+r_ohm = [100.0]
+c_ff = [25.0, 25.0]
+
+[[path.wire]]
+net = "r12"
+r_ohm = [100.0]
+c_ff = [25.0, 25.0]
+
+[[path]]
 name = "nor_nand"
 input = "in"
 endpoint = "out"
