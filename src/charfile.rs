@@ -117,8 +117,8 @@ pub struct BetweenPoints {
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub struct PinCap {
-    /// The middle of the least and largest of the edge's two figures (PinSpread) at the slew
-    /// `slew` over every load of the spread (nldm::written_pin_cap) (F)
+    /// The largest of the edge's charges up to the first output crossing (PinSpread's rise and
+    /// fall) at the slew `slew` over every load of the spread (nldm::written_pin_cap) (F)
     pub rise_capacitance: f64,
     pub fall_capacitance: f64,
     /// Taken at this slew (s)

@@ -972,33 +972,32 @@ pub fn pin_spread(slews: &[f64], loads: &[f64], points: &PinPoints) -> Result<Pi
     })
 }
 
-/// The written capacitance of a pin edge (F): the middle of the least and the largest of its two
-/// figures, up to the input threshold and up to the first output crossing, at the spread's slew
-/// `slew` over every load of the spread. One figure sets both the driver's delay to the net's
-/// threshold, which needs the receivers' charge up to there, and the net's edge after it, which
-/// their Miller charge stretches until their outputs cross; and the charge up to the threshold
-/// depends on how soon the receiver's output moves, so on its load. The middle lies within half
-/// that range of each.
+/// The written capacitance of a pin edge (F): the largest of its charges up to the first output
+/// crossing over the swing covered (PinSpread's rise or fall table) at the spread's slew `slew`,
+/// over every load of the spread. Every path but one that ends on the net runs on through the
+/// receivers, and there the receiver's charge up to its output crossing sets both the driver's
+/// delay and the net's edge that the receiver is timed on; the largest of it errs on the safe
+/// side, so that OpenSTA reads such paths slow rather than fast. A receiver that switches before
+/// the net's threshold takes more by then than this figure, which is the class of the Timed path
+/// notes.
 pub fn written_pin_cap(spread: &PinSpread, slew: f64, e: InEdge) -> Result<f64, String> {
     let i = spread.slews.iter().position(|&s| s == slew).ok_or_else(|| format!("slew {slew:e} s is not in the spread"))?;
-    let (to_output, to_threshold) = match e {
-        InEdge::Rise => (&spread.rise, &spread.rise_to_threshold),
-        InEdge::Fall => (&spread.fall, &spread.fall_to_threshold),
+    let to_output = match e {
+        InEdge::Rise => &spread.rise,
+        InEdge::Fall => &spread.fall,
     };
-    let mut least = f64::INFINITY;
     let mut largest = f64::NEG_INFINITY;
-    for row in to_output.iter().chain(to_threshold) {
+    for row in to_output {
         let x = *row.get(i).ok_or_else(|| format!("a {} row of the spread has no slew {slew:e} s", e.name()))?;
         if !(x.is_finite() && x > 0.0) {
             return Err(format!("{} at slew {slew:e} s: {x} F is not a capacitance", e.name()));
         }
-        least = least.min(x);
         largest = largest.max(x);
     }
-    if !least.is_finite() {
+    if !largest.is_finite() {
         return Err(format!("the spread holds no {} figure", e.name()));
     }
-    Ok((least + largest) / 2.0)
+    Ok(largest)
 }
 
 /// Key of a grid value: its bits, exact since every value is computed the same way.
@@ -2145,12 +2144,13 @@ mod tests {
     }
 
     // inv_4 A at tt_027C_1v80 under a 1.5 ns edge, the spread's figures in fF from build/char of
-    // the nine-corner make signoff of 184c7db: rising, up to the threshold 9.719 at 0.5 fF and 8.423
-    // at 16.78 fF, up to the output crossing 8.931 and 8.727; the middle of 8.423 and 9.719 is 9.071,
-    // the written rise_capacitance. Falling, 6.636 and 6.622 up to the threshold, 7.586 and 7.542
-    // up to the crossing: 7.104, the written fall_capacitance. Only the slowest slew's column counts.
+    // the nine-corner make of 2026-12-23 12:02 UTC at commit 13d96b3: rising, up to the output
+    // crossing 8.931 at 0.5 fF and 8.727 at 16.78 fF, up to the threshold 9.719 and 8.423; the
+    // written rise_capacitance is the larger crossing figure, 8.931. Falling, 7.586 and 7.542 up to
+    // the crossing, 6.636 and 6.622 up to the threshold: 7.586. The threshold's figures and the
+    // fast slew's column do not count.
     #[test]
-    fn the_written_figure_is_the_middle_of_the_least_and_largest_at_its_slew() {
+    fn the_written_figure_is_the_largest_crossing_figure_at_its_slew() {
         let slews = [1e-11, 1.5e-9];
         let f = 1e-15;
         let spread = |swap: bool| {
@@ -2158,34 +2158,38 @@ mod tests {
             let rows = [(5e-16, (9.719, 8.931), (6.636, 7.586)), (16.78e-15, (8.423, 8.727), (6.622, 7.542))];
             for (j, (l, r, fl)) in rows.iter().enumerate() {
                 let (l, r, fl) = if swap { (*l, rows[1 - j].1, rows[1 - j].2) } else { (*l, *r, *fl) };
-                // the fast slew's figures lie outside the slow one's range and must not count
-                m.insert((pt(slews[0], l), InEdge::Rise), PinPoint { to_threshold: 12.0 * f, to_output: 5.0 * f, over_swing: 8.23 * f });
-                m.insert((pt(slews[0], l), InEdge::Fall), PinPoint { to_threshold: 12.0 * f, to_output: 5.0 * f, over_swing: 8.23 * f });
+                // the fast slew's figures lie above the slow one's and must not count
+                m.insert((pt(slews[0], l), InEdge::Rise), PinPoint { to_threshold: 12.0 * f, to_output: 11.0 * f, over_swing: 8.23 * f });
+                m.insert((pt(slews[0], l), InEdge::Fall), PinPoint { to_threshold: 12.0 * f, to_output: 11.0 * f, over_swing: 8.23 * f });
                 m.insert((pt(slews[1], l), InEdge::Rise), PinPoint { to_threshold: r.0 * f, to_output: r.1 * f, over_swing: 8.23 * f });
                 m.insert((pt(slews[1], l), InEdge::Fall), PinPoint { to_threshold: fl.0 * f, to_output: fl.1 * f, over_swing: 8.23 * f });
             }
             pin_spread(&slews, &[5e-16, 16.78e-15], &m).unwrap()
         };
+        // The larger crossing figure, whichever load holds it
         for swap in [false, true] {
             let sp = spread(swap);
-            assert!((written_pin_cap(&sp, 1.5e-9, InEdge::Rise).unwrap() / f - 9.071).abs() < 1e-9);
-            assert!((written_pin_cap(&sp, 1.5e-9, InEdge::Fall).unwrap() / f - 7.104).abs() < 1e-9);
-            assert!((written_pin_cap(&sp, 1e-11, InEdge::Rise).unwrap() / f - 8.5).abs() < 1e-9);
+            assert!((written_pin_cap(&sp, 1.5e-9, InEdge::Rise).unwrap() / f - 8.931).abs() < 1e-9);
+            assert!((written_pin_cap(&sp, 1.5e-9, InEdge::Fall).unwrap() / f - 7.586).abs() < 1e-9);
+            assert!((written_pin_cap(&sp, 1e-11, InEdge::Rise).unwrap() / f - 11.0).abs() < 1e-9);
         }
-        // The largest and the least each taken from the crossing's table as well: neither table is
-        // always the larger
+        // A threshold figure above every crossing figure does not count; a crossing figure just
+        // above the other load's does
         let mut sp = spread(false);
-        sp.rise[1][1] = 10.0 * f;
-        assert!((written_pin_cap(&sp, 1.5e-9, InEdge::Rise).unwrap() / f - 9.2115).abs() < 1e-9);
-        sp.fall[0][1] = 6.0 * f;
-        assert!((written_pin_cap(&sp, 1.5e-9, InEdge::Fall).unwrap() / f - 6.771).abs() < 1e-9);
+        sp.rise_to_threshold[1][1] = 20.0 * f;
+        assert!((written_pin_cap(&sp, 1.5e-9, InEdge::Rise).unwrap() / f - 8.931).abs() < 1e-9);
+        sp.rise[1][1] = 8.932 * f;
+        assert!((written_pin_cap(&sp, 1.5e-9, InEdge::Rise).unwrap() / f - 8.932).abs() < 1e-9);
         // A slew off the spread, a short row or a garbled figure fails
         assert!(written_pin_cap(&sp, 1e-9, InEdge::Rise).unwrap_err().contains("not in the spread"));
         let mut short = spread(false);
-        short.fall_to_threshold[0].pop();
+        short.fall[0].pop();
         assert!(written_pin_cap(&short, 1.5e-9, InEdge::Fall).unwrap_err().contains("has no slew"));
         let mut garbled = spread(false);
         garbled.fall[0][1] = f64::NAN;
         assert!(written_pin_cap(&garbled, 1.5e-9, InEdge::Fall).unwrap_err().contains("not a capacitance"));
+        let mut negative = spread(false);
+        negative.rise[1][1] = -1.0 * f;
+        assert!(written_pin_cap(&negative, 1.5e-9, InEdge::Rise).unwrap_err().contains("not a capacitance"));
     }
 }

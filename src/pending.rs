@@ -147,7 +147,7 @@ mod tests {
 
     #[test]
     fn accuracy_gates_are_named_and_plans_and_absences_are_not() {
-        for k in ["fermata:reference:tt_027C_1v80/plain", "fermata:arcs:X/tt/delay/A-Y/rise", "fermata:spec:playback_delay", "fermata:spec:model_latch_rate", "fermata:spec:timed_path_delay", "fermata:spec:cap_in"] {
+        for k in ["fermata:reference:tt_027C_1v80/plain", "fermata:arcs:X/tt/delay/A-Y/rise", "fermata:spec:playback_delay", "fermata:spec:model_latch_rate", "fermata:spec:timed_path_delay", "fermata:spec:timed_path_class_error_pct", "fermata:spec:cap_in"] {
             assert!(accuracy_gate(k).is_some(), "{k}");
         }
         for k in ["plan:csm", "plan:timed-paths", "fermata:liberty:X/tt_027C_1v80/present", "fermata:spec:report", "plan:cell:fermata__srnor_1", "fermata*:spec:pulse_unset_at_max_capacitance"] {

@@ -155,7 +155,7 @@ pub struct KitTiming {
     pub corner: String,
     pub liberty: PathBuf,
     pub runs: Vec<PathRun>,
-    /// Paths not timed on it, with a cell that it lacks
+    /// Paths not timed on it, with why: a cell that it lacks, or a net past its max_capacitance
     pub not_timed: Vec<(String, String)>,
 }
 
@@ -250,11 +250,11 @@ pub fn run_corner(root: &Path, build: &Path, corner: &Corner, models: &Models, p
         let mut not_timed = vec![];
         for (i, p) in runnable.iter().enumerate() {
             if let Some(c) = p.cells().into_iter().find(|c| !defines_cell(&kit_text, c)) {
-                not_timed.push((p.name.clone(), c));
+                not_timed.push((p.name.clone(), format!("it ships no {c}")));
                 continue;
             }
             let spef_path = work.join(format!("{}.spef", p.name));
-            let runs = run_sta(&StaPath {
+            let runs = match run_sta(&StaPath {
                 liberty: kl,
                 verilog: &p.verilog,
                 top: &p.netlist.top,
@@ -265,8 +265,16 @@ pub fn run_corner(root: &Path, build: &Path, corner: &Corner, models: &Models, p
                 slews: &p.slews,
                 edges: &p.edges,
                 work: &work.join("kit").join(&p.name),
-            })
-            .map_err(|e| format!("path {} at {}: OpenSTA on {}: {e}", p.name, corner.name, kl.display()))?;
+            }) {
+                Ok(runs) => runs,
+                // The path lies outside the kit's own limits, which its tables do not serve
+                Err(e) if e.contains("a max_capacitance violation: ") => {
+                    let line = e.rsplit("a max_capacitance violation: ").next().unwrap_or("").split_whitespace().collect::<Vec<_>>().join(" ");
+                    not_timed.push((p.name.clone(), format!("a net lies past the kit's max_capacitance ({line})")));
+                    continue;
+                }
+                Err(e) => return Err(format!("path {} at {}: OpenSTA on {}: {e}", p.name, corner.name, kl.display())),
+            };
             kit_sta.push((i, runs));
         }
         if kit_sta.is_empty() {
@@ -352,8 +360,8 @@ pub fn kit_report(k: &KitTiming) -> Result<String, String> {
         let class = if r.class { "yes" } else { "no" };
         writeln!(table, "| {} | {class} | {:.1} | {} | {} {} | {:.2} | {:.2} | {:+.2}{mark} |", r.path, r.slew * 1e12, edge(r.input_rises), e.pin, edge(e.rises), e.sta * 1e12, e.spice * 1e12, signed_error_pct(e.sta, e.spice)?).unwrap();
     }
-    for (path, cell) in &k.not_timed {
-        writeln!(table, "\npath {path} not timed on the kit's library: it ships no {cell}").unwrap();
+    for (path, why) in &k.not_timed {
+        writeln!(table, "\npath {path} not timed on the kit's library: {why}").unwrap();
     }
     let (outside_class, class): (Vec<PathRun>, Vec<PathRun>) = k.runs.iter().cloned().partition(|r| !r.class);
     for (name, runs) in [("outside the class", &outside_class), ("in the class", &class)] {
