@@ -24,10 +24,9 @@ each latch built from its gate's model and held against the transistor latch.
 
 Each gets NLDM cell_rise, cell_fall, rise_transition and fall_transition from every input in the
 side state that sensitises it, on the kit's 7 by 7 grid with the points the between-points check
-adds, rise and fall pin capacitance as the middle of the range of two figures at the grid's
-slowest slew and two output loads, the charge into the pin up to its input threshold and up to its
-first output's threshold crossing, each over the swing covered by then (the larger of rise and
-fall as `capacitance`), max_capacitance and max_transition on each output from the largest
+adds, rise and fall pin capacitance as the largest, at the grid's slowest slew over two output
+loads, of the charge into the pin up to its first output's threshold crossing over the swing
+covered by then (the larger of rise and fall as `capacitance`), max_capacitance and max_transition on each output from the largest
 characterised load and slew, and its drawn area. A twin's area is its
 kit cell's footprint in the kit's LEF, and fermata__nor2b_1's is the sum of the cells it
 instantiates, since it has no layout of its own.
@@ -155,6 +154,7 @@ latch rows (`csm:CELL:CORNER`) are judged only in a run that built their corner.
     make bench                                          # the per-point benchmark (bench/README.md)
     make yosys-map                                      # tests/cases/adder4.v mapped on each corner's library
     make paths                                          # fermata-check paths at each corner
+    make kit-paths                                      # the kit's own library on the same paths, kit corners
 
 A corner subset writes into the same tree, so a cluster can run one job per corner and let
 `make lib` merge.

@@ -159,14 +159,12 @@ corner, the set output ending at 0.999999 of the swing or more. The searches in 
 | fermata__srnand_1 | ss_n40C_1v60 | 5726.8 | 6600 | 994.9 | 994.9 | 6600 | 14 |
 | fermata__srnor2b_1 | ss_n40C_1v60 | 7292.2 | 1485 | 680.3 | never | 1610 (1691 written, from 10 ps) | 13 |
 
-Pin capacitance at tt_027C_1v80 (build/char of the nine-corner `make signoff` of 2026-12-23 (04:15 to 05:01 UTC, at commit 184c7db),
-"NLDM method notes", Pin capacitance): 2.104 fF rising and 1.642 fF falling on each input of
-fermata__srnor_1, 2.215 and 1.642 fF on fermata__srnor2b_1, whose outputs cross later behind the
-inverters, and 3.937 and 3.530 fF on fermata__srnand_1. Each is the middle of its figures up to
-the input threshold and up to the first output crossing at 1.5 ns and both loads. The releasing
-edge moves no output, so both its figures are the charge up to the input threshold, the same at
-both loads. Over the grid's slews at two loads the rising figures of fermata__srnor_1 span
-1.743 to 2.171 fF.
+Pin capacitance at tt_027C_1v80 (build/char of the nine-corner `make` of 2026-12-23, 12:02 to
+12:50 UTC, at commit 13d96b3, "NLDM method notes", Pin capacitance): 2.171 fF rising and 1.642 fF
+falling on each input of fermata__srnor_1, 2.312 and 1.642 fF on fermata__srnor2b_1, whose outputs
+cross later behind the inverters, and 3.937 and 3.754 fF on fermata__srnand_1. Each is the largest
+of its charge up to the first output crossing at 1.5 ns over both loads. The releasing edge moves
+no output, so its figure is the charge up to the input threshold, the same at both loads.
 
 signoff's arcs check passed every latch item at every corner. The worst delay or slew item of each
 latch, as a share of its bound (5 % or 2 ps), and the timed paths through the arcs of one gate:

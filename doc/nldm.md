@@ -37,10 +37,11 @@ then `reset`, `option temp`, and a `bg_tran`. Because `reset` drops the temperat
   step from that transition, because a slower input edge does not make the output edge faster.
   Only the fastest slew's first job runs at 1 ps. The figures of the first rule are in "Largest
   step against a fixed 1 ps step" below; the second came with the latches.
-- Pin capacitance: rise_capacitance and fall_capacitance are the charge that the input's source
-  delivers from the edge's start until the first output that the edge moves crosses its output
-  threshold, over the part of the swing that the input has covered by then, at the grid's slowest
-  slew and middle load (index_1[6], index_2[3]). `capacitance` is the larger of the two.
+- Pin capacitance: rise_capacitance and fall_capacitance are the largest, over the grid's first
+  and middle load (index_2[0] and index_2[3]) at its slowest slew (index_1[6]), of the charge that
+  the input's source delivers from the edge's start until the first output that the edge moves
+  crosses its output threshold, over the part of the swing that the input has covered by then.
+  `capacitance` is the larger of the two.
   "Pin capacitance" below gives the reasons and the figures.
 
 ## Largest step against a fixed 1 ps step
@@ -109,26 +110,30 @@ input had covered 47 % of its swing with 0.5 fF on Y and 53 % with 16.78 fF (a p
 probe with the driver waveform, 2026-12-23, not committed). With the output nearly open the pin
 takes 9.72 fF per volt up to 50 %; with 16.78 fF on it, 8.42 fF (build/char, below).
 
-rise_capacitance and fall_capacitance are therefore the middle of the least and the largest of two
-figures at the grid's slowest slew, over both loads of the spread (nldm::written_pin_cap):
+rise_capacitance and fall_capacitance are the largest of the charge up to the output crossing at
+the grid's slowest slew over both loads of the spread (nldm::written_pin_cap): the charge into the
+pin up to the moment the first output that the edge moves crosses its output threshold
+(output_threshold_pct_rise or _fall, 50 % in the kit's header), over the part of the swing the
+input has covered by then. Where the output crosses after the input's edge is over, that part is
+the whole swing; a latch input's releasing edge moves no output, and there it is the charge up to
+the input's own threshold.
 
-- the charge into the pin up to the input threshold over that part of the swing;
-- the charge up to the moment the first output that the edge moves crosses its output threshold
-  (output_threshold_pct_rise or _fall, 50 % in the kit's header), over the part of the swing the
-  input has covered by then. Where the output crosses after the input's edge is over, that part is
-  the whole swing.
-
-The written figure then lies within half that range of what either use needs. A latch input's
-releasing edge moves no output, and both of its figures are the charge up to the input's own
-threshold. `capacitance` is the larger of rise and fall, so that a tool that reads only
-`capacitance` does not see less load than either edge presents.
-
-One figure cannot follow the net's slew. Under a fast edge the receiver's output moves after the
-input's edge, and the charge up to the threshold falls: inv_4's rising figure is 6.05 fF at 10 ps
-with its output open, against 9.72 fF at 1.5 ns. The written figure is taken at the slowest slew
-because the figure matters most where receivers make up most of a net's load, and such a net's
-edge is slow. A strong driver into a few receivers then reads slow ("Timed path notes", What
-limits the paths).
+The rule errs on the safe side for every path that runs on through its receivers. There the
+receiver's charge up to its output crossing sets both the driver's delay and the net's edge, and
+over the grid's slews it is largest at the slowest (but on the falling edges of nor2_1 A and
+fermata__nor2b_1, where the spread's largest lies at a faster slew and up to 3.9 % above it), so
+OpenSTA reads such paths slow rather than fast. It does not follow the net's slew: under a fast edge the receiver takes less (inv_4's rising
+crossing figure is 7.58 fF at 10 ps with its output open, against 8.93 fF at 1.5 ns), and a strong
+driver into a few receivers reads slow ("Timed path notes", Figures, fanout4_inv4). A path that
+ends on the net needs the charge up to the net's threshold instead, which is larger than the
+written figure where the receiver's output moves before it (9.72 fF above) and smaller where its
+load holds the output back. Those paths are the class of the Timed path notes, with a bound of
+their own ("Timed path notes", The class and its bound). The larger threshold figure cannot be
+written instead: taken as the largest of both figures, as the planted fault pin-cap-largest-of-both
+does, it reads fast edges into a few inputs slow past 10 % (tt_027C_1v80, tt_n40C_1v80 and both ff
+corners below 125 C, scratch library copies of 2026-12-23 at commit 3c71590). `capacitance` is the
+larger of rise and fall, so that a tool that reads only `capacitance` does not see less load than
+either edge presents.
 
 Each point takes two runs of the same edge on decks/pincap.sp. The first measures the charge up to
 the input threshold, the charge until the outputs settle (charge over swing), and the time at which
@@ -149,29 +154,27 @@ signoff's arcs check compares every written pin capacitance with its own charge 
 fails it outside a factor of 1.35, so a written figure must stay between 0.741 and 1.35 times
 charge over swing.
 
-Figures at tt_027C_1v80 in fF, read from build/char of the nine-corner `make signoff` of
-2026-12-23 (04:15 to 05:01 UTC, at commit 184c7db): the written figures, the range at 1.5 ns whose middle they are (both figures at both
-loads), the charge over swing at the middle load and the ratio of the written figure to it. The
-two inputs of each latch are alike.
+Figures at tt_027C_1v80 in fF, read from build/char of the nine-corner `make` of 2026-12-23
+(12:02 to 12:50 UTC, at commit 13d96b3; the spreads do not depend on the written rule): the
+written figures, the range of the crossing figure at 1.5 ns over both loads whose largest they
+are, the charge over swing at the middle load and the ratio of the written figure to it. The two
+inputs of each latch are alike.
 
 | cell | pin | rise | fall | rise, range at 1.5 ns | fall, range at 1.5 ns | charge over swing, rise / fall | ratio rise / fall |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | A | 2.198 | 1.774 | 2.042 to 2.353 | 1.653 to 1.895 | 2.058 / 2.058 | 1.068 / 0.862 |
-| sky130_fd_sc_hd__inv_4 | A | 9.071 | 7.104 | 8.423 to 9.719 | 6.622 to 7.586 | 8.232 / 8.232 | 1.102 / 0.863 |
-| sky130_fd_sc_hd__nor2_1 | A | 2.114 | 1.772 | 2.047 to 2.182 | 1.664 to 1.881 | 2.028 / 2.039 | 1.043 / 0.869 |
-| sky130_fd_sc_hd__nor2_1 | B | 2.200 | 1.751 | 2.069 to 2.330 | 1.643 to 1.859 | 2.058 / 2.058 | 1.069 / 0.851 |
-| sky130_fd_sc_hd__nand2_2 | A | 4.311 | 3.552 | 4.063 to 4.560 | 3.312 to 3.793 | 4.116 / 4.116 | 1.047 / 0.863 |
-| sky130_fd_sc_hd__nand2_2 | B | 4.281 | 3.535 | 4.195 to 4.367 | 3.307 to 3.762 | 4.047 / 4.002 | 1.058 / 0.883 |
-| fermata__nor2b_1 | A | 2.213 | 1.827 | 2.117 to 2.310 | 1.664 to 1.989 | 2.028 / 2.039 | 1.092 / 0.896 |
-| fermata__nor2b_1 | B | 2.294 | 1.811 | 2.207 to 2.381 | 1.645 to 1.977 | 2.058 / 2.058 | 1.115 / 0.880 |
-| fermata__srnor_1 | S, R | 2.104 | 1.642 | 2.037 to 2.171 | 1.642 to 1.642 | 1.996 / 1.823 | 1.054 / 0.900 |
-| fermata__srnand_1 | S_N, R_N | 3.937 | 3.530 | 3.937 to 3.937 | 3.306 to 3.754 | 3.651 / 3.826 | 1.078 / 0.923 |
-| fermata__srnor2b_1 | S, R | 2.215 | 1.642 | 2.117 to 2.312 | 1.642 to 1.642 | 2.000 / 1.823 | 1.107 / 0.900 |
+| sky130_fd_sc_hd__inv_1 | A | 2.224 | 1.895 | 2.148 to 2.224 | 1.875 to 1.895 | 2.058 / 2.058 | 1.081 / 0.921 |
+| sky130_fd_sc_hd__inv_4 | A | 8.931 | 7.586 | 8.727 to 8.931 | 7.542 to 7.586 | 8.232 / 8.232 | 1.085 / 0.921 |
+| sky130_fd_sc_hd__nor2_1 | A | 2.182 | 1.881 | 2.142 to 2.182 | 1.873 to 1.881 | 2.028 / 2.039 | 1.076 / 0.922 |
+| sky130_fd_sc_hd__nor2_1 | B | 2.231 | 1.859 | 2.165 to 2.231 | 1.809 to 1.859 | 2.058 / 2.058 | 1.084 / 0.903 |
+| sky130_fd_sc_hd__nand2_2 | A | 4.411 | 3.793 | 4.251 to 4.411 | 3.762 to 3.793 | 4.116 / 4.116 | 1.072 / 0.922 |
+| sky130_fd_sc_hd__nand2_2 | B | 4.333 | 3.762 | 4.260 to 4.333 | 3.746 to 3.762 | 4.047 / 4.002 | 1.071 / 0.940 |
+| fermata__nor2b_1 | A | 2.310 | 1.989 | 2.284 to 2.310 | 1.923 to 1.989 | 2.028 / 2.039 | 1.139 / 0.976 |
+| fermata__nor2b_1 | B | 2.381 | 1.977 | 2.345 to 2.381 | 1.889 to 1.977 | 2.058 / 2.058 | 1.157 / 0.961 |
+| fermata__srnor_1 | S, R | 2.171 | 1.642 | 2.135 to 2.171 | 1.642 to 1.642 | 1.996 / 1.823 | 1.087 / 0.900 |
+| fermata__srnand_1 | S_N, R_N | 3.937 | 3.754 | 3.937 to 3.937 | 3.739 to 3.754 | 3.651 / 3.826 | 1.078 / 0.981 |
+| fermata__srnor2b_1 | S, R | 2.312 | 1.642 | 2.291 to 2.312 | 1.642 to 1.642 | 2.000 / 1.823 | 1.156 / 0.900 |
 
-The range is widest on inv_4's rising edge, whose output falls below the input's 50 %, and on the
-inverting gates' falling edges, whose output rises after it. A latch input's releasing edge moves
-no output, and its range is its threshold figure at both loads. At every
-corner the written figures lie between 0.848 (nor2_1 B falling, ss_027C_1v60) and 1.165
+At every corner the written figures lie between 0.886 (nor2_1 B falling, ss_n40C_1v60) and 1.181
 (fermata__srnor2b_1 R rising, ff_n40C_1v95) times charge over swing, inside signoff's factor. Over
 the whole spread, every slew at both loads, a figure lies between 0.680 (nand2_2 A up to the
 threshold on a falling edge at 10 ps and the first load, ss_125C_1v60) and 1.195 times charge
