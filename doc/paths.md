@@ -216,7 +216,7 @@ the tables are characterised with it.
 `fermata-check paths` of 2026-12-23 (commit 3c71590) on copies of the nine libraries of `make` at
 13d96b3 with every input pin's rise_capacitance and fall_capacitance written by the present rule
 from the same build/char spreads (the ngspice side from the cache). The libraries that `make`
-then wrote at the commit of the rule (2026-12-23, 15:10 to 15:25 UTC) hold the same figure on every
+then wrote at the commit of the rule (2026-12-23, 15:10 to 15:12 UTC) hold the same figure on every
 pin, compared at all nine corners, and the same text elsewhere. Some runs lie past
 max_transition in OpenSTA and in ngspice and are not judged: the inv_1's rising edge into 16 inv_4
 inputs at the ss corners and tt_n40C_1v80, and into 12 at ss_n40C_1v60 and ss_027C_1v60.
